@@ -10,7 +10,7 @@ tools   := $(patsubst model/%.cpp,build/bin/%,$(wildcard model/*.cpp))
 tests   := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 scripts := $(sort $(wildcard tests/test_*.sh))
 
-.PHONY: all test check lane clean
+.PHONY: all test check lane lane-standins clean
 all: $(tools) $(tests)
 
 build/bin/%: model/%.cpp $(wildcard model/*.hpp)
@@ -28,6 +28,16 @@ test: all
 	for t in $(tests); do $$t || status=1; done; \
 	for s in $(scripts); do bash $$s || status=1; done; \
 	exit $$status
+
+lane: all
+	bash benches/lane/local.sh $(CORNER) $(WSCALE)
+
+lane-standins: all
+	bash benches/lane/local.sh $(CORNER) $(WSCALE) standins
+
+check: all
+	$(MAKE) test
+	signoff run signoff/edesel.toml
 
 clean:
 	rm -rf build

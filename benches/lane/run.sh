@@ -1,0 +1,175 @@
+#!/bin/bash
+# lane bench: picks the data phase code on the front end, then runs the whole transistor lane
+# with PRBS-7 through pads and channel and compares the recovered bits
+set -euo pipefail
+
+root=$(pwd)
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
+bin=$root/build/bin
+for tool in prbs_pwl lane_compare eye_scan; do
+    [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing; run make first" >&2; exit 2; }
+done
+cd "$SIGNOFF_DIR"
+
+ui=62.5e-12
+period=125e-12
+step_ps=7.8125
+
+# bench codes until the logic and the model find them: trims +0, boost below, data code from the
+# short sweep, edge code four steps later
+boost=${LANE_BOOST:-$(cat "$root/benches/lane/boost_code")}
+bits=${LANE_BITS:-208}
+settle=${LANE_SETTLE:-2.5e-9}
+stop=${LANE_STOP:-13.5e-9}
+sweep_stop=8e-9
+sweep_settle=1.5e-9
+aperture_ps=${LANE_APERTURE_PS:-$(cat "$root/benches/lane/aperture_ps")}
+
+half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+
+gray() { echo $(( $1 ^ ($1 >> 1) )); }
+level() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
+
+# far end, PRBS-7 from the fixed seed
+"$bin/prbs_pwl" --bits "$bits" --out far_end.inc
+
+run_spice() {
+    local deck=$1 stop_time=$2
+    if ! ngspice -b "$deck" > "${deck%.sp}.log" 2>&1; then
+        echo "lane: ngspice failed on $deck, see ${deck%.sp}.log" >&2
+        exit 1
+    fi
+    local reached
+    reached=$(awk '/^reached_time/ {print $3}' "${deck%.sp}.log" | tail -n 1)
+    if [ -z "$reached" ] || ! awk -v r="$reached" -v s="$stop_time" 'BEGIN { exit !(r >= s * 0.999) }'; then
+        echo "lane: $deck stopped short of $stop_time s (reached '${reached}')" >&2
+        exit 1
+    fi
+}
+
+common() {
+    cat <<EOF
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/circuits/rx_frontend.sp
+.include $root/benches/channel/channel.sp
+.include $SIGNOFF_DIR/far_end.inc
+EOF
+}
+
+code_sources() {
+    local prefix=$1 value=$2 width=$3 i
+    for ((i = 0; i < width; i++)); do
+        echo "V${prefix}_$i ${prefix}_src$i 0 $(level "$value" "$i")"
+        echo "R${prefix}_$i ${prefix}_src$i ${prefix}$i 100"
+    done
+}
+
+# short sweep: CTLE eye through the channel, and the data mux edge for code 0
+{
+    echo "lane code sweep"
+    common
+    echo ".include $root/benches/phases.sp"
+    echo "Vdd vdd 0 {vdd}"
+    echo "xfar farp farn far_end"
+    echo "xchannel farp farn padp padn board_channel"
+    echo "xfront padp padn ctlep ctlen b0 b1 b2 vdd 0 rx_frontend"
+    echo "Cw_ctlep ctlep 0 {12f*wscale*cscale}"
+    echo "Cw_ctlen ctlen 0 {12f*wscale*cscale}"
+    code_sources b "$boost" 3
+    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16"
+    for k in $(seq 0 15); do echo "Cw_ph$k ph$k 0 {14f*wscale*cscale}"; done
+    code_sources s 0 4
+    echo "xmux $(printf 'ph%d ' $(seq 0 15))s0 s1 s2 s3 clkp clkn vdd 0 phase_mux16"
+    echo "Cload_p clkp 0 {30f*wscale*cscale}"
+    echo "Cload_n clkn 0 {30f*wscale*cscale}"
+    cat <<EOF
+.tran 1p $sweep_stop 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran clk_edge when v(clkp)=$half_vdd rise=20
+print clk_edge
+wrdata sweep_ctle.txt v(ctlep) v(ctlen)
+let reached_time = time[length(time) - 1]
+echo "reached_time = \$&reached_time"
+.endc
+.end
+EOF
+} > sweep.sp
+run_spice sweep.sp "$sweep_stop"
+
+clk_edge=$(awk '/^clk_edge/ {print $3}' sweep.log | tail -n 1)
+[ -n "$clk_edge" ] || { echo "lane: no data-clock edge in sweep.log" >&2; exit 1; }
+
+# sampling instant of code k, folded into the unit interval of the eye scan
+phases=""
+for k in $(seq 0 15); do
+    phase=$(awk -v e="$clk_edge" -v k="$k" -v s="$step_ps" -v a="$aperture_ps" -v st="$sweep_settle" -v ui="$ui" \
+        'BEGIN { t = e * 1e12 + k * s + a - st * 1e12; u = ui * 1e12; p = t - u * int(t / u); if (p < 0) p += u; printf "%.3f", p }')
+    phases="${phases:+$phases,}$phase"
+done
+"$bin/eye_scan" sweep_ctle.txt --pos ctlep --neg ctlen --ui "$ui" --start "$sweep_settle" --at "$phases" > sweep_eye.txt \
+    || { echo "lane: eye scan of the sweep failed" >&2; exit 1; }
+data_code=$(awk '/^opening_mv at / { v[c++] = $NF }
+    END { if (c != 16) exit 1; best = -1; for (i = 0; i < c; i++) if (v[i] > best) { best = v[i]; code = i }; print code }' sweep_eye.txt) \
+    || { echo "lane: the eye scan gave fewer than 16 openings" >&2; exit 1; }
+edge_code=$(( (data_code + 4) % 16 ))
+
+# whole lane
+{
+    echo "lane prbs7"
+    common
+    echo ".include $root/benches/phases.sp"
+    echo ".include $root/circuits/rx_lane.sp"
+    echo "Vdd vdd 0 {vdd}"
+    echo "xfar farp farn far_end"
+    echo "xchannel farp farn padp padn board_channel"
+    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16"
+    code_sources sd "$(gray "$data_code")" 4
+    code_sources se "$(gray "$edge_code")" 4
+    code_sources b "$boost" 3
+    for slicer in d0 d1 e0 e1; do code_sources "t${slicer}_" 0 6; done
+    printf 'xlane padp padn %s %s %s b0 b1 b2 %s %s c2p c2n clk_dp clk_dn vdd 0 rx_lane\n' \
+        "$(printf 'ph%d ' $(seq 0 15))" "sd0 sd1 sd2 sd3" "se0 se1 se2 se3" \
+        "$(for s in d0 d1 e0 e1; do printf 't%s_%d ' $s 0 1 2 3 4 5; done)" \
+        "$(printf 'din%d ' $(seq 0 15))"
+    cat <<EOF
+.tran 1p $stop 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran supply_current avg i(vdd) from=$settle to=$stop
+meas tran pad_p avg v(padp) from=$settle to=$stop
+meas tran pad_n avg v(padn) from=$settle to=$stop
+print supply_current pad_p pad_n
+wrdata lane_din.txt v(c2p) $(printf 'v(din%d) ' $(seq 0 15))
+wrdata lane_ctle.txt v(xlane.ctlep) v(xlane.ctlen)
+let reached_time = time[length(time) - 1]
+echo "reached_time = \$&reached_time"
+.endc
+.end
+EOF
+} > lane.sp
+run_spice lane.sp "$stop"
+
+supply_current=$(awk '/^supply_current/ {print $3}' lane.log | tail -n 1)
+[ -n "$supply_current" ] || { echo "lane: no supply current in lane.log" >&2; exit 1; }
+
+"$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" > compare.txt \
+    || { cat compare.txt >&2; echo "lane: bit compare failed" >&2; exit 1; }
+"$bin/eye_scan" lane_ctle.txt --pos xlane.ctlep --neg xlane.ctlen --ui "$ui" --start "$settle" > lane_eye.txt \
+    || { echo "lane: eye scan of the lane failed" >&2; exit 1; }
+
+grep -E '^(errors|bits_compared|alignment) = ' compare.txt
+awk '/^eye_height_mv/ {print "ctle_eye_height_mv = " $3} /^eye_width_ui/ {print "ctle_eye_width_ui = " $3}' lane_eye.txt
+# energy: the lane's own supply only, over the compared window
+awk -v i="$supply_current" -v v="$SIGNOFF_VDD" -v ui="$ui" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", -i * v * ui * 1e12 }'
+# pad common mode, set by the termination behind the board's coupling capacitors
+awk '/^pad_p/ {p = $3} /^pad_n/ {n = $3} END { if (p == "" || n == "") exit 1; printf "pad_cm_v = %.4f\n", (p + n) / 2 }' lane.log \
+    || { echo "lane: no pad levels in lane.log" >&2; exit 1; }
+echo "boost_code = $boost"
+echo "data_code = $data_code"
+echo "edge_code = $edge_code"

@@ -1,0 +1,130 @@
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <string>
+#include <vector>
+
+#include "eye_wrdata.hpp"
+#include "prbs.hpp"
+
+namespace {
+
+struct Options {
+    std::string path;
+    double vdd = 0.7;
+    double delay = 0.0;
+    double start = 0.0;
+    long min_bits = 127;
+};
+
+const char* usage =
+    "usage: lane_compare FILE [--vdd V] [--delay S] [--start S] [--min-bits N]\n"
+    "FILE is ngspice wrdata output (wr_singlescale, wr_vecnames) holding c2p and din0..din15\n";
+
+double number_argument(const std::string& option, const char* text) {
+    double value = 0;
+    if (!edesel::parse_number(text, value)) throw std::runtime_error(option + " needs a number, got '" + text + "'");
+    return value;
+}
+
+Options parse_options(int argc, char** argv) {
+    Options options;
+    for (int i = 1; i < argc; ++i) {
+        const std::string argument = argv[i];
+        if (argument.rfind("--", 0) == 0) {
+            if (i + 1 >= argc) throw std::runtime_error(argument + " needs a value");
+            const char* value = argv[++i];
+            if (argument == "--vdd") options.vdd = number_argument(argument, value);
+            else if (argument == "--delay") options.delay = number_argument(argument, value);
+            else if (argument == "--start") options.start = number_argument(argument, value);
+            else if (argument == "--min-bits") options.min_bits = static_cast<long>(number_argument(argument, value));
+            else throw std::runtime_error("unknown option " + argument);
+        } else if (options.path.empty()) {
+            options.path = argument;
+        } else {
+            throw std::runtime_error("more than one input file");
+        }
+    }
+    if (options.path.empty()) throw std::runtime_error("no input file");
+    if (options.vdd <= 0) throw std::runtime_error("--vdd must be positive");
+    return options;
+}
+
+std::vector<double> rising_crossings(const std::vector<double>& time, const std::vector<double>& clock, double level) {
+    std::vector<double> crossings;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (clock[i - 1] < level && clock[i] >= level) {
+            const double fraction = (level - clock[i - 1]) / (clock[i] - clock[i - 1]);
+            crossings.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
+        }
+    }
+    return crossings;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    Options options;
+    try {
+        options = parse_options(argc, argv);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "lane_compare: %s\n%s", error.what(), usage);
+        return 2;
+    }
+
+    edesel::WaveTable table;
+    const std::vector<double>* clock = nullptr;
+    std::vector<const std::vector<double>*> din(16);
+    try {
+        table = edesel::read_wrdata(options.path);
+        clock = &table.column("c2p");
+        for (int k = 0; k < 16; ++k) din[k] = &table.column("din" + std::to_string(k));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "lane_compare: %s\n", error.what());
+        return 2;
+    }
+
+    // sample each word
+    const double threshold = options.vdd / 2;
+    std::vector<int> stream;
+    long words = 0;
+    for (double edge : rising_crossings(table.time, *clock, threshold)) {
+        if (edge < options.start) continue;
+        const double instant = edge + options.delay;
+        if (instant < table.time.front() || instant > table.time.back()) continue;
+        auto bit = [&](int group, int i) {
+            return edesel::value_at(table.time, *din[4 * group + i], instant) > threshold ? 1 : 0;
+        };
+        for (int i = 0; i < 4; ++i) {
+            stream.push_back(bit(0, i));
+            stream.push_back(bit(1, i));
+        }
+        ++words;
+    }
+
+    // one alignment for the whole stream
+    // a search per path or per word would hide a swapped data pair
+    const std::vector<int> pattern = edesel::prbs7_sequence(127);
+    long best_errors = -1;
+    int alignment = 0;
+    for (int offset = 0; offset < 127; ++offset) {
+        long errors = 0;
+        for (std::size_t n = 0; n < stream.size(); ++n) errors += stream[n] != pattern[(n + offset) % 127];
+        if (best_errors < 0 || errors < best_errors) {
+            best_errors = errors;
+            alignment = offset;
+        }
+    }
+
+    const long bits = static_cast<long>(stream.size());
+    std::printf("errors = %ld\n", bits > 0 ? best_errors : 0);
+    std::printf("bits_compared = %ld\n", bits);
+    std::printf("alignment = %d\n", alignment);
+    std::printf("words = %ld\n", words);
+    if (bits < options.min_bits) {
+        std::fprintf(stderr, "lane_compare: %s: only %ld bits compared, at least %ld needed\n", options.path.c_str(),
+                     bits, options.min_bits);
+        return 1;
+    }
+    return 0;
+}

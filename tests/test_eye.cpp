@@ -1,0 +1,333 @@
+#include <unistd.h>
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "eye.hpp"
+#include "eye_wrdata.hpp"
+#include "prbs.hpp"
+
+namespace {
+
+const double ui = 62.5e-12;
+const double ps = 1e-12;
+
+struct Corner {
+    double time, value;
+};
+
+struct Waveform {
+    std::vector<double> time, value;
+};
+
+// samples a piecewise-linear waveform on an uneven grid that also holds every
+// corner, so linear interpolation reproduces it exactly.
+Waveform sample(const std::vector<Corner>& corners) {
+    std::vector<double> times;
+    for (const Corner& c : corners) times.push_back(c.time);
+    const double steps[] = {0.7 * ps, 1.9 * ps, 0.3 * ps, 1.3 * ps};
+    int n = 0;
+    for (double t = corners.front().time; t < corners.back().time; t += steps[n++ % 4]) times.push_back(t);
+    std::sort(times.begin(), times.end());
+
+    Waveform wave;
+    std::size_t segment = 0;
+    for (double t : times) {
+        if (!wave.time.empty() && t <= wave.time.back() + 1e-18) continue;
+        while (segment + 2 < corners.size() && corners[segment + 1].time <= t) ++segment;
+        const Corner& a = corners[segment];
+        const Corner& b = corners[segment + 1];
+        const double fraction = b.time > a.time ? std::clamp((t - a.time) / (b.time - a.time), 0.0, 1.0) : 1.0;
+        wave.time.push_back(t);
+        wave.value.push_back(a.value + fraction * (b.value - a.value));
+    }
+    return wave;
+}
+
+// NRZ of the given bits at +-amplitude around offset. Rising edges start rise_delay
+// after the bit boundary, falling edges at the boundary, plus an optional jitter per bit.
+Waveform nrz(const std::vector<int>& bits, double amplitude, double offset, double rise, double rise_delay,
+             double fall, const std::vector<double>& jitter = {}) {
+    auto level = [&](int bit) { return offset + (bit ? amplitude : -amplitude); };
+    std::vector<Corner> corners{{0.0, level(bits[0])}};
+    for (std::size_t n = 1; n < bits.size(); ++n) {
+        if (bits[n] == bits[n - 1]) continue;
+        const double shift = jitter.empty() ? 0.0 : jitter[n];
+        const double begin = n * ui + shift + (bits[n] ? rise_delay : 0.0);
+        const double length = bits[n] ? rise : fall;
+        corners.push_back({begin, level(bits[n - 1])});
+        corners.push_back({begin + length, level(bits[n])});
+    }
+    corners.push_back({bits.size() * ui, level(bits.back())});
+    return sample(corners);
+}
+
+std::vector<int> prbs_bits(int periods, uint8_t seed = 0x7f) { return edesel::prbs7_sequence(127 * periods, seed); }
+
+edesel::Eye measure(const Waveform& wave, int steps = 256) {
+    return edesel::EyeScan(wave.time, wave.value, ui, 0.0, steps).measure();
+}
+
+// the reference eye: 200 mV, rising edges 20 ps from 4 ps, falling edges 10 ps from 0
+Waveform reference(double offset) { return nrz(prbs_bits(4), 0.1, offset, 20 * ps, 4 * ps, 10 * ps); }
+
+// crossings of the mid level at 14 ps (rising) and 5 ps (falling), flat top from 24 ps to the boundary
+void expect_reference(const edesel::Eye& eye) {
+    check::expect(eye.open, "eye open");
+    check::near(eye.height_mv, 200.0, 0.5, "height");
+    check::near(eye.left_ps, 14.0, 0.3, "left side");
+    check::near(eye.right_ps, 67.5, 0.3, "right side");
+    check::near(eye.width_ui, (67.5 - 14.0) / 62.5, 0.005, "width");
+    check::near(eye.best_ps, (24.0 + 62.5) / 2, 0.5, "best instant");
+}
+
+std::string temporary_directory() {
+    char pattern[] = "/tmp/test_eye_XXXXXX";
+    const char* made = mkdtemp(pattern);
+    check::expect(made != nullptr, "temporary directory");
+    return made;
+}
+
+void write_wrdata(const std::string& path, const Waveform& wave, double common) {
+    std::ofstream file(path);
+    file << " time            v(outp)         v(outn)\n";
+    char line[128];
+    for (std::size_t i = 0; i < wave.time.size(); ++i) {
+        std::snprintf(line, sizeof line, " %.8e  %.8e  %.8e\n", wave.time[i], common + wave.value[i] / 2,
+                      common - wave.value[i] / 2);
+        file << line;
+    }
+}
+
+std::string tool_path() {
+    const auto self = std::filesystem::read_symlink("/proc/self/exe");
+    return (self.parent_path().parent_path() / "bin" / "eye_scan").string();
+}
+
+struct Run {
+    int status;
+    std::string output;
+};
+
+Run run_tool(const std::string& arguments) {
+    const std::string tool = tool_path();
+    check::expect(std::filesystem::exists(tool), "tool built at " + tool);
+    FILE* pipe = popen((tool + " " + arguments + " 2>&1").c_str(), "r");
+    check::expect(pipe != nullptr, "tool started");
+    std::string output;
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
+    const int status = pclose(pipe);
+    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+double printed(const std::string& output, const std::string& key) {
+    const std::size_t at = output.find(key + " = ");
+    check::expect(at != std::string::npos, key + " printed in: " + output);
+    return std::stod(output.substr(at + key.size() + 3));
+}
+
+}  // namespace
+
+CHECK_CASE(known_nrz_eye) { expect_reference(measure(reference(0.0))); }
+
+CHECK_CASE(dc_offset_moves_nothing) {
+    const edesel::Eye plain = measure(reference(0.0));
+    const edesel::Eye shifted = measure(reference(0.35));
+    expect_reference(shifted);
+    check::near(shifted.height_mv, plain.height_mv, 1e-6, "height with offset");
+    check::near(shifted.width_ui, plain.width_ui, 1e-6, "width with offset");
+    check::near(shifted.best_ps, plain.best_ps, 1e-6, "best instant with offset");
+    check::near(shifted.mid_v - plain.mid_v, 0.35, 1e-6, "mid level follows the offset");
+}
+
+CHECK_CASE(edges_swapped_in_time) {
+    // rise and fall times exchanged: crossings at 9 ps (rising) and 10 ps (falling)
+    const edesel::Eye eye = measure(nrz(prbs_bits(4), 0.1, 0.0, 10 * ps, 4 * ps, 20 * ps));
+    check::near(eye.height_mv, 200.0, 0.5, "height");
+    check::near(eye.left_ps, 10.0, 0.3, "left side");
+    check::near(eye.right_ps, 71.5, 0.3, "right side");
+    check::near(eye.width_ui, 61.5 / 62.5, 0.005, "width");
+    check::near(eye.best_ps, (20.0 + 62.5) / 2, 0.5, "best instant");
+}
+
+// two half-UI eyes per UI, the first of +-first, the second of +-second, 6 ps edges
+Waveform two_eyes(double first, double second) {
+    const std::vector<int> a = prbs_bits(3, 0x7f);
+    const std::vector<int> b = prbs_bits(3, 0x15);
+    std::vector<Corner> corners;
+    double previous = 0;
+    for (std::size_t n = 0; n < a.size(); ++n) {
+        const double levels[2] = {a[n] ? first : -first, b[n] ? second : -second};
+        for (int half = 0; half < 2; ++half) {
+            const double begin = n * ui + half * ui / 2;
+            corners.push_back({begin, previous});
+            corners.push_back({begin + 6 * ps, levels[half]});
+            previous = levels[half];
+        }
+    }
+    corners.push_back({a.size() * ui + 6 * ps, previous});
+    return sample(corners);
+}
+
+CHECK_CASE(larger_eye_first) {
+    const Waveform wave = two_eyes(0.1, 0.04);
+    const edesel::EyeScan scan(wave.time, wave.value, ui, 0.0);
+    const edesel::Eye eye = scan.measure();
+    check::near(eye.height_mv, 200.0, 0.5, "height");
+    check::expect(eye.best_ps > 6.0 && eye.best_ps < 31.25, "best instant in the first half");
+    check::near(scan.opening(18.6 * ps, eye.mid_v), 0.2, 5e-4, "opening of the first eye");
+    check::near(scan.opening(49.9 * ps, eye.mid_v), 0.08, 5e-4, "opening of the second eye");
+    check::near(eye.width_ui, 0.5, 0.06, "width");
+}
+
+CHECK_CASE(larger_eye_second) {
+    const Waveform wave = two_eyes(0.04, 0.1);
+    const edesel::EyeScan scan(wave.time, wave.value, ui, 0.0);
+    const edesel::Eye eye = scan.measure();
+    check::near(eye.height_mv, 200.0, 0.5, "height");
+    check::expect(eye.best_ps > 37.25 && eye.best_ps < 62.5, "best instant in the second half");
+    check::near(scan.opening(18.6 * ps, eye.mid_v), 0.08, 5e-4, "opening of the first eye");
+    check::near(scan.opening(49.9 * ps, eye.mid_v), 0.2, 5e-4, "opening of the second eye");
+}
+
+CHECK_CASE(closed_by_jitter) {
+    // 1.4 UIpp of slow sinusoidal jitter spreads the crossings over every phase
+    const std::vector<int> bits = prbs_bits(40);
+    std::vector<double> jitter(bits.size());
+    for (std::size_t n = 0; n < bits.size(); ++n) jitter[n] = 0.7 * ui * std::sin(2 * M_PI * n / 97.3);
+    const edesel::Eye eye = measure(nrz(bits, 0.1, 0.0, 6 * ps, 0.0, 6 * ps, jitter));
+    check::expect(!eye.open, "eye reported closed");
+    check::near(eye.height_mv, 0.0, 0.0, "height");
+    check::near(eye.width_ui, 0.0, 0.0, "width");
+}
+
+CHECK_CASE(flat_line_is_closed) {
+    const Waveform wave = sample({{0.0, 0.3}, {40 * ui, 0.3}});
+    const edesel::Eye eye = measure(wave);
+    check::expect(!eye.open, "eye reported closed");
+    check::near(eye.height_mv, 0.0, 0.0, "height");
+    check::near(eye.width_ui, 0.0, 0.0, "width");
+}
+
+CHECK_CASE(sampling_margin) {
+    edesel::Eye eye;
+    eye.ui_ps = 62.5;
+    eye.left_ps = 14.0;
+    eye.right_ps = 67.5;
+    check::near(edesel::sampling_margin_ps(eye, 30.0), 16.0, 1e-9, "nearer the left side");
+    check::near(edesel::sampling_margin_ps(eye, 60.0), 7.5, 1e-9, "nearer the right side");
+    check::near(edesel::sampling_margin_ps(eye, 2.0), 3.0, 1e-9, "inside, past the end of the UI");
+    check::near(edesel::sampling_margin_ps(eye, 12.0), -2.0, 1e-9, "outside, nearer the left side");
+    check::near(edesel::sampling_margin_ps(eye, 6.0), -1.0, 1e-9, "outside, nearer the right side");
+    check::near(edesel::sampling_margin_ps(eye, 30.0 + 62.5), 16.0, 1e-9, "phase given a UI late");
+}
+
+CHECK_CASE(sampling_margin_of_measured_eye) {
+    const edesel::Eye eye = measure(reference(0.2));
+    check::near(edesel::sampling_margin_ps(eye, 30.0), 16.0, 0.3, "nearer the left side");
+    check::near(edesel::sampling_margin_ps(eye, 60.0), 7.5, 0.3, "nearer the right side");
+}
+
+CHECK_CASE(tool_reads_pair) {
+    const std::string directory = temporary_directory();
+    write_wrdata(directory + "/eye.txt", reference(0.0), 0.45);
+    const Run run = run_tool(directory + "/eye.txt --ui 62.5e-12 --at 45,2 --sample 30");
+    std::filesystem::remove_all(directory);
+    check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
+    check::near(printed(run.output, "eye_height_mv"), 200.0, 0.5, "height printed");
+    check::near(printed(run.output, "eye_width_ui"), 53.5 / 62.5, 0.005, "width printed");
+    check::near(printed(run.output, "eye_best_ps"), 43.25, 0.5, "best instant printed");
+    check::near(printed(run.output, "opening_mv at 45.000 ps"), 200.0, 0.5, "opening on the flat top");
+    check::near(printed(run.output, "opening_mv at 2.000 ps"), 160.0, 0.5, "opening on a falling edge");
+    check::near(printed(run.output, "sampling_margin_ps at 30.000 ps"), 16.0, 0.3, "margin printed");
+}
+
+CHECK_CASE(tool_reads_one_column) {
+    const std::string directory = temporary_directory();
+    const Waveform wave = reference(-0.2);
+    {
+        std::ofstream file(directory + "/single.txt");
+        file << " time            vdiff\n";
+        char line[96];
+        for (std::size_t i = 0; i < wave.time.size(); ++i) {
+            std::snprintf(line, sizeof line, " %.8e  %.8e\n", wave.time[i], wave.value[i]);
+            file << line;
+        }
+    }
+    const Run run = run_tool(directory + "/single.txt --signal 'v(vdiff)' --start 0");
+    std::filesystem::remove_all(directory);
+    check::expect(run.status == 0, "exit status 0: " + run.output);
+    check::near(printed(run.output, "eye_height_mv"), 200.0, 0.5, "height printed");
+    check::near(printed(run.output, "eye_left_ps"), 14.0, 0.3, "left side printed");
+    check::near(printed(run.output, "eye_right_ps"), 67.5, 0.3, "right side printed");
+}
+
+CHECK_CASE(tool_prints_closed_eye) {
+    const std::string directory = temporary_directory();
+    write_wrdata(directory + "/flat.txt", sample({{0.0, 0.0}, {10 * ui, 0.0}}), 0.45);
+    const Run run = run_tool(directory + "/flat.txt");
+    std::filesystem::remove_all(directory);
+    check::expect(run.status == 0, "exit status 0: " + run.output);
+    check::near(printed(run.output, "eye_height_mv"), 0.0, 0.0, "height 0");
+    check::near(printed(run.output, "eye_width_ui"), 0.0, 0.0, "width 0");
+}
+
+void expect_failure(const std::string& name, const std::string& text, const std::string& arguments,
+                    const std::string& message) {
+    const std::string directory = temporary_directory();
+    const std::string path = directory + "/" + name;
+    std::ofstream(path) << text;
+    const Run run = run_tool(path + " " + arguments);
+    std::filesystem::remove_all(directory);
+    check::expect(run.status != 0, name + " must fail: " + run.output);
+    check::expect(contains(run.output, message), name + " message '" + message + "' in: " + run.output);
+}
+
+const std::string good_rows =
+    " 0.0e+00 0.5 0.4\n 1.0e-11 0.5 0.4\n 2.0e-11 0.4 0.5\n 1.0e-10 0.4 0.5\n 2.0e-10 0.5 0.4\n";
+
+CHECK_CASE(garbled_number_fails) {
+    expect_failure("garbled.txt", " time v(outp) v(outn)\n" + good_rows + " 2.1e-10 0.5 0.4x\n", "",
+                   "is not a number");
+}
+
+CHECK_CASE(truncated_row_fails) {
+    expect_failure("truncated.txt", " time v(outp) v(outn)\n" + good_rows + " 2.1e-10 0.5\n", "", "fields");
+}
+
+CHECK_CASE(missing_column_fails) {
+    expect_failure("missing.txt", " time v(outp) v(outm)\n" + good_rows, "", "no column named outn");
+}
+
+CHECK_CASE(time_going_back_fails) {
+    expect_failure("backwards.txt", " time v(outp) v(outn)\n" + good_rows + " 1.5e-10 0.5 0.4\n", "",
+                   "time does not increase");
+}
+
+CHECK_CASE(header_missing_fails) { expect_failure("bare.txt", good_rows, "", "not vector names"); }
+
+CHECK_CASE(empty_file_fails) { expect_failure("empty.txt", "", "", "empty file"); }
+
+CHECK_CASE(missing_file_fails) {
+    const Run run = run_tool("/nonexistent/eye.txt");
+    check::expect(run.status != 0, "missing file must fail");
+    check::expect(contains(run.output, "cannot open"), "message: " + run.output);
+}
+
+CHECK_CASE(record_too_short_fails) {
+    expect_failure("short.txt", " time v(outp) v(outn)\n" + good_rows, "--ui 62.5e-12 --start 1e-10",
+                   "fewer than 2 unit intervals");
+}
+
+int main() { return check::run("eye"); }

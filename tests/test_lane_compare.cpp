@@ -1,0 +1,279 @@
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "prbs.hpp"
+
+namespace {
+
+const double ps = 1e-12;
+const double word_period = 500 * ps;
+const double vdd = 0.7;
+
+// d0, d1, e0 and e1 of one word, each oldest bit first
+struct Word {
+    int group[4][4];
+};
+
+// words as the demuxes deliver them: the data stream runs d0[0], d1[0], d0[1], ...
+// and the edge bits come from an unrelated generator.
+std::vector<Word> prbs_words(int count, int phase) {
+    const std::vector<int> stream = edesel::prbs7_sequence(8 * count + phase);
+    unsigned edge_state = 12345;
+    std::vector<Word> words(count);
+    for (int w = 0; w < count; ++w) {
+        for (int i = 0; i < 4; ++i) {
+            words[w].group[0][i] = stream[phase + 8 * w + 2 * i];
+            words[w].group[1][i] = stream[phase + 8 * w + 2 * i + 1];
+            for (int g = 2; g < 4; ++g) {
+                edge_state = edge_state * 1103515245u + 12345u;
+                words[w].group[g][i] = (edge_state >> 16) & 1;
+            }
+        }
+    }
+    return words;
+}
+
+struct Layout {
+    bool vector_names = true;
+    bool shuffled = false;
+    std::vector<int> drop;
+};
+
+// c2p rises through vdd/2 at 250 ps + n * 500 ps with 20 ps edges. Word n is launched
+// at 30 ps + n * 500 ps with 15 ps edges, so it is centred on that rising edge.
+double clock_at(double t) {
+    const double phase = std::fmod(t, word_period);
+    const double rise = 250 * ps, edge = 20 * ps;
+    auto ramp = [&](double x) { return std::clamp(x / edge + 0.5, 0.0, 1.0); };
+    if (phase < rise - edge) return vdd * (1 - ramp(phase));
+    if (phase < word_period - edge) return vdd * ramp(phase - rise);
+    return vdd * (1 - ramp(phase - word_period));
+}
+
+double data_at(const std::vector<Word>& words, int column, double t) {
+    const double launch = 30 * ps, edge = 15 * ps;
+    const int n = static_cast<int>(std::floor((t - launch) / word_period));
+    auto bit = [&](int w) { return w < 0 ? 0 : words[std::min<std::size_t>(w, words.size() - 1)].group[column / 4][column % 4]; };
+    const double fraction = std::clamp((t - launch - n * word_period) / edge, 0.0, 1.0);
+    return vdd * (bit(n - 1) + fraction * (bit(n) - bit(n - 1)));
+}
+
+std::string write_lane(const std::string& path, const std::vector<Word>& words, const Layout& layout = {}) {
+    std::vector<std::string> names{"c2p"};
+    std::vector<int> sources{-1};
+    for (int k = 0; k < 16; ++k) {
+        if (std::find(layout.drop.begin(), layout.drop.end(), k) != layout.drop.end()) continue;
+        names.push_back("din" + std::to_string(k));
+        sources.push_back(k);
+    }
+    if (layout.shuffled) {
+        std::reverse(names.begin(), names.end());
+        std::reverse(sources.begin(), sources.end());
+        std::swap(names[2], names[9]);
+        std::swap(sources[2], sources[9]);
+    }
+
+    std::ofstream file(path);
+    file << " time";
+    for (const std::string& name : names) file << "  " << (layout.vector_names ? "v(" + name + ")" : name);
+    file << "\n";
+    const double steps[] = {3 * ps, 7 * ps, 4 * ps, 6 * ps};
+    const double end = words.size() * word_period;
+    int n = 0;
+    char field[32];
+    for (double t = 0; t < end; t += steps[n++ % 4]) {
+        std::snprintf(field, sizeof field, " %.8e", t);
+        file << field;
+        for (int source : sources) {
+            std::snprintf(field, sizeof field, "  %.8e", source < 0 ? clock_at(t) : data_at(words, source, t));
+            file << field;
+        }
+        file << "\n";
+    }
+    return path;
+}
+
+struct Run {
+    int status;
+    std::string output;
+};
+
+struct Scratch {
+    std::string directory;
+    Scratch() {
+        char pattern[] = "/tmp/test_lane_compare_XXXXXX";
+        const char* made = mkdtemp(pattern);
+        check::expect(made != nullptr, "temporary directory");
+        directory = made;
+    }
+    ~Scratch() { std::filesystem::remove_all(directory); }
+    std::string file(const std::string& name) const { return directory + "/" + name; }
+};
+
+Run run_tool(const std::string& arguments) {
+    const auto self = std::filesystem::read_symlink("/proc/self/exe");
+    const std::string tool = (self.parent_path().parent_path() / "bin" / "lane_compare").string();
+    check::expect(std::filesystem::exists(tool), "tool built at " + tool);
+    FILE* pipe = popen((tool + " " + arguments + " 2>&1").c_str(), "r");
+    check::expect(pipe != nullptr, "tool started");
+    std::string output;
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
+    const int status = pclose(pipe);
+    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
+}
+
+long printed(const Run& run, const std::string& key) {
+    const std::size_t at = run.output.find(key + " = ");
+    check::expect(at != std::string::npos, key + " printed in: " + run.output);
+    return std::stol(run.output.substr(at + key.size() + 3));
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+Run compare(const std::vector<Word>& words, const std::string& options = "", const Layout& layout = {}) {
+    Scratch scratch;
+    return run_tool(write_lane(scratch.file("lane.txt"), words, layout) + " " + options);
+}
+
+void expect_clean(const Run& run, long bits) {
+    check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
+    check::expect(printed(run, "errors") == 0, "no errors: " + run.output);
+    check::expect(printed(run, "bits_compared") == bits, "bits compared: " + run.output);
+}
+
+}  // namespace
+
+CHECK_CASE(clean_stream) {
+    const Run run = compare(prbs_words(24, 0));
+    expect_clean(run, 192);
+    check::expect(printed(run, "alignment") == 0, "alignment 0: " + run.output);
+}
+
+CHECK_CASE(other_prbs_phase) {
+    const Run run = compare(prbs_words(24, 50));
+    expect_clean(run, 192);
+    check::expect(printed(run, "alignment") == 50, "alignment 50: " + run.output);
+}
+
+CHECK_CASE(plain_names_in_any_order) {
+    Layout layout;
+    layout.vector_names = false;
+    layout.shuffled = true;
+    expect_clean(compare(prbs_words(24, 3), "", layout), 192);
+}
+
+CHECK_CASE(one_injected_error) {
+    std::vector<Word> words = prbs_words(24, 0);
+    words[9].group[1][2] ^= 1;
+    const Run run = compare(words);
+    check::expect(run.status == 0, "exit status 0: " + run.output);
+    check::expect(printed(run, "errors") == 1, "exactly one error: " + run.output);
+}
+
+CHECK_CASE(swapped_data_pair) {
+    std::vector<Word> words = prbs_words(24, 0);
+    for (Word& w : words)
+        for (int i = 0; i < 4; ++i) std::swap(w.group[0][i], w.group[1][i]);
+    const Run run = compare(words);
+    check::expect(printed(run, "errors") >= 30, "many errors: " + run.output);
+}
+
+CHECK_CASE(edge_bits_in_data_position) {
+    std::vector<Word> words = prbs_words(24, 0);
+    for (Word& w : words)
+        for (int i = 0; i < 4; ++i) w.group[1][i] = w.group[2][i];
+    const Run run = compare(words);
+    check::expect(printed(run, "errors") >= 30, "many errors: " + run.output);
+}
+
+CHECK_CASE(settling_words_skipped) {
+    std::vector<Word> words = prbs_words(24, 0);
+    for (int w = 0; w < 3; ++w)
+        for (int i = 0; i < 4; ++i) words[w].group[0][i] = words[w].group[1][i] = i % 2;
+    const Run settled = compare(words, "--start 1.5e-9");
+    expect_clean(settled, 168);
+    const Run unsettled = compare(words);
+    check::expect(printed(unsettled, "errors") > 0, "settling words counted without --start: " + unsettled.output);
+}
+
+CHECK_CASE(delay_moves_the_sample) {
+    // 300 ps after c2p rises, the next word is already held
+    const Run run = compare(prbs_words(24, 0), "--delay 300e-12");
+    check::expect(run.status == 0, "exit status 0: " + run.output);
+    check::expect(printed(run, "errors") == 0, "no errors: " + run.output);
+    check::expect(printed(run, "alignment") == 8, "alignment one word later: " + run.output);
+}
+
+CHECK_CASE(too_few_bits_fails) {
+    const Run run = compare(prbs_words(12, 0));
+    check::expect(run.status != 0, "must fail: " + run.output);
+    check::expect(contains(run.output, "only 96 bits compared, at least 127 needed"), "message: " + run.output);
+}
+
+CHECK_CASE(missing_column_fails) {
+    Layout layout;
+    layout.drop = {9};
+    const Run run = compare(prbs_words(24, 0), "", layout);
+    check::expect(run.status != 0, "must fail: " + run.output);
+    check::expect(contains(run.output, "no column named din9"), "message: " + run.output);
+}
+
+void expect_failure(const std::function<std::string(const std::string&)>& edit, const std::string& message) {
+    Scratch scratch;
+    const std::string path = write_lane(scratch.file("lane.txt"), prbs_words(24, 0));
+    std::ifstream in(path);
+    const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    std::ofstream(path) << edit(text);
+    const Run run = run_tool(path);
+    check::expect(run.status != 0, "must fail: " + run.output);
+    check::expect(contains(run.output, message), "message '" + message + "' in: " + run.output);
+}
+
+CHECK_CASE(truncated_file_fails) {
+    // cut inside the third field of a line so the last row is short
+    expect_failure([](const std::string& text) { return text.substr(0, text.find('\n', text.size() / 2) + 40); },
+                   "fields, header has 18");
+}
+
+CHECK_CASE(garbled_field_fails) {
+    expect_failure(
+        [](const std::string& text) {
+            std::string edited = text;
+            const std::size_t at = edited.find("e-", edited.size() / 3);
+            edited.replace(at, 2, "x-");
+            return edited;
+        },
+        "is not a number");
+}
+
+CHECK_CASE(time_going_back_fails) {
+    expect_failure(
+        [](const std::string& text) {
+            const std::size_t line = text.find('\n', text.size() / 2) + 1;
+            const std::size_t next = text.find('\n', line) + 1;
+            return text + text.substr(line, next - line);
+        },
+        "time does not increase");
+}
+
+CHECK_CASE(header_only_fails) {
+    expect_failure([](const std::string& text) { return text.substr(0, text.find('\n') + 1); }, "0 rows");
+}
+
+CHECK_CASE(missing_file_fails) {
+    const Run run = run_tool("/nonexistent/lane.txt");
+    check::expect(run.status != 0, "must fail");
+    check::expect(contains(run.output, "cannot open"), "message: " + run.output);
+}
+
+int main() { return check::run("lane_compare"); }
