@@ -31,7 +31,7 @@ gray() { echo $(( $1 ^ ($1 >> 1) )); }
 level() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
 
 # far end, PRBS-7 from the fixed seed
-"$bin/prbs_pwl" --bits "$bits" --out far_end.inc
+"$bin/prbs_pwl" --bits "$bits" --output far_end.inc
 
 run_spice() {
     local deck=$1 stop_time=$2
@@ -133,7 +133,7 @@ edge_code=$(( (data_code + 4) % 16 ))
     for slicer in d0 d1 e0 e1; do code_sources "t${slicer}_" 0 6; done
     printf 'xlane padp padn %s %s %s b0 b1 b2 %s %s c2p c2n clk_dp clk_dn vdd 0 rx_lane\n' \
         "$(printf 'ph%d ' $(seq 0 15))" "sd0 sd1 sd2 sd3" "se0 se1 se2 se3" \
-        "$(for s in d0 d1 e0 e1; do printf 't%s_%d ' $s 0 1 2 3 4 5; done)" \
+        "$(for s in d0 d1 e0 e1; do for i in 0 1 2 3 4 5; do printf 't%s_%d ' "$s" "$i"; done; done)" \
         "$(printf 'din%d ' $(seq 0 15))"
     cat <<EOF
 .tran 1p $stop 0 1p
