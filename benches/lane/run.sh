@@ -84,7 +84,7 @@ code_sources() {
     echo "Cload_p clkp 0 {30f*wscale*cscale}"
     echo "Cload_n clkn 0 {30f*wscale*cscale}"
     cat <<EOF
-.tran 1p $sweep_stop 0 1p
+.tran 1p $sweep_stop
 .control
 set wr_singlescale
 set wr_vecnames
@@ -136,7 +136,7 @@ edge_code=$(( (data_code + 4) % 16 ))
         "$(for s in d0 d1 e0 e1; do for i in 0 1 2 3 4 5; do printf 't%s_%d ' "$s" "$i"; done; done)" \
         "$(printf 'din%d ' $(seq 0 15))"
     cat <<EOF
-.tran 1p $stop 0 1p
+.tran 1p $stop
 .control
 set wr_singlescale
 set wr_vecnames
