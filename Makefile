@@ -30,10 +30,10 @@ test: all
 	exit $$status
 
 lane: all
-	bash benches/lane/local.sh $(CORNER) $(WSCALE)
+	STANDINS="$(STANDINS)" bash benches/lane/local.sh $(CORNER) $(WSCALE)
 
 lane-standins: all
-	bash benches/lane/local.sh $(CORNER) $(WSCALE) standins
+	STANDINS="rx_term ctle_stage slicer phase_mux16 retime_ff clkdiv4 demux14" bash benches/lane/local.sh $(CORNER) $(WSCALE)
 
 check: all
 	$(MAKE) test

@@ -1,23 +1,24 @@
 #!/bin/bash
 # runs the lane bench outside signoff, with the header and cells that signoff would hand it
-# usage: benches/lane/local.sh CORNER [WSCALE] [standins]
+# usage: benches/lane/local.sh CORNER [WSCALE]; STANDINS lists cells taken from benches/standins
 set -euo pipefail
 corner=${1:?corner}
 wscale=${2:-1.0}
 root=$(pwd)
-dir=$root/build/lane/${corner}_w${wscale}${3:+_$3}
+standins=${STANDINS:-}
+dir=$root/build/lane/${corner}_w${wscale}${standins:+_standins}
 rm -rf "$dir"
 mkdir -p "$dir"
 
 "$root/benches/header.sh" "$corner" "$wscale" > "$dir/header.spice"
-if [ "${3:-}" = standins ]; then
-    cp "$root/benches/standins/standins.sp" "$dir/cells.spice"
-else
-    for cell in rx_term ctle_stage slicer phase_mux16 retime_ff clkdiv4 demux14; do
+for cell in rx_term ctle_stage slicer phase_mux16 retime_ff clkdiv4 demux14; do
+    if [[ " $standins " == *" $cell "* ]]; then
+        cat "$root/benches/standins/$cell.sp"
+    else
         cat "$root/circuits/$cell.sp"
-        echo
-    done > "$dir/cells.spice"
-fi
+    fi
+    echo
+done > "$dir/cells.spice"
 printf 'osdi %s\nset num_threads=1\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$dir/.spiceinit"
 
 vdd=$(awk '/^\.param vdd=/ {sub(/.*=/, ""); print}' "$dir/header.spice")
