@@ -9,5 +9,5 @@ frontend-linearity:
 frontend-eye:
 	benches/ctle/frontend_eye.sh $(CORNER) $(WSCALE)
 
-frontend-return-loss:
-	benches/ctle/run_deck.sh benches/return_loss/return_loss.sp $(CORNER) $(WSCALE)
+frontend-return-loss: build/bin/return_loss
+	bash benches/return_loss/local.sh $(CORNER) $(WSCALE)

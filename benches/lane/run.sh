@@ -21,7 +21,8 @@ boost=${LANE_BOOST:-$(cat "$root/benches/lane/boost_code")}
 bits=${LANE_BITS:-208}
 settle=${LANE_SETTLE:-2.5e-9}
 stop=${LANE_STOP:-13.5e-9}
-sweep_stop=8e-9
+sweep_stop=6e-9
+mux_stop=1.2e-9
 sweep_settle=1.5e-9
 aperture_ps=${LANE_APERTURE_PS:-$(cat "$root/benches/lane/aperture_ps")}
 
@@ -47,8 +48,11 @@ run_spice() {
     fi
 }
 
+# the phase muxes' dynamic flops float at DC, so every node gets 10 Gohm to ground; gear
+# integration avoids the stall of the trapezoidal rule at the far end's PWL corners
 common() {
     cat <<EOF
+.option rshunt=1e10 method=gear
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/circuits/rx_frontend.sp
@@ -65,11 +69,10 @@ code_sources() {
     done
 }
 
-# short sweep: CTLE eye through the channel, and the data mux edge for code 0
+# short sweep, part one: the CTLE eye through the channel, and the pad level at the start
 {
-    echo "lane code sweep"
+    echo "lane code sweep, front end"
     common
-    echo ".include $root/benches/phases.sp"
     echo "Vdd vdd 0 {vdd}"
     echo "xfar farp farn far_end"
     echo "xchannel farp farn padp padn board_channel"
@@ -77,31 +80,54 @@ code_sources() {
     echo "Cw_ctlep ctlep 0 {12f*wscale*cscale}"
     echo "Cw_ctlen ctlen 0 {12f*wscale*cscale}"
     code_sources b "$boost" 3
-    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16"
-    for k in $(seq 0 15); do echo "Cw_ph$k ph$k 0 {14f*wscale*cscale}"; done
-    code_sources s 0 4
-    echo "xmux $(printf 'ph%d ' $(seq 0 15))s0 s1 s2 s3 clkp clkn vdd 0 phase_mux16"
-    echo "Cload_p clkp 0 {30f*wscale*cscale}"
-    echo "Cload_n clkn 0 {30f*wscale*cscale}"
     cat <<EOF
 .tran 1p $sweep_stop
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran clk_edge when v(clkp)=$half_vdd rise=20
-print clk_edge
+meas tran pad_start find v(padp) at=0
+print pad_start
 wrdata sweep_ctle.txt v(ctlep) v(ctlen)
 let reached_time = time[length(time) - 1]
 echo "reached_time = \$&reached_time"
 .endc
 .end
 EOF
-} > sweep.sp
-run_spice sweep.sp "$sweep_stop"
+} > sweep_front.sp
+run_spice sweep_front.sp "$sweep_stop"
 
-clk_edge=$(awk '/^clk_edge/ {print $3}' sweep.log | tail -n 1)
-[ -n "$clk_edge" ] || { echo "lane: no data-clock edge in sweep.log" >&2; exit 1; }
+# part two: the data mux alone at code 0, for the time of its clock edge
+{
+    echo "lane code sweep, data mux"
+    common
+    echo ".include $root/benches/phases.sp"
+    echo "Vdd vdd 0 {vdd}"
+    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16"
+    for k in $(seq 0 15); do echo "Cw_ph$k ph$k 0 {12f*wscale*cscale}"; done
+    code_sources s 0 4
+    echo "xmux $(printf 'ph%d ' $(seq 0 15))s0 s1 s2 s3 clkp clkn vdd 0 phase_mux16"
+    echo "Cload_p clkp 0 {14f*wscale*cscale}"
+    echo "Cload_n clkn 0 {14f*wscale*cscale}"
+    cat <<EOF
+.tran 1p $mux_stop
+.control
+run
+meas tran clk_edge when v(clkp)=$half_vdd rise=6
+print clk_edge
+let reached_time = time[length(time) - 1]
+echo "reached_time = \$&reached_time"
+.endc
+.end
+EOF
+} > sweep_mux.sp
+run_spice sweep_mux.sp "$mux_stop"
+
+pad_start=$(awk '/^pad_start/ {print $3}' sweep_front.log | tail -n 1)
+[ -n "$pad_start" ] || { echo "lane: no pad level in sweep_front.log" >&2; exit 1; }
+
+clk_edge=$(awk '/^clk_edge/ {print $3}' sweep_mux.log | tail -n 1)
+[ -n "$clk_edge" ] || { echo "lane: no data-clock edge in sweep_mux.log" >&2; exit 1; }
 
 # sampling instant of code k, folded into the unit interval of the eye scan
 phases=""
@@ -117,7 +143,9 @@ data_code=$(awk '/^opening_mv at / { v[c++] = $NF }
     || { echo "lane: the eye scan gave fewer than 16 openings" >&2; exit 1; }
 edge_code=$(( (data_code + 4) % 16 ))
 
-# whole lane
+# whole lane, started from the pad level of the front end's operating point, because the
+# dividers and dynamic flops give the lane no operating point of its own and the board's
+# coupling capacitors would otherwise take microseconds to charge
 {
     echo "lane prbs7"
     common
@@ -136,7 +164,8 @@ edge_code=$(( (data_code + 4) % 16 ))
         "$(for s in d0 d1 e0 e1; do for i in 0 1 2 3 4 5; do printf 't%s_%d ' "$s" "$i"; done; done)" \
         "$(printf 'din%d ' $(seq 0 15))"
     cat <<EOF
-.tran 1p $stop
+.ic v(padp)=$pad_start v(padn)=$pad_start
+.tran 1p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -70,6 +70,6 @@ Linearity is taken from the DC transfer, as the output where the gain has fallen
 | `make frontend-ac` | `frontend_ac.sp` | gain, peak, boost at 8 GHz, output common mode and current per code |
 | `make frontend-linearity` | `frontend_linearity.sp` | output at 1 dB compression per code, `linear_output_mvppd` |
 | `make frontend-eye` | `frontend_eye.sh` | eye per code, `best_code`, `ctle_eye_height_mv`, `ctle_eye_width_ui` |
-| `make frontend-return-loss` | `../return_loss/return_loss.sp` | SDD11 per code, `worst_db` |
+| `make frontend-return-loss` | `../return_loss/run.sh` | SDD11 per code, `worst_db` |
 
 Each target takes `CORNER` and `WSCALE` and writes into `build/frontend/`. The decks can also be run by signoff, which supplies the header and the cells. The eye bench runs one ngspice process for all eight codes with gear integration, because the trapezoidal rule stalls behind the channel's delay line. `tests/test_frontend_eye.sh` checks the code choice and the run checks of the eye table.
