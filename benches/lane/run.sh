@@ -86,6 +86,7 @@ code_sources() {
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 meas tran pad_start find v(padp) at=0
 print pad_start
 wrdata sweep_ctle.txt v(ctlep) v(ctlen)
@@ -113,6 +114,7 @@ run_spice sweep_front.sp "$sweep_stop"
 .tran 1p $mux_stop
 .control
 run
+rusage all
 meas tran clk_edge when v(clkp)=$half_vdd rise=6
 print clk_edge
 let reached_time = time[length(time) - 1]
@@ -170,6 +172,7 @@ edge_code=$(( (data_code + 4) % 16 ))
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 meas tran supply_current avg i(vdd) from=$settle to=$stop
 meas tran pad_p avg v(padp) from=$settle to=$stop
 meas tran pad_n avg v(padn) from=$settle to=$stop

@@ -1,0 +1,29 @@
+#include <fstream>
+#include <iostream>
+
+#include "trim_summary.hpp"
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::cerr << "usage: slicer_trim_summary TRIM_LOG\n";
+        return 2;
+    }
+    std::ifstream in(argv[1]);
+    if (!in) {
+        std::cerr << "slicer_trim_summary: cannot read " << argv[1] << "\n";
+        return 1;
+    }
+    try {
+        auto s = slicer::summarize(slicer::read_flips(in));
+        std::cout << "codes " << s.codes << "\n"
+                  << "offset_at_min_code_mv " << s.negative_end_mv << "\n"
+                  << "offset_at_max_code_mv " << s.positive_end_mv << "\n"
+                  << "range_mv " << s.range_mv << "\n"
+                  << "largest_step_mv " << s.largest_step_mv << "\n"
+                  << "monotonic " << (s.monotonic ? "yes" : "no") << "\n";
+    } catch (const std::exception& e) {
+        std::cerr << "slicer_trim_summary: " << argv[1] << ": " << e.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

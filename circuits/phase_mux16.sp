@@ -1,0 +1,372 @@
+* phase_mux16: 16:1 phase select with a synchronised one-hot select and matched and-or trees
+
+.subckt phase_mux16_flop d clk q vdd vss
+
+* input stage, x = not d while clk is low
+Np1 x1 d vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, the flop is clocked continuously
+Np2 x clk x1 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn1 x d vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+
+* precharged stage, y evaluates to d on the rising edge
+Np3 y clk vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ precharge has the whole low half
+Nn2 y x x2 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn3 x2 clk vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+
+* output stage, q = not d after the rising edge, held while clk is low
+Np4 q y vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, light local load
+Nn4 q y x3 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn5 x3 clk vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+
+* local nets
+Cx1 x1 vss {0.15f*wscale*cscale}
+Cx x vss {0.15f*wscale*cscale}
+Cy y vss {0.15f*wscale*cscale}
+Cx2 x2 vss {0.15f*wscale*cscale}
+Cx3 x3 vss {0.15f*wscale*cscale}
+Cq q vss {0.15f*wscale*cscale}
+.ends phase_mux16_flop
+
+* one select line: its synchroniser, its enables and its two first-level gates
+.subckt phase_mux16_line lob hib ph phb np nn vdd vss
+
+* first flop with the final decode gate in its input stage, x = lo and hi while phb is low
+Np11 x7 lob vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, samples a static select
+Np12 x8 hib x7 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Np13 x phb x8 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn11 x lob vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn12 x hib vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Np14 y phb vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ precharge has the whole low half
+Nn13 y x x9 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn14 x9 phb vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Np15 q1 y vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, light local load
+Nn15 q1 y x10 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn16 x10 phb vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+
+* two more flops on the rising edge of phb, so every output changes while ph is low
+xf2 q1 phb q2b vdd vss phase_mux16_flop
+xf3 q2b phb q3 vdd vss phase_mux16_flop
+
+* Enable = q2 or q3, on after two edges and off after three. A new line is therefore on a period
+* before the old one goes off, and the output is the or of two adjacent phases for that period.
+Np1 q3b q3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static between steps
+Nn1 q3b q3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Np2 en q2b vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, one gate load
+Np3 en q3b vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn2 en q2b x1 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn3 x1 q3b vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+
+* The clkn gate passes phb, so its enable may change only while phb is low. A clocked nand,
+* transparent while ph is high, repeats the enable then and holds it through the high half of phb.
+* Its inputs move a flop delay after phb rises, when ph has already fallen and the gate is opaque.
+Np4 x2 phb vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ clock device away from the held node
+Np5 enl q2b x2 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, drives one gate
+Np6 enl q3b x2 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn4 enl q2b x3 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn5 x3 q3b x4 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn6 x4 ph vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ clock device away from the held node
+
+* first level of the and-or trees, the phase on the device next to the output
+Np7 np ph vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ sets the falling edge, matched with p9
+Np8 np en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as p7
+Nn7 np ph x5 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ stack of two, drives one tree input
+Nn8 x5 en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as n7
+Np9 nn phb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ matched with p7
+Np10 nn enl vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ matched with p8
+Nn9 nn phb x6 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ matched with n7
+Nn10 x6 enl vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ matched with n8
+
+* local nets
+Cx7 x7 vss {0.15f*wscale*cscale}
+Cx8 x8 vss {0.15f*wscale*cscale}
+Cx x vss {0.15f*wscale*cscale}
+Cy y vss {0.15f*wscale*cscale}
+Cx9 x9 vss {0.15f*wscale*cscale}
+Cx10 x10 vss {0.15f*wscale*cscale}
+Cq1 q1 vss {0.15f*wscale*cscale}
+Cq2b q2b vss {0.15f*wscale*cscale}
+Cq3 q3 vss {0.15f*wscale*cscale}
+Cq3b q3b vss {0.15f*wscale*cscale}
+Cen en vss {0.15f*wscale*cscale}
+Cx1 x1 vss {0.15f*wscale*cscale}
+Cx2 x2 vss {0.15f*wscale*cscale}
+Cx3 x3 vss {0.15f*wscale*cscale}
+Cx4 x4 vss {0.15f*wscale*cscale}
+Cenl enl vss {0.15f*wscale*cscale}
+Cx5 x5 vss {0.15f*wscale*cscale}
+Cx6 x6 vss {0.15f*wscale*cscale}
+.ends phase_mux16_line
+
+* and-or tree of one output with its buffer
+.subckt phase_mux16_tree l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 clk vdd vss
+
+* nand2 pairs, high while either selected phase is high
+Npa0a a0 l0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Npa0b a0 l1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Nna0a a0 l0 a0x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna0b a0x l1 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna0c a0 l1 a0y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna0d a0y l0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Npa1a a1 l2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Npa1b a1 l3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Nna1a a1 l2 a1x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna1b a1x l3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna1c a1 l3 a1y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna1d a1y l2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Npa2a a2 l4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Npa2b a2 l5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Nna2a a2 l4 a2x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna2b a2x l5 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna2c a2 l5 a2y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna2d a2y l4 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Npa3a a3 l6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Npa3b a3 l7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Nna3a a3 l6 a3x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna3b a3x l7 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna3c a3 l7 a3y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna3d a3y l6 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Npa4a a4 l8 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Npa4b a4 l9 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Nna4a a4 l8 a4x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna4b a4x l9 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna4c a4 l9 a4y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna4d a4y l8 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Npa5a a5 l10 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Npa5b a5 l11 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Nna5a a5 l10 a5x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna5b a5x l11 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna5c a5 l11 a5y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna5d a5y l10 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Npa6a a6 l12 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Npa6b a6 l13 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Nna6a a6 l12 a6x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna6b a6x l13 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna6c a6 l13 a6y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna6d a6y l12 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Npa7a a7 l14 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Npa7b a7 l15 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
+Nna7a a7 l14 a7x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna7b a7x l15 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna7c a7 l15 a7y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Nna7d a7y l14 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+
+* nor2 of pairs, low while a selected phase is high
+Npb0a b0x a0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb0b b0 a1 b0x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb0c b0y a1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb0d b0 a0 b0y vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnb0a b0 a0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+Nnb0b b0 a1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+Npb1a b1x a2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb1b b1 a3 b1x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb1c b1y a3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb1d b1 a2 b1y vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnb1a b1 a2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+Nnb1b b1 a3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+Npb2a b2x a4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb2b b2 a5 b2x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb2c b2y a5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb2d b2 a4 b2y vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnb2a b2 a4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+Nnb2b b2 a5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+Npb3a b3x a6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb3b b3 a7 b3x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb3c b3y a7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npb3d b3 a6 b3y vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnb3a b3 a6 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+Nnb3b b3 a7 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+
+* nand2 of quads
+Npc0a c0 b0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls up
+Npc0b c0 b1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls up
+Nnc0a c0 b0 c0x vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnc0b c0x b1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnc0c c0 b1 c0y vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnc0d c0y b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npc1a c1 b2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls up
+Npc1b c1 b3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls up
+Nnc1a c1 b2 c1x vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnc1b c1x b3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnc1c c1 b3 c1y vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Nnc1d c1y b2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+
+* final nor2 and buffer for two slicers, the retimers, clkdiv4 and 6 fF of wire, about 12 fF
+Npda dx c0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
+Npdb d c1 dx vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
+Npdc dy c1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
+Npdd d c0 dy vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
+Nnda d c0 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls down
+Nndb d c1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls down
+Np60 clk d vdd vdd pmos_lvt l=20n nfin=10 asej=9.180e-15 adej=9.180e-15 psej=6.080e-07 pdej=6.080e-07 $ drives 12 fF with edges near 10 ps
+Nn60 clk d vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ drives 12 fF with edges near 10 ps
+
+* local nets
+Ca0 a0 vss {0.15f*wscale*cscale}
+Ca0x a0x vss {0.15f*wscale*cscale}
+Ca0y a0y vss {0.15f*wscale*cscale}
+Ca1 a1 vss {0.15f*wscale*cscale}
+Ca1x a1x vss {0.15f*wscale*cscale}
+Ca1y a1y vss {0.15f*wscale*cscale}
+Ca2 a2 vss {0.15f*wscale*cscale}
+Ca2x a2x vss {0.15f*wscale*cscale}
+Ca2y a2y vss {0.15f*wscale*cscale}
+Ca3 a3 vss {0.15f*wscale*cscale}
+Ca3x a3x vss {0.15f*wscale*cscale}
+Ca3y a3y vss {0.15f*wscale*cscale}
+Ca4 a4 vss {0.15f*wscale*cscale}
+Ca4x a4x vss {0.15f*wscale*cscale}
+Ca4y a4y vss {0.15f*wscale*cscale}
+Ca5 a5 vss {0.15f*wscale*cscale}
+Ca5x a5x vss {0.15f*wscale*cscale}
+Ca5y a5y vss {0.15f*wscale*cscale}
+Ca6 a6 vss {0.15f*wscale*cscale}
+Ca6x a6x vss {0.15f*wscale*cscale}
+Ca6y a6y vss {0.15f*wscale*cscale}
+Ca7 a7 vss {0.15f*wscale*cscale}
+Ca7x a7x vss {0.15f*wscale*cscale}
+Ca7y a7y vss {0.15f*wscale*cscale}
+Cb0 b0 vss {0.15f*wscale*cscale}
+Cb0x b0x vss {0.15f*wscale*cscale}
+Cb0y b0y vss {0.15f*wscale*cscale}
+Cb1 b1 vss {0.15f*wscale*cscale}
+Cb1x b1x vss {0.15f*wscale*cscale}
+Cb1y b1y vss {0.15f*wscale*cscale}
+Cb2 b2 vss {0.15f*wscale*cscale}
+Cb2x b2x vss {0.15f*wscale*cscale}
+Cb2y b2y vss {0.15f*wscale*cscale}
+Cb3 b3 vss {0.15f*wscale*cscale}
+Cb3x b3x vss {0.15f*wscale*cscale}
+Cb3y b3y vss {0.15f*wscale*cscale}
+Cc0 c0 vss {0.15f*wscale*cscale}
+Cc0x c0x vss {0.15f*wscale*cscale}
+Cc0y c0y vss {0.15f*wscale*cscale}
+Cc1 c1 vss {0.15f*wscale*cscale}
+Cc1x c1x vss {0.15f*wscale*cscale}
+Cc1y c1y vss {0.15f*wscale*cscale}
+Cd d vss {0.15f*wscale*cscale}
+Cdx dx vss {0.15f*wscale*cscale}
+Cdy dy vss {0.15f*wscale*cscale}
+.ends phase_mux16_tree
+
+.subckt phase_mux16 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 s0 s1 s2 s3 clkp clkn vdd vss
+
+* select complements
+Np0 sb0 s0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nn0 sb0 s0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Np1 sb1 s1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nn1 sb1 s1 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Np2 sb2 s2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nn2 sb2 s2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Np3 sb3 s3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nn3 sb3 s3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+
+* predecode of s1 s0 and of s3 s2, active low
+Nplo0a lob0 sb1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nplo0b lob0 sb0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnlo0a lob0 sb1 lob0x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnlo0b lob0x sb0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nplo1a lob1 sb1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nplo1b lob1 s0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnlo1a lob1 sb1 lob1x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnlo1b lob1x s0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nplo2a lob2 s1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nplo2b lob2 sb0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnlo2a lob2 s1 lob2x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnlo2b lob2x sb0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nplo3a lob3 s1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nplo3b lob3 s0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnlo3a lob3 s1 lob3x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnlo3b lob3x s0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nphi0a hib0 sb3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nphi0b hib0 sb2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnhi0a hib0 sb3 hib0x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnhi0b hib0x sb2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nphi1a hib1 sb3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nphi1b hib1 s2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnhi1a hib1 sb3 hib1x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnhi1b hib1x s2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nphi2a hib2 s3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nphi2b hib2 sb2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnhi2a hib2 s3 hib2x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnhi2b hib2x sb2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nphi3a hib3 s3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nphi3b hib3 s2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnhi3a hib3 s3 hib3x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Nnhi3b hib3x s2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+
+* lines, line j decodes the gray code of j and gates ph(j) onto clkp and ph(j+8) onto clkn
+xline0 lob0 hib0 ph0 ph8 np0 nn0 vdd vss phase_mux16_line
+xline1 lob1 hib0 ph1 ph9 np1 nn1 vdd vss phase_mux16_line
+xline2 lob3 hib0 ph2 ph10 np2 nn2 vdd vss phase_mux16_line
+xline3 lob2 hib0 ph3 ph11 np3 nn3 vdd vss phase_mux16_line
+xline4 lob2 hib1 ph4 ph12 np4 nn4 vdd vss phase_mux16_line
+xline5 lob3 hib1 ph5 ph13 np5 nn5 vdd vss phase_mux16_line
+xline6 lob1 hib1 ph6 ph14 np6 nn6 vdd vss phase_mux16_line
+xline7 lob0 hib1 ph7 ph15 np7 nn7 vdd vss phase_mux16_line
+xline8 lob0 hib3 ph8 ph0 np8 nn8 vdd vss phase_mux16_line
+xline9 lob1 hib3 ph9 ph1 np9 nn9 vdd vss phase_mux16_line
+xline10 lob3 hib3 ph10 ph2 np10 nn10 vdd vss phase_mux16_line
+xline11 lob2 hib3 ph11 ph3 np11 nn11 vdd vss phase_mux16_line
+xline12 lob2 hib2 ph12 ph4 np12 nn12 vdd vss phase_mux16_line
+xline13 lob3 hib2 ph13 ph5 np13 nn13 vdd vss phase_mux16_line
+xline14 lob1 hib2 ph14 ph6 np14 nn14 vdd vss phase_mux16_line
+xline15 lob0 hib2 ph15 ph7 np15 nn15 vdd vss phase_mux16_line
+
+* Each series stack of the trees is split into two halves with the inputs in opposite order, so
+* every line sees the same delay and every step is one phase.
+xtreep np0 np1 np2 np3 np4 np5 np6 np7 np8 np9 np10 np11 np12 np13 np14 np15 clkp vdd vss phase_mux16_tree
+xtreen nn0 nn1 nn2 nn3 nn4 nn5 nn6 nn7 nn8 nn9 nn10 nn11 nn12 nn13 nn14 nn15 clkn vdd vss phase_mux16_tree
+
+* local nets
+Clob0 lob0 vss {0.15f*wscale*cscale}
+Clob0x lob0x vss {0.15f*wscale*cscale}
+Clob1 lob1 vss {0.15f*wscale*cscale}
+Clob1x lob1x vss {0.15f*wscale*cscale}
+Clob2 lob2 vss {0.15f*wscale*cscale}
+Clob2x lob2x vss {0.15f*wscale*cscale}
+Clob3 lob3 vss {0.15f*wscale*cscale}
+Clob3x lob3x vss {0.15f*wscale*cscale}
+Chib0 hib0 vss {0.15f*wscale*cscale}
+Chib0x hib0x vss {0.15f*wscale*cscale}
+Chib1 hib1 vss {0.15f*wscale*cscale}
+Chib1x hib1x vss {0.15f*wscale*cscale}
+Chib2 hib2 vss {0.15f*wscale*cscale}
+Chib2x hib2x vss {0.15f*wscale*cscale}
+Chib3 hib3 vss {0.15f*wscale*cscale}
+Chib3x hib3x vss {0.15f*wscale*cscale}
+Cnp0 np0 vss {0.15f*wscale*cscale}
+Cnn0 nn0 vss {0.15f*wscale*cscale}
+Cnp1 np1 vss {0.15f*wscale*cscale}
+Cnn1 nn1 vss {0.15f*wscale*cscale}
+Cnp2 np2 vss {0.15f*wscale*cscale}
+Cnn2 nn2 vss {0.15f*wscale*cscale}
+Cnp3 np3 vss {0.15f*wscale*cscale}
+Cnn3 nn3 vss {0.15f*wscale*cscale}
+Cnp4 np4 vss {0.15f*wscale*cscale}
+Cnn4 nn4 vss {0.15f*wscale*cscale}
+Cnp5 np5 vss {0.15f*wscale*cscale}
+Cnn5 nn5 vss {0.15f*wscale*cscale}
+Cnp6 np6 vss {0.15f*wscale*cscale}
+Cnn6 nn6 vss {0.15f*wscale*cscale}
+Cnp7 np7 vss {0.15f*wscale*cscale}
+Cnn7 nn7 vss {0.15f*wscale*cscale}
+Cnp8 np8 vss {0.15f*wscale*cscale}
+Cnn8 nn8 vss {0.15f*wscale*cscale}
+Cnp9 np9 vss {0.15f*wscale*cscale}
+Cnn9 nn9 vss {0.15f*wscale*cscale}
+Cnp10 np10 vss {0.15f*wscale*cscale}
+Cnn10 nn10 vss {0.15f*wscale*cscale}
+Cnp11 np11 vss {0.15f*wscale*cscale}
+Cnn11 nn11 vss {0.15f*wscale*cscale}
+Cnp12 np12 vss {0.15f*wscale*cscale}
+Cnn12 nn12 vss {0.15f*wscale*cscale}
+Cnp13 np13 vss {0.15f*wscale*cscale}
+Cnn13 nn13 vss {0.15f*wscale*cscale}
+Cnp14 np14 vss {0.15f*wscale*cscale}
+Cnn14 nn14 vss {0.15f*wscale*cscale}
+Cnp15 np15 vss {0.15f*wscale*cscale}
+Cnn15 nn15 vss {0.15f*wscale*cscale}
+Csb0 sb0 vss {0.15f*wscale*cscale}
+Csb1 sb1 vss {0.15f*wscale*cscale}
+Csb2 sb2 vss {0.15f*wscale*cscale}
+Csb3 sb3 vss {0.15f*wscale*cscale}
+.ends phase_mux16

@@ -1,0 +1,299 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace clock_scan {
+
+struct Table {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+};
+
+struct Edge {
+    double time;
+    bool rising;
+};
+
+struct Options {
+    double threshold = 0;
+    double period = 125e-12;
+    double settle = 500e-12;
+    double start = 0;
+    double short_pulse = 40e-12;
+};
+
+struct Result {
+    double max_step = 0;
+    double min_step = 0;
+    int steps = 0;
+    int misordered_steps = 0;
+    double settle_spread = 0;
+    int runt_pulses = 0;
+    int missing_pulses = 0;
+    double duty_worst = 50;
+    double period_min = 0;
+    double period_max = 0;
+};
+
+// header of names, then rows of numbers with one column each
+inline Table read_table(std::istream& in, const std::string& what) {
+    Table table;
+    std::string line;
+    if (!std::getline(in, line)) throw std::runtime_error(what + ": empty file");
+    std::istringstream header(line);
+    for (std::string name; header >> name;) table.names.push_back(name);
+    if (table.names.size() < 2) throw std::runtime_error(what + ": header has fewer than two names");
+    for (const auto& name : table.names) {
+        char* end = nullptr;
+        std::strtod(name.c_str(), &end);
+        if (end && *end == '\0') throw std::runtime_error(what + ": first line is numbers, not names");
+    }
+    table.columns.assign(table.names.size(), {});
+
+    int number = 1;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::istringstream row(line);
+        std::vector<double> values;
+        for (std::string field; row >> field;) {
+            char* end = nullptr;
+            double value = std::strtod(field.c_str(), &end);
+            if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
+                throw std::runtime_error(what + ": line " + std::to_string(number) + ": bad number '" + field + "'");
+            values.push_back(value);
+        }
+        if (values.size() != table.names.size())
+            throw std::runtime_error(what + ": line " + std::to_string(number) + ": " + std::to_string(values.size()) +
+                                     " columns, header has " + std::to_string(table.names.size()));
+        if (!table.columns[0].empty() && values[0] < table.columns[0].back())
+            throw std::runtime_error(what + ": line " + std::to_string(number) + ": time goes backwards");
+        for (size_t i = 0; i < values.size(); ++i) table.columns[i].push_back(values[i]);
+    }
+    if (table.columns[0].size() < 2) throw std::runtime_error(what + ": fewer than two rows of data");
+    return table;
+}
+
+inline Table read_file(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path + ": cannot open");
+    return read_table(in, path);
+}
+
+// accepts a bare name or an ngspice vector name, clkp or v(clkp)
+inline const std::vector<double>& column(const Table& table, const std::string& name) {
+    for (size_t i = 0; i < table.names.size(); ++i) {
+        std::string n = table.names[i];
+        if (n.size() > 3 && (n.compare(0, 2, "v(") == 0 || n.compare(0, 2, "V(") == 0) && n.back() == ')')
+            n = n.substr(2, n.size() - 3);
+        if (n == name) return table.columns[i];
+    }
+    throw std::runtime_error("no column named " + name);
+}
+
+inline std::vector<Edge> crossings(const std::vector<double>& time, const std::vector<double>& value, double threshold) {
+    std::vector<Edge> edges;
+    for (size_t i = 1; i < time.size(); ++i) {
+        bool was_high = value[i - 1] > threshold;
+        bool is_high = value[i] > threshold;
+        if (was_high == is_high) continue;
+        double fraction = (threshold - value[i - 1]) / (value[i] - value[i - 1]);
+        edges.push_back({time[i - 1] + fraction * (time[i] - time[i - 1]), is_high});
+    }
+    return edges;
+}
+
+inline double fold(double delta, double period) {
+    double folded = std::fmod(delta, period);
+    if (folded > period / 2) folded -= period;
+    if (folded <= -period / 2) folded += period;
+    return folded;
+}
+
+inline int gray_to_binary(int gray) {
+    int binary = 0;
+    for (; gray; gray >>= 1) binary ^= gray;
+    return binary;
+}
+
+struct Segment {
+    double begin;
+    double end;
+    int code;
+};
+
+// segments of constant code, each ending at the next select edge
+inline std::vector<Segment> segments(const Table& table, double threshold) {
+    const auto& time = table.columns[0];
+    const std::vector<double>* bits[4] = {&column(table, "s0"), &column(table, "s1"), &column(table, "s2"),
+                                          &column(table, "s3")};
+    std::vector<Edge> changes;
+    for (auto* bit : bits) {
+        auto edges = crossings(time, *bit, threshold);
+        changes.insert(changes.end(), edges.begin(), edges.end());
+    }
+    std::sort(changes.begin(), changes.end(), [](const Edge& a, const Edge& b) { return a.time < b.time; });
+
+    auto code_at = [&](double t) {
+        size_t i = std::lower_bound(time.begin(), time.end(), t) - time.begin();
+        if (i >= time.size()) i = time.size() - 1;
+        int gray = 0;
+        for (int b = 0; b < 4; ++b)
+            if ((*bits[b])[i] > threshold) gray |= 1 << b;
+        return gray_to_binary(gray);
+    };
+
+    std::vector<Segment> result;
+    double begin = time.front();
+    for (const auto& change : changes) {
+        result.push_back({begin, change.time, 0});
+        begin = change.time;
+    }
+    result.push_back({begin, time.back(), 0});
+    for (auto& segment : result) segment.code = code_at(0.5 * (segment.begin + segment.end));
+    return result;
+}
+
+inline Result scan(const Table& table, const Options& options) {
+    const double period = options.period;
+    const auto& time = table.columns[0];
+    auto clkp = crossings(time, column(table, "clkp"), options.threshold);
+    auto clkn = crossings(time, column(table, "clkn"), options.threshold);
+    auto parts = segments(table, options.threshold);
+    Result result;
+
+    // runt and missing pulses and the extreme periods after the start
+    result.period_min = std::numeric_limits<double>::infinity();
+    for (const auto* edges : {&clkp, &clkn}) {
+        double last = -1, last_rise = options.start;
+        for (const auto& edge : *edges) {
+            if (edge.time < options.start) continue;
+            if (last >= 0 && edge.time - last < options.short_pulse) ++result.runt_pulses;
+            if (edge.rising) {
+                if (edge.time - last_rise > 1.5 * period) ++result.missing_pulses;
+                if (last_rise > options.start) {
+                    result.period_min = std::min(result.period_min, edge.time - last_rise);
+                    result.period_max = std::max(result.period_max, edge.time - last_rise);
+                }
+                last_rise = edge.time;
+            }
+            last = edge.time;
+        }
+        if (time.back() - last_rise > 1.5 * period) ++result.missing_pulses;
+    }
+
+    // settled clkp rising edge of every segment, up to one period past its end, since no step
+    // reaches the output sooner
+    std::vector<double> positions;
+    std::vector<int> codes;
+    for (const auto& part : parts) {
+        double from = part.begin + options.settle;
+        double to = std::min(part.end + period, time.back());
+        std::vector<double> settled;
+        for (const auto& edge : clkp)
+            if (edge.rising && edge.time >= from && edge.time < to) settled.push_back(edge.time);
+        if (settled.empty())
+            throw std::runtime_error("no settled clkp edge for code " + std::to_string(part.code) + " between " +
+                                     std::to_string(from * 1e12) + " and " + std::to_string(to * 1e12) + " ps");
+        double sum = 0, low = 0, high = 0;
+        for (double t : settled) {
+            double offset = fold(t - settled.front(), period);
+            sum += offset;
+            low = std::min(low, offset);
+            high = std::max(high, offset);
+        }
+        result.settle_spread = std::max(result.settle_spread, high - low);
+        positions.push_back(settled.front() + sum / settled.size());
+        codes.push_back(part.code);
+
+        // duty of every settled high pulse, against the nominal period
+        for (const auto* edges : {&clkp, &clkn})
+            for (size_t i = 0; i + 1 < edges->size(); ++i) {
+                const auto& rise = (*edges)[i];
+                const auto& fall = (*edges)[i + 1];
+                if (!rise.rising || rise.time < from || fall.time >= to) continue;
+                double duty = 100 * (fall.time - rise.time) / period;
+                if (std::fabs(duty - 50) > std::fabs(result.duty_worst - 50)) result.duty_worst = duty;
+            }
+    }
+
+    // steps between successive codes
+    result.min_step = std::numeric_limits<double>::infinity();
+    for (size_t i = 1; i < positions.size(); ++i) {
+        int direction = (codes[i] - codes[i - 1] + 16) % 16;
+        if (direction == 0) continue;
+        double step = fold(positions[i] - positions[i - 1], period);
+        result.max_step = std::max(result.max_step, std::fabs(step));
+        result.min_step = std::min(result.min_step, std::fabs(step));
+        bool up = direction < 8;
+        if ((step > 0) != up) ++result.misordered_steps;
+        ++result.steps;
+    }
+    if (result.steps == 0) throw std::runtime_error("the select never changes code");
+    return result;
+}
+
+}  // namespace clock_scan
+
+#ifndef CLOCK_SCAN_NO_MAIN
+int main(int argc, char** argv) {
+    auto usage = [] {
+        std::fprintf(stderr,
+                     "usage: clock_scan FILE --threshold V [--period-ps 125] [--settle-ps 500] [--start-ps 0] "
+                     "[--short-ps 40]\n");
+        return 2;
+    };
+    if (argc < 2) return usage();
+    std::string path = argv[1];
+    clock_scan::Options options;
+    bool have_threshold = false;
+    for (int i = 2; i < argc; ++i) {
+        std::string flag = argv[i];
+        if (i + 1 >= argc) return usage();
+        char* end = nullptr;
+        double value = std::strtod(argv[++i], &end);
+        if (*end != '\0') return usage();
+        if (flag == "--threshold") {
+            options.threshold = value;
+            have_threshold = true;
+        } else if (flag == "--period-ps") {
+            options.period = value * 1e-12;
+        } else if (flag == "--settle-ps") {
+            options.settle = value * 1e-12;
+        } else if (flag == "--start-ps") {
+            options.start = value * 1e-12;
+        } else if (flag == "--short-ps") {
+            options.short_pulse = value * 1e-12;
+        } else {
+            return usage();
+        }
+    }
+    if (!have_threshold || !(options.period > 0)) return usage();
+
+    try {
+        auto result = clock_scan::scan(clock_scan::read_file(path), options);
+        std::printf("max_step_ps = %.3f\n", result.max_step * 1e12);
+        std::printf("min_step_ps = %.3f\n", result.min_step * 1e12);
+        std::printf("steps = %d\n", result.steps);
+        std::printf("misordered_steps = %d\n", result.misordered_steps);
+        std::printf("settle_spread_ps = %.3f\n", result.settle_spread * 1e12);
+        std::printf("short_pulses = %d\n", result.runt_pulses + result.missing_pulses);
+        std::printf("runt_pulses = %d\n", result.runt_pulses);
+        std::printf("missing_pulses = %d\n", result.missing_pulses);
+        std::printf("duty_pct_worst = %.2f\n", result.duty_worst);
+        std::printf("period_min_ps = %.3f\n", result.period_min * 1e12);
+        std::printf("period_max_ps = %.3f\n", result.period_max * 1e12);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "clock_scan: %s\n", e.what());
+        return 1;
+    }
+    return 0;
+}
+#endif

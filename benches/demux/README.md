@@ -1,0 +1,78 @@
+# Retiming rank, clock divider and demux
+
+The three cells of the lane's clocking are built from one flip-flop style, a master and a slave clocked inverter. The master is transparent while its clock is low and the slave while it is high, so the pair captures on the rising edge. The slave output is dynamic while the clock is low, which the continuous 8 GHz, 4 GHz and 2 GHz clocks make safe. Every cell is static CMOS apart from those held nodes and needs no bias.
+
+`retime_ff` makes its clock complement with one local inverter. Its slave is wide enough to drive the 4 fF of wire and the next input on its own, so clk-to-q is one stacked stage. Its master sets the setup time.
+
+`clkdiv4` has two toggle stages of the same style. Each stage is differential: the two rails feed each other's master, so both slaves switch on the same edge, and a cross-coupled keeper of single-fin inverters forces the rails apart from any power-up state. The first stage toggles on clkp rising and gives c4, the second toggles on c4p rising and gives c2. Each rail leaves through two inverters, so c4p and c4n (and c2p and c2n) are edge-aligned complements.
+
+`demux14` uses the clock and its complement from clkdiv4 directly, with no local inverter. Even bits are captured on c4p rising and odd bits on c4n rising, and the even bit is moved to c4n rising so that both change together. On c2p rising the older pair is kept, and on c2p falling all four bits are launched at once through static output stages. Flip-flops that invert and flip-flops that do not are mixed so that every path from d to an output inverts an even number of times.
+
+## Ports
+
+| Cell | Port | Direction | Function |
+|---|---|---|---|
+| retime_ff | d | in | data, full CMOS swing |
+| | clk | in | capture on the rising edge |
+| | q | out | drives one retime_ff or one demux14 input and 4 fF |
+| clkdiv4 | clkp, clkn | in | data clock, 8 GHz, complementary |
+| | c4p, c4n | out | 4 GHz, toggling on clkp rising |
+| | c2p, c2n | out | 2 GHz, toggling on c4p rising |
+| demux14 | d | in | one bit a data-clock period, changing just after clk_dn rises |
+| | c4p, c4n, c2p, c2n | in | from clkdiv4 |
+| | q0 to q3 | out | four consecutive bits with q0 the oldest, launched on c2p falling |
+
+The demux input (two masters of 2 + 2 fins) is smaller than a retime_ff input (8 + 6 fins). The divider was sized for four demux14 cells on c4 and c2, 8 fF of wire on each divided clock and 20 fF more on c2p to the logic.
+
+## Timing in the lane
+
+A bit reaches a demux input a launch time after clk_dn rises. The launch time is the retime_ff clk-to-q for d0, e0 and e1, and the slicer decision time (20 to 40 ps) for d1. The demux captures it on the next c4 edge, which follows clkp rising by the c4 delay below. The testbench moves the launch time of the whole stream, keeps the bits expected at the nominal 25 ps launch, and finds the latest and the earliest launch that still give no error, by bisection to 6.25 ps. The setup margin is the latest passing launch less the latest lane launch (40 ps, or the slower retime_ff edge if that is later), and the hold margin is the earliest lane launch (the faster of the retime_ff clk-to-q edges, or 20 ps for d1, whichever is earlier) less the earliest passing launch. Both are lower bounds within the 6.25 ps step.
+
+## Testbenches
+
+`retime_ff.sp` clocks one retime_ff at 8 GHz and loads it with a second retime_ff and 4 fF. It puts a high pulse of d around one edge and a low pulse around another. Setup and hold are found by bisection as the shortest time before and after the edge for which both captures come within 10 % of the nominal clk-to-q.
+
+`demux.sp` drives clkdiv4 from ideal 8 GHz clocks through 100 ohm with 10 ps edges and 8 fF of wire, and four demux14 cells from a PRBS-7 stream through 100 ohm and 4 fF each. Every output carries 20 fF, and c2p 20 fF more. At each c2p rising edge after 1.2 ns the bench reads q0 to q3 of the first demux and compares them with the bits that were on d at that demux's own c4 edges, found from the waveform, so the order within the group and the capture edge are both checked without any search. The long run is 16 ns. Three more runs of 2.5 ns start the divider with each rail pair swapped, and with both rails of the first stage low and both of the second high, a state outside normal operation. Eight further runs of 2.5 ns make the launch bisection. The simulation skips the operating point (`uic`) so that the `.ic` start state holds.
+
+`run.sh DECK CORNER [WSCALE] [RUNDIR]` puts the title line, the corner header and the deck together, runs ngspice, prints the figures and the CPU time, and fails unless the deck printed `done`, which it does only when every run reached its stop time and every check passed. `make clocking-benches` runs both decks at every corner and both wire loads.
+
+## Results
+
+All figures are from the schematic with junction areas and wire estimates. CPU times were taken on a shared machine with other simulations running.
+
+The retime_ff testbench was run at every corner with both wire loads. The supply current is that of the cell under test at 8 GHz with the test pattern.
+
+| Corner | wscale | clk-to-q rise (ps) | clk-to-q fall (ps) | setup (ps) | hold (ps) | supply (uA) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | 17.9 | 13.8 | 14.6 | -3.6 | 33 | 35 |
+| ss_0p665v_125c | 1 | 26.3 | 20.2 | 19.9 | -4.2 | 33 | 34 |
+| ss_0p665v_m40c | 1 | 22.8 | 18.4 | 17.2 | -3.5 | 32 | 36 |
+| ff_0p735v_m40c | 1 | 12.7 | 9.6 | 11.4 | -3.3 | 34 | 34 |
+| tt_0p70v_25c | 2 | 25.2 | 21.4 | 16.5 | -3.1 | 46 | 37 |
+| ss_0p665v_125c | 2 | 39.3 | 32.8 | 23.2 | -3.7 | 44 | 38 |
+| ss_0p665v_m40c | 2 | 33.6 | 29.6 | 19.9 | -2.9 | 45 | 37 |
+| ff_0p735v_m40c | 2 | 16.8 | 14.1 | 12.4 | -2.8 | 45 | 35 |
+
+The demux testbench was run in full at every corner with single wires. The c4 delay is from clkp rising to c4p crossing, the skews are the n output less the p output, and the output clk-to-q runs from c2n rising to the outputs that change. Currents are averaged from 2 to 16 ns, and the demux14 figure is one cell.
+
+| Corner | wscale | bits, errors | start states | c4 delay (ps) | c4, c2 skew (ps) | q clk-to-q (ps) | clkdiv4, demux14 (uA) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | 116, 0 | 4 of 4 | 40.9 | -2.8, -7.8 | 35 to 49 | 181, 49 | 790 |
+| ss_0p665v_125c | 1 | 120, 0 | 4 of 4 | 58.1 | -4.8, -14.1 | 56 to 75 | 189, 54 | 788 |
+| ss_0p665v_m40c | 1 | 120, 0 | 4 of 4 | 49.6 | -3.0, -10.4 | 48 to 69 | 183, 52 | 824 |
+| ff_0p735v_m40c | 1 | 116, 0 | 4 of 4 | 30.3 | -1.8, -4.3 | 23 to 32 | 177, 46 | 843 |
+
+The launch bisection (runs 4 to 11 of the same deck, with the long run and the start states left out) was run at the two slow corners with doubled wires and at typical and fast with single wires. The full deck was not run with doubled wires.
+
+| Corner | wscale | passing launch (ps) | lane launch (ps) | setup margin (ps) | hold margin (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | -37.5 to 81.2 | 13.8 to 40.0 | 41.2 | 51.3 | 351 |
+| ff_0p735v_m40c | 1 | -43.8 to 75.0 | 9.6 to 40.0 | 35.0 | 53.4 | 370 |
+| ss_0p665v_125c | 2 | -12.5 to 100.0 | 20.0 to 40.0 | 60.0 | 32.5 | 368 |
+| ss_0p665v_m40c | 2 | -25.0 to 93.8 | 20.0 to 40.0 | 53.8 | 45.0 | 364 |
+
+The retimed bits reach the demuxes with at least 32 ps of hold and 35 ps of setup margin in every case that was run. The hold side is the tighter one at the slow corners, because c4 arrives later there. The retime_ff setup time reaches 23 ps at ss_0p665v_125c with doubled wires, which leaves a d0 or e1 slicer with a 40 ps decision time no margin before clk_dn.
+
+## Not covered
+
+Mismatch was not applied. The demux bench checks the bits of one of the four demux cells, and the other three serve as load on the same stream. A down step of the phase code, which shortens one clock period by 7.8 ps, was not simulated here. The launch window was bisected with 2.5 ns runs of about 12 compared bits each, so a passing launch is shown on few bits.

@@ -1,0 +1,62 @@
+# Phase-select mux
+
+## Design
+
+`phase_mux16` passes one of the 16 clock phases to `clkp` and the opposite phase to `clkn`. Code k selects ph(k) and ph((k+8) mod 16). The select arrives from the logic as a Gray code, so a step changes one bit and the decode never passes through a third code.
+
+The code is decoded to 16 one-hot lines before any synchronisation. Two predecoders of s1 s0 and of s3 s2 give active-low lines, and the final and of each line sits in the input stage of its first flop. Line j is synchronised by three true single-phase clock flops on the rising edge of ph(j+8), the complement of its own phase, so its enable changes only while ph(j) is low at every corner. The enable is q2 or q3. It rises after two edges and falls after three, so a new line is on one period before the old one goes off. For that period the output is the or of two adjacent phases, which widens one high phase by 7.8 ps and never drops or splits a pulse. A wrap from 15 to 0 is an ordinary step.
+
+The clkn gate of line j passes ph(j+8), so its enable must change only while ph(j+8) is low. A clocked nand, transparent while ph(j) is high, repeats the clkp enable in that half and holds it through the high half of ph(j+8).
+
+Both outputs have the same and-or tree. A nand2 per line gates the phase with its enable, then nand2, nor2, nand2 and nor2 levels combine the 16 lines, and an inverter drives the load. Every series stack of the tree is split into two halves with the inputs in opposite order, so each line sees the same delay and every step is one phase. The failure note "phase_mux: step size set by the position in the tree" explains why.
+
+| Port | Direction | Function |
+|---|---|---|
+| ph0 … ph15 | in | 16 phases of 8 GHz, ph(k) rising k x 7.8125 ps after ph0 |
+| s0 s1 s2 s3 | in | Gray code of the selected phase, digital, at most one step per 500 ps |
+| clkp | out | ph(k) delayed by the mux, for about 12 fF |
+| clkn | out | ph((k+8) mod 16) delayed by the mux, for about 12 fF |
+| vdd vss | supply | |
+
+The cell has 1008 devices. Any deck that contains it needs `.option rshunt=1e10`, because the dynamic flop nodes float at the operating point and it fails without the shunt (failure note "phase_mux: operating point of the dynamic flops").
+
+## Testbench
+
+`run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp`, ideal 10 ps pulses behind 100 Ohm, with 12 fF of wire on each phase. Each output carries 6 fF of pins for two slicers, four retimers and clkdiv4, plus 6 fF of wire. The select comes from PWL sources with 20 ps edges behind 200 Ohm.
+
+The code is held at 0 for 611 ps, then steps up through every code and across the wrap to 0, and down through every code and across the wrap back to 0, one step every 523 ps. The dwell walks the step instant through the phase period in 23 ps increments, so the steps fall at many positions relative to the phases. The run lasts 17.45 ns.
+
+`clock_scan` reads the `wrdata` file and finds every crossing of vdd/2. A clkp rising edge counts as settled from 500 ps after a select change until one period after the next change, since a step cannot reach the output sooner. The figures are the following.
+
+| Figure | Meaning |
+|---|---|
+| max_step_ps | largest change of the settled clkp rising edge between successive codes |
+| min_step_ps | smallest such change |
+| misordered_steps | steps that move the edge against the direction of the code |
+| settle_spread_ps | largest spread of the settled edges within one code |
+| short_pulses | high or low pulses on clkp or clkn shorter than 40 ps, plus intervals between rising edges longer than 187.5 ps, after the first step |
+| duty_pct_worst | settled high time over 125 ps farthest from 50 %, both outputs |
+| period_min_ps, period_max_ps | shortest and longest interval between rising edges of either output after the first step |
+| supply_ma | mean current of the mux supply from the first step to the end |
+| ngspice_cpu_s | analysis time reported by ngspice |
+
+The script exits with an error if ngspice fails, stops short of 17.45 ns or gives no supply figure, or if the scan fails. Outside signoff it runs with `make phase-mux CORNER=... WSCALE=...`, which writes its deck and results in `build/phase_mux/`.
+
+## Results
+
+The bench was run with wire loads at 1.0 at the four corners. The doubled-wire rows were not run here.
+
+| Corner | max_step_ps | min_step_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | supply_ma | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 7.83 | 7.79 | 0 | 49.0 | 114.7 | 135.1 | 0.33 | 23 |
+| ss_0p665v_m40c | 8.19 | 7.44 | 0 | 48.3 | 112.4 | 136.4 | 0.31 | 23 |
+| ss_0p665v_125c | 9.57 | 6.07 | 0 | 45.0 | 109.0 | 138.6 | 0.32 | 26 |
+| ff_0p735v_m40c | 7.82 | 7.80 | 0 | 49.4 | 116.2 | 133.8 | 0.33 | 27 |
+
+No step went against the code at any corner. The settled clkp edge is 62.7 ps after ph(k) at tt_0p70v_25c, 77 ps at ss_0p665v_m40c and about 88 ps at ss_0p665v_125c. At tt_0p70v_25c clkn follows clkp by 62.4 ps.
+
+At ss_0p665v_125c the duty cycle falls to 45.0 %, outside 50 +- 3 %, and the settled edges of one code still drift by up to 1.8 ps. That corner is not met yet.
+
+While two lines overlap, the or of the two phases rises about 2.4 ps before the earlier phase alone, so the period that contains a down step is shorter than the 117.2 ps of one phase step (failure note "phase_mux: clock period during a step"). It is 12.6 ps short at ss_0p665v_m40c and 16.0 ps short at ss_0p665v_125c, more than the 11 ps that the logic allows for a down step.
+
+CPU time is set by the device count and by the time step. The 16 phase sources put 32 breakpoints in every period, and ngspice takes about 0.55 ps a step on average, so a run of 17.45 ns takes some 31000 steps.
