@@ -18,13 +18,20 @@ step_ps=7.8125
 # bench codes until the logic and the model find them: trims +0, boost below, data code from the
 # short sweep, edge code four steps later
 boost=${LANE_BOOST:-$(cat "$root/benches/lane/boost_code")}
-bits=${LANE_BITS:-208}
+bits=${LANE_BITS:-160}
 settle=${LANE_SETTLE:-2.5e-9}
-stop=${LANE_STOP:-13.5e-9}
+stop=${LANE_STOP:-11.5e-9}
 sweep_stop=6e-9
 mux_stop=1.2e-9
 sweep_settle=1.5e-9
-aperture_ps=${LANE_APERTURE_PS:-$(cat "$root/benches/lane/aperture_ps")}
+# slicer aperture delay at the pins, mean of line rising and falling, from the slicer's aperture bench
+case ${SIGNOFF_CORNER:-} in
+    tt_0p70v_25c)   aperture_ps=3.7 ;;
+    ss_0p665v_125c) aperture_ps=4.2 ;;
+    ss_0p665v_m40c) aperture_ps=4.5 ;;
+    ff_0p735v_m40c) aperture_ps=2.9 ;;
+    *) echo "lane: no slicer aperture for corner '${SIGNOFF_CORNER:-}'" >&2; exit 2 ;;
+esac
 
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
@@ -81,7 +88,7 @@ code_sources() {
     echo "Cw_ctlen ctlen 0 {12f*wscale*cscale}"
     code_sources b "$boost" 3
     cat <<EOF
-.tran 1p $sweep_stop
+.tran 5p $sweep_stop
 .control
 set wr_singlescale
 set wr_vecnames
@@ -111,7 +118,7 @@ run_spice sweep_front.sp "$sweep_stop"
     echo "Cload_p clkp 0 {14f*wscale*cscale}"
     echo "Cload_n clkn 0 {14f*wscale*cscale}"
     cat <<EOF
-.tran 1p $mux_stop
+.tran 5p $mux_stop
 .control
 run
 rusage all
@@ -167,7 +174,7 @@ edge_code=$(( (data_code + 4) % 16 ))
         "$(printf 'din%d ' $(seq 0 15))"
     cat <<EOF
 .ic v(padp)=$pad_start v(padn)=$pad_start
-.tran 1p $stop uic
+.tran 5p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames

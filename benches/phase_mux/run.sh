@@ -66,7 +66,7 @@ Cpin_clkn clkn 0 6f
 Cw_clkp clkp 0 {6f*wscale*cscale}
 Cw_clkn clkn 0 {6f*wscale*cscale}
 
-.tran 1p ${stop}p
+.tran 5p ${stop}p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,72 @@
+# edesel
+
+edesel is the receive end of a 16 GBd NRZ host link on the predictive ASAP7 kit, with low-threshold
+FinFETs at 0.70 V ±5 % from -40 to 125 °C. It takes the line at two pads behind a board trace and
+connector and delivers four 4-bit groups at 2 GHz to the logic. Clock and data recovery is
+half-rate and dual-loop: a multiphase clock loop supplies 16 phases of 8 GHz, and a digital data
+loop selects among them with a sampling phase detector and a data delay window held between the
+data and edge codes. Until the multiphase loop is designed, the 16 phases come from the testbench.
+
+The design is a schematic. Every analog block is hand-written SPICE on `nmos_lvt` and `pmos_lvt`
+with junction areas and estimated wire loads; nothing is drawn or extracted.
+
+```
+ far end --- board ---- pads -> rx_term -> ctle_stage -> ctle_stage --+--> slicer d0 -> retime -------> demux14 --+
+ 0.8 Vppd    14 dB at   100 ohm            boost[2:0]    boost[2:0]    +--> slicer e0 -> retime x2 ----> demux14 --+ din[15:0]
+ 15 ps       8 GHz      150 fF                                         +--> slicer d1 ---------------> demux14 --+ 2 GHz
+             100 nF                                                    +--> slicer e1 -> retime -------> demux14 --+
+ ph[15:0] 8 GHz --+--> phase_mux16 (data, sel_data) -> clk_dp, clk_dn -> d0, d1, retime, clkdiv4 -> c4, c2 -> demux14
+                  +--> phase_mux16 (edge, sel_data + 4) -> clk_ep, clk_en -> e0, e1
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction estimates and wire loads,
+no device mismatch, no noise, which ngspice's transient devices do not have). The run that made
+each figure is named beside it. A lane run compares a few hundred bits, which shows that the lane
+works and proves no low error rate.
+
+RESULTS_TABLE
+
+The full list of rows not met yet, and of parts not built yet, is `signoff/pending`, which the
+sign-off run prints.
+
+## Blocks
+
+| Cell | File | Function |
+|---|---|---|
+| rx_term | `circuits/rx_term.sp` | 150 fF pad and ESD per leg, 2 x 50 ohm to a decoupled tap at 0.78 VDD |
+| ctle_stage | `circuits/ctle_stage.sp` | source-degenerated CML stage, boost code b2..b0 switching degeneration R and C |
+| slicer | `circuits/slicer.sp` | StrongARM with an SR output stage, trim t5 (sign) and t4..t0 by a trim pair on R-2R ladders |
+| phase_mux16 | `circuits/phase_mux16.sp` | Gray decode, three-flop synchroniser per line on the complement of its phase, AND-OR tree |
+| retime_ff | `circuits/retime_ff.sp` | flip-flop of the retiming rank onto clk_dn |
+| clkdiv4 | `circuits/clkdiv4.sp` | divide by 2 and 4 from any start state |
+| demux14 | `circuits/demux14.sp` | 1:4 by two 1:2 stages, outputs launched on the falling edge of c2 |
+
+`circuits/rx_frontend.sp` and `circuits/rx_lane.sp` are the levels above and carry the long-net
+wire estimates. `circuits/README.md` gives the device and wire conventions. Each bench folder under
+`benches/` has a README with its method and results.
+
+## Building and testing
+
+The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with the BSIM-CMG OSDI model, g++,
+GNU make, Python 3 with numpy (`/usr/bin/python3`), and the `signoff` command. `signoff` is the
+project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. A run that
+ends in `SIGNOFF OPEN` has every failure on the pending list and is not signed off.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the C++ tools and unit tests |
+| `make test` | runs the unit tests of the measurements and the channel |
+| `make lane` | runs the whole transistor lane at `CORNER` (default tt_0p70v_25c) and `WSCALE` and prints its figures |
+| `make lane STANDINS="slicer demux14"` | the same with those cells replaced by their behavioural stand-ins |
+| `make phase-mux` | runs the phase-mux stepping bench at `CORNER` |
+| `make check` | the test command: builds everything, runs the unit tests, then `signoff run signoff/edesel.toml` |
+
+`.ci/run` installs the Debian packages the build uses and runs `make check`.
+
+## Documents
+
+`doc/datasheet.rst` holds the block figures and the description of the parts not built yet,
+`doc/design_review.rst` the review findings and what covers each, and `doc/failures/` a short
+note for each design failure met on the way.
