@@ -2,19 +2,14 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <fstream>
 #include <limits>
-#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
-namespace clock_scan {
+#include "wrdata.hpp"
 
-struct Table {
-    std::vector<std::string> names;
-    std::vector<std::vector<double>> columns;
-};
+namespace clock_scan {
 
 struct Edge {
     double time;
@@ -41,62 +36,6 @@ struct Result {
     double period_min = 0;
     double period_max = 0;
 };
-
-// header of names, then rows of numbers with one column each
-inline Table read_table(std::istream& in, const std::string& what) {
-    Table table;
-    std::string line;
-    if (!std::getline(in, line)) throw std::runtime_error(what + ": empty file");
-    std::istringstream header(line);
-    for (std::string name; header >> name;) table.names.push_back(name);
-    if (table.names.size() < 2) throw std::runtime_error(what + ": header has fewer than two names");
-    for (const auto& name : table.names) {
-        char* end = nullptr;
-        std::strtod(name.c_str(), &end);
-        if (end && *end == '\0') throw std::runtime_error(what + ": first line is numbers, not names");
-    }
-    table.columns.assign(table.names.size(), {});
-
-    int number = 1;
-    while (std::getline(in, line)) {
-        ++number;
-        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
-        std::istringstream row(line);
-        std::vector<double> values;
-        for (std::string field; row >> field;) {
-            char* end = nullptr;
-            double value = std::strtod(field.c_str(), &end);
-            if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
-                throw std::runtime_error(what + ": line " + std::to_string(number) + ": bad number '" + field + "'");
-            values.push_back(value);
-        }
-        if (values.size() != table.names.size())
-            throw std::runtime_error(what + ": line " + std::to_string(number) + ": " + std::to_string(values.size()) +
-                                     " columns, header has " + std::to_string(table.names.size()));
-        if (!table.columns[0].empty() && values[0] < table.columns[0].back())
-            throw std::runtime_error(what + ": line " + std::to_string(number) + ": time goes backwards");
-        for (size_t i = 0; i < values.size(); ++i) table.columns[i].push_back(values[i]);
-    }
-    if (table.columns[0].size() < 2) throw std::runtime_error(what + ": fewer than two rows of data");
-    return table;
-}
-
-inline Table read_file(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(path + ": cannot open");
-    return read_table(in, path);
-}
-
-// accepts a bare name or an ngspice vector name, clkp or v(clkp)
-inline const std::vector<double>& column(const Table& table, const std::string& name) {
-    for (size_t i = 0; i < table.names.size(); ++i) {
-        std::string n = table.names[i];
-        if (n.size() > 3 && (n.compare(0, 2, "v(") == 0 || n.compare(0, 2, "V(") == 0) && n.back() == ')')
-            n = n.substr(2, n.size() - 3);
-        if (n == name) return table.columns[i];
-    }
-    throw std::runtime_error("no column named " + name);
-}
 
 inline std::vector<Edge> crossings(const std::vector<double>& time, const std::vector<double>& value, double threshold) {
     std::vector<Edge> edges;
@@ -130,10 +69,10 @@ struct Segment {
 };
 
 // segments of constant code, each ending at the next select edge
-inline std::vector<Segment> segments(const Table& table, double threshold) {
-    const auto& time = table.columns[0];
-    const std::vector<double>* bits[4] = {&column(table, "s0"), &column(table, "s1"), &column(table, "s2"),
-                                          &column(table, "s3")};
+inline std::vector<Segment> segments(const edesel::WaveTable& table, double threshold) {
+    const auto& time = table.scale;
+    const std::vector<double>* bits[4] = {&table.column("s0"), &table.column("s1"), &table.column("s2"),
+                                          &table.column("s3")};
     std::vector<Edge> changes;
     for (auto* bit : bits) {
         auto edges = crossings(time, *bit, threshold);
@@ -161,11 +100,11 @@ inline std::vector<Segment> segments(const Table& table, double threshold) {
     return result;
 }
 
-inline Result scan(const Table& table, const Options& options) {
+inline Result scan(const edesel::WaveTable& table, const Options& options) {
     const double period = options.period;
-    const auto& time = table.columns[0];
-    auto clkp = crossings(time, column(table, "clkp"), options.threshold);
-    auto clkn = crossings(time, column(table, "clkn"), options.threshold);
+    const auto& time = table.scale;
+    auto clkp = crossings(time, table.column("clkp"), options.threshold);
+    auto clkn = crossings(time, table.column("clkn"), options.threshold);
     auto parts = segments(table, options.threshold);
     Result result;
 
@@ -278,7 +217,7 @@ int main(int argc, char** argv) {
     if (!have_threshold || !(options.period > 0)) return usage();
 
     try {
-        auto result = clock_scan::scan(clock_scan::read_file(path), options);
+        auto result = clock_scan::scan(edesel::read_wrdata(path), options);
         std::printf("max_step_ps = %.3f\n", result.max_step * 1e12);
         std::printf("min_step_ps = %.3f\n", result.min_step * 1e12);
         std::printf("steps = %d\n", result.steps);

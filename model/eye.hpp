@@ -5,7 +5,7 @@
 #include <stdexcept>
 #include <vector>
 
-#include "eye_wrdata.hpp"
+#include "wrdata.hpp"
 
 namespace edesel {
 

@@ -4,8 +4,9 @@
 #include <string>
 #include <vector>
 
+#include "command_line.hpp"
 #include "eye.hpp"
-#include "eye_wrdata.hpp"
+#include "wrdata.hpp"
 
 namespace {
 
@@ -26,44 +27,29 @@ const char* usage =
     "                [--steps N] [--at PS,PS,...] [--sample PS,PS,...]\n"
     "FILE is ngspice wrdata output (wr_singlescale, wr_vecnames); the default pair is outp, outn\n";
 
-double number_argument(const std::string& option, const std::string& text) {
-    double value = 0;
-    if (!edesel::parse_number(text, value)) throw std::runtime_error(option + " needs a number, got '" + text + "'");
-    return value;
-}
-
 std::vector<double> number_list(const std::string& option, const std::string& text) {
     std::vector<double> values;
     std::istringstream stream(text);
     std::string item;
-    while (std::getline(stream, item, ',')) values.push_back(number_argument(option, item));
+    while (std::getline(stream, item, ',')) values.push_back(edesel::number_argument(option, item));
     if (values.empty()) throw std::runtime_error(option + " needs at least one number");
     return values;
 }
 
 Options parse_options(int argc, char** argv) {
     Options options;
-    for (int i = 1; i < argc; ++i) {
-        const std::string argument = argv[i];
-        if (argument.rfind("--", 0) == 0) {
-            if (i + 1 >= argc) throw std::runtime_error(argument + " needs a value");
-            const std::string value = argv[++i];
-            if (argument == "--signal") options.signal = value;
-            else if (argument == "--pos") options.positive = value;
-            else if (argument == "--neg") options.negative = value;
-            else if (argument == "--ui") options.ui = number_argument(argument, value);
-            else if (argument == "--start") options.start = number_argument(argument, value);
-            else if (argument == "--steps") options.steps = static_cast<int>(number_argument(argument, value));
-            else if (argument == "--at") options.at_ps = number_list(argument, value);
-            else if (argument == "--sample") options.sample_ps = number_list(argument, value);
-            else throw std::runtime_error("unknown option " + argument);
-        } else if (options.path.empty()) {
-            options.path = argument;
-        } else {
-            throw std::runtime_error("more than one input file");
-        }
-    }
-    if (options.path.empty()) throw std::runtime_error("no input file");
+    options.path = edesel::parse_command_line(argc, argv, [&](const std::string& option, const std::string& value) {
+        if (option == "--signal") options.signal = value;
+        else if (option == "--pos") options.positive = value;
+        else if (option == "--neg") options.negative = value;
+        else if (option == "--ui") options.ui = edesel::number_argument(option, value);
+        else if (option == "--start") options.start = edesel::number_argument(option, value);
+        else if (option == "--steps") options.steps = static_cast<int>(edesel::number_argument(option, value));
+        else if (option == "--at") options.at_ps = number_list(option, value);
+        else if (option == "--sample") options.sample_ps = number_list(option, value);
+        else return false;
+        return true;
+    });
     return options;
 }
 
@@ -89,7 +75,7 @@ int main(int argc, char** argv) {
             for (std::size_t i = 0; i < positive.size(); ++i) difference.push_back(positive[i] - negative[i]);
         }
 
-        const edesel::EyeScan scan(table.time, difference, options.ui, options.start, options.steps);
+        const edesel::EyeScan scan(table.scale, difference, options.ui, options.start, options.steps);
         const edesel::Eye eye = scan.measure();
         std::printf("eye_height_mv = %.3f\n", eye.height_mv);
         std::printf("eye_width_ui = %.4f\n", eye.width_ui);

@@ -4,8 +4,9 @@
 #include <string>
 #include <vector>
 
-#include "eye_wrdata.hpp"
+#include "command_line.hpp"
 #include "prbs.hpp"
+#include "wrdata.hpp"
 
 namespace {
 
@@ -21,31 +22,16 @@ const char* usage =
     "usage: lane_compare FILE [--vdd V] [--delay S] [--start S] [--min-bits N]\n"
     "FILE is ngspice wrdata output (wr_singlescale, wr_vecnames) holding c2p and din0..din15\n";
 
-double number_argument(const std::string& option, const char* text) {
-    double value = 0;
-    if (!edesel::parse_number(text, value)) throw std::runtime_error(option + " needs a number, got '" + text + "'");
-    return value;
-}
-
 Options parse_options(int argc, char** argv) {
     Options options;
-    for (int i = 1; i < argc; ++i) {
-        const std::string argument = argv[i];
-        if (argument.rfind("--", 0) == 0) {
-            if (i + 1 >= argc) throw std::runtime_error(argument + " needs a value");
-            const char* value = argv[++i];
-            if (argument == "--vdd") options.vdd = number_argument(argument, value);
-            else if (argument == "--delay") options.delay = number_argument(argument, value);
-            else if (argument == "--start") options.start = number_argument(argument, value);
-            else if (argument == "--min-bits") options.min_bits = static_cast<long>(number_argument(argument, value));
-            else throw std::runtime_error("unknown option " + argument);
-        } else if (options.path.empty()) {
-            options.path = argument;
-        } else {
-            throw std::runtime_error("more than one input file");
-        }
-    }
-    if (options.path.empty()) throw std::runtime_error("no input file");
+    options.path = edesel::parse_command_line(argc, argv, [&](const std::string& option, const std::string& value) {
+        if (option == "--vdd") options.vdd = edesel::number_argument(option, value);
+        else if (option == "--delay") options.delay = edesel::number_argument(option, value);
+        else if (option == "--start") options.start = edesel::number_argument(option, value);
+        else if (option == "--min-bits") options.min_bits = static_cast<long>(edesel::number_argument(option, value));
+        else return false;
+        return true;
+    });
     if (options.vdd <= 0) throw std::runtime_error("--vdd must be positive");
     return options;
 }
@@ -85,15 +71,16 @@ int main(int argc, char** argv) {
     }
 
     // sample each word
+    const std::vector<double>& time = table.scale;
     const double threshold = options.vdd / 2;
     std::vector<int> stream;
     long words = 0;
-    for (double edge : rising_crossings(table.time, *clock, threshold)) {
+    for (double edge : rising_crossings(time, *clock, threshold)) {
         if (edge < options.start) continue;
         const double instant = edge + options.delay;
-        if (instant < table.time.front() || instant > table.time.back()) continue;
+        if (instant < time.front() || instant > time.back()) continue;
         auto bit = [&](int group, int i) {
-            return edesel::value_at(table.time, *din[4 * group + i], instant) > threshold ? 1 : 0;
+            return edesel::value_at(time, *din[4 * group + i], instant) > threshold ? 1 : 0;
         };
         for (int i = 0; i < 4; ++i) {
             stream.push_back(bit(0, i));

@@ -66,17 +66,19 @@ double level(const std::vector<Pulse>& pulses, double t) {
     return vdd * v;
 }
 
-clock_scan::Table table(const Run& run) {
-    clock_scan::Table table;
-    table.names = {"time", "v(clkp)", "v(clkn)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"};
-    table.columns.assign(7, {});
+edesel::WaveTable table(const Run& run) {
+    edesel::WaveTable table;
+    table.source = "generated run";
+    table.scale_name = "time";
+    table.names = {"v(clkp)", "v(clkn)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"};
+    table.columns.assign(6, {});
     for (double t = 0; t <= run.stop; t += 0.5 * ps) {
         size_t segment = std::upper_bound(run.changes.begin(), run.changes.end(), t) - run.changes.begin();
         int gray = run.codes[segment] ^ (run.codes[segment] >> 1);
-        table.columns[0].push_back(t);
-        table.columns[1].push_back(level(run.clkp, t));
-        table.columns[2].push_back(level(run.clkn, t));
-        for (int b = 0; b < 4; ++b) table.columns[3 + b].push_back(gray >> b & 1 ? vdd : 0);
+        table.scale.push_back(t);
+        table.columns[0].push_back(level(run.clkp, t));
+        table.columns[1].push_back(level(run.clkn, t));
+        for (int b = 0; b < 4; ++b) table.columns[2 + b].push_back(gray >> b & 1 ? vdd : 0);
     }
     return table;
 }
@@ -183,26 +185,26 @@ CHECK_CASE(static_select_fails) {
 }
 
 CHECK_CASE(garbled_file_fails) {
-    expect_failure([] { clock_scan::read_file("tests/cases/clock_scan_garbled.txt"); }, "bad number");
+    expect_failure([] { edesel::read_wrdata("tests/cases/clock_scan_garbled.txt"); }, "is not a number");
 }
 
 CHECK_CASE(truncated_file_fails) {
-    expect_failure([] { clock_scan::read_file("tests/cases/clock_scan_truncated.txt"); }, "columns");
+    expect_failure([] { edesel::read_wrdata("tests/cases/clock_scan_truncated.txt"); }, "fields, header has 7");
 }
 
 CHECK_CASE(missing_file_fails) {
-    expect_failure([] { clock_scan::read_file("tests/cases/clock_scan_absent.txt"); }, "cannot open");
+    expect_failure([] { edesel::read_wrdata("tests/cases/clock_scan_absent.txt"); }, "cannot open");
 }
 
 CHECK_CASE(missing_column_fails) {
     std::istringstream in("time v(clkp) v(s0) v(s1) v(s2) v(s3)\n0 0 0 0 0 0\n1e-12 0 0 0 0 0\n");
-    auto t = clock_scan::read_table(in, "text");
+    auto t = edesel::read_wrdata(in, "text");
     expect_failure([&] { clock_scan::scan(t, options()); }, "clkn");
 }
 
 CHECK_CASE(header_without_rows_fails) {
     std::istringstream in("time v(clkp) v(clkn)\n");
-    expect_failure([&] { clock_scan::read_table(in, "text"); }, "fewer than two rows");
+    expect_failure([&] { edesel::read_wrdata(in, "text"); }, "0 rows, at least 2 needed");
 }
 
 int main() { return check::run("clock_scan"); }

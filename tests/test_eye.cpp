@@ -1,19 +1,13 @@
-#include <unistd.h>
-
-#include <sys/wait.h>
-
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
-#include <filesystem>
 #include <fstream>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
 #include "eye.hpp"
-#include "eye_wrdata.hpp"
 #include "prbs.hpp"
+#include "scratch.hpp"
 
 namespace {
 
@@ -89,53 +83,18 @@ void expect_reference(const edesel::Eye& eye) {
     check::near(eye.best_ps, (24.0 + 62.5) / 2, 0.5, "best instant");
 }
 
-std::string temporary_directory() {
-    char pattern[] = "/tmp/test_eye_XXXXXX";
-    const char* made = mkdtemp(pattern);
-    check::expect(made != nullptr, "temporary directory");
-    return made;
+std::string write_wrdata(const std::string& path, const Waveform& wave, double common) {
+    std::vector<std::vector<double>> rows;
+    for (std::size_t i = 0; i < wave.time.size(); ++i)
+        rows.push_back({wave.time[i], common + wave.value[i] / 2, common - wave.value[i] / 2});
+    return scratch::write_table(path, {"time", "v(outp)", "v(outn)"}, rows);
 }
 
-void write_wrdata(const std::string& path, const Waveform& wave, double common) {
-    std::ofstream file(path);
-    file << " time            v(outp)         v(outn)\n";
-    char line[128];
-    for (std::size_t i = 0; i < wave.time.size(); ++i) {
-        std::snprintf(line, sizeof line, " %.8e  %.8e  %.8e\n", wave.time[i], common + wave.value[i] / 2,
-                      common - wave.value[i] / 2);
-        file << line;
-    }
-}
+using scratch::contains;
+using scratch::printed;
+using scratch::Run;
 
-std::string tool_path() {
-    const auto self = std::filesystem::read_symlink("/proc/self/exe");
-    return (self.parent_path().parent_path() / "bin" / "eye_scan").string();
-}
-
-struct Run {
-    int status;
-    std::string output;
-};
-
-Run run_tool(const std::string& arguments) {
-    const std::string tool = tool_path();
-    check::expect(std::filesystem::exists(tool), "tool built at " + tool);
-    FILE* pipe = popen((tool + " " + arguments + " 2>&1").c_str(), "r");
-    check::expect(pipe != nullptr, "tool started");
-    std::string output;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-    const int status = pclose(pipe);
-    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
-double printed(const std::string& output, const std::string& key) {
-    const std::size_t at = output.find(key + " = ");
-    check::expect(at != std::string::npos, key + " printed in: " + output);
-    return std::stod(output.substr(at + key.size() + 3));
-}
+Run run_tool(const std::string& arguments) { return scratch::run_tool("eye_scan", arguments); }
 
 }  // namespace
 
@@ -240,10 +199,9 @@ CHECK_CASE(sampling_margin_of_measured_eye) {
 }
 
 CHECK_CASE(tool_reads_pair) {
-    const std::string directory = temporary_directory();
-    write_wrdata(directory + "/eye.txt", reference(0.0), 0.45);
-    const Run run = run_tool(directory + "/eye.txt --ui 62.5e-12 --at 45,2 --sample 30");
-    std::filesystem::remove_all(directory);
+    const scratch::Directory directory;
+    const std::string path = write_wrdata(directory.file("eye.txt"), reference(0.0), 0.45);
+    const Run run = run_tool(path + " --ui 62.5e-12 --at 45,2 --sample 30");
     check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
     check::near(printed(run.output, "eye_height_mv"), 200.0, 0.5, "height printed");
     check::near(printed(run.output, "eye_width_ui"), 53.5 / 62.5, 0.005, "width printed");
@@ -254,19 +212,12 @@ CHECK_CASE(tool_reads_pair) {
 }
 
 CHECK_CASE(tool_reads_one_column) {
-    const std::string directory = temporary_directory();
+    const scratch::Directory directory;
     const Waveform wave = reference(-0.2);
-    {
-        std::ofstream file(directory + "/single.txt");
-        file << " time            vdiff\n";
-        char line[96];
-        for (std::size_t i = 0; i < wave.time.size(); ++i) {
-            std::snprintf(line, sizeof line, " %.8e  %.8e\n", wave.time[i], wave.value[i]);
-            file << line;
-        }
-    }
-    const Run run = run_tool(directory + "/single.txt --signal 'v(vdiff)' --start 0");
-    std::filesystem::remove_all(directory);
+    std::vector<std::vector<double>> rows;
+    for (std::size_t i = 0; i < wave.time.size(); ++i) rows.push_back({wave.time[i], wave.value[i]});
+    const std::string path = scratch::write_table(directory.file("single.txt"), {"time", "vdiff"}, rows);
+    const Run run = run_tool(path + " --signal 'v(vdiff)' --start 0");
     check::expect(run.status == 0, "exit status 0: " + run.output);
     check::near(printed(run.output, "eye_height_mv"), 200.0, 0.5, "height printed");
     check::near(printed(run.output, "eye_left_ps"), 14.0, 0.3, "left side printed");
@@ -274,10 +225,9 @@ CHECK_CASE(tool_reads_one_column) {
 }
 
 CHECK_CASE(tool_prints_closed_eye) {
-    const std::string directory = temporary_directory();
-    write_wrdata(directory + "/flat.txt", sample({{0.0, 0.0}, {10 * ui, 0.0}}), 0.45);
-    const Run run = run_tool(directory + "/flat.txt");
-    std::filesystem::remove_all(directory);
+    const scratch::Directory directory;
+    const std::string path = write_wrdata(directory.file("flat.txt"), sample({{0.0, 0.0}, {10 * ui, 0.0}}), 0.45);
+    const Run run = run_tool(path);
     check::expect(run.status == 0, "exit status 0: " + run.output);
     check::near(printed(run.output, "eye_height_mv"), 0.0, 0.0, "height 0");
     check::near(printed(run.output, "eye_width_ui"), 0.0, 0.0, "width 0");
@@ -285,11 +235,10 @@ CHECK_CASE(tool_prints_closed_eye) {
 
 void expect_failure(const std::string& name, const std::string& text, const std::string& arguments,
                     const std::string& message) {
-    const std::string directory = temporary_directory();
-    const std::string path = directory + "/" + name;
+    const scratch::Directory directory;
+    const std::string path = directory.file(name);
     std::ofstream(path) << text;
     const Run run = run_tool(path + " " + arguments);
-    std::filesystem::remove_all(directory);
     check::expect(run.status != 0, name + " must fail: " + run.output);
     check::expect(contains(run.output, message), name + " message '" + message + "' in: " + run.output);
 }

@@ -1,9 +1,5 @@
-#include <sys/wait.h>
-#include <unistd.h>
-
 #include <algorithm>
-#include <cstdio>
-#include <filesystem>
+#include <cmath>
 #include <fstream>
 #include <functional>
 #include <string>
@@ -11,6 +7,7 @@
 
 #include "check.hpp"
 #include "prbs.hpp"
+#include "scratch.hpp"
 
 namespace {
 
@@ -82,73 +79,35 @@ std::string write_lane(const std::string& path, const std::vector<Word>& words, 
         std::swap(sources[2], sources[9]);
     }
 
-    std::ofstream file(path);
-    file << " time";
-    for (const std::string& name : names) file << "  " << (layout.vector_names ? "v(" + name + ")" : name);
-    file << "\n";
+    std::vector<std::string> header{"time"};
+    for (const std::string& name : names) header.push_back(layout.vector_names ? "v(" + name + ")" : name);
+    std::vector<std::vector<double>> rows;
     const double steps[] = {3 * ps, 7 * ps, 4 * ps, 6 * ps};
     const double end = words.size() * word_period;
     int n = 0;
-    char field[32];
     for (double t = 0; t < end; t += steps[n++ % 4]) {
-        std::snprintf(field, sizeof field, " %.8e", t);
-        file << field;
-        for (int source : sources) {
-            std::snprintf(field, sizeof field, "  %.8e", source < 0 ? clock_at(t) : data_at(words, source, t));
-            file << field;
-        }
-        file << "\n";
+        std::vector<double> row{t};
+        for (int source : sources) row.push_back(source < 0 ? clock_at(t) : data_at(words, source, t));
+        rows.push_back(row);
     }
-    return path;
+    return scratch::write_table(path, header, rows);
 }
 
-struct Run {
-    int status;
-    std::string output;
-};
+using scratch::contains;
+using scratch::printed;
+using scratch::Run;
 
-struct Scratch {
-    std::string directory;
-    Scratch() {
-        char pattern[] = "/tmp/test_lane_compare_XXXXXX";
-        const char* made = mkdtemp(pattern);
-        check::expect(made != nullptr, "temporary directory");
-        directory = made;
-    }
-    ~Scratch() { std::filesystem::remove_all(directory); }
-    std::string file(const std::string& name) const { return directory + "/" + name; }
-};
-
-Run run_tool(const std::string& arguments) {
-    const auto self = std::filesystem::read_symlink("/proc/self/exe");
-    const std::string tool = (self.parent_path().parent_path() / "bin" / "lane_compare").string();
-    check::expect(std::filesystem::exists(tool), "tool built at " + tool);
-    FILE* pipe = popen((tool + " " + arguments + " 2>&1").c_str(), "r");
-    check::expect(pipe != nullptr, "tool started");
-    std::string output;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-    const int status = pclose(pipe);
-    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
-}
-
-long printed(const Run& run, const std::string& key) {
-    const std::size_t at = run.output.find(key + " = ");
-    check::expect(at != std::string::npos, key + " printed in: " + run.output);
-    return std::stol(run.output.substr(at + key.size() + 3));
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+Run run_tool(const std::string& arguments) { return scratch::run_tool("lane_compare", arguments); }
 
 Run compare(const std::vector<Word>& words, const std::string& options = "", const Layout& layout = {}) {
-    Scratch scratch;
-    return run_tool(write_lane(scratch.file("lane.txt"), words, layout) + " " + options);
+    const scratch::Directory directory;
+    return run_tool(write_lane(directory.file("lane.txt"), words, layout) + " " + options);
 }
 
 void expect_clean(const Run& run, long bits) {
     check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
-    check::expect(printed(run, "errors") == 0, "no errors: " + run.output);
-    check::expect(printed(run, "bits_compared") == bits, "bits compared: " + run.output);
+    check::expect(printed(run.output, "errors") == 0, "no errors: " + run.output);
+    check::expect(printed(run.output, "bits_compared") == bits, "bits compared: " + run.output);
 }
 
 }  // namespace
@@ -156,13 +115,13 @@ void expect_clean(const Run& run, long bits) {
 CHECK_CASE(clean_stream) {
     const Run run = compare(prbs_words(24, 0));
     expect_clean(run, 192);
-    check::expect(printed(run, "alignment") == 0, "alignment 0: " + run.output);
+    check::expect(printed(run.output, "alignment") == 0, "alignment 0: " + run.output);
 }
 
 CHECK_CASE(other_prbs_phase) {
     const Run run = compare(prbs_words(24, 50));
     expect_clean(run, 192);
-    check::expect(printed(run, "alignment") == 50, "alignment 50: " + run.output);
+    check::expect(printed(run.output, "alignment") == 50, "alignment 50: " + run.output);
 }
 
 CHECK_CASE(plain_names_in_any_order) {
@@ -177,7 +136,7 @@ CHECK_CASE(one_injected_error) {
     words[9].group[1][2] ^= 1;
     const Run run = compare(words);
     check::expect(run.status == 0, "exit status 0: " + run.output);
-    check::expect(printed(run, "errors") == 1, "exactly one error: " + run.output);
+    check::expect(printed(run.output, "errors") == 1, "exactly one error: " + run.output);
 }
 
 CHECK_CASE(swapped_data_pair) {
@@ -185,7 +144,7 @@ CHECK_CASE(swapped_data_pair) {
     for (Word& w : words)
         for (int i = 0; i < 4; ++i) std::swap(w.group[0][i], w.group[1][i]);
     const Run run = compare(words);
-    check::expect(printed(run, "errors") >= 30, "many errors: " + run.output);
+    check::expect(printed(run.output, "errors") >= 30, "many errors: " + run.output);
 }
 
 CHECK_CASE(edge_bits_in_data_position) {
@@ -193,7 +152,7 @@ CHECK_CASE(edge_bits_in_data_position) {
     for (Word& w : words)
         for (int i = 0; i < 4; ++i) w.group[1][i] = w.group[2][i];
     const Run run = compare(words);
-    check::expect(printed(run, "errors") >= 30, "many errors: " + run.output);
+    check::expect(printed(run.output, "errors") >= 30, "many errors: " + run.output);
 }
 
 CHECK_CASE(settling_words_skipped) {
@@ -203,15 +162,16 @@ CHECK_CASE(settling_words_skipped) {
     const Run settled = compare(words, "--start 1.5e-9");
     expect_clean(settled, 168);
     const Run unsettled = compare(words);
-    check::expect(printed(unsettled, "errors") > 0, "settling words counted without --start: " + unsettled.output);
+    check::expect(printed(unsettled.output, "errors") > 0,
+                  "settling words counted without --start: " + unsettled.output);
 }
 
 CHECK_CASE(delay_moves_the_sample) {
     // 300 ps after c2p rises, the next word is already held
     const Run run = compare(prbs_words(24, 0), "--delay 300e-12");
     check::expect(run.status == 0, "exit status 0: " + run.output);
-    check::expect(printed(run, "errors") == 0, "no errors: " + run.output);
-    check::expect(printed(run, "alignment") == 8, "alignment one word later: " + run.output);
+    check::expect(printed(run.output, "errors") == 0, "no errors: " + run.output);
+    check::expect(printed(run.output, "alignment") == 8, "alignment one word later: " + run.output);
 }
 
 CHECK_CASE(too_few_bits_fails) {
@@ -229,8 +189,8 @@ CHECK_CASE(missing_column_fails) {
 }
 
 void expect_failure(const std::function<std::string(const std::string&)>& edit, const std::string& message) {
-    Scratch scratch;
-    const std::string path = write_lane(scratch.file("lane.txt"), prbs_words(24, 0));
+    const scratch::Directory directory;
+    const std::string path = write_lane(directory.file("lane.txt"), prbs_words(24, 0));
     std::ifstream in(path);
     const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
     std::ofstream(path) << edit(text);

@@ -1,16 +1,12 @@
-#include <sys/wait.h>
-#include <unistd.h>
-
 #include <cmath>
 #include <complex>
-#include <cstdio>
-#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
+#include "scratch.hpp"
 
 namespace {
 
@@ -35,60 +31,28 @@ double shunt_loaded_db(double farad_per_leg, double f) {
     return 20 * std::log10(x / std::sqrt(4 + x * x));
 }
 
-struct Scratch {
-    std::string directory;
-    Scratch() {
-        char pattern[] = "/tmp/test_return_loss_XXXXXX";
-        const char* made = mkdtemp(pattern);
-        check::expect(made != nullptr, "temporary directory");
-        directory = made;
-    }
-    ~Scratch() { std::filesystem::remove_all(directory); }
-    std::string file(const std::string& name) const { return directory + "/" + name; }
-};
-
 // the layout of ngspice's wrdata for a complex vector, 50 MHz steps from 100 MHz
 std::string write_sweep(const std::string& path, const Impedance& impedance, double stop = 8e9,
-                        const std::string& header = " frequency       zdiff           zdiff          ") {
-    std::ofstream file(path);
-    file << header << "\n";
+                        const std::vector<std::string>& header = {"frequency", "zdiff", "zdiff"}) {
     const int points = static_cast<int>(std::lround((stop - 100e6) / 50e6)) + 1;
-    char line[96];
+    std::vector<std::vector<double>> rows;
     for (int i = 0; i < points; ++i) {
         const double f = i + 1 == points ? stop : 100e6 + i * 50e6;
         const std::complex<double> z = impedance(f);
-        std::snprintf(line, sizeof line, " %.8e %.8e %.8e \n", f, z.real(), z.imag());
-        file << line;
+        rows.push_back({f, z.real(), z.imag()});
     }
-    return path;
+    return scratch::write_table(path, header, rows);
 }
 
-struct Run {
-    int status;
-    std::string output;
-};
+using scratch::contains;
+using scratch::Run;
 
-Run run_tool(const std::string& arguments) {
-    const auto self = std::filesystem::read_symlink("/proc/self/exe");
-    const std::string tool = (self.parent_path().parent_path() / "bin" / "return_loss").string();
-    check::expect(std::filesystem::exists(tool), "tool built at " + tool);
-    FILE* pipe = popen((tool + " " + arguments + " 2>&1").c_str(), "r");
-    check::expect(pipe != nullptr, "tool started");
-    std::string output;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-    const int status = pclose(pipe);
-    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
-}
+Run run_tool(const std::string& arguments) { return scratch::run_tool("return_loss", arguments); }
 
 double printed(const Run& run, const std::string& key) {
     check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
-    const std::size_t at = run.output.find(key + " = ");
-    check::expect(at != std::string::npos, key + " printed in: " + run.output);
-    return std::stod(run.output.substr(at + key.size() + 3));
+    return scratch::printed(run.output, key);
 }
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 void expect_failure(const Run& run, const std::string& message) {
     check::expect(run.status != 0, "must fail: " + run.output);
@@ -110,29 +74,29 @@ std::string edit_line(const std::string& path, int line_index, const std::functi
 }  // namespace
 
 CHECK_CASE(matched_load) {
-    Scratch scratch;
-    const Run run = run_tool(write_sweep(scratch.file("code0.txt"), resistive(100.0)));
+    const scratch::Directory directory;
+    const Run run = run_tool(write_sweep(directory.file("code0.txt"), resistive(100.0)));
     check::expect(printed(run, "worst_db") < -40, "matched load below -40 dB: " + run.output);
 }
 
 CHECK_CASE(half_impedance_load) {
-    Scratch scratch;
-    const Run run = run_tool(write_sweep(scratch.file("code0.txt"), resistive(50.0)));
+    const scratch::Directory directory;
+    const Run run = run_tool(write_sweep(directory.file("code0.txt"), resistive(50.0)));
     check::near(printed(run, "worst_db"), 20 * std::log10(1.0 / 3.0), 0.01, "50 ohm load");
 }
 
 CHECK_CASE(shunt_capacitance_at_8ghz) {
-    Scratch scratch;
-    const Run run = run_tool(write_sweep(scratch.file("code0.txt"), shunt_loaded(200e-15)));
+    const scratch::Directory directory;
+    const Run run = run_tool(write_sweep(directory.file("code0.txt"), shunt_loaded(200e-15)));
     check::near(printed(run, "worst_db"), shunt_loaded_db(200e-15, 8e9), 0.01, "200 fF a leg at 8 GHz");
     check::near(printed(run, "worst_freq_ghz"), 8.0, 1e-6, "worst at the top of the sweep");
     check::expect(printed(run, "worst_code") == 0, "single file is code 0: " + run.output);
 }
 
 CHECK_CASE(worst_of_two_codes_in_both_orders) {
-    Scratch scratch;
-    const std::string light = write_sweep(scratch.file("light.txt"), shunt_loaded(200e-15));
-    const std::string heavy = write_sweep(scratch.file("heavy.txt"), shunt_loaded(400e-15));
+    const scratch::Directory directory;
+    const std::string light = write_sweep(directory.file("light.txt"), shunt_loaded(200e-15));
+    const std::string heavy = write_sweep(directory.file("heavy.txt"), shunt_loaded(400e-15));
     const double want = shunt_loaded_db(400e-15, 8e9);
 
     const Run heavy_second = run_tool(light + " " + heavy);
@@ -145,8 +109,8 @@ CHECK_CASE(worst_of_two_codes_in_both_orders) {
 }
 
 CHECK_CASE(frequency_above_fmax_ignored) {
-    Scratch scratch;
-    const std::string path = write_sweep(scratch.file("code0.txt"), shunt_loaded(200e-15), 12e9);
+    const scratch::Directory directory;
+    const std::string path = write_sweep(directory.file("code0.txt"), shunt_loaded(200e-15), 12e9);
 
     const Run by_default = run_tool(path);
     check::near(printed(by_default, "worst_db"), shunt_loaded_db(200e-15, 8e9), 0.01, "default fmax of 8 GHz");
@@ -158,63 +122,63 @@ CHECK_CASE(frequency_above_fmax_ignored) {
 }
 
 CHECK_CASE(sweep_short_of_fmax_fails) {
-    Scratch scratch;
-    expect_failure(run_tool(write_sweep(scratch.file("code0.txt"), resistive(100.0), 6e9)), "below fmax");
+    const scratch::Directory directory;
+    expect_failure(run_tool(write_sweep(directory.file("code0.txt"), resistive(100.0), 6e9)), "below fmax");
 }
 
 CHECK_CASE(missing_file_fails) {
-    Scratch scratch;
-    const std::string good = write_sweep(scratch.file("code0.txt"), resistive(100.0));
-    expect_failure(run_tool(good + " " + scratch.file("code1.txt")), "cannot open");
+    const scratch::Directory directory;
+    const std::string good = write_sweep(directory.file("code0.txt"), resistive(100.0));
+    expect_failure(run_tool(good + " " + directory.file("code1.txt")), "cannot open");
 }
 
 CHECK_CASE(missing_column_fails) {
-    Scratch scratch;
-    const std::string path = write_sweep(scratch.file("code0.txt"), resistive(100.0), 8e9,
-                                         " frequency       zin             zin            ");
+    const scratch::Directory directory;
+    const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0), 8e9,
+                                         {"frequency", "zin", "zin"});
     expect_failure(run_tool(path), "no column named zdiff");
 }
 
 CHECK_CASE(real_only_column_fails) {
-    Scratch scratch;
-    const std::string path = write_sweep(scratch.file("code0.txt"), resistive(100.0), 8e9,
-                                         " frequency       zdiff           other          ");
+    const scratch::Directory directory;
+    const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0), 8e9,
+                                         {"frequency", "zdiff", "other"});
     expect_failure(run_tool(path), "zdiff has one column");
 }
 
 CHECK_CASE(transient_table_fails) {
-    Scratch scratch;
-    const std::string path = write_sweep(scratch.file("code0.txt"), resistive(100.0), 8e9,
-                                         " time            zdiff           zdiff          ");
+    const scratch::Directory directory;
+    const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0), 8e9,
+                                         {"time", "zdiff", "zdiff"});
     expect_failure(run_tool(path), "not frequency");
 }
 
 CHECK_CASE(garbled_line_fails) {
-    Scratch scratch;
-    const std::string path = write_sweep(scratch.file("code0.txt"), resistive(100.0));
+    const scratch::Directory directory;
+    const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0));
     edit_line(path, 40, [](std::string line) { return line.replace(line.find("e+"), 2, "x+"); });
     expect_failure(run_tool(path), "is not a number");
 }
 
 CHECK_CASE(short_line_fails) {
-    Scratch scratch;
-    const std::string path = write_sweep(scratch.file("code0.txt"), resistive(100.0));
+    const scratch::Directory directory;
+    const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0));
     edit_line(path, 60, [](std::string line) { return line.substr(0, line.rfind(' ', line.size() - 2)); });
     expect_failure(run_tool(path), "2 fields, header has 3");
 }
 
 CHECK_CASE(frequency_going_back_fails) {
-    Scratch scratch;
-    const std::string path = write_sweep(scratch.file("code0.txt"), resistive(100.0));
+    const scratch::Directory directory;
+    const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0));
     edit_line(path, 80, [](std::string line) { return line.replace(1, 14, "1.00000000e+08"); });
     expect_failure(run_tool(path), "frequency does not increase");
 }
 
 CHECK_CASE(header_only_fails) {
-    Scratch scratch;
-    const std::string path = scratch.file("code0.txt");
+    const scratch::Directory directory;
+    const std::string path = directory.file("code0.txt");
     std::ofstream(path) << " frequency       zdiff           zdiff          \n";
-    expect_failure(run_tool(path), "no rows");
+    expect_failure(run_tool(path), "0 rows, at least 1 needed");
 }
 
 CHECK_CASE(no_file_fails) {

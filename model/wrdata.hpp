@@ -2,8 +2,10 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <complex>
 #include <cstdlib>
 #include <fstream>
+#include <istream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -13,8 +15,10 @@ namespace edesel {
 
 // a table written by ngspice's wrdata with wr_singlescale and wr_vecnames
 struct WaveTable {
+    std::string source;
+    std::string scale_name;
+    std::vector<double> scale;
     std::vector<std::string> names;
-    std::vector<double> time;
     std::vector<std::vector<double>> columns;
 
     // "din3", "DIN3" and "v(din3)" all name the same vector
@@ -36,8 +40,20 @@ struct WaveTable {
 
     const std::vector<double>& column(const std::string& name) const {
         const int i = find(name);
-        if (i < 0) throw std::runtime_error("no column named " + name + " (nor v(" + name + "))");
+        if (i < 0) throw std::runtime_error(source + ": no column named " + name + " (nor v(" + name + "))");
         return columns[static_cast<std::size_t>(i)];
+    }
+
+    // wrdata writes a complex vector as two columns under one name, real part first
+    std::vector<std::complex<double>> complex_column(const std::string& name) const {
+        const std::vector<double>& real = column(name);
+        const std::size_t i = static_cast<std::size_t>(find(name));
+        if (i + 1 >= names.size() || plain_name(names[i + 1]) != plain_name(names[i]))
+            throw std::runtime_error(source + ": " + name + " has one column, a complex vector needs two");
+        const std::vector<double>& imaginary = columns[i + 1];
+        std::vector<std::complex<double>> values;
+        for (std::size_t k = 0; k < real.size(); ++k) values.emplace_back(real[k], imaginary[k]);
+        return values;
     }
 };
 
@@ -56,31 +72,30 @@ inline bool parse_number(const std::string& text, double& value) {
     return end != begin && *end == '\0' && std::isfinite(value);
 }
 
-inline WaveTable read_wrdata(const std::string& path, std::size_t min_rows = 2) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error(path + ": cannot open");
-
+inline WaveTable read_wrdata(std::istream& in, const std::string& source, std::size_t min_rows = 2) {
     WaveTable table;
+    table.source = source;
     std::string line;
     std::size_t line_number = 0;
     std::vector<std::string> header;
-    while (header.empty() && std::getline(file, line)) {
+    while (header.empty() && std::getline(in, line)) {
         ++line_number;
         header = split_fields(line);
     }
-    if (header.empty()) throw std::runtime_error(path + ": empty file");
+    if (header.empty()) throw std::runtime_error(source + ": empty file");
     double probe = 0;
     if (parse_number(header[0], probe))
-        throw std::runtime_error(path + ": first line holds numbers, not vector names (set wr_vecnames)");
-    if (header.size() < 2) throw std::runtime_error(path + ": header names no vector after time");
+        throw std::runtime_error(source + ": first line holds numbers, not vector names (set wr_vecnames)");
+    if (header.size() < 2) throw std::runtime_error(source + ": header names no vector after " + header[0]);
+    table.scale_name = header[0];
     table.names.assign(header.begin() + 1, header.end());
     table.columns.resize(table.names.size());
 
-    while (std::getline(file, line)) {
+    while (std::getline(in, line)) {
         ++line_number;
         const std::vector<std::string> fields = split_fields(line);
         if (fields.empty()) continue;
-        const std::string where = path + " line " + std::to_string(line_number);
+        const std::string where = source + " line " + std::to_string(line_number);
         if (fields.size() != header.size())
             throw std::runtime_error(where + ": " + std::to_string(fields.size()) + " fields, header has " +
                                      std::to_string(header.size()));
@@ -89,16 +104,22 @@ inline WaveTable read_wrdata(const std::string& path, std::size_t min_rows = 2) 
             if (!parse_number(fields[i], row[i]))
                 throw std::runtime_error(where + ": field " + std::to_string(i + 1) + " '" + fields[i] +
                                          "' is not a number");
-        if (!table.time.empty() && row[0] <= table.time.back())
-            throw std::runtime_error(where + ": time does not increase");
-        table.time.push_back(row[0]);
+        if (!table.scale.empty() && row[0] <= table.scale.back())
+            throw std::runtime_error(where + ": " + table.scale_name + " does not increase");
+        table.scale.push_back(row[0]);
         for (std::size_t i = 1; i < row.size(); ++i) table.columns[i - 1].push_back(row[i]);
     }
 
-    if (table.time.size() < min_rows)
-        throw std::runtime_error(path + ": " + std::to_string(table.time.size()) + " rows, at least " +
+    if (table.scale.size() < min_rows)
+        throw std::runtime_error(source + ": " + std::to_string(table.scale.size()) + " rows, at least " +
                                  std::to_string(min_rows) + " needed");
     return table;
+}
+
+inline WaveTable read_wrdata(const std::string& path, std::size_t min_rows = 2) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error(path + ": cannot open");
+    return read_wrdata(file, path, min_rows);
 }
 
 // linear interpolation, held at the end values outside the record

@@ -1,0 +1,2 @@
+# shared test helpers
+$(tests): tests/scratch.hpp
