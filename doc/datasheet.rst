@@ -170,19 +170,19 @@ Phase-select mux
      - Worst duty cycle
      - Supply
    * - tt_0p70v_25c
-     - PMUX_TT_STEP
-     - PMUX_TT_SHORT
-     - PMUX_TT_DUTY
-     - PMUX_TT_SUPPLY
+     - 8.30 ps
+     - 0
+     - 48.3 %
+     - 0.33 mA
    * - ss_0p665v_m40c
      - 8.19 ps
      - 0
      - 48.3 %
      - 0.31 mA
    * - ss_0p665v_125c
-     - 9.57 ps
+     - 9.50 ps
      - 0
-     - 45.0 %
+     - 44.7 %
      - 0.32 mA
    * - ff_0p735v_m40c
      - 7.82 ps
@@ -190,9 +190,9 @@ Phase-select mux
      - 49.4 %
      - 0.33 mA
 
-The typical row comes from the phase-mux bench (``make phase-mux``) with the clipped-sine bench
-phases. The other rows come from the same bench run with pulse-source phases before the phases
-were changed, and the sign-off run repeats them. The duty cycle at ss_0p665v_125c is outside
+The typical and ss_0p665v_125c rows come from the phase-mux bench (``make phase-mux``) with the
+clipped-sine bench phases. The other two rows come from the same bench run with pulse-source
+phases before the phases were changed, and the sign-off run repeats every corner. The duty cycle at ss_0p665v_125c is outside
 50 ± 3 %, and the clock period that contains a down step is up to 16 ps short there, more than the
 11 ps that the logic's timing allows.
 

@@ -22,7 +22,7 @@ bits=${LANE_BITS:-160}
 settle=${LANE_SETTLE:-2.5e-9}
 stop=${LANE_STOP:-11.5e-9}
 sweep_stop=6e-9
-mux_stop=1.2e-9
+mux_stop=1.6e-9
 sweep_settle=1.5e-9
 # slicer aperture delay at the pins, mean of line rising and falling, from the slicer's aperture bench
 case ${SIGNOFF_CORNER:-} in
@@ -41,18 +41,27 @@ level() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
 # far end, PRBS-7 from the fixed seed
 "$bin/prbs_pwl" --bits "$bits" --output far_end.inc
 
+# ngspice can give up with "timestep too small" where the channel's T line meets a sharp kink,
+# at one step limit and not at another; such a run is repeated with a smaller limit, twice at most
 run_spice() {
-    local deck=$1 stop_time=$2
-    if ! ngspice -b "$deck" > "${deck%.sp}.log" 2>&1; then
-        echo "lane: ngspice failed on $deck, see ${deck%.sp}.log" >&2
-        exit 1
-    fi
-    local reached
-    reached=$(awk '/^reached_time/ {print $3}' "${deck%.sp}.log" | tail -n 1)
-    if [ -z "$reached" ] || ! awk -v r="$reached" -v s="$stop_time" 'BEGIN { exit !(r >= s * 0.999) }'; then
-        echo "lane: $deck stopped short of $stop_time s (reached '${reached}')" >&2
-        exit 1
-    fi
+    local deck=$1 stop_time=$2 log=${1%.sp}.log limit reached
+    for limit in 5p 3p 2p; do
+        sed -i "s/^\.tran [0-9.]*p /.tran $limit /" "$deck"
+        if ngspice -b "$deck" > "$log" 2>&1; then
+            reached=$(awk '/^reached_time/ {print $3}' "$log" | tail -n 1)
+            if [ -n "$reached" ] && awk -v r="$reached" -v s="$stop_time" 'BEGIN { exit !(r >= s * 0.999) }'; then
+                echo "$deck $limit" >> step_limits.txt
+                return 0
+            fi
+        fi
+        if ! grep -q "Timestep too small" "$log"; then
+            echo "lane: ngspice failed on $deck or stopped short of $stop_time s, see $log" >&2
+            exit 1
+        fi
+        cp "$log" "${log%.log}_$limit.log"
+    done
+    echo "lane: $deck stopped short of $stop_time s at every step limit, see $log" >&2
+    exit 1
 }
 
 # the phase muxes' dynamic flops float at DC, so every node gets 10 Gohm to ground; gear
@@ -122,7 +131,7 @@ run_spice sweep_front.sp "$sweep_stop"
 .control
 run
 rusage all
-meas tran clk_edge when v(clkp)=$half_vdd rise=6
+meas tran clk_edge when v(clkp)=$half_vdd rise=last
 print clk_edge
 let reached_time = time[length(time) - 1]
 echo "reached_time = \$&reached_time"
@@ -212,3 +221,5 @@ awk '/^pad_p/ {p = $3} /^pad_n/ {n = $3} END { if (p == "" || n == "") exit 1; p
 echo "boost_code = $boost"
 echo "data_code = $data_code"
 echo "edge_code = $edge_code"
+# step limit of each ngspice run, smaller where a run had to be repeated
+awk '{ sub(/p$/, "", $2); if ($2 + 0 < 5) retried++ } END { printf "spice_reruns = %d\n", retried + 0 }' step_limits.txt

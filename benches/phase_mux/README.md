@@ -22,7 +22,7 @@ The cell has 1008 devices. Any deck that contains it needs `.option rshunt=1e10`
 
 ## Testbench
 
-`run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp`, ideal 10 ps pulses behind 100 Ohm, with 12 fF of wire on each phase. Each output carries 6 fF of pins for two slicers, four retimers and clkdiv4, plus 6 fF of wire. The select comes from PWL sources with 20 ps edges behind 200 Ohm.
+`run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp`, clipped sines with 10 ps edges behind 100 Ohm, with 12 fF of wire on each phase. Each output carries 6 fF of pins for two slicers, four retimers and clkdiv4, plus 6 fF of wire. The select comes from PWL sources with 20 ps edges behind 200 Ohm.
 
 The code is held at 0 for 611 ps, then steps up through every code and across the wrap to 0, and down through every code and across the wrap back to 0, one step every 523 ps. The dwell walks the step instant through the phase period in 23 ps increments, so the steps fall at many positions relative to the phases. The run lasts 17.45 ns.
 
@@ -44,7 +44,7 @@ The script exits with an error if ngspice fails, stops short of 17.45 ns or give
 
 ## Results
 
-The bench was run with wire loads at 1.0 at the four corners. The doubled-wire rows were not run here.
+The bench was first run with wire loads at 1.0 at the four corners with pulse-source phases and a 1 ps step limit (the first table). The phases were then changed to clipped sines and the limit to 5 ps, which cut the CPU time about fivefold, and the bench was run again at tt_0p70v_25c and ss_0p665v_125c (the second table). The doubled-wire rows were not run here; the sign-off run makes them.
 
 | Corner | max_step_ps | min_step_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | supply_ma | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
@@ -53,10 +53,15 @@ The bench was run with wire loads at 1.0 at the four corners. The doubled-wire r
 | ss_0p665v_125c | 9.57 | 6.07 | 0 | 45.0 | 109.0 | 138.6 | 0.32 | 26 |
 | ff_0p735v_m40c | 7.82 | 7.80 | 0 | 49.4 | 116.2 | 133.8 | 0.33 | 27 |
 
+| Corner, clipped-sine phases | max_step_ps | min_step_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | supply_ma | CPU seconds |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 8.30 | 7.18 | 0 | 48.3 | 114.5 | 135.4 | 0.33 | 320 |
+| ss_0p665v_125c | 9.50 | 5.91 | 0 | 44.7 | 108.9 | 138.8 | 0.32 | 287 |
+
 No step went against the code at any corner. The settled clkp edge is 62.7 ps after ph(k) at tt_0p70v_25c, 77 ps at ss_0p665v_m40c and about 88 ps at ss_0p665v_125c. At tt_0p70v_25c clkn follows clkp by 62.4 ps.
 
 At ss_0p665v_125c the duty cycle falls to 45.0 %, outside 50 +- 3 %, and the settled edges of one code still drift by up to 1.8 ps. That corner is not met yet.
 
 While two lines overlap, the or of the two phases rises about 2.4 ps before the earlier phase alone, so the period that contains a down step is shorter than the 117.2 ps of one phase step (failure note "phase_mux: clock period during a step"). It is 12.6 ps short at ss_0p665v_m40c and 16.0 ps short at ss_0p665v_125c, more than the 11 ps that the logic allows for a down step.
 
-CPU time is set by the device count and by the time step. The 16 phase sources put 32 breakpoints in every period, and ngspice takes about 0.55 ps a step on average, so a run of 17.45 ns takes some 31000 steps.
+CPU time is set by the device count and by the time step. Pulse-source phases put 64 breakpoints in every period, and ngspice then took about 0.55 ps a step on average. The clipped-sine phases have none, and the bench allows steps up to 5 ps.
