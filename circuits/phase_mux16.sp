@@ -189,15 +189,22 @@ Nnc1b c1x b3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 Nnc1c c1 b3 c1y vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
 Nnc1d c1y b2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
 
-* final nor2 and buffer for two slicers, the retimers, clkdiv4 and 6 fF of wire, about 12 fF
+* final nor2
 Npda dx c0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
 Npdb d c1 dx vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
 Npdc dy c1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
 Npdd d c0 dy vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
 Nnda d c0 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls down
 Nndb d c1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls down
-Np60 clk d vdd vdd pmos_lvt l=20n nfin=10 asej=9.180e-15 adej=9.180e-15 psej=6.080e-07 pdej=6.080e-07 $ drives 12 fF with edges near 10 ps
-Nn60 clk d vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ drives 12 fF with edges near 10 ps
+* Three inverters drive clk, two slicers, the retimers, clkdiv4 and up to 14 fF of wire, so the
+* edges stay near 20 ps at ss_0p665v_125c with doubled wires. The nmos of f and the pmos of clk
+* are wide to return the high time that the tree loses at that corner.
+Np60 e d vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ light load on the nor2
+Nn60 e d vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ light load on the nor2
+Np61 f e vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ sets the falling clk edge
+Nn61 f e vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ wide, speeds the rising clk edge
+Np62 clk f vdd vdd pmos_lvt l=20n nfin=26 asej=2.387e-14 adej=2.387e-14 psej=1.472e-06 pdej=1.472e-06 $ wide, speeds the rising clk edge
+Nn62 clk f vss vss nmos_lvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.040e-06 pdej=1.040e-06 $ full swing into 20 fF at the slow hot corner
 
 * local nets
 Ca0 a0 vss {0.15f*wscale*cscale}
@@ -245,6 +252,8 @@ Cc1y c1y vss {0.15f*wscale*cscale}
 Cd d vss {0.15f*wscale*cscale}
 Cdx dx vss {0.15f*wscale*cscale}
 Cdy dy vss {0.15f*wscale*cscale}
+Ce e vss {0.15f*wscale*cscale}
+Cf f vss {0.15f*wscale*cscale}
 .ends phase_mux16_tree
 
 .subckt phase_mux16 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 s0 s1 s2 s3 clkp clkn vdd vss

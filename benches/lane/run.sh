@@ -206,12 +206,24 @@ run_spice lane.sp "$stop"
 supply_current=$(awk '/^supply_current/ {print $3}' lane.log | tail -n 1)
 [ -n "$supply_current" ] || { echo "lane: no supply current in lane.log" >&2; exit 1; }
 
-"$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" > compare.txt \
-    || { cat compare.txt >&2; echo "lane: bit compare failed" >&2; exit 1; }
+# too few bits (exit 1) still gives the other figures, and the error count is then left unprinted so
+# that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the bench
+compare_status=0
+"$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" > compare.txt || compare_status=$?
+if [ "$compare_status" -gt 1 ]; then
+    cat compare.txt >&2
+    echo "lane: bit compare failed" >&2
+    exit 1
+fi
 "$bin/eye_scan" lane_ctle.txt --pos xlane.ctlep --neg xlane.ctlen --ui "$ui" --start "$settle" > lane_eye.txt \
     || { echo "lane: eye scan of the lane failed" >&2; exit 1; }
 
-grep -E '^(errors|bits_compared|alignment) = ' compare.txt
+if [ "$compare_status" -eq 0 ]; then
+    grep -E '^(errors|bits_compared|alignment) = ' compare.txt
+else
+    grep -E '^bits_compared = ' compare.txt
+    echo "lane: too few bits recovered, so no error count is printed" >&2
+fi
 awk '/^eye_height_mv/ {print "ctle_eye_height_mv = " $3} /^eye_width_ui/ {print "ctle_eye_width_ui = " $3}' lane_eye.txt
 # energy: the lane's own supply only, over the compared window
 awk -v i="$supply_current" -v v="$SIGNOFF_VDD" -v ui="$ui" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", -i * v * ui * 1e12 }'

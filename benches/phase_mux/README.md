@@ -8,17 +8,17 @@ The code is decoded to 16 one-hot lines before any synchronisation. Two predecod
 
 The clkn gate of line j passes ph(j+8), so its enable must change only while ph(j+8) is low. A clocked nand, transparent while ph(j) is high, repeats the clkp enable in that half and holds it through the high half of ph(j+8).
 
-Both outputs have the same and-or tree. A nand2 per line gates the phase with its enable, then nand2, nor2, nand2 and nor2 levels combine the 16 lines, and an inverter drives the load. Every series stack of the tree is split into two halves with the inputs in opposite order, so each line sees the same delay and every step is one phase. The failure note "phase_mux: step size set by the position in the tree" explains why.
+Both outputs have the same and-or tree. A nand2 per line gates the phase with its enable, then nand2, nor2, nand2 and nor2 levels combine the 16 lines, and three inverters drive the load. The nmos of the second inverter and the pmos of the last are wide, which speeds only the rising output edge and returns the high time that the tree loses at ss_0p665v_125c (failure note "phase_mux: output buffer at the slow hot corner with doubled wires"). Every series stack of the tree is split into two halves with the inputs in opposite order, so each line sees the same delay and every step is one phase. The failure note "phase_mux: step size set by the position in the tree" explains why.
 
 | Port | Direction | Function |
 |---|---|---|
 | ph0 … ph15 | in | 16 phases of 8 GHz, ph(k) rising k x 7.8125 ps after ph0 |
 | s0 s1 s2 s3 | in | Gray code of the selected phase, digital, at most one step per 500 ps |
-| clkp | out | ph(k) delayed by the mux, for about 12 fF |
-| clkn | out | ph((k+8) mod 16) delayed by the mux, for about 12 fF |
+| clkp | out | ph(k) delayed by the mux, for 12 to 20 fF |
+| clkn | out | ph((k+8) mod 16) delayed by the mux, for 12 to 20 fF |
 | vdd vss | supply | |
 
-The cell has 1008 devices. Any deck that contains it needs `.option rshunt=1e10`, because the dynamic flop nodes float at the operating point and it fails without the shunt (failure note "phase_mux: operating point of the dynamic flops").
+The cell has 1016 devices. Any deck that contains it needs `.option rshunt=1e10`, because the dynamic flop nodes float at the operating point and it fails without the shunt (failure note "phase_mux: operating point of the dynamic flops").
 
 ## Testbench
 
