@@ -165,36 +165,60 @@ Phase-select mux
    :header-rows: 1
 
    * - Corner
+     - Wires
      - Largest step
      - Short pulses
      - Worst duty cycle
+     - Shortest period
      - Supply
    * - tt_0p70v_25c
-     - 8.30 ps
+     - doubled
+     - 8.49 ps
      - 0
-     - 48.3 %
-     - 0.33 mA
-   * - ss_0p665v_m40c
-     - 8.19 ps
-     - 0
-     - 48.3 %
-     - 0.31 mA
+     - 51.2 %
+     - 113.3 ps
+     - 0.52 mA
    * - ss_0p665v_125c
-     - 9.50 ps
+     - single
+     - 8.48 ps
      - 0
-     - 44.7 %
-     - 0.32 mA
+     - 51.4 %
+     - 111.8 ps
+     - 0.40 mA
+   * - ss_0p665v_125c
+     - doubled
+     - 8.58 ps
+     - 0
+     - 49.0 %
+     - 109.5 ps
+     - 0.54 mA
+   * - ss_0p665v_m40c
+     - doubled
+     - 8.42 ps
+     - 0
+     - 51.5 %
+     - 111.6 ps
+     - 0.51 mA
    * - ff_0p735v_m40c
-     - 7.82 ps
+     - single
+     - 9.28 ps
      - 0
-     - 49.4 %
-     - 0.33 mA
+     - 51.6 %
+     - 115.5 ps
+     - 0.40 mA
+   * - ff_0p735v_m40c
+     - doubled
+     - 8.70 ps
+     - 0
+     - 51.6 %
+     - 114.6 ps
+     - 0.51 mA
 
-The typical and ss_0p665v_125c rows come from the phase-mux bench (``make phase-mux``) with the
-clipped-sine bench phases. The other two rows come from the same bench run with pulse-source
-phases before the phases were changed, and the sign-off run repeats every corner. The duty cycle at ss_0p665v_125c is outside
-50 ± 3 %, and the clock period that contains a down step is up to 16 ps short there, more than the
-11 ps that the logic's timing allows.
+Every row comes from the phase-mux bench (``make phase-mux``) with the clipped-sine bench phases
+and the three-inverter output buffer. The bench steps the select up and down through every code
+and across the wrap. The shortest period is the one that holds a down step, at most 7.7 ps short
+of 117.2 ps, within the 11 ps that the logic's timing allows. The sign-off run repeats the bench at
+every corner.
 
 Retiming, divider and demux
 ---------------------------

@@ -44,7 +44,7 @@ The script exits with an error if ngspice fails, stops short of 17.45 ns or give
 
 ## Results
 
-The bench was first run with wire loads at 1.0 at the four corners with pulse-source phases and a 1 ps step limit (the first table). The phases were then changed to clipped sines and the limit to 5 ps, which cut the CPU time about fivefold, and the bench was run again at tt_0p70v_25c and ss_0p665v_125c (the second table). The doubled-wire rows were not run here; the sign-off run makes them.
+The bench was first run with wire loads at 1.0 at the four corners with pulse-source phases and a 1 ps step limit (the first table). The phases were then changed to clipped sines and the limit to 5 ps, which cut the CPU time about fivefold, and the bench was run again at tt_0p70v_25c and ss_0p665v_125c (the second table). Both tables were made with the single output inverter.
 
 | Corner | max_step_ps | min_step_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | supply_ma | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
@@ -58,10 +58,21 @@ The bench was first run with wire loads at 1.0 at the four corners with pulse-so
 | tt_0p70v_25c | 8.30 | 7.18 | 0 | 48.3 | 114.5 | 135.4 | 0.33 | 320 |
 | ss_0p665v_125c | 9.50 | 5.91 | 0 | 44.7 | 108.9 | 138.8 | 0.32 | 287 |
 
-No step went against the code at any corner. The settled clkp edge is 62.7 ps after ph(k) at tt_0p70v_25c, 77 ps at ss_0p665v_m40c and about 88 ps at ss_0p665v_125c. At tt_0p70v_25c clkn follows clkp by 62.4 ps.
+The single inverter was then replaced by the three-inverter buffer, and the bench was run with clipped-sine phases at every corner, with doubled wires at all four and with single wires at ss_0p665v_125c and ff_0p735v_m40c (the third table).
 
-At ss_0p665v_125c the duty cycle falls to 45.0 %, outside 50 +- 3 %, and the settled edges of one code still drift by up to 1.8 ps. That corner is not met yet.
+| Corner, three-inverter buffer | Wires | max_step_ps | min_step_ps | settle_spread_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | supply_ma | CPU seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 2.0 | 8.49 | 7.22 | 0.51 | 0 | 51.2 | 113.3 | 136.6 | 0.52 | 292 |
+| ss_0p665v_m40c | 2.0 | 8.42 | 7.29 | 0.08 | 0 | 51.5 | 111.6 | 138.5 | 0.51 | 306 |
+| ss_0p665v_125c | 2.0 | 8.58 | 7.34 | 1.09 | 0 | 49.0 | 109.5 | 140.9 | 0.54 | 348 |
+| ss_0p665v_125c | 1.0 | 8.48 | 7.45 | 0.34 | 0 | 51.4 | 111.8 | 137.8 | 0.40 | 264 |
+| ff_0p735v_m40c | 2.0 | 8.70 | 6.91 | 0.60 | 0 | 51.6 | 114.6 | 134.9 | 0.51 | 483 |
+| ff_0p735v_m40c | 1.0 | 9.28 | 6.88 | 1.75 | 0 | 51.6 | 115.5 | 134.5 | 0.40 | 410 |
 
-While two lines overlap, the or of the two phases rises about 2.4 ps before the earlier phase alone, so the period that contains a down step is shorter than the 117.2 ps of one phase step (failure note "phase_mux: clock period during a step"). It is 12.6 ps short at ss_0p665v_m40c and 16.0 ps short at ss_0p665v_125c, more than the 11 ps that the logic allows for a down step.
+No step went against the code at any corner. With the single inverter the settled clkp edge was 62.7 ps after ph(k) at tt_0p70v_25c, 77 ps at ss_0p665v_m40c and about 88 ps at ss_0p665v_125c. With the three-inverter buffer static runs of code 0 put it 61.2 ps after ph(k) at tt_0p70v_25c with single wires and 107.6 ps at ss_0p665v_125c with doubled wires, and clkn follows clkp by 62.4 ps at tt_0p70v_25c.
+
+With the single inverter the duty cycle at ss_0p665v_125c fell to 45.0 %, and with doubled wires the output no longer swung to the rails at that corner. With the three-inverter buffer every row meets 50 +- 3 % and the 11 ps step limit. The largest step at ff_0p735v_m40c with single wires is 9.28 ps, against 7.82 ps in the first table, but that row was made with pulse-source phases and has no clipped-sine row to compare with.
+
+While two lines overlap, the or of the two phases rises about 2.4 ps before the earlier phase alone, so the period that contains a down step is shorter than the 117.2 ps of one phase step (failure note "phase_mux: clock period during a step"). With the single inverter it was 12.6 ps short at ss_0p665v_m40c and 16.0 ps short at ss_0p665v_125c, more than the 11 ps that the logic allows for a down step. With the three-inverter buffer the shortest period is 109.5 ps at ss_0p665v_125c with doubled wires, 7.7 ps short.
 
 CPU time is set by the device count and by the time step. Pulse-source phases put 64 breakpoints in every period, and ngspice then took about 0.55 ps a step on average. The clipped-sine phases have none, and the bench allows steps up to 5 ps.

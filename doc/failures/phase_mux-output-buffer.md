@@ -15,4 +15,4 @@ The single inverter was replaced by three inverters, and their sizes were chosen
 
 Attempt 1 shows that the tree itself shortens the high phase by about one picosecond a stage at this corner, about 5 ps in all. Attempt 3 returns it with the wide nmos of f and the wide pmos of clk, which speed only the rising clk edge. The same sizes gave 63.5 ps (50.8 %) in the static run at tt_0p70v_25c with single wires. A stepping run of attempt 1 was started and stopped before it finished, so it gave no figure.
 
-The stepping runs of attempt 3 are in the results of the testbench description. At ss_0p665v_125c they gave `max_step_ps = 8.58` and `duty_pct_worst = 48.95` with doubled wires and 8.48 ps and 51.43 % with single wires. The cell has 1016 devices instead of 1008, and the supply current at that corner rose from 0.32 to 0.40 mA with single wires.
+The stepping runs of attempt 3 are listed in "Phase-select mux", section Results, and every row meets the 11 ps step and 50 +- 3 % duty cycle. At ss_0p665v_125c they gave `max_step_ps = 8.58` and `duty_pct_worst = 48.95` with doubled wires and 8.48 ps and 51.43 % with single wires. The cell has 1016 devices instead of 1008, and the supply current at that corner rose from 0.32 to 0.40 mA with single wires.
