@@ -47,7 +47,99 @@ applied in any figure of this datasheet yet.
 Lane
 ----
 
-LANE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Errors / bits
+     - CTLE eye height
+     - CTLE eye width
+     - Energy
+     - Data code
+     - CPU time
+   * - tt_0p70v_25c
+     - single
+     - 0 / 144
+     - 329.7 mVppd
+     - 0.871 UI
+     - 0.188 pJ/bit
+     - 2
+     - 1120 s
+   * - tt_0p70v_25c
+     - doubled
+     - 0 / 144
+     - 329.6 mVppd
+     - 0.867 UI
+     - 0.216 pJ/bit
+     - 1
+     - 1424 s
+   * - ss_0p665v_125c
+     - single
+     - 0 / 144
+     - 254.9 mVppd
+     - 0.820 UI
+     - 0.156 pJ/bit
+     - 0
+     - 1141 s
+   * - ss_0p665v_125c
+     - doubled
+     - 0 / 144
+     - 242.8 mVppd
+     - 0.814 UI
+     - 0.183 pJ/bit
+     - 6
+     - 1362 s
+   * - ss_0p665v_m40c
+     - single
+     - 0 / 144
+     - 363.1 mVppd
+     - 0.790 UI
+     - 0.143 pJ/bit
+     - 1
+     - 1187 s
+   * - ss_0p665v_m40c
+     - doubled
+     - 0 / 144
+     - 354.8 mVppd
+     - 0.777 UI
+     - 0.171 pJ/bit
+     - 7
+     - 1264 s
+   * - ff_0p735v_m40c
+     - single
+     - 0 / 144
+     - 310.7 mVppd
+     - 0.888 UI
+     - 0.241 pJ/bit
+     - 3
+     - 1296 s
+   * - ff_0p735v_m40c
+     - doubled
+     - 0 / 144
+     - 315.1 mVppd
+     - 0.882 UI
+     - 0.266 pJ/bit
+     - 3
+     - 1202 s
+
+Every row comes from the lane bench of one sign-off run (``make check``), on the schematic with
+junction estimates and wire loads, without mismatch or noise. 144 bits were compared at each
+point, which shows that the lane works and proves no low error rate. The CPU time is ngspice's
+analysis time of the three decks of the bench. At ff_0p735v_m40c with single wires the whole-lane
+run stopped once at the channel's T line and was repeated at a 3 ps step limit (failure note
+"Lane stopped at the channel's T line at the fast corner"). The pad common mode was 0.546 V at
+typical, 0.519 V at both slow corners and 0.573 V at the fast corner. The whole sign-off run took
+27 minutes on 8 cores and 191 CPU minutes.
+
+With doubled wires the eye height falls by at most 12.1 mV (ss_0p665v_125c) and the eye width by
+at most 0.013 UI (ss_0p665v_m40c), and the energy rises by 12 to 19 %. The return loss moves by at
+most 0.3 dB and the largest phase step by at most 0.1 ps at the slow corners.
+
+.. image:: plots/lane_ctle_eye.png
+
+The plot is made by ``benches/lane/plot_eye.py`` from the CTLE output of the lane run at
+ss_0p665v_125c with single wires.
 
 The lane bench (``benches/lane/run.sh``) first runs the front end alone through the channel for
 6 ns and folds its CTLE output at one UI, then runs the data mux alone at code 0 for the time of

@@ -5,7 +5,8 @@ FinFETs at 0.70 V ±5 % from -40 to 125 °C. It takes the line at two pads behin
 connector and delivers four 4-bit groups at 2 GHz to the logic. Clock and data recovery is
 half-rate and dual-loop: a multiphase clock loop supplies 16 phases of 8 GHz, and a digital data
 loop selects among them with a sampling phase detector and a data delay window held between the
-data and edge codes. Until the multiphase loop is designed, the 16 phases come from the testbench.
+data and edge codes. Until the multiphase loop is designed, the 16 phases come from the testbench,
+and until the logic is written the lane bench picks its own codes.
 
 The design is a schematic. Every analog block is hand-written SPICE on `nmos_lvt` and `pmos_lvt`
 with junction areas and estimated wire loads; nothing is drawn or extracted.
@@ -23,10 +24,27 @@ with junction areas and estimated wire loads; nothing is drawn or extracted.
 
 Every figure below comes from the schematic (transistors with junction estimates and wire loads,
 no device mismatch, no noise, which ngspice's transient devices do not have). The run that made
-each figure is named beside it. A lane run compares a few hundred bits, which shows that the lane
-works and proves no low error rate.
+each figure is named beside it. A lane run compares 144 bits, which shows that the lane works and
+proves no low error rate.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Worst figure | Corners | Run |
+|---|---|---|---|---|
+| PRBS-7 errors through pads and channel | 0 | 0 of 144 bits at every corner, single and doubled wires | all four | `lane` bench, sign-off run |
+| Bits compared after settling | at least 127 | 144 | all four | `lane` bench, sign-off run |
+| Eye height at the CTLE output | at least 60 mVppd | 242.8 mVppd (ss_0p665v_125c, doubled wires) | both slow | `lane` bench, sign-off run |
+| Eye width at the CTLE output | at least 0.35 UI | 0.777 UI (ss_0p665v_m40c, doubled wires) | both slow | `lane` bench, sign-off run |
+| Differential return loss to 8 GHz | -10 dB or better | -11.07 dB (ss_0p665v_m40c, doubled wires) | all four | `return_loss` bench, sign-off run |
+| Largest phase-select step over the wrap | at most 11 ps | 8.58 ps (ss_0p665v_125c, doubled wires) | both slow | `phase_mux` bench, sign-off run |
+| Short or missing clock pulses while stepping (own row) | 0 | 0 | all four | `phase_mux` bench, sign-off run |
+| Receiver energy | at most 0.8 pJ/bit | 0.188 pJ/bit (0.216 with doubled wires) | typical | `lane` bench, sign-off run |
+| Slicer offset after trim, 20 seeds | at most 10 mV | not built yet | | |
+| Lock, 300 ppm tracking, jitter tolerance | | not built yet (model) | | |
+| Model against transistors | within 20 % | not built yet (model) | | |
+| Logic bench, reset test, routed slack | | not built yet (logic) | | |
+
+Every lane run compares 144 bits of PRBS-7 after 2.5 ns (40 UI) of settling, with trims at +0,
+boost code 6, the data code picked by the lane's own sweep and the edge code four steps later.
+No mismatch is applied yet.
 
 The full list of rows not met yet, and of parts not built yet, is `signoff/pending`, which the
 sign-off run prints.
