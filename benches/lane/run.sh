@@ -12,7 +12,6 @@ done
 cd "$SIGNOFF_DIR"
 
 ui=62.5e-12
-period=125e-12
 step_ps=7.8125
 
 # bench codes until the logic and the model find them: trims +0, boost below, data code from the
