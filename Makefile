@@ -30,10 +30,10 @@ test: all
 	exit $$status
 
 lane: all
-	STANDINS="$(STANDINS)" bash benches/lane/local.sh $(CORNER) $(WSCALE)
+	STANDINS="$(STANDINS)" bash benches/local.sh lane $(CORNER) $(WSCALE)
 
 lane-standins: all
-	STANDINS="rx_term ctle_stage slicer phase_mux16 retime_ff clkdiv4 demux14" bash benches/lane/local.sh $(CORNER) $(WSCALE)
+	STANDINS="rx_term ctle_stage slicer phase_mux16 retime_ff clkdiv4 demux14" bash benches/local.sh lane $(CORNER) $(WSCALE)
 
 check: all
 	$(MAKE) test

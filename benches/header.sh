@@ -4,21 +4,25 @@
 set -euo pipefail
 corner=${1:?corner}
 wscale=${2:-1.0}
-case $corner in
-  tt_0p70v_25c)   process=TT vdd=0.70  temp=25  scale=1.0 ;;
-  ss_0p665v_125c) process=SS vdd=0.665 temp=125 scale=1.2 ;;
-  ss_0p665v_m40c) process=SS vdd=0.665 temp=-40 scale=1.2 ;;
-  ff_0p735v_m40c) process=FF vdd=0.735 temp=-40 scale=0.8 ;;
-  *) echo "header.sh: unknown corner $corner" >&2; exit 2 ;;
-esac
+root=$(cd "$(dirname "$0")/.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
-cat <<HDR
-* $corner
-.include $PDK_ROOT/asap7/models/ngspice/7nm_$process.pm
-.option seed=1
-.temp $temp
-.param vdd=$vdd
-.param rscale=$scale
-.param cscale=$scale
-.param wscale=$wscale
-HDR
+
+# the corners are read from the locked limits, so they cannot drift from the sign-off run
+/usr/bin/python3 - "$root/signoff/edesel.limits.toml" "$corner" "$wscale" "$PDK_ROOT" <<'PY'
+import sys, tomllib
+
+limits, name, wscale, pdk = sys.argv[1:]
+corners = {c["name"]: c for c in tomllib.load(open(limits, "rb"))["corner"]}
+if name not in corners:
+    sys.exit(f"header.sh: unknown corner {name}")
+corner = corners[name]
+params = dict(corner.get("params", {}))
+params["wscale"] = float(wscale)
+print(f"* {name}")
+print(f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm")
+print(".option seed=1")
+print(f".temp {corner['temp']}")
+print(f".param vdd={corner['vdd']}")
+for key in ("rscale", "cscale", "wscale"):
+    print(f".param {key}={params[key]}")
+PY

@@ -11,10 +11,7 @@
 
 namespace clock_scan {
 
-struct Edge {
-    double time;
-    bool rising;
-};
+using Edge = edesel::Crossing;
 
 struct Options {
     double threshold = 0;
@@ -36,18 +33,6 @@ struct Result {
     double period_min = 0;
     double period_max = 0;
 };
-
-inline std::vector<Edge> crossings(const std::vector<double>& time, const std::vector<double>& value, double threshold) {
-    std::vector<Edge> edges;
-    for (size_t i = 1; i < time.size(); ++i) {
-        bool was_high = value[i - 1] > threshold;
-        bool is_high = value[i] > threshold;
-        if (was_high == is_high) continue;
-        double fraction = (threshold - value[i - 1]) / (value[i] - value[i - 1]);
-        edges.push_back({time[i - 1] + fraction * (time[i] - time[i - 1]), is_high});
-    }
-    return edges;
-}
 
 inline double fold(double delta, double period) {
     double folded = std::fmod(delta, period);
@@ -75,7 +60,7 @@ inline std::vector<Segment> segments(const edesel::WaveTable& table, double thre
                                           &table.column("s3")};
     std::vector<Edge> changes;
     for (auto* bit : bits) {
-        auto edges = crossings(time, *bit, threshold);
+        auto edges = edesel::level_crossings(time, *bit, threshold);
         changes.insert(changes.end(), edges.begin(), edges.end());
     }
     std::sort(changes.begin(), changes.end(), [](const Edge& a, const Edge& b) { return a.time < b.time; });
@@ -103,8 +88,8 @@ inline std::vector<Segment> segments(const edesel::WaveTable& table, double thre
 inline Result scan(const edesel::WaveTable& table, const Options& options) {
     const double period = options.period;
     const auto& time = table.scale;
-    auto clkp = crossings(time, table.column("clkp"), options.threshold);
-    auto clkn = crossings(time, table.column("clkn"), options.threshold);
+    auto clkp = edesel::level_crossings(time, table.column("clkp"), options.threshold);
+    auto clkn = edesel::level_crossings(time, table.column("clkn"), options.threshold);
     auto parts = segments(table, options.threshold);
     Result result;
 

@@ -36,17 +36,6 @@ Options parse_options(int argc, char** argv) {
     return options;
 }
 
-std::vector<double> rising_crossings(const std::vector<double>& time, const std::vector<double>& clock, double level) {
-    std::vector<double> crossings;
-    for (std::size_t i = 1; i < time.size(); ++i) {
-        if (clock[i - 1] < level && clock[i] >= level) {
-            const double fraction = (level - clock[i - 1]) / (clock[i] - clock[i - 1]);
-            crossings.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
-        }
-    }
-    return crossings;
-}
-
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -75,7 +64,9 @@ int main(int argc, char** argv) {
     const double threshold = options.vdd / 2;
     std::vector<int> stream;
     long words = 0;
-    for (double edge : rising_crossings(time, *clock, threshold)) {
+    for (const edesel::Crossing& crossing : edesel::level_crossings(time, *clock, threshold)) {
+        if (!crossing.rising) continue;
+        const double edge = crossing.time;
         if (edge < options.start) continue;
         const double instant = edge + options.delay;
         if (instant < time.front() || instant > time.back()) continue;

@@ -131,4 +131,23 @@ inline double value_at(const std::vector<double>& time, const std::vector<double
     return value[i - 1] + fraction * (value[i] - value[i - 1]);
 }
 
+struct Crossing {
+    double time;
+    bool rising;
+};
+
+// every crossing of a level, linearly interpolated; a sample exactly at the level counts as low
+inline std::vector<Crossing> level_crossings(const std::vector<double>& time, const std::vector<double>& value,
+                                             double level) {
+    std::vector<Crossing> crossings;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const bool was_high = value[i - 1] > level;
+        const bool is_high = value[i] > level;
+        if (was_high == is_high) continue;
+        const double fraction = (level - value[i - 1]) / (value[i] - value[i - 1]);
+        crossings.push_back({time[i - 1] + fraction * (time[i] - time[i - 1]), is_high});
+    }
+    return crossings;
+}
+
 }  // namespace edesel

@@ -1,7 +1,7 @@
 #include <sstream>
 
 #include "check.hpp"
-#include "../benches/slicer/trim_summary.hpp"
+#include "trim_summary.hpp"
 
 namespace {
 

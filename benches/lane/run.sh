@@ -63,6 +63,20 @@ run_spice() {
     exit 1
 }
 
+# the last time point, which run_spice compares with the stop time
+reached_time() {
+    echo 'let reached_time = time[length(time) - 1]'
+    echo 'echo "reached_time = $&reached_time"'
+}
+
+# one figure printed by ngspice as "name = value" in a log
+figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name { print $3 }' "$2" | tail -n 1)
+    [ -n "$value" ] || { echo "lane: no $1 in $2" >&2; exit 1; }
+    echo "$value"
+}
+
 # the phase muxes' dynamic flops float at DC, so every node gets 10 Gohm to ground; gear
 # integration avoids the stall of the trapezoidal rule at the far end's PWL corners
 common() {
@@ -105,8 +119,7 @@ rusage all
 meas tran pad_start find v(padp) at=0
 print pad_start
 wrdata sweep_ctle.txt v(ctlep) v(ctlen)
-let reached_time = time[length(time) - 1]
-echo "reached_time = \$&reached_time"
+$(reached_time)
 .endc
 .end
 EOF
@@ -132,19 +145,16 @@ run
 rusage all
 meas tran clk_edge when v(clkp)=$half_vdd rise=last
 print clk_edge
-let reached_time = time[length(time) - 1]
-echo "reached_time = \$&reached_time"
+$(reached_time)
 .endc
 .end
 EOF
 } > sweep_mux.sp
 run_spice sweep_mux.sp "$mux_stop"
 
-pad_start=$(awk '/^pad_start/ {print $3}' sweep_front.log | tail -n 1)
-[ -n "$pad_start" ] || { echo "lane: no pad level in sweep_front.log" >&2; exit 1; }
+pad_start=$(figure pad_start sweep_front.log)
 
-clk_edge=$(awk '/^clk_edge/ {print $3}' sweep_mux.log | tail -n 1)
-[ -n "$clk_edge" ] || { echo "lane: no data-clock edge in sweep_mux.log" >&2; exit 1; }
+clk_edge=$(figure clk_edge sweep_mux.log)
 
 # sampling instant of code k, folded into the unit interval of the eye scan
 phases=""
@@ -194,16 +204,14 @@ meas tran pad_n avg v(padn) from=$settle to=$stop
 print supply_current pad_p pad_n
 wrdata lane_din.txt v(c2p) $(printf 'v(din%d) ' $(seq 0 15))
 wrdata lane_ctle.txt v(xlane.ctlep) v(xlane.ctlen)
-let reached_time = time[length(time) - 1]
-echo "reached_time = \$&reached_time"
+$(reached_time)
 .endc
 .end
 EOF
 } > lane.sp
 run_spice lane.sp "$stop"
 
-supply_current=$(awk '/^supply_current/ {print $3}' lane.log | tail -n 1)
-[ -n "$supply_current" ] || { echo "lane: no supply current in lane.log" >&2; exit 1; }
+supply_current=$(figure supply_current lane.log)
 
 # too few bits (exit 1) still gives the other figures, and the error count is then left unprinted so
 # that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the bench

@@ -22,7 +22,7 @@ as a complex vector to `zdiff_code<k>.txt`, where ip and in are the port current
 
 ## Results
 
-The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. The table was obtained with `local.sh` and agrees with `signoff sim` on the same netlists. Every corner passes, and the worst point is at 8 GHz at every corner.
+The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. The table was obtained with the local runner that `make frontend-return-loss` calls and agrees with `signoff sim` on the same netlists. Every corner passes, and the worst point is at 8 GHz at every corner.
 
 | Corner | wscale 1 | wscale 2 | Worst code |
 |---|---|---|---|
@@ -35,4 +35,4 @@ A run takes about 0.9 s of CPU time. The operating point logs a singular-matrix 
 
 ## Running
 
-`make frontend-return-loss CORNER=... WSCALE=...` calls `local.sh`, which writes the corner header, the two cells and a `.spiceinit` into `build/return_loss/<corner>_w<wscale>/` (or `RUN_FOLDER`) and runs `run.sh` there as signoff would.
+`make frontend-return-loss CORNER=... WSCALE=...` calls `benches/local.sh return_loss`, which writes the corner header, the bench's cells and a `.spiceinit` into `build/return_loss/<corner>_w<wscale>/` and runs `run.sh` there as signoff would.
