@@ -4,22 +4,24 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 PYTHON   ?= /usr/bin/python3
 CORNER   ?= tt_0p70v_25c
-WSCALE   ?= 1.0
 
-tools   := $(patsubst model/%.cpp,build/bin/%,$(wildcard model/*.cpp))
+# local runs of a sign-off bench: one corner, both wire loads unless WSCALE picks one
+SIM = signoff sim signoff/edesel.toml -j 1 --corner $(CORNER) $(if $(WSCALE),--at wscale=$(WSCALE))
+
+tools   := $(patsubst measure/%.cpp,build/bin/%,$(wildcard measure/*.cpp))
 tests   := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 scripts := $(sort $(wildcard tests/test_*.sh))
 
-.PHONY: all test check lane lane-standins clean
+.PHONY: all test check lane clean
 all: $(tools) $(tests)
 
-build/bin/%: model/%.cpp $(wildcard model/*.hpp)
+build/bin/%: measure/%.cpp $(wildcard measure/*.hpp)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel -o $@ $<
+	$(CXX) $(CXXFLAGS) -Imeasure -o $@ $<
 
-build/tests/%: tests/%.cpp $(wildcard model/*.hpp) tests/check.hpp
+build/tests/%: tests/%.cpp $(wildcard measure/*.hpp) tests/check.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel -Itests -o $@ $<
+	$(CXX) $(CXXFLAGS) -Imeasure -Itests -o $@ $<
 
 include $(wildcard mk/*.mk)
 
@@ -30,10 +32,7 @@ test: all
 	exit $$status
 
 lane: all
-	STANDINS="$(STANDINS)" bash benches/local.sh lane $(CORNER) $(WSCALE)
-
-lane-standins: all
-	STANDINS="rx_term ctle_stage slicer phase_mux16 retime_ff clkdiv4 demux14" bash benches/local.sh lane $(CORNER) $(WSCALE)
+	$(SIM) lane --out build/sim/lane
 
 check: all
 	$(MAKE) test

@@ -10,4 +10,4 @@ frontend-eye:
 	benches/ctle/frontend_eye.sh $(CORNER) $(WSCALE)
 
 frontend-return-loss: build/bin/return_loss
-	bash benches/local.sh return_loss $(CORNER) $(WSCALE)
+	$(SIM) return_loss --out build/sim/return_loss

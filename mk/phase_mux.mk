@@ -1,7 +1,7 @@
 .PHONY: phase-mux
 
 # the clock_scan test compiles the tool's source into itself
-build/tests/test_clock_scan: model/clock_scan.cpp
+build/tests/test_clock_scan: measure/clock_scan.cpp
 
 phase-mux: build/bin/clock_scan
-	bash benches/local.sh phase_mux $(CORNER) $(WSCALE)
+	$(SIM) phase_mux --out build/sim/phase_mux

@@ -16,8 +16,8 @@ stop_ns=$(awk -v n=$((idle + bits)) 'BEGIN { printf "%.4f", n * 0.0625 }')
 start_ns=3.0
 
 # tools
-g++ -std=c++17 -O2 -I"$root/model" -o "$run/prbs_pwl" "$root/model/prbs_pwl.cpp"
-g++ -std=c++17 -O2 -I"$root/model" -o "$run/eye_scan" "$root/model/eye_scan.cpp"
+g++ -std=c++17 -O2 -I"$root/measure" -o "$run/prbs_pwl" "$root/measure/prbs_pwl.cpp"
+g++ -std=c++17 -O2 -I"$root/measure" -o "$run/eye_scan" "$root/measure/eye_scan.cpp"
 "$run/prbs_pwl" --idle $idle --bits $bits --output "$run/far_end.sp"
 
 # outside signoff the run folder needs its own start-up file

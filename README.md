@@ -76,8 +76,7 @@ ends in `SIGNOFF OPEN` has every failure on the pending list and is not signed o
 |---|---|
 | `make` | builds the C++ tools and unit tests |
 | `make test` | runs the unit tests of the measurements and the channel |
-| `make lane` | runs the whole transistor lane at `CORNER` (default tt_0p70v_25c) and `WSCALE` and prints its figures |
-| `make lane STANDINS="slicer demux14"` | the same with those cells replaced by their behavioural stand-ins |
+| `make lane` | runs the lane bench through `signoff sim` at `CORNER` (default tt_0p70v_25c), with both wire loads or the one `WSCALE` names |
 | `make phase-mux` | runs the phase-mux stepping bench at `CORNER` |
 | `make check` | the test command: builds everything, runs the unit tests, then `signoff run signoff/edesel.toml` |
 

@@ -2,9 +2,8 @@
 
 `run.sh` is the command bench `lane` of the sign-off configuration. It includes the corner header
 and the cells that the sign-off tool hands it, and the levels above (`circuits/rx_frontend.sp`,
-`circuits/rx_lane.sp`), the board channel and the bench phase source by path. `benches/local.sh lane` runs the
-same script outside the sign-off tool with a header from `benches/header.sh`, which is what
-`make lane` does.
+`circuits/rx_lane.sp`), the board channel and the bench phase source by path. `make lane` runs it
+through `signoff sim` at one corner.
 
 ## Sequence
 

@@ -35,4 +35,4 @@ A run takes about 0.9 s of CPU time. The operating point logs a singular-matrix 
 
 ## Running
 
-`make frontend-return-loss CORNER=... WSCALE=...` calls `benches/local.sh return_loss`, which writes the corner header, the bench's cells and a `.spiceinit` into `build/return_loss/<corner>_w<wscale>/` and runs `run.sh` there as signoff would.
+`make frontend-return-loss CORNER=... WSCALE=...` runs the bench through `signoff sim` into `build/sim/return_loss/`.

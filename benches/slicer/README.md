@@ -26,7 +26,7 @@ Every bench drives `clk` from a 12 ps pulse through 100 Ω and the line from ide
 | Bench | Stimulus | Figures |
 |---|---|---|
 | resolution | ±5 mV, sign alternating every cycle, six cycles | worst clock-to-q time of q rising and of q falling, from clk at half supply to q at half supply |
-| trim | static input, bisection of the input over ±250 mV in 10 steps for each of 22 codes | flip point of each code, then range, largest step and monotonicity from `slicer_trim_summary` (`model/slicer_trim_summary.cpp`) |
+| trim | static input, bisection of the input over ±250 mV in 10 steps for each of 22 codes | flip point of each code, then range, largest step and monotonicity from `slicer_trim_summary` (`measure/slicer_trim_summary.cpp`) |
 | aperture | line step of ±50 mV with 15 ps edges moved against the third clock edge by bisection in 10 steps over ±40 ps | sampling instant after the clock edge, at the slicer pins and at the source, for both step directions |
 | supply | ±30 mV alternating every cycle, eight periods averaged | supply current, clock pin load from the charge of one rising edge |
 
