@@ -34,69 +34,10 @@ esac
 
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-gray() { echo $(( $1 ^ ($1 >> 1) )); }
-level() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
+source "$root/benches/lane/lib.sh"
 
 # far end, PRBS-7 from the fixed seed
 "$bin/prbs_pwl" --bits "$bits" --output far_end.inc
-
-# ngspice can give up with "timestep too small" where the channel's T line meets a sharp kink,
-# at one step limit and not at another; such a run is repeated with a smaller limit, twice at most
-run_spice() {
-    local deck=$1 stop_time=$2 log=${1%.sp}.log limit reached
-    for limit in 5p 3p 2p; do
-        sed -i "s/^\.tran [0-9.]*p /.tran $limit /" "$deck"
-        if ngspice -b "$deck" > "$log" 2>&1; then
-            reached=$(awk '/^reached_time/ {print $3}' "$log" | tail -n 1)
-            if [ -n "$reached" ] && awk -v r="$reached" -v s="$stop_time" 'BEGIN { exit !(r >= s * 0.999) }'; then
-                echo "$deck $limit" >> step_limits.txt
-                return 0
-            fi
-        fi
-        if ! grep -q "Timestep too small" "$log"; then
-            echo "lane: ngspice failed on $deck or stopped short of $stop_time s, see $log" >&2
-            exit 1
-        fi
-        cp "$log" "${log%.log}_$limit.log"
-    done
-    echo "lane: $deck stopped short of $stop_time s at every step limit, see $log" >&2
-    exit 1
-}
-
-# the last time point, which run_spice compares with the stop time
-reached_time() {
-    echo 'let reached_time = time[length(time) - 1]'
-    echo 'echo "reached_time = $&reached_time"'
-}
-
-# one figure printed by ngspice as "name = value" in a log
-figure() {
-    local value
-    value=$(awk -v name="$1" '$1 == name { print $3 }' "$2" | tail -n 1)
-    [ -n "$value" ] || { echo "lane: no $1 in $2" >&2; exit 1; }
-    echo "$value"
-}
-
-# the phase muxes' dynamic flops float at DC, so every node gets 10 Gohm to ground; gear
-# integration avoids the stall of the trapezoidal rule at the far end's PWL corners
-common() {
-    cat <<EOF
-.option rshunt=1e10 method=gear
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/circuits/rx_frontend.sp
-.include $root/benches/channel/channel.sp
-.include $SIGNOFF_DIR/far_end.inc
-EOF
-}
-
-code_sources() {
-    local prefix=$1 value=$2 width=$3 i
-    for ((i = 0; i < width; i++)); do
-        echo "V${prefix}_$i ${prefix}_src$i 0 $(level "$value" "$i")"
-        echo "R${prefix}_$i ${prefix}_src$i ${prefix}$i 100"
-    done
-}
 
 # short sweep, part one: the CTLE eye through the channel, and the pad level at the start
 {
@@ -170,46 +111,9 @@ data_code=$(awk '/^opening_mv at / { v[c++] = $NF }
     || { echo "lane: the eye scan gave fewer than 16 openings" >&2; exit 1; }
 edge_code=$(( (data_code + 4) % 16 ))
 
-# whole lane, started from the pad level of the front end's operating point, because the
-# dividers and dynamic flops give the lane no operating point of its own and the board's
-# coupling capacitors would otherwise take microseconds to charge
-{
-    echo "lane prbs7"
-    common
-    echo ".include $root/benches/phases.sp"
-    echo ".include $root/circuits/rx_lane.sp"
-    echo "Vdd vdd 0 {vdd}"
-    echo "xfar farp farn far_end"
-    echo "xchannel farp farn padp padn board_channel"
-    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16"
-    code_sources sd "$(gray "$data_code")" 4
-    code_sources se "$(gray "$edge_code")" 4
-    code_sources b "$boost" 3
-    for slicer in d0 d1 e0 e1; do code_sources "t${slicer}_" 0 6; done
-    printf 'xlane padp padn %s %s %s b0 b1 b2 %s %s c2p c2n clk_dp clk_dn vdd 0 rx_lane\n' \
-        "$(printf 'ph%d ' $(seq 0 15))" "sd0 sd1 sd2 sd3" "se0 se1 se2 se3" \
-        "$(for s in d0 d1 e0 e1; do for i in 0 1 2 3 4 5; do printf 't%s_%d ' "$s" "$i"; done; done)" \
-        "$(printf 'din%d ' $(seq 0 15))"
-    cat <<EOF
-.ic v(padp)=$pad_start v(padn)=$pad_start
-.tran 5p $stop uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-rusage all
-meas tran supply_current avg i(vdd) from=$settle to=$stop
-meas tran pad_p avg v(padp) from=$settle to=$stop
-meas tran pad_n avg v(padn) from=$settle to=$stop
-print supply_current pad_p pad_n
-wrdata lane_din.txt v(c2p) $(printf 'v(din%d) ' $(seq 0 15))
-wrdata lane_ctle.txt v(xlane.ctlep) v(xlane.ctlen)
-$(reached_time)
-.endc
-.end
-EOF
-} > lane.sp
-run_spice lane.sp "$stop"
+export root boost data_code edge_code pad_start settle stop
+export trims="0 0 0 0"
+bash "$root/benches/lane/deck.sh"
 
 supply_current=$(figure supply_current lane.log)
 

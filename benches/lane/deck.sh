@@ -1,0 +1,50 @@
+#!/bin/bash
+# the whole transistor lane on the codes in the environment: boost, data_code, edge_code, trims
+# (four 6-bit codes, d0 d1 e0 e1), pad_start, settle and stop; runs in the current folder
+set -euo pipefail
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
+: "${root:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${pad_start:?}" "${settle:?}" "${stop:?}"
+source "$root/benches/lane/lib.sh"
+
+# whole lane, started from the pad level of the front end's operating point, because the
+# dividers and dynamic flops give the lane no operating point of its own and the board's
+# coupling capacitors would otherwise take microseconds to charge
+{
+    echo "lane prbs7"
+    common
+    echo ".include $root/benches/phases.sp"
+    echo ".include $root/circuits/rx_lane.sp"
+    echo "Vdd vdd 0 {vdd}"
+    echo "xfar farp farn far_end"
+    echo "xchannel farp farn padp padn board_channel"
+    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16"
+    code_sources sd "$(gray "$data_code")" 4
+    code_sources se "$(gray "$edge_code")" 4
+    code_sources b "$boost" 3
+    set -- $trims
+    for slicer in d0 d1 e0 e1; do code_sources "t${slicer}_" "$1" 6; shift; done
+    printf 'xlane padp padn %s %s %s b0 b1 b2 %s %s c2p c2n clk_dp clk_dn vdd 0 rx_lane\n' \
+        "$(printf 'ph%d ' $(seq 0 15))" "sd0 sd1 sd2 sd3" "se0 se1 se2 se3" \
+        "$(for s in d0 d1 e0 e1; do for i in 0 1 2 3 4 5; do printf 't%s_%d ' "$s" "$i"; done; done)" \
+        "$(printf 'din%d ' $(seq 0 15))"
+    cat <<EOF
+.ic v(padp)=$pad_start v(padn)=$pad_start
+.tran 5p $stop uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage all
+meas tran supply_current avg i(vdd) from=$settle to=$stop
+meas tran pad_p avg v(padp) from=$settle to=$stop
+meas tran pad_n avg v(padn) from=$settle to=$stop
+print supply_current pad_p pad_n
+wrdata lane_din.txt v(c2p) $(printf 'v(din%d) ' $(seq 0 15))
+wrdata lane_ctle.txt v(xlane.ctlep) v(xlane.ctlen)
+$(reached_time)
+.endc
+.end
+EOF
+} > lane.sp
+run_spice lane.sp "$stop"
+

@@ -1,0 +1,63 @@
+# helpers of the lane bench scripts, sourced with root set
+
+gray() { echo $(( $1 ^ ($1 >> 1) )); }
+level() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
+
+# ngspice can give up with "timestep too small" where the channel's T line meets a sharp kink,
+# at one step limit and not at another; such a run is repeated with a smaller limit, twice at most
+run_spice() {
+    local deck=$1 stop_time=$2 log=${1%.sp}.log limit reached
+    for limit in 5p 3p 2p; do
+        sed -i "s/^\.tran [0-9.]*p /.tran $limit /" "$deck"
+        if ngspice -b "$deck" > "$log" 2>&1; then
+            reached=$(awk '/^reached_time/ {print $3}' "$log" | tail -n 1)
+            if [ -n "$reached" ] && awk -v r="$reached" -v s="$stop_time" 'BEGIN { exit !(r >= s * 0.999) }'; then
+                echo "$deck $limit" >> step_limits.txt
+                return 0
+            fi
+        fi
+        if ! grep -q "Timestep too small" "$log"; then
+            echo "lane: ngspice failed on $deck or stopped short of $stop_time s, see $log" >&2
+            exit 1
+        fi
+        cp "$log" "${log%.log}_$limit.log"
+    done
+    echo "lane: $deck stopped short of $stop_time s at every step limit, see $log" >&2
+    exit 1
+}
+
+# the last time point, which run_spice compares with the stop time
+reached_time() {
+    echo 'let reached_time = time[length(time) - 1]'
+    echo 'echo "reached_time = $&reached_time"'
+}
+
+# one figure printed by ngspice as "name = value" in a log
+figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name { print $3 }' "$2" | tail -n 1)
+    [ -n "$value" ] || { echo "lane: no $1 in $2" >&2; exit 1; }
+    echo "$value"
+}
+
+# the phase muxes' dynamic flops float at DC, so every node gets 10 Gohm to ground; gear
+# integration avoids the stall of the trapezoidal rule at the far end's PWL corners
+common() {
+    cat <<EOF
+.option rshunt=1e10 method=gear
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/circuits/rx_frontend.sp
+.include $root/benches/channel/channel.sp
+.include $SIGNOFF_DIR/far_end.inc
+EOF
+}
+
+code_sources() {
+    local prefix=$1 value=$2 width=$3 i
+    for ((i = 0; i < width; i++)); do
+        echo "V${prefix}_$i ${prefix}_src$i 0 $(level "$value" "$i")"
+        echo "R${prefix}_$i ${prefix}_src$i ${prefix}$i 100"
+    done
+}
+
