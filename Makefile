@@ -25,7 +25,8 @@ build/tests/%: tests/%.cpp $(wildcard measure/*.hpp) tests/check.hpp
 
 include $(wildcard mk/*.mk)
 
-test: all
+# mk/*.mk add their own checks to test_targets
+test: all $(test_targets)
 	@status=0; \
 	for t in $(tests); do $$t || status=1; done; \
 	for s in $(scripts); do bash $$s || status=1; done; \
