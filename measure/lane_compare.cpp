@@ -1,4 +1,5 @@
 #include <cstdio>
+#include <utility>
 #include <cstdlib>
 #include <exception>
 #include <string>
@@ -63,6 +64,9 @@ int main(int argc, char** argv) {
     const std::vector<double>& time = table.scale;
     const double threshold = options.vdd / 2;
     std::vector<int> stream;
+    // edge bits by the index n of the earlier data bit of their crossing; e0[i] of a word lies
+    // between d0[i-1] and d1[i-1], e1[i] between d1[i-1] and d0[i], one period before the word
+    std::vector<std::pair<long, int>> edges;
     long words = 0;
     for (const edesel::Crossing& crossing : edesel::level_crossings(time, *clock, threshold)) {
         if (!crossing.rising) continue;
@@ -73,9 +77,12 @@ int main(int argc, char** argv) {
         auto bit = [&](int group, int i) {
             return edesel::value_at(time, *din[4 * group + i], instant) > threshold ? 1 : 0;
         };
+        const long first = static_cast<long>(stream.size());
         for (int i = 0; i < 4; ++i) {
             stream.push_back(bit(0, i));
             stream.push_back(bit(1, i));
+            edges.emplace_back(first + 2 * i - 2, bit(2, i));
+            edges.emplace_back(first + 2 * i - 1, bit(3, i));
         }
         ++words;
     }
@@ -94,8 +101,28 @@ int main(int argc, char** argv) {
         }
     }
 
+    // An edge bit between two equal data bits must equal them. Between two differing bits it
+    // votes early when it equals the earlier one and late when it equals the later one.
+    long edge_errors = 0, edge_checked = 0, early = 0, late = 0;
+    auto expected = [&](long n) { return pattern[((n + alignment) % 127 + 127) % 127]; };
+    for (const auto& [n, sample] : edges) {
+        const int before = expected(n), after = expected(n + 1);
+        if (before == after) {
+            ++edge_checked;
+            edge_errors += sample != before;
+        } else if (sample == before) {
+            ++early;
+        } else {
+            ++late;
+        }
+    }
+
     const long bits = static_cast<long>(stream.size());
     std::printf("errors = %ld\n", bits > 0 ? best_errors : 0);
+    std::printf("edge_errors = %ld\n", edge_errors);
+    std::printf("edge_bits_checked = %ld\n", edge_checked);
+    std::printf("early_votes = %ld\n", early);
+    std::printf("late_votes = %ld\n", late);
     std::printf("bits_compared = %ld\n", bits);
     std::printf("alignment = %d\n", alignment);
     std::printf("words = %ld\n", words);

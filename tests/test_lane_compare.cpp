@@ -20,23 +20,44 @@ struct Word {
     int group[4][4];
 };
 
-// words as the demuxes deliver them: the data stream runs d0[0], d1[0], d0[1], ...
-// and the edge bits come from an unrelated generator.
-std::vector<Word> prbs_words(int count, int phase) {
-    const std::vector<int> stream = edesel::prbs7_sequence(8 * count + phase);
+enum class Edges { random, early, late, alternate };
+
+// words as the demuxes deliver them: the data stream runs d0[0], d1[0], d0[1], ... and the edge
+// bits e0[i] and e1[i] are the crossings after d0[i-1] and d1[i-1], one period older. Between
+// equal bits an edge sample equals them; between differing bits the policy picks the earlier
+// bit (an early edge clock), the later one, or each in turn. Random edges ignore the data.
+std::vector<Word> prbs_words(int count, int phase, Edges edges = Edges::alternate) {
+    const std::vector<int> pattern = edesel::prbs7_sequence(127);
+    auto data = [&](long n) { return pattern[((phase + n) % 127 + 127) % 127]; };
     unsigned edge_state = 12345;
+    long crossings = 0;
+    auto edge = [&](long n) {
+        edge_state = edge_state * 1103515245u + 12345u;
+        if (edges == Edges::random) return static_cast<int>((edge_state >> 16) & 1);
+        if (data(n) == data(n + 1)) return data(n);
+        const bool early = edges == Edges::early || (edges == Edges::alternate && crossings++ % 2 == 0);
+        return early ? data(n) : data(n + 1);
+    };
     std::vector<Word> words(count);
     for (int w = 0; w < count; ++w) {
         for (int i = 0; i < 4; ++i) {
-            words[w].group[0][i] = stream[phase + 8 * w + 2 * i];
-            words[w].group[1][i] = stream[phase + 8 * w + 2 * i + 1];
-            for (int g = 2; g < 4; ++g) {
-                edge_state = edge_state * 1103515245u + 12345u;
-                words[w].group[g][i] = (edge_state >> 16) & 1;
-            }
+            const long n = 8L * w + 2 * i;
+            words[w].group[0][i] = data(n);
+            words[w].group[1][i] = data(n + 1);
+            words[w].group[2][i] = edge(n - 2);
+            words[w].group[3][i] = edge(n - 1);
         }
     }
     return words;
+}
+
+// data transitions among the crossings that the edge bits of the words cover
+long transitions(int count, int phase) {
+    const std::vector<int> pattern = edesel::prbs7_sequence(127);
+    auto data = [&](long n) { return pattern[((phase + n) % 127 + 127) % 127]; };
+    long total = 0;
+    for (long n = -2; n < 8L * count - 2; ++n) total += data(n) != data(n + 1);
+    return total;
 }
 
 struct Layout {
@@ -107,7 +128,10 @@ Run compare(const std::vector<Word>& words, const std::string& options = "", con
 void expect_clean(const Run& run, long bits) {
     check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
     check::expect(printed(run.output, "errors") == 0, "no errors: " + run.output);
-    check::expect(printed(run.output, "bits_compared") == bits, "bits compared: " + run.output);
+    check::expect(printed(run.output, "bits_compared") == bits, "bits compared: " + run.output);    check::expect(printed(run.output, "edge_errors") == 0, "no edge errors: " + run.output);
+    check::expect(printed(run.output, "edge_bits_checked") + printed(run.output, "early_votes") +
+                          printed(run.output, "late_votes") == bits,
+                  "every edge bit checked or voting: " + run.output);
 }
 
 }  // namespace
@@ -137,6 +161,58 @@ CHECK_CASE(one_injected_error) {
     const Run run = compare(words);
     check::expect(run.status == 0, "exit status 0: " + run.output);
     check::expect(printed(run.output, "errors") == 1, "exactly one error: " + run.output);
+}
+
+CHECK_CASE(early_edge_clock_votes_early) {
+    const Run run = compare(prbs_words(24, 5, Edges::early));
+    expect_clean(run, 192);
+    check::expect(printed(run.output, "early_votes") == transitions(24, 5), "every crossing early: " + run.output);
+    check::expect(printed(run.output, "late_votes") == 0, "no late vote: " + run.output);
+}
+
+CHECK_CASE(late_edge_clock_votes_late) {
+    const Run run = compare(prbs_words(24, 5, Edges::late));
+    expect_clean(run, 192);
+    check::expect(printed(run.output, "late_votes") == transitions(24, 5), "every crossing late: " + run.output);
+    check::expect(printed(run.output, "early_votes") == 0, "no early vote: " + run.output);
+}
+
+CHECK_CASE(alternating_votes_split) {
+    const Run run = compare(prbs_words(24, 0, Edges::alternate));
+    const long early = printed(run.output, "early_votes"), late = printed(run.output, "late_votes");
+    check::expect(early + late == transitions(24, 0), "every crossing votes: " + run.output);
+    check::expect(early - late >= 0 && early - late <= 1, "votes split evenly: " + run.output);
+}
+
+CHECK_CASE(stuck_edge_path) {
+    std::vector<Word> words = prbs_words(24, 0);
+    for (Word& w : words)
+        for (int i = 0; i < 4; ++i) w.group[2][i] = 0;
+    const Run run = compare(words);
+    check::expect(printed(run.output, "errors") == 0, "data still clean: " + run.output);
+    check::expect(printed(run.output, "edge_errors") >= 10, "stuck e0 caught: " + run.output);
+}
+
+CHECK_CASE(swapped_edge_paths) {
+    std::vector<Word> words = prbs_words(24, 0);
+    for (Word& w : words)
+        for (int i = 0; i < 4; ++i) std::swap(w.group[2][i], w.group[3][i]);
+    const Run run = compare(words);
+    check::expect(printed(run.output, "errors") == 0, "data still clean: " + run.output);
+    check::expect(printed(run.output, "edge_errors") >= 10, "swapped e0 and e1 caught: " + run.output);
+}
+
+CHECK_CASE(edge_path_a_period_late) {
+    // each edge bit taken from the next period, as a missing retiming flop would give it
+    std::vector<Word> words = prbs_words(24, 0);
+    std::vector<Word> late = words;
+    for (std::size_t w = 0; w < words.size(); ++w)
+        for (int i = 0; i < 4; ++i)
+            for (int g = 2; g < 4; ++g)
+                late[w].group[g][i] = i < 3 ? words[w].group[g][i + 1] : words[std::min(w + 1, words.size() - 1)].group[g][0];
+    const Run run = compare(late);
+    check::expect(printed(run.output, "errors") == 0, "data still clean: " + run.output);
+    check::expect(printed(run.output, "edge_errors") >= 10, "late edge path caught: " + run.output);
 }
 
 CHECK_CASE(swapped_data_pair) {

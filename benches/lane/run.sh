@@ -130,7 +130,7 @@ fi
     || { echo "lane: eye scan of the lane failed" >&2; exit 1; }
 
 if [ "$compare_status" -eq 0 ]; then
-    grep -E '^(errors|bits_compared|alignment) = ' compare.txt
+    grep -E '^(errors|bits_compared|alignment|edge_errors|edge_bits_checked|early_votes|late_votes) = ' compare.txt
 else
     grep -E '^bits_compared = ' compare.txt
     echo "lane: too few bits recovered, so no error count is printed" >&2
