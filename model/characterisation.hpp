@@ -1,0 +1,273 @@
+#pragma once
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "wrdata.hpp"
+
+namespace edesel {
+
+enum Slicer { d0 = 0, d1 = 1, e0 = 2, e1 = 3 };
+constexpr const char* slicer_names[4] = {"d0", "d1", "e0", "e1"};
+
+// trim code: bit 5 the sign (1 negative), bits 4..0 the magnitude
+inline int trim_level(int code) {
+    if (code < 0 || code > 63) throw std::runtime_error("trim code " + std::to_string(code) + " is not in 0..63");
+    const int magnitude = code & 31;
+    return (code & 32) ? 31 - magnitude : 32 + magnitude;
+}
+
+inline int trim_code(int level) {
+    if (level < 0 || level > 63) throw std::runtime_error("trim level " + std::to_string(level) + " is not in 0..63");
+    return level >= 32 ? level - 32 : 32 | (31 - level);
+}
+
+struct PulseResponse {
+    std::string corner;
+    int boost = 0;
+    long seed = 0;
+    double ui_ps = 0;
+    double idle_mv = 0;
+    double launch_ps = 0;
+    double amplitude_mv = 0;
+    std::vector<double> t_ps, p_mv;
+};
+
+struct SlicerThresholds {
+    std::string corner;
+    long seed = 0;
+    // characterised points of each slicer, level to threshold in mV
+    std::array<std::map<int, double>, 4> points;
+
+    // linear in the level between characterised codes, and along the end segment beyond them
+    double threshold_mv(int slicer, int code) const {
+        const std::map<int, double>& curve = points.at(slicer);
+        const int level = trim_level(code);
+        auto upper = curve.lower_bound(level);
+        if (upper != curve.end() && upper->first == level) return upper->second;
+        if (upper == curve.begin()) ++upper;
+        if (upper == curve.end()) --upper;
+        auto lower = std::prev(upper);
+        const double fraction = double(level - lower->first) / (upper->first - lower->first);
+        return lower->second + fraction * (upper->second - lower->second);
+    }
+};
+
+struct ClockEdges {
+    std::string corner;
+    long seed = 0;
+    double period_ps = 0;
+    // [output][code]: data_p, data_n, edge_p, edge_n
+    std::array<std::array<double, 16>, 4> edge_ps{};
+    std::array<double, 4> aperture_ps{};
+};
+
+enum Output { data_p = 0, data_n = 1, edge_p = 2, edge_n = 3 };
+
+namespace detail {
+
+struct Reader {
+    std::string source;
+    int line_number = 0;
+
+    [[noreturn]] void fail(const std::string& message) const {
+        throw std::runtime_error(source + (line_number ? " line " + std::to_string(line_number) : "") + ": " + message);
+    }
+
+    double number(const std::string& text) const {
+        double value = 0;
+        if (!parse_number(text, value)) fail("'" + text + "' is not a number");
+        return value;
+    }
+
+    long integer(const std::string& text) const {
+        const double value = number(text);
+        if (value != std::floor(value) || std::fabs(value) > 1e15) fail("'" + text + "' is not an integer");
+        return static_cast<long>(value);
+    }
+};
+
+// the fields of every line that holds more than a comment
+inline std::vector<std::pair<int, std::vector<std::string>>> content_lines(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error(path + ": cannot open");
+    std::vector<std::pair<int, std::vector<std::string>>> lines;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        const std::size_t hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::vector<std::string> fields = split_fields(line);
+        if (!fields.empty()) lines.emplace_back(number, std::move(fields));
+    }
+    if (lines.empty()) throw std::runtime_error(path + ": no content");
+    return lines;
+}
+
+// "key value" lines, each key exactly once
+class Keys {
+public:
+    Keys(Reader& reader, std::set<std::string> names) : reader_(reader), names_(std::move(names)) {}
+
+    bool take(const std::vector<std::string>& fields) {
+        if (!names_.count(fields[0])) return false;
+        if (fields.size() != 2) reader_.fail(fields[0] + " needs exactly one value");
+        if (!values_.emplace(fields[0], fields[1]).second) reader_.fail(fields[0] + " given twice");
+        return true;
+    }
+
+    const std::string& operator[](const std::string& name) const {
+        auto found = values_.find(name);
+        if (found == values_.end()) {
+            reader_.line_number = 0;
+            reader_.fail("no " + name + " line");
+        }
+        return found->second;
+    }
+
+private:
+    Reader& reader_;
+    std::set<std::string> names_;
+    std::map<std::string, std::string> values_;
+};
+
+}  // namespace detail
+
+inline PulseResponse read_pulse(const std::string& path) {
+    detail::Reader reader{path};
+    detail::Keys keys(reader, {"corner", "boost", "seed", "ui_ps", "idle_mv", "launch_ps", "amplitude_mv", "points"});
+    PulseResponse pulse;
+    bool rows_open = false;
+    long points = 0;
+    for (const auto& [number, fields] : detail::content_lines(path)) {
+        reader.line_number = number;
+        if (keys.take(fields)) {
+            if (!pulse.t_ps.empty()) reader.fail(fields[0] + " after the rows");
+            if (fields[0] == "points") {
+                points = reader.integer(fields[1]);
+                if (points < 2) reader.fail("points must be at least 2");
+                rows_open = true;
+            }
+            continue;
+        }
+        if (!rows_open) reader.fail("'" + fields[0] + "' is not a key of the pulse response");
+        if (fields.size() != 2) reader.fail("a row needs t_ps and v_mv");
+        const double t = reader.number(fields[0]);
+        const double v = reader.number(fields[1]);
+        if (!pulse.t_ps.empty() && t <= pulse.t_ps.back()) reader.fail("t_ps does not increase");
+        pulse.t_ps.push_back(t);
+        pulse.p_mv.push_back(v);
+    }
+    reader.line_number = 0;
+    pulse.corner = keys["corner"];
+    pulse.boost = static_cast<int>(reader.integer(keys["boost"]));
+    pulse.seed = reader.integer(keys["seed"]);
+    pulse.ui_ps = reader.number(keys["ui_ps"]);
+    pulse.idle_mv = reader.number(keys["idle_mv"]);
+    pulse.launch_ps = reader.number(keys["launch_ps"]);
+    pulse.amplitude_mv = reader.number(keys["amplitude_mv"]);
+    if (static_cast<long>(pulse.t_ps.size()) != points)
+        reader.fail(std::to_string(pulse.t_ps.size()) + " rows where points says " + std::to_string(points));
+    if (pulse.boost < 0 || pulse.boost > 7) reader.fail("boost must lie in 0..7");
+    if (!(pulse.ui_ps > 0)) reader.fail("ui_ps must be positive");
+    if (!(pulse.amplitude_mv > 0)) reader.fail("amplitude_mv must be positive");
+    return pulse;
+}
+
+inline SlicerThresholds read_slicer_offset(const std::string& path) {
+    detail::Reader reader{path};
+    detail::Keys keys(reader, {"corner", "seed"});
+    SlicerThresholds thresholds;
+    for (const auto& [number, fields] : detail::content_lines(path)) {
+        reader.line_number = number;
+        if (keys.take(fields)) continue;
+        const auto name = std::find(std::begin(slicer_names), std::end(slicer_names), fields[0]);
+        if (name == std::end(slicer_names)) reader.fail("'" + fields[0] + "' is neither a key nor a slicer");
+        if (fields.size() != 4) reader.fail("a row needs slicer, code, level and threshold_mv");
+        const long code = reader.integer(fields[1]);
+        const long level = reader.integer(fields[2]);
+        const double threshold = reader.number(fields[3]);
+        if (code < 0 || code > 63) reader.fail("code must lie in 0..63");
+        if (level != trim_level(static_cast<int>(code)))
+            reader.fail("level " + std::to_string(level) + " does not belong to code " + std::to_string(code));
+        auto& curve = thresholds.points[name - std::begin(slicer_names)];
+        if (!curve.emplace(static_cast<int>(level), threshold).second) reader.fail("code given twice");
+    }
+    reader.line_number = 0;
+    thresholds.corner = keys["corner"];
+    thresholds.seed = reader.integer(keys["seed"]);
+    for (int s = 0; s < 4; ++s)
+        if (thresholds.points[s].size() < 2)
+            reader.fail(std::string("slicer ") + slicer_names[s] + " has fewer than two characterised codes");
+    return thresholds;
+}
+
+inline ClockEdges read_clock_edges(const std::string& path) {
+    detail::Reader reader{path};
+    detail::Keys keys(reader, {"corner", "seed", "period_ps"});
+    ClockEdges edges;
+    std::set<long> codes;
+    bool apertures = false;
+    for (const auto& [number, fields] : detail::content_lines(path)) {
+        reader.line_number = number;
+        if (keys.take(fields)) continue;
+        if (fields[0] == "aperture_ps") {
+            if (apertures) reader.fail("aperture_ps given twice");
+            if (fields.size() != 9) reader.fail("aperture_ps needs d0, d1, e0 and e1, each with a value");
+            std::set<std::string> seen;
+            for (int i = 1; i < 9; i += 2) {
+                const auto name = std::find(std::begin(slicer_names), std::end(slicer_names), fields[i]);
+                if (name == std::end(slicer_names) || !seen.insert(fields[i]).second)
+                    reader.fail("aperture_ps names '" + fields[i] + "'");
+                edges.aperture_ps[name - std::begin(slicer_names)] = reader.number(fields[i + 1]);
+            }
+            apertures = true;
+            continue;
+        }
+        if (fields.size() != 5) reader.fail("a row needs code, data_p, data_n, edge_p and edge_n");
+        const long code = reader.integer(fields[0]);
+        if (code < 0 || code > 15) reader.fail("code must lie in 0..15");
+        if (!codes.insert(code).second) reader.fail("code given twice");
+        for (int output = 0; output < 4; ++output) edges.edge_ps[output][code] = reader.number(fields[output + 1]);
+    }
+    reader.line_number = 0;
+    edges.corner = keys["corner"];
+    edges.seed = reader.integer(keys["seed"]);
+    edges.period_ps = reader.number(keys["period_ps"]);
+    if (codes.size() != 16) reader.fail(std::to_string(codes.size()) + " code rows, 16 needed");
+    if (!apertures) reader.fail("no aperture_ps line");
+    if (!(edges.period_ps > 0)) reader.fail("period_ps must be positive");
+    for (const auto& output : edges.edge_ps)
+        for (double t : output)
+            if (t < 0 || t >= edges.period_ps) reader.fail("an edge time lies outside 0 to period_ps");
+    return edges;
+}
+
+struct Characterisation {
+    PulseResponse pulse;
+    SlicerThresholds slicers;
+    ClockEdges clocks;
+};
+
+// the three files of one run folder, which must name the same corner and seed
+inline Characterisation read_characterisation(const std::string& folder) {
+    Characterisation c{read_pulse(folder + "/pulse.txt"), read_slicer_offset(folder + "/slicer_offset.txt"),
+                       read_clock_edges(folder + "/clock_edges.txt")};
+    if (c.pulse.corner != c.slicers.corner || c.pulse.corner != c.clocks.corner)
+        throw std::runtime_error(folder + ": the three files name different corners");
+    if (c.pulse.seed != c.slicers.seed || c.pulse.seed != c.clocks.seed)
+        throw std::runtime_error(folder + ": the three files name different seeds");
+    if (std::fabs(c.clocks.period_ps - 2 * c.pulse.ui_ps) > 1e-6)
+        throw std::runtime_error(folder + ": period_ps is not two unit intervals");
+    return c;
+}
+
+}  // namespace edesel

@@ -1,0 +1,268 @@
+#pragma once
+#include <cmath>
+#include <cstdint>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterisation.hpp"
+
+namespace edesel {
+
+// xoshiro256** seeded by splitmix64, with Box-Muller normals, so a seed gives the same
+// stream with every compiler and library
+class Random {
+public:
+    explicit Random(uint64_t seed) {
+        for (uint64_t& word : state_) {
+            seed += 0x9e3779b97f4a7c15ull;
+            uint64_t z = seed;
+            z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ull;
+            z = (z ^ (z >> 27)) * 0x94d049bb133111ebull;
+            word = z ^ (z >> 31);
+        }
+    }
+
+    uint64_t next() {
+        const uint64_t result = rotate(state_[1] * 5, 7) * 9;
+        const uint64_t t = state_[1] << 17;
+        state_[2] ^= state_[0];
+        state_[3] ^= state_[1];
+        state_[1] ^= state_[2];
+        state_[0] ^= state_[3];
+        state_[2] ^= t;
+        state_[3] = rotate(state_[3], 45);
+        return result;
+    }
+
+    int bit() { return static_cast<int>(next() >> 63); }
+
+    // uniform in (0, 1]
+    double uniform() { return ((next() >> 11) + 1) * 0x1.0p-53; }
+
+    double normal() {
+        if (spare_ready_) {
+            spare_ready_ = false;
+            return spare_;
+        }
+        const double radius = std::sqrt(-2.0 * std::log(uniform()));
+        const double angle = 2.0 * M_PI * uniform();
+        spare_ = radius * std::sin(angle);
+        spare_ready_ = true;
+        return radius * std::cos(angle);
+    }
+
+private:
+    static uint64_t rotate(uint64_t x, int k) { return (x << k) | (x >> (64 - k)); }
+    uint64_t state_[4];
+    double spare_ = 0;
+    bool spare_ready_ = false;
+};
+
+// Fibonacci LFSR; order 7 is x^7 + x^6 + 1, order 15 is x^15 + x^14 + 1
+class Lfsr {
+public:
+    Lfsr(int order, uint32_t seed) : order_(order), mask_((1u << order) - 1), state_(seed & mask_) {
+        if (order != 7 && order != 15) throw std::runtime_error("PRBS order must be 7 or 15");
+        if (state_ == 0) state_ = mask_;
+    }
+
+    int next() {
+        const int bit = ((state_ >> (order_ - 1)) ^ (state_ >> (order_ - 2))) & 1;
+        state_ = ((state_ << 1) | bit) & mask_;
+        return bit;
+    }
+
+private:
+    int order_;
+    uint32_t mask_, state_;
+};
+
+enum class Pattern { idle, prbs7, prbs15, random };
+
+inline Pattern pattern_named(const std::string& name) {
+    if (name == "idle") return Pattern::idle;
+    if (name == "prbs7") return Pattern::prbs7;
+    if (name == "prbs15") return Pattern::prbs15;
+    if (name == "random") return Pattern::random;
+    throw std::runtime_error("unknown pattern '" + name + "' (idle, prbs7, prbs15, random)");
+}
+
+// the far end's symbols by bit index: +1, -1, or 0 while idle. Bits are made when first
+// asked for, in the pattern then in force, and kept for as long as the pulse response reaches.
+class FarEnd {
+public:
+    // history: bits kept, a power of two
+    explicit FarEnd(long history = 1 << 14, uint64_t payload_seed = 0x5eed)
+        : symbols_(static_cast<std::size_t>(history)),
+          mask_(static_cast<std::size_t>(history) - 1),
+          prbs7_(7, 0x7f),
+          prbs15_(15, 0x7fff),
+          payload_(payload_seed) {
+        if (history < 2 || (history & (history - 1))) throw std::runtime_error("far-end history must be a power of two");
+    }
+
+    void set_pattern(Pattern pattern) { pattern_ = pattern; }
+    Pattern pattern() const { return pattern_; }
+
+    // the next bit made is sent inverted
+    void flip_next() { flip_next_ = true; }
+
+    int symbol(long n) {
+        if (n < 0) return 0;
+        if (n >= made_) {
+            while (made_ <= n) make();
+        } else if (n < made_ - static_cast<long>(symbols_.size())) {
+            throw std::runtime_error("far-end bit " + std::to_string(n) + " is no longer kept");
+        }
+        return symbols_[static_cast<std::size_t>(n) & mask_];
+    }
+
+    long made() const { return made_; }
+
+    // the kept symbols, indexed by bit number masked; valid up to made() - 1
+    const int8_t* kept() const { return symbols_.data(); }
+    std::size_t mask() const { return mask_; }
+
+private:
+    void make() {
+        int bit = 0;
+        switch (pattern_) {
+            case Pattern::idle: break;
+            case Pattern::prbs7: bit = prbs7_.next(); break;
+            case Pattern::prbs15: bit = prbs15_.next(); break;
+            case Pattern::random: bit = payload_.bit(); break;
+        }
+        int symbol = pattern_ == Pattern::idle ? 0 : (bit ? 1 : -1);
+        if (flip_next_ && symbol != 0) {
+            symbol = -symbol;
+            flip_next_ = false;
+        }
+        symbols_[static_cast<std::size_t>(made_) & mask_] = static_cast<int8_t>(symbol);
+        ++made_;
+    }
+
+    std::vector<int8_t> symbols_;
+    std::size_t mask_;
+    long made_ = 0;
+    Pattern pattern_ = Pattern::idle;
+    bool flip_next_ = false;
+    Lfsr prbs7_, prbs15_;
+    Random payload_;
+};
+
+// p(t) resampled on a fine uniform grid; zero outside the characterised span
+class PulseTable {
+public:
+    // a quarter picosecond keeps the table in cache; linear interpolation on it is within a few
+    // microvolts of the record for any pulse that rises over more than a few picoseconds
+    explicit PulseTable(const PulseResponse& pulse, double step_ps = 0.25) : step_(step_ps), per_step_(1 / step_ps) {
+        first_ = pulse.t_ps.front();
+        last_ = pulse.t_ps.back();
+        const std::size_t count = static_cast<std::size_t>(std::floor((last_ - first_) / step_)) + 2;
+        // one spare entry, for an index rounded up at the end of the span
+        values_.resize(count + 1);
+        for (std::size_t i = 0; i <= count; ++i)
+            values_[i] = static_cast<float>(value_at(pulse.t_ps, pulse.p_mv, first_ + i * step_));
+        double peak = 0;
+        for (std::size_t i = 0; i < pulse.t_ps.size(); ++i)
+            if (std::fabs(pulse.p_mv[i]) > peak) {
+                peak = std::fabs(pulse.p_mv[i]);
+                cursor_ = pulse.t_ps[i];
+            }
+        if (!(peak > 0)) throw std::runtime_error("the pulse response is zero everywhere");
+    }
+
+    double operator()(double t_ps) const {
+        if (t_ps < first_ || t_ps > last_) return 0.0;
+        const double position = (t_ps - first_) * per_step_;
+        const std::size_t i = static_cast<std::size_t>(position);
+        const double fraction = position - i;
+        return values_[i] + fraction * (values_[i + 1] - values_[i]);
+    }
+
+    // the table index of a time, and the value at an index, for times known to lie in the span
+    double position(double t_ps) const { return (t_ps - first_) * per_step_; }
+    double at_position(double position) const {
+        const std::size_t i = static_cast<std::size_t>(position);
+        const double fraction = position - i;
+        return values_[i] + fraction * (values_[i + 1] - values_[i]);
+    }
+
+    double first() const { return first_; }
+    double last() const { return last_; }
+    // time of the largest magnitude, the main cursor
+    double cursor() const { return cursor_; }
+
+private:
+    double step_, per_step_, first_, last_, cursor_ = 0;
+    std::vector<float> values_;
+};
+
+// v(t) = idle + sum over n of a_n p(t - launch - n UI (1 + delta) - s(t)),
+// s(t) a sinusoidal jitter of the far end, all times in ps and levels in mV
+class Line {
+public:
+    Line(const PulseResponse& pulse, FarEnd& far_end)
+        : table_(pulse), far_end_(far_end), idle_mv_(pulse.idle_mv), launch_ps_(pulse.launch_ps), ui_ps_(pulse.ui_ps) {
+        set_frequency_offset(0);
+    }
+
+    void set_frequency_offset(double delta) {
+        delta_ = delta;
+        bit_ps_ = ui_ps_ * (1 + delta);
+    }
+    // s(t) = uipp / 2 UI sin(2 pi f (t - start)) from start on, so it begins without a step
+    void set_jitter(double uipp, double frequency_hz, double start_ps = 0) {
+        jitter_amplitude_ps_ = uipp / 2 * ui_ps_;
+        jitter_radians_per_ps_ = 2 * M_PI * frequency_hz * 1e-12;
+        jitter_start_ps_ = start_ps;
+    }
+    void set_launch(double launch_ps) { launch_ps_ = launch_ps; }
+
+    double launch() const { return launch_ps_; }
+    double bit_ps() const { return bit_ps_; }
+    double frequency_offset() const { return delta_; }
+    const PulseTable& pulse() const { return table_; }
+
+    double jitter_ps(double t_ps) const {
+        if (jitter_amplitude_ps_ == 0 || t_ps < jitter_start_ps_) return 0.0;
+        return jitter_amplitude_ps_ * std::sin(jitter_radians_per_ps_ * (t_ps - jitter_start_ps_));
+    }
+
+    double value_mv(double t_ps) {
+        const double tau = t_ps - launch_ps_ - jitter_ps(t_ps);
+        long first = static_cast<long>(std::ceil((tau - table_.last()) / bit_ps_));
+        const long last = static_cast<long>(std::floor((tau - table_.first()) / bit_ps_));
+        if (first < 0) first = 0;
+        double sum = idle_mv_;
+        if (last < first) return sum;
+        far_end_.symbol(first);
+        far_end_.symbol(last);
+        const int8_t* symbols = far_end_.kept();
+        const std::size_t mask = far_end_.mask();
+        double position = table_.position(tau - first * bit_ps_);
+        const double stride = table_.position(table_.first() + bit_ps_);
+        // two sums, to shorten the chain of dependent additions
+        double sums[2] = {sum, 0.0};
+        for (long n = first; n <= last; ++n, position -= stride) {
+            const int a = symbols[static_cast<std::size_t>(n) & mask];
+            sums[n & 1] += a * table_.at_position(position);
+        }
+        return sums[0] + sums[1];
+    }
+
+    // the far-end bit whose main cursor lies nearest to t, in bit units (fractional)
+    double bit_position(double t_ps) const {
+        return (t_ps - launch_ps_ - jitter_ps(t_ps) - table_.cursor()) / bit_ps_;
+    }
+
+private:
+    PulseTable table_;
+    FarEnd& far_end_;
+    double idle_mv_, launch_ps_, ui_ps_;
+    double delta_ = 0, bit_ps_ = 0;
+    double jitter_amplitude_ps_ = 0, jitter_radians_per_ps_ = 0, jitter_start_ps_ = 0;
+};
+
+}  // namespace edesel

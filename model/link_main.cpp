@@ -1,0 +1,303 @@
+#include <algorithm>
+#include <chrono>
+#include <cstdio>
+#include <exception>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "agreement.hpp"
+#include "command_line.hpp"
+#include "procedures.hpp"
+
+namespace {
+
+const char* usage =
+    "usage: link COMMAND --char DIR [--option value ...]\n"
+    "commands:\n"
+    "  train   training from reset: boost, trims, data code, lock time   [--settle-words 256]\n"
+    "  lock    acquisition from every code at several arrival offsets    [--offsets-ps 0,3.90625,31.25] [--max-ui 10000]\n"
+    "  track   +ppm and -ppm after lock                                 [--ppm 300] [--bits 1000000]\n"
+    "  jtol    sinusoidal jitter tolerance by bisection                  [--frequency-mhz 20] [--bits 100000]\n"
+    "                                                                    [--resolution-uipp 0.01]\n"
+    "  agree   model CTLE eye over the lane's window                     --data-code K --trims D0,D1,E0,E1\n"
+    "                                                                    [--launch-ps 0] [--idle 32] [--bits 160]\n"
+    "                                                                    [--start-ps 2500] [--stop-ps 11500] [--fold FILE]\n"
+    "  bench   train, lock, track and jtol in turn                       [--track-bits N] [--jtol-bits N]\n"
+    "  speed   data bits per second after training                      [--bits 2000000]\n"
+    "every command: [--pattern prbs7|prbs15|random] [--jitter-ps 1] [--seed 1] [--max-train-words 200000]\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+class Options {
+public:
+    Options(int argc, char** argv) {
+        for (int i = 2; i < argc; ++i) {
+            const std::string name = argv[i];
+            if (name.rfind("--", 0) != 0) throw UsageError("unexpected argument '" + name + "'");
+            if (i + 1 >= argc) throw UsageError(name + " needs a value");
+            values_[name.substr(2)] = argv[++i];
+        }
+    }
+
+    std::string text(const std::string& name, const std::string& fallback = "") {
+        used_.push_back(name);
+        auto found = values_.find(name);
+        if (found != values_.end()) return found->second;
+        if (fallback.empty()) throw UsageError("--" + name + " is required");
+        return fallback;
+    }
+
+    double number(const std::string& name, double fallback) {
+        used_.push_back(name);
+        auto found = values_.find(name);
+        return found == values_.end() ? fallback : edesel::number_argument("--" + name, found->second);
+    }
+
+    double number(const std::string& name) { return edesel::number_argument("--" + name, text(name)); }
+
+    long count(const std::string& name, long fallback) {
+        const double value = number(name, static_cast<double>(fallback));
+        if (value < 0 || value != static_cast<long>(value)) throw UsageError("--" + name + " needs a whole count");
+        return static_cast<long>(value);
+    }
+
+    std::vector<double> list(const std::string& name, const std::string& fallback) {
+        std::vector<double> values;
+        std::istringstream stream(text(name, fallback));
+        std::string item;
+        while (std::getline(stream, item, ',')) values.push_back(edesel::number_argument("--" + name, item));
+        if (values.empty()) throw UsageError("--" + name + " needs at least one value");
+        return values;
+    }
+
+    // every option given must have been asked for
+    void finish() const {
+        for (const auto& [name, value] : values_)
+            if (std::find(used_.begin(), used_.end(), name) == used_.end())
+                throw UsageError("option --" + name + " does not belong to this command");
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+    std::vector<std::string> used_;
+};
+
+struct Common {
+    edesel::Characterisation characterisation;
+    edesel::LinkOptions link;
+    edesel::Pattern pattern = edesel::Pattern::prbs7;
+    long max_train_words = 0;
+};
+
+Common common_options(Options& options) {
+    Common common;
+    const std::string folder = options.text("char");
+    common.link.jitter_rms_ps = options.number("jitter-ps", 1.0);
+    common.link.jitter_seed = static_cast<uint64_t>(options.count("seed", 1));
+    common.pattern = edesel::pattern_named(options.text("pattern", "prbs7"));
+    if (common.pattern == edesel::Pattern::idle) throw UsageError("the far end needs a data pattern");
+    common.max_train_words = options.count("max-train-words", 200000);
+    common.characterisation = edesel::read_characterisation(folder);
+    return common;
+}
+
+// a link with the chosen pattern; CTRL.prbs15 is written while reset is still asserted
+// so the first training already checks PRBS-15
+std::unique_ptr<edesel::Link> make_link(const Common& common) {
+    auto link = std::make_unique<edesel::Link>(common.characterisation, common.link);
+    link->set_pattern(common.pattern);
+    return link;
+}
+
+void print_training(const edesel::Training& training, const edesel::Settled& settled) {
+    std::printf("boost_code = %d\n", settled.boost);
+    for (int s = 0; s < 4; ++s) std::printf("trim_%s = %d\n", edesel::slicer_names[s], settled.trims[s]);
+    std::printf("data_code = %d\n", settled.data_code);
+    std::printf("edge_code = %d\n", settled.edge_code);
+    std::printf("lock_time_ns = %.1f\n", training.lock_time_ns);
+    std::printf("training_words = %ld\n", training.words);
+}
+
+edesel::Training checked_training(edesel::Link& link, const Common& common) {
+    const edesel::Training training = edesel::train_from_reset(link, common.max_train_words);
+    if (!training.ready) {
+        char message[128];
+        std::snprintf(message, sizeof message, "training did not reach ready within %ld words (STATUS 0x%x)",
+                      common.max_train_words, training.status);
+        throw std::runtime_error(message);
+    }
+    return training;
+}
+
+void command_train(Options& options) {
+    Common common = common_options(options);
+    const long settle_words = options.count("settle-words", 256);
+    options.finish();
+    auto link = make_link(common);
+    const edesel::Training training = checked_training(*link, common);
+    print_training(training, edesel::settle(*link, settle_words));
+}
+
+void command_lock(Options& options, Common* given = nullptr) {
+    Common common = given ? *given : common_options(options);
+    edesel::LockOptions lock;
+    lock.offsets_ps = options.list("offsets-ps", "0,3.90625,31.25");
+    lock.max_ui = options.number("max-ui", 1e4);
+    lock.max_train_words = common.max_train_words;
+    if (!given) options.finish();
+    const auto starts = edesel::lock_sweep(common.characterisation, common.link, lock);
+    long failures = 0;
+    double slowest = 0;
+    for (const auto& start : starts) {
+        std::printf("lock start offset %.3f ps code %2d: %s after %.0f UI\n", start.offset_ps, start.code,
+                    start.locked ? "locked" : "NOT LOCKED", start.lock_ui);
+        if (!start.locked) ++failures;
+        else slowest = std::max(slowest, start.lock_ui);
+    }
+    std::printf("lock_starts = %zu\n", starts.size());
+    std::printf("lock_failures = %ld\n", failures);
+    std::printf("lock_ui_slowest = %.0f\n", slowest);
+}
+
+void command_track(Options& options, Common* given = nullptr) {
+    Common common = given ? *given : common_options(options);
+    const double ppm = options.number("ppm", 300);
+    const long bits = options.count(given ? "track-bits" : "bits", 1000000);
+    if (!given) options.finish();
+    long slips = 0, errors = 0, smallest = -1;
+    for (double offset : {ppm, -ppm}) {
+        const edesel::Tracking run = edesel::track(common.characterisation, common.link, offset, bits, common.max_train_words);
+        std::printf("tracking %+.0f ppm: %ld bits, %ld errors, %ld slips\n", offset, run.tally.data_bits, run.tally.errors,
+                    run.tally.slips);
+        slips += run.tally.slips;
+        errors += run.tally.errors;
+        if (smallest < 0 || run.tally.data_bits < smallest) smallest = run.tally.data_bits;
+    }
+    std::printf("slips = %ld\n", slips);
+    std::printf("bits_tracked = %ld\n", smallest);
+    std::printf("tracking_errors = %ld\n", errors);
+}
+
+void command_jtol(Options& options, Common* given = nullptr) {
+    Common common = given ? *given : common_options(options);
+    const double frequency = options.number("frequency-mhz", 20) * 1e6;
+    const long bits = options.count(given ? "jtol-bits" : "bits", 100000);
+    const double resolution = options.number("resolution-uipp", 0.01);
+    if (!given) options.finish();
+    if (bits < 100000) throw UsageError("--bits must be at least 100000");
+    const auto result =
+        edesel::jitter_tolerance(common.characterisation, common.link, frequency, bits, resolution, common.max_train_words);
+    for (const auto& point : result.points)
+        std::printf("jitter %.3f UIpp: %s, %ld bits, %ld errors, %ld slips\n", point.uipp, point.passed ? "pass" : "fail",
+                    point.tally.data_bits, point.tally.errors, point.tally.slips);
+    if (result.below_range) std::printf("jitter tolerance: errors without sinusoidal jitter\n");
+    if (result.above_range) std::printf("jitter tolerance: no failure up to %.2f UIpp, the figure is a lower bound\n", result.uipp);
+    std::printf("jtol_uipp_%.0fmhz = %.2f\n", frequency / 1e6, result.uipp);
+    std::printf("jtol_bits_per_point = %ld\n", bits);
+    std::printf("jtol_points = %zu\n", result.points.size());
+}
+
+void command_agree(Options& options) {
+    const edesel::Characterisation c = edesel::read_characterisation(options.text("char"));
+    const int data_code = static_cast<int>(options.count("data-code", 99));
+    const std::vector<double> trim_values = options.list("trims", "");
+    edesel::LaneSequence sequence;
+    sequence.launch_ps = options.number("launch-ps", 0);
+    sequence.idle = options.count("idle", 32);
+    sequence.bits = options.count("bits", 160);
+    const double start = options.number("start-ps", 2500);
+    const double stop = options.number("stop-ps", 11500);
+    const std::string fold = options.text("fold", "-");
+    options.finish();
+    if (data_code > 15) throw UsageError("--data-code must lie in 0..15");
+    if (trim_values.size() != 4) throw UsageError("--trims needs four codes, d0 d1 e0 e1");
+    std::array<int, 4> trims{};
+    for (int s = 0; s < 4; ++s) {
+        trims[s] = static_cast<int>(trim_values[s]);
+        if (trims[s] != trim_values[s] || trims[s] < 0 || trims[s] > 63) throw UsageError("trim codes lie in 0..63");
+    }
+
+    edesel::Waveform wave;
+    const edesel::Agreement result = edesel::agreement(c, sequence, start, stop, data_code, trims, &wave);
+    if (fold != "-") edesel::write_folded(fold, wave, c.pulse.ui_ps);
+    std::printf("model_eye_height_mv = %.3f\n", result.eye.height_mv);
+    std::printf("model_eye_width_ui = %.4f\n", result.eye.width_ui);
+    std::printf("model_eye_left_ps = %.3f\n", result.eye.left_ps);
+    std::printf("model_eye_right_ps = %.3f\n", result.eye.right_ps);
+    std::printf("model_sampling_margin_d0_ps = %.3f\n", result.margin_ps[0]);
+    std::printf("model_sampling_margin_d1_ps = %.3f\n", result.margin_ps[1]);
+    std::printf("model_sampling_margin_ps = %.3f\n", result.margin_ps[result.worse()]);
+    std::printf("sampling margin: the worse data slicer is %s\n", edesel::slicer_names[result.worse()]);
+    std::printf("model_errors = %ld\n", result.errors);
+    std::printf("model_bits = %ld\n", result.bits);
+}
+
+void command_bench(Options& options) {
+    Common common = common_options(options);
+    const long settle_words = options.count("settle-words", 256);
+    options.list("offsets-ps", "0,3.90625,31.25");
+    options.number("max-ui", 1e4);
+    options.number("ppm", 300);
+    options.count("track-bits", 0);
+    options.count("jtol-bits", 0);
+    options.number("frequency-mhz", 20);
+    options.number("resolution-uipp", 0.01);
+    options.finish();
+    {
+        auto link = make_link(common);
+        const edesel::Training training = checked_training(*link, common);
+        print_training(training, edesel::settle(*link, settle_words));
+    }
+    command_lock(options, &common);
+    command_track(options, &common);
+    command_jtol(options, &common);
+}
+
+void command_speed(Options& options) {
+    Common common = common_options(options);
+    const long bits = options.count("bits", 2000000);
+    options.finish();
+    auto link = make_link(common);
+    checked_training(*link, common);
+    link->reset_tally();
+    const auto begin = std::chrono::steady_clock::now();
+    const long cycles = link->cycles();
+    link->run_until([&] { return link->tally().data_bits >= bits; }, bits / 4 + 1000);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+    const double simulated = (link->cycles() - cycles) * 8.0;
+    std::printf("bits_simulated = %.0f\n", simulated);
+    std::printf("bits_per_second = %.0f\n", simulated / seconds);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::fprintf(stderr, "%s", usage);
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        Options options(argc, argv);
+        if (command == "train") command_train(options);
+        else if (command == "lock") command_lock(options);
+        else if (command == "track") command_track(options);
+        else if (command == "jtol") command_jtol(options);
+        else if (command == "agree") command_agree(options);
+        else if (command == "bench") command_bench(options);
+        else if (command == "speed") command_speed(options);
+        else throw UsageError("unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "link: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fflush(stdout);
+        std::fprintf(stderr, "link %s: %s\n", command.c_str(), error.what());
+        return 1;
+    }
+    return std::fflush(stdout) == 0 ? 0 : 1;
+}

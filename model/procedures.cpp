@@ -1,0 +1,160 @@
+#include "procedures.hpp"
+
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+namespace edesel {
+
+int nearest_mean_code(const std::vector<int>& codes) {
+    if (codes.empty()) throw std::runtime_error("no codes to average");
+    double x = 0, y = 0;
+    for (int code : codes) {
+        x += std::cos(2 * M_PI * code / 16);
+        y += std::sin(2 * M_PI * code / 16);
+    }
+    if (std::hypot(x, y) < 1e-9 * codes.size()) throw std::runtime_error("the codes have no circular mean");
+    const long nearest = std::lround(std::atan2(y, x) / (2 * M_PI / 16));
+    return static_cast<int>((nearest % 16 + 16) % 16);
+}
+
+namespace {
+
+std::string hex(uint32_t value) {
+    std::ostringstream text;
+    text << "0x" << std::hex << value;
+    return text.str();
+}
+
+uint32_t ctrl_base(const Link& link) {
+    return reg::ctrl_reset | (link.pattern() == Pattern::prbs15 ? reg::prbs15 : 0);
+}
+
+void require_ready(const Training& training, const std::string& what) {
+    if (!training.ready)
+        throw std::runtime_error(what + ": training did not reach ready within the word limit (STATUS " +
+                                 hex(training.status) + ")");
+}
+
+}  // namespace
+
+Training train_from_reset(Link& link, long max_words) {
+    // the first transfer after reset, long before the PRBS check stage
+    if (link.pattern() == Pattern::prbs15) link.write(reg::ctrl, ctrl_base(link));
+    while (link.in_reset()) link.cycle();
+    const double released = link.time_ps();
+    Training training;
+    const long start = link.cycles();
+    link.run_until([&] { return link.rx_valid() || link.state() == reg::state_error; }, 4 * max_words);
+    training.ready = link.rx_valid();
+    training.status = link.status();
+    training.lock_time_ns = (link.time_ps() - released) * 1e-3;
+    training.words = (link.cycles() - start) / 4;
+    return training;
+}
+
+Settled settle(Link& link, long words) {
+    std::vector<int> codes;
+    for (long w = 0; w < words; ++w) {
+        link.run(4);
+        codes.push_back(link.sel_data());
+    }
+    Settled settled;
+    settled.data_code = nearest_mean_code(codes);
+    settled.edge_code = (settled.data_code + 4) % 16;
+    for (int s = 0; s < 4; ++s) settled.trims[s] = link.trim(s);
+    settled.boost = link.boost();
+    return settled;
+}
+
+std::vector<LockStart> lock_sweep(const Characterisation& c, const LinkOptions& options, const LockOptions& lock) {
+    std::vector<LockStart> starts;
+    const double ui = c.pulse.ui_ps;
+    const long max_cycles = static_cast<long>(std::ceil(lock.max_ui * ui / (4 * clock_period_ps)));
+    for (double offset : lock.offsets_ps) {
+        Link link(c, options);
+        link.line().set_launch(c.pulse.launch_ps + offset);
+        require_ready(train_from_reset(link, lock.max_train_words), "lock sweep");
+
+        for (int code = 0; code < 16; ++code) {
+            link.write_now(reg::phase_manual, static_cast<uint32_t>(code));
+            link.write_now(reg::ctrl, ctrl_base(link) | reg::manual_phase);
+            if (!link.run_until([&] { return link.sel_data() == code && link.sel_edge() == (code + 4) % 16; }, 1024))
+                throw std::runtime_error("lock sweep: sel_data did not reach manual code " + std::to_string(code));
+            // three periods of the mux synchroniser and more
+            link.run(4);
+
+            link.write_now(reg::ctrl, ctrl_base(link) | reg::retrain);
+            const double start = link.time_ps();
+            link.reset_tally();
+            LockStart result;
+            result.offset_ps = offset;
+            result.code = code;
+            result.locked = link.run_until([&] { return link.tally().clean_words >= lock.clean_words; }, max_cycles);
+            result.lock_ui = (link.time_ps() - start) / ui;
+            if (result.lock_ui > lock.max_ui) result.locked = false;
+            starts.push_back(result);
+        }
+    }
+    return starts;
+}
+
+Tracking track(const Characterisation& c, const LinkOptions& options, double ppm, long bits, long max_train_words) {
+    Link link(c, options);
+    link.line().set_frequency_offset(ppm * 1e-6);
+    require_ready(train_from_reset(link, max_train_words), "tracking at " + std::to_string(ppm) + " ppm");
+    link.reset_tally();
+    // eight data bits a c2 cycle, and twice that many cycles at most
+    if (!link.run_until([&] { return link.tally().data_bits >= bits; }, bits / 4 + 1000))
+        throw std::runtime_error("tracking: the far end sent too few data bits");
+    return Tracking{ppm, link.tally()};
+}
+
+JitterPoint jitter_point(const Characterisation& c, const LinkOptions& options, double frequency_hz, double uipp,
+                         long bits, long max_train_words) {
+    Link link(c, options);
+    require_ready(train_from_reset(link, max_train_words), "jitter tolerance");
+    link.line().set_jitter(uipp, frequency_hz, link.time_ps());
+    link.reset_tally();
+    if (!link.run_until([&] { return link.tally().data_bits >= bits; }, bits / 4 + 1000))
+        throw std::runtime_error("jitter tolerance: the far end sent too few data bits");
+    JitterPoint point;
+    point.uipp = uipp;
+    point.tally = link.tally();
+    point.passed = point.tally.errors == 0 && point.tally.slips == 0;
+    return point;
+}
+
+JitterTolerance jitter_tolerance(const Characterisation& c, const LinkOptions& options, double frequency_hz, long bits,
+                                 double resolution_uipp, long max_train_words) {
+    JitterTolerance result;
+    auto passes = [&](double uipp) {
+        result.points.push_back(jitter_point(c, options, frequency_hz, uipp, bits, max_train_words));
+        return result.points.back().passed;
+    };
+    if (!passes(0.0)) {
+        result.below_range = true;
+        return result;
+    }
+
+    // double until a failure, then bisect on the grid of the resolution
+    double low = 0, high = 0.5;
+    while (passes(high)) {
+        low = high;
+        high *= 2;
+        if (high > 8) {
+            result.above_range = true;
+            result.uipp = low;
+            return result;
+        }
+    }
+    while (high - low > resolution_uipp * 1.5) {
+        const double middle = std::round((low + high) / 2 / resolution_uipp) * resolution_uipp;
+        if (passes(middle)) low = middle;
+        else high = middle;
+    }
+    result.uipp = low;
+    return result;
+}
+
+}  // namespace edesel
