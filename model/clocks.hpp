@@ -4,6 +4,7 @@
 #include <deque>
 #include <limits>
 #include <stdexcept>
+#include <vector>
 
 #include "characterisation.hpp"
 
@@ -21,6 +22,19 @@ inline int gray_to_binary(int gray) {
 }
 
 inline int binary_to_gray(int binary) { return (binary ^ (binary >> 1)) & 15; }
+
+// the code nearest the circular mean of codes on the circle of 16
+inline int nearest_mean_code(const std::vector<int>& codes) {
+    if (codes.empty()) throw std::runtime_error("no codes to average");
+    double x = 0, y = 0;
+    for (int code : codes) {
+        x += std::cos(2 * M_PI * code / 16);
+        y += std::sin(2 * M_PI * code / 16);
+    }
+    if (std::hypot(x, y) < 1e-9 * codes.size()) throw std::runtime_error("the codes have no circular mean");
+    const long nearest = std::lround(std::atan2(y, x) / (2 * M_PI / 16));
+    return static_cast<int>((nearest % 16 + 16) % 16);
+}
 
 // the binary code presented to a mux's decoder, changing at the c2 edges
 class CodeHistory {

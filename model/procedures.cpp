@@ -6,18 +6,6 @@
 
 namespace edesel {
 
-int nearest_mean_code(const std::vector<int>& codes) {
-    if (codes.empty()) throw std::runtime_error("no codes to average");
-    double x = 0, y = 0;
-    for (int code : codes) {
-        x += std::cos(2 * M_PI * code / 16);
-        y += std::sin(2 * M_PI * code / 16);
-    }
-    if (std::hypot(x, y) < 1e-9 * codes.size()) throw std::runtime_error("the codes have no circular mean");
-    const long nearest = std::lround(std::atan2(y, x) / (2 * M_PI / 16));
-    return static_cast<int>((nearest % 16 + 16) % 16);
-}
-
 namespace {
 
 std::string hex(uint32_t value) {

@@ -7,9 +7,6 @@
 
 namespace edesel {
 
-// the code nearest the circular mean of codes on the circle of 16
-int nearest_mean_code(const std::vector<int>& codes);
-
 struct Training {
     bool ready = false;
     uint32_t status = 0;

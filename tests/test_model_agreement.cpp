@@ -1,0 +1,128 @@
+#include <cmath>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include "agreement.hpp"
+#include "check.hpp"
+#include "scratch.hpp"
+
+namespace {
+
+// A trapezoid pulse, 10 ps edges and flat for the rest of the bit, gives an NRZ line whose
+// crossings lie 5 ps into each bit: an eye 200 mV tall, open from 5 to 67.5 ps of the bit.
+// The data code is 2; d0 samples at d0_phase and d1 at d1_phase within the bit.
+edesel::Characterisation trapezoid(double d0_phase, double d1_phase, double scale = 1.0) {
+    edesel::Characterisation c;
+    c.pulse.corner = c.slicers.corner = c.clocks.corner = "tt_0p70v_25c";
+    c.pulse.ui_ps = 62.5;
+    c.pulse.idle_mv = 7.0;
+    c.pulse.launch_ps = 0;
+    c.pulse.amplitude_mv = 400;
+    c.pulse.t_ps = {0, 10, 62.5, 72.5};
+    c.pulse.p_mv = {0, 100 * scale, 100 * scale, 0};
+    for (int s = 0; s < 4; ++s) c.slicers.points[s] = {{0, 7.0 + 150}, {63, 7.0 - 150}};
+    c.clocks.period_ps = 125;
+    c.clocks.aperture_ps = {3.5, 4.5, 3.5, 4.5};
+    for (int code = 0; code < 16; ++code)
+        for (int output = 0; output < 4; ++output) c.clocks.edge_ps[output][code] = std::fmod(11 * code + 3 * output, 125);
+    c.clocks.edge_ps[edesel::data_p][2] = d0_phase - 3.5;
+    c.clocks.edge_ps[edesel::data_n][2] = 62.5 + d1_phase - 4.5;
+    return c;
+}
+
+const std::array<int, 4> centred_trims{edesel::trim_code(32), edesel::trim_code(32), 0, 0};
+
+}  // namespace
+
+CHECK_CASE(known_eye) {
+    const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
+    check::near(a.eye.height_mv, 200, 0.5, "height");
+    check::near(a.eye.width_ui, 1.0, 0.01, "width");
+    check::near(a.eye.left_ps, 5, 0.3, "left side");
+    check::near(a.eye.right_ps, 67.5, 0.3, "right side");
+    check::near(a.eye.mid_v * 1e3, 7, 0.1, "mid level at the idle level");
+}
+
+CHECK_CASE(doubled_pulse_doubles_eye) {
+    const edesel::Agreement single = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
+    const edesel::Agreement doubled = edesel::agreement(trapezoid(20, 50, 2.0), {}, 2500, 11500, 2, centred_trims);
+    check::near(doubled.eye.height_mv, 2 * single.eye.height_mv, 1.0, "height doubles");
+    check::near(doubled.eye.width_ui, single.eye.width_ui, 0.01, "width stays");
+}
+
+CHECK_CASE(sampling_margin_both_orders) {
+    // d0 early in the eye, d1 late: d0 is 15 ps from the left side, d1 17.5 ps from the right
+    const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
+    check::near(a.margin_ps[0], 15, 0.3, "d0 margin to the left side");
+    check::near(a.margin_ps[1], 17.5, 0.3, "d1 margin to the right side");
+    check::expect(a.worse() == 0, "d0 is the worse");
+
+    const edesel::Agreement b = edesel::agreement(trapezoid(50, 20), {}, 2500, 11500, 2, centred_trims);
+    check::near(b.margin_ps[0], 17.5, 0.3, "d0 margin to the right side");
+    check::near(b.margin_ps[1], 15, 0.3, "d1 margin to the left side");
+    check::expect(b.worse() == 1, "d1 is the worse");
+
+    // the window starting a third of a bit later moves no instant within the eye
+    const edesel::Agreement c = edesel::agreement(trapezoid(20, 50), {}, 2520.8, 11500, 2, centred_trims);
+    check::near(c.margin_ps[0], 15, 0.3, "d0 margin with another window start");
+}
+
+// the open interval is a whole bit wide, so an instant 3 ps before the crossing at 5 ps lies
+// 3 ps inside the interval of the bit before
+CHECK_CASE(sampling_across_the_bit_boundary) {
+    const edesel::Agreement a = edesel::agreement(trapezoid(2, 36), {}, 2500, 11500, 2, centred_trims);
+    check::near(a.margin_ps[0], 3, 0.3, "d0 3 ps from the crossing");
+    check::expect(a.worse() == 0, "d0 is the worse");
+}
+
+CHECK_CASE(decisions_against_the_bits) {
+    const edesel::Agreement a = edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims);
+    check::expect(a.bits > 140, "both slicers over the window, got " + std::to_string(a.bits));
+    check::expect(a.errors == 0, "no error at centred trims, got " + std::to_string(a.errors));
+
+    // a threshold above the upper rail reads every 1 as a 0
+    const edesel::Agreement high =
+        edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, {edesel::trim_code(0), edesel::trim_code(32), 0, 0});
+    check::expect(high.errors > 30 && high.errors < 50, "half of d0's bits wrong, got " + std::to_string(high.errors));
+}
+
+CHECK_CASE(lane_sequence) {
+    edesel::LaneSequence sequence;
+    const std::vector<int> symbols = sequence.symbols();
+    const std::vector<int> bits = edesel::prbs7_sequence(127);
+    check::expect(symbols.size() == 192, "32 idle and 160 bits");
+    for (int k = 0; k < 160; ++k) check::expect(symbols[32 + k] == (bits[k % 127] ? 1 : -1), "bit " + std::to_string(k));
+    for (int k = 0; k < 32; ++k) check::expect(symbols[k] == (bits[95 + k] ? 1 : -1), "idle stretch " + std::to_string(k));
+
+    // the lane's own generator writes the same compared bits
+    scratch::Directory folder;
+    const scratch::Run run = scratch::run_tool("prbs_pwl", "--bits 160 --output " + folder.file("far.inc") +
+                                                               " --bit-file " + folder.file("bits.txt"));
+    check::expect(run.status == 0, "prbs_pwl ran: " + run.output);
+    std::ifstream file(folder.file("bits.txt"));
+    std::string written;
+    file >> written;
+    check::expect(written.size() == 160, "160 bits written");
+    for (int k = 0; k < 160; ++k) check::expect((written[k] == '1') == (symbols[32 + k] > 0), "prbs_pwl bit " + std::to_string(k));
+}
+
+CHECK_CASE(closed_or_bad_window_fails) {
+    bool failed = false;
+    try {
+        edesel::agreement(trapezoid(20, 50), {}, 2500, 2400, 2, centred_trims);
+    } catch (const std::runtime_error&) {
+        failed = true;
+    }
+    check::expect(failed, "a window that ends before it starts");
+
+    failed = false;
+    try {
+        edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 16, centred_trims);
+    } catch (const std::runtime_error&) {
+        failed = true;
+    }
+    check::expect(failed, "code 16");
+}
+
+int main() { return check::run("model_agreement"); }

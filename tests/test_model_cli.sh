@@ -1,0 +1,54 @@
+#!/bin/bash
+# command-line checks of the link model on the synthetic characterisation in tests/cases
+set -u
+cd "$(dirname "$0")/.."
+tool=build/bin/link
+cases=tests/cases/model_synthetic
+failed=0
+fail() { echo "FAIL model_cli.$1"; failed=1; }
+
+if [[ ! -x $tool ]]; then
+    echo "FAIL model_cli: $tool is not built"
+    exit 1
+fi
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
+# a short training on the synthetic characterisation prints every code
+out=$($tool train --char $cases 2>&1) || fail "train_exit: $out"
+for key in boost_code trim_d0 trim_d1 trim_e0 trim_e1 data_code edge_code lock_time_ns; do
+    grep -qE "^$key = [0-9.]+$" <<<"$out" || fail "train_prints_$key"
+done
+
+out=$($tool agree --char $cases --data-code 0 --trims 0,0,0,0 --fold "$scratch/fold.txt" 2>&1) || fail "agree_exit: $out"
+for key in model_eye_height_mv model_eye_width_ui model_sampling_margin_ps model_errors; do
+    grep -qE "^$key = -?[0-9.]+$" <<<"$out" || fail "agree_prints_$key"
+done
+[[ -s $scratch/fold.txt ]] || fail agree_writes_fold
+
+# a missing or garbled characterisation fails every command
+cp -r $cases "$scratch/garbled"
+sed -i 's/^ui_ps 62.5/ui_ps 62,5/' "$scratch/garbled/pulse.txt"
+cp -r $cases "$scratch/missing"
+rm "$scratch/missing/clock_edges.txt"
+cp -r $cases "$scratch/short"
+sed -i '/^d1 /d' "$scratch/short/slicer_offset.txt"
+for folder in garbled missing short; do
+    for command in train "agree --data-code 0 --trims 0,0,0,0"; do
+        if $tool $command --char "$scratch/$folder" > "$scratch/out" 2>&1; then
+            fail "${folder}_${command%% *}_exit"
+        fi
+        grep -q "^link" "$scratch/out" || fail "${folder}_${command%% *}_message"
+    done
+done
+$tool train --char /nonexistent > /dev/null 2>&1 && fail missing_folder_exit
+$tool train > /dev/null 2>&1 && fail no_char_exit
+$tool train --char $cases --bogus 1 > /dev/null 2>&1 && fail unknown_option_exit
+$tool agree --char $cases --data-code 16 --trims 0,0,0,0 > /dev/null 2>&1 && fail code_16_exit
+$tool frobnicate --char $cases > /dev/null 2>&1 && fail unknown_command_exit
+
+# a training that cannot finish within its word limit fails
+$tool train --char $cases --max-train-words 10 > /dev/null 2>&1 && fail word_limit_exit
+
+[[ $failed == 0 ]] && echo "model_cli: passed"
+exit $failed

@@ -1,0 +1,199 @@
+#include <cmath>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "line.hpp"
+#include "prbs.hpp"
+#include "slips.hpp"
+
+namespace {
+
+// an asymmetric pulse with a negative post-cursor, on an uneven grid
+edesel::PulseResponse test_pulse(double scale = 1.0) {
+    edesel::PulseResponse pulse;
+    pulse.corner = "tt_0p70v_25c";
+    pulse.ui_ps = 62.5;
+    pulse.idle_mv = 4.0;
+    pulse.launch_ps = 300.0;
+    pulse.amplitude_mv = 400;
+    const double times[] = {0, 50, 80, 95, 110, 130, 150, 175, 200, 260, 320};
+    const double values[] = {0, 0, 30, 90, 120, 95, 40, -12, -20, -3, 0};
+    for (int i = 0; i < 11; ++i) {
+        pulse.t_ps.push_back(times[i]);
+        pulse.p_mv.push_back(values[i] * scale);
+    }
+    return pulse;
+}
+
+// a far end that sends one symbol, at bit n, and idles otherwise
+void single_symbol(edesel::FarEnd& far_end, long n) {
+    far_end.set_pattern(edesel::Pattern::idle);
+    far_end.symbol(n - 1);
+    far_end.set_pattern(edesel::Pattern::prbs7);  // the first PRBS-7 bit from 0x7f is a 0
+    far_end.symbol(n);
+    far_end.set_pattern(edesel::Pattern::idle);
+}
+
+}  // namespace
+
+CHECK_CASE(single_symbol_reproduces_pulse) {
+    const edesel::PulseResponse pulse = test_pulse();
+    edesel::FarEnd far_end;
+    single_symbol(far_end, 0);
+    edesel::Line line(pulse, far_end);
+    for (std::size_t i = 0; i < pulse.t_ps.size(); ++i)
+        check::near(line.value_mv(pulse.launch_ps + pulse.t_ps[i]), pulse.idle_mv - pulse.p_mv[i], 1e-3,
+                    "v at t = " + std::to_string(pulse.t_ps[i]));
+    // between rows, linear in the record
+    check::near(line.value_mv(pulse.launch_ps + 87.5), pulse.idle_mv - 60, 1e-3, "between rows");
+    check::near(line.value_mv(pulse.launch_ps - 10), pulse.idle_mv, 1e-12, "before the launch");
+    check::near(line.value_mv(pulse.launch_ps + 400), pulse.idle_mv, 1e-12, "after the span");
+    check::near(line.pulse().cursor(), 110, 1e-12, "main cursor");
+}
+
+CHECK_CASE(symbols_add_at_their_bit_times) {
+    const edesel::PulseResponse pulse = test_pulse();
+    edesel::FarEnd far_end;
+    far_end.set_pattern(edesel::Pattern::prbs7);
+    edesel::Line line(pulse, far_end);
+    const std::vector<int> bits = edesel::prbs7_sequence(40);
+    const double t = pulse.launch_ps + 20 * 62.5 + 17.0;
+    double want = pulse.idle_mv;
+    for (int n = 0; n < 40; ++n) {
+        const double x = t - pulse.launch_ps - n * 62.5;
+        want += (bits[n] ? 1 : -1) * edesel::value_at(pulse.t_ps, pulse.p_mv, x) * (x >= 0 && x <= 320);
+    }
+    check::near(line.value_mv(t), want, 2e-3, "sum of shifted pulses");
+}
+
+CHECK_CASE(frequency_offset_moves_bit_timing) {
+    const edesel::PulseResponse pulse = test_pulse();
+    edesel::FarEnd far_end;
+    single_symbol(far_end, 1000);
+    edesel::Line line(pulse, far_end);
+    line.set_frequency_offset(300e-6);
+    // bit 1000 begins 1000 x 62.5 ps x 300 ppm = 18.75 ps late
+    const double begin = pulse.launch_ps + 1000 * 62.5 + 18.75;
+    for (double t : {80.0, 110.0, 150.0, 200.0})
+        check::near(line.value_mv(begin + t), pulse.idle_mv - edesel::value_at(pulse.t_ps, pulse.p_mv, t), 1e-3,
+                    "shifted pulse at " + std::to_string(t));
+    check::near(line.bit_position(begin + 110), 1000, 1e-9, "the cursor of bit 1000");
+    line.set_frequency_offset(-300e-6);
+    check::near(line.bit_position(begin + 110 - 37.5), 1000, 1e-9, "the cursor of bit 1000 at -300 ppm");
+}
+
+CHECK_CASE(sinusoidal_jitter_moves_bits) {
+    const edesel::PulseResponse pulse = test_pulse();
+    edesel::FarEnd far_end;
+    edesel::Line line(pulse, far_end);
+    line.set_jitter(0.4, 20e6, 1000);
+    check::near(line.jitter_ps(500), 0, 1e-12, "nothing before the start");
+    check::near(line.jitter_ps(1000 + 12500), 0.2 * 62.5, 1e-9, "peak a quarter period after the start");
+    check::near(line.jitter_ps(1000 + 37500), -0.2 * 62.5, 1e-9, "trough three quarters on");
+    // a late far end puts a given instant earlier in the bit stream
+    check::near(line.bit_position(1000 + 12500) - (1000 + 12500 - pulse.launch_ps - 110) / 62.5, -0.2, 1e-9,
+                "position moved by the jitter");
+}
+
+CHECK_CASE(doubled_pulse_doubles_response) {
+    edesel::FarEnd one, two;
+    one.set_pattern(edesel::Pattern::prbs15);
+    two.set_pattern(edesel::Pattern::prbs15);
+    edesel::Line single(test_pulse(1.0), one), doubled(test_pulse(2.0), two);
+    for (double t = 2000; t < 2500; t += 7.3)
+        check::near(doubled.value_mv(t) - 4.0, 2 * (single.value_mv(t) - 4.0), 1e-3, "doubled at " + std::to_string(t));
+}
+
+CHECK_CASE(prbs_patterns) {
+    edesel::FarEnd far_end;
+    far_end.set_pattern(edesel::Pattern::prbs7);
+    const std::vector<int> reference = edesel::prbs7_sequence(300);
+    for (int n = 0; n < 300; ++n) check::expect(far_end.symbol(n) == (reference[n] ? 1 : -1), "PRBS-7 bit " + std::to_string(n));
+
+    edesel::Lfsr prbs15(15, 0x7fff);
+    std::vector<int> bits(70000);
+    for (int& b : bits) b = prbs15.next();
+    for (std::size_t n = 15; n < bits.size(); ++n)
+        check::expect(bits[n] == (bits[n - 15] ^ bits[n - 14]), "PRBS-15 recurrence at " + std::to_string(n));
+    for (int n = 0; n < 100; ++n) check::expect(bits[n] == bits[n + 32767], "PRBS-15 period");
+    bool shorter = true;
+    for (int n = 0; n < 100 && shorter; ++n) shorter = bits[n] == bits[n + 16383];
+    check::expect(!shorter, "PRBS-15 does not repeat at half its period");
+}
+
+CHECK_CASE(one_flipped_bit) {
+    edesel::FarEnd clean, flipped;
+    clean.set_pattern(edesel::Pattern::prbs7);
+    flipped.set_pattern(edesel::Pattern::prbs7);
+    flipped.symbol(99);
+    flipped.flip_next();
+    int differences = 0;
+    for (int n = 0; n < 1000; ++n) differences += clean.symbol(n) != flipped.symbol(n);
+    check::expect(differences == 1, "exactly one bit differs, got " + std::to_string(differences));
+    check::expect(clean.symbol(100) == -flipped.symbol(100), "bit 100 is the flipped one");
+}
+
+CHECK_CASE(idle_is_zero_and_old_bits_go) {
+    edesel::FarEnd far_end(1024);
+    check::expect(far_end.symbol(-5) == 0 && far_end.symbol(10) == 0, "idle");
+    far_end.set_pattern(edesel::Pattern::random);
+    far_end.symbol(5000);
+    bool failed = false;
+    try {
+        far_end.symbol(100);
+    } catch (const std::runtime_error&) {
+        failed = true;
+    }
+    check::expect(failed, "a bit older than the history fails");
+}
+
+CHECK_CASE(jitter_normal) {
+    edesel::Random a(7), b(7), c(8);
+    double sum = 0, squares = 0;
+    const int count = 200000;
+    bool same = true, other = false;
+    for (int i = 0; i < count; ++i) {
+        const double x = a.normal();
+        same = same && x == b.normal();
+        other = other || x != c.normal();
+        sum += x;
+        squares += x * x;
+    }
+    check::expect(same, "one seed, one stream");
+    check::expect(other, "another seed, another stream");
+    check::near(sum / count, 0, 0.01, "mean");
+    check::near(std::sqrt(squares / count), 1, 0.01, "rms");
+}
+
+CHECK_CASE(slips_on_a_shifted_stream) {
+    edesel::Alignment alignment;
+    int slips = 0;
+    long k = 0;
+    // locked at 0.2 bit, then the recovered stream shifts one bit late and later one bit back
+    for (; k < 1000; ++k) slips += alignment.add(k + 7.2, k);
+    check::expect(slips == 0, "no slip while aligned");
+    for (; k < 2000; ++k) slips += alignment.add(k + 6.2, k);
+    check::expect(slips == 1, "one slip at the shift, got " + std::to_string(slips));
+    for (; k < 3000; ++k) slips += alignment.add(k + 7.2, k);
+    check::expect(slips == 2, "a second at the shift back, got " + std::to_string(slips));
+
+    // a slow drift of 2.5 bits gives two slips, either way
+    for (double drift = 0; drift < 2.5; drift += 0.01, ++k) slips += alignment.add(k + 7.2 + drift, k);
+    check::expect(slips == 4, "two slips on a drift of 2.5 bits, got " + std::to_string(slips));
+    for (double drift = 2.5; drift > 0; drift -= 0.01, ++k) slips += alignment.add(k + 7.2 + drift, k);
+    check::expect(slips == 6, "two more on the way back, got " + std::to_string(slips));
+}
+
+CHECK_CASE(dither_at_the_crossing_is_no_slip) {
+    edesel::Alignment alignment;
+    int slips = 0;
+    for (long k = 0; k < 1000; ++k) slips += alignment.add(k + 0.5 + (k % 2 ? 0.2 : -0.2), k);
+    check::expect(slips == 0, "dither about half a bit, got " + std::to_string(slips));
+    alignment.restart();
+    slips = alignment.add(10.4, 0);
+    slips += alignment.add(10.6 + 1, 1);
+    check::expect(slips == 0, "a restart takes the new alignment");
+}
+
+int main() { return check::run("model_line"); }
