@@ -19,7 +19,7 @@ const char* usage =
     "  train   training from reset: boost, trims, data code, lock time   [--settle-words 256]\n"
     "  lock    acquisition from every code at several arrival offsets    [--offsets-ps 0,3.90625,31.25] [--max-ui 10000]\n"
     "  track   +ppm and -ppm after lock                                 [--ppm 300] [--bits 1000000]\n"
-    "  jtol    sinusoidal jitter tolerance by bisection                  [--frequency-mhz 20] [--bits 100000]\n"
+    "  jtol    sinusoidal jitter tolerance by bisection                  [--frequency-mhz 20] [--bits 1000000]\n"
     "                                                                    [--resolution-uipp 0.01]\n"
     "  agree   model CTLE eye over the lane's window                     --data-code K --trims D0,D1,E0,E1\n"
     "                                                                    [--launch-ps 0] [--idle 32] [--bits 160]\n"
@@ -185,7 +185,7 @@ void command_track(Options& options, Common* given = nullptr) {
 void command_jtol(Options& options, Common* given = nullptr) {
     Common common = given ? *given : common_options(options);
     const double frequency = options.number("frequency-mhz", 20) * 1e6;
-    const long bits = options.count(given ? "jtol-bits" : "bits", 100000);
+    const long bits = options.count(given ? "jtol-bits" : "bits", 1000000);
     const double resolution = options.number("resolution-uipp", 0.01);
     if (!given) options.finish();
     if (bits < 100000) throw UsageError("--bits must be at least 100000");

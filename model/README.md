@@ -1,0 +1,119 @@
+# Link model
+
+The link model is a bit-by-bit C++17 simulator built around the Verilated `rx_core`. It runs the
+far end, the board channel and both CTLE stages as one characterised pulse response, the four
+slicers on the clocks of the two phase muxes, and the logic at 2 GHz, so the data and phase loops
+close through the logic exactly as in the lane. Every parameter comes from the three block
+characterisations of one corner (`pulse.txt`, `slicer_offset.txt`, `clock_edges.txt`). An error
+rate from the model is an estimate. It assumes 1 ps rms random jitter at each slicer and no other
+noise.
+
+## Equations
+
+The CTLE output is
+
+    v(t) = idle + sum over n of a_n p(t - launch - n UI (1 + delta) - s(t))
+
+with a_n = +1 or -1 for a sent 1 or 0 and 0 while the far end idles, delta the frequency offset
+of the far end and s(t) = (A / 2) UI sin(2 pi f (t - t_on)) its sinusoidal jitter of A UIpp
+from t_on. p(t) is held on a 0.25 ps grid and interpolated linearly, and it is zero outside its
+record. The slicer s decides 1 when v(t_k) > threshold_s(trim_s), with the threshold interpolated
+linearly in the trim level u between characterised codes and extended along the end segments
+beyond them. The instant is
+
+    t_k = rising edge of the slicer's clock + aperture_s + N(0, 1 ps)
+
+with the normal deviate from a fixed seed (xoshiro256** with Box-Muller, portable across
+compilers).
+
+## Clocks
+
+Each mux output is built from its characterised edge at each code, taken as that mux's own code
+(the edge mux row of code k is the edge mux at code k). The delay of each code from its bench
+phase (ph k crossing mid-swing at 105 ps + k x 7.8125 ps, as `benches/phases.sp` with
+`start=100p` gives it) is kept, so the output edge of phase k pulse n is that phase's edge plus
+the delay of code k.
+
+Line j of a mux is enabled for the pulse of phase j that rises at t when the code presented to
+the mux at t - 187.5 ps or at t - 312.5 ps was j. These are the second and third rising edges of
+ph(j+8) before the pulse, since the enable is q2 or q3 of three flops on ph(j+8). The clkn side
+passes ph(j+8) with the enable of the ph(j) pulse before it. Enabled pulses of adjacent phases
+overlap and merge, and the merged rising edge is the earlier one. Therefore a step to a later
+code reaches the output at the third synchroniser edge after the code changes (the old line
+going off), and a step to an earlier code at the second (the new line coming on). Every pulse is
+taken to be high for half a period. The early merged edge that the phase-mux bench measures in
+the transistor tree (a period up to 15.5 ps short) is not modelled.
+
+For each data period the model takes one clk_dp edge, the next clk_dn edge, the first clk_ep edge
+after clk_dp and the first clk_en edge after clk_dn. The edge samples of a period go into the
+next period's places of `din`, as the retiming rank puts them.
+
+## Timing assumptions
+
+| Item | Value in the model |
+|---|---|
+| c2 edge | the clk_dp edge that opens each group of four data periods |
+| din latency | the group sampled in c2 cycle m is taken by the logic at the c2 edge of cycle m + 2 (retiming rank and demuxes) |
+| new code at the mux decoders | 50 ps after the c2 edge (clkdiv4 and the logic's clock to output) |
+| trims | act on the next decisions after the c2 edge that changes them |
+| boost | recorded only; the characterisation holds one boost code |
+| register bus | APB on clk_word; STATUS is read whenever no other transfer waits, which takes 4 ns a read |
+
+The far end follows training: it idles while STATUS names offset calibration (and after reset
+until the first training has left calibration) and sends its pattern (PRBS-7, PRBS-15 or random
+payload) otherwise. A bench can drive it directly instead.
+
+## Counting
+
+The model knows what it sent. Each data sample lies at a position x in the sent stream (in bits,
+from its sampling instant, the launch, the jitter of the far end and the time of the pulse's main
+cursor). It is compared with the sent bit nearest to x, and a mismatch is an error. The alignment
+of a sample is x minus its own count, rounded to a whole bit, and a slip is a change of the
+alignment, taken when the offset lies more than 0.75 bit from it. A word is 32 data samples, and a
+clean word has no error and no slip.
+
+## Command
+
+`build/bin/link COMMAND --char DIR [options]` prints its figures as `name = value` lines. Every
+command exits non-zero with a message on stderr when a characterisation file is missing or
+garbled, or when a run cannot finish (a training that does not reach ready within
+`--max-train-words`, 200000 by default, or a register transfer that does not complete).
+
+| Command | Runs | Prints |
+|---|---|---|
+| `train` | reset with `auto_train` to ready, then 256 words | `boost_code`, `trim_d0` to `trim_e1` (6-bit codes in force at the end), `data_code` (nearest the circular mean of `sel_data` over the 256 words), `edge_code`, `lock_time_ns` (release of reset to `rx_valid`), `training_words` |
+| `lock` | one training at each arrival offset (0, 3.906 and 31.25 ps by default), then for every code: PHASE_MANUAL and `manual_phase`, the code reached, CTRL.retrain | `lock_starts`, `lock_failures`, `lock_ui_slowest` and one line a start |
+| `track` | training with the far end at +300 ppm, then 10^6 data bits; the same at -300 ppm | `slips` (both runs), `bits_tracked` (the smaller run), `tracking_errors` |
+| `jtol` | at each amplitude a training, then sinusoidal jitter at 20 MHz over 10^6 data bits (10^5 at least); doubling from 0.5 UIpp to the first failure, then bisection to 0.01 UIpp | `jtol_uipp_20mhz` (largest amplitude without error or slip), `jtol_bits_per_point`, `jtol_points` |
+| `agree` | the CTLE waveform over the lane's bits and window, no jitter, measured by `measure/eye.hpp` | `model_eye_height_mv`, `model_eye_width_ui`, `model_sampling_margin_d0_ps`, `model_sampling_margin_d1_ps`, `model_sampling_margin_ps` (the worse), `model_errors` over `model_bits` |
+| `bench` | `train`, `lock`, `track` and `jtol` in turn | all of the above |
+| `speed` | a training, then 2 x 10^6 data bits | `bits_per_second`, a benchmark of one core |
+
+A start of `lock` has locked when 64 clean words in a row end within 10^4 UI of the retrain write.
+The starts are compared against the sent bits, not read from the logic's PRBS checker. `agree`
+takes `--data-code`, `--trims` (d0, d1, e0, e1), `--launch-ps` (the lane's far end begins bit 0
+of its idle stretch at 0 ps), `--idle 32`, `--bits 160`, `--start-ps 2500` and `--stop-ps 11500`,
+which match `benches/lane/run.sh`. Its sampling margin is measured from the data slicer's clock
+edge at the data code plus its aperture, against the open interval of the eye at its mid level.
+`--fold FILE` writes the waveform folded at two unit intervals, one `trace phase_ps mV` line a
+point.
+
+The options common to all commands are `--pattern` (prbs7, prbs15 or random), `--jitter-ps`
+(rms, 1), `--seed` (of the random jitter, 1) and `--max-train-words`.
+
+## Files
+
+| File | Contents |
+|---|---|
+| `characterisation.hpp` | readers of the three files and the trim level mapping |
+| `line.hpp` | far-end patterns, pulse table, v(t), the portable random source |
+| `clocks.hpp` | code history, phase-mux outputs, the four sampling clocks, Gray code |
+| `slips.hpp` | alignment and slip count |
+| `link.hpp`, `link.cpp` | the link around `Vrx_core`, register bus, counts |
+| `procedures.hpp`, `procedures.cpp` | training, lock sweep, tracking, jitter tolerance |
+| `agreement.hpp` | the lane's bit sequence, the model's eye and sampling margin |
+| `link_main.cpp` | the command |
+
+`make` builds `build/bin/link` after verilating `rtl/` into `build/model/verilated`. The unit tests
+`tests/test_model_*.cpp` and `tests/test_model_cli.sh` run in `make test`. `make model-speed`
+prints the speed on the logic bench's characterisation.

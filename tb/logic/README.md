@@ -1,0 +1,33 @@
+# Logic bench
+
+`run.sh` is the command bench `logic` of the sign-off configuration. It runs
+`build/bin/logic_bench` on the committed characterisation in `tests/cases/logic_char`, so the
+logic's loops close around the link model (`model/`) exactly as in the `model` bench, with the
+Verilated `rx_core` between the slicers and the phase muxes. Each case starts a link of its own
+from reset. The bench takes no SPICE corner.
+
+The characterisation is made by the `model` bench at tt_0p70v_25c and copied by
+`tb/logic/copy_char.sh`. `make logic-char` reruns that bench through `signoff sim` and copies its
+`char/` folder again. `LOGIC_CHAR=FOLDER` runs the bench on another characterisation.
+
+## Cases
+
+| Case | Sequence | Pass when |
+|---|---|---|
+| 1 | at each start code 0, 4, 8 and 12: PHASE_MANUAL and `manual_phase` to reach it, then CTRL.train with `manual_phase` cleared | `rx_valid` within 200000 words, and 256 words after it free of errors and slips |
+| 2 | the d1 slicer's thresholds raised by 300 mV, beyond the trim range, then reset with `auto_train` | STATUS names error, offset calibration as the stage that timed out, and `rx_valid` is low |
+| 3 | the far end sends PRBS-7 from reset, through calibration | as case 2, with the line-not-idle bit set |
+| 4 | after ready, random payload for 10000 words; then the line idle (dead) for 2000 words; then PRBS-7 again | `rx_valid` never drops and no error during the payload; it drops on the dead line; STATUS passes through acquisition and never offset calibration; ready again with TRIMS unchanged |
+| 5 | after ready, manual code 0, then a write of PHASE_MANUAL = 8 | `sel_data` reaches 8 in eight changes, each one Gray bit and one step the same way, no more than one a c2 cycle, with `sel_edge` at `sel_data` + 4 in every cycle |
+| 6 | after ready, a BOOST write, 1000 words, CTRL.retrain to ready, then CTRL.train | the `boost` output keeps the trained code through the words and the retraining, and takes the new one at the training from reset, which reaches ready |
+| 7 | after ready, 32 or more c2 cycles of `din` groups without a transition, then groups of alternating data whose edge bits equal the earlier bit (eight early votes a group) | `sel_data` moves one step up within 4 ns of the c2 edge that takes the first such group |
+| 8 | for PRBS-7 and PRBS-15: ready, PRBS_ERRORS cleared, one far-end bit inverted | PRBS_ERRORS reads 0 before and 1 after, and the model counts no decision error |
+
+The bench prints one line a case with `pass` or `FAIL` and its figures, then `latency_ns` (case
+7), `failures` and `cases`. A case that cannot finish (a register transfer that does not
+complete, a code that is never reached) is printed as a failure with its reason. The bench exits
+non-zero only when it cannot run: the executable or a characterisation file is missing or
+garbled.
+
+Cases 2 and 3 run into the calibration time-out of TIMEOUT_CAL as the logic resets it. In case 2
+the slicer's offset is moved in the bench, not in the design.
