@@ -64,11 +64,10 @@ private:
     std::deque<Change> changes_;
 };
 
-// One output of a phase_mux16. Line j is synchronised by three flops on the rising edge of
-// ph(j+8) and enabled by the second or third, so its phase reaches the output from the second
-// synchroniser edge after the code changes and leaves after the third. The clkn side repeats
-// the clkp enable for ph(j+8). Enabled pulses of adjacent phases overlap and merge into one
-// pulse whose rising edge is the earlier one; a high time of half a period is assumed.
+// one output of a phase_mux16. Line j is enabled by the second or third of three flops on
+// ph(j+8), so its phase passes from the second synchroniser edge after a code change until the
+// third. Adjacent enabled pulses merge, and the merged edge is the earlier one. Every pulse is
+// taken to be high for half a period.
 class MuxOutput {
 public:
     // rise_ps: the output's rising edge at each code, absolute time modulo the period

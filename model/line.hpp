@@ -59,7 +59,7 @@ private:
     bool spare_ready_ = false;
 };
 
-// Fibonacci LFSR; order 7 is x^7 + x^6 + 1, order 15 is x^15 + x^14 + 1
+// fibonacci lfsr; order 7 is x^7 + x^6 + 1, order 15 is x^15 + x^14 + 1
 class Lfsr {
 public:
     Lfsr(int order, uint32_t seed) : order_(order), mask_((1u << order) - 1), state_(seed & mask_) {
@@ -151,19 +151,24 @@ private:
     Random payload_;
 };
 
-// p(t) resampled on a fine uniform grid; zero outside the characterised span
+// p(t) resampled on 256 points a unit interval and zero outside the characterised span. The
+// table is stored by phase within the unit interval, so the values that one sample needs, one a
+// bit, lie next to each other in memory.
 class PulseTable {
 public:
-    // a quarter picosecond keeps the table in cache; linear interpolation on it is within a few
-    // microvolts of the record for any pulse that rises over more than a few picoseconds
-    explicit PulseTable(const PulseResponse& pulse, double step_ps = 0.25) : step_(step_ps), per_step_(1 / step_ps) {
+    static constexpr int per_ui = 256;
+
+    explicit PulseTable(const PulseResponse& pulse) : step_(pulse.ui_ps / per_ui), per_step_(per_ui / pulse.ui_ps) {
         first_ = pulse.t_ps.front();
         last_ = pulse.t_ps.back();
-        const std::size_t count = static_cast<std::size_t>(std::floor((last_ - first_) / step_)) + 2;
-        // one spare entry, for an index rounded up at the end of the span
-        values_.resize(count + 1);
-        for (std::size_t i = 0; i <= count; ++i)
-            values_[i] = static_cast<float>(value_at(pulse.t_ps, pulse.p_mv, first_ + i * step_));
+        // a spare unit interval past the end, for an index rounded up at the end of the span
+        columns_ = static_cast<std::size_t>(std::floor((last_ - first_) / pulse.ui_ps)) + 2;
+        table_.resize((per_ui + 1) * columns_);
+        for (std::size_t column = 0; column < columns_; ++column)
+            for (std::size_t row = 0; row <= per_ui; ++row) {
+                const double t = first_ + (column * per_ui + row) * step_;
+                table_[row * columns_ + column] = t > last_ + step_ ? 0.0f : static_cast<float>(value_at(pulse.t_ps, pulse.p_mv, t));
+            }
         double peak = 0;
         for (std::size_t i = 0; i < pulse.t_ps.size(); ++i)
             if (std::fabs(pulse.p_mv[i]) > peak) {
@@ -175,18 +180,18 @@ public:
 
     double operator()(double t_ps) const {
         if (t_ps < first_ || t_ps > last_) return 0.0;
-        const double position = (t_ps - first_) * per_step_;
-        const std::size_t i = static_cast<std::size_t>(position);
-        const double fraction = position - i;
-        return values_[i] + fraction * (values_[i + 1] - values_[i]);
+        return at(static_cast<int64_t>((t_ps - first_) * per_step_ * fixed_one));
     }
 
-    // the table index of a time, and the value at an index, for times known to lie in the span
-    double position(double t_ps) const { return (t_ps - first_) * per_step_; }
-    double at_position(double position) const {
-        const std::size_t i = static_cast<std::size_t>(position);
-        const double fraction = position - i;
-        return values_[i] + fraction * (values_[i + 1] - values_[i]);
+    // positions on the grid in fixed point, 32 bits of fraction, for times known to lie in the span
+    static constexpr double fixed_one = 4294967296.0;
+    int64_t fixed_position(double t_ps) const { return static_cast<int64_t>((t_ps - first_) * per_step_ * fixed_one); }
+    int64_t fixed_stride(double interval_ps) const { return static_cast<int64_t>(interval_ps * per_step_ * fixed_one + 0.5); }
+    float at(int64_t position) const {
+        const std::size_t i = static_cast<std::size_t>(position >> 32);
+        const std::size_t here = (i % per_ui) * columns_ + i / per_ui;
+        const float fraction = static_cast<float>(position & 0xffffffff) * (1.0f / 4294967296.0f);
+        return table_[here] + fraction * (table_[here + columns_] - table_[here]);
     }
 
     double first() const { return first_; }
@@ -195,8 +200,9 @@ public:
     double cursor() const { return cursor_; }
 
 private:
-    double step_, per_step_, first_, last_, cursor_ = 0;
-    std::vector<float> values_;
+    double step_, per_step_, first_ = 0, last_ = 0, cursor_ = 0;
+    std::size_t columns_ = 0;
+    std::vector<float> table_;
 };
 
 // v(t) = idle + sum over n of a_n p(t - launch - n UI (1 + delta) - s(t)),
@@ -241,15 +247,18 @@ public:
         far_end_.symbol(last);
         const int8_t* symbols = far_end_.kept();
         const std::size_t mask = far_end_.mask();
-        double position = table_.position(tau - first * bit_ps_);
-        const double stride = table_.position(table_.first() + bit_ps_);
-        // two sums, to shorten the chain of dependent additions
-        double sums[2] = {sum, 0.0};
-        for (long n = first; n <= last; ++n, position -= stride) {
-            const int a = symbols[static_cast<std::size_t>(n) & mask];
-            sums[n & 1] += a * table_.at_position(position);
+        int64_t position = table_.fixed_position(tau - first * bit_ps_);
+        const int64_t stride = table_.fixed_stride(bit_ps_);
+        // two sums, to shorten the chain of dependent additions, and no branch on the random symbols
+        float even = 0.0f, odd = 0.0f;
+        long n = first;
+        for (; n + 1 <= last; n += 2, position -= 2 * stride) {
+            even += static_cast<float>(symbols[static_cast<std::size_t>(n) & mask]) * table_.at(position);
+            odd += static_cast<float>(symbols[static_cast<std::size_t>(n + 1) & mask]) * table_.at(position - stride);
         }
-        return sums[0] + sums[1];
+        if (n <= last) even += static_cast<float>(symbols[static_cast<std::size_t>(n) & mask]) * table_.at(position);
+        const float sums[2] = {even, odd};
+        return sum + sums[0] + sums[1];
     }
 
     // the far-end bit whose main cursor lies nearest to t, in bit units (fractional)

@@ -3,11 +3,9 @@
 
 namespace edesel {
 
-// Alignment of recovered data samples with the sent bits. A sample at position x (in bits of
-// the sent stream, from its sampling instant) with its own count k has the offset x - k. The
-// alignment is the whole offset, and a slip is a change of it by one bit. The change is taken
-// only when the offset lies more than 0.75 bit from the alignment, so that a sample which
-// dithers at the crossing counts one slip and not many.
+// a sample at position x of the sent stream (in bits) with its own count k has the offset
+// x - k, and a slip moves the whole offset by one bit. The move is taken only past 0.75 bit,
+// so a sample that dithers at the crossing counts one slip and not many.
 class Alignment {
 public:
     int add(double position, long index) {

@@ -9,9 +9,8 @@
 
 namespace {
 
-// A trapezoid pulse, 10 ps edges and flat for the rest of the bit, gives an NRZ line whose
-// crossings lie 5 ps into each bit: an eye 200 mV tall, open from 5 to 67.5 ps of the bit.
-// The data code is 2; d0 samples at d0_phase and d1 at d1_phase within the bit.
+// a trapezoid pulse with 10 ps edges gives crossings 5 ps into each bit, so the eye is 200 mV
+// tall and open from 5 to 67.5 ps. At data code 2, d0 samples at d0_phase and d1 at d1_phase.
 edesel::Characterisation trapezoid(double d0_phase, double d1_phase, double scale = 1.0) {
     edesel::Characterisation c;
     c.pulse.corner = c.slicers.corner = c.clocks.corner = "tt_0p70v_25c";

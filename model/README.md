@@ -16,10 +16,10 @@ The CTLE output is
 
 with a_n = +1 or -1 for a sent 1 or 0 and 0 while the far end idles, delta the frequency offset
 of the far end and s(t) = (A / 2) UI sin(2 pi f (t - t_on)) its sinusoidal jitter of A UIpp
-from t_on. p(t) is held on a 0.25 ps grid and interpolated linearly, and it is zero outside its
-record. The slicer s decides 1 when v(t_k) > threshold_s(trim_s), with the threshold interpolated
-linearly in the trim level u between characterised codes and extended along the end segments
-beyond them. The instant is
+from t_on. p(t) is held on 256 points a unit interval (0.244 ps), interpolated linearly, and is
+zero outside its record. The sum is taken in single precision. The slicer s decides 1 when
+v(t_k) > threshold_s(trim_s), with the threshold interpolated linearly in the trim level u between
+characterised codes and extended along the end segments beyond them. The instant is
 
     t_k = rising edge of the slicer's clock + aperture_s + N(0, 1 ps)
 
