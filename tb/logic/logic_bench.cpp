@@ -243,48 +243,80 @@ Result boost_after_ready(const Bench& bench) {
     return result;
 }
 
-// from the c2 edge that takes a din group of early votes to the edge at which sel_data moves
-Result loop_latency(const Bench& bench, double& latency_ns) {
+struct LatencyRun {
+    long first_taken = -1;  // c2 edge that takes the first group of early votes
+    long moved = -1;        // c2 edge at which sel_data moves
+    int step = 0;
+};
+
+// After ready and a quiet spell, groups of early votes from the c2 cycle of the word given by
+// phase, taken up to the edge last (all of them when last is negative), quiet groups after
+// that. Groups without a transition give no vote. The run is deterministic, so it can be
+// repeated with an earlier last group.
+LatencyRun latency_run(const Bench& bench, int phase, long last) {
     auto link = bench.link();
     bench.ready(*link);
-    link->run(4 * 256);
-
-    // groups without a transition give no vote, so the proportional path goes quiet first
-    enum { normal, quiet, early } feed = quiet;
+    enum { normal, quiet, early } feed = normal;
     link->din_override = [&](uint16_t din) -> uint16_t {
         if (feed == quiet) return 0x0000;
         // alternating data, each edge sample equal to the earlier bit: all eight votes early
         if (feed == early) return 0xf0f0;
         return din;
     };
-    const int pipeline = edesel::LinkOptions{}.pipeline_cycles;
+    const long pipeline = edesel::LinkOptions{}.pipeline_cycles;
+    link->run(4 * 64);
+    feed = quiet;
     int code = -1;
     long quiet_since = 0;
-    for (long i = 0; i < 256 && quiet_since < 32; ++i) {
+    for (long i = 0; i < 512 && (quiet_since < 32 || link->cycles() % 4 != phase); ++i) {
         link->cycle();
         quiet_since = link->sel_data() == code ? quiet_since + 1 : 0;
         code = link->sel_data();
     }
     if (quiet_since < 32) throw std::runtime_error("sel_data kept moving without votes");
 
-    feed = early;
-    link->cycle();  // the first early group is sampled in this cycle
-    const long taken = link->cycles() + pipeline - 1;
-    long moved = -1;
-    for (long i = 0; i < 64 && moved < 0; ++i) {
+    LatencyRun run;
+    run.first_taken = link->cycles() + pipeline;
+    for (long i = 0; i < 128 && run.moved < 0; ++i) {
+        feed = last < 0 || link->cycles() + pipeline <= last ? early : quiet;
         link->cycle();
-        if (link->sel_data() != code) moved = link->cycles() - 1;
+        if (link->sel_data() != code) {
+            run.moved = link->cycles() - 1;
+            run.step = ((link->sel_data() - code) % 16 + 16) % 16;
+        }
     }
+    return run;
+}
+
+// The code moves once the phase accumulator crosses a step, which takes several groups from
+// an unknown fraction. The group that completes the crossing is found by repeating the run
+// with the early groups cut short until the move goes; the latency counts from the edge that
+// takes that group. Each of the four c2 cycles of the word is tried, and the worst is kept.
+Result loop_latency(const Bench& bench, double& latency_ns) {
+    long worst = -1;
+    std::string latencies;
+    for (int phase = 0; phase < 4; ++phase) {
+        const LatencyRun full = latency_run(bench, phase, -1);
+        if (full.moved < 0 || full.step != 1) {
+            Result result;
+            result.figure = format("start at c2 cycle %d of the word: sel_data %s", phase,
+                                   full.moved < 0 ? "did not move within 128 c2 cycles" : "did not move one step up");
+            return result;
+        }
+        long trigger = full.first_taken;
+        for (long last = full.moved - 1; last >= full.first_taken; --last)
+            if (latency_run(bench, phase, last).moved != full.moved) {
+                trigger = last + 1;
+                break;
+            }
+        worst = std::max(worst, full.moved - trigger);
+        latencies += format("%s%ld", latencies.empty() ? "" : ", ", full.moved - trigger);
+    }
+    latency_ns = worst * 0.5;
     Result result;
-    if (moved < 0) {
-        result.figure = "sel_data did not move within 64 c2 cycles of early votes";
-        return result;
-    }
-    const int step = ((link->sel_data() - code) % 16 + 16) % 16;
-    latency_ns = (moved - taken) * 0.5;
-    result.pass = latency_ns <= 4.0 && step == 1;
-    result.figure = format("%.1f ns (%ld c2 cycles from the edge that takes the group), code %d to %d", latency_ns,
-                           moved - taken, code, link->sel_data());
+    result.pass = latency_ns <= 4.0;
+    result.figure = format("%.1f ns, the worst of %s c2 cycles from the edge that takes the group completing a step",
+                           latency_ns, latencies.c_str());
     return result;
 }
 

@@ -20,7 +20,7 @@ The characterisation is made by the `model` bench at tt_0p70v_25c and copied by
 | 4 | after ready, random payload for 10000 words; then the line idle (dead) for 2000 words; then PRBS-7 again | `rx_valid` never drops and no error during the payload; it drops on the dead line; STATUS passes through acquisition and never offset calibration; ready again with TRIMS unchanged |
 | 5 | after ready, manual code 0, then a write of PHASE_MANUAL = 8 | `sel_data` reaches 8 in eight changes, each one Gray bit and one step the same way, no more than one a c2 cycle, with `sel_edge` at `sel_data` + 4 in every cycle |
 | 6 | after ready, a BOOST write, 1000 words, CTRL.retrain to ready, then CTRL.train | the `boost` output keeps the trained code through the words and the retraining, and takes the new one at the training from reset, which reaches ready |
-| 7 | after ready, 32 or more c2 cycles of `din` groups without a transition, then groups of alternating data whose edge bits equal the earlier bit (eight early votes a group) | `sel_data` moves one step up within 4 ns of the c2 edge that takes the first such group |
+| 7 | after ready, 32 or more c2 cycles of `din` groups without a transition, then groups of alternating data whose edge bits equal the earlier bit (eight early votes a group) until `sel_data` moves; the run is repeated with the early groups cut short to find the group that completes the step; four runs, one from each c2 cycle of the word | `sel_data` moves one step up, at most 4 ns after the c2 edge that takes the completing group, in every run |
 | 8 | for PRBS-7 and PRBS-15: ready, PRBS_ERRORS cleared, one far-end bit inverted | PRBS_ERRORS reads 0 before and 1 after, and the model counts no decision error |
 
 The bench prints one line a case with `pass` or `FAIL` and its figures, then `latency_ns` (case
@@ -28,6 +28,11 @@ The bench prints one line a case with `pass` or `FAIL` and its figures, then `la
 complete, a code that is never reached) is printed as a failure with its reason. The bench exits
 non-zero only when it cannot run: the executable or a characterisation file is missing or
 garbled.
+
+The phase accumulator of the loop moves the code only when it crosses a step, which takes several
+groups from a fraction the bench cannot see, so case 7 counts from the group that completes the
+crossing. That group is the last one whose removal changes the run, which is deterministic for a
+fixed seed.
 
 Cases 2 and 3 run into the calibration time-out of TIMEOUT_CAL as the logic resets it. In case 2
 the slicer's offset is moved in the bench, not in the design.
