@@ -117,26 +117,18 @@ uint16_t Link::sample_cycle() {
     std::array<double, 4> threshold;
     for (int s = 0; s < 4; ++s) threshold[s] = threshold_mv(s);
 
-    uint16_t din = 0;
+    std::array<std::array<int, 4>, 4> decisions{};
     for (int p = 0; p < 4; ++p) {
         const PeriodEdges edges = clocks_->next_period();
         const double instants[4] = {edges.data_p + aperture[d0], edges.data_n + aperture[d1],
                                     edges.edge_p + aperture[e0], edges.edge_n + aperture[e1]};
-        int decision[4];
         for (int s = 0; s < 4; ++s) {
             const double t = instants[s] + options_.jitter_rms_ps * jitter_.normal();
-            decision[s] = line_.value_mv(t) > threshold[s];
-            if (s == d0 || s == d1) account(t, decision[s]);
+            decisions[p][s] = line_.value_mv(t) > threshold[s];
+            if (s == d0 || s == d1) account(t, decisions[p][s]);
         }
-
-        // edge bits belong to the crossings of the period before
-        din |= decision[d0] << p;
-        din |= decision[d1] << (4 + p);
-        din |= previous_e0_ << (8 + p);
-        din |= previous_e1_ << (12 + p);
-        previous_e0_ = decision[e0];
-        previous_e1_ = decision[e1];
     }
+    const uint16_t din = assembler_.group(decisions);
     return din;
 }
 

@@ -8,6 +8,7 @@
 
 #include "characterisation.hpp"
 #include "clocks.hpp"
+#include "din.hpp"
 #include "line.hpp"
 #include "registers.hpp"
 #include "slips.hpp"
@@ -131,7 +132,7 @@ private:
     long cycle_ = 0;
     double time_ps_ = 0;
     std::deque<uint16_t> din_pipeline_;
-    int previous_e0_ = 0, previous_e1_ = 0;
+    DinAssembler assembler_;
 
     int data_code_ = 0, edge_code_ = 0, boost_ = 0;
     std::array<int, 4> trims_{};

@@ -108,6 +108,7 @@ The options common to all commands are `--pattern` (prbs7, prbs15 or random), `-
 | `characterisation.hpp` | readers of the three files and the trim level mapping |
 | `line.hpp` | far-end patterns, pulse table, v(t), the portable random source |
 | `clocks.hpp` | code history, phase-mux outputs, the four sampling clocks, Gray code |
+| `din.hpp` | the order of the decisions in `din` |
 | `slips.hpp` | alignment and slip count |
 | `link.hpp`, `link.cpp` | the link around `Vrx_core`, register bus, counts |
 | `procedures.hpp`, `procedures.cpp` | training, lock sweep, tracking, jitter tolerance |
