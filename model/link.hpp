@@ -63,6 +63,8 @@ public:
     long cycles() const { return cycle_; }
     double time_ps() const { return time_ps_; }
 
+    const Characterisation& characterisation() const { return characterisation_; }
+
     // far end
     FarEnd& far_end() { return far_end_; }
     Line& line() { return line_; }

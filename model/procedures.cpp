@@ -31,9 +31,20 @@ Training train_from_reset(Link& link, long max_words) {
     if (link.pattern() == Pattern::prbs15) link.write(reg::ctrl, ctrl_base(link));
     while (link.in_reset()) link.cycle();
     const double released = link.time_ps();
+
+    // the logic must run at the boost the pulse response was characterised at, which it takes
+    // only at a training from reset
+    const int boost = link.characterisation().pulse.boost;
+    if (link.boost() != boost) {
+        link.write(reg::boost, static_cast<uint32_t>(boost));
+        link.write(reg::ctrl, ctrl_base(link) | reg::train);
+    }
     Training training;
     const long start = link.cycles();
     link.run_until([&] { return link.rx_valid() || link.state() == reg::state_error; }, 4 * max_words);
+    if (link.rx_valid() && link.boost() != boost)
+        throw std::runtime_error("training ended at boost " + std::to_string(link.boost()) + ", the characterisation is at " +
+                                 std::to_string(boost));
     training.ready = link.rx_valid();
     training.status = link.status();
     training.lock_time_ns = (link.time_ps() - released) * 1e-3;

@@ -70,6 +70,7 @@ Result training_from_start_phases(const Bench& bench) {
     for (int code : {0, 4, 8, 12}) {
         auto link = bench.link();
         while (link->in_reset()) link->cycle();
+        link->write_now(reg::boost, static_cast<uint32_t>(bench.characterisation().pulse.boost));
         link->write_now(reg::phase_manual, static_cast<uint32_t>(code));
         link->write_now(reg::ctrl, reg::ctrl_reset | reg::manual_phase);
         if (!link->run_until([&] { return link->sel_data() == code; }, 1024))

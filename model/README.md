@@ -59,6 +59,10 @@ next period's places of `din`, as the retiming rank puts them.
 | boost | recorded only; the characterisation holds one boost code |
 | register bus | APB on clk_word; STATUS is read whenever no other transfer waits, which takes 4 ns a read |
 
+The logic must run at the boost code of the pulse response. When its boost after reset differs,
+the model writes BOOST and starts a training from reset with CTRL.train, and a training that
+ends at another boost fails.
+
 The far end follows training: it idles while STATUS names offset calibration (and after reset
 until the first training has left calibration) and sends its pattern (PRBS-7, PRBS-15 or random
 payload) otherwise. A bench can drive it directly instead.
