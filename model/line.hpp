@@ -163,11 +163,17 @@ public:
         last_ = pulse.t_ps.back();
         // a spare unit interval past the end, for an index rounded up at the end of the span
         columns_ = static_cast<std::size_t>(std::floor((last_ - first_) / pulse.ui_ps)) + 2;
-        table_.resize((per_ui + 1) * columns_);
+        // each entry holds the value and the rise to the next point of the grid
+        auto sample = [&](std::size_t index) {
+            const double t = first_ + index * step_;
+            return t > last_ + step_ ? 0.0 : value_at(pulse.t_ps, pulse.p_mv, t);
+        };
+        table_.resize(per_ui * columns_);
         for (std::size_t column = 0; column < columns_; ++column)
-            for (std::size_t row = 0; row <= per_ui; ++row) {
-                const double t = first_ + (column * per_ui + row) * step_;
-                table_[row * columns_ + column] = t > last_ + step_ ? 0.0f : static_cast<float>(value_at(pulse.t_ps, pulse.p_mv, t));
+            for (std::size_t row = 0; row < per_ui; ++row) {
+                const std::size_t index = column * per_ui + row;
+                const double value = sample(index);
+                table_[row * columns_ + column] = {static_cast<float>(value), static_cast<float>(sample(index + 1) - value)};
             }
         double peak = 0;
         for (std::size_t i = 0; i < pulse.t_ps.size(); ++i)
@@ -189,9 +195,9 @@ public:
     int64_t fixed_stride(double interval_ps) const { return static_cast<int64_t>(interval_ps * per_step_ * fixed_one + 0.5); }
     float at(int64_t position) const {
         const std::size_t i = static_cast<std::size_t>(position >> 32);
-        const std::size_t here = (i % per_ui) * columns_ + i / per_ui;
-        const float fraction = static_cast<float>(position & 0xffffffff) * (1.0f / 4294967296.0f);
-        return table_[here] + fraction * (table_[here + columns_] - table_[here]);
+        const Point& point = table_[(i % per_ui) * columns_ + i / per_ui];
+        const float fraction = static_cast<float>(static_cast<int32_t>((position >> 8) & 0xffffff)) * (1.0f / 16777216.0f);
+        return point.value + fraction * point.rise;
     }
 
     double first() const { return first_; }
@@ -201,8 +207,11 @@ public:
 
 private:
     double step_, per_step_, first_ = 0, last_ = 0, cursor_ = 0;
+    struct Point {
+        float value, rise;
+    };
     std::size_t columns_ = 0;
-    std::vector<float> table_;
+    std::vector<Point> table_;
 };
 
 // v(t) = idle + sum over n of a_n p(t - launch - n UI (1 + delta) - s(t)),
