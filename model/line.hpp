@@ -1,4 +1,5 @@
 #pragma once
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <stdexcept>
@@ -193,7 +194,9 @@ public:
     static constexpr double fixed_one = 4294967296.0;
     int64_t fixed_position(double t_ps) const { return static_cast<int64_t>((t_ps - first_) * per_step_ * fixed_one); }
     int64_t fixed_stride(double interval_ps) const { return static_cast<int64_t>(interval_ps * per_step_ * fixed_one + 0.5); }
+    // a position a rounding error before the span reads the first point
     float at(int64_t position) const {
+        position = std::max<int64_t>(position, 0);
         const std::size_t i = static_cast<std::size_t>(position >> 32);
         const Point& point = table_[(i % per_ui) * columns_ + i / per_ui];
         const float fraction = static_cast<float>(static_cast<int32_t>((position >> 8) & 0xffffff)) * (1.0f / 16777216.0f);
@@ -266,8 +269,7 @@ public:
             odd += static_cast<float>(symbols[static_cast<std::size_t>(n + 1) & mask]) * table_.at(position - stride);
         }
         if (n <= last) even += static_cast<float>(symbols[static_cast<std::size_t>(n) & mask]) * table_.at(position);
-        const float sums[2] = {even, odd};
-        return sum + sums[0] + sums[1];
+        return sum + even + odd;
     }
 
     // the far-end bit whose main cursor lies nearest to t, in bit units (fractional)
