@@ -3,7 +3,7 @@
 The link model is a bit-by-bit C++17 simulator built around the Verilated `rx_core`. It runs the
 far end, the board channel and both CTLE stages as one characterised pulse response, the four
 slicers on the clocks of the two phase muxes, and the logic at 2 GHz, so the data and phase loops
-close through the logic exactly as in the lane. Every parameter comes from the three block
+close through the logic as in the lane. Every parameter comes from the three block
 characterisations of one corner (`pulse.txt`, `slicer_offset.txt`, `clock_edges.txt`). An error
 rate from the model is an estimate. It assumes 1 ps rms random jitter at each slicer and no other
 noise.
@@ -58,6 +58,9 @@ next period's places of `din`, as the retiming rank puts them.
 | trims | act on the next decisions after the c2 edge that changes them |
 | boost | recorded only; the characterisation holds one boost code |
 | register bus | APB on clk_word; STATUS is read whenever no other transfer waits, which takes 4 ns a read |
+
+The din latency and the code delay are estimates from the structure of the retiming rank, the
+demuxes and clkdiv4. No bench has measured them.
 
 The logic must run at the boost code of the pulse response. When its boost after reset differs,
 the model writes BOOST and starts a training from reset with CTRL.train, and a training that
