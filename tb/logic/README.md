@@ -2,7 +2,7 @@
 
 `run.sh` is the command bench `logic` of the sign-off configuration. It runs
 `build/bin/logic_bench` on the committed characterisation in `tests/cases/logic_char`, so the
-logic's loops close around the link model (`model/`) exactly as in the `model` bench, with the
+logic's loops close around the link model (`model/`) as in the `model` bench, with the
 Verilated `rx_core` between the slicers and the phase muxes. Each case starts a link of its own
 from reset. The bench takes no SPICE corner.
 
