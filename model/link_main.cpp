@@ -177,6 +177,8 @@ void command_track(Options& options, Common* given = nullptr) {
         errors += run.tally.errors;
         if (smallest < 0 || run.tally.data_bits < smallest) smallest = run.tally.data_bits;
     }
+    std::printf("tracking: counts from the model, an estimate with %.2f ps rms random jitter at each slicer and no other noise\n",
+                common.link.jitter_rms_ps);
     std::printf("slips = %ld\n", slips);
     std::printf("bits_tracked = %ld\n", smallest);
     std::printf("tracking_errors = %ld\n", errors);
@@ -196,6 +198,8 @@ void command_jtol(Options& options, Common* given = nullptr) {
                     point.tally.data_bits, point.tally.errors, point.tally.slips);
     if (result.below_range) std::printf("jitter tolerance: errors without sinusoidal jitter\n");
     if (result.above_range) std::printf("jitter tolerance: no failure up to %.2f UIpp, the figure is a lower bound\n", result.uipp);
+    std::printf("jitter tolerance: from the model, an estimate with %.2f ps rms random jitter at each slicer and no other noise\n",
+                common.link.jitter_rms_ps);
     std::printf("jtol_uipp_%.0fmhz = %.2f\n", frequency / 1e6, result.uipp);
     std::printf("jtol_bits_per_point = %ld\n", bits);
     std::printf("jtol_points = %zu\n", result.points.size());
