@@ -93,7 +93,7 @@ garbled, or when a run cannot finish (a training that does not reach ready withi
 | `track` | training with the far end at +300 ppm, then 10^6 data bits; the same at -300 ppm | `slips` (both runs), `bits_tracked` (the smaller run), `tracking_errors` |
 | `jtol` | at each amplitude a training, then sinusoidal jitter at 20 MHz over 10^6 data bits (10^5 at least); doubling from 0.5 UIpp to the first failure, then bisection to 0.01 UIpp | `jtol_uipp_20mhz` (largest amplitude without error or slip), `jtol_bits_per_point`, `jtol_points` |
 | `agree` | the CTLE waveform over the lane's bits and window, no jitter, measured by `measure/eye.hpp` | `model_eye_height_mv`, `model_eye_width_ui`, `model_sampling_margin_d0_ps`, `model_sampling_margin_d1_ps`, `model_sampling_margin_ps` (the worse), `model_errors` over `model_bits` |
-| `bench` | `train`, `lock`, `track` and `jtol` in turn | all of the above |
+| `bench` | `train`, `lock`, `track` and `jtol` in turn, with `--track-bits` and `--jtol-bits` for their bit counts | all of the above |
 | `speed` | a training, then 2 x 10^6 data bits | `bits_per_second`, a benchmark of one core |
 
 A start of `lock` has locked when 64 clean words in a row end within 10^4 UI of the retrain write.
