@@ -1,4 +1,4 @@
-.PHONY: rtl-lint rtl-synth rtl-unit reset
+.PHONY: rtl-lint rtl-synth rtl-unit rtl-gain-sweep reset
 
 rtl_sources := $(wildcard rtl/*.sv)
 rtl_modules := $(basename $(notdir $(rtl_sources)))
@@ -33,7 +33,9 @@ unit_prbs    := build/rtl/unit/prbs_check/test_prbs_check
 unit_headers := $(wildcard tb/unit/*.hpp) tests/check.hpp measure/prbs.hpp
 prbs_sources := rtl/prbs_check.sv rtl/prbs_gen.sv rtl/ones_count.sv
 
-$(unit_rx_core): $(rtl_sources) $(filter-out tb/unit/prbs_check_test.cpp,$(wildcard tb/unit/*.cpp)) $(unit_headers)
+unit_rx_core_sources := $(filter-out tb/unit/prbs_check_test.cpp tb/unit/gain_sweep.cpp,$(wildcard tb/unit/*.cpp))
+
+$(unit_rx_core): $(rtl_sources) $(unit_rx_core_sources) $(unit_headers)
 	@mkdir -p $(@D)
 	$(VERILATOR) --cc --exe --build -j 2 -Wall --top-module rx_core -Mdir $(@D) -CFLAGS "$(unit_flags)" \
 	  -o $(@F) $(rtl_sources) $(filter %.cpp,$^) > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
@@ -45,6 +47,16 @@ $(unit_prbs): $(prbs_sources) tb/unit/prbs_check_test.cpp $(unit_headers)
 
 rtl-unit: $(unit_rx_core) $(unit_prbs)
 	@status=0; $(unit_prbs) || status=1; $(unit_rx_core) || status=1; exit $$status
+
+# the tracking-gain table of the logic document, on ideal samplers; about a minute
+gain_sweep := build/rtl/sweep/gain_sweep
+$(gain_sweep): $(rtl_sources) tb/unit/gain_sweep.cpp $(unit_headers)
+	@mkdir -p $(@D)
+	$(VERILATOR) --cc --exe --build -j 2 -Wall --top-module rx_core -Mdir $(@D) -CFLAGS "$(unit_flags)" \
+	  -o $(@F) $(rtl_sources) tb/unit/gain_sweep.cpp > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+
+rtl-gain-sweep: $(gain_sweep)
+	$(gain_sweep) | tee build/rtl/gain_sweep.txt
 
 reset:
 	signoff sim signoff/edesel.toml reset -j 1 --out build/sim/reset

@@ -21,8 +21,11 @@ module clock_reset (
     assign clk_word = count[1];
 
     // word handoff registers load on the c2 edge after clk_word rises, never on the rising edge
-    // itself, so the word domain samples them a whole c2 cycle after they settle
-    assign word_load = count == 2'd2;
+    // itself, so the word domain samples them a whole c2 cycle after they settle. The enable is
+    // a flop of its own because it fans out to every handoff register.
+    always_ff @(posedge clk_2g or negedge rst_2g_n)
+        if (!rst_2g_n) word_load <= 1'b0;
+        else           word_load <= count == 2'd1;
 
     logic [1:0] sync_word;
     always_ff @(posedge clk_word or negedge rst_n)

@@ -3,11 +3,9 @@ module phase_detector (
     input  logic        rst_2g_n,
     input  logic        word_load,
     input  logic [15:0] group,
-    input  logic [3:0]  dead_band,
     input  logic        clk_word,
     input  logic        rst_word_n,
-    output logic        up,
-    output logic        down,
+    output logic [4:0]  vote_sum,
     output logic [5:0]  word_early,
     output logic [5:0]  word_late
 );
@@ -29,44 +27,52 @@ module phase_detector (
     end
 
     // an edge equal to the earlier bit votes early (code up), equal to the later bit late
-    logic [7:0] early, late;
+    logic [7:0] early_vote, late_vote;
+    always_comb
+        for (int k = 0; k < 8; k++) begin
+            early_vote[k] = (data_sequence[k] ^ data_sequence[k+1]) & ~(edge_sequence[k] ^ data_sequence[k]);
+            late_vote[k]  = (data_sequence[k] ^ data_sequence[k+1]) & ~(edge_sequence[k] ^ data_sequence[k+1]);
+        end
+
+    // each pair of edges as early minus late plus 2, so the group sum needs only two adder levels
+    logic [3:0][2:0] pair_sum;
+    for (genvar i = 0; i < 4; i++) begin : g_pair
+        ones_count #(.WIDTH(4)) count_pair (
+            .bits ({early_vote[2*i+1:2*i], ~late_vote[2*i+1:2*i]}),
+            .count(pair_sum[i])
+        );
+    end
+
+    logic [7:0]      early, late;
+    logic [3:0][2:0] pairs;
     always_ff @(posedge clk_2g or negedge rst_2g_n)
         if (!rst_2g_n) begin
             last_data <= '0;
             early     <= '0;
             late      <= '0;
+            pairs     <= {4{3'd2}};
         end else begin
             last_data <= {group[7], group[3]};
-            for (int k = 0; k < 8; k++) begin
-                early[k] <= (data_sequence[k] ^ data_sequence[k+1]) & ~(edge_sequence[k] ^ data_sequence[k]);
-                late[k]  <= (data_sequence[k] ^ data_sequence[k+1]) & ~(edge_sequence[k] ^ data_sequence[k+1]);
-            end
+            early     <= early_vote;
+            late      <= late_vote;
+            pairs     <= pair_sum;
         end
 
+    // early minus late votes of the group, plus 8
     logic [3:0] early_sum, late_sum;
     ones_count #(.WIDTH(8)) count_early (.bits(early), .count(early_sum));
     ones_count #(.WIDTH(8)) count_late  (.bits(late),  .count(late_sum));
 
-    logic [3:0] early_count, late_count, dead_band_2g;
+    logic [3:0] early_count, late_count;
     always_ff @(posedge clk_2g or negedge rst_2g_n)
         if (!rst_2g_n) begin
-            early_count  <= '0;
-            late_count   <= '0;
-            dead_band_2g <= '0;
+            early_count <= '0;
+            late_count  <= '0;
+            vote_sum    <= 5'd8;
         end else begin
-            early_count  <= early_sum;
-            late_count   <= late_sum;
-            dead_band_2g <= dead_band;
-        end
-
-    // dead band on the group sum
-    always_ff @(posedge clk_2g or negedge rst_2g_n)
-        if (!rst_2g_n) begin
-            up   <= 1'b0;
-            down <= 1'b0;
-        end else begin
-            up   <= {1'b0, early_count} > {1'b0, late_count} + {1'b0, dead_band_2g};
-            down <= {1'b0, late_count} > {1'b0, early_count} + {1'b0, dead_band_2g};
+            early_count <= early_sum;
+            late_count  <= late_sum;
+            vote_sum    <= (5'(pairs[0]) + 5'(pairs[1])) + (5'(pairs[2]) + 5'(pairs[3]));
         end
 
     // word totals for the lock monitor and the counters

@@ -103,35 +103,33 @@ module rx_core (
         else             rx_data <= word_data;
 
     // phase loop
-    logic       up, down;
+    logic [4:0] vote_sum;
     logic [5:0] word_early, word_late;
     phase_detector detector (
         .clk_2g    (clk_2g),
         .rst_2g_n  (rst_2g_n),
         .word_load (word_load),
         .group     (group),
-        .dead_band (dead_band),
         .clk_word  (clk_word),
         .rst_word_n(rst_word_n),
-        .up        (up),
-        .down      (down),
+        .vote_sum  (vote_sum),
         .word_early(word_early),
         .word_late (word_late)
     );
 
     logic               loop_active, loop_restart;
-    logic [3:0]         word_code, word_target;
+    logic [3:0]         word_code, word_fraction;
     logic signed [11:0] frequency;
     loop_filter filter (
         .clk_2g         (clk_2g),
         .rst_2g_n       (rst_2g_n),
         .word_load      (word_load),
-        .up             (up),
-        .down           (down),
+        .vote_sum       (vote_sum),
         .clk_word       (clk_word),
         .rst_word_n     (rst_word_n),
         .kp             (kp),
         .ki             (ki),
+        .dead_band      (dead_band),
         .run            (loop_active),
         .frequency_clear(!loop_active || loop_restart),
         .manual         (manual_phase),
@@ -139,7 +137,7 @@ module rx_core (
         .sel_data       (sel_data),
         .sel_edge       (sel_edge),
         .word_code      (word_code),
-        .word_target    (word_target),
+        .word_fraction  (word_fraction),
         .frequency      (frequency)
     );
 
@@ -253,6 +251,6 @@ module rx_core (
         end
 
     assign status = {21'd0, prbs_locked, out_of_range, not_idle, error, timeout_stage, rx_valid, state};
-    assign phase  = {16'(frequency), 4'd0, word_target, word_code + 4'd4, word_code};
+    assign phase  = {16'(frequency), 4'd0, word_fraction, word_code + 4'd4, word_code};
 
 endmodule

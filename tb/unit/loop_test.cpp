@@ -31,7 +31,44 @@ void expect_first_move(int start, int direction) {
     check::expect(bench.core.rule_breaks == 0, bench.core.first_break);
 }
 
+// a group of alternating data whose first `early` edges vote early and the others late
+uint16_t voting_group(int early) {
+    uint16_t din = 0xf0;
+    for (int k = 0; k < 8; ++k) {
+        const int earlier = k & 1, later = 1 - earlier;
+        const int edge = k < early ? earlier : later;
+        const int bit = (k % 2 == 0) ? 8 + k / 2 : 12 + (k - 1) / 2;
+        din |= static_cast<uint16_t>(edge << bit);
+    }
+    return din;
+}
+
+// groups of a given vote sum at kp setting 3 after balanced groups; returns the code moves
+long moves_for(int dead_band, int early, int groups) {
+    Bench bench;
+    bench.link.line = Line::constant;
+    bench.start_at(6, static_cast<uint32_t>(3 | (dead_band << 8)));
+    bench.core.source = [] { return voting_group(4); };
+    bench.core.words(8);
+    const std::size_t first = bench.core.moves.size();
+    bench.core.source = [early] { return voting_group(early); };
+    bench.core.cycles_for(groups);
+    bench.core.source = [] { return voting_group(4); };
+    bench.core.words(4);
+    check::expect(bench.core.rule_breaks == 0, bench.core.first_break);
+    return static_cast<long>(bench.core.moves.size() - first);
+}
+
 }  // namespace
+
+CHECK_CASE(dead_band_holds_sums_inside_it) {
+    // at 1/8 code a group from half a code, five groups outside the dead band move the code once
+    check::expect(moves_for(2, 5, 5) == 0, "a sum of 2 inside a dead band of 2 moves nothing");
+    check::expect(moves_for(2, 6, 5) == 1, "a sum of 4 outside a dead band of 2 moves once");
+    check::expect(moves_for(2, 2, 5) == 1, "a sum of -4 outside a dead band of 2 moves once");
+    check::expect(moves_for(0, 5, 5) == 1, "a sum of 2 with no dead band moves once");
+    check::expect(moves_for(8, 8, 64) == 0, "a dead band of 8 stops the loop");
+}
 
 CHECK_CASE(early_clock_moves_the_code_up) {
     expect_first_move(1, +1);
