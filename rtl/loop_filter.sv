@@ -35,6 +35,7 @@ module loop_filter (
     logic signed [6:0]  drift;
     logic signed [14:0] drift_sum;
     assign drift_sum = 15'({1'b0, remainder}) + (15'(frequency) <<< 2);
+
     // the remainder rests at half a unit, so the drift is rounded rather than floored
     always_ff @(posedge clk_word or negedge rst_word_n)
         if (!rst_word_n) begin
@@ -107,7 +108,8 @@ module loop_filter (
             tick_hold      <= word_tick_hold;
         end
 
-    // the drift is added once a word, on the c2 edge after count 0, well after it crosses
+    // the drift steps cross into c2 on the edge after clk_word rises and are taken once a word,
+    // two edges later
     logic load_late, drift_tick;
     always_ff @(posedge clk_2g or negedge rst_2g_n)
         if (!rst_2g_n) begin

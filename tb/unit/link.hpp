@@ -12,7 +12,7 @@
 
 namespace unit {
 
-enum class Line { prbs7, prbs15, random, constant, idle, alternating, alternating_pairs };
+enum class Line { prbs7, prbs15, random, constant, idle, alternating, alternating_pairs, live };
 
 struct LinkSettings {
     double ppm = 0.0;          // far end slower than the receiver for a positive figure
@@ -25,7 +25,7 @@ struct LinkSettings {
     int mux_periods = 3;       // 8 GHz periods from a moved sel_data to the moved clock
     uint32_t seed = 1;
     std::array<double, 4> threshold{31.5, 31.5, 31.5, 31.5};  // idle stand-in: d0 d1 e0 e1, in trim levels
-    double swing_levels = 12.0;                                // alternating line, in trim levels
+    double swing_levels = 12.0;                                // alternating or live line, in trim levels
     double idle_noise_levels = 0.0;                            // rms noise at the slicers, in trim levels
 };
 
@@ -115,6 +115,12 @@ private:
                 const long n = static_cast<long>(std::floor(t / ui_ps));
                 const long half_period = line == Line::alternating ? 1 : 2;
                 const double input = ((n / half_period) & 1) ? settings_.swing_levels : -settings_.swing_levels;
+                return level + input > settings_.threshold[slicer];
+            }
+            case Line::live: {
+                const double t0 = settings_.centre_code * period_ps / 16.0 - ui_ps / 2.0;
+                const long n = static_cast<long>(std::floor((t - t0) / ui_ps));
+                const double input = bit(n) ? settings_.swing_levels : -settings_.swing_levels;
                 return level + input > settings_.threshold[slicer];
             }
             case Line::constant:

@@ -85,6 +85,10 @@ CHECK_CASE(calibration_reports_a_line_alternating_every_second_bit) {
     expect_failure(Line::alternating_pairs, {31.5, 31.5, 31.5, 31.5}, true, false);
 }
 
+CHECK_CASE(calibration_reports_a_prbs_line_as_not_idle) {
+    expect_failure(Line::live, {31.5, 29.5, 33.5, 30.5}, true, false);
+}
+
 CHECK_CASE(calibration_reports_a_line_alternating_every_bit) {
     expect_failure(Line::alternating, {31.5, 31.5, 31.5, 31.5}, true, false);
 }
