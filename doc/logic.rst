@@ -274,7 +274,7 @@ Offset calibration
 With the far end idle, all four slicers are calibrated in parallel by successive approximation on
 the level u. Each step applies the levels, waits for the trims and the line to settle, and counts
 the ones of 16 words (256 decisions a slicer). The first step of an attempt waits 32 words, every
-later step 8 words.
+later step 8 words, of which about four pass between the trim outputs and the counted word.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +351,7 @@ Training
      - none
    * - error
      - 7
-     - trims and code as left
+     - trims of the last passed calibration (+0 if none), code as left, loop open
      - CTRL.train, or CTRL.retrain to acquisition
      - none
 
