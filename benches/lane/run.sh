@@ -1,124 +1,81 @@
 #!/bin/bash
-# lane bench: picks the data phase code on the front end, then runs the whole transistor lane
-# with PRBS-7 through pads and channel and compares the recovered bits
+# benches lane and model: characterise the blocks at the corner with the lane's mismatch seed and
+# train the logic on the model; the lane then runs the whole transistor lane on the codes the
+# logic found and compares it with the model
 set -euo pipefail
+
+mode=${1:-}
+case $mode in
+    lane | model) ;;
+    *) echo "usage: benches/lane/run.sh lane|model" >&2; exit 2 ;;
+esac
 
 root=$(pwd)
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 bin=$root/build/bin
-for tool in prbs_pwl lane_compare eye_scan; do
-    [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing; run make first" >&2; exit 2; }
+for tool in link prbs_pwl lane_compare eye_scan lane_clocks mismatch; do
+    [ -x "$bin/$tool" ] || { echo "$mode: $bin/$tool is missing; run make first" >&2; exit 2; }
 done
 cd "$SIGNOFF_DIR"
+source "$root/benches/lane/lib.sh"
 
+# the lane's mismatch seed, and the boost code chosen for the board channel
+seed=1
+boost=$(cat "$root/benches/lane/boost_code")
+export root bin seed boost
+
+# runs a command into a file, and on failure shows the file and stops
+run_into() {
+    local file=$1
+    shift
+    "$@" > "$file" 2>&1 || { cat "$file" >&2; echo "$mode: $* failed" >&2; exit 1; }
+}
+
+# named figures of a file, printed as they stand
+show() {
+    local file=$1 names
+    shift
+    names=$(IFS='|'; echo "$*")
+    grep -E "^($names) = " "$file" || true
+    for name in "$@"; do grep -qE "^$name = " "$file" || { echo "$mode: no $name in $file" >&2; exit 1; }; done
+}
+
+# blocks at this corner
+run_into characterise.txt bash "$root/benches/characterise/run.sh" char
+show characterise.txt char_cpu_s
+
+if [ "$mode" = model ]; then
+    run_into model.txt "$bin/link" bench --char char
+    show model.txt lock_failures lock_starts lock_ui_slowest slips bits_tracked tracking_errors \
+        jtol_uipp_20mhz jtol_bits_per_point boost_code data_code lock_time_ns
+    exit 0
+fi
+
+# training on the model, and the codes the logic holds at its end
+run_into train.txt "$bin/link" train --char char
+boost=$(figure boost_code train.txt)
+data_code=$(figure data_code train.txt)
+edge_code=$(figure edge_code train.txt)
+trims="$(figure trim_d0 train.txt) $(figure trim_d1 train.txt) $(figure trim_e0 train.txt) $(figure trim_e1 train.txt)"
+show train.txt boost_code data_code edge_code trim_d0 trim_d1 trim_e0 trim_e1 lock_time_ns
+
+# transistor lane on those codes, PRBS-7 from the fixed seed after 32 UI of its own tail
 ui=62.5e-12
-step_ps=7.8125
-
-# bench codes until the logic and the model find them: trims +0, boost below, data code from the
-# short sweep, edge code four steps later
-boost=${LANE_BOOST:-$(cat "$root/benches/lane/boost_code")}
+idle=32
 bits=${LANE_BITS:-160}
 settle=${LANE_SETTLE:-2.5e-9}
 stop=${LANE_STOP:-11.5e-9}
-sweep_stop=6e-9
-mux_stop=1.6e-9
-sweep_settle=1.5e-9
-# slicer aperture delay at the pins, mean of line rising and falling, from the slicer's aperture bench
-case ${SIGNOFF_CORNER:-} in
-    tt_0p70v_25c)   aperture_ps=3.7 ;;
-    ss_0p665v_125c) aperture_ps=4.2 ;;
-    ss_0p665v_m40c) aperture_ps=4.5 ;;
-    ff_0p735v_m40c) aperture_ps=2.9 ;;
-    *) echo "lane: no slicer aperture for corner '${SIGNOFF_CORNER:-}'" >&2; exit 2 ;;
-esac
-
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-
-source "$root/benches/lane/lib.sh"
-
-# far end, PRBS-7 from the fixed seed
-"$bin/prbs_pwl" --bits "$bits" --output far_end.inc
-
-# short sweep, part one: the CTLE eye through the channel, and the pad level at the start
-{
-    echo "lane code sweep, front end"
-    common
-    echo "Vdd vdd 0 {vdd}"
-    echo "xfar farp farn far_end"
-    echo "xchannel farp farn padp padn board_channel"
-    echo "xfront padp padn ctlep ctlen b0 b1 b2 vdd 0 rx_frontend"
-    echo "Cw_ctlep ctlep 0 {12f*wscale*cscale}"
-    echo "Cw_ctlen ctlen 0 {12f*wscale*cscale}"
-    code_sources b "$boost" 3
-    cat <<EOF
-.tran 5p $sweep_stop
-.control
-set wr_singlescale
-set wr_vecnames
-run
-rusage all
-meas tran pad_start find v(padp) at=0
-print pad_start
-wrdata sweep_ctle.txt v(ctlep) v(ctlen)
-$(reached_time)
-.endc
-.end
-EOF
-} > sweep_front.sp
-run_spice sweep_front.sp "$sweep_stop"
-
-# part two: the data mux alone at code 0, for the time of its clock edge
-{
-    echo "lane code sweep, data mux"
-    common
-    echo ".include $root/benches/phases.sp"
-    echo "Vdd vdd 0 {vdd}"
-    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16"
-    for k in $(seq 0 15); do echo "Cw_ph$k ph$k 0 {12f*wscale*cscale}"; done
-    code_sources s 0 4
-    echo "xmux $(printf 'ph%d ' $(seq 0 15))s0 s1 s2 s3 clkp clkn vdd 0 phase_mux16"
-    echo "Cload_p clkp 0 {14f*wscale*cscale}"
-    echo "Cload_n clkn 0 {14f*wscale*cscale}"
-    cat <<EOF
-.tran 5p $mux_stop
-.control
-run
-rusage all
-meas tran clk_edge when v(clkp)=$half_vdd rise=last
-print clk_edge
-$(reached_time)
-.endc
-.end
-EOF
-} > sweep_mux.sp
-run_spice sweep_mux.sp "$mux_stop"
-
-pad_start=$(figure pad_start sweep_front.log)
-
-clk_edge=$(figure clk_edge sweep_mux.log)
-
-# sampling instant of code k, folded into the unit interval of the eye scan
-phases=""
-for k in $(seq 0 15); do
-    phase=$(awk -v e="$clk_edge" -v k="$k" -v s="$step_ps" -v a="$aperture_ps" -v st="$sweep_settle" -v ui="$ui" \
-        'BEGIN { t = e * 1e12 + k * s + a - st * 1e12; u = ui * 1e12; p = t - u * int(t / u); if (p < 0) p += u; printf "%.3f", p }')
-    phases="${phases:+$phases,}$phase"
-done
-"$bin/eye_scan" sweep_ctle.txt --pos ctlep --neg ctlen --ui "$ui" --start "$sweep_settle" --at "$phases" > sweep_eye.txt \
-    || { echo "lane: eye scan of the sweep failed" >&2; exit 1; }
-data_code=$(awk '/^opening_mv at / { v[c++] = $NF }
-    END { if (c != 16) exit 1; best = -1; for (i = 0; i < c; i++) if (v[i] > best) { best = v[i]; code = i }; print code }' sweep_eye.txt) \
-    || { echo "lane: the eye scan gave fewer than 16 openings" >&2; exit 1; }
-edge_code=$(( (data_code + 4) % 16 ))
-
-export root boost data_code edge_code pad_start settle stop
-export trims="0 0 0 0"
+"$bin/prbs_pwl" --idle "$idle" --bits "$bits" --output far_end.inc
+pad_start=$(figure pad_start char/work/pulse.log)
+export boost data_code edge_code trims pad_start settle stop
 bash "$root/benches/lane/deck.sh"
 
 supply_current=$(figure supply_current lane.log)
 
-# too few bits (exit 1) still gives the other figures, and the error count is then left unprinted so
-# that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the bench
+# too few bits (exit 1) still gives the other figures, and the error count is then left unprinted
+# so that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the
+# bench
 compare_status=0
 "$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" > compare.txt || compare_status=$?
 if [ "$compare_status" -gt 1 ]; then
@@ -126,23 +83,63 @@ if [ "$compare_status" -gt 1 ]; then
     echo "lane: bit compare failed" >&2
     exit 1
 fi
-"$bin/eye_scan" lane_ctle.txt --pos xlane.ctlep --neg xlane.ctlen --ui "$ui" --start "$settle" > lane_eye.txt \
-    || { echo "lane: eye scan of the lane failed" >&2; exit 1; }
-
 if [ "$compare_status" -eq 0 ]; then
-    grep -E '^(errors|bits_compared|alignment|edge_errors|edge_bits_checked|early_votes|late_votes) = ' compare.txt
+    show compare.txt errors bits_compared alignment edge_errors edge_bits_checked early_votes late_votes
 else
-    grep -E '^bits_compared = ' compare.txt
+    show compare.txt bits_compared
     echo "lane: too few bits recovered, so no error count is printed" >&2
 fi
-awk '/^eye_height_mv/ {print "ctle_eye_height_mv = " $3} /^eye_width_ui/ {print "ctle_eye_width_ui = " $3}' lane_eye.txt
-# energy: the lane's own supply only, over the compared window
+
+# clocks of the lane: data-to-edge spacing, even/odd skew and the data clock's edges
+run_into clocks.txt "$bin/lane_clocks" lane_clocks.txt --threshold "$half_vdd" --start "$settle"
+cat clocks.txt
+
+# CTLE eye of the lane, and its sampling margin at each data slicer's own instant (its clock
+# edge in this run plus the aperture the characterisation found)
+start_ps=$(awk -v s="$settle" 'BEGIN { printf "%.3f", s * 1e12 }')
+stop_ps=$(awk -v s="$stop" 'BEGIN { printf "%.3f", s * 1e12 }')
+aperture_d0=$(awk '$1 == "aperture_ps" { print $3 }' char/clock_edges.txt)
+aperture_d1=$(awk '$1 == "aperture_ps" { print $5 }' char/clock_edges.txt)
+[ -n "$aperture_d0" ] && [ -n "$aperture_d1" ] || { echo "lane: no apertures in char/clock_edges.txt" >&2; exit 1; }
+edge_dp=$(figure clk_dp_edge_ps clocks.txt)
+edge_dn=$(figure clk_dn_edge_ps clocks.txt)
+samples=$(awk -v p="$edge_dp" -v n="$edge_dn" -v a="$aperture_d0" -v b="$aperture_d1" -v s="$start_ps" \
+    'BEGIN { printf "%.3f,%.3f", p + a - s, n + b - s }')
+run_into lane_eye.txt "$bin/eye_scan" lane_ctle.txt --pos xlane.ctlep --neg xlane.ctlen --ui "$ui" --start "$settle" \
+    --sample "$samples"
+lane_height=$(figure eye_height_mv lane_eye.txt)
+lane_width=$(figure eye_width_ui lane_eye.txt)
+lane_margin=$(awk '$1 == "sampling_margin_ps" { if (worst == "" || $NF < worst) worst = $NF } END { print worst }' lane_eye.txt)
+[ -n "$lane_margin" ] || { echo "lane: no sampling margin in lane_eye.txt" >&2; exit 1; }
+echo "ctle_eye_height_mv = $lane_height"
+echo "ctle_eye_width_ui = $lane_width"
+echo "sampling_margin_ps = $lane_margin"
+
+# the model over the same bits and window, at the same codes, measured by the same code
+run_into agree.txt "$bin/link" agree --char char --data-code "$data_code" --trims "${trims// /,}" \
+    --launch-ps 0 --idle "$idle" --bits "$bits" --start-ps "$start_ps" --stop-ps "$stop_ps" --fold model_fold.txt
+show agree.txt model_eye_height_mv model_eye_width_ui model_sampling_margin_ps
+awk -v m="$(figure model_eye_height_mv agree.txt)" -v l="$lane_height" \
+    'BEGIN { if (l <= 0) exit 1; d = m - l; if (d < 0) d = -d; printf "eye_height_error_pct = %.2f\n", 100 * d / l }' \
+    || { echo "lane: the lane's eye is closed, no agreement figure" >&2; exit 1; }
+awk -v m="$(figure model_sampling_margin_ps agree.txt)" -v l="$lane_margin" \
+    'BEGIN { if (l <= 0) exit 1; d = m - l; if (d < 0) d = -d; printf "sampling_margin_error_pct = %.2f\n", 100 * d / l }' \
+    || { echo "lane: the lane samples outside its eye, no agreement figure" >&2; exit 1; }
+
+# case S3 on transistors: the handed trims with the line idle
+run_into residual.txt bash "$root/benches/characterise/residual.sh" residual
+show residual.txt residual_mv residual_mv_d0 residual_mv_d1 residual_mv_e0 residual_mv_e1
+
+# energy: the lane's own supply over the compared window; the phase sources' share apart
 awk -v i="$supply_current" -v v="$SIGNOFF_VDD" -v ui="$ui" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", -i * v * ui * 1e12 }'
+show lane_supply.txt phase_energy_pj_per_bit
+
 # pad common mode, set by the termination behind the board's coupling capacitors
 awk '/^pad_p/ {p = $3} /^pad_n/ {n = $3} END { if (p == "" || n == "") exit 1; printf "pad_cm_v = %.4f\n", (p + n) / 2 }' lane.log \
     || { echo "lane: no pad levels in lane.log" >&2; exit 1; }
-echo "boost_code = $boost"
-echo "data_code = $data_code"
-echo "edge_code = $edge_code"
-# step limit of each ngspice run, smaller where a run had to be repeated
+
+# step limit of each ngspice run of the lane, smaller where a run had to be repeated, and the
+# lane's own analysis time
 awk '{ sub(/p$/, "", $2); if ($2 + 0 < 5) retried++ } END { printf "spice_reruns = %d\n", retried + 0 }' step_limits.txt
+awk -F '= ' '/^Total analysis time/ { t = $2 } END { if (t == "") exit 1; printf "lane_cpu_s = %.0f\n", t }' lane.log \
+    || { echo "lane: no analysis time in lane.log" >&2; exit 1; }
