@@ -42,7 +42,10 @@ First review
      - A manual write from code 0 to 8 passes through a third code and splits the clock.
      - Serious
      - Every code change passes one slew stage of at most one step per c2 cycle.
-     - Not covered yet. The logic is not built.
+     - Case 5 of the ``logic`` bench writes a far manual code (0 to 8) and checks that
+       ``sel_data`` moves one Gray step a c2 cycle with ``sel_edge`` four steps ahead, and the
+       unit bench of ``rx_core`` (``far_manual_write_moves_one_gray_step_a_cycle``) checks the
+       same on the logic alone.
    * - R4
      - A trim range of +-70 mV covers only 2.7 sigma of the 26 mV offset it cancels.
      - Serious
@@ -53,29 +56,38 @@ First review
      - A boost change after calibration leaves the trims stale by about 10 mV sigma.
      - Serious
      - The boost code takes effect only at a training start from reset, which recalibrates.
-     - Not covered yet. The logic is not built.
+     - Case 6 of the ``logic`` bench writes a boost code while ready and checks that the
+       ``boost`` output takes it only at the next training started from reset.
    * - R6
      - A restart that calibrates on live PRBS ends at an inner edge of the eye, 30 mV off.
      - Serious
      - Calibrate once after reset on an idle line, restart at acquisition keeping the trims.
-     - Not covered yet. The logic is not built.
+     - Case 4 of the ``logic`` bench takes the line dead after ready and checks that training
+       restarts at acquisition with the trims kept, and case 2 is the calibration that cannot
+       converge and must time out.
    * - R7
      - The model samples at the mux edge while the StrongARM samples several ps later.
      - Serious
      - The slicer's aperture delay is characterised and added to the clock edge.
-     - The slicer bench measures the aperture delay at each corner, and the lane's code sweep
-       samples at clock edge plus aperture. The model agreement rows are not built yet.
+     - The characterisation measures each slicer's aperture delay at the corner, and the model
+       samples at its clock edge plus that delay. The ``lane`` bench hands the model's codes to
+       the transistor lane, whose PRBS rows hold at every corner, and prints the sampling margin
+       of both, held by the row ``model_sampling_margin``.
    * - R8
      - The lane's CTLE offset narrows the transistor eye at 0 V against an offset-free model.
      - Serious
      - Both eyes are measured at the level midway between the inner rails.
-     - The eye measurement's unit test with a DC-shifted waveform. The model agreement rows are
-       not built yet.
+     - The pulse characterisation keeps the CTLE's idle level with the lane's mismatch seed. The
+       eye measurement's unit test with a DC-shifted waveform, and the ``lane`` bench's rows
+       ``model_eye_height`` and ``model_sampling_margin``, which measure both eyes with the same
+       code.
    * - R9
      - A 12 ns loop latency puts the phase crossover at 20.8 MHz.
      - Serious
      - Phase detector and proportional path at 2 GHz, latency at most 4 ns.
-     - Not covered yet. The logic and the model are not built.
+     - Case 7 of the ``logic`` bench prints the loop latency from a ``din`` group to a moved
+       ``sel_data`` (2.5 ns, five c2 cycles) against 4 ns. The model's ``jtol_20mhz`` row is
+       printed by the ``model`` bench.
    * - R10
      - The CI budget did not add up once faults rerun their rows at every corner.
      - Serious
@@ -102,7 +114,9 @@ First review
      - A snapshot of a dithering code is one or two steps off centre.
      - Minor
      - The lane is handed the code nearest the mean of ``sel_data`` over the last 256 words.
-     - Not covered yet. The model is not built, and the lane still picks its own code.
+     - The model's training ends with 256 words whose circular mean of ``sel_data`` gives the
+       data code handed to the lane, which prints it (``data_code``). The PRBS rows at every
+       corner run on it.
 
 Second review
 -------------
@@ -124,18 +138,19 @@ Second review
      - Besides the straddle check, ``offset_cal`` must see nearly all ones a few codes to one
        side of the final code and nearly all zeros a few codes to the other, and otherwise
        report a live line.
-     - Not covered yet. The logic is not built. The rule stands in the datasheet's description
-       of ``offset_cal``, and a logic bench case with PRBS during calibration is on the pending
-       list.
+     - Case 3 of the ``logic`` bench sends PRBS during calibration and checks that STATUS
+       reports a line that is not idle. A line that alternates every bit is not reported as not
+       idle, because each half-rate slicer then sees a constant level; the unit bench of
+       ``rx_core`` keeps that case as a listed miss.
    * - S2
      - Once payload replaces PRBS, an error-free PRBS checker as the lock criterion drops
        ``rx_valid`` and retrains forever, and ignoring it leaves no loss-of-lock detection.
      - Serious
      - PRBS errors are ignored after ready. Loss of lock is defined by the phase detector's vote
        statistics, independent of the data, or retraining is started only by a register command.
-     - Not covered yet. The logic is not built. The rule stands in the datasheet's description
-       of ``train_seq``, and a logic bench case that switches to non-PRBS data is on the pending
-       list.
+     - Case 4 of the ``logic`` bench sends random payload after ready for 10,000 words and
+       checks that ``rx_valid`` stays, then takes the line dead and checks that loss of lock is
+       found from the votes and training restarts at acquisition.
    * - S3
      - The pulse response keeps the CTLE's idle level, and the slicer offset characterised through
        the CTLE contains it again, so the model counts the CTLE offset twice and the logic hands
@@ -144,5 +159,8 @@ Second review
      - The model's offset(trim) is the slicer's own offset referred to its input, with the
        measured CTLE idle level subtracted. A transistor check confirms that each trim code
        handed to the lane leaves at most 10 mV with the line idle.
-     - Not covered yet. The model is not built. The rule stands in the datasheet's description of
-       the model, and the transistor check is on the pending list.
+     - The threshold characterisation drives the slicers directly, so the model's threshold is
+       the slicer's own, and the pulse response carries the CTLE's idle level once. The ``lane``
+       bench runs the front end and slicers with the line idle and the handed trims and prints
+       the worst residual offset (``residual_mv``), held by the project's row
+       ``lane_residual_offset`` at 10 mV.
