@@ -109,6 +109,7 @@ public:
         std::string text;
         int number = 0;
         bool first = true;
+        bool control = false;
         while (std::getline(file, text)) {
             ++number;
             if (!text.empty() && text.back() == '\r') text.pop_back();
@@ -121,20 +122,10 @@ public:
             std::size_t start = text.find_first_not_of(" \t");
             if (start == std::string::npos) continue;
             if (text[start] == '*') continue;
-            text = strip_comment(text.substr(start));
-            if (text[0] == '+') {
-                if (lines.empty()) fail(where + ": continuation line with nothing to continue");
-                lines.back().first += " " + text.substr(1);
-            } else {
-                lines.emplace_back(text, where);
-            }
-        }
+            text = text.substr(start);
 
-        bool control = false;
-        for (const auto& [joined, where] : lines) {
-            std::vector<std::string> fields = split(joined, where);
-            if (fields.empty()) continue;
-            const std::string keyword = lower(fields[0]);
+            // control sections are ngspice commands, not netlist, so they are dropped unread
+            const std::string keyword = lower(text.substr(0, text.find_first_of(" \t")));
             if (control) {
                 if (keyword == ".endc") control = false;
                 continue;
@@ -143,6 +134,21 @@ public:
                 control = true;
                 continue;
             }
+
+            text = strip_comment(text);
+            if (text.empty()) continue;
+            if (text[0] == '+') {
+                if (lines.empty()) fail(where + ": continuation line with nothing to continue");
+                lines.back().first += " " + text.substr(1);
+            } else {
+                lines.emplace_back(text, where);
+            }
+        }
+
+        for (const auto& [joined, where] : lines) {
+            std::vector<std::string> fields = split(joined, where);
+            if (fields.empty()) continue;
+            const std::string keyword = lower(fields[0]);
             if (keyword == ".end") break;
             if (keyword == ".include" || keyword == ".inc") {
                 if (fields.size() != 2) fail(where + ": .include needs one file name");

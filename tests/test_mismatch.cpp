@@ -121,7 +121,7 @@ CHECK_CASE(nested_subckt_gets_the_full_path) {
                                     "+ \nxbuf2 m y vdd vss buffer gain = 2\n.ends pair\n"
                                     "Xtop in out vdd 0 pair\n"
                                     "Nbench out in 0 0 nmos_lvt l=20n nfin=1\n"
-                                    ".control\nxfake a b c inv\n.endc\n");
+                                    ".control\nxfake a b c inv\necho \"a = $&b {\"\n.endc\n");
     const std::string output = tool(directory, "deck.sp", "--seed 5");
     check::expect(scratch::contains(output, "alter @n.xtop.xbuf.xfirst.nlow[delvtrand]="), "two levels: " + output);
     check::expect(scratch::contains(output, "alter @n.xtop.xbuf2.xsecond.nhigh[delvtrand]="), "second branch");

@@ -1,0 +1,124 @@
+# helpers of the characterisation scripts, sourced with root, bin and work set
+
+fail() {
+    echo "characterise: $*" >&2
+    exit 1
+}
+
+gray() { echo $(( $1 ^ ($1 >> 1) )); }
+
+# the trim level u of a 6-bit code: bit 5 the sign, bits 4..0 the magnitude
+trim_level() {
+    local magnitude=$(( $1 & 31 ))
+    if (( $1 & 32 )); then echo $(( 31 - magnitude )); else echo $(( 32 + magnitude )); fi
+}
+
+# body lines of rx_lane whose instance name matches the extended regex, continuation lines
+# joined, so that a bench places what the lane places under the lane's own names and nets
+lane_lines() {
+    awk -v pattern="^($1)\$" '
+        function flush() {
+            if (line != "" && line !~ /^[ \t]*\*/) {
+                split(line, field, /[ \t]+/)
+                if (tolower(field[1]) ~ pattern) print line
+            }
+            line = ""
+        }
+        /^\.subckt[ \t]+rx_lane([ \t]|$)/ { inside = 1; ports = 1; next }
+        !inside { next }
+        ports && /^\+/ { next }
+        { ports = 0 }
+        /^\.ends/ { flush(); exit }
+        /^\+/ { line = line " " substr($0, 2); next }
+        { flush(); line = $0 }
+    ' "$root/circuits/rx_lane.sp"
+}
+
+# every lane line must be there, so a renamed instance fails here rather than leaving a load out
+require_lines() {
+    local pattern=$1 count=$2 found
+    found=$(lane_lines "$pattern" | wc -l)
+    [ "$found" -eq "$count" ] || fail "circuits/rx_lane.sp has $found lines matching '$pattern', expected $count"
+}
+
+# a static digital input behind 100 ohm, as the logic drives the code pins
+digital_source() {
+    local net=$1 level=$2
+    echo "V$net ${net}_drive 0 $([ "$level" -eq 1 ] && echo '{vdd}' || echo 0)"
+    echo "R$net ${net}_drive $net 100"
+}
+
+# the 6-bit trim code of one slicer on its lane nets t<slicer>_0 .. t<slicer>_5
+trim_sources() {
+    local slicer=$1 code=$2 i
+    for i in 0 1 2 3 4 5; do digital_source "t${slicer}_$i" $(( (code >> i) & 1 )); done
+}
+
+# ngspice control lines that set the trim code of one slicer on sources written by trim_sources
+trim_alters() {
+    local slicer=$1 code=$2 i
+    for i in 0 1 2 3 4 5; do
+        echo "alter vt${slicer}_$i dc = $( (( (code >> i) & 1 )) && echo "$SIGNOFF_VDD" || echo 0)"
+    done
+}
+
+# the common head of every deck; method and step limit as in the lane bench, so both integrate alike
+deck_head() {
+    cat <<EOF
+$1
+.option rshunt=1e10 method=gear klu
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+EOF
+}
+
+# the mismatch of the seed on every device of a deck, put where the deck has the line "* alters"
+apply_mismatch() {
+    local deck=$1 alters=${1%.sp}.alters
+    "$bin/mismatch" --seed "$seed" --sigma-mv 10 "$deck" > "$alters" || fail "mismatch could not read $deck"
+    grep -q '^\* alters$' "$deck" || fail "$deck has no place for its alter lines"
+    sed -i -e "/^\* alters\$/r $alters" -e '/^\* alters$/d' "$deck"
+}
+
+# runs one deck; it must print "done = 1" at its end and the last time point as reached_time.
+# ngspice can give up with a time step too small at a kink of the clipped-sine phases, at one step
+# limit and not at another, so every deck runs at a 4 ps limit and is repeated at 3 ps and then 2 ps; the analysis time of
+# every attempt is kept in the deck's .cpu file
+run_deck() {
+    local deck=$1 stop=$2 log=${1%.sp}.log cpu=${1%.sp}.cpu limit reached
+    : > "$cpu"
+    for limit in 4p 3p 2p; do
+        sed -i -E "s/^(\.?tran) [0-9.]+p /\1 $limit /" "$deck"
+        if ngspice -b "$deck" > "$log" 2>&1 && grep -q '^done = 1' "$log"; then
+            cpu_seconds "$log" >> "$cpu"
+            reached=$(awk '$1 == "reached_time" { value = $3 } END { print value }' "$log")
+            [ -n "$reached" ] && awk -v r="$reached" -v s="$stop" 'BEGIN { exit !(r >= s * 0.999) }' \
+                || fail "$deck stopped short of $stop s, see $log"
+            echo "$deck $limit" >> step_limits.txt
+            return 0
+        fi
+        grep -q 'Timestep too small' "$log" || fail "ngspice failed on $deck, see $log"
+        cpu_seconds "$log" >> "$cpu" 2> /dev/null || echo 0 >> "$cpu"
+        cp "$log" "${log%.log}_$limit.log"
+    done
+    fail "$deck stopped with a time step too small at every step limit, see $log"
+}
+
+# analysis time of every attempt at a deck
+deck_cpu() {
+    awk '{ total += $1 } END { printf "%.1f\n", total }' "${1%.sp}.cpu"
+}
+
+# ngspice analysis time of one log; rusage prints it as a running total
+cpu_seconds() {
+    awk -F '= ' '/^Total analysis time/ { total = $2; found = 1 } END { if (!found) exit 1; printf "%.1f\n", total }' "$1" \
+        || fail "no analysis time in $1"
+}
+
+# one value printed by ngspice as "name = value"
+figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { print value }' "$2")
+    [ -n "$value" ] || fail "no $1 in $2"
+    echo "$value"
+}

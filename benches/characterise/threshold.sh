@@ -1,0 +1,167 @@
+# each slicer's own threshold against its trim code, referred to its input pins
+
+# levels 32, 31, 16, 47, 0 and 63 in this order, as 6-bit codes; each search is centred where the
+# earlier ones put the flip (mid_N is the flip at the N-th code, 4.5 mV a level is nominal) and
+# bisects its window in the given number of tests; the flips are kept in control variables,
+# because every analysis starts a plot of its own
+threshold_searches=(
+    "0 -2.25e-3 100e-3 10"
+    "32 mid_1+4.5e-3 10e-3 6"
+    "47 (mid_1+mid_2)/2+15.5*4.5e-3 35e-3 8"
+    "15 mid_1+mid_2-mid_3 20e-3 7"
+    "63 mid_3+16*(mid_3-mid_4)/31 20e-3 7"
+    "31 mid_4-16*(mid_3-mid_4)/31 20e-3 7"
+)
+
+# mid-swing crossing of each slicer's bench phase, so the search can act between one decision
+# and the next
+declare -A slicer_crossing_ps=([d0]=105 [e0]=136.25 [d1]=167.5 [e1]=198.75)
+slicer_order="d0 e0 d1 e1"
+
+# the lane's slicers, each on a line of its own from a source behind the CTLE load, with the
+# lane's CTLE output wire on each leg, so every slicer can be searched at once; the outputs carry
+# their lane wires, and the retimers are left out because their dynamic nodes float at the
+# operating point, which then fails to converge now and then
+slicer_lines() {
+    local slicer
+    for slicer in d0 d1 e0 e1; do
+        lane_lines "xslicer_$slicer" | sed -E "s/^([^ ]+) +ctlep +ctlen /\1 line_${slicer}p line_${slicer}n /"
+        lane_lines 'cw_ctlep' | sed -E "s/^([^ ]+) +ctlep /\1_$slicer line_${slicer}p /"
+        lane_lines 'cw_ctlen' | sed -E "s/^([^ ]+) +ctlen /\1_$slicer line_${slicer}n /"
+        echo "Vline_${slicer}p line_${slicer}p_drive 0 pwl(0 $ctle_cm)"
+        echo "Vline_${slicer}n line_${slicer}n_drive 0 pwl(0 $ctle_cm)"
+        echo "Rline_${slicer}p line_${slicer}p_drive line_${slicer}p {250*rscale}"
+        echo "Rline_${slicer}n line_${slicer}n_drive line_${slicer}n {250*rscale}"
+        trim_sources "$slicer" 0
+    done
+    lane_lines 'cw_clk_(dp|dn|ep|en)|cw_[de][01](_b)?'
+}
+
+# control lines that move a slicer's line from the differential in last_<slicer> to the one in
+# level_<slicer>, with a 10 ps ramp starting 5 ps after the vector now
+line_move() {
+    local slicer=$1
+    cat <<EOF
+let from_p = $ctle_cm + last_$slicer/2
+let from_n = $ctle_cm - last_$slicer/2
+let to_p = $ctle_cm + level_$slicer/2
+let to_n = $ctle_cm - level_$slicer/2
+let ramp_start = now + 5p
+let ramp_end = now + 15p
+alter @vline_${slicer}p[pwl] = [ 0 \$&from_p \$&ramp_start \$&from_p \$&ramp_end \$&to_p ]
+alter @vline_${slicer}n[pwl] = [ 0 \$&from_n \$&ramp_start \$&from_n \$&ramp_end \$&to_n ]
+let last_$slicer = level_$slicer
+EOF
+}
+
+# a bisection of every slicer's input at one trim code, one test a clock period after a first
+# period that settles the latch; the decision is read 65 ps after the clock edge and the line
+# moves at once, so it settles for 50 ps before the next edge
+threshold_search() {
+    local index=$1 code=$2 centre=$3 window=$4 steps=$5 stop slicer
+    stop=$(awk -v c="${slicer_crossing_ps[e1]}" -v n="$steps" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
+    echo "* code $code, level $(trim_level "$code")"
+    for slicer in d0 d1 e0 e1; do
+        trim_alters "$slicer" "$code"
+        echo "let level_$slicer = $(echo "$centre" | sed -E "s/mid_([0-9])/(\\\$mid_${slicer}_\1)/g")"
+        echo "let low_$slicer = level_$slicer - $window"
+        echo "let high_$slicer = level_$slicer + $window"
+        echo "let to_p = $ctle_cm + level_$slicer/2"
+        echo "let to_n = $ctle_cm - level_$slicer/2"
+        echo "alter @vline_${slicer}p[pwl] = [ 0 \$&to_p 1 \$&to_p ]"
+        echo "alter @vline_${slicer}n[pwl] = [ 0 \$&to_n 1 \$&to_n ]"
+        echo "let last_$slicer = level_$slicer"
+    done
+    echo "let period = 0"
+    echo "let started = 0"
+    echo "while period le $steps"
+    for slicer in $slicer_order; do
+        cat <<EOF
+  let now = ${slicer_crossing_ps[$slicer]}p + period*125p + 65p
+  delete all
+  stop when time > \$&now
+  if started eq 0
+    tran 5p ${stop}p
+    let started = 1
+  else
+    resume
+  end
+  let now = time[length(time) - 1]
+  if period gt 0
+    if v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2
+      let high_$slicer = level_$slicer
+    else
+      let low_$slicer = level_$slicer
+    end
+    let level_$slicer = (low_$slicer + high_$slicer)/2
+  end
+EOF
+        line_move "$slicer" | sed 's/^/  /'
+    done
+    cat <<EOF
+  let period = period + 1
+end
+delete all
+resume
+let reached_time = time[length(time) - 1]
+echo "reached_time = \$&reached_time"
+if reached_time lt ${stop}p*0.999
+  echo "threshold search at code $code stopped short"
+  quit 1
+end
+EOF
+    for slicer in d0 d1 e0 e1; do
+        echo "let mid = (low_$slicer + high_$slicer)/2"
+        echo "set mid_${slicer}_$index = \"\$&mid\""
+    done
+    echo "wrdata threshold_$index.txt v(line_d0p) v(line_d0n) v(line_d1p) v(line_d1n) v(line_e0p) v(line_e0n)" \
+        "v(line_e1p) v(line_e1n) v(d0) v(d1) v(e0) v(e1) v(clk_dp) v(clk_dn) v(clk_ep) v(clk_en)"
+}
+
+threshold_part() {
+    local index=0 search code
+
+    require_lines 'xslicer_(d0|d1|e0|e1)' 4
+    require_lines 'cw_ctle[pn]' 2
+    {
+        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly"
+        echo ".include $root/benches/phases.sp"
+        echo "Vdd vdd 0 {vdd}"
+        echo "Vss vss 0 0"
+        echo "xphases clk_dp ph1 ph2 ph3 clk_ep ph5 ph6 ph7 clk_dn ph9 ph10 ph11 clk_en ph13 ph14 ph15 phase_source16 start=100p"
+        slicer_lines
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "* alters"
+        for search in "${threshold_searches[@]}"; do
+            index=$(( index + 1 ))
+            threshold_search "$index" $search
+        done
+        echo "rusage all"
+        echo 'echo "done = 1"'
+        echo ".endc"
+        echo ".end"
+    } > threshold.sp
+    apply_mismatch threshold.sp
+    run_deck threshold.sp 0
+    cpu_threshold=$(deck_cpu threshold.sp)
+
+    {
+        echo "# generated by benches/characterise/run.sh from the threshold run"
+        echo "corner $SIGNOFF_CORNER"
+        echo "seed $seed"
+        echo "# slicer code level threshold_mv"
+    } > "$outdir/slicer_offset.txt"
+    : > threshold_rows.txt
+    : > threshold_scan.log
+    index=0
+    for search in "${threshold_searches[@]}"; do
+        index=$(( index + 1 ))
+        code=${search%% *}
+        "$bin/char_threshold" "threshold_$index.txt" --code "$code" --vdd "$SIGNOFF_VDD" --start-ps 225 \
+            >> threshold_rows.txt 2>> threshold_scan.log \
+            || { tail -n 1 threshold_scan.log >&2; fail "the threshold scan at code $code failed"; }
+    done
+    sort -s -k1,1 -k3,3n threshold_rows.txt >> "$outdir/slicer_offset.txt"
+}

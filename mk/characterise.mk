@@ -1,0 +1,12 @@
+.PHONY: characterise
+
+# the characterisation tests compile their tool's source into themselves
+build/tests/test_mismatch: measure/mismatch.cpp
+build/tests/test_char_pulse: measure/char_pulse.cpp
+build/tests/test_char_clock: measure/char_clock.cpp
+build/tests/test_char_threshold: measure/char_threshold.cpp
+build/tests/test_char_aperture: measure/char_aperture.cpp
+
+# block characterisations for the model at CORNER, with WSCALE picking the wire load
+characterise: all
+	$(SIM) characterise --out build/sim/characterise

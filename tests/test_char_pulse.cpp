@@ -1,0 +1,175 @@
+#define CHAR_PULSE_NO_MAIN
+#include "char_pulse.cpp"
+
+#include <map>
+#include <sstream>
+
+#include "check.hpp"
+#include "scratch.hpp"
+
+namespace {
+
+const double ps = 1e-12;
+
+// a main cursor of 150 mV at 240 ps and a second bump of 120 mV at 500 ps, in either order
+double shape(double t_ps, bool larger_first) {
+    auto bump = [](double t, double centre, double height) {
+        const double distance = t - centre;
+        return std::fabs(distance) < 60 ? height * std::pow(std::cos(M_PI * distance / 120), 2) : 0.0;
+    };
+    const double first = larger_first ? 150 : 120;
+    const double second = larger_first ? 120 : 150;
+    return bump(t_ps, 240, first) + bump(t_ps, 500, second) - bump(t_ps, 800, 10);
+}
+
+struct Record {
+    double idle_mv = 20;
+    double plus_ps = 625;
+    double minus_ps = 3125;
+    double stop_ps = 5625;
+    bool larger_first = true;
+    bool swap_legs = false;
+};
+
+// ctlep and ctlen about a common mode, with an even-order term that the half difference cancels
+std::string write_record(const scratch::Directory& directory, const Record& r) {
+    std::vector<std::vector<double>> rows;
+    for (double t = 0; t <= r.stop_ps + 1e-9; t += (static_cast<long>(t) % 7 == 0 ? 0.7 : 1.3)) {
+        const double plus = shape(t - r.plus_ps, r.larger_first);
+        const double minus = -shape(t - r.minus_ps, r.larger_first);
+        const double difference = r.idle_mv + plus + minus + 0.002 * (plus * plus + minus * minus);
+        const double cm = 0.55 + 0.01 * std::sin(t / 50);
+        double pos = cm + difference * 0.5e-3, neg = cm - difference * 0.5e-3;
+        if (r.swap_legs) std::swap(pos, neg);
+        rows.push_back({t * ps, pos, neg});
+    }
+    return scratch::write_table(directory.file("waves.txt"), {"time", "v(ctlep)", "v(ctlen)"}, rows);
+}
+
+char_pulse::Options options(const scratch::Directory& directory) {
+    char_pulse::Options o;
+    o.plus_ps = 625;
+    o.minus_ps = 3125;
+    o.length_ps = 2500;
+    o.idle_from_ps = 250;
+    o.idle_to_ps = 625;
+    o.launch_ps = 0;
+    o.corner = "tt_0p70v_25c";
+    o.boost = "6";
+    o.seed = "1";
+    o.output = directory.file("pulse.txt");
+    return o;
+}
+
+}  // namespace
+
+CHECK_CASE(known_pulse_and_idle) {
+    scratch::Directory directory;
+    const auto table = edesel::read_wrdata(write_record(directory, Record{}));
+    const char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
+    check::near(pulse.idle_mv, 20, 0.01, "idle level");
+    check::near(pulse.peak_mv, 150, 0.05, "peak of the +1 response");
+    check::near(pulse.peak_ps, 240, 0.5, "peak time from the start of the pulse bit");
+    check::expect(pulse.t_ps.size() == 2500, "one point a ps over 2500 ps");
+    check::near(pulse.v_mv[270], 150 * 0.5, 0.1, "half way down the main cursor");
+    check::near(pulse.v_mv[225], 150 * std::pow(std::cos(M_PI * 15 / 120), 2), 0.1, "on the rising side");
+    check::near(pulse.v_mv[500], 120, 0.1, "second bump");
+    check::near(pulse.v_mv[800], -10, 0.1, "undershoot keeps its sign");
+    check::near(pulse.v_mv[100], 0, 1e-9, "nothing before the response");
+}
+
+CHECK_CASE(peak_is_the_largest_in_either_order) {
+    scratch::Directory directory;
+    Record later;
+    later.larger_first = false;
+    const auto table = edesel::read_wrdata(write_record(directory, later));
+    const char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
+    check::near(pulse.peak_mv, 150, 0.05, "larger bump second");
+    check::near(pulse.peak_ps, 500, 0.5, "its time");
+}
+
+CHECK_CASE(swapped_pulses_or_legs_fail) {
+    scratch::Directory directory;
+    const auto table = edesel::read_wrdata(write_record(directory, Record{}));
+    char_pulse::Options swapped = options(directory);
+    std::swap(swapped.plus_ps, swapped.minus_ps);
+    bool failed = false;
+    try {
+        char_pulse::extract(table, swapped);
+    } catch (const std::runtime_error&) {
+        failed = true;
+    }
+    check::expect(failed, "pulses given in the wrong order must fail");
+
+    Record legs;
+    legs.swap_legs = true;
+    const auto crossed = edesel::read_wrdata(write_record(directory, legs));
+    failed = false;
+    try {
+        char_pulse::extract(crossed, options(directory));
+    } catch (const std::runtime_error&) {
+        failed = true;
+    }
+    check::expect(failed, "crossed legs must fail");
+}
+
+CHECK_CASE(written_file_reads_back) {
+    scratch::Directory directory;
+    write_record(directory, Record{});
+    const std::string arguments = directory.file("waves.txt") +
+                                  " --plus-ps 625 --minus-ps 3125 --length-ps 2500 --idle-from-ps 250 --idle-to-ps 625"
+                                  " --launch-ps 0 --corner tt_0p70v_25c --boost 6 --seed 1 --output " +
+                                  directory.file("pulse.txt");
+    const scratch::Run run = scratch::run_tool("char_pulse", arguments);
+    check::expect(run.status == 0, "tool ran: " + run.output);
+    check::near(scratch::printed(run.output, "peak_mv"), 150, 0.05, "printed peak");
+    std::ifstream file(directory.file("pulse.txt"));
+    std::map<std::string, std::string> keys;
+    int rows = 0;
+    double at_240 = NAN;
+    for (std::string line; std::getline(file, line);) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        std::string first, second;
+        fields >> first >> second;
+        if (std::isdigit(static_cast<unsigned char>(first[0]))) {
+            ++rows;
+            if (std::stod(first) == 240) at_240 = std::stod(second);
+        } else {
+            keys[first] = second;
+        }
+    }
+    check::expect(keys["corner"] == "tt_0p70v_25c" && keys["boost"] == "6" && keys["seed"] == "1", "header keys");
+    check::near(std::stod(keys["ui_ps"]), 62.5, 0, "ui");
+    check::near(std::stod(keys["idle_mv"]), 20, 0.01, "idle");
+    check::near(std::stod(keys["amplitude_mv"]), 400, 0, "amplitude");
+    check::expect(keys.count("launch_ps") == 1, "launch");
+    check::expect(std::stoi(keys["points"]) == 2500 && rows == 2500, "points and rows agree");
+    check::near(at_240, 150, 0.05, "row at the peak");
+}
+
+CHECK_CASE(bad_input_fails) {
+    scratch::Directory directory;
+    write_record(directory, Record{});
+    const std::string tail = " --plus-ps 625 --minus-ps 3125 --length-ps 2500 --idle-from-ps 250 --idle-to-ps 625"
+                             " --launch-ps 0 --corner c --boost 6 --seed 1 --output " + directory.file("out.txt");
+    const std::string waves = directory.file("waves.txt");
+    const std::vector<std::string> failing = {
+        directory.file("none.txt") + tail,                                    // missing file
+        waves + tail + " --pos 'v(ctlex)'",                                     // missing column
+        waves + " --plus-ps 625 --minus-ps 3125 --length-ps 2500 --idle-from-ps 250 --idle-to-ps 625"
+                " --launch-ps 0 --corner c --boost 6 --output x",             // no seed
+        waves + tail + " --length-ps 3000",                                   // responses overlap
+        waves + tail + " --minus-ps 4000",                                    // record too short
+        waves + tail + " --idle-to-ps 700",                                   // idle window over the pulse
+    };
+    for (const std::string& arguments : failing)
+        check::expect(scratch::run_tool("char_pulse", arguments).status != 0, "must fail: " + arguments);
+
+    std::ofstream garbled(directory.file("garbled.txt"));
+    garbled << " time v(ctlep) v(ctlen)\n 0 0.5 0.5\n 1e-12 0.5 x\n";
+    garbled.close();
+    check::expect(scratch::run_tool("char_pulse", directory.file("garbled.txt") + tail).status != 0, "garbled file");
+}
+
+int main() { return check::run("char_pulse"); }

@@ -1,0 +1,209 @@
+#define CHAR_THRESHOLD_NO_MAIN
+#include "char_threshold.cpp"
+
+#include <array>
+#include <map>
+#include <sstream>
+
+#include "check.hpp"
+#include "scratch.hpp"
+
+namespace {
+
+const double vdd = 0.7;
+const double cm = 0.55;
+const std::map<std::string, double> crossing = {{"d0", 105}, {"e0", 136.25}, {"d1", 167.5}, {"e1", 198.75}};
+const std::array<std::string, 4> names = {"d0", "d1", "e0", "e1"};
+
+double clock_level(double t, double rise) {
+    const double x = std::fmod(t - rise + 5 + 125 * 100, 125);
+    if (x < 10) return vdd * x / 10;
+    if (x < 62.5) return vdd;
+    if (x < 72.5) return vdd * (1 - (x - 62.5) / 10);
+    return 0;
+}
+
+// one slicer searched by bisection as the bench does it: the level of each period follows the
+// decision of the period before, and a decision is 1 when the input is above the threshold, or
+// above it shifted by half the memory band toward the previous decision's opposite
+struct Search {
+    explicit Search(double threshold) : threshold_mv(threshold) {}
+    double threshold_mv;
+    double band_mv = 0;
+    double window_mv = 100;
+    int steps = 10;
+    std::vector<double> levels;
+    std::vector<bool> decisions;
+
+    void run() {
+        double low = threshold_mv - window_mv * 0.37, high = low + window_mv, level = (low + high) / 2;
+        bool previous = false;
+        for (int period = 0; period <= steps; ++period) {
+            levels.push_back(level);
+            const bool one = level > threshold_mv + band_mv * (previous ? 0.5 : -0.5);
+            decisions.push_back(one);
+            previous = one;
+            if (period > 0) {
+                (one ? high : low) = level;
+                level = (low + high) / 2;
+            }
+        }
+    }
+};
+
+std::string write_searches(const scratch::Directory& directory, std::map<std::string, Search>& searches,
+                           bool swap_d0_legs = false) {
+    for (auto& [name, search] : searches) search.run();
+    std::vector<std::vector<double>> rows;
+    const double stop = 198.75 + 125 * 10 + 120;
+    for (double t = 0; t <= stop; t += 0.5) {
+        std::vector<double> row = {t * 1e-12};
+        std::map<std::string, double> q;
+        for (const std::string& name : names) {
+            const Search& s = searches.at(name);
+            const double c = crossing.at(name);
+            // the level of period n holds from 70 ps after clock edge n - 1 to 70 ps after edge n
+            int period = static_cast<int>(std::floor((t - c - 70) / 125)) + 1;
+            period = std::max(0, std::min(period, static_cast<int>(s.levels.size()) - 1));
+            const double input = s.levels[period] * 1e-3;
+            double pos = cm + input / 2, neg = cm - input / 2;
+            if (swap_d0_legs && name == "d0") std::swap(pos, neg);
+            row.push_back(pos);
+            row.push_back(neg);
+            // q takes each decision 40 ps after its clock edge
+            const int decided = static_cast<int>(std::floor((t - c - 40) / 125));
+            q[name] = decided < 0 ? vdd / 2 : (s.decisions[std::min(decided, static_cast<int>(s.decisions.size()) - 1)] ? vdd : 0);
+        }
+        for (const std::string& name : names) row.push_back(q[name]);
+        row.push_back(clock_level(t, crossing.at("d0")));
+        row.push_back(clock_level(t, crossing.at("d1")));
+        row.push_back(clock_level(t, crossing.at("e0")));
+        row.push_back(clock_level(t, crossing.at("e1")));
+        rows.push_back(row);
+    }
+    return scratch::write_table(directory.file("threshold.txt"),
+                                {"time", "v(line_d0p)", "v(line_d0n)", "v(line_d1p)", "v(line_d1n)", "v(line_e0p)",
+                                 "v(line_e0n)", "v(line_e1p)", "v(line_e1n)", "v(d0)", "v(d1)", "v(e0)", "v(e1)",
+                                 "v(clk_dp)", "v(clk_dn)", "v(clk_ep)", "v(clk_en)"},
+                                rows);
+}
+
+std::map<std::string, Search> four() {
+    std::map<std::string, Search> searches;
+    searches.emplace("d0", Search(12.3));
+    searches.emplace("d1", Search(-7.7));
+    searches.emplace("e0", Search(40.1));
+    searches.emplace("e1", Search(-55.0));
+    return searches;
+}
+
+char_threshold::Options options() {
+    char_threshold::Options o;
+    o.code = 47;
+    o.vdd = vdd;
+    o.start_ps = 225;
+    return o;
+}
+
+double measured(const edesel::WaveTable& table, const std::string& name) {
+    for (const auto& slicer : char_threshold::slicers)
+        if (slicer.name == name)
+            return char_threshold::flip(char_threshold::tests(table, slicer, options()), options(), name).threshold_mv;
+    throw std::runtime_error("no slicer " + name);
+}
+
+}  // namespace
+
+CHECK_CASE(known_thresholds_of_four_slicers) {
+    scratch::Directory directory;
+    auto searches = four();
+    const auto table = edesel::read_wrdata(write_searches(directory, searches));
+    check::near(measured(table, "d0"), 12.3, 0.15, "d0");
+    check::near(measured(table, "d1"), -7.7, 0.15, "d1");
+    check::near(measured(table, "e0"), 40.1, 0.15, "e0");
+    check::near(measured(table, "e1"), -55.0, 0.15, "e1");
+}
+
+CHECK_CASE(crossed_legs_give_another_answer) {
+    scratch::Directory directory;
+    auto searches = four();
+    const auto table = edesel::read_wrdata(write_searches(directory, searches, true));
+    bool caught = false;
+    try {
+        caught = std::fabs(measured(table, "d0") - 12.3) > 1;
+    } catch (const std::runtime_error&) {
+        caught = true;
+    }
+    check::expect(caught, "crossed legs must not read as the right threshold");
+}
+
+CHECK_CASE(memory_band_gives_its_middle) {
+    const char_threshold::Options o = options();
+    const std::vector<char_threshold::Test> one_way = {{-5, false}, {1, false}, {-1, true}, {5, true}};
+    const std::vector<char_threshold::Test> other_way = {{5, true}, {-1, true}, {1, false}, {-5, false}};
+    check::near(char_threshold::flip(one_way, o, "a").threshold_mv, 0, 1e-12, "band middle");
+    check::near(char_threshold::flip(other_way, o, "b").threshold_mv, 0, 1e-12, "band middle, other order");
+    check::near(char_threshold::flip(one_way, o, "a").gap_mv, -2, 1e-12, "overlap as a negative gap");
+
+    // a bisection through a 3 mV band still lands inside it
+    scratch::Directory directory;
+    auto searches = four();
+    searches.at("e0").band_mv = 3;
+    const auto table = edesel::read_wrdata(write_searches(directory, searches));
+    check::near(measured(table, "e0"), 40.1, 1.5 + 0.2, "within half the band and the resolution");
+}
+
+CHECK_CASE(undecided_or_contradictory_decisions_fail) {
+    const char_threshold::Options o = options();
+    auto fails = [&](const std::vector<char_threshold::Test>& tests) {
+        try {
+            char_threshold::flip(tests, o, "x");
+        } catch (const std::runtime_error&) {
+            return true;
+        }
+        return false;
+    };
+    check::expect(fails({{-5, false}, {5, false}}), "all zeros");
+    check::expect(fails({{-5, true}, {5, true}}), "all ones");
+    check::expect(fails({{0, false}, {5, true}}), "bracket wider than the resolution");
+    check::expect(fails({{30, false}, {-30, true}}), "overlap wider than any band");
+    check::expect(fails({}), "no decision");
+}
+
+CHECK_CASE(bad_input_fails) {
+    scratch::Directory directory;
+    auto searches = four();
+    const std::string waves = write_searches(directory, searches);
+    const scratch::Run good = scratch::run_tool("char_threshold", waves + " --code 47 --vdd 0.7 --start-ps 225");
+    check::expect(good.status == 0, "tool ran: " + good.output);
+    std::map<std::string, double> rows_read;
+    std::istringstream lines(good.output);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream fields(line);
+        std::string name;
+        int code = 0, level = 0;
+        double threshold = 0;
+        if (fields >> name >> code >> level >> threshold && code == 47 && level == 16) rows_read[name] = threshold;
+    }
+    check::expect(rows_read.size() == 4, "four rows: " + good.output);
+    check::near(rows_read["e0"], 40.1, 0.15, "e0 row");
+    check::near(rows_read["d1"], -7.7, 0.15, "d1 row");
+    const std::vector<std::string> failing = {
+        waves + " --code 64 --vdd 0.7",
+        waves + " --code 47",
+        directory.file("none.txt") + " --code 47 --vdd 0.7",
+        waves + " --code 47 --vdd 0.7 --start-ps 5000",
+    };
+    for (const std::string& arguments : failing)
+        check::expect(scratch::run_tool("char_threshold", arguments).status != 0, "must fail: " + arguments);
+
+    std::vector<std::vector<double>> rows = {{0, 0.5, 0.5}, {1e-12, 0.5, 0.5}};
+    scratch::write_table(directory.file("short.txt"), {"time", "v(line_d0p)", "v(line_d0n)"}, rows);
+    check::expect(scratch::run_tool("char_threshold", directory.file("short.txt") + " --code 47 --vdd 0.7").status != 0,
+                  "missing columns");
+    check::expect(char_threshold::trim_level(47) == 16 && char_threshold::trim_level(15) == 47 &&
+                      char_threshold::trim_level(32) == 31 && char_threshold::trim_level(0) == 32,
+                  "trim levels of the shared interface");
+}
+
+int main() { return check::run("char_threshold"); }
