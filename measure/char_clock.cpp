@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -20,16 +21,50 @@ struct Options {
     double threshold = NAN;
     double period_ps = 125;
     double tolerance_ps = 0.5;
+    double read_after_ps = -30;
+    double min_step_ps = 2;
+    double max_step_ps = 20;
     std::string rows;
     std::string shapes;
+};
+
+// 20 to 80 % rise, 80 to 20 % fall and the time from the rising to the falling mid-swing
+// crossing, in ps
+struct Shape {
+    double rise = NAN;
+    double fall = NAN;
+    double high = NAN;
 };
 
 struct Result {
     // edge[output][code], modulo the period
     std::array<std::array<double, 16>, 4> edge{};
-    // one period of each output around its last settled rising edge, time from that edge
-    std::array<std::vector<std::pair<double, double>>, 4> shape;
+    // each output's pulse after its last settled rising edge, and one period of the waveform
+    // around that edge, in ps from the edge and volts
+    std::array<Shape, 4> shape;
+    std::array<std::vector<std::pair<double, double>>, 4> waveform;
 };
+
+// the pulse that starts with the rising mid-swing crossing at edge, between rails low and high
+inline Shape pulse_shape(const std::vector<double>& time, const std::vector<double>& value, double edge, double low,
+                         double high, double period) {
+    const double ps = 1e-12;
+    auto crossing = [&](double fraction, bool rising, double from) {
+        const double level = low + fraction * (high - low);
+        for (const auto& c : edesel::level_crossings(time, value, level))
+            if (c.rising == rising && c.time / ps > from) return c.time / ps;
+        return std::nan("");
+    };
+    Shape s;
+    const double start = edge - period / 4;
+    const double fall_mid = crossing(0.5, false, edge);
+    s.rise = crossing(0.8, true, start) - crossing(0.2, true, start);
+    s.fall = crossing(0.2, false, edge) - crossing(0.8, false, edge);
+    s.high = fall_mid - edge;
+    if (!(s.rise > 0) || !(s.fall > 0) || !(s.high > 0) || s.high > period)
+        throw std::runtime_error("the pulse after the edge at " + std::to_string(edge) + " ps has no clean edges");
+    return s;
+}
 
 inline double modulo(double value, double period) {
     double folded = std::fmod(value, period);
@@ -40,13 +75,12 @@ inline double modulo(double value, double period) {
 inline Result scan(const edesel::WaveTable& table, const Options& o) {
     if (!std::isfinite(o.first_ps) || !std::isfinite(o.dwell_ps) || !std::isfinite(o.threshold))
         throw std::runtime_error("--first-ps, --dwell-ps and --threshold are all needed");
-    if (!(o.dwell_ps > o.period_ps) || !(o.first_ps > o.period_ps))
+    if (!(o.dwell_ps + o.read_after_ps > o.period_ps) || !(o.first_ps > 2 * o.period_ps))
         throw std::runtime_error("every code must be held longer than one period");
     const double ps = 1e-12;
     const auto& time = table.scale;
     const double record_end = time.back() / ps;
-    const double last_change = o.first_ps + 14 * o.dwell_ps;
-    if (record_end < last_change + o.dwell_ps + o.period_ps)
+    if (record_end < o.first_ps + 15 * o.dwell_ps + o.read_after_ps + 0.75 * o.period_ps)
         throw std::runtime_error(table.source + ": the record ends at " + std::to_string(record_end) +
                                  " ps, before the last code was held as long as the others");
 
@@ -57,10 +91,12 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
         for (const auto& crossing : edesel::level_crossings(time, values, o.threshold))
             if (crossing.rising) rises.push_back(crossing.time / ps);
 
+        double settled = NAN;
         for (int segment = 0; segment < 16; ++segment) {
-            // a later code reaches the output no sooner than one period after its change
+            // the select edges of the next change disturb the output by most of a ps, so the edge
+            // is read 30 ps before that change
             const double begin = segment == 0 ? time.front() / ps : o.first_ps + (segment - 1) * o.dwell_ps;
-            const double end = segment == 15 ? record_end : o.first_ps + segment * o.dwell_ps + o.period_ps;
+            const double end = o.first_ps + segment * o.dwell_ps + o.read_after_ps;
             double last = NAN, previous = NAN;
             for (double rise : rises)
                 if (rise > begin && rise <= end) {
@@ -68,18 +104,35 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
                     last = rise;
                 }
             const std::string where = outputs[output] + " after select change " + std::to_string(segment);
-            if (!std::isfinite(previous))
-                throw std::runtime_error(where + ": fewer than two rising edges");
-            if (std::fabs(last - previous - o.period_ps) > o.tolerance_ps)
-                throw std::runtime_error(where + ": the last two rising edges are " + std::to_string(last - previous) +
-                                         " ps apart, so the new line did not drive the output alone for a period");
+            if (!std::isfinite(last)) throw std::runtime_error(where + ": no rising edge");
+
+            // while the old line is still on, the output rises with the earlier phase, so an edge one
+            // step later than the last code's shows the new line alone
+            if (segment == 0) {
+                if (!std::isfinite(previous) || std::fabs(last - previous - o.period_ps) > o.tolerance_ps)
+                    throw std::runtime_error(where + ": the first code gave no two rising edges a period apart");
+            } else {
+                const double step = modulo(last - settled, o.period_ps);
+                if (step < o.min_step_ps || step > o.max_step_ps)
+                    throw std::runtime_error(where + ": the edge moved " + std::to_string(step) +
+                                             " ps from the last code's, so the new line did not drive the output alone");
+            }
+            settled = last;
             const int code = output < 2 ? segment : (segment + o.edge_offset) % 16;
             result.edge[output][code] = modulo(last, o.period_ps);
-            if (segment == 15)
-                for (std::size_t i = 0; i < time.size(); ++i) {
-                    const double t = time[i] / ps - previous;
-                    if (t >= -0.32 * o.period_ps && t <= 0.68 * o.period_ps) result.shape[output].emplace_back(t, values[i]);
+            if (segment == 15) {
+                double low = values.front(), high = values.front();
+                for (double v : values) {
+                    low = std::min(low, v);
+                    high = std::max(high, v);
                 }
+                result.shape[output] = pulse_shape(time, values, last, low, high, o.period_ps);
+                for (std::size_t i = 0; i < time.size(); ++i) {
+                    const double t = time[i] / ps - last;
+                    if (t >= -0.32 * o.period_ps && t <= 0.68 * o.period_ps)
+                        result.waveform[output].emplace_back(t, values[i]);
+                }
+            }
         }
     }
     return result;
@@ -124,7 +177,7 @@ inline void write_rows(std::ostream& out, const Result& r) {
 inline void write_shapes(std::ostream& out, const Result& r) {
     char line[96];
     for (std::size_t output = 0; output < outputs.size(); ++output)
-        for (const auto& [t, v] : r.shape[output]) {
+        for (const auto& [t, v] : r.waveform[output]) {
             std::snprintf(line, sizeof line, "%s %.4f %.6f\n", outputs[output].c_str(), t, v);
             out << line;
         }
@@ -166,6 +219,12 @@ int main(int argc, char** argv) {
         const char_clock::Spacing s = char_clock::spacing(result, options.period_ps);
         std::printf("edge_spacing_error_ps = %.3f\nodd_skew_ps = %.3f\nlargest_step_ps = %.3f\n",
                     s.worst_edge_spacing_error_ps, s.worst_odd_skew_ps, s.largest_step_ps);
+        for (std::size_t output = 0; output < char_clock::outputs.size(); ++output) {
+            const auto& shape = result.shape[output];
+            std::printf("%s_rise_ps = %.3f\n%s_fall_ps = %.3f\n%s_high_ps = %.3f\n", char_clock::outputs[output].c_str(),
+                        shape.rise, char_clock::outputs[output].c_str(), shape.fall, char_clock::outputs[output].c_str(),
+                        shape.high);
+        }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "char_clock: %s\n", error.what());
         return 2;

@@ -23,8 +23,9 @@ struct Options {
     double start_ps = 0;
     double before_ps = 15;
     double after_ps = 110;
-    double resolution_mv = 1.0;
+    double resolution_mv = 2.5;
     double band_limit_mv = 25.0;
+    double drop_mv = 0.1;
 };
 
 struct Test {
@@ -62,27 +63,30 @@ inline std::vector<Test> tests(const edesel::WaveTable& table, const Slicer& sli
     return found;
 }
 
-// the input at which the decision flips to 1: midway between the highest input decided 0 and the
-// lowest decided 1. A slicer whose decision leans on the one before gives 0s above 1s over a band,
-// and the middle of the band is taken; a band wider than the limit means the decisions are not a
-// threshold at all
+// the input at which the decision flips to 1 on the last rising ramp (the tests after the last
+// drop of the input): midway between its last 0 and its first 1. A slicer whose decision leans on
+// the ones before gives mixed decisions over a band, and the middle of the band is taken; a band
+// wider than the limit means the decisions are not a threshold at all
 inline Flip flip(const std::vector<Test>& found, const Options& o, const std::string& where) {
-    double highest_zero = -std::numeric_limits<double>::infinity();
-    double lowest_one = std::numeric_limits<double>::infinity();
-    for (const Test& test : found) {
-        if (test.one) lowest_one = std::min(lowest_one, test.input_mv);
-        else highest_zero = std::max(highest_zero, test.input_mv);
+    std::size_t start = 0;
+    for (std::size_t i = 1; i < found.size(); ++i)
+        if (found[i].input_mv < found[i - 1].input_mv - o.drop_mv) start = i;
+    double last_zero = NAN, first_one = NAN;
+    for (std::size_t i = start; i < found.size(); ++i) {
+        if (found[i].one && std::isnan(first_one)) first_one = found[i].input_mv;
+        if (!found[i].one) last_zero = found[i].input_mv;
     }
-    if (!std::isfinite(highest_zero) || !std::isfinite(lowest_one))
-        throw std::runtime_error(where + ": every one of " + std::to_string(found.size()) +
-                                 " decisions is the same, so the flip lies outside the searched inputs");
-    const double gap = lowest_one - highest_zero;
+    const int tests = static_cast<int>(found.size() - start);
+    if (tests < 3 || found[start].one || !found.back().one)
+        throw std::runtime_error(where + ": the last ramp of " + std::to_string(tests) +
+                                 " tests does not run from a 0 to a 1, so the flip lies outside it");
+    const double gap = first_one - last_zero;
     if (gap < -o.band_limit_mv)
-        throw std::runtime_error(where + ": a 0 at " + std::to_string(highest_zero) + " mV lies above a 1 at " +
-                                 std::to_string(lowest_one) + " mV");
+        throw std::runtime_error(where + ": a 0 at " + std::to_string(last_zero) + " mV lies above a 1 at " +
+                                 std::to_string(first_one) + " mV");
     if (gap > o.resolution_mv)
         throw std::runtime_error(where + ": the flip is bracketed only to " + std::to_string(gap) + " mV");
-    return {(highest_zero + lowest_one) / 2, gap, static_cast<int>(found.size())};
+    return {(last_zero + first_one) / 2, gap, tests};
 }
 
 inline Options parse(int argc, char** argv, std::string& path) {

@@ -6,6 +6,7 @@ build/tests/test_char_pulse: measure/char_pulse.cpp
 build/tests/test_char_clock: measure/char_clock.cpp
 build/tests/test_char_threshold: measure/char_threshold.cpp
 build/tests/test_char_aperture: measure/char_aperture.cpp
+build/tests/test_char_residual: measure/char_residual.cpp
 
 # block characterisations for the model at CORNER, with WSCALE picking the wire load
 characterise: all

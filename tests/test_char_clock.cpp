@@ -8,7 +8,7 @@ namespace {
 
 const double period = 125;
 const double vdd = 0.7;
-const double first = 750, dwell = 500;
+const double first = 1000, dwell = 625;
 
 // a trapezoid clock with 10 ps edges whose rising mid-swing crossing is at rise modulo the period
 double trapezoid(double t, double rise) {
@@ -50,14 +50,14 @@ Lane lane(double edge_delay_extra) {
         l.data_p.rise[k] = phase + 60 + 0.3 * k + (k == 7 ? 2.0 : 0.0);
         l.data_n.rise[k] = phase + period / 2 + 61 + 0.2 * k;
         l.edge_p.rise[k] = phase + 59 + 0.1 * k + (k == 11 ? edge_delay_extra : 0.0);
-        l.edge_n.rise[k] = phase + period / 2 + 58 + 0.4 * k;
+        l.edge_n.rise[k] = phase + period / 2 + 58 + 0.15 * k;
     }
     l.data_p.offset = l.data_n.offset = 0;
     l.edge_p.offset = l.edge_n.offset = 4;
     return l;
 }
 
-std::string write_lane(const scratch::Directory& directory, const Lane& l, double stop = first + 15 * dwell + period) {
+std::string write_lane(const scratch::Directory& directory, const Lane& l, double stop = first + 15 * dwell + 2 * period) {
     std::vector<std::vector<double>> rows;
     for (double t = 0; t <= stop + 1e-9; t += 0.5)
         rows.push_back({t * 1e-12, l.data_p.value(t), l.data_n.value(t), l.edge_p.value(t), l.edge_n.value(t)});
@@ -87,13 +87,36 @@ CHECK_CASE(settled_edge_of_every_code) {
             check::near(result.edge[output][code], char_clock::modulo(muxes[output]->rise[code], period), 0.01,
                         char_clock::outputs[output] + " code " + std::to_string(code));
 
-    // the shape is one period around a rising edge, crossing half the supply at zero
-    const auto& shape = result.shape[0];
-    check::expect(shape.size() > 200, "shape points");
-    check::near(shape.front().first, -40, 0.5, "shape starts 40 ps before the edge");
-    check::near(shape.back().first, 85, 0.5, "and ends 85 ps after it");
-    for (const auto& [t, v] : shape)
+    // 10 ps linear edges give 6 ps from 20 to 80 %, and the high phase is half a period
+    for (int output = 0; output < 4; ++output) {
+        check::near(result.shape[output].rise, 6, 0.05, char_clock::outputs[output] + " rise");
+        check::near(result.shape[output].fall, 6, 0.05, char_clock::outputs[output] + " fall");
+        check::near(result.shape[output].high, 62.5, 0.05, char_clock::outputs[output] + " high");
+    }
+
+    // the waveform is one period around the edge, crossing half the supply there
+    const auto& waveform = result.waveform[0];
+    check::expect(waveform.size() > 200, "waveform points");
+    check::near(waveform.front().first, -40, 0.5, "starts 40 ps before the edge");
+    check::near(waveform.back().first, 85, 0.5, "ends 85 ps after it");
+    for (const auto& [t, v] : waveform)
         if (std::fabs(t) < 0.01) check::near(v, vdd / 2, 0.01, "half supply at the edge");
+}
+
+CHECK_CASE(pulse_shape_of_unequal_edges) {
+    std::vector<double> time, value;
+    for (double t = 0; t <= 300; t += 0.25) {
+        double v = 0;
+        if (t >= 100 && t < 120) v = vdd * (t - 100) / 20;
+        else if (t >= 120 && t < 160) v = vdd;
+        else if (t >= 160 && t < 170) v = vdd * (1 - (t - 160) / 10);
+        time.push_back(t * 1e-12);
+        value.push_back(v);
+    }
+    const auto s = char_clock::pulse_shape(time, value, 110, 0, vdd, period);
+    check::near(s.rise, 12, 0.01, "20 ps edge");
+    check::near(s.fall, 6, 0.01, "10 ps edge");
+    check::near(s.high, 55, 0.01, "from 110 to 165 ps");
 }
 
 CHECK_CASE(code_ordering_of_the_edge_mux) {
@@ -132,7 +155,7 @@ CHECK_CASE(spacing_summary_picks_the_worst_either_way) {
 CHECK_CASE(unsettled_output_fails) {
     scratch::Directory directory;
     Lane l = lane(0);
-    l.data_p.off_periods = 4.5;
+    l.data_p.off_periods = 5.5;
     bool failed = false;
     try {
         char_clock::scan(edesel::read_wrdata(write_lane(directory, l)), options());
@@ -146,28 +169,28 @@ CHECK_CASE(bad_input_fails) {
     scratch::Directory directory;
     const std::string waves = write_lane(directory, lane(0));
     const std::string tail = " --rows " + directory.file("rows.txt") + " --shapes " + directory.file("shapes.txt");
-    const scratch::Run good = scratch::run_tool("char_clock", waves + " --first-ps 750 --dwell-ps 500 --threshold 0.35" + tail);
+    const scratch::Run good = scratch::run_tool("char_clock", waves + " --first-ps 1000 --dwell-ps 625 --threshold 0.35" + tail);
     check::expect(good.status == 0, "tool ran: " + good.output);
     check::expect(scratch::contains(good.output, "edge_spacing_error_ps = "), "summary printed");
 
     const std::vector<std::string> failing = {
-        waves + " --first-ps 750 --dwell-ps 500" + tail,                          // no threshold
-        waves + " --first-ps 750 --dwell-ps 100 --threshold 0.35" + tail,         // dwell shorter than a period
-        waves + " --first-ps 750 --dwell-ps 600 --threshold 0.35" + tail,         // schedule past the record
-        directory.file("none.txt") + " --first-ps 750 --dwell-ps 500 --threshold 0.35" + tail,
+        waves + " --first-ps 1000 --dwell-ps 625" + tail,                          // no threshold
+        waves + " --first-ps 1000 --dwell-ps 100 --threshold 0.35" + tail,         // dwell shorter than a period
+        waves + " --first-ps 1000 --dwell-ps 700 --threshold 0.35" + tail,         // schedule past the record
+        directory.file("none.txt") + " --first-ps 1000 --dwell-ps 625 --threshold 0.35" + tail,
     };
     for (const std::string& arguments : failing)
         check::expect(scratch::run_tool("char_clock", arguments).status != 0, "must fail: " + arguments);
 
     const std::string short_record = write_lane(directory, lane(0), 6000);
-    check::expect(scratch::run_tool("char_clock", short_record + " --first-ps 750 --dwell-ps 500 --threshold 0.35" + tail)
+    check::expect(scratch::run_tool("char_clock", short_record + " --first-ps 1000 --dwell-ps 625 --threshold 0.35" + tail)
                           .status != 0,
                   "a record that ends early fails");
 
     std::vector<std::vector<double>> rows = {{0, 0, 0, 0}, {1e-12, 0, 0, 0}};
     scratch::write_table(directory.file("three.txt"), {"time", "v(clk_dp)", "v(clk_dn)", "v(clk_ep)"}, rows);
     check::expect(scratch::run_tool("char_clock", directory.file("three.txt") +
-                                                      " --first-ps 750 --dwell-ps 500 --threshold 0.35" + tail)
+                                                      " --first-ps 1000 --dwell-ps 625 --threshold 0.35" + tail)
                           .status != 0,
                   "a missing output column fails");
 }

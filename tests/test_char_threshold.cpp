@@ -23,29 +23,48 @@ double clock_level(double t, double rise) {
     return 0;
 }
 
-// one slicer searched by bisection as the bench does it: the level of each period follows the
-// decision of the period before, and a decision is 1 when the input is above the threshold, or
-// above it shifted by half the memory band toward the previous decision's opposite
+// one slicer searched as the bench does it: a coarse ramp up to the first 1, a hold below the
+// last 0, then a fine ramp to three 1s in a row; a decision is 1 when the input is above the
+// threshold, shifted by half the memory band against the previous decision
 struct Search {
     explicit Search(double threshold) : threshold_mv(threshold) {}
     double threshold_mv;
     double band_mv = 0;
-    double window_mv = 100;
-    int steps = 10;
+    double below_mv = 40.3;
+    double coarse_mv = 4;
+    double fine_mv = 1;
+    int periods = 40;
     std::vector<double> levels;
     std::vector<bool> decisions;
 
     void run() {
-        double low = threshold_mv - window_mv * 0.37, high = low + window_mv, level = (low + high) / 2;
+        double level = threshold_mv - below_mv;
+        int mode = 1, count = 0;
         bool previous = false;
-        for (int period = 0; period <= steps; ++period) {
+        for (int period = 0; period <= periods; ++period) {
             levels.push_back(level);
             const bool one = level > threshold_mv + band_mv * (previous ? 0.5 : -0.5);
             decisions.push_back(one);
             previous = one;
-            if (period > 0) {
-                (one ? high : low) = level;
-                level = (low + high) / 2;
+            if (period == 0) continue;
+            if (mode == 1) {
+                if (one) {
+                    mode = 2;
+                    count = 0;
+                    level -= coarse_mv + 4;
+                } else {
+                    level += coarse_mv;
+                }
+            } else if (mode == 2) {
+                if (++count >= 5) {
+                    mode = 3;
+                    count = 0;
+                    level += fine_mv;
+                }
+            } else if (mode == 3) {
+                count = one ? count + 1 : 0;
+                if (count >= 3) mode = 4;
+                else level += fine_mv;
             }
         }
     }
@@ -55,7 +74,7 @@ std::string write_searches(const scratch::Directory& directory, std::map<std::st
                            bool swap_d0_legs = false) {
     for (auto& [name, search] : searches) search.run();
     std::vector<std::vector<double>> rows;
-    const double stop = 198.75 + 125 * 10 + 120;
+    const double stop = 198.75 + 125 * 40 + 120;
     for (double t = 0; t <= stop; t += 0.5) {
         std::vector<double> row = {t * 1e-12};
         std::map<std::string, double> q;
@@ -118,10 +137,16 @@ CHECK_CASE(known_thresholds_of_four_slicers) {
     scratch::Directory directory;
     auto searches = four();
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
-    check::near(measured(table, "d0"), 12.3, 0.15, "d0");
-    check::near(measured(table, "d1"), -7.7, 0.15, "d1");
-    check::near(measured(table, "e0"), 40.1, 0.15, "e0");
-    check::near(measured(table, "e1"), -55.0, 0.15, "e1");
+    for (const auto& [name, search] : searches)
+        check::near(measured(table, name), search.threshold_mv, 0.5, name + " within half a fine step");
+}
+
+CHECK_CASE(only_the_last_ramp_counts) {
+    const char_threshold::Options o = options();
+    const std::vector<char_threshold::Test> ramps = {{-10, false}, {0, true}, {-7, false}, {-7, false},
+                                                     {-6, false}, {-5, true}, {-4, true}, {-3, true}};
+    check::near(char_threshold::flip(ramps, o, "a").threshold_mv, -5.5, 1e-12, "coarse 1 at 0 ignored");
+    check::expect(char_threshold::flip(ramps, o, "a").tests == 6, "six tests on the last ramp");
 }
 
 CHECK_CASE(crossed_legs_give_another_answer) {
@@ -139,18 +164,19 @@ CHECK_CASE(crossed_legs_give_another_answer) {
 
 CHECK_CASE(memory_band_gives_its_middle) {
     const char_threshold::Options o = options();
-    const std::vector<char_threshold::Test> one_way = {{-5, false}, {1, false}, {-1, true}, {5, true}};
-    const std::vector<char_threshold::Test> other_way = {{5, true}, {-1, true}, {1, false}, {-5, false}};
-    check::near(char_threshold::flip(one_way, o, "a").threshold_mv, 0, 1e-12, "band middle");
-    check::near(char_threshold::flip(other_way, o, "b").threshold_mv, 0, 1e-12, "band middle, other order");
-    check::near(char_threshold::flip(one_way, o, "a").gap_mv, -2, 1e-12, "overlap as a negative gap");
+    const std::vector<char_threshold::Test> one_way = {{-3, false}, {-2, false}, {-1, true}, {0, false},
+                                                       {1, true}, {2, true}, {3, true}};
+    const std::vector<char_threshold::Test> other_way = {{-3, false}, {-2, false}, {-1, false}, {0, true},
+                                                         {1, false}, {2, true}, {3, true}};
+    check::near(char_threshold::flip(one_way, o, "a").threshold_mv, -0.5, 1e-12, "band from -1 to 0");
+    check::near(char_threshold::flip(other_way, o, "b").threshold_mv, 0.5, 1e-12, "band from 0 to 1");
+    check::near(char_threshold::flip(one_way, o, "a").gap_mv, -1, 1e-12, "overlap as a negative gap");
 
-    // a bisection through a 3 mV band still lands inside it
     scratch::Directory directory;
     auto searches = four();
     searches.at("e0").band_mv = 3;
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
-    check::near(measured(table, "e0"), 40.1, 1.5 + 0.2, "within half the band and the resolution");
+    check::near(measured(table, "e0"), 40.1, 1.5 + 0.5, "within half the band and half a step");
 }
 
 CHECK_CASE(undecided_or_contradictory_decisions_fail) {
@@ -163,10 +189,12 @@ CHECK_CASE(undecided_or_contradictory_decisions_fail) {
         }
         return false;
     };
-    check::expect(fails({{-5, false}, {5, false}}), "all zeros");
-    check::expect(fails({{-5, true}, {5, true}}), "all ones");
-    check::expect(fails({{0, false}, {5, true}}), "bracket wider than the resolution");
-    check::expect(fails({{30, false}, {-30, true}}), "overlap wider than any band");
+    check::expect(fails({{-5, false}, {0, false}, {5, false}}), "all zeros");
+    check::expect(fails({{-5, true}, {0, true}, {5, true}}), "all ones");
+    check::expect(fails({{-5, false}, {0, true}, {5, false}}), "ramp ends at 0");
+    check::expect(fails({{-5, false}, {0, false}, {5, true}}), "bracket wider than the resolution");
+    check::expect(fails({{-30, false}, {-29, true}, {0, true}, {1, false}, {2, true}}), "band wider than the limit");
+    check::expect(fails({{0, false}, {1, true}}), "too few tests");
     check::expect(fails({}), "no decision");
 }
 
@@ -186,8 +214,8 @@ CHECK_CASE(bad_input_fails) {
         if (fields >> name >> code >> level >> threshold && code == 47 && level == 16) rows_read[name] = threshold;
     }
     check::expect(rows_read.size() == 4, "four rows: " + good.output);
-    check::near(rows_read["e0"], 40.1, 0.15, "e0 row");
-    check::near(rows_read["d1"], -7.7, 0.15, "d1 row");
+    check::near(rows_read["e0"], 40.1, 0.5, "e0 row");
+    check::near(rows_read["d1"], -7.7, 0.5, "d1 row");
     const std::vector<std::string> failing = {
         waves + " --code 64 --vdd 0.7",
         waves + " --code 47",

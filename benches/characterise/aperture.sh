@@ -1,28 +1,26 @@
 # each slicer's aperture delay: a line step moved against its clock edge, bisected for a rising and
-# a falling step on alternate periods, with the clock edge replayed from the mux output
+# a falling step on alternate periods, with the clock edge replayed from the mux output. The run
+# takes steps of at most 1 ps, because at 4 ps the instant comes out 0.9 ps early.
 
 aperture_steps=9
 aperture_window_ps=30
 aperture_swing_mv=50
 
-# one period of a mux output from the clock run, replayed behind 100 ohm with its mid-swing
-# rising crossings where the bench phases of the threshold run cross
-clock_replay() {
-    local slicer=$1 output=$2 periods=$3
-    awk -v output="$output" -v first="${slicer_crossing_ps[$slicer]}" -v periods="$periods" '
+# one period of a mux output from the clock run, replayed by the pwl function of a behavioural
+# source, so it holds no breakpoint; a pwl source puts a breakpoint at every point, and ngspice
+# then took ten times as long. The mid-swing rising crossings fall where the bench phases of the
+# threshold run cross, and the clock is low before its first period.
+clock_source() {
+    local slicer=$1 output=$2
+    awk -v output="$output" -v first="${slicer_crossing_ps[$slicer]}" '
+        BEGIN { n = 0 }
         $1 == output { t[n] = $2; v[n] = $3; n++ }
         END {
             if (n < 10) exit 1
-            printf "pwl(0 %.6f", v[0]
-            last = 0
-            for (m = 0; m < periods; m++)
-                for (i = 0; i < n; i++) {
-                    time = first + 125 * m + t[i]
-                    if (time <= last + 0.0005) continue
-                    printf " %.4fp %.6f", time, v[i]
-                    last = time
-                }
-            print ")"
+            printf "v = time*1e12 < %.4f ? %.6f : pwl(time*1e12 - %.4f - 125*floor((time*1e12 - %.4f)/125), ", \
+                first + t[0], v[0], first, first + t[0]
+            for (i = 0; i < n; i++) printf "%s%.4f, %.6f", i ? ", " : "", t[i], v[i]
+            printf ", %.4f, %.6f)\n", t[0] + 125, v[0]
         }' clock_shapes.txt
 }
 
@@ -44,7 +42,7 @@ EOF
 }
 
 aperture_part() {
-    local slicer output periods stop threshold
+    local slicer output periods stop threshold expression
     declare -A centre
     for slicer in d0 d1 e0 e1; do
         threshold=$(awk -v s="$slicer" '$1 == s && $2 == 0 { print $4 }' threshold_rows.txt)
@@ -55,13 +53,13 @@ aperture_part() {
     stop=$(awk -v c="${slicer_crossing_ps[e1]}" -v n="$(( periods - 1 ))" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
 
     {
-        deck_head "characterisation: slicer aperture delay against a line step, mux-shaped clock edges"
+        deck_head "characterisation: slicer aperture delay against a line step, mux-shaped clock edges" "$slicer_accuracy"
         echo "Vdd vdd 0 {vdd}"
         echo "Vss vss 0 0"
         for slicer in d0 d1 e0 e1; do
             case $slicer in d0) output=clk_dp ;; d1) output=clk_dn ;; e0) output=clk_ep ;; e1) output=clk_en ;; esac
-            echo "V$output ${output}_drive 0 $(clock_replay "$slicer" "$output" "$periods")" \
-                || fail "no clock shape of $output"
+            expression=$(clock_source "$slicer" "$output") || fail "no clock shape of $output"
+            echo "B$output ${output}_drive 0 $expression"
             echo "R$output ${output}_drive $output 100"
         done
         slicer_lines
@@ -141,7 +139,7 @@ echo "done = 1"
 EOF
     } > aperture.sp
     apply_mismatch aperture.sp
-    run_deck aperture.sp "${stop}e-12"
+    run_deck aperture.sp "${stop}e-12" "1p 0.7p 0.5p"
     cpu_aperture=$(deck_cpu aperture.sp)
 
     "$bin/char_aperture" aperture_waves.txt --vdd "$SIGNOFF_VDD" --start-ps 225 \

@@ -2,8 +2,8 @@
 
 # code k is held from clock_first + (k - 1) x clock_dwell, code 0 from the start; the edge mux
 # runs four codes ahead
-clock_first_ps=750
-clock_dwell_ps=500
+clock_first_ps=1000
+clock_dwell_ps=625
 
 # select pwl of one code bit, 20 ps edges, as the logic's Gray code behind 100 ohm
 select_source() {
@@ -25,7 +25,7 @@ select_source() {
 
 clock_part() {
     local stop_ps slicer bit
-    stop_ps=$(( clock_first_ps + 15 * clock_dwell_ps + 125 ))
+    stop_ps=$(( clock_first_ps + 15 * clock_dwell_ps + 100 ))
 
     require_lines 'xmux_data|xmux_edge' 2
     require_lines 'cw_ph[0-9]+' 16

@@ -62,15 +62,20 @@ trim_alters() {
     done
 }
 
-# the common head of every deck; method and step limit as in the lane bench, so both integrate alike
+# the common head of every deck, integrated as the lane bench integrates, with more options after
+# the title where a deck needs them
 deck_head() {
     cat <<EOF
 $1
-.option rshunt=1e10 method=gear klu
+.option rshunt=1e10 method=gear klu ${2:-}
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 EOF
 }
+
+# a slicer's flip moves by 1 to 3 mV with its time steps at the default reltol of 1e-3, and by
+# less than 0.5 mV at 3e-4, so the decks that find flips run at 3e-4
+slicer_accuracy="reltol=3e-4"
 
 # the mismatch of the seed on every device of a deck, put where the deck has the line "* alters"
 apply_mismatch() {
@@ -80,20 +85,23 @@ apply_mismatch() {
     sed -i -e "/^\* alters\$/r $alters" -e '/^\* alters$/d' "$deck"
 }
 
-# runs one deck; it must print "done = 1" at its end and the last time point as reached_time.
+# runs one deck; it must print "done = 1" at its end and the last time point as reached_time,
+# unless its stop is "searched", where a search ends each analysis as it finds its answer.
 # ngspice can give up with a time step too small at a kink of the clipped-sine phases, at one step
-# limit and not at another, so every deck runs at a 4 ps limit and is repeated at 3 ps and then 2 ps; the analysis time of
-# every attempt is kept in the deck's .cpu file
+# limit and not at another, so a deck runs at the first of its step limits (4 ps, unless it names
+# others) and is repeated at the next; the analysis time of every attempt is kept in its .cpu file
 run_deck() {
-    local deck=$1 stop=$2 log=${1%.sp}.log cpu=${1%.sp}.cpu limit reached
+    local deck=$1 stop=$2 limits=${3:-4p 3p 2p} log=${1%.sp}.log cpu=${1%.sp}.cpu limit reached
     : > "$cpu"
-    for limit in 4p 3p 2p; do
-        sed -i -E "s/^(\.?tran) [0-9.]+p /\1 $limit /" "$deck"
+    for limit in $limits; do
+        sed -i -E "s/^( *\.?tran) [0-9.]+p /\1 $limit /" "$deck"
         if ngspice -b "$deck" > "$log" 2>&1 && grep -q '^done = 1' "$log"; then
             cpu_seconds "$log" >> "$cpu"
-            reached=$(awk '$1 == "reached_time" { value = $3 } END { print value }' "$log")
-            [ -n "$reached" ] && awk -v r="$reached" -v s="$stop" 'BEGIN { exit !(r >= s * 0.999) }' \
-                || fail "$deck stopped short of $stop s, see $log"
+            if [ "$stop" != searched ]; then
+                reached=$(awk '$1 == "reached_time" { value = $3 } END { print value }' "$log")
+                [ -n "$reached" ] && awk -v r="$reached" -v s="$stop" 'BEGIN { exit !(r >= s * 0.999) }' \
+                    || fail "$deck stopped short of $stop s, see $log"
+            fi
             echo "$deck $limit" >> step_limits.txt
             return 0
         fi

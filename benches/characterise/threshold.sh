@@ -1,16 +1,18 @@
-# each slicer's own threshold against its trim code, referred to its input pins
-
-# levels 32, 31, 16, 47, 0 and 63 in this order, as 6-bit codes; each search is centred where the
-# earlier ones put the flip (mid_N is the flip at the N-th code, 4.5 mV a level is nominal) and
-# bisects its window in the given number of tests; the flips are kept in control variables,
-# because every analysis starts a plot of its own
+# levels 32, 31, 16, 47, 0 and 63 in this order, as 6-bit codes. Each search ramps the input up
+# from below the expected flip (mid_N is the flip found at the N-th code, 4.5 mV a level is
+# nominal), first in coarse steps a period until the first 1, then from 4 mV below the last 0 in
+# fine steps until three 1s in a row. The slicer's threshold leans on the inputs and decisions of
+# the last nanosecond or so, so the fine ramp starts after five periods at its first level, and
+# every flip is taken on a slow rising ramp, as the residual bench takes it. The flips are kept in
+# control variables, because every analysis starts a plot of its own.
+# code, expected flip, start below it, coarse step, fine step, at most this many periods
 threshold_searches=(
-    "0 -2.25e-3 100e-3 10"
-    "32 mid_1+4.5e-3 10e-3 6"
-    "47 (mid_1+mid_2)/2+15.5*4.5e-3 35e-3 8"
-    "15 mid_1+mid_2-mid_3 20e-3 7"
-    "63 mid_3+16*(mid_3-mid_4)/31 20e-3 7"
-    "31 mid_4-16*(mid_3-mid_4)/31 20e-3 7"
+    "0 -2.25e-3 90e-3 10e-3 1e-3 48"
+    "32 mid_1+3e-3 9e-3 3e-3 1e-3 36"
+    "47 (mid_1+mid_2)/2+15.5*4.5e-3 20e-3 5e-3 1e-3 40"
+    "15 mid_1+mid_2-mid_3 12e-3 4e-3 1e-3 36"
+    "63 mid_3+16*(mid_3-mid_4)/31 15e-3 5e-3 2e-3 36"
+    "31 mid_4-16*(mid_3-mid_4)/31 15e-3 5e-3 2e-3 36"
 )
 
 # mid-swing crossing of each slicer's bench phase, so the search can act between one decision
@@ -54,27 +56,28 @@ let last_$slicer = level_$slicer
 EOF
 }
 
-# a bisection of every slicer's input at one trim code, one test a clock period after a first
-# period that settles the latch; the decision is read 65 ps after the clock edge and the line
-# moves at once, so it settles for 50 ps before the next edge
+# one ramp search of every slicer at one trim code, one step a clock period after a first period
+# that settles the latch; the decision is read 65 ps after the clock edge and the line moves at
+# once, so it settles for 50 ps before the next edge. Mode 1 is the coarse ramp, 2 the hold below
+# the first 1, 3 the fine ramp and 4 done.
 threshold_search() {
-    local index=$1 code=$2 centre=$3 window=$4 steps=$5 stop slicer
-    stop=$(awk -v c="${slicer_crossing_ps[e1]}" -v n="$steps" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
+    local index=$1 code=$2 centre=$3 below=$4 coarse=$5 fine=$6 periods=$7 stop slicer
+    stop=$(awk -v c="${slicer_crossing_ps[e1]}" -v n="$periods" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
     echo "* code $code, level $(trim_level "$code")"
     for slicer in d0 d1 e0 e1; do
         trim_alters "$slicer" "$code"
-        echo "let level_$slicer = $(echo "$centre" | sed -E "s/mid_([0-9])/(\\\$mid_${slicer}_\1)/g")"
-        echo "let low_$slicer = level_$slicer - $window"
-        echo "let high_$slicer = level_$slicer + $window"
+        echo "let level_$slicer = $(echo "$centre" | sed -E "s/mid_([0-9])/(\\\$mid_${slicer}_\1)/g") - $below"
         echo "let to_p = $ctle_cm + level_$slicer/2"
         echo "let to_n = $ctle_cm - level_$slicer/2"
         echo "alter @vline_${slicer}p[pwl] = [ 0 \$&to_p 1 \$&to_p ]"
         echo "alter @vline_${slicer}n[pwl] = [ 0 \$&to_n 1 \$&to_n ]"
         echo "let last_$slicer = level_$slicer"
+        echo "let mode_$slicer = 1"
+        echo "let count_$slicer = 0"
     done
     echo "let period = 0"
     echo "let started = 0"
-    echo "while period le $steps"
+    echo "while period le $periods"
     for slicer in $slicer_order; do
         cat <<EOF
   let now = ${slicer_crossing_ps[$slicer]}p + period*125p + 65p
@@ -87,31 +90,55 @@ threshold_search() {
     resume
   end
   let now = time[length(time) - 1]
+  let one = v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2
   if period gt 0
-    if v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2
-      let high_$slicer = level_$slicer
+    if mode_$slicer eq 1
+      if one gt 0
+        let mode_$slicer = 2
+        let count_$slicer = 0
+        let level_$slicer = level_$slicer - $coarse - 4e-3
+      else
+        let level_$slicer = level_$slicer + $coarse
+      end
     else
-      let low_$slicer = level_$slicer
+      if mode_$slicer eq 2
+        let count_$slicer = count_$slicer + 1
+        if count_$slicer ge 5
+          let mode_$slicer = 3
+          let count_$slicer = 0
+          let level_$slicer = level_$slicer + $fine
+        end
+      else
+        if mode_$slicer eq 3
+          if one gt 0
+            let count_$slicer = count_$slicer + 1
+          else
+            let count_$slicer = 0
+          end
+          if count_$slicer ge 3
+            let mode_$slicer = 4
+          else
+            let level_$slicer = level_$slicer + $fine
+          end
+        end
+      end
     end
-    let level_$slicer = (low_$slicer + high_$slicer)/2
   end
 EOF
         line_move "$slicer" | sed 's/^/  /'
     done
     cat <<EOF
   let period = period + 1
-end
-delete all
-resume
-let reached_time = time[length(time) - 1]
-echo "reached_time = \$&reached_time"
-if reached_time lt ${stop}p*0.999
-  echo "threshold search at code $code stopped short"
-  quit 1
+  if mode_d0 + mode_d1 + mode_e0 + mode_e1 eq 16
+    break
+  end
 end
 EOF
     for slicer in d0 d1 e0 e1; do
-        echo "let mid = (low_$slicer + high_$slicer)/2"
+        echo "if mode_$slicer ne 4"
+        echo "  echo \"threshold search of $slicer at code $code did not finish in $periods periods\""
+        echo "end"
+        echo "let mid = level_$slicer - 2.5*$fine"
         echo "set mid_${slicer}_$index = \"\$&mid\""
     done
     echo "wrdata threshold_$index.txt v(line_d0p) v(line_d0n) v(line_d1p) v(line_d1n) v(line_e0p) v(line_e0n)" \
@@ -124,7 +151,7 @@ threshold_part() {
     require_lines 'xslicer_(d0|d1|e0|e1)' 4
     require_lines 'cw_ctle[pn]' 2
     {
-        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly"
+        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly" "$slicer_accuracy"
         echo ".include $root/benches/phases.sp"
         echo "Vdd vdd 0 {vdd}"
         echo "Vss vss 0 0"
@@ -144,7 +171,7 @@ threshold_part() {
         echo ".end"
     } > threshold.sp
     apply_mismatch threshold.sp
-    run_deck threshold.sp 0
+    run_deck threshold.sp searched
     cpu_threshold=$(deck_cpu threshold.sp)
 
     {
