@@ -21,7 +21,8 @@ struct Options {
     double threshold = NAN;
     double period_ps = 125;
     double tolerance_ps = 0.5;
-    double read_after_ps = -30;
+    double read_from_ps = 30;
+    double read_to_ps = 190;
     double min_step_ps = 2;
     double max_step_ps = 20;
     std::string rows;
@@ -39,8 +40,8 @@ struct Shape {
 struct Result {
     // edge[output][code], modulo the period
     std::array<std::array<double, 16>, 4> edge{};
-    // each output's pulse after its last settled rising edge, and one period of the waveform
-    // around that edge, in ps from the edge and volts
+    // each output's pulse after the edge read at code 14 of its mux's run, and one period of the
+    // waveform around that edge, in ps from the edge and volts
     std::array<Shape, 4> shape;
     std::array<std::vector<std::pair<double, double>>, 4> waveform;
 };
@@ -75,12 +76,12 @@ inline double modulo(double value, double period) {
 inline Result scan(const edesel::WaveTable& table, const Options& o) {
     if (!std::isfinite(o.first_ps) || !std::isfinite(o.dwell_ps) || !std::isfinite(o.threshold))
         throw std::runtime_error("--first-ps, --dwell-ps and --threshold are all needed");
-    if (!(o.dwell_ps + o.read_after_ps > o.period_ps) || !(o.first_ps > 2 * o.period_ps))
+    if (!(o.dwell_ps > o.read_to_ps + o.period_ps) || !(o.first_ps > 2 * o.period_ps))
         throw std::runtime_error("every code must be held longer than one period");
     const double ps = 1e-12;
     const auto& time = table.scale;
     const double record_end = time.back() / ps;
-    if (record_end < o.first_ps + 15 * o.dwell_ps + o.read_after_ps + 0.75 * o.period_ps)
+    if (record_end < o.first_ps + 15 * o.dwell_ps + o.read_from_ps + o.period_ps)
         throw std::runtime_error(table.source + ": the record ends at " + std::to_string(record_end) +
                                  " ps, before the last code was held as long as the others");
 
@@ -93,42 +94,44 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
 
         double settled = NAN;
         for (int segment = 0; segment < 16; ++segment) {
-            // the select edges of the next change disturb the output by most of a ps, so the edge
-            // is read 30 ps before that change
-            const double begin = segment == 0 ? time.front() / ps : o.first_ps + (segment - 1) * o.dwell_ps;
-            const double end = o.first_ps + segment * o.dwell_ps + o.read_after_ps;
-            double last = NAN, previous = NAN;
-            for (double rise : rises)
-                if (rise > begin && rise <= end) {
-                    previous = last;
-                    last = rise;
+            // a code's edge is read just after the next change: the select edges move output edges
+            // that are on their way through the tree (2 ps at 30 ps before the change), and the
+            // next code's line comes on no sooner than a synchroniser period after its change
+            const double change = o.first_ps + segment * o.dwell_ps;
+            double edge = NAN, earlier = NAN;
+            for (double rise : rises) {
+                if (rise > change + o.read_from_ps && rise <= change + o.read_to_ps) {
+                    edge = rise;
+                    break;
                 }
-            const std::string where = outputs[output] + " after select change " + std::to_string(segment);
-            if (!std::isfinite(last)) throw std::runtime_error(where + ": no rising edge");
+                if (rise <= change - 2 * o.read_from_ps) earlier = rise;
+            }
+            const std::string where = outputs[output] + " at the code held before select change " + std::to_string(segment + 1);
+            if (!std::isfinite(edge)) throw std::runtime_error(where + ": no rising edge to read");
 
             // while the old line is still on, the output rises with the earlier phase, so an edge one
             // step later than the last code's shows the new line alone
             if (segment == 0) {
-                if (!std::isfinite(previous) || std::fabs(last - previous - o.period_ps) > o.tolerance_ps)
-                    throw std::runtime_error(where + ": the first code gave no two rising edges a period apart");
+                if (!std::isfinite(earlier) || std::fabs(modulo(edge - earlier + o.period_ps / 2, o.period_ps) - o.period_ps / 2) > o.tolerance_ps)
+                    throw std::runtime_error(where + ": the first code's edges before and after the change differ");
             } else {
-                const double step = modulo(last - settled, o.period_ps);
+                const double step = modulo(edge - settled, o.period_ps);
                 if (step < o.min_step_ps || step > o.max_step_ps)
                     throw std::runtime_error(where + ": the edge moved " + std::to_string(step) +
                                              " ps from the last code's, so the new line did not drive the output alone");
             }
-            settled = last;
+            settled = edge;
             const int code = output < 2 ? segment : (segment + o.edge_offset) % 16;
-            result.edge[output][code] = modulo(last, o.period_ps);
-            if (segment == 15) {
+            result.edge[output][code] = modulo(edge, o.period_ps);
+            if (segment == 14) {
                 double low = values.front(), high = values.front();
                 for (double v : values) {
                     low = std::min(low, v);
                     high = std::max(high, v);
                 }
-                result.shape[output] = pulse_shape(time, values, last, low, high, o.period_ps);
+                result.shape[output] = pulse_shape(time, values, edge, low, high, o.period_ps);
                 for (std::size_t i = 0; i < time.size(); ++i) {
-                    const double t = time[i] / ps - last;
+                    const double t = time[i] / ps - edge;
                     if (t >= -0.32 * o.period_ps && t <= 0.68 * o.period_ps)
                         result.waveform[output].emplace_back(t, values[i]);
                 }

@@ -5,10 +5,11 @@
 clock_first_ps=1000
 clock_dwell_ps=625
 
+rail() { [ "$1" -eq 1 ] && echo '{vdd}' || echo 0; }
+
 # select pwl of one code bit, 20 ps edges, as the logic's Gray code behind 100 ohm
 select_source() {
     local net=$1 bit=$2 offset=$3 k level next t points
-    rail() { [ "$1" -eq 1 ] && echo '{vdd}' || echo 0; }
     level=$(( ($(gray $(( offset % 16 ))) >> bit) & 1 ))
     points="0 $(rail "$level")"
     for k in $(seq 1 15); do
@@ -25,7 +26,7 @@ select_source() {
 
 clock_part() {
     local stop_ps slicer bit
-    stop_ps=$(( clock_first_ps + 15 * clock_dwell_ps + 100 ))
+    stop_ps=$(( clock_first_ps + 15 * clock_dwell_ps + 200 ))
 
     require_lines 'xmux_data|xmux_edge' 2
     require_lines 'cw_ph[0-9]+' 16

@@ -1,5 +1,10 @@
 # helpers of the characterisation scripts, sourced with root, bin and work set
 
+# mid-swing crossing of each slicer's clock in the slicer decks (the bench phases of data code 0),
+# so that a search can act between one decision and the next
+declare -A slicer_crossing_ps=([d0]=105 [e0]=136.25 [d1]=167.5 [e1]=198.75)
+slicer_order="d0 e0 d1 e1"
+
 fail() {
     echo "characterise: $*" >&2
     exit 1

@@ -15,11 +15,6 @@ threshold_searches=(
     "31 mid_4-16*(mid_3-mid_4)/31 15e-3 5e-3 2e-3 36"
 )
 
-# mid-swing crossing of each slicer's bench phase, so the search can act between one decision
-# and the next
-declare -A slicer_crossing_ps=([d0]=105 [e0]=136.25 [d1]=167.5 [e1]=198.75)
-slicer_order="d0 e0 d1 e1"
-
 # the lane's slicers, each on a line of its own from a source behind the CTLE load, with the
 # lane's CTLE output wire on each leg, so every slicer can be searched at once; the outputs carry
 # their lane wires, and the retimers are left out because their dynamic nodes float at the
