@@ -60,6 +60,7 @@ set wr_vecnames
 * alters
 run
 rusage all
+meas tran pad_start find v(padp) at=0
 meas tran ctle_p avg v(ctlep) from=250p to=${plus_ps}p
 meas tran ctle_n avg v(ctlen) from=250p to=${plus_ps}p
 wrdata pulse_waves.txt v(ctlep) v(ctlen)

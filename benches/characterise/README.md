@@ -37,7 +37,8 @@ phases of data code 0 (d0 on phase 0, e0 on 4, d1 on 8, e1 on 12) behind 100 ohm
 ctlen from 250 ps to 625 ps (three clock periods) and p(t) as half the difference of the two
 responses, 2500 points at 1 ps from the start of each pulse bit. The half difference cancels the
 idle level and every even-order term. The tail of the +1 response at 2.5 ns (about 0.2 mV) is the
-error of the first points.
+error of the first points. The log also gives the pad level at the operating point (`pad_start`),
+from which the lane bench starts its whole-lane run.
 
 ## Slicer threshold against trim
 
