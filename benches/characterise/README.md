@@ -8,6 +8,9 @@ lane's mismatch seed) in the environment. Working decks, logs and waveforms go t
 It prints the ngspice analysis time of each part and their sum, `char_cpu_s`, and exits non-zero
 when a tool is missing, a run fails or stops short, or a measurement cannot be made.
 
+`bench.sh` runs the characterisation alone as a command bench, from the project's root, with the
+lane's seed (1) and boost code (`benches/lane/boost_code`) unless the environment sets them, and
+`make characterise CORNER=... WSCALE=...` runs that bench through `signoff sim`.
 `residual.sh [FOLDER]` is the transistor check of a set of trim codes (case S3). It is described
 at the end.
 
