@@ -10,4 +10,4 @@ build/tests/test_char_residual: measure/char_residual.cpp
 
 # block characterisations for the model at CORNER, with WSCALE picking the wire load
 characterise: all
-	$(SIM) characterise --out build/sim/characterise
+	signoff sim benches/characterise/benches.toml -j 1 --corner $(CORNER) $(if $(WSCALE),--at wscale=$(WSCALE)) characterise --out build/sim/characterise
