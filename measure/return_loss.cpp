@@ -36,7 +36,7 @@ double sdd11_db(std::complex<double> impedance) {
 }
 
 [[noreturn]] void usage(const std::string& problem) {
-    std::fprintf(stderr, "return_loss: %s\nusage: return_loss [--fmax HZ] CODE0_FILE [CODE1_FILE ...]\n",
+    std::fprintf(stderr, "return_loss: %s\nusage: return_loss [--fmax HZ] [--codes N] CODE0_FILE [CODE1_FILE ...]\n",
                  problem.c_str());
     std::exit(2);
 }
@@ -45,12 +45,19 @@ double sdd11_db(std::complex<double> impedance) {
 
 int main(int argc, char** argv) {
     double fmax = 8e9;
+    int codes = 0;
     std::vector<std::string> paths;
     for (int i = 1; i < argc; ++i) {
         const std::string argument = argv[i];
         if (argument == "--fmax") {
             if (i + 1 >= argc || !edesel::parse_number(argv[i + 1], fmax) || fmax <= 0)
                 usage("--fmax needs a positive frequency in Hz");
+            ++i;
+        } else if (argument == "--codes") {
+            double value = 0;
+            if (i + 1 >= argc || !edesel::parse_number(argv[i + 1], value) || value < 1 || value != std::floor(value))
+                usage("--codes needs a positive whole number");
+            codes = static_cast<int>(value);
             ++i;
         } else if (argument.size() > 1 && argument[0] == '-') {
             usage("unknown option " + argument);
@@ -59,28 +66,32 @@ int main(int argc, char** argv) {
         }
     }
     if (paths.empty()) usage("no impedance file given");
+    if (codes == 0) codes = static_cast<int>(paths.size());
+    if (paths.size() % codes != 0) usage("the file count is not a whole number of states of --codes files");
 
-    // the k-th file is boost code k
+    // file k is boost code k mod codes in load state k / codes
     double worst_db = -HUGE_VAL, worst_frequency = 0;
-    int worst_code = -1;
+    int worst_code = -1, worst_state = -1;
     try {
-        for (std::size_t code = 0; code < paths.size(); ++code) {
-            const Sweep sweep = read_sweep(paths[code], "zdiff");
+        for (std::size_t k = 0; k < paths.size(); ++k) {
+            const std::string& path = paths[k];
+            const Sweep sweep = read_sweep(path, "zdiff");
 
             if (sweep.frequency.back() < fmax) {
                 std::ostringstream text;
-                text << paths[code] << ": sweep ends at " << sweep.frequency.back() << " Hz, below fmax " << fmax
+                text << path << ": sweep ends at " << sweep.frequency.back() << " Hz, below fmax " << fmax
                      << " Hz";
                 throw std::runtime_error(text.str());
             }
             if (sweep.frequency.front() > fmax)
-                throw std::runtime_error(paths[code] + ": no point at or below fmax");
+                throw std::runtime_error(path + ": no point at or below fmax");
 
             for (std::size_t i = 0; i < sweep.frequency.size() && sweep.frequency[i] <= fmax; ++i) {
                 const double db = sdd11_db(sweep.impedance[i]);
                 if (db > worst_db) {
                     worst_db = db;
-                    worst_code = static_cast<int>(code);
+                    worst_code = static_cast<int>(k) % codes;
+                    worst_state = static_cast<int>(k) / codes;
                     worst_frequency = sweep.frequency[i];
                 }
             }
@@ -93,5 +104,6 @@ int main(int argc, char** argv) {
     std::printf("worst_db = %.2f\n", worst_db);
     std::printf("worst_code = %d\n", worst_code);
     std::printf("worst_freq_ghz = %.3f\n", worst_frequency / 1e9);
+    std::printf("worst_state = %d\n", worst_state);
     return 0;
 }

@@ -91,6 +91,7 @@ CHECK_CASE(shunt_capacitance_at_8ghz) {
     check::near(printed(run, "worst_db"), shunt_loaded_db(200e-15, 8e9), 0.01, "200 fF a leg at 8 GHz");
     check::near(printed(run, "worst_freq_ghz"), 8.0, 1e-6, "worst at the top of the sweep");
     check::expect(printed(run, "worst_code") == 0, "single file is code 0: " + run.output);
+    check::expect(printed(run, "worst_state") == 0, "single file is state 0: " + run.output);
 }
 
 CHECK_CASE(worst_of_two_codes_in_both_orders) {
@@ -106,6 +107,40 @@ CHECK_CASE(worst_of_two_codes_in_both_orders) {
     const Run heavy_first = run_tool(heavy + " " + light);
     check::near(printed(heavy_first, "worst_db"), want, 0.01, "heavy load as code 0");
     check::expect(printed(heavy_first, "worst_code") == 0, "worst code 0: " + heavy_first.output);
+}
+
+// three codes in two load states: the worst point names its code and its state
+CHECK_CASE(worst_of_two_states_in_both_orders) {
+    const scratch::Directory directory;
+    const std::string light = write_sweep(directory.file("light.txt"), shunt_loaded(200e-15));
+    const std::string middle = write_sweep(directory.file("middle.txt"), shunt_loaded(300e-15));
+    const std::string heavy = write_sweep(directory.file("heavy.txt"), shunt_loaded(400e-15));
+    const double want = shunt_loaded_db(400e-15, 8e9);
+
+    const Run heavy_late =
+        run_tool("--codes 3 " + light + " " + middle + " " + light + " " + light + " " + light + " " + heavy);
+    check::near(printed(heavy_late, "worst_db"), want, 0.01, "heavy load as code 2 of state 1");
+    check::expect(printed(heavy_late, "worst_code") == 2, "worst code 2: " + heavy_late.output);
+    check::expect(printed(heavy_late, "worst_state") == 1, "worst state 1: " + heavy_late.output);
+
+    const Run heavy_early =
+        run_tool("--codes 3 " + light + " " + heavy + " " + light + " " + light + " " + middle + " " + light);
+    check::near(printed(heavy_early, "worst_db"), want, 0.01, "heavy load as code 1 of state 0");
+    check::expect(printed(heavy_early, "worst_code") == 1, "worst code 1: " + heavy_early.output);
+    check::expect(printed(heavy_early, "worst_state") == 0, "worst state 0: " + heavy_early.output);
+}
+
+CHECK_CASE(partial_state_fails) {
+    const scratch::Directory directory;
+    const std::string good = write_sweep(directory.file("code0.txt"), resistive(100.0));
+    expect_failure(run_tool("--codes 2 " + good + " " + good + " " + good), "not a whole number of states");
+}
+
+CHECK_CASE(bad_code_count_fails) {
+    const scratch::Directory directory;
+    const std::string good = write_sweep(directory.file("code0.txt"), resistive(100.0));
+    expect_failure(run_tool("--codes 1.5 " + good), "positive whole number");
+    expect_failure(run_tool("--codes 0 " + good), "positive whole number");
 }
 
 CHECK_CASE(frequency_above_fmax_ignored) {
