@@ -1,13 +1,29 @@
 .PHONY: frontend-ac frontend-linearity frontend-eye frontend-return-loss
+.PHONY: slicer-resolution slicer-trim slicer-aperture slicer-supply
+
+# design benches of the front end and the slicer, one corner, both wire loads unless WSCALE picks one
+frontend_sim = signoff sim $(1) $(2) -j 1 --corner $(CORNER) $(if $(WSCALE),--at wscale=$(WSCALE)) --out build/sim/frontend-$(2)
 
 frontend-ac:
-	benches/ctle/run_deck.sh benches/ctle/frontend_ac.sp $(CORNER) $(WSCALE)
+	$(call frontend_sim,benches/ctle/benches.toml,frontend_ac)
 
 frontend-linearity:
-	benches/ctle/run_deck.sh benches/ctle/frontend_linearity.sp $(CORNER) $(WSCALE)
+	$(call frontend_sim,benches/ctle/benches.toml,frontend_linearity)
 
 frontend-eye:
-	benches/ctle/frontend_eye.sh $(CORNER) $(WSCALE)
+	$(call frontend_sim,benches/ctle/benches.toml,frontend_eye)
 
 frontend-return-loss: build/bin/return_loss
-	$(SIM) return_loss --out build/sim/return_loss
+	$(call frontend_sim,signoff/edesel.toml,return_loss)
+
+slicer-resolution:
+	$(call frontend_sim,benches/slicer/benches.toml,slicer_resolution)
+
+slicer-trim: build/bin/slicer_trim_summary
+	$(call frontend_sim,benches/slicer/benches.toml,slicer_trim)
+
+slicer-aperture:
+	$(call frontend_sim,benches/slicer/benches.toml,slicer_aperture)
+
+slicer-supply:
+	$(call frontend_sim,benches/slicer/benches.toml,slicer_supply)

@@ -1,14 +1,12 @@
 #!/bin/bash
-# usage: benches/ctle/frontend_eye.sh CORNER [WSCALE] [CODES]
+# usage (as a signoff command bench): bash benches/ctle/frontend_eye.sh; FRONTEND_EYE_CODES picks
+# the boost codes, all eight by default
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
-corner=${1:-${SIGNOFF_CORNER:?usage: frontend_eye.sh CORNER [WSCALE] [CODES]}}
-wscale=${2:-${SIGNOFF_WSCALE:-1.0}}
-codes=${3:-0 1 2 3 4 5 6 7}
-run=${RUN_FOLDER:-${SIGNOFF_DIR:-$root/build/frontend/eye_${corner}_w${wscale}}}
-mkdir -p "$run"
-run=$(cd "$run" && pwd)
+root=$(pwd)
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_WSCALE:?}"
+codes=${FRONTEND_EYE_CODES:-0 1 2 3 4 5 6 7}
+run=$SIGNOFF_DIR
 
 idle=32
 bits=160
@@ -20,33 +18,20 @@ g++ -std=c++17 -O2 -I"$root/measure" -o "$run/prbs_pwl" "$root/measure/prbs_pwl.
 g++ -std=c++17 -O2 -I"$root/measure" -o "$run/eye_scan" "$root/measure/eye_scan.cpp"
 "$run/prbs_pwl" --idle $idle --bits $bits --output "$run/far_end.sp"
 
-# outside signoff the run folder needs its own start-up file
-if [ -z "${SPICE_USERINIT_DIR:-}" ] && [ ! -f "$run/.spiceinit" ]; then
-    printf 'osdi %s/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n' "${PDK_ROOT:?PDK_ROOT is not set}" > "$run/.spiceinit"
-fi
-
 {
-    echo "* front end eye through the board channel, $corner, wscale $wscale"
-    if [ -n "${SIGNOFF_HEADER:-}" ]; then
-        echo ".include $SIGNOFF_HEADER"
-    else
-        "$root/benches/header.sh" "$corner" "$wscale" | tail -n +2
-    fi
-    if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-        echo ".include $SIGNOFF_NETLIST"
-    else
-        echo ".include $root/circuits/rx_term.sp"
-        echo ".include $root/circuits/ctle_stage.sp"
-    fi
+    echo "* front end eye through the board channel, $SIGNOFF_CORNER, wscale $SIGNOFF_WSCALE"
     cat <<DECK
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $root/circuits/rx_frontend.sp
 .include $root/benches/channel/channel.sp
 .include $root/benches/ctle/slicer_load.sp
+.include $root/benches/phases.sp
 .include far_end.sp
 
-* gear integration with no step cap, because both the trapezoidal rule and a 1 ps cap stall
-* at a PWL corner behind the channel delay line (9.94 ns)
-.option method=gear
+* gear integration, because the trapezoidal rule stalls at a PWL corner behind the channel delay
+* line; the shunt and source stepping give the slicer load's floating flops an operating point
+.option method=gear rshunt=1e10 gminsteps=0
 
 Vdd vdd 0 {vdd}
 Vb0 b0 0 0
@@ -56,7 +41,10 @@ Vb2 b2 0 0
 Xsource farp farn far_end
 Xchannel farp farn padp padn board_channel
 Xfrontend padp padn outp outn b0 b1 b2 vdd 0 rx_frontend
-Xslicers outp outn 0 ctle_slicer_load
+
+* slicers clocked by bench phases 0, 8, 4 and 12 in place of the muxes
+Xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 phase_source16 start=100p
+Xslicers outp outn ph0 ph8 ph4 ph12 vdd 0 ctle_slicer_load
 
 .save v(outp) v(outn) v(padp) v(padn) v(vdd) v(b0) v(b1) v(b2)
 .control
@@ -72,8 +60,15 @@ foreach code $codes
   alter vb0 dc = \$&bit0
   alter vb1 dc = \$&bit1
   alter vb2 dc = \$&bit2
-  tran 0.5p ${stop_ns}n
+  * a 2 ps step limit follows the slicer kickback within 3.4 mV of a 0.5 ps limit at a fifth of
+  * the cost; a run that stalls at a PWL corner is repeated at 1.5 ps
+  tran 2p ${stop_ns}n
   let stop = time[length(time) - 1] * 1e9
+  if stop < ${stop_ns} - 0.001
+    echo "code \$code stalled at \$&stop ns with a 2 ps limit"
+    tran 1.5p ${stop_ns}n
+    let stop = time[length(time) - 1] * 1e9
+  end
   echo "stop_ns_\$code = \$&stop"
   let applied = floor(v(b0)[0] / \$supply_text + 0.5) + 2 * floor(v(b1)[0] / \$supply_text + 0.5) + 4 * floor(v(b2)[0] / \$supply_text + 0.5)
   echo "code_applied_\$code = \$&applied"
@@ -97,6 +92,6 @@ for code in $codes; do
     fi
 done
 
-echo "corner $corner, wscale $wscale, $bits bits of PRBS-7, eye from ${start_ns} ns"
+echo "corner $SIGNOFF_CORNER, wscale $SIGNOFF_WSCALE, $bits bits of PRBS-7, eye from ${start_ns} ns"
 "$root/benches/ctle/eye_table.sh" "$run" "$stop_ns" "$codes"
 cat "$run/cpu.txt"

@@ -1,29 +1,32 @@
 #!/bin/bash
-# usage: benches/ctle/run_deck.sh DECK CORNER [WSCALE]
+# usage (as a signoff command bench): bash benches/ctle/run_deck.sh DECK
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
-deck=$(readlink -f "${1:?usage: run_deck.sh DECK CORNER [WSCALE]}")
-corner=${2:?usage: run_deck.sh DECK CORNER [WSCALE]}
-wscale=${3:-1.0}
-name=$(basename "$deck" .sp)_${corner}_w${wscale}
-run=${RUN_FOLDER:-$root/build/frontend/$name}
-mkdir -p "$run"
+root=$(pwd)
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
+deck=$(readlink -f "${1:?usage: run_deck.sh DECK}")
+name=$(basename "$deck" .sp)
+cd "$SIGNOFF_DIR"
 
-if [ ! -f "$run/.spiceinit" ]; then
-    printf 'osdi %s/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n' "${PDK_ROOT:?PDK_ROOT is not set}" > "$run/.spiceinit"
-fi
+# the demux and divider flops of the slicer load float with their clocks held; a shunt on every
+# node and source stepping straight away reach their operating point, where gmin stepping stalls
 {
-    "$root/benches/header.sh" "$corner" "$wscale"
+    echo "$name"
+    echo ".option rshunt=1e10 gminsteps=0"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/circuits/rx_frontend.sp"
+    echo ".include $root/benches/ctle/slicer_load.sp"
     echo ".include $deck"
     echo ".end"
-} > "$run/$name.cir"
+} > "$name.cir"
 
-cd "$run"
-if ! ngspice -b "$name.cir" > "$name.log" 2>&1 || grep -qE "^Error|aborted" "$name.log"; then
-    echo "run_deck: $name failed, see $run/$name.log" >&2
+TIMEFORMAT=%U
+if ! { time ngspice -b "$name.cir" > "$name.log" 2>&1; } 2> cpu.txt || grep -qE "^Error|aborted" "$name.log"; then
+    echo "run_deck: $name failed, see $SIGNOFF_DIR/$name.log" >&2
     exit 1
 fi
-grep -vE "^(Doing analysis|Using SPARSE|No\. of Data Rows|Note:|Circuit:|Warning|unrecognized|  \.model| Reference value|$)" "$name.log" |
-    grep -vE "^[a-z_0-9]+ += " || true
-grep -E "^(worst_db|linear_output_mvppd) = " "$name.log" || true
+grep -q "^done$" "$name.log" || { echo "run_deck: $name did not finish, see $SIGNOFF_DIR/$name.log" >&2; exit 1; }
+grep -E "^(code|state|clock) " "$name.log" || true
+grep -E "^[a-z_0-9]+ = " "$name.log"
+echo "cpu_s = $(< cpu.txt)"

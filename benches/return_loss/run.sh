@@ -9,46 +9,80 @@ tool=$root/build/bin/return_loss
 cd "$SIGNOFF_DIR"
 
 codes=(0 1 2 3 4 5 6 7)
-rm -f return_loss.sp return_loss.log zdiff_code*.txt
+rm -f return_loss.sp return_loss.log zdiff_*.txt
 
-level() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
-
-# one front end per code, so a single operating point and AC sweep serve all eight
+# the slicer clocks cannot toggle in an AC sweep, so every code is swept with them held low and
+# again held high
 {
     echo "return loss at the pads"
+
+    # the demux and divider flops float with their clocks held; a shunt on every node and
+    # source stepping straight away reach their operating point, where gmin stepping stalls
+    echo ".option rshunt=1e10 gminsteps=0"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/circuits/rx_frontend.sp"
     echo ".include $root/benches/ctle/slicer_load.sp"
-    echo "Vdd vdd 0 {vdd}"
-    for k in "${codes[@]}"; do
-        echo
-        echo "* boost code $k"
-        for bit in 0 1 2; do
-            echo "Vb${bit}_$k b${bit}_source_$k 0 $(level "$k" "$bit")"
-            echo "Rb${bit}_$k b${bit}_source_$k b${bit}_$k 100"
-        done
-        echo "Vportp_$k sourcep_$k 0 dc 0 ac 0.5"
-        echo "Vportn_$k sourcen_$k 0 dc 0 ac -0.5"
-        echo "Rportp_$k sourcep_$k portp_$k 50"
-        echo "Rportn_$k sourcen_$k portn_$k 50"
-        echo "Ccouplep_$k portp_$k padp_$k 100n"
-        echo "Ccouplen_$k portn_$k padn_$k 100n"
-        echo "xfront_$k padp_$k padn_$k outp_$k outn_$k b0_$k b1_$k b2_$k vdd 0 rx_frontend"
-        echo "xslicers_$k outp_$k outn_$k 0 ctle_slicer_load"
-    done
-    echo
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "ac lin 159 100meg 8g"
-    # the current of a voltage source flows into its positive node, so the port drives -i
-    for k in "${codes[@]}"; do
-        echo "let zdiff = (v(padp_$k) - v(padn_$k)) / ((i(vportn_$k) - i(vportp_$k)) / 2)"
-        echo "wrdata zdiff_code$k.txt zdiff"
-    done
-    echo ".endc"
-    echo ".end"
+    cat <<'EOF'
+Vdd vdd 0 {vdd}
+Vb0 b0_source 0 0
+Vb1 b1_source 0 0
+Vb2 b2_source 0 0
+Rb0 b0_source b0 100
+Rb1 b1_source b1 100
+Rb2 b2_source b2 100
+
+* 100 ohm differential port, ac coupled as on the board
+Vportp sourcep 0 dc 0 ac 0.5
+Vportn sourcen 0 dc 0 ac -0.5
+Rportp sourcep portp 50
+Rportn sourcen portn 50
+Ccouplep portp padp 100n
+Ccouplen portn padn 100n
+
+Xfront padp padn outp outn b0 b1 b2 vdd 0 rx_frontend
+
+* clocks held through the mux's source impedance
+Vclock clock_level 0 0
+Rclock_dp clock_level clk_dp 100
+Rclock_dn clock_level clk_dn 100
+Rclock_ep clock_level clk_ep 100
+Rclock_en clock_level clk_en 100
+Xslicers outp outn clk_dp clk_dn clk_ep clk_en vdd 0 ctle_slicer_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+set supply_text = "$&supply"
+foreach state low high
+  strcmp is_low $state low
+  if $is_low eq 0
+    alter vclock dc = 0
+  else
+    alter vclock dc = $supply_text
+  end
+  foreach code 0 1 2 3 4 5 6 7
+    let bit0 = ($code % 2) * $supply_text
+    let bit1 = (floor($code / 2) % 2) * $supply_text
+    let bit2 = floor($code / 4) * $supply_text
+    alter vb0 dc = $&bit0
+    alter vb1 dc = $&bit1
+    alter vb2 dc = $&bit2
+    op
+    let held = v(clk_dp)
+    let applied = floor(v(b0) / $supply_text + 0.5) + 2 * floor(v(b1) / $supply_text + 0.5) + 4 * floor(v(b2) / $supply_text + 0.5)
+    echo "state $state code $code applied $&applied clock $&held"
+    ac lin 159 100meg 8g
+    * the current of a voltage source flows into its positive node, so the port drives -i
+    let zdiff = (v(padp) - v(padn)) / ((i(vportn) - i(vportp)) / 2)
+    wrdata zdiff_clock_{$state}_code{$code}.txt zdiff
+  end
+end
+.endc
+.end
+EOF
 } > return_loss.sp
 
 if ! ngspice -b return_loss.sp > return_loss.log 2>&1; then
@@ -60,6 +94,22 @@ if grep -qE '^Error|aborted' return_loss.log; then
     exit 1
 fi
 
+# every sweep must have run with the code and the clock level that its file names
+for state in low high; do
+    for k in "${codes[@]}"; do
+        line=$(awk -v s="$state" -v k="$k" '$1 == "state" && $2 == s && $4 == k' return_loss.log | tail -n 1)
+        read -r _ _ _ _ _ applied _ held <<< "${line:-x x x x x x x x}"
+        if ! awk -v a="$applied" -v k="$k" -v h="$held" -v s="$state" \
+            'BEGIN { exit !(a == k && ((s == "low" && h < 0.01) || (s == "high" && h > 0.6))) }'; then
+            echo "return_loss: code $k with clocks $state ran with code '$applied' and clock '$held'" >&2
+            exit 1
+        fi
+    done
+done
+
+# files of state 0 (clocks low) first, then state 1 (clocks high)
 files=()
-for k in "${codes[@]}"; do files+=("zdiff_code$k.txt"); done
-"$tool" "${files[@]}"
+for state in low high; do
+    for k in "${codes[@]}"; do files+=("zdiff_clock_${state}_code$k.txt"); done
+done
+"$tool" --codes ${#codes[@]} "${files[@]}"
