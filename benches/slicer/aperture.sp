@@ -59,5 +59,6 @@ foreach polarity 1 -1
   echo figure aperture_source_ps_$polarity $&source_ps
   destroy all
 end
+echo done
 .endc
 .end

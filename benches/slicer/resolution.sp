@@ -53,5 +53,6 @@ let rise_ps = worst_rise*1e12
 let fall_ps = worst_fall*1e12
 echo figure q_rise_ps $&rise_ps
 echo figure q_fall_ps $&fall_ps
+echo done
 .endc
 .end

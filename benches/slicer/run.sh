@@ -1,40 +1,70 @@
 #!/bin/bash
-# usage: benches/slicer/run.sh BENCH CORNER [WSCALE] [VCM]
+# usage (as a signoff command bench): bash benches/slicer/run.sh BENCH; SLICER_TRIM_CODES can
+# replace the trim bench's list of codes for a quicker look
 set -euo pipefail
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 bench=${1:?bench (resolution, trim, aperture or supply)}
-corner=${2:?corner}
-wscale=${3:-1.0}
-vcm=${4:-}
-here=$(cd "$(dirname "$0")" && pwd)
-root=$(cd "$here/../.." && pwd)
+root=$(pwd)
+here=$root/benches/slicer
 body=$here/$bench.sp
 [[ -f $body ]] || { echo "slicer run: no bench $bench" >&2; exit 2; }
+cd "$SIGNOFF_DIR"
 
-deck=slicer_${bench}_${corner}_w${wscale}${vcm:+_cm$vcm}.sp
-log=${deck%.sp}.log
+# the line common mode is the ctle output's at this corner, from the front end's own operating
+# point with the line idle
+boost=$(< "$root/benches/lane/boost_code")
+{
+  echo "front end operating point"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $root/circuits/rx_frontend.sp"
+  echo "Vsupply vdd 0 {vdd}"
+  for bit in 0 1 2; do
+    if (( (boost >> bit) & 1 )); then echo "Vb$bit b$bit 0 {vdd}"; else echo "Vb$bit b$bit 0 0"; fi
+  done
+  echo "Xfrontend padp padn outp outn b0 b1 b2 vdd 0 rx_frontend"
+  echo "Cwirep outp 0 {8f*wscale*cscale}"
+  echo "Cwiren outn 0 {8f*wscale*cscale}"
+  echo ".control"
+  echo "op"
+  echo "let common_mode = (v(outp) + v(outn)) / 2"
+  echo 'echo "ctle_common_mode_v = $&common_mode"'
+  echo ".endc"
+  echo ".end"
+} > frontend_op.sp
+ngspice -b frontend_op.sp > frontend_op.log 2>&1 || { echo "slicer run: front end operating point failed, see frontend_op.log" >&2; exit 1; }
+vcm=$(awk '$1 == "ctle_common_mode_v" { print $3 }' frontend_op.log | tail -n 1)
+awk -v v="$vcm" 'BEGIN { exit !(v > 0.3 && v < 0.7) }' ||
+  { echo "slicer run: no plausible ctle common mode in frontend_op.log (read '$vcm')" >&2; exit 1; }
+echo "ctle_common_mode_v = $vcm"
+
+deck=slicer_$bench.sp
+log=slicer_$bench.log
 {
   echo "* slicer $bench"
-  if [[ -n ${SIGNOFF_HEADER:-} ]]; then echo "$SIGNOFF_HEADER"; else "$root/benches/header.sh" "$corner" "$wscale"; fi
-  echo ".include $root/circuits/slicer.sp"
-  edits=(-e "1d" -e "s|^\.include stimulus.inc|.include $here/stimulus.inc|")
-  [[ -n $vcm ]] && edits+=(-e "s|^\.param vcm=[^ ]*|.param vcm=$vcm|")
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  edits=(-e "1d" -e "s|^\.include stimulus.inc|.include $here/stimulus.inc|" -e "s|^\.param vcm=[^ ]*|.param vcm=$vcm|")
+  [[ -n ${SLICER_TRIM_CODES:-} ]] && edits+=(-e "s|^set codes = .*|set codes = ( $SLICER_TRIM_CODES )|")
   sed "${edits[@]}" "$body"
 } > "$deck"
+grep -q "^\.param vcm=$vcm " "$deck" || { echo "slicer run: $bench.sp has no vcm parameter to set" >&2; exit 1; }
 
 TIMEFORMAT=%U
-if ! { time ngspice -b "$deck" > "$log" 2>&1; } 2> "$log.cpu"; then
+if ! { time ngspice -b "$deck" > "$log" 2>&1; } 2> cpu.txt; then
   echo "slicer run: ngspice failed, see $log" >&2
   exit 1
 fi
-cpu=$(< "$log.cpu")
 
 grep -E "^(resolution|trim|aperture|supply):" "$log" >&2 && exit 1
+grep -q "^done$" "$log" || { echo "slicer run: $bench did not finish, see $log" >&2; exit 1; }
 figures=$(grep -E "^(figure|code) " "$log" || true)
 [[ -n $figures ]] || { echo "slicer run: $bench printed no figure, see $log" >&2; exit 1; }
-echo "$figures" | sed 's/^figure //'
+grep -E "^code " <<< "$figures" || true
+{ grep -E "^figure " <<< "$figures" || true; } | awk '{ print $2 " = " $3 }'
 if [[ $bench == trim ]]; then
   summary=$root/build/bin/slicer_trim_summary
   [[ -x $summary ]] || { echo "slicer run: $summary is not built (make all)" >&2; exit 1; }
-  "$summary" "$log"
+  "$summary" "$log" | awk '{ if ($2 == "yes") $2 = 1; else if ($2 == "no") $2 = 0; print $1 " = " $2 }'
 fi
-echo "cpu_s $cpu"
+echo "cpu_s = $(< cpu.txt)"

@@ -26,5 +26,6 @@ let supply_ua = -1e6*supply
 let clock_ff = -1e15*clock_charge/v(vdd)[0]
 echo figure supply_ua $&supply_ua
 echo figure clock_load_ff $&clock_ff
+echo done
 .endc
 .end

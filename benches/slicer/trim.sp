@@ -63,5 +63,6 @@ foreach code $codes
     echo code $code flip_mv $&flip
   end
 end
+echo done
 .endc
 .end
