@@ -1,13 +1,14 @@
-.subckt ctle_stage inp inn outp outn b0 b1 b2 vdd vss
+* the first stage of the front end overrides rload, rbias and rdegen; the defaults are the second's
+.subckt ctle_stage inp inn outp outn b0 b1 b2 vdd vss params: rload=250 rbias=6700 rdegen=550
 
 * loads and input pair
-Rloadp vdd outp {250*rscale} $ drops about 150 mV at typical, which puts the output common mode in the slicer range
-Rloadn vdd outn {250*rscale} $ matches Rloadp
+Rloadp vdd outp {rload*rscale} $ drops about 150 mV at typical, which puts the output common mode in the slicer range
+Rloadn vdd outn {rload*rscale} $ matches Rloadp
 Ninp outn inp sourcep vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.98e-06 pdej=6.98e-06 $ about 5 uA a fin, moderate inversion for gm over current near 10 per volt
 Ninn outp inn sourcen vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.98e-06 pdej=6.98e-06 $ matches Ninp
 
 * split tails
-Rbias vdd bias {6700*rscale} $ reference of (vdd - vgs) / R, so the load drop follows a resistor ratio over corners
+Rbias vdd bias {rbias*rscale} $ reference of (vdd - vgs) / R, so the load drop follows a resistor ratio over corners
 Nreference bias bias vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ diode of the tail mirror, one twelfth of a tail
 Ntailp sourcep bias vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ wide for a low saturation voltage, the source sits near 0.2 V
 Ntailn sourcen bias vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ matches Ntailp
@@ -22,7 +23,7 @@ Ninverthigh2 b2_inverted b2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.1
 
 * degeneration resistance
 * a set boost bit opens its shunt, so code 7 leaves Rdegen alone and code 0 has the least degeneration
-Rdegen sourcep sourcen {550*rscale} $ degeneration at code 7, about 7 dB of peaking a stage
+Rdegen sourcep sourcen {rdegen*rscale} $ degeneration at code 7, about 7 dB of peaking a stage
 Rshunt0p sourcep shunt0p {930*rscale} $ lsb shunt, half of the branch on each side of the switch
 Nshunt0 shunt0p b0_inverted shunt0n vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07 $ on resistance about a quarter of its branch
 Rshunt0n shunt0n sourcen {930*rscale} $ matches Rshunt0p

@@ -5,7 +5,11 @@ Xterm padp padn vdd vss rx_term
 * pad to first stage
 Cwirepadp padp vss {6f*wscale*cscale} $ long net estimate
 Cwirepadn padn vss {6f*wscale*cscale} $ long net estimate
-Xstage1 padp padn interstagep interstagen b0 b1 b2 vdd vss ctle_stage
+* the first stage runs 20 percent more current into a 12 percent larger load, which puts the
+* interstage common mode near 0.5 V and leaves the second pair the drain headroom it needs at
+* 300 mVppd; more degeneration in the first stage restores the boost that the slower interstage
+* pole takes away
+Xstage1 padp padn interstagep interstagen b0 b1 b2 vdd vss ctle_stage rload=280 rbias=5600 rdegen=750
 
 * first to second stage
 Cwireinterstagep interstagep vss {2f*wscale*cscale} $ long net estimate
