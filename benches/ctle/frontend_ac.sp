@@ -25,7 +25,7 @@ Rclock_dp clock_level clk_dp 100
 Rclock_dn clock_level clk_dn 100
 Rclock_ep clock_level clk_ep 100
 Rclock_en clock_level clk_en 100
-Xslicers outp outn clk_dp clk_dn clk_ep clk_en vdd 0 ctle_slicer_load
+Xslicers outp outn clk_dp clk_dn clk_ep clk_en vdd 0 ctle_slicer_load_held
 
 .control
 op

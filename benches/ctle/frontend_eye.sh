@@ -18,6 +18,32 @@ g++ -std=c++17 -O2 -I"$root/measure" -o "$run/prbs_pwl" "$root/measure/prbs_pwl.
 g++ -std=c++17 -O2 -I"$root/measure" -o "$run/eye_scan" "$root/measure/eye_scan.cpp"
 "$run/prbs_pwl" --idle $idle --bits $bits --output "$run/far_end.sp"
 
+# the demux and divider of the slicer load have no operating point of their own, so the eye run
+# starts with uic from the front end's operating point with the line idle, as the lane does
+{
+    echo "front end operating point"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/circuits/rx_frontend.sp"
+    echo "Vdd vdd 0 {vdd}"
+    echo "Xfrontend padp padn outp outn 0 0 0 vdd 0 rx_frontend"
+    echo ".control"
+    echo "op"
+    echo "print all"
+    echo ".endc"
+    echo ".end"
+} > "$run/frontend_op.sp"
+(cd "$run" && ngspice -b frontend_op.sp > frontend_op.log 2>&1) || {
+    echo "frontend_eye: front end operating point failed, see $run/frontend_op.log" >&2
+    exit 1
+}
+awk '$2 == "=" && $1 !~ /#/ && ($1 ~ /^xfrontend\./ || $1 ~ /^(padp|padn|outp|outn)$/) { print ".ic v(" $1 ")=" $3 }' \
+    "$run/frontend_op.log" > "$run/frontend_ic.sp"
+grep -q "^\.ic v(xfrontend\.xterm\.tap)=" "$run/frontend_ic.sp" || {
+    echo "frontend_eye: no tap level in $run/frontend_op.log" >&2
+    exit 1
+}
+
 {
     echo "* front end eye through the board channel, $SIGNOFF_CORNER, wscale $SIGNOFF_WSCALE"
     cat <<DECK
@@ -28,10 +54,11 @@ g++ -std=c++17 -O2 -I"$root/measure" -o "$run/eye_scan" "$root/measure/eye_scan.
 .include $root/benches/ctle/slicer_load.sp
 .include $root/benches/phases.sp
 .include far_end.sp
+.include frontend_ic.sp
 
 * gear integration, because the trapezoidal rule stalls at a PWL corner behind the channel delay
-* line; the shunt and source stepping give the slicer load's floating flops an operating point
-.option method=gear rshunt=1e10 gminsteps=0
+* line
+.option method=gear
 
 Vdd vdd 0 {vdd}
 Vb0 b0 0 0
@@ -50,9 +77,7 @@ Xslicers outp outn ph0 ph8 ph4 ph12 vdd 0 ctle_slicer_load
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
-set supply_text = "\$&supply"
+set supply_text = "$SIGNOFF_VDD"
 foreach code $codes
   let bit0 = (\$code % 2) * \$supply_text
   let bit1 = (floor(\$code / 2) % 2) * \$supply_text
@@ -62,15 +87,16 @@ foreach code $codes
   alter vb2 dc = \$&bit2
   * a 2 ps step limit follows the slicer kickback within 3.4 mV of a 0.5 ps limit at a fifth of
   * the cost; a run that stalls at a PWL corner is repeated at 1.5 ps
-  tran 2p ${stop_ns}n
+  tran 2p ${stop_ns}n uic
   let stop = time[length(time) - 1] * 1e9
   if stop < ${stop_ns} - 0.001
     echo "code \$code stalled at \$&stop ns with a 2 ps limit"
-    tran 1.5p ${stop_ns}n
+    tran 1.5p ${stop_ns}n uic
     let stop = time[length(time) - 1] * 1e9
   end
   echo "stop_ns_\$code = \$&stop"
-  let applied = floor(v(b0)[0] / \$supply_text + 0.5) + 2 * floor(v(b1)[0] / \$supply_text + 0.5) + 4 * floor(v(b2)[0] / \$supply_text + 0.5)
+  let last = length(time) - 1
+  let applied = floor(v(b0)[last] / \$supply_text + 0.5) + 2 * floor(v(b1)[last] / \$supply_text + 0.5) + 4 * floor(v(b2)[last] / \$supply_text + 0.5)
   echo "code_applied_\$code = \$&applied"
   wrdata wave_code_\$code v(outp) v(outn)
 end

@@ -8,11 +8,10 @@ deck=$(readlink -f "${1:?usage: run_deck.sh DECK}")
 name=$(basename "$deck" .sp)
 cd "$SIGNOFF_DIR"
 
-# the demux and divider flops of the slicer load float with their clocks held; a shunt on every
-# node and source stepping straight away reach their operating point, where gmin stepping stalls
+# the retime_ff slaves of the slicer load float with their clocks held, so every node gets a shunt
 {
     echo "$name"
-    echo ".option rshunt=1e10 gminsteps=0"
+    echo ".option rshunt=1e10"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/circuits/rx_frontend.sp"

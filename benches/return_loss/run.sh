@@ -16,9 +16,8 @@ rm -f return_loss.sp return_loss.log zdiff_*.txt
 {
     echo "return loss at the pads"
 
-    # the demux and divider flops float with their clocks held; a shunt on every node and
-    # source stepping straight away reach their operating point, where gmin stepping stalls
-    echo ".option rshunt=1e10 gminsteps=0"
+    # the retime_ff slaves of the slicer load float with their clocks held, so every node gets a shunt
+    echo ".option rshunt=1e10"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/circuits/rx_frontend.sp"
@@ -48,7 +47,7 @@ Rclock_dp clock_level clk_dp 100
 Rclock_dn clock_level clk_dn 100
 Rclock_ep clock_level clk_ep 100
 Rclock_en clock_level clk_en 100
-Xslicers outp outn clk_dp clk_dn clk_ep clk_en vdd 0 ctle_slicer_load
+Xslicers outp outn clk_dp clk_dn clk_ep clk_en vdd 0 ctle_slicer_load_held
 
 .control
 set wr_singlescale

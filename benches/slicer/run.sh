@@ -42,6 +42,9 @@ deck=slicer_$bench.sp
 log=slicer_$bench.log
 {
   echo "* slicer $bench"
+  echo "* the retime_ff on q holds its master on its load while its clock is high, so every node"
+  echo "* gets a shunt for the operating point"
+  echo ".option rshunt=1e10"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   edits=(-e "1d" -e "s|^\.include stimulus.inc|.include $here/stimulus.inc|" -e "s|^\.param vcm=[^ ]*|.param vcm=$vcm|")
