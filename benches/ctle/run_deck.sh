@@ -20,8 +20,10 @@ cd "$SIGNOFF_DIR"
     echo ".end"
 } > "$name.cir"
 
+# ngspice's notes go to stderr, which would otherwise break into the table lines
 TIMEFORMAT=%U
-if ! { time ngspice -b "$name.cir" > "$name.log" 2>&1; } 2> cpu.txt || grep -qE "^Error|aborted" "$name.log"; then
+if ! { time ngspice -b "$name.cir" > "$name.log" 2> "$name.err"; } 2> cpu.txt ||
+    grep -qE "^Error|aborted" "$name.log" "$name.err"; then
     echo "run_deck: $name failed, see $SIGNOFF_DIR/$name.log" >&2
     exit 1
 fi

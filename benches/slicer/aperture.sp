@@ -55,8 +55,14 @@ foreach polarity 1 -1
   end
   let pin_ps = 1e12*(pin_cross - edge)
   let source_ps = 1e12*(instant - edge)
-  echo figure aperture_pin_ps_$polarity $&pin_ps
-  echo figure aperture_source_ps_$polarity $&source_ps
+  * polarity 1 takes inp from above inn to below it, a falling line
+  if $polarity gt 0
+    echo figure aperture_pin_fall_ps $&pin_ps
+    echo figure aperture_source_fall_ps $&source_ps
+  else
+    echo figure aperture_pin_rise_ps $&pin_ps
+    echo figure aperture_source_rise_ps $&source_ps
+  end
   destroy all
 end
 echo done

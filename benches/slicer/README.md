@@ -21,7 +21,11 @@ The ladders and their drivers draw about 13 µA of static current. The trim inpu
 
 ## Benches
 
-Every bench drives `clk` from a 12 ps pulse through 100 Ω and the line from ideal sources through 500 Ω with 8 fF of wire on each leg. `q` is loaded with 0.5 fF of flip-flop input and 4 fF of wire, and `qb` with 4 fF of wire. `run.sh BENCH CORNER [WSCALE] [VCM]` writes the deck into the current folder with the corner header, runs ngspice and prints the figures. Outside signoff the folder needs a `.spiceinit` that loads the BSIM-CMG OSDI and sets one thread.
+Every bench drives `clk` from a 12 ps pulse through 100 Ω and the line from ideal sources through 500 Ω with 8 fF of wire on each leg. `q` drives the lane's next stage, a retime_ff clocked by the complement of the bench clock through 100 Ω (fed from its own supply, so that the supply bench measures the slicer alone), and 4 fF of wire. `qb` carries 4 fF of wire. Every wire load follows `wscale`.
+
+The line common mode is the CTLE output common mode at the corner. `run.sh` first finds the operating point of `rx_frontend` with the line idle, its outputs loaded by their 8 fF wires, and sets the deck's `vcm` to the mean of the two outputs (0.516 V at ss_0p665v_125c, 0.530 V at ss_0p665v_m40c, 0.543 V at typical and 0.567 V at ff_0p735v_m40c). Every node carries a 10 GΩ shunt, which the retime_ff on q needs for an operating point at the cold slow corner.
+
+`run.sh BENCH` is the command of the benches `slicer_resolution`, `slicer_trim`, `slicer_aperture` and `slicer_supply` in `benches.toml`, which `signoff sim` runs at one corner (`make slicer-trim CORNER=... WSCALE=...` and the like). It writes the deck with the corner header and the cells, runs ngspice, and prints the figures as `name = value`. It fails when ngspice fails, when the deck stops before its closing `done`, or when a bench reports a missing decision or a transient that stopped early. `SLICER_TRIM_CODES` replaces the trim bench's list of codes for a quicker run.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -34,35 +38,54 @@ The trim search runs inside one ngspice process with `alterparam` and `reset`. E
 
 ## Results
 
-Every figure below is from the schematic at `wscale` 1.0, with trim code +0 except in the trim bench. Each ngspice run used one thread.
+Every figure below is from the schematic with trim code +0 except in the trim bench, and with the line at the CTLE output common mode of its corner (0.543, 0.516, 0.530 and 0.567 V in the order of the table). Each figure comes from one `signoff sim` run of the bench at one corner and wire load, into `build/sim/frontend-slicer_<bench>-<corner>-w<wscale>/`. Each ngspice run used one thread.
 
-| Figure | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
-|---|---|---|---|---|
-| clock to q rising at 5 mV, common mode 0.55 V (ps) | 26.1 | 37.0 | 33.3 | 18.8 |
-| clock to q falling at 5 mV, common mode 0.55 V (ps) | 27.9 | 37.6 | 35.5 | 21.1 |
-| clock to q rising at 5 mV, common mode 0.62 V (ps) | 26.4 | 37.5 | 34.1 | 18.9 |
-| clock to q falling at 5 mV, common mode 0.62 V (ps) | 27.8 | 37.7 | 35.8 | 20.8 |
-| trim range, common mode 0.55 V (mV) | 152.1 | 129.2 | 121.8 | not run |
-| largest trim step, common mode 0.55 V (mV) | 5.21 | 4.39 | 4.07 | not run |
-| trim monotonic | yes | yes | yes | not run |
-| aperture delay at the pins, line rising (ps) | 3.5 | 4.1 | 4.3 | 2.6 |
-| aperture delay at the pins, line falling (ps) | 3.9 | 4.3 | 4.6 | 3.1 |
-| aperture delay at the source, line rising (ps) | −0.4 | −0.4 | −0.2 | −0.6 |
-| aperture delay at the source, line falling (ps) | 0.0 | −0.2 | 0.1 | −0.1 |
-| supply current, ±30 mV alternating at 8 GHz (µA) | 101.9 | not run | not run | not run |
-| clock pin load (fF) | 2.4 | not run | not run | not run |
+| Figure | wscale | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
+|---|---|---|---|---|---|
+| clock to q rising at 5 mV (ps) | 1 | 26.2 | 37.1 | 33.2 | 19.0 |
+| clock to q falling at 5 mV (ps) | 1 | 28.0 | 37.9 | 35.7 | 21.1 |
+| clock to q rising at 5 mV (ps) | 2 | 31.1 | 46.5 | 40.2 | 21.7 |
+| clock to q falling at 5 mV (ps) | 2 | 31.8 | 45.4 | 41.4 | 23.2 |
+| trim range (mV) | 1 | 156.5 | 148.7 | 133.5 | 171.1 |
+| largest trim step (mV) | 1 | 5.86 | 5.13 | 4.56 | 5.86 |
+| trim monotonic | 1 | yes | yes | yes | yes |
+| trim range, six codes (mV) | 2 | not run | 145.8 | 131.6 | not run |
+| largest trim step, six codes (mV) | 2 | not run | 4.88 | 4.39 | not run |
+| aperture delay at the pins, line falling (ps) | 1 | 3.46 | 4.40 | 4.47 | 2.49 |
+| aperture delay at the pins, line rising (ps) | 1 | 3.86 | 4.72 | 4.79 | 2.97 |
+| aperture delay at the pins, line falling (ps) | 2 | 3.65 | 4.24 | 4.47 | 2.68 |
+| aperture delay at the pins, line rising (ps) | 2 | 4.12 | 4.63 | 4.94 | 3.15 |
+| aperture delay at the source, line falling (ps) | 1 | -0.43 | -0.12 | -0.04 | -0.74 |
+| aperture delay at the source, line rising (ps) | 1 | -0.04 | 0.20 | 0.27 | -0.27 |
+| supply current, ±30 mV alternating at 8 GHz (µA) | 1 | 102.4 | 100.4 | 94.3 | 108.8 |
+| supply current, ±30 mV alternating at 8 GHz (µA) | 2 | 129.7 | 130.4 | 124.9 | 131.8 |
+| clock pin load (fF) | 1 | 2.45 | 2.15 | 2.08 | 2.90 |
 
-At common mode 0.62 V the input pair is stronger against the trim pair. At tt_0p70v_25c the trim then spans ±114.0 mV with a largest step of 3.91 mV, monotonic, in 532 s of CPU time. The trim was not run at 0.62 V at the other corners, where the range is expected to shrink by a similar ratio.
+The plan asks for a resolution time of at most 40 ps at the slow corners, a trim range of at least ±120 mV with a step of at most 4 mV, monotonic, and at most 0.15 mA. With single wires the resolution time is met at both slow corners. With doubled wires it is not: q takes 46.5 ps at ss_0p665v_125c and 41.4 ps at ss_0p665v_m40c, because q then drives 8 fF of wire and the retime_ff input. The supply current is met at every corner and wire load. The trim range is met and the trim is monotonic at every corner, and the step is not met at any corner (see below). The trim at doubled wires was run with six codes (-31, -1, -0, +0, +1, +31) at the slow corners only. The supply current with doubled wires includes the charge of the doubled output wires.
 
-The required limits are a resolution time of at most 40 ps at the slow corners, a trim range of at least ±120 mV with a step of at most 4 mV, and at most 0.15 mA at typical. The resolution time and the supply current are met. At common mode 0.55 V the range is met at tt and at both slow corners, and the step is not met. At 0.62 V the step is met at tt and the range is not. At typical the steps are 4.8 to 5.2 mV, and at ss_0p665v_125c the gap from code −1 to −0 is 4.4 mV. The trim was not run at the fast corner or with doubled wire loads.
+The aperture delay is the time from `clk` crossing half supply to the instant at which the line must cross zero for the decision to flip. At the pins it is 2.5 to 5 ps. The source figure includes the 500 Ω and the 8 fF (16 fF with doubled wires) of the bench, which delay the line by about 4 ps (7 ps), so in the lane the pin figure applies with the CTLE output at the slicer pins.
 
-The aperture delay is the time from `clk` crossing half supply to the instant at which the line must cross zero for the decision to flip. At the pins it is 3 to 5 ps. The source figure includes the 500 Ω and 8 fF of the bench, which delay the line by about 4 ps, so in the lane the pin figure applies with the CTLE output at the slicer pins.
-
-Note that the ladders show a small error at their major carries. Codes −0 and +0 sit ±0.7 mV (ss_0p665v_125c) and ±1.2 mV (ss_0p665v_m40c) from zero instead of half a step, and the step from 15 to 16 is about 3 mV. The transfer stays monotonic. The termination resistors have no driver in series while every leg has a 1-fin driver, which is the likely cause.
+Note that the ladders show an error at their major carries. Codes -0 and +0 sit ±1.2 mV from zero at typical instead of half a step, so the steps from -1 to -0 and from +0 to +1 are the largest at typical and at ff_0p735v_m40c (5.86 mV). At the slow corners the largest step is an average over four or three codes (-8 to -4, -4 to -1). The bisection resolves each flip point to 0.49 mV, so a step between adjacent codes is known to about 0.5 mV. The transfer stays monotonic.
 
 | Bench run | CPU time (s) |
 |---|---|
-| resolution, one corner and common mode | 6 to 8 |
-| supply | 9.4 |
-| aperture, one corner | 62 to 67 |
-| trim, one corner | 550 (tt), 569 (ss_0p665v_125c), 587 (ss_0p665v_m40c) |
+| resolution, one corner and wire load | 7 to 9 |
+| supply | 10 to 11 |
+| aperture, one corner | 51 to 88 |
+| trim, 22 codes, one corner | 496 (tt, ss_0p665v_125c) to 580 (ff_0p735v_m40c) |
+| trim, six codes | 185 |
+
+## Trim budget
+
+The trim has 31 steps each way, so a range of ±120 mV with no step above 4 mV needs an average step between 3.81 and 4.0 mV at the slow corners and no step above 4 mV anywhere. The trim gain must therefore stay within 5 % over the corners. The step is the ladder's step, which is a fraction of VDD (±5 %), times the transconductance ratio of the trim pair to the input pair. With the line at the CTLE output common mode the trim gates sit within 15 mV of the input pair's gates, and the range still spreads from 133.5 mV (ss_0p665v_m40c) to 171.1 mV (ff_0p735v_m40c), 28 %. At the old bench common mode of 0.55 V the range at typical was 152.1 mV with a largest step of 5.21 mV.
+
+The attempts below were screened with six codes (-31, -1, -0, +0, +1, +31), which give the range, the steps next to zero and the average step. Each row is one `signoff sim` run of the trim bench with the cell variant in place of `circuits/slicer.sp`.
+
+| Attempt | Range, tt (mV) | Step -1 to -0, tt (mV) | Range, ss_0p665v_m40c (mV) | Average step, tt and ss_0p665v_m40c (mV) | Result |
+|---|---|---|---|---|---|
+| design: 8-fin trim pair, ladder lifted to 0.78 VDD through 80 kΩ | 156.5 | 5.86 | 133.5 | 4.97, 4.24 | step missed |
+| trim pair of 6 fins | 116.0 | 3.91 | 99.9 | 3.68, 3.17 | step met at tt, range missed at ss_0p665v_m40c |
+| ladder lifted to 0.86 VDD through 40 kΩ, trim pair of 10 fins, so the trim pair runs at more overdrive than the input pair | 166.3 | 4.88 | 142.8 | 5.28, 4.53 | step missed, spread 1.16 against 1.17 |
+| ladder termination through an always-on 1-fin device like the leg drivers, against the error at the major carry | 156.5 | 5.86 | 133.5 | 4.97, 4.24 | no change within the bisection step |
+
+No variant narrowed the spread of the trim gain between typical and the cold slow corner below 16 %, against the 5 % that both limits need together, and the fast corner spreads further (171.1 mV). The design keeps the 8-fin trim pair, which meets the range at every corner and misses the step by 1.86 mV at typical. A trim whose gain tracks the input pair over corners (for example a ladder referred to a replica of the CTLE bias) or a range bit set from a corner detector would be needed, and neither was tried. The six-code screens for the first row agree with the 22-code runs above.
