@@ -12,10 +12,11 @@ Np3 y clk vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220
 Nn2 y x x2 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
 Nn3 x2 clk vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
 
-* output stage, q = not d after the rising edge, held while clk is low
+* Output stage, q = not d after the rising edge, held while clk is low. The clock device sits
+* next to q, so the precharge of y cannot share q's charge with the stack node.
 Np4 q y vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, light local load
-Nn4 q y x3 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Nn5 x3 clk vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn4 q clk x3 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn5 x3 y vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
 
 * local nets
 Cx1 x1 vss {0.15f*wscale*cscale}
@@ -27,42 +28,44 @@ Cq q vss {0.15f*wscale*cscale}
 .ends phase_mux16_flop
 
 * one select line: its synchroniser, its enables and its two first-level gates
-.subckt phase_mux16_line lob hib ph phb np nn vdd vss
+.subckt phase_mux16_line lo hi ph phb np nn vdd vss
 
-* first flop with the final decode gate in its input stage, x = lo and hi while phb is low
-Np11 x7 lob vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, samples a static select
-Np12 x8 hib x7 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Np13 x phb x8 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Nn11 x lob vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Nn12 x hib vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Np14 y phb vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ precharge has the whole low half
-Nn13 y x x9 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Nn14 x9 phb vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Np15 q1 y vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, light local load
-Nn15 q1 y x10 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Nn16 x10 phb vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+* first flop with the final decode gate in its input stage, x = lo nand hi while phb is low
+Np11 x7 lo vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, samples a static select
+Np12 x7 hi vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Np13 x phb x7 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn11 x lo x8 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn12 x8 hi vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Np14 y phb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ precharges the wider output stage
+Nn13 y x x9 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ q1b within a third of a period, see below
+Nn14 x9 phb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as n13
+Np15 q1b y vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ q1b drives two nands and the second flop
+Nn16 q1b phb x10 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ clock next to q1b, no charge sharing during precharge
+Nn15 x10 y vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as n16
 
-* two more flops on the rising edge of phb, so every output changes while ph is low
-xf2 q1 phb q2b vdd vss phase_mux16_flop
-xf3 q2b phb q3 vdd vss phase_mux16_flop
+* second flop on the rising edge of phb, so every output changes while ph is low
+xf2 q1b phb q2 vdd vss phase_mux16_flop
+Np1 q2b q2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, changes only on the off edge
+Nn1 q2b q2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
 
-* Enable = q2 or q3, on after two edges and off after three. A new line is therefore on a period
-* before the old one goes off, and the output is the or of two adjacent phases for that period.
-Np1 q3b q3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static between steps
-Nn1 q3b q3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Np2 en q2b vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, one gate load
-Np3 en q3b vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Nn2 en q2b x1 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Nn3 x1 q3b vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+* The enable is q1 or q2, on after one edge and off after two. A new line is therefore on a
+* period before the old one goes off, and the output is the or of two adjacent phases for that
+* period. The off edge passes both flops. A late on edge of a metastable first flop only widens the
+* merged pulse, because the old line stays on for the whole next period. The on edge passes the
+* first flop and this nand only, since it must arrive within half a period of phb at the slow corners.
+Np2 en q2b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ one gate load within half a period of phb
+Np3 en q1b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as p2
+Nn2 en q2b x1 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as p2
+Nn3 x1 q1b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as p2
 
 * The clkn gate passes phb, so its enable may change only while phb is low. A clocked nand,
 * transparent while ph is high, repeats the enable then and holds it through the high half of phb.
 * Its inputs move a flop delay after phb rises, when ph has already fallen and the gate is opaque.
 Np4 x2 phb vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ clock device away from the held node
-Np5 enl q2b x2 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, drives one gate
-Np6 enl q3b x2 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Np5 enl q2b x2 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, half a period to settle
+Np6 enl q1b x2 vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
 Nn4 enl q2b x3 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
-Nn5 x3 q3b x4 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
+Nn5 x3 q1b x4 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
 Nn6 x4 ph vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ clock device away from the held node
 
 * first level of the and-or trees, the phase on the device next to the output
@@ -82,10 +85,9 @@ Cx x vss {0.15f*wscale*cscale}
 Cy y vss {0.15f*wscale*cscale}
 Cx9 x9 vss {0.15f*wscale*cscale}
 Cx10 x10 vss {0.15f*wscale*cscale}
-Cq1 q1 vss {0.15f*wscale*cscale}
+Cq1b q1b vss {0.15f*wscale*cscale}
+Cq2 q2 vss {0.15f*wscale*cscale}
 Cq2b q2b vss {0.15f*wscale*cscale}
-Cq3 q3 vss {0.15f*wscale*cscale}
-Cq3b q3b vss {0.15f*wscale*cscale}
 Cen en vss {0.15f*wscale*cscale}
 Cx1 x1 vss {0.15f*wscale*cscale}
 Cx2 x2 vss {0.15f*wscale*cscale}
@@ -259,66 +261,66 @@ Cf f vss {0.15f*wscale*cscale}
 .subckt phase_mux16 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 s0 s1 s2 s3 clkp clkn vdd vss
 
 * select complements
-Np0 sb0 s0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nn0 sb0 s0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Np1 sb1 s1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nn1 sb1 s1 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Np2 sb2 s2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nn2 sb2 s2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Np3 sb3 s3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nn3 sb3 s3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+Np0 sb0 s0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ two predecode gates, sized with them
+Nn0 sb0 s0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ two predecode gates, sized with them
+Np1 sb1 s1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ two predecode gates, sized with them
+Nn1 sb1 s1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ two predecode gates, sized with them
+Np2 sb2 s2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ two predecode gates, sized with them
+Nn2 sb2 s2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ two predecode gates, sized with them
+Np3 sb3 s3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ two predecode gates, sized with them
+Nn3 sb3 s3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ two predecode gates, sized with them
 
-* predecode of s1 s0 and of s3 s2, active low
-Nplo0a lob0 sb1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nplo0b lob0 sb0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnlo0a lob0 sb1 lob0x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnlo0b lob0x sb0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nplo1a lob1 sb1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nplo1b lob1 s0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnlo1a lob1 sb1 lob1x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnlo1b lob1x s0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nplo2a lob2 s1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nplo2b lob2 sb0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnlo2a lob2 s1 lob2x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnlo2b lob2x sb0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nplo3a lob3 s1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nplo3b lob3 s0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnlo3a lob3 s1 lob3x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnlo3b lob3x s0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nphi0a hib0 sb3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nphi0b hib0 sb2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnhi0a hib0 sb3 hib0x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnhi0b hib0x sb2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nphi1a hib1 sb3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nphi1b hib1 s2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnhi1a hib1 sb3 hib1x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnhi1b hib1x s2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nphi2a hib2 s3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nphi2b hib2 sb2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnhi2a hib2 s3 hib2x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnhi2b hib2x sb2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nphi3a hib3 s3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nphi3b hib3 s2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnhi3a hib3 s3 hib3x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
-Nnhi3b hib3x s2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum, static
+* predecode of s1 s0 and of s3 s2, active high
+Nplo0a lo0x s1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ series pair, four decode inputs within a fifth of a period
+Nplo0b lo0 s0 lo0x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as the pair above
+Nnlo0a lo0 s1 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nnlo0b lo0 s0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nplo1a lo1x s1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ series pair, four decode inputs within a fifth of a period
+Nplo1b lo1 sb0 lo1x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as the pair above
+Nnlo1a lo1 s1 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nnlo1b lo1 sb0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nplo2a lo2x sb1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ series pair, four decode inputs within a fifth of a period
+Nplo2b lo2 s0 lo2x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as the pair above
+Nnlo2a lo2 sb1 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nnlo2b lo2 s0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nplo3a lo3x sb1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ series pair, four decode inputs within a fifth of a period
+Nplo3b lo3 sb0 lo3x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as the pair above
+Nnlo3a lo3 sb1 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nnlo3b lo3 sb0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nphi0a hi0x s3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ series pair, four decode inputs within a fifth of a period
+Nphi0b hi0 s2 hi0x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as the pair above
+Nnhi0a hi0 s3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nnhi0b hi0 s2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nphi1a hi1x s3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ series pair, four decode inputs within a fifth of a period
+Nphi1b hi1 sb2 hi1x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as the pair above
+Nnhi1a hi1 s3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nnhi1b hi1 sb2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nphi2a hi2x sb3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ series pair, four decode inputs within a fifth of a period
+Nphi2b hi2 s2 hi2x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as the pair above
+Nnhi2a hi2 sb3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nnhi2b hi2 s2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nphi3a hi3x sb3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ series pair, four decode inputs within a fifth of a period
+Nphi3b hi3 sb2 hi3x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as the pair above
+Nnhi3a hi3 sb3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
+Nnhi3b hi3 sb2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ single device pulls down
 
 * lines, line j decodes the gray code of j and gates ph(j) onto clkp and ph(j+8) onto clkn
-xline0 lob0 hib0 ph0 ph8 np0 nn0 vdd vss phase_mux16_line
-xline1 lob1 hib0 ph1 ph9 np1 nn1 vdd vss phase_mux16_line
-xline2 lob3 hib0 ph2 ph10 np2 nn2 vdd vss phase_mux16_line
-xline3 lob2 hib0 ph3 ph11 np3 nn3 vdd vss phase_mux16_line
-xline4 lob2 hib1 ph4 ph12 np4 nn4 vdd vss phase_mux16_line
-xline5 lob3 hib1 ph5 ph13 np5 nn5 vdd vss phase_mux16_line
-xline6 lob1 hib1 ph6 ph14 np6 nn6 vdd vss phase_mux16_line
-xline7 lob0 hib1 ph7 ph15 np7 nn7 vdd vss phase_mux16_line
-xline8 lob0 hib3 ph8 ph0 np8 nn8 vdd vss phase_mux16_line
-xline9 lob1 hib3 ph9 ph1 np9 nn9 vdd vss phase_mux16_line
-xline10 lob3 hib3 ph10 ph2 np10 nn10 vdd vss phase_mux16_line
-xline11 lob2 hib3 ph11 ph3 np11 nn11 vdd vss phase_mux16_line
-xline12 lob2 hib2 ph12 ph4 np12 nn12 vdd vss phase_mux16_line
-xline13 lob3 hib2 ph13 ph5 np13 nn13 vdd vss phase_mux16_line
-xline14 lob1 hib2 ph14 ph6 np14 nn14 vdd vss phase_mux16_line
-xline15 lob0 hib2 ph15 ph7 np15 nn15 vdd vss phase_mux16_line
+xline0 lo0 hi0 ph0 ph8 np0 nn0 vdd vss phase_mux16_line
+xline1 lo1 hi0 ph1 ph9 np1 nn1 vdd vss phase_mux16_line
+xline2 lo3 hi0 ph2 ph10 np2 nn2 vdd vss phase_mux16_line
+xline3 lo2 hi0 ph3 ph11 np3 nn3 vdd vss phase_mux16_line
+xline4 lo2 hi1 ph4 ph12 np4 nn4 vdd vss phase_mux16_line
+xline5 lo3 hi1 ph5 ph13 np5 nn5 vdd vss phase_mux16_line
+xline6 lo1 hi1 ph6 ph14 np6 nn6 vdd vss phase_mux16_line
+xline7 lo0 hi1 ph7 ph15 np7 nn7 vdd vss phase_mux16_line
+xline8 lo0 hi3 ph8 ph0 np8 nn8 vdd vss phase_mux16_line
+xline9 lo1 hi3 ph9 ph1 np9 nn9 vdd vss phase_mux16_line
+xline10 lo3 hi3 ph10 ph2 np10 nn10 vdd vss phase_mux16_line
+xline11 lo2 hi3 ph11 ph3 np11 nn11 vdd vss phase_mux16_line
+xline12 lo2 hi2 ph12 ph4 np12 nn12 vdd vss phase_mux16_line
+xline13 lo3 hi2 ph13 ph5 np13 nn13 vdd vss phase_mux16_line
+xline14 lo1 hi2 ph14 ph6 np14 nn14 vdd vss phase_mux16_line
+xline15 lo0 hi2 ph15 ph7 np15 nn15 vdd vss phase_mux16_line
 
 * Each series stack of the trees is split into two halves with the inputs in opposite order, so
 * every line sees the same delay and every step is one phase.
@@ -326,22 +328,22 @@ xtreep np0 np1 np2 np3 np4 np5 np6 np7 np8 np9 np10 np11 np12 np13 np14 np15 clk
 xtreen nn0 nn1 nn2 nn3 nn4 nn5 nn6 nn7 nn8 nn9 nn10 nn11 nn12 nn13 nn14 nn15 clkn vdd vss phase_mux16_tree
 
 * local nets
-Clob0 lob0 vss {0.15f*wscale*cscale}
-Clob0x lob0x vss {0.15f*wscale*cscale}
-Clob1 lob1 vss {0.15f*wscale*cscale}
-Clob1x lob1x vss {0.15f*wscale*cscale}
-Clob2 lob2 vss {0.15f*wscale*cscale}
-Clob2x lob2x vss {0.15f*wscale*cscale}
-Clob3 lob3 vss {0.15f*wscale*cscale}
-Clob3x lob3x vss {0.15f*wscale*cscale}
-Chib0 hib0 vss {0.15f*wscale*cscale}
-Chib0x hib0x vss {0.15f*wscale*cscale}
-Chib1 hib1 vss {0.15f*wscale*cscale}
-Chib1x hib1x vss {0.15f*wscale*cscale}
-Chib2 hib2 vss {0.15f*wscale*cscale}
-Chib2x hib2x vss {0.15f*wscale*cscale}
-Chib3 hib3 vss {0.15f*wscale*cscale}
-Chib3x hib3x vss {0.15f*wscale*cscale}
+Clo0 lo0 vss {0.15f*wscale*cscale}
+Clo0x lo0x vss {0.15f*wscale*cscale}
+Clo1 lo1 vss {0.15f*wscale*cscale}
+Clo1x lo1x vss {0.15f*wscale*cscale}
+Clo2 lo2 vss {0.15f*wscale*cscale}
+Clo2x lo2x vss {0.15f*wscale*cscale}
+Clo3 lo3 vss {0.15f*wscale*cscale}
+Clo3x lo3x vss {0.15f*wscale*cscale}
+Chi0 hi0 vss {0.15f*wscale*cscale}
+Chi0x hi0x vss {0.15f*wscale*cscale}
+Chi1 hi1 vss {0.15f*wscale*cscale}
+Chi1x hi1x vss {0.15f*wscale*cscale}
+Chi2 hi2 vss {0.15f*wscale*cscale}
+Chi2x hi2x vss {0.15f*wscale*cscale}
+Chi3 hi3 vss {0.15f*wscale*cscale}
+Chi3x hi3x vss {0.15f*wscale*cscale}
 Cnp0 np0 vss {0.15f*wscale*cscale}
 Cnn0 nn0 vss {0.15f*wscale*cscale}
 Cnp1 np1 vss {0.15f*wscale*cscale}
