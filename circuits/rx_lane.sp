@@ -51,22 +51,36 @@ Cw_e0_b e0_b vss {4f*wscale*cscale}
 Cw_e1 e1 vss {4f*wscale*cscale}
 Cw_e1_b e1_b vss {4f*wscale*cscale}
 
-* retiming rank onto clk_dn; d1 already changes there
-xretime_d0 d0 clk_dn d0_r vdd vss retime_ff
-xretime_e0a e0 clk_dp e0_a vdd vss retime_ff
-xretime_e0b e0_a clk_dn e0_r vdd vss retime_ff
-xretime_e1 e1 clk_dn e1_r vdd vss retime_ff
+* The retimers and the divider take the data clocks through a buffer of their own, and the edge
+* clocks carry an identical buffer with nothing behind it. All four mux outputs then drive one
+* slicer, one buffer input and 6 fF, so data and edge stay half a UI apart.
+xclkbuf_data clk_dp clk_dn clk_rp clk_rn vdd vss clock_buffer
+xclkbuf_edge clk_ep clk_en clk_spare_p clk_spare_n vdd vss clock_buffer
+
+* Retiming rank onto the buffered clk_dn. d1 already changes after clk_dn, but the divided clocks
+* come through the buffer, so d1 passes a latch, transparent while the buffered clk_dn is high,
+* that holds it back to that buffer's delay; the latch takes d1_b because it inverts.
+xretime_d0 d0 clk_rn d0_r vdd vss retime_ff
+xretime_d1 d1_b clk_rn d1_r vdd vss retime_latch
+xretime_e0a e0 clk_rp e0_a vdd vss retime_ff
+xretime_e0b e0_a clk_rn e0_r vdd vss retime_ff
+xretime_e1 e1 clk_rn e1_r vdd vss retime_ff
+Cw_d0_r d0_r vss {4f*wscale*cscale}
+Cw_d1_r d1_r vss {4f*wscale*cscale}
+Cw_e0_a e0_a vss {4f*wscale*cscale}
+Cw_e0_r e0_r vss {4f*wscale*cscale}
+Cw_e1_r e1_r vss {4f*wscale*cscale}
 
 * divider and demuxes
-xdiv clk_dp clk_dn c4p c4n c2p c2n vdd vss clkdiv4
-Cw_clkdiv_p clk_dp vss {8f*wscale*cscale}
-Cw_clkdiv_n clk_dn vss {8f*wscale*cscale}
+xdiv clk_rp clk_rn c4p c4n c2p c2n vdd vss clkdiv4
+Cw_clkdiv_p clk_rp vss {8f*wscale*cscale}
+Cw_clkdiv_n clk_rn vss {8f*wscale*cscale}
 Cw_c4p c4p vss {8f*wscale*cscale}
 Cw_c4n c4n vss {8f*wscale*cscale}
 Cw_c2p c2p vss {8f*wscale*cscale}
 Cw_c2n c2n vss {8f*wscale*cscale}
 xdemux_0 d0_r c4p c4n c2p c2n din0 din1 din2 din3 vdd vss demux14
-xdemux_1 d1 c4p c4n c2p c2n din4 din5 din6 din7 vdd vss demux14
+xdemux_1 d1_r c4p c4n c2p c2n din4 din5 din6 din7 vdd vss demux14
 xdemux_2 e0_r c4p c4n c2p c2n din8 din9 din10 din11 vdd vss demux14
 xdemux_3 e1_r c4p c4n c2p c2n din12 din13 din14 din15 vdd vss demux14
 
