@@ -19,6 +19,8 @@ struct Options {
     double settle = 500e-12;
     double start = 0;
     double short_pulse = 40e-12;
+    // earliest time after a select change at which the output can move
+    double reach = 125e-12;
 };
 
 struct Result {
@@ -32,6 +34,9 @@ struct Result {
     double duty_worst = 50;
     double period_min = 0;
     double period_max = 0;
+    // largest deviation of the settled edge four codes on from a quarter period, the spacing that
+    // an edge mux four codes after the data mux would give
+    double quarter_error = 0;
 };
 
 inline double fold(double delta, double period) {
@@ -113,13 +118,13 @@ inline Result scan(const edesel::WaveTable& table, const Options& options) {
         if (time.back() - last_rise > 1.5 * period) ++result.missing_pulses;
     }
 
-    // settled clkp rising edge of every segment, up to one period past its end, since no step
-    // reaches the output sooner
+    // settled clkp rising edge of every segment, up to the reach past its end, since no step
+    // moves the output sooner
     std::vector<double> positions;
     std::vector<int> codes;
     for (const auto& part : parts) {
         double from = part.begin + options.settle;
-        double to = std::min(part.end + period, time.back());
+        double to = std::min(part.end + options.reach, time.back());
         std::vector<double> settled;
         for (const auto& edge : clkp)
             if (edge.rising && edge.time >= from && edge.time < to) settled.push_back(edge.time);
@@ -161,6 +166,14 @@ inline Result scan(const edesel::WaveTable& table, const Options& options) {
         ++result.steps;
     }
     if (result.steps == 0) throw std::runtime_error("the select never changes code");
+
+    // every code against the code four on, each settled segment against every one of that code
+    for (size_t i = 0; i < positions.size(); ++i)
+        for (size_t j = 0; j < positions.size(); ++j) {
+            if (codes[j] != (codes[i] + 4) % 16) continue;
+            double error = fold(positions[j] - positions[i] - period / 4, period);
+            if (std::fabs(error) > std::fabs(result.quarter_error)) result.quarter_error = error;
+        }
     return result;
 }
 
@@ -171,7 +184,7 @@ int main(int argc, char** argv) {
     auto usage = [] {
         std::fprintf(stderr,
                      "usage: clock_scan FILE --threshold V [--period-ps 125] [--settle-ps 500] [--start-ps 0] "
-                     "[--short-ps 40]\n");
+                     "[--short-ps 40] [--reach-ps 125]\n");
         return 2;
     };
     if (argc < 2) return usage();
@@ -195,11 +208,13 @@ int main(int argc, char** argv) {
             options.start = value * 1e-12;
         } else if (flag == "--short-ps") {
             options.short_pulse = value * 1e-12;
+        } else if (flag == "--reach-ps") {
+            options.reach = value * 1e-12;
         } else {
             return usage();
         }
     }
-    if (!have_threshold || !(options.period > 0)) return usage();
+    if (!have_threshold || !(options.period > 0) || !(options.reach > 0)) return usage();
 
     try {
         auto result = clock_scan::scan(edesel::read_wrdata(path), options);
@@ -214,6 +229,7 @@ int main(int argc, char** argv) {
         std::printf("duty_pct_worst = %.2f\n", result.duty_worst);
         std::printf("period_min_ps = %.3f\n", result.period_min * 1e12);
         std::printf("period_max_ps = %.3f\n", result.period_max * 1e12);
+        std::printf("quarter_error_ps = %.3f\n", result.quarter_error * 1e12);
     } catch (const std::exception& e) {
         std::fprintf(stderr, "clock_scan: %s\n", e.what());
         return 1;

@@ -25,13 +25,13 @@ struct Run {
     double stop;
 };
 
-// codes as the bench steps them, with a clock that follows each select change 200 ps later
-Run stepping(const std::vector<double>& position) {
+// codes as the bench steps them, with a clock that follows each select change delay later
+Run stepping(const std::vector<double>& position, double delay = 200 * ps) {
     Run run;
     for (int k = 0; k <= 15; ++k) run.codes.push_back(k);
     run.codes.push_back(0);
     for (int k = 15; k >= 0; --k) run.codes.push_back(k);
-    const double first = 611 * ps, dwell = 523 * ps, delay = 200 * ps;
+    const double first = 611 * ps, dwell = 523 * ps;
     for (size_t i = 1; i < run.codes.size(); ++i) run.changes.push_back(first + (i - 1) * dwell);
     run.stop = run.changes.back() + 700 * ps;
 
@@ -116,6 +116,33 @@ CHECK_CASE(clean_wrap_steps_by_one_phase) {
     check::near(result.duty_worst, 50, 0.1, "duty");
     check::near(result.period_min / ps, 125 - 7.8125, 0.05, "shortest period");
     check::near(result.period_max / ps, 125 + 7.8125, 0.05, "longest period");
+}
+
+CHECK_CASE(fast_step_within_the_reach) {
+    // the clock moves 90 ps after each select change; a reach of 80 ps keeps the next code's edges
+    // out of the settled window, and the default of one period lets them in
+    auto o = options();
+    o.reach = 80 * ps;
+    auto result = clock_scan::scan(table(stepping(ideal_positions(), 90 * ps)), o);
+    check::near(result.max_step / ps, 7.8125, 0.05, "max step, reach 80 ps");
+    check::near(result.settle_spread / ps, 0, 0.05, "settle spread, reach 80 ps");
+    auto late = clock_scan::scan(table(stepping(ideal_positions(), 90 * ps)), options());
+    check::expect(late.settle_spread > 5 * ps, "spread with the default reach, got " +
+                                                   std::to_string(late.settle_spread / ps) + " ps");
+}
+
+CHECK_CASE(quarter_error_in_both_orders) {
+    // one code off by 2 ps and another by 3.5 ps, the larger later in the sweep and then earlier;
+    // each moved code is off against the code four before it and the code four after it
+    for (int order = 0; order < 2; ++order) {
+        auto position = ideal_positions();
+        position[6] += (order ? 3.5 : 2) * ps;
+        position[9] -= (order ? 2 : 3.5) * ps;
+        auto result = clock_scan::scan(table(stepping(position)), options());
+        check::near(std::fabs(result.quarter_error) / ps, 3.5, 0.05, "quarter error, order " + std::to_string(order));
+    }
+    auto ideal = clock_scan::scan(table(stepping(ideal_positions())), options());
+    check::near(ideal.quarter_error / ps, 0, 0.05, "quarter error of ideal steps");
 }
 
 CHECK_CASE(largest_step_later_in_the_sweep) {
