@@ -1,10 +1,15 @@
 #!/bin/bash
 # the whole transistor lane on the codes in the environment: boost, data_code, edge_code, trims
-# (four 6-bit codes, d0 d1 e0 e1), pad_start, settle and stop; runs in the current folder
+# (four 6-bit codes, d0 d1 e0 e1), pad_start, settle and stop; runs in the current folder and
+# writes lane_din.txt, lane_ctle.txt, lane_clocks.txt and lane_supply.txt
 set -euo pipefail
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 : "${root:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${pad_start:?}" "${settle:?}" "${stop:?}"
 source "$root/benches/lane/lib.sh"
+
+# power of the bench phase sources, each behind its own resistor, into the lane's phase inputs
+phase_ohms=100
+phase_power_terms=$(for k in $(seq 0 15); do printf 'v(xphases.src%d)*(v(xphases.src%d)-v(ph%d))\n' "$k" "$k" "$k"; done | paste -sd+)
 
 # whole lane, started from the pad level of the front end's operating point, because the
 # dividers and dynamic flops give the lane no operating point of its own and the board's
@@ -17,7 +22,7 @@ source "$root/benches/lane/lib.sh"
     echo "Vdd vdd 0 {vdd}"
     echo "xfar farp farn far_end"
     echo "xchannel farp farn padp padn board_channel"
-    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16"
+    echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16 ohms=$phase_ohms"
     code_sources sd "$(gray "$data_code")" 4
     code_sources se "$(gray "$edge_code")" 4
     code_sources b "$boost" 3
@@ -38,9 +43,14 @@ rusage all
 meas tran supply_current avg i(vdd) from=$settle to=$stop
 meas tran pad_p avg v(padp) from=$settle to=$stop
 meas tran pad_n avg v(padn) from=$settle to=$stop
-print supply_current pad_p pad_n
+let phase_source_power = ($phase_power_terms)/$phase_ohms
+meas tran phase_power avg phase_source_power from=$settle to=$stop
+print supply_current pad_p pad_n phase_power
 wrdata lane_din.txt v(c2p) $(printf 'v(din%d) ' $(seq 0 15))
 wrdata lane_ctle.txt v(xlane.ctlep) v(xlane.ctlen)
+let clk_ep = v(xlane.clk_ep)
+let clk_en = v(xlane.clk_en)
+wrdata lane_clocks.txt v(clk_dp) v(clk_dn) clk_ep clk_en
 $(reached_time)
 .endc
 .end
@@ -48,3 +58,17 @@ EOF
 } > lane.sp
 run_spice lane.sp "$stop"
 
+
+# supply and phase-source figures over the compared window; the phase sources are outside the
+# receiver's energy and are shown apart
+supply_current=$(figure supply_current lane.log)
+phase_power=$(figure phase_power lane.log)
+pad_p=$(figure pad_p lane.log)
+pad_n=$(figure pad_n lane.log)
+awk -v i="$supply_current" -v p="$phase_power" -v v="$SIGNOFF_VDD" -v ui=62.5e-12 -v a="$pad_p" -v b="$pad_n" 'BEGIN {
+    printf "supply_current_a = %.6e\n", -i
+    printf "energy_pj_per_bit = %.4f\n", -i * v * ui * 1e12
+    printf "phase_power_w = %.6e\n", p
+    printf "phase_energy_pj_per_bit = %.4f\n", p * ui * 1e12
+    printf "pad_cm_v = %.4f\n", (a + b) / 2
+}' > lane_supply.txt

@@ -6,7 +6,7 @@ set -euo pipefail
 root=$(pwd)
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 bin=$root/build/bin
-for tool in prbs_pwl lane_compare eye_scan; do
+for tool in prbs_pwl lane_compare eye_scan lane_clocks; do
     [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing; run make first" >&2; exit 2; }
 done
 cd "$SIGNOFF_DIR"
@@ -138,6 +138,8 @@ fi
 awk '/^eye_height_mv/ {print "ctle_eye_height_mv = " $3} /^eye_width_ui/ {print "ctle_eye_width_ui = " $3}' lane_eye.txt
 # energy: the lane's own supply only, over the compared window
 awk -v i="$supply_current" -v v="$SIGNOFF_VDD" -v ui="$ui" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", -i * v * ui * 1e12 }'
+grep -E '^phase_energy_pj_per_bit = ' lane_supply.txt || { echo "lane: no phase energy in lane_supply.txt" >&2; exit 1; }
+"$bin/lane_clocks" lane_clocks.txt --threshold "$half_vdd" --start "$settle" || { echo "lane: clock measurement failed" >&2; exit 1; }
 # pad common mode, set by the termination behind the board's coupling capacitors
 awk '/^pad_p/ {p = $3} /^pad_n/ {n = $3} END { if (p == "" || n == "") exit 1; printf "pad_cm_v = %.4f\n", (p + n) / 2 }' lane.log \
     || { echo "lane: no pad levels in lane.log" >&2; exit 1; }
