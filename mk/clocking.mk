@@ -1,16 +1,18 @@
-clocking_corners := tt_0p70v_25c ss_0p665v_125c ss_0p665v_m40c ff_0p735v_m40c
-clocking_rundir  ?= build/clocking
+# retime_ff, clkdiv4 and demux14 benches through signoff sim on their own configuration, which
+# takes the corners from the locked limits; CI does not run them
+clocking_sim = signoff sim benches/demux/benches.toml -j 1
 
-.PHONY: clocking-benches
+.PHONY: clocking-benches retime-bench demux-bench
+
+# both decks at every corner and both wire loads
 clocking-benches:
-	@mkdir -p $(clocking_rundir)
-	@status=0; \
-	for deck in retime_ff demux; do \
-	  for corner in $(clocking_corners); do \
-	    for w in 1.0 2.0; do \
-	      echo "== $$deck $$corner wscale $$w"; \
-	      benches/demux/run.sh benches/demux/$$deck.sp $$corner $$w $(abspath $(clocking_rundir)) || status=1; \
-	    done; \
-	  done; \
-	done; \
-	exit $$status
+	$(clocking_sim) retime_ff demux --at wscale=1.0,2.0 --out build/sim/clocking
+
+retime-bench:
+	$(clocking_sim) retime_ff --corner $(CORNER) $(if $(WSCALE),--at wscale=$(WSCALE)) --out build/sim/retime_ff
+
+demux-bench:
+	$(clocking_sim) demux --corner $(CORNER) $(if $(WSCALE),--at wscale=$(WSCALE)) --out build/sim/demux
+
+# the lane_clocks test compiles the tool's source into itself
+build/tests/test_lane_clocks: measure/lane_clocks.cpp

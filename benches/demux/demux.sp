@@ -1,10 +1,5 @@
 clkdiv4 and demux14 with a PRBS-7 stream
 
-* the corner header from benches/header.sh follows the title line
-
-.include ../../circuits/clkdiv4.sp
-.include ../../circuits/demux14.sp
-
 .param period=125p
 .param edge=10p
 .param clock_start=100p
@@ -27,7 +22,7 @@ Cwire_clkp clkp 0 {8f*wscale*cscale}
 Cwire_clkn clkn 0 {8f*wscale*cscale}
 
 * data after the retiming rank, changing launch after clkn rises
-.include ../../benches/demux/prbs7_stream.inc
+.include $ROOT/benches/demux/prbs7_stream.inc
 Rdata0 data_src d0 100
 Rdata1 data_src d1 100
 Rdata2 data_src d2 100

@@ -1,9 +1,5 @@
 retime_ff clk-to-q, setup and hold
 
-* the corner header from benches/header.sh follows the title line
-
-.include ../../circuits/retime_ff.sp
-
 .param period=125p
 .param edge=10p
 .param first=250p

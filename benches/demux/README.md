@@ -13,9 +13,9 @@ The three cells of the lane's clocking are built from one flip-flop style, a mas
 | Cell | Port | Direction | Function |
 |---|---|---|---|
 | retime_ff | d | in | data, full CMOS swing |
-| | clk | in | capture on the rising edge |
+| | clk | in | capture on the rising edge, from the lane's `clock_buffer` |
 | | q | out | drives one retime_ff or one demux14 input and 4 fF |
-| clkdiv4 | clkp, clkn | in | data clock, 8 GHz, complementary |
+| clkdiv4 | clkp, clkn | in | data clock through the lane's `clock_buffer`, 8 GHz, complementary |
 | | c4p, c4n | out | 4 GHz, toggling on clkp rising |
 | | c2p, c2n | out | 2 GHz, toggling on c4p rising |
 | demux14 | d | in | one bit a data-clock period, changing just after clk_dn rises |
@@ -34,7 +34,7 @@ A bit reaches a demux input a launch time after clk_dn rises. The launch time is
 
 `demux.sp` drives clkdiv4 from ideal 8 GHz clocks through 100 ohm with 10 ps edges and 8 fF of wire, and four demux14 cells from a PRBS-7 stream through 100 ohm and 4 fF each. Every output carries 20 fF, and c2p 20 fF more. At each c2p rising edge after 1.2 ns the bench reads q0 to q3 of the first demux and compares them with the bits that were on d at that demux's own c4 edges, found from the waveform, so the order within the group and the capture edge are both checked without any search. The long run is 16 ns. Three more runs of 2.5 ns start the divider with each rail pair swapped, and with both rails of the first stage low and both of the second high, a state outside normal operation. Eight further runs of 2.5 ns make the launch bisection. The simulation skips the operating point (`uic`) so that the `.ic` start state holds.
 
-`run.sh DECK CORNER [WSCALE] [RUNDIR]` puts the title line, the corner header and the deck together, runs ngspice, prints the figures and the CPU time, and fails unless the deck printed `done`, which it does only when every run reached its stop time and every check passed. `make clocking-benches` runs both decks at every corner and both wire loads.
+Both decks run through `signoff sim` on `benches.toml`, a configuration of this folder that takes the corners from the locked limits and lists the two decks as benches with their cells. Each deck prints `failures`, which counts runs that stopped short and checks that failed, and a row of that configuration holds it at 0. `make retime-bench` and `make demux-bench` run one deck at `CORNER` (both wire loads unless `WSCALE` picks one), and `make clocking-benches` runs both at every corner and both wire loads. The sign-off configuration does not list these benches, so CI does not run them.
 
 ## Results
 
