@@ -7,9 +7,12 @@ set -euo pipefail
 : "${root:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${pad_start:?}" "${settle:?}" "${stop:?}"
 source "$root/benches/lane/lib.sh"
 
-# power of the bench phase sources, each behind its own resistor, into the lane's phase inputs
+# Charge that the bench phase sources push into the lane's phase inputs. A smooth source behind a
+# resistor takes most of that charge back on the falling edge, so the energy of the phase inputs is
+# given as vdd times the charging current, which a phase driver on the lane's supply would draw.
 phase_ohms=100
-phase_power_terms=$(for k in $(seq 0 15); do printf 'v(xphases.src%d)*(v(xphases.src%d)-v(ph%d))\n' "$k" "$k" "$k"; done | paste -sd+)
+phase_charge_terms=$(for k in $(seq 0 15); do
+    printf '(v(xphases.src%d)-v(ph%d))+abs(v(xphases.src%d)-v(ph%d))\n' "$k" "$k" "$k" "$k"; done | paste -sd+)
 
 # whole lane, started from the pad level of the front end's operating point, because the
 # dividers and dynamic flops give the lane no operating point of its own and the board's
@@ -43,9 +46,9 @@ rusage all
 meas tran supply_current avg i(vdd) from=$settle to=$stop
 meas tran pad_p avg v(padp) from=$settle to=$stop
 meas tran pad_n avg v(padn) from=$settle to=$stop
-let phase_source_power = ($phase_power_terms)/$phase_ohms
-meas tran phase_power avg phase_source_power from=$settle to=$stop
-print supply_current pad_p pad_n phase_power
+let phase_charging = ($phase_charge_terms)/(2*$phase_ohms)
+meas tran phase_current avg phase_charging from=$settle to=$stop
+print supply_current pad_p pad_n phase_current
 wrdata lane_din.txt v(c2p) $(printf 'v(din%d) ' $(seq 0 15))
 wrdata lane_ctle.txt v(xlane.ctlep) v(xlane.ctlen)
 let clk_ep = v(xlane.clk_ep)
@@ -58,17 +61,16 @@ EOF
 } > lane.sp
 run_spice lane.sp "$stop"
 
-
 # supply and phase-source figures over the compared window; the phase sources are outside the
 # receiver's energy and are shown apart
 supply_current=$(figure supply_current lane.log)
-phase_power=$(figure phase_power lane.log)
+phase_current=$(figure phase_current lane.log)
 pad_p=$(figure pad_p lane.log)
 pad_n=$(figure pad_n lane.log)
-awk -v i="$supply_current" -v p="$phase_power" -v v="$SIGNOFF_VDD" -v ui=62.5e-12 -v a="$pad_p" -v b="$pad_n" 'BEGIN {
+awk -v i="$supply_current" -v p="$phase_current" -v v="$SIGNOFF_VDD" -v ui=62.5e-12 -v a="$pad_p" -v b="$pad_n" 'BEGIN {
     printf "supply_current_a = %.6e\n", -i
     printf "energy_pj_per_bit = %.4f\n", -i * v * ui * 1e12
-    printf "phase_power_w = %.6e\n", p
-    printf "phase_energy_pj_per_bit = %.4f\n", p * ui * 1e12
+    printf "phase_current_a = %.6e\n", p
+    printf "phase_energy_pj_per_bit = %.4f\n", p * v * ui * 1e12
     printf "pad_cm_v = %.4f\n", (a + b) / 2
 }' > lane_supply.txt

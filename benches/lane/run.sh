@@ -18,8 +18,8 @@ step_ps=7.8125
 # short sweep, edge code four steps later
 boost=${LANE_BOOST:-$(cat "$root/benches/lane/boost_code")}
 bits=${LANE_BITS:-160}
-settle=${LANE_SETTLE:-2.5e-9}
-stop=${LANE_STOP:-11.5e-9}
+settle=${LANE_SETTLE:-2e-9}
+stop=${LANE_STOP:-10.05e-9}
 sweep_stop=6e-9
 mux_stop=1.6e-9
 sweep_settle=1.5e-9
