@@ -26,7 +26,51 @@ The demux input (two masters of 2 + 2 fins) is smaller than a retime_ff input (8
 
 ## Timing in the lane
 
-A bit reaches a demux input a launch time after clk_dn rises. The launch time is the retime_ff clk-to-q for d0, e0 and e1, and the slicer decision time (20 to 40 ps) for d1. The demux captures it on the next c4 edge, which follows clkp rising by the c4 delay below. The testbench moves the launch time of the whole stream, keeps the bits expected at the nominal 25 ps launch, and finds the latest and the earliest launch that still give no error, by bisection to 6.25 ps. The setup margin is the latest passing launch less the latest lane launch (40 ps, or the slower retime_ff edge if that is later), and the hold margin is the earliest lane launch (the faster of the retime_ff clk-to-q edges, or 20 ps for d1, whichever is earlier) less the earliest passing launch. Both are lower bounds within the 6.25 ps step.
+The retimers, the d1 latch and clkdiv4 take the data clocks through the lane's `clock_buffer`, so
+the rank and the divider work on the buffered clk_rp and clk_rn, one buffer delay after the
+slicers' clocks. d1 needs no retiming, but its slicer changes after clk_dn and not after clk_rn,
+so `retime_latch`, transparent while clk_rn is high, holds it back until the buffered edge.
+Its output then changes a latch delay after clk_rn rises, or a latch delay after the slicer's
+decision where that is later. The latch inverts and takes d1_b.
+
+A bit reaches a demux input a launch time after clk_rn rises: the retime_ff clk-to-q for d0, e0
+and e1 and the latch delay for d1. The demux captures it on the next c4 edge, which follows
+clk_rp rising by the c4 delay below. The testbench moves the launch time of the whole stream,
+keeps the bits expected at the nominal 25 ps launch, and finds the latest and the earliest launch
+that still give no error, by bisection to 6.25 ps. The setup margin is the latest passing launch
+less the latest lane launch (40 ps, or the slower retime_ff edge if that is later), and the hold
+margin is the earliest lane launch (the faster of the retime_ff clk-to-q edges) less the earliest
+passing launch. Both are lower bounds within the 6.25 ps step. The bench drives the divider from
+ideal clocks, so these margins hold relative to clk_rn whatever the buffer delay.
+
+The buffer delay moves every retimer's capture later than its slicer's clock. d0's retimer
+samples 62.5 ps plus the buffer delay after clk_dp, so a d0 decision that takes 40 ps has that
+delay plus 22.5 ps less the retime_ff setup time before the edge. The edge retimers lose the
+same delay from their hold side: e1 and e0 are sampled 93.75 ps plus the buffer delay after
+their own clocks (clk_en and clk_ep), while the next decision of each slicer comes 125 ps after
+its clock plus its decision time.
+
+The buffer delays below come from a static run of `phase_mux16` at code 2 with the lane's data
+load (two slicers, the buffer, four retime_ff, the latch, clkdiv4 and their wire), trapezoidal
+rule, 2 ns. The setup margin of d0's retimer takes the slicer's worst clock to q at 5 mV from the
+slicer bench and the retime_ff setup from the table below, which was measured with 10 ps clock
+edges. The hold margin of the edge retimers takes a 20 ps decision, the fastest the plan allows
+for, the clk_rn delay for both, and the retime_ff hold.
+
+| Corner | wscale | clkp to clk_rp (ps) | clkn to clk_rn (ps) | d0 retimer setup margin (ps) | e0, e1 retimer hold margin (ps) |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | 17.5 | 18.2 | 38.2 | 36.6 |
+| tt_0p70v_25c | 2 | 22.7 | 23.6 | 41.7 | 30.7 |
+| ss_0p665v_125c | 1 | 25.1 | 26.2 | 31.1 | 29.3 |
+| ss_0p665v_125c | 2 | 33.8 | 34.6 | 36.2 | 20.4 |
+| ss_0p665v_m40c | 1 | 21.8 | 22.5 | 32.0 | 32.2 |
+| ss_0p665v_m40c | 2 | 29.5 | 30.2 | 37.0 | 24.0 |
+| ff_0p735v_m40c | 1 | 12.6 | 13.2 | 43.2 | 41.3 |
+| ff_0p735v_m40c | 2 | 15.6 | 16.2 | 45.2 | 37.8 |
+
+Before the buffer the same d0 retimer had 62.5 ps less a 37.7 ps decision less a 23.2 ps setup,
+1.6 ps, at ss_0p665v_125c with doubled wires. These margins are estimates from block figures; the
+lane runs at tt_0p70v_25c and ss_0p665v_125c with both wire loads recovered every bit.
 
 ## Testbenches
 
