@@ -63,8 +63,8 @@ show train.txt boost_code data_code edge_code trim_d0 trim_d1 trim_e0 trim_e1 lo
 ui=62.5e-12
 idle=32
 bits=${LANE_BITS:-160}
-settle=${LANE_SETTLE:-2.5e-9}
-stop=${LANE_STOP:-11.5e-9}
+settle=${LANE_SETTLE:-2e-9}
+stop=${LANE_STOP:-10.05e-9}
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 "$bin/prbs_pwl" --idle "$idle" --bits "$bits" --output far_end.inc
 pad_start=$(figure pad_start char/work/pulse.log)
