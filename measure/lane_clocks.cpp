@@ -34,6 +34,8 @@ struct Offset {
 
 struct Result {
     double period = 0;
+    double data_p_phase = 0;  // mean rising edge of each data clock within the period
+    double data_n_phase = 0;
     Offset spacing_p;
     Offset spacing_n;
     double spacing_worst = 0;
@@ -62,6 +64,16 @@ inline std::vector<double> rising_edges(const edesel::WaveTable& table, const st
                                      " ps at " + std::to_string(edges[i] * 1e9) + " ns, period is " +
                                      std::to_string(options.period * 1e12) + " ps");
     return edges;
+}
+
+// mean of the edges modulo the period, each taken within half a period of the first, so a
+// clock whose edges straddle a multiple of the period does not average to its middle
+inline double phase(const std::vector<double>& edges, double period) {
+    const double first = std::fmod(edges.front(), period);
+    double sum = 0;
+    for (double t : edges) sum += fold(std::fmod(t, period) - first, period);
+    const double mean = first + sum / edges.size();
+    return mean - period * std::floor(mean / period);
 }
 
 // later minus reference minus nominal, folded into plus or minus half a period
@@ -93,6 +105,8 @@ inline Result measure(const edesel::WaveTable& table, const Options& options) {
 
     Result result;
     result.period = (data_p.back() - data_p.front()) / (data_p.size() - 1);
+    result.data_p_phase = phase(data_p, options.period);
+    result.data_n_phase = phase(data_n, options.period);
 
     // edge clocks half a unit interval, a quarter period, after the data clocks
     result.spacing_p = offset(data_p, edge_p, options.period / 4, options.period);
@@ -168,6 +182,8 @@ int main(int argc, char** argv) {
                         1e12);
         std::printf("even_odd_skew_ps = %.3f\n", result.skew.mean * 1e12);
         std::printf("even_odd_skew_spread_ps = %.3f\n", (result.skew.high - result.skew.low) * 1e12);
+        std::printf("clk_dp_edge_ps = %.3f\n", result.data_p_phase * 1e12);
+        std::printf("clk_dn_edge_ps = %.3f\n", result.data_n_phase * 1e12);
         std::printf("clock_edges = %ld\n", std::min(result.spacing_p.pairs, result.spacing_n.pairs));
     } catch (const std::exception& error) {
         std::fprintf(stderr, "lane_clocks: %s\n", error.what());

@@ -16,14 +16,15 @@ struct Clock {
     std::string name;
     double first_rise;
     double high;  // 40 % duty, so a measurement on falling edges gives other figures
+    double cycle = period;
 };
 
 // trapezoids with 10 ps edges, rising at first_rise + k period
 double level(const Clock& clock, double t) {
-    double phase = std::fmod(t - clock.first_rise + 10 * period, period);
+    double phase = std::fmod(t - clock.first_rise + 10 * clock.cycle, clock.cycle);
     double up = std::clamp(phase / (10 * ps) + 0.5, 0.0, 1.0);
     double down = std::clamp((clock.high - phase) / (10 * ps) + 0.5, 0.0, 1.0);
-    double wrap = std::clamp((phase - period) / (10 * ps) + 0.5, 0.0, 1.0);
+    double wrap = std::clamp((phase - clock.cycle) / (10 * ps) + 0.5, 0.0, 1.0);
     return vdd * std::max(std::min(up, down), wrap);
 }
 
@@ -93,6 +94,34 @@ CHECK_CASE(known_spacing_and_skew_with_p_worse) {
     check::near(result.spacing_n.mean / ps, 2, 0.01, "spacing n");
     check::near(result.spacing_worst / ps, -3, 0.01, "worst spacing");
     check::near(result.skew.mean / ps, -1.5, 0.01, "skew");
+}
+
+CHECK_CASE(data_clock_edges_within_the_period) {
+    auto result = lane_clocks::measure(table(lane(1.5 * ps, 0, 0)), options());
+    check::near(result.data_p_phase / ps, 40, 0.01, "clk_dp edge");
+    check::near(result.data_n_phase / ps, 40 + 62.5 + 1.5, 0.01, "clk_dn edge");
+}
+
+CHECK_CASE(data_clock_edges_across_the_period_boundary) {
+    // clk_dp runs 0.1 ps a cycle slow from 123.5 ps, so its edges after the start lie from 123.9 ps
+    // through 125 ps into the next period; a plain mean of the folded edges would fall near 62 ps
+    auto clocks = lane(0, 0, 0);
+    for (auto& clock : clocks) clock.cycle = 125.1 * ps;
+    clocks[0].first_rise = 123.5 * ps;
+    clocks[1].first_rise = clocks[0].first_rise + clocks[0].cycle / 2;
+    clocks[2].first_rise = clocks[0].first_rise + clocks[0].cycle / 4;
+    clocks[3].first_rise = clocks[1].first_rise + clocks[0].cycle / 4;
+    double sum = 0;
+    int count = 0;
+    for (double t = clocks[0].first_rise; t < 3000 * ps; t += clocks[0].cycle)
+        if (t >= 500 * ps) {
+            sum += t - std::floor(t / period + 0.5) * period;  // signed offset from the nearest multiple
+            ++count;
+        }
+    const double expected = std::fmod(sum / count + period, period);
+    auto result = lane_clocks::measure(table(clocks), options());
+    check::expect(expected < 1 * ps || expected > 124 * ps, "the case must straddle the boundary");
+    check::near(result.data_p_phase / ps, expected / ps, 0.02, "clk_dp edge");
 }
 
 CHECK_CASE(edge_clock_ahead_of_its_data_clock) {
