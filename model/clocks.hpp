@@ -64,10 +64,10 @@ private:
     std::deque<Change> changes_;
 };
 
-// one output of a phase_mux16. Line j is enabled by the second or third of three flops on
-// ph(j+8), so its phase passes from the second synchroniser edge after a code change until the
-// third. Adjacent enabled pulses merge, and the merged edge is the earlier one. Every pulse is
-// taken to be high for half a period.
+// one output of a phase_mux16. Line j is enabled by either of two flops on ph(j+8), so its phase
+// passes from the first synchroniser edge after a code change until the second. Adjacent enabled
+// pulses merge, and the merged edge is the earlier one. Every pulse is taken to be high for half
+// a period.
 class MuxOutput {
 public:
     // rise_ps: the output's rising edge at each code, absolute time modulo the period
@@ -86,14 +86,14 @@ public:
     double next() {
         for (int tries = 0; tries < 64; ++tries) {
             // with no code change within the synchroniser's reach only the current line is on
-            if (codes_.last_change() < phase_time(position_) - 3 * clock_period_ps) {
+            if (codes_.last_change() < phase_time(position_) - 2 * clock_period_ps) {
                 const long skip = ((codes_.current() - (position_ & 15)) % 16 + 16) % 16;
                 position_ += skip;
             }
             const long u = position_++;
             const int line = static_cast<int>(u & 15);
             const double phase = phase_time(u);
-            if (codes_.at(phase - 1.5 * clock_period_ps) != line && codes_.at(phase - 2.5 * clock_period_ps) != line)
+            if (codes_.at(phase - 0.5 * clock_period_ps) != line && codes_.at(phase - 1.5 * clock_period_ps) != line)
                 continue;
             const double rise = phase + offset_ + delay_[line];
             const bool merged = rise < high_until_;

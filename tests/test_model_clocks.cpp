@@ -90,8 +90,8 @@ CHECK_CASE(steady_code) {
     }
 }
 
-// an up step: the new line is on from its second synchroniser edge, but the old phase is
-// earlier and holds the merged edge until the old line goes off at its third
+// an up step: the new line is on from its first synchroniser edge, but the old phase is
+// earlier and holds the merged edge until the old line goes off at its second
 CHECK_CASE(up_step_latency) {
     const Step step = run(3, 4, 1000);
     int moved = -1;
@@ -104,9 +104,9 @@ CHECK_CASE(up_step_latency) {
         }
     }
     check::expect(moved > 0, "the edge moved");
-    // line 3 is synchronised on ph11, which rises at 1065.9, 1190.9 and 1315.9 ps after the change,
-    // so phase 3 passes for the last time at 1253.4 ps and phase 4 alone rises at 1386.25 ps
-    check::near(step.data_p[moved], 1386.25 + 30, 1e-6, "first edge of phase 4 after line 3 goes off");
+    // line 3 is synchronised on ph11, which rises at 1065.9 and 1190.9 ps after the change, so
+    // phase 3 passes for the last time at 1128.4 ps and phase 4 alone rises at 1261.25 ps
+    check::near(step.data_p[moved], 1261.25 + 30, 1e-6, "first edge of phase 4 after line 3 goes off");
 }
 
 CHECK_CASE(down_step_latency) {
@@ -121,9 +121,9 @@ CHECK_CASE(down_step_latency) {
         }
     }
     check::expect(moved > 0, "the edge moved");
-    // line 3 turns on at the second ph11 edge after the change, 1190.9 ps, and phase 3 rises next
-    // at 1253.4 ps, merged with phase 4 which is still on
-    check::near(step.data_p[moved], 1253.4375 + 30, 1e-6, "first edge of phase 3 after line 3 goes on");
+    // line 3 turns on at the first ph11 edge after the change, 1065.9 ps, and phase 3 rises next
+    // at 1128.4 ps, merged with phase 4 which is still on
+    check::near(step.data_p[moved], 1128.4375 + 30, 1e-6, "first edge of phase 3 after line 3 goes on");
 }
 
 CHECK_CASE(wrap_is_an_ordinary_step) {

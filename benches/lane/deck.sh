@@ -4,7 +4,7 @@
 # writes lane_din.txt, lane_ctle.txt, lane_clocks.txt and lane_supply.txt
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
-: "${root:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${pad_start:?}" "${settle:?}" "${stop:?}"
+: "${root:?}" "${bin:?}" "${seed:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${pad_start:?}" "${settle:?}" "${stop:?}"
 source "$root/benches/lane/lib.sh"
 
 # Charge that the bench phase sources push into the lane's phase inputs. A smooth source behind a
@@ -41,6 +41,7 @@ phase_charge_terms=$(for k in $(seq 0 15); do
 .control
 set wr_singlescale
 set wr_vecnames
+* alters
 run
 rusage all
 meas tran supply_current avg i(vdd) from=$settle to=$stop
@@ -59,6 +60,13 @@ $(reached_time)
 .end
 EOF
 } > lane.sp
+
+# the lane's mismatch seed on every device, keyed on its path below the lane level, so the
+# characterisation decks give each block the same offsets
+"$bin/mismatch" --seed "$seed" --sigma-mv 10 --strip xlane. lane.sp > lane.alters \
+    || { echo "lane: mismatch could not read lane.sp" >&2; exit 1; }
+sed -i -e '/^\* alters$/r lane.alters' -e '/^\* alters$/d' lane.sp
+grep -q '^alter @n\.xlane\.' lane.sp || { echo "lane: no mismatch in lane.sp" >&2; exit 1; }
 run_spice lane.sp "$stop"
 
 # supply and phase-source figures over the compared window; the phase sources are outside the

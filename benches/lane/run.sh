@@ -71,8 +71,6 @@ pad_start=$(figure pad_start char/work/pulse.log)
 export boost data_code edge_code trims pad_start settle stop
 bash "$root/benches/lane/deck.sh"
 
-supply_current=$(figure supply_current lane.log)
-
 # too few bits (exit 1) still gives the other figures, and the error count is then left unprinted
 # so that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the
 # bench
@@ -130,13 +128,9 @@ awk -v m="$(figure model_sampling_margin_ps agree.txt)" -v l="$lane_margin" \
 run_into residual.txt bash "$root/benches/characterise/residual.sh" residual
 show residual.txt residual_mv residual_mv_d0 residual_mv_d1 residual_mv_e0 residual_mv_e1
 
-# energy: the lane's own supply over the compared window; the phase sources' share apart
-awk -v i="$supply_current" -v v="$SIGNOFF_VDD" -v ui="$ui" 'BEGIN { printf "energy_pj_per_bit = %.4f\n", -i * v * ui * 1e12 }'
-show lane_supply.txt phase_energy_pj_per_bit
-
-# pad common mode, set by the termination behind the board's coupling capacitors
-awk '/^pad_p/ {p = $3} /^pad_n/ {n = $3} END { if (p == "" || n == "") exit 1; printf "pad_cm_v = %.4f\n", (p + n) / 2 }' lane.log \
-    || { echo "lane: no pad levels in lane.log" >&2; exit 1; }
+# energy: the lane's own supply over the compared window; the phase sources' share apart, and the
+# pad common mode that the termination sets behind the board's coupling capacitors
+show lane_supply.txt energy_pj_per_bit phase_energy_pj_per_bit pad_cm_v
 
 # step limit of each ngspice run of the lane, smaller where a run had to be repeated, and the
 # lane's own analysis time

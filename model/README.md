@@ -35,14 +35,14 @@ phase (ph k crossing mid-swing at 105 ps + k x 7.8125 ps, as `benches/phases.sp`
 the delay of code k.
 
 Line j of a mux is enabled for the pulse of phase j that rises at t when the code presented to
-the mux at t - 187.5 ps or at t - 312.5 ps was j. These are the second and third rising edges of
-ph(j+8) before the pulse, since the enable is q2 or q3 of three flops on ph(j+8). The clkn side
+the mux at t - 62.5 ps or at t - 187.5 ps was j. These are the first and second rising edges of
+ph(j+8) before the pulse, since the enable is q1 or q2 of two flops on ph(j+8). The clkn side
 passes ph(j+8) with the enable of the ph(j) pulse before it. Enabled pulses of adjacent phases
 overlap and merge, and the merged rising edge is the earlier one. Therefore a step to a later
-code reaches the output at the third synchroniser edge after the code changes (the old line
-going off), and a step to an earlier code at the second (the new line coming on). Every pulse is
+code reaches the output at the second synchroniser edge after the code changes (the old line
+going off), and a step to an earlier code at the first (the new line coming on). Every pulse is
 taken to be high for half a period. The early merged edge that the phase-mux bench measures in
-the transistor tree (a period up to 15.5 ps short) is not modelled.
+the transistor tree is not modelled.
 
 For each data period the model takes one clk_dp edge, the next clk_dn edge, the first clk_ep edge
 after clk_dp and the first clk_en edge after clk_dn. The edge samples of a period go into the
