@@ -4,10 +4,10 @@ gray() { echo $(( $1 ^ ($1 >> 1) )); }
 level() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
 
 # ngspice can give up with "timestep too small" where the channel's T line meets a sharp kink,
-# at one step limit and not at another; such a run is repeated with a smaller limit, twice at most
+# at one step limit and not at another; such a run is repeated at 4, 3 and 2 ps until one goes through
 run_spice() {
     local deck=$1 stop_time=$2 log=${1%.sp}.log limit reached
-    for limit in 5p 3p 2p; do
+    for limit in 5p 4p 3p 2p; do
         sed -i "s/^\.tran [0-9.]*p /.tran $limit /" "$deck"
         if ngspice -b "$deck" > "$log" 2>&1; then
             reached=$(awk '/^reached_time/ {print $3}' "$log" | tail -n 1)

@@ -128,19 +128,25 @@ rusage all
 .end
 DECK
 
-# simulation
-status=0
-ngspice -b phase_mux.sp > phase_mux.log 2>&1 || status=$?
-if [ "$status" -ne 0 ]; then
-    echo "phase_mux: ngspice failed with status $status, see $SIGNOFF_DIR/phase_mux.log" >&2
-    exit 1
-fi
-
-# ngspice can stop early and still exit with 0
-if ! awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= (stop - 1) * 1e-12) }' phase_mux.txt; then
-    echo "phase_mux: the run stopped short of ${stop} ps, see $SIGNOFF_DIR/phase_mux.log" >&2
-    exit 1
-fi
+# Simulation. The trapezoidal rule can give up with "timestep too small" on a phase net at one
+# step limit and not at another (at ff_0p735v_m40c with single wires); such a run is repeated at
+# 4, 3 and 2 ps until one goes through, and any other failure stops the bench.
+reruns=0
+for limit in 5p 4p 3p 2p; do
+    sed -i "s/^\.tran [0-9.]*p /.tran $limit /" phase_mux.sp
+    status=0
+    ngspice -b phase_mux.sp > phase_mux.log 2>&1 || status=$?
+    # ngspice can stop early and still exit with 0
+    if [ "$status" -eq 0 ] && awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= (stop - 1) * 1e-12) }' phase_mux.txt; then
+        break
+    fi
+    if ! grep -q "Timestep too small" phase_mux.log || [ "$limit" = 2p ]; then
+        echo "phase_mux: ngspice failed (status $status) or stopped short of ${stop} ps, see $SIGNOFF_DIR/phase_mux.log" >&2
+        exit 1
+    fi
+    cp phase_mux.log "phase_mux_$limit.log"
+    reruns=$((reruns + 1))
+done
 
 supply=$(awk '$1 == "supply" && $2 == "=" { print $3 }' phase_mux.log)
 if [ -z "$supply" ]; then
@@ -151,4 +157,5 @@ fi
 "$scan" phase_mux.txt --threshold "$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')" \
     --period-ps 125 --settle-ps "$settle" --start-ps "$first" --reach-ps "$reach"
 awk -v supply="$supply" 'BEGIN { printf "supply_ma = %.4f\n", -supply * 1e3 }'
-awk -F "= " '/^Total analysis time/ { printf "ngspice_cpu_s = %.0f\n", $2 }' phase_mux.log
+awk -F "= " '/^Total analysis time/ { total += $2 } END { printf "ngspice_cpu_s = %.0f\n", total }' phase_mux*.log
+echo "spice_reruns = $reruns"
