@@ -12,38 +12,144 @@ through `signoff sim` at one corner.
    with 15 ps edges.
 2. The front end alone runs through the channel for 6 ns. Its CTLE output is written for the
    eye scan, and the pad level at the operating point is kept.
-3. The data mux alone runs at code 0 for 1.2 ns, for the instant of its rising clkp edge.
+3. The data mux alone runs at code 0 for 1.6 ns, for the instant of its last rising clkp edge.
 4. For each of the 16 codes the sampling instant is that edge plus k x 7.8125 ps plus the
    slicer's aperture delay at the corner. `eye_scan --at` gives the vertical opening of the
    folded CTLE eye at each instant, and the code with the largest opening is the data code. The
    edge code is four steps later.
-5. The whole lane runs for 11.5 ns (184 UI) with those codes, trims at +0 and boost code 6.
-   It starts with `uic` from the pad level of step 2, because the divider and the dynamic flops
+5. `deck.sh` runs the whole lane for 10.05 ns with those codes, trims at +0 and boost code 6. It
+   starts with `uic` from the pad level of step 2, because the divider and the dynamic flops
    give the lane no operating point of its own, and the board's 100 nF coupling capacitors would
    otherwise take microseconds to charge.
-6. `lane_compare` samples `din` at every rising c2p edge after 2.5 ns, forms the data stream in
-   the stated order of `din`, takes one PRBS-7 alignment for the whole window and counts errors.
-   `eye_scan` measures the CTLE eye of the lane itself over the same window.
+6. `lane_compare` samples `din` at every rising c2p edge after 2 ns (32 UI), forms the data
+   stream in the stated order of `din`, takes one PRBS-7 alignment for the whole window and
+   counts errors. c2p rises every 500 ps, so the window of 8.05 ns holds at least 16 words
+   (128 bits) whatever the divider's phase. `eye_scan` measures the CTLE eye of the lane itself
+   over the same window, and `lane_clocks` measures the four mux outputs.
 
 The codes are the bench's own until the logic finds them on the model: the trims are +0, the
 boost code is the one in `boost_code`, and the data code comes from the sweep above.
 
 | Figure | Meaning |
 |---|---|
-| errors, bits_compared | bit errors and data bits compared after 2.5 ns |
+| errors, bits_compared | bit errors and data bits compared after 2 ns |
 | alignment | the PRBS-7 offset of the window |
 | ctle_eye_height_mv, ctle_eye_width_ui | CTLE output eye of the lane run, width at the level midway between the inner rails |
 | energy_pj_per_bit | the lane's VDD current over the compared window times VDD and one UI |
+| phase_energy_pj_per_bit | VDD times the charging current that the 16 bench phase sources push into the lane's phase inputs, times one UI; outside the receiver's energy |
+| spacing_error_p_ps, spacing_error_n_ps | clk_ep rising less clk_dp rising, and clk_en less clk_dn, less half a UI, mean over the window |
+| spacing_error_ps | the one of the two with the larger magnitude |
+| even_odd_skew_ps | clk_dn rising less clk_dp rising less half a period, mean over the window |
+| spacing_spread_ps, even_odd_skew_spread_ps | largest less smallest single value over the window |
+| clock_period_ps, clock_edges | mean clk_dp period and the number of edge pairs measured |
 | pad_cm_v | the pad common mode over the compared window, set by the termination |
 | boost_code, data_code, edge_code | the codes of the run |
+| spice_reruns | ngspice runs repeated at a smaller step limit |
 
 The script exits non-zero when a tool is missing, when ngspice fails or stops short of its stop
 time, or when a figure cannot be read.
 
+## The lane deck
+
+`deck.sh` writes and runs the whole-lane deck in the current folder on the codes in its
+environment (`boost`, `data_code`, `edge_code`, `trims` as four 6-bit codes d0 d1 e0 e1,
+`pad_start`, `settle`, `stop`) and leaves these files for the scripts that follow it.
+
+| File | Contents |
+|---|---|
+| `lane_din.txt` | `wrdata` of c2p and din0 to din15 |
+| `lane_ctle.txt` | `wrdata` of the CTLE outputs `xlane.ctlep` and `xlane.ctlen` |
+| `lane_clocks.txt` | `wrdata` of the four mux outputs, named clk_dp, clk_dn, clk_ep and clk_en |
+| `lane_supply.txt` | `name = value` lines: supply_current_a, energy_pj_per_bit, phase_current_a, phase_energy_pj_per_bit and pad_cm_v, over the window from `settle` to `stop` |
+| `lane.log` | the ngspice log, with `supply_current`, `pad_p`, `pad_n` and `phase_current` |
+
+`build/bin/lane_clocks lane_clocks.txt --threshold VDD/2 --start SETTLE` prints the clock figures
+of the table above as `name = value` lines. It fails on a missing column, on fewer than 8 rising
+edges of a clock after the start, and on any interval between rising edges more than a quarter
+period away from 125 ps.
+
+The phase sources are smooth sines behind 100 ohm, and such a source takes most of the charge of
+its net back on the falling edge, so the energy it delivers is far below what a clock driver
+would take. The figure is therefore VDD times the charge that flows into the phase inputs, the
+energy a phase driver on the lane's supply would draw for the 16 nets of 12 fF of wire and the
+mux inputs.
+
 ## Simulator settings
 
-Every deck sets `.option rshunt=1e10 method=gear` and a 5 ps step limit. The shunt lets the
-dynamic flops of the phase muxes reach an operating point. Gear integration avoids a stall of the
-trapezoidal rule at the far end's PWL corners. The bench phases are clipped sines (see
-`benches/phases.sp`), whose edges carry no breakpoints. With pulse sources and a 1 ps limit the
-whole lane took about 1800 time points a nanosecond and some 40 CPU minutes at typical.
+Every deck sets `.option rshunt=1e10 method=trap klu` and a 5 ps step limit. The shunt lets the
+dynamic flops of the phase muxes reach an operating point. The bench phases are smooth (see
+`benches/phases.sp`), so they put no breakpoint and no corner in the run.
+
+## CPU time
+
+The lane costs 11 to 15 us of ngspice time for each device and Newton iteration, and nearly all
+of it is the evaluation of the BSIM-CMG devices, so the cost is devices times iterations. At the
+5 ps step limit the time points are set by the limit, about 200 a nanosecond, and the iterations
+by the method, the far end's breakpoints and rejected steps. The first sign-off run took 19 to 24
+CPU minutes a lane run, and 638 s of analysis at tt_0p70v_25c with single wires on an idle
+machine (11.5 ns, 4630 time points of which 938 rejected, 20106 iterations, 2838 devices).
+
+Each lever was first tried on 4 ns of the whole lane at tt_0p70v_25c with single wires (data code
+2, trims +0, boost 6), and the Newton iterations and the devices are compared, because the CPU
+seconds of those runs vary by 30 % with the load of the shared machine.
+
+| Attempt | Devices | Time points (rejected) | Iterations | Devices x iterations | Kept |
+|---|---|---|---|---|---|
+| first lane: gear, clipped-sine phases, PWL far end | 2838 | 1608 (318) | 6957 | 19.7 M | |
+| trapezoidal rule | 2838 | 1061 (36) | 4992 | 14.2 M, -28 % | yes |
+| gear, far end with tanh edges and no breakpoints | 2838 | 1483 (391) | 6603 | 18.7 M, -5 % | |
+| trapezoidal rule, tanh far end | 2838 | 839 (15) | 4476 | 12.7 M, -36 % | no, see below |
+| leaner phase muxes and clock buffers, trapezoidal rule | 2566 | 1061 (36) | 5223 | 13.4 M, -32 % | yes |
+| the same with the tanh far end | 2566 | 840 (16) | 4624 | 11.9 M, -40 % | no, see below |
+
+The further levers were measured on a 2 ns static run of one phase mux or on the whole lane.
+
+| Lever | Run | Result | Kept |
+|---|---|---|---|
+| KLU in place of the default sparse solver | whole lane, 10.05 ns, tt_0p70v_25c | factor and solve time 21 s in place of 65 s at the same iteration count, about 9 % of the run | yes |
+| tanh-shaped phases in place of clipped sines | one mux, doubled wires | 1663 in place of 2387 iterations at tt_0p70v_25c and 1595 in place of 2435 at ss_0p665v_125c, no rejected step in place of 156 and 190; no change with single wires | yes |
+| step limit 6.25, 7.5 and 10 ps in place of 5 ps | one mux, trapezoidal rule | 14 %, 22 % and 28 % fewer iterations, but the clkp edge 3.3, 3.7 and 4.5 ps later than with a 0.25 ps limit, against 1.6 ps at 5 ps and 2.5 ps with gear at 5 ps | no |
+| abstol 1e-10 and vntol 1e-5, or reltol 3e-3 | one mux, trapezoidal rule | 4 % and 6 % fewer iterations | no, too little to prove |
+| three flops a select line to two (1016 to 872 devices a mux), clock buffers added | whole lane | 2566 in place of 2838 devices, iterations within 5 % | yes |
+| compare window from 2.5 to 11.5 ns shortened to 2 to 10.05 ns | whole lane | 12.6 % less simulated time, 128 bits still compared | yes |
+
+The far end with tanh edges gave another 10 % but the far end is written by `prbs_pwl`, which
+this bench does not own, and it stays a PWL source with 15 ps ramps.
+
+The trapezoidal rule and the phase shape were proved on the whole lane against the earlier
+settings (gear, clipped-sine phases, default solver) on the same deck, the final design, at
+tt_0p70v_25c with single wires, data code 2, 10.05 ns.
+
+| Settings | Errors / bits | Eye height | Eye width | clk_dp edge in the period | Spacing error | Even/odd skew | Energy | Iterations | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| gear, clipped sine, sparse | 0 / 128 | 329.06 mV | 0.8686 UI | 59.85 ps | 0.260 ps | 0.039 ps | 0.1933 pJ/bit | 17565 | 634 s |
+| trapezoidal rule, tanh, KLU | 0 / 128 | 329.74 mV | 0.8715 UI | 60.22 ps | 0.195 ps | 0.038 ps | 0.1932 pJ/bit | 13284 | 438 s |
+
+All four clocks moved by 0.30 to 0.37 ps, the eye by 0.7 mV and 0.003 UI, and the alignment and
+the compared bits are the same.
+
+## Results
+
+The final design (two-flop phase muxes, clock buffers, the d1 latch) run by this bench through
+`signoff sim`, 10.05 ns, 128 bits compared after 2 ns, trims +0, boost code 6, no mismatch. The
+figures come from the schematic with junction estimates and wire loads; 128 bits show that the
+lane works and prove no low error rate. CPU seconds are ngspice's analysis time of all decks of
+the bench, measured while five to seven other simulations shared the 8 cores, with the whole-lane
+deck alone in brackets.
+
+| Corner | Wires | Errors / bits | Eye height | Eye width | Energy | Phase energy | Spacing error | Even/odd skew | Data code | CPU seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1.0 | 0 / 128 | 329.53 mV | 0.8713 UI | 0.2013 pJ/bit | 0.0538 pJ/bit | 0.200 ps | 0.036 ps | 2 | 527 (492) |
+| tt_0p70v_25c | 2.0 | 0 / 128 | 332.26 mV | 0.8693 UI | 0.2314 pJ/bit | 0.1007 pJ/bit | -0.287 ps | -0.013 ps | 0 | 497 (463) |
+| ss_0p665v_125c | 1.0 | 0 / 128 | 259.86 mV | 0.8221 UI | 0.1679 pJ/bit | 0.0564 pJ/bit | 0.095 ps | -0.108 ps | 0 | 445 (389) |
+| ss_0p665v_125c | 2.0 | 0 / 128 | 242.64 mV | 0.8154 UI | 0.1981 pJ/bit | 0.1073 pJ/bit | 0.065 ps | -0.062 ps | 6 | 444 (391) |
+| ff_0p735v_m40c | 1.0 | 0 / 128 | 314.62 mV | 0.8868 UI | 0.2561 pJ/bit | 0.0500 pJ/bit | -0.245 ps | -0.034 ps | 3 | 1208 (630 at 3 ps) |
+| ff_0p735v_m40c | 2.0 | 0 / 128 | 314.32 mV | 0.8854 UI | 0.2827 pJ/bit | 0.0915 pJ/bit | -0.158 ps | -0.020 ps | 2 | 930 (729 at 4 ps) |
+
+ss_0p665v_m40c was not run. At tt_0p70v_25c and ss_0p665v_125c the bench takes 7.4 to 8.8 CPU
+minutes a run on the loaded machine, against 19 to 24 in the first sign-off run. At
+ff_0p735v_m40c the whole-lane deck stops with "timestep too small" at the 5 ps limit (at 1.71 ns
+with single wires and 2.71 ns with doubled wires) and again at 4 ps with single wires (at
+4.15 ns), and the attempts that fail add 165 to 540 s, so that corner takes 15.5 and 20 CPU
+minutes (failure note "Phase-mux bench: time step too small at the fast corner"). That corner
+misses the 10 CPU minutes a run.

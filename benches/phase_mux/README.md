@@ -4,7 +4,9 @@
 
 `phase_mux16` passes one of the 16 clock phases to `clkp` and the opposite phase to `clkn`. Code k selects ph(k) and ph((k+8) mod 16). The select arrives from the logic as a Gray code, so a step changes one bit and the decode never passes through a third code.
 
-The code is decoded to 16 one-hot lines before any synchronisation. Two predecoders of s1 s0 and of s3 s2 give active-low lines, and the final and of each line sits in the input stage of its first flop. Line j is synchronised by three true single-phase clock flops on the rising edge of ph(j+8), the complement of its own phase, so its enable changes only while ph(j) is low at every corner. The enable is q2 or q3. It rises after two edges and falls after three, so a new line is on one period before the old one goes off. For that period the output is the or of two adjacent phases, which widens one high phase by 7.8 ps and never drops or splits a pulse. A wrap from 15 to 0 is an ordinary step.
+The code is decoded to 16 one-hot lines before any synchronisation. Two predecoders of s1 s0 and of s3 s2 give active-low lines, and the final and of each line sits in the input stage of its first flop. Line j is synchronised by two true single-phase clock flops on the rising edge of ph(j+8), the complement of its own phase, so its enable changes only while ph(j) is low at every corner. The enable is q1 or q2. It rises after one edge and falls after two, so a new line is on one period before the old one goes off. For that period the output is the or of two adjacent phases, which widens one high phase by 7.8 ps and never drops or splits a pulse. A wrap from 15 to 0 is an ordinary step.
+
+The off edge of an enable passes both flops. The on edge passes the first flop only, and a metastable first flop can only delay it. Until about 190 ps after the edge that caught the change, a late on edge falls inside a pulse of the old line, which stays on for the whole next period, so the merged pulse is widened and never cut. The earlier cell had a third flop per line for the on edge; it cost 144 devices a mux and added nothing that the old line's overlap does not already cover.
 
 The clkn gate of line j passes ph(j+8), so its enable must change only while ph(j+8) is low. A clocked nand, transparent while ph(j) is high, repeats the clkp enable in that half and holds it through the high half of ph(j+8).
 
@@ -14,19 +16,23 @@ Both outputs have the same and-or tree. A nand2 per line gates the phase with it
 |---|---|---|
 | ph0 … ph15 | in | 16 phases of 8 GHz, ph(k) rising k x 7.8125 ps after ph0 |
 | s0 s1 s2 s3 | in | Gray code of the selected phase, digital, at most one step per 500 ps |
-| clkp | out | ph(k) delayed by the mux, for 12 to 20 fF |
-| clkn | out | ph((k+8) mod 16) delayed by the mux, for 12 to 20 fF |
+| clkp | out | ph(k) delayed by the mux, for one slicer, one `clock_buffer` input and 6 fF of wire |
+| clkn | out | ph((k+8) mod 16) delayed by the mux, the same load |
 | vdd vss | supply | |
 
-The cell has 1016 devices. Any deck that contains it needs `.option rshunt=1e10`, because the dynamic flop nodes float at the operating point and it fails without the shunt (failure note "phase_mux: operating point of the dynamic flops").
+The cell has 872 devices (1016 with the third flop). Any deck that contains it needs `.option rshunt=1e10`, because the dynamic flop nodes float at the operating point and it fails without the shunt (failure note "phase_mux: operating point of the dynamic flops").
+
+In the lane all four mux outputs carry the same load: one slicer, the input of one `clock_buffer` and 6 fF of wire. The data clocks reach the retimers and clkdiv4 through their own `clock_buffer`, and the edge clocks carry an identical buffer with nothing behind it (failure note "phase_mux: output swing at the lane's real data-clock load").
 
 ## Testbench
 
-`run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp`, clipped sines with 10 ps edges behind 100 Ohm, with 12 fF of wire on each phase. Each output carries 6 fF of pins for two slicers, four retimers and clkdiv4, plus 6 fF of wire. The select comes from PWL sources with 20 ps edges behind 200 Ohm.
+`run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp` behind 100 Ohm, with 12 fF of wire on each phase. The select comes from PWL sources with 20 ps edges behind 200 Ohm.
 
-The code is held at 0 for 611 ps, then steps up through every code and across the wrap to 0, and down through every code and across the wrap back to 0, one step every 523 ps. The dwell walks the step instant through the phase period in 23 ps increments, so the steps fall at many positions relative to the phases. The run lasts 17.45 ns.
+Each output carries what the lane puts there: 6 fF of wire, a slicer fed a steady 10 mV at 0.75 vdd through 200 Ohm per leg, and one input of a `clock_buffer`. Behind the buffer sit, as behind the lane's data mux, 8 fF of wire on each rail, the four `retime_ff` cells with 4 fF on each output and `clkdiv4` with the divided clocks' wire. With `PHASE_MUX_LOAD=edge` the buffer drives nothing, as on the lane's edge clocks. The mux has its own supply, and `supply_ma` is the mux alone. The retimers and the divider have no operating point, so the run starts from zero (`uic`), and it uses the trapezoidal rule as the lane does.
 
-`clock_scan` reads the `wrdata` file and finds every crossing of vdd/2. A clkp rising edge counts as settled from 500 ps after a select change until one period after the next change, since a step cannot reach the output sooner. The figures are the following.
+The code is held at 0 for 611 ps, then steps up through every code and across the wrap to 0, and down through every code and across the wrap back to 0, one step every 458 ps. The dwell walks the step instant through the phase period in 83 ps increments, which visit every position before repeating. The run lasts 15.37 ns.
+
+`clock_scan` reads the `wrdata` file and finds every crossing of vdd/2. An edge counts as settled from 430 ps after a select change until 100 ps after the next change. The last merged pulse of a step on clkn can rise 395 ps after the select changes at ss_0p665v_125c with doubled wires, because the clkn enable follows half a period after the clkp enable. No step moves the output sooner than 100 ps after a change, because the new line's enable gates the next rising edge of its own phase, 62.5 ps after the flop edge, and that edge must still cross the tree. The figures are the following.
 
 | Figure | Meaning |
 |---|---|
@@ -37,42 +43,47 @@ The code is held at 0 for 611 ps, then steps up through every code and across th
 | short_pulses | high or low pulses on clkp or clkn shorter than 40 ps, plus intervals between rising edges longer than 187.5 ps, after the first step |
 | duty_pct_worst | settled high time over 125 ps farthest from 50 %, both outputs |
 | period_min_ps, period_max_ps | shortest and longest interval between rising edges of either output after the first step |
+| quarter_error_ps | largest deviation of the settled edge four codes on from 31.25 ps, the data-to-edge spacing that two equally loaded muxes would give at that code |
 | supply_ma | mean current of the mux supply from the first step to the end |
-| ngspice_cpu_s | analysis time reported by ngspice |
+| ngspice_cpu_s | analysis time reported by ngspice, every attempt added |
+| spice_reruns | runs repeated at a smaller step limit |
 
-The script exits with an error if ngspice fails, stops short of 17.45 ns or gives no supply figure, or if the scan fails. Outside signoff it runs with `make phase-mux CORNER=... WSCALE=...`, which writes its deck and results in `build/phase_mux/`.
+A run that stops with "timestep too small" is repeated at a 4, 3 and 2 ps step limit until one goes through (failure note "Phase-mux bench: time step too small at the fast corner"). The script exits with an error if ngspice fails otherwise, stops short of its stop time or gives no supply figure, or if the scan fails. `make phase-mux CORNER=... WSCALE=...` runs it through `signoff sim`.
 
 ## Results
 
-The bench was first run with wire loads at 1.0 at the four corners with pulse-source phases and a 1 ps step limit (the first table). The phases were then changed to clipped sines and the limit to 5 ps, which cut the CPU time about fivefold, and the bench was run again at tt_0p70v_25c and ss_0p665v_125c (the second table). Both tables were made with the single output inverter.
+All figures come from the schematic with junction estimates and wire loads, without mismatch, in
+the stepping bench with the data-mux load. CPU seconds are ngspice's analysis time on a shared
+machine with five to seven other simulations running.
 
-| Corner | max_step_ps | min_step_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | supply_ma | CPU minutes |
-|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 7.83 | 7.79 | 0 | 49.0 | 114.7 | 135.1 | 0.33 | 23 |
-| ss_0p665v_m40c | 8.19 | 7.44 | 0 | 48.3 | 112.4 | 136.4 | 0.31 | 23 |
-| ss_0p665v_125c | 9.57 | 6.07 | 0 | 45.0 | 109.0 | 138.6 | 0.32 | 26 |
-| ff_0p735v_m40c | 7.82 | 7.80 | 0 | 49.4 | 116.2 | 133.8 | 0.33 | 27 |
+| Corner | Wires | max_step_ps | min_step_ps | settle_spread_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | quarter_error_ps | supply_ma | CPU seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665v_125c | 1.0 | 8.30 | 7.41 | 0.11 | 0 | 51.08 | 111.83 | 138.04 | -0.52 | 0.428 | 227 |
+| ss_0p665v_125c | 2.0 | 8.36 | 7.41 | 0.10 | 0 | 50.45 | 108.35 | 141.26 | 0.73 | 0.578 | 213 |
+| ss_0p665v_m40c | 1.0 | 8.45 | 7.05 | 0.28 | 0 | 51.41 | 113.35 | 136.66 | 0.82 | 0.389 | 266 |
+| ss_0p665v_m40c | 2.0 | 8.20 | 7.29 | 0.08 | 0 | 51.17 | 111.34 | 138.48 | 0.54 | 0.534 | 241 |
+| tt_0p70v_25c | 1.0 | 8.65 | 7.08 | 0.01 | 0 | 51.29 | 114.97 | 135.03 | -0.88 | 0.427 | 197 |
+| tt_0p70v_25c | 2.0 | 8.37 | 7.10 | 0.25 | 0 | 51.06 | 113.44 | 136.54 | 0.72 | 0.561 | 228 |
+| ff_0p735v_m40c | 1.0 | 8.27 | 7.45 | 0.30 | 0 | 50.62 | 116.25 | 133.88 | -0.47 | 0.443 | 460 |
+| ff_0p735v_m40c | 2.0 | 9.09 | 6.38 | 0.95 | 0 | 51.35 | 115.35 | 134.70 | -1.41 | 0.556 | 260 |
 
-| Corner, clipped-sine phases | max_step_ps | min_step_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | supply_ma | CPU seconds |
-|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 8.30 | 7.18 | 0 | 48.3 | 114.5 | 135.4 | 0.33 | 320 |
-| ss_0p665v_125c | 9.50 | 5.91 | 0 | 44.7 | 108.9 | 138.8 | 0.32 | 287 |
+The run at ff_0p735v_m40c with single wires stopped at 2.05 ns at the 5 ps step limit and went
+through at 3 ps, before the bench tried 4 ps first; its CPU time holds both attempts.
+No step went against the code. Every row meets the 11 ps step and 50 +- 3 % duty cycle. The
+period that holds a down step is the shortest, because while two lines overlap the or of the two
+phases rises before the earlier phase alone (failure note "phase_mux: clock period during a
+step"). It is 108.35 ps at ss_0p665v_125c with doubled wires, 16.65 ps short of 125 ps, so the
+logic's timing must allow 17 ps for a down step.
 
-The single inverter was then replaced by the three-inverter buffer, and the bench was run with clipped-sine phases at every corner, with doubled wires at all four and with single wires at ss_0p665v_125c and ff_0p735v_m40c (the third table).
+Loaded as the edge mux (`make phase-mux-edge`, buffer with nothing behind it), the bench at
+ss_0p665v_125c with doubled wires gave 8.358 ps, 7.405 ps, 0.07 ps, no short pulse, 50.45 %,
+108.34 ps, 141.27 ps and 0.732 ps in 171 s, within 0.01 ps of every figure of the data-mux run.
+The buffer's input stage hides what hangs behind it, so the other corners were run with the
+data-mux load only.
 
-| Corner, three-inverter buffer | Wires | max_step_ps | min_step_ps | settle_spread_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | supply_ma | CPU seconds |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 2.0 | 8.49 | 7.22 | 0.51 | 0 | 51.2 | 113.3 | 136.6 | 0.52 | 292 |
-| ss_0p665v_m40c | 2.0 | 8.42 | 7.29 | 0.08 | 0 | 51.5 | 111.6 | 138.5 | 0.51 | 306 |
-| ss_0p665v_125c | 2.0 | 8.58 | 7.34 | 1.09 | 0 | 49.0 | 109.5 | 140.9 | 0.54 | 348 |
-| ss_0p665v_125c | 1.0 | 8.48 | 7.45 | 0.34 | 0 | 51.4 | 111.8 | 137.8 | 0.40 | 264 |
-| ff_0p735v_m40c | 2.0 | 8.70 | 6.91 | 0.60 | 0 | 51.6 | 114.6 | 134.9 | 0.51 | 483 |
-| ff_0p735v_m40c | 1.0 | 9.28 | 6.88 | 1.75 | 0 | 51.6 | 115.5 | 134.5 | 0.40 | 410 |
-
-No step went against the code at any corner. With the single inverter the settled clkp edge was 62.7 ps after ph(k) at tt_0p70v_25c, 77 ps at ss_0p665v_m40c and about 88 ps at ss_0p665v_125c. With the three-inverter buffer static runs of code 0 put it 61.2 ps after ph(k) at tt_0p70v_25c with single wires and 107.6 ps at ss_0p665v_125c with doubled wires, and clkn follows clkp by 62.4 ps at tt_0p70v_25c.
-
-With the single inverter the duty cycle at ss_0p665v_125c fell to 45.0 %, and with doubled wires the output no longer swung to the rails at that corner. With the three-inverter buffer every row meets 50 +- 3 % and the 11 ps step limit. The largest step at ff_0p735v_m40c with single wires is 9.28 ps, against 7.82 ps in the first table, but that row was made with pulse-source phases and has no clipped-sine row to compare with.
-
-While two lines overlap, the or of the two phases rises about 2.4 ps before the earlier phase alone, so the period that contains a down step is shorter than the 117.2 ps of one phase step (failure note "phase_mux: clock period during a step"). With the single inverter it was 12.6 ps short at ss_0p665v_m40c and 16.0 ps short at ss_0p665v_125c, more than the 11 ps that the logic allows for a down step. With the three-inverter buffer the shortest period is 109.5 ps at ss_0p665v_125c with doubled wires, 7.7 ps short.
-
-CPU time is set by the device count and by the time step. Pulse-source phases put 64 breakpoints in every period, and ngspice then took about 0.55 ps a step on average. The clipped-sine phases have none, and the bench allows steps up to 5 ps.
+The earlier cell (three flops a line, 1016 devices) was run with 12 fF to 24 fF of capacitors on
+each output, a 523 ps dwell, 17.45 ns and gear integration. It gave 8.58 ps, 49.0 % and 109.5 ps
+at ss_0p665v_125c with doubled wires in 348 s, and 8.42 ps, 51.5 % and 111.6 ps at
+ss_0p665v_m40c with doubled wires in 306 s. With the lane's real data-clock load it did not swing
+to the rails at ss_0p665v_125c with doubled wires (failure note "phase_mux: output swing at the
+lane's real data-clock load").
