@@ -4,9 +4,9 @@
 
 `phase_mux16` passes one of the 16 clock phases to `clkp` and the opposite phase to `clkn`. Code k selects ph(k) and ph((k+8) mod 16). The select arrives from the logic as a Gray code, so a step changes one bit and the decode never passes through a third code.
 
-The code is decoded to 16 one-hot lines before any synchronisation. Two predecoders of s1 s0 and of s3 s2 give active-low lines, and the final and of each line sits in the input stage of its first flop. Line j is synchronised by two true single-phase clock flops on the rising edge of ph(j+8), the complement of its own phase, so its enable changes only while ph(j) is low at every corner. The enable is q1 or q2. It rises after one edge and falls after two, so a new line is on one period before the old one goes off. For that period the output is the or of two adjacent phases, which widens one high phase by 7.8 ps and never drops or splits a pulse. A wrap from 15 to 0 is an ordinary step.
+The code is decoded to 16 one-hot lines before any synchronisation. Two predecoders of s1 s0 and of s3 s2 give active-high lines, and the final nand of each line sits in the input stage of its first flop, which therefore gives q1b. Line j is synchronised by two true single-phase clock flops on the rising edge of ph(j+8), the complement of its own phase, so its enable changes only while ph(j) is low at every corner. The enable is q1 or q2, a nand of q1b and q2b. It rises after one edge and falls after two, so a new line is on one period before the old one goes off. For that period the output is the or of two adjacent phases, which widens one high phase by 7.8 ps and never drops or splits a pulse. A wrap from 15 to 0 is an ordinary step.
 
-The off edge of an enable passes both flops. The on edge passes the first flop only, and a metastable first flop can only delay it. Until about 190 ps after the edge that caught the change, a late on edge falls inside a pulse of the old line, which stays on for the whole next period, so the merged pulse is widened and never cut. The earlier cell had a third flop per line for the on edge; it cost 144 devices a mux and added nothing that the old line's overlap does not already cover.
+The off edge of an enable passes both flops. The on edge passes the first flop and the nand only, because it must reach the gate before ph(j) rises half a period after the flop's clock, at ss_0p665v_125c with doubled wires too (failure note "phase_mux: enable too late with two flops a line"). A metastable first flop can only delay the on edge, and a late on edge falls inside a pulse of the old line, which stays on for the whole next period, so the merged pulse is widened and never cut. Only a first flop that stayed undecided for about 190 ps could cut a pulse. The earlier cell had a third flop a line for the on edge, which cost 144 devices a mux and covered nothing that the old line's overlap does not. Both flops have their clock device next to the output, so the precharge of the second stage cannot share the output's charge (failure note "phase_mux: flop output drooped during precharge").
 
 The clkn gate of line j passes ph(j+8), so its enable must change only while ph(j+8) is low. A clocked nand, transparent while ph(j) is high, repeats the clkp enable in that half and holds it through the high half of ph(j+8).
 
@@ -28,7 +28,7 @@ In the lane all four mux outputs carry the same load: one slicer, the input of o
 
 `run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp` behind 100 Ohm, with 12 fF of wire on each phase. The select comes from PWL sources with 20 ps edges behind 200 Ohm.
 
-Each output carries what the lane puts there: 6 fF of wire, a slicer fed a steady 10 mV at 0.75 vdd through 200 Ohm per leg, and one input of a `clock_buffer`. Behind the buffer sit, as behind the lane's data mux, 8 fF of wire on each rail, the four `retime_ff` cells with 4 fF on each output and `clkdiv4` with the divided clocks' wire. With `PHASE_MUX_LOAD=edge` the buffer drives nothing, as on the lane's edge clocks. The mux has its own supply, and `supply_ma` is the mux alone. The retimers and the divider have no operating point, so the run starts from zero (`uic`), and it uses the trapezoidal rule as the lane does.
+Each output carries what the lane puts there: 6 fF of wire, a slicer fed a steady 10 mV at 0.75 vdd through 200 Ohm per leg, and one input of a `clock_buffer`. Behind the buffer sit, as behind the lane's data mux, 8 fF of wire on each rail, the four `retime_ff` cells and the `retime_latch` with 4 fF on each output, and `clkdiv4` with the divided clocks' wire. With `PHASE_MUX_LOAD=edge` the buffer drives nothing, as on the lane's edge clocks. The mux has its own supply, and `supply_ma` is the mux alone. The retimers and the divider have no operating point, so the run starts from zero (`uic`), and it uses the trapezoidal rule as the lane does.
 
 The code is held at 0 for 611 ps, then steps up through every code and across the wrap to 0, and down through every code and across the wrap back to 0, one step every 458 ps. The dwell walks the step instant through the phase period in 83 ps increments, which visit every position before repeating. The run lasts 15.37 ns.
 
@@ -68,7 +68,8 @@ machine with five to seven other simulations running.
 | ff_0p735v_m40c | 2.0 | 9.09 | 6.38 | 0.95 | 0 | 51.35 | 115.35 | 134.70 | -1.41 | 0.556 | 260 |
 
 The run at ff_0p735v_m40c with single wires stopped at 2.05 ns at the 5 ps step limit and went
-through at 3 ps, before the bench tried 4 ps first; its CPU time holds both attempts.
+through at 3 ps, before the bench tried 4 ps first, and its CPU time holds both attempts.
+
 No step went against the code. Every row meets the 11 ps step and 50 +- 3 % duty cycle. The
 period that holds a down step is the shortest, because while two lines overlap the or of the two
 phases rises before the earlier phase alone (failure note "phase_mux: clock period during a
