@@ -1,8 +1,10 @@
 # Retiming rank, clock divider and demux
 
-The three cells of the lane's clocking are built from one flip-flop style, a master and a slave clocked inverter. The master is transparent while its clock is low and the slave while it is high, so the pair captures on the rising edge. The slave output is dynamic while the clock is low, which the continuous 8 GHz, 4 GHz and 2 GHz clocks make safe. Every cell is static CMOS apart from those held nodes and needs no bias.
+The cells of the lane's clocking are built from one flip-flop style, a master and a slave clocked inverter. The master is transparent while its clock is low and the slave while it is high, so the pair captures on the rising edge. The slave output is dynamic while the clock is low, which the continuous 8 GHz, 4 GHz and 2 GHz clocks make safe. Every cell is static CMOS apart from those held nodes and needs no bias.
 
 `retime_ff` makes its clock complement with one local inverter. Its slave is wide enough to drive the 4 fF of wire and the next input on its own, so clk-to-q is one stacked stage. Its master sets the setup time.
+
+`retime_latch` is the slave stage of `retime_ff` alone, with its own clock inverter: a clocked inverter transparent while its clock is high, so it inverts and holds its output on the load while the clock is low. The lane uses it on d1 only (see below).
 
 `clkdiv4` has two toggle stages of the same style. Each stage is differential: the two rails feed each other's master, so both slaves switch on the same edge, and a cross-coupled keeper of single-fin inverters forces the rails apart from any power-up state. The first stage toggles on clkp rising and gives c4, the second toggles on c4p rising and gives c2. Each rail leaves through two inverters, so c4p and c4n (and c2p and c2n) are edge-aligned complements.
 
@@ -15,6 +17,9 @@ The three cells of the lane's clocking are built from one flip-flop style, a mas
 | retime_ff | d | in | data, full CMOS swing |
 | | clk | in | capture on the rising edge, from the lane's `clock_buffer` |
 | | q | out | drives one retime_ff or one demux14 input and 4 fF |
+| retime_latch | d | in | the slicer's complementary output, full CMOS swing |
+| | clk | in | transparent while high, from the lane's `clock_buffer` |
+| | q | out | not d, drives one demux14 input and 4 fF |
 | clkdiv4 | clkp, clkn | in | data clock through the lane's `clock_buffer`, 8 GHz, complementary |
 | | c4p, c4n | out | 4 GHz, toggling on clkp rising |
 | | c2p, c2n | out | 2 GHz, toggling on c4p rising |
@@ -82,7 +87,7 @@ Both decks run through `signoff sim` on `benches.toml`, a configuration of this 
 
 ## Results
 
-All figures are from the schematic with junction areas and wire estimates. CPU times were taken on a shared machine with other simulations running.
+All figures are from the schematic with junction areas and wire estimates. CPU times were taken on a shared machine with other simulations running. The tables were made with the earlier runner, which put the corner header into each deck. Through `signoff sim` the retime_ff deck at ss_0p665v_125c with doubled wires and the demux deck at tt_0p70v_25c with single wires gave the same figures again (39.3 / 32.8 ps, 23.2 ps, -3.7 ps, and 116 bits with no error, 40.9 ps, -37.5 to 81.2 ps), and the other corners were not rerun.
 
 The retime_ff testbench was run at every corner with both wire loads. The supply current is that of the cell under test at 8 GHz with the test pattern.
 
@@ -119,4 +124,4 @@ The retimed bits reach the demuxes with at least 32 ps of hold and 35 ps of setu
 
 ## Not covered
 
-Mismatch was not applied. The demux bench checks the bits of one of the four demux cells, and the other three serve as load on the same stream. A down step of the phase code, which shortens one clock period by 7.8 ps, was not simulated here. The launch window was bisected with 2.5 ns runs of about 12 compared bits each, so a passing launch is shown on few bits.
+Mismatch was not applied. The demux bench checks the bits of one of the four demux cells, and the other three serve as load on the same stream. A down step of the phase code, which shortens one clock period by up to 16.65 ps (phase-mux bench), was not simulated here. `retime_latch` has no bench of its own and is covered only by the lane runs. The launch window was bisected with 2.5 ns runs of about 12 compared bits each, so a passing launch is shown on few bits.
