@@ -59,7 +59,7 @@ xclkbuf_edge clk_ep clk_en clk_spare_p clk_spare_n vdd vss clock_buffer
 
 * Retiming rank onto the buffered clk_dn. d1 already changes after clk_dn, but the divided clocks
 * come through the buffer, so d1 passes a latch, transparent while the buffered clk_dn is high,
-* that holds it back to that buffer's delay; the latch takes d1_b because it inverts.
+* that holds it back by the buffer's delay. The latch inverts and takes d1_b.
 xretime_d0 d0 clk_rn d0_r vdd vss retime_ff
 xretime_d1 d1_b clk_rn d1_r vdd vss retime_latch
 xretime_e0a e0 clk_rp e0_a vdd vss retime_ff
