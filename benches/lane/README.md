@@ -117,8 +117,9 @@ The far end with tanh edges gave another 10 % but the far end is written by `prb
 this bench does not own, and it stays a PWL source with 15 ps ramps.
 
 The trapezoidal rule and the phase shape were proved on the whole lane against the earlier
-settings (gear, clipped-sine phases, default solver) on the same deck, the final design, at
-tt_0p70v_25c with single wires, data code 2, 10.05 ns.
+settings (gear, clipped-sine phases, default solver) on one deck at tt_0p70v_25c with single
+wires, data code 2, 10.05 ns. That deck held an intermediate design (the first two-flop mux, a
+smaller clock buffer and no d1 latch), and the comparison was not repeated on the final one.
 
 | Settings | Errors / bits | Eye height | Eye width | clk_dp edge in the period | Spacing error | Even/odd skew | Energy | Iterations | CPU |
 |---|---|---|---|---|---|---|---|---|---|
