@@ -99,8 +99,10 @@ seconds of those runs vary by 30 % with the load of the shared machine.
 | trapezoidal rule | 2838 | 1061 (36) | 4992 | 14.2 M, -28 % | yes |
 | gear, far end with tanh edges and no breakpoints | 2838 | 1483 (391) | 6603 | 18.7 M, -5 % | |
 | trapezoidal rule, tanh far end | 2838 | 839 (15) | 4476 | 12.7 M, -36 % | no, see below |
-| leaner phase muxes and clock buffers, trapezoidal rule | 2566 | 1061 (36) | 5223 | 13.4 M, -32 % | yes |
+| first two-flop phase muxes and clock buffers, trapezoidal rule | 2566 | 1061 (36) | 5223 | 13.4 M, -32 % | yes |
 | the same with the tanh far end | 2566 | 840 (16) | 4624 | 11.9 M, -40 % | no, see below |
+| final design, trapezoidal rule, KLU, tanh phases | 2572 | 1061 (36) | 5254 | 13.5 M, -31 % | yes |
+| the same with the far end as a B-source PWL, same corners and no breakpoints | 2572 | 834 (12) | 4427 | 11.4 M, -42 % | no, see below |
 
 The further levers were measured on a 2 ns static run of one phase mux or on the whole lane.
 
@@ -110,11 +112,13 @@ The further levers were measured on a 2 ns static run of one phase mux or on the
 | tanh-shaped phases in place of clipped sines | one mux, doubled wires | 1663 in place of 2387 iterations at tt_0p70v_25c and 1595 in place of 2435 at ss_0p665v_125c, no rejected step in place of 156 and 190; no change with single wires | yes |
 | step limit 6.25, 7.5 and 10 ps in place of 5 ps | one mux, trapezoidal rule | 14 %, 22 % and 28 % fewer iterations, but the clkp edge 3.3, 3.7 and 4.5 ps later than with a 0.25 ps limit, against 1.6 ps at 5 ps and 2.5 ps with gear at 5 ps | no |
 | abstol 1e-10 and vntol 1e-5, or reltol 3e-3 | one mux, trapezoidal rule | 4 % and 6 % fewer iterations | no, too little to prove |
-| three flops a select line to two (1016 to 872 devices a mux), clock buffers added | whole lane | 2566 in place of 2838 devices, iterations within 5 % | yes |
+| three flops a select line to two (1016 to 872 devices a mux), clock buffers and the d1 latch added | whole lane | 2572 in place of 2838 devices, iterations within 5 % | yes |
 | compare window from 2.5 to 11.5 ns shortened to 2 to 10.05 ns | whole lane | 12.6 % less simulated time, 128 bits still compared | yes |
 
-The far end with tanh edges gave another 10 % but the far end is written by `prbs_pwl`, which
-this bench does not own, and it stays a PWL source with 15 ps ramps.
+Taking the breakpoints out of the far end gives another 10 to 16 %, with tanh edges or with the
+same PWL written as a B-source (`v = pwl(time, ...)`), which has the same corners and sets no
+breakpoints. The far end is written by `prbs_pwl`, which this bench does not own, so it stays a
+PWL voltage source.
 
 The trapezoidal rule and the phase shape were proved on the whole lane against the earlier
 settings (gear, clipped-sine phases, default solver) on one deck at tt_0p70v_25c with single
