@@ -165,10 +165,13 @@ public:
     }
 
 private:
+    // An edge more than a period on belongs to a later period: it is used here, where this clock
+    // has no edge of its own (a merged pulse, or the edge mux still at the data mux's code after
+    // reset), and kept for the next period, so the clock cannot run a period ahead for good.
     double first_after(int which, double time) {
         while (pending_[which] <= time) pending_[which] = outputs_[which].next();
         const double edge = pending_[which];
-        pending_[which] = -std::numeric_limits<double>::infinity();
+        if (edge <= time + clock_period_ps) pending_[which] = -std::numeric_limits<double>::infinity();
         return edge;
     }
 

@@ -8,15 +8,15 @@
 namespace {
 
 // mux outputs 30 ps after their phase, the clkn side 62.5 ps after clkp, the edge mux 1 ps later
-edesel::ClockEdges test_edges() {
+edesel::ClockEdges test_edges(double edge_after_data_ps = 1) {
     edesel::ClockEdges edges;
     edges.period_ps = 125;
     for (int code = 0; code < 16; ++code) {
         const double data = std::fmod(edesel::phase_zero_ps + code * edesel::phase_step_ps + 30, 125);
         edges.edge_ps[edesel::data_p][code] = data;
         edges.edge_ps[edesel::data_n][code] = std::fmod(data + 62.5, 125);
-        edges.edge_ps[edesel::edge_p][code] = std::fmod(data + 1, 125);
-        edges.edge_ps[edesel::edge_n][code] = std::fmod(data + 63.5, 125);
+        edges.edge_ps[edesel::edge_p][code] = std::fmod(data + edge_after_data_ps + 125, 125);
+        edges.edge_ps[edesel::edge_n][code] = std::fmod(data + 62.5 + edge_after_data_ps + 125, 125);
     }
     return edges;
 }
@@ -176,6 +176,24 @@ CHECK_CASE(edge_table_read_as_its_own_code) {
         failed = true;
     }
     check::expect(failed, "an edge table four steps from the data table fails");
+}
+
+// The logic leaves reset with both codes at 0, so for a while the edge mux runs at the data mux's
+// code, and where the edge mux is the faster of the two its edge comes just before clk_dp. That
+// edge must not push the edge clocks a period ahead of the data clocks for good, in either order.
+CHECK_CASE(edge_clocks_stay_in_their_period_after_a_start_at_the_data_code) {
+    for (double lead : {-0.5, 0.0, 0.5}) {
+        const edesel::ClockEdges edges = test_edges(lead);
+        edesel::SamplingClocks clocks(edges, 0, 0);
+        clocks.edge_codes().set(0, 4);
+        for (int p = 0; p < 40; ++p) {
+            const edesel::PeriodEdges e = clocks.next_period();
+            if (p < 8) continue;
+            check::near(e.edge_p - e.data_p, 4 * edesel::phase_step_ps + lead, 1e-9,
+                        "clk_ep four steps after clk_dp, edge mux " + std::to_string(lead) + " ps from the data mux");
+            check::near(e.edge_n - e.data_n, 4 * edesel::phase_step_ps + lead, 1e-9, "clk_en four steps after clk_dn");
+        }
+    }
 }
 
 int main() { return check::run("model_clocks"); }
