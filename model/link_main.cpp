@@ -153,8 +153,12 @@ void command_lock(Options& options, Common* given = nullptr) {
     long failures = 0;
     double slowest = 0;
     for (const auto& start : starts) {
-        std::printf("lock start offset %.3f ps code %2d: %s after %.0f UI\n", start.offset_ps, start.code,
-                    start.locked ? "locked" : "NOT LOCKED", start.lock_ui);
+        if (!start.trained)
+            std::printf("lock start offset %.3f ps code %2d: NOT LOCKED, the training before it did not reach ready\n",
+                        start.offset_ps, start.code);
+        else
+            std::printf("lock start offset %.3f ps code %2d: %s after %.0f UI\n", start.offset_ps, start.code,
+                        start.locked ? "locked" : "NOT LOCKED", start.lock_ui);
         if (!start.locked) ++failures;
         else slowest = std::max(slowest, start.lock_ui);
     }
@@ -168,18 +172,25 @@ void command_track(Options& options, Common* given = nullptr) {
     const double ppm = options.number("ppm", 300);
     const long bits = options.count(given ? "track-bits" : "bits", 1000000);
     if (!given) options.finish();
-    long slips = 0, errors = 0, smallest = -1;
+    long slips = 0, errors = 0, smallest = -1, untrained = 0;
     for (double offset : {ppm, -ppm}) {
         const edesel::Tracking run = edesel::track(common.characterisation, common.link, offset, bits, common.max_train_words);
-        std::printf("tracking %+.0f ppm: %ld bits, %ld errors, %ld slips\n", offset, run.tally.data_bits, run.tally.errors,
-                    run.tally.slips);
+        if (!run.trained) {
+            std::printf("tracking %+.0f ppm: the training did not reach ready, nothing tracked\n", offset);
+            ++untrained;
+        } else {
+            std::printf("tracking %+.0f ppm: %ld bits, %ld errors, %ld slips\n", offset, run.tally.data_bits,
+                        run.tally.errors, run.tally.slips);
+        }
         slips += run.tally.slips;
         errors += run.tally.errors;
         if (smallest < 0 || run.tally.data_bits < smallest) smallest = run.tally.data_bits;
     }
     std::printf("tracking: counts from the model, an estimate with %.2f ps rms random jitter at each slicer and no other noise\n",
                 common.link.jitter_rms_ps);
-    std::printf("slips = %ld\n", slips);
+    // no slip count stands for a run that never tracked, so the row cannot pass on it
+    if (untrained == 0) std::printf("slips = %ld\n", slips);
+    std::printf("tracking_untrained = %ld\n", untrained);
     std::printf("bits_tracked = %ld\n", smallest);
     std::printf("tracking_errors = %ld\n", errors);
 }
@@ -193,9 +204,12 @@ void command_jtol(Options& options, Common* given = nullptr) {
     if (bits < 100000) throw UsageError("--bits must be at least 100000");
     const auto result =
         edesel::jitter_tolerance(common.characterisation, common.link, frequency, bits, resolution, common.max_train_words);
-    for (const auto& point : result.points)
-        std::printf("jitter %.3f UIpp: %s, %ld bits, %ld errors, %ld slips\n", point.uipp, point.passed ? "pass" : "fail",
-                    point.tally.data_bits, point.tally.errors, point.tally.slips);
+    for (const auto& point : result.points) {
+        if (!point.trained) std::printf("jitter %.3f UIpp: fail, the training did not reach ready\n", point.uipp);
+        else
+            std::printf("jitter %.3f UIpp: %s, %ld bits, %ld errors, %ld slips\n", point.uipp,
+                        point.passed ? "pass" : "fail", point.tally.data_bits, point.tally.errors, point.tally.slips);
+    }
     if (result.below_range) std::printf("jitter tolerance: errors without sinusoidal jitter\n");
     if (result.above_range) std::printf("jitter tolerance: no failure up to %.2f UIpp, the figure is a lower bound\n", result.uipp);
     std::printf("jitter tolerance: from the model, an estimate with %.2f ps rms random jitter at each slicer and no other noise\n",
@@ -252,9 +266,12 @@ void command_bench(Options& options) {
     options.number("resolution-uipp", 0.01);
     options.finish();
     {
+        // a training that fails is a figure of the bench here, and every part below trains again
         auto link = make_link(common);
-        const edesel::Training training = checked_training(*link, common);
-        print_training(training, edesel::settle(*link, settle_words));
+        const edesel::Training training = edesel::train_from_reset(*link, common.max_train_words);
+        std::printf("training_ready = %d\n", training.ready ? 1 : 0);
+        if (training.ready) print_training(training, edesel::settle(*link, settle_words));
+        else std::printf("training from reset did not reach ready (STATUS 0x%x)\n", training.status);
     }
     command_lock(options, &common);
     command_track(options, &common);

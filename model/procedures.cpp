@@ -1,27 +1,14 @@
 #include "procedures.hpp"
 
 #include <cmath>
-#include <sstream>
 #include <stdexcept>
 
 namespace edesel {
 
 namespace {
 
-std::string hex(uint32_t value) {
-    std::ostringstream text;
-    text << "0x" << std::hex << value;
-    return text.str();
-}
-
 uint32_t ctrl_base(const Link& link) {
     return reg::ctrl_reset | (link.pattern() == Pattern::prbs15 ? reg::prbs15 : 0);
-}
-
-void require_ready(const Training& training, const std::string& what) {
-    if (!training.ready)
-        throw std::runtime_error(what + ": training did not reach ready within the word limit (STATUS " +
-                                 hex(training.status) + ")");
 }
 
 }  // namespace
@@ -73,7 +60,16 @@ std::vector<LockStart> lock_sweep(const Characterisation& c, const LinkOptions& 
     for (double offset : lock.offsets_ps) {
         Link link(c, options);
         link.line().set_launch(c.pulse.launch_ps + offset);
-        require_ready(train_from_reset(link, lock.max_train_words), "lock sweep");
+        if (!train_from_reset(link, lock.max_train_words).ready) {
+            for (int code = 0; code < 16; ++code) {
+                LockStart result;
+                result.offset_ps = offset;
+                result.code = code;
+                result.trained = false;
+                starts.push_back(result);
+            }
+            continue;
+        }
 
         for (int code = 0; code < 16; ++code) {
             link.write_now(reg::phase_manual, static_cast<uint32_t>(code));
@@ -101,24 +97,27 @@ std::vector<LockStart> lock_sweep(const Characterisation& c, const LinkOptions& 
 Tracking track(const Characterisation& c, const LinkOptions& options, double ppm, long bits, long max_train_words) {
     Link link(c, options);
     link.line().set_frequency_offset(ppm * 1e-6);
-    require_ready(train_from_reset(link, max_train_words), "tracking at " + std::to_string(ppm) + " ppm");
+    if (!train_from_reset(link, max_train_words).ready) return Tracking{ppm, false, Tally{}};
     link.reset_tally();
     // eight data bits a c2 cycle, and twice that many cycles at most
     if (!link.run_until([&] { return link.tally().data_bits >= bits; }, bits / 4 + 1000))
         throw std::runtime_error("tracking: the far end sent too few data bits");
-    return Tracking{ppm, link.tally()};
+    return Tracking{ppm, true, link.tally()};
 }
 
 JitterPoint jitter_point(const Characterisation& c, const LinkOptions& options, double frequency_hz, double uipp,
                          long bits, long max_train_words) {
     Link link(c, options);
-    require_ready(train_from_reset(link, max_train_words), "jitter tolerance");
+    JitterPoint point;
+    point.uipp = uipp;
+    if (!train_from_reset(link, max_train_words).ready) {
+        point.trained = false;
+        return point;
+    }
     link.line().set_jitter(uipp, frequency_hz, link.time_ps());
     link.reset_tally();
     if (!link.run_until([&] { return link.tally().data_bits >= bits; }, bits / 4 + 1000))
         throw std::runtime_error("jitter tolerance: the far end sent too few data bits");
-    JitterPoint point;
-    point.uipp = uipp;
     point.tally = link.tally();
     point.passed = point.tally.errors == 0 && point.tally.slips == 0;
     return point;

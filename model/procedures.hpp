@@ -31,6 +31,7 @@ Settled settle(Link& link, long words);
 struct LockStart {
     double offset_ps = 0;
     int code = 0;
+    bool trained = true;  // the training from reset before the starts reached ready
     bool locked = false;
     double lock_ui = 0;  // from the retrain write to the end of the clean run of words
 };
@@ -42,19 +43,23 @@ struct LockOptions {
     long max_train_words = 200000;
 };
 
-// one training at each data arrival offset, then a start of acquisition from every code
+// one training at each data arrival offset, then a start of acquisition from every code; where
+// the training fails, every start of that offset counts as failed
 std::vector<LockStart> lock_sweep(const Characterisation& c, const LinkOptions& options, const LockOptions& lock);
 
 struct Tracking {
     double ppm = 0;
+    bool trained = true;  // false: training never reached ready, so nothing was tracked
     Tally tally;
 };
 
-// trains with the frequency offset in place, then counts errors and slips over bits data bits
+// trains with the frequency offset in place, then counts errors and slips over bits data bits;
+// a training that fails is returned as such, not thrown
 Tracking track(const Characterisation& c, const LinkOptions& options, double ppm, long bits, long max_train_words);
 
 struct JitterPoint {
     double uipp = 0;
+    bool trained = true;
     bool passed = false;
     Tally tally;
 };

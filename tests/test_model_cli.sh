@@ -50,5 +50,17 @@ $tool frobnicate --char $cases > /dev/null 2>&1 && fail unknown_command_exit
 # a training that cannot finish within its word limit fails
 $tool train --char $cases --max-train-words 10 > /dev/null 2>&1 && fail word_limit_exit
 
+# the bench reports a link that never trains as failed figures, not as a crash: every lock start
+# fails, and no slip count stands for tracking that never ran
+cp -r $cases "$scratch/untrainable"
+awk '$1 == "d0" { $4 = $4 + 400 } { print }' $cases/slicer_offset.txt > "$scratch/untrainable/slicer_offset.txt"
+out=$($tool bench --char "$scratch/untrainable" --track-bits 100000 --jtol-bits 100000 --max-train-words 3000 2>&1) \
+    || fail "untrainable_bench_exit: $out"
+grep -q '^training_ready = 0$' <<<"$out" || fail untrainable_training_ready
+starts=$(sed -n 's/^lock_starts = //p' <<<"$out")
+[[ -n $starts && $(sed -n 's/^lock_failures = //p' <<<"$out") == "$starts" ]] || fail untrainable_every_start_fails
+grep -q '^slips = ' <<<"$out" && fail untrainable_prints_no_slips
+grep -q '^tracking_untrained = 2$' <<<"$out" || fail untrainable_tracking_untrained
+
 [[ $failed == 0 ]] && echo "model_cli: passed"
 exit $failed

@@ -44,10 +44,13 @@ show() {
 run_into characterise.txt bash "$root/benches/characterise/run.sh" char
 show characterise.txt char_cpu_s
 
+# The model bench reports a link that does not train as failed figures: every lock start fails and
+# no slip count is printed, so those rows fail on the figures rather than on a stopped bench.
 if [ "$mode" = model ]; then
     run_into model.txt "$bin/link" bench --char char
-    show model.txt lock_failures lock_starts lock_ui_slowest slips bits_tracked tracking_errors \
-        jtol_uipp_20mhz jtol_bits_per_point boost_code data_code lock_time_ns
+    show model.txt training_ready lock_failures lock_starts lock_ui_slowest tracking_untrained bits_tracked \
+        tracking_errors jtol_uipp_20mhz jtol_bits_per_point
+    grep -E '^(slips|boost_code|data_code|edge_code|trim_d0|trim_d1|trim_e0|trim_e1|lock_time_ns) = ' model.txt || true
     exit 0
 fi
 
