@@ -164,3 +164,100 @@ Second review
        bench runs the front end and slicers with the line idle and the handed trims and prints
        the worst residual offset (``residual_mv``), held by the project's row
        ``lane_residual_offset`` at 10 mV.
+
+Review of the first lane
+------------------------
+
+The first lane that carried PRBS-7 at every corner was read as a lane is read at a design review:
+its netlists, its benches and the waveforms of a sign-off run. Each finding below was repaired in
+the design or its benches, except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``clk_dp`` and ``clk_dn`` drove a slicer, the retimers, ``clkdiv4`` and 14 fF, while
+       ``clk_ep`` and ``clk_en`` drove one slicer and 6 fF. The mux output moves about 0.6 ps
+       per fF at the slow corners, so a loop that centres the edge samples would leave the data
+       samples 7 to 14 ps off the eye's centre.
+     - Serious
+     - All four mux outputs drive one slicer, one ``clock_buffer`` input and 6 fF. The data-side
+       buffer drives the retimers, a ``retime_latch`` for d1 and ``clkdiv4``, and an identical
+       buffer on the edge clocks drives nothing.
+     - The ``lane`` bench measures the four clocks of every run (``lane_clocks``) and prints the
+       data-to-edge spacing error and the even/odd skew, held at 3 ps by the project's rows
+       ``lane_spacing_error`` and ``lane_even_odd_skew`` at every corner and both wire loads.
+   * - L2
+     - The bit compare read only the data bits, so a stuck, swapped or mistimed edge path passed
+       every row.
+     - Serious
+     - ``lane_compare`` checks every edge bit that lies between two equal data bits and counts
+       the early and late votes of the others.
+     - The project's rows ``lane_edge_errors`` at every corner and both wire loads, and the unit
+       tests of ``lane_compare`` with a stuck, a swapped and a late edge path.
+   * - L3
+     - The ``phase_mux`` bench loaded each output with 12 fF, where the lane puts 18 to 35 fF.
+     - Serious
+     - The bench loads each output as the lane does (slicer, clock buffer and what stands behind
+       it, wire), for the data mux in the sign-off run and for the edge mux by a design target.
+     - The ``phase_mux`` bench's rows ``phase_step``, ``phase_step_wire2x`` and
+       ``phase_mux_short_pulses``.
+   * - L4
+     - The front-end benches loaded the CTLE with 8-fin gate capacitors in place of the four
+       slicers, whose 16-fin input pairs kick back.
+     - Minor
+     - The return-loss, boost, eye and linearity benches load the CTLE with the four slicers and
+       their next stages, clocked in transient and held high or low in the AC benches, the worse
+       state taken.
+     - The ``return_loss`` bench's rows at every corner and both wire loads, and the front-end
+       design benches (``benches/ctle``).
+   * - L5
+     - The retimed nets carried no wire.
+     - Minor
+     - 4 fF of wire on each retimed net.
+     - The PRBS rows of the ``lane`` bench.
+   * - L6
+     - Resolution, trim and aperture were characterised at 0.55 and 0.62 V, while the CTLE
+       delivers 0.51 to 0.56 V.
+     - Minor
+     - The slicer benches and the characterisation take each corner's CTLE output common mode
+       from the front end's own operating point.
+     - The slicer design benches (``benches/slicer``) and the characterisation in every ``lane``
+       and ``model`` run.
+   * - L7
+     - The energy that the bench phase sources deliver into the lane's phase inputs was not
+       shown.
+     - Minor
+     - The lane prints it apart from the receiver's energy (``phase_energy_pj_per_bit``), as
+       the supply voltage times the charge into the phase inputs.
+     - The ``lane`` bench at every corner.
+   * - L8
+     - The lane cost 19 to 24 CPU minutes a corner, about 90 minutes of CI on a 2-core machine
+       before the model and the logic were added.
+     - Serious for landing
+     - Two synchroniser flops a select line in place of three, the trapezoidal rule with KLU,
+       tanh-shaped bench phases and a run of 10.05 ns that compares 128 bits after 32 UI.
+     - The CPU time of every bench, recorded from the sign-off run in the datasheet.
+   * - L9
+     - A down step shortens one data-clock period by up to 16.65 ps (ss_0p665v_125c, doubled
+       wires, final muxes), more than the 11 ps that the plan gave the logic's timing.
+     - Minor
+     - The logic's constraints must allow 17 ps of clock uncertainty.
+     - Not covered yet. The flow is not built.
+   * - L10
+     - Local runs used a runner of their own with a second copy of the corner header.
+     - Minor
+     - Every local run goes through ``signoff sim``, on ``signoff/edesel.toml`` or on a design
+       configuration beside its bench folder; the runner and its header are gone.
+     - The ``make`` targets of each bench folder.
+   * - L11
+     - The link model and the waveform measurements shared one folder.
+     - Minor
+     - ``model/`` holds the link model, ``measure/`` the waveform measurements and their tools.
+     - The build (``make``) and the unit tests (``make test``).
