@@ -1,5 +1,5 @@
 Logic
-=====
+-----
 
 ``rx_core`` is the synthesisable SystemVerilog behind the four demuxes. It takes 16 bits from the
 slicers on every rising edge of c2 (2 GHz), forms the 32-bit recovered word at 500 MHz, closes the
@@ -9,7 +9,7 @@ sequence and holds the register block. The modules are ``deser4``, ``phase_detec
 helpers ``clock_reset``, ``lock_monitor`` and ``ones_count``, one module a file under ``rtl/``.
 
 Ports
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ period 3 of the previous cycle. A trim code with sign s and magnitude m stands f
 u = 32 + m (s = 0) or u = 31 - m (s = 1), and a higher level makes a decision of 1 more likely.
 
 Clocks and reset
-----------------
+~~~~~~~~~~~~~~~~
 
 clk_word is bit 1 of a two-bit counter on c2, so it is a flop output and rises on the c2 edge
 that takes the counter from 1 to 2. Every register of the c2 domain whose value the word domain
@@ -95,7 +95,7 @@ c2 first and clk_word two word cycles later. The divider is held while reset is 
 has an initial value.
 
 Data path
----------
+~~~~~~~~~
 
 ``deser4`` registers din, orders each group in time and shifts four groups into a 32-bit data
 word and a 32-bit edge word, which cross into the word domain once a word. rx_data is the data
@@ -103,7 +103,7 @@ word, bit 0 oldest. Word boundaries fall where the divider puts them after reset
 implied.
 
 Phase loop
-----------
+~~~~~~~~~~
 
 For each of the eight edges of a group, from e0[0] to e1[3], the edge sample and the two data bits
 beside it give one vote when the data bits differ. An edge equal to the earlier bit votes early,
@@ -149,7 +149,7 @@ group is on din for half a cycle before that edge, and the phase mux adds about 
 periods of its own.
 
 Tracking gain
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 One update is one group of 16 bits (8 UI, 0.5 ns). kp is the phase step of one decision and ki the
 change of the phase slope for each net decision of a word.
@@ -269,7 +269,7 @@ The reset setting is kp 1, ki 1, dead band 0. kp 0 with ki 3 is close to the sta
 second-order loop and should not be used. kp 3 dithers over about three codes.
 
 Offset calibration
-------------------
+~~~~~~~~~~~~~~~~~~
 
 With the far end idle, all four slicers are calibrated in parallel by successive approximation on
 the level u. Each step applies the levels, waits for the trims and the line to settle, and counts
@@ -302,7 +302,7 @@ A line that alternates every bit shows every slicer a constant level, which an o
 well. Calibration cannot tell it from an idle line and trims it as an offset. The unit bench keeps this case as a listed miss.
 
 PRBS checker
-------------
+~~~~~~~~~~~~
 
 ``prbs_check`` compares rx_data with PRBS-7 (x^7 + x^6 + 1) or, with CTRL.prbs15, PRBS-15
 (x^15 + x^14 + 1), 32 bits a word, from ``prbs_gen``. While hunting it seeds itself from the last
@@ -312,7 +312,7 @@ flipped bit counts one error. Four words in a row with more than 8 errors each d
 errors while locked are counted in PRBS_ERRORS, which saturates and clears on any write.
 
 Training
---------
+~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +364,7 @@ clears error and stage. CTRL.retrain is ignored in the reset and calibration sta
 in words, counted from the entry to the state.
 
 Loss of lock
-~~~~~~~~~~~~
+^^^^^^^^^^^^
 
 In the ready state, with CTRL.lol_enable set and CTRL.manual_phase clear, the early votes E and
 the late votes L are summed over each window of LOCK.window words. The lock is lost when
@@ -376,7 +376,7 @@ frequency error many times its proportional step, votes both ways in turn and is
 rule.
 
 Registers
----------
+~~~~~~~~~
 
 Every register is 32 bits at a word address on paddr. Bits not listed read 0 and ignore writes,
 and so do unmapped addresses.
@@ -612,7 +612,7 @@ PHASE and the vote counters follow the c2 logic one or two words late. The far e
 STATUS.state is 1 and sends PRBS from then on.
 
 Checks
-------
+~~~~~~
 
 ``make test`` runs three checks of the logic. ``rtl-lint`` runs ``verilator --lint-only -Wall``
 with each module as top, with no waiver. ``rtl-synth`` runs Yosys ``read_slang`` and
