@@ -1,50 +1,68 @@
 # Lane bench
 
-`run.sh` is the command bench `lane` of the sign-off configuration. It includes the corner header
-and the cells that the sign-off tool hands it, and the levels above (`circuits/rx_frontend.sp`,
-`circuits/rx_lane.sp`), the board channel and the bench phase source by path. `make lane` runs it
-through `signoff sim` at one corner.
+`run.sh` is the command bench `lane`, and with its argument `model` the command bench `model`, of
+the sign-off configuration. It includes the corner header and the cells that the sign-off tool
+hands it, and the levels above (`circuits/rx_frontend.sp`, `circuits/rx_lane.sp`), the board
+channel and the bench phase source by path. `make lane` runs it through `signoff sim` at one
+corner.
 
 ## Sequence
 
-1. `prbs_pwl` writes the far end: PRBS-7 from seed 0x7f, 32 UI of idle that are the end of the
+`run.sh lane` and `run.sh model` are one script. Both begin the same way.
+
+1. `benches/characterise/run.sh` characterises the blocks at the corner and wire load of the run,
+   with the lane's mismatch seed (1) on every device and the boost code in `boost_code` (its
+   README gives the method). It prints `char_cpu_s`.
+2. The model bench (`run.sh model`) then runs `link bench` on that characterisation and stops
+   there. The model's figures are described in the model's README.
+3. The lane bench (`run.sh lane`) runs `link train`: the logic trains from reset on the model and
+   hands over the four trims it holds at the end, the boost code, and the data code nearest the
+   mean of `sel_data` over the last 256 words. The edge code is four steps later. The bench prints
+   these codes and the lock time.
+4. `prbs_pwl` writes the far end: PRBS-7 from seed 0x7f, 32 UI of idle that are the end of the
    previous PRBS period, then 160 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
    with 15 ps edges.
-2. The front end alone runs through the channel for 6 ns. Its CTLE output is written for the
-   eye scan, and the pad level at the operating point is kept.
-3. The data mux alone runs at code 0 for 1.6 ns, for the instant of its last rising clkp edge.
-4. For each of the 16 codes the sampling instant is that edge plus k x 7.8125 ps plus the
-   slicer's aperture delay at the corner. `eye_scan --at` gives the vertical opening of the
-   folded CTLE eye at each instant, and the code with the largest opening is the data code. The
-   edge code is four steps later.
-5. `deck.sh` runs the whole lane for 10.05 ns with those codes, trims at +0 and boost code 6. It
-   starts with `uic` from the pad level of step 2, because the divider and the dynamic flops
-   give the lane no operating point of its own, and the board's 100 nF coupling capacitors would
-   otherwise take microseconds to charge.
+5. `deck.sh` runs the whole lane for 10.05 ns on those codes, with the same mismatch on every
+   device. It starts with `uic` from the pad level at the operating point of the characterisation's
+   pulse run, because the divider and the dynamic flops give the lane no operating point of its
+   own, and the board's 100 nF coupling capacitors would otherwise take microseconds to charge.
 6. `lane_compare` samples `din` at every rising c2p edge after 2 ns (32 UI), forms the data
    stream in the stated order of `din`, takes one PRBS-7 alignment for the whole window and
-   counts errors. c2p rises every 500 ps, so the window of 8.05 ns holds at least 16 words
-   (128 bits) whatever the divider's phase. `eye_scan` measures the CTLE eye of the lane itself
-   over the same window, and `lane_clocks` measures the four mux outputs.
-
-The codes are the bench's own until the logic finds them on the model: the trims are +0, the
-boost code is the one in `boost_code`, and the data code comes from the sweep above.
+   counts errors. It also checks each edge bit whose two neighbouring data bits agree, and counts
+   the early and late votes of the others. c2p rises every 500 ps, so the window of 8.05 ns holds
+   at least 16 words (128 bits) whatever the divider's phase.
+7. `lane_clocks` measures the four mux outputs, and `eye_scan` the CTLE eye of the lane over the
+   same window and its sampling margin at each data slicer's instant (its clock edge in this run
+   plus the aperture from the characterisation).
+8. `link agree` runs the model over the same bits, window and codes and measures its eye with the
+   same code, and the bench prints the differences of eye height and sampling margin in percent
+   of the lane's.
+9. `benches/characterise/residual.sh` runs the front end and the four slicers with the handed
+   trims and an idle line, and prints each slicer's residual offset (case S3).
 
 | Figure | Meaning |
 |---|---|
-| errors, bits_compared | bit errors and data bits compared after 2 ns |
-| alignment | the PRBS-7 offset of the window |
-| ctle_eye_height_mv, ctle_eye_width_ui | CTLE output eye of the lane run, width at the level midway between the inner rails |
-| energy_pj_per_bit | the lane's VDD current over the compared window times VDD and one UI |
-| phase_energy_pj_per_bit | VDD times the charging current that the 16 bench phase sources push into the lane's phase inputs, times one UI; outside the receiver's energy |
+| char_cpu_s | ngspice analysis time of the characterisation |
+| boost_code, data_code, edge_code, trim_d0 to trim_e1, lock_time_ns | the codes of the training on the model and its lock time |
+| errors, bits_compared, alignment | bit errors and data bits compared after 2 ns, and the PRBS-7 offset of the window |
+| edge_errors, edge_bits_checked | edge bits between two equal data bits that differ from them, and how many were checked |
+| early_votes, late_votes | edge bits between two different data bits that equal the later or the earlier bit |
 | spacing_error_p_ps, spacing_error_n_ps | clk_ep rising less clk_dp rising, and clk_en less clk_dn, less half a UI, mean over the window |
 | spacing_error_ps | the one of the two with the larger magnitude |
 | even_odd_skew_ps | clk_dn rising less clk_dp rising less half a period, mean over the window |
 | spacing_spread_ps, even_odd_skew_spread_ps | largest less smallest single value over the window |
 | clock_period_ps, clock_edges | mean clk_dp period and the number of edge pairs measured |
+| clk_dp_edge_ps, clk_dn_edge_ps | mean rising edge of each data clock within the period |
+| ctle_eye_height_mv, ctle_eye_width_ui | CTLE output eye of the lane run, width at the level midway between the inner rails |
+| sampling_margin_ps | the smaller distance of the two data instants from the eye's edges |
+| model_eye_height_mv, model_eye_width_ui, model_sampling_margin_ps | the same figures of the model |
+| eye_height_error_pct, sampling_margin_error_pct | model less lane, magnitude, in percent of the lane's figure |
+| residual_mv_d0 to residual_mv_e1, residual_mv | residual offset of each slicer with the handed trims, and the largest magnitude |
+| energy_pj_per_bit | the lane's VDD current over the compared window times VDD and one UI |
+| phase_energy_pj_per_bit | VDD times the charging current that the 16 bench phase sources push into the lane's phase inputs, times one UI; outside the receiver's energy |
 | pad_cm_v | the pad common mode over the compared window, set by the termination |
-| boost_code, data_code, edge_code | the codes of the run |
-| spice_reruns | ngspice runs repeated at a smaller step limit |
+| spice_reruns | whole-lane runs repeated at a smaller step limit |
+| lane_cpu_s | ngspice analysis time of the whole-lane run |
 
 The script exits non-zero when a tool is missing, when ngspice fails or stops short of its stop
 time, or when a figure cannot be read.
