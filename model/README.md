@@ -45,7 +45,10 @@ taken to be high for half a period. The early merged edge that the phase-mux ben
 the transistor tree is not modelled.
 
 For each data period the model takes one clk_dp edge, the next clk_dn edge, the first clk_ep edge
-after clk_dp and the first clk_en edge after clk_dn. The edge samples of a period go into the
+after clk_dp and the first clk_en edge after clk_dn. An edge that lies more than a period after
+its data clock belongs to the next period: it is used for this one, where that clock has no edge
+of its own (a merged pulse, or the edge mux still at the data mux's code after reset), and kept
+for the next, so that a clock cannot run a period ahead of the others for good. The edge samples of a period go into the
 next period's places of `din`, as the retiming rank puts them.
 
 ## Timing assumptions
