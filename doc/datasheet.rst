@@ -4,10 +4,14 @@ edesel receiver datasheet
 edesel receives 16 GBd NRZ through a board trace and connector of 14 dB at 8 GHz. The line is
 terminated at two pads, equalised by two CTLE stages and sampled by four StrongARM slicers: even
 and odd data on the data clock, even and odd edges on the edge clock a quarter period later. Both
-clocks are picked from 16 phases of 8 GHz by two 16:1 phase-select muxes. A retiming rank brings
-the four decisions onto one clock edge, and four 1:4 demuxes hand 16 bits at 2 GHz to the logic.
-The design is a schematic on the predictive ASAP7 kit. No figure here comes from a drawn or
-extracted layout.
+clocks are picked from 16 phases of 8 GHz by two 16:1 phase-select muxes. The data clock reaches
+the retiming rank and the clock divider through a clock buffer, and an identical buffer loads the
+edge clock. The retiming rank brings the four decisions onto one clock edge, and four 1:4 demuxes
+hand 16 bits at 2 GHz to the logic. The logic closes the data loop through the two phase codes,
+trims the slicers, sets the boost code and trains the link.
+
+The analog lane is a schematic on the predictive ASAP7 kit, and the logic is synthesisable
+SystemVerilog. No figure here comes from a drawn or extracted layout.
 
 Operating conditions
 --------------------
@@ -41,8 +45,140 @@ Operating conditions
      - -40 °C
      - 0.8
 
-Every margin is repeated with all wire loads doubled (``wscale`` = 2). Device mismatch is not
-applied in any figure of this datasheet yet.
+Every block figure in this datasheet comes from the schematic, with junction estimates and wire
+loads, and names the bench, corner and wire load that made it. ``wscale`` = 1 is the estimated
+wiring, and ``wscale`` = 2 doubles every wire load. No block figure carries device mismatch, and
+ngspice's transient devices add no noise.
+
+Ports of the IP
+---------------
+
+The IP is the analog lane (``rx_lane``) and the logic (``rx_core``). The pins of the lane are
+listed below with the logic port that each one meets. The ports of the logic are listed in the
+chapter Logic, section Ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 24 50
+
+   * - Pin
+     - Direction
+     - Connects to
+     - Function and load
+   * - padp, padn
+     - in
+     - board channel, behind its 100 nF coupling capacitors
+     - Line input. 100 ohm differential termination, 150 fF of pad and ESD and 6 fF of wire a
+       leg. The termination tap sets the pad common mode (0.490 V at typical).
+   * - ph0 to ph15
+     - in
+     - 16 clock phases, from the testbench until the multiphase clock loop
+       is built
+     - 8 GHz, ph(k) rising k x 7.8125 ps after ph0, full swing. Each phase drives both muxes
+       and 12 fF of wire. The benches drive them with 10 ps edges (10 to 90 %) through 100 ohm.
+   * - sd0 to sd3
+     - in
+     - sel_data[0] to sel_data[3]
+     - Gray code of the data-clock phase, static CMOS levels, at most one step per 500 ps.
+   * - se0 to se3
+     - in
+     - sel_edge[0] to sel_edge[3]
+     - Gray code of the edge-clock phase, four codes after the data code.
+   * - b0, b1, b2
+     - in
+     - boost[0] to boost[2]
+     - CTLE boost code of both stages, b2 the most significant, static CMOS levels.
+   * - td0_0 to td0_5, td1_0 to td1_5,
+       te0_0 to te0_5, te1_0 to te1_5
+     - in
+     - trim_d0, trim_d1, trim_e0 and trim_e1, bit k on pin _k
+     - Trim of the d0, d1, e0 and e1 slicer. _5 is the sign (1 for a negative trim) and _4 to
+       _0 the magnitude. Static CMOS levels, changed only between calibration steps.
+   * - din0 to din15
+     - out
+     - din[0] to din[15]
+     - d0 on din0 to din3, d1 on din4 to din7, e0 on din8 to din11 and e1 on din12 to din15,
+       the oldest bit on the lowest pin of each group, all launched on c2p falling. 20 fF of wire
+       each.
+   * - c2p
+     - out
+     - clk_2g
+     - 2 GHz from clkdiv4. 8 fF of wire to the demuxes and 20 fF more to the logic.
+   * - c2n
+     - out
+     - none
+     - Complement of c2p, 8 fF of wire to the demuxes.
+   * - clk_dp, clk_dn
+     - out
+     - testbench only
+     - Data-mux outputs, brought out for the lane's clock measurements. Each carries one
+       slicer, one clock_buffer input and 6 fF of wire.
+   * - vdd, vss
+     - supply
+     -
+     - 0.70 V ± 5 % and ground, one supply for every analog block.
+
+Start-up sequence
+-----------------
+
+After reset the logic trains the link by itself. With CTRL.auto_train set, its reset value, the
+training starts on the first word after reset and passes the states below in order. STATUS[2:0]
+gives the state. A word is one clk_word cycle (2 ns), and every time-out counts words from the
+entry to its state. The registers are described in the chapter Logic, section Registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 30 18 24
+
+   * - State (STATUS code)
+     - Far end sends
+     - Ends
+     - Time-out register, reset value
+     - Typical duration
+   * - reset (0)
+     - idle
+     - rst_n released. The c2 logic leaves reset through its own two-flop synchroniser and the
+       word logic two word cycles later. A training then starts on the first word, or on
+       CTRL.train when CTRL.auto_train is clear.
+     - none
+     - set by rst_n
+   * - offset calibration (1)
+     - electrical idle
+     - An attempt in which no slicer reports passes, and its levels become the trims. Skipped
+       when CTRL.manual_trim is set.
+     - TIMEOUT_CAL (0x03), 2048 words (4.1 µs), then error (7)
+     - about 264 words (0.53 µs) for an attempt that passes: 32 + 16 words for the first of
+       its ten steps and 8 + 16 for each other (chapter Logic, section Offset calibration)
+   * - acquisition (2)
+     - PRBS-7, or PRBS-15 with CTRL.prbs15
+     - The PRBS checker locks (16 matching words in a row).
+     - TIMEOUT_ACQ (0x04), 2048 words (4.1 µs), then acquisition again
+     - at most 32 words from any of the 16 start codes at the reset loop setting, estimated
+       on ideal samplers at ±300 ppm (chapter Logic, section Tracking gain)
+   * - PRBS check (3)
+     - the same PRBS
+     - 128 error-free words in a row.
+     - TIMEOUT_PRBS (0x05), 1024 words (2.0 µs), then acquisition
+     - 128 words (256 ns) on an error-free line
+   * - ready (4)
+     - payload of any content with transitions
+     - Loss of lock, or CTRL.retrain. Both restart acquisition with the trims kept.
+     - none
+     - until loss of lock
+
+The far end must follow the state. It idles after reset and through offset calibration, and it
+sends PRBS from acquisition on. rx_valid is asserted in the ready state, where PRBS errors are
+ignored and the lock is judged from the phase detector's votes. Every restart after the first
+training starts at acquisition and keeps the trims, because the line is live by then. A
+calibration time-out leads to the error state (7), which holds the trims of the last passed
+calibration (+0 if none) until CTRL.train. A PRBS line during calibration is reported as a line
+that is not idle (STATUS[8]). A line that alternates every bit shows each half-rate slicer a
+constant level and is trimmed as an offset (failure note "logic: calibration on a line that
+alternates every bit"), so the far end must send a true idle. The boost code is taken from BOOST
+at a training start from reset only.
+
+The time from reset to rx_valid on the link model is printed by the lane and model benches
+(``lock_time_ns``), but no committed run gives a figure for it yet.
 
 Lane
 ----
@@ -155,171 +291,1017 @@ phase and code sources are fed from their own sources and are not counted.
 Front end
 ---------
 
-The boost code switches the degeneration of both stages. Boost is the gain at 8 GHz over the gain
-at DC, from the AC bench (``make frontend-ac``) with four slicer inputs and 8 fF of wire per leg.
+``rx_term`` terminates each pad with 50 ohm to a centre tap and carries 150 fF of pad and ESD a
+leg. A 6 kohm and 14 kohm divider holds the tap at 0.70 VDD with 35 µA at typical (0.490 V at
+typical, 0.466 V at both slow corners and 0.515 V at the fast corner), and 2 pF decouples it. The
+board's coupling capacitors leave the pad common mode to the tap, so the tap also biases the first
+CTLE stage.
+
+Each ``ctle_stage`` is an NMOS pair of 128 fins with resistive loads and split tails of 192 fins.
+The tails mirror a diode fed from VDD through a bias resistor, so the load drop follows a resistor
+ratio and the output common mode stays inside the slicer's input range at every corner. The boost
+code switches the degeneration of both stages. A set bit opens its resistive shunt and closes its
+capacitor branch (32, 64 and 128 fF), so code 7 has the most degeneration and capacitance and
+code 0 the least. The first stage runs about 20 % more current into a larger load, so the
+interstage common mode sits below the output common mode and the second pair keeps its drain
+headroom at full swing. Its larger base degeneration restores the boost that the slower
+interstage pole would take away.
 
 .. list-table::
    :header-rows: 1
 
-   * - Boost code
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - Boost at 8 GHz, tt_0p70v_25c (dB)
-     - -0.3
-     - 0.5
-     - 1.6
-     - 2.7
-     - 6.4
-     - 8.2
-     - 11.9
-     - 14.4
+   * - Instance parameter
+     - First stage
+     - Second stage
+   * - rload
+     - 280 ohm
+     - 250 ohm
+   * - rbias
+     - 5.6 kohm
+     - 6.7 kohm
+   * - rdegen
+     - 750 ohm
+     - 550 ohm
+
+Every figure below comes from the schematic with the lane's load on the CTLE output: 8 fF of wire
+a leg and the four slicers at trim +0, each output with 4 fF of wire and its next stage. Each
+figure is one ``signoff sim`` run of its bench at one corner and wire load, without mismatch or
+noise.
+
+Boost
+~~~~~
+
+Boost is the gain at 8 GHz over the gain at 100 MHz, from the AC bench (``make frontend-ac``),
+with the gain taken from the differential pad voltage to the differential output of the second
+stage. The slicer clocks cannot toggle in an AC run, so they are held through 100 ohm, once low and
+once high, and the worse figure is given. That was the clocks held high for every code at every
+corner and wire load, by 0.05 to 0.10 dB.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Stage current
-     - Output common mode
-     - Eye at the CTLE output, best code
-     - Return loss, wscale 1 / 2
+     - wscale
+     - Code 0 (dB)
+     - Code 1 (dB)
+     - Code 2 (dB)
+     - Code 3 (dB)
+     - Code 4 (dB)
+     - Code 5 (dB)
+     - Code 6 (dB)
+     - Code 7 (dB)
+     - DC gain, code 0 (dB)
+     - Peak over DC, code 7 (dB)
    * - tt_0p70v_25c
-     - 1.36 mA
-     - 0.538 V
-     - 337 mVppd, 0.874 UI (code 6)
-     - -14.0 / -13.7 dB
+     - 1
+     - -0.3
+     - 0.4
+     - 1.6
+     - 2.7
+     - 6.6
+     - 8.5
+     - 12.5
+     - 15.1
+     - 6.5
+     - 15.4
+   * - tt_0p70v_25c
+     - 2
+     - -0.6
+     - 0.2
+     - 1.3
+     - 2.4
+     - 6.3
+     - 8.2
+     - 12.2
+     - 14.9
+     - 6.5
+     - 15.0
    * - ss_0p665v_125c
-     - 1.07 mA
-     - 0.512 V
-     - 263 mVppd, 0.824 UI (code 6)
-     - -11.4 / -11.1 dB
+     - 1
+     - -0.5
+     - 0.5
+     - 1.6
+     - 2.7
+     - 5.9
+     - 7.4
+     - 10.6
+     - 12.7
+     - 4.0
+     - 12.7
+   * - ss_0p665v_125c
+     - 2
+     - -0.9
+     - 0.0
+     - 1.2
+     - 2.2
+     - 5.5
+     - 7.0
+     - 10.2
+     - 12.3
+     - 4.0
+     - 12.4
    * - ss_0p665v_m40c
-     - 0.96 mA
-     - 0.526 V
-     - 401 mVppd, 0.868 UI (code 5)
-     - -11.3 / -11.1 dB
+     - 1
+     - -0.5
+     - 0.6
+     - 2.1
+     - 3.4
+     - 7.5
+     - 9.3
+     - 13.3
+     - 15.9
+     - 7.2
+     - 15.9
+   * - ss_0p665v_m40c
+     - 2
+     - -0.9
+     - 0.2
+     - 1.6
+     - 2.9
+     - 7.0
+     - 8.9
+     - 12.9
+     - 15.4
+     - 7.2
+     - 15.5
    * - ff_0p735v_m40c
-     - 1.81 mA
-     - 0.562 V
-     - 315 mVppd, 0.890 UI (code 6)
-     - -14.8 / -14.6 dB
+     - 1
+     - -0.2
+     - 0.2
+     - 1.0
+     - 1.9
+     - 5.6
+     - 7.7
+     - 12.3
+     - 15.5
+     - 8.1
+     - 17.0
+   * - ff_0p735v_m40c
+     - 2
+     - -0.3
+     - 0.1
+     - 0.9
+     - 1.8
+     - 5.5
+     - 7.6
+     - 12.2
+     - 15.4
+     - 8.1
+     - 16.6
 
-The eyes come from the front end's eye bench (``make frontend-eye``), 192 UI of PRBS-7 per code
-with the last 144 UI folded. The return loss is the worst over all codes from 0.1 to 8 GHz, from
-the return-loss bench (``benches/return_loss/run.sh``). At ss_0p665v_125c codes 6 and 7 compress
-at 278 and 260 mVppd, below the 300 mVppd linear output of the plan.
+The boost runs from -0.9 to -0.2 dB at code 0 to at least 12.3 dB at code 7 at every corner and
+wire load, which meets the 0 to at least 12 dB of the block budget (edesel receiver architecture,
+section Analog blocks). The step from code 3 to code 4 is the largest, because the most
+significant shunt sets the degeneration of the lower four codes (failure note "Boost codes 0 to 3
+gave almost no peaking"). Doubled wires lower the boost of each code by at most 0.5 dB. One AC run
+takes about 60 s of CPU time.
+
+Bias and linearity
+~~~~~~~~~~~~~~~~~~
+
+The stage currents and the output common mode come from the same AC runs and are equal at both
+wire loads. The linear output is the differential output at which the gain has fallen 1 dB below
+its small-signal value, from the DC transfer bench (``make frontend-linearity``) with the slicer
+clocks held low and single wires. A DC transfer does not change with the wire load, so doubled
+wires were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1 current
+     - Stage 2 current
+     - Output common mode
+     - Linear output, codes 0 to 7 (mVppd)
+   * - tt_0p70v_25c
+     - 1.50 mA
+     - 1.32 mA
+     - 0.543 V
+     - 467 467 465 463 449 443 418 381
+   * - ss_0p665v_125c
+     - 1.15 mA
+     - 1.04 mA
+     - 0.516 V
+     - 390 389 385 381 355 346 319 301
+   * - ss_0p665v_m40c
+     - 1.05 mA
+     - 0.94 mA
+     - 0.530 V
+     - 423 423 425 424 422 418 396 366
+   * - ff_0p735v_m40c
+     - 2.02 mA
+     - 1.76 mA
+     - 0.567 V
+     - 536 536 536 537 526 521 464 384
+
+Every code meets the 300 mVppd linear output of the block budget at every corner, code 7 at
+ss_0p665v_125c by 1.4 mVppd. The first stage draws 2.02 mA at ff_0p735v_m40c, above the 2 mA a
+stage of the block budget, and 1.50 mA at typical. Codes 6 and 7 at ss_0p665v_125c compressed at
+278 and 260 mVppd before the first stage took its present load, bias and degeneration, and the
+attempts that led there are listed in the front-end bench, section Attempts on the linear output.
+
+Eye against boost code
+~~~~~~~~~~~~~~~~~~~~~~
+
+The eye bench (``make frontend-eye``) sends 192 UI of PRBS-7 at 0.8 Vppd from the far-end source
+through the board channel model into the front end, and folds the CTLE output over the last
+144 UI (from 3 ns). The slicers are clocked by the bench phases, so their kickback is in the eye.
+The eye height is the inner opening, and the eye width is the open fraction of the UI at the level
+midway between the inner rails. Each cell gives the height in mVppd and the width in UI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wscale
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Code 7
+     - Best code
+     - CPU time
+   * - tt_0p70v_25c
+     - 1
+     - 49 / 0.19
+     - 47 / 0.26
+     - 41 / 0.10
+     - 94 / 0.38
+     - 265 / 0.71
+     - 361 / 0.84
+     - 381 / 0.86
+     - 335 / 0.77
+     - 6
+     - 1242 s
+   * - ss_0p665v_125c
+     - 1
+     - 45 / 0.18
+     - 39 / 0.26
+     - 53 / 0.33
+     - 74 / 0.40
+     - 219 / 0.73
+     - 291 / 0.85
+     - 299 / 0.82
+     - 269 / 0.70
+     - 6
+     - 1469 s
+   * - ss_0p665v_125c
+     - 2
+     - not run
+     - not run
+     - not run
+     - not run
+     - 201 / 0.72
+     - 274 / 0.84
+     - 284 / 0.81
+     - 252 / 0.69
+     - 6
+     - 690 s
+   * - ss_0p665v_m40c
+     - 1
+     - not run
+     - not run
+     - not run
+     - not run
+     - 343 / 0.77
+     - 440 / 0.88
+     - 414 / 0.79
+     - 358 / 0.66
+     - 5
+     - 626 s
+   * - ss_0p665v_m40c
+     - 2
+     - not run
+     - not run
+     - not run
+     - not run
+     - 320 / 0.76
+     - 420 / 0.87
+     - 398 / 0.77
+     - 342 / 0.64
+     - 5
+     - 727 s
+   * - ff_0p735v_m40c
+     - 1
+     - not run
+     - not run
+     - not run
+     - not run
+     - 205 / 0.62
+     - 291 / 0.75
+     - 347 / 0.89
+     - 294 / 0.85
+     - 6
+     - 808 s
+
+All eight codes were run at typical and at ss_0p665v_125c with single wires. Codes 0 to 3 gave
+eyes below 100 mVppd there, so the other runs took codes 4 to 7 only, and the best code of such a
+run is the best of those four. The eye bench was not run with doubled wires at typical or at
+ff_0p735v_m40c. At both slow corners every code from 4 to 7 opens more than the specification's
+60 mVppd and 0.35 UI with both wire loads. The eyes come from one PRBS period a code, without
+mismatch or noise. One code costs about 3 CPU minutes.
+
+Return loss
+~~~~~~~~~~~
+
+Return loss is the highest SDD11 from 0.1 to 8 GHz (159 points) over all eight codes and both
+held clock levels, into a 100 ohm differential port through the board's coupling capacitors, from
+the sign-off bench ``return_loss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wscale 1
+     - wscale 2
+     - Worst code
+   * - tt_0p70v_25c
+     - -13.94 dB
+     - -13.64 dB
+     - 7
+   * - ss_0p665v_125c
+     - -11.35 dB
+     - -11.08 dB
+     - 7
+   * - ss_0p665v_m40c
+     - -11.32 dB
+     - -11.06 dB
+     - 7
+   * - ff_0p735v_m40c
+     - -14.77 dB
+     - -14.58 dB
+     - 0
+
+Every corner meets the specification's -10 dB with both wire loads. The worst point is at 8 GHz
+at every corner with the clocks held low, and the two clock levels differ there by less than
+0.01 dB. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run takes 50 to 72 s of wall
+time on one thread, and the bench prints no CPU figure.
 
 Slicer
 ------
 
+The slicer is a StrongARM latch with an output stage that holds the decision for the whole
+125 ps period, so q changes once a cycle, shortly after each rising edge of clk. The 16-fin NMOS
+input pair integrates while clk is high, and the latch precharges while it is low. q is high when
+inp was above inn at the sampling instant. The output stage drives q and qb from the latch nodes
+through separate pull-up and pull-down devices, and two weak keepers hold them through the
+precharge (failure note "Slicer output latch too slow to set").
+
+The trim is a second input pair of 8 fins on the same tail and drains, driven from two 6-bit R-2R
+ladders of 100 and 200 kohm that are lifted to about 0.54 V by 80 kohm to vdd. The n ladder takes
+the complement of the p ladder bits, so the two trim gates keep one common mode and only their
+difference moves with the code. A code of magnitude m sets the p ladder to 32 + m for a positive
+sign and to 31 - m for a negative sign, so the trim has 64 levels at ±(m + ½) steps. A positive
+code acts like a positive input. The ladders draw about 13 µA. The trim step follows vdd and the
+transconductance ratio of the trim pair to the input pair, which falls at the slow corners.
+
+Every figure below comes from the slicer benches (``benches/slicer``), one ``signoff sim`` run of
+each bench at one corner and wire load, on the schematic without mismatch. The clock is a 12 ps
+pulse through 100 ohm, and the line comes from ideal sources through 500 ohm with 8 fF of wire a
+leg. q drives the lane's next stage, a retime_ff, and 4 fF of wire, and qb 4 fF of wire. The line
+sits at the CTLE output common mode of its corner, found from the front end's operating point with
+the line idle. The trim code is +0 except in the trim bench.
+
 .. list-table::
    :header-rows: 1
+   :widths: 12 44 44
+
+   * - Bench
+     - Stimulus
+     - Figure
+   * - resolution
+     - ±5 mV, sign alternating every cycle, six cycles
+     - worst clock to q of q rising and of q falling, from clk at half supply to q at half supply
+   * - trim
+     - static input, bisected over ±250 mV in 10 steps (0.49 mV) for each of 22 codes
+     - range, largest step between adjacent measured codes, monotonicity
+   * - aperture
+     - line step of ±50 mV with 15 ps edges, moved against the third clock edge by
+       bisection over ±40 ps
+     - time from clk at half supply to the instant at which the line must cross zero for the
+       decision to flip
+   * - supply
+     - ±30 mV alternating every cycle at 8 GHz, eight periods averaged
+     - supply current, clock pin load from the charge of one rising edge
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14 14 14
 
    * - Figure
+     - wscale
      - tt_0p70v_25c
      - ss_0p665v_125c
      - ss_0p665v_m40c
      - ff_0p735v_m40c
-   * - Clock to q at 5 mV, worst (ps)
-     - 27.9
-     - 37.7
-     - 35.8
+   * - Line common mode (V)
+     - 1, 2
+     - 0.543
+     - 0.516
+     - 0.530
+     - 0.567
+   * - Clock to q rising at 5 mV (ps)
+     - 1
+     - 26.2
+     - 37.1
+     - 33.2
+     - 19.0
+   * - Clock to q falling at 5 mV (ps)
+     - 1
+     - 28.0
+     - 37.9
+     - 35.7
      - 21.1
-   * - Trim range at 0.55 V common mode (mV)
-     - ±152.1
-     - ±129.2
-     - ±121.8
+   * - Clock to q rising at 5 mV (ps)
+     - 2
+     - 31.1
+     - 46.5
+     - 40.2
+     - 21.7
+   * - Clock to q falling at 5 mV (ps)
+     - 2
+     - 31.8
+     - 45.4
+     - 41.4
+     - 23.2
+   * - Trim range (mV)
+     - 1
+     - ±156.5
+     - ±148.7
+     - ±133.5
+     - ±171.1
+   * - Largest trim step (mV)
+     - 1
+     - 5.86
+     - 5.13
+     - 4.56
+     - 5.86
+   * - Trim monotonic
+     - 1
+     - yes
+     - yes
+     - yes
+     - yes
+   * - Trim range, six codes (mV)
+     - 2
      - not run
-   * - Largest trim step at 0.55 V common mode (mV)
-     - 5.21
+     - ±145.8
+     - ±131.6
+     - not run
+   * - Largest trim step, six codes (mV)
+     - 2
+     - not run
+     - 4.88
      - 4.39
-     - 4.07
      - not run
-   * - Aperture delay at the pins, rising / falling (ps)
-     - 3.5 / 3.9
-     - 4.1 / 4.3
-     - 4.3 / 4.6
-     - 2.6 / 3.1
+   * - Aperture delay at the pins, line falling (ps)
+     - 1
+     - 3.46
+     - 4.40
+     - 4.47
+     - 2.49
+   * - Aperture delay at the pins, line rising (ps)
+     - 1
+     - 3.86
+     - 4.72
+     - 4.79
+     - 2.97
+   * - Aperture delay at the pins, line falling (ps)
+     - 2
+     - 3.65
+     - 4.24
+     - 4.47
+     - 2.68
+   * - Aperture delay at the pins, line rising (ps)
+     - 2
+     - 4.12
+     - 4.63
+     - 4.94
+     - 3.15
+   * - Supply current (µA)
+     - 1
+     - 102.4
+     - 100.4
+     - 94.3
+     - 108.8
+   * - Supply current (µA)
+     - 2
+     - 129.7
+     - 130.4
+     - 124.9
+     - 131.8
+   * - Clock pin load (fF)
+     - 1
+     - 2.45
+     - 2.15
+     - 2.08
+     - 2.90
 
-The trim step misses the plan's 4 mV at every corner that was run, while the range is met; at
-0.62 V common mode the step is met (3.91 mV) and the range is not (±114 mV). The figures come from
-``benches/slicer/run.sh`` with the resolution, trim and aperture decks.
+The block budget asks for a resolution of 5 mV within 40 ps at the slow corners, a trim range of at
+least ±120 mV with a step of at most 4 mV, monotonic, and at most 0.15 mA. With single wires the
+resolution is met at both slow corners. With doubled wires it is not: q takes 46.5 ps at
+ss_0p665v_125c and 41.4 ps at ss_0p665v_m40c against 40 ps, because q then drives 8 fF of wire and
+the retime_ff input. The supply current is met at every corner and wire load, and with doubled
+wires it includes the charge of the doubled output wires.
+
+The trim range is met and the trim is monotonic at every corner. The largest step misses the 4 mV
+of the block budget at every corner: 5.86 mV at typical and at ff_0p735v_m40c, 5.13 mV at
+ss_0p665v_125c and 4.56 mV at ss_0p665v_m40c. With 31 steps each way, both limits together need
+the trim gain to stay within 5 % over the corners, while the range spreads from ±133.5 mV to
+±171.1 mV. A trim pair of 6 fins met the step at typical (3.91 mV) and gave only ±99.9 mV at
+ss_0p665v_m40c. A ladder lifted to 0.86 VDD with a trim pair of 10 fins gave a step of 4.88 mV at
+typical, and a ladder termination through an always-on device changed nothing within the
+bisection step. The design keeps the 8-fin trim pair, which meets the range. The attempts are
+listed in the slicer bench, section Trim budget, and in the failure note "Slicer trim step and
+range over corners".
+
+The ladders show an error at their major carries. Codes -0 and +0 sit ±1.2 mV from zero at
+typical instead of half a step, so the steps next to zero are the largest at typical and at the
+fast corner. At the slow corners the largest step is an average over four or three codes (-8 to
+-4, -4 to -1). A step between adjacent codes is known to about 0.5 mV.
+
+The aperture delay at the pins is 2.5 to 5 ps and applies in the lane, where the CTLE output sits
+at the slicer pins. Referred to the bench source it is -0.74 to +0.27 ps with single wires, because
+the bench's 500 ohm and 8 fF delay the line by about 4 ps.
+
+The trim bench with doubled wires was run with six codes (-31, -1, -0, +0, +1, +31) at the slow
+corners only. The clock pin load was taken with single wires only. The slicer offset after trim
+over 20 mismatch seeds has no bench yet. A resolution run takes 7 to 9 s of CPU time, a supply run
+10 to 11 s, an aperture run 51 to 88 s and a 22-code trim run 496 to 580 s.
 
 Phase-select mux
 ----------------
+
+``phase_mux16`` passes one of the 16 phases to clkp and the opposite phase to clkn. Code k selects
+ph(k) and ph((k+8) mod 16). The select arrives from the logic as a Gray code, so a step changes
+one bit and the decode never passes through a third code. The code is decoded to 16 one-hot lines
+before any synchronisation. Line j is synchronised by two dynamic flops on the rising edge of
+ph(j+8), the complement of its own phase, so its enable changes only while ph(j) is low. The
+enable is q1 or q2. It rises after one edge and falls after two, so a new line is on one period
+before the old one goes off. For that period the output is the or of two adjacent phases, which
+widens one high phase by 7.8 ps and never drops or splits a pulse. A wrap from 15 to 0 is an
+ordinary step. The clkn gate of each line takes the same enable through a clocked nand that holds
+it through the high half of ph(j+8).
+
+Both outputs have the same and-or tree of nand2 and nor2 levels. Every series stack is split into
+two halves with the inputs in opposite order, so every line sees the same delay (failure note
+"phase_mux: step size set by the position in the tree"). Three inverters drive each output, and
+the rising edge is sped up to return the high time that the tree loses at ss_0p665v_125c. The cell
+has 872 devices. Any deck that contains it needs ``.option rshunt=1e10``, because the nodes of the
+dynamic flops float at the operating point. In the lane every mux output drives one slicer, one
+clock_buffer input and 6 fF of wire.
+
+The stepping bench (``make phase-mux``) drives the 16 phases from the tanh bench source behind
+100 ohm with 12 fF of wire each, and the select from PWL sources with 20 ps edges behind 200 ohm.
+Each output carries the lane's data-mux load: 6 fF of wire, a slicer, and a clock_buffer with the
+four retime_ff cells, the retime_latch, clkdiv4 and their wires behind it. The run starts from zero
+and uses the trapezoidal rule. The code is held at 0 for 611 ps, then steps up through every code
+and across the wrap, and down through every code and back across the wrap, one step every 458 ps,
+for 15.37 ns in all. An edge counts as settled from 430 ps after a select change. Every figure is
+from the schematic without mismatch, one ``signoff sim`` run a corner and wire load. The supply is
+the mux alone, and CPU seconds are ngspice's analysis time on a shared machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Wires
-     - Largest step
+     - wscale
+     - Largest step (ps)
+     - Smallest step (ps)
      - Short pulses
-     - Worst duty cycle
-     - Shortest period
-     - Supply
+     - Worst duty cycle (%)
+     - Shortest period (ps)
+     - Longest period (ps)
+     - Supply (mA)
+     - CPU (s)
    * - tt_0p70v_25c
-     - doubled
-     - 8.49 ps
+     - 1
+     - 8.65
+     - 7.08
      - 0
-     - 51.2 %
-     - 113.3 ps
-     - 0.52 mA
+     - 51.29
+     - 114.97
+     - 135.03
+     - 0.427
+     - 197
+   * - tt_0p70v_25c
+     - 2
+     - 8.37
+     - 7.10
+     - 0
+     - 51.06
+     - 113.44
+     - 136.54
+     - 0.561
+     - 228
    * - ss_0p665v_125c
-     - single
-     - 8.48 ps
+     - 1
+     - 8.30
+     - 7.41
      - 0
-     - 51.4 %
-     - 111.8 ps
-     - 0.40 mA
+     - 51.08
+     - 111.83
+     - 138.04
+     - 0.428
+     - 227
    * - ss_0p665v_125c
-     - doubled
-     - 8.58 ps
+     - 2
+     - 8.36
+     - 7.41
      - 0
-     - 49.0 %
-     - 109.5 ps
-     - 0.54 mA
+     - 50.45
+     - 108.35
+     - 141.26
+     - 0.578
+     - 213
    * - ss_0p665v_m40c
-     - doubled
-     - 8.42 ps
+     - 1
+     - 8.45
+     - 7.05
      - 0
-     - 51.5 %
-     - 111.6 ps
-     - 0.51 mA
+     - 51.41
+     - 113.35
+     - 136.66
+     - 0.389
+     - 266
+   * - ss_0p665v_m40c
+     - 2
+     - 8.20
+     - 7.29
+     - 0
+     - 51.17
+     - 111.34
+     - 138.48
+     - 0.534
+     - 241
    * - ff_0p735v_m40c
-     - single
-     - 9.28 ps
+     - 1
+     - 8.27
+     - 7.45
      - 0
-     - 51.6 %
-     - 115.5 ps
-     - 0.40 mA
+     - 50.62
+     - 116.25
+     - 133.88
+     - 0.443
+     - 460
    * - ff_0p735v_m40c
-     - doubled
-     - 8.70 ps
+     - 2
+     - 9.09
+     - 6.38
      - 0
-     - 51.6 %
-     - 114.6 ps
-     - 0.51 mA
+     - 51.35
+     - 115.35
+     - 134.70
+     - 0.556
+     - 260
 
-Every row comes from the phase-mux bench (``make phase-mux``) with the clipped-sine bench phases
-and the three-inverter output buffer. The bench steps the select up and down through every code
-and across the wrap. The shortest period is the one that holds a down step, at most 7.7 ps short
-of 117.2 ps, within the 11 ps that the logic's timing allows. The sign-off run repeats the bench at
-every corner.
+No step went against the code, and no pulse was short or missing. Every row meets the
+specification's 11 ps largest step (8.45 ps at worst at the slow corners and 9.09 ps at
+ff_0p735v_m40c with doubled wires) and the 50 ± 3 % duty cycle of the block budget. Doubled wires
+move the largest step by 0.28 ps or less at typical and at the slow corners, and by 0.82 ps at
+ff_0p735v_m40c. The supply is 0.39 to 0.44 mA a mux with single wires and 0.53 to 0.58 mA with
+doubled wires, against 1.5 mA in the block budget.
 
-Retiming, divider and demux
----------------------------
+The shortest period is the one that holds a down step, because while two lines overlap the or of
+the two phases rises before the earlier phase alone (failure note "phase_mux: clock period during
+a step"). It is 108.35 ps at ss_0p665v_125c with doubled wires, 16.65 ps short of 125 ps. The
+logic's timing must therefore allow 17 ps of clock uncertainty on c2 and clk_word for a down step.
+The timing flow of the logic is not built, so no run covers this yet.
 
-The retiming flip-flop has a clock to q of 17.9 / 13.8 ps at typical and 39.3 / 32.8 ps at
-ss_0p665v_125c with doubled wires, where its 23.2 ps setup leaves a slicer that takes 40 ps no
-margin before clk_dn. The demux bench (``benches/demux/run.sh``) captured 116 to 120 bits at each
-corner with no error and divided correctly from four start states. The retimed bits reach the
-demuxes with at least 32 ps of hold and 35 ps of setup margin in every case run.
+At ff_0p735v_m40c with single wires the run stopped at 2.05 ns at the 5 ps step limit and went
+through at 3 ps, and its CPU time holds both attempts (failure note "Phase-mux bench: time step
+too small at the fast corner"). At that corner the largest step moves by about 0.7 ps with the
+step limit.
+
+Loaded as the edge mux (``make phase-mux-edge``, the clock_buffer with nothing behind it), the
+bench at ss_0p665v_125c with doubled wires gave every figure within 0.01 ps of the data-mux run,
+because the buffer's input stage hides what hangs behind it. The other corners were run with the
+data-mux load only.
+
+Clock buffer, retiming, divider and demux
+-----------------------------------------
+
+The data clocks reach the retiming rank and the divider through ``clock_buffer``, two inverters a
+rail (6 and 4 fins, then 24 and 16 fins), whose buffered outputs are clk_rp and clk_rn. Its input
+is a fifth of a slicer's clock input. An identical buffer with nothing behind it loads the edge
+clocks, so all four mux outputs carry one slicer, one buffer input and 6 fF of wire, and data and
+edge clocks stay half a UI apart (failure note "phase_mux: output swing at the lane's real
+data-clock load").
+
+The retiming rank, the divider and the demuxes are built from one flip-flop style, a master and a
+slave clocked inverter. The master is transparent while its clock is low and the slave while it is
+high, so the pair captures on the rising edge. The slave output is held dynamically while the
+clock is low, so the cells must be clocked continuously, as the 8, 4 and 2 GHz clocks are.
+
+- ``retime_ff`` makes its clock complement with one local inverter. Its slave drives 4 fF of wire
+  and the next input directly, so clk-to-q is one stacked stage, and q follows d.
+- ``retime_latch`` is the slave of retime_ff alone with its own clock inverter. It inverts while
+  clk is high and holds its output while clk is low.
+- ``clkdiv4`` has two differential toggle stages of the same style, with cross-coupled keepers
+  that force the rails apart from any power-up state. The first toggles on clkp rising and gives
+  c4p and c4n, and the second toggles on c4p rising and gives c2p and c2n. Each rail leaves
+  through two inverters, so each pair is edge-aligned.
+- ``demux14`` takes c4 and c2 from clkdiv4 without a local inverter. Even bits are captured on c4p
+  rising and odd bits on c4n rising, the older pair is kept on c2p rising, and all four bits are
+  launched together on c2p falling through static output stages, q0 the oldest.
+
+The rank brings the four decisions onto clk_rn. d0 and e1 pass one retime_ff on clk_rn, and e0
+passes one on clk_rp and a second on clk_rn. d1 already changes after clk_dn, but the divided
+clocks come one buffer delay later, so d1_b passes retime_latch, transparent while clk_rn is high,
+which holds d1 back to the buffered edge (failure note "Lane: d1 errors once the divider took the
+buffered clock"). The four bits then change a launch time after clk_rn rises, and the demuxes
+capture them on the next c4 edge.
+
+Buffer delay and retimer margins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer delays come from a static run of phase_mux16 at code 2 with the lane's data load (a
+slicer on each output, the buffer, four retime_ff, the latch, clkdiv4 and their wires), trapezoidal
+rule, 2 ns, on the schematic. d0's retimer samples 62.5 ps plus the clk_rn delay after clk_dp, and
+its setup margin is that time less the slicer's clock to q at 5 mV and the retime_ff setup below.
+The edge retimers are sampled 93.75 ps plus the clk_rn delay after their own clocks, and their
+hold margin takes a 20 ps decision, the fastest the plan allows for, and the retime_ff hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wscale
+     - clkp to clk_rp (ps)
+     - clkn to clk_rn (ps)
+     - d0 retimer setup margin (ps)
+     - e0, e1 retimer hold margin (ps)
+   * - tt_0p70v_25c
+     - 1
+     - 17.5
+     - 18.2
+     - 38.2
+     - 36.6
+   * - tt_0p70v_25c
+     - 2
+     - 22.7
+     - 23.6
+     - 41.7
+     - 30.7
+   * - ss_0p665v_125c
+     - 1
+     - 25.1
+     - 26.2
+     - 31.1
+     - 29.3
+   * - ss_0p665v_125c
+     - 2
+     - 33.8
+     - 34.6
+     - 36.2
+     - 20.4
+   * - ss_0p665v_m40c
+     - 1
+     - 21.8
+     - 22.5
+     - 32.0
+     - 32.2
+   * - ss_0p665v_m40c
+     - 2
+     - 29.5
+     - 30.2
+     - 37.0
+     - 24.0
+   * - ff_0p735v_m40c
+     - 1
+     - 12.6
+     - 13.2
+     - 43.2
+     - 41.3
+   * - ff_0p735v_m40c
+     - 2
+     - 15.6
+     - 16.2
+     - 45.2
+     - 37.8
+
+These margins are estimates from block figures. The setup margins take the slicer's clock to q
+of an earlier slicer run with single wires and 0.5 fF in place of the retime_ff on q (27.9, 37.7,
+35.8 and 21.1 ps in the order of the table) at both wire loads. The present slicer run gives
+longer figures with doubled wires, 46.5 ps at ss_0p665v_125c (chapter Slicer), which the setup
+column does not include. Before the buffer the same retimer had 1.6 ps of setup margin at
+ss_0p665v_125c with doubled wires.
+
+retime_ff
+~~~~~~~~~
+
+The retime_ff bench clocks one retime_ff at 8 GHz with 10 ps clock edges and loads it with a
+second retime_ff and 4 fF. Setup and hold are the shortest times before and after the edge for
+which both captures come within 10 % of the nominal clk-to-q, found by bisection. The supply is
+that of the cell under test at 8 GHz with the test pattern.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wscale
+     - clk-to-q rise (ps)
+     - clk-to-q fall (ps)
+     - Setup (ps)
+     - Hold (ps)
+     - Supply (µA)
+     - CPU (s)
+   * - tt_0p70v_25c
+     - 1
+     - 17.9
+     - 13.8
+     - 14.6
+     - -3.6
+     - 33
+     - 35
+   * - tt_0p70v_25c
+     - 2
+     - 25.2
+     - 21.4
+     - 16.5
+     - -3.1
+     - 46
+     - 37
+   * - ss_0p665v_125c
+     - 1
+     - 26.3
+     - 20.2
+     - 19.9
+     - -4.2
+     - 33
+     - 34
+   * - ss_0p665v_125c
+     - 2
+     - 39.3
+     - 32.8
+     - 23.2
+     - -3.7
+     - 44
+     - 38
+   * - ss_0p665v_m40c
+     - 1
+     - 22.8
+     - 18.4
+     - 17.2
+     - -3.5
+     - 32
+     - 36
+   * - ss_0p665v_m40c
+     - 2
+     - 33.6
+     - 29.6
+     - 19.9
+     - -2.9
+     - 45
+     - 37
+   * - ff_0p735v_m40c
+     - 1
+     - 12.7
+     - 9.6
+     - 11.4
+     - -3.3
+     - 34
+     - 34
+   * - ff_0p735v_m40c
+     - 2
+     - 16.8
+     - 14.1
+     - 12.4
+     - -2.8
+     - 45
+     - 35
+
+Divider and demux
+~~~~~~~~~~~~~~~~~
+
+The demux bench drives clkdiv4 from ideal 8 GHz clocks through 100 ohm with 10 ps edges and 8 fF of
+wire, and four demux14 cells from a PRBS-7 stream through 100 ohm and 4 fF each. Every output
+carries 20 fF, and c2p 20 fF more. At each rising edge of c2p after 1.2 ns the bench compares q0 to
+q3 of the first demux with the bits that were on d at its own c4 edges, over a 16 ns run, so the
+order within the group and the capture edge are both checked. Three more runs of 2.5 ns start the
+divider with each rail pair swapped, and with both rails of the first stage low and both of the
+second high. The c4 delay runs from clkp rising to c4p crossing, the skews are the n output less
+the p output, and the output clk-to-q runs from c2n rising to the outputs that change. Currents are
+averaged from 2 to 16 ns, and the demux14 figure is one cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wscale
+     - Bits, errors
+     - Start states
+     - c4 delay (ps)
+     - c4, c2 skew (ps)
+     - Output clk-to-q (ps)
+     - clkdiv4, demux14 (µA)
+     - CPU (s)
+   * - tt_0p70v_25c
+     - 1
+     - 116, 0
+     - 4 of 4
+     - 40.9
+     - -2.8, -7.8
+     - 35 to 49
+     - 181, 49
+     - 790
+   * - ss_0p665v_125c
+     - 1
+     - 120, 0
+     - 4 of 4
+     - 58.1
+     - -4.8, -14.1
+     - 56 to 75
+     - 189, 54
+     - 788
+   * - ss_0p665v_m40c
+     - 1
+     - 120, 0
+     - 4 of 4
+     - 49.6
+     - -3.0, -10.4
+     - 48 to 69
+     - 183, 52
+     - 824
+   * - ff_0p735v_m40c
+     - 1
+     - 116, 0
+     - 4 of 4
+     - 30.3
+     - -1.8, -4.3
+     - 23 to 32
+     - 177, 46
+     - 843
+
+The launch bisection moves the launch time of the whole bit stream, keeps the bits expected at the
+nominal 25 ps launch, and finds the latest and the earliest launch after clk_rn that still give no
+error, by bisection to 6.25 ps in eight runs of 2.5 ns with about 12 compared bits each. The setup
+margin is the latest passing launch less the latest lane launch (40 ps, or the slower retime_ff
+edge if that is later), and the hold margin is the earliest lane launch (the faster retime_ff edge)
+less the earliest passing launch. Both are lower bounds within the 6.25 ps step. The bench drives
+the divider from ideal clocks, so the margins hold relative to clk_rn whatever the buffer delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wscale
+     - Passing launch (ps)
+     - Lane launch (ps)
+     - Setup margin (ps)
+     - Hold margin (ps)
+     - CPU (s)
+   * - tt_0p70v_25c
+     - 1
+     - -37.5 to 81.2
+     - 13.8 to 40.0
+     - 41.2
+     - 51.3
+     - 351
+   * - ss_0p665v_125c
+     - 2
+     - -12.5 to 100.0
+     - 20.0 to 40.0
+     - 60.0
+     - 32.5
+     - 368
+   * - ss_0p665v_m40c
+     - 2
+     - -25.0 to 93.8
+     - 20.0 to 40.0
+     - 53.8
+     - 45.0
+     - 364
+   * - ff_0p735v_m40c
+     - 1
+     - -43.8 to 75.0
+     - 9.6 to 40.0
+     - 35.0
+     - 53.4
+     - 370
+
+The retimed bits reach the demuxes with at least 32.5 ps of hold and 35.0 ps of setup margin in
+every case that was run. The hold side is the tighter one at the slow corners, because c4 arrives
+later there.
+
+The retime_ff and demux tables were made with decks that carried their own corner header. Through
+``signoff sim`` the retime_ff deck at ss_0p665v_125c with doubled wires and the demux deck at
+typical with single wires gave the same figures again, and the other corners were not rerun.
+
+retime_latch has no bench of its own and is covered by the lane runs only. Before it was added,
+the lane at ss_0p665v_125c with doubled wires gave 12 errors in 136 bits, all on d1, and with it
+the same corner gave 0 errors in 128 bits.
+
+The full demux deck was not run with doubled wires, and the launch bisection was run at the slow
+corners with doubled wires and at typical and fast with single wires only. The demux bench checks
+the bits of one of the four demux cells, and the other three serve as load. A down step of the
+phase code, which shortens one clock period by up to 16.65 ps, was not simulated with the
+retimers, the divider or the demuxes.
+
+.. include:: logic.rst
 
 Parts not built yet
 -------------------

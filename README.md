@@ -53,17 +53,19 @@ sign-off run prints.
 
 | Cell | File | Function |
 |---|---|---|
-| rx_term | `circuits/rx_term.sp` | 150 fF pad and ESD per leg, 2 x 50 ohm to a decoupled tap at 0.78 VDD |
-| ctle_stage | `circuits/ctle_stage.sp` | source-degenerated CML stage, boost code b2..b0 switching degeneration R and C |
-| slicer | `circuits/slicer.sp` | StrongARM with an SR output stage, trim t5 (sign) and t4..t0 by a trim pair on R-2R ladders |
-| phase_mux16 | `circuits/phase_mux16.sp` | Gray decode, three-flop synchroniser per line on the complement of its phase, AND-OR tree |
-| retime_ff | `circuits/retime_ff.sp` | flip-flop of the retiming rank onto clk_dn |
-| clkdiv4 | `circuits/clkdiv4.sp` | divide by 2 and 4 from any start state |
-| demux14 | `circuits/demux14.sp` | 1:4 by two 1:2 stages, outputs launched on the falling edge of c2 |
+| rx_term | `circuits/rx_term.sp` | 150 fF pad and ESD per leg, 2 x 50 ohm to a centre tap held at 0.70 VDD by a 6 and 14 kohm divider and decoupled by 2 pF |
+| ctle_stage | `circuits/ctle_stage.sp` | source-degenerated CML stage with split mirrored tails, boost code b2..b0 opening degeneration shunts and switching in 32, 64 and 128 fF |
+| slicer | `circuits/slicer.sp` | StrongARM latch with driven q and qb and weak keepers that hold the decision for the period, trim t5 (sign) and t4..t0 by a second input pair on two complementary R-2R ladders |
+| phase_mux16 | `circuits/phase_mux16.sp` | Gray predecode to 16 one-hot lines, two dynamic flops per line on the complement of its phase, matched and-or tree and three-inverter buffer per output, ph(k) to clkp and ph(k+8) to clkn |
+| clock_buffer | `circuits/clock_buffer.sp` | two inverters per rail for clkp and clkn, driving the retimers, the d1 latch and clkdiv4 from the data mux, and an identical load on the edge mux |
+| retime_ff | `circuits/retime_ff.sp` | master-slave clocked-inverter flip-flop on the rising edge with a local clock inverter, q follows d |
+| retime_latch | `circuits/retime_latch.sp` | the slave stage of retime_ff alone, inverting and transparent while clk is high, which holds d1 back to the buffered clk_dn |
+| clkdiv4 | `circuits/clkdiv4.sp` | two differential toggle stages with keepers, c4 on clkp rising and c2 on c4p rising, from any start state |
+| demux14 | `circuits/demux14.sp` | 1:4 by two 1:2 stages on c4 and c2 from clkdiv4, the four bits launched together on the falling edge of c2p, q0 the oldest |
 
 `circuits/rx_frontend.sp` and `circuits/rx_lane.sp` are the levels above and carry the long-net
-wire estimates. `circuits/README.md` gives the device and wire conventions. Each bench folder under
-`benches/` has a README with its method and results.
+wire estimates. `circuits/README.md` gives the ports of each cell and the device and wire
+conventions. Each bench folder under `benches/` has a README with its method and results.
 
 ## Building and testing
 

@@ -1,8 +1,22 @@
 # Circuits
 
-Every leaf block of the lane is one hand-written `.subckt` in its own file. `rx_frontend.sp` and
-`rx_lane.sp` are the levels above; the benches include them and they are not cells of the
-sign-off configuration.
+Every leaf block of the lane is one hand-written `.subckt` in its own file, and these cells make
+the library of the sign-off configuration.
+
+| Cell | Ports | Function |
+|---|---|---|
+| rx_term | padp padn vdd vss | 150 fF of pad and ESD a leg, 50 ohm a leg to a centre tap at 0.70 VDD from a 6 and 14 kohm divider, decoupled by 2 pF |
+| ctle_stage | inp inn outp outn b0 b1 b2 vdd vss | NMOS pair of 128 fins with resistive loads and split tails mirrored from a resistor-fed diode. A set boost bit opens its degeneration shunt and closes its 32, 64 or 128 fF branch. rload, rbias and rdegen are instance parameters |
+| slicer | inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd vss | StrongARM latch whose q and qb are driven from the latch nodes and held through precharge by weak keepers. An 8-fin trim pair on the same tail takes its gates from two complementary 6-bit R-2R ladders, t5 the sign |
+| phase_mux16 | ph0 … ph15 s0 s1 s2 s3 clkp clkn vdd vss | Gray predecode to 16 one-hot lines, each synchronised by two dynamic flops on the complement of its phase and enabled by q1 or q2. Matched nand2 and nor2 trees with split stacks and a three-inverter buffer pass ph(k) to clkp and ph(k+8) to clkn |
+| clock_buffer | clkp clkn outp outn vdd vss | two inverters a rail. On the data clocks it drives the retimers, the d1 latch and clkdiv4, and on the edge clocks an identical one drives nothing |
+| retime_ff | d clk q vdd vss | master and slave clocked inverters with a local clock inverter, capturing on the rising edge, q equal to d |
+| retime_latch | d clk q vdd vss | the slave of retime_ff alone, q the complement of d while clk is high and held while it is low |
+| clkdiv4 | clkp clkn c4p c4n c2p c2n vdd vss | two differential toggle stages of master and slave clocked inverters with cross-coupled keepers, c4 toggling on clkp rising and c2 on c4p rising, from any start state |
+| demux14 | d c4p c4n c2p c2n q0 q1 q2 q3 vdd vss | even bits on c4p rising and odd bits on c4n rising, the older pair kept on c2p rising, and all four launched on c2p falling through static outputs, q0 the oldest |
+
+`rx_frontend.sp` (termination and two stages) and `rx_lane.sp` (the whole lane) are the levels
+above. The benches include them, and they are not cells of the sign-off configuration.
 
 ## Devices
 
@@ -45,10 +59,10 @@ that owns them (front end or lane), per wire.
 | CTLE stage 1 to stage 2 | 2 fF | rx_frontend |
 | CTLE output to the four slicers | 8 fF | rx_lane |
 | each phase ph[k] to both muxes | 12 fF | rx_lane |
-| mux output to its slicers | 6 fF | rx_lane |
-| data clock to clkdiv4, divided clocks to the demuxes | 8 fF | rx_lane |
-| slicer output to its demux | 4 fF | rx_lane |
-| demux outputs and c2 to the logic | 20 fF | rx_lane |
+| mux output to its slicer and clock buffer | 6 fF | rx_lane |
+| buffered data clock to the retimers and clkdiv4, divided clocks to the demuxes | 8 fF | rx_lane |
+| slicer outputs to their retimer or latch, retimed bits to the next stage | 4 fF | rx_lane |
+| demux outputs and c2p to the logic | 20 fF | rx_lane |
 
 The estimates take 0.2 fF/um over the floorplan lengths of a lane about 60 um wide.
 
