@@ -198,8 +198,8 @@ Npdc dy c1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.30
 Npdd d c0 dy vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
 Nnda d c0 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls down
 Nndb d c1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls down
-* Three inverters drive clk, two slicers, the retimers, clkdiv4 and up to 14 fF of wire, so the
-* edges stay near 20 ps at ss_0p665v_125c with doubled wires. The nmos of f and the pmos of clk
+* Three inverters drive clk into a slicer, a clock buffer and their wire, so
+* the edges stay near 20 ps at ss_0p665v_125c with doubled wires. The nmos of f and the pmos of clk
 * are wide to return the high time that the tree loses at that corner.
 Np60 e d vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ light load on the nor2
 Nn60 e d vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ light load on the nor2
