@@ -5,11 +5,15 @@ FinFETs at 0.70 V ±5 % from -40 to 125 °C. It takes the line at two pads behin
 connector and delivers four 4-bit groups at 2 GHz to the logic. Clock and data recovery is
 half-rate and dual-loop: a multiphase clock loop supplies 16 phases of 8 GHz, and a digital data
 loop selects among them with a sampling phase detector and a data delay window held between the
-data and edge codes. Until the multiphase loop is designed, the 16 phases come from the testbench,
-and until the logic is written the lane bench picks its own codes.
+data and edge codes. The logic (`rtl/`) trains the lane: it calibrates each slicer's offset with
+the line idle, acquires the phase and checks PRBS before it asserts ready. A bit-by-bit C++ link
+model (`model/`) closes that logic around characterised blocks, and the transistor lane runs on
+the codes the logic found there. Until the multiphase loop is designed, the 16 phases come from
+the testbench.
 
 The design is a schematic. Every analog block is hand-written SPICE on `nmos_lvt` and `pmos_lvt`
-with junction areas and estimated wire loads; nothing is drawn or extracted.
+with junction areas and estimated wire loads, and nothing is drawn or extracted. The logic is
+synthesisable SystemVerilog and is not yet taken through a place-and-route flow.
 
 ```
  far end --- board ---- pads -> rx_term -> ctle_stage -> ctle_stage --+--> slicer d0 -> retime -------> demux14 --+
@@ -92,6 +96,7 @@ path, and runs `make check`.
 
 ## Documents
 
-`doc/datasheet.rst` holds the block figures and the description of the parts not built yet,
-`doc/design_review.rst` the review findings and what covers each, and `doc/failures/` a short
-note for each design failure met on the way.
+`doc/datasheet.rst` holds the lane, model and block figures, the ports, the start-up sequence and
+the logic chapter (`doc/logic.rst`, with the register map). `doc/design_review.rst` gives the
+review findings and what covers each, and `doc/failures/` a short note for each design failure
+met on the way. `model/README.md` describes the link model.
