@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdio>
@@ -14,19 +15,24 @@ namespace char_clock {
 
 const std::array<std::string, 4> outputs = {"clk_dp", "clk_dn", "clk_ep", "clk_en"};
 
+// the first-level gate of line j that feeds each output's tree, inside its mux instance
+inline std::string gate_name(std::size_t output, int line) {
+    return std::string(output < 2 ? "xmux_data." : "xmux_edge.") + (output % 2 == 0 ? "np" : "nn") + std::to_string(line);
+}
+
 struct Options {
     double first_ps = NAN;
-    double dwell_ps = NAN;
+    double hold_ps = NAN;
+    double edge_delay_ps = 0;
     int edge_offset = 4;
     double threshold = NAN;
     double period_ps = 125;
     double tolerance_ps = 0.5;
-    double read_from_ps = 30;
-    double read_to_ps = 190;
-    double min_step_ps = 2;
-    double max_step_ps = 20;
+    double min_delay_ps = 10;
+    double quiet_ps = 50;
     std::string rows;
     std::string shapes;
+    std::string trace;
 };
 
 // 20 to 80 % rise, 80 to 20 % fall and the time from the rising to the falling mid-swing
@@ -37,13 +43,26 @@ struct Shape {
     double high = NAN;
 };
 
+// one rising output edge, the line whose gate fell last before it, and the time from that fall
+// to the nearest low span of any other line's gate
+struct Edge {
+    double time;
+    int line;
+    double cause;
+    double margin;
+};
+
 struct Result {
-    // edge[output][code], modulo the period
+    // edge[output][code], modulo the period, and the line that drove it
     std::array<std::array<double, 16>, 4> edge{};
-    // each output's pulse after the edge read at code 14 of its mux's run, and one period of the
-    // waveform around that edge, in ps from the edge and volts
+    std::array<std::array<int, 16>, 4> line{};
+    // each output's pulse after the edge read at segment 14 of its mux's run, and one period of
+    // the waveform around that edge, in ps from the edge and volts
     std::array<Shape, 4> shape;
     std::array<std::vector<std::pair<double, double>>, 4> waveform;
+    std::array<std::vector<Edge>, 4> edges;
+    // codes read from an edge that was not a new line alone
+    int odd = 0;
 };
 
 // the pulse that starts with the rising mid-swing crossing at edge, between rails low and high
@@ -73,65 +92,132 @@ inline double modulo(double value, double period) {
     return folded;
 }
 
+// spans in ps where a gate is below the threshold, open at the ends of the record
+inline std::vector<std::pair<double, double>> low_spans(const std::vector<double>& time, const std::vector<double>& value,
+                                                        double threshold) {
+    const double ps = 1e-12;
+    const double inf = std::numeric_limits<double>::infinity();
+    std::vector<std::pair<double, double>> spans;
+    double start = value.front() > threshold ? NAN : -inf;
+    for (const auto& c : edesel::level_crossings(time, value, threshold)) {
+        if (!c.rising) {
+            start = c.time / ps;
+        } else if (!std::isnan(start)) {
+            spans.emplace_back(start, c.time / ps);
+            start = NAN;
+        }
+    }
+    if (!std::isnan(start)) spans.emplace_back(start, inf);
+    return spans;
+}
+
+// Every rising edge of an output with the gate that started it: the last gate to fall at least
+// min_delay before the edge. The edge shows its line alone when no other gate of the tree was
+// low within the quiet time of that fall, so neither the old line nor the next one shaped it.
+inline std::vector<Edge> output_edges(const edesel::WaveTable& table, std::size_t output, const Options& o) {
+    const double ps = 1e-12;
+    const auto& time = table.scale;
+    std::array<std::vector<std::pair<double, double>>, 16> spans;
+    std::vector<std::pair<double, int>> falls;
+    for (int line = 0; line < 16; ++line) {
+        spans[line] = low_spans(time, table.column(gate_name(output, line)), o.threshold);
+        for (const auto& span : spans[line])
+            if (std::isfinite(span.first)) falls.emplace_back(span.first, line);
+    }
+    std::sort(falls.begin(), falls.end());
+
+    std::vector<Edge> found;
+    for (const auto& crossing : edesel::level_crossings(time, table.column(outputs[output]), o.threshold)) {
+        if (!crossing.rising) continue;
+        const double t = crossing.time / ps;
+        auto after = std::upper_bound(falls.begin(), falls.end(), std::make_pair(t - o.min_delay_ps, 16));
+        if (after == falls.begin()) {
+            found.push_back({t, -1, NAN, 0});
+            continue;
+        }
+        const auto& [cause, line] = *(after - 1);
+        double margin = std::numeric_limits<double>::infinity();
+        for (int other = 0; other < 16; ++other) {
+            if (other == line) continue;
+            for (const auto& span : spans[other])
+                margin = std::min(margin, std::max({span.first - cause, cause - span.second, 0.0}));
+        }
+        found.push_back({t, line, cause, margin});
+    }
+    return found;
+}
+
 inline Result scan(const edesel::WaveTable& table, const Options& o) {
-    if (!std::isfinite(o.first_ps) || !std::isfinite(o.dwell_ps) || !std::isfinite(o.threshold))
-        throw std::runtime_error("--first-ps, --dwell-ps and --threshold are all needed");
-    if (!(o.dwell_ps > o.read_to_ps + o.period_ps) || !(o.first_ps > 2 * o.period_ps))
+    if (!std::isfinite(o.first_ps) || !std::isfinite(o.hold_ps) || !std::isfinite(o.threshold))
+        throw std::runtime_error("--first-ps, --hold-ps and --threshold are all needed");
+    if (!(o.hold_ps > o.period_ps) || !(o.first_ps > 2 * o.period_ps))
         throw std::runtime_error("every code must be held longer than one period");
     const double ps = 1e-12;
     const auto& time = table.scale;
-    const double record_end = time.back() / ps;
-    if (record_end < o.first_ps + 15 * o.dwell_ps + o.read_from_ps + o.period_ps)
-        throw std::runtime_error(table.source + ": the record ends at " + std::to_string(record_end) +
-                                 " ps, before the last code was held as long as the others");
 
     Result result;
     for (std::size_t output = 0; output < outputs.size(); ++output) {
         const auto& values = table.column(outputs[output]);
-        std::vector<double> rises;
-        for (const auto& crossing : edesel::level_crossings(time, values, o.threshold))
-            if (crossing.rising) rises.push_back(crossing.time / ps);
+        const double delay = output < 2 ? 0 : o.edge_delay_ps;
+        result.edges[output] = output_edges(table, output, o);
+        const auto& edges = result.edges[output];
 
-        double settled = NAN;
+        int previous = -1;
         for (int segment = 0; segment < 16; ++segment) {
-            // a code's edge is read just after the next change: the select edges move output edges
-            // that are on their way through the tree (2 ps at 30 ps before the change), and the
-            // next code's line comes on no sooner than a synchroniser period after its change
-            const double change = o.first_ps + segment * o.dwell_ps;
-            double edge = NAN, earlier = NAN;
-            for (double rise : rises) {
-                if (rise > change + o.read_from_ps && rise <= change + o.read_to_ps) {
-                    edge = rise;
+            // A code's edge is the first that a new line drives alone, from a period after the
+            // change to it to two periods after the next change, before which the next line
+            // cannot be alone. A miswired line can stay alone after its code or cut the old
+            // line's last pulse short, so the edge farthest from any other line's pulse is taken
+            // next, and then an edge of the old line, and such codes are counted as odd.
+            const double change = o.first_ps + delay + (segment - 1) * o.hold_ps;
+            const double next = segment == 15 ? std::numeric_limits<double>::infinity() : change + o.hold_ps;
+            const std::string where = outputs[output] + " at the code held from select change " + std::to_string(segment);
+            const Edge* chosen = nullptr;
+            const Edge* crowded = nullptr;
+            const Edge* repeated = nullptr;
+            std::vector<const Edge*> earlier;
+            for (const Edge& e : edges) {
+                if (segment == 0) {
+                    // the first code, read as late as it can be, must repeat an earlier edge of
+                    // its line, which shows that the muxes have settled from their start without
+                    // an operating point; the edge a period before can be one that a select
+                    // change moved
+                    if (!(e.cause < next + o.period_ps) || e.margin < o.quiet_ps) continue;
+                    if (chosen) earlier.push_back(chosen);
+                    chosen = &e;
+                    continue;
+                }
+                if (!(e.cause > change + o.period_ps && e.cause < next + 2 * o.period_ps) || !(e.margin > 0)) continue;
+                if (e.line == previous) {
+                    if (!repeated && e.margin >= o.quiet_ps) repeated = &e;
+                } else if (e.margin >= o.quiet_ps) {
+                    chosen = &e;
                     break;
+                } else if (!crowded || e.margin > crowded->margin) {
+                    crowded = &e;
                 }
-                if (rise <= change - 2 * o.read_from_ps) earlier = rise;
             }
-            const std::string where = outputs[output] + " at the code held before select change " + std::to_string(segment + 1);
-            if (!std::isfinite(edge)) throw std::runtime_error(where + ": no rising edge to read");
+            if (!chosen && (crowded || repeated)) {
+                chosen = crowded ? crowded : repeated;
+                ++result.odd;
+            }
+            if (!chosen)
+                throw std::runtime_error(where + ": no rising edge driven by one line alone before the next change");
+            if (segment == 0 && std::none_of(earlier.begin(), earlier.end(), [&](const Edge* e) {
+                    const double periods = std::round((chosen->time - e->time) / o.period_ps);
+                    return e->line == chosen->line && std::fabs(chosen->time - e->time - periods * o.period_ps) <= o.tolerance_ps;
+                }))
+                throw std::runtime_error(where + ": the first code does not give the same edge in two periods");
+            previous = chosen->line;
 
-            // while the old line is still on, the output rises with the earlier phase, so an edge one
-            // step later than the last code's shows the new line alone
-            if (segment == 0) {
-                if (!std::isfinite(earlier) || std::fabs(modulo(edge - earlier + o.period_ps / 2, o.period_ps) - o.period_ps / 2) > o.tolerance_ps)
-                    throw std::runtime_error(where + ": the first code's edges before and after the change differ");
-            } else {
-                const double step = modulo(edge - settled, o.period_ps);
-                if (step < o.min_step_ps || step > o.max_step_ps)
-                    throw std::runtime_error(where + ": the edge moved " + std::to_string(step) +
-                                             " ps from the last code's, so the new line did not drive the output alone");
-            }
-            settled = edge;
             const int code = output < 2 ? segment : (segment + o.edge_offset) % 16;
-            result.edge[output][code] = modulo(edge, o.period_ps);
+            result.edge[output][code] = modulo(chosen->time, o.period_ps);
+            result.line[output][code] = chosen->line;
             if (segment == 14) {
-                double low = values.front(), high = values.front();
-                for (double v : values) {
-                    low = std::min(low, v);
-                    high = std::max(high, v);
-                }
-                result.shape[output] = pulse_shape(time, values, edge, low, high, o.period_ps);
+                const auto [low, high] = std::minmax_element(values.begin(), values.end());
+                result.shape[output] = pulse_shape(time, values, chosen->time, *low, *high, o.period_ps);
                 for (std::size_t i = 0; i < time.size(); ++i) {
-                    const double t = time[i] / ps - edge;
+                    const double t = time[i] / ps - chosen->time;
                     if (t >= -0.32 * o.period_ps && t <= 0.68 * o.period_ps)
                         result.waveform[output].emplace_back(t, values[i]);
                 }
@@ -141,11 +227,14 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
     return result;
 }
 
-// spacing of data and edge clocks, and their even/odd skew, over every code
+// spacing of data and edge clocks, their even/odd skew, and the largest step between adjacent
+// codes of any output, each the worst over every code
 struct Spacing {
     double worst_edge_spacing_error_ps = 0;
     double worst_odd_skew_ps = 0;
     double largest_step_ps = 0;
+    int largest_step_output = 0;
+    int largest_step_code = 0;
 };
 
 inline double centred(double value, double period) {
@@ -157,13 +246,21 @@ inline double centred(double value, double period) {
 inline Spacing spacing(const Result& r, double period) {
     Spacing s;
     auto worse = [](double& worst, double value) {
-        if (std::fabs(value) > std::fabs(worst)) worst = value;
+        if (std::fabs(value) > std::fabs(worst)) {
+            worst = value;
+            return true;
+        }
+        return false;
     };
     for (int code = 0; code < 16; ++code) {
         const int edge_code = (code + 4) % 16;
         worse(s.worst_edge_spacing_error_ps, centred(r.edge[2][edge_code] - r.edge[0][code] - period / 4, period));
         worse(s.worst_odd_skew_ps, centred(r.edge[1][code] - r.edge[0][code] - period / 2, period));
-        worse(s.largest_step_ps, centred(r.edge[0][(code + 1) % 16] - r.edge[0][code], period));
+        for (int output = 0; output < 4; ++output)
+            if (worse(s.largest_step_ps, centred(r.edge[output][(code + 1) % 16] - r.edge[output][code], period))) {
+                s.largest_step_output = output;
+                s.largest_step_code = code;
+            }
     }
     return s;
 }
@@ -186,17 +283,32 @@ inline void write_shapes(std::ostream& out, const Result& r) {
         }
 }
 
+inline void write_trace(std::ostream& out, const Result& r) {
+    char line[128];
+    out << "# output edge_ps line gate_fall_ps margin_ps\n";
+    for (std::size_t output = 0; output < outputs.size(); ++output)
+        for (const Edge& e : r.edges[output]) {
+            std::snprintf(line, sizeof line, "%s %.3f %d %.3f %.3f\n", outputs[output].c_str(), e.time, e.line, e.cause,
+                          std::min(e.margin, 999.0));
+            out << line;
+        }
+}
+
 inline Options parse(int argc, char** argv, std::string& path) {
     Options o;
     path = edesel::parse_command_line(argc, argv, [&](const std::string& name, const std::string& value) {
         auto number = [&] { return edesel::number_argument(name, value); };
         if (name == "--first-ps") o.first_ps = number();
-        else if (name == "--dwell-ps") o.dwell_ps = number();
+        else if (name == "--hold-ps") o.hold_ps = number();
+        else if (name == "--edge-delay-ps") o.edge_delay_ps = number();
         else if (name == "--edge-offset") o.edge_offset = static_cast<int>(number());
         else if (name == "--threshold") o.threshold = number();
         else if (name == "--period-ps") o.period_ps = number();
+        else if (name == "--quiet-ps") o.quiet_ps = number();
+        else if (name == "--tolerance-ps") o.tolerance_ps = number();
         else if (name == "--rows") o.rows = value;
         else if (name == "--shapes") o.shapes = value;
+        else if (name == "--trace") o.trace = value;
         else return false;
         return true;
     });
@@ -212,7 +324,20 @@ int main(int argc, char** argv) {
     try {
         std::string path;
         const char_clock::Options options = char_clock::parse(argc, argv, path);
-        const char_clock::Result result = char_clock::scan(edesel::read_wrdata(path), options);
+        const edesel::WaveTable table = edesel::read_wrdata(path);
+
+        // the trace is written before the scan, so that a failed scan can be looked into
+        if (!options.trace.empty()) {
+            char_clock::Result edges_only;
+            for (std::size_t output = 0; output < char_clock::outputs.size(); ++output)
+                edges_only.edges[output] = char_clock::output_edges(table, output, options);
+            std::ofstream trace(options.trace);
+            char_clock::write_trace(trace, edges_only);
+            trace.close();
+            if (!trace) throw std::runtime_error("cannot write " + options.trace);
+        }
+
+        const char_clock::Result result = char_clock::scan(table, options);
         std::ofstream rows(options.rows), shapes(options.shapes);
         char_clock::write_rows(rows, result);
         char_clock::write_shapes(shapes, result);
@@ -222,6 +347,9 @@ int main(int argc, char** argv) {
         const char_clock::Spacing s = char_clock::spacing(result, options.period_ps);
         std::printf("edge_spacing_error_ps = %.3f\nodd_skew_ps = %.3f\nlargest_step_ps = %.3f\n",
                     s.worst_edge_spacing_error_ps, s.worst_odd_skew_ps, s.largest_step_ps);
+        std::printf("largest step on %s from code %d to %d\nodd_codes = %d\n",
+                    char_clock::outputs[s.largest_step_output].c_str(), s.largest_step_code, (s.largest_step_code + 1) % 16,
+                    result.odd);
         for (std::size_t output = 0; output < char_clock::outputs.size(); ++output) {
             const auto& shape = result.shape[output];
             std::printf("%s_rise_ps = %.3f\n%s_fall_ps = %.3f\n%s_high_ps = %.3f\n", char_clock::outputs[output].c_str(),

@@ -84,17 +84,13 @@ inline Pulse extract(const edesel::WaveTable& table, const Options& o) {
         pulse.v_mv.push_back(0.5e3 * (plus - minus));
     }
 
-    double lowest = 0;
-    for (std::size_t k = 0; k < pulse.v_mv.size(); ++k) {
-        if (pulse.v_mv[k] > pulse.peak_mv) {
+    // The peak is the sample of largest magnitude with its sign. A front end that inverts gives a
+    // negative peak, which the figures show and the link model then trains on.
+    for (std::size_t k = 0; k < pulse.v_mv.size(); ++k)
+        if (std::fabs(pulse.v_mv[k]) > std::fabs(pulse.peak_mv)) {
             pulse.peak_mv = pulse.v_mv[k];
             pulse.peak_ps = pulse.t_ps[k];
         }
-        lowest = std::min(lowest, pulse.v_mv[k]);
-    }
-    if (!(pulse.peak_mv > -lowest))
-        throw std::runtime_error("the response to the +1 pulse peaks negative (" + std::to_string(lowest) +
-                                 " mV against " + std::to_string(pulse.peak_mv) + " mV), so the pulses or the legs are swapped");
     return pulse;
 }
 

@@ -63,14 +63,17 @@ inline std::vector<Test> tests(const edesel::WaveTable& table, const Slicer& sli
     return found;
 }
 
-// the input at which the decision flips to 1 on the last rising ramp (the tests after the last
-// drop of the input): midway between its last 0 and its first 1. A slicer whose decision leans on
-// the ones before gives mixed decisions over a band, and the middle of the band is taken; a band
-// wider than the limit means the decisions are not a threshold at all
+// the input at which the decision flips to 1 on the last rising ramp: midway between its last 0
+// and its first 1. A slicer whose decision leans on the ones before gives mixed decisions over a
+// band, and the middle of the band is taken; a band wider than the limit means the decisions are
+// not a threshold at all. The ramp starts at the last test of the hold after the last drop of the
+// input, because the first tests of the hold can still repeat the 1 before the drop.
 inline Flip flip(const std::vector<Test>& found, const Options& o, const std::string& where) {
     std::size_t start = 0;
     for (std::size_t i = 1; i < found.size(); ++i)
         if (found[i].input_mv < found[i - 1].input_mv - o.drop_mv) start = i;
+    while (start + 1 < found.size() && std::fabs(found[start + 1].input_mv - found[start].input_mv) <= o.drop_mv)
+        ++start;
     double last_zero = NAN, first_one = NAN;
     for (std::size_t i = start; i < found.size(); ++i) {
         if (found[i].one && std::isnan(first_one)) first_one = found[i].input_mv;

@@ -88,29 +88,65 @@ CHECK_CASE(peak_is_the_largest_in_either_order) {
     check::near(pulse.peak_ps, 500, 0.5, "its time");
 }
 
-CHECK_CASE(swapped_pulses_or_legs_fail) {
+CHECK_CASE(inverted_response_is_kept_with_its_sign) {
+    // crossed legs, or the pulses given in the wrong order, read as an inverting front end
     scratch::Directory directory;
-    const auto table = edesel::read_wrdata(write_record(directory, Record{}));
+    Record legs;
+    legs.swap_legs = true;
+    legs.idle_mv = -20;
+    const auto crossed = edesel::read_wrdata(write_record(directory, legs));
+    const char_pulse::Pulse inverted = char_pulse::extract(crossed, options(directory));
+    check::near(inverted.peak_mv, -150, 0.05, "negative peak of crossed legs");
+    check::near(inverted.peak_ps, 240, 0.5, "at the main cursor");
+    check::near(inverted.idle_mv, 20, 0.01, "idle level of crossed legs");
+
+    Record later;
+    later.larger_first = false;
+    const auto table = edesel::read_wrdata(write_record(directory, later));
     char_pulse::Options swapped = options(directory);
-    std::swap(swapped.plus_ps, swapped.minus_ps);
+    swapped.minus_ps = 625;
+    swapped.plus_ps = 3125;
+    swapped.idle_from_ps = 250;
+    swapped.idle_to_ps = 625;
     bool failed = false;
     try {
         char_pulse::extract(table, swapped);
     } catch (const std::runtime_error&) {
         failed = true;
     }
-    check::expect(failed, "pulses given in the wrong order must fail");
+    check::expect(failed, "a -1 pulse before the +1 pulse is a schedule the tool cannot read");
+}
 
-    Record legs;
-    legs.swap_legs = true;
-    const auto crossed = edesel::read_wrdata(write_record(directory, legs));
-    failed = false;
-    try {
-        char_pulse::extract(crossed, options(directory));
-    } catch (const std::runtime_error&) {
-        failed = true;
+CHECK_CASE(negative_peak_of_either_order) {
+    // a larger negative lobe is the peak whether it comes before or after the positive one
+    std::vector<double> time, a, b;
+    for (double t = 0; t <= 6000; t += 1) {
+        auto lobe = [](double x, double centre, double height) {
+            return std::fabs(x - centre) < 60 ? height * std::pow(std::cos(M_PI * (x - centre) / 120), 2) : 0.0;
+        };
+        const double first = t - 625, second = t - 3125;
+        const double shape_a = lobe(first, 240, -150) + lobe(first, 500, 120);
+        const double shape_b = lobe(first, 240, 120) + lobe(first, 500, -150);
+        const double minus_a = -(lobe(second, 240, -150) + lobe(second, 500, 120));
+        const double minus_b = -(lobe(second, 240, 120) + lobe(second, 500, -150));
+        time.push_back(t * ps);
+        a.push_back(0.55 + 0.5e-3 * (shape_a + minus_a));
+        b.push_back(0.55 + 0.5e-3 * (shape_b + minus_b));
     }
-    check::expect(failed, "crossed legs must fail");
+    scratch::Directory directory;
+    std::vector<std::vector<double>> rows_a, rows_b;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        rows_a.push_back({time[i], a[i], 0.55 - (a[i] - 0.55)});
+        rows_b.push_back({time[i], b[i], 0.55 - (b[i] - 0.55)});
+    }
+    const auto ta = edesel::read_wrdata(scratch::write_table(directory.file("a.txt"), {"time", "v(ctlep)", "v(ctlen)"}, rows_a));
+    const auto tb = edesel::read_wrdata(scratch::write_table(directory.file("b.txt"), {"time", "v(ctlep)", "v(ctlen)"}, rows_b));
+    const auto pa = char_pulse::extract(ta, options(directory));
+    const auto pb = char_pulse::extract(tb, options(directory));
+    check::near(pa.peak_mv, -150, 0.05, "negative lobe first");
+    check::near(pa.peak_ps, 240, 0.5, "its time");
+    check::near(pb.peak_mv, -150, 0.05, "negative lobe second");
+    check::near(pb.peak_ps, 500, 0.5, "its time");
 }
 
 CHECK_CASE(written_file_reads_back) {

@@ -34,6 +34,8 @@ struct Search {
     double coarse_mv = 4;
     double fine_mv = 1;
     int periods = 40;
+    // the first test of the hold repeats the 1 before the drop, as a slicer with a long memory does
+    bool first_hold_repeats = false;
     std::vector<double> levels;
     std::vector<bool> decisions;
 
@@ -43,7 +45,8 @@ struct Search {
         bool previous = false;
         for (int period = 0; period <= periods; ++period) {
             levels.push_back(level);
-            const bool one = level > threshold_mv + band_mv * (previous ? 0.5 : -0.5);
+            const bool repeated = first_hold_repeats && mode == 2 && count == 0;
+            const bool one = repeated || level > threshold_mv + band_mv * (previous ? 0.5 : -0.5);
             decisions.push_back(one);
             previous = one;
             if (period == 0) continue;
@@ -146,7 +149,36 @@ CHECK_CASE(only_the_last_ramp_counts) {
     const std::vector<char_threshold::Test> ramps = {{-10, false}, {0, true}, {-7, false}, {-7, false},
                                                      {-6, false}, {-5, true}, {-4, true}, {-3, true}};
     check::near(char_threshold::flip(ramps, o, "a").threshold_mv, -5.5, 1e-12, "coarse 1 at 0 ignored");
-    check::expect(char_threshold::flip(ramps, o, "a").tests == 6, "six tests on the last ramp");
+    check::expect(char_threshold::flip(ramps, o, "a").tests == 5, "the ramp from the last test of the hold");
+}
+
+CHECK_CASE(hold_that_repeats_the_last_one) {
+    // decisions of d1 at level 63 at ff_0p735v_m40c: the first test after the drop is still a 1
+    const char_threshold::Options o = options();
+    const std::vector<char_threshold::Test> held = {{-186.3, false}, {-181.3, false}, {-176.3, false}, {-171.3, true},
+                                                    {-180.3, true},  {-180.3, false}, {-180.3, false}, {-180.3, false},
+                                                    {-180.3, false}, {-178.3, false}, {-176.3, false}, {-174.3, true},
+                                                    {-172.3, true},  {-170.3, true},  {-170.3, true}};
+    check::near(char_threshold::flip(held, o, "held").threshold_mv, -175.3, 1e-9, "between -176.3 and -174.3");
+
+    // a hold that ends on a 1 has its flip below the ramp
+    std::vector<char_threshold::Test> late = held;
+    late[8].one = true;
+    bool failed = false;
+    try {
+        char_threshold::flip(late, o, "late");
+    } catch (const std::runtime_error&) {
+        failed = true;
+    }
+    check::expect(failed, "a hold that ends on a 1 must fail");
+
+    scratch::Directory directory;
+    auto searches = four();
+    searches.at("d1").first_hold_repeats = true;
+    searches.at("e1").first_hold_repeats = true;
+    const auto table = edesel::read_wrdata(write_searches(directory, searches));
+    check::near(measured(table, "d1"), -7.7, 0.5, "d1 with a repeated 1");
+    check::near(measured(table, "e1"), -55.0, 0.5, "e1 with a repeated 1");
 }
 
 CHECK_CASE(crossed_legs_give_another_answer) {

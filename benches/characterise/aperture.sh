@@ -2,7 +2,7 @@
 # a falling step on alternate periods, with the clock edge replayed from the mux output. The run
 # takes steps of at most 1 ps, because at 4 ps the instant comes out 0.9 ps early.
 
-aperture_steps=9
+aperture_steps=7
 aperture_window_ps=30
 aperture_swing_mv=50
 
@@ -12,7 +12,7 @@ aperture_swing_mv=50
 # threshold run cross, and the clock is low before its first period.
 clock_source() {
     local slicer=$1 output=$2
-    awk -v output="$output" -v first="${slicer_crossing_ps[$slicer]}" '
+    awk -v output="$output" -v first="$slicer_crossing_ps" '
         BEGIN { n = 0 }
         $1 == output { t[n] = $2; v[n] = $3; n++ }
         END {
@@ -50,7 +50,7 @@ aperture_part() {
         centre[$slicer]=$threshold
     done
     periods=$(( 2 * aperture_steps + 2 ))
-    stop=$(awk -v c="${slicer_crossing_ps[e1]}" -v n="$(( periods - 1 ))" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
+    stop=$(awk -v c="$slicer_crossing_ps" -v n="$(( periods - 1 ))" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
 
     {
         deck_head "characterisation: slicer aperture delay against a line step, mux-shaped clock edges" "$slicer_accuracy"
@@ -84,10 +84,9 @@ aperture_part() {
         done
         echo "let period = 0"
         echo "let started = 0"
-        echo "while period lt $(( periods - 1 ))"
-        for slicer in $slicer_order; do
-            cat <<EOF
-  let now = ${slicer_crossing_ps[$slicer]}p + period*125p + 65p
+        cat <<EOF
+while period lt $(( periods - 1 ))
+  let now = ${slicer_crossing_ps}p + period*125p + 65p
   delete all
   stop when time > \$&now
   if started eq 0
@@ -96,6 +95,9 @@ aperture_part() {
   else
     resume
   end
+EOF
+        for slicer in d0 d1 e0 e1; do
+            cat <<EOF
   let seen = v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2
   let rising = period - 2*floor(period/2)
   if period gt 0
@@ -113,7 +115,7 @@ aperture_part() {
       end
     end
   end
-  let edge_$slicer = ${slicer_crossing_ps[$slicer]}p + (period + 1)*125p
+  let edge_$slicer = ${slicer_crossing_ps}p + (period + 1)*125p
   if rising gt 0
     let offset_$slicer = (fall_low_$slicer + fall_high_$slicer)/2
     let level_$slicer = centre_$slicer - ${aperture_swing_mv}e-3

@@ -1,9 +1,18 @@
 # helpers of the characterisation scripts, sourced with root, bin and work set
 
-# mid-swing crossing of each slicer's clock in the slicer decks (the bench phases of data code 0),
-# so that a search can act between one decision and the next
-declare -A slicer_crossing_ps=([d0]=105 [e0]=136.25 [d1]=167.5 [e1]=198.75)
-slicer_order="d0 e0 d1 e1"
+# Every slicer of the threshold and aperture decks decides at the same instant, the mid-swing
+# crossing of ph0, so that ngspice takes the short steps of the four latches once a period and a
+# search acts on all four between one decision and the next.
+slicer_crossing_ps=105
+
+# ph0 of a set of bench phases of its own on each slicer's clock, so that each sees one load
+slicer_clocks() {
+    local slicer clock
+    for slicer in d0 d1 e0 e1; do
+        case $slicer in d0) clock=clk_dp ;; d1) clock=clk_dn ;; e0) clock=clk_ep ;; e1) clock=clk_en ;; esac
+        echo "xclock_$slicer $clock $(printf "clock_${slicer}_%d " $(seq 1 15))phase_source16 start=100p"
+    done
+}
 
 fail() {
     echo "characterise: $*" >&2
@@ -67,12 +76,12 @@ trim_alters() {
     done
 }
 
-# the common head of every deck, integrated as the lane bench integrates, with more options after
-# the title where a deck needs them
+# the common head of every deck, with more options and the integration method after the title
+# where a deck needs them
 deck_head() {
     cat <<EOF
 $1
-.option rshunt=1e10 method=gear klu ${2:-}
+.option rshunt=1e10 method=${3:-gear} klu ${2:-}
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 EOF

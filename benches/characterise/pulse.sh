@@ -33,7 +33,7 @@ pulse_part() {
     require_lines 'xslicer_(d0|d1|e0|e1)' 4
     pulse_far_end > far_end_pulse.inc
     {
-        deck_head "characterisation: pulse response at the CTLE output, four slicers on it"
+        deck_head "characterisation: pulse response at the CTLE output, four slicers on it" "" trap
         echo ".include $root/circuits/rx_frontend.sp"
         echo ".include $root/benches/channel/channel.sp"
         echo ".include $root/benches/phases.sp"

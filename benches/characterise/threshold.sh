@@ -15,6 +15,10 @@ threshold_searches=(
     "31 mid_4-16*(mid_3-mid_4)/31 15e-3 5e-3 2e-3 36"
 )
 
+threshold_hold_periods=5
+threshold_drop_mv=4
+threshold_ones=3
+
 # the lane's slicers, each on a line of its own from a source behind the CTLE load, with the
 # lane's CTLE output wire on each leg, so every slicer can be searched at once; the outputs carry
 # their lane wires, and the retimers are left out because their dynamic nodes float at the
@@ -57,7 +61,7 @@ EOF
 # the first 1, 3 the fine ramp and 4 done.
 threshold_search() {
     local index=$1 code=$2 centre=$3 below=$4 coarse=$5 fine=$6 periods=$7 stop slicer
-    stop=$(awk -v c="${slicer_crossing_ps[e1]}" -v n="$periods" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
+    stop=$(awk -v c="$slicer_crossing_ps" -v n="$periods" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
     echo "* code $code, level $(trim_level "$code")"
     for slicer in d0 d1 e0 e1; do
         trim_alters "$slicer" "$code"
@@ -72,10 +76,9 @@ threshold_search() {
     done
     echo "let period = 0"
     echo "let started = 0"
-    echo "while period le $periods"
-    for slicer in $slicer_order; do
-        cat <<EOF
-  let now = ${slicer_crossing_ps[$slicer]}p + period*125p + 65p
+    cat <<EOF
+while period le $periods
+  let now = ${slicer_crossing_ps}p + period*125p + 65p
   delete all
   stop when time > \$&now
   if started eq 0
@@ -85,20 +88,23 @@ threshold_search() {
     resume
   end
   let now = time[length(time) - 1]
+EOF
+    for slicer in d0 d1 e0 e1; do
+        cat <<EOF
   let one = v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2
   if period gt 0
     if mode_$slicer eq 1
       if one gt 0
         let mode_$slicer = 2
         let count_$slicer = 0
-        let level_$slicer = level_$slicer - $coarse - 4e-3
+        let level_$slicer = level_$slicer - $coarse - ${threshold_drop_mv}e-3
       else
         let level_$slicer = level_$slicer + $coarse
       end
     else
       if mode_$slicer eq 2
         let count_$slicer = count_$slicer + 1
-        if count_$slicer ge 5
+        if count_$slicer ge $threshold_hold_periods
           let mode_$slicer = 3
           let count_$slicer = 0
           let level_$slicer = level_$slicer + $fine
@@ -110,7 +116,7 @@ threshold_search() {
           else
             let count_$slicer = 0
           end
-          if count_$slicer ge 3
+          if count_$slicer ge $threshold_ones
             let mode_$slicer = 4
           else
             let level_$slicer = level_$slicer + $fine
@@ -133,7 +139,7 @@ EOF
         echo "if mode_$slicer ne 4"
         echo "  echo \"threshold search of $slicer at code $code did not finish in $periods periods\""
         echo "end"
-        echo "let mid = level_$slicer - 2.5*$fine"
+        echo "let mid = level_$slicer - ($threshold_ones - 0.5)*$fine"
         echo "set mid_${slicer}_$index = \"\$&mid\""
     done
     echo "wrdata threshold_$index.txt v(line_d0p) v(line_d0n) v(line_d1p) v(line_d1n) v(line_e0p) v(line_e0n)" \
@@ -146,11 +152,11 @@ threshold_part() {
     require_lines 'xslicer_(d0|d1|e0|e1)' 4
     require_lines 'cw_ctle[pn]' 2
     {
-        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly" "$slicer_accuracy"
+        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly" "$slicer_accuracy trtol=2"
         echo ".include $root/benches/phases.sp"
         echo "Vdd vdd 0 {vdd}"
         echo "Vss vss 0 0"
-        echo "xphases clk_dp ph1 ph2 ph3 clk_ep ph5 ph6 ph7 clk_dn ph9 ph10 ph11 clk_en ph13 ph14 ph15 phase_source16 start=100p"
+        slicer_clocks
         slicer_lines
         echo ".control"
         echo "set wr_singlescale"

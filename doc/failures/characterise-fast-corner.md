@@ -1,0 +1,20 @@
+# Characterisation stopped at the fast cold corner
+
+At ff_0p735v_m40c (seed 1, boost code 6, wire load 1) the characterisation stopped in the
+threshold scan. The search of d1 at level 63 stepped from a 0 at -176.3 mV to a 1 at -171.3 mV,
+dropped to the hold at -180.3 mV, and the first decision of the hold was still a 1, followed by
+four 0s. The slicer remembers its last decision for about a period, and more so at this corner.
+`char_threshold` took the last ramp from the first test after the drop, found a 1 there and
+reported that the flip lay outside the ramp. The ramp now starts at the last test of the hold,
+which gives -175.3 mV for d1 at level 63 from the same waveforms.
+
+With that fixed, the mux-edge part failed next. Its deck stopped at 4.07 ns with a time step too
+small at the 4 ps limit (trouble at node ph0, 212 s lost) and went through at 3 ps in 529 s, and
+the scan then found that code 0 of clk_dp gave different edges before and after the first select
+change. The scan read each code's edge 30 to 190 ps after the next change, which was after the
+next line had come on with the two-flop synchroniser, so it read the or of two lines. The pulse
+deck also stopped at 4.42 ns at 4 ps (node clk_dp) and went through at 3 ps.
+
+The mux-edge part now reads each code from a pulse of its line alone, found from the lines'
+first-level gates, on a schedule that holds each code two periods and one phase step (see the
+README of the characterisation).
