@@ -76,12 +76,15 @@ trim_alters() {
     done
 }
 
-# the common head of every deck, with more options and the integration method after the title
-# where a deck needs them
+# The common head of every deck, with more options, the integration method and the shunt on every
+# node after the title where a deck needs them. The threshold deck finds an operating point for
+# each code and takes 1 Gohm: at 10 Gohm the internal nodes of some devices left the matrix near
+# singular, and the second operating point failed at ff_0p735v_m40c after gmin and source
+# stepping. The mux deck keeps 10 Gohm for the charge on its dynamic flop nodes.
 deck_head() {
     cat <<EOF
 $1
-.option rshunt=1e10 method=${3:-gear} klu ${2:-}
+.option rshunt=${4:-1e10} method=${3:-gear} klu ${2:-}
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 EOF

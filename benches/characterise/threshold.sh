@@ -152,7 +152,7 @@ threshold_part() {
     require_lines 'xslicer_(d0|d1|e0|e1)' 4
     require_lines 'cw_ctle[pn]' 2
     {
-        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly" "$slicer_accuracy trtol=2"
+        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly" "$slicer_accuracy trtol=2" gear 1e9
         echo ".include $root/benches/phases.sp"
         echo "Vdd vdd 0 {vdd}"
         echo "Vss vss 0 0"
@@ -187,6 +187,7 @@ threshold_part() {
     for search in "${threshold_searches[@]}"; do
         index=$(( index + 1 ))
         code=${search%% *}
+        [ -s "threshold_$index.txt" ] || fail "the search at code $code did not run, see threshold.log"
         "$bin/char_threshold" "threshold_$index.txt" --code "$code" --vdd "$SIGNOFF_VDD" --start-ps 225 \
             >> threshold_rows.txt 2>> threshold_scan.log \
             || { tail -n 1 threshold_scan.log >&2; fail "the threshold scan at code $code failed"; }

@@ -5,14 +5,20 @@ writes `pulse.txt`, `slicer_offset.txt` and `clock_edges.txt` into `OUTDIR`, in 
 the model reads. It runs inside a sign-off command bench (the lane and model bench) with the
 corner variables that `signoff` sets, and with `boost` (the CTLE code in use) and `seed` (the
 lane's mismatch seed) in the environment. Working decks, logs and waveforms go to `OUTDIR/work`.
-It prints the ngspice analysis time of each part and their sum, `char_cpu_s`, and exits non-zero
-when a tool is missing, a run fails or stops short, or a measurement cannot be made.
+It prints the pulse peak (`char_pulse_peak_mv`), the largest step between adjacent codes of any
+mux output (`char_largest_step_ps`), the number of mux readings that were not a new line alone
+(`char_odd_codes`), the ngspice analysis time of each part and their sum, `char_cpu_s`. It exits
+non-zero when a tool is missing, a run fails or stops short, or a waveform cannot be read. A
+circuit that works oddly, such as a mux line wired to the wrong phase or an inverting front end,
+is characterised as it is, so that the model bench shows the fault.
 
 `bench.sh` runs the characterisation alone as a command bench, from the project's root, with the
 lane's seed (1) and boost code (`benches/lane/boost_code`) unless the environment sets them, and
 `make characterise CORNER=... WSCALE=...` runs that bench through `signoff sim`.
-`residual.sh [FOLDER]` is the transistor check of a set of trim codes (case S3). It is described
-at the end.
+`CHARACTERISE_PARTS` reruns some parts alone while working (for example `clock`, or `threshold
+clock`). The pulse part always runs, because the others take the CTLE output common mode from it,
+and such a run writes no `clock_edges.txt` and no `char_cpu_s`. `residual.sh [FOLDER]` is the
+transistor check of a set of trim codes (case S3). It is described at the end.
 
 Every deck instantiates the lane's blocks under the lane's own instance names, with lines taken
 from `circuits/rx_lane.sp` itself by instance name, and carries the mismatch of the seed on every
@@ -41,53 +47,87 @@ ctlen from 250 ps to 625 ps (three clock periods) and p(t) as half the differenc
 responses, 2500 points at 1 ps from the start of each pulse bit. The half difference cancels the
 idle level and every even-order term. The tail of the +1 response at 2.5 ns (about 0.2 mV) is the
 error of the first points. The log also gives the pad level at the operating point (`pad_start`),
-from which the lane bench starts its whole-lane run.
+from which the lane bench starts its whole-lane run. The peak is the point of largest magnitude
+with its sign, so a front end that inverts gives a negative peak rather than a stopped run.
+
+The pulse deck integrates as the lane does, with the trapezoidal rule at a 4 ps limit. Against
+gear at the same limit the response differed by at most 0.3 mV at the unit-interval points
+around the peak and by 4 mV (0.7 ps) on its steepest edge, and took three quarters of the time.
 
 ## Slicer threshold against trim
 
 The four slicers are driven directly, each from a line of its own: a source at the CTLE output
 common mode of the pulse run behind `{250*rscale}` (the CTLE load) on each leg, with the lane's 8
-fF CTLE wire. A shared line would let one slicer be searched at a time. The clocks are the bench
-phases as above. Six codes are characterised on every slicer, levels 32, 31, 16, 47, 0 and 63, one
-`tran` from the operating point each, inside one ngspice process that moves the lines with `alter`
-between `stop` and `resume`. Each search ramps the input up in coarse steps a period to the first
-1, drops to 4 mV below the last 0, holds there five periods and ramps up in 1 mV steps (2 mV at
-levels 0 and 63) until three 1s in a row. `char_threshold` reads the input at the slicer pins 15
-ps before each clock edge and the decision 110 ps after it, and takes the flip midway between the
-last 0 and the first 1 of the last ramp.
+fF CTLE wire. A shared line would let one slicer be searched at a time. Each slicer is clocked
+by ph0 of a set of bench phases of its own, so all four decide at 105 ps and every 125 ps after.
+ngspice then takes the short steps of the four latches together, which took a fifth less time
+than clocks a quarter period apart, and one `stop` a period serves all four searches. Six codes
+are characterised on every slicer, levels 32, 31, 16, 47, 0 and 63, one `tran` from the
+operating point each, inside one ngspice process that moves the lines with `alter` between `stop`
+and `resume`. Each search ramps the input up in coarse steps a period to the first 1, drops to 4
+mV below the last 0, holds there five periods and ramps up in 1 mV steps (2 mV at levels 0 and
+63) until three 1s in a row. `char_threshold` reads the input at the slicer pins 15 ps before each
+clock edge and the decision 110 ps after it. It takes the flip midway between the last 0 and the
+first 1 of the last ramp, which starts at the last test of the hold, because the first decisions
+of the hold can still repeat the 1 before the drop.
 
 The slicer's threshold leans on its recent inputs and decisions. At reltol 1e-3 a bisection, whose
 inputs swing by tens of mV, put the flips 1 to 5 mV from those of a slow ramp at the same codes,
 and a slow ramp through the flip gave mixed decisions over a band up to 15 mV wide at levels 0 and
 63 (2 to 4 mV near the middle of the trim) at typical. The residual check below takes its flips on
-a slow ramp, so the search does too, and the middle of a band is taken. The flip also moves with
-the integration: by 1 to 3 mV between reltol 1e-3 and 3e-4, so these decks run at 3e-4, and by up
-to 2.5 mV at levels 16 to 47 and 6.5 mV at levels 0 and 63 between step limits of 5 and 4 ps at
-3e-4. Those spreads are the uncertainty of the figures below. The lane itself runs at the default
-reltol of 1e-3.
+a slow ramp, so the search does too, and the middle of a band is taken.
+
+The flip also moves with the integration. The deck runs gear at reltol 3e-4 and trtol 2 with a 4
+ps limit, and with a shunt of 1 Gohm on every node, because at 10 Gohm an operating point failed
+at ff_0p735v_m40c (failure note "Characterisation stopped at the fast cold corner"). Against a reference at a 1 ps limit and reltol 1e-4, where gear and the trapezoidal rule
+agreed within 1 mV, the flips at tt_0p70v_25c came within 1.5 mV at levels 16 to 47 and within
+3.5 mV at levels 0 and 63. With the default trtol of 7 they were off by up to 3 mV and 9 mV, and
+the trapezoidal rule at trtol 7 put levels 0 and 63 up to 15 mV too far out. These are the
+uncertainties of the figures below. The lane itself runs at the default reltol of 1e-3.
 
 ## Mux output edges
 
 Both phase muxes run with every lane line except the front end and the demuxes: the phase wires,
 the mux output wires, the four slicers with their inputs held at the CTLE common mode through the
-CTLE load, the retimers, clkdiv4 and its output wires. The 16 bench phases drive them. The data
-code is held at 0 from the start and steps up one code every 625 ps from 1 ns, with code 15 held
-as long as the others; the edge code runs four codes ahead through the wrap. The run starts
-without an operating point (`uic`), because the dynamic flops of the muxes and clkdiv4 have none
-that ngspice finds in reasonable time with every clock low.
+CTLE load, the retimers, clkdiv4 and its output wires. The 16 bench phases drive them. The run
+starts without an operating point (`uic`), because the dynamic flops of the muxes and clkdiv4 have
+none that ngspice finds in reasonable time with every clock low.
 
-A new line comes on after two edges of its synchroniser clock and the old one goes off after
-three; while both are on, the output rises with the earlier phase. The select edges also move the
-output edges that are on their way through the tree, by up to 2 ps for an edge 30 ps before a
-change. `char_clock` therefore reads each code's edge as the first rising edge from 30 to 190 ps
-after the next change, before the next code's line can come on, and writes it modulo 125 ps. It
-requires that edge to lie 2 to 20 ps later than the last code's, which an edge of the old line or
-of the or of both lines cannot, and requires code 0 to give the same edge before and after the
-first change. It also gives each output's 20 to 80 % rise and fall time and one period of its
-waveform at code 14 for the aperture run.
+Line j of a mux takes a new select on the rising edge of ph(j+8). Its enable comes on after one
+such edge and goes off after two, so a new line is on a period before the old one goes off, and
+the output is the or of both lines for that period. The data mux steps from code k - 1 to k 105
+ps before an edge of ph(k+7), the clock of the old line, and holds each code for two periods and
+one phase step (257.8125 ps). Every output then carries one pulse of the new line alone, on clkp
+from 195 ps and on clkn from 258 ps after that edge, before the next line comes on. Code 0 is
+held from the start to 562.5 ps, and the edge mux runs two codes ahead of the data mux, stepping
+15.625 ps after it. The run lasts 4.7 ns.
 
-The mux decks integrate as the lane does (gear, 4 ps limit, reltol 1e-3). Against a 0.5 ps limit
-the output edges come about 1 ps late, and the figures carry that offset.
+A select change moves an output edge that is crossing the tree by up to 0.6 ps, while a change 20
+ps or more before the fall of the line's first-level gate moved it by 0.2 ps at most
+(tt_0p70v_25c, codes held four periods). The setup of 105 ps and the edge mux's place keep every
+change of either mux out of the time from 20 ps before that fall to the output edge for mux
+delays up to 135 ps. In the runs below the nearest change came 35 ps (tt_0p70v_25c) and 41 ps
+(ss_0p665v_125c, doubled wires) before the fall. The first pulse of a line alone comes 70 ps after
+the last pulse of the old line, and its edge lay within 0.22 ps of the later pulses of the same
+code.
+
+The deck also writes the first-level gates of both trees of both muxes (`np0` to `np15` and `nn0`
+to `nn15`). `char_clock` takes each rising output edge with the gate that fell last at least 10
+ps before it, and counts the edge as that line alone when no other gate of the same tree was low
+within 50 ps of the fall. A code's edge is the first one of a new line alone from a period after
+the change to it up to two periods after the next change. Code 0 is read as late as it can be
+before the first change and must repeat an earlier edge of its line within 0.5 ps, which shows
+that the synchronisers have settled from the start. A miswired line can keep a code's pulses
+from ever being alone, or stay alone after its code. The edge farthest from every other line's
+pulse, or else an edge of the old line, is then taken and counted in `odd_codes`, and only a code
+with no edge at all stops the run. The tool writes each edge modulo 125 ps, the worst edge
+spacing error and odd skew, the largest step between adjacent codes of any output, each
+output's 20 to 80 % rise and fall time and one period of its waveform at code 14 for the
+aperture run. `clock_trace.txt` lists every output edge with its line, gate fall and margin.
+
+The mux deck integrates as the lane does, with the trapezoidal rule, here at a 4 ps limit and
+reltol 1e-3. The edges came 1.0 to 1.3 ps later than at a 2 ps limit and gear at 4 ps put them
+1.8 to 2.1 ps later, in each case alike for every code and output within 0.3 ps.
 
 ## Aperture delay
 
@@ -96,8 +136,8 @@ period of the mux output that drives it in the lane (d0 clk_dp, d1 clk_dn, e0 cl
 replayed behind 100 ohm by the `pwl` function of a behavioural source. A `pwl` source would put a
 breakpoint at every point, and the run then took six times as long. The line steps by 100 mV
 through the slicer's threshold at code 0 with 15 ps edges, rising on odd periods and falling on
-even ones, and the step time against the clock edge is bisected for each direction in 9 steps over
-+-30 ps. `char_aperture` takes the time from the clock pin's half-supply crossing to the line's
+even ones, and the step time against the clock edge is bisected for each direction in 7 steps over
++-30 ps, to 0.47 ps. The four clocks cross half the supply together, as in the threshold run. `char_aperture` takes the time from the clock pin's half-supply crossing to the line's
 crossing of the threshold at the pins, midway between the latest step still seen and the earliest
 missed, and averages the two directions. The run takes steps of at most 1 ps, because at 4 ps the
 instant came out 0.9 ps early.
@@ -161,9 +201,9 @@ not run at ss_0p665v_m40c or ff_0p735v_m40c, at other boost codes or other seeds
 | Tool | Reads | Writes |
 |---|---|---|
 | `mismatch` | a deck and its includes | alter lines |
-| `char_pulse` | ctlep, ctlen | `pulse.txt`, and idle_mv, peak_mv, peak_ps |
+| `char_pulse` | ctlep, ctlen | `pulse.txt`, and idle_mv, peak_mv (signed), peak_ps |
 | `char_threshold` | each slicer's line, q and clock | one row a slicer at one code |
-| `char_clock` | clk_dp, clk_dn, clk_ep, clk_en | 16 rows of edges, the waveforms, spacing error, odd skew, rise and fall times |
+| `char_clock` | clk_dp, clk_dn, clk_ep, clk_en and the first-level gates of both muxes | 16 rows of edges, the waveforms, the trace of every edge, spacing error, odd skew, largest step, odd codes, rise and fall times |
 | `char_aperture` | each slicer's line, q and clock | the `aperture_ps` line |
 | `char_residual` | ctlep, ctlen, each slicer's q and clock | the residual figures |
 
