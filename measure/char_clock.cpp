@@ -165,10 +165,10 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
         int previous = -1;
         for (int segment = 0; segment < 16; ++segment) {
             // A code's edge is the first that a new line drives alone, from a period after the
-            // change to it to two periods after the next change, before which the next line
+            // change to it up to two periods after the next change, before which the next line
             // cannot be alone. A miswired line can stay alone after its code or cut the old
-            // line's last pulse short, so the edge farthest from any other line's pulse is taken
-            // next, and then an edge of the old line, and such codes are counted as odd.
+            // line's last pulse short. The edge farthest from any other line's pulse is then
+            // taken, or else an edge of the old line, and the code is counted as odd.
             const double change = o.first_ps + delay + (segment - 1) * o.hold_ps;
             const double next = segment == 15 ? std::numeric_limits<double>::infinity() : change + o.hold_ps;
             const std::string where = outputs[output] + " at the code held from select change " + std::to_string(segment);
@@ -203,10 +203,12 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
             }
             if (!chosen)
                 throw std::runtime_error(where + ": no rising edge driven by one line alone before the next change");
-            if (segment == 0 && std::none_of(earlier.begin(), earlier.end(), [&](const Edge* e) {
-                    const double periods = std::round((chosen->time - e->time) / o.period_ps);
-                    return e->line == chosen->line && std::fabs(chosen->time - e->time - periods * o.period_ps) <= o.tolerance_ps;
-                }))
+            auto repeats = [&](const Edge* e) {
+                const double apart = chosen->time - e->time;
+                return e->line == chosen->line &&
+                       std::fabs(apart - o.period_ps * std::round(apart / o.period_ps)) <= o.tolerance_ps;
+            };
+            if (segment == 0 && std::none_of(earlier.begin(), earlier.end(), repeats))
                 throw std::runtime_error(where + ": the first code does not give the same edge in two periods");
             previous = chosen->line;
 

@@ -3,8 +3,9 @@
 # next edge and the old one off after the following one. A code held two periods and one phase
 # step then gives every output one pulse of the new line alone before the next line comes on.
 # A select change moves an output edge by up to 0.6 ps while it crosses the tree, so the edge
-# mux runs two codes ahead of the data mux, 15.625 ps after it, and the setup of 105 ps puts the
-# changes of both muxes at least 20 ps before the phase edge of every pulse that is read.
+# mux runs two codes ahead of the data mux, 15.625 ps after it, and the setup of 105 ps keeps the
+# changes of both muxes out of the time from 20 ps before the gate of a pulse that is read falls
+# to its output edge, for mux delays up to 135 ps.
 clock_setup_ps=105
 clock_hold_periods=2
 clock_edge_offset=2

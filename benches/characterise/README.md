@@ -2,15 +2,15 @@
 
 `run.sh OUTDIR` characterises the lane's analog blocks at one corner for the C++ link model and
 writes `pulse.txt`, `slicer_offset.txt` and `clock_edges.txt` into `OUTDIR`, in the formats that
-the model reads. It runs inside a sign-off command bench (the lane and model bench) with the
-corner variables that `signoff` sets, and with `boost` (the CTLE code in use) and `seed` (the
-lane's mismatch seed) in the environment. Working decks, logs and waveforms go to `OUTDIR/work`.
-It prints the pulse peak (`char_pulse_peak_mv`), the largest step between adjacent codes of any
-mux output (`char_largest_step_ps`), the number of mux readings that were not a new line alone
-(`char_odd_codes`), the ngspice analysis time of each part and their sum, `char_cpu_s`. It exits
-non-zero when a tool is missing, a run fails or stops short, or a waveform cannot be read. A
-circuit that works oddly, such as a mux line wired to the wrong phase or an inverting front end,
-is characterised as it is, so that the model bench shows the fault.
+the model reads. It runs inside a sign-off command bench (the lane and model bench) with the corner
+variables that `signoff` sets, and with `boost` (the CTLE code in use) and `seed` (the lane's
+mismatch seed) in the environment. Working decks, logs and waveforms go to `OUTDIR/work`. It prints
+the pulse peak (`char_pulse_peak_mv`), the largest step between adjacent codes of any mux output
+(`char_largest_step_ps`), the number of mux readings that were not a new line alone
+(`char_odd_codes`), and the ngspice analysis time of each part and their sum (`char_cpu_s`). It
+exits non-zero when a tool is missing, a run fails or stops short, or a waveform cannot be read. A
+circuit that works oddly, such as a mux line wired to the wrong phase or an inverting front end, is
+characterised as it is, so that the model bench shows the fault.
 
 `bench.sh` runs the characterisation alone as a command bench, from the project's root, with the
 lane's seed (1) and boost code (`benches/lane/boost_code`) unless the environment sets them, and
@@ -77,13 +77,14 @@ and a slow ramp through the flip gave mixed decisions over a band up to 15 mV wi
 63 (2 to 4 mV near the middle of the trim) at typical. The residual check below takes its flips on
 a slow ramp, so the search does too, and the middle of a band is taken.
 
-The flip also moves with the integration. The deck runs gear at reltol 3e-4 and trtol 2 with a 4
-ps limit, and with a shunt of 1 Gohm on every node, because at 10 Gohm an operating point failed
-at ff_0p735v_m40c (failure note "Characterisation stopped at the fast cold corner"). Against a reference at a 1 ps limit and reltol 1e-4, where gear and the trapezoidal rule
-agreed within 1 mV, the flips at tt_0p70v_25c came within 1.5 mV at levels 16 to 47 and within
-3.5 mV at levels 0 and 63. With the default trtol of 7 they were off by up to 3 mV and 9 mV, and
-the trapezoidal rule at trtol 7 put levels 0 and 63 up to 15 mV too far out. These are the
-uncertainties of the figures below. The lane itself runs at the default reltol of 1e-3.
+The flip also moves with the integration. The deck runs gear at reltol 3e-4 and trtol 2 with a 4 ps
+limit, and with a shunt of 1 Gohm on every node, because at 10 Gohm an operating point failed at
+ff_0p735v_m40c (failure note "Characterisation stopped at the fast cold corner"). Against a
+reference at a 1 ps limit and reltol 1e-4, where gear and the trapezoidal rule agreed within 1 mV,
+the flips at tt_0p70v_25c came within 1.5 mV at levels 16 to 47 and within 3.5 mV at levels 0 and
+63. With the default trtol of 7 they were off by up to 3 mV and 9 mV, and the trapezoidal rule at
+trtol 7 put levels 0 and 63 up to 15 mV too far out. These are the uncertainties of the figures
+below. The lane itself runs at the default reltol of 1e-3.
 
 ## Mux output edges
 
@@ -137,10 +138,11 @@ replayed behind 100 ohm by the `pwl` function of a behavioural source. A `pwl` s
 breakpoint at every point, and the run then took six times as long. The line steps by 100 mV
 through the slicer's threshold at code 0 with 15 ps edges, rising on odd periods and falling on
 even ones, and the step time against the clock edge is bisected for each direction in 7 steps over
-+-30 ps, to 0.47 ps. The four clocks cross half the supply together, as in the threshold run. `char_aperture` takes the time from the clock pin's half-supply crossing to the line's
-crossing of the threshold at the pins, midway between the latest step still seen and the earliest
-missed, and averages the two directions. The run takes steps of at most 1 ps, because at 4 ps the
-instant came out 0.9 ps early.
++-30 ps, to 0.47 ps. The four clocks cross half the supply together, as in the threshold run.
+`char_aperture` takes the time from the clock pin's half-supply crossing to the line's crossing of
+the threshold at the pins, midway between the latest step still seen and the earliest missed, and
+averages the two directions. The run takes steps of at most 1 ps, because at 4 ps the instant came
+out 0.9 ps early.
 
 ## Residual offset (case S3)
 
@@ -156,45 +158,55 @@ magnitude), and fails when a slicer does not start the ramp at 0 and end it at 1
 
 ## Results
 
-Both runs are from the schematic with seed 1 and boost code 6, made through `signoff sim` with a
-configuration that lists the bench. Each figure names its corner and wire load.
+The runs are from the schematic with seed 1 and boost code 6, made through `signoff sim` with a
+configuration that lists the bench. Each figure names its corner and wire load. Every deck went
+through at its first step limit.
 
-| Figure | tt_0p70v_25c, wscale 1 | ss_0p665v_125c, wscale 2 |
-|---|---|---|
-| CTLE idle level (ctlep - ctlen) | 21.26 mV | 17.05 mV |
-| CTLE output common mode | 0.559 V | 0.528 V |
-| pulse peak, time from the start of the pulse bit | 210.2 mV at 257 ps | 186.9 mV at 272 ps |
-| d0 threshold at levels 0, 16, 31, 32, 47, 63 (mV) | 158.6, 83.7, 11.7, 9.2, -62.2, -142.1 | 153.1, 80.3, 10.8, 9.3, -60.8, -136.5 |
-| d1 threshold (mV) | 144.7, 65.7, -8.3, -10.8, -87.2, -174.2 | 133.6, 60.3, -10.2, -11.8, -84.8, -163.1 |
-| e0 threshold (mV) | 179.9, 110.2, 42.8, 41.3, -27.8, -99.5 | 177.4, 107.3, 41.8, 40.3, -24.8, -96.9 |
-| e1 threshold (mV) | 172.7, 89.7, 14.8, 12.3, -61.2, -142.2 | 163.7, 86.3, 14.8, 13.3, -57.8, -133.1 |
-| clk_dp edge at codes 0, 4, 8, 12 (ps modulo 125) | 48.4, 79.4, 110.3, 18.0 | 98.1, 3.4, 33.3, 68.5 |
-| clk_ep edge at codes 0, 4, 8, 12 (ps modulo 125) | 44.0, 76.0, 107.9, 13.5 | 88.8, 120.8, 28.1, 58.0 |
-| largest step of clk_dp between codes | 8.7 ps | 10.0 ps |
-| worst edge spacing error (edge code k + 4 less data code k less 31.25 ps) | -5.3 ps | -12.3 ps |
-| worst odd skew (clk_dn less clk_dp less 62.5 ps) | 3.7 ps | 8.0 ps |
-| 20 to 80 % rise of clk_dp, clk_dn, clk_ep, clk_en | 13.3, 15.1, 9.0, 9.0 ps | 35.5, 38.6, 18.1, 18.7 ps |
-| aperture d0, d1, e0, e1 | 3.21, 3.87, 2.60, 3.36 ps | 3.51, 3.53, 3.51, 5.06 ps |
-| CPU: pulse, threshold, mux edges, aperture | 33, 146, 456, 37 s | 36, 171, 766, 41 s |
-| CPU in all (`char_cpu_s`) | 672 s | 1015 s |
+| Figure | tt_0p70v_25c, wscale 1 | ss_0p665v_125c, wscale 2 | ff_0p735v_m40c, wscale 1 |
+|---|---|---|---|
+| CTLE idle level (ctlep - ctlen) | 20.84 mV | 17.21 mV | 23.79 mV |
+| CTLE output common mode | 0.563 V | 0.531 V | 0.593 V |
+| pulse peak, time from the start of the pulse bit | 234.2 mV at 257 ps | 210.5 mV at 265 ps | 211.0 mV at 249 ps |
+| d0 threshold at levels 0, 16, 31, 32, 47, 63 (mV) | 157.1, 83.7, 11.7, 10.2, -62.2, -137.6 | 150.6, 78.3, 10.8, 9.3, -59.8, -131.0 | 165.7, 87.7, 12.8, 10.2, -67.2, -148.2 |
+| d1 threshold (mV) | 137.2, 64.2, -8.3, -10.8, -86.8, -165.7 | 130.1, 59.3, -10.2, -11.7, -83.8, -158.6 | 145.3, 69.7, -8.2, -10.8, -92.2, -176.8 |
+| e0 threshold (mV) | 178.9, 109.2, 42.8, 40.2, -27.8, -102.5 | 173.4, 105.8, 40.8, 39.3, -25.3, -95.9 | 187.1, 113.7, 43.8, 41.2, -32.2, -108.6 |
+| e1 threshold (mV) | 167.2, 89.7, 15.7, 13.2, -60.2, -134.7 | 161.1, 85.8, 14.8, 13.3, -56.2, -128.5 | 179.3, 94.2, 16.8, 13.2, -62.7, -144.8 |
+| clk_dp edge at codes 0, 4, 8, 12 (ps modulo 125) | 44.6, 75.3, 106.1, 13.7 | 90.1, 120.3, 25.6, 60.0 | 28.2, 59.1, 90.1, 122.3 |
+| clk_ep edge at codes 0, 4, 8, 12 (ps modulo 125) | 44.3, 75.8, 107.6, 13.2 | 89.4, 121.3, 28.7, 58.5 | 28.2, 59.6, 91.1, 122.0 |
+| largest step between adjacent codes (`char_largest_step_ps`) | 9.31 ps, clk_dn 15 to 0 | 11.13 ps, clk_dn 5 to 6 | 9.11 ps, clk_dn 15 to 0 |
+| worst edge spacing error (edge code k + 4 less data code k less 31.25 ps) | 2.21 ps | 4.59 ps | 1.44 ps |
+| worst odd skew (clk_dn less clk_dp less 62.5 ps) | 2.91 ps | 5.93 ps | 1.88 ps |
+| 20 to 80 % rise of clk_dp, clk_dn, clk_ep, clk_en | 7.5, 8.4, 8.1, 8.5 ps | 17.9, 18.4, 18.4, 19.1 ps | 6.2, 6.3, 6.2, 6.2 ps |
+| aperture d0, d1, e0, e1 | 3.33, 3.38, 2.88, 3.38 ps | 4.44, 4.92, 3.44, 4.69 ps | 2.24, 2.52, 1.77, 2.29 ps |
+| `char_odd_codes` | 0 | 0 | 0 |
+| CPU: pulse, threshold, mux edges, aperture | 32.9, 115.9, 173.3, 26.1 s | 17.3, 82.8, 125.1, 21.5 s | 35.0, 132.8, 212.9, 17.2 s |
+| CPU in all (`char_cpu_s`) | 348.2 s | 246.7 s | 397.9 s |
 
-Every run used the first step limit of its deck; none was repeated. The data clocks carry clkdiv4,
-the retimers and more wire than the edge clocks, so they rise 1.5 to 2 times slower and come
-later, and the edge clock at code k + 4 falls up to 12.3 ps short of a quarter period after the
-data clock at code k at the slow corner with doubled wires.
+A repeat of the typical run gave the same files and 274.3 s (21.0, 71.7, 155.3 and 26.3 s), and
+an earlier run of the same decks with a 10 Gohm shunt in the threshold deck took 263.2 s at
+typical and 244.8 s at the slow corner. The analysis time of one deck varies by a third between
+runs on the shared machine, so the parts are compared only roughly.
+
+All four mux outputs carry the same load, a slicer, a clock buffer and 6 fF, and rise alike. The
+edge clock at code k + 4 lies within 2.2 ps of a quarter period after the data clock at code k at
+typical and within 4.6 ps at the slow corner with doubled wires. The mux deck runs the trapezoidal
+rule at 4 ps, so the edges carry a common lateness of about 1.2 ps against a 2 ps limit (see
+above), and the thresholds at levels 0 and 63 carry up to 3.5 mV of integration error.
+
+The 3 CPU minute budget for the whole characterisation is not met at any corner; the failure note
+"Characterisation over its CPU budget" records what was tried. The bench was not run at
+ss_0p665v_m40c, at other boost codes or other seeds.
 
 The residual bench was run, as a check that the characterisation predicts the transistors, with
 the trim level of each slicer whose threshold, interpolated linearly in the level between the
-characterised codes as the model interpolates it, lies nearest the idle level.
+characterised codes as the model interpolates it, lies nearest the idle level. That check was made
+with the earlier threshold deck (slicers clocked a quarter period apart, trtol 7, 10 Gohm shunt)
+and was not repeated with the deck above.
 
 | Corner | Trims d0 d1 e0 e1 | Predicted from the figures (mV) | residual_mv_* (mV) | CPU |
 |---|---|---|---|---|
 | tt_0p70v_25c, wscale 1 | 34 38 4 33 | 0.1, 0.1, 1.6, -1.5 | 0.34, -2.04, 0.62, -0.09 | 42.5 s |
 | ss_0p665v_125c, wscale 2 | 33 38 5 32 | -1.6, 0.9, 1.5, -2.3 | -0.96, 1.22, 1.12, -1.49 | 45.5 s |
-
-The 3 CPU minute budget for the whole characterisation at ss_0p665v_125c with doubled wires is not
-met; the failure note "Characterisation over its CPU budget" records what was tried. The bench was
-not run at ss_0p665v_m40c or ff_0p735v_m40c, at other boost codes or other seeds.
 
 ## Measurements
 

@@ -3,11 +3,12 @@
 The characterisation is meant to take at most 3 CPU minutes a corner, counted as ngspice's
 analysis time (`char_cpu_s`). With the earlier decks it took 1015 s at ss_0p665v_125c with doubled
 wires (36 s pulse, 171 s thresholds, 766 s mux edges, 41 s apertures) and 585 s at tt_0p70v_25c
-(26, 117, 408 and 34 s, model bench, wire load 1). It now takes 245 s at ss_0p665v_125c with
-doubled wires and 263 s at tt_0p70v_25c, so the limit is still not met. All figures are from the
-schematic with seed 1 and boost code 6. The analysis time of one deck varied by up to a fifth
-between runs on the shared machine (the same pulse deck took 25 to 35 s), so differences smaller
-than that are not significant.
+(26, 117, 408 and 34 s, model bench, wire load 1). It now takes 247 s at ss_0p665v_125c with
+doubled wires, 274 to 348 s at tt_0p70v_25c and 398 s at ff_0p735v_m40c, so the limit is still not
+met. All figures are from the
+schematic with seed 1 and boost code 6. The analysis time of one deck varied by up to a third
+between runs on the shared machine (the same pulse deck took 21 to 35 s, the same threshold deck
+72 to 116 s), so differences smaller than that are not significant.
 
 ## Earlier attempts
 
@@ -40,7 +41,7 @@ Each of these was run at tt_0p70v_25c with wire load 1, through `signoff sim` wi
 | Attempt | Figure |
 |---|---|
 | mux codes held four periods and a phase step, edges read where the new line drives alone, trapezoidal rule at 4 ps (8.1 ns) | 273 s; later pulses of a code within 0.2 ps, except where a select change came while the edge crossed the tree (up to 0.64 ps) |
-| the same, codes held two periods and a phase step (4.6 ns), kept | 164 s, and 110 s in the final run; every edge within 0.22 ps of the four-period run |
+| the same, codes held two periods and a phase step (4.7 ns), kept | 164 s, and 110 to 173 s in the final runs; every edge within 0.22 ps of the four-period run |
 | that schedule with gear at 4 ps | 174 s, edges 0.6 to 1.1 ps later than the trapezoidal rule |
 | that schedule with the trapezoidal rule at 2 ps | 250 s, edges 1.0 to 1.3 ps earlier than at 4 ps |
 | the four slicers of the threshold deck clocked together, gear at 4 ps | 93 s against 117 s, flips within 3 mV (levels 16 to 47) and 9 mV (0 and 63) of the reference below, where the staggered deck came within 2 mV and 7.5 mV |
@@ -50,10 +51,10 @@ Each of these was run at tt_0p70v_25c with wire load 1, through `signoff sim` wi
 | gear, trtol 1, 4 ps | 185 s, within 1 mV (levels 16 to 47) and 2.3 mV (0 and 63) |
 | gear, trtol 1, 8 ps | 146 s, within 1 mV and 2.2 mV |
 | trapezoidal rule, trtol 1, 4 ps | 155 s, within 1.5 mV and 4 mV |
-| gear, trtol 2, 4 ps, kept | 117 s, and 105 s in the final run, within 1.5 mV and 3.5 mV |
+| gear, trtol 2, 4 ps, kept | 117 s, and 72 to 116 s in the final runs, within 1.5 mV and 3.5 mV |
 | hold of three periods and two 1s to end a search | e1 at level 31 still gave a 1 at the end of the hold and the scan failed, not used |
 | pulse deck with the trapezoidal rule, kept | 25 s against 34 s, within 0.3 mV at the unit-interval points |
-| aperture bisection in 7 steps (0.47 ps) in place of 9, slicers clocked together, kept | 17 s against 34 s |
+| aperture bisection in 7 steps (0.47 ps) in place of 9, slicers clocked together, kept | 17 to 26 s against 34 s |
 
 The mux part cannot be held much shorter. A new line is on from the first edge of its
 synchroniser clock after the change and the old one is off after the second, so a code needs two
@@ -67,9 +68,10 @@ part alone.
 
 | Corner, wire load | Pulse | Thresholds | Mux edges | Apertures | `char_cpu_s` |
 |---|---|---|---|---|---|
-| tt_0p70v_25c, 1 | 31.4 s | 104.5 s | 110.3 s | 17.0 s | 263.2 s |
-| ss_0p665v_125c, 2 | 28.7 s | 105.3 s | 96.5 s | 14.3 s | 244.8 s |
-| ff_0p735v_m40c, 1 | FF_PULSE | FF_THRESHOLD | FF_CLOCK | FF_APERTURE | FF_TOTAL |
+| tt_0p70v_25c, 1 | 32.9 s | 115.9 s | 173.3 s | 26.1 s | 348.2 s |
+| tt_0p70v_25c, 1, repeated | 21.0 s | 71.7 s | 155.3 s | 26.3 s | 274.3 s |
+| ss_0p665v_125c, 2 | 17.3 s | 82.8 s | 125.1 s | 21.5 s | 246.7 s |
+| ff_0p735v_m40c, 1 | 35.0 s | 132.8 s | 212.9 s | 17.2 s | 397.9 s |
 
-The 180 s budget is not met at any corner. The best figure is 245 s, at ss_0p665v_125c with
-doubled wires.
+The 180 s budget is not met at any corner. The best figure is 246.7 s, at ss_0p665v_125c with
+doubled wires, and the worst 397.9 s at ff_0p735v_m40c.

@@ -16,8 +16,8 @@ next line had come on with the two-flop synchroniser, so it read the or of two l
 deck also stopped at 4.42 ns at 4 ps (node clk_dp) and went through at 3 ps.
 
 The mux-edge part now reads each code from a pulse of its line alone, found from the lines'
-first-level gates, on a schedule that holds each code two periods and one phase step (see the
-README of the characterisation).
+first-level gates, on a schedule that holds each code two periods and one phase step (section "Mux
+output edges" of "Block characterisation for the link model").
 
 The threshold deck with the four slicers clocked together then failed at this corner in a third
 way. The operating point of the second code (level 31) did not converge: dynamic and true gmin
