@@ -1,14 +1,13 @@
 # Characterisation over its CPU budget
 
-The characterisation is meant to take at most 3 CPU minutes a corner, counted as ngspice's
-analysis time (`char_cpu_s`). With the earlier decks it took 1015 s at ss_0p665v_125c with doubled
-wires (36 s pulse, 171 s thresholds, 766 s mux edges, 41 s apertures) and 585 s at tt_0p70v_25c
-(26, 117, 408 and 34 s, model bench, wire load 1). It now takes 247 s at ss_0p665v_125c with
-doubled wires, 274 to 348 s at tt_0p70v_25c and 398 s at ff_0p735v_m40c, so the limit is still not
-met. All figures are from the
-schematic with seed 1 and boost code 6. The analysis time of one deck varied by up to a third
-between runs on the shared machine (the same pulse deck took 21 to 35 s, the same threshold deck
-72 to 116 s), so differences smaller than that are not significant.
+The characterisation is meant to take at most 3 CPU minutes a corner, counted as ngspice's analysis
+time (`char_cpu_s`). With the earlier decks it took 1015 s at ss_0p665v_125c with doubled wires (36
+s pulse, 171 s thresholds, 766 s mux edges, 41 s apertures) and 585 s at tt_0p70v_25c (26, 117, 408
+and 34 s, model bench, wire load 1). It now takes 247 s at ss_0p665v_125c with doubled wires, 274
+to 348 s at tt_0p70v_25c and 398 s at ff_0p735v_m40c, so the limit is still not met. All figures
+are from the schematic with seed 1 and boost code 6. The analysis time of one deck varied by up to
+a third between runs on the shared machine (the same pulse deck took 21 to 34 s, the same threshold
+deck 72 to 116 s), so differences smaller than that are not significant.
 
 ## Earlier attempts
 
@@ -61,8 +60,8 @@ synchroniser clock after the change and the old one is off after the second, so 
 periods before its line drives an output alone, and the next code must wait until that pulse has
 been read. The threshold part is set by the accuracy of the flips. At 4 ps with the default trtol
 the flips at levels 0 and 63 were off by up to 9 mV with gear, more than the 1 mV that the model
-wants, and every setting that came within about 1 mV at all levels took 146 s or more for that
-part alone.
+wants, and every setting that came within 1 mV at levels 16 to 47 and 2.5 mV at levels 0 and 63
+took 146 s or more for that part alone.
 
 ## Final runs
 

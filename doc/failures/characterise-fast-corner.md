@@ -21,12 +21,12 @@ output edges" of "Block characterisation for the link model").
 
 The threshold deck with the four slicers clocked together then failed at this corner in a third
 way. The operating point of the second code (level 31) did not converge: dynamic and true gmin
-stepping and source stepping failed, every node came out as NaN, and the search wrote no
-waveforms. The operating points of the other codes had needed gmin or source stepping too, with
-warnings of a singular matrix at internal nodes of single devices (`n.xslicer_d1.nkeepqn#t`).
-Ending each search with every slicer in reset, and starting each code's operating point from
-zero with a `reset` (which also restarts ngspice's count of analysis time), failed in the same
-way, and so did gmin at 1e-11. With the shunt on every
-node at 1 Gohm in place of 10 Gohm the deck went through; the thresholds at code 0 came out the
-same to 0.001 mV. The threshold deck now uses 1 Gohm, and the bench stops with a message when a
-search writes no waveforms, where the scan before only found the file missing.
+stepping and source stepping failed, every node came out as NaN, and the search wrote no waveforms.
+The operating points of the other codes had needed gmin or source stepping too, with warnings of a
+singular matrix at internal nodes of single devices (`n.xslicer_d1.nkeepqn#t`). Ending each search
+with every slicer in reset, and starting each code's operating point from zero with a `reset`
+(which also restarts ngspice's count of analysis time), failed in the same way, and so did gmin at
+1e-11. With the shunt on every node at 1 Gohm in place of 10 Gohm the deck went through; the
+thresholds at code 0 came out the same to 0.001 mV. The threshold deck now uses 1 Gohm, and the
+bench stops with a message when a search writes no waveforms, where the scan before only found the
+file missing.
