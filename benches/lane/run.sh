@@ -42,7 +42,7 @@ show() {
 
 # blocks at this corner
 run_into characterise.txt bash "$root/benches/characterise/run.sh" char
-show characterise.txt char_cpu_s
+show characterise.txt char_cpu_s char_largest_step_ps char_odd_codes char_pulse_peak_mv
 
 # The model bench reports a link that does not train as failed figures: every lock start fails and
 # no slip count is printed, so those rows fail on the figures rather than on a stopped bench.
