@@ -93,7 +93,12 @@ First review
      - Serious
      - A few trim codes interpolated, searches inside one ngspice process, block
        characterisation within 3 CPU minutes a corner.
-     - The CPU time of each bench is recorded from the sign-off run in the datasheet.
+     - The CPU time of each bench is recorded from the sign-off run in the datasheet. The
+       characterisation runs in every ``lane`` and ``model`` run and prints ``char_cpu_s``. The
+       circuit fault aimed at the model (``phase_mux16`` line 5 with its two phases swapped) is
+       caught by the project's row ``lock_any_phase_typical``, which holds the lock row at
+       typical alone, so the fault reruns one model bench. The logic fault (the phase detector's
+       edge groups swapped) reruns only the ``logic`` bench.
    * - R11
      - A down step shortens one c2 cycle to 492.2 ps against a 500 ps timing.
      - Minor
