@@ -60,14 +60,17 @@ xclkbuf_edge clk_ep clk_en clk_spare_p clk_spare_n vdd vss clock_buffer
 * Retiming rank onto the buffered clk_dn. d1 already changes after clk_dn, but the divided clocks
 * come through the buffer, so d1 passes a latch, transparent while the buffered clk_dn is high,
 * that holds it back by the buffer's delay. The latch inverts and takes d1_b.
+* e0 is taken on the buffered clk_dp first and then passed by the same latch on clk_dn. A second
+* flop there left half a period for clock to q and setup, none at all at ss_0p665v_125c with
+* doubled wires, where falling e0 bits were lost; the latch passes a late bit while transparent.
 xretime_d0 d0 clk_rn d0_r vdd vss retime_ff
 xretime_d1 d1_b clk_rn d1_r vdd vss retime_latch
-xretime_e0a e0 clk_rp e0_a vdd vss retime_ff
-xretime_e0b e0_a clk_rn e0_r vdd vss retime_ff
+xretime_e0a e0_b clk_rp e0_ab vdd vss retime_ff
+xretime_e0b e0_ab clk_rn e0_r vdd vss retime_latch
 xretime_e1 e1 clk_rn e1_r vdd vss retime_ff
 Cw_d0_r d0_r vss {4f*wscale*cscale}
 Cw_d1_r d1_r vss {4f*wscale*cscale}
-Cw_e0_a e0_a vss {4f*wscale*cscale}
+Cw_e0_ab e0_ab vss {4f*wscale*cscale}
 Cw_e0_r e0_r vss {4f*wscale*cscale}
 Cw_e1_r e1_r vss {4f*wscale*cscale}
 

@@ -48,6 +48,6 @@ Cwiree1b e1_b vss {4f*wscale*cscale}
 
 * next stages of d0, e0 and e1
 xretime_d0 d0 clk_dn d0_r vdd vss retime_ff
-xretime_e0a e0 clk_dp e0_a vdd vss retime_ff
+xretime_e0a e0_b clk_dp e0_ab vdd vss retime_ff
 xretime_e1 e1 clk_dn e1_r vdd vss retime_ff
 .ends ctle_slicer_core

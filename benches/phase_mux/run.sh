@@ -58,12 +58,12 @@ Cw_clk_rp clk_rp 0 {8f*wscale*cscale}
 Cw_clk_rn clk_rn 0 {8f*wscale*cscale}
 xretime_d0 d0 clk_rn d0_r vdd 0 retime_ff
 xretime_d1 d1_b clk_rn d1_r vdd 0 retime_latch
-xretime_e0a d1 clk_rp e0_a vdd 0 retime_ff
-xretime_e0b e0_a clk_rn e0_r vdd 0 retime_ff
+xretime_e0a d1 clk_rp e0_ab vdd 0 retime_ff
+xretime_e0b e0_ab clk_rn e0_r vdd 0 retime_latch
 xretime_e1 d1 clk_rn e1_r vdd 0 retime_ff
 Cw_d0_r d0_r 0 {4f*wscale*cscale}
 Cw_d1_r d1_r 0 {4f*wscale*cscale}
-Cw_e0_a e0_a 0 {4f*wscale*cscale}
+Cw_e0_ab e0_ab 0 {4f*wscale*cscale}
 Cw_e0_r e0_r 0 {4f*wscale*cscale}
 Cw_e1_r e1_r 0 {4f*wscale*cscale}
 xdiv clk_rp clk_rn c4p c4n c2p c2n vdd 0 clkdiv4

@@ -30,3 +30,8 @@ with every slicer in reset, and starting each code's operating point from zero w
 thresholds at code 0 came out the same to 0.001 mV. The threshold deck now uses 1 Gohm, and the
 bench stops with a message when a search writes no waveforms, where the scan before only found the
 file missing.
+
+The residual check (case S3) met the same failure in the lane bench at ff_0p735v_m40c with single
+wires: its operating point failed after source stepping at every step limit, with the handed trims
+34 38 4 33. With the shunt at 1 Gohm the same deck went through in 33 s and gave residual offsets
+of -0.21, -1.25, -4.85 and -0.66 mV, so the residual deck takes 1 Gohm too.
