@@ -266,3 +266,12 @@ the design or its benches, except where the last column says otherwise.
      - Minor
      - ``model/`` holds the link model, ``measure/`` the waveform measurements and their tools.
      - The build (``make``) and the unit tests (``make test``).
+   * - L12
+     - On the logic's codes at ss_0p665v_125c with doubled wires, four e0 bits of 64 checked read
+       the e0 decision of the period before. Its second retiming flop had half a period for the
+       first flop's clock to q (39.3 ps) and its own setup (23.2 ps).
+     - Serious
+     - The second e0 stage is a ``retime_latch`` on the buffered clk_dn, as on d1, and the first
+       flop takes e0_b.
+     - The project's rows ``lane_edge_errors`` and ``lane_edge_errors_wire2x`` at every corner.
+       The same corner then printed no edge error.
