@@ -38,7 +38,7 @@ struct Waveform {
 inline Waveform lane_waveform(const PulseResponse& pulse, const LaneSequence& sequence, double start_ps, double stop_ps,
                               double step_ps = 0.5) {
     if (!(stop_ps > start_ps)) throw std::runtime_error("the window must end after it starts");
-    const PulseTable table(pulse);
+    const PulseTable table(linear_pulse(pulse));
     const std::vector<int> symbols = sequence.symbols();
     auto symbol = [&](long n) { return n < 0 ? 0 : symbols[std::min<std::size_t>(n, symbols.size() - 1)]; };
     Waveform wave;
@@ -46,10 +46,10 @@ inline Waveform lane_waveform(const PulseResponse& pulse, const LaneSequence& se
         const double tau = t - sequence.launch_ps;
         const long first = std::max(0L, static_cast<long>(std::ceil((tau - table.last()) / pulse.ui_ps)));
         const long last = static_cast<long>(std::floor((tau - table.first()) / pulse.ui_ps));
-        double sum = pulse.idle_mv;
+        double sum = 0;
         for (long n = first; n <= last; ++n) sum += symbol(n) * table(tau - n * pulse.ui_ps);
         wave.time_ps.push_back(t);
-        wave.value_mv.push_back(sum);
+        wave.value_mv.push_back(pulse.idle_mv + compressed(pulse.saturation_mv, sum));
     }
     return wave;
 }

@@ -37,8 +37,23 @@ struct PulseResponse {
     double idle_mv = 0;
     double launch_ps = 0;
     double amplitude_mv = 0;
+    // the front end's compression S of v = idle + S tanh(x / S); infinite when the runs showed none
+    double saturation_mv = INFINITY;
     std::vector<double> t_ps, p_mv;
 };
+
+inline double compressed(double saturation_mv, double x_mv) {
+    return std::isfinite(saturation_mv) ? saturation_mv * std::tanh(x_mv / saturation_mv) : x_mv;
+}
+
+// The characterised pulse is the compressed response to an isolated bit, so the linear pulse
+// that the sum takes is S atanh(p / S). The reader keeps S above the pulse's peak.
+inline PulseResponse linear_pulse(const PulseResponse& pulse) {
+    PulseResponse linear = pulse;
+    if (std::isfinite(pulse.saturation_mv))
+        for (double& p : linear.p_mv) p = pulse.saturation_mv * std::atanh(p / pulse.saturation_mv);
+    return linear;
+}
 
 struct SlicerThresholds {
     std::string corner;
@@ -143,7 +158,7 @@ private:
 
 inline PulseResponse read_pulse(const std::string& path) {
     detail::Reader reader{path};
-    detail::Keys keys(reader, {"corner", "boost", "seed", "ui_ps", "idle_mv", "launch_ps", "amplitude_mv", "points"});
+    detail::Keys keys(reader, {"corner", "boost", "seed", "ui_ps", "idle_mv", "launch_ps", "amplitude_mv", "saturation_mv", "points"});
     PulseResponse pulse;
     bool rows_open = false;
     long points = 0;
@@ -179,6 +194,12 @@ inline PulseResponse read_pulse(const std::string& path) {
     if (pulse.boost < 0 || pulse.boost > 7) reader.fail("boost must lie in 0..7");
     if (!(pulse.ui_ps > 0)) reader.fail("ui_ps must be positive");
     if (!(pulse.amplitude_mv > 0)) reader.fail("amplitude_mv must be positive");
+    if (keys["saturation_mv"] != "none") {
+        pulse.saturation_mv = reader.number(keys["saturation_mv"]);
+        double peak = 0;
+        for (double p : pulse.p_mv) peak = std::max(peak, std::fabs(p));
+        if (!(pulse.saturation_mv > peak)) reader.fail("saturation_mv must exceed the pulse's peak");
+    }
     return pulse;
 }
 

@@ -217,12 +217,20 @@ private:
     std::vector<Point> table_;
 };
 
-// v(t) = idle + sum over n of a_n p(t - launch - n UI (1 + delta) - s(t)),
-// s(t) a sinusoidal jitter of the far end, all times in ps and levels in mV
+// v(t) = idle + f(sum over n of a_n p(t - launch - n UI (1 + delta) - s(t))),
+// s(t) a sinusoidal jitter of the far end, f the front end's compression, all times in ps and
+// levels in mV
 class Line {
 public:
     Line(const PulseResponse& pulse, FarEnd& far_end)
-        : table_(pulse), far_end_(far_end), idle_mv_(pulse.idle_mv), launch_ps_(pulse.launch_ps), ui_ps_(pulse.ui_ps) {
+        : table_(linear_pulse(pulse)),
+          far_end_(far_end),
+          idle_mv_(pulse.idle_mv),
+          launch_ps_(pulse.launch_ps),
+          ui_ps_(pulse.ui_ps),
+          linear_(!std::isfinite(pulse.saturation_mv)),
+          saturation_f_(linear_ ? 1.0f : static_cast<float>(pulse.saturation_mv)),
+          inverse_f_(1.0f / saturation_f_) {
         set_frequency_offset(0);
     }
 
@@ -253,8 +261,7 @@ public:
         long first = static_cast<long>(std::ceil((tau - table_.last()) / bit_ps_));
         const long last = static_cast<long>(std::floor((tau - table_.first()) / bit_ps_));
         if (first < 0) first = 0;
-        double sum = idle_mv_;
-        if (last < first) return sum;
+        if (last < first) return idle_mv_;
         far_end_.symbol(first);
         far_end_.symbol(last);
         const int8_t* symbols = far_end_.kept();
@@ -269,7 +276,8 @@ public:
             odd += static_cast<float>(symbols[static_cast<std::size_t>(n + 1) & mask]) * table_.at(position - stride);
         }
         if (n <= last) even += static_cast<float>(symbols[static_cast<std::size_t>(n) & mask]) * table_.at(position);
-        return sum + even + odd;
+        if (linear_) return idle_mv_ + even + odd;
+        return idle_mv_ + saturation_f_ * std::tanh((even + odd) * inverse_f_);
     }
 
     // the far-end bit whose main cursor lies nearest to t, in bit units (fractional)
@@ -281,6 +289,8 @@ private:
     PulseTable table_;
     FarEnd& far_end_;
     double idle_mv_, launch_ps_, ui_ps_;
+    bool linear_;
+    float saturation_f_, inverse_f_;
     double delta_ = 0, bit_ps_ = 0;
     double jitter_amplitude_ps_ = 0, jitter_radians_per_ps_ = 0, jitter_start_ps_ = 0;
 };

@@ -10,6 +10,7 @@
 namespace {
 
 const double ps = 1e-12;
+const std::string small_options = " --small-plus-ps 5625 --small-minus-ps 6625 --small-length-ps 1000 --small-amplitude-mv 100";
 
 // a main cursor of 150 mV at 240 ps and a second bump of 120 mV at 500 ps, in either order
 double shape(double t_ps, bool larger_first) {
@@ -26,18 +27,25 @@ struct Record {
     double idle_mv = 20;
     double plus_ps = 625;
     double minus_ps = 3125;
-    double stop_ps = 5625;
+    double small_plus_ps = 5625;
+    double small_minus_ps = 6625;
+    double small_scale = 0.25;
+    double stop_ps = 7625;
     bool larger_first = true;
     bool swap_legs = false;
+    double saturation_mv = INFINITY;
 };
 
-// ctlep and ctlen about a common mode, with an even-order term that the half difference cancels
+// ctlep and ctlen about a common mode, the full pulses through a tanh compression and the small
+// ones linear, with an even-order term that the half difference cancels
 std::string write_record(const scratch::Directory& directory, const Record& r) {
     std::vector<std::vector<double>> rows;
     for (double t = 0; t <= r.stop_ps + 1e-9; t += (static_cast<long>(t) % 7 == 0 ? 0.7 : 1.3)) {
-        const double plus = shape(t - r.plus_ps, r.larger_first);
-        const double minus = -shape(t - r.minus_ps, r.larger_first);
-        const double difference = r.idle_mv + plus + minus + 0.002 * (plus * plus + minus * minus);
+        const double full = shape(t - r.plus_ps, r.larger_first) - shape(t - r.minus_ps, r.larger_first);
+        const double compressed = std::isfinite(r.saturation_mv) ? r.saturation_mv * std::tanh(full / r.saturation_mv) : full;
+        const double small = r.small_scale * (shape(t - r.small_plus_ps, r.larger_first) - shape(t - r.small_minus_ps, r.larger_first));
+        const double output = compressed + small;
+        const double difference = r.idle_mv + output + 0.002 * output * output;
         const double cm = 0.55 + 0.01 * std::sin(t / 50);
         double pos = cm + difference * 0.5e-3, neg = cm - difference * 0.5e-3;
         if (r.swap_legs) std::swap(pos, neg);
@@ -54,6 +62,10 @@ char_pulse::Options options(const scratch::Directory& directory) {
     o.idle_from_ps = 250;
     o.idle_to_ps = 625;
     o.launch_ps = 0;
+    o.small_plus_ps = 5625;
+    o.small_minus_ps = 6625;
+    o.small_length_ps = 1000;
+    o.small_amplitude_mv = 100;
     o.corner = "tt_0p70v_25c";
     o.boost = "6";
     o.seed = "1";
@@ -154,7 +166,8 @@ CHECK_CASE(written_file_reads_back) {
     write_record(directory, Record{});
     const std::string arguments = directory.file("waves.txt") +
                                   " --plus-ps 625 --minus-ps 3125 --length-ps 2500 --idle-from-ps 250 --idle-to-ps 625"
-                                  " --launch-ps 0 --corner tt_0p70v_25c --boost 6 --seed 1 --output " +
+                                  " --launch-ps 0" + small_options + " --corner tt_0p70v_25c --boost 6 --seed 1"
+                                  " --output " +
                                   directory.file("pulse.txt");
     const scratch::Run run = scratch::run_tool("char_pulse", arguments);
     check::expect(run.status == 0, "tool ran: " + run.output);
@@ -180,6 +193,7 @@ CHECK_CASE(written_file_reads_back) {
     check::near(std::stod(keys["idle_mv"]), 20, 0.01, "idle");
     check::near(std::stod(keys["amplitude_mv"]), 400, 0, "amplitude");
     check::expect(keys.count("launch_ps") == 1, "launch");
+    check::expect(keys["saturation_mv"] == "none", "a linear record has no saturation");
     check::expect(std::stoi(keys["points"]) == 2500 && rows == 2500, "points and rows agree");
     check::near(at_240, 150, 0.05, "row at the peak");
 }
@@ -188,7 +202,8 @@ CHECK_CASE(bad_input_fails) {
     scratch::Directory directory;
     write_record(directory, Record{});
     const std::string tail = " --plus-ps 625 --minus-ps 3125 --length-ps 2500 --idle-from-ps 250 --idle-to-ps 625"
-                             " --launch-ps 0 --corner c --boost 6 --seed 1 --output " + directory.file("out.txt");
+                             " --launch-ps 0" + small_options + " --corner c --boost 6 --seed 1"
+                             " --output " + directory.file("out.txt");
     const std::string waves = directory.file("waves.txt");
     const std::vector<std::string> failing = {
         directory.file("none.txt") + tail,                                    // missing file
@@ -198,6 +213,12 @@ CHECK_CASE(bad_input_fails) {
         waves + tail + " --length-ps 3000",                                   // responses overlap
         waves + tail + " --minus-ps 4000",                                    // record too short
         waves + tail + " --idle-to-ps 700",                                   // idle window over the pulse
+        waves + tail + " --small-plus-ps 5000",                               // small pulse over the -1 record
+        waves + tail + " --small-minus-ps 7000",                              // record too short for it
+        waves + tail + " --small-amplitude-mv 400",                           // not smaller
+        waves + tail + " --small-length-ps 3000",                             // small responses overlap
+        waves + " --plus-ps 625 --minus-ps 3125 --length-ps 2500 --idle-from-ps 250 --idle-to-ps 625"
+                " --launch-ps 0 --corner c --boost 6 --seed 1 --output x",    // no small pulses
     };
     for (const std::string& arguments : failing)
         check::expect(scratch::run_tool("char_pulse", arguments).status != 0, "must fail: " + arguments);
@@ -206,6 +227,63 @@ CHECK_CASE(bad_input_fails) {
     garbled << " time v(ctlep) v(ctlen)\n 0 0.5 0.5\n 1e-12 0.5 x\n";
     garbled.close();
     check::expect(scratch::run_tool("char_pulse", directory.file("garbled.txt") + tail).status != 0, "garbled file");
+}
+
+CHECK_CASE(saturation_known_answer) {
+    // a saturation twice as high is found twice as high; the full peak is 250 tanh(150 / 250)
+    for (const double saturation : {250.0, 500.0}) {
+        scratch::Directory directory;
+        Record record;
+        record.saturation_mv = saturation;
+        const auto table = edesel::read_wrdata(write_record(directory, record));
+        const char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
+        check::near(pulse.peak_mv, saturation * std::tanh(150 / saturation), 0.05, "compressed peak");
+        const char_pulse::Saturation fit = char_pulse::fit_saturation(table, pulse, options(directory));
+        check::near(fit.saturation_mv, saturation, saturation * 0.005, "saturation of the record");
+        check::near(fit.small_peak_mv, 150, 0.1, "scaled small peak");
+        check::near(fit.ratio, std::tanh(150 / saturation) * saturation / 150, 1e-3, "peak ratio");
+        check::expect(fit.residual_mv < 0.2, "tanh meets the record");
+    }
+}
+
+CHECK_CASE(saturation_of_crossed_legs_and_linear_record) {
+    scratch::Directory directory;
+    Record crossed;
+    crossed.saturation_mv = 300;
+    crossed.swap_legs = true;
+    crossed.idle_mv = -20;
+    auto table = edesel::read_wrdata(write_record(directory, crossed));
+    char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
+    check::near(char_pulse::fit_saturation(table, pulse, options(directory)).saturation_mv, 300, 1.5, "crossed legs");
+
+    table = edesel::read_wrdata(write_record(directory, Record{}));
+    pulse = char_pulse::extract(table, options(directory));
+    check::expect(!std::isfinite(char_pulse::fit_saturation(table, pulse, options(directory)).saturation_mv),
+                  "no compression, no saturation");
+
+    // full pulses above the scaled small ones are not a compression
+    Record expanded;
+    expanded.small_scale = 0.2;
+    table = edesel::read_wrdata(write_record(directory, expanded));
+    pulse = char_pulse::extract(table, options(directory));
+    const char_pulse::Saturation fit = char_pulse::fit_saturation(table, pulse, options(directory));
+    check::expect(!std::isfinite(fit.saturation_mv), "expansion gives no saturation");
+    check::near(fit.ratio, 1.25, 1e-3, "its ratio");
+}
+
+CHECK_CASE(small_pulses_of_the_wrong_sign_fail) {
+    scratch::Directory directory;
+    Record inverted;
+    inverted.small_scale = -0.25;
+    const auto table = edesel::read_wrdata(write_record(directory, inverted));
+    const char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
+    bool failed = false;
+    try {
+        char_pulse::fit_saturation(table, pulse, options(directory));
+    } catch (const std::runtime_error&) {
+        failed = true;
+    }
+    check::expect(failed, "small pulses of the opposite sign");
 }
 
 int main() { return check::run("char_pulse"); }

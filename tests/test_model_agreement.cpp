@@ -50,6 +50,22 @@ CHECK_CASE(doubled_pulse_doubles_eye) {
     check::near(doubled.eye.width_ui, single.eye.width_ui, 0.01, "width stays");
 }
 
+// With a flat post-cursor of half the main cursor, the inner levels are the main cursor less the
+// post-cursor, taken through the compression in the linear domain. At S = 200 mV that is
+// 200 tanh(atanh(0.5) - atanh(0.25)) = 57.1 mV a side against 50 mV linear.
+CHECK_CASE(compression_opens_the_inner_levels) {
+    auto height = [](double saturation_mv) {
+        edesel::Characterisation c = trapezoid(30, 30);
+        c.pulse.t_ps = {0, 10, 62.5, 72.5, 125, 135};
+        c.pulse.p_mv = {0, 100, 100, 50, 50, 0};
+        c.pulse.saturation_mv = saturation_mv;
+        return edesel::agreement(c, {}, 2500, 11500, 2, centred_trims).eye.height_mv;
+    };
+    check::near(height(INFINITY), 100, 0.5, "linear");
+    check::near(height(200), 2 * 200 * std::tanh(std::atanh(0.5) - std::atanh(0.25)), 0.5, "S = 200 mV");
+    check::near(height(400), 2 * 400 * std::tanh(std::atanh(0.25) - std::atanh(0.125)), 0.5, "S = 400 mV");
+}
+
 CHECK_CASE(sampling_margin_both_orders) {
     // d0 early in the eye, d1 late: d0 is 15 ps from the left side, d1 17.5 ps from the right
     const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);

@@ -107,6 +107,38 @@ CHECK_CASE(doubled_pulse_doubles_response) {
         check::near(doubled.value_mv(t) - 4.0, 2 * (single.value_mv(t) - 4.0), 1e-3, "doubled at " + std::to_string(t));
 }
 
+CHECK_CASE(compression_after_the_sum) {
+    // a lone symbol gives back the characterised pulse; two symbols add in the linear domain, where
+    // the pulse is S atanh(p / S), and the sum goes through S tanh(x / S)
+    const double saturation = 300;
+    edesel::PulseResponse compressed = test_pulse();
+    compressed.saturation_mv = saturation;
+    edesel::FarEnd lone;
+    single_symbol(lone, 0);
+    edesel::Line line(compressed, lone);
+    for (std::size_t i = 0; i < compressed.t_ps.size(); ++i)
+        check::near(line.value_mv(compressed.launch_ps + compressed.t_ps[i]), compressed.idle_mv - compressed.p_mv[i], 2e-3,
+                    "lone symbol at t = " + std::to_string(compressed.t_ps[i]));
+
+    // bit 1 at its main cursor (120 mV) and bit 0 on the post-cursor row of -12 mV, both -1
+    const double t = compressed.launch_ps + 62.5 + 14 * 7.8125;
+    auto pair_value = [&](double saturation_mv) {
+        edesel::PulseResponse pulse = test_pulse();
+        pulse.saturation_mv = saturation_mv;
+        edesel::FarEnd far_end;
+        far_end.set_pattern(edesel::Pattern::prbs7);  // 0, 0: two -1 symbols a bit apart
+        edesel::Line pair(pulse, far_end);
+        return pair.value_mv(t);
+    };
+    auto expected = [&](double s) {
+        return compressed.idle_mv - s * std::tanh((s * std::atanh(120 / s) + s * std::atanh(-12 / s)) / s);
+    };
+    check::near(pair_value(saturation), expected(saturation), 2e-3, "two symbols compressed together");
+    check::near(pair_value(saturation / 2), expected(saturation / 2), 2e-3, "at half the saturation");
+    check::expect(std::fabs(pair_value(saturation / 2) - pair_value(saturation)) > 1, "the saturation matters");
+    check::near(pair_value(INFINITY), compressed.idle_mv - 108, 2e-3, "no saturation, linear sum");
+}
+
 CHECK_CASE(prbs_patterns) {
     edesel::FarEnd far_end;
     far_end.set_pattern(edesel::Pattern::prbs7);

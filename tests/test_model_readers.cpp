@@ -1,3 +1,4 @@
+#include <cmath>
 #include <fstream>
 #include <string>
 
@@ -9,7 +10,7 @@ namespace {
 
 const char* pulse_text =
     "corner tt_0p70v_25c\nboost 6\nseed 1\nui_ps 62.5\nidle_mv -3.5  # own offset\nlaunch_ps 812.5\n"
-    "amplitude_mv 400\npoints 4\n0 0\n10 40.5\n62.5 100\n72.5 -2\n";
+    "amplitude_mv 400\nsaturation_mv 250\npoints 4\n0 0\n10 40.5\n62.5 100\n72.5 -2\n";
 
 const char* slicer_text =
     "corner tt_0p70v_25c\nseed 1\n# slicer code level threshold_mv\n"
@@ -75,6 +76,11 @@ CHECK_CASE(pulse_reads) {
     check::expect(pulse.t_ps.size() == 4, "four rows");
     check::near(pulse.p_mv[1], 40.5, 1e-12, "second row");
     check::near(pulse.p_mv[3], -2, 1e-12, "last row");
+    check::near(pulse.saturation_mv, 250, 1e-12, "saturation");
+
+    const edesel::PulseResponse linear =
+        edesel::read_pulse(write(folder, "linear.txt", replaced(pulse_text, "saturation_mv 250", "saturation_mv none")));
+    check::expect(std::isinf(linear.saturation_mv), "none reads as no compression");
 }
 
 CHECK_CASE(pulse_garbled) {
@@ -90,6 +96,10 @@ CHECK_CASE(pulse_garbled) {
     expect_failure(read, replaced(pulse_text, "corner tt_0p70v_25c\n", "") + "corner tt_0p70v_25c\n", "key after the rows",
                    "after the rows");
     expect_failure(read, "", "empty file");
+    expect_failure(read, replaced(pulse_text, "saturation_mv 250\n", ""), "missing saturation", "saturation_mv");
+    expect_failure(read, replaced(pulse_text, "saturation_mv 250", "saturation_mv 99"), "saturation under the peak", "peak");
+    expect_failure(read, replaced(pulse_text, "saturation_mv 250", "saturation_mv nan"), "saturation not a number");
+    expect_failure(read, replaced(pulse_text, "saturation_mv 250", "saturation_mv"), "saturation without a value");
 }
 
 CHECK_CASE(pulse_missing_file) {

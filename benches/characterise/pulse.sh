@@ -1,22 +1,32 @@
 # pulse response of channel, termination and both CTLE stages, loaded by the four clocked slicers
 
-# far end from idle: bit 10 is +1 and bit 50 is -1, so each response has 40 UI to itself
+# far end from idle: bit 10 is +1 and bit 50 is -1, so each response has 40 UI to itself; then the
+# same pair at a quarter of the amplitude at bits 90 and 106, whose scaled responses against the full
+# ones give the front end's compression
 launch_ps=0
 plus_bit=10
 minus_bit=50
 record_ps=2500
+small_plus_bit=90
+small_minus_bit=106
+small_record_ps=1000
 
-# one pulse of 15 ps edges per leg, 0.4 V open circuit each, at the lane's bit times
+# one-UI pulses of 15 ps edges per leg, 0.4 V or 0.1 V open circuit each, at the lane's bit times
 pulse_far_end() {
-    awk -v plus="$plus_bit" -v minus="$minus_bit" -v launch="$launch_ps" '
+    awk -v plus="$plus_bit" -v minus="$minus_bit" -v small_plus="$small_plus_bit" -v small_minus="$small_minus_bit" \
+        -v launch="$launch_ps" '
         function pulse(bit, level,   t) {
             t = launch + bit * 62.5
             printf " %gp 0 %gp %g %gp %g %gp 0", t, t + 15, level, t + 62.5, level, t + 77.5
         }
         BEGIN {
             print ".subckt far_end outp outn"
-            printf "Vfarp sourcep 0 pwl(0 0"; pulse(plus, 0.4); pulse(minus, -0.4); print ")"
-            printf "Vfarn sourcen 0 pwl(0 0"; pulse(plus, -0.4); pulse(minus, 0.4); print ")"
+            printf "Vfarp sourcep 0 pwl(0 0"
+            pulse(plus, 0.4); pulse(minus, -0.4); pulse(small_plus, 0.1); pulse(small_minus, -0.1)
+            print ")"
+            printf "Vfarn sourcen 0 pwl(0 0"
+            pulse(plus, -0.4); pulse(minus, 0.4); pulse(small_plus, -0.1); pulse(small_minus, 0.1)
+            print ")"
             print "Rfarp sourcep outp 50"
             print "Rfarn sourcen outn 50"
             print ".ends far_end"
@@ -24,10 +34,12 @@ pulse_far_end() {
 }
 
 pulse_part() {
-    local plus_ps minus_ps stop_ps slicer
+    local plus_ps minus_ps small_plus_ps small_minus_ps stop_ps slicer
     plus_ps=$(awk -v b="$plus_bit" -v l="$launch_ps" 'BEGIN { print l + b * 62.5 }')
     minus_ps=$(awk -v b="$minus_bit" -v l="$launch_ps" 'BEGIN { print l + b * 62.5 }')
-    stop_ps=$(awk -v m="$minus_ps" -v r="$record_ps" 'BEGIN { print m + r }')
+    small_plus_ps=$(awk -v b="$small_plus_bit" -v l="$launch_ps" 'BEGIN { print l + b * 62.5 }')
+    small_minus_ps=$(awk -v b="$small_minus_bit" -v l="$launch_ps" 'BEGIN { print l + b * 62.5 }')
+    stop_ps=$(awk -v m="$small_minus_ps" -v r="$small_record_ps" 'BEGIN { print m + r }')
 
     require_lines 'xfront' 1
     require_lines 'xslicer_(d0|d1|e0|e1)' 4
@@ -78,7 +90,8 @@ EOF
 
     "$bin/char_pulse" pulse_waves.txt --pos ctlep --neg ctlen --plus-ps "$plus_ps" --minus-ps "$minus_ps" \
         --length-ps "$record_ps" --step-ps 1 --idle-from-ps 250 --idle-to-ps "$plus_ps" --launch-ps "$launch_ps" \
-        --amplitude-mv 400 --corner "$SIGNOFF_CORNER" --boost "$boost" --seed "$seed" --output "$outdir/pulse.txt" \
+        --small-plus-ps "$small_plus_ps" --small-minus-ps "$small_minus_ps" --small-length-ps "$small_record_ps" \
+        --small-amplitude-mv 100 --amplitude-mv 400 --corner "$SIGNOFF_CORNER" --boost "$boost" --seed "$seed" --output "$outdir/pulse.txt" \
         > pulse_summary.txt || fail "the pulse extraction failed"
     echo "ctle_cm_v = $ctle_cm" >> pulse_summary.txt
 }

@@ -20,7 +20,7 @@ def pulse(t):
 
 with open(os.path.join(here, "pulse.txt"), "w") as out:
     out.write(header)
-    out.write("corner tt_0p70v_25c\nboost 6\nseed 1\nui_ps 62.5\nidle_mv 8.0\nlaunch_ps 1000\namplitude_mv 400\n")
+    out.write("corner tt_0p70v_25c\nboost 6\nseed 1\nui_ps 62.5\nidle_mv 8.0\nlaunch_ps 1000\namplitude_mv 400\nsaturation_mv none\n")
     times = [2.0 * i for i in range(1501)]
     out.write("points %d\n" % len(times))
     for t in times:

@@ -12,14 +12,21 @@ noise.
 
 The CTLE output is
 
-    v(t) = idle + sum over n of a_n p(t - launch - n UI (1 + delta) - s(t))
+    v(t) = idle + f(x(t)),  x(t) = sum over n of a_n q(t - launch - n UI (1 + delta) - s(t))
 
 with a_n = +1 or -1 for a sent 1 or 0 and 0 while the far end idles, delta the frequency offset
 of the far end and s(t) = (A / 2) UI sin(2 pi f (t - t_on)) its sinusoidal jitter of A UIpp
-from t_on. p(t) is held on 256 points a unit interval (0.244 ps), interpolated linearly, and is
-zero outside its record. The sum is taken in single precision. The slicer s decides 1 when
-v(t_k) > threshold_s(trim_s), with the threshold interpolated linearly in the trim level u between
-characterised codes and extended along the end segments beyond them. The instant is
+from t_on. The front end's compression is the static output function f(x) = S tanh(x / S) with
+the characterised saturation S (`saturation_mv`), so the model is a Wiener model. The
+characterised pulse p(t) is the compressed response to an isolated bit, and the sum takes the
+linear pulse q(t) = S atanh(p(t) / S), for which f(q) = p. With `saturation_mv none` f is the
+identity and q = p. q(t) is held on 256 points a unit interval (0.244 ps), interpolated linearly,
+and is zero outside its record. The sum and f are taken in single precision in the link, and f in
+double precision in `agree`.
+
+The slicer s decides 1 when v(t_k) > threshold_s(trim_s), with the threshold interpolated
+linearly in the trim level u between characterised codes and extended along the end segments
+beyond them. The instant is
 
     t_k = rising edge of the slicer's clock + aperture_s + N(0, 1 ps)
 
@@ -115,7 +122,7 @@ The options common to all commands are `--pattern` (prbs7, prbs15 or random), `-
 
 | File | Contents |
 |---|---|
-| `characterisation.hpp` | readers of the three files and the trim level mapping |
+| `characterisation.hpp` | readers of the three files, the trim level mapping, the compression and the linear pulse |
 | `line.hpp` | far-end patterns, pulse table, v(t), the portable random source |
 | `clocks.hpp` | code history, phase-mux outputs, the four sampling clocks, Gray code |
 | `din.hpp` | the order of the decisions in `din` |

@@ -39,16 +39,28 @@ supply at 105 + 7.8125 k ps and every 125 ps after. The far end's bit k begins a
 
 The far end idles, sends a +1 one-UI pulse at bit 10 (625 ps) and a -1 pulse at bit 50 (3125 ps),
 0.4 V open circuit per leg with 15 ps edges behind 50 ohm, through the board channel into
-`rx_frontend` (`xfront`) with the lane's CTLE output wires. The four slicers sit on the CTLE
-output under their lane names with their clock and output wires, clocked straight from the bench
-phases of data code 0 (d0 on phase 0, e0 on 4, d1 on 8, e1 on 12) behind 100 ohm. The run lasts
-5.625 ns. `char_pulse` (`measure/char_pulse.cpp`) takes the idle level as the mean of ctlep -
-ctlen from 250 ps to 625 ps (three clock periods) and p(t) as half the difference of the two
-responses, 2500 points at 1 ps from the start of each pulse bit. The half difference cancels the
-idle level and every even-order term. The tail of the +1 response at 2.5 ns (about 0.2 mV) is the
-error of the first points. The log also gives the pad level at the operating point (`pad_start`),
-from which the lane bench starts its whole-lane run. The peak is the point of largest magnitude
-with its sign, so a front end that inverts gives a negative peak rather than a stopped run.
+`rx_frontend` (`xfront`) with the lane's CTLE output wires. The same pair follows at a quarter of
+the amplitude (0.1 V), +1 at bit 90 (5625 ps) and -1 at bit 106 (6625 ps). The four slicers sit
+on the CTLE output under their lane names with their clock and output wires, clocked straight
+from the bench phases of data code 0 (d0 on phase 0, e0 on 4, d1 on 8, e1 on 12) behind 100 ohm.
+The run lasts 7.625 ns. `char_pulse` (`measure/char_pulse.cpp`) takes the idle level as the mean
+of ctlep - ctlen from 250 ps to 625 ps (three clock periods) and p(t) as half the difference of
+the two full responses, 2500 points at 1 ps from the start of each pulse bit. The half difference
+cancels the idle level and every even-order term. The tail of the +1 response at 2.5 ns (about
+0.2 mV) is the error of the first points. The log also gives the pad level at the operating point
+(`pad_start`), from which the lane bench starts its whole-lane run. The peak is the point of
+largest magnitude with its sign, so a front end that inverts gives a negative peak rather than a
+stopped run.
+
+The quarter-amplitude pair gives the front end's compression. Its half difference over 1000 ps,
+scaled by 4, is taken as the linear pulse, and `saturation_mv` is the S for which S tanh(linear /
+S) fits the full pulse best in least squares, over the points where the small response exceeds a
+fifth of its peak. The link model applies this tanh after its linear sum. The summary gives the
+scaled small peak (`small_peak_mv`), the ratio of the full peak to it (`compression_ratio`) and
+the rms error of the fit (`saturation_fit_rms_mv`). A ratio within a thousandth of 1, or above
+it, is written as `saturation_mv none`. Long runs cannot serve here: at ss_0p665v_125c a run of
+24 bits settles below the isolated pulse's peak, which no static function after a linear sum can
+give (failure note "Model eye height against the lane").
 
 The pulse deck integrates as the lane does, with the trapezoidal rule at a 4 ps limit. Against
 gear at the same limit the response differed by at most 0.3 mV at the unit-interval points
