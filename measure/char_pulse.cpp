@@ -1,4 +1,3 @@
-#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -107,7 +106,6 @@ inline Pulse extract(const edesel::WaveTable& table, const Options& o) {
     return pulse;
 }
 
-
 inline double saturated(double x_mv, double saturation_mv) {
     return std::isfinite(saturation_mv) ? saturation_mv * std::tanh(x_mv / saturation_mv) : x_mv;
 }
@@ -155,7 +153,7 @@ inline Saturation fit_saturation(const edesel::WaveTable& table, const Pulse& pu
     // within a thousandth of the scaled small pulse, or above it, no compression to fit
     if (result.ratio >= 1 - 1e-3) return result;
 
-    // golden section on log S from the full pulse's peak, where tanh can no longer reach it, up
+    // golden section on log S, from the full pulse's peak up to a thousand times it
     double low = std::log(std::fabs(pulse.peak_mv)), high = std::log(std::fabs(pulse.peak_mv) * 1e3);
     const double golden = 0.5 * (std::sqrt(5.0) - 1);
     double a = high - golden * (high - low), b = low + golden * (high - low);

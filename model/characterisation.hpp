@@ -37,7 +37,7 @@ struct PulseResponse {
     double idle_mv = 0;
     double launch_ps = 0;
     double amplitude_mv = 0;
-    // the front end's compression S of v = idle + S tanh(x / S); infinite when the runs showed none
+    // S of the front end's compression v = idle + S tanh(x / S), infinite for none
     double saturation_mv = INFINITY;
     std::vector<double> t_ps, p_mv;
 };

@@ -62,6 +62,17 @@ it, is written as `saturation_mv none`. Long runs cannot serve here: at ss_0p665
 24 bits settles below the isolated pulse's peak, which no static function after a linear sum can
 give (failure note "Model eye height against the lane").
 
+| Corner (schematic, seed 1) | Full peak | Scaled small peak | `compression_ratio` | `saturation_mv` | Fit rms |
+|---|---|---|---|---|---|
+| tt_0p70v_25c, wires x1 | 234.2 mV | 272.1 mV | 0.861 | 393.6 mV | 4.4 mV |
+| ss_0p665v_125c, wires x2 | 210.5 mV | 248.3 mV | 0.848 | 336.9 mV | 2.4 mV |
+
+The typical row comes from the lane bench's own characterisation, the slow row from the
+characterise bench. The quarter pair adds 2 ns to the run (7.625 against 5.625 ns). The pulse part
+then took 49.0 s at typical and 43.8 s at the slow corner, against 32.9 s and 17.3 s in the table
+below, on a loaded machine where the threshold deck also took 133.1 s and 151.2 s against 115.9 s
+and 82.8 s. It was not run at ff_0p735v_m40c.
+
 The pulse deck integrates as the lane does, with the trapezoidal rule at a 4 ps limit. Against
 gear at the same limit the response differed by at most 0.3 mV at the unit-interval points
 around the peak and by 4 mV (0.7 ps) on its steepest edge, and took three quarters of the time.
