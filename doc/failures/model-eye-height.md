@@ -3,14 +3,15 @@
 At ss_0p665v_125c with doubled wires the lane bench (`lane`, seed 1, PRBS-7 over 128 compared
 bits) gave a CTLE eye of 285.6 mV and 0.839 UI on the transistor lane and 210.8 mV and 0.737 UI
 from the link model, an `eye_height_error_pct` of 26.2 against the limit of 20. The sampling
-margins were 22.16 ps and 20.42 ps (7.85 %). At typical the model was about 11 % low.
+margins were 22.16 ps and 20.42 ps (7.85 %). At typical it was about 10 % low.
 
 ## Cause
 
 The model summed one pulse response taken from an isolated 0.4 V pulse, so it was linear, while
-the front end compresses at the slow corner (1 dB at 260 to 278 mVppd for codes 6 and 7, failure note "More
-tail current reduced the linear output at high boost"). The lane's CTLE waveform was compared with the linear sum at the main
-cursor of every bit in the window (265 ps after the bit starts), both taken from the idle level:
+the front end compresses at the slow corner (1 dB at 260 to 278 mVppd for codes 6 and 7, failure
+note "More tail current reduced the linear output at high boost"). The lane's CTLE waveform was
+compared offline with the linear sum at the main cursor of every bit in the window (265 ps after
+the bit starts), both taken from the idle level:
 
 | Bits at the cursor | Count | Linear sum, mean (mV) | Lane, mean (mV) | Linear sum, least (mV) | Lane, least (mV) |
 |---|---|---|---|---|---|
@@ -30,8 +31,8 @@ against 133 mV in the lane.
    194.8 mV from the idle level at the main cursor, against 236.2 mV for the linear sum and 210.5
    mV for the isolated pulse's peak. A static function after a linear sum cannot put a long run
    below the peak of one bit, because the run's linear sum exceeds the bit's, so the fit failed at
-   ss_0p665v_125c and at tt_0p70v_25c. The pulse part took 48.0 s of CPU against 17.3 s before, and 65.0 s
-   against 32.9 s at typical.
+   ss_0p665v_125c and at tt_0p70v_25c. The pulse part took 48.0 s of CPU against 17.3 s before,
+   and 65.0 s against 32.9 s at typical.
 2. A compression at the pad instead, each symbol scaled by S tanh(y / S) / y of the pad level y at
    its bit (a Hammerstein form, pad pulse from the same run), was checked offline on the lane's
    waveform. It met the runs at S = 401 mV but gave a 216 mV eye against the lane's 285.6 mV, and
@@ -39,15 +40,15 @@ against 133 mV in the lane.
 3. A Wiener model identified from two amplitudes, which the model now uses. The deck adds the +1,
    -1 pair at 0.1 V (bits 90 and 106, run to 7.625 ns). The small response scaled by 4 is taken as
    linear, and S of S tanh(x / S) is fitted to the full response. At ss_0p665v_125c with doubled
-   wires the scaled small peak was 248.3 mV against 210.5 mV for the full pulse (ratio 0.848),
-   S = 336.9 mV with an rms fit error of 2.4 mV. The pulse part took 43.8 s of CPU, on a loaded
+   wires the scaled small peak was 248.3 mV against 210.5 mV for the full pulse (ratio 0.848), S =
+   336.9 mV with an rms fit error of 2.4 mV. The pulse part took 43.8 s of CPU, on a loaded
    machine where the threshold deck also took 151.2 s against 82.8 s before.
 
 ## Figures
 
-`link agree` on the lane run at ss_0p665v_125c with doubled wires (data code 14, trims 33, 37, 6,
-32, window 2000 to 10050 ps), with the characterisation remade by the characterise bench at the
-same corner and wire load:
+All figures are from the schematic with seed 1. `link agree` on the lane run at ss_0p665v_125c
+with doubled wires (data code 14, trims 33, 37, 6, 32, window 2000 to 10050 ps), with the
+characterisation remade by the characterise bench at the same corner and wire load:
 
 | Model | Eye height (mV) | Eye width (UI) | Sampling margin (ps) | `eye_height_error_pct` | `sampling_margin_error_pct` |
 |---|---|---|---|---|---|
@@ -56,6 +57,25 @@ same corner and wire load:
 | lane (transistors) | 285.6 | 0.839 | 22.16 | | |
 
 The linear row repeats the lane bench's figures exactly from the new pulse file with the
-compression turned off. The Wiener model still places the settled level of a long run too high,
-because the front end's low-frequency gain compresses more than its peak response does. PRBS-7
-runs are at most 7 bits, so the eye is set by the transitions, which the tanh follows.
+compression turned off.
+
+At tt_0p70v_25c with wires x1 the lane bench was run whole with the new deck (data code 3, trims
+33, 38, 5, 33, S = 393.6 mV), and `link agree` was repeated on its characterisation with the
+compression turned off:
+
+| Model | Eye height (mV) | Eye width (UI) | Sampling margin (ps) | `eye_height_error_pct` | `sampling_margin_error_pct` |
+|---|---|---|---|---|---|
+| linear (`saturation_mv none`) | 349.7 | 0.841 | 24.67 | 10.30 | 7.35 |
+| Wiener, S = 393.6 mV | 384.7 | 0.863 | 25.39 | 1.32 | 4.63 |
+| lane (transistors) | 389.8 | 0.884 | 26.62 | | |
+
+The model bench at tt_0p70v_25c with the compression gave no lock failure, a slowest lock of 2592
+UI and 0.67 UIpp of jitter tolerance at 20 MHz, against 2976 UI and 0.65 UIpp from the linear
+model in the run that made the previous typical characterisation. The tanh costs about a tenth of
+the model's speed (`link speed` on the typical characterisation, 0.97 to 1.03 against 1.07 to 1.15
+million bits a second, two runs each).
+
+The Wiener model still places the settled level of a long run too high, because the front end's
+low-frequency gain compresses more than its peak response does. PRBS-7 runs are at most 7 bits, so
+the eye is set by the transitions, which the tanh follows. The lane bench was not rerun at
+ss_0p665v_125c with the new model, and nothing was run at ff_0p735v_m40c.
