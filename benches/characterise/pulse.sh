@@ -91,7 +91,7 @@ EOF
     "$bin/char_pulse" pulse_waves.txt --pos ctlep --neg ctlen --plus-ps "$plus_ps" --minus-ps "$minus_ps" \
         --length-ps "$record_ps" --step-ps 1 --idle-from-ps 250 --idle-to-ps "$plus_ps" --launch-ps "$launch_ps" \
         --small-plus-ps "$small_plus_ps" --small-minus-ps "$small_minus_ps" --small-length-ps "$small_record_ps" \
-        --small-amplitude-mv 100 --amplitude-mv 400 --corner "$SIGNOFF_CORNER" --boost "$boost" --seed "$seed" --output "$outdir/pulse.txt" \
-        > pulse_summary.txt || fail "the pulse extraction failed"
+        --small-amplitude-mv 100 --amplitude-mv 400 --corner "$SIGNOFF_CORNER" --boost "$boost" --seed "$seed" \
+        --output "$outdir/pulse.txt" > pulse_summary.txt || fail "the pulse extraction failed"
     echo "ctle_cm_v = $ctle_cm" >> pulse_summary.txt
 }
