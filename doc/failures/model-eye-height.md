@@ -57,7 +57,11 @@ characterisation remade by the characterise bench at the same corner and wire lo
 | lane (transistors) | 285.6 | 0.839 | 22.16 | | |
 
 The linear row repeats the lane bench's figures exactly from the new pulse file with the
-compression turned off.
+compression turned off. The lane bench was then rerun whole at the same corner and wire load with
+the new deck and model. It gave the same codes, the same lane eye and the Wiener row's figures, so
+`model_eye_height` is met at 6.45 % and `model_sampling_margin` at 0.45 %. Its pulse part took
+39.8 s of CPU. The run also missed `lane_edge_errors` with 4 edge errors in 64, as the run before
+did.
 
 At tt_0p70v_25c with wires x1 the lane bench was run whole with the new deck (data code 3, trims
 33, 38, 5, 33, S = 393.6 mV), and `link agree` was repeated on its characterisation with the
@@ -77,5 +81,4 @@ million bits a second, two runs each).
 
 The Wiener model still places the settled level of a long run too high, because the front end's
 low-frequency gain compresses more than its peak response does. PRBS-7 runs are at most 7 bits, so
-the eye is set by the transitions, which the tanh follows. The lane bench was not rerun at
-ss_0p665v_125c with the new model, and nothing was run at ff_0p735v_m40c.
+the eye is set by the transitions, which the tanh follows. Nothing was run at ff_0p735v_m40c.
