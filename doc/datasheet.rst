@@ -1008,11 +1008,14 @@ clock is low, so the cells must be clocked continuously, as the 8, 4 and 2 GHz c
   rising and odd bits on c4n rising, the older pair is kept on c2p rising, and all four bits are
   launched together on c2p falling through static output stages, q0 the oldest.
 
-The rank brings the four decisions onto clk_rn. d0 and e1 pass one retime_ff on clk_rn, and e0
-passes one on clk_rp and a second on clk_rn. d1 already changes after clk_dn, but the divided
-clocks come one buffer delay later, so d1_b passes retime_latch, transparent while clk_rn is high,
-which holds d1 back to the buffered edge (failure note "Lane: d1 errors once the divider took the
-buffered clock"). The four bits then change a launch time after clk_rn rises, and the demuxes
+The rank brings the four decisions onto clk_rn. d0 and e1 pass one retime_ff on clk_rn. d1
+already changes after clk_dn, but the divided clocks come one buffer delay later, so d1_b passes
+retime_latch, transparent while clk_rn is high, which holds d1 back to the buffered edge (failure
+note "Lane: d1 errors once the divider took the buffered clock"). e0 is decided a quarter period
+after d0, too late for clk_rn, so e0_b passes a retime_ff on clk_rp and then a retime_latch on
+clk_rn. A second flop in place of that latch had half a period for clock to q and setup, and lost
+falling e0 bits at ss_0p665v_125c with doubled wires (failure note "Lane: edge bits of e0 lost at
+the slow corner with doubled wires"). The four bits then change a launch time after clk_rn rises, and the demuxes
 capture them on the next c4 edge.
 
 Buffer delay and retimer margins
