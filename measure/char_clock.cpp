@@ -27,7 +27,9 @@ struct Options {
     int edge_offset = 4;
     double threshold = NAN;
     double period_ps = 125;
-    double tolerance_ps = 0.5;
+    // a select change moves an edge already in the tree by up to 0.63 ps (ff_0p735v_m40c, doubled
+    // wires), so the settle check of the first code allows 1 ps
+    double tolerance_ps = 1.0;
     double min_delay_ps = 10;
     double quiet_ps = 50;
     std::string rows;

@@ -305,10 +305,10 @@ bool unsettled(const edesel::WaveTable& table) {
 
 CHECK_CASE(unsettled_start_fails) {
     // the last pulse of code 0 before the first change comes 3 ps late, or 0.8 ps early, and the
-    // ones before it differ in turn
+    // ones before it differ from it and from each other by more than 1 ps
     scratch::Directory directory;
     check::expect(unsettled(first_code_moved(directory, {{4, 3.0}})), "a first code that moves by 3 ps must fail");
-    check::expect(unsettled(first_code_moved(directory, {{4, -0.8}, {3, 0.7}, {2, -1.6}, {1, 0.9}, {0, 2.0}})),
+    check::expect(unsettled(first_code_moved(directory, {{4, -0.8}, {3, 1.3}, {2, -2.4}, {1, 0.4}, {0, 2.6}})),
                   "a first code that never repeats must fail");
     check::expect(!unsettled(first_code_moved(directory, {{3, 0.8}})), "one moved pulse before the last is passed over");
 }

@@ -140,8 +140,9 @@ to `nn15`). `char_clock` takes each rising output edge with the gate that fell l
 ps before it, and counts the edge as that line alone when no other gate of the same tree was low
 within 50 ps of the fall. A code's edge is the first one of a new line alone from a period after
 the change to it up to two periods after the next change. Code 0 is read as late as it can be
-before the first change and must repeat an earlier edge of its line within 0.5 ps, which shows
-that the synchronisers have settled from the start. A miswired line can keep a code's pulses
+before the first change and must repeat an earlier edge of its line within 1 ps, which shows
+that the synchronisers have settled from the start. The select change moves an edge already in
+the tree by up to 0.63 ps (ff_0p735v_m40c with doubled wires), so 0.5 ps stopped that run. A miswired line can keep a code's pulses
 from ever being alone, or stay alone after its code. The edge farthest from every other line's
 pulse, or else an edge of the old line, is then taken and counted in `odd_codes`, and only a code
 with no edge at all stops the run. The tool writes each edge modulo 125 ps, the worst edge

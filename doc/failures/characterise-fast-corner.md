@@ -35,3 +35,10 @@ The residual check (case S3) met the same failure in the lane bench at ff_0p735v
 wires: its operating point failed after source stepping at every step limit, with the handed trims
 34 38 4 33. With the shunt at 1 Gohm the same deck went through in 33 s and gave residual offsets
 of -0.21, -1.25, -4.85 and -0.66 mV, so the residual deck takes 1 Gohm too.
+
+In the sign-off run the mux-edge scan stopped at ff_0p735v_m40c with doubled wires: the last
+clk_dn edge of code 0 came 0.63 ps from the one a period before, against the 0.5 ps that the
+settle check of the first code allowed. That edge lies after the first select change, which moves
+an edge already in the tree by up to 0.6 ps. The check now allows 1 ps; the same waveforms then
+gave every code its edge, no odd code and a largest step of 9.35 ps. An unsettled start moves by
+several ps, and the test of the check moves the first code's pulses by more than 1 ps.
