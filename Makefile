@@ -37,6 +37,7 @@ lane: all
 
 check: all
 	$(MAKE) test
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
 	signoff run signoff/edesel.toml
 
 clean:
