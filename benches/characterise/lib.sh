@@ -77,10 +77,10 @@ trim_alters() {
 }
 
 # The common head of every deck, with more options, the integration method and the shunt on every
-# node after the title where a deck needs them. The threshold deck finds an operating point for
-# each code and takes 1 Gohm: at 10 Gohm the internal nodes of some devices left the matrix near
-# singular, and the second operating point failed at ff_0p735v_m40c after gmin and source
-# stepping. The mux deck keeps 10 Gohm for the charge on its dynamic flop nodes.
+# node after the title where a deck needs them. The slicer decks (threshold, aperture, residual)
+# take 1 Gohm: at 10 Gohm the internal nodes of some devices left the matrix near singular, and
+# operating points failed at ff_0p735v_m40c after gmin and source stepping. The mux deck keeps
+# 10 Gohm for the charge on its dynamic flop nodes.
 deck_head() {
     cat <<EOF
 $1

@@ -42,3 +42,7 @@ settle check of the first code allowed. That edge lies after the first select ch
 an edge already in the tree by up to 0.6 ps. The check now allows 1 ps; the same waveforms then
 gave every code its edge, no odd code and a largest step of 9.35 ps. An unsettled start moves by
 several ps, and the test of the check moves the first code's pulses by more than 1 ps.
+
+With that check corrected, the same run stopped in the aperture deck, whose operating point failed
+in the same way with a singular matrix at an internal node of slicer e1 and at its line. The
+aperture deck takes 1 Gohm as well, so every slicer deck now does.
