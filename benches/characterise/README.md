@@ -218,7 +218,10 @@ rule at 4 ps, so the edges carry a common lateness of about 1.2 ps against a 2 p
 above), and the thresholds at levels 0 and 63 carry up to 3.5 mV of integration error.
 
 The 3 CPU minute budget for the whole characterisation is not met at any corner; the failure note
-"Characterisation over its CPU budget" records what was tried. The bench was not run at
+"Characterisation over its CPU budget" records what was tried. The table above predates the second
+pulse pair of the compression fit, which made the pulse part 2 ns longer. In the sign-off run,
+with that pair and on 8 cores shared with two other simulations, `char_cpu_s` was 381 to 483 s in
+the lane bench and 408 to 503 s in the model bench. The bench was not run at
 ss_0p665v_m40c, at other boost codes or other seeds.
 
 The residual bench was run, as a check that the characterisation predicts the transistors, with

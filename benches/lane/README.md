@@ -153,28 +153,10 @@ the compared bits are the same.
 
 ## Results
 
-The final design (two-flop phase muxes, clock buffers, the d1 latch) run by this bench through
-`signoff sim`, 10.05 ns, 128 bits compared after 2 ns, trims +0, boost code 6, no mismatch. The
-figures come from the schematic with junction estimates and wire loads; 128 bits show that the
-lane works and prove no low error rate. CPU seconds are ngspice's analysis time of all decks of
-the bench, measured while five to seven other simulations shared the 8 cores, with the whole-lane
-deck alone in brackets.
-
-| Corner | Wires | Errors / bits | Eye height | Eye width | Energy | Phase energy | Spacing error | Even/odd skew | Data code | CPU seconds |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1.0 | 0 / 128 | 329.53 mV | 0.8713 UI | 0.2013 pJ/bit | 0.0538 pJ/bit | 0.200 ps | 0.036 ps | 2 | 527 (492) |
-| tt_0p70v_25c | 2.0 | 0 / 128 | 332.26 mV | 0.8693 UI | 0.2314 pJ/bit | 0.1007 pJ/bit | -0.287 ps | -0.013 ps | 0 | 497 (463) |
-| ss_0p665v_125c | 1.0 | 0 / 128 | 259.86 mV | 0.8221 UI | 0.1679 pJ/bit | 0.0564 pJ/bit | 0.095 ps | -0.108 ps | 0 | 445 (389) |
-| ss_0p665v_125c | 2.0 | 0 / 128 | 242.64 mV | 0.8154 UI | 0.1981 pJ/bit | 0.1073 pJ/bit | 0.065 ps | -0.062 ps | 6 | 444 (391) |
-| ss_0p665v_m40c | 1.0 | 0 / 128 | 363.68 mV | 0.7924 UI | 0.1542 pJ/bit | 0.0561 pJ/bit | 0.088 ps | -0.079 ps | 1 | 394 (365) |
-| ss_0p665v_m40c | 2.0 | 0 / 128 | 353.68 mV | 0.7836 UI | 0.1837 pJ/bit | 0.1071 pJ/bit | -0.101 ps | -0.034 ps | 7 | 375 (345) |
-| ff_0p735v_m40c | 1.0 | 0 / 128 | 314.62 mV | 0.8868 UI | 0.2561 pJ/bit | 0.0500 pJ/bit | -0.245 ps | -0.034 ps | 3 | 1208 (630 at 3 ps) |
-| ff_0p735v_m40c | 2.0 | 0 / 128 | 314.32 mV | 0.8854 UI | 0.2827 pJ/bit | 0.0915 pJ/bit | -0.158 ps | -0.020 ps | 2 | 930 (729 at 4 ps) |
-
-At tt_0p70v_25c and at both slow corners the bench takes 6.3 to 8.8 CPU minutes a run on the
-loaded machine, against 19 to 24 in the first sign-off run. At
-ff_0p735v_m40c the whole-lane deck stops with "timestep too small" at the 5 ps limit (at 1.71 ns
-with single wires and 2.71 ns with doubled wires) and again at 4 ps with single wires (at
-4.15 ns), and the attempts that fail add 165 to 540 s, so that corner takes 15.5 and 20 CPU
-minutes (failure note "Phase-mux bench: time step too small at the fast corner"). That corner
-misses the 10 CPU minutes a run.
+The lane's figures at every corner and wire load, on the codes the logic found on the model with
+the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off run. The attempts
+above on the whole-lane deck's cost were made before the lane ran on the logic's codes; in the
+sign-off run the whole-lane transient took 345 to 659 s of ngspice time a run, and a whole run of
+the bench, with the characterisation, 13 to 24 CPU minutes, against the 10 of the plan. At
+ff_0p735v_m40c with single wires the whole-lane deck stopped once with "timestep too small" and
+was repeated at a smaller step limit (`spice_reruns = 1`).
