@@ -183,110 +183,392 @@ The time from reset to rx_valid on the link model is printed by the lane and mod
 Lane
 ----
 
+The lane is judged on transistors at every corner and both wire loads, on the codes that the
+logic finds on the link model. Each run of the ``lane`` bench characterises the blocks at its
+corner and wire load with the lane's mismatch seed (seed 1, ``delvtrand`` of 10 mV sigma on every
+device), trains ``rx_core`` from reset on the model, and runs the whole transistor lane with the
+same mismatch on what the logic holds at the end of training: the four trims, boost code 6, and
+the data code nearest the mean of ``sel_data`` over the last 256 words, with the edge code four
+steps later. The far end sends PRBS-7 at 0.8 Vppd with 15 ps edges through the board channel
+(14 dB at 8 GHz). The bench compares 128 data bits in ``din`` after 2 ns (32 UI) at one PRBS
+alignment, checks every edge bit that lies between two equal data bits, and counts the other edge
+bits as early or late votes.
+
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Wires
      - Errors / bits
+     - Edge errors / checked
+     - Early / late votes
      - CTLE eye height
      - CTLE eye width
-     - Energy
-     - Data code
-     - CPU time
+     - Sampling margin
+     - Energy (pJ/bit)
+     - Phase energy (pJ/bit)
    * - tt_0p70v_25c
      - single
-     - 0 / 144
-     - 329.7 mVppd
-     - 0.871 UI
-     - 0.188 pJ/bit
-     - 2
-     - 1120 s
+     - 0 / 128
+     - 0 / 64
+     - 27 / 37
+     - 389.8 mV
+     - 0.884 UI
+     - 26.6 ps
+     - 0.206
+     - 0.054
    * - tt_0p70v_25c
      - doubled
-     - 0 / 144
-     - 329.6 mVppd
-     - 0.867 UI
-     - 0.216 pJ/bit
-     - 1
-     - 1424 s
-   * - ss_0p665v_125c
-     - single
-     - 0 / 144
-     - 254.9 mVppd
-     - 0.820 UI
-     - 0.156 pJ/bit
-     - 0
-     - 1141 s
-   * - ss_0p665v_125c
-     - doubled
-     - 0 / 144
-     - 242.8 mVppd
-     - 0.814 UI
-     - 0.183 pJ/bit
-     - 6
-     - 1362 s
-   * - ss_0p665v_m40c
-     - single
-     - 0 / 144
-     - 363.1 mVppd
-     - 0.790 UI
-     - 0.143 pJ/bit
-     - 1
-     - 1187 s
-   * - ss_0p665v_m40c
-     - doubled
-     - 0 / 144
-     - 354.8 mVppd
-     - 0.777 UI
-     - 0.171 pJ/bit
-     - 7
-     - 1264 s
-   * - ff_0p735v_m40c
-     - single
-     - 0 / 144
-     - 310.7 mVppd
-     - 0.888 UI
-     - 0.241 pJ/bit
-     - 3
-     - 1296 s
-   * - ff_0p735v_m40c
-     - doubled
-     - 0 / 144
-     - 315.1 mVppd
+     - 0 / 128
+     - 0 / 64
+     - 5 / 59
+     - 385.9 mV
      - 0.882 UI
-     - 0.266 pJ/bit
+     - 22.7 ps
+     - 0.236
+     - 0.101
+   * - ss_0p665v_125c
+     - single
+     - 0 / 128
+     - 0 / 64
+     - 19 / 45
+     - 304.1 mV
+     - 0.845 UI
+     - 23.3 ps
+     - 0.170
+     - 0.056
+   * - ss_0p665v_125c
+     - doubled
+     - 0 / 128
+     - 0 / 64
+     - 64 / 0
+     - 285.6 mV
+     - 0.839 UI
+     - 22.2 ps
+     - 0.200
+     - 0.107
+   * - ss_0p665v_m40c
+     - single
+     - 0 / 128
+     - 0 / 64
+     - 26 / 38
+     - 416.1 mV
+     - 0.806 UI
+     - 22.6 ps
+     - 0.156
+     - 0.056
+   * - ss_0p665v_m40c
+     - doubled
+     - 0 / 128
+     - 0 / 64
+     - 26 / 38
+     - 403.6 mV
+     - 0.805 UI
+     - 23.0 ps
+     - 0.188
+     - 0.107
+   * - ff_0p735v_m40c
+     - single
+     - 0 / 128
+     - 0 / 63
+     - 62 / 3
+     - 359.4 mV
+     - 0.867 UI
+     - 24.2 ps
+     - 0.263
+     - 0.050
+   * - ff_0p735v_m40c
+     - doubled
+     - 0 / 128
+     - 0 / 64
+     - 1 / 63
+     - 359.4 mV
+     - 0.869 UI
+     - 23.9 ps
+     - 0.290
+     - 0.091
+
+Every row comes from the schematic (junction estimates and wire loads, the mismatch of seed 1, no
+noise) in the sign-off run (``make check``), except ff_0p735v_m40c with doubled wires, whose
+characterisation stopped in that run at the settle check of its first mux code (failure note
+"Characterisation stopped at the fast cold corner"). That row comes from the lane bench run alone through
+``signoff sim`` at that corner and wire load after the check was corrected. 128 bits show that the
+lane works and prove no low error rate. The CTLE eye is measured on the lane's own CTLE output
+over the compared window, its width at the level midway between the inner rails, and the sampling
+margin is the smaller distance of the two data slicers' instants (clock edge in the run plus the
+characterised aperture) from the eye's edges. Energy is the lane's VDD current over the compared
+window times VDD and one UI. The phase energy is what the 16 bench phase sources deliver into the
+lane's phase inputs, shown apart as what a multiphase loop would have to drive. Early and late
+votes are one-sided because the lane holds its codes fixed, and the model puts the crossings a
+few ps from where the transistors put them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Data / edge code
+     - Trims d0 d1 e0 e1
+     - Residual offset
+     - Data-to-edge spacing error
+     - Even/odd skew
+     - Pad common mode
+   * - tt_0p70v_25c
+     - single
+     - 3 / 7
+     - 33 38 5 33
+     - 5.39 mV
+     - 1.68 ps
+     - 1.01 ps
+     - 0.490 V
+   * - tt_0p70v_25c
+     - doubled
+     - 2 / 6
+     - 33 38 5 32
+     - 5.88 mV
+     - 1.13 ps
+     - 2.32 ps
+     - 0.490 V
+   * - ss_0p665v_125c
+     - single
+     - 1 / 5
+     - 33 37 6 32
+     - 4.21 mV
+     - -1.05 ps
+     - 0.56 ps
+     - 0.466 V
+   * - ss_0p665v_125c
+     - doubled
+     - 14 / 2
+     - 33 37 6 32
+     - 4.27 mV
+     - -2.44 ps
+     - -0.42 ps
+     - 0.466 V
+   * - ss_0p665v_m40c
+     - single
+     - 2 / 6
+     - 34 38 5 33
+     - 4.93 mV
+     - -1.30 ps
+     - 2.71 ps
+     - 0.466 V
+   * - ss_0p665v_m40c
+     - doubled
+     - 0 / 4
+     - 34 38 5 33
+     - 4.99 mV
+     - -1.41 ps
+     - 0.63 ps
+     - 0.466 V
+   * - ff_0p735v_m40c
+     - single
+     - 12 / 0
+     - 34 38 4 33
+     - 4.85 mV
+     - -0.44 ps
+     - -0.67 ps
+     - 0.515 V
+   * - ff_0p735v_m40c
+     - doubled
+     - 4 / 8
+     - 34 38 4 33
+     - 4.12 mV
+     - 0.91 ps
+     - 0.41 ps
+     - 0.515 V
+
+The trims are the 6-bit codes in force at the end of training. The residual offset is the worst of
+the four slicers on transistors with those trims and the line idle (case S3), held at 10 mV by a
+row of the project. The spacing error is the edge clock's rising edge less the data clock's less
+half a UI, the worse of the p and n sides, and the skew is clk_dn less clk_dp less half a period,
+both held at 3 ps by rows of the project.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``link agree`` runs the model over the same bits, window and codes without jitter, and its eye is
+measured by the same code as the lane's. The difference is taken in percent of the lane's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Eye height, lane / model
+     - Difference
+     - Sampling margin, lane / model
+     - Difference
+     - Eye width, lane / model
+   * - tt_0p70v_25c
+     - single
+     - 389.8 / 384.7 mV
+     - 1.3 %
+     - 26.6 / 25.4 ps
+     - 4.6 %
+     - 0.884 / 0.863 UI
+   * - tt_0p70v_25c
+     - doubled
+     - 385.9 / 377.8 mV
+     - 2.1 %
+     - 22.7 / 21.5 ps
+     - 5.1 %
+     - 0.882 / 0.859 UI
+   * - ss_0p665v_125c
+     - single
+     - 304.1 / 279.7 mV
+     - 8.0 %
+     - 23.3 / 20.3 ps
+     - 13.1 %
+     - 0.845 / 0.793 UI
+   * - ss_0p665v_125c
+     - doubled
+     - 285.6 / 267.2 mV
+     - 6.5 %
+     - 22.2 / 22.1 ps
+     - 0.5 %
+     - 0.839 / 0.786 UI
+   * - ss_0p665v_m40c
+     - single
+     - 416.1 / 376.2 mV
+     - 9.6 %
+     - 22.6 / 18.5 ps
+     - 18.0 %
+     - 0.806 / 0.774 UI
+   * - ss_0p665v_m40c
+     - doubled
+     - 403.6 / 358.9 mV
+     - 11.1 %
+     - 23.0 / 19.2 ps
+     - 16.7 %
+     - 0.805 / 0.766 UI
+   * - ff_0p735v_m40c
+     - single
+     - 359.4 / 362.2 mV
+     - 0.8 %
+     - 24.2 / 26.6 ps
+     - 9.8 %
+     - 0.867 / 0.891 UI
+   * - ff_0p735v_m40c
+     - doubled
+     - 359.4 / 360.6 mV
+     - 0.3 %
+     - 23.9 / 23.1 ps
+     - 3.0 %
+     - 0.869 / 0.888 UI
+
+The model sums one characterised pulse response and applies the CTLE's compression, fitted from
+two pulse amplitudes, after the sum (failure note "Model eye height against the lane"). Without
+the compression its eye was 26.2 % low at ss_0p665v_125c with doubled wires.
+
+Link model
+~~~~~~~~~~
+
+The ``model`` bench characterises the blocks at its corner with single wires and runs the link
+model around the Verilated ``rx_core``. Every figure is an estimate from the model with 1 ps rms
+Gaussian jitter at each slicer and no other noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock failures / starts
+     - Slowest lock
+     - Training to ready
+     - Slips / bits at +-300 ppm
+     - Errors while tracking
+     - Jitter tolerance at 20 MHz
+     - Data code
+   * - tt_0p70v_25c
+     - 0 / 48
+     - 2592 UI
+     - 850.0 ns
+     - 0 / 1000000
+     - 0
+     - 0.67 UIpp
      - 3
-     - 1202 s
+   * - ss_0p665v_125c
+     - 0 / 48
+     - 2879 UI
+     - 850.0 ns
+     - 0 / 1000000
+     - 0
+     - 0.45 UIpp
+     - 1
+   * - ss_0p665v_m40c
+     - 0 / 48
+     - 2975 UI
+     - 850.0 ns
+     - 0 / 1000000
+     - 0
+     - 0.47 UIpp
+     - 2
+   * - ff_0p735v_m40c
+     - 0 / 48
+     - 2560 UI
+     - 870.0 ns
+     - 0 / 1000000
+     - 0
+     - 0.66 UIpp
+     - 12
 
-Every row comes from the lane bench of one sign-off run (``make check``), on the schematic with
-junction estimates and wire loads, without mismatch or noise. 144 bits were compared at each
-point, which shows that the lane works and proves no low error rate. The CPU time is ngspice's
-analysis time of the three decks of the bench. At ff_0p735v_m40c with single wires the whole-lane
-run stopped once at the channel's T line and was repeated at a 3 ps step limit (failure note
-"Lane stopped at the channel's T line at the fast corner"). The pad common mode was 0.546 V at
-typical, 0.519 V at both slow corners and 0.573 V at the fast corner. The whole sign-off run took
-27 minutes on 8 cores and 191 CPU minutes.
+A lock start is a training or retrain from one of the 16 phase codes at each of three arrival
+offsets of the far end (48 starts). A start has locked when 64 clean words in a row end within
+10\ :sup:`4` UI of the retrain write; the slowest lock is given in UI. Training to ready is the
+time from the release of reset to ``rx_valid``. Tracking runs 10\ :sup:`6` data bits at +300 ppm and
+10\ :sup:`6` at -300 ppm after a training. The jitter tolerance is the largest sinusoidal jitter at
+20 MHz with no error or slip over 10\ :sup:`6` bits at each amplitude (stretch row, at least
+0.3 UIpp).
 
-With doubled wires the eye height falls by at most 12.1 mV (ss_0p665v_125c) and the eye width by
-at most 0.013 UI (ss_0p665v_m40c), and the energy rises by 12 to 19 %. The return loss moves by at
-most 0.3 dB and the largest phase step by at most 0.1 ps at the slow corners.
+CPU time
+~~~~~~~~
 
-.. image:: plots/lane_ctle_eye.png
+Each bench's time comes from its run folders in the sign-off run, on 8 cores shared with two other
+simulations. Nearly all of it is ngspice analysis time.
 
-The plot is made by ``benches/lane/plot_eye.py`` from the CTLE output of the lane run at
-ss_0p665v_125c with single wires.
+.. list-table::
+   :header-rows: 1
 
-The lane bench (``benches/lane/run.sh``) first runs the front end alone through the channel for
-6 ns and folds its CTLE output at one UI, then runs the data mux alone at code 0 for the time of
-its clock edge. The data code is the one of the 16 whose sampling instant (clock edge plus the
-slicer's aperture delay at that corner) sees the largest vertical opening. The edge code is four
-steps later, the trims are +0 and the boost code is 6, the tallest eye of the front end's eye bench
-at typical. These codes are the bench's own until the logic finds them on the model. The whole
-lane then runs from the pad level of the front end's operating point for 11.5 ns, 184 UI, and
-the bits captured in ``din`` after 2.5 ns are compared with PRBS-7 at one alignment for the whole
-window. Energy is the lane's own VDD current over the compared window times VDD and one UI. The
-phase and code sources are fed from their own sources and are not counted.
+   * - Bench
+     - Runs
+     - Each run
+     - In all
+     - What it holds
+   * - lane
+     - 8 (4 corners, single and doubled wires)
+     - 801 to 1460 s
+     - about 7820 s
+     - the characterisation (381 to 483 s a run), the whole-lane transient (345 to 659 s), the residual check (about 35 s) and the model runs
+   * - model
+     - 4 (one a corner)
+     - 430 to 528 s
+     - 1888 s
+     - the characterisation and the model bench, whose own share is under a minute
+   * - phase_mux
+     - 6
+     - 211 to 333 s
+     - 1551 s
+     - 
+   * - return_loss
+     - 8
+     - 48 to 93 s
+     - 524 s
+     - 
+   * - logic, reset
+     - 1 each
+     - 3 s and under 1 s
+     - 3 s
+     - 
+   * - faults
+     - 2
+     - 
+     - 239 s of wall time
+     - the model bench at typical on the miswired mux, and the logic bench on the swapped edge groups
+
+The whole run took 1557 s of wall time for the rows and 239 s for the faults, about 205 CPU minutes
+with the doubled-wire lane run at the fast corner counted at the 1155 s of its run alone.
+That misses the 160 CPU minutes that would let the run end within 120 minutes on 2 cores, and the
+lane misses its 10 CPU minutes a run. Both stand on the pending list.
 
 Front end
 ---------
@@ -1309,23 +1591,20 @@ retimers, the divider or the demuxes.
 Parts not built yet
 -------------------
 
-The logic, the model and the benches that use them are not built. The rules below are part of
-their description, so that the parts are built to them.
+The following parts of the specification are not built yet, and each stands on the pending list
+of the sign-off configuration (``signoff/pending``), which ``make check`` prints.
 
-offset_cal
-   Calibration runs once after reset with the far end at electrical idle. Besides the check that
-   the final code and its neighbour straddle half, the count of ones must be nearly all ones a few
-   codes to one side of the final code and nearly all zeros a few codes to the other. Otherwise
-   the line is reported as not idle, because on a live PRBS line the count stays just above half
-   inside the eye and the search would end at its inner rail.
-
-train_seq
-   After ready, PRBS checker errors are ignored, because the host then sends payload. Loss of lock
-   is judged from the phase detector's vote statistics, independent of the data, or retraining is
-   started only by a register command. A retraining starts at acquisition and keeps the trims.
-
-Model
-   The model's offset(trim) is the slicer's own offset referred to its input, with the CTLE's
-   measured idle level subtracted, because the pulse response already carries that idle level.
-   Each trim code handed to the transistor lane is checked on transistors to leave at most 10 mV
-   with the line idle.
+- The ``slicer_offset`` bench: the residual offset of the four slicers after trim over at least 20
+  fixed mismatch seeds at every corner and both wire loads, with the trim range used by the worst
+  seed, and the circuit fault aimed at it. Until then the residual offset is shown for seed 1 only,
+  in the lane chapter.
+- The ``edge_votes`` run: a short transistor run with the edge code two steps early, whose ``din``
+  goes through the logic's phase detector, so that the detector's sense is shown on transistors.
+- The OpenROAD flow of the logic with its timing and routing rows and its fault. Its constraints
+  must allow 17 ps of clock uncertainty on c2 and ``clk_word``, the shortfall of the period that
+  holds a down step of the phase mux (chapter Phase-select mux).
+- The doubled-wire table of every margin, with the slicer offset over its seeds and the model's
+  margins at doubled wires, and the runs at the crossed corners.
+- For each ``kp`` and ``ki`` setting, the lock time, the frequency offset tracked without a slip
+  and the jitter tolerance from the model, and the plots of channel loss, eye, margin scan and
+  training trace.

@@ -26,32 +26,44 @@ synthesisable SystemVerilog and is not yet taken through a place-and-route flow.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction estimates and wire loads,
-no device mismatch, no noise, which ngspice's transient devices do not have). The run that made
-each figure is named beside it. A lane run compares 144 bits, which shows that the lane works and
-proves no low error rate.
+The transistor figures come from the schematic (transistors with junction estimates and wire
+loads, the lane's mismatch seed, no noise, which ngspice's transient devices do not have). The
+model figures come from the bit-by-bit link model on block characterisations made at each corner,
+with 1 ps rms random jitter at each slicer and no other noise, so its rates are estimates. Each
+figure names its run and the bits behind it. The sign-off run is `make check`, which runs
+`signoff run signoff/edesel.toml`.
 
-| Row of the specification | Limit | Worst figure | Corners | Run |
+| Row of the specification | Limit | Worst figure | Corners | Source, run, bits |
 |---|---|---|---|---|
-| PRBS-7 errors through pads and channel | 0 | 0 of 144 bits at every corner, single and doubled wires | all four | `lane` bench, sign-off run |
-| Bits compared after settling | at least 127 | 144 | all four | `lane` bench, sign-off run |
-| Eye height at the CTLE output | at least 60 mVppd | 242.8 mVppd (ss_0p665v_125c, doubled wires) | both slow | `lane` bench, sign-off run |
-| Eye width at the CTLE output | at least 0.35 UI | 0.777 UI (ss_0p665v_m40c, doubled wires) | both slow | `lane` bench, sign-off run |
-| Differential return loss to 8 GHz | -10 dB or better | -11.07 dB (ss_0p665v_m40c, doubled wires) | all four | `return_loss` bench, sign-off run |
-| Largest phase-select step over the wrap | at most 11 ps | 8.58 ps (ss_0p665v_125c, doubled wires) | both slow | `phase_mux` bench, sign-off run |
-| Short or missing clock pulses while stepping (own row) | 0 | 0 | all four | `phase_mux` bench, sign-off run |
-| Receiver energy | at most 0.8 pJ/bit | 0.188 pJ/bit (0.216 with doubled wires) | typical | `lane` bench, sign-off run |
+| PRBS-7 errors through pads and channel | 0 | 0 at every corner, single and doubled wires | all four | schematic, `lane` bench, sign-off run (ff_0p735v_m40c with doubled wires: the bench alone), 128 bits a run |
+| Bits compared after settling | at least 127 | 128 | all four | schematic, `lane` bench, as above |
+| Eye height at the CTLE output | at least 60 mVppd | 285.6 mVppd (ss_0p665v_125c, doubled wires) | both slow | schematic, `lane` bench, sign-off run, 128 bits |
+| Eye width at the CTLE output | at least 0.35 UI | 0.805 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, sign-off run, 128 bits |
+| Differential return loss to 8 GHz | -10 dB or better | -11.06 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench, sign-off run |
+| Largest phase-select step over the wrap | at most 11 ps | 8.45 ps (ss_0p665v_m40c) | both slow | schematic, `phase_mux` bench, sign-off run |
+| Receiver energy | at most 0.8 pJ/bit | 0.206 pJ/bit (0.236 with doubled wires) | typical | schematic, `lane` bench, sign-off run, 128 bits |
+| Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench, sign-off run |
+| Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench, sign-off run |
+| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.45 UIpp (ss_0p665v_125c) | all four | model, `model` bench, sign-off run, 10^6 bits a point |
+| Model eye height against transistors | within 20 % | 11.1 % (ss_0p665v_m40c, doubled wires) | all four, both wire loads | model and schematic, `lane` bench, sign-off run, 128 bits |
+| Model sampling margin against transistors | within 20 % | 18.0 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, sign-off run, 128 bits |
+| Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation |
+| Reset test | no unknown output | 0 | once | Icarus, `reset` bench |
 | Slicer offset after trim, 20 seeds | at most 10 mV | not built yet | | |
-| Lock, 300 ppm tracking, jitter tolerance | | not built yet (model) | | |
-| Model against transistors | within 20 % | not built yet (model) | | |
-| Logic bench, reset test, routed slack | | not built yet (logic) | | |
+| Routed slack of the logic | | not built yet | | |
 
-Every lane run compares 144 bits of PRBS-7 after 2.5 ns (40 UI) of settling, with trims at +0,
-boost code 6, the data code picked by the lane's own sweep and the edge code four steps later.
-No mismatch is applied yet.
+| Row of the project | Limit | Worst figure | Corners | Source, run |
+|---|---|---|---|---|
+| Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench, sign-off run |
+| Edge bits between equal data bits that differ | 0 | 0 of 63 to 64 a run | all four, both wire loads | schematic, `lane` bench, as above |
+| Data-to-edge clock spacing error | within 3 ps | -2.44 ps (ss_0p665v_125c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
+| Even/odd data clock skew | within 3 ps | 2.71 ps (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench, as above |
+| Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 5.88 mV (tt_0p70v_25c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
+| Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench, sign-off run |
 
-The full list of rows not met yet, and of parts not built yet, is `signoff/pending`, which the
-sign-off run prints.
+The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
+CPU time of each bench. The full list of rows not met yet, and of parts not built yet, is
+`signoff/pending`, which `make check` prints before the sign-off run.
 
 ## Blocks
 

@@ -158,5 +158,6 @@ the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off r
 above on the whole-lane deck's cost were made before the lane ran on the logic's codes; in the
 sign-off run the whole-lane transient took 345 to 659 s of ngspice time a run, and a whole run of
 the bench, with the characterisation, 13 to 24 CPU minutes, against the 10 of the plan. At
-ff_0p735v_m40c with single wires the whole-lane deck stopped once with "timestep too small" and
-was repeated at a smaller step limit (`spice_reruns = 1`).
+ff_0p735v_m40c the whole-lane deck stopped once with "timestep too small" and was repeated at a
+smaller step limit (`spice_reruns = 1`), with single wires in the sign-off run and with doubled
+wires in the bench's run alone (484 s of whole-lane transient, 19 minutes for the bench).
