@@ -35,14 +35,16 @@ nothing behind them and swung within a fraction of a picosecond, and from the re
 
 ## Fix, not yet in the design
 
-A 4 fF capacitor (scaled by the corner's cscale) between the two integration nodes, with a pmos
-that empties it during precharge, slows the differential part of the integration, where the latch
-and integration nodes throw each other about. Both ends precharge together, so it draws almost no
-supply current. The spare clock buffer on the edge clocks would also drive a dummy of the data
-pair's 8 fF wire, and the lane deck would start at a 4 ps step limit. On a copy of the lane with
-those three changes the whole-lane transient ran through at ff_0p735v_m40c in 517 s and at
-tt_0p70v_25c in 410 s. The change is not in the design yet, because the slicer bench, the
-characterisation and the lane must first be rerun with it at every corner. Until then the lane
+A capacitor between the two integration nodes ran the lane through (table below), but each
+decision left charge on it, and the trim was no longer monotonic (steps up to 8.5 mV at
+tt_0p70v_25c and 12.3 mV at ss_0p665v_125c). A pmos that empties it during precharge restored the
+trim and cost about 3 ps of resolution at the slow corners. The fix tried last is 1.25 fF times
+cscale from each integration node to ground, an 8 fF dummy wire on each output of the spare edge
+clock buffer, and a first step limit of 4 ps. On a copy of the design with it, the lane bench met
+every row at tt_0p70v_25c (475 s of whole-lane transient), and the lane deck alone ran through at
+ff_0p735v_m40c in 492 s without a repeated run. It costs 0.7 to 1.5 ps of resolution, 11 to 15 uA
+a slicer and 0.6 to 1.3 ps of aperture, and the characterisation's threshold scan then failed at
+an operating point at ff_0p735v_m40c. The change is not in the design yet. Until it is, the lane
 bench repeats a stopped run at a smaller step limit.
 
 ## Attempts
