@@ -37,7 +37,7 @@ lane: all
 
 check: all
 	$(MAKE) test
-	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || echo "none"
 	signoff run signoff/edesel.toml
 
 clean:

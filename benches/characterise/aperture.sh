@@ -53,7 +53,7 @@ aperture_part() {
     stop=$(awk -v c="$slicer_crossing_ps" -v n="$(( periods - 1 ))" 'BEGIN { printf "%.2f", c + 125 * n + 110 }')
 
     {
-        deck_head "characterisation: slicer aperture delay against a line step, mux-shaped clock edges" "$slicer_accuracy" gear 1e9
+        deck_head "characterisation: slicer aperture delay against a line step, mux-shaped clock edges" "$slicer_accuracy" gear "$slicer_shunt"
         echo "Vdd vdd 0 {vdd}"
         echo "Vss vss 0 0"
         for slicer in d0 d1 e0 e1; do

@@ -81,6 +81,8 @@ trim_alters() {
 # take 1 Gohm: at 10 Gohm the internal nodes of some devices left the matrix near singular, and
 # operating points failed at ff_0p735v_m40c after gmin and source stepping. The mux deck keeps
 # 10 Gohm for the charge on its dynamic flop nodes.
+slicer_shunt=1e9
+
 deck_head() {
     cat <<EOF
 $1

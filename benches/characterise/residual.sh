@@ -41,7 +41,7 @@ stop_ps=$(( ramp_to_ps + 100 ))
 } > far_end_ramp.inc
 
 {
-    deck_head "slicer residual offset through the front end, line idle and a slow far-end ramp" "$slicer_accuracy" gear 1e9
+    deck_head "slicer residual offset through the front end, line idle and a slow far-end ramp" "$slicer_accuracy" gear "$slicer_shunt"
     echo ".include $root/circuits/rx_frontend.sp"
     echo ".include $root/benches/channel/channel.sp"
     echo ".include $root/benches/phases.sp"

@@ -152,7 +152,7 @@ threshold_part() {
     require_lines 'xslicer_(d0|d1|e0|e1)' 4
     require_lines 'cw_ctle[pn]' 2
     {
-        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly" "$slicer_accuracy trtol=2" gear 1e9
+        deck_head "characterisation: slicer threshold against trim code, each slicer driven directly" "$slicer_accuracy trtol=2" gear "$slicer_shunt"
         echo ".include $root/benches/phases.sp"
         echo "Vdd vdd 0 {vdd}"
         echo "Vss vss 0 0"
