@@ -21,7 +21,7 @@ build/bin/%: measure/%.cpp $(wildcard measure/*.hpp)
 
 build/tests/%: tests/%.cpp $(wildcard measure/*.hpp) tests/check.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imeasure -Itests -o $@ $<
+	$(CXX) $(CXXFLAGS) -Imeasure -Itests -o $@ $< -lgtest_main -lgtest -pthread
 
 include $(wildcard mk/*.mk)
 
