@@ -19,7 +19,7 @@ build/bin/%: measure/%.cpp $(wildcard measure/*.hpp)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imeasure -o $@ $<
 
-build/tests/%: tests/%.cpp $(wildcard measure/*.hpp) tests/check.hpp
+build/tests/%: tests/%.cpp $(wildcard measure/*.hpp)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imeasure -Itests -o $@ $< -lgtest_main -lgtest -pthread
 

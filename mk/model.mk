@@ -41,9 +41,9 @@ build/bin/logic_bench: tb/logic/logic_bench.cpp $(model_objects) $(model_headers
 	$(CXX) $(model_cxxflags) -o $@ $< $(model_objects) $(model_libraries)
 
 # unit tests of the model's own parts, which need no Verilated logic
-build/tests/test_model_%: tests/test_model_%.cpp $(model_headers) tests/check.hpp tests/scratch.hpp
+build/tests/test_model_%: tests/test_model_%.cpp $(model_headers) tests/scratch.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel -Imeasure -Itests -o $@ $<
+	$(CXX) $(CXXFLAGS) -Imodel -Imeasure -Itests -o $@ $< -lgtest_main -lgtest -pthread
 
 # a benchmark, not a test: data bits simulated per second of one core after training
 model-speed: build/bin/link

@@ -2,7 +2,8 @@
 
 rtl_sources := $(wildcard rtl/*.sv)
 rtl_modules := $(basename $(notdir $(rtl_sources)))
-unit_flags  := -std=c++17 -O2 -I$(CURDIR)/tests -I$(CURDIR)/measure -I$(CURDIR)/tb/unit
+unit_flags  := -std=c++17 -O2 -I$(CURDIR)/measure -I$(CURDIR)/tb/unit
+unit_libs   := -lgtest_main -lgtest -pthread
 VERILATOR   ?= verilator
 YOSYS       ?= yosys
 
@@ -30,20 +31,20 @@ rtl-synth:
 
 unit_rx_core := build/rtl/unit/rx_core/test_rx_core
 unit_prbs    := build/rtl/unit/prbs_check/test_prbs_check
-unit_headers := $(wildcard tb/unit/*.hpp) tests/check.hpp measure/prbs.hpp
+unit_headers := $(wildcard tb/unit/*.hpp) measure/prbs.hpp
 prbs_sources := rtl/prbs_check.sv rtl/prbs_gen.sv rtl/ones_count.sv
 
 unit_rx_core_sources := $(filter-out tb/unit/prbs_check_test.cpp tb/unit/gain_sweep.cpp,$(wildcard tb/unit/*.cpp))
 
 $(unit_rx_core): $(rtl_sources) $(unit_rx_core_sources) $(unit_headers)
-	@mkdir -p $(@D)
+	@rm -rf $(@D) && mkdir -p $(@D)
 	$(VERILATOR) --cc --exe --build -j 2 -Wall --top-module rx_core -Mdir $(@D) -CFLAGS "$(unit_flags)" \
-	  -o $(@F) $(rtl_sources) $(filter %.cpp,$^) > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	  -LDFLAGS "$(unit_libs)" -o $(@F) $(rtl_sources) $(filter %.cpp,$^) > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 
 $(unit_prbs): $(prbs_sources) tb/unit/prbs_check_test.cpp $(unit_headers)
-	@mkdir -p $(@D)
+	@rm -rf $(@D) && mkdir -p $(@D)
 	$(VERILATOR) --cc --exe --build -j 2 -Wall --top-module prbs_check -Mdir $(@D) -CFLAGS "$(unit_flags)" \
-	  -o $(@F) $(prbs_sources) tb/unit/prbs_check_test.cpp > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	  -LDFLAGS "$(unit_libs)" -o $(@F) $(prbs_sources) tb/unit/prbs_check_test.cpp > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 
 rtl-unit: $(unit_rx_core) $(unit_prbs)
 	@status=0; $(unit_prbs) || status=1; $(unit_rx_core) || status=1; exit $$status
@@ -51,7 +52,7 @@ rtl-unit: $(unit_rx_core) $(unit_prbs)
 # the tracking-gain table of the logic document, on ideal samplers; about a minute
 gain_sweep := build/rtl/sweep/gain_sweep
 $(gain_sweep): $(rtl_sources) tb/unit/gain_sweep.cpp $(unit_headers)
-	@mkdir -p $(@D)
+	@rm -rf $(@D) && mkdir -p $(@D)
 	$(VERILATOR) --cc --exe --build -j 2 -Wall --top-module rx_core -Mdir $(@D) -CFLAGS "$(unit_flags)" \
 	  -o $(@F) $(rtl_sources) tb/unit/gain_sweep.cpp > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 

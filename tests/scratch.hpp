@@ -5,10 +5,9 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
-
-#include "check.hpp"
 
 namespace scratch {
 
@@ -18,7 +17,7 @@ public:
     Directory() {
         char pattern[] = "/tmp/edesel_test_XXXXXX";
         const char* made = mkdtemp(pattern);
-        check::expect(made != nullptr, "temporary directory");
+        if (made == nullptr) throw std::runtime_error("no temporary directory");
         path_ = made;
     }
     ~Directory() { std::filesystem::remove_all(path_); }
@@ -57,9 +56,9 @@ struct Run {
 inline Run run_tool(const std::string& tool, const std::string& arguments) {
     const auto self = std::filesystem::read_symlink("/proc/self/exe");
     const std::string path = (self.parent_path().parent_path() / "bin" / tool).string();
-    check::expect(std::filesystem::exists(path), "tool built at " + path);
+    if (!std::filesystem::exists(path)) throw std::runtime_error("no tool built at " + path);
     FILE* pipe = popen((path + " " + arguments + " 2>&1").c_str(), "r");
-    check::expect(pipe != nullptr, "tool started");
+    if (pipe == nullptr) throw std::runtime_error("tool " + path + " not started");
     std::string output;
     char buffer[256];
     while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
@@ -72,7 +71,7 @@ inline bool contains(const std::string& text, const std::string& part) { return 
 // the number after "KEY = " in a tool's output
 inline double printed(const std::string& output, const std::string& key) {
     const std::size_t at = output.find(key + " = ");
-    check::expect(at != std::string::npos, key + " printed in: " + output);
+    if (at == std::string::npos) throw std::runtime_error(key + " not printed in: " + output);
     return std::stod(output.substr(at + key.size() + 3));
 }
 

@@ -5,7 +5,8 @@
 #include <map>
 #include <sstream>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "scratch.hpp"
 
 namespace {
@@ -116,19 +117,19 @@ char_aperture::Aperture measured(const edesel::WaveTable& table, const std::stri
 
 }  // namespace
 
-CHECK_CASE(known_apertures_of_four_slicers) {
+TEST(CharAperture, known_apertures_of_four_slicers) {
     scratch::Directory directory;
     auto searches = four();
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
     for (const auto& [name, search] : searches) {
         const auto result = measured(table, name, options());
-        check::near(result.rising_ps, search.rising_ps, 0.15, name + " rising");
-        check::near(result.falling_ps, search.falling_ps, 0.15, name + " falling");
-        check::near(result.mean_ps(), (search.rising_ps + search.falling_ps) / 2, 0.1, name + " mean");
+        EXPECT_NEAR(result.rising_ps, search.rising_ps, 0.15) << name + " rising";
+        EXPECT_NEAR(result.falling_ps, search.falling_ps, 0.15) << name + " falling";
+        EXPECT_NEAR(result.mean_ps(), (search.rising_ps + search.falling_ps) / 2, 0.1) << name + " mean";
     }
 }
 
-CHECK_CASE(wrong_level_or_edge_is_caught) {
+TEST(CharAperture, wrong_level_or_edge_is_caught) {
     scratch::Directory directory;
     auto searches = four();
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
@@ -137,8 +138,8 @@ CHECK_CASE(wrong_level_or_edge_is_caught) {
     char_aperture::Options shifted = options();
     shifted.level_mv["d0"] = 42.3;
     const auto result = measured(table, "d0", shifted);
-    check::expect(std::fabs(result.rising_ps - 3.7) > 3 && std::fabs(result.falling_ps - 4.3) > 3,
-                  "a wrong level reads as another instant");
+    EXPECT_TRUE(std::fabs(result.rising_ps - 3.7) > 3 && std::fabs(result.falling_ps - 4.3) > 3)
+        << "a wrong level reads as another instant";
 
     // a glitch that crosses the level twice more near one edge fails
     scratch::Directory other;
@@ -150,10 +151,10 @@ CHECK_CASE(wrong_level_or_edge_is_caught) {
     } catch (const std::runtime_error& error) {
         failed = scratch::contains(error.what(), "two line crossings");
     }
-    check::expect(failed, "a glitch near a clock edge must fail");
+    EXPECT_TRUE(failed) << "a glitch near a clock edge must fail";
 }
 
-CHECK_CASE(undecided_or_contradictory_steps_fail) {
+TEST(CharAperture, undecided_or_contradictory_steps_fail) {
     const char_aperture::Options o = options();
     auto fails = [&](const std::vector<char_aperture::Test>& tests) {
         try {
@@ -164,38 +165,39 @@ CHECK_CASE(undecided_or_contradictory_steps_fail) {
         return false;
     };
     const std::vector<char_aperture::Test> good = {{3, true, true}, {3.5, true, false}, {4, false, true}, {4.5, false, false}};
-    check::expect(!fails(good), "consistent steps pass");
-    check::near(char_aperture::aperture(good, o, "x").mean_ps(), (3.25 + 4.25) / 2, 1e-12, "mean of both edges");
-    check::expect(fails({{3, true, true}, {4, true, true}, {4, false, true}, {5, false, false}}), "rising never missed");
-    check::expect(fails({{3, true, true}, {5, true, false}, {4, false, true}, {4.5, false, false}}), "bracket too wide");
-    check::expect(fails({{5, true, true}, {3, true, false}, {4, false, true}, {4.5, false, false}}), "seen after missed");
-    check::expect(fails({{3, true, true}, {3.5, true, false}}), "no falling step");
+    EXPECT_TRUE(!fails(good)) << "consistent steps pass";
+    EXPECT_NEAR(char_aperture::aperture(good, o, "x").mean_ps(), (3.25 + 4.25) / 2, 1e-12) << "mean of both edges";
+    EXPECT_TRUE(fails({{3, true, true}, {4, true, true}, {4, false, true}, {5, false, false}}))
+        << "rising never missed";
+    EXPECT_TRUE(fails({{3, true, true}, {5, true, false}, {4, false, true}, {4.5, false, false}}))
+        << "bracket too wide";
+    EXPECT_TRUE(fails({{5, true, true}, {3, true, false}, {4, false, true}, {4.5, false, false}}))
+        << "seen after missed";
+    EXPECT_TRUE(fails({{3, true, true}, {3.5, true, false}})) << "no falling step";
 }
 
-CHECK_CASE(bad_input_fails) {
+TEST(CharAperture, bad_input_fails) {
     scratch::Directory directory;
     auto searches = four();
     const std::string waves = write_searches(directory, searches);
     const std::string levels = " --level-d0 12.3 --level-d1 -7.7 --level-e0 40.1 --level-e1 -55";
     const scratch::Run good = scratch::run_tool("char_aperture", waves + " --vdd 0.7 --start-ps 225" + levels);
-    check::expect(good.status == 0, "tool ran: " + good.output);
+    EXPECT_TRUE(good.status == 0) << "tool ran: " + good.output;
     const std::size_t at = good.output.find("aperture_ps");
-    check::expect(at != std::string::npos, "aperture line: " + good.output);
+    ASSERT_TRUE(at != std::string::npos) << "aperture line: " + good.output;
     std::istringstream line(good.output.substr(at));
     std::string key, name;
     double value = 0;
     line >> key;
     std::map<std::string, double> read;
     while (line >> name >> value) read[name] = value;
-    check::near(read["d0"], 4.0, 0.1, "d0 in the line");
-    check::near(read["e1"], -0.3, 0.1, "e1 in the line, negative");
+    EXPECT_NEAR(read["d0"], 4.0, 0.1) << "d0 in the line";
+    EXPECT_NEAR(read["e1"], -0.3, 0.1) << "e1 in the line, negative";
     const std::vector<std::string> failing = {
         waves + " --start-ps 225" + levels,
         waves + " --vdd 0.7 --level-d0 12.3 --level-d1 -7.7 --level-e0 40.1",
         directory.file("none.txt") + " --vdd 0.7" + levels,
     };
     for (const std::string& arguments : failing)
-        check::expect(scratch::run_tool("char_aperture", arguments).status != 0, "must fail: " + arguments);
+        EXPECT_TRUE(scratch::run_tool("char_aperture", arguments).status != 0) << "must fail: " + arguments;
 }
-
-int main() { return check::run("char_aperture"); }

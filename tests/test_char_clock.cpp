@@ -1,7 +1,8 @@
 #define CHAR_CLOCK_NO_MAIN
 #include "char_clock.cpp"
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "scratch.hpp"
 
 namespace {
@@ -140,7 +141,7 @@ bool scan_fails(const std::string& path, const std::string& message) {
 
 }  // namespace
 
-CHECK_CASE(edge_of_each_line_alone_at_every_code) {
+TEST(CharClock, edge_of_each_line_alone_at_every_code) {
     scratch::Directory directory;
     const Lane l = lane();
     const auto result = char_clock::scan(edesel::read_wrdata(write_lane(directory, l)), options());
@@ -148,35 +149,35 @@ CHECK_CASE(edge_of_each_line_alone_at_every_code) {
     for (int output = 0; output < 4; ++output)
         for (int code = 0; code < 16; ++code) {
             const std::string where = char_clock::outputs[output] + " code " + std::to_string(code);
-            check::near(result.edge[output][code], muxes[output]->expected(code, output % 2 == 1), 0.01, where);
-            check::expect(result.line[output][code] == code, where + " read from its own line");
+            EXPECT_NEAR(result.edge[output][code], muxes[output]->expected(code, output % 2 == 1), 0.01) << where;
+            EXPECT_TRUE(result.line[output][code] == code) << where + " read from its own line";
         }
-    check::expect(result.odd == 0, "every edge read from its line alone");
+    EXPECT_TRUE(result.odd == 0) << "every edge read from its line alone";
 
     // 10 ps linear edges give 6 ps from 20 to 80 %, and the high phase is half a period
     for (int output = 0; output < 4; ++output) {
-        check::near(result.shape[output].rise, 6, 0.05, char_clock::outputs[output] + " rise");
-        check::near(result.shape[output].fall, 6, 0.05, char_clock::outputs[output] + " fall");
-        check::near(result.shape[output].high, 62.5, 0.05, char_clock::outputs[output] + " high");
+        EXPECT_NEAR(result.shape[output].rise, 6, 0.05) << char_clock::outputs[output] + " rise";
+        EXPECT_NEAR(result.shape[output].fall, 6, 0.05) << char_clock::outputs[output] + " fall";
+        EXPECT_NEAR(result.shape[output].high, 62.5, 0.05) << char_clock::outputs[output] + " high";
     }
 
     // the waveform is one period around the edge, crossing half the supply there
     const auto& waveform = result.waveform[0];
-    check::expect(waveform.size() > 100, "waveform points");
-    check::near(waveform.front().first, -40, 1, "starts 40 ps before the edge");
-    check::near(waveform.back().first, 85, 1, "ends 85 ps after it");
+    ASSERT_TRUE(waveform.size() > 100) << "waveform points";
+    EXPECT_NEAR(waveform.front().first, -40, 1) << "starts 40 ps before the edge";
+    EXPECT_NEAR(waveform.back().first, 85, 1) << "ends 85 ps after it";
 }
 
-CHECK_CASE(merged_pulses_are_not_read) {
+TEST(CharClock, merged_pulses_are_not_read) {
     // with the old line on for a period longer, no code has a pulse of its line alone
     scratch::Directory directory;
     Lane l = lane();
     l.data.off_edges = 3;
-    check::expect(scan_fails(write_lane(directory, l), "no rising edge driven by one line alone"),
-                  "an old line still on until the next line comes on must fail");
+    EXPECT_TRUE(scan_fails(write_lane(directory, l), "no rising edge driven by one line alone"))
+        << "an old line still on until the next line comes on must fail";
 }
 
-CHECK_CASE(odd_edge_of_a_miswired_line_is_kept) {
+TEST(CharClock, odd_edge_of_a_miswired_line_is_kept) {
     // line 5 of both muxes takes its two phases the wrong way round, so its synchroniser runs on
     // ph5 and both outputs come half a period late at code 5
     scratch::Directory directory;
@@ -186,32 +187,32 @@ CHECK_CASE(odd_edge_of_a_miswired_line_is_kept) {
     const auto result = char_clock::scan(edesel::read_wrdata(write_lane(directory, l)), options());
     for (int output = 0; output < 4; ++output)
         for (int code = 4; code <= 6; ++code)
-            check::near(result.edge[output][code], (output < 2 ? l.data : l.edge).expected(code, output % 2 == 1), 0.01,
-                        char_clock::outputs[output] + " code " + std::to_string(code));
+            EXPECT_NEAR(result.edge[output][code], (output < 2 ? l.data : l.edge).expected(code, output % 2 == 1), 0.01)
+                << char_clock::outputs[output] + " code " + std::to_string(code);
     const auto s = char_clock::spacing(result, period);
-    check::near(s.largest_step_ps, -54.5875, 0.01, "clk_ep steps back by half a period less one phase and its delay");
-    check::expect(s.largest_step_code == 4 || s.largest_step_code == 5, "at the miswired code");
+    EXPECT_NEAR(s.largest_step_ps, -54.5875, 0.01) << "clk_ep steps back by half a period less one phase and its delay";
+    EXPECT_TRUE(s.largest_step_code == 4 || s.largest_step_code == 5) << "at the miswired code";
 
     // with only the clkp phase miswired, the synchroniser cuts the last pulse of line 5 short and
     // the next code is read from the pulse after it, which is counted as crowded
     Lane cut = lane();
     cut.data.phase[5] = cut.edge.phase[5] = 13;
     const auto crowded = char_clock::scan(edesel::read_wrdata(write_lane(directory, cut)), options());
-    check::near(crowded.edge[0][5], cut.data.expected(5, false), 0.01, "clk_dp at code 5 from ph13");
-    check::near(crowded.edge[0][6], cut.data.expected(6, false), 0.01, "clk_dp at code 6 after the cut pulse");
-    check::near(crowded.edge[1][5], cut.data.expected(5, true), 0.01, "clk_dn at code 5 untouched");
-    check::expect(crowded.odd > 0, "codes read from a crowded edge are counted");
+    EXPECT_NEAR(crowded.edge[0][5], cut.data.expected(5, false), 0.01) << "clk_dp at code 5 from ph13";
+    EXPECT_NEAR(crowded.edge[0][6], cut.data.expected(6, false), 0.01) << "clk_dp at code 6 after the cut pulse";
+    EXPECT_NEAR(crowded.edge[1][5], cut.data.expected(5, true), 0.01) << "clk_dn at code 5 untouched";
+    EXPECT_TRUE(crowded.odd > 0) << "codes read from a crowded edge are counted";
 
     // a decode that gives code 9 of the data mux the line of code 8 keeps that line's edge
     Lane same = lane();
     same.data.decode[9] = 8;
     const auto repeated = char_clock::scan(edesel::read_wrdata(write_lane(directory, same)), options());
-    check::near(repeated.edge[0][9], same.data.expected(8, false), 0.01, "clk_dp at code 9 from line 8");
-    check::near(repeated.edge[0][10], same.data.expected(10, false), 0.01, "clk_dp at code 10 from its line");
-    check::expect(repeated.line[0][9] == 8 && repeated.odd == 2, "both data outputs at code 9 counted");
+    EXPECT_NEAR(repeated.edge[0][9], same.data.expected(8, false), 0.01) << "clk_dp at code 9 from line 8";
+    EXPECT_NEAR(repeated.edge[0][10], same.data.expected(10, false), 0.01) << "clk_dp at code 10 from its line";
+    EXPECT_TRUE(repeated.line[0][9] == 8 && repeated.odd == 2) << "both data outputs at code 9 counted";
 }
 
-CHECK_CASE(pulse_shape_of_unequal_edges) {
+TEST(CharClock, pulse_shape_of_unequal_edges) {
     std::vector<double> time, value;
     for (double t = 0; t <= 300; t += 0.25) {
         double v = 0;
@@ -222,23 +223,23 @@ CHECK_CASE(pulse_shape_of_unequal_edges) {
         value.push_back(v);
     }
     const auto s = char_clock::pulse_shape(time, value, 110, 0, vdd, period);
-    check::near(s.rise, 12, 0.01, "20 ps edge");
-    check::near(s.fall, 6, 0.01, "10 ps edge");
-    check::near(s.high, 55, 0.01, "from 110 to 165 ps");
+    EXPECT_NEAR(s.rise, 12, 0.01) << "20 ps edge";
+    EXPECT_NEAR(s.fall, 6, 0.01) << "10 ps edge";
+    EXPECT_NEAR(s.high, 55, 0.01) << "from 110 to 165 ps";
 }
 
-CHECK_CASE(code_ordering_of_the_edge_mux) {
+TEST(CharClock, code_ordering_of_the_edge_mux) {
     // the edge mux runs two codes ahead, so its row k comes from segment k - 2
     scratch::Directory directory;
     const Lane l = lane();
     const auto result = char_clock::scan(edesel::read_wrdata(write_lane(directory, l)), options());
-    check::near(result.edge[2][11], l.edge.expected(11, false), 0.01, "edge code 11 with its extra delay");
-    check::near(result.edge[2][0], l.edge.expected(0, false), 0.01, "edge code 0 in segment 14");
-    check::expect(std::fabs(result.edge[2][2] - result.edge[2][1]) > 5, "codes 1 and 2 differ by a step");
-    check::expect(result.line[2][1] == 1 && result.line[2][2] == 2, "each from its own line");
+    EXPECT_NEAR(result.edge[2][11], l.edge.expected(11, false), 0.01) << "edge code 11 with its extra delay";
+    EXPECT_NEAR(result.edge[2][0], l.edge.expected(0, false), 0.01) << "edge code 0 in segment 14";
+    EXPECT_TRUE(std::fabs(result.edge[2][2] - result.edge[2][1]) > 5) << "codes 1 and 2 differ by a step";
+    EXPECT_TRUE(result.line[2][1] == 1 && result.line[2][2] == 2) << "each from its own line";
 }
 
-CHECK_CASE(spacing_summary_picks_the_worst_either_way) {
+TEST(CharClock, spacing_summary_picks_the_worst_either_way) {
     char_clock::Result r;
     for (int k = 0; k < 16; ++k) {
         r.edge[0][k] = char_clock::modulo(10 + k * period / 16, period);
@@ -251,14 +252,14 @@ CHECK_CASE(spacing_summary_picks_the_worst_either_way) {
     a.edge[2][(9 + 4) % 16] -= 5;
     b.edge[2][(2 + 4) % 16] -= 5;
     b.edge[2][(9 + 4) % 16] += 3;
-    check::near(char_clock::spacing(a, period).worst_edge_spacing_error_ps, -5, 1e-9, "worst later");
-    check::near(char_clock::spacing(b, period).worst_edge_spacing_error_ps, -5, 1e-9, "worst earlier");
-    check::near(char_clock::spacing(r, period).worst_odd_skew_ps, 0, 1e-9, "no skew");
-    check::near(char_clock::spacing(r, period).largest_step_ps, period / 16, 1e-9, "one phase step");
+    EXPECT_NEAR(char_clock::spacing(a, period).worst_edge_spacing_error_ps, -5, 1e-9) << "worst later";
+    EXPECT_NEAR(char_clock::spacing(b, period).worst_edge_spacing_error_ps, -5, 1e-9) << "worst earlier";
+    EXPECT_NEAR(char_clock::spacing(r, period).worst_odd_skew_ps, 0, 1e-9) << "no skew";
+    EXPECT_NEAR(char_clock::spacing(r, period).largest_step_ps, period / 16, 1e-9) << "one phase step";
     char_clock::Result c = r;
     c.edge[1][5] += 4;
     c.edge[1][12] -= 2;
-    check::near(char_clock::spacing(c, period).worst_odd_skew_ps, 4, 1e-9, "skew");
+    EXPECT_NEAR(char_clock::spacing(c, period).worst_odd_skew_ps, 4, 1e-9) << "skew";
 
     // the largest step over every output, a long one on clk_en before or after a short one on clk_dp
     char_clock::Result d = r, e = r;
@@ -267,10 +268,10 @@ CHECK_CASE(spacing_summary_picks_the_worst_either_way) {
     e.edge[0][12] += 9;
     e.edge[3][3] -= 6;
     const auto sd = char_clock::spacing(d, period), se = char_clock::spacing(e, period);
-    check::near(sd.largest_step_ps, period / 16 + 9, 1e-9, "clk_en step into code 12");
-    check::expect(sd.largest_step_output == 3 && sd.largest_step_code == 11, "found on clk_en");
-    check::near(se.largest_step_ps, period / 16 + 9, 1e-9, "clk_dp step into code 12");
-    check::expect(se.largest_step_output == 0 && se.largest_step_code == 11, "found on clk_dp");
+    EXPECT_NEAR(sd.largest_step_ps, period / 16 + 9, 1e-9) << "clk_en step into code 12";
+    EXPECT_TRUE(sd.largest_step_output == 3 && sd.largest_step_code == 11) << "found on clk_en";
+    EXPECT_NEAR(se.largest_step_ps, period / 16 + 9, 1e-9) << "clk_dp step into code 12";
+    EXPECT_TRUE(se.largest_step_output == 0 && se.largest_step_code == 11) << "found on clk_dp";
 }
 
 namespace {
@@ -303,26 +304,27 @@ bool unsettled(const edesel::WaveTable& table) {
 
 }  // namespace
 
-CHECK_CASE(unsettled_start_fails) {
+TEST(CharClock, unsettled_start_fails) {
     // the last pulse of code 0 before the first change comes 3 ps late, or 0.8 ps early, and the
     // ones before it differ from it and from each other by more than 1 ps
     scratch::Directory directory;
-    check::expect(unsettled(first_code_moved(directory, {{4, 3.0}})), "a first code that moves by 3 ps must fail");
-    check::expect(unsettled(first_code_moved(directory, {{4, -0.8}, {3, 1.3}, {2, -2.4}, {1, 0.4}, {0, 2.6}})),
-                  "a first code that never repeats must fail");
-    check::expect(!unsettled(first_code_moved(directory, {{3, 0.8}})), "one moved pulse before the last is passed over");
+    EXPECT_TRUE(unsettled(first_code_moved(directory, {{4, 3.0}}))) << "a first code that moves by 3 ps must fail";
+    EXPECT_TRUE(unsettled(first_code_moved(directory, {{4, -0.8}, {3, 1.3}, {2, -2.4}, {1, 0.4}, {0, 2.6}})))
+        << "a first code that never repeats must fail";
+    EXPECT_TRUE(!unsettled(first_code_moved(directory, {{3, 0.8}})))
+        << "one moved pulse before the last is passed over";
 }
 
-CHECK_CASE(bad_input_fails) {
+TEST(CharClock, bad_input_fails) {
     scratch::Directory directory;
     const std::string waves = write_lane(directory, lane());
     const std::string tail = " --rows " + directory.file("rows.txt") + " --shapes " + directory.file("shapes.txt");
     const std::string schedule = " --first-ps 562.5 --hold-ps 257.8125 --edge-delay-ps 15.625 --edge-offset 2";
     const scratch::Run good = scratch::run_tool("char_clock", waves + schedule + " --threshold 0.35" + tail +
                                                                   " --trace " + directory.file("trace.txt"));
-    check::expect(good.status == 0, "tool ran: " + good.output);
-    check::expect(scratch::contains(good.output, "largest_step_ps = "), "largest step printed");
-    check::expect(std::filesystem::file_size(directory.file("trace.txt")) > 1000, "trace written");
+    EXPECT_TRUE(good.status == 0) << "tool ran: " + good.output;
+    EXPECT_TRUE(scratch::contains(good.output, "largest_step_ps = ")) << "largest step printed";
+    EXPECT_TRUE(std::filesystem::file_size(directory.file("trace.txt")) > 1000) << "trace written";
 
     const std::vector<std::string> failing = {
         waves + schedule + tail,                                                        // no threshold
@@ -331,24 +333,22 @@ CHECK_CASE(bad_input_fails) {
         directory.file("none.txt") + schedule + " --threshold 0.35" + tail,
     };
     for (const std::string& arguments : failing)
-        check::expect(scratch::run_tool("char_clock", arguments).status != 0, "must fail: " + arguments);
+        EXPECT_TRUE(scratch::run_tool("char_clock", arguments).status != 0) << "must fail: " + arguments;
 
     const std::string short_record = write_lane(directory, lane(), 4200);
-    check::expect(scratch::run_tool("char_clock", short_record + schedule + " --threshold 0.35" + tail).status != 0,
-                  "a record that ends before the last code's edge fails");
+    EXPECT_TRUE(scratch::run_tool("char_clock", short_record + schedule + " --threshold 0.35" + tail).status != 0)
+        << "a record that ends before the last code's edge fails";
 
     std::vector<std::vector<double>> rows = {{0, 0, 0, 0, 0}, {1e-12, 0, 0, 0, 0}};
     scratch::write_table(directory.file("no_gates.txt"), {"time", "v(clk_dp)", "v(clk_dn)", "v(clk_ep)", "v(clk_en)"}, rows);
-    check::expect(
-        scratch::run_tool("char_clock", directory.file("no_gates.txt") + schedule + " --threshold 0.35" + tail).status != 0,
-        "a record without the gates fails");
+    EXPECT_TRUE(scratch::run_tool("char_clock", directory.file("no_gates.txt") + schedule + " --threshold 0.35"
+                + tail).status != 0)
+        << "a record without the gates fails";
 
     std::ofstream garbled(directory.file("garbled.txt"));
     garbled << " time v(clk_dp) v(clk_dn)\n 0 0 0\n 1e-12 0.1 nan?\n";
     garbled.close();
-    check::expect(
-        scratch::run_tool("char_clock", directory.file("garbled.txt") + schedule + " --threshold 0.35" + tail).status != 0,
-        "a garbled record fails");
+    EXPECT_TRUE(scratch::run_tool("char_clock", directory.file("garbled.txt") + schedule + " --threshold 0.35"
+                + tail).status != 0)
+        << "a garbled record fails";
 }
-
-int main() { return check::run("char_clock"); }

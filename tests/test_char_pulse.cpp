@@ -4,7 +4,8 @@
 #include <map>
 #include <sstream>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "scratch.hpp"
 
 namespace {
@@ -75,32 +76,32 @@ char_pulse::Options options(const scratch::Directory& directory) {
 
 }  // namespace
 
-CHECK_CASE(known_pulse_and_idle) {
+TEST(CharPulse, known_pulse_and_idle) {
     scratch::Directory directory;
     const auto table = edesel::read_wrdata(write_record(directory, Record{}));
     const char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
-    check::near(pulse.idle_mv, 20, 0.01, "idle level");
-    check::near(pulse.peak_mv, 150, 0.05, "peak of the +1 response");
-    check::near(pulse.peak_ps, 240, 0.5, "peak time from the start of the pulse bit");
-    check::expect(pulse.t_ps.size() == 2500, "one point a ps over 2500 ps");
-    check::near(pulse.v_mv[270], 150 * 0.5, 0.1, "half way down the main cursor");
-    check::near(pulse.v_mv[225], 150 * std::pow(std::cos(M_PI * 15 / 120), 2), 0.1, "on the rising side");
-    check::near(pulse.v_mv[500], 120, 0.1, "second bump");
-    check::near(pulse.v_mv[800], -10, 0.1, "undershoot keeps its sign");
-    check::near(pulse.v_mv[100], 0, 1e-9, "nothing before the response");
+    EXPECT_NEAR(pulse.idle_mv, 20, 0.01) << "idle level";
+    EXPECT_NEAR(pulse.peak_mv, 150, 0.05) << "peak of the +1 response";
+    EXPECT_NEAR(pulse.peak_ps, 240, 0.5) << "peak time from the start of the pulse bit";
+    ASSERT_TRUE(pulse.t_ps.size() == 2500) << "one point a ps over 2500 ps";
+    EXPECT_NEAR(pulse.v_mv[270], 150 * 0.5, 0.1) << "half way down the main cursor";
+    EXPECT_NEAR(pulse.v_mv[225], 150 * std::pow(std::cos(M_PI * 15 / 120), 2), 0.1) << "on the rising side";
+    EXPECT_NEAR(pulse.v_mv[500], 120, 0.1) << "second bump";
+    EXPECT_NEAR(pulse.v_mv[800], -10, 0.1) << "undershoot keeps its sign";
+    EXPECT_NEAR(pulse.v_mv[100], 0, 1e-9) << "nothing before the response";
 }
 
-CHECK_CASE(peak_is_the_largest_in_either_order) {
+TEST(CharPulse, peak_is_the_largest_in_either_order) {
     scratch::Directory directory;
     Record later;
     later.larger_first = false;
     const auto table = edesel::read_wrdata(write_record(directory, later));
     const char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
-    check::near(pulse.peak_mv, 150, 0.05, "larger bump second");
-    check::near(pulse.peak_ps, 500, 0.5, "its time");
+    EXPECT_NEAR(pulse.peak_mv, 150, 0.05) << "larger bump second";
+    EXPECT_NEAR(pulse.peak_ps, 500, 0.5) << "its time";
 }
 
-CHECK_CASE(inverted_response_is_kept_with_its_sign) {
+TEST(CharPulse, inverted_response_is_kept_with_its_sign) {
     // crossed legs, or the pulses given in the wrong order, read as an inverting front end
     scratch::Directory directory;
     Record legs;
@@ -108,9 +109,9 @@ CHECK_CASE(inverted_response_is_kept_with_its_sign) {
     legs.idle_mv = -20;
     const auto crossed = edesel::read_wrdata(write_record(directory, legs));
     const char_pulse::Pulse inverted = char_pulse::extract(crossed, options(directory));
-    check::near(inverted.peak_mv, -150, 0.05, "negative peak of crossed legs");
-    check::near(inverted.peak_ps, 240, 0.5, "at the main cursor");
-    check::near(inverted.idle_mv, 20, 0.01, "idle level of crossed legs");
+    EXPECT_NEAR(inverted.peak_mv, -150, 0.05) << "negative peak of crossed legs";
+    EXPECT_NEAR(inverted.peak_ps, 240, 0.5) << "at the main cursor";
+    EXPECT_NEAR(inverted.idle_mv, 20, 0.01) << "idle level of crossed legs";
 
     Record later;
     later.larger_first = false;
@@ -120,16 +121,11 @@ CHECK_CASE(inverted_response_is_kept_with_its_sign) {
     swapped.plus_ps = 3125;
     swapped.idle_from_ps = 250;
     swapped.idle_to_ps = 625;
-    bool failed = false;
-    try {
-        char_pulse::extract(table, swapped);
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "a -1 pulse before the +1 pulse is a schedule the tool cannot read");
+    EXPECT_THROW(char_pulse::extract(table, swapped), std::runtime_error)
+        << "a -1 pulse before the +1 pulse is a schedule the tool cannot read";
 }
 
-CHECK_CASE(negative_peak_of_either_order) {
+TEST(CharPulse, negative_peak_of_either_order) {
     // a larger negative lobe is the peak whether it comes before or after the positive one
     std::vector<double> time, a, b;
     for (double t = 0; t <= 6000; t += 1) {
@@ -155,13 +151,13 @@ CHECK_CASE(negative_peak_of_either_order) {
     const auto tb = edesel::read_wrdata(scratch::write_table(directory.file("b.txt"), {"time", "v(ctlep)", "v(ctlen)"}, rows_b));
     const auto pa = char_pulse::extract(ta, options(directory));
     const auto pb = char_pulse::extract(tb, options(directory));
-    check::near(pa.peak_mv, -150, 0.05, "negative lobe first");
-    check::near(pa.peak_ps, 240, 0.5, "its time");
-    check::near(pb.peak_mv, -150, 0.05, "negative lobe second");
-    check::near(pb.peak_ps, 500, 0.5, "its time");
+    EXPECT_NEAR(pa.peak_mv, -150, 0.05) << "negative lobe first";
+    EXPECT_NEAR(pa.peak_ps, 240, 0.5) << "its time";
+    EXPECT_NEAR(pb.peak_mv, -150, 0.05) << "negative lobe second";
+    EXPECT_NEAR(pb.peak_ps, 500, 0.5) << "its time";
 }
 
-CHECK_CASE(written_file_reads_back) {
+TEST(CharPulse, written_file_reads_back) {
     scratch::Directory directory;
     write_record(directory, Record{});
     const std::string arguments = directory.file("waves.txt") +
@@ -170,8 +166,8 @@ CHECK_CASE(written_file_reads_back) {
                                   " --output " +
                                   directory.file("pulse.txt");
     const scratch::Run run = scratch::run_tool("char_pulse", arguments);
-    check::expect(run.status == 0, "tool ran: " + run.output);
-    check::near(scratch::printed(run.output, "peak_mv"), 150, 0.05, "printed peak");
+    EXPECT_TRUE(run.status == 0) << "tool ran: " + run.output;
+    EXPECT_NEAR(scratch::printed(run.output, "peak_mv"), 150, 0.05) << "printed peak";
     std::ifstream file(directory.file("pulse.txt"));
     std::map<std::string, std::string> keys;
     int rows = 0;
@@ -188,17 +184,17 @@ CHECK_CASE(written_file_reads_back) {
             keys[first] = second;
         }
     }
-    check::expect(keys["corner"] == "tt_0p70v_25c" && keys["boost"] == "6" && keys["seed"] == "1", "header keys");
-    check::near(std::stod(keys["ui_ps"]), 62.5, 0, "ui");
-    check::near(std::stod(keys["idle_mv"]), 20, 0.01, "idle");
-    check::near(std::stod(keys["amplitude_mv"]), 400, 0, "amplitude");
-    check::expect(keys.count("launch_ps") == 1, "launch");
-    check::expect(keys["saturation_mv"] == "none", "a linear record has no saturation");
-    check::expect(std::stoi(keys["points"]) == 2500 && rows == 2500, "points and rows agree");
-    check::near(at_240, 150, 0.05, "row at the peak");
+    EXPECT_TRUE(keys["corner"] == "tt_0p70v_25c" && keys["boost"] == "6" && keys["seed"] == "1") << "header keys";
+    EXPECT_NEAR(std::stod(keys["ui_ps"]), 62.5, 0) << "ui";
+    EXPECT_NEAR(std::stod(keys["idle_mv"]), 20, 0.01) << "idle";
+    EXPECT_NEAR(std::stod(keys["amplitude_mv"]), 400, 0) << "amplitude";
+    EXPECT_TRUE(keys.count("launch_ps") == 1) << "launch";
+    EXPECT_TRUE(keys["saturation_mv"] == "none") << "a linear record has no saturation";
+    EXPECT_TRUE(std::stoi(keys["points"]) == 2500 && rows == 2500) << "points and rows agree";
+    EXPECT_NEAR(at_240, 150, 0.05) << "row at the peak";
 }
 
-CHECK_CASE(bad_input_fails) {
+TEST(CharPulse, bad_input_fails) {
     scratch::Directory directory;
     write_record(directory, Record{});
     const std::string tail = " --plus-ps 625 --minus-ps 3125 --length-ps 2500 --idle-from-ps 250 --idle-to-ps 625"
@@ -221,15 +217,15 @@ CHECK_CASE(bad_input_fails) {
                 " --launch-ps 0 --corner c --boost 6 --seed 1 --output x",    // no small pulses
     };
     for (const std::string& arguments : failing)
-        check::expect(scratch::run_tool("char_pulse", arguments).status != 0, "must fail: " + arguments);
+        EXPECT_TRUE(scratch::run_tool("char_pulse", arguments).status != 0) << "must fail: " + arguments;
 
     std::ofstream garbled(directory.file("garbled.txt"));
     garbled << " time v(ctlep) v(ctlen)\n 0 0.5 0.5\n 1e-12 0.5 x\n";
     garbled.close();
-    check::expect(scratch::run_tool("char_pulse", directory.file("garbled.txt") + tail).status != 0, "garbled file");
+    EXPECT_TRUE(scratch::run_tool("char_pulse", directory.file("garbled.txt") + tail).status != 0) << "garbled file";
 }
 
-CHECK_CASE(saturation_known_answer) {
+TEST(CharPulse, saturation_known_answer) {
     // a saturation twice as high is found twice as high; the full peak is 250 tanh(150 / 250)
     for (const double saturation : {250.0, 500.0}) {
         scratch::Directory directory;
@@ -237,16 +233,16 @@ CHECK_CASE(saturation_known_answer) {
         record.saturation_mv = saturation;
         const auto table = edesel::read_wrdata(write_record(directory, record));
         const char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
-        check::near(pulse.peak_mv, saturation * std::tanh(150 / saturation), 0.05, "compressed peak");
+        EXPECT_NEAR(pulse.peak_mv, saturation * std::tanh(150 / saturation), 0.05) << "compressed peak";
         const char_pulse::Saturation fit = char_pulse::fit_saturation(table, pulse, options(directory));
-        check::near(fit.saturation_mv, saturation, saturation * 0.005, "saturation of the record");
-        check::near(fit.small_peak_mv, 150, 0.1, "scaled small peak");
-        check::near(fit.ratio, std::tanh(150 / saturation) * saturation / 150, 1e-3, "peak ratio");
-        check::expect(fit.residual_mv < 0.2, "tanh meets the record");
+        EXPECT_NEAR(fit.saturation_mv, saturation, saturation * 0.005) << "saturation of the record";
+        EXPECT_NEAR(fit.small_peak_mv, 150, 0.1) << "scaled small peak";
+        EXPECT_NEAR(fit.ratio, std::tanh(150 / saturation) * saturation / 150, 1e-3) << "peak ratio";
+        EXPECT_TRUE(fit.residual_mv < 0.2) << "tanh meets the record";
     }
 }
 
-CHECK_CASE(saturation_of_crossed_legs_and_linear_record) {
+TEST(CharPulse, saturation_of_crossed_legs_and_linear_record) {
     scratch::Directory directory;
     Record crossed;
     crossed.saturation_mv = 300;
@@ -254,12 +250,12 @@ CHECK_CASE(saturation_of_crossed_legs_and_linear_record) {
     crossed.idle_mv = -20;
     auto table = edesel::read_wrdata(write_record(directory, crossed));
     char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
-    check::near(char_pulse::fit_saturation(table, pulse, options(directory)).saturation_mv, 300, 1.5, "crossed legs");
+    EXPECT_NEAR(char_pulse::fit_saturation(table, pulse, options(directory)).saturation_mv, 300, 1.5) << "crossed legs";
 
     table = edesel::read_wrdata(write_record(directory, Record{}));
     pulse = char_pulse::extract(table, options(directory));
-    check::expect(!std::isfinite(char_pulse::fit_saturation(table, pulse, options(directory)).saturation_mv),
-                  "no compression, no saturation");
+    EXPECT_TRUE(!std::isfinite(char_pulse::fit_saturation(table, pulse, options(directory)).saturation_mv))
+        << "no compression, no saturation";
 
     // full pulses above the scaled small ones are not a compression
     Record expanded;
@@ -267,23 +263,16 @@ CHECK_CASE(saturation_of_crossed_legs_and_linear_record) {
     table = edesel::read_wrdata(write_record(directory, expanded));
     pulse = char_pulse::extract(table, options(directory));
     const char_pulse::Saturation fit = char_pulse::fit_saturation(table, pulse, options(directory));
-    check::expect(!std::isfinite(fit.saturation_mv), "expansion gives no saturation");
-    check::near(fit.ratio, 1.25, 1e-3, "its ratio");
+    EXPECT_TRUE(!std::isfinite(fit.saturation_mv)) << "expansion gives no saturation";
+    EXPECT_NEAR(fit.ratio, 1.25, 1e-3) << "its ratio";
 }
 
-CHECK_CASE(small_pulses_of_the_wrong_sign_fail) {
+TEST(CharPulse, small_pulses_of_the_wrong_sign_fail) {
     scratch::Directory directory;
     Record inverted;
     inverted.small_scale = -0.25;
     const auto table = edesel::read_wrdata(write_record(directory, inverted));
     const char_pulse::Pulse pulse = char_pulse::extract(table, options(directory));
-    bool failed = false;
-    try {
-        char_pulse::fit_saturation(table, pulse, options(directory));
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "small pulses of the opposite sign");
+    EXPECT_THROW(char_pulse::fit_saturation(table, pulse, options(directory)), std::runtime_error)
+        << "small pulses of the opposite sign";
 }
-
-int main() { return check::run("char_pulse"); }

@@ -4,7 +4,8 @@
 #include <array>
 #include <map>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "scratch.hpp"
 
 namespace {
@@ -70,22 +71,22 @@ char_residual::Options options() {
 
 }  // namespace
 
-CHECK_CASE(known_residuals_and_the_worst_either_way) {
+TEST(CharResidual, known_residuals_and_the_worst_either_way) {
     scratch::Directory directory;
     const std::map<std::string, double> flips = {{"d0", 4.2}, {"d1", -7.3}, {"e0", 0.6}, {"e1", 6.1}};
     const auto r = char_residual::measure(edesel::read_wrdata(write_run(directory, flips)), options());
-    check::near(r.idle_mv, idle_mv, 0.01, "idle");
+    EXPECT_NEAR(r.idle_mv, idle_mv, 0.01) << "idle";
     for (std::size_t i = 0; i < names.size(); ++i)
-        check::near(r.residual_mv[i], flips.at(names[i]), 0.8, names[i] + " within half a ramp step");
-    check::near(r.worst_mv, -7.3, 0.8, "worst is the negative one");
+        EXPECT_NEAR(r.residual_mv[i], flips.at(names[i]), 0.8) << names[i] + " within half a ramp step";
+    EXPECT_NEAR(r.worst_mv, -7.3, 0.8) << "worst is the negative one";
 
     scratch::Directory other;
     const std::map<std::string, double> swapped = {{"d0", 4.2}, {"d1", 7.3}, {"e0", 0.6}, {"e1", -6.1}};
     const auto s = char_residual::measure(edesel::read_wrdata(write_run(other, swapped)), options());
-    check::near(s.worst_mv, 7.3, 0.8, "worst is the positive one");
+    EXPECT_NEAR(s.worst_mv, 7.3, 0.8) << "worst is the positive one";
 }
 
-CHECK_CASE(flip_outside_the_ramp_fails) {
+TEST(CharResidual, flip_outside_the_ramp_fails) {
     for (double outside : {-25.0, 25.0}) {
         scratch::Directory directory;
         const std::map<std::string, double> flips = {{"d0", 0}, {"d1", 0}, {"e0", outside}, {"e1", 0}};
@@ -95,18 +96,18 @@ CHECK_CASE(flip_outside_the_ramp_fails) {
         } catch (const std::runtime_error& error) {
             failed = scratch::contains(error.what(), "outside the ramp");
         }
-        check::expect(failed, "a flip at " + std::to_string(outside) + " mV must fail");
+        EXPECT_TRUE(failed) << "a flip at " + std::to_string(outside) + " mV must fail";
     }
 }
 
-CHECK_CASE(tool_prints_the_figures_and_bad_input_fails) {
+TEST(CharResidual, tool_prints_the_figures_and_bad_input_fails) {
     scratch::Directory directory;
     const std::string waves = write_run(directory, {{"d0", 4.2}, {"d1", -7.3}, {"e0", 0.6}, {"e1", 6.1}});
     const std::string arguments = " --vdd 0.7 --idle-from-ps 225 --idle-to-ps 475 --ramp-from-ps 850";
     const scratch::Run run = scratch::run_tool("char_residual", waves + arguments);
-    check::expect(run.status == 0, "tool ran: " + run.output);
-    check::near(scratch::printed(run.output, "residual_mv_d1"), -7.3, 0.8, "signed figure");
-    check::near(scratch::printed(run.output, "residual_mv"), 7.3, 0.8, "largest magnitude, positive");
+    EXPECT_TRUE(run.status == 0) << "tool ran: " + run.output;
+    EXPECT_NEAR(scratch::printed(run.output, "residual_mv_d1"), -7.3, 0.8) << "signed figure";
+    EXPECT_NEAR(scratch::printed(run.output, "residual_mv"), 7.3, 0.8) << "largest magnitude, positive";
     const std::vector<std::string> failing = {
         waves + " --vdd 0.7 --idle-from-ps 225 --idle-to-ps 475",
         waves + " --vdd 0.7 --idle-from-ps 225 --idle-to-ps 900 --ramp-from-ps 850",
@@ -114,11 +115,9 @@ CHECK_CASE(tool_prints_the_figures_and_bad_input_fails) {
         directory.file("none.txt") + arguments,
     };
     for (const std::string& bad : failing)
-        check::expect(scratch::run_tool("char_residual", bad).status != 0, "must fail: " + bad);
+        EXPECT_TRUE(scratch::run_tool("char_residual", bad).status != 0) << "must fail: " + bad;
     std::vector<std::vector<double>> rows = {{0, 0.5, 0.5}, {1e-12, 0.5, 0.5}};
     scratch::write_table(directory.file("short.txt"), {"time", "v(ctlep)", "v(ctlen)"}, rows);
-    check::expect(scratch::run_tool("char_residual", directory.file("short.txt") + arguments).status != 0,
-                  "missing columns");
+    EXPECT_TRUE(scratch::run_tool("char_residual", directory.file("short.txt") + arguments).status != 0)
+        << "missing columns";
 }
-
-int main() { return check::run("char_residual"); }

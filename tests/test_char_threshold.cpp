@@ -5,7 +5,8 @@
 #include <map>
 #include <sstream>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "scratch.hpp"
 
 namespace {
@@ -136,52 +137,46 @@ double measured(const edesel::WaveTable& table, const std::string& name) {
 
 }  // namespace
 
-CHECK_CASE(known_thresholds_of_four_slicers) {
+TEST(CharThreshold, known_thresholds_of_four_slicers) {
     scratch::Directory directory;
     auto searches = four();
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
     for (const auto& [name, search] : searches)
-        check::near(measured(table, name), search.threshold_mv, 0.5, name + " within half a fine step");
+        EXPECT_NEAR(measured(table, name), search.threshold_mv, 0.5) << name + " within half a fine step";
 }
 
-CHECK_CASE(only_the_last_ramp_counts) {
+TEST(CharThreshold, only_the_last_ramp_counts) {
     const char_threshold::Options o = options();
     const std::vector<char_threshold::Test> ramps = {{-10, false}, {0, true}, {-7, false}, {-7, false},
                                                      {-6, false}, {-5, true}, {-4, true}, {-3, true}};
-    check::near(char_threshold::flip(ramps, o, "a").threshold_mv, -5.5, 1e-12, "coarse 1 at 0 ignored");
-    check::expect(char_threshold::flip(ramps, o, "a").tests == 5, "the ramp from the last test of the hold");
+    EXPECT_NEAR(char_threshold::flip(ramps, o, "a").threshold_mv, -5.5, 1e-12) << "coarse 1 at 0 ignored";
+    EXPECT_TRUE(char_threshold::flip(ramps, o, "a").tests == 5) << "the ramp from the last test of the hold";
 }
 
-CHECK_CASE(hold_that_repeats_the_last_one) {
+TEST(CharThreshold, hold_that_repeats_the_last_one) {
     // decisions of d1 at level 63 at ff_0p735v_m40c: the first test after the drop is still a 1
     const char_threshold::Options o = options();
     const std::vector<char_threshold::Test> held = {{-186.3, false}, {-181.3, false}, {-176.3, false}, {-171.3, true},
                                                     {-180.3, true},  {-180.3, false}, {-180.3, false}, {-180.3, false},
                                                     {-180.3, false}, {-178.3, false}, {-176.3, false}, {-174.3, true},
                                                     {-172.3, true},  {-170.3, true},  {-170.3, true}};
-    check::near(char_threshold::flip(held, o, "held").threshold_mv, -175.3, 1e-9, "between -176.3 and -174.3");
+    EXPECT_NEAR(char_threshold::flip(held, o, "held").threshold_mv, -175.3, 1e-9) << "between -176.3 and -174.3";
 
     // a hold that ends on a 1 has its flip below the ramp
     std::vector<char_threshold::Test> late = held;
     late[8].one = true;
-    bool failed = false;
-    try {
-        char_threshold::flip(late, o, "late");
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "a hold that ends on a 1 must fail");
+    EXPECT_THROW(char_threshold::flip(late, o, "late"), std::runtime_error) << "a hold that ends on a 1 must fail";
 
     scratch::Directory directory;
     auto searches = four();
     searches.at("d1").first_hold_repeats = true;
     searches.at("e1").first_hold_repeats = true;
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
-    check::near(measured(table, "d1"), -7.7, 0.5, "d1 with a repeated 1");
-    check::near(measured(table, "e1"), -55.0, 0.5, "e1 with a repeated 1");
+    EXPECT_NEAR(measured(table, "d1"), -7.7, 0.5) << "d1 with a repeated 1";
+    EXPECT_NEAR(measured(table, "e1"), -55.0, 0.5) << "e1 with a repeated 1";
 }
 
-CHECK_CASE(crossed_legs_give_another_answer) {
+TEST(CharThreshold, crossed_legs_give_another_answer) {
     scratch::Directory directory;
     auto searches = four();
     const auto table = edesel::read_wrdata(write_searches(directory, searches, true));
@@ -191,27 +186,27 @@ CHECK_CASE(crossed_legs_give_another_answer) {
     } catch (const std::runtime_error&) {
         caught = true;
     }
-    check::expect(caught, "crossed legs must not read as the right threshold");
+    EXPECT_TRUE(caught) << "crossed legs must not read as the right threshold";
 }
 
-CHECK_CASE(memory_band_gives_its_middle) {
+TEST(CharThreshold, memory_band_gives_its_middle) {
     const char_threshold::Options o = options();
     const std::vector<char_threshold::Test> one_way = {{-3, false}, {-2, false}, {-1, true}, {0, false},
                                                        {1, true}, {2, true}, {3, true}};
     const std::vector<char_threshold::Test> other_way = {{-3, false}, {-2, false}, {-1, false}, {0, true},
                                                          {1, false}, {2, true}, {3, true}};
-    check::near(char_threshold::flip(one_way, o, "a").threshold_mv, -0.5, 1e-12, "band from -1 to 0");
-    check::near(char_threshold::flip(other_way, o, "b").threshold_mv, 0.5, 1e-12, "band from 0 to 1");
-    check::near(char_threshold::flip(one_way, o, "a").gap_mv, -1, 1e-12, "overlap as a negative gap");
+    EXPECT_NEAR(char_threshold::flip(one_way, o, "a").threshold_mv, -0.5, 1e-12) << "band from -1 to 0";
+    EXPECT_NEAR(char_threshold::flip(other_way, o, "b").threshold_mv, 0.5, 1e-12) << "band from 0 to 1";
+    EXPECT_NEAR(char_threshold::flip(one_way, o, "a").gap_mv, -1, 1e-12) << "overlap as a negative gap";
 
     scratch::Directory directory;
     auto searches = four();
     searches.at("e0").band_mv = 3;
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
-    check::near(measured(table, "e0"), 40.1, 1.5 + 0.5, "within half the band and half a step");
+    EXPECT_NEAR(measured(table, "e0"), 40.1, 1.5 + 0.5) << "within half the band and half a step";
 }
 
-CHECK_CASE(undecided_or_contradictory_decisions_fail) {
+TEST(CharThreshold, undecided_or_contradictory_decisions_fail) {
     const char_threshold::Options o = options();
     auto fails = [&](const std::vector<char_threshold::Test>& tests) {
         try {
@@ -221,21 +216,21 @@ CHECK_CASE(undecided_or_contradictory_decisions_fail) {
         }
         return false;
     };
-    check::expect(fails({{-5, false}, {0, false}, {5, false}}), "all zeros");
-    check::expect(fails({{-5, true}, {0, true}, {5, true}}), "all ones");
-    check::expect(fails({{-5, false}, {0, true}, {5, false}}), "ramp ends at 0");
-    check::expect(fails({{-5, false}, {0, false}, {5, true}}), "bracket wider than the resolution");
-    check::expect(fails({{-30, false}, {-29, true}, {0, true}, {1, false}, {2, true}}), "band wider than the limit");
-    check::expect(fails({{0, false}, {1, true}}), "too few tests");
-    check::expect(fails({}), "no decision");
+    EXPECT_TRUE(fails({{-5, false}, {0, false}, {5, false}})) << "all zeros";
+    EXPECT_TRUE(fails({{-5, true}, {0, true}, {5, true}})) << "all ones";
+    EXPECT_TRUE(fails({{-5, false}, {0, true}, {5, false}})) << "ramp ends at 0";
+    EXPECT_TRUE(fails({{-5, false}, {0, false}, {5, true}})) << "bracket wider than the resolution";
+    EXPECT_TRUE(fails({{-30, false}, {-29, true}, {0, true}, {1, false}, {2, true}})) << "band wider than the limit";
+    EXPECT_TRUE(fails({{0, false}, {1, true}})) << "too few tests";
+    EXPECT_TRUE(fails({})) << "no decision";
 }
 
-CHECK_CASE(bad_input_fails) {
+TEST(CharThreshold, bad_input_fails) {
     scratch::Directory directory;
     auto searches = four();
     const std::string waves = write_searches(directory, searches);
     const scratch::Run good = scratch::run_tool("char_threshold", waves + " --code 47 --vdd 0.7 --start-ps 225");
-    check::expect(good.status == 0, "tool ran: " + good.output);
+    EXPECT_TRUE(good.status == 0) << "tool ran: " + good.output;
     std::map<std::string, double> rows_read;
     std::istringstream lines(good.output);
     for (std::string line; std::getline(lines, line);) {
@@ -245,9 +240,9 @@ CHECK_CASE(bad_input_fails) {
         double threshold = 0;
         if (fields >> name >> code >> level >> threshold && code == 47 && level == 16) rows_read[name] = threshold;
     }
-    check::expect(rows_read.size() == 4, "four rows: " + good.output);
-    check::near(rows_read["e0"], 40.1, 0.5, "e0 row");
-    check::near(rows_read["d1"], -7.7, 0.5, "d1 row");
+    EXPECT_TRUE(rows_read.size() == 4) << "four rows: " + good.output;
+    EXPECT_NEAR(rows_read["e0"], 40.1, 0.5) << "e0 row";
+    EXPECT_NEAR(rows_read["d1"], -7.7, 0.5) << "d1 row";
     const std::vector<std::string> failing = {
         waves + " --code 64 --vdd 0.7",
         waves + " --code 47",
@@ -255,15 +250,13 @@ CHECK_CASE(bad_input_fails) {
         waves + " --code 47 --vdd 0.7 --start-ps 5000",
     };
     for (const std::string& arguments : failing)
-        check::expect(scratch::run_tool("char_threshold", arguments).status != 0, "must fail: " + arguments);
+        EXPECT_TRUE(scratch::run_tool("char_threshold", arguments).status != 0) << "must fail: " + arguments;
 
     std::vector<std::vector<double>> rows = {{0, 0.5, 0.5}, {1e-12, 0.5, 0.5}};
     scratch::write_table(directory.file("short.txt"), {"time", "v(line_d0p)", "v(line_d0n)"}, rows);
-    check::expect(scratch::run_tool("char_threshold", directory.file("short.txt") + " --code 47 --vdd 0.7").status != 0,
-                  "missing columns");
-    check::expect(char_threshold::trim_level(47) == 16 && char_threshold::trim_level(15) == 47 &&
-                      char_threshold::trim_level(32) == 31 && char_threshold::trim_level(0) == 32,
-                  "trim levels of the shared interface");
+    EXPECT_TRUE(scratch::run_tool("char_threshold", directory.file("short.txt") + " --code 47 --vdd 0.7").status != 0)
+        << "missing columns";
+    EXPECT_TRUE(char_threshold::trim_level(47) == 16 && char_threshold::trim_level(15) == 47
+                && char_threshold::trim_level(32) == 31 && char_threshold::trim_level(0) == 32)
+        << "trim levels of the shared interface";
 }
-
-int main() { return check::run("char_threshold"); }

@@ -3,7 +3,7 @@
 
 #include <sstream>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
 
 namespace {
 
@@ -96,42 +96,42 @@ void expect_failure(const std::function<void()>& body, const std::string& fragme
     try {
         body();
     } catch (const std::runtime_error& e) {
-        check::expect(std::string(e.what()).find(fragment) != std::string::npos,
-                      std::string("message '") + e.what() + "' lacks '" + fragment + "'");
+        EXPECT_TRUE(std::string(e.what()).find(fragment) != std::string::npos)
+            << std::string("message '") + e.what() + "' lacks '" + fragment + "'";
         return;
     }
-    throw check::Failure{"no failure, expected one mentioning '" + fragment + "'"};
+    ADD_FAILURE() << "no failure, expected one mentioning '" + fragment + "'";
 }
 
 }  // namespace
 
-CHECK_CASE(clean_wrap_steps_by_one_phase) {
+TEST(ClockScan, clean_wrap_steps_by_one_phase) {
     auto result = clock_scan::scan(table(stepping(ideal_positions())), options());
-    check::near(result.max_step / ps, 7.8125, 0.05, "max step");
-    check::near(result.min_step / ps, 7.8125, 0.05, "min step");
-    check::expect(result.steps == 32, "32 steps, got " + std::to_string(result.steps));
-    check::expect(result.misordered_steps == 0, "no misordered step");
-    check::expect(result.runt_pulses == 0, "no runt, got " + std::to_string(result.runt_pulses));
-    check::expect(result.missing_pulses == 0, "no missing pulse, got " + std::to_string(result.missing_pulses));
-    check::near(result.duty_worst, 50, 0.1, "duty");
-    check::near(result.period_min / ps, 125 - 7.8125, 0.05, "shortest period");
-    check::near(result.period_max / ps, 125 + 7.8125, 0.05, "longest period");
+    EXPECT_NEAR(result.max_step / ps, 7.8125, 0.05) << "max step";
+    EXPECT_NEAR(result.min_step / ps, 7.8125, 0.05) << "min step";
+    EXPECT_TRUE(result.steps == 32) << "32 steps, got " + std::to_string(result.steps);
+    EXPECT_TRUE(result.misordered_steps == 0) << "no misordered step";
+    EXPECT_TRUE(result.runt_pulses == 0) << "no runt, got " + std::to_string(result.runt_pulses);
+    EXPECT_TRUE(result.missing_pulses == 0) << "no missing pulse, got " + std::to_string(result.missing_pulses);
+    EXPECT_NEAR(result.duty_worst, 50, 0.1) << "duty";
+    EXPECT_NEAR(result.period_min / ps, 125 - 7.8125, 0.05) << "shortest period";
+    EXPECT_NEAR(result.period_max / ps, 125 + 7.8125, 0.05) << "longest period";
 }
 
-CHECK_CASE(fast_step_within_the_reach) {
+TEST(ClockScan, fast_step_within_the_reach) {
     // the clock moves 90 ps after each select change; a reach of 80 ps keeps the next code's edges
     // out of the settled window, and the default of one period lets them in
     auto o = options();
     o.reach = 80 * ps;
     auto result = clock_scan::scan(table(stepping(ideal_positions(), 90 * ps)), o);
-    check::near(result.max_step / ps, 7.8125, 0.05, "max step, reach 80 ps");
-    check::near(result.settle_spread / ps, 0, 0.05, "settle spread, reach 80 ps");
+    EXPECT_NEAR(result.max_step / ps, 7.8125, 0.05) << "max step, reach 80 ps";
+    EXPECT_NEAR(result.settle_spread / ps, 0, 0.05) << "settle spread, reach 80 ps";
     auto late = clock_scan::scan(table(stepping(ideal_positions(), 90 * ps)), options());
-    check::expect(late.settle_spread > 5 * ps, "spread with the default reach, got " +
-                                                   std::to_string(late.settle_spread / ps) + " ps");
+    EXPECT_TRUE(late.settle_spread > 5 * ps)
+        << "spread with the default reach, got " + std::to_string(late.settle_spread / ps) + " ps";
 }
 
-CHECK_CASE(quarter_error_in_both_orders) {
+TEST(ClockScan, quarter_error_in_both_orders) {
     // one code off by 2 ps and another by 3.5 ps, the larger later in the sweep and then earlier;
     // each moved code is off against the code four before it and the code four after it
     for (int order = 0; order < 2; ++order) {
@@ -139,99 +139,97 @@ CHECK_CASE(quarter_error_in_both_orders) {
         position[6] += (order ? 3.5 : 2) * ps;
         position[9] -= (order ? 2 : 3.5) * ps;
         auto result = clock_scan::scan(table(stepping(position)), options());
-        check::near(std::fabs(result.quarter_error) / ps, 3.5, 0.05, "quarter error, order " + std::to_string(order));
+        EXPECT_NEAR(std::fabs(result.quarter_error) / ps, 3.5, 0.05) << "quarter error, order " + std::to_string(order);
     }
     auto ideal = clock_scan::scan(table(stepping(ideal_positions())), options());
-    check::near(ideal.quarter_error / ps, 0, 0.05, "quarter error of ideal steps");
+    EXPECT_NEAR(ideal.quarter_error / ps, 0, 0.05) << "quarter error of ideal steps";
 }
 
-CHECK_CASE(largest_step_later_in_the_sweep) {
+TEST(ClockScan, largest_step_later_in_the_sweep) {
     auto position = ideal_positions();
     position[4] += 1.2 * ps;
     position[12] += 3.6875 * ps;
     auto result = clock_scan::scan(table(stepping(position)), options());
-    check::near(result.max_step / ps, 11.5, 0.05, "max step");
-    check::near(result.min_step / ps, 4.125, 0.05, "min step");
+    EXPECT_NEAR(result.max_step / ps, 11.5, 0.05) << "max step";
+    EXPECT_NEAR(result.min_step / ps, 4.125, 0.05) << "min step";
 }
 
-CHECK_CASE(largest_step_earlier_in_the_sweep) {
+TEST(ClockScan, largest_step_earlier_in_the_sweep) {
     auto position = ideal_positions();
     position[4] += 3.6875 * ps;
     position[12] += 1.2 * ps;
     auto result = clock_scan::scan(table(stepping(position)), options());
-    check::near(result.max_step / ps, 11.5, 0.05, "max step");
-    check::near(result.min_step / ps, 4.125, 0.05, "min step");
+    EXPECT_NEAR(result.max_step / ps, 11.5, 0.05) << "max step";
+    EXPECT_NEAR(result.min_step / ps, 4.125, 0.05) << "min step";
 }
 
-CHECK_CASE(swapped_phases_are_misordered) {
+TEST(ClockScan, swapped_phases_are_misordered) {
     auto position = ideal_positions();
     std::swap(position[5], position[6]);
     auto result = clock_scan::scan(table(stepping(position)), options());
-    check::expect(result.misordered_steps == 2, "2 misordered steps, got " + std::to_string(result.misordered_steps));
-    check::near(result.max_step / ps, 15.625, 0.05, "max step");
+    EXPECT_TRUE(result.misordered_steps == 2) << "2 misordered steps, got " + std::to_string(result.misordered_steps);
+    EXPECT_NEAR(result.max_step / ps, 15.625, 0.05) << "max step";
 }
 
-CHECK_CASE(runt_high_and_low_pulses) {
+TEST(ClockScan, runt_high_and_low_pulses) {
     auto run = stepping(ideal_positions());
     run.clkn[40].width = 25 * ps;
     run.clkp[60].width = period - 20 * ps;
     auto result = clock_scan::scan(table(run), options());
-    check::expect(result.runt_pulses == 2, "2 runts, got " + std::to_string(result.runt_pulses));
-    check::expect(result.missing_pulses == 0, "no missing pulse");
+    EXPECT_TRUE(result.runt_pulses == 2) << "2 runts, got " + std::to_string(result.runt_pulses);
+    EXPECT_TRUE(result.missing_pulses == 0) << "no missing pulse";
 }
 
-CHECK_CASE(missing_pulse) {
+TEST(ClockScan, missing_pulse) {
     auto run = stepping(ideal_positions());
     run.clkp.erase(run.clkp.begin() + 20);
     auto result = clock_scan::scan(table(run), options());
-    check::expect(result.missing_pulses == 1, "1 missing pulse, got " + std::to_string(result.missing_pulses));
-    check::expect(result.runt_pulses == 0, "no runt");
-    check::near(result.period_max / ps, 250, 0.05, "longest period");
+    EXPECT_TRUE(result.missing_pulses == 1) << "1 missing pulse, got " + std::to_string(result.missing_pulses);
+    EXPECT_TRUE(result.runt_pulses == 0) << "no runt";
+    EXPECT_NEAR(result.period_max / ps, 250, 0.05) << "longest period";
 }
 
-CHECK_CASE(duty_worst_in_both_orders) {
+TEST(ClockScan, duty_worst_in_both_orders) {
     for (int order = 0; order < 2; ++order) {
         auto run = stepping(ideal_positions());
         for (auto& p : order ? run.clkn : run.clkp) p.width = 0.53 * period;
         for (auto& p : order ? run.clkp : run.clkn) p.width = 0.48 * period;
         auto result = clock_scan::scan(table(run), options());
-        check::near(result.duty_worst, 53, 0.1, "duty, order " + std::to_string(order));
+        EXPECT_NEAR(result.duty_worst, 53, 0.1) << "duty, order " + std::to_string(order);
     }
 }
 
-CHECK_CASE(stopped_clock_fails) {
+TEST(ClockScan, stopped_clock_fails) {
     auto run = stepping(ideal_positions());
     run.clkp.resize(run.clkp.size() / 2);
     expect_failure([&] { clock_scan::scan(table(run), options()); }, "no settled clkp edge");
 }
 
-CHECK_CASE(static_select_fails) {
+TEST(ClockScan, static_select_fails) {
     auto run = stepping(ideal_positions());
     std::fill(run.codes.begin(), run.codes.end(), 3);
     expect_failure([&] { clock_scan::scan(table(run), options()); }, "never changes");
 }
 
-CHECK_CASE(garbled_file_fails) {
+TEST(ClockScan, garbled_file_fails) {
     expect_failure([] { edesel::read_wrdata("tests/cases/clock_scan_garbled.txt"); }, "is not a number");
 }
 
-CHECK_CASE(truncated_file_fails) {
+TEST(ClockScan, truncated_file_fails) {
     expect_failure([] { edesel::read_wrdata("tests/cases/clock_scan_truncated.txt"); }, "fields, header has 7");
 }
 
-CHECK_CASE(missing_file_fails) {
+TEST(ClockScan, missing_file_fails) {
     expect_failure([] { edesel::read_wrdata("tests/cases/clock_scan_absent.txt"); }, "cannot open");
 }
 
-CHECK_CASE(missing_column_fails) {
+TEST(ClockScan, missing_column_fails) {
     std::istringstream in("time v(clkp) v(s0) v(s1) v(s2) v(s3)\n0 0 0 0 0 0\n1e-12 0 0 0 0 0\n");
     auto t = edesel::read_wrdata(in, "text");
     expect_failure([&] { clock_scan::scan(t, options()); }, "clkn");
 }
 
-CHECK_CASE(header_without_rows_fails) {
+TEST(ClockScan, header_without_rows_fails) {
     std::istringstream in("time v(clkp) v(clkn)\n");
     expect_failure([&] { edesel::read_wrdata(in, "text"); }, "0 rows, at least 2 needed");
 }
-
-int main() { return check::run("clock_scan"); }

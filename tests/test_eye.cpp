@@ -4,7 +4,8 @@
 #include <string>
 #include <vector>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "eye.hpp"
 #include "prbs.hpp"
 #include "scratch.hpp"
@@ -75,12 +76,12 @@ Waveform reference(double offset) { return nrz(prbs_bits(4), 0.1, offset, 20 * p
 
 // crossings of the mid level at 14 ps (rising) and 5 ps (falling), flat top from 24 ps to the boundary
 void expect_reference(const edesel::Eye& eye) {
-    check::expect(eye.open, "eye open");
-    check::near(eye.height_mv, 200.0, 0.5, "height");
-    check::near(eye.left_ps, 14.0, 0.3, "left side");
-    check::near(eye.right_ps, 67.5, 0.3, "right side");
-    check::near(eye.width_ui, (67.5 - 14.0) / 62.5, 0.005, "width");
-    check::near(eye.best_ps, (24.0 + 62.5) / 2, 0.5, "best instant");
+    EXPECT_TRUE(eye.open) << "eye open";
+    EXPECT_NEAR(eye.height_mv, 200.0, 0.5) << "height";
+    EXPECT_NEAR(eye.left_ps, 14.0, 0.3) << "left side";
+    EXPECT_NEAR(eye.right_ps, 67.5, 0.3) << "right side";
+    EXPECT_NEAR(eye.width_ui, (67.5 - 14.0) / 62.5, 0.005) << "width";
+    EXPECT_NEAR(eye.best_ps, (24.0 + 62.5) / 2, 0.5) << "best instant";
 }
 
 std::string write_wrdata(const std::string& path, const Waveform& wave, double common) {
@@ -98,26 +99,26 @@ Run run_tool(const std::string& arguments) { return scratch::run_tool("eye_scan"
 
 }  // namespace
 
-CHECK_CASE(known_nrz_eye) { expect_reference(measure(reference(0.0))); }
+TEST(Eye, known_nrz_eye) { expect_reference(measure(reference(0.0))); }
 
-CHECK_CASE(dc_offset_moves_nothing) {
+TEST(Eye, dc_offset_moves_nothing) {
     const edesel::Eye plain = measure(reference(0.0));
     const edesel::Eye shifted = measure(reference(0.35));
     expect_reference(shifted);
-    check::near(shifted.height_mv, plain.height_mv, 1e-6, "height with offset");
-    check::near(shifted.width_ui, plain.width_ui, 1e-6, "width with offset");
-    check::near(shifted.best_ps, plain.best_ps, 1e-6, "best instant with offset");
-    check::near(shifted.mid_v - plain.mid_v, 0.35, 1e-6, "mid level follows the offset");
+    EXPECT_NEAR(shifted.height_mv, plain.height_mv, 1e-6) << "height with offset";
+    EXPECT_NEAR(shifted.width_ui, plain.width_ui, 1e-6) << "width with offset";
+    EXPECT_NEAR(shifted.best_ps, plain.best_ps, 1e-6) << "best instant with offset";
+    EXPECT_NEAR(shifted.mid_v - plain.mid_v, 0.35, 1e-6) << "mid level follows the offset";
 }
 
-CHECK_CASE(edges_swapped_in_time) {
+TEST(Eye, edges_swapped_in_time) {
     // rise and fall times exchanged: crossings at 9 ps (rising) and 10 ps (falling)
     const edesel::Eye eye = measure(nrz(prbs_bits(4), 0.1, 0.0, 10 * ps, 4 * ps, 20 * ps));
-    check::near(eye.height_mv, 200.0, 0.5, "height");
-    check::near(eye.left_ps, 10.0, 0.3, "left side");
-    check::near(eye.right_ps, 71.5, 0.3, "right side");
-    check::near(eye.width_ui, 61.5 / 62.5, 0.005, "width");
-    check::near(eye.best_ps, (20.0 + 62.5) / 2, 0.5, "best instant");
+    EXPECT_NEAR(eye.height_mv, 200.0, 0.5) << "height";
+    EXPECT_NEAR(eye.left_ps, 10.0, 0.3) << "left side";
+    EXPECT_NEAR(eye.right_ps, 71.5, 0.3) << "right side";
+    EXPECT_NEAR(eye.width_ui, 61.5 / 62.5, 0.005) << "width";
+    EXPECT_NEAR(eye.best_ps, (20.0 + 62.5) / 2, 0.5) << "best instant";
 }
 
 // two half-UI eyes per UI, the first of +-first, the second of +-second, 6 ps edges
@@ -139,98 +140,98 @@ Waveform two_eyes(double first, double second) {
     return sample(corners);
 }
 
-CHECK_CASE(larger_eye_first) {
+TEST(Eye, larger_eye_first) {
     const Waveform wave = two_eyes(0.1, 0.04);
     const edesel::EyeScan scan(wave.time, wave.value, ui, 0.0);
     const edesel::Eye eye = scan.measure();
-    check::near(eye.height_mv, 200.0, 0.5, "height");
-    check::expect(eye.best_ps > 6.0 && eye.best_ps < 31.25, "best instant in the first half");
-    check::near(scan.opening(18.6 * ps, eye.mid_v), 0.2, 5e-4, "opening of the first eye");
-    check::near(scan.opening(49.9 * ps, eye.mid_v), 0.08, 5e-4, "opening of the second eye");
-    check::near(eye.width_ui, 0.5, 0.06, "width");
+    EXPECT_NEAR(eye.height_mv, 200.0, 0.5) << "height";
+    EXPECT_TRUE(eye.best_ps > 6.0 && eye.best_ps < 31.25) << "best instant in the first half";
+    EXPECT_NEAR(scan.opening(18.6 * ps, eye.mid_v), 0.2, 5e-4) << "opening of the first eye";
+    EXPECT_NEAR(scan.opening(49.9 * ps, eye.mid_v), 0.08, 5e-4) << "opening of the second eye";
+    EXPECT_NEAR(eye.width_ui, 0.5, 0.06) << "width";
 }
 
-CHECK_CASE(larger_eye_second) {
+TEST(Eye, larger_eye_second) {
     const Waveform wave = two_eyes(0.04, 0.1);
     const edesel::EyeScan scan(wave.time, wave.value, ui, 0.0);
     const edesel::Eye eye = scan.measure();
-    check::near(eye.height_mv, 200.0, 0.5, "height");
-    check::expect(eye.best_ps > 37.25 && eye.best_ps < 62.5, "best instant in the second half");
-    check::near(scan.opening(18.6 * ps, eye.mid_v), 0.08, 5e-4, "opening of the first eye");
-    check::near(scan.opening(49.9 * ps, eye.mid_v), 0.2, 5e-4, "opening of the second eye");
+    EXPECT_NEAR(eye.height_mv, 200.0, 0.5) << "height";
+    EXPECT_TRUE(eye.best_ps > 37.25 && eye.best_ps < 62.5) << "best instant in the second half";
+    EXPECT_NEAR(scan.opening(18.6 * ps, eye.mid_v), 0.08, 5e-4) << "opening of the first eye";
+    EXPECT_NEAR(scan.opening(49.9 * ps, eye.mid_v), 0.2, 5e-4) << "opening of the second eye";
 }
 
-CHECK_CASE(closed_by_jitter) {
+TEST(Eye, closed_by_jitter) {
     // 1.4 UIpp of slow sinusoidal jitter spreads the crossings over every phase
     const std::vector<int> bits = prbs_bits(40);
     std::vector<double> jitter(bits.size());
     for (std::size_t n = 0; n < bits.size(); ++n) jitter[n] = 0.7 * ui * std::sin(2 * M_PI * n / 97.3);
     const edesel::Eye eye = measure(nrz(bits, 0.1, 0.0, 6 * ps, 0.0, 6 * ps, jitter));
-    check::expect(!eye.open, "eye reported closed");
-    check::near(eye.height_mv, 0.0, 0.0, "height");
-    check::near(eye.width_ui, 0.0, 0.0, "width");
+    EXPECT_TRUE(!eye.open) << "eye reported closed";
+    EXPECT_NEAR(eye.height_mv, 0.0, 0.0) << "height";
+    EXPECT_NEAR(eye.width_ui, 0.0, 0.0) << "width";
 }
 
-CHECK_CASE(flat_line_is_closed) {
+TEST(Eye, flat_line_is_closed) {
     const Waveform wave = sample({{0.0, 0.3}, {40 * ui, 0.3}});
     const edesel::Eye eye = measure(wave);
-    check::expect(!eye.open, "eye reported closed");
-    check::near(eye.height_mv, 0.0, 0.0, "height");
-    check::near(eye.width_ui, 0.0, 0.0, "width");
+    EXPECT_TRUE(!eye.open) << "eye reported closed";
+    EXPECT_NEAR(eye.height_mv, 0.0, 0.0) << "height";
+    EXPECT_NEAR(eye.width_ui, 0.0, 0.0) << "width";
 }
 
-CHECK_CASE(sampling_margin) {
+TEST(Eye, sampling_margin) {
     edesel::Eye eye;
     eye.ui_ps = 62.5;
     eye.left_ps = 14.0;
     eye.right_ps = 67.5;
-    check::near(edesel::sampling_margin_ps(eye, 30.0), 16.0, 1e-9, "nearer the left side");
-    check::near(edesel::sampling_margin_ps(eye, 60.0), 7.5, 1e-9, "nearer the right side");
-    check::near(edesel::sampling_margin_ps(eye, 2.0), 3.0, 1e-9, "inside, past the end of the UI");
-    check::near(edesel::sampling_margin_ps(eye, 12.0), -2.0, 1e-9, "outside, nearer the left side");
-    check::near(edesel::sampling_margin_ps(eye, 6.0), -1.0, 1e-9, "outside, nearer the right side");
-    check::near(edesel::sampling_margin_ps(eye, 30.0 + 62.5), 16.0, 1e-9, "phase given a UI late");
+    EXPECT_NEAR(edesel::sampling_margin_ps(eye, 30.0), 16.0, 1e-9) << "nearer the left side";
+    EXPECT_NEAR(edesel::sampling_margin_ps(eye, 60.0), 7.5, 1e-9) << "nearer the right side";
+    EXPECT_NEAR(edesel::sampling_margin_ps(eye, 2.0), 3.0, 1e-9) << "inside, past the end of the UI";
+    EXPECT_NEAR(edesel::sampling_margin_ps(eye, 12.0), -2.0, 1e-9) << "outside, nearer the left side";
+    EXPECT_NEAR(edesel::sampling_margin_ps(eye, 6.0), -1.0, 1e-9) << "outside, nearer the right side";
+    EXPECT_NEAR(edesel::sampling_margin_ps(eye, 30.0 + 62.5), 16.0, 1e-9) << "phase given a UI late";
 }
 
-CHECK_CASE(sampling_margin_of_measured_eye) {
+TEST(Eye, sampling_margin_of_measured_eye) {
     const edesel::Eye eye = measure(reference(0.2));
-    check::near(edesel::sampling_margin_ps(eye, 30.0), 16.0, 0.3, "nearer the left side");
-    check::near(edesel::sampling_margin_ps(eye, 60.0), 7.5, 0.3, "nearer the right side");
+    EXPECT_NEAR(edesel::sampling_margin_ps(eye, 30.0), 16.0, 0.3) << "nearer the left side";
+    EXPECT_NEAR(edesel::sampling_margin_ps(eye, 60.0), 7.5, 0.3) << "nearer the right side";
 }
 
-CHECK_CASE(tool_reads_pair) {
+TEST(Eye, tool_reads_pair) {
     const scratch::Directory directory;
     const std::string path = write_wrdata(directory.file("eye.txt"), reference(0.0), 0.45);
-    const Run run = run_tool(path + " --ui 62.5e-12 --at 45,2 --sample 30");
-    check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
-    check::near(printed(run.output, "eye_height_mv"), 200.0, 0.5, "height printed");
-    check::near(printed(run.output, "eye_width_ui"), 53.5 / 62.5, 0.005, "width printed");
-    check::near(printed(run.output, "eye_best_ps"), 43.25, 0.5, "best instant printed");
-    check::near(printed(run.output, "opening_mv at 45.000 ps"), 200.0, 0.5, "opening on the flat top");
-    check::near(printed(run.output, "opening_mv at 2.000 ps"), 160.0, 0.5, "opening on a falling edge");
-    check::near(printed(run.output, "sampling_margin_ps at 30.000 ps"), 16.0, 0.3, "margin printed");
+    const auto run = run_tool(path + " --ui 62.5e-12 --at 45,2 --sample 30");
+    EXPECT_TRUE(run.status == 0) << "exit status 0, got " + std::to_string(run.status) + ": " + run.output;
+    EXPECT_NEAR(printed(run.output, "eye_height_mv"), 200.0, 0.5) << "height printed";
+    EXPECT_NEAR(printed(run.output, "eye_width_ui"), 53.5 / 62.5, 0.005) << "width printed";
+    EXPECT_NEAR(printed(run.output, "eye_best_ps"), 43.25, 0.5) << "best instant printed";
+    EXPECT_NEAR(printed(run.output, "opening_mv at 45.000 ps"), 200.0, 0.5) << "opening on the flat top";
+    EXPECT_NEAR(printed(run.output, "opening_mv at 2.000 ps"), 160.0, 0.5) << "opening on a falling edge";
+    EXPECT_NEAR(printed(run.output, "sampling_margin_ps at 30.000 ps"), 16.0, 0.3) << "margin printed";
 }
 
-CHECK_CASE(tool_reads_one_column) {
+TEST(Eye, tool_reads_one_column) {
     const scratch::Directory directory;
     const Waveform wave = reference(-0.2);
     std::vector<std::vector<double>> rows;
     for (std::size_t i = 0; i < wave.time.size(); ++i) rows.push_back({wave.time[i], wave.value[i]});
     const std::string path = scratch::write_table(directory.file("single.txt"), {"time", "vdiff"}, rows);
-    const Run run = run_tool(path + " --signal 'v(vdiff)' --start 0");
-    check::expect(run.status == 0, "exit status 0: " + run.output);
-    check::near(printed(run.output, "eye_height_mv"), 200.0, 0.5, "height printed");
-    check::near(printed(run.output, "eye_left_ps"), 14.0, 0.3, "left side printed");
-    check::near(printed(run.output, "eye_right_ps"), 67.5, 0.3, "right side printed");
+    const auto run = run_tool(path + " --signal 'v(vdiff)' --start 0");
+    EXPECT_TRUE(run.status == 0) << "exit status 0: " + run.output;
+    EXPECT_NEAR(printed(run.output, "eye_height_mv"), 200.0, 0.5) << "height printed";
+    EXPECT_NEAR(printed(run.output, "eye_left_ps"), 14.0, 0.3) << "left side printed";
+    EXPECT_NEAR(printed(run.output, "eye_right_ps"), 67.5, 0.3) << "right side printed";
 }
 
-CHECK_CASE(tool_prints_closed_eye) {
+TEST(Eye, tool_prints_closed_eye) {
     const scratch::Directory directory;
     const std::string path = write_wrdata(directory.file("flat.txt"), sample({{0.0, 0.0}, {10 * ui, 0.0}}), 0.45);
-    const Run run = run_tool(path);
-    check::expect(run.status == 0, "exit status 0: " + run.output);
-    check::near(printed(run.output, "eye_height_mv"), 0.0, 0.0, "height 0");
-    check::near(printed(run.output, "eye_width_ui"), 0.0, 0.0, "width 0");
+    const auto run = run_tool(path);
+    EXPECT_TRUE(run.status == 0) << "exit status 0: " + run.output;
+    EXPECT_NEAR(printed(run.output, "eye_height_mv"), 0.0, 0.0) << "height 0";
+    EXPECT_NEAR(printed(run.output, "eye_width_ui"), 0.0, 0.0) << "width 0";
 }
 
 void expect_failure(const std::string& name, const std::string& text, const std::string& arguments,
@@ -238,45 +239,43 @@ void expect_failure(const std::string& name, const std::string& text, const std:
     const scratch::Directory directory;
     const std::string path = directory.file(name);
     std::ofstream(path) << text;
-    const Run run = run_tool(path + " " + arguments);
-    check::expect(run.status != 0, name + " must fail: " + run.output);
-    check::expect(contains(run.output, message), name + " message '" + message + "' in: " + run.output);
+    const auto run = run_tool(path + " " + arguments);
+    EXPECT_TRUE(run.status != 0) << name + " must fail: " + run.output;
+    EXPECT_TRUE(contains(run.output, message)) << name + " message '" + message + "' in: " + run.output;
 }
 
 const std::string good_rows =
     " 0.0e+00 0.5 0.4\n 1.0e-11 0.5 0.4\n 2.0e-11 0.4 0.5\n 1.0e-10 0.4 0.5\n 2.0e-10 0.5 0.4\n";
 
-CHECK_CASE(garbled_number_fails) {
+TEST(Eye, garbled_number_fails) {
     expect_failure("garbled.txt", " time v(outp) v(outn)\n" + good_rows + " 2.1e-10 0.5 0.4x\n", "",
                    "is not a number");
 }
 
-CHECK_CASE(truncated_row_fails) {
+TEST(Eye, truncated_row_fails) {
     expect_failure("truncated.txt", " time v(outp) v(outn)\n" + good_rows + " 2.1e-10 0.5\n", "", "fields");
 }
 
-CHECK_CASE(missing_column_fails) {
+TEST(Eye, missing_column_fails) {
     expect_failure("missing.txt", " time v(outp) v(outm)\n" + good_rows, "", "no column named outn");
 }
 
-CHECK_CASE(time_going_back_fails) {
+TEST(Eye, time_going_back_fails) {
     expect_failure("backwards.txt", " time v(outp) v(outn)\n" + good_rows + " 1.5e-10 0.5 0.4\n", "",
                    "time does not increase");
 }
 
-CHECK_CASE(header_missing_fails) { expect_failure("bare.txt", good_rows, "", "not vector names"); }
+TEST(Eye, header_missing_fails) { expect_failure("bare.txt", good_rows, "", "not vector names"); }
 
-CHECK_CASE(empty_file_fails) { expect_failure("empty.txt", "", "", "empty file"); }
+TEST(Eye, empty_file_fails) { expect_failure("empty.txt", "", "", "empty file"); }
 
-CHECK_CASE(missing_file_fails) {
-    const Run run = run_tool("/nonexistent/eye.txt");
-    check::expect(run.status != 0, "missing file must fail");
-    check::expect(contains(run.output, "cannot open"), "message: " + run.output);
+TEST(Eye, missing_file_fails) {
+    const auto run = run_tool("/nonexistent/eye.txt");
+    EXPECT_TRUE(run.status != 0) << "missing file must fail";
+    EXPECT_TRUE(contains(run.output, "cannot open")) << "message: " + run.output;
 }
 
-CHECK_CASE(record_too_short_fails) {
+TEST(Eye, record_too_short_fails) {
     expect_failure("short.txt", " time v(outp) v(outn)\n" + good_rows, "--ui 62.5e-12 --start 1e-10",
                    "fewer than 2 unit intervals");
 }
-
-int main() { return check::run("eye"); }

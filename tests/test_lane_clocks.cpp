@@ -3,7 +3,8 @@
 
 #include <sstream>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "scratch.hpp"
 
 namespace {
@@ -62,47 +63,47 @@ void expect_failure(const std::function<void()>& body, const std::string& fragme
     try {
         body();
     } catch (const std::runtime_error& e) {
-        check::expect(std::string(e.what()).find(fragment) != std::string::npos,
-                      std::string("message '") + e.what() + "' lacks '" + fragment + "'");
+        EXPECT_TRUE(std::string(e.what()).find(fragment) != std::string::npos)
+            << std::string("message '") + e.what() + "' lacks '" + fragment + "'";
         return;
     }
-    throw check::Failure{"no failure, expected one mentioning '" + fragment + "'"};
+    ADD_FAILURE() << "no failure, expected one mentioning '" + fragment + "'";
 }
 
 }  // namespace
 
-CHECK_CASE(ideal_clocks_have_no_error) {
+TEST(LaneClocks, ideal_clocks_have_no_error) {
     auto result = lane_clocks::measure(table(lane(0, 0, 0)), options());
-    check::near(result.period / ps, 125, 0.01, "period");
-    check::near(result.spacing_p.mean / ps, 0, 0.01, "spacing p");
-    check::near(result.spacing_n.mean / ps, 0, 0.01, "spacing n");
-    check::near(result.skew.mean / ps, 0, 0.01, "skew");
-    check::expect(result.spacing_p.pairs >= 15, "pairs " + std::to_string(result.spacing_p.pairs));
+    EXPECT_NEAR(result.period / ps, 125, 0.01) << "period";
+    EXPECT_NEAR(result.spacing_p.mean / ps, 0, 0.01) << "spacing p";
+    EXPECT_NEAR(result.spacing_n.mean / ps, 0, 0.01) << "spacing n";
+    EXPECT_NEAR(result.skew.mean / ps, 0, 0.01) << "skew";
+    EXPECT_TRUE(result.spacing_p.pairs >= 15) << "pairs " + std::to_string(result.spacing_p.pairs);
 }
 
-CHECK_CASE(known_spacing_and_skew_with_n_worse) {
+TEST(LaneClocks, known_spacing_and_skew_with_n_worse) {
     auto result = lane_clocks::measure(table(lane(1.5 * ps, 2 * ps, -3 * ps)), options());
-    check::near(result.spacing_p.mean / ps, 2, 0.01, "spacing p");
-    check::near(result.spacing_n.mean / ps, -3, 0.01, "spacing n");
-    check::near(result.spacing_worst / ps, -3, 0.01, "worst spacing");
-    check::near(result.skew.mean / ps, 1.5, 0.01, "skew");
+    EXPECT_NEAR(result.spacing_p.mean / ps, 2, 0.01) << "spacing p";
+    EXPECT_NEAR(result.spacing_n.mean / ps, -3, 0.01) << "spacing n";
+    EXPECT_NEAR(result.spacing_worst / ps, -3, 0.01) << "worst spacing";
+    EXPECT_NEAR(result.skew.mean / ps, 1.5, 0.01) << "skew";
 }
 
-CHECK_CASE(known_spacing_and_skew_with_p_worse) {
+TEST(LaneClocks, known_spacing_and_skew_with_p_worse) {
     auto result = lane_clocks::measure(table(lane(-1.5 * ps, -3 * ps, 2 * ps)), options());
-    check::near(result.spacing_p.mean / ps, -3, 0.01, "spacing p");
-    check::near(result.spacing_n.mean / ps, 2, 0.01, "spacing n");
-    check::near(result.spacing_worst / ps, -3, 0.01, "worst spacing");
-    check::near(result.skew.mean / ps, -1.5, 0.01, "skew");
+    EXPECT_NEAR(result.spacing_p.mean / ps, -3, 0.01) << "spacing p";
+    EXPECT_NEAR(result.spacing_n.mean / ps, 2, 0.01) << "spacing n";
+    EXPECT_NEAR(result.spacing_worst / ps, -3, 0.01) << "worst spacing";
+    EXPECT_NEAR(result.skew.mean / ps, -1.5, 0.01) << "skew";
 }
 
-CHECK_CASE(data_clock_edges_within_the_period) {
+TEST(LaneClocks, data_clock_edges_within_the_period) {
     auto result = lane_clocks::measure(table(lane(1.5 * ps, 0, 0)), options());
-    check::near(result.data_p_phase / ps, 40, 0.01, "clk_dp edge");
-    check::near(result.data_n_phase / ps, 40 + 62.5 + 1.5, 0.01, "clk_dn edge");
+    EXPECT_NEAR(result.data_p_phase / ps, 40, 0.01) << "clk_dp edge";
+    EXPECT_NEAR(result.data_n_phase / ps, 40 + 62.5 + 1.5, 0.01) << "clk_dn edge";
 }
 
-CHECK_CASE(data_clock_edges_across_the_period_boundary) {
+TEST(LaneClocks, data_clock_edges_across_the_period_boundary) {
     // clk_dp runs 0.1 ps a cycle slow from 123.5 ps, so its edges after the start lie from 123.9 ps
     // through 125 ps into the next period; a plain mean of the folded edges would fall near 62 ps
     auto clocks = lane(0, 0, 0);
@@ -120,25 +121,25 @@ CHECK_CASE(data_clock_edges_across_the_period_boundary) {
         }
     const double expected = std::fmod(sum / count + period, period);
     auto result = lane_clocks::measure(table(clocks), options());
-    check::expect(expected < 1 * ps || expected > 124 * ps, "the case must straddle the boundary");
-    check::near(result.data_p_phase / ps, expected / ps, 0.02, "clk_dp edge");
+    EXPECT_TRUE(expected < 1 * ps || expected > 124 * ps) << "the case must straddle the boundary";
+    EXPECT_NEAR(result.data_p_phase / ps, expected / ps, 0.02) << "clk_dp edge";
 }
 
-CHECK_CASE(edge_clock_ahead_of_its_data_clock) {
+TEST(LaneClocks, edge_clock_ahead_of_its_data_clock) {
     // 35 ps early puts the edge clock ahead of the data clock, which must fold, not wrap
     auto result = lane_clocks::measure(table(lane(0, -35 * ps, 4 * ps)), options());
-    check::near(result.spacing_p.mean / ps, -35, 0.01, "spacing p");
-    check::near(result.spacing_worst / ps, -35, 0.01, "worst spacing");
+    EXPECT_NEAR(result.spacing_p.mean / ps, -35, 0.01) << "spacing p";
+    EXPECT_NEAR(result.spacing_worst / ps, -35, 0.01) << "worst spacing";
 }
 
-CHECK_CASE(swapped_data_clocks_flip_the_skew) {
+TEST(LaneClocks, swapped_data_clocks_flip_the_skew) {
     auto clocks = lane(2 * ps, 0, 0);
     std::swap(clocks[0].name, clocks[1].name);
     auto result = lane_clocks::measure(table(clocks), options());
-    check::near(result.skew.mean / ps, -2, 0.01, "skew of swapped clocks");
+    EXPECT_NEAR(result.skew.mean / ps, -2, 0.01) << "skew of swapped clocks";
 }
 
-CHECK_CASE(divided_clock_fails) {
+TEST(LaneClocks, divided_clock_fails) {
     auto clocks = lane(0, 0, 0);
     auto t = table(clocks);
     auto& column = t.columns[2];
@@ -147,19 +148,19 @@ CHECK_CASE(divided_clock_fails) {
     expect_failure([&] { lane_clocks::measure(t, options()); }, "clk_ep: interval");
 }
 
-CHECK_CASE(too_few_edges_fail) {
+TEST(LaneClocks, too_few_edges_fail) {
     auto o = options();
     o.start = 2500 * ps;
     expect_failure([&] { lane_clocks::measure(table(lane(0, 0, 0)), o); }, "rising edges after the start");
 }
 
-CHECK_CASE(missing_column_fails) {
+TEST(LaneClocks, missing_column_fails) {
     auto clocks = lane(0, 0, 0);
     clocks.pop_back();
     expect_failure([&] { lane_clocks::measure(table(clocks), options()); }, "clk_en");
 }
 
-CHECK_CASE(tool_prints_figures_and_fails_on_garbled_input) {
+TEST(LaneClocks, tool_prints_figures_and_fails_on_garbled_input) {
     scratch::Directory directory;
     const auto t = table(lane(1 * ps, -2 * ps, 3 * ps));
     std::vector<std::string> names = {"time"};
@@ -171,18 +172,16 @@ CHECK_CASE(tool_prints_figures_and_fails_on_garbled_input) {
     }
     const auto good = scratch::write_table(directory.file("clocks.txt"), names, rows);
     auto run = scratch::run_tool("lane_clocks", good + " --threshold 0.35 --start 5e-10");
-    check::expect(run.status == 0, "status 0, output: " + run.output);
-    check::near(scratch::printed(run.output, "spacing_error_ps"), 3, 0.01, "printed worst spacing");
-    check::near(scratch::printed(run.output, "even_odd_skew_ps"), 1, 0.01, "printed skew");
+    EXPECT_TRUE(run.status == 0) << "status 0, output: " + run.output;
+    EXPECT_NEAR(scratch::printed(run.output, "spacing_error_ps"), 3, 0.01) << "printed worst spacing";
+    EXPECT_NEAR(scratch::printed(run.output, "even_odd_skew_ps"), 1, 0.01) << "printed skew";
 
     rows[50][2] = std::nan("");
     const auto bad = scratch::write_table(directory.file("garbled.txt"), names, rows);
     run = scratch::run_tool("lane_clocks", bad + " --threshold 0.35");
-    check::expect(run.status == 2, "garbled file exits 2, output: " + run.output);
+    EXPECT_TRUE(run.status == 2) << "garbled file exits 2, output: " + run.output;
     run = scratch::run_tool("lane_clocks", directory.file("absent.txt") + " --threshold 0.35");
-    check::expect(run.status == 2 && scratch::contains(run.output, "cannot open"), "missing file: " + run.output);
+    EXPECT_TRUE(run.status == 2 && scratch::contains(run.output, "cannot open")) << "missing file: " + run.output;
     run = scratch::run_tool("lane_clocks", good);
-    check::expect(run.status == 2 && scratch::contains(run.output, "--threshold"), "no threshold: " + run.output);
+    EXPECT_TRUE(run.status == 2 && scratch::contains(run.output, "--threshold")) << "no threshold: " + run.output;
 }
-
-int main() { return check::run("lane_clocks"); }

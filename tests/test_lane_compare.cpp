@@ -5,7 +5,8 @@
 #include <string>
 #include <vector>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "prbs.hpp"
 #include "scratch.hpp"
 
@@ -126,83 +127,84 @@ Run compare(const std::vector<Word>& words, const std::string& options = "", con
 }
 
 void expect_clean(const Run& run, long bits) {
-    check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
-    check::expect(printed(run.output, "errors") == 0, "no errors: " + run.output);
-    check::expect(printed(run.output, "bits_compared") == bits, "bits compared: " + run.output);    check::expect(printed(run.output, "edge_errors") == 0, "no edge errors: " + run.output);
-    check::expect(printed(run.output, "edge_bits_checked") + printed(run.output, "early_votes") +
-                          printed(run.output, "late_votes") == bits,
-                  "every edge bit checked or voting: " + run.output);
+    EXPECT_TRUE(run.status == 0) << "exit status 0, got " + std::to_string(run.status) + ": " + run.output;
+    EXPECT_TRUE(printed(run.output, "errors") == 0) << "no errors: " + run.output;
+    EXPECT_TRUE(printed(run.output, "bits_compared") == bits) << "bits compared: " + run.output;
+    EXPECT_TRUE(printed(run.output, "edge_errors") == 0) << "no edge errors: " + run.output;
+    EXPECT_TRUE(printed(run.output, "edge_bits_checked") + printed(run.output, "early_votes")
+                + printed(run.output, "late_votes") == bits)
+        << "every edge bit checked or voting: " + run.output;
 }
 
 }  // namespace
 
-CHECK_CASE(clean_stream) {
-    const Run run = compare(prbs_words(24, 0));
+TEST(LaneCompare, clean_stream) {
+    const auto run = compare(prbs_words(24, 0));
     expect_clean(run, 192);
-    check::expect(printed(run.output, "alignment") == 0, "alignment 0: " + run.output);
+    EXPECT_TRUE(printed(run.output, "alignment") == 0) << "alignment 0: " + run.output;
 }
 
-CHECK_CASE(other_prbs_phase) {
-    const Run run = compare(prbs_words(24, 50));
+TEST(LaneCompare, other_prbs_phase) {
+    const auto run = compare(prbs_words(24, 50));
     expect_clean(run, 192);
-    check::expect(printed(run.output, "alignment") == 50, "alignment 50: " + run.output);
+    EXPECT_TRUE(printed(run.output, "alignment") == 50) << "alignment 50: " + run.output;
 }
 
-CHECK_CASE(plain_names_in_any_order) {
+TEST(LaneCompare, plain_names_in_any_order) {
     Layout layout;
     layout.vector_names = false;
     layout.shuffled = true;
     expect_clean(compare(prbs_words(24, 3), "", layout), 192);
 }
 
-CHECK_CASE(one_injected_error) {
+TEST(LaneCompare, one_injected_error) {
     std::vector<Word> words = prbs_words(24, 0);
     words[9].group[1][2] ^= 1;
-    const Run run = compare(words);
-    check::expect(run.status == 0, "exit status 0: " + run.output);
-    check::expect(printed(run.output, "errors") == 1, "exactly one error: " + run.output);
+    const auto run = compare(words);
+    EXPECT_TRUE(run.status == 0) << "exit status 0: " + run.output;
+    EXPECT_TRUE(printed(run.output, "errors") == 1) << "exactly one error: " + run.output;
 }
 
-CHECK_CASE(early_edge_clock_votes_early) {
-    const Run run = compare(prbs_words(24, 5, Edges::early));
+TEST(LaneCompare, early_edge_clock_votes_early) {
+    const auto run = compare(prbs_words(24, 5, Edges::early));
     expect_clean(run, 192);
-    check::expect(printed(run.output, "early_votes") == transitions(24, 5), "every crossing early: " + run.output);
-    check::expect(printed(run.output, "late_votes") == 0, "no late vote: " + run.output);
+    EXPECT_TRUE(printed(run.output, "early_votes") == transitions(24, 5)) << "every crossing early: " + run.output;
+    EXPECT_TRUE(printed(run.output, "late_votes") == 0) << "no late vote: " + run.output;
 }
 
-CHECK_CASE(late_edge_clock_votes_late) {
-    const Run run = compare(prbs_words(24, 5, Edges::late));
+TEST(LaneCompare, late_edge_clock_votes_late) {
+    const auto run = compare(prbs_words(24, 5, Edges::late));
     expect_clean(run, 192);
-    check::expect(printed(run.output, "late_votes") == transitions(24, 5), "every crossing late: " + run.output);
-    check::expect(printed(run.output, "early_votes") == 0, "no early vote: " + run.output);
+    EXPECT_TRUE(printed(run.output, "late_votes") == transitions(24, 5)) << "every crossing late: " + run.output;
+    EXPECT_TRUE(printed(run.output, "early_votes") == 0) << "no early vote: " + run.output;
 }
 
-CHECK_CASE(alternating_votes_split) {
-    const Run run = compare(prbs_words(24, 0, Edges::alternate));
+TEST(LaneCompare, alternating_votes_split) {
+    const auto run = compare(prbs_words(24, 0, Edges::alternate));
     const long early = printed(run.output, "early_votes"), late = printed(run.output, "late_votes");
-    check::expect(early + late == transitions(24, 0), "every crossing votes: " + run.output);
-    check::expect(early - late >= 0 && early - late <= 1, "votes split evenly: " + run.output);
+    EXPECT_TRUE(early + late == transitions(24, 0)) << "every crossing votes: " + run.output;
+    EXPECT_TRUE(early - late >= 0 && early - late <= 1) << "votes split evenly: " + run.output;
 }
 
-CHECK_CASE(stuck_edge_path) {
+TEST(LaneCompare, stuck_edge_path) {
     std::vector<Word> words = prbs_words(24, 0);
     for (Word& w : words)
         for (int i = 0; i < 4; ++i) w.group[2][i] = 0;
-    const Run run = compare(words);
-    check::expect(printed(run.output, "errors") == 0, "data still clean: " + run.output);
-    check::expect(printed(run.output, "edge_errors") >= 10, "stuck e0 caught: " + run.output);
+    const auto run = compare(words);
+    EXPECT_TRUE(printed(run.output, "errors") == 0) << "data still clean: " + run.output;
+    EXPECT_TRUE(printed(run.output, "edge_errors") >= 10) << "stuck e0 caught: " + run.output;
 }
 
-CHECK_CASE(swapped_edge_paths) {
+TEST(LaneCompare, swapped_edge_paths) {
     std::vector<Word> words = prbs_words(24, 0);
     for (Word& w : words)
         for (int i = 0; i < 4; ++i) std::swap(w.group[2][i], w.group[3][i]);
-    const Run run = compare(words);
-    check::expect(printed(run.output, "errors") == 0, "data still clean: " + run.output);
-    check::expect(printed(run.output, "edge_errors") >= 10, "swapped e0 and e1 caught: " + run.output);
+    const auto run = compare(words);
+    EXPECT_TRUE(printed(run.output, "errors") == 0) << "data still clean: " + run.output;
+    EXPECT_TRUE(printed(run.output, "edge_errors") >= 10) << "swapped e0 and e1 caught: " + run.output;
 }
 
-CHECK_CASE(edge_path_a_period_late) {
+TEST(LaneCompare, edge_path_a_period_late) {
     // each edge bit taken from the next period, as a missing retiming flop would give it
     std::vector<Word> words = prbs_words(24, 0);
     std::vector<Word> late = words;
@@ -210,58 +212,58 @@ CHECK_CASE(edge_path_a_period_late) {
         for (int i = 0; i < 4; ++i)
             for (int g = 2; g < 4; ++g)
                 late[w].group[g][i] = i < 3 ? words[w].group[g][i + 1] : words[std::min(w + 1, words.size() - 1)].group[g][0];
-    const Run run = compare(late);
-    check::expect(printed(run.output, "errors") == 0, "data still clean: " + run.output);
-    check::expect(printed(run.output, "edge_errors") >= 10, "late edge path caught: " + run.output);
+    const auto run = compare(late);
+    EXPECT_TRUE(printed(run.output, "errors") == 0) << "data still clean: " + run.output;
+    EXPECT_TRUE(printed(run.output, "edge_errors") >= 10) << "late edge path caught: " + run.output;
 }
 
-CHECK_CASE(swapped_data_pair) {
+TEST(LaneCompare, swapped_data_pair) {
     std::vector<Word> words = prbs_words(24, 0);
     for (Word& w : words)
         for (int i = 0; i < 4; ++i) std::swap(w.group[0][i], w.group[1][i]);
-    const Run run = compare(words);
-    check::expect(printed(run.output, "errors") >= 30, "many errors: " + run.output);
+    const auto run = compare(words);
+    EXPECT_TRUE(printed(run.output, "errors") >= 30) << "many errors: " + run.output;
 }
 
-CHECK_CASE(edge_bits_in_data_position) {
+TEST(LaneCompare, edge_bits_in_data_position) {
     std::vector<Word> words = prbs_words(24, 0);
     for (Word& w : words)
         for (int i = 0; i < 4; ++i) w.group[1][i] = w.group[2][i];
-    const Run run = compare(words);
-    check::expect(printed(run.output, "errors") >= 30, "many errors: " + run.output);
+    const auto run = compare(words);
+    EXPECT_TRUE(printed(run.output, "errors") >= 30) << "many errors: " + run.output;
 }
 
-CHECK_CASE(settling_words_skipped) {
+TEST(LaneCompare, settling_words_skipped) {
     std::vector<Word> words = prbs_words(24, 0);
     for (int w = 0; w < 3; ++w)
         for (int i = 0; i < 4; ++i) words[w].group[0][i] = words[w].group[1][i] = i % 2;
-    const Run settled = compare(words, "--start 1.5e-9");
+    const auto settled = compare(words, "--start 1.5e-9");
     expect_clean(settled, 168);
-    const Run unsettled = compare(words);
-    check::expect(printed(unsettled.output, "errors") > 0,
-                  "settling words counted without --start: " + unsettled.output);
+    const auto unsettled = compare(words);
+    EXPECT_TRUE(printed(unsettled.output, "errors") > 0)
+        << "settling words counted without --start: " + unsettled.output;
 }
 
-CHECK_CASE(delay_moves_the_sample) {
+TEST(LaneCompare, delay_moves_the_sample) {
     // 300 ps after c2p rises, the next word is already held
-    const Run run = compare(prbs_words(24, 0), "--delay 300e-12");
-    check::expect(run.status == 0, "exit status 0: " + run.output);
-    check::expect(printed(run.output, "errors") == 0, "no errors: " + run.output);
-    check::expect(printed(run.output, "alignment") == 8, "alignment one word later: " + run.output);
+    const auto run = compare(prbs_words(24, 0), "--delay 300e-12");
+    EXPECT_TRUE(run.status == 0) << "exit status 0: " + run.output;
+    EXPECT_TRUE(printed(run.output, "errors") == 0) << "no errors: " + run.output;
+    EXPECT_TRUE(printed(run.output, "alignment") == 8) << "alignment one word later: " + run.output;
 }
 
-CHECK_CASE(too_few_bits_fails) {
-    const Run run = compare(prbs_words(12, 0));
-    check::expect(run.status != 0, "must fail: " + run.output);
-    check::expect(contains(run.output, "only 96 bits compared, at least 127 needed"), "message: " + run.output);
+TEST(LaneCompare, too_few_bits_fails) {
+    const auto run = compare(prbs_words(12, 0));
+    EXPECT_TRUE(run.status != 0) << "must fail: " + run.output;
+    EXPECT_TRUE(contains(run.output, "only 96 bits compared, at least 127 needed")) << "message: " + run.output;
 }
 
-CHECK_CASE(missing_column_fails) {
+TEST(LaneCompare, missing_column_fails) {
     Layout layout;
     layout.drop = {9};
-    const Run run = compare(prbs_words(24, 0), "", layout);
-    check::expect(run.status != 0, "must fail: " + run.output);
-    check::expect(contains(run.output, "no column named din9"), "message: " + run.output);
+    const auto run = compare(prbs_words(24, 0), "", layout);
+    EXPECT_TRUE(run.status != 0) << "must fail: " + run.output;
+    EXPECT_TRUE(contains(run.output, "no column named din9")) << "message: " + run.output;
 }
 
 void expect_failure(const std::function<std::string(const std::string&)>& edit, const std::string& message) {
@@ -270,18 +272,18 @@ void expect_failure(const std::function<std::string(const std::string&)>& edit, 
     std::ifstream in(path);
     const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
     std::ofstream(path) << edit(text);
-    const Run run = run_tool(path);
-    check::expect(run.status != 0, "must fail: " + run.output);
-    check::expect(contains(run.output, message), "message '" + message + "' in: " + run.output);
+    const auto run = run_tool(path);
+    EXPECT_TRUE(run.status != 0) << "must fail: " + run.output;
+    EXPECT_TRUE(contains(run.output, message)) << "message '" + message + "' in: " + run.output;
 }
 
-CHECK_CASE(truncated_file_fails) {
+TEST(LaneCompare, truncated_file_fails) {
     // cut inside the third field of a line so the last row is short
     expect_failure([](const std::string& text) { return text.substr(0, text.find('\n', text.size() / 2) + 40); },
                    "fields, header has 18");
 }
 
-CHECK_CASE(garbled_field_fails) {
+TEST(LaneCompare, garbled_field_fails) {
     expect_failure(
         [](const std::string& text) {
             std::string edited = text;
@@ -292,7 +294,7 @@ CHECK_CASE(garbled_field_fails) {
         "is not a number");
 }
 
-CHECK_CASE(time_going_back_fails) {
+TEST(LaneCompare, time_going_back_fails) {
     expect_failure(
         [](const std::string& text) {
             const std::size_t line = text.find('\n', text.size() / 2) + 1;
@@ -302,14 +304,12 @@ CHECK_CASE(time_going_back_fails) {
         "time does not increase");
 }
 
-CHECK_CASE(header_only_fails) {
+TEST(LaneCompare, header_only_fails) {
     expect_failure([](const std::string& text) { return text.substr(0, text.find('\n') + 1); }, "0 rows");
 }
 
-CHECK_CASE(missing_file_fails) {
-    const Run run = run_tool("/nonexistent/lane.txt");
-    check::expect(run.status != 0, "must fail");
-    check::expect(contains(run.output, "cannot open"), "message: " + run.output);
+TEST(LaneCompare, missing_file_fails) {
+    const auto run = run_tool("/nonexistent/lane.txt");
+    EXPECT_TRUE(run.status != 0) << "must fail";
+    EXPECT_TRUE(contains(run.output, "cannot open")) << "message: " + run.output;
 }
-
-int main() { return check::run("lane_compare"); }

@@ -2,8 +2,10 @@
 #include "mismatch.cpp"
 
 #include <sstream>
+#include <stdexcept>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "scratch.hpp"
 
 namespace {
@@ -24,13 +26,13 @@ std::string write(const scratch::Directory& directory, const std::string& name, 
 double altered(const std::string& output, const std::string& device) {
     const std::string key = "alter @" + device + "[delvtrand]=";
     const std::size_t at = output.find(key);
-    check::expect(at != std::string::npos, key + " in output: " + output);
+    if (at == std::string::npos) throw std::runtime_error("no " + key + " in output: " + output);
     return std::stod(output.substr(at + key.size()));
 }
 
 std::string tool(const scratch::Directory& directory, const std::string& deck, const std::string& options) {
     const scratch::Run run = scratch::run_tool("mismatch", options + " " + directory.file(deck));
-    check::expect(run.status == 0, "mismatch ran: " + run.output);
+    EXPECT_TRUE(run.status == 0) << "mismatch ran: " + run.output;
     return run.output;
 }
 
@@ -55,7 +57,7 @@ bool acceptable(const Moments& m) { return std::fabs(m.mean) <= 1.0 && std::fabs
 
 }  // namespace
 
-CHECK_CASE(same_device_same_value_in_any_deck_order) {
+TEST(Mismatch, same_device_same_value_in_any_deck_order) {
     scratch::Directory directory;
     write(directory, "cells.sp", inverter);
     write(directory, "first.sp", "first deck\n.include cells.sp\nxother a b vdd 0 inv\n"
@@ -63,9 +65,9 @@ CHECK_CASE(same_device_same_value_in_any_deck_order) {
     write(directory, "second.sp", "second deck\nxlane a2 b2 vdd 0 inv\n.include cells.sp\n");
     const std::string first = tool(directory, "first.sp", "--seed 7");
     const std::string second = tool(directory, "second.sp", "--seed 7");
-    check::expect(altered(first, "n.xlane.nlow") == altered(second, "n.xlane.nlow"), "same nlow value");
-    check::expect(altered(first, "n.xlane.nhigh") == altered(second, "n.xlane.nhigh"), "same nhigh value");
-    check::expect(altered(first, "n.xlane.nlow") != altered(first, "n.xlane.nhigh"), "two devices differ");
+    EXPECT_TRUE(altered(first, "n.xlane.nlow") == altered(second, "n.xlane.nlow")) << "same nlow value";
+    EXPECT_TRUE(altered(first, "n.xlane.nhigh") == altered(second, "n.xlane.nhigh")) << "same nhigh value";
+    EXPECT_TRUE(altered(first, "n.xlane.nlow") != altered(first, "n.xlane.nhigh")) << "two devices differ";
 
     // a device reached through the lane level gets the value of its stripped path elsewhere
     write(directory, "lane.sp", "lane deck\n.include cells.sp\n.subckt rx_lane a y vdd vss\n"
@@ -73,46 +75,49 @@ CHECK_CASE(same_device_same_value_in_any_deck_order) {
     write(directory, "bench.sp", "bench deck\n.include cells.sp\nxslicer_d0 in out vdd 0 inv\n");
     const std::string lane = tool(directory, "lane.sp", "--seed 1 --strip xlane.");
     const std::string bench = tool(directory, "bench.sp", "--seed 1");
-    check::expect(altered(lane, "n.xlane.xslicer_d0.nlow") == altered(bench, "n.xslicer_d0.nlow"),
-                  "lane and bench agree on xslicer_d0.nlow");
+    EXPECT_TRUE(altered(lane, "n.xlane.xslicer_d0.nlow") == altered(bench, "n.xslicer_d0.nlow"))
+        << "lane and bench agree on xslicer_d0.nlow";
 }
 
-CHECK_CASE(another_seed_or_path_gives_another_value) {
+TEST(Mismatch, another_seed_or_path_gives_another_value) {
     const double base = mismatch::standard_normal(1, "xslicer_d0.ninp");
-    check::expect(base != mismatch::standard_normal(2, "xslicer_d0.ninp"), "seed 2 differs");
-    check::expect(base != mismatch::standard_normal(1, "xslicer_d1.ninp"), "path d1 differs");
-    check::expect(base != mismatch::standard_normal(1, "xslicer_d0.ninn"), "path ninn differs");
-    check::expect(mismatch::standard_normal(1, "ab") != mismatch::standard_normal(1, "ba"), "order of letters counts");
-    check::expect(base == mismatch::standard_normal(1, "xslicer_d0.ninp"), "repeatable");
+    EXPECT_TRUE(base != mismatch::standard_normal(2, "xslicer_d0.ninp")) << "seed 2 differs";
+    EXPECT_TRUE(base != mismatch::standard_normal(1, "xslicer_d1.ninp")) << "path d1 differs";
+    EXPECT_TRUE(base != mismatch::standard_normal(1, "xslicer_d0.ninn")) << "path ninn differs";
+    EXPECT_TRUE(mismatch::standard_normal(1, "ab") != mismatch::standard_normal(1, "ba")) << "order of letters counts";
+    EXPECT_TRUE(base == mismatch::standard_normal(1, "xslicer_d0.ninp")) << "repeatable";
 }
 
-CHECK_CASE(known_values_stay_fixed) {
+TEST(Mismatch, known_values_stay_fixed) {
     // integer hashing and Box-Muller, so every machine draws these
-    check::near(mismatch::standard_normal(1, "xslicer_d0.ninp"), -0.626106806965045, 1e-12, "seed 1, xslicer_d0.ninp");
-    check::near(mismatch::standard_normal(2, "xfront.xstage1.ninp"), -1.805751333604823, 1e-12, "seed 2, xfront.xstage1.ninp");
+    EXPECT_NEAR(mismatch::standard_normal(1, "xslicer_d0.ninp"), -0.626106806965045, 1e-12)
+        << "seed 1, xslicer_d0.ninp";
+    EXPECT_NEAR(mismatch::standard_normal(2, "xfront.xstage1.ninp"), -1.805751333604823, 1e-12)
+        << "seed 2, xfront.xstage1.ninp";
 }
 
-CHECK_CASE(statistics_of_a_few_thousand_paths) {
+TEST(Mismatch, statistics_of_a_few_thousand_paths) {
     for (std::uint64_t seed : {1ULL, 2ULL, 12345ULL}) {
         const Moments m = moments(seed, 10.0, 4000);
-        check::expect(acceptable(m), "seed " + std::to_string(seed) + ": mean " + std::to_string(m.mean) +
-                                         " mV, sigma " + std::to_string(m.sigma) + " mV");
+        EXPECT_TRUE(acceptable(m))
+            << "seed " + std::to_string(seed) + ": mean " + std::to_string(m.mean) + " mV, sigma "
+               + std::to_string(m.sigma) + " mV";
     }
-    check::expect(!acceptable(moments(1, 20.0, 4000)), "a doubled sigma is caught");
-    check::expect(!acceptable({2.0, 10.0}), "a shifted mean is caught");
+    EXPECT_TRUE(!acceptable(moments(1, 20.0, 4000))) << "a doubled sigma is caught";
+    EXPECT_TRUE(!acceptable({2.0, 10.0})) << "a shifted mean is caught";
 }
 
-CHECK_CASE(sigma_option_scales_the_values) {
+TEST(Mismatch, sigma_option_scales_the_values) {
     scratch::Directory directory;
     write(directory, "cells.sp", inverter);
     write(directory, "deck.sp", "deck\n.include cells.sp\nxa a b vdd 0 inv\n");
     const double ten = altered(tool(directory, "deck.sp", "--seed 3"), "n.xa.nlow");
     const double twenty = altered(tool(directory, "deck.sp", "--seed 3 --sigma-mv 20"), "n.xa.nlow");
-    check::near(twenty, 2 * ten, 1e-9, "20 mV doubles every value");
-    check::near(ten, 1e-2 * mismatch::standard_normal(3, "xa.nlow"), 1e-8, "volts, not millivolts");
+    EXPECT_NEAR(twenty, 2 * ten, 1e-9) << "20 mV doubles every value";
+    EXPECT_NEAR(ten, 1e-2 * mismatch::standard_normal(3, "xa.nlow"), 1e-8) << "volts, not millivolts";
 }
 
-CHECK_CASE(nested_subckt_gets_the_full_path) {
+TEST(Mismatch, nested_subckt_gets_the_full_path) {
     scratch::Directory directory;
     write(directory, "deck.sp", "nested deck\n" + inverter +
                                     ".subckt buffer a y vdd vss\nxfirst a m vdd vss inv\n"
@@ -123,40 +128,41 @@ CHECK_CASE(nested_subckt_gets_the_full_path) {
                                     "Nbench out in 0 0 nmos_lvt l=20n nfin=1\n"
                                     ".control\nxfake a b c inv\necho \"a = $&b {\"\n.endc\n");
     const std::string output = tool(directory, "deck.sp", "--seed 5");
-    check::expect(scratch::contains(output, "alter @n.xtop.xbuf.xfirst.nlow[delvtrand]="), "two levels: " + output);
-    check::expect(scratch::contains(output, "alter @n.xtop.xbuf2.xsecond.nhigh[delvtrand]="), "second branch");
-    check::expect(scratch::contains(output, "alter @nbench[delvtrand]="), "top-level device");
-    check::expect(!scratch::contains(output, "xfake"), "control section skipped");
+    EXPECT_TRUE(scratch::contains(output, "alter @n.xtop.xbuf.xfirst.nlow[delvtrand]=")) << "two levels: " + output;
+    EXPECT_TRUE(scratch::contains(output, "alter @n.xtop.xbuf2.xsecond.nhigh[delvtrand]=")) << "second branch";
+    EXPECT_TRUE(scratch::contains(output, "alter @nbench[delvtrand]=")) << "top-level device";
+    EXPECT_TRUE(!scratch::contains(output, "xfake")) << "control section skipped";
     std::istringstream lines(output);
     int count = 0;
     for (std::string line; std::getline(lines, line);) ++count;
-    check::expect(count == 9, "eight devices in the pair and one at the top, got " + std::to_string(count));
-    check::near(altered(output, "n.xtop.xbuf.xfirst.nlow"), 1e-2 * mismatch::standard_normal(5, "xtop.xbuf.xfirst.nlow"),
-                1e-8, "value from the whole path");
+    EXPECT_TRUE(count == 9) << "eight devices in the pair and one at the top, got " + std::to_string(count);
+    EXPECT_NEAR(altered(output, "n.xtop.xbuf.xfirst.nlow"), 1e-2 * mismatch::standard_normal(5,
+                "xtop.xbuf.xfirst.nlow"), 1e-8)
+        << "value from the whole path";
 }
 
-CHECK_CASE(the_title_line_is_not_read) {
+TEST(Mismatch, the_title_line_is_not_read) {
     scratch::Directory directory;
     write(directory, "deck.sp", "xnot an instance\n" + inverter + "xa a b vdd 0 inv\n");
     const std::string output = tool(directory, "deck.sp", "--seed 1");
-    check::expect(scratch::contains(output, "@n.xa.nlow"), "instance after the title");
+    EXPECT_TRUE(scratch::contains(output, "@n.xa.nlow")) << "instance after the title";
 }
 
-CHECK_CASE(missing_include_fails) {
+TEST(Mismatch, missing_include_fails) {
     scratch::Directory directory;
     write(directory, "deck.sp", "deck\n.include nothere.sp\nxa a b vdd 0 inv\n");
     const scratch::Run run = scratch::run_tool("mismatch", "--seed 1 " + directory.file("deck.sp"));
-    check::expect(run.status != 0 && scratch::contains(run.output, "missing include"), run.output);
+    EXPECT_TRUE(run.status != 0 && scratch::contains(run.output, "missing include")) << run.output;
 }
 
-CHECK_CASE(undefined_subckt_fails) {
+TEST(Mismatch, undefined_subckt_fails) {
     scratch::Directory directory;
     write(directory, "deck.sp", "deck\n" + inverter + "xa a b vdd 0 inverter\n");
     const scratch::Run run = scratch::run_tool("mismatch", "--seed 1 " + directory.file("deck.sp"));
-    check::expect(run.status != 0 && scratch::contains(run.output, "undefined subckt inverter"), run.output);
+    EXPECT_TRUE(run.status != 0 && scratch::contains(run.output, "undefined subckt inverter")) << run.output;
 }
 
-CHECK_CASE(garbled_instance_lines_fail) {
+TEST(Mismatch, garbled_instance_lines_fail) {
     const std::vector<std::string> garbled = {
         "xa a b vdd inv\n",        // one node short
         "xa a b vdd 0 0 inv\n",    // one node too many
@@ -168,23 +174,21 @@ CHECK_CASE(garbled_instance_lines_fail) {
         scratch::Directory directory;
         write(directory, "deck.sp", "deck\n" + inverter + line);
         const scratch::Run run = scratch::run_tool("mismatch", "--seed 1 " + directory.file("deck.sp"));
-        check::expect(run.status != 0, "garbled '" + line + "' must fail: " + run.output);
+        EXPECT_TRUE(run.status != 0) << "garbled '" + line + "' must fail: " + run.output;
     }
 }
 
-CHECK_CASE(bad_command_lines_fail) {
+TEST(Mismatch, bad_command_lines_fail) {
     scratch::Directory directory;
     write(directory, "deck.sp", "deck\n" + inverter + "xa a b vdd 0 inv\n");
     const std::string deck = directory.file("deck.sp");
     for (const std::string& arguments : std::vector<std::string>{deck, "--seed x " + deck, "--seed 1 --sigma-mv -1 " + deck,
                                          "--seed 1 --bogus 2 " + deck, "--seed 1", "--seed 1 " + directory.file("no.sp")})
-        check::expect(scratch::run_tool("mismatch", arguments).status != 0, "must fail: " + arguments);
+        EXPECT_TRUE(scratch::run_tool("mismatch", arguments).status != 0) << "must fail: " + arguments;
     write(directory, "empty.sp", "deck\n" + inverter);
-    check::expect(scratch::run_tool("mismatch", "--seed 1 " + directory.file("empty.sp")).status != 0,
-                  "a deck with no device fails");
+    EXPECT_TRUE(scratch::run_tool("mismatch", "--seed 1 " + directory.file("empty.sp")).status != 0)
+        << "a deck with no device fails";
     write(directory, "loop.sp", "deck\n.subckt a x\nxb x a\n.ends\nxtop n a\n");
-    check::expect(scratch::run_tool("mismatch", "--seed 1 " + directory.file("loop.sp")).status != 0,
-                  "a subckt that instantiates itself fails");
+    EXPECT_TRUE(scratch::run_tool("mismatch", "--seed 1 " + directory.file("loop.sp")).status != 0)
+        << "a subckt that instantiates itself fails";
 }
-
-int main() { return check::run("mismatch"); }

@@ -3,8 +3,9 @@
 #include <string>
 #include <vector>
 
+#include <gtest/gtest.h>
+
 #include "agreement.hpp"
-#include "check.hpp"
 #include "scratch.hpp"
 
 namespace {
@@ -34,26 +35,26 @@ const std::array<int, 4> centred_trims{edesel::trim_code(32), edesel::trim_code(
 
 }  // namespace
 
-CHECK_CASE(known_eye) {
+TEST(ModelAgreement, known_eye) {
     const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
-    check::near(a.eye.height_mv, 200, 0.5, "height");
-    check::near(a.eye.width_ui, 1.0, 0.01, "width");
-    check::near(a.eye.left_ps, 5, 0.3, "left side");
-    check::near(a.eye.right_ps, 67.5, 0.3, "right side");
-    check::near(a.eye.mid_v * 1e3, 7, 0.1, "mid level at the idle level");
+    EXPECT_NEAR(a.eye.height_mv, 200, 0.5) << "height";
+    EXPECT_NEAR(a.eye.width_ui, 1.0, 0.01) << "width";
+    EXPECT_NEAR(a.eye.left_ps, 5, 0.3) << "left side";
+    EXPECT_NEAR(a.eye.right_ps, 67.5, 0.3) << "right side";
+    EXPECT_NEAR(a.eye.mid_v * 1e3, 7, 0.1) << "mid level at the idle level";
 }
 
-CHECK_CASE(doubled_pulse_doubles_eye) {
+TEST(ModelAgreement, doubled_pulse_doubles_eye) {
     const edesel::Agreement single = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
     const edesel::Agreement doubled = edesel::agreement(trapezoid(20, 50, 2.0), {}, 2500, 11500, 2, centred_trims);
-    check::near(doubled.eye.height_mv, 2 * single.eye.height_mv, 1.0, "height doubles");
-    check::near(doubled.eye.width_ui, single.eye.width_ui, 0.01, "width stays");
+    EXPECT_NEAR(doubled.eye.height_mv, 2 * single.eye.height_mv, 1.0) << "height doubles";
+    EXPECT_NEAR(doubled.eye.width_ui, single.eye.width_ui, 0.01) << "width stays";
 }
 
 // With a flat post-cursor of half the main cursor, the inner levels are the main cursor less the
 // post-cursor, taken through the compression in the linear domain. At S = 200 mV that is
 // 200 tanh(atanh(0.5) - atanh(0.25)) = 57.1 mV a side against 50 mV linear.
-CHECK_CASE(compression_opens_the_inner_levels) {
+TEST(ModelAgreement, compression_opens_the_inner_levels) {
     auto height = [](double saturation_mv) {
         edesel::Characterisation c = trapezoid(30, 30);
         c.pulse.t_ps = {0, 10, 62.5, 72.5, 125, 135};
@@ -61,83 +62,74 @@ CHECK_CASE(compression_opens_the_inner_levels) {
         c.pulse.saturation_mv = saturation_mv;
         return edesel::agreement(c, {}, 2500, 11500, 2, centred_trims).eye.height_mv;
     };
-    check::near(height(INFINITY), 100, 0.5, "linear");
-    check::near(height(200), 2 * 200 * std::tanh(std::atanh(0.5) - std::atanh(0.25)), 0.5, "S = 200 mV");
-    check::near(height(400), 2 * 400 * std::tanh(std::atanh(0.25) - std::atanh(0.125)), 0.5, "S = 400 mV");
+    EXPECT_NEAR(height(INFINITY), 100, 0.5) << "linear";
+    EXPECT_NEAR(height(200), 2 * 200 * std::tanh(std::atanh(0.5) - std::atanh(0.25)), 0.5) << "S = 200 mV";
+    EXPECT_NEAR(height(400), 2 * 400 * std::tanh(std::atanh(0.25) - std::atanh(0.125)), 0.5) << "S = 400 mV";
 }
 
-CHECK_CASE(sampling_margin_both_orders) {
+TEST(ModelAgreement, sampling_margin_both_orders) {
     // d0 early in the eye, d1 late: d0 is 15 ps from the left side, d1 17.5 ps from the right
     const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
-    check::near(a.margin_ps[0], 15, 0.3, "d0 margin to the left side");
-    check::near(a.margin_ps[1], 17.5, 0.3, "d1 margin to the right side");
-    check::expect(a.worse() == 0, "d0 is the worse");
+    EXPECT_NEAR(a.margin_ps[0], 15, 0.3) << "d0 margin to the left side";
+    EXPECT_NEAR(a.margin_ps[1], 17.5, 0.3) << "d1 margin to the right side";
+    EXPECT_TRUE(a.worse() == 0) << "d0 is the worse";
 
     const edesel::Agreement b = edesel::agreement(trapezoid(50, 20), {}, 2500, 11500, 2, centred_trims);
-    check::near(b.margin_ps[0], 17.5, 0.3, "d0 margin to the right side");
-    check::near(b.margin_ps[1], 15, 0.3, "d1 margin to the left side");
-    check::expect(b.worse() == 1, "d1 is the worse");
+    EXPECT_NEAR(b.margin_ps[0], 17.5, 0.3) << "d0 margin to the right side";
+    EXPECT_NEAR(b.margin_ps[1], 15, 0.3) << "d1 margin to the left side";
+    EXPECT_TRUE(b.worse() == 1) << "d1 is the worse";
 
     // the window starting a third of a bit later moves no instant within the eye
     const edesel::Agreement c = edesel::agreement(trapezoid(20, 50), {}, 2520.8, 11500, 2, centred_trims);
-    check::near(c.margin_ps[0], 15, 0.3, "d0 margin with another window start");
+    EXPECT_NEAR(c.margin_ps[0], 15, 0.3) << "d0 margin with another window start";
 }
 
 // the open interval is a whole bit wide, so an instant 3 ps before the crossing at 5 ps lies
 // 3 ps inside the interval of the bit before
-CHECK_CASE(sampling_across_the_bit_boundary) {
+TEST(ModelAgreement, sampling_across_the_bit_boundary) {
     const edesel::Agreement a = edesel::agreement(trapezoid(2, 36), {}, 2500, 11500, 2, centred_trims);
-    check::near(a.margin_ps[0], 3, 0.3, "d0 3 ps from the crossing");
-    check::expect(a.worse() == 0, "d0 is the worse");
+    EXPECT_NEAR(a.margin_ps[0], 3, 0.3) << "d0 3 ps from the crossing";
+    EXPECT_TRUE(a.worse() == 0) << "d0 is the worse";
 }
 
-CHECK_CASE(decisions_against_the_bits) {
+TEST(ModelAgreement, decisions_against_the_bits) {
     const edesel::Agreement a = edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims);
-    check::expect(a.bits > 140, "both slicers over the window, got " + std::to_string(a.bits));
-    check::expect(a.errors == 0, "no error at centred trims, got " + std::to_string(a.errors));
+    EXPECT_TRUE(a.bits > 140) << "both slicers over the window, got " + std::to_string(a.bits);
+    EXPECT_TRUE(a.errors == 0) << "no error at centred trims, got " + std::to_string(a.errors);
 
     // a threshold above the upper rail reads every 1 as a 0
     const edesel::Agreement high =
         edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, {edesel::trim_code(0), edesel::trim_code(32), 0, 0});
-    check::expect(high.errors > 30 && high.errors < 50, "half of d0's bits wrong, got " + std::to_string(high.errors));
+    EXPECT_TRUE(high.errors > 30 && high.errors < 50) << "half of d0's bits wrong, got " + std::to_string(high.errors);
 }
 
-CHECK_CASE(lane_sequence) {
+TEST(ModelAgreement, lane_sequence) {
     edesel::LaneSequence sequence;
     const std::vector<int> symbols = sequence.symbols();
     const std::vector<int> bits = edesel::prbs7_sequence(127);
-    check::expect(symbols.size() == 192, "32 idle and 160 bits");
-    for (int k = 0; k < 160; ++k) check::expect(symbols[32 + k] == (bits[k % 127] ? 1 : -1), "bit " + std::to_string(k));
-    for (int k = 0; k < 32; ++k) check::expect(symbols[k] == (bits[95 + k] ? 1 : -1), "idle stretch " + std::to_string(k));
+    EXPECT_TRUE(symbols.size() == 192) << "32 idle and 160 bits";
+    for (int k = 0; k < 160; ++k)
+        EXPECT_TRUE(symbols[32 + k] == (bits[k % 127] ? 1 : -1)) << "bit " + std::to_string(k);
+    for (int k = 0; k < 32; ++k)
+        EXPECT_TRUE(symbols[k] == (bits[95 + k] ? 1 : -1)) << "idle stretch " + std::to_string(k);
 
     // the lane's own generator writes the same compared bits
     scratch::Directory folder;
     const scratch::Run run = scratch::run_tool("prbs_pwl", "--bits 160 --output " + folder.file("far.inc") +
                                                                " --bit-file " + folder.file("bits.txt"));
-    check::expect(run.status == 0, "prbs_pwl ran: " + run.output);
+    EXPECT_TRUE(run.status == 0) << "prbs_pwl ran: " + run.output;
     std::ifstream file(folder.file("bits.txt"));
     std::string written;
     file >> written;
-    check::expect(written.size() == 160, "160 bits written");
-    for (int k = 0; k < 160; ++k) check::expect((written[k] == '1') == (symbols[32 + k] > 0), "prbs_pwl bit " + std::to_string(k));
+    EXPECT_TRUE(written.size() == 160) << "160 bits written";
+    for (int k = 0; k < 160; ++k)
+        EXPECT_TRUE((written[k] == '1') == (symbols[32 + k] > 0)) << "prbs_pwl bit " + std::to_string(k);
 }
 
-CHECK_CASE(closed_or_bad_window_fails) {
-    bool failed = false;
-    try {
-        edesel::agreement(trapezoid(20, 50), {}, 2500, 2400, 2, centred_trims);
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "a window that ends before it starts");
+TEST(ModelAgreement, closed_or_bad_window_fails) {
+    EXPECT_THROW(edesel::agreement(trapezoid(20, 50), {}, 2500, 2400, 2, centred_trims), std::runtime_error)
+        << "a window that ends before it starts";
 
-    failed = false;
-    try {
-        edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 16, centred_trims);
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "code 16");
+    EXPECT_THROW(edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 16, centred_trims), std::runtime_error)
+        << "code 16";
 }
-
-int main() { return check::run("model_agreement"); }

@@ -2,7 +2,8 @@
 #include <string>
 #include <vector>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "clocks.hpp"
 
 namespace {
@@ -48,43 +49,41 @@ Step run(int from, int to, double change_ps, int periods = 20) {
 
 }  // namespace
 
-CHECK_CASE(gray_code) {
+TEST(ModelClocks, gray_code) {
     for (int code = 0; code < 16; ++code) {
-        check::expect(edesel::gray_to_binary(edesel::binary_to_gray(code)) == code, "round trip " + std::to_string(code));
+        EXPECT_TRUE(edesel::gray_to_binary(edesel::binary_to_gray(code)) == code)
+            << "round trip " + std::to_string(code);
         const int changed = edesel::binary_to_gray(code) ^ edesel::binary_to_gray((code + 1) % 16);
-        check::expect(changed && !(changed & (changed - 1)), "one bit from " + std::to_string(code) + " to the next");
+        EXPECT_TRUE(changed && !(changed & (changed - 1))) << "one bit from " + std::to_string(code) + " to the next";
     }
-    check::expect(edesel::gray_to_binary(0b1100) == 8, "gray 1100 is 8");
-    check::expect(edesel::binary_to_gray(7) == 0b0100, "7 is gray 0100");
+    EXPECT_TRUE(edesel::gray_to_binary(0b1100) == 8) << "gray 1100 is 8";
+    EXPECT_TRUE(edesel::binary_to_gray(7) == 0b0100) << "7 is gray 0100";
 }
 
-CHECK_CASE(circular_mean) {
-    check::expect(edesel::nearest_mean_code({15, 0, 1}) == 0, "about the wrap");
-    check::expect(edesel::nearest_mean_code({14, 15, 15, 0}) == 15, "just below the wrap");
-    check::expect(edesel::nearest_mean_code({4, 5, 5}) == 5, "weighted up");
-    check::expect(edesel::nearest_mean_code({4, 3, 3}) == 3, "weighted down");
-    check::expect(edesel::nearest_mean_code({1, 1, 1, 0, 15, 15}) == 0, "weighted across the wrap");
-    bool failed = false;
-    try {
-        edesel::nearest_mean_code({0, 8});
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "opposite codes have no mean");
+TEST(ModelClocks, circular_mean) {
+    EXPECT_TRUE(edesel::nearest_mean_code({15, 0, 1}) == 0) << "about the wrap";
+    EXPECT_TRUE(edesel::nearest_mean_code({14, 15, 15, 0}) == 15) << "just below the wrap";
+    EXPECT_TRUE(edesel::nearest_mean_code({4, 5, 5}) == 5) << "weighted up";
+    EXPECT_TRUE(edesel::nearest_mean_code({4, 3, 3}) == 3) << "weighted down";
+    EXPECT_TRUE(edesel::nearest_mean_code({1, 1, 1, 0, 15, 15}) == 0) << "weighted across the wrap";
+    EXPECT_THROW(edesel::nearest_mean_code({0, 8}), std::runtime_error) << "opposite codes have no mean";
 }
 
-CHECK_CASE(steady_code) {
+TEST(ModelClocks, steady_code) {
     const edesel::ClockEdges edges = test_edges();
     for (int code : {0, 5, 12, 15}) {
         edesel::SamplingClocks clocks(edges, code, (code + 4) % 16);
         double previous = 0;
         for (int p = 0; p < 10; ++p) {
             const edesel::PeriodEdges e = clocks.next_period();
-            check::near(std::fmod(e.data_p, 125), edges.edge_ps[edesel::data_p][code], 1e-9, "data_p at its table time");
-            if (p > 0) check::near(e.data_p - previous, 125, 1e-9, "one period");
-            check::near(e.data_n - e.data_p, 62.5, 1e-9, "clk_dn half a period on");
-            check::near(e.edge_p - e.data_p, 4 * edesel::phase_step_ps + 1, 1e-9, "clk_ep four steps on");
-            check::near(e.edge_n - e.data_n, 4 * edesel::phase_step_ps + 1, 1e-9, "clk_en four steps on");
+            EXPECT_NEAR(std::fmod(e.data_p, 125), edges.edge_ps[edesel::data_p][code], 1e-9)
+                << "data_p at its table time";
+            if (p > 0) {
+                EXPECT_NEAR(e.data_p - previous, 125, 1e-9) << "one period";
+            }
+            EXPECT_NEAR(e.data_n - e.data_p, 62.5, 1e-9) << "clk_dn half a period on";
+            EXPECT_NEAR(e.edge_p - e.data_p, 4 * edesel::phase_step_ps + 1, 1e-9) << "clk_ep four steps on";
+            EXPECT_NEAR(e.edge_n - e.data_n, 4 * edesel::phase_step_ps + 1, 1e-9) << "clk_en four steps on";
             previous = e.data_p;
         }
     }
@@ -92,56 +91,56 @@ CHECK_CASE(steady_code) {
 
 // an up step: the new line is on from its first synchroniser edge, but the old phase is
 // earlier and holds the merged edge until the old line goes off at its second
-CHECK_CASE(up_step_latency) {
+TEST(ModelClocks, up_step_latency) {
     const Step step = run(3, 4, 1000);
     int moved = -1;
     for (std::size_t p = 1; p < step.data_p.size(); ++p) {
         const double period = step.data_p[p] - step.data_p[p - 1];
         if (std::fabs(period - 125) > 1e-6) {
-            check::expect(moved < 0, "one long period");
-            check::near(period, 125 + edesel::phase_step_ps, 1e-9, "one step later");
+            EXPECT_TRUE(moved < 0) << "one long period";
+            EXPECT_NEAR(period, 125 + edesel::phase_step_ps, 1e-9) << "one step later";
             moved = static_cast<int>(p);
         }
     }
-    check::expect(moved > 0, "the edge moved");
+    EXPECT_TRUE(moved > 0) << "the edge moved";
     // line 3 is synchronised on ph11, which rises at 1065.9 and 1190.9 ps after the change, so
     // phase 3 passes for the last time at 1128.4 ps and phase 4 alone rises at 1261.25 ps
-    check::near(step.data_p[moved], 1261.25 + 30, 1e-6, "first edge of phase 4 after line 3 goes off");
+    EXPECT_NEAR(step.data_p[moved], 1261.25 + 30, 1e-6) << "first edge of phase 4 after line 3 goes off";
 }
 
-CHECK_CASE(down_step_latency) {
+TEST(ModelClocks, down_step_latency) {
     const Step step = run(4, 3, 1000);
     int moved = -1;
     for (std::size_t p = 1; p < step.data_p.size(); ++p) {
         const double period = step.data_p[p] - step.data_p[p - 1];
         if (std::fabs(period - 125) > 1e-6) {
-            check::expect(moved < 0, "one short period");
-            check::near(period, 125 - edesel::phase_step_ps, 1e-9, "one step earlier");
+            EXPECT_TRUE(moved < 0) << "one short period";
+            EXPECT_NEAR(period, 125 - edesel::phase_step_ps, 1e-9) << "one step earlier";
             moved = static_cast<int>(p);
         }
     }
-    check::expect(moved > 0, "the edge moved");
+    EXPECT_TRUE(moved > 0) << "the edge moved";
     // line 3 turns on at the first ph11 edge after the change, 1065.9 ps, and phase 3 rises next
     // at 1128.4 ps, merged with phase 4 which is still on
-    check::near(step.data_p[moved], 1128.4375 + 30, 1e-6, "first edge of phase 3 after line 3 goes on");
+    EXPECT_NEAR(step.data_p[moved], 1128.4375 + 30, 1e-6) << "first edge of phase 3 after line 3 goes on";
 }
 
-CHECK_CASE(wrap_is_an_ordinary_step) {
+TEST(ModelClocks, wrap_is_an_ordinary_step) {
     for (auto [from, to, sign] : {std::tuple{15, 0, 1}, std::tuple{0, 15, -1}}) {
         const Step step = run(from, to, 1000);
         int moves = 0;
         for (std::size_t p = 1; p < step.data_p.size(); ++p) {
             const double period = step.data_p[p] - step.data_p[p - 1];
-            check::near(step.data_n[p] - step.data_p[p], 62.5, 1e-9, "clk_dn follows");
+            EXPECT_NEAR(step.data_n[p] - step.data_p[p], 62.5, 1e-9) << "clk_dn follows";
             if (std::fabs(period - 125) < 1e-6) continue;
             ++moves;
-            check::near(period, 125 + sign * edesel::phase_step_ps, 1e-9, "one step across the wrap");
+            EXPECT_NEAR(period, 125 + sign * edesel::phase_step_ps, 1e-9) << "one step across the wrap";
         }
-        check::expect(moves == 1, "one moved period across the wrap from " + std::to_string(from));
+        EXPECT_TRUE(moves == 1) << "one moved period across the wrap from " + std::to_string(from);
     }
 }
 
-CHECK_CASE(slewing_codes_never_drop_a_pulse) {
+TEST(ModelClocks, slewing_codes_never_drop_a_pulse) {
     const edesel::ClockEdges edges = test_edges();
     edesel::SamplingClocks clocks(edges, 0, 4);
     int code = 0;
@@ -157,31 +156,26 @@ CHECK_CASE(slewing_codes_never_drop_a_pulse) {
         const edesel::PeriodEdges e = clocks.next_period();
         if (previous > 0) {
             const double period = e.data_p - previous;
-            check::expect(std::fabs(period - 125) < edesel::phase_step_ps + 1e-6,
-                          "period " + std::to_string(period) + " at " + std::to_string(p));
+            EXPECT_TRUE(std::fabs(period - 125) < edesel::phase_step_ps + 1e-6)
+                << "period " + std::to_string(period) + " at " + std::to_string(p);
         }
-        check::expect(e.data_p < e.edge_p && e.edge_p < e.data_n && e.data_n < e.edge_n, "clock order");
+        EXPECT_TRUE(e.data_p < e.edge_p && e.edge_p < e.data_n && e.data_n < e.edge_n) << "clock order";
         previous = e.data_p;
     }
 }
 
-CHECK_CASE(edge_table_read_as_its_own_code) {
+TEST(ModelClocks, edge_table_read_as_its_own_code) {
     edesel::ClockEdges edges = test_edges();
     for (int code = 0; code < 16; ++code)
         edges.edge_ps[edesel::edge_p][code] = std::fmod(edges.edge_ps[edesel::data_p][code] + 31.25, 125);
-    bool failed = false;
-    try {
-        edesel::SamplingClocks clocks(edges, 0, 4);
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "an edge table four steps from the data table fails");
+    EXPECT_THROW(edesel::SamplingClocks clocks(edges, 0, 4), std::runtime_error)
+        << "an edge table four steps from the data table fails";
 }
 
 // The logic leaves reset with both codes at 0, so for a while the edge mux runs at the data mux's
 // code, and where the edge mux is the faster of the two its edge comes just before clk_dp. That
 // edge must not push the edge clocks a period ahead of the data clocks for good, in either order.
-CHECK_CASE(edge_clocks_stay_in_their_period_after_a_start_at_the_data_code) {
+TEST(ModelClocks, edge_clocks_stay_in_their_period_after_a_start_at_the_data_code) {
     for (double lead : {-0.5, 0.0, 0.5}) {
         const edesel::ClockEdges edges = test_edges(lead);
         edesel::SamplingClocks clocks(edges, 0, 0);
@@ -189,11 +183,10 @@ CHECK_CASE(edge_clocks_stay_in_their_period_after_a_start_at_the_data_code) {
         for (int p = 0; p < 40; ++p) {
             const edesel::PeriodEdges e = clocks.next_period();
             if (p < 8) continue;
-            check::near(e.edge_p - e.data_p, 4 * edesel::phase_step_ps + lead, 1e-9,
-                        "clk_ep four steps after clk_dp, edge mux " + std::to_string(lead) + " ps from the data mux");
-            check::near(e.edge_n - e.data_n, 4 * edesel::phase_step_ps + lead, 1e-9, "clk_en four steps after clk_dn");
+            EXPECT_NEAR(e.edge_p - e.data_p, 4 * edesel::phase_step_ps + lead, 1e-9)
+                << "clk_ep four steps after clk_dp, edge mux " + std::to_string(lead) + " ps from the data mux";
+            EXPECT_NEAR(e.edge_n - e.data_n, 4 * edesel::phase_step_ps + lead, 1e-9)
+                << "clk_en four steps after clk_dn";
         }
     }
 }
-
-int main() { return check::run("model_clocks"); }

@@ -1,7 +1,8 @@
 #include <array>
 #include <string>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "din.hpp"
 
 namespace {
@@ -16,34 +17,34 @@ Decisions one(int period, int slicer) {
 
 }  // namespace
 
-CHECK_CASE(data_bits_in_their_own_period) {
+TEST(ModelDin, data_bits_in_their_own_period) {
     for (int p = 0; p < 4; ++p) {
         edesel::DinAssembler assembler;
-        check::expect(assembler.group(one(p, edesel::d0)) == 1u << p, "d0 of period " + std::to_string(p));
+        EXPECT_TRUE(assembler.group(one(p, edesel::d0)) == 1u << p) << "d0 of period " + std::to_string(p);
         edesel::DinAssembler other;
-        check::expect(other.group(one(p, edesel::d1)) == 1u << (4 + p), "d1 of period " + std::to_string(p));
+        EXPECT_TRUE(other.group(one(p, edesel::d1)) == 1u << (4 + p)) << "d1 of period " + std::to_string(p);
     }
 }
 
-CHECK_CASE(edge_bits_one_period_later) {
+TEST(ModelDin, edge_bits_one_period_later) {
     // e0 of period p lies between d0[p] and d1[p], so it is e0[p + 1] of din
     for (int p = 0; p < 3; ++p) {
         edesel::DinAssembler assembler;
-        check::expect(assembler.group(one(p, edesel::e0)) == 1u << (8 + p + 1), "e0 of period " + std::to_string(p));
+        EXPECT_TRUE(assembler.group(one(p, edesel::e0)) == 1u << (8 + p + 1)) << "e0 of period " + std::to_string(p);
         edesel::DinAssembler other;
-        check::expect(other.group(one(p, edesel::e1)) == 1u << (12 + p + 1), "e1 of period " + std::to_string(p));
+        EXPECT_TRUE(other.group(one(p, edesel::e1)) == 1u << (12 + p + 1)) << "e1 of period " + std::to_string(p);
     }
 }
 
-CHECK_CASE(last_edge_bits_open_the_next_group) {
+TEST(ModelDin, last_edge_bits_open_the_next_group) {
     edesel::DinAssembler assembler;
     Decisions decisions = one(3, edesel::e0);
     decisions[3][edesel::e1] = 1;
-    check::expect(assembler.group(decisions) == 0, "nothing in this group");
-    check::expect(assembler.group(Decisions{}) == ((1u << 8) | (1u << 12)), "e0[0] and e1[0] of the next group");
+    EXPECT_TRUE(assembler.group(decisions) == 0) << "nothing in this group";
+    EXPECT_TRUE(assembler.group(Decisions{}) == ((1u << 8) | (1u << 12))) << "e0[0] and e1[0] of the next group";
 }
 
-CHECK_CASE(whole_group) {
+TEST(ModelDin, whole_group) {
     edesel::DinAssembler assembler;
     Decisions decisions{};
     // d0 1010 d1 0110 e0 1100 e1 0011, oldest period first
@@ -51,8 +52,6 @@ CHECK_CASE(whole_group) {
     for (int s = 0; s < 4; ++s)
         for (int p = 0; p < 4; ++p) decisions[p][s] = bits[s][p];
     // e0 and e1 of periods 0 to 2 move up one place, and the slot of period 0 holds the group before
-    check::expect(assembler.group(decisions) == ((0b1000u << 12) | (0b0110u << 8) | 0x65), "first group");
-    check::expect(assembler.group(decisions) == ((0b1001u << 12) | (0b0110u << 8) | 0x65), "second group");
+    EXPECT_TRUE(assembler.group(decisions) == ((0b1000u << 12) | (0b0110u << 8) | 0x65)) << "first group";
+    EXPECT_TRUE(assembler.group(decisions) == ((0b1001u << 12) | (0b0110u << 8) | 0x65)) << "second group";
 }
-
-int main() { return check::run("model_din"); }

@@ -2,7 +2,8 @@
 #include <string>
 #include <vector>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "line.hpp"
 #include "prbs.hpp"
 #include "slips.hpp"
@@ -38,22 +39,22 @@ void single_symbol(edesel::FarEnd& far_end, long n) {
 
 }  // namespace
 
-CHECK_CASE(single_symbol_reproduces_pulse) {
+TEST(ModelLine, single_symbol_reproduces_pulse) {
     const edesel::PulseResponse pulse = test_pulse();
     edesel::FarEnd far_end;
     single_symbol(far_end, 0);
     edesel::Line line(pulse, far_end);
     for (std::size_t i = 0; i < pulse.t_ps.size(); ++i)
-        check::near(line.value_mv(pulse.launch_ps + pulse.t_ps[i]), pulse.idle_mv - pulse.p_mv[i], 1e-3,
-                    "v at t = " + std::to_string(pulse.t_ps[i]));
+        EXPECT_NEAR(line.value_mv(pulse.launch_ps + pulse.t_ps[i]), pulse.idle_mv - pulse.p_mv[i], 1e-3)
+            << "v at t = " + std::to_string(pulse.t_ps[i]);
     // between rows, linear in the record
-    check::near(line.value_mv(pulse.launch_ps + 11 * 7.8125), pulse.idle_mv - 60, 1e-3, "between rows");
-    check::near(line.value_mv(pulse.launch_ps - 10), pulse.idle_mv, 1e-12, "before the launch");
-    check::near(line.value_mv(pulse.launch_ps + 400), pulse.idle_mv, 1e-12, "after the span");
-    check::near(line.pulse().cursor(), 14 * 7.8125, 1e-12, "main cursor");
+    EXPECT_NEAR(line.value_mv(pulse.launch_ps + 11 * 7.8125), pulse.idle_mv - 60, 1e-3) << "between rows";
+    EXPECT_NEAR(line.value_mv(pulse.launch_ps - 10), pulse.idle_mv, 1e-12) << "before the launch";
+    EXPECT_NEAR(line.value_mv(pulse.launch_ps + 400), pulse.idle_mv, 1e-12) << "after the span";
+    EXPECT_NEAR(line.pulse().cursor(), 14 * 7.8125, 1e-12) << "main cursor";
 }
 
-CHECK_CASE(symbols_add_at_their_bit_times) {
+TEST(ModelLine, symbols_add_at_their_bit_times) {
     const edesel::PulseResponse pulse = test_pulse();
     edesel::FarEnd far_end;
     far_end.set_pattern(edesel::Pattern::prbs7);
@@ -65,10 +66,10 @@ CHECK_CASE(symbols_add_at_their_bit_times) {
         const double x = t - pulse.launch_ps - n * 62.5;
         want += (bits[n] ? 1 : -1) * edesel::value_at(pulse.t_ps, pulse.p_mv, x) * (x >= 0 && x <= pulse.t_ps.back());
     }
-    check::near(line.value_mv(t), want, 2e-3, "sum of shifted pulses");
+    EXPECT_NEAR(line.value_mv(t), want, 2e-3) << "sum of shifted pulses";
 }
 
-CHECK_CASE(frequency_offset_moves_bit_timing) {
+TEST(ModelLine, frequency_offset_moves_bit_timing) {
     const edesel::PulseResponse pulse = test_pulse();
     edesel::FarEnd far_end;
     single_symbol(far_end, 1000);
@@ -78,36 +79,37 @@ CHECK_CASE(frequency_offset_moves_bit_timing) {
     // corners, where the grid interpolates it exactly whatever the shift
     const double begin = pulse.launch_ps + 1000 * 62.5 + 18.75;
     for (double t : {86.0, 101.5, 140.0, 190.0})
-        check::near(line.value_mv(begin + t), pulse.idle_mv - edesel::value_at(pulse.t_ps, pulse.p_mv, t), 1e-3,
-                    "shifted pulse at " + std::to_string(t));
-    check::near(line.bit_position(begin + 14 * 7.8125), 1000, 1e-9, "the cursor of bit 1000");
+        EXPECT_NEAR(line.value_mv(begin + t), pulse.idle_mv - edesel::value_at(pulse.t_ps, pulse.p_mv, t), 1e-3)
+            << "shifted pulse at " + std::to_string(t);
+    EXPECT_NEAR(line.bit_position(begin + 14 * 7.8125), 1000, 1e-9) << "the cursor of bit 1000";
     line.set_frequency_offset(-300e-6);
-    check::near(line.bit_position(begin + 14 * 7.8125 - 37.5), 1000, 1e-9, "the cursor of bit 1000 at -300 ppm");
+    EXPECT_NEAR(line.bit_position(begin + 14 * 7.8125 - 37.5), 1000, 1e-9) << "the cursor of bit 1000 at -300 ppm";
 }
 
-CHECK_CASE(sinusoidal_jitter_moves_bits) {
+TEST(ModelLine, sinusoidal_jitter_moves_bits) {
     const edesel::PulseResponse pulse = test_pulse();
     edesel::FarEnd far_end;
     edesel::Line line(pulse, far_end);
     line.set_jitter(0.4, 20e6, 1000);
-    check::near(line.jitter_ps(500), 0, 1e-12, "nothing before the start");
-    check::near(line.jitter_ps(1000 + 12500), 0.2 * 62.5, 1e-9, "peak a quarter period after the start");
-    check::near(line.jitter_ps(1000 + 37500), -0.2 * 62.5, 1e-9, "trough three quarters on");
+    EXPECT_NEAR(line.jitter_ps(500), 0, 1e-12) << "nothing before the start";
+    EXPECT_NEAR(line.jitter_ps(1000 + 12500), 0.2 * 62.5, 1e-9) << "peak a quarter period after the start";
+    EXPECT_NEAR(line.jitter_ps(1000 + 37500), -0.2 * 62.5, 1e-9) << "trough three quarters on";
     // a late far end puts a given instant earlier in the bit stream
-    check::near(line.bit_position(1000 + 12500) - (1000 + 12500 - pulse.launch_ps - 14 * 7.8125) / 62.5, -0.2, 1e-9,
-                "position moved by the jitter");
+    EXPECT_NEAR(line.bit_position(1000 + 12500) - (1000 + 12500 - pulse.launch_ps - 14 * 7.8125) / 62.5, -0.2, 1e-9)
+        << "position moved by the jitter";
 }
 
-CHECK_CASE(doubled_pulse_doubles_response) {
+TEST(ModelLine, doubled_pulse_doubles_response) {
     edesel::FarEnd one, two;
     one.set_pattern(edesel::Pattern::prbs15);
     two.set_pattern(edesel::Pattern::prbs15);
     edesel::Line single(test_pulse(1.0), one), doubled(test_pulse(2.0), two);
     for (double t = 2000; t < 2500; t += 7.3)
-        check::near(doubled.value_mv(t) - 4.0, 2 * (single.value_mv(t) - 4.0), 1e-3, "doubled at " + std::to_string(t));
+        EXPECT_NEAR(doubled.value_mv(t) - 4.0, 2 * (single.value_mv(t) - 4.0), 1e-3)
+            << "doubled at " + std::to_string(t);
 }
 
-CHECK_CASE(compression_after_the_sum) {
+TEST(ModelLine, compression_after_the_sum) {
     // a lone symbol gives back the characterised pulse; two symbols add in the linear domain, where
     // the pulse is S atanh(p / S), and the sum goes through S tanh(x / S)
     const double saturation = 300;
@@ -117,8 +119,9 @@ CHECK_CASE(compression_after_the_sum) {
     single_symbol(lone, 0);
     edesel::Line line(compressed, lone);
     for (std::size_t i = 0; i < compressed.t_ps.size(); ++i)
-        check::near(line.value_mv(compressed.launch_ps + compressed.t_ps[i]), compressed.idle_mv - compressed.p_mv[i], 2e-3,
-                    "lone symbol at t = " + std::to_string(compressed.t_ps[i]));
+        EXPECT_NEAR(line.value_mv(compressed.launch_ps
+                    + compressed.t_ps[i]), compressed.idle_mv - compressed.p_mv[i], 2e-3)
+            << "lone symbol at t = " + std::to_string(compressed.t_ps[i]);
 
     // bit 1 at its main cursor (120 mV) and bit 0 on the post-cursor row of -12 mV, both -1
     const double t = compressed.launch_ps + 62.5 + 14 * 7.8125;
@@ -133,30 +136,31 @@ CHECK_CASE(compression_after_the_sum) {
     auto expected = [&](double s) {
         return compressed.idle_mv - s * std::tanh((s * std::atanh(120 / s) + s * std::atanh(-12 / s)) / s);
     };
-    check::near(pair_value(saturation), expected(saturation), 2e-3, "two symbols compressed together");
-    check::near(pair_value(saturation / 2), expected(saturation / 2), 2e-3, "at half the saturation");
-    check::expect(std::fabs(pair_value(saturation / 2) - pair_value(saturation)) > 1, "the saturation matters");
-    check::near(pair_value(INFINITY), compressed.idle_mv - 108, 2e-3, "no saturation, linear sum");
+    EXPECT_NEAR(pair_value(saturation), expected(saturation), 2e-3) << "two symbols compressed together";
+    EXPECT_NEAR(pair_value(saturation / 2), expected(saturation / 2), 2e-3) << "at half the saturation";
+    EXPECT_TRUE(std::fabs(pair_value(saturation / 2) - pair_value(saturation)) > 1) << "the saturation matters";
+    EXPECT_NEAR(pair_value(INFINITY), compressed.idle_mv - 108, 2e-3) << "no saturation, linear sum";
 }
 
-CHECK_CASE(prbs_patterns) {
+TEST(ModelLine, prbs_patterns) {
     edesel::FarEnd far_end;
     far_end.set_pattern(edesel::Pattern::prbs7);
     const std::vector<int> reference = edesel::prbs7_sequence(300);
-    for (int n = 0; n < 300; ++n) check::expect(far_end.symbol(n) == (reference[n] ? 1 : -1), "PRBS-7 bit " + std::to_string(n));
+    for (int n = 0; n < 300; ++n)
+        EXPECT_TRUE(far_end.symbol(n) == (reference[n] ? 1 : -1)) << "PRBS-7 bit " + std::to_string(n);
 
     edesel::Lfsr prbs15(15, 0x7fff);
     std::vector<int> bits(70000);
     for (int& b : bits) b = prbs15.next();
     for (std::size_t n = 15; n < bits.size(); ++n)
-        check::expect(bits[n] == (bits[n - 15] ^ bits[n - 14]), "PRBS-15 recurrence at " + std::to_string(n));
-    for (int n = 0; n < 100; ++n) check::expect(bits[n] == bits[n + 32767], "PRBS-15 period");
+        EXPECT_TRUE(bits[n] == (bits[n - 15] ^ bits[n - 14])) << "PRBS-15 recurrence at " + std::to_string(n);
+    for (int n = 0; n < 100; ++n) EXPECT_TRUE(bits[n] == bits[n + 32767]) << "PRBS-15 period";
     bool shorter = true;
     for (int n = 0; n < 100 && shorter; ++n) shorter = bits[n] == bits[n + 16383];
-    check::expect(!shorter, "PRBS-15 does not repeat at half its period");
+    EXPECT_TRUE(!shorter) << "PRBS-15 does not repeat at half its period";
 }
 
-CHECK_CASE(one_flipped_bit) {
+TEST(ModelLine, one_flipped_bit) {
     edesel::FarEnd clean, flipped;
     clean.set_pattern(edesel::Pattern::prbs7);
     flipped.set_pattern(edesel::Pattern::prbs7);
@@ -164,25 +168,19 @@ CHECK_CASE(one_flipped_bit) {
     flipped.flip_next();
     int differences = 0;
     for (int n = 0; n < 1000; ++n) differences += clean.symbol(n) != flipped.symbol(n);
-    check::expect(differences == 1, "exactly one bit differs, got " + std::to_string(differences));
-    check::expect(clean.symbol(100) == -flipped.symbol(100), "bit 100 is the flipped one");
+    EXPECT_TRUE(differences == 1) << "exactly one bit differs, got " + std::to_string(differences);
+    EXPECT_TRUE(clean.symbol(100) == -flipped.symbol(100)) << "bit 100 is the flipped one";
 }
 
-CHECK_CASE(idle_is_zero_and_old_bits_go) {
+TEST(ModelLine, idle_is_zero_and_old_bits_go) {
     edesel::FarEnd far_end(1024);
-    check::expect(far_end.symbol(-5) == 0 && far_end.symbol(10) == 0, "idle");
+    EXPECT_TRUE(far_end.symbol(-5) == 0 && far_end.symbol(10) == 0) << "idle";
     far_end.set_pattern(edesel::Pattern::random);
     far_end.symbol(5000);
-    bool failed = false;
-    try {
-        far_end.symbol(100);
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "a bit older than the history fails");
+    EXPECT_THROW(far_end.symbol(100), std::runtime_error) << "a bit older than the history fails";
 }
 
-CHECK_CASE(jitter_normal) {
+TEST(ModelLine, jitter_normal) {
     edesel::Random a(7), b(7), c(8);
     double sum = 0, squares = 0;
     const int count = 200000;
@@ -194,40 +192,38 @@ CHECK_CASE(jitter_normal) {
         sum += x;
         squares += x * x;
     }
-    check::expect(same, "one seed, one stream");
-    check::expect(other, "another seed, another stream");
-    check::near(sum / count, 0, 0.01, "mean");
-    check::near(std::sqrt(squares / count), 1, 0.01, "rms");
+    EXPECT_TRUE(same) << "one seed, one stream";
+    EXPECT_TRUE(other) << "another seed, another stream";
+    EXPECT_NEAR(sum / count, 0, 0.01) << "mean";
+    EXPECT_NEAR(std::sqrt(squares / count), 1, 0.01) << "rms";
 }
 
-CHECK_CASE(slips_on_a_shifted_stream) {
+TEST(ModelLine, slips_on_a_shifted_stream) {
     edesel::Alignment alignment;
     int slips = 0;
     long k = 0;
     // locked at 0.2 bit, then the recovered stream shifts one bit late and later one bit back
     for (; k < 1000; ++k) slips += alignment.add(k + 7.2, k);
-    check::expect(slips == 0, "no slip while aligned");
+    EXPECT_TRUE(slips == 0) << "no slip while aligned";
     for (; k < 2000; ++k) slips += alignment.add(k + 6.2, k);
-    check::expect(slips == 1, "one slip at the shift, got " + std::to_string(slips));
+    EXPECT_TRUE(slips == 1) << "one slip at the shift, got " + std::to_string(slips);
     for (; k < 3000; ++k) slips += alignment.add(k + 7.2, k);
-    check::expect(slips == 2, "a second at the shift back, got " + std::to_string(slips));
+    EXPECT_TRUE(slips == 2) << "a second at the shift back, got " + std::to_string(slips);
 
     // a slow drift of 2.5 bits gives two slips, either way
     for (double drift = 0; drift < 2.5; drift += 0.01, ++k) slips += alignment.add(k + 7.2 + drift, k);
-    check::expect(slips == 4, "two slips on a drift of 2.5 bits, got " + std::to_string(slips));
+    EXPECT_TRUE(slips == 4) << "two slips on a drift of 2.5 bits, got " + std::to_string(slips);
     for (double drift = 2.5; drift > 0; drift -= 0.01, ++k) slips += alignment.add(k + 7.2 + drift, k);
-    check::expect(slips == 6, "two more on the way back, got " + std::to_string(slips));
+    EXPECT_TRUE(slips == 6) << "two more on the way back, got " + std::to_string(slips);
 }
 
-CHECK_CASE(dither_at_the_crossing_is_no_slip) {
+TEST(ModelLine, dither_at_the_crossing_is_no_slip) {
     edesel::Alignment alignment;
     int slips = 0;
     for (long k = 0; k < 1000; ++k) slips += alignment.add(k + 0.5 + (k % 2 ? 0.2 : -0.2), k);
-    check::expect(slips == 0, "dither about half a bit, got " + std::to_string(slips));
+    EXPECT_TRUE(slips == 0) << "dither about half a bit, got " + std::to_string(slips);
     alignment.restart();
     slips = alignment.add(10.4, 0);
     slips += alignment.add(10.6 + 1, 1);
-    check::expect(slips == 0, "a restart takes the new alignment");
+    EXPECT_TRUE(slips == 0) << "a restart takes the new alignment";
 }
-
-int main() { return check::run("model_line"); }

@@ -1,9 +1,11 @@
 #include <cmath>
 #include <fstream>
+#include <stdexcept>
 #include <string>
 
+#include <gtest/gtest.h>
+
 #include "characterisation.hpp"
-#include "check.hpp"
 #include "scratch.hpp"
 
 namespace {
@@ -41,49 +43,49 @@ void expect_failure(Read read, const std::string& text, const std::string& what,
     try {
         read(path);
     } catch (const std::runtime_error& error) {
-        check::expect(part.empty() || scratch::contains(error.what(), part),
-                      what + ": message '" + error.what() + "' names " + part);
+        EXPECT_TRUE(part.empty() || scratch::contains(error.what(), part))
+            << what + ": message '" + error.what() + "' names " + part;
         return;
     }
-    throw check::Failure{what + ": read without error"};
+    ADD_FAILURE() << what + ": read without error";
 }
 
 std::string replaced(std::string text, const std::string& from, const std::string& to) {
     const std::size_t at = text.find(from);
-    check::expect(at != std::string::npos, "test text holds " + from);
+    if (at == std::string::npos) throw std::runtime_error("test text lacks " + from);
     return text.replace(at, from.size(), to);
 }
 
 }  // namespace
 
-CHECK_CASE(trim_levels) {
-    check::expect(edesel::trim_level(0) == 32, "+0 is level 32");
-    check::expect(edesel::trim_level(31) == 63, "+31 is level 63");
-    check::expect(edesel::trim_level(32) == 31, "-0 is level 31");
-    check::expect(edesel::trim_level(63) == 0, "-31 is level 0");
-    check::expect(edesel::trim_level(37) == 26, "-5 is level 26");
+TEST(ModelReaders, trim_levels) {
+    EXPECT_TRUE(edesel::trim_level(0) == 32) << "+0 is level 32";
+    EXPECT_TRUE(edesel::trim_level(31) == 63) << "+31 is level 63";
+    EXPECT_TRUE(edesel::trim_level(32) == 31) << "-0 is level 31";
+    EXPECT_TRUE(edesel::trim_level(63) == 0) << "-31 is level 0";
+    EXPECT_TRUE(edesel::trim_level(37) == 26) << "-5 is level 26";
     for (int level = 0; level < 64; ++level)
-        check::expect(edesel::trim_level(edesel::trim_code(level)) == level, "code of level " + std::to_string(level));
+        EXPECT_TRUE(edesel::trim_level(edesel::trim_code(level)) == level) << "code of level " + std::to_string(level);
 }
 
-CHECK_CASE(pulse_reads) {
+TEST(ModelReaders, pulse_reads) {
     scratch::Directory folder;
     const edesel::PulseResponse pulse = edesel::read_pulse(write(folder, "pulse.txt", pulse_text));
-    check::expect(pulse.corner == "tt_0p70v_25c", "corner");
-    check::expect(pulse.boost == 6 && pulse.seed == 1, "boost and seed");
-    check::near(pulse.idle_mv, -3.5, 1e-12, "idle");
-    check::near(pulse.launch_ps, 812.5, 1e-12, "launch");
-    check::expect(pulse.t_ps.size() == 4, "four rows");
-    check::near(pulse.p_mv[1], 40.5, 1e-12, "second row");
-    check::near(pulse.p_mv[3], -2, 1e-12, "last row");
-    check::near(pulse.saturation_mv, 250, 1e-12, "saturation");
+    EXPECT_TRUE(pulse.corner == "tt_0p70v_25c") << "corner";
+    EXPECT_TRUE(pulse.boost == 6 && pulse.seed == 1) << "boost and seed";
+    EXPECT_NEAR(pulse.idle_mv, -3.5, 1e-12) << "idle";
+    EXPECT_NEAR(pulse.launch_ps, 812.5, 1e-12) << "launch";
+    EXPECT_TRUE(pulse.t_ps.size() == 4) << "four rows";
+    EXPECT_NEAR(pulse.p_mv[1], 40.5, 1e-12) << "second row";
+    EXPECT_NEAR(pulse.p_mv[3], -2, 1e-12) << "last row";
+    EXPECT_NEAR(pulse.saturation_mv, 250, 1e-12) << "saturation";
 
     const edesel::PulseResponse linear =
         edesel::read_pulse(write(folder, "linear.txt", replaced(pulse_text, "saturation_mv 250", "saturation_mv none")));
-    check::expect(std::isinf(linear.saturation_mv), "none reads as no compression");
+    EXPECT_TRUE(std::isinf(linear.saturation_mv)) << "none reads as no compression";
 }
 
-CHECK_CASE(pulse_garbled) {
+TEST(ModelReaders, pulse_garbled) {
     auto read = [](const std::string& path) { edesel::read_pulse(path); };
     expect_failure(read, replaced(pulse_text, "idle_mv -3.5  # own offset\n", ""), "missing key", "idle_mv");
     expect_failure(read, replaced(pulse_text, "points 4", "points 5"), "short of rows", "points");
@@ -102,39 +104,33 @@ CHECK_CASE(pulse_garbled) {
     expect_failure(read, replaced(pulse_text, "saturation_mv 250", "saturation_mv"), "saturation without a value");
 }
 
-CHECK_CASE(pulse_missing_file) {
-    bool failed = false;
-    try {
-        edesel::read_pulse("/nonexistent/pulse.txt");
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "a missing file fails");
+TEST(ModelReaders, pulse_missing_file) {
+    EXPECT_THROW(edesel::read_pulse("/nonexistent/pulse.txt"), std::runtime_error) << "a missing file fails";
 }
 
-CHECK_CASE(thresholds_at_and_between_codes) {
+TEST(ModelReaders, thresholds_at_and_between_codes) {
     scratch::Directory folder;
     const edesel::SlicerThresholds t = edesel::read_slicer_offset(write(folder, "slicer_offset.txt", slicer_text));
 
     // at characterised codes
-    check::near(t.threshold_mv(edesel::d0, 63), 150, 1e-9, "d0 at -31");
-    check::near(t.threshold_mv(edesel::d0, 32), 10, 1e-9, "d0 at -0");
-    check::near(t.threshold_mv(edesel::d0, 0), 6, 1e-9, "d0 at +0");
-    check::near(t.threshold_mv(edesel::d0, 31), -130, 1e-9, "d0 at +31");
+    EXPECT_NEAR(t.threshold_mv(edesel::d0, 63), 150, 1e-9) << "d0 at -31";
+    EXPECT_NEAR(t.threshold_mv(edesel::d0, 32), 10, 1e-9) << "d0 at -0";
+    EXPECT_NEAR(t.threshold_mv(edesel::d0, 0), 6, 1e-9) << "d0 at +0";
+    EXPECT_NEAR(t.threshold_mv(edesel::d0, 31), -130, 1e-9) << "d0 at +31";
 
     // between codes, on the negative side (level 10 of 0..31) and the positive side (level 40 of 32..63)
-    check::near(t.threshold_mv(edesel::d0, edesel::trim_code(10)), 150 - 140.0 * 10 / 31, 1e-9, "d0 at level 10");
-    check::near(t.threshold_mv(edesel::d0, edesel::trim_code(40)), 6 - 136.0 * 8 / 31, 1e-9, "d0 at level 40");
+    EXPECT_NEAR(t.threshold_mv(edesel::d0, edesel::trim_code(10)), 150 - 140.0 * 10 / 31, 1e-9) << "d0 at level 10";
+    EXPECT_NEAR(t.threshold_mv(edesel::d0, edesel::trim_code(40)), 6 - 136.0 * 8 / 31, 1e-9) << "d0 at level 40";
 
     // past the characterised codes, along the end segment, in both directions
-    check::near(t.threshold_mv(edesel::d1, edesel::trim_code(0)), 80 + 140.0 / 32 * 16, 1e-9, "d1 below its codes");
-    check::near(t.threshold_mv(edesel::d1, edesel::trim_code(63)), -60 - 140.0 / 32 * 15, 1e-9, "d1 above its codes");
-    check::near(t.threshold_mv(edesel::e1, edesel::trim_code(30)), 30 - 70.0 / 17 * 7, 1e-9, "e1 between its codes");
-    check::near(t.threshold_mv(edesel::e1, edesel::trim_code(10)), 30 + 70.0 / 17 * 13, 1e-9, "e1 below its codes");
-    check::near(t.threshold_mv(edesel::e0, 32), 140 - 280.0 * 31 / 63, 1e-9, "e0 at -0");
+    EXPECT_NEAR(t.threshold_mv(edesel::d1, edesel::trim_code(0)), 80 + 140.0 / 32 * 16, 1e-9) << "d1 below its codes";
+    EXPECT_NEAR(t.threshold_mv(edesel::d1, edesel::trim_code(63)), -60 - 140.0 / 32 * 15, 1e-9) << "d1 above its codes";
+    EXPECT_NEAR(t.threshold_mv(edesel::e1, edesel::trim_code(30)), 30 - 70.0 / 17 * 7, 1e-9) << "e1 between its codes";
+    EXPECT_NEAR(t.threshold_mv(edesel::e1, edesel::trim_code(10)), 30 + 70.0 / 17 * 13, 1e-9) << "e1 below its codes";
+    EXPECT_NEAR(t.threshold_mv(edesel::e0, 32), 140 - 280.0 * 31 / 63, 1e-9) << "e0 at -0";
 }
 
-CHECK_CASE(thresholds_garbled) {
+TEST(ModelReaders, thresholds_garbled) {
     auto read = [](const std::string& path) { edesel::read_slicer_offset(path); };
     expect_failure(read, replaced(slicer_text, "d0 63 0 150", "d0 63 1 150"), "level not of its code", "level");
     expect_failure(read, replaced(slicer_text, "e1 40 23 30\n", ""), "one code for a slicer", "e1");
@@ -146,18 +142,18 @@ CHECK_CASE(thresholds_garbled) {
     expect_failure(read, replaced(slicer_text, "d0 31 63 -130", "d0 31 63 nan"), "not a number");
 }
 
-CHECK_CASE(clock_edges_read) {
+TEST(ModelReaders, clock_edges_read) {
     scratch::Directory folder;
     const edesel::ClockEdges edges = edesel::read_clock_edges(write(folder, "clock_edges.txt", clock_text()));
-    check::near(edges.period_ps, 125, 1e-12, "period");
-    check::near(edges.edge_ps[edesel::data_p][0], 5, 1e-5, "data_p at code 0");
-    check::near(edges.edge_ps[edesel::data_n][0], 67.5, 1e-5, "data_n at code 0");
-    check::near(edges.edge_ps[edesel::edge_n][15], std::fmod(130 + 7.8125 * 15 + 63, 125), 1e-5, "edge_n at code 15");
-    check::near(edges.aperture_ps[edesel::d1], 3.7, 1e-12, "d1 aperture");
-    check::near(edges.aperture_ps[edesel::e1], 4.1, 1e-12, "e1 aperture");
+    EXPECT_NEAR(edges.period_ps, 125, 1e-12) << "period";
+    EXPECT_NEAR(edges.edge_ps[edesel::data_p][0], 5, 1e-5) << "data_p at code 0";
+    EXPECT_NEAR(edges.edge_ps[edesel::data_n][0], 67.5, 1e-5) << "data_n at code 0";
+    EXPECT_NEAR(edges.edge_ps[edesel::edge_n][15], std::fmod(130 + 7.8125 * 15 + 63, 125), 1e-5) << "edge_n at code 15";
+    EXPECT_NEAR(edges.aperture_ps[edesel::d1], 3.7, 1e-12) << "d1 aperture";
+    EXPECT_NEAR(edges.aperture_ps[edesel::e1], 4.1, 1e-12) << "e1 aperture";
 }
 
-CHECK_CASE(clock_edges_garbled) {
+TEST(ModelReaders, clock_edges_garbled) {
     auto read = [](const std::string& path) { edesel::read_clock_edges(path); };
     expect_failure(read, clock_text(15), "fifteen codes", "15 code rows");
     expect_failure(read, clock_text(16, ""), "no aperture", "aperture");
@@ -169,14 +165,14 @@ CHECK_CASE(clock_edges_garbled) {
     expect_failure(read, replaced(clock_text(), "\n0 5.000000", "\n0 5.0x"), "garbled number");
 }
 
-CHECK_CASE(characterisation_folder) {
+TEST(ModelReaders, characterisation_folder) {
     scratch::Directory folder;
     write(folder, "pulse.txt", pulse_text);
     write(folder, "slicer_offset.txt", slicer_text);
     write(folder, "clock_edges.txt", clock_text());
     const std::string path = folder.file("");
     const edesel::Characterisation c = edesel::read_characterisation(path);
-    check::expect(c.clocks.corner == "tt_0p70v_25c", "read whole");
+    EXPECT_TRUE(c.clocks.corner == "tt_0p70v_25c") << "read whole";
 
     write(folder, "slicer_offset.txt", replaced(slicer_text, "tt_0p70v_25c", "ss_0p665v_125c"));
     bool failed = false;
@@ -185,17 +181,9 @@ CHECK_CASE(characterisation_folder) {
     } catch (const std::runtime_error& error) {
         failed = scratch::contains(error.what(), "corner");
     }
-    check::expect(failed, "files of two corners fail");
+    EXPECT_TRUE(failed) << "files of two corners fail";
 
     write(folder, "slicer_offset.txt", slicer_text);
     std::remove(folder.file("clock_edges.txt").c_str());
-    failed = false;
-    try {
-        edesel::read_characterisation(path);
-    } catch (const std::runtime_error&) {
-        failed = true;
-    }
-    check::expect(failed, "a missing file fails");
+    EXPECT_THROW(edesel::read_characterisation(path), std::runtime_error) << "a missing file fails";
 }
-
-int main() { return check::run("model_readers"); }

@@ -3,12 +3,13 @@
 #include <fstream>
 #include <iterator>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <sys/wait.h>
 #include <utility>
 #include <vector>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
 
 namespace {
 
@@ -31,11 +32,11 @@ struct Run {
 
 Run run(const std::string& arguments) {
     std::ifstream probe(tool());
-    check::expect(probe.good(), "cannot find " + tool() + " (set PRBS_PWL or run make)");
+    if (!probe.good()) throw std::runtime_error("cannot find " + tool() + " (set PRBS_PWL or run make)");
     std::string err_path = "build/tests/prbs_pwl_stderr.txt";
     std::string command = tool() + " " + arguments + " 2>" + err_path;
     FILE* pipe = popen(command.c_str(), "r");
-    check::expect(pipe != nullptr, "cannot run " + command);
+    if (pipe == nullptr) throw std::runtime_error("cannot run " + command);
     Run result;
     char buffer[4096];
     std::size_t count;
@@ -60,18 +61,18 @@ Wave source(const std::string& text, const std::string& name) {
             continue;
         }
         if (!inside) continue;
-        check::expect(line.rfind("+ ", 0) == 0, "pwl line without continuation: " + line);
+        EXPECT_TRUE(line.rfind("+ ", 0) == 0) << "pwl line without continuation: " + line;
         std::istringstream fields(line.substr(2));
         std::string time;
         double volts;
         fields >> time >> volts;
-        check::expect(!time.empty() && time.back() == 'p', "time not in ps: " + line);
+        EXPECT_TRUE(!time.empty() && time.back() == 'p') << "time not in ps: " + line;
         wave.emplace_back(std::stod(time.substr(0, time.size() - 1)), volts);
         if (line.back() == ')') break;
     }
-    check::expect(wave.size() >= 2, "no pwl points for " + name);
+    EXPECT_TRUE(wave.size() >= 2) << "no pwl points for " + name;
     for (std::size_t i = 1; i < wave.size(); ++i)
-        check::expect(wave[i].first > wave[i - 1].first, name + " times do not increase");
+        EXPECT_TRUE(wave[i].first > wave[i - 1].first) << name + " times do not increase";
     return wave;
 }
 
@@ -100,100 +101,98 @@ std::string text(const std::vector<int>& bits) {
 
 }  // namespace
 
-CHECK_CASE(first_bits_from_default_seed) {
-    Run r = run("--idle 0 --bits 16");
-    check::expect(r.status == 0, "exit status " + std::to_string(r.status) + ": " + r.err);
+TEST(PrbsPwl, first_bits_from_default_seed) {
+    auto r = run("--idle 0 --bits 16");
+    EXPECT_TRUE(r.status == 0) << "exit status " + std::to_string(r.status) + ": " + r.err;
     auto bits = bits_at(source(r.out, "Vfarp"), 0, 16);
-    check::expect(bits == seed_7f_bits, "got " + text(bits) + ", want " + text(seed_7f_bits));
+    EXPECT_TRUE(bits == seed_7f_bits) << "got " + text(bits) + ", want " + text(seed_7f_bits);
 }
 
-CHECK_CASE(first_bits_from_seed_option) {
-    Run r = run("--seed 0x01 --idle 0 --bits 8");
-    check::expect(r.status == 0, "exit status " + std::to_string(r.status));
+TEST(PrbsPwl, first_bits_from_seed_option) {
+    auto r = run("--seed 0x01 --idle 0 --bits 8");
+    EXPECT_TRUE(r.status == 0) << "exit status " + std::to_string(r.status);
     auto bits = bits_at(source(r.out, "Vfarp"), 0, 8);
-    check::expect(bits == seed_01_bits, "got " + text(bits) + ", want " + text(seed_01_bits));
+    EXPECT_TRUE(bits == seed_01_bits) << "got " + text(bits) + ", want " + text(seed_01_bits);
 }
 
-CHECK_CASE(levels_and_leg_polarity) {
-    Run r = run("--idle 0 --bits 16");
+TEST(PrbsPwl, levels_and_leg_polarity) {
+    auto r = run("--idle 0 --bits 16");
     Wave p = source(r.out, "Vfarp");
     Wave n = source(r.out, "Vfarn");
-    check::near(at(p, 5 * ui + 40), -0.4, 1e-9, "outp on a zero");
-    check::near(at(p, 6 * ui + 40), 0.4, 1e-9, "outp on a one");
-    check::near(at(n, 6 * ui + 40), -0.4, 1e-9, "outn on a one");
-    check::near(at(n, 5 * ui + 40), 0.4, 1e-9, "outn on a zero");
-    check::expect(r.out.find("Rfarp sourcep outp 50\n") != std::string::npos, "outp leg resistor");
-    check::expect(r.out.find("Rfarn sourcen outn 50\n") != std::string::npos, "outn leg resistor");
+    EXPECT_NEAR(at(p, 5 * ui + 40), -0.4, 1e-9) << "outp on a zero";
+    EXPECT_NEAR(at(p, 6 * ui + 40), 0.4, 1e-9) << "outp on a one";
+    EXPECT_NEAR(at(n, 6 * ui + 40), -0.4, 1e-9) << "outn on a one";
+    EXPECT_NEAR(at(n, 5 * ui + 40), 0.4, 1e-9) << "outn on a zero";
+    EXPECT_TRUE(r.out.find("Rfarp sourcep outp 50\n") != std::string::npos) << "outp leg resistor";
+    EXPECT_TRUE(r.out.find("Rfarn sourcen outn 50\n") != std::string::npos) << "outn leg resistor";
 }
 
-CHECK_CASE(edge_times) {
+TEST(PrbsPwl, edge_times) {
     Wave p = source(run("--idle 0 --bits 16").out, "Vfarp");
-    check::near(at(p, 374.0), -0.4, 1e-9, "before the first rising edge");
-    check::near(at(p, 375.0), -0.4, 1e-9, "rising edge starts at 6 UI");
-    check::near(at(p, 382.5), 0.0, 1e-9, "rising edge crosses at 6 UI + 7.5 ps");
-    check::near(at(p, 390.0), 0.4, 1e-9, "rising edge ends after 15 ps");
-    check::near(at(p, 437.5), 0.4, 1e-9, "falling edge starts at 7 UI");
-    check::near(at(p, 445.0), 0.0, 1e-9, "falling edge crosses at 7 UI + 7.5 ps");
-    check::near(p.front().second, 0.0, 1e-12, "line starts at the common mode");
-    check::near(p.back().first, 14 * ui + 15, 1e-9, "waveform ends with the last edge");
-    check::near(at(p, 16 * ui), -0.4, 1e-9, "last bit held");
+    EXPECT_NEAR(at(p, 374.0), -0.4, 1e-9) << "before the first rising edge";
+    EXPECT_NEAR(at(p, 375.0), -0.4, 1e-9) << "rising edge starts at 6 UI";
+    EXPECT_NEAR(at(p, 382.5), 0.0, 1e-9) << "rising edge crosses at 6 UI + 7.5 ps";
+    EXPECT_NEAR(at(p, 390.0), 0.4, 1e-9) << "rising edge ends after 15 ps";
+    EXPECT_NEAR(at(p, 437.5), 0.4, 1e-9) << "falling edge starts at 7 UI";
+    EXPECT_NEAR(at(p, 445.0), 0.0, 1e-9) << "falling edge crosses at 7 UI + 7.5 ps";
+    EXPECT_NEAR(p.front().second, 0.0, 1e-12) << "line starts at the common mode";
+    EXPECT_NEAR(p.back().first, 14 * ui + 15, 1e-9) << "waveform ends with the last edge";
+    EXPECT_NEAR(at(p, 16 * ui), -0.4, 1e-9) << "last bit held";
 }
 
-CHECK_CASE(idle_is_the_previous_prbs_period) {
-    Run r = run("--idle 32 --bits 127");
+TEST(PrbsPwl, idle_is_the_previous_prbs_period) {
+    auto r = run("--idle 32 --bits 127");
     Wave p = source(r.out, "Vfarp");
     auto compared = bits_at(p, 32, 16);
-    check::expect(compared == seed_7f_bits, "compared bits start " + text(compared));
-    check::expect(bits_at(p, 0, 32) == bits_at(p, 127, 32), "idle is not the end of the period");
-    check::expect(p.back().first <= 159 * ui, "waveform runs past the last bit");
+    EXPECT_TRUE(compared == seed_7f_bits) << "compared bits start " + text(compared);
+    EXPECT_TRUE(bits_at(p, 0, 32) == bits_at(p, 127, 32)) << "idle is not the end of the period";
+    EXPECT_TRUE(p.back().first <= 159 * ui) << "waveform runs past the last bit";
 }
 
-CHECK_CASE(bit_file_holds_compared_bits) {
+TEST(PrbsPwl, bit_file_holds_compared_bits) {
     std::string path = "build/tests/prbs_pwl_bits.txt";
-    Run r = run("--idle 32 --bits 16 --bit-file " + path);
-    check::expect(r.status == 0, "exit status " + std::to_string(r.status));
+    auto r = run("--idle 32 --bits 16 --bit-file " + path);
+    EXPECT_TRUE(r.status == 0) << "exit status " + std::to_string(r.status);
     std::ifstream file(path);
     std::string line;
     std::getline(file, line);
-    check::expect(line == text(seed_7f_bits), "bit file holds " + line);
+    EXPECT_TRUE(line == text(seed_7f_bits)) << "bit file holds " + line;
 }
 
-CHECK_CASE(isolated_pulse) {
-    Run r = run("--pulse --idle 4 --bits 4");
-    check::expect(r.status == 0, "exit status " + std::to_string(r.status));
+TEST(PrbsPwl, isolated_pulse) {
+    auto r = run("--pulse --idle 4 --bits 4");
+    EXPECT_TRUE(r.status == 0) << "exit status " + std::to_string(r.status);
     Wave p = source(r.out, "Vfarp");
     Wave n = source(r.out, "Vfarn");
-    check::near(at(p, 3 * ui + 40), 0.0, 1e-9, "before the pulse");
-    check::near(at(p, 4 * ui + 40) - at(n, 4 * ui + 40), 0.8, 1e-9, "pulse height, differential");
-    check::near(at(p, 5 * ui + 40), 0.0, 1e-9, "after the pulse");
-    check::near(at(p, 4 * ui + 7.5), 0.2, 1e-9, "half height on the rising edge");
-    check::near(at(p, 5 * ui + 7.5), 0.2, 1e-9, "half height on the falling edge, 1 UI later");
+    EXPECT_NEAR(at(p, 3 * ui + 40), 0.0, 1e-9) << "before the pulse";
+    EXPECT_NEAR(at(p, 4 * ui + 40) - at(n, 4 * ui + 40), 0.8, 1e-9) << "pulse height, differential";
+    EXPECT_NEAR(at(p, 5 * ui + 40), 0.0, 1e-9) << "after the pulse";
+    EXPECT_NEAR(at(p, 4 * ui + 7.5), 0.2, 1e-9) << "half height on the rising edge";
+    EXPECT_NEAR(at(p, 5 * ui + 7.5), 0.2, 1e-9) << "half height on the falling edge, 1 UI later";
 }
 
-CHECK_CASE(only_spice_in_the_include) {
-    Run r = run("");
-    check::expect(r.status == 0, "exit status " + std::to_string(r.status));
-    check::expect(r.err.empty(), "stderr not empty: " + r.err);
+TEST(PrbsPwl, only_spice_in_the_include) {
+    auto r = run("");
+    EXPECT_TRUE(r.status == 0) << "exit status " + std::to_string(r.status);
+    EXPECT_TRUE(r.err.empty()) << "stderr not empty: " + r.err;
     std::istringstream lines(r.out);
     std::string line;
     int count = 0;
     while (std::getline(lines, line)) {
         ++count;
-        check::expect(!line.empty() && std::string("*.+VR").find(line[0]) != std::string::npos,
-                      "not a spice line: " + line);
+        EXPECT_TRUE(!line.empty() && std::string("*.+VR").find(line[0]) != std::string::npos)
+            << "not a spice line: " + line;
     }
-    check::expect(count > 10, "output too short");
-    check::expect(r.out.find(".subckt far_end outp outn\n") != std::string::npos, "subckt line");
+    EXPECT_TRUE(count > 10) << "output too short";
+    EXPECT_TRUE(r.out.find(".subckt far_end outp outn\n") != std::string::npos) << "subckt line";
 }
 
-CHECK_CASE(bad_arguments_fail) {
+TEST(PrbsPwl, bad_arguments_fail) {
     for (std::string arguments :
          {"--seed 0", "--seed 0x80", "--bits 0", "--bits 12x", "--idle -1", "--frobnicate", "--bits"}) {
-        Run r = run(arguments);
-        check::expect(r.status != 0, "'" + arguments + "' exited 0");
-        check::expect(r.out.empty(), "'" + arguments + "' wrote to stdout");
-        check::expect(r.err.find("prbs_pwl: ") == 0, "'" + arguments + "' gave no message: " + r.err);
+        auto r = run(arguments);
+        EXPECT_TRUE(r.status != 0) << "'" + arguments + "' exited 0";
+        EXPECT_TRUE(r.out.empty()) << "'" + arguments + "' wrote to stdout";
+        EXPECT_TRUE(r.err.find("prbs_pwl: ") == 0) << "'" + arguments + "' gave no message: " + r.err;
     }
 }
-
-int main() { return check::run("prbs_pwl"); }

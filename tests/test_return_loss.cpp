@@ -5,7 +5,8 @@
 #include <string>
 #include <vector>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "scratch.hpp"
 
 namespace {
@@ -50,13 +51,13 @@ using scratch::Run;
 Run run_tool(const std::string& arguments) { return scratch::run_tool("return_loss", arguments); }
 
 double printed(const Run& run, const std::string& key) {
-    check::expect(run.status == 0, "exit status 0, got " + std::to_string(run.status) + ": " + run.output);
+    EXPECT_TRUE(run.status == 0) << "exit status 0, got " + std::to_string(run.status) + ": " + run.output;
     return scratch::printed(run.output, key);
 }
 
 void expect_failure(const Run& run, const std::string& message) {
-    check::expect(run.status != 0, "must fail: " + run.output);
-    check::expect(contains(run.output, message), "message '" + message + "' in: " + run.output);
+    EXPECT_TRUE(run.status != 0) << "must fail: " + run.output;
+    EXPECT_TRUE(contains(run.output, message)) << "message '" + message + "' in: " + run.output;
 }
 
 // rewrites one line of a sweep file
@@ -73,151 +74,149 @@ std::string edit_line(const std::string& path, int line_index, const std::functi
 
 }  // namespace
 
-CHECK_CASE(matched_load) {
+TEST(ReturnLoss, matched_load) {
     const scratch::Directory directory;
-    const Run run = run_tool(write_sweep(directory.file("code0.txt"), resistive(100.0)));
-    check::expect(printed(run, "worst_db") < -40, "matched load below -40 dB: " + run.output);
+    const auto run = run_tool(write_sweep(directory.file("code0.txt"), resistive(100.0)));
+    EXPECT_TRUE(printed(run, "worst_db") < -40) << "matched load below -40 dB: " + run.output;
 }
 
-CHECK_CASE(half_impedance_load) {
+TEST(ReturnLoss, half_impedance_load) {
     const scratch::Directory directory;
-    const Run run = run_tool(write_sweep(directory.file("code0.txt"), resistive(50.0)));
-    check::near(printed(run, "worst_db"), 20 * std::log10(1.0 / 3.0), 0.01, "50 ohm load");
+    const auto run = run_tool(write_sweep(directory.file("code0.txt"), resistive(50.0)));
+    EXPECT_NEAR(printed(run, "worst_db"), 20 * std::log10(1.0 / 3.0), 0.01) << "50 ohm load";
 }
 
-CHECK_CASE(shunt_capacitance_at_8ghz) {
+TEST(ReturnLoss, shunt_capacitance_at_8ghz) {
     const scratch::Directory directory;
-    const Run run = run_tool(write_sweep(directory.file("code0.txt"), shunt_loaded(200e-15)));
-    check::near(printed(run, "worst_db"), shunt_loaded_db(200e-15, 8e9), 0.01, "200 fF a leg at 8 GHz");
-    check::near(printed(run, "worst_freq_ghz"), 8.0, 1e-6, "worst at the top of the sweep");
-    check::expect(printed(run, "worst_code") == 0, "single file is code 0: " + run.output);
-    check::expect(printed(run, "worst_state") == 0, "single file is state 0: " + run.output);
+    const auto run = run_tool(write_sweep(directory.file("code0.txt"), shunt_loaded(200e-15)));
+    EXPECT_NEAR(printed(run, "worst_db"), shunt_loaded_db(200e-15, 8e9), 0.01) << "200 fF a leg at 8 GHz";
+    EXPECT_NEAR(printed(run, "worst_freq_ghz"), 8.0, 1e-6) << "worst at the top of the sweep";
+    EXPECT_TRUE(printed(run, "worst_code") == 0) << "single file is code 0: " + run.output;
+    EXPECT_TRUE(printed(run, "worst_state") == 0) << "single file is state 0: " + run.output;
 }
 
-CHECK_CASE(worst_of_two_codes_in_both_orders) {
+TEST(ReturnLoss, worst_of_two_codes_in_both_orders) {
     const scratch::Directory directory;
     const std::string light = write_sweep(directory.file("light.txt"), shunt_loaded(200e-15));
     const std::string heavy = write_sweep(directory.file("heavy.txt"), shunt_loaded(400e-15));
     const double want = shunt_loaded_db(400e-15, 8e9);
 
-    const Run heavy_second = run_tool(light + " " + heavy);
-    check::near(printed(heavy_second, "worst_db"), want, 0.01, "heavy load as code 1");
-    check::expect(printed(heavy_second, "worst_code") == 1, "worst code 1: " + heavy_second.output);
+    const auto heavy_second = run_tool(light + " " + heavy);
+    EXPECT_NEAR(printed(heavy_second, "worst_db"), want, 0.01) << "heavy load as code 1";
+    EXPECT_TRUE(printed(heavy_second, "worst_code") == 1) << "worst code 1: " + heavy_second.output;
 
-    const Run heavy_first = run_tool(heavy + " " + light);
-    check::near(printed(heavy_first, "worst_db"), want, 0.01, "heavy load as code 0");
-    check::expect(printed(heavy_first, "worst_code") == 0, "worst code 0: " + heavy_first.output);
+    const auto heavy_first = run_tool(heavy + " " + light);
+    EXPECT_NEAR(printed(heavy_first, "worst_db"), want, 0.01) << "heavy load as code 0";
+    EXPECT_TRUE(printed(heavy_first, "worst_code") == 0) << "worst code 0: " + heavy_first.output;
 }
 
 // three codes in two load states: the worst point names its code and its state
-CHECK_CASE(worst_of_two_states_in_both_orders) {
+TEST(ReturnLoss, worst_of_two_states_in_both_orders) {
     const scratch::Directory directory;
     const std::string light = write_sweep(directory.file("light.txt"), shunt_loaded(200e-15));
     const std::string middle = write_sweep(directory.file("middle.txt"), shunt_loaded(300e-15));
     const std::string heavy = write_sweep(directory.file("heavy.txt"), shunt_loaded(400e-15));
     const double want = shunt_loaded_db(400e-15, 8e9);
 
-    const Run heavy_late =
+    const auto heavy_late =
         run_tool("--codes 3 " + light + " " + middle + " " + light + " " + light + " " + light + " " + heavy);
-    check::near(printed(heavy_late, "worst_db"), want, 0.01, "heavy load as code 2 of state 1");
-    check::expect(printed(heavy_late, "worst_code") == 2, "worst code 2: " + heavy_late.output);
-    check::expect(printed(heavy_late, "worst_state") == 1, "worst state 1: " + heavy_late.output);
+    EXPECT_NEAR(printed(heavy_late, "worst_db"), want, 0.01) << "heavy load as code 2 of state 1";
+    EXPECT_TRUE(printed(heavy_late, "worst_code") == 2) << "worst code 2: " + heavy_late.output;
+    EXPECT_TRUE(printed(heavy_late, "worst_state") == 1) << "worst state 1: " + heavy_late.output;
 
-    const Run heavy_early =
+    const auto heavy_early =
         run_tool("--codes 3 " + light + " " + heavy + " " + light + " " + light + " " + middle + " " + light);
-    check::near(printed(heavy_early, "worst_db"), want, 0.01, "heavy load as code 1 of state 0");
-    check::expect(printed(heavy_early, "worst_code") == 1, "worst code 1: " + heavy_early.output);
-    check::expect(printed(heavy_early, "worst_state") == 0, "worst state 0: " + heavy_early.output);
+    EXPECT_NEAR(printed(heavy_early, "worst_db"), want, 0.01) << "heavy load as code 1 of state 0";
+    EXPECT_TRUE(printed(heavy_early, "worst_code") == 1) << "worst code 1: " + heavy_early.output;
+    EXPECT_TRUE(printed(heavy_early, "worst_state") == 0) << "worst state 0: " + heavy_early.output;
 }
 
-CHECK_CASE(partial_state_fails) {
+TEST(ReturnLoss, partial_state_fails) {
     const scratch::Directory directory;
     const std::string good = write_sweep(directory.file("code0.txt"), resistive(100.0));
     expect_failure(run_tool("--codes 2 " + good + " " + good + " " + good), "not a whole number of states");
 }
 
-CHECK_CASE(bad_code_count_fails) {
+TEST(ReturnLoss, bad_code_count_fails) {
     const scratch::Directory directory;
     const std::string good = write_sweep(directory.file("code0.txt"), resistive(100.0));
     expect_failure(run_tool("--codes 1.5 " + good), "positive whole number");
     expect_failure(run_tool("--codes 0 " + good), "positive whole number");
 }
 
-CHECK_CASE(frequency_above_fmax_ignored) {
+TEST(ReturnLoss, frequency_above_fmax_ignored) {
     const scratch::Directory directory;
     const std::string path = write_sweep(directory.file("code0.txt"), shunt_loaded(200e-15), 12e9);
 
-    const Run by_default = run_tool(path);
-    check::near(printed(by_default, "worst_db"), shunt_loaded_db(200e-15, 8e9), 0.01, "default fmax of 8 GHz");
-    check::near(printed(by_default, "worst_freq_ghz"), 8.0, 1e-6, "worst at 8 GHz");
+    const auto by_default = run_tool(path);
+    EXPECT_NEAR(printed(by_default, "worst_db"), shunt_loaded_db(200e-15, 8e9), 0.01) << "default fmax of 8 GHz";
+    EXPECT_NEAR(printed(by_default, "worst_freq_ghz"), 8.0, 1e-6) << "worst at 8 GHz";
 
-    const Run lower = run_tool("--fmax 4e9 " + path);
-    check::near(printed(lower, "worst_db"), shunt_loaded_db(200e-15, 4e9), 0.01, "fmax of 4 GHz");
-    check::near(printed(lower, "worst_freq_ghz"), 4.0, 1e-6, "worst at 4 GHz");
+    const auto lower = run_tool("--fmax 4e9 " + path);
+    EXPECT_NEAR(printed(lower, "worst_db"), shunt_loaded_db(200e-15, 4e9), 0.01) << "fmax of 4 GHz";
+    EXPECT_NEAR(printed(lower, "worst_freq_ghz"), 4.0, 1e-6) << "worst at 4 GHz";
 }
 
-CHECK_CASE(sweep_short_of_fmax_fails) {
+TEST(ReturnLoss, sweep_short_of_fmax_fails) {
     const scratch::Directory directory;
     expect_failure(run_tool(write_sweep(directory.file("code0.txt"), resistive(100.0), 6e9)), "below fmax");
 }
 
-CHECK_CASE(missing_file_fails) {
+TEST(ReturnLoss, missing_file_fails) {
     const scratch::Directory directory;
     const std::string good = write_sweep(directory.file("code0.txt"), resistive(100.0));
     expect_failure(run_tool(good + " " + directory.file("code1.txt")), "cannot open");
 }
 
-CHECK_CASE(missing_column_fails) {
+TEST(ReturnLoss, missing_column_fails) {
     const scratch::Directory directory;
     const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0), 8e9,
                                          {"frequency", "zin", "zin"});
     expect_failure(run_tool(path), "no column named zdiff");
 }
 
-CHECK_CASE(real_only_column_fails) {
+TEST(ReturnLoss, real_only_column_fails) {
     const scratch::Directory directory;
     const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0), 8e9,
                                          {"frequency", "zdiff", "other"});
     expect_failure(run_tool(path), "zdiff has one column");
 }
 
-CHECK_CASE(transient_table_fails) {
+TEST(ReturnLoss, transient_table_fails) {
     const scratch::Directory directory;
     const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0), 8e9,
                                          {"time", "zdiff", "zdiff"});
     expect_failure(run_tool(path), "not frequency");
 }
 
-CHECK_CASE(garbled_line_fails) {
+TEST(ReturnLoss, garbled_line_fails) {
     const scratch::Directory directory;
     const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0));
     edit_line(path, 40, [](std::string line) { return line.replace(line.find("e+"), 2, "x+"); });
     expect_failure(run_tool(path), "is not a number");
 }
 
-CHECK_CASE(short_line_fails) {
+TEST(ReturnLoss, short_line_fails) {
     const scratch::Directory directory;
     const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0));
     edit_line(path, 60, [](std::string line) { return line.substr(0, line.rfind(' ', line.size() - 2)); });
     expect_failure(run_tool(path), "2 fields, header has 3");
 }
 
-CHECK_CASE(frequency_going_back_fails) {
+TEST(ReturnLoss, frequency_going_back_fails) {
     const scratch::Directory directory;
     const std::string path = write_sweep(directory.file("code0.txt"), resistive(100.0));
     edit_line(path, 80, [](std::string line) { return line.replace(1, 14, "1.00000000e+08"); });
     expect_failure(run_tool(path), "frequency does not increase");
 }
 
-CHECK_CASE(header_only_fails) {
+TEST(ReturnLoss, header_only_fails) {
     const scratch::Directory directory;
     const std::string path = directory.file("code0.txt");
     std::ofstream(path) << " frequency       zdiff           zdiff          \n";
     expect_failure(run_tool(path), "0 rows, at least 1 needed");
 }
 
-CHECK_CASE(no_file_fails) {
+TEST(ReturnLoss, no_file_fails) {
     expect_failure(run_tool(""), "no impedance file given");
 }
-
-int main() { return check::run("return_loss"); }

@@ -22,7 +22,7 @@ struct Bench {
         if (loop != 0xffffffff) core.write(LOOP, loop);
         core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | MANUAL_PHASE | MANUAL_TRIM | TRAIN);
         for (int i = 0; i < 16 && core.code != code; ++i) core.word();
-        check::expect(core.code == code, "the held code reaches " + std::to_string(code));
+        if (core.code != code) throw std::runtime_error("the held code does not reach " + std::to_string(code));
         core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | MANUAL_TRIM);
     }
 

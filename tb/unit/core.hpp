@@ -2,11 +2,11 @@
 #include <cstdint>
 #include <functional>
 #include <memory>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "Vrx_core.h"
-#include "check.hpp"
 #include "verilated.h"
 
 namespace unit {
@@ -104,7 +104,7 @@ public:
             cycle();
             if (!before && top_->clk_word) return;
         }
-        throw check::Failure{"clk_word does not run"};
+        throw std::runtime_error("clk_word does not run");
     }
 
     void words(long count) {
@@ -142,7 +142,7 @@ public:
         word();
         top_->penable = 1;
         top_->eval();
-        check::expect(top_->pready, "pready during the access phase");
+        if (!top_->pready) throw std::runtime_error("no pready during the access phase");
         const uint32_t data = top_->prdata;
         word();
         top_->psel = 0;

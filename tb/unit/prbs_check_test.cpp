@@ -3,8 +3,9 @@
 #include <string>
 #include <vector>
 
+#include <gtest/gtest.h>
+
 #include "Vprbs_check.h"
-#include "check.hpp"
 #include "prbs.hpp"
 #include "prbs15.hpp"
 #include "verilated.h"
@@ -72,8 +73,8 @@ private:
 
 void lock(Checker& checker, Source& source) {
     for (int i = 0; i < 40 && !checker.top().locked; ++i) checker.send(source.word());
-    check::expect(checker.top().locked, "locks on the sequence");
-    check::expect(checker.top().errors == 0, "no errors while locking");
+    EXPECT_TRUE(checker.top().locked) << "locks on the sequence";
+    EXPECT_TRUE(checker.top().errors == 0) << "no errors while locking";
 }
 
 void one_flipped_bit_counts_once(bool prbs15) {
@@ -84,31 +85,31 @@ void one_flipped_bit_counts_once(bool prbs15) {
         for (int i = 0; i < 10; ++i) checker.send(source.word());
         checker.send(source.word() ^ (1u << position));
         for (int i = 0; i < 40; ++i) checker.send(source.word());
-        check::expect(checker.top().locked, "stays locked");
-        check::expect(checker.top().errors == 1,
-                      "bit " + std::to_string(position) + " flipped counts " + std::to_string(checker.top().errors));
+        EXPECT_TRUE(checker.top().locked) << "stays locked";
+        EXPECT_TRUE(checker.top().errors == 1)
+            << "bit " + std::to_string(position) + " flipped counts " + std::to_string(checker.top().errors);
 
         // two in one word and one in the next
         checker.send(source.word() ^ 0x80000001u);
         checker.send(source.word() ^ 0x00010000u);
         for (int i = 0; i < 40; ++i) checker.send(source.word());
-        check::expect(checker.top().errors == 4, "three more errors counted as three");
+        EXPECT_TRUE(checker.top().errors == 4) << "three more errors counted as three";
 
         checker.top().clear_errors = 1;
         checker.send(source.word());
         checker.top().clear_errors = 0;
         checker.send(source.word());
-        check::expect(checker.top().errors == 0, "a write clears the count");
+        EXPECT_TRUE(checker.top().errors == 0) << "a write clears the count";
     }
 }
 
 }  // namespace
 
-CHECK_CASE(prbs7_one_flipped_bit_counts_one_error) { one_flipped_bit_counts_once(false); }
+TEST(PrbsCheck, prbs7_one_flipped_bit_counts_one_error) { one_flipped_bit_counts_once(false); }
 
-CHECK_CASE(prbs15_one_flipped_bit_counts_one_error) { one_flipped_bit_counts_once(true); }
+TEST(PrbsCheck, prbs15_one_flipped_bit_counts_one_error) { one_flipped_bit_counts_once(true); }
 
-CHECK_CASE(no_lock_on_a_dead_or_foreign_line) {
+TEST(PrbsCheck, no_lock_on_a_dead_or_foreign_line) {
     for (bool prbs15 : {false, true}) {
         Checker zeros(prbs15), ones(prbs15), other(prbs15);
         Source foreign(!prbs15);
@@ -117,21 +118,19 @@ CHECK_CASE(no_lock_on_a_dead_or_foreign_line) {
             ones.send(0xffffffffu);
             other.send(foreign.word());
         }
-        check::expect(!zeros.top().locked, "no lock on zeros");
-        check::expect(!ones.top().locked, "no lock on ones");
-        check::expect(!other.top().locked, "no lock on the other sequence");
+        EXPECT_TRUE(!zeros.top().locked) << "no lock on zeros";
+        EXPECT_TRUE(!ones.top().locked) << "no lock on ones";
+        EXPECT_TRUE(!other.top().locked) << "no lock on the other sequence";
     }
 }
 
-CHECK_CASE(slipped_bit_unlocks_and_relocks) {
+TEST(PrbsCheck, slipped_bit_unlocks_and_relocks) {
     Checker checker(false);
     Source source(false);
     lock(checker, source);
     source.bit();
     for (int i = 0; i < 8; ++i) checker.send(source.word());
-    check::expect(!checker.top().locked || checker.top().errors > 0, "a slip is seen");
+    EXPECT_TRUE(!checker.top().locked || checker.top().errors > 0) << "a slip is seen";
     for (int i = 0; i < 60; ++i) checker.send(source.word());
-    check::expect(checker.top().locked, "relocks after the slip");
+    EXPECT_TRUE(checker.top().locked) << "relocks after the slip";
 }
-
-int main() { return check::run("prbs_check"); }

@@ -1,5 +1,7 @@
 #include <string>
 
+#include <gtest/gtest.h>
+
 #include "bench.hpp"
 
 using namespace unit;
@@ -17,73 +19,73 @@ LinkSettings live_link() {
 
 }  // namespace
 
-CHECK_CASE(boost_takes_effect_only_at_a_training_start_from_reset) {
+TEST(RxCore, boost_takes_effect_only_at_a_training_start_from_reset) {
     Bench bench(live_link());
-    check::expect(bench.core.top().boost == 6, "boost after reset");
-    check::expect(bench.calibrate_then_send() == ACQUISITION, "calibrated");
-    check::expect(bench.core.wait_state({READY}, 1000) == READY, "ready");
+    EXPECT_TRUE(bench.core.top().boost == 6) << "boost after reset";
+    EXPECT_TRUE(bench.calibrate_then_send() == ACQUISITION) << "calibrated";
+    EXPECT_TRUE(bench.core.wait_state({READY}, 1000) == READY) << "ready";
 
     bench.core.write(BOOST, 3);
     bench.core.words(64);
-    check::expect(bench.core.top().boost == 6, "a write while ready leaves the boost");
+    EXPECT_TRUE(bench.core.top().boost == 6) << "a write while ready leaves the boost";
     bench.core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | RETRAIN);
-    check::expect(bench.core.wait_state({READY}, 1000) == READY, "ready after a retraining");
-    check::expect(bench.core.top().boost == 6, "a retraining leaves the boost");
+    EXPECT_TRUE(bench.core.wait_state({READY}, 1000) == READY) << "ready after a retraining";
+    EXPECT_TRUE(bench.core.top().boost == 6) << "a retraining leaves the boost";
 
     bench.core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | TRAIN);
     bench.core.words(4);
-    check::expect(bench.core.top().boost == 3, "a training from reset takes the boost");
-    check::expect((bench.core.read(STATUS) & 7) == CALIBRATION, "and calibrates again");
+    EXPECT_TRUE(bench.core.top().boost == 3) << "a training from reset takes the boost";
+    EXPECT_TRUE((bench.core.read(STATUS) & 7) == CALIBRATION) << "and calibrates again";
 }
 
-CHECK_CASE(loss_of_lock_restarts_at_acquisition_with_the_trims_kept) {
+TEST(RxCore, loss_of_lock_restarts_at_acquisition_with_the_trims_kept) {
     Bench bench(live_link());
-    check::expect(bench.calibrate_then_send() == ACQUISITION, "calibrated");
-    check::expect(bench.core.wait_state({READY}, 1000) == READY, "ready");
+    EXPECT_TRUE(bench.calibrate_then_send() == ACQUISITION) << "calibrated";
+    EXPECT_TRUE(bench.core.wait_state({READY}, 1000) == READY) << "ready";
     const uint32_t trims = bench.core.read(TRIMS);
-    check::expect(trims != 0, "calibration moved the trims");
+    EXPECT_TRUE(trims != 0) << "calibration moved the trims";
 
     // the far end stops toggling
     bench.link.line = Line::constant;
     const int state = bench.core.wait_state({ACQUISITION, CALIBRATION, RESET, ERROR}, 400);
-    check::expect(state == ACQUISITION, "loss of lock leads to acquisition, state " + std::to_string(state));
-    check::expect(bench.core.read(LOCK_LOSSES) == 1, "one loss of lock counted");
-    check::expect(bench.core.read(TRIMS) == trims, "trims kept");
+    EXPECT_TRUE(state == ACQUISITION) << "loss of lock leads to acquisition, state " + std::to_string(state);
+    EXPECT_TRUE(bench.core.read(LOCK_LOSSES) == 1) << "one loss of lock counted";
+    EXPECT_TRUE(bench.core.read(TRIMS) == trims) << "trims kept";
 
     bench.link.line = Line::prbs7;
-    check::expect(bench.core.wait_state({READY}, 1000) == READY, "ready again");
-    check::expect(bench.core.read(TRIMS) == trims, "trims still kept");
+    EXPECT_TRUE(bench.core.wait_state({READY}, 1000) == READY) << "ready again";
+    EXPECT_TRUE(bench.core.read(TRIMS) == trims) << "trims still kept";
 }
 
-CHECK_CASE(payload_after_ready_keeps_lock) {
+TEST(RxCore, payload_after_ready_keeps_lock) {
     Bench bench(live_link());
-    check::expect(bench.calibrate_then_send() == ACQUISITION, "calibrated");
-    check::expect(bench.core.wait_state({READY}, 1000) == READY, "ready");
+    EXPECT_TRUE(bench.calibrate_then_send() == ACQUISITION) << "calibrated";
+    EXPECT_TRUE(bench.core.wait_state({READY}, 1000) == READY) << "ready";
     bench.link.line = Line::random;
     bench.core.words(20000);
-    check::expect((bench.core.read(STATUS) & 7) == READY, "still ready with payload");
-    check::expect(bench.core.read(LOCK_LOSSES) == 0, "no loss of lock");
+    EXPECT_TRUE((bench.core.read(STATUS) & 7) == READY) << "still ready with payload";
+    EXPECT_TRUE(bench.core.read(LOCK_LOSSES) == 0) << "no loss of lock";
 }
 
-CHECK_CASE(retrain_command_keeps_the_trims) {
+TEST(RxCore, retrain_command_keeps_the_trims) {
     Bench bench(live_link());
-    check::expect(bench.calibrate_then_send() == ACQUISITION, "calibrated");
-    check::expect(bench.core.wait_state({READY}, 1000) == READY, "ready");
+    EXPECT_TRUE(bench.calibrate_then_send() == ACQUISITION) << "calibrated";
+    EXPECT_TRUE(bench.core.wait_state({READY}, 1000) == READY) << "ready";
     const uint32_t trims = bench.core.read(TRIMS);
     bench.core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | RETRAIN);
-    check::expect((bench.core.read(STATUS) & 7) == ACQUISITION, "retraining starts at acquisition");
-    check::expect(bench.core.read(TRIMS) == trims, "trims kept");
-    check::expect(bench.core.wait_state({READY}, 1000) == READY, "ready again");
+    EXPECT_TRUE((bench.core.read(STATUS) & 7) == ACQUISITION) << "retraining starts at acquisition";
+    EXPECT_TRUE(bench.core.read(TRIMS) == trims) << "trims kept";
+    EXPECT_TRUE(bench.core.wait_state({READY}, 1000) == READY) << "ready again";
 }
 
-CHECK_CASE(manual_trim_skips_calibration) {
+TEST(RxCore, manual_trim_skips_calibration) {
     Bench bench(live_link());
     bench.core.write(TRIM_MANUAL, 0x2a152b01);
     bench.core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | MANUAL_TRIM | TRAIN);
     const uint32_t status = bench.core.read(STATUS);
-    check::expect((status & 7) == ACQUISITION || (status & 7) == PRBS_CHECK, "training goes to acquisition");
-    check::expect(bench.core.read(TRIMS) == 0x2a152b01, "trims from TRIM_MANUAL");
-    check::expect(bench.core.top().trim_d0 == 0x01 && bench.core.top().trim_d1 == 0x2b &&
-                      bench.core.top().trim_e0 == 0x15 && bench.core.top().trim_e1 == 0x2a,
-                  "trim outputs from TRIM_MANUAL");
+    EXPECT_TRUE((status & 7) == ACQUISITION || (status & 7) == PRBS_CHECK) << "training goes to acquisition";
+    EXPECT_TRUE(bench.core.read(TRIMS) == 0x2a152b01) << "trims from TRIM_MANUAL";
+    EXPECT_TRUE(bench.core.top().trim_d0 == 0x01 && bench.core.top().trim_d1 == 0x2b
+                && bench.core.top().trim_e0 == 0x15 && bench.core.top().trim_e1 == 0x2a)
+        << "trim outputs from TRIM_MANUAL";
 }

@@ -1,6 +1,8 @@
 #include <string>
 #include <vector>
 
+#include <gtest/gtest.h>
+
 #include "bench.hpp"
 
 using namespace unit;
@@ -13,7 +15,7 @@ void move(Bench& bench, int from, int to) {
     core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | MANUAL_PHASE);
     core.write(PHASE_MANUAL, static_cast<uint32_t>(from));
     core.words(8);
-    check::expect(core.code == from, "held at " + std::to_string(from));
+    EXPECT_TRUE(core.code == from) << "held at " + std::to_string(from);
 
     const int up = (to - from) & 15;
     const int steps = up <= 8 ? up : 16 - up;
@@ -22,28 +24,28 @@ void move(Bench& bench, int from, int to) {
     const std::size_t first = core.moves.size();
     core.write(PHASE_MANUAL, static_cast<uint32_t>(to));
     core.words(8);
-    check::expect(core.code == to, "reached " + std::to_string(to));
+    EXPECT_TRUE(core.code == to) << "reached " + std::to_string(to);
 
     const std::size_t count = core.moves.size() - first;
-    check::expect(count == static_cast<std::size_t>(steps),
-                  std::to_string(count) + " moves from " + std::to_string(from) + " to " + std::to_string(to) +
-                      ", want " + std::to_string(steps));
+    EXPECT_TRUE(count == static_cast<std::size_t>(steps))
+        << std::to_string(count) + " moves from " + std::to_string(from) + " to " + std::to_string(to) + ", want "
+           + std::to_string(steps);
     int previous = from;
     for (std::size_t i = first; i < core.moves.size(); ++i) {
         const Core::Move& m = core.moves[i];
-        check::expect(m.code == ((previous + direction) & 15),
-                      "step from " + std::to_string(previous) + " to " + std::to_string(m.code));
+        EXPECT_TRUE(m.code == ((previous + direction) & 15))
+            << "step from " + std::to_string(previous) + " to " + std::to_string(m.code);
         if (i > first)
-            check::expect(m.cycle == core.moves[i - 1].cycle + 1,
-                          "the code rested between " + std::to_string(previous) + " and " + std::to_string(m.code));
+            EXPECT_TRUE(m.cycle == core.moves[i - 1].cycle + 1)
+                << "the code rested between " + std::to_string(previous) + " and " + std::to_string(m.code);
         previous = m.code;
     }
-    check::expect(core.rule_breaks == 0, core.first_break);
+    EXPECT_TRUE(core.rule_breaks == 0) << core.first_break;
 }
 
 }  // namespace
 
-CHECK_CASE(far_manual_write_moves_one_gray_step_a_cycle) {
+TEST(RxCore, far_manual_write_moves_one_gray_step_a_cycle) {
     Bench bench;
     move(bench, 0, 8);
     move(bench, 8, 0);
@@ -53,20 +55,20 @@ CHECK_CASE(far_manual_write_moves_one_gray_step_a_cycle) {
     move(bench, 2, 9);
 }
 
-CHECK_CASE(sel_edge_is_four_codes_after_sel_data) {
+TEST(RxCore, sel_edge_is_four_codes_after_sel_data) {
     Bench bench;
     for (int code = 0; code < 16; ++code) {
         bench.core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | MANUAL_PHASE);
         bench.core.write(PHASE_MANUAL, static_cast<uint32_t>((code * 7) & 15));
         bench.core.words(6);
         const uint32_t phase = bench.core.read(PHASE);
-        check::expect(((phase >> 4) & 15) == (((phase & 15) + 4) & 15), "PHASE reads sel_edge as sel_data + 4");
-        check::expect(static_cast<int>(phase & 15) == bench.core.code, "PHASE reads the code in force");
+        EXPECT_TRUE(((phase >> 4) & 15) == (((phase & 15) + 4) & 15)) << "PHASE reads sel_edge as sel_data + 4";
+        EXPECT_TRUE(static_cast<int>(phase & 15) == bench.core.code) << "PHASE reads the code in force";
     }
-    check::expect(bench.core.rule_breaks == 0, bench.core.first_break);
+    EXPECT_TRUE(bench.core.rule_breaks == 0) << bench.core.first_break;
 }
 
-CHECK_CASE(mode_change_slews_from_the_loop_code) {
+TEST(RxCore, mode_change_slews_from_the_loop_code) {
     LinkSettings settings;
     settings.centre_code = 4.4;
     Bench bench(settings);
@@ -76,6 +78,6 @@ CHECK_CASE(mode_change_slews_from_the_loop_code) {
     bench.core.write(PHASE_MANUAL, static_cast<uint32_t>((locked + 8) & 15));
     bench.core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | MANUAL_TRIM | MANUAL_PHASE);
     bench.core.words(8);
-    check::expect(bench.core.code == ((locked + 8) & 15), "manual code reached from the loop");
-    check::expect(bench.core.rule_breaks == 0, bench.core.first_break);
+    EXPECT_TRUE(bench.core.code == ((locked + 8) & 15)) << "manual code reached from the loop";
+    EXPECT_TRUE(bench.core.rule_breaks == 0) << bench.core.first_break;
 }
