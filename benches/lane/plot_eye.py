@@ -21,18 +21,25 @@ def main():
     path, title = sys.argv[1], sys.argv[2]
     output = sys.argv[3] if len(sys.argv) > 3 else "doc/plots/lane_ctle_eye.png"
 
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    time = data[:, 0]
-    positive = data[:, names.index("v(xlane.ctlep)")]
-    negative = data[:, names.index("v(xlane.ctlen)")]
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        time = data[:, 0]
+        positive = data[:, names.index("v(xlane.ctlep)")]
+        negative = data[:, names.index("v(xlane.ctlen)")]
+    except (OSError, ValueError, IndexError) as error:
+        sys.exit(f"plot_eye: cannot read the CTLE output from {path}: {error}")
+    if len(time) < 2:
+        sys.exit(f"plot_eye: {path} holds no waveform")
 
     # uniform grid, two unit intervals a trace
     grid = np.arange(SETTLE, time[-1], UI / 64)
     differential = np.interp(grid, time, positive - negative) * 1e3
     per_trace = 128
     traces = len(differential) // per_trace
+    if traces == 0:
+        sys.exit(f"plot_eye: {path} ends before two unit intervals after {SETTLE * 1e9:g} ns")
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     phase = np.arange(per_trace) * (UI / 64) * 1e12
     for k in range(traces):
@@ -43,6 +50,7 @@ def main():
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
+    print(f"plot_eye: wrote {output}")
 
 
 if __name__ == "__main__":

@@ -86,16 +86,17 @@ conventions. Each bench folder under `benches/` has a README with its method and
 ## Building and testing
 
 The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with the BSIM-CMG OSDI model, g++,
-GNU make, Python 3 with numpy (`/usr/bin/python3`), Verilator (the link model and the unit benches
-of the logic), Icarus Verilog (the reset test), Yosys with `read_slang` (the synthesis check of the
-logic), and the `signoff` command. `signoff` is the project's sign-off tool: only a run whose last
-line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failure on the
-pending list (`signoff/pending`, which the run prints) and is not signed off.
+GNU make, GoogleTest (the unit tests), Python 3 with numpy and matplotlib (`/usr/bin/python3`),
+Verilator (the link model and the unit benches of the logic), Icarus Verilog (the reset test), Yosys
+with `read_slang` (the synthesis check of the logic), and the `signoff` command. `signoff` is the
+project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. A run that
+ends in `SIGNOFF OPEN` has every failure on the pending list (`signoff/pending`, which the run
+prints) and is not signed off.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the measurements, the link model, the logic bench and the unit tests |
-| `make test` | runs the unit tests of the measurements and the model, and the lint, synthesis and unit benches of the logic |
+| `make test` | runs the unit tests of the measurements and the model, the lint, synthesis and unit benches of the logic, and every plot generator into `build/plots` |
 | `make lane` | runs the lane bench through `signoff sim` at `CORNER` (default tt_0p70v_25c), with both wire loads or the one `WSCALE` names |
 | `make characterise` | runs the block characterisations of the model alone at `CORNER` and `WSCALE` |
 | `make phase-mux` | runs the phase-mux stepping bench at `CORNER` |

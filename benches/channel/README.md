@@ -29,7 +29,7 @@ The pulse response sampled one UI apart around its peak is given below. The far 
 |---|---|---|---|---|---|---|---|---|
 | mV differential | 16.9 | 165.9 | 75.1 | 36.8 | 21.3 | 14.0 | 9.1 | 7.0 |
 
-The other cursors add up to more than the main cursor, so the worst-case eye without equalisation is closed. `through.sp` runs the far-end PRBS-7 through the channel into 50 ohm per leg for 166 UI. At the cursor instant over UI 40 to 158, the ones lie between -4 and 346 mV and the zeros between -321 and 0 mV, so the eye that reaches the CTLE is closed by about 4 mV before the termination and pad capacitance are added. That run takes 2.2 s of CPU time and prints `reached_time`, and it runs without a step cap because ngspice 45 can stop at a PWL corner under one. `doc/plots/channel_loss.png` shows SDD21 up to 32 GHz and is written by `plot_loss.py` (`make channel-plot`).
+The other cursors add up to more than the main cursor, so the worst-case eye without equalisation is closed. `through.sp` runs the far-end PRBS-7 through the channel into 50 ohm per leg for 166 UI. At the cursor instant over UI 40 to 158, the ones lie between -4 and 346 mV and the zeros between -321 and 0 mV, so the eye that reaches the CTLE is closed by about 4 mV before the termination and pad capacitance are added. That run takes 2.2 s of CPU time and prints `reached_time`, and it runs without a step cap because ngspice 45 can stop at a PWL corner under one. `doc/plots/channel_loss.png` shows SDD21 up to 32 GHz. It was written by `plot_loss.py` (`make channel-plot`), which runs `channel_ac.sp` in ngspice on the schematic of the board channel, which has no corner, wire load or seed. `make test` runs the generator on the same deck and on a synthetic table under `tests/cases/plots` into `build/plots`, and leaves the committed plot as it is.
 
 ## Far-end source
 

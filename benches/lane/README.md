@@ -153,6 +153,13 @@ the compared bits are the same.
 
 ## Results
 
+`doc/plots/lane_ctle_eye.png` is the CTLE output of a schematic lane run folded over two UI after
+2.5 ns, drawn by `plot_eye.py` from the run's `lane_ctle.txt`. That run was made at
+ss_0p665v_125c with single wires (wire scale 1.0), before the lane had mismatch or the logic's
+codes: trims at +0, boost code 6, the bench's own data code, PRBS-7 from seed 0x7f, and 11.5 ns of
+which the last 9 ns are folded. `make test` runs the generator on a synthetic waveform under
+`tests/cases/plots` into `build/plots`, and leaves the committed plot as it is.
+
 The lane's figures at every corner and wire load, on the codes the logic found on the model with
 the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off run. The attempts
 above on the whole-lane deck's cost were made before the lane ran on the logic's codes; in the
