@@ -107,7 +107,7 @@ TEST(ModelAgreement, lane_sequence) {
     edesel::LaneSequence sequence;
     const std::vector<int> symbols = sequence.symbols();
     const std::vector<int> bits = edesel::prbs7_sequence(127);
-    EXPECT_TRUE(symbols.size() == 192) << "32 idle and 160 bits";
+    ASSERT_TRUE(symbols.size() == 192) << "32 idle and 160 bits";
     for (int k = 0; k < 160; ++k)
         EXPECT_TRUE(symbols[32 + k] == (bits[k % 127] ? 1 : -1)) << "bit " + std::to_string(k);
     for (int k = 0; k < 32; ++k)
@@ -121,7 +121,7 @@ TEST(ModelAgreement, lane_sequence) {
     std::ifstream file(folder.file("bits.txt"));
     std::string written;
     file >> written;
-    EXPECT_TRUE(written.size() == 160) << "160 bits written";
+    ASSERT_TRUE(written.size() == 160) << "160 bits written";
     for (int k = 0; k < 160; ++k)
         EXPECT_TRUE((written[k] == '1') == (symbols[32 + k] > 0)) << "prbs_pwl bit " + std::to_string(k);
 }

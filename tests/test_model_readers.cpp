@@ -75,7 +75,7 @@ TEST(ModelReaders, pulse_reads) {
     EXPECT_TRUE(pulse.boost == 6 && pulse.seed == 1) << "boost and seed";
     EXPECT_NEAR(pulse.idle_mv, -3.5, 1e-12) << "idle";
     EXPECT_NEAR(pulse.launch_ps, 812.5, 1e-12) << "launch";
-    EXPECT_TRUE(pulse.t_ps.size() == 4) << "four rows";
+    ASSERT_TRUE(pulse.t_ps.size() == 4) << "four rows";
     EXPECT_NEAR(pulse.p_mv[1], 40.5, 1e-12) << "second row";
     EXPECT_NEAR(pulse.p_mv[3], -2, 1e-12) << "last row";
     EXPECT_NEAR(pulse.saturation_mv, 250, 1e-12) << "saturation";

@@ -23,7 +23,7 @@ void expect_first_move(int start, int direction) {
     const uint32_t early = bench.core.read(EARLY_VOTES) - early_before;
     const uint32_t late = bench.core.read(LATE_VOTES) - late_before;
 
-    EXPECT_TRUE(bench.core.moves.size() > first) << "the loop moves the code";
+    ASSERT_TRUE(bench.core.moves.size() > first) << "the loop moves the code";
     const int moved = bench.core.moves[first].code;
     EXPECT_TRUE(moved == ((start + direction) & 15))
         << "first move from " + std::to_string(start) + " goes to " + std::to_string(moved);
@@ -101,7 +101,7 @@ TEST(RxCore, loop_latency_within_eight_c2_cycles) {
     };
     const std::size_t first = bench.core.moves.size();
     for (int i = 0; i < 32 && bench.core.moves.size() == first; ++i) bench.core.cycle();
-    EXPECT_TRUE(bench.core.moves.size() == first + 1) << "one move";
+    ASSERT_TRUE(bench.core.moves.size() == first + 1) << "one move";
     EXPECT_TRUE(bench.core.moves[first].code == 7) << "moved up";
 
     // cycles from the edge that captures the fourth group to the edge that moves sel_data

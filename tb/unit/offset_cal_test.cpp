@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <exception>
@@ -96,9 +97,9 @@ TEST(RxCore, calibration_reports_a_prbs_line_as_not_idle) {
     expect_failure(Line::live, {31.5, 29.5, 33.5, 30.5}, true, false);
 }
 
-// Every slicer sees one constant level of a line that alternates every bit, which an offset explains
-// as well, so the counts cannot tell it from an idle line. The case is run as a known miss: its
-// failures are printed and it fails only if it starts to pass.
+// a known miss, because every slicer sees one constant level of a line that alternates every bit,
+// which an offset explains as well, so the counts cannot tell it from an idle line. Its failures
+// are printed, and the case fails only if it passes.
 TEST(RxCore, calibration_reports_a_line_alternating_every_bit) {
     testing::TestPartResultArray failures;
     std::string thrown;
@@ -113,7 +114,8 @@ TEST(RxCore, calibration_reports_a_line_alternating_every_bit) {
     }
 
     ASSERT_TRUE(failures.size() > 0 || !thrown.empty()) << "listed as a miss but passes";
-    const std::string why = failures.size() > 0 ? failures.GetTestPartResult(0).message() : "exception " + thrown;
+    std::string why = failures.size() > 0 ? failures.GetTestPartResult(0).message() : "exception " + thrown;
+    std::replace(why.begin(), why.end(), '\n', ' ');
     std::printf("MISS RxCore.calibration_reports_a_line_alternating_every_bit: %s\n", why.c_str());
 }
 
