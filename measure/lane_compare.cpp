@@ -6,8 +6,8 @@
 #include <vector>
 
 #include "command_line.hpp"
+#include "din_groups.hpp"
 #include "prbs.hpp"
-#include "wrdata.hpp"
 
 namespace {
 
@@ -48,44 +48,28 @@ int main(int argc, char** argv) {
         return 2;
     }
 
-    edesel::WaveTable table;
-    const std::vector<double>* clock = nullptr;
-    std::vector<const std::vector<double>*> din(16);
+    std::vector<edesel::DinGroup> groups;
     try {
-        table = edesel::read_wrdata(options.path);
-        clock = &table.column("c2p");
-        for (int k = 0; k < 16; ++k) din[k] = &table.column("din" + std::to_string(k));
+        groups = edesel::din_groups(edesel::read_wrdata(options.path), options.vdd / 2, options.start, options.delay);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "lane_compare: %s\n", error.what());
         return 2;
     }
 
-    // sample each word
-    const std::vector<double>& time = table.scale;
-    const double threshold = options.vdd / 2;
-    std::vector<int> stream;
     // edge bits by the index n of the earlier data bit of their crossing; e0[i] of a word lies
     // between d0[i-1] and d1[i-1], e1[i] between d1[i-1] and d0[i], one period before the word
+    std::vector<int> stream;
     std::vector<std::pair<long, int>> edges;
-    long words = 0;
-    for (const edesel::Crossing& crossing : edesel::level_crossings(time, *clock, threshold)) {
-        if (!crossing.rising) continue;
-        const double edge = crossing.time;
-        if (edge < options.start) continue;
-        const double instant = edge + options.delay;
-        if (instant < time.front() || instant > time.back()) continue;
-        auto bit = [&](int group, int i) {
-            return edesel::value_at(time, *din[4 * group + i], instant) > threshold ? 1 : 0;
-        };
+    for (const edesel::DinGroup& group : groups) {
         const long first = static_cast<long>(stream.size());
         for (int i = 0; i < 4; ++i) {
-            stream.push_back(bit(0, i));
-            stream.push_back(bit(1, i));
-            edges.emplace_back(first + 2 * i - 2, bit(2, i));
-            edges.emplace_back(first + 2 * i - 1, bit(3, i));
+            stream.push_back(group.bit(0, i));
+            stream.push_back(group.bit(1, i));
+            edges.emplace_back(first + 2 * i - 2, group.bit(2, i));
+            edges.emplace_back(first + 2 * i - 1, group.bit(3, i));
         }
-        ++words;
     }
+    const long words = static_cast<long>(groups.size());
 
     // one alignment for the whole stream
     // a search per path or per word would hide a swapped data pair
