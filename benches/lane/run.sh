@@ -1,19 +1,22 @@
 #!/bin/bash
-# benches lane and model: characterise the blocks at the corner with the lane's mismatch seed and
-# train the logic on the model; the lane then runs the whole transistor lane on the codes the
-# logic found and compares it with the model
+# benches lane, model and edge_votes: characterise the blocks at the corner with the lane's
+# mismatch seed and train the logic on the model; the lane then runs the whole transistor lane on
+# the codes the logic found and compares it with the model, and edge_votes runs a short lane with
+# the edge code two steps early through the logic's phase detector
 set -euo pipefail
 
 mode=${1:-}
 case $mode in
-    lane | model) ;;
-    *) echo "usage: benches/lane/run.sh lane|model" >&2; exit 2 ;;
+    lane | model | edge_votes) ;;
+    *) echo "usage: benches/lane/run.sh lane|model|edge_votes" >&2; exit 2 ;;
 esac
 
 root=$(pwd)
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 bin=$root/build/bin
-for tool in link prbs_pwl lane_compare eye_scan lane_clocks mismatch; do
+tools="link prbs_pwl lane_compare eye_scan lane_clocks mismatch"
+[ "$mode" = edge_votes ] && tools="$tools edge_votes"
+for tool in $tools; do
     [ -x "$bin/$tool" ] || { echo "$mode: $bin/$tool is missing; run make first" >&2; exit 2; }
 done
 cd "$SIGNOFF_DIR"
@@ -68,11 +71,35 @@ idle=32
 bits=${LANE_BITS:-160}
 settle=${LANE_SETTLE:-2e-9}
 stop=${LANE_STOP:-10.05e-9}
+
+# Two steps down puts each edge clock 15.6 ps before its crossing, where a detector of the right
+# sense votes early only. The window after the settling holds at least nine c2 groups, the first
+# to prime the detector and eight to count.
+if [ "$mode" = edge_votes ]; then
+    edge_code=$(( (edge_code + 14) % 16 ))
+    stop=${VOTES_STOP:-6.55e-9}
+    echo "votes_edge_code = $edge_code"
+fi
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 "$bin/prbs_pwl" --idle "$idle" --bits "$bits" --output far_end.inc
 pad_start=$(figure pad_start char/work/pulse.log)
 export boost data_code edge_code trims pad_start settle stop
 bash "$root/benches/lane/deck.sh"
+
+# the groups of din through the phase detector, and the data and edge bits against PRBS-7; the
+# cost is the characterisation's and the lane's analysis time, with any run repeated at a smaller step
+if [ "$mode" = edge_votes ]; then
+    run_into votes.txt "$bin/edge_votes" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" --expect early --min-groups 8
+    show votes.txt early_votes late_votes wrong_votes groups_counted
+    run_into compare.txt "$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" --min-bits 64
+    show compare.txt errors bits_compared edge_errors edge_bits_checked
+    awk '{ sub(/p$/, "", $2); if ($2 + 0 < 5) retried++ } END { printf "spice_reruns = %d\n", retried + 0 }' step_limits.txt
+    lane_cpu=$(cat lane*.log | awk -F '= ' '/^Total analysis time/ { t += $2; found = 1 } END { if (found) printf "%.0f", t }')
+    [ -n "$lane_cpu" ] || { echo "edge_votes: no analysis time in lane.log" >&2; exit 1; }
+    char_cpu=$(figure char_cpu_s characterise.txt)
+    awk -v c="$char_cpu" -v l="$lane_cpu" 'BEGIN { printf "edge_votes_cpu_s = %.0f\n", c + l }'
+    exit 0
+fi
 
 # too few bits (exit 1) still gives the other figures, and the error count is then left unprinted
 # so that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the

@@ -1,7 +1,7 @@
 # Lane bench
 
-`run.sh` is the command bench `lane`, and with its argument `model` the command bench `model`, of
-the sign-off configuration. It includes the corner header and the cells that the sign-off tool
+`run.sh` is the command bench `lane`, and with its arguments `model` and `edge_votes` the command
+benches `model` and `edge_votes`, of the sign-off configuration. It includes the corner header and the cells that the sign-off tool
 hands it, and the levels above (`circuits/rx_frontend.sp`, `circuits/rx_lane.sp`), the board
 channel and the bench phase source by path. `make lane` runs it through `signoff sim` at one
 corner.
@@ -63,6 +63,47 @@ corner.
 | pad_cm_v | the pad common mode over the compared window, set by the termination |
 | spice_reruns | whole-lane runs repeated at a smaller step limit |
 | lane_cpu_s | ngspice analysis time of the whole-lane run |
+
+## The edge_votes run
+
+`run.sh edge_votes` takes steps 1 and 3 of the sequence and then sets the edge code two steps below
+the trained one, two steps after the data code in place of four. A code step moves a mux output
+7.8 ps later, in the model as in the logic, where an early vote moves the code up. Each edge
+clock then rises 15.6 ps before its crossing, so a retiming rank that keeps the bits in their
+stated order and a detector of the right sense give early votes only.
+
+The far end and the deck are those of steps 4 and 5, but the run stops at 6.55 ns, so c2p rises
+at least nine times after the 2 ns (32 UI) of settling. `edge_votes` samples `din` at those edges
+as `lane_compare` does and runs `rtl/phase_detector.sv`, Verilated, on the 16-bit groups, one a
+c2 cycle, with `word_load` and `clk_word` in the timing that `clock_reset` gives them. The first
+group only sets the detector's last data bits, because its first two edge bits lie between data
+bits older than the window. The votes of the next whole words of four groups are read from
+`word_early` and `word_late`, and a partial last word is left out. The tool fails on a missing
+column or garbled line, on an interval between c2p rises more than a quarter off 500 ps, on fewer
+than 8 groups to count, and when the detector gives no vote. `lane_compare` then checks the same
+window against PRBS-7.
+
+| Figure | Meaning |
+|---|---|
+| votes_edge_code | the edge code of the run |
+| early_votes, late_votes | the detector's word totals over the counted groups |
+| wrong_votes | the late votes |
+| groups_counted | groups whose votes were read |
+| errors, bits_compared, edge_errors, edge_bits_checked | as in the lane bench, over the same window |
+| spice_reruns | whole-lane runs repeated at a smaller step limit |
+| edge_votes_cpu_s | char_cpu_s plus the ngspice analysis time of every whole-lane run |
+
+The harness and the tool have their own tests in `make test` (`rtl-votes`), on PRBS-7 groups
+whose edges equal the earlier bit, the later one, or each in turn, at many starts in the period.
+
+The row `edge_votes_sense` holds the run at tt_0p70v_25c alone, because the lane's edge_errors
+rows hold the edge path at every corner and both wire loads. In the bench's run there, with single
+wires, mismatch seed 1 and the schematic netlists, the training on the model gave data code 3
+and edge code 7, and the lane ran at edge code 5. The detector gave 30 early and 0 late votes over
+8 groups, and `lane_compare` found no error in 72 data bits and no edge error in 38 edge bits
+checked. The whole-lane transient took 225 s of ngspice analysis (1727 time points, 50 rejected,
+8575 iterations, no repeated run), and with the characterisation's 354 s the bench cost 579 s.
+The other corners and doubled wires were not run.
 
 The script exits non-zero when a tool is missing, when ngspice fails or stops short of its stop
 time, or when a figure cannot be read.
