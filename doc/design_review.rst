@@ -28,7 +28,9 @@ First review
        least 60 ps after its own clock.
      - The lane bench. Its bit compare takes ``din`` in the stated order with one alignment for
        the whole window and no search between paths, and its unit tests catch a swapped data
-       pair and an edge bit in a data position. The ``edge_votes`` run is not built yet.
+       pair and an edge bit in a data position. The ``edge_votes`` bench runs the transistor lane
+       at typical with the edge code two steps early and feeds its ``din`` through the logic's
+       phase detector, and the project's row ``edge_votes_sense`` holds its late votes at zero.
    * - R2
      - A select retimed on the mux output and then decoded arrives 50 to 115 ps after the phase
        edge, where old and new phase may differ, giving a runt clock pulse.
