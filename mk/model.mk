@@ -56,3 +56,13 @@ logic-bench: build/bin/logic_bench
 logic-char: all
 	signoff sim signoff/edesel.toml model -j 1 --corner tt_0p70v_25c --at wscale=1.0 --out build/sim/model-logic-char
 	bash tb/logic/copy_char.sh build/sim/model-logic-char $(LOGIC_CHAR)
+
+# the model bench at every corner with doubled wire loads, outside the sign-off run; the
+# datasheet's doubled-wire table takes lock time and jitter tolerance from these runs
+model_corners := tt_0p70v_25c ss_0p665v_125c ss_0p665v_m40c ff_0p735v_m40c
+.PHONY: model-wire2x
+model-wire2x: all
+	status=0; for corner in $(model_corners); do \
+	    signoff sim signoff/edesel.toml model -j 1 --corner $$corner --at wscale=2.0 \
+	        --out build/sim/model-wire2x-$$corner || status=1; \
+	done; exit $$status
