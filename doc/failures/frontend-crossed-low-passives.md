@@ -15,10 +15,12 @@ both.
 
 The figures come from the schematic with single wires, `frontend_ac` and `frontend_linearity`
 (boost is the worse of the two held clock levels). At ss_0p665v_125c with 0.8 passives codes 4
-to 7 all compress below 300 mVppd (291.4, 281.7, 251.6 and 233.5 mVppd). The eye bench at the
-same conditions still gave 180.8 mVppd and 0.918 UI at code 7 (codes 5 to 7 run), so the
-specification's eye rows at the CTLE output hold there. Code 7 is then both the best code and
-the last one, and the logic's boost search has no code left above it.
+to 7 all compress below 300 mVppd (291.4, 281.7, 251.6 and 233.5 mVppd). The front-end eye
+bench, run with codes 5 to 7, still gave 180.8 mVppd and 0.918 UI there, 255.0 mVppd and
+0.892 UI at ss_0p665v_m40c with 0.8 passives and 251.5 mVppd and 0.883 UI at the fast and hot
+crossing, well above the specification's 60 mVppd and 0.35 UI at the CTLE output. The lane was
+not run at these crossings. Code 7 was the best code in all three, and it is the last one, so
+the logic's boost search has no code left above it.
 
 Reproduce with
 
