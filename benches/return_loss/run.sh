@@ -18,6 +18,11 @@ rm -f return_loss.sp return_loss.log zdiff_*.txt
 
     # the retime_ff slaves of the slicer load float with their clocks held, so every node gets a shunt
     echo ".option rshunt=1e10"
+    # Each ac sweep finds its own operating point and keepopinfo keeps it, so the check below reads
+    # the code and clock level that the sweep ran at and no separate op is run. Every operating
+    # point of this deck needed gmin stepping, so noopiter skips the direct attempt. KLU is left
+    # out because with it one operating point at ss_0p665v_m40c with doubled wires was not found.
+    echo ".option keepopinfo noopiter"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/circuits/rx_frontend.sp"
@@ -52,9 +57,9 @@ Xslicers outp outn clk_dp clk_dn clk_ep clk_en vdd 0 ctle_slicer_load_held
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set supply_text = "$&supply"
+set sweeps = 0
 foreach state low high
   strcmp is_low $state low
   if $is_low eq 0
@@ -69,16 +74,21 @@ foreach state low high
     alter vb0 dc = $&bit0
     alter vb1 dc = $&bit1
     alter vb2 dc = $&bit2
-    op
+    ac lin 159 100meg 8g
+    set sweep_plot = $curplot
+    let count = $sweeps + 1
+    set sweeps = "$&count"
+    setplot op{$sweeps}
     let held = v(clk_dp)
     let applied = floor(v(b0) / $supply_text + 0.5) + 2 * floor(v(b1) / $supply_text + 0.5) + 4 * floor(v(b2) / $supply_text + 0.5)
     echo "state $state code $code applied $&applied clock $&held"
-    ac lin 159 100meg 8g
+    setplot $sweep_plot
     * the current of a voltage source flows into its positive node, so the port drives -i
     let zdiff = (v(padp) - v(padn)) / ((i(vportn) - i(vportp)) / 2)
     wrdata zdiff_clock_{$state}_code{$code}.txt zdiff
   end
 end
+rusage all
 .endc
 .end
 EOF
@@ -112,3 +122,5 @@ for state in low high; do
     for k in "${codes[@]}"; do files+=("zdiff_clock_${state}_code$k.txt"); done
 done
 "$tool" --codes ${#codes[@]} "${files[@]}"
+awk -F "= " '/^Total analysis time/ { total = $2; found = 1 } END { if (!found) exit 1; printf "ngspice_cpu_s = %.1f\n", total }' return_loss.log ||
+    { echo "return_loss: no analysis time in $SIGNOFF_DIR/return_loss.log" >&2; exit 1; }

@@ -4,13 +4,15 @@
 
 `run.sh` is a command bench for the cells `rx_term`, `ctle_stage`, `slicer` and `retime_ff`. It writes `return_loss.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, and includes `circuits/rx_frontend.sp` and `benches/ctle/slicer_load.sp` by absolute path from the project root. The front end is loaded as in the lane: 8 fF of wire per leg and the four slicers at trim +0, each output with 4 fF of wire and its next stage (`ctle_slicer_load_held`, described in the front-end README). Its code bits are driven to `{vdd}` or ground through 100 ohm.
 
-The slicer clocks cannot toggle in an AC sweep. They are held through 100 ohm, first low and then high, and every code is swept in both states inside one ngspice process, which alters the code and clock sources and finds a new operating point before each sweep. The worse of the two states is the figure.
+The slicer clocks cannot toggle in an AC sweep. They are held through 100 ohm, first low and then high, and every code is swept in both states inside one ngspice process, which alters the code and clock sources before each sweep. The worse of the two states is the figure.
+
+Each AC sweep finds its own operating point, and `.option keepopinfo` keeps it as a plot of its own, so no separate `op` is run. In every run of this deck the direct Newton attempt at each operating point failed and gmin stepping found the point, so `noopiter` starts with gmin stepping. The deck keeps ngspice's default solver, because with KLU no operating point was found for code 5 with the clocks low at ss_0p665v_m40c with doubled wires (gmin stepping, source stepping and the transient operating point all failed).
 
 The front end is driven by a 100 ohm differential port (two 50 ohm legs at +0.5 V and -0.5 V AC) through 100 nF board coupling capacitors, so the pads keep the common mode of the termination tap. The sweep is linear from 0.1 to 8 GHz in 50 MHz steps (159 points). For each state and code, `wrdata` writes the differential impedance at the pads
 
     zdiff = (v(padp) - v(padn)) / ((ip - in) / 2)
 
-as a complex vector to `zdiff_clock_<state>_code<k>.txt`, where ip and in are the port currents into the pads. The deck echoes the code and clock level that each sweep ran with, and the script checks both before it measures. It exits non-zero when ngspice fails or logs an error, when a sweep ran with the wrong code or clock level, and when the measurement fails.
+as a complex vector to `zdiff_clock_<state>_code<k>.txt`, where ip and in are the port currents into the pads. The deck echoes the code and the clock level from the operating point of each sweep, and the script checks both before it measures. It exits non-zero when ngspice fails or logs an error, when a sweep ran with the wrong code or clock level, and when the measurement fails.
 
 ## Measurement
 
@@ -25,16 +27,29 @@ as a complex vector to `zdiff_clock_<state>_code<k>.txt`, where ip and in are th
 
 ## Results
 
-The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. Each figure below is from one `signoff sim signoff/edesel.toml return_loss` run at one corner and wire load (`build/sim/frontend-return_loss-<corner>-w<wscale>/`), on the schematic with the real slicer load. Every corner passes, and the worst point is at 8 GHz at every corner, with the clocks held low.
+The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. Each figure below is from one `signoff sim signoff/edesel.toml return_loss` run at one corner and wire load, on the schematic with the real slicer load. Every corner passes, and the worst point is at 8 GHz at every corner, with the clocks held low. CPU seconds are ngspice's analysis time (`ngspice_cpu_s`) on a shared machine.
 
-| Corner | wscale 1 | wscale 2 | Worst code |
+| Corner | wscale 1 | wscale 2 | Worst code | CPU seconds, wscale 1 and 2 |
+|---|---|---|---|---|
+| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 | 16.4, 17.0 |
+| ss_0p665v_125c | -11.35 dB | -11.08 dB | 7 | 15.4, 14.6 |
+| ss_0p665v_m40c | -11.32 dB | -11.06 dB | 7 | 12.6, 14.9 |
+| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 | 11.8, 13.1 |
+
+The two clock levels differ by less than 0.01 dB at the worst point. The eight runs take 116 CPU seconds together.
+
+## CPU time
+
+Nearly all of a run is spent finding the 16 operating points, and the sweeps take about 2 s. The deck first ran an `op` before each sweep, and the AC analysis then found the same point again, so it found 33 operating points. The sign-off run gave 48 to 93 s a run and 524 s for the eight. Each deck below was run at ss_0p665v_125c with single wires and its impedance files were compared with those of the first, and none moved worst_db.
+
+| Deck | Operating points | ngspice CPU seconds | Largest change of zdiff |
 |---|---|---|---|
-| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 |
-| ss_0p665v_125c | -11.35 dB | -11.08 dB | 7 |
-| ss_0p665v_m40c | -11.32 dB | -11.06 dB | 7 |
-| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 |
+| `op` before each sweep, as before | 33 | 67.5 | |
+| `keepopinfo`, no separate `op` | 16 | 34.3 | none, files identical |
+| and `noopiter` | 16 | 23.6 | 9e-11 relative |
+| and KLU | 16 | 20.3 | 2e-8 relative |
 
-The two clock levels differ by less than 0.01 dB at the worst point. A run takes 50 to 72 s of wall time on one thread (the bench prints no CPU figure), against about 1 s with the earlier load of bare gates, because it finds 16 operating points and sweeps 16 times over the four slicers and their next stages.
+KLU was dropped because code 5 with the clocks low at ss_0p665v_m40c with doubled wires found no operating point with it, with or without `noopiter`. The bench without KLU ran that corner in 16.7 s.
 
 ## Running
 
