@@ -31,23 +31,22 @@ codes="0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 15 14 13 12 11 10 9 8 7 6 5 4 3 2
 count=$(echo $codes | wc -w)
 stop=$(( first + (count - 1) * dwell + reach ))
 
-# gray code of every segment as pwl points, 20 ps edges
-select_pwl() {
-    awk -v bit="$1" -v first="$first" -v dwell="$dwell" -v stop="$stop" -v codes="$codes" '
+# gray code of every segment as a sum of tanh edges of 20 ps (10 to 90 %), which set no breakpoint
+select_source() {
+    awk -v bit="$1" -v first="$first" -v dwell="$dwell" -v codes="$codes" '
     function gray(c, b) { return (int(c / 2 ^ b) % 2) != (int(c / 2 ^ (b + 1)) % 2) }
     BEGIN {
         n = split(codes, code, " ")
         level = gray(code[1], bit)
-        printf "pwl(0 %s", level ? "{vdd}" : "0"
+        printf "v = {vdd}*(%d", level
         for (i = 2; i <= n; i++) {
             next_level = gray(code[i], bit)
             if (next_level != level) {
-                t = first + (i - 2) * dwell
-                printf " %dp %s %dp %s", t - 10, level ? "{vdd}" : "0", t + 10, next_level ? "{vdd}" : "0"
+                printf "\n+ %s 0.5*(1 + tanh((time - %dp)/9.1p))", next_level ? "+" : "-", first + (i - 2) * dwell
                 level = next_level
             }
         }
-        printf " %dp %s)\n", stop, level ? "{vdd}" : "0"
+        printf ")\n"
     }'
 }
 
@@ -83,7 +82,7 @@ cat > phase_mux.sp <<DECK
 
 * A large shunt on every node holds the dynamic flop nodes; the run starts from zero because the
 * divider and the retimers have no operating point.
-.option rshunt=1e10 method=trap
+.option rshunt=1e10 method=trap klu
 
 Vdd vdd 0 {vdd}
 Vmux vdd_mux 0 {vdd}
@@ -93,7 +92,7 @@ xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 phase_
 $(for k in $(seq 0 15); do echo "Cw_ph$k ph$k 0 {12f*wscale*cscale}"; done)
 
 * select from the logic
-$(for b in 0 1 2 3; do echo "Vs$b sd$b 0 $(select_pwl $b)"; echo "Rs$b sd$b s$b 200"; done)
+$(for b in 0 1 2 3; do echo "Bs$b sd$b 0 $(select_source $b)"; echo "Rs$b sd$b s$b 200"; done)
 
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 s0 s1 s2 s3 clkp clkn vdd_mux 0 phase_mux16
 Cw_clkp clkp 0 {6f*wscale*cscale}
@@ -116,7 +115,7 @@ Cw_d1_b d1_b 0 {4f*wscale*cscale}
 xclkbuf clkp clkn clk_rp clk_rn vdd 0 clock_buffer
 $([ "$load" = data ] && retimers_and_divider)
 
-.tran 5p ${stop}p uic
+.tran 3.90625p ${stop}p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -128,11 +127,13 @@ rusage all
 .end
 DECK
 
-# Simulation. The trapezoidal rule can give up with "timestep too small" on a phase net at one
-# step limit and not at another (at ff_0p735v_m40c with single wires); such a run is repeated at
-# 4, 3 and 2 ps until one goes through, and any other failure stops the bench.
+# Simulation. The step limit is half the phase spacing and no source sets a breakpoint, so the
+# time points fall at the same place in the period of every phase and the integration error is the
+# same for every code, and drops out of the step between codes. The trapezoidal rule can give up
+# with "timestep too small"; such a run is repeated at a third and a quarter of the phase spacing,
+# which keep the grid, and any other failure stops the bench.
 reruns=0
-for limit in 5p 4p 3p 2p; do
+for limit in 3.90625p 2.60416667p 1.953125p; do
     sed -i "s/^\.tran [0-9.]*p /.tran $limit /" phase_mux.sp
     status=0
     ngspice -b phase_mux.sp > phase_mux.log 2>&1 || status=$?
@@ -140,7 +141,7 @@ for limit in 5p 4p 3p 2p; do
     if [ "$status" -eq 0 ] && awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= (stop - 1) * 1e-12) }' phase_mux.txt; then
         break
     fi
-    if ! grep -q "Timestep too small" phase_mux.log || [ "$limit" = 2p ]; then
+    if ! grep -q "Timestep too small" phase_mux.log || [ "$limit" = 1.953125p ]; then
         echo "phase_mux: ngspice failed (status $status) or stopped short of ${stop} ps, see $SIGNOFF_DIR/phase_mux.log" >&2
         exit 1
     fi
@@ -157,5 +158,6 @@ fi
 "$scan" phase_mux.txt --threshold "$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')" \
     --period-ps 125 --settle-ps "$settle" --start-ps "$first" --reach-ps "$reach"
 awk -v supply="$supply" 'BEGIN { printf "supply_ma = %.4f\n", -supply * 1e3 }'
-awk -F "= " '/^Total analysis time/ { total += $2 } END { printf "ngspice_cpu_s = %.0f\n", total }' phase_mux*.log
+awk -F "= " '/^Total analysis time/ { total += $2; found = 1 } END { if (!found) exit 1; printf "ngspice_cpu_s = %.0f\n", total }' phase_mux*.log ||
+    { echo "phase_mux: no analysis time in $SIGNOFF_DIR/phase_mux.log" >&2; exit 1; }
 echo "spice_reruns = $reruns"

@@ -26,9 +26,11 @@ In the lane all four mux outputs carry the same load: one slicer, the input of o
 
 ## Testbench
 
-`run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp` behind 100 Ohm, with 12 fF of wire on each phase. The select comes from PWL sources with 20 ps edges behind 200 Ohm.
+`run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp` behind 100 Ohm, with 12 fF of wire on each phase. The select comes from behavioural sources behind 200 Ohm, each a sum of tanh edges of 20 ps (10 to 90 %), which set no breakpoint.
 
-Each output carries what the lane puts there: 6 fF of wire, a slicer fed a steady 10 mV at 0.75 vdd through 200 Ohm per leg, and one input of a `clock_buffer`. Behind the buffer sit, as behind the lane's data mux, 8 fF of wire on each rail, the four `retime_ff` cells and the `retime_latch` with 4 fF on each output, and `clkdiv4` with the divided clocks' wire. With `PHASE_MUX_LOAD=edge` the buffer drives nothing, as on the lane's edge clocks. The mux has its own supply, and `supply_ma` is the mux alone. The retimers and the divider have no operating point, so the run starts from zero (`uic`), and it uses the trapezoidal rule as the lane does.
+Each output carries what the lane puts there: 6 fF of wire, a slicer fed a steady 10 mV at 0.75 vdd through 200 Ohm per leg, and one input of a `clock_buffer`. Behind the buffer sit, as behind the lane's data mux, 8 fF of wire on each rail, the four `retime_ff` cells and the `retime_latch` with 4 fF on each output, and `clkdiv4` with the divided clocks' wire. With `PHASE_MUX_LOAD=edge` the buffer drives nothing, as on the lane's edge clocks. The mux has its own supply, and `supply_ma` is the mux alone. The retimers and the divider have no operating point, so the run starts from zero (`uic`), and it uses the trapezoidal rule as the lane does, with KLU.
+
+The step limit is 3.90625 ps, half the phase spacing, and no source in the deck sets a breakpoint, so after the first few steps every time point falls on one grid that repeats with every phase. The integration error of a settled edge is then the same for every code and drops out of the step between codes. A grid of the whole phase spacing took about a third fewer Newton iterations, but there the truncation test cut steps off the grid at ss_0p665v_m40c, the trapezoidal rule rang, and runs at tt_0p70v_25c and ff_0p735v_m40c stopped with "timestep too small", so it saved nothing once their repeats were counted. The failure note "Phase-mux bench: step figure set by the time grid" gives the runs behind this.
 
 The code is held at 0 for 611 ps, then steps up through every code and across the wrap to 0, and down through every code and across the wrap back to 0, one step every 458 ps. The dwell walks the step instant through the phase period in 83 ps increments, which visit every position before repeating. The run lasts 15.37 ns.
 
@@ -48,37 +50,48 @@ The code is held at 0 for 611 ps, then steps up through every code and across th
 | ngspice_cpu_s | analysis time reported by ngspice, every attempt added |
 | spice_reruns | runs repeated at a smaller step limit |
 
-A run that stops with "timestep too small" is repeated at a 4, 3 and 2 ps step limit until one goes through (failure note "Phase-mux bench: time step too small at the fast corner"). The script exits with an error if ngspice fails otherwise, stops short of its stop time or gives no supply figure, or if the scan fails. `make phase-mux CORNER=... WSCALE=...` runs it through `signoff sim`.
+A run that stops with "timestep too small" is repeated at a third and a quarter of the phase spacing (2.604 and 1.953 ps), which keep the grid, until one goes through (failure note "Phase-mux bench: time step too small at the fast corner"). The script exits with an error if ngspice fails otherwise, stops short of its stop time or gives no supply figure, or if the scan fails. `make phase-mux CORNER=... WSCALE=...` runs it through `signoff sim`.
 
 ## Results
 
 All figures come from the schematic with junction estimates and wire loads, without mismatch, in
-the stepping bench with the data-mux load. CPU seconds are ngspice's analysis time on a shared
-machine with five to seven other simulations running.
+the stepping bench with the data-mux load on the 3.906 ps grid. CPU seconds are ngspice's analysis
+time with every attempt added, on a shared machine with five to seven other simulations running.
 
 | Corner | Wires | max_step_ps | min_step_ps | settle_spread_ps | short_pulses | duty_pct_worst | period_min_ps | period_max_ps | quarter_error_ps | supply_ma | CPU seconds |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_0p665v_125c | 1.0 | 8.30 | 7.41 | 0.11 | 0 | 51.08 | 111.83 | 138.04 | -0.52 | 0.428 | 227 |
-| ss_0p665v_125c | 2.0 | 8.36 | 7.41 | 0.10 | 0 | 50.45 | 108.35 | 141.26 | 0.73 | 0.578 | 213 |
-| ss_0p665v_m40c | 1.0 | 8.45 | 7.05 | 0.28 | 0 | 51.41 | 113.35 | 136.66 | 0.82 | 0.389 | 266 |
-| ss_0p665v_m40c | 2.0 | 8.20 | 7.29 | 0.08 | 0 | 51.17 | 111.34 | 138.48 | 0.54 | 0.534 | 241 |
-| tt_0p70v_25c | 1.0 | 8.65 | 7.08 | 0.01 | 0 | 51.29 | 114.97 | 135.03 | -0.88 | 0.427 | 197 |
-| tt_0p70v_25c | 2.0 | 8.37 | 7.10 | 0.25 | 0 | 51.06 | 113.44 | 136.54 | 0.72 | 0.561 | 228 |
-| ff_0p735v_m40c | 1.0 | 8.27 | 7.45 | 0.30 | 0 | 50.62 | 116.25 | 133.88 | -0.47 | 0.443 | 460 |
-| ff_0p735v_m40c | 2.0 | 9.09 | 6.38 | 0.95 | 0 | 51.35 | 115.35 | 134.70 | -1.41 | 0.556 | 260 |
+| ss_0p665v_125c | 1.0 | 7.87 | 7.76 | 0.00 | 0 | 50.86 | 111.91 | 137.96 | -0.05 | 0.427 | 194 |
+| ss_0p665v_125c | 2.0 | 8.40 | 7.22 | 0.02 | 0 | 50.52 | 108.34 | 141.19 | 0.73 | 0.577 | 173 |
+| ss_0p665v_m40c | 1.0 | 7.82 | 7.80 | 0.00 | 0 | 50.95 | 113.80 | 136.15 | 0.00 | 0.389 | 226 |
+| ss_0p665v_m40c | 2.0 | 8.01 | 7.61 | 0.00 | 0 | 50.84 | 111.43 | 138.41 | 0.20 | 0.534 | 227 |
+| tt_0p70v_25c | 1.0 | 7.82 | 7.81 | 0.00 | 0 | 50.69 | 115.01 | 134.98 | 0.00 | 0.426 | 234 |
+| tt_0p70v_25c | 2.0 | 7.85 | 7.80 | 0.13 | 0 | 50.82 | 113.67 | 136.25 | -0.05 | 0.560 | 237 |
+| ff_0p735v_m40c | 1.0 | 7.82 | 7.81 | 0.00 | 0 | 50.58 | 116.63 | 133.37 | 0.00 | 0.444 | 239 |
+| ff_0p735v_m40c | 2.0 | 7.82 | 7.81 | 0.00 | 0 | 50.38 | 115.82 | 134.18 | 0.00 | 0.559 | 291 |
 
-The run at ff_0p735v_m40c with single wires stopped at 2.05 ns at the 5 ps step limit and went
-through at 3 ps, before the bench tried 4 ps first, and its CPU time holds both attempts.
+The step figures agree with a run of the same schematic at a 1 ps step limit (the careful run),
+which gave 7.871 and 7.757 ps at ss_0p665v_125c with single wires and 8.415 and 7.212 ps with
+doubled wires, to within 0.02 ps.
 
 No step went against the code. Every row meets the 11 ps step and 50 +- 3 % duty cycle. The
 period that holds a down step is the shortest, because while two lines overlap the or of the two
 phases rises before the earlier phase alone (failure note "phase_mux: clock period during a
-step"). It is 108.35 ps at ss_0p665v_125c with doubled wires, 16.65 ps short of 125 ps, so the
-logic's timing must allow 17 ps for a down step.
+step"). It is 108.34 ps at ss_0p665v_125c with doubled wires (108.30 ps in the careful run),
+16.66 ps short of 125 ps, so the logic's timing must allow 17 ps for a down step.
 
-Loaded as the edge mux (`make phase-mux-edge`, buffer with nothing behind it), the bench at
-ss_0p665v_125c with doubled wires gave 8.358 ps, 7.405 ps, 0.07 ps, no short pulse, 50.45 %,
-108.34 ps, 141.27 ps and 0.732 ps in 171 s, within 0.01 ps of every figure of the data-mux run.
+The bench first ran with PWL select sources and a 5 ps step limit, and the sign-off run gave 211 to
+333 s a run. At ss_0p665v_125c with single wires it gave 8.30 and 7.41 ps, 0.42 ps off the
+careful run, in 14140 Newton iterations against 16184 on the grid. At ff_0p735v_m40c with single
+wires it stopped at 2.05 ns, went through at 4 ps and took 24293 iterations, against 20380 on the
+grid with no repeat. Against the 5 ps deck, `max_step_ps` moved by -0.43, +0.04, -0.63 and -0.19
+ps at the slow corners (in the order of the table), by -0.83 and -0.52 ps at tt_0p70v_25c and by
+-0.45 and -1.27 ps at ff_0p735v_m40c. The largest step over the slow rows went from 8.45 to 8.40 ps,
+and `short_pulses` stayed 0 everywhere. The failure note "Phase-mux bench: step figure set by the
+time grid" lists every attempt with its figures and CPU time.
+
+Loaded as the edge mux (`make phase-mux-edge`, buffer with nothing behind it), the earlier PWL
+deck at a 5 ps step limit gave at ss_0p665v_125c with doubled wires 8.358 ps, 7.405 ps, 0.07 ps, no short pulse, 50.45 %,
+108.34 ps, 141.27 ps and 0.732 ps in 171 s, within 0.01 ps of every figure of the same deck with the data-mux load.
 The buffer's input stage hides what hangs behind it, so the other corners were run with the
 data-mux load only.
 
