@@ -22,3 +22,8 @@ As in the lane bench, a run that stops with "timestep too small" is now repeated
 counts the repeats, and `ngspice_cpu_s` adds the time of every attempt. Any other failure still
 stops the bench. The lane bench, which repeated such a run at 3 ps and then 2 ps, now tries 4 ps
 first, because the 3 ps run took 668 s against about 400 s at 5 ps.
+
+The stepping bench now runs on a 3.906 ps grid with select sources that set no breakpoint
+(failure note "Phase-mux bench: step figure set by the time grid"), and this corner goes through
+on it at the first try with single and doubled wires. A stop is repeated at 2.604 and 1.953 ps,
+which keep the grid.

@@ -10,8 +10,9 @@ from the integration itself.
 The error differs from one settled edge to the next because every select edge was a breakpoint of
 its PWL source. ngspice lands on a breakpoint and restarts its step sequence from there, so the
 time points fell at a different place in the clock period in every segment, and each code's edge
-carried its own error. The 5 ps step was not limited by the truncation test: at 10 ps the test
-rejected 89 steps, the average step was 6.5 ps, and the figures spread to 9.965 and 5.534 ps.
+carried its own error. At 5 ps the truncation test cut no step, so the limit set every time point.
+With a 10 ps limit the test rejected 89 steps, the average step was 6.5 ps, and the figures spread
+to 9.965 and 5.534 ps.
 
 ## Fix
 
@@ -20,7 +21,8 @@ The select sources are now sums of tanh edges, which set no breakpoint, and the 
 that repeats with every phase, so the integration error of a settled edge is the same for every
 code and drops out of the step between codes. On this grid the step figures were within 0.013 ps
 of the careful runs at ss_0p665v_125c, and the run at ff_0p735v_m40c with single wires went through
-without the repeat that the 5 ps deck needed there. A run that stops with "timestep too small" is
+without the repeat that the 5 ps deck needed there. Every corner went through on this grid at the
+first try, with single and doubled wires. A run that stops with "timestep too small" is
 repeated at a third and a quarter of the phase spacing, which keep the grid.
 
 A grid of the whole phase spacing, 7.8125 ps, was tried first, because it takes about a third fewer
