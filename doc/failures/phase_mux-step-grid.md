@@ -53,6 +53,8 @@ was.
 | ss_0p665v_125c | 1.0 | PWL select, 10 ps, KLU | 9.965 | 5.534 | 51.29 | 111.26 | 11505 | 189 |
 | ss_0p665v_125c | 1.0 | PWL select, 1 ps (careful run) | 7.871 | 7.757 | 51.00 | 111.87 | 47007 | 827 |
 | ss_0p665v_125c | 1.0 | tanh select, 3.906 ps grid, KLU | 7.866 | 7.761 | 50.86 | 111.91 | 16184 | 194 |
+| ss_0p665v_125c | 1.0 | tanh select, 3.906 ps grid, KLU, vntol=1e-5, abstol=1e-10 | 7.866 | 7.761 | 50.92 | 111.98 | 16133 | 211 |
+| ss_0p665v_125c | 1.0 | tanh select, 3.906 ps grid, KLU, reltol=3e-3 | 7.865 | 7.761 | 50.92 | 111.98 | 16103 | 204 |
 | ss_0p665v_125c | 1.0 | tanh select, 7.8125 ps grid, KLU | 7.886 | 7.740 | 50.87 | 111.21 | 10219 | 139 |
 | ss_0p665v_125c | 1.0 | tanh select, 7.8125 ps grid, KLU, trtol=25 | 8.006 | 7.621 | 50.84 | 112.12 | 10315 | 117 |
 | ss_0p665v_125c | 1.0 | tanh select, 7.8125 ps grid, KLU, trtol=25, xmu=0.4 | 7.849 | 7.777 | 50.64 | 112.55 | 10740 | 123 |
@@ -73,7 +75,9 @@ was.
 | ff_0p735v_m40c | 1.0 | tanh select, 3.906 ps grid, KLU | 7.817 | 7.809 | 50.58 | 116.63 | 20380 | 239 |
 
 KLU changed no figure and saved about half of the factor and solve time, a few percent of a run,
-because the evaluation of the BSIM-CMG devices takes nearly 90 % of it. On the 3.906 ps grid the
+because the evaluation of the BSIM-CMG devices takes nearly 90 % of it. Looser Newton tolerances
+(`vntol=1e-5 abstol=1e-10`, or `reltol=3e-3`) left the iterations within 0.5 % of the default, so
+a time point takes about four iterations whatever the tolerance, and they were not kept. On the 3.906 ps grid the
 six runs of the sign-off rows took 1293 s (173 to 239 s a run) against 1551 s in the sign-off run of
 the 5 ps deck. At ss_0p665v_125c with single wires the grid took 14 % more Newton
 iterations than the 5 ps deck (16184 against 14140), and at ff_0p735v_m40c with single wires 16 %
