@@ -4,15 +4,18 @@ gray() { echo $(( $1 ^ ($1 >> 1) )); }
 level() { if (( ($1 >> $2) & 1 )); then echo "{vdd}"; else echo 0; fi; }
 
 # ngspice can give up with "timestep too small" where the channel's T line meets a sharp kink,
-# at one step limit and not at another; such a run is repeated at 4, 3 and 2 ps until one goes through
+# at one step limit and not at another; such a run is repeated at the next smaller limit until one
+# goes through. At ff_0p735v_m40c the first Newton iterate of a slicer's evaluation overshoots the
+# rail at 5 and 4 ps and the run stops part way, so that corner starts at 3 ps.
 run_spice() {
-    local deck=$1 stop_time=$2 log=${1%.sp}.log limit reached
-    for limit in 5p 4p 3p 2p; do
+    local deck=$1 stop_time=$2 log=${1%.sp}.log limits="5p 4p 3p 2p" limit reached reruns=0
+    [[ ${SIGNOFF_CORNER:?} == ff_* ]] && limits="3p 2p"
+    for limit in $limits; do
         sed -i "s/^\.tran [0-9.]*p /.tran $limit /" "$deck"
         if ngspice -b "$deck" > "$log" 2>&1; then
             reached=$(awk '/^reached_time/ {print $3}' "$log" | tail -n 1)
             if [ -n "$reached" ] && awk -v r="$reached" -v s="$stop_time" 'BEGIN { exit !(r >= s * 0.999) }'; then
-                echo "$deck $limit" >> step_limits.txt
+                echo "$deck $limit $reruns" >> step_limits.txt
                 return 0
             fi
         fi
@@ -21,6 +24,7 @@ run_spice() {
             exit 1
         fi
         cp "$log" "${log%.log}_$limit.log"
+        reruns=$(( reruns + 1 ))
     done
     echo "lane: $deck stopped short of $stop_time s at every step limit, see $log" >&2
     exit 1

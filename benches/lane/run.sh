@@ -137,6 +137,7 @@ show lane_supply.txt energy_pj_per_bit phase_energy_pj_per_bit pad_cm_v
 
 # step limit of each ngspice run of the lane, smaller where a run had to be repeated, and the
 # lane's own analysis time
-awk '{ sub(/p$/, "", $2); if ($2 + 0 < 5) retried++ } END { printf "spice_reruns = %d\n", retried + 0 }' step_limits.txt
+awk 'NF != 3 { exit 1 } { retried += $3 } END { printf "spice_reruns = %d\n", retried }' step_limits.txt \
+    || { echo "lane: step_limits.txt is not read" >&2; exit 1; }
 awk -F '= ' '/^Total analysis time/ { t = $2 } END { if (t == "") exit 1; printf "lane_cpu_s = %.0f\n", t }' lane.log \
     || { echo "lane: no analysis time in lane.log" >&2; exit 1; }

@@ -98,6 +98,25 @@ Every deck sets `.option rshunt=1e10 method=trap klu` and a 5 ps step limit. The
 dynamic flops of the phase muxes reach an operating point. The bench phases are smooth (see
 `benches/phases.sp`), so they put no breakpoint and no corner in the run.
 
+At ff_0p735v_m40c the whole-lane run starts at a 3 ps limit. At 5 and 4 ps the first Newton
+iterate of a slicer's evaluation overshoots the rail at that corner and the run stops part way
+(failure note "Lane transient stopped at the fast corner in the slicers' evaluation"), so each
+stopped attempt cost its whole analysis time. A run that stops with "timestep too small" is still
+repeated at the next smaller limit (4, 3 and 2 ps from 5 ps, 2 ps from 3 ps), and `spice_reruns`
+counts those repeats.
+
+| ff_0p735v_m40c, seed 1 | Attempts | Time points | Analysis time |
+|---|---|---|---|
+| wire load 1, starting at 5 ps | 5 ps stopped at 1.21 ns, 4 ps at 1.03 ns, 3 ps through | 384 + 349 + 3867 | 164 + 106 + 474 s |
+| wire load 1, starting at 3 ps | 3 ps through | 3867 | 636 s |
+| wire load 2, starting at 5 ps | 5 ps stopped at 2.23 ns, 4 ps at 6.22 ns, 3 ps through | 629 + 1896 + 3867 | 81 + 271 + 484 s |
+
+The run at 3 ps is the same deck as the last attempt before, with the same 18966 Newton iterations
+and the same figures (errors 0 of 128 bits, CTLE eye 359.4 mV, sampling margin 24.2 ps, residual
+4.85 mV with single wires). Its analysis time is higher only because the machine was more heavily
+loaded. The stopped attempts had taken 36 % of the whole-lane analysis time at that corner with
+single wires and 42 % with doubled wires.
+
 ## CPU time
 
 The lane costs 11 to 15 us of ngspice time for each device and Newton iteration, and nearly all

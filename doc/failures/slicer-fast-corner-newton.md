@@ -45,7 +45,11 @@ every row at tt_0p70v_25c (475 s of whole-lane transient), and the lane deck alo
 ff_0p735v_m40c in 492 s without a repeated run. It costs 0.7 to 1.5 ps of resolution, 11 to 15 uA
 a slicer and 0.6 to 1.3 ps of aperture, and the characterisation's threshold scan then failed at
 an operating point at ff_0p735v_m40c. The change is not in the design yet. Until it is, the lane
-bench repeats a stopped run at a smaller step limit.
+bench starts the whole-lane run at this corner with a 3 ps limit, which also passed 1.5 V at no
+time point in the one-slicer deck below. On the logic's codes the lane then ran through at its
+first attempt with single wires (3867 time points, 18966 Newton iterations, the figures of the
+earlier run that had reached 3 ps after stopping at 5 and 4 ps). Those two stopped attempts had
+cost 270 s of analysis with single wires and 352 s with doubled wires.
 
 ## Attempts
 
