@@ -14,6 +14,8 @@ phase_ohms=100
 phase_charge_terms=$(for k in $(seq 0 15); do
     printf '(v(xphases.src%d)-v(ph%d))+abs(v(xphases.src%d)-v(ph%d))\n' "$k" "$k" "$k" "$k"; done | paste -sd+)
 
+smooth_far_end "$SIGNOFF_DIR/far_end.inc" > far_end_smooth.inc
+
 # whole lane, started from the pad level of the front end's operating point, because the
 # dividers and dynamic flops give the lane no operating point of its own and the board's
 # coupling capacitors would otherwise take microseconds to charge

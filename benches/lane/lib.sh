@@ -54,8 +54,40 @@ common() {
 .include $SIGNOFF_NETLIST
 .include $root/circuits/rx_frontend.sp
 .include $root/benches/channel/channel.sp
-.include $SIGNOFF_DIR/far_end.inc
+.include $SIGNOFF_DIR/far_end_smooth.inc
 EOF
+}
+
+# The far end's pwl legs as behavioural sources of the same points, which set no breakpoints.
+# A breakpoint at every edge corner cost about a tenth of the lane's Newton iterations and moved
+# the steps around each clock edge from one edge to the next.
+smooth_far_end() {
+    awk '
+        function fail(text) { print "lane: " text " in " FILENAME > "/dev/stderr"; bad = 1; exit 1 }
+        function number(text,   value) {
+            value = text
+            if (sub(/p$/, "", value)) return value * 1e-12
+            if (value !~ /^[-+]?[0-9.]+(e[-+]?[0-9]+)?$/) fail("no number " text)
+            return value + 0
+        }
+        inside && /^\+/ {
+            closing = sub(/\)[ \t]*$/, "")
+            if (NF != 3) fail("no time and level on a pwl line")
+            points = points sprintf(", %.6g, %.6g", number($2), number($3))
+            if (closing) {
+                printf "B%s %s %s v = pwl(time%s)\n", substr(name, 2), plus, minus, points
+                inside = 0
+                sources++
+            }
+            next
+        }
+        inside { fail("pwl source not closed") }
+        /^V[^ ]+ [^ ]+ [^ ]+ pwl\($/ { inside = 1; name = $1; plus = $2; minus = $3; points = ""; next }
+        { print }
+        END {
+            if (bad) exit 1
+            if (inside || sources != 2) fail("not two pwl sources")
+        }' "$1"
 }
 
 code_sources() {

@@ -23,7 +23,7 @@ corner.
    previous PRBS period, then 160 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
    with 15 ps edges.
 5. `deck.sh` runs the whole lane for 10.05 ns on those codes, with the same mismatch on every
-   device. It starts with `uic` from the pad level at the operating point of the characterisation's
+   device and the far end's points in behavioural sources (see the lane deck below). It starts with `uic` from the pad level at the operating point of the characterisation's
    pulse run, because the divider and the dynamic flops give the lane no operating point of its
    own, and the board's 100 nF coupling capacitors would otherwise take microseconds to charge.
 6. `lane_compare` samples `din` at every rising c2p edge after 2 ns (32 UI), forms the data
@@ -80,6 +80,7 @@ environment (`boost`, `data_code`, `edge_code`, `trims` as four 6-bit codes d0 d
 | `lane_clocks.txt` | `wrdata` of the four mux outputs, named clk_dp, clk_dn, clk_ep and clk_en |
 | `lane_supply.txt` | `name = value` lines: supply_current_a, energy_pj_per_bit, phase_current_a, phase_energy_pj_per_bit and pad_cm_v, over the window from `settle` to `stop` |
 | `lane.log` | the ngspice log, with `supply_current`, `pad_p`, `pad_n` and `phase_current` |
+| `far_end_smooth.inc` | the far end of `prbs_pwl` with each pwl leg as a behavioural source |
 
 `build/bin/lane_clocks lane_clocks.txt --threshold VDD/2 --start SETTLE` prints the clock figures
 of the table above as `name = value` lines. It fails on a missing column, on fewer than 8 rising
@@ -154,8 +155,23 @@ The further levers were measured on a 2 ns static run of one phase mux or on the
 
 Taking the breakpoints out of the far end gives another 10 to 16 %, with tanh edges or with the
 same PWL written as a B-source (`v = pwl(time, ...)`), which has the same corners and sets no
-breakpoints. The far end is written by `prbs_pwl`, which this bench does not own, so it stays a
-PWL voltage source.
+breakpoints. `deck.sh` therefore rewrites each pwl leg of the far end that `prbs_pwl` writes as a
+B-source of the same points (`smooth_far_end` in `lib.sh`, tested by
+`tests/test_far_end_smooth.sh`). On the logic's codes at tt_0p70v_25c with single wires (data
+code 3, trims 33 38 5 33, boost 6, seed 1) it gave these figures against the PWL source, with
+the same characterisation and codes.
+
+| Far end | Time points (rejected) | Iterations | Errors / bits | Eye height | Eye width | Sampling margin | clk_dp, clk_dn edge | Spacing error p, n | Even/odd skew | Spacing spread, skew spread | Energy |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| PWL voltage source | 2653 (77) | 13085 | 0 / 128 | 389.84 mV | 0.8844 UI | 26.62 ps | 67.70, 6.21 ps | 1.679, 0.077 ps | 1.008 ps | 1.254, 1.837 ps | 0.2064 pJ/bit |
+| B-source, same points | 2043 (11) | 11856, -9.4 % | 0 / 128 | 387.83 mV | 0.8792 UI | 25.98 ps | 67.93, 6.79 ps | 1.674, -0.355 ps | 1.353 ps | 0.015, 0.020 ps | 0.2065 pJ/bit |
+
+The eye moved by 2.0 mV (0.5 %) and 0.005 UI, the sampling margin by 0.65 ps and the clock edges
+by up to 0.58 ps. The spreads of the spacing and the skew over the window fell from more than a
+picosecond to 0.02 ps, so most of the earlier spread was the far end's breakpoints, which placed
+the time steps around each clock edge differently from one edge to the next. The model's
+agreement figures went from 1.32 % to 0.81 % (eye height) and 4.63 % to 2.25 % (sampling margin).
+The analysis time was 476 s and 314 s, on a machine whose load changed between the runs.
 
 The trapezoidal rule and the phase shape were proved on the whole lane against the earlier
 settings (gear, clipped-sine phases, default solver) on one deck at tt_0p70v_25c with single
