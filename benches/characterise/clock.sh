@@ -48,7 +48,7 @@ gate_vectors() {
 }
 
 clock_part() {
-    local stop_ps slicer bit
+    local stop_ps slicer bit limits
     stop_ps=$(awk -v f="$clock_first_ps" -v d="$clock_edge_delay_ps" -v h="$clock_hold_ps" -v s="$clock_setup_ps" \
         'BEGIN { printf "%.0f", f + d + 14 * h + s + 257.8125 + 155 }')
 
@@ -90,7 +90,12 @@ echo "done = 1"
 EOF
     } > clock.sp
     apply_mismatch clock.sp
-    run_deck clock.sp "${stop_ps}e-12"
+
+    # the lane's 5 ps limit, except at ff_0p735v_m40c, where the deck stopped at 5 ps with a time
+    # step too small as the lane does and has run through at 4 ps
+    limits="5p 4p 3p 2p"
+    [[ $SIGNOFF_CORNER == ff_* ]] && limits="4p 3p 2p"
+    run_deck clock.sp "${stop_ps}e-12" "$limits"
     cpu_clock=$(deck_cpu clock.sp)
 
     "$bin/char_clock" clock_waves.txt --first-ps "$clock_first_ps" --hold-ps "$clock_hold_ps" \

@@ -76,6 +76,9 @@ and 82.8 s. It was not run at ff_0p735v_m40c.
 The pulse deck integrates as the lane does, with the trapezoidal rule at a 4 ps limit. Against
 gear at the same limit the response differed by at most 0.3 mV at the unit-interval points
 around the peak and by 4 mV (0.7 ps) on its steepest edge, and took three quarters of the time.
+A 5 ps limit took 7880 Newton iterations in place of 8932 at tt_0p70v_25c with single wires, and
+moved the response by at most 0.11 mV at the unit-interval points, but took 9866 in place of
+9534 at ff_0p735v_m40c with doubled wires, so the deck stays at 4 ps.
 
 ## Slicer threshold against trim
 
@@ -150,9 +153,13 @@ spacing error and odd skew, the largest step between adjacent codes of any outpu
 output's 20 to 80 % rise and fall time and one period of its waveform at code 14 for the
 aperture run. `clock_trace.txt` lists every output edge with its line, gate fall and margin.
 
-The mux deck integrates as the lane does, with the trapezoidal rule, here at a 4 ps limit and
-reltol 1e-3. The edges came 1.0 to 1.3 ps later than at a 2 ps limit and gear at 4 ps put them
-1.8 to 2.1 ps later, in each case alike for every code and output within 0.3 ps.
+The mux deck integrates as the lane does, with the trapezoidal rule at the lane's 5 ps limit and
+reltol 1e-3. At ff_0p735v_m40c it stopped at 5 ps with a time step too small, as the lane does,
+so that corner runs at 4 ps. At 4 ps the edges came 1.0 to 1.3 ps later than at a 2 ps limit, and
+gear at 4 ps put them 1.8 to 2.1 ps later, in each case alike for every code and output within
+0.3 ps. At 5 ps they came 0.79 to 1.03 ps later than at 4 ps (tt_0p70v_25c, single wires), with
+5665 Newton iterations in place of 6421. The lane's own clocks carry the same lateness, because
+the lane runs at 5 ps too.
 
 ## Aperture delay
 
@@ -213,9 +220,9 @@ runs on the shared machine, so the parts are compared only roughly.
 
 All four mux outputs carry the same load, a slicer, a clock buffer and 6 fF, and rise alike. The
 edge clock at code k + 4 lies within 2.2 ps of a quarter period after the data clock at code k at
-typical and within 4.6 ps at the slow corner with doubled wires. The mux deck runs the trapezoidal
-rule at 4 ps, so the edges carry a common lateness of about 1.2 ps against a 2 ps limit (see
-above), and the thresholds at levels 0 and 63 carry up to 3.5 mV of integration error.
+typical and within 4.6 ps at the slow corner with doubled wires. The table comes from mux decks at 4 ps, whose
+edges carry a common lateness of about 1.2 ps against a 2 ps limit (see above), and about 2 ps at
+the 5 ps limit that the deck now takes outside ff_0p735v_m40c, and the thresholds at levels 0 and 63 carry up to 3.5 mV of integration error.
 
 The 3 CPU minute budget for the whole characterisation is not met at any corner; the failure note
 "Characterisation over its CPU budget" records what was tried. The table above predates the second

@@ -3,8 +3,10 @@
 The characterisation is meant to take at most 3 CPU minutes a corner, counted as ngspice's analysis
 time (`char_cpu_s`). With the earlier decks it took 1015 s at ss_0p665v_125c with doubled wires (36
 s pulse, 171 s thresholds, 766 s mux edges, 41 s apertures) and 585 s at tt_0p70v_25c (26, 117, 408
-and 34 s, model bench, wire load 1). It now takes 247 s at ss_0p665v_125c with doubled wires, 274
-to 348 s at tt_0p70v_25c and 398 s at ff_0p735v_m40c, so the limit is still not met. All figures
+and 34 s, model bench, wire load 1). It then took 247 s at ss_0p665v_125c with doubled wires, 274
+to 348 s at tt_0p70v_25c and 398 s at ff_0p735v_m40c, and in the latest runs, with the
+quarter-amplitude pulse pair and on a more heavily loaded machine, 229 s, 263 to 437 s and 509 s,
+so the limit is still not met. All figures
 are from the schematic with seed 1 and boost code 6. The analysis time of one deck varied by up to
 a third between runs on the shared machine (the same pulse deck took 21 to 34 s, the same threshold
 deck 72 to 116 s), so differences smaller than that are not significant.
@@ -63,6 +65,30 @@ the flips at levels 0 and 63 were off by up to 9 mV with gear, more than the 1 m
 wants, and every setting that came within 1 mV at levels 16 to 47 and 2.5 mV at levels 0 and 63
 took 146 s or more for that part alone.
 
+## Attempts on step limits, operating points and the search
+
+These were run at tt_0p70v_25c with single wires through the lane or the characterise bench, one
+change at a time against a run of the decks as they stood, and are compared by Newton iterations.
+On the loaded machine the analysis time of one deck varied by up to half between runs (the mux
+deck took the same 6421 iterations in 207.9 s in one run and 164.9 s in another). The threshold
+deck's count also varies by about a tenth with its search path alone. A change of 0.01 mV in the
+CTLE common mode from the pulse run took it from 26806 to 29388 iterations (127 and 128 periods)
+and moved single flips by one fine step (1 or 2 mV).
+
+| Attempt | Figure |
+|---|---|
+| pulse deck at 5 ps in place of 4 ps | 7880 in place of 8932 iterations, within 0.11 mV at the unit-interval points and 1.7 mV on the steepest edge, but 9866 in place of 9534 at ff_0p735v_m40c with doubled wires; not kept |
+| mux deck at the lane's 5 ps in place of 4 ps, kept outside ff_0p735v_m40c | 5665 in place of 6421 iterations, every edge 0.79 to 1.03 ps later; at ff_0p735v_m40c with doubled wires it stopped at 1.20 ns with a time step too small after 63 s of analysis, so that corner stays at 4 ps |
+| threshold deck at 8 ps, trtol 2 | 28369 in place of 26806 iterations and 1778 in place of 1149 rejected time points; flips within 0.5 mV (levels 16 to 47) and 1.5 mV (0 and 63); not kept |
+| each threshold search from `uic` in place of its operating point | the six operating points took 2567 of the 26806 iterations, but without them three slicers did not finish the search at level 16 in 40 periods and the scan failed; not kept |
+| hold of four periods in place of five | 122 in place of 128 periods and 24706 in place of 29388 iterations on the same pulse run, flips within 1.0 mV (levels 16 to 47) and 1.5 mV (0 and 63); not kept, because the 5 % fewer periods lie within the path's own spread and a shorter hold already failed a scan |
+| levels 16 and 47 left out of the threshold deck | not run. Their two searches take 42 of the 127 periods. Interpolated linearly between levels 0 and 31 or 32 and 63, as the model does, the typical flips at those levels come out 0.5 to 2.1 mV from the characterised ones. The model would lose that much at the middle of each half of the trim, more than the 1.5 mV integration uncertainty of those levels, so both stay |
+
+One deck for several parts was not tried. The pulse deck clocks the slicers straight from the
+bench phases of code 0, the mux deck steps its codes under them, and the threshold and aperture
+decks drive each slicer from a line of its own at reltol 3e-4 with limits of 4 and 1 ps, so a
+shared transient would run every part at the strictest of these settings.
+
 ## Final runs
 
 | Corner, wire load | Pulse | Thresholds | Mux edges | Apertures | `char_cpu_s` |
@@ -72,5 +98,25 @@ took 146 s or more for that part alone.
 | ss_0p665v_125c, 2 | 17.3 s | 82.8 s | 125.1 s | 21.5 s | 246.7 s |
 | ff_0p735v_m40c, 1 | 35.0 s | 132.8 s | 212.9 s | 17.2 s | 397.9 s |
 
-The 180 s budget is not met at any corner. The best figure is 246.7 s, at ss_0p665v_125c with
-doubled wires, and the worst 397.9 s at ff_0p735v_m40c.
+These runs predate the quarter-amplitude pulse pair of the compression fit. The lane bench runs
+below came after it, on a machine loaded with up to a dozen other simulations. The first two have
+the mux deck at 4 ps, the last two at 5 ps, and the iterations of each part are given after its
+time.
+
+| Corner, wire load | Pulse | Thresholds | Mux edges | Apertures | `char_cpu_s` |
+|---|---|---|---|---|---|
+| tt_0p70v_25c, 1 | 54.3 s, 8932 | 144.1 s, 26806 | 207.9 s, 6421 | 30.5 s, 6579 | 436.8 s |
+| ff_0p735v_m40c, 1 | 56.3 s | 161.2 s | 260.2 s | 31.3 s | 509.0 s |
+| tt_0p70v_25c, 1 | 32.8 s, 8932 | 84.0 s, 26806 | 126.4 s, 5665 | 19.5 s, 6604 | 262.7 s |
+| ss_0p665v_125c, 2 | 23.5 s, 8193 | 86.3 s, 29289 | 100.1 s, 4623 | 18.9 s, 6484 | 228.8 s |
+
+The two typical runs differ by 174 s, but their decks differ only by the mux deck's 756 fewer
+iterations, so nearly all of the difference is the machine's load. A run of ff_0p735v_m40c with
+doubled wires, with the pulse deck at 5 ps and the mux deck's stopped attempt at 5 ps, took 427.6
+s (46.8, 143.2, 63.4 + 150.0 and 24.2 s).
+
+The 180 s budget is not met at any corner. The best figure is 228.8 s, at ss_0p665v_125c with
+doubled wires, and the worst 509.0 s at ff_0p735v_m40c on the loaded machine. The mux deck at 5 ps
+saves about a tenth of that part outside ff_0p735v_m40c. What remains is set by the accuracy the
+model needs from the threshold and aperture decks and by the 4.7 ns of the two muxes with their
+loads, 2198 devices of which 1744 are in the muxes.
