@@ -73,7 +73,7 @@ smooth_far_end() {
         inside && /^\+/ {
             closing = sub(/\)[ \t]*$/, "")
             if (NF != 3) fail("no time and level on a pwl line")
-            points = points sprintf(", %.6g, %.6g", number($2), number($3))
+            points = points sprintf(", %.10g, %.10g", number($2), number($3))
             if (closing) {
                 printf "B%s %s %s v = pwl(time%s)\n", substr(name, 2), plus, minus, points
                 inside = 0
