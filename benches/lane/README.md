@@ -152,6 +152,8 @@ The further levers were measured on a 2 ns static run of one phase mux or on the
 | abstol 1e-10 and vntol 1e-5, or reltol 3e-3 | one mux, trapezoidal rule | 4 % and 6 % fewer iterations | no, too little to prove |
 | three flops a select line to two (1016 to 872 devices a mux), clock buffers and the d1 latch added | whole lane | 2572 in place of 2838 devices, iterations within 5 % | yes |
 | compare window from 2.5 to 11.5 ns shortened to 2 to 10.05 ns | whole lane | 12.6 % less simulated time, 128 bits still compared | yes |
+| far end's pwl legs as B-sources of the same points | whole lane, logic's codes, tt_0p70v_25c single wires, ss_0p665v_125c and ff_0p735v_m40c | 9.4 %, 17.9 % and 7.9 % fewer iterations, figures below | yes |
+| reltol 2e-3, abstol 1e-10 and vntol 1e-5, B-source far end | whole lane, logic's codes, tt_0p70v_25c and ff_0p735v_m40c, single wires | 11228 in place of 11856 iterations (-5.3 %) and 16675 in place of 17463 (-4.5 %); eye -0.84 and +0.16 mV, eye width +0.006 and +0.0005 UI, sampling margin +0.24 and +0.05 ps, spacing error +0.11 and 0.00 ps, skew +0.05 and 0.00 ps | no, not run at the other corners, and it loosens the run that the model is judged against |
 
 Taking the breakpoints out of the far end gives another 10 to 16 %, with tanh edges or with the
 same PWL written as a B-source (`v = pwl(time, ...)`), which has the same corners and sets no
