@@ -23,7 +23,7 @@ corner.
    previous PRBS period, then 160 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
    with 15 ps edges.
 5. `deck.sh` runs the whole lane for 10.05 ns on those codes, with the same mismatch on every
-   device. It starts with `uic` from the pad level at the operating point of the characterisation's
+   device and the far end's points in behavioural sources (see the lane deck below). It starts with `uic` from the pad level at the operating point of the characterisation's
    pulse run, because the divider and the dynamic flops give the lane no operating point of its
    own, and the board's 100 nF coupling capacitors would otherwise take microseconds to charge.
 6. `lane_compare` samples `din` at every rising c2p edge after 2 ns (32 UI), forms the data
@@ -121,6 +121,7 @@ environment (`boost`, `data_code`, `edge_code`, `trims` as four 6-bit codes d0 d
 | `lane_clocks.txt` | `wrdata` of the four mux outputs, named clk_dp, clk_dn, clk_ep and clk_en |
 | `lane_supply.txt` | `name = value` lines: supply_current_a, energy_pj_per_bit, phase_current_a, phase_energy_pj_per_bit and pad_cm_v, over the window from `settle` to `stop` |
 | `lane.log` | the ngspice log, with `supply_current`, `pad_p`, `pad_n` and `phase_current` |
+| `far_end_smooth.inc` | the far end of `prbs_pwl` with each pwl leg as a behavioural source |
 
 `build/bin/lane_clocks lane_clocks.txt --threshold VDD/2 --start SETTLE` prints the clock figures
 of the table above as `name = value` lines. It fails on a missing column, on fewer than 8 rising
@@ -138,6 +139,25 @@ mux inputs.
 Every deck sets `.option rshunt=1e10 method=trap klu` and a 5 ps step limit. The shunt lets the
 dynamic flops of the phase muxes reach an operating point. The bench phases are smooth (see
 `benches/phases.sp`), so they put no breakpoint and no corner in the run.
+
+At ff_0p735v_m40c the whole-lane run starts at a 3 ps limit. At 5 and 4 ps the first Newton
+iterate of a slicer's evaluation overshoots the rail at that corner and the run stops part way
+(failure note "Lane transient stopped at the fast corner in the slicers' evaluation"), so each
+stopped attempt cost its whole analysis time. A run that stops with "timestep too small" is still
+repeated at the next smaller limit (4, 3 and 2 ps from 5 ps, 2 ps from 3 ps), and `spice_reruns`
+counts those repeats.
+
+| ff_0p735v_m40c, seed 1 | Attempts | Time points | Analysis time |
+|---|---|---|---|
+| wire load 1, starting at 5 ps | 5 ps stopped at 1.21 ns, 4 ps at 1.03 ns, 3 ps through | 384 + 349 + 3867 | 164 + 106 + 474 s |
+| wire load 1, starting at 3 ps | 3 ps through | 3867 | 636 s |
+| wire load 2, starting at 5 ps | 5 ps stopped at 2.23 ns, 4 ps at 6.22 ns, 3 ps through | 629 + 1896 + 3867 | 81 + 271 + 484 s |
+
+The run at 3 ps is the same deck as the last attempt before, with the same 18966 Newton iterations
+and the same figures (errors 0 of 128 bits, CTLE eye 359.4 mV, sampling margin 24.2 ps, residual
+4.85 mV with single wires). Its analysis time is higher only because the machine was more heavily
+loaded. The stopped attempts had taken 36 % of the whole-lane analysis time at that corner with
+single wires and 42 % with doubled wires.
 
 ## CPU time
 
@@ -173,11 +193,28 @@ The further levers were measured on a 2 ns static run of one phase mux or on the
 | abstol 1e-10 and vntol 1e-5, or reltol 3e-3 | one mux, trapezoidal rule | 4 % and 6 % fewer iterations | no, too little to prove |
 | three flops a select line to two (1016 to 872 devices a mux), clock buffers and the d1 latch added | whole lane | 2572 in place of 2838 devices, iterations within 5 % | yes |
 | compare window from 2.5 to 11.5 ns shortened to 2 to 10.05 ns | whole lane | 12.6 % less simulated time, 128 bits still compared | yes |
+| far end's pwl legs as B-sources of the same points | whole lane, logic's codes, tt_0p70v_25c single wires, ss_0p665v_125c and ff_0p735v_m40c | 9.4 %, 17.9 % and 7.9 % fewer iterations, figures below | yes |
+| reltol 2e-3, abstol 1e-10 and vntol 1e-5, B-source far end | whole lane, logic's codes, tt_0p70v_25c and ff_0p735v_m40c, single wires | 11228 in place of 11856 iterations (-5.3 %) and 16675 in place of 17463 (-4.5 %); eye -0.84 and +0.16 mV, eye width +0.006 and +0.0005 UI, sampling margin +0.24 and +0.05 ps, spacing error +0.11 and 0.00 ps, skew +0.05 and 0.00 ps | no, not run at the other corners, and it loosens the run that the model is judged against |
 
 Taking the breakpoints out of the far end gives another 10 to 16 %, with tanh edges or with the
 same PWL written as a B-source (`v = pwl(time, ...)`), which has the same corners and sets no
-breakpoints. The far end is written by `prbs_pwl`, which this bench does not own, so it stays a
-PWL voltage source.
+breakpoints. `deck.sh` therefore rewrites each pwl leg of the far end that `prbs_pwl` writes as a
+B-source of the same points (`smooth_far_end` in `lib.sh`, tested by
+`tests/test_far_end_smooth.sh`). On the logic's codes at tt_0p70v_25c with single wires (data
+code 3, trims 33 38 5 33, boost 6, seed 1) it gave these figures against the PWL source, with
+the same characterisation and codes.
+
+| Far end | Time points (rejected) | Iterations | Errors / bits | Eye height | Eye width | Sampling margin | clk_dp, clk_dn edge | Spacing error p, n | Even/odd skew | Spacing spread, skew spread | Energy |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| PWL voltage source | 2653 (77) | 13085 | 0 / 128 | 389.84 mV | 0.8844 UI | 26.62 ps | 67.70, 6.21 ps | 1.679, 0.077 ps | 1.008 ps | 1.254, 1.837 ps | 0.2064 pJ/bit |
+| B-source, same points | 2043 (11) | 11856, -9.4 % | 0 / 128 | 387.83 mV | 0.8792 UI | 25.98 ps | 67.93, 6.79 ps | 1.674, -0.355 ps | 1.353 ps | 0.015, 0.020 ps | 0.2065 pJ/bit |
+
+The eye moved by 2.0 mV (0.5 %) and 0.005 UI, the sampling margin by 0.65 ps and the clock edges
+by up to 0.58 ps. The spreads of the spacing and the skew over the window fell from more than a
+picosecond to 0.02 ps, so most of the earlier spread was the far end's breakpoints, which placed
+the time steps around each clock edge differently from one edge to the next. The model's
+agreement figures went from 1.32 % to 0.81 % (eye height) and 4.63 % to 2.25 % (sampling margin).
+The analysis time was 476 s and 314 s, on a machine whose load changed between the runs.
 
 The trapezoidal rule and the phase shape were proved on the whole lane against the earlier
 settings (gear, clipped-sine phases, default solver) on one deck at tt_0p70v_25c with single
@@ -209,3 +246,27 @@ the bench, with the characterisation, 13 to 24 CPU minutes, against the 10 of th
 ff_0p735v_m40c the whole-lane deck stopped once with "timestep too small" and was repeated at a
 smaller step limit (`spice_reruns = 1`), with single wires in the sign-off run and with doubled
 wires in the bench's run alone (484 s of whole-lane transient, 19 minutes for the bench).
+
+The runs below came after the sign-off run, through `signoff sim` on the logic's codes with seed
+1, on a machine loaded with up to a dozen other simulations, so their analysis times compare only
+roughly and the Newton iterations of the whole-lane run are given as well. CPU is the bench's
+whole user time.
+
+| Corner, wires | Decks | Characterisation | Whole-lane run (iterations) | Residual check | Bench CPU |
+|---|---|---|---|---|---|
+| tt_0p70v_25c, single | as in the sign-off run | 436.8 s | 476 s (13085) | 33 s | 13.4 min |
+| tt_0p70v_25c, single | far end as B-source | 350.6 s | 314 s (11856) | 29 s | 11.2 min |
+| tt_0p70v_25c, single | and the mux deck at 5 ps | 262.7 s | 328 s (11856) | 23 s | 10.3 min |
+| ss_0p665v_125c, doubled | far end as B-source, mux deck at 5 ps | 228.8 s | 247 s (8981; 10937 with the PWL far end) | 35 s | 8.6 min |
+| ff_0p735v_m40c, single | 3 ps first, PWL far end | 509.0 s | 636 s (18966) | 25 s | 16.8 min |
+| ff_0p735v_m40c, single | 3 ps first, B-source | 408.1 s | 505 s (17463) | 28 s | 15.8 min |
+| ff_0p735v_m40c, doubled | 3 ps first, B-source, pulse deck at 5 ps | 427.6 s | 438 s (15933; 17554 with the PWL far end at data code 4) | 32 s | 14.9 min |
+
+Every row of the specification that the bench measures was met in each of these runs. At
+ff_0p735v_m40c with single wires the B-source far end moved the eye by -0.25 mV and the clock
+edges by up to 0.15 ps, and left the codes as they were. Against the
+sign-off run the ss_0p665v_125c run with doubled wires moved the eye by -2.7 mV (285.6 to 282.9
+mV) and 0.003 UI, the sampling margin by 0.3 ps, and the model's agreement to 5.55 % (eye height)
+and 0.47 % (sampling margin). At ff_0p735v_m40c with doubled wires the pulse deck at 5 ps moved
+the training to data code 3 in place of 4, with an eye of 356.6 mV in place of 359.4 mV and
+agreement figures of 1.73 % and 9.04 %; the pulse deck stays at 4 ps (characterisation README).
