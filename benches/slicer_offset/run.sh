@@ -5,7 +5,7 @@
 set -euo pipefail
 
 root=$(pwd)
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_RSCALE:?}" "${SIGNOFF_CSCALE:?}"
 bin=$root/build/bin
 for tool in mismatch char_residual slicer_offset_summary; do
     [ -x "$bin/$tool" ] || { echo "slicer_offset: $bin/$tool is missing; run make first" >&2; exit 2; }
@@ -22,12 +22,20 @@ fail() {
 seeds=${SLICER_OFFSET_SEEDS:-$(seq 1 20)}
 boost=$(cat "$root/benches/lane/boost_code")
 
-# Search: the first decision is read at the second clock edge, and each later trial is held long
-# enough for the trim ladders, which settle with a time constant of about 270 ps, to come within
-# about half a level of the new level (16, 8, 4, 2 and 1 levels away). The decision of every
-# slicer is read 65 ps after its own clock edge, and its next trial is set at once.
-first_periods=2
-hold_periods=(9 7 5 4 3)
+# Search: every trial is judged by the majority of three decisions, as the logic judges it by its
+# ones count, because near its flip a slicer's decisions are mixed over a band of a few mV and one
+# decision can fall either way. The first trial votes on the second to fourth decisions. Each later
+# trial moves the level by 16, 8, 4, 2 and 1 and is held until the trim ladders, which settle with
+# a time constant of about 270 ps at typical and scale with rscale and cscale, are within 0.15 level
+# of it, and then for the two more decisions of its vote.
+first_periods=4
+votes=3
+ladder_ps=$(awk -v r="$SIGNOFF_RSCALE" -v c="$SIGNOFF_CSCALE" 'BEGIN { print 270 * r * c }')
+hold_periods=()
+for move in 16 8 4 2 1; do
+    hold_periods+=($(awk -v tau="$ladder_ps" -v m="$move" -v v="$votes" 'BEGIN {
+        n = (tau * log(m / 0.15) + 65) / 125; printf "%d", (n == int(n) ? n : int(n) + 1) + v - 1 }'))
+done
 declare -A clock_edge_ps=([d0]=105 [e0]=136.25 [d1]=167.5 [e1]=198.75)
 read_ps() {
     awk -v e="${clock_edge_ps[$1]}" -v n="$2" 'BEGIN { printf "%.2f", e + (n - 1) * 125 + 65 }'
@@ -38,17 +46,19 @@ search_end_ps=$(read_ps e1 "${read_periods[5]}")
 
 # Residual: the far end steps down at the end of the search and rests for three periods, then
 # ramps up in three parts, a fine ramp of 20 periods over about +-12 mV at the CTLE output between
-# two coarse ramps of three periods that reach about +-48 mV, so that a flip far from the idle level
-# still gives a figure, and one beyond 12 mV reads beyond 12 mV.
+# two coarse ramps of three periods that reach about +-60 mV, and rests again for three periods,
+# because the channel's slow tail leaves the CTLE output well short of the far end at the end of
+# the ramp. A flip far from the idle level thus still gives a figure, and one beyond 12 mV reads
+# beyond 12 mV.
 ctle_gain=0.7
 fine_mv=12
-coarse_mv=48
+coarse_mv=60
 down_ps=$(awk -v t="$search_end_ps" 'BEGIN { printf "%.0f", t + 10 }')
 ramp_from_ps=$(( down_ps + 100 + 3 * 125 ))
 fine_from_ps=$(( ramp_from_ps + 3 * 125 ))
 fine_to_ps=$(( fine_from_ps + 20 * 125 ))
 ramp_to_ps=$(( fine_to_ps + 3 * 125 ))
-stop_ps=$(( ramp_to_ps + 100 ))
+stop_ps=$(( ramp_to_ps + 3 * 125 + 100 ))
 
 # the 6-bit code of each trim is set from the level in level_<slicer>: bit 5 is the complement of
 # the level's bit 5, and bits 4..0 are the level's own bits for a positive sign and their
@@ -66,18 +76,23 @@ level_alters() {
 }
 
 # Every slicer tries one level bit at a time from the top, starting at level 32, and keeps it
-# when its decision is 0, since a higher level lowers the flip. The four searches run a quarter
-# period apart, each on its own clock.
+# when most of its decisions are 0, since a higher level lowers the flip. The four searches run a
+# quarter period apart, each on its own clock.
 search_control() {
-    local step slicer events time started=0
+    local step slicer events time vote started=0
     for slicer in d0 d1 e0 e1; do
         echo "let kept_$slicer = 0"
         echo "let level_$slicer = 32"
+        echo "let ones_$slicer = 0"
     done
     events=$(for step in 0 1 2 3 4 5; do
-        for slicer in d0 e0 d1 e1; do echo "$(read_ps "$slicer" "${read_periods[$step]}") $step $slicer"; done
+        for slicer in d0 e0 d1 e1; do
+            for vote in $(seq $(( votes - 1 )) -1 0); do
+                echo "$(read_ps "$slicer" $(( read_periods[step] - vote ))) $step $slicer $vote"
+            done
+        done
     done | sort -n -k1,1)
-    while read -r time step slicer; do
+    while read -r time step slicer vote; do
         echo "delete all"
         echo "stop when time > ${time}p"
         if (( started == 0 )); then
@@ -86,9 +101,14 @@ search_control() {
         else
             echo "resume"
         fi
-        echo "if v($slicer)[length(time) - 1] lt $SIGNOFF_VDD/2"
+        echo "if v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2"
+        echo "  let ones_$slicer = ones_$slicer + 1"
+        echo "end"
+        (( vote == 0 )) || continue
+        echo "if ones_$slicer lt $votes/2"
         echo "  let kept_$slicer = level_$slicer"
         echo "end"
+        echo "let ones_$slicer = 0"
         if (( step < 5 )); then
             echo "let level_$slicer = kept_$slicer + $(( 16 >> step ))"
         else
@@ -121,6 +141,8 @@ far_end() {
 
 # one seed: the lane's front end with the board channel, the four slicers with their clock, input
 # and output wires as in the lane, no retimers, and the lane's clocks from the bench phases
+# A transient that stops with a time step too small leaves the control lines to run on, so "done"
+# is printed only at the last time point, and run_deck then repeats the seed at the next step limit.
 seed_deck() {
     local slicer i
     deck_head "slicer offset: trim search and residual through the front end, mismatch seed $seed" \
@@ -146,7 +168,9 @@ seed_deck() {
     echo "wrdata offset_waves.txt v(ctlep) v(ctlen) v(d0) v(d1) v(e0) v(e1) v(clk_dp) v(clk_dn) v(clk_ep) v(clk_en)"
     echo "let reached_time = time[length(time) - 1]"
     echo "echo \"reached_time = \$&reached_time\""
-    echo 'echo "done = 1"'
+    echo "if reached_time ge ${stop_ps}e-12*0.999"
+    echo '  echo "done = 1"'
+    echo "end"
     echo ".endc"
     echo ".end"
 }

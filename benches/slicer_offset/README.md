@@ -30,36 +30,42 @@ for a negative one. A higher level lowers the flip.
 ## Search
 
 The search is a successive approximation of the level, run on all four slicers at once. It starts
-at level 32, and at each of six steps a slicer keeps the trial bit when its decision is 0 (its
-flip still at or above the line). Each decision is read 65 ps after the slicer's own clock edge,
-and the next trial is applied at once, so the four searches run a quarter period apart inside one
+at level 32, and at each of six steps a slicer keeps the trial bit when most of three decisions
+are 0 (its flip still at or above the line). The logic judges a trial by its ones count in the
+same way, and one decision would not do, because near its flip a slicer's decisions are mixed over
+a band of a few mV. Each decision is read 65 ps after the slicer's own clock edge, and the next
+trial is applied after the third, so the four searches run a quarter period apart inside one
 transient with `stop`, `resume` and `alter`.
 
-The trim ladder's output settles with a time constant of about 270 ps (hold capacitor and 44
-kohm), so a trial cannot be read one period after it is applied. The first decision is read at the
-second clock edge, and the following trials, which move the level by 16, 8, 4, 2 and 1, are held
-for 9, 7, 5, 4 and 3 periods. Each then comes within about 0.4 level of its value before it is
-read. The search ends at 3.89 ns.
+The trim ladder's output settles with a time constant of about 270 ps at typical (the 5 fF hold
+capacitor behind about 44 kohm), which scales with `rscale` and `cscale`, so a trial cannot be
+read one period after it is applied. The first trial votes on the second to fourth decisions. Each
+following trial, which moves the level by 16, 8, 4, 2 and 1, is held until the ladder is within
+0.15 level of it and then for two more decisions: 13, 12, 10, 9 and 7 periods at typical, 18, 15,
+13, 11 and 9 at the slow corners and 9, 9, 8, 7 and 6 at the fast one. The search ends at 7.01 ns
+at typical.
 
 The chosen level is the highest one whose flip stays at or above the CTLE's idle output, so the
-residual lies between 0 and one trim step (up to 5.86 mV at typical) apart from the integration
-error. The logic chooses the nearer of two levels from its ones count, which needs noise at the
+residual lies between 0 and one trim step (up to 5.86 mV at typical), widened by the band of mixed
+decisions and by the integration error. The logic chooses the nearer of two levels from its ones count, which needs noise at the
 slicer that a transient does not have, so the bench does not make that last choice.
 
 ## Residual
 
 With the chosen trims in place, the far end steps down at the end of the search, rests for three
 periods and ramps up: a coarse part of three periods, a fine part of 20 periods over about ±12 mV
-at the CTLE output (1.2 mV a period), and another coarse part of three periods, to about ±48 mV.
-The far end moves by the CTLE output span over a DC gain of 0.7, the figure at typical. The board's
-coupling capacitors pass the step and the ramp with a time constant of 10 µs.
+at the CTLE output (1.2 mV a period), and another coarse part of three periods to about ±60 mV,
+where it rests for three more periods. The far end moves by the CTLE output span over a DC gain of
+0.7, the figure at typical. The board's coupling capacitors pass the step and the ramp with a time
+constant of 10 µs, but the channel's slow tail leaves the CTLE output short of the far end at the
+end of a fast ramp (about 30 mV of 48 at the end of a three-period ramp), hence the last rest.
 
 `build/bin/char_residual` (`measure/char_residual.cpp`, as the lane's residual check) reads the
 differential at the CTLE output at each clock edge of a slicer and the decision 110 ps later, and
 takes the flip midway between the last 0 and the first 1. The residual is that flip less the mean
 CTLE output over the search (from 225 ps to the search end), which is the idle level the trims
 were searched on. A flip beyond the fine part is read on a coarse part and still lands beyond 12
-mV. A flip beyond about ±48 mV has no 0 or no 1 on the ramp, and the seed fails.
+mV. A flip beyond the reach of the ramp has no 0 or no 1 on it, and the seed fails.
 
 ## Figures
 
@@ -91,7 +97,8 @@ slicer decks of the characterisation. A deck that stops with a time step too sma
 3 ps. At a 10 ps or 8 ps limit, and at reltol 1e-3, seed 1 stopped at typical with a time step too
 small.
 
-At seed 1 and typical, single wires, the residuals at the same levels came within 0.5 mV (d0), 1.2
+With an earlier form of the search (one decision a trial, held 9, 7, 5, 4 and 3 periods) at seed 1
+and typical, single wires, the residuals at the same levels came within 0.5 mV (d0), 1.2
 mV (d1) and 1.1 mV (e1) of a run at a 1 ps limit and reltol 1e-4, part of which is the 1.2 mV
 resolution of the ramp. At e0 the careful run kept level 36 (residual 1.16 mV) where this one
 kept 35 (4.78 mV), because the flip at 36 lay within 1 mV of the idle level. The worst figure of a
