@@ -77,9 +77,11 @@ level_alters() {
 
 # Every slicer tries one level bit at a time from the top, starting at level 32, and keeps it
 # when most of its decisions are 0, since a higher level lowers the flip. The four searches run a
-# quarter period apart, each on its own clock.
+# quarter period apart, each on its own clock. The chosen levels go to a file of their own, because
+# in the log ngspice's messages on stderr can split a line of its buffered output.
 search_control() {
     local step slicer events time vote started=0
+    echo "echo \"* levels chosen by the search\" > levels.txt"
     for slicer in d0 d1 e0 e1; do
         echo "let kept_$slicer = 0"
         echo "let level_$slicer = 32"
@@ -113,7 +115,7 @@ search_control() {
             echo "let level_$slicer = kept_$slicer + $(( 16 >> step ))"
         else
             echo "let level_$slicer = kept_$slicer"
-            echo "echo \"level_$slicer = \$&level_$slicer\""
+            echo "echo \"level_$slicer = \$&level_$slicer\" >> levels.txt"
         fi
         level_alters "$slicer"
     done <<< "$events"
@@ -192,7 +194,7 @@ for seed in $seeds; do
             --ramp-from-ps "$ramp_from_ps" > residual.txt || fail "the residual scan of seed $seed failed"
         printf "seed %s cpu_s %s" "$seed" "$(deck_cpu offset.sp)"
         for slicer in d0 d1 e0 e1; do
-            printf " level_%s %s residual_mv_%s %s" "$slicer" "$(figure "level_$slicer" offset.log)" \
+            printf " level_%s %s residual_mv_%s %s" "$slicer" "$(figure "level_$slicer" levels.txt)" \
                 "$slicer" "$(figure "residual_mv_$slicer" residual.txt)"
         done
         printf "\n"

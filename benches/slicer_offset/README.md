@@ -104,9 +104,45 @@ resolution of the ramp. At e0 the careful run kept level 36 (residual 1.16 mV) w
 kept 35 (4.78 mV), because the flip at 36 lay within 1 mV of the idle level. The worst figure of a
 seed can therefore move by up to one trim step with the integration.
 
-A seed costs 44 to 51 s of ngspice analysis at typical, about 16 CPU minutes for the 20 seeds, far
-above the 3 CPU minutes a run aimed at. The attempts are in the failure note on the bench's CPU
-time.
+A seed simulates 11.2 ns at typical and cost 64 to 129 s of ngspice analysis in these runs on a
+shared machine, about 99 s a seed on average with the present search, so a run of 20 seeds takes
+about 33 CPU minutes against the 3 CPU minutes it aimed at. The attempts are in the failure note on
+the bench's CPU time.
 
 ## Results
 
+Every figure is from the schematic, with seeds 1 to 20 and boost code 6, each run through
+`signoff sim` at one corner and wire load into a run folder of its own under `build/sim/`.
+The first two rows are from the bench as it stands, but neither run completed: both were stopped
+by hand, at typical after 17 seeds and at the fast corner after 8, so their figures are of those
+seeds alone (`seeds` was not 20) and the rows are not met by them. The levels of the fast-corner
+run were also lost to a log line that ngspice's stderr had split, which the bench now avoids by
+writing them to a file of their own. The other rows are from earlier forms of the search, which
+are described in the failure notes on the offset search, and are kept because they show the trim
+range and the spread at the other points.
+
+| Corner, wires | Search | `residual_mv` | Worst seed, slicer, level (code) | Residuals | Levels | Pinned | `offset_cpu_s` |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, single | three decisions, settled | 8.52 mV (17 seeds) | 4, e0, 59 (27) | -2.20 to 8.52 mV | 14 to 59 | 0 | 1680 s |
+| ff_0p735v_m40c, single | three decisions, settled | 6.21 mV (8 seeds) | 7, level lost | | | | |
+| tt_0p70v_25c, doubled | one decision, settled | 6.56 mV | 14, d1, 33 (1) | -4.93 to 6.56 mV | 9 to 59 | 0 | 1564 s |
+| tt_0p70v_25c, single | one decision, settled | 10.25 mV | 4, d1, 43 (11) | -3.54 to 10.25 mV | 8 to 60 | 0 | 1480 s |
+| ff_0p735v_m40c, single | one decision, settled | 19.32 mV | 15, d0, 24 (39) | -5.00 to 19.32 mV | 7 to 63 | 1 | 1691 s |
+
+The search with one decision a trial missed the row at typical and at the fast corner, where the
+decision read at level 25 of seed 15's d0 was the one 1 among 0s and sent it down to level 24 (its
+flip lay between 12.6 and 26.0 mV, on a coarse part of the ramp). Every seed at the fast corner
+ran at the 3 ps step limit after stopping at 5 ps, with either search. The slow corners were not
+run, doubled wires were not run with the present search, and no run of it has 20 seeds yet.
+
+The levels chosen at typical spread with a standard deviation of 8.9 levels, about 44 mV at the
+slicer input at the mean step of 4.97 mV. Of that, 4.5 levels (22 mV) differ between the slicers of
+a seed and 8.0 levels (40 mV) are common to the four, which is the CTLE's own offset: its idle
+output ranged from -90 to +76 mV over the seeds. Review finding R4 estimated 26 mV for the two
+together. The trim range of ±156 mV at typical is then about 3.5 standard deviations, and the
+worst seeds came within 3 levels of an end at typical (seed 4, e0 at level 60) and reached level 63
+at the fast corner (seed 4, e0, residual -2.75 mV, so still within reach).
+
+The crossed bit-2 legs of `tests/faults/slicer_trim_bit2_legs_crossed.patch`, run with the search
+of one decision held for 9, 7, 5, 4 and 3 periods at tt_0p70v_25c with single wires, gave 48.1 mV,
+with every seed beyond 10 mV (20.6 to 48.1 mV), one trim pinned and 932 s of analysis.

@@ -1,9 +1,10 @@
 # Slicer offset bench over its CPU budget
 
 The slicer_offset bench was meant to take at most 3 CPU minutes a run for its 20 seeds, about 9 s
-a seed, counted as ngspice's analysis time (`offset_cpu_s`). At tt_0p70v_25c with doubled wires it
-took 1564 s (64 to 107 s a seed) for 9.72 ns a seed, so the budget is missed by a factor of about 9.
-The same deck took up to a third longer on a busy machine than on a quiet one.
+a seed, counted as ngspice's analysis time (`offset_cpu_s`). With its present search, which
+simulates 11.2 ns a seed, it took 1680 s for 17 seeds at tt_0p70v_25c with single wires (about 99 s
+a seed), so a run of 20 seeds misses the budget by a factor of about 11. The same deck took up to a
+third longer on a busy machine than on a quiet one.
 
 ## Cause
 
@@ -11,9 +12,9 @@ A seed simulates about 400 BSIM-CMG devices: the four slicers of 93 devices each
 two thirds are static trim logic, and the front end. Each Newton iteration costs about 5 ms, most of
 it in the device evaluation (64 s of 72 s in one run), and each clock period holds four latch
 decisions a quarter period apart, which take the short steps. A period costs about 0.8 CPU seconds
-whatever the step limit. The search needs 43 periods at typical (58 at the slow corners), because
-the trim ladders settle with a time constant of 270 ps (see the failure note on the offset search),
-and the ramp with its rests 35.
+whatever the step limit. The search needs 55 periods at typical (70 at the slow corners), because
+the trim ladders settle with a time constant of 270 ps and each trial is judged by three decisions
+(see the failure notes on the offset search), and the ramp with its rests 35.
 
 ## Attempts
 
@@ -33,9 +34,10 @@ the row says otherwise. The analysis time is that of all seeds of the run.
 | held search, ramp of 26 periods and 3 rest, 5 ps limit | 7.72 ns | 51.0 s | 5.81 mV |
 | the same over 20 seeds | 7.72 ns a seed | 1051 s | 8.60 mV |
 | the same with doubled wires | 7.72 ns a seed | 1370 s | 10.09 mV |
-| search held to 0.15 level, rest at the ramp's end, doubled wires (the bench) | 9.72 ns a seed | 1564 s | 6.56 mV |
+| search held to 0.15 level, rest at the ramp's end, doubled wires | 9.72 ns a seed | 1564 s | 6.56 mV |
+| the same, three decisions a trial (the bench), 17 seeds | 11.2 ns a seed | 1680 s | 8.52 mV |
 
-Every row but the operating-point ones and the last read the trim before it had settled (see the
+Every row but the operating-point ones and the last two read the trim before it had settled (see the
 failure note on the offset search), so their residuals are not those of the bench. Not tried: the trapezoidal rule, which put the flips of the threshold
 characterisation up to 15 mV out at the ends of the trim, and clocking the four slicers at one
 instant, which saved a fifth of the threshold run's time but would change the kickback that each
