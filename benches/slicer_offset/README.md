@@ -117,7 +117,8 @@ The first two rows are from the bench as it stands, but neither run completed: b
 by hand, at typical after 17 seeds and at the fast corner after 8, so their figures are of those
 seeds alone (`seeds` was not 20) and the rows are not met by them. The levels of the fast-corner
 run were also lost to a log line that ngspice's stderr had split, which the bench now avoids by
-writing them to a file of their own. The other rows are from earlier forms of the search, which
+writing them to a file of their own (checked on seed 1 at the fast corner, which gave the same
+4.62 mV and its levels). The other rows are from earlier forms of the search, which
 are described in the failure notes on the offset search, and are kept because they show the trim
 range and the spread at the other points.
 
