@@ -179,12 +179,13 @@ seed_deck() {
 
 require_lines 'xslicer_(d0|d1|e0|e1)' 4
 require_lines 'cw_ctle[pn]' 2
-: > seeds.txt
-for seed in $seeds; do
-    work=$SIGNOFF_DIR/seed_$seed
+# one seed in its own folder, its line of figures in line.txt once it has run through
+run_seed() {
+    local seed=$1 work=$SIGNOFF_DIR/seed_$1
     mkdir -p "$work"
     (
         cd "$work"
+        rm -f line.txt
         far_end > far_end.inc
         seed_deck > offset.sp
         apply_mismatch offset.sp
@@ -192,13 +193,32 @@ for seed in $seeds; do
         ! grep -q '^Error' offset.log || fail "ngspice reported an error for seed $seed, see offset.log"
         "$bin/char_residual" offset_waves.txt --vdd "$SIGNOFF_VDD" --idle-from-ps 225 --idle-to-ps "$search_end_ps" \
             --ramp-from-ps "$ramp_from_ps" > residual.txt || fail "the residual scan of seed $seed failed"
-        printf "seed %s cpu_s %s" "$seed" "$(deck_cpu offset.sp)"
-        for slicer in d0 d1 e0 e1; do
-            printf " level_%s %s residual_mv_%s %s" "$slicer" "$(figure "level_$slicer" levels.txt)" \
-                "$slicer" "$(figure "residual_mv_$slicer" residual.txt)"
-        done
-        printf "\n"
-    ) >> seeds.txt || fail "seed $seed failed, see $work"
+        {
+            printf "seed %s cpu_s %s" "$seed" "$(deck_cpu offset.sp)"
+            for slicer in d0 d1 e0 e1; do
+                printf " level_%s %s residual_mv_%s %s" "$slicer" "$(figure "level_$slicer" levels.txt)" \
+                    "$slicer" "$(figure "residual_mv_$slicer" residual.txt)"
+            done
+            printf "\n"
+        } > line.tmp
+        mv line.tmp line.txt
+    ) > "$work/seed.out" 2>&1
+}
+
+# Seeds run as separate ngspice processes of one thread each, several at a time, so that a run
+# of 20 seeds does not hold up the end of the sign-off run; the figures do not depend on the order.
+parallel=${SLICER_OFFSET_JOBS:-4}
+for seed in $seeds; do
+    while (( $(jobs -rp | wc -l) >= parallel )); do wait -n || true; done
+    run_seed "$seed" &
+done
+wait || true
+
+: > seeds.txt
+for seed in $seeds; do
+    line=$SIGNOFF_DIR/seed_$seed/line.txt
+    [ -s "$line" ] || { cat "$SIGNOFF_DIR/seed_$seed/seed.out" >&2; fail "seed $seed failed, see $SIGNOFF_DIR/seed_$seed"; }
+    cat "$line" >> seeds.txt
 done
 
 "$bin/slicer_offset_summary" seeds.txt seed_table.txt > summary.txt || fail "the summary of seeds.txt failed"
