@@ -205,9 +205,9 @@ run_seed() {
     ) > "$work/seed.out" 2>&1
 }
 
-# Seeds run as separate ngspice processes of one thread each, several at a time, so that a run
+# Seeds run as separate ngspice processes of one thread each, two at a time, so that a run
 # of 20 seeds does not hold up the end of the sign-off run; the figures do not depend on the order.
-parallel=${SLICER_OFFSET_JOBS:-4}
+parallel=${SLICER_OFFSET_JOBS:-2}
 for seed in $seeds; do
     while (( $(jobs -rp | wc -l) >= parallel )); do wait -n || true; done
     run_seed "$seed" &
