@@ -1,5 +1,5 @@
 Crossed corners
-===============
+---------------
 
 The locked corners pair slow devices with resistors and capacitors 20 % high and fast devices
 with both 20 % low. The specification's ranges (0.70 V ±5 %, -40 to 125 °C, slow, typical and
@@ -54,7 +54,7 @@ and ``signoff sim`` refuses an ``rscale`` that a deck never uses, so their bench
 ``cscale`` alone at the passive crossings.
 
 Benches
--------
+~~~~~~~
 
 Every figure comes from the schematic with junction estimates and wire loads, without mismatch
 or noise (so no seed applies), from one ``signoff sim`` run of one bench at one crossing into
@@ -97,7 +97,7 @@ The clock buffer and the divider have no bench of their own. The buffer sits in 
 phase-mux bench, and the demux bench drives clkdiv4 from ideal clocks.
 
 Results
--------
+~~~~~~~
 
 Boost is the worse of the two held clock levels. Resolution is the slower of q rising and q
 falling. The 40 ps resolution and the 11 ps phase step are stated for the slow corners and are
@@ -176,7 +176,7 @@ retiming, divider and demux) and were not repeated either. The other ss_m40c row
 on the current cells.
 
 Timing of the clocking cells
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The clocking benches also give the timing that the lane's margins are built from. The passing
 launch is bisected to 6.25 ps. Taken as in the demux chapter, against a lane launch from the
@@ -218,7 +218,7 @@ every crossing run, against the 15 ps of the architecture.
      - -37.5 to 81.25
 
 Findings
---------
+~~~~~~~~
 
 The front end misses two block budgets where passives are low and devices are slow, or fast but
 hot at low supply. The boost at 8 GHz of code 7 falls to 8.82 dB at ss_0p665v_125c with 0.8
@@ -242,7 +242,7 @@ the fast devices with 1.2 passives (-11.22 dB, and -10.96 dB with doubled wires)
 slow locked corners (-11.32 and -11.06 dB at ss_0p665v_m40c).
 
 Not run
--------
+~~~~~~~
 
 The lane and model benches, the slicer aperture and supply benches, the front-end eye at codes 0
 to 4 or at the two crossings that met the boost, and doubled wires beyond the runs noted above

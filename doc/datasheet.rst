@@ -47,8 +47,9 @@ Operating conditions
 
 Every block figure in this datasheet comes from the schematic, with junction estimates and wire
 loads, and names the bench, corner and wire load that made it. ``wscale`` = 1 is the estimated
-wiring, and ``wscale`` = 2 doubles every wire load. No block figure carries device mismatch, and
-ngspice's transient devices add no noise.
+wiring, and ``wscale`` = 2 doubles every wire load. No block figure carries device mismatch except
+the slicer offset over mismatch seeds (chapter Slicer), and ngspice's transient devices add no
+noise.
 
 Ports of the IP
 ---------------
@@ -178,7 +179,8 @@ alternates every bit"), so the far end must send a true idle. The boost code is 
 at a training start from reset only.
 
 The time from reset to rx_valid on the link model is printed by the lane and model benches
-(``lock_time_ns``), but no committed run gives a figure for it yet.
+(``lock_time_ns``) and given in the chapter Lane, section Link model, and with doubled wires in the
+chapter Doubled wire loads.
 
 Lane
 ----
@@ -383,6 +385,46 @@ the four slicers on transistors with those trims and the line idle (case S3), he
 row of the project. The spacing error is the edge clock's rising edge less the data clock's less
 half a UI, the worse of the p and n sides, and the skew is clk_dn less clk_dp less half a period,
 both held at 3 ps by rows of the project.
+
+Phase detector on the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``edge_votes`` bench shows the sense of the phase detector on transistors. It characterises
+the blocks and trains the logic on the model as the lane bench does, then runs the transistor lane
+with the edge code two steps below the trained one. Each edge clock then rises 15.6 ps before its
+crossing, so a retiming rank that keeps the bits in their stated order and a detector of the right
+sense give early votes only. The run stops at 6.55 ns. ``din`` is sampled on c2p as in the bit
+compare and fed, one 16-bit group a c2 cycle, to the Verilated ``phase_detector`` of the logic,
+and the early and late votes of its whole words are counted. The project's row
+``edge_votes_sense`` holds the late votes at zero at typical, because the lane's edge-error rows
+already hold the edge path at every corner and both wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Trained data / edge code
+     - Edge code run
+     - Early / late votes
+     - Groups counted
+     - Errors / bits
+     - Edge errors / checked
+     - CPU (s)
+   * - tt_0p70v_25c
+     - single
+     - 3 / 7
+     - 5
+     - 30 / 0
+     - 8
+     - 0 / 72
+     - 0 / 38
+     - 579
+
+The row comes from the schematic with the mismatch of seed 1, in one ``signoff sim`` run of the
+bench alone, not in the sign-off run. Its CPU time is ngspice's analysis time: 354 s of
+characterisation and 225 s of whole-lane transient, which was not repeated. The other corners and
+doubled wires were not run.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1110,9 +1152,144 @@ at the slicer pins. Referred to the bench source it is -0.74 to +0.27 ps with si
 the bench's 500 ohm and 8 fF delay the line by about 4 ps.
 
 The trim bench with doubled wires was run with six codes (-31, -1, -0, +0, +1, +31) at the slow
-corners only. The clock pin load was taken with single wires only. The slicer offset after trim
-over 20 mismatch seeds has no bench yet. A resolution run takes 7 to 9 s of CPU time, a supply run
-10 to 11 s, an aperture run 51 to 88 s and a 22-code trim run 496 to 580 s.
+corners only. The clock pin load was taken with single wires only. A resolution run takes 7 to 9
+s of CPU time, a supply run 10 to 11 s, an aperture run 51 to 88 s and a 22-code trim run 496 to
+580 s.
+
+Offset over mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The ``slicer_offset`` bench calibrates the four slicers through the front end with the line idle
+and measures the offset that each trim leaves, for the fixed mismatch seeds 1 to 20 (seed 1 is the
+lane's own). Every device of the termination, both CTLE stages and the four slicers carries a
+``delvtrand`` of 10 mV sigma, so the calibration sees the slicers' input pairs and the CTLE's input
+pairs and tails together, as the logic's calibration does. Each seed is one deck at boost code 6 in
+one ngspice process, and four seeds run at a time. A successive approximation sets the trim level
+of all four slicers at once inside one transient. Each trial is held until the trim ladder has
+settled and is judged by the majority of three decisions. The far end then ramps slowly through the
+flips, and a slicer's residual is its flip on the ramp less the CTLE's mean idle output over the
+search, which refers it to the slicer input. The search keeps the highest level whose flip stays at
+or above the idle level, so a residual should lie between 0 and one trim step, widened by a band of
+a few mV in which the slicer's decisions are mixed (failure note "Offset search judged a trial by
+one decision").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Worst residual
+     - Seed, slicer
+     - Level (code)
+     - Levels from low, high end
+     - Nearest approach to an end
+     - Pinned trims
+     - CPU (s)
+   * - tt_0p70v_25c
+     - single
+     - +8.52 mV
+     - 4, e0
+     - 59 (27)
+     - 59, 4
+     - 4
+     - 0
+     - 7909
+   * - tt_0p70v_25c
+     - doubled
+     - +7.21 mV
+     - 12, e0
+     - 36 (4)
+     - 36, 27
+     - 3
+     - 0
+     - 9325
+   * - ss_0p665v_125c
+     - single
+     - +6.72 mV
+     - 9, e1
+     - 35 (3)
+     - 35, 28
+     - 3
+     - 0
+     - 8823
+   * - ss_0p665v_125c
+     - doubled
+     - +5.01 mV
+     - 19, d0
+     - 41 (9)
+     - 41, 22
+     - 4
+     - 0
+     - 9750
+   * - ss_0p665v_m40c
+     - single
+     - +10.54 mV
+     - 4, e0
+     - 62 (30)
+     - 62, 1
+     - 1
+     - 0
+     - 9060
+   * - ss_0p665v_m40c
+     - doubled
+     - +5.84 mV
+     - 17, e1
+     - 28 (35)
+     - 28, 35
+     - 0
+     - 1
+     - 9825
+   * - ff_0p735v_m40c
+     - single
+     - +9.05 mV
+     - 18, d0
+     - 15 (48)
+     - 15, 48
+     - 2
+     - 0
+     - 8463
+   * - ff_0p735v_m40c
+     - doubled
+     - +11.48 mV
+     - 4, e0
+     - 59 (27)
+     - 59, 4
+     - 4
+     - 0
+     - 9375
+
+Every row comes from the schematic with junction estimates and wire loads and the mismatch of
+seeds 1 to 20, without noise, from one ``signoff sim`` run of the bench at each corner and wire
+load into ``build/sim/offset-all/``. The worst residual is the largest magnitude over the 80
+slicers of a run, given with its sign. The level is the trim level (0 to 63, a positive code of
+magnitude m at 32 + m and a negative one at 31 - m) with its 6-bit code in parentheses, and the
+distances are counted in levels from 0 and from 63. The nearest approach is the smallest such
+distance of any slicer of the run, and a pinned trim sits at level 0 or 63. CPU is ngspice's
+analysis time of the 20 seeds (``offset_cpu_s``). The eight runs went together on 8 cores with
+about 35 ngspice processes in all, and a seed took 124 to 815 s there against 64 to 129 s on a
+less loaded machine.
+
+The specification's rows hold the worst residual at 10 mV at every corner with both wire loads.
+Six runs meet it and two miss it, both on e0 of seed 4: 10.54 mV at ss_0p665v_m40c with single
+wires and 11.48 mV at ff_0p735v_m40c with doubled wires. Over the eight runs the residuals spread
+from -6.67 to 11.48 mV, so the search's decisions and the flip on the ramp disagree by up to about
+6.5 mV beyond the window of 0 to one trim step, most often at ff_0p735v_m40c. The cause is not
+established, and the failure note "Slicer offset: residuals outside one trim step" gives the runs
+and the fixes proposed. Every run completed its 20 seeds. At ff_0p735v_m40c every seed with single
+wires and 10 of the 20 with doubled wires were repeated at a 3 ps step limit after stopping at
+5 ps.
+
+At tt_0p70v_25c with single wires the chosen levels spread with a standard deviation of 8.8
+levels, 44 mV at the slicer input at the mean trim step of 4.97 mV. The four slicers of a seed
+differ from their mean by 4.4 levels (22 mV), and the seed means spread by 8.1 levels (40 mV). That
+common part is the CTLE's own offset, whose idle output ranged from -90.3 to +76.2 mV over the
+seeds. The calibration therefore sees about 44 mV sigma of offset, most of it the CTLE's, where
+review finding R4 assumed 26 mV for the slicer and the CTLE together. At the other corners the
+spread is 38 mV (ss_0p665v_125c) to 53 mV (ff_0p735v_m40c) at the corner's mean step, and the trim
+range covers 3.0 standard deviations at ss_0p665v_m40c (±133.5 mV) to 3.9 at ss_0p665v_125c. The
+margin is thin: seed 4's e0 came within one level of the top at ss_0p665v_m40c with single wires
+and reached level 63 with doubled wires, where its residual of 3.00 mV shows that its offset was
+still within reach. No other trim was pinned.
 
 Phase-select mux
 ----------------
@@ -1588,23 +1765,301 @@ retimers, the divider or the demuxes.
 
 .. include:: logic.rst
 
+.. include:: crossed_corners.rst
+
+Doubled wire loads
+------------------
+
+The wire loads of the schematic are estimates, so every margin is also taken with every wire load
+doubled (``wscale`` = 2). The table gives each margin at both wire loads at every corner, with its
+move (doubled less single) and the bench that made it, one ``signoff sim`` run a bench, corner and
+wire load. The model's figures with doubled wires come from ``make model-wire2x`` into
+``build/sim/model-wire2x-<corner>/``, where the model runs on a characterisation made at that
+corner with doubled wires and the lane's mismatch seed, with 1 ps rms jitter at each slicer and no
+other noise. The slicer offset comes from the runs of the chapter Slicer, section Offset over
+mismatch. A cell that reads (sign-off run) is filled from the next sign-off run, on the present
+decks: the lane's CTLE eye, sampling margin and energy at both wire loads, and the model's figures
+with single wires.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 12 12 11 31
+
+   * - Margin
+     - Corner
+     - Single wires
+     - Doubled wires
+     - Move
+     - Run
+   * - CTLE eye height
+     - tt_0p70v_25c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - CTLE eye height
+     - ss_0p665v_125c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - CTLE eye height
+     - ss_0p665v_m40c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - CTLE eye height
+     - ff_0p735v_m40c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - CTLE eye width
+     - tt_0p70v_25c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - CTLE eye width
+     - ss_0p665v_125c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - CTLE eye width
+     - ss_0p665v_m40c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - CTLE eye width
+     - ff_0p735v_m40c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - Return loss to 8 GHz
+     - tt_0p70v_25c
+     - -13.94 dB
+     - -13.64 dB
+     - +0.30 dB
+     - ``return_loss``, schematic
+   * - Return loss to 8 GHz
+     - ss_0p665v_125c
+     - -11.35 dB
+     - -11.08 dB
+     - +0.27 dB
+     - ``return_loss``, schematic
+   * - Return loss to 8 GHz
+     - ss_0p665v_m40c
+     - -11.32 dB
+     - -11.06 dB
+     - +0.26 dB
+     - ``return_loss``, schematic
+   * - Return loss to 8 GHz
+     - ff_0p735v_m40c
+     - -14.77 dB
+     - -14.58 dB
+     - +0.19 dB
+     - ``return_loss``, schematic
+   * - Largest phase step
+     - tt_0p70v_25c
+     - 7.82 ps
+     - 7.85 ps
+     - +0.03 ps
+     - ``phase_mux``, schematic, 3.906 ps grid
+   * - Largest phase step
+     - ss_0p665v_125c
+     - 7.87 ps
+     - 8.40 ps
+     - +0.53 ps
+     - ``phase_mux``, schematic, 3.906 ps grid
+   * - Largest phase step
+     - ss_0p665v_m40c
+     - 7.82 ps
+     - 8.01 ps
+     - +0.19 ps
+     - ``phase_mux``, schematic, 3.906 ps grid
+   * - Largest phase step
+     - ff_0p735v_m40c
+     - 7.82 ps
+     - 7.82 ps
+     - 0.00 ps
+     - ``phase_mux``, schematic, 3.906 ps grid
+   * - Slicer residual offset, worst of 20 seeds
+     - tt_0p70v_25c
+     - 8.52 mV
+     - 7.21 mV
+     - -1.31 mV
+     - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
+   * - Slicer residual offset, worst of 20 seeds
+     - ss_0p665v_125c
+     - 6.72 mV
+     - 5.01 mV
+     - -1.71 mV
+     - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
+   * - Slicer residual offset, worst of 20 seeds
+     - ss_0p665v_m40c
+     - 10.54 mV
+     - 5.84 mV
+     - -4.70 mV
+     - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
+   * - Slicer residual offset, worst of 20 seeds
+     - ff_0p735v_m40c
+     - 9.05 mV
+     - 11.48 mV
+     - +2.43 mV
+     - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
+   * - Sampling margin, model
+     - tt_0p70v_25c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane`` (``link agree``), model, seed 1, 128 bits
+   * - Sampling margin, model
+     - ss_0p665v_125c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane`` (``link agree``), model, seed 1, 128 bits
+   * - Sampling margin, model
+     - ss_0p665v_m40c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane`` (``link agree``), model, seed 1, 128 bits
+   * - Sampling margin, model
+     - ff_0p735v_m40c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane`` (``link agree``), model, seed 1, 128 bits
+   * - Jitter tolerance at 20 MHz
+     - tt_0p70v_25c
+     - (sign-off run)
+     - 0.55 UIpp
+     - (sign-off run)
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, ``model-wire2x-tt_0p70v_25c``
+   * - Jitter tolerance at 20 MHz
+     - ss_0p665v_125c
+     - (sign-off run)
+     - 0.53 UIpp
+     - (sign-off run)
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, ``model-wire2x-ss_0p665v_125c``
+   * - Jitter tolerance at 20 MHz
+     - ss_0p665v_m40c
+     - (sign-off run)
+     - 0.47 UIpp
+     - (sign-off run)
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, ``model-wire2x-ss_0p665v_m40c``
+   * - Jitter tolerance at 20 MHz
+     - ff_0p735v_m40c
+     - (sign-off run)
+     - 0.65 UIpp
+     - (sign-off run)
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, ``model-wire2x-ff_0p735v_m40c``
+   * - Lock time, reset to ready
+     - tt_0p70v_25c
+     - (sign-off run)
+     - 850 ns
+     - (sign-off run)
+     - ``model``, model, seed 1, ``model-wire2x-tt_0p70v_25c``
+   * - Lock time, reset to ready
+     - ss_0p665v_125c
+     - (sign-off run)
+     - 850 ns
+     - (sign-off run)
+     - ``model``, model, seed 1, ``model-wire2x-ss_0p665v_125c``
+   * - Lock time, reset to ready
+     - ss_0p665v_m40c
+     - (sign-off run)
+     - 850 ns
+     - (sign-off run)
+     - ``model``, model, seed 1, ``model-wire2x-ss_0p665v_m40c``
+   * - Lock time, reset to ready
+     - ff_0p735v_m40c
+     - (sign-off run)
+     - 850 ns
+     - (sign-off run)
+     - ``model``, model, seed 1, ``model-wire2x-ff_0p735v_m40c``
+   * - Slowest lock from any phase
+     - tt_0p70v_25c
+     - (sign-off run)
+     - 3424 UI
+     - (sign-off run)
+     - ``model``, model, seed 1, 48 starts, ``model-wire2x-tt_0p70v_25c``
+   * - Slowest lock from any phase
+     - ss_0p665v_125c
+     - (sign-off run)
+     - 2848 UI
+     - (sign-off run)
+     - ``model``, model, seed 1, 48 starts, ``model-wire2x-ss_0p665v_125c``
+   * - Slowest lock from any phase
+     - ss_0p665v_m40c
+     - (sign-off run)
+     - 6975 UI
+     - (sign-off run)
+     - ``model``, model, seed 1, 48 starts, ``model-wire2x-ss_0p665v_m40c``
+   * - Slowest lock from any phase
+     - ff_0p735v_m40c
+     - (sign-off run)
+     - 2625 UI
+     - (sign-off run)
+     - ``model``, model, seed 1, 48 starts, ``model-wire2x-ff_0p735v_m40c``
+   * - Receiver energy
+     - tt_0p70v_25c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - Receiver energy
+     - ss_0p665v_125c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - Receiver energy
+     - ss_0p665v_m40c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+   * - Receiver energy
+     - ff_0p735v_m40c
+     - (sign-off run)
+     - (sign-off run)
+     - (sign-off run)
+     - ``lane``, schematic, seed 1, 128 bits
+
+The return loss and the phase step are the benches' latest runs on their final decks. The phase
+step is taken on the 3.906 ps grid, which gave largest steps 1.27 ps lower to 0.04 ps higher than
+the 5 ps deck of the sign-off run in the chapter Phase-select mux (failure note "Phase-mux bench:
+step figure set by the time grid").
+
+Doubled wires raise the return loss by 0.19 to 0.30 dB and the largest phase step by at most
+0.53 ps (ss_0p665v_125c), and both stay within the specification's -10 dB and 11 ps.
+
+The slicer's worst residual moves by -4.70 to +2.43 mV with doubled wires, in both directions,
+because the worst slicer is another seed or slicer in most runs and each residual carries the
+disagreement between the search and the ramp described in the chapter Slicer. It misses the 10 mV
+at ss_0p665v_m40c with single wires and at ff_0p735v_m40c with doubled wires.
+
+With doubled wires the model locked from all 48 starts at every corner, reached ready 850 ns after
+reset, tracked 10\ :sup:`6` bits at each of +300 and -300 ppm without a slip or an error, and
+tolerated 0.47 to 0.65 UIpp of jitter at 20 MHz against the stretch row's 0.3 UIpp. Its slowest
+lock was 6975 UI at ss_0p665v_m40c, within the 10\ :sup:`4` UI a start is allowed but more than
+twice that of the other corners (2625 to 3424 UI).
+
 Parts not built yet
 -------------------
 
 The following parts of the specification are not built yet, and each stands on the pending list
 of the sign-off configuration (``signoff/pending``), which ``make check`` prints.
 
-- The ``slicer_offset`` bench: the residual offset of the four slicers after trim over at least 20
-  fixed mismatch seeds at every corner and both wire loads, with the trim range used by the worst
-  seed, and the circuit fault aimed at it. Until then the residual offset is shown for seed 1 only,
-  in the lane chapter.
-- The ``edge_votes`` run: a short transistor run with the edge code two steps early, whose ``din``
-  goes through the logic's phase detector, so that the detector's sense is shown on transistors.
 - The OpenROAD flow of the logic with its timing and routing rows and its fault. Its constraints
   must allow 17 ps of clock uncertainty on c2 and ``clk_word``, the shortfall of the period that
   holds a down step of the phase mux (chapter Phase-select mux).
-- The doubled-wire table of every margin, with the slicer offset over its seeds and the model's
-  margins at doubled wires, and the runs at the crossed corners.
 - For each ``kp`` and ``ki`` setting, the lock time, the frequency offset tracked without a slip
   and the jitter tolerance from the model, and the plots of channel loss, eye, margin scan and
   training trace.

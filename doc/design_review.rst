@@ -52,8 +52,16 @@ First review
      - A trim range of +-70 mV covers only 2.7 sigma of the 26 mV offset it cancels.
      - Serious
      - Trim range at least +-120 mV at the slicer input with a step of at most 4 mV.
-     - The slicer's trim transfer bench prints its range and largest step. The
-       ``slicer_offset`` bench over 20 seeds is not built yet.
+     - The slicer's trim transfer bench prints its range and largest step (±133.5 to ±171.1 mV
+       over the corners). The ``slicer_offset`` bench calibrates the four slicers through the
+       front end over the mismatch seeds 1 to 20 at every corner and both wire loads, prints the
+       worst residual, held at 10 mV by the specification's rows, and how far the worst trims lie
+       from the ends of the range. It found that the calibration sees about 44 mV sigma of offset
+       at typical (38 to 53 mV over the corners), most of it the CTLE's own and common to the four
+       slicers, against the 26 mV assumed here. The range then covers 3.0 to 3.9 sigma, a thin
+       margin: one trim came within one level of an end and one reached it, still within reach.
+       The worst residual misses the 10 mV at two points (11.48 mV at ff_0p735v_m40c with
+       doubled wires), as the datasheet's section Offset over mismatch gives.
    * - R5
      - A boost change after calibration leaves the trims stale by about 10 mV sigma.
      - Serious
@@ -100,7 +108,10 @@ First review
        circuit fault aimed at the model (``phase_mux16`` line 5 with its two phases swapped) is
        caught by the project's row ``lock_any_phase_typical``, which holds the lock row at
        typical alone, so the fault reruns one model bench. The logic fault (the phase detector's
-       edge groups swapped) reruns only the ``logic`` bench.
+       edge groups swapped) reruns only the ``logic`` bench. The ``slicer_offset`` mismatch bench
+       runs its 20 seeds four at a time, one ngspice process a seed, and the circuit fault on the
+       trim reruns only the project's row ``slicer_offset_typical``, which holds its figure at
+       typical alone.
    * - R11
      - A down step shortens one c2 cycle to 492.2 ps against a 500 ps timing.
      - Minor

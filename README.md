@@ -49,7 +49,7 @@ figure names its run and the bits behind it. The sign-off run is `make check`, w
 | Model sampling margin against transistors | within 20 % | 18.0 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, sign-off run, 128 bits |
 | Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation |
 | Reset test | no unknown output | 0 | once | Icarus, `reset` bench |
-| Slicer offset after trim, 20 seeds | at most 10 mV | not built yet | | |
+| Slicer offset after trim, 20 seeds | at most 10 mV | 11.48 mV (ff_0p735v_m40c, doubled wires, seed 4 e0), missed; 10.54 mV at ss_0p665v_m40c with single wires, also missed; 8.52 mV at typical | all four, both wire loads | schematic, `slicer_offset` bench, seeds 1 to 20, runs in `build/sim/offset-all` |
 | Routed slack of the logic | | not built yet | | |
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |
@@ -60,6 +60,7 @@ figure names its run and the bits behind it. The sign-off run is `make check`, w
 | Even/odd data clock skew | within 3 ps | 2.71 ps (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench, as above |
 | Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 5.88 mV (tt_0p70v_25c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
 | Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench, sign-off run |
+| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 30 votes over 8 groups | typical | schematic, `edge_votes` bench run alone, seed 1, 72 data bits |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
 CPU time of each bench. The full list of rows not met yet, and of parts not built yet, is
@@ -100,6 +101,8 @@ prints) and is not signed off.
 | `make lane` | runs the lane bench through `signoff sim` at `CORNER` (default tt_0p70v_25c), with both wire loads or the one `WSCALE` names |
 | `make characterise` | runs the block characterisations of the model alone at `CORNER` and `WSCALE` |
 | `make phase-mux` | runs the phase-mux stepping bench at `CORNER` |
+| `make slicer-offset` | runs the slicer offset bench over its 20 mismatch seeds at `CORNER`, with both wire loads or the one `WSCALE` names |
+| `make model-wire2x` | runs the model bench at every corner with doubled wire loads |
 | `make logic-char` | remakes the typical characterisation under `tests/cases/logic_char` that the logic bench runs on |
 | `make model-speed` | prints the link model's bits per second on one core |
 | `make check` | the test command: builds everything, runs the unit tests, then `signoff run signoff/edesel.toml` |
@@ -109,7 +112,8 @@ path, and runs `make check`.
 
 ## Documents
 
-`doc/datasheet.rst` holds the lane, model and block figures, the ports, the start-up sequence and
-the logic chapter (`doc/logic.rst`, with the register map). `doc/design_review.rst` gives the
-review findings and what covers each, and `doc/failures/` a short note for each design failure
-met on the way. `model/README.md` describes the link model.
+`doc/datasheet.rst` holds the lane, model and block figures, the ports, the start-up sequence,
+the logic chapter (`doc/logic.rst`, with the register map), the crossed corners
+(`doc/crossed_corners.rst`) and the margins with doubled wire loads. `doc/design_review.rst`
+gives the review findings and what covers each, and `doc/failures/` a short note for each design
+failure met on the way. `model/README.md` describes the link model.

@@ -9,8 +9,10 @@ CTLE input pairs and their tails together.
 
 `run.sh` is the command of the bench `slicer_offset` in `signoff/edesel.toml`, which `signoff sim`
 runs at one corner (`make slicer-offset CORNER=... WSCALE=...`). It writes one deck a seed into
-`seed_<n>/` of the run folder and runs each in one ngspice process. `SLICER_OFFSET_SEEDS` replaces
-the list of seeds for a quicker run while working, and `seeds` then reports how many ran.
+`seed_<n>/` of the run folder and runs each in one ngspice process of one thread, four seeds at a
+time (`SLICER_OFFSET_JOBS` sets another count). The figures do not depend on the order.
+`SLICER_OFFSET_SEEDS` replaces the list of seeds for a quicker run while working, and `seeds` then
+reports how many ran.
 
 ## Deck
 
@@ -47,8 +49,9 @@ at typical.
 
 The chosen level is the highest one whose flip stays at or above the CTLE's idle output, so the
 residual lies between 0 and one trim step (up to 5.86 mV at typical), widened by the band of mixed
-decisions and by the integration error. The logic chooses the nearer of two levels from its ones count, which needs noise at the
-slicer that a transient does not have, so the bench does not make that last choice.
+decisions and by the integration error. The logic chooses the nearer of two levels from its ones
+count, which needs noise at the slicer that a transient does not have, so the bench does not make
+that last choice.
 
 ## Residual
 
@@ -104,23 +107,58 @@ resolution of the ramp. At e0 the careful run kept level 36 (residual 1.16 mV) w
 kept 35 (4.78 mV), because the flip at 36 lay within 1 mV of the idle level. The worst figure of a
 seed can therefore move by up to one trim step with the integration.
 
-A seed simulates 11.2 ns at typical and cost 64 to 129 s of ngspice analysis in these runs on a
-shared machine, about 99 s a seed on average with the present search, so a run of 20 seeds takes
+A seed simulates 11.2 ns at typical and cost 64 to 129 s of ngspice analysis in the earlier runs on
+a shared machine, about 99 s a seed on average with the present search, so a run of 20 seeds takes
 about 33 CPU minutes against the 3 CPU minutes it aimed at. The attempts are in the failure note on
 the bench's CPU time.
 
 ## Results
 
-Every figure is from the schematic, with seeds 1 to 20 and boost code 6, each run through
-`signoff sim` at one corner and wire load into a run folder of its own under `build/sim/`.
-The first two rows are from the bench as it stands, but neither run completed: both were stopped
+Every figure is from the schematic, with seeds 1 to 20 and boost code 6. The eight runs below are
+the bench as it stands, one `signoff sim` run at each corner and wire load, all eight together into
+`build/sim/offset-all/` (`signoff sim signoff/edesel.toml slicer_offset -j 8` over the four
+corners). They shared 8 cores with about 35 ngspice processes in all, so `offset_cpu_s` is several
+times the figure of a less loaded machine (124 to 815 s a seed in place of 64 to 129 s).
+
+| Corner, wires | `residual_mv` | Worst seed, slicer | Level (code) | From low, high end | `level_margin` | `pinned_trims` | `offset_cpu_s` |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, single | 8.520 mV | 4, e0 | 59 (27) | 59, 4 | 4 | 0 | 7909 s |
+| tt_0p70v_25c, doubled | 7.208 mV | 12, e0 | 36 (4) | 36, 27 | 3 | 0 | 9325 s |
+| ss_0p665v_125c, single | 6.724 mV | 9, e1 | 35 (3) | 35, 28 | 3 | 0 | 8823 s |
+| ss_0p665v_125c, doubled | 5.013 mV | 19, d0 | 41 (9) | 41, 22 | 4 | 0 | 9750 s |
+| ss_0p665v_m40c, single | 10.543 mV | 4, e0 | 62 (30) | 62, 1 | 1 | 0 | 9060 s |
+| ss_0p665v_m40c, doubled | 5.841 mV | 17, e1 | 28 (35) | 28, 35 | 0 | 1 | 9825 s |
+| ff_0p735v_m40c, single | 9.054 mV | 18, d0 | 15 (48) | 15, 48 | 2 | 0 | 8463 s |
+| ff_0p735v_m40c, doubled | 11.482 mV | 4, e0 | 59 (27) | 59, 4 | 4 | 0 | 9375 s |
+
+`seeds` is 20 in every run. The row `slicer_offset` (10 mV at every corner) is missed at
+ss_0p665v_m40c with single wires and `slicer_offset_wire2x` at ff_0p735v_m40c with doubled wires,
+both by e0 of seed 4, which kept level 62 with 10.54 mV and level 59 with 11.48 mV. The same slicer
+kept level 63 with 3.00 mV at ss_0p665v_m40c with doubled wires, the one pinned trim of the eight
+runs, so its offset was still within reach. Over the eight runs the residuals spread from -6.67 to
+11.48 mV, so the majority of three decisions and the flip on the ramp disagree by up to about 6.5
+mV beyond the window of 0 to one step, most often at ff_0p735v_m40c (failure note "Slicer offset:
+residuals outside one trim step"). At ff_0p735v_m40c every seed with single wires and 10 of 20 with
+doubled wires stopped at 5 ps and ran at 3 ps.
+
+At tt_0p70v_25c with single wires the chosen levels spread with a standard deviation of 8.8
+levels, 44 mV at the slicer input at the mean step of 4.97 mV. The slicers of a seed differ from
+their mean by 4.4 levels (22 mV), and the seed means spread by 8.1 levels (40 mV), which is the
+CTLE's own offset, common to the four: its idle output ranged from -90.3 to +76.2 mV over the
+seeds. Review finding R4 estimated 26 mV for the two together. At the other corners the spread is
+38 mV (ss_0p665v_125c, both wire loads) to 53 mV (ff_0p735v_m40c) at the corner's mean step, and the
+trim range is 3.0 (ss_0p665v_m40c) to 3.9 (ss_0p665v_125c) standard deviations.
+
+### Earlier runs
+
+The runs below came before the full runs, each into a run folder of its own under `build/sim/`.
+The first two rows are from the present search, but neither run completed: both were stopped
 by hand, at typical after 17 seeds and at the fast corner after 8, so their figures are of those
-seeds alone (`seeds` was not 20) and the rows are not met by them. The levels of the fast-corner
+seeds alone (`seeds` was not 20). The levels of the fast-corner
 run were also lost to a log line that ngspice's stderr had split, which the bench now avoids by
 writing them to a file of their own (checked on seed 1 at the fast corner, which gave the same
 4.62 mV and its levels). The other rows are from earlier forms of the search, which
-are described in the failure notes on the offset search, and are kept because they show the trim
-range and the spread at the other points.
+are described in the failure notes on the offset search.
 
 | Corner, wires | Search | `residual_mv` | Worst seed, slicer, level (code) | Residuals | Levels | Pinned | `offset_cpu_s` |
 |---|---|---|---|---|---|---|---|
@@ -133,17 +171,10 @@ range and the spread at the other points.
 The search with one decision a trial missed the row at typical and at the fast corner, where the
 decision read at level 25 of seed 15's d0 was the one 1 among 0s and sent it down to level 24 (its
 flip lay between 12.6 and 26.0 mV, on a coarse part of the ramp). Every seed at the fast corner
-ran at the 3 ps step limit after stopping at 5 ps, with either search. The slow corners were not
-run, doubled wires were not run with the present search, and no run of it has 20 seeds yet.
-
-The levels chosen at typical spread with a standard deviation of 8.9 levels, about 44 mV at the
-slicer input at the mean step of 4.97 mV. Of that, 4.5 levels (22 mV) differ between the slicers of
-a seed and 8.0 levels (40 mV) are common to the four, which is the CTLE's own offset: its idle
-output ranged from -90 to +76 mV over the seeds. Review finding R4 estimated 26 mV for the two
-together. The trim range of ±156 mV at typical is then about 3.5 standard deviations, and the
-worst seeds came within 3 levels of an end at typical (seed 4, e0 at level 60) and reached level 63
-at the fast corner (seed 4, e0, residual -2.75 mV, so still within reach).
+ran at the 3 ps step limit after stopping at 5 ps, with either search.
 
 The crossed bit-2 legs of `tests/faults/slicer_trim_bit2_legs_crossed.patch`, run with the search
 of one decision held for 9, 7, 5, 4 and 3 periods at tt_0p70v_25c with single wires, gave 48.1 mV,
-with every seed beyond 10 mV (20.6 to 48.1 mV), one trim pinned and 932 s of analysis.
+with every seed beyond 10 mV (20.6 to 48.1 mV), one trim pinned and 932 s of analysis. The fault is
+aimed at the project's row `slicer_offset_typical`, which holds the same figure at typical alone,
+so it reruns one run of the bench.
