@@ -1164,7 +1164,7 @@ and measures the offset that each trim leaves, for the fixed mismatch seeds 1 to
 lane's own). Every device of the termination, both CTLE stages and the four slicers carries a
 ``delvtrand`` of 10 mV sigma, so the calibration sees the slicers' input pairs and the CTLE's input
 pairs and tails together, as the logic's calibration does. Each seed is one deck at boost code 6 in
-one ngspice process, and four seeds run at a time. A successive approximation sets the trim level
+one ngspice process, and two seeds run at a time. A successive approximation sets the trim level
 of all four slicers at once inside one transient. Each trial is held until the trim ladder has
 settled and is judged by the majority of three decisions. The far end then ramps slowly through the
 flips, and a slicer's residual is its flip on the ramp less the CTLE's mean idle output over the

@@ -109,7 +109,7 @@ First review
        caught by the project's row ``lock_any_phase_typical``, which holds the lock row at
        typical alone, so the fault reruns one model bench. The logic fault (the phase detector's
        edge groups swapped) reruns only the ``logic`` bench. The ``slicer_offset`` mismatch bench
-       runs its 20 seeds four at a time, one ngspice process a seed, and the circuit fault on the
+       runs its 20 seeds two at a time, one ngspice process a seed, and the circuit fault on the
        trim reruns only the project's row ``slicer_offset_typical``, which holds its figure at
        typical alone.
    * - R11

@@ -9,7 +9,7 @@ CTLE input pairs and their tails together.
 
 `run.sh` is the command of the bench `slicer_offset` in `signoff/edesel.toml`, which `signoff sim`
 runs at one corner (`make slicer-offset CORNER=... WSCALE=...`). It writes one deck a seed into
-`seed_<n>/` of the run folder and runs each in one ngspice process of one thread, four seeds at a
+`seed_<n>/` of the run folder and runs each in one ngspice process of one thread, two seeds at a
 time (`SLICER_OFFSET_JOBS` sets another count). The figures do not depend on the order.
 `SLICER_OFFSET_SEEDS` replaces the list of seeds for a quicker run while working, and `seeds` then
 reports how many ran.
