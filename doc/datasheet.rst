@@ -933,7 +933,8 @@ Return loss
 
 Return loss is the highest SDD11 from 0.1 to 8 GHz (159 points) over all eight codes and both
 held clock levels, into a 100 ohm differential port through the board's coupling capacitors, from
-the sign-off bench ``return_loss``.
+the sign-off bench ``return_loss``. Every figure comes from the schematic in the sign-off run at
+commit 3f5ac09, one run a corner and wire load.
 
 .. list-table::
    :header-rows: 1
@@ -961,8 +962,8 @@ the sign-off bench ``return_loss``.
 
 Every corner meets the specification's -10 dB with both wire loads. The worst point is at 8 GHz
 at every corner with the clocks held low, and the two clock levels differ there by less than
-0.01 dB. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run takes 50 to 72 s of wall
-time on one thread, and the bench prints no CPU figure.
+0.01 dB. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run took 10.3 to 23.1 s of
+ngspice analysis time (``ngspice_cpu_s``), 128 s for the eight runs.
 
 Slicer
 ------

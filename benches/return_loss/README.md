@@ -27,20 +27,20 @@ as a complex vector to `zdiff_clock_<state>_code<k>.txt`, where ip and in are th
 
 ## Results
 
-The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. Each figure below is from one `signoff sim signoff/edesel.toml return_loss` run at one corner and wire load, on the schematic with the real slicer load. Every corner passes, and the worst point is at 8 GHz at every corner, with the clocks held low. CPU seconds are ngspice's analysis time (`ngspice_cpu_s`) on a shared machine.
+The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. Each figure below is from the sign-off run at commit 3f5ac09, one run at each corner and wire load, on the schematic with the real slicer load. Earlier runs of the bench alone through `signoff sim` gave the same figures. Every corner passes, and the worst point is at 8 GHz at every corner, with the clocks held low. CPU seconds are ngspice's analysis time (`ngspice_cpu_s`) on a shared machine.
 
 | Corner | wscale 1 | wscale 2 | Worst code | CPU seconds, wscale 1 and 2 |
 |---|---|---|---|---|
-| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 | 16.4, 17.0 |
-| ss_0p665v_125c | -11.35 dB | -11.08 dB | 7 | 15.4, 14.6 |
-| ss_0p665v_m40c | -11.32 dB | -11.06 dB | 7 | 12.6, 14.9 |
-| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 | 11.8, 13.1 |
+| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 | 23.1, 20.2 |
+| ss_0p665v_125c | -11.35 dB | -11.08 dB | 7 | 19.1, 12.9 |
+| ss_0p665v_m40c | -11.32 dB | -11.06 dB | 7 | 16.6, 13.5 |
+| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 | 12.4, 10.3 |
 
-The two clock levels differ by less than 0.01 dB at the worst point. The eight runs take 116 CPU seconds together.
+The two clock levels differ by less than 0.01 dB at the worst point. The eight runs took 128 CPU seconds together, alongside the other benches of the run.
 
 ## CPU time
 
-Nearly all of a run is spent finding the 16 operating points, and the sweeps take about 2 s. The deck first ran an `op` before each sweep, and the AC analysis then found the same point again, so it found 33 operating points. The sign-off run gave 48 to 93 s a run and 524 s for the eight. Each deck below was run at ss_0p665v_125c with single wires and its impedance files were compared with those of the first, and none moved worst_db.
+Nearly all of a run is spent finding the 16 operating points, and the sweeps take about 2 s. The deck first ran an `op` before each sweep, and the AC analysis then found the same point again, so it found 33 operating points. The first sign-off run, on that deck, gave 48 to 93 s a run and 524 s for the eight. Each deck below was run at ss_0p665v_125c with single wires and its impedance files were compared with those of the first, and none moved worst_db.
 
 | Deck | Operating points | ngspice CPU seconds | Largest change of zdiff |
 |---|---|---|---|
