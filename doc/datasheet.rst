@@ -508,7 +508,7 @@ Link model
 
 The ``model`` bench characterises the blocks at its corner with single wires and runs the link
 model around the Verilated ``rx_core``. Every figure is an estimate from the model with 1 ps rms
-Gaussian jitter at each slicer and no other noise.
+Gaussian jitter at each slicer and no other noise, from the sign-off run at commit 3f5ac09.
 
 .. list-table::
    :header-rows: 1
@@ -523,28 +523,28 @@ Gaussian jitter at each slicer and no other noise.
      - Data code
    * - tt_0p70v_25c
      - 0 / 48
-     - 2592 UI
+     - 2591 UI
      - 850.0 ns
      - 0 / 1000000
      - 0
-     - 0.67 UIpp
+     - 0.68 UIpp
      - 3
    * - ss_0p665v_125c
      - 0 / 48
-     - 2879 UI
+     - 3775 UI
+     - 850.0 ns
+     - 0 / 1000000
+     - 0
+     - 0.47 UIpp
+     - 0
+   * - ss_0p665v_m40c
+     - 0 / 48
+     - 3776 UI
      - 850.0 ns
      - 0 / 1000000
      - 0
      - 0.45 UIpp
      - 1
-   * - ss_0p665v_m40c
-     - 0 / 48
-     - 2975 UI
-     - 850.0 ns
-     - 0 / 1000000
-     - 0
-     - 0.47 UIpp
-     - 2
    * - ff_0p735v_m40c
      - 0 / 48
      - 2560 UI
@@ -1315,14 +1315,22 @@ dynamic flops float at the operating point. In the lane every mux output drives 
 clock_buffer input and 6 fF of wire.
 
 The stepping bench (``make phase-mux``) drives the 16 phases from the tanh bench source behind
-100 ohm with 12 fF of wire each, and the select from PWL sources with 20 ps edges behind 200 ohm.
-Each output carries the lane's data-mux load: 6 fF of wire, a slicer, and a clock_buffer with the
-four retime_ff cells, the retime_latch, clkdiv4 and their wires behind it. The run starts from zero
-and uses the trapezoidal rule. The code is held at 0 for 611 ps, then steps up through every code
-and across the wrap, and down through every code and back across the wrap, one step every 458 ps,
-for 15.37 ns in all. An edge counts as settled from 430 ps after a select change. Every figure is
-from the schematic without mismatch, one ``signoff sim`` run a corner and wire load. The supply is
-the mux alone, and CPU seconds are ngspice's analysis time on a shared machine.
+100 ohm with 12 fF of wire each, and the select from sums of tanh edges of 20 ps behind 200 ohm,
+which set no breakpoint. Each output carries the lane's data-mux load: 6 fF of wire, a slicer, and
+a clock_buffer with the four retime_ff cells, the retime_latch, clkdiv4 and their wires behind it.
+The run starts from zero and uses the trapezoidal rule with a step limit of 3.906 ps, half the
+phase spacing. Every time point then falls on one grid that repeats with every phase, so the
+integration error of a settled edge is the same for every code and drops out of the step between
+codes (failure note "Phase-mux bench: step figure set by the time grid"). The code is held at 0
+for 611 ps, then steps up through every code and across the wrap, and down through every code and
+back across the wrap, one step every 458 ps, for 15.37 ns in all. An edge counts as settled from
+430 ps after a select change.
+
+Every figure is from the schematic without mismatch, one run a corner and wire load. Six rows come
+from the sign-off run at commit 3f5ac09. The sign-off run holds no phase-mux run at tt_0p70v_25c
+and ff_0p735v_m40c with doubled wires, and those two rows come from one ``signoff sim`` run of the
+bench alone on the same deck. The supply is the mux alone, and CPU seconds are ngspice's analysis
+time on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -1938,76 +1946,76 @@ with single wires.
      - ``lane`` (``link agree``), model, seed 1, 128 bits
    * - Jitter tolerance at 20 MHz
      - tt_0p70v_25c
-     - (sign-off run)
+     - 0.68 UIpp
      - 0.55 UIpp
-     - (sign-off run)
-     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, ``model-wire2x-tt_0p70v_25c``
+     - -0.13 UIpp
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
    * - Jitter tolerance at 20 MHz
      - ss_0p665v_125c
-     - (sign-off run)
-     - 0.53 UIpp
-     - (sign-off run)
-     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, ``model-wire2x-ss_0p665v_125c``
-   * - Jitter tolerance at 20 MHz
-     - ss_0p665v_m40c
-     - (sign-off run)
      - 0.47 UIpp
-     - (sign-off run)
-     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, ``model-wire2x-ss_0p665v_m40c``
+     - 0.53 UIpp
+     - +0.06 UIpp
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
+   * - Jitter tolerance at 20 MHz
+     - ss_0p665v_m40c
+     - 0.45 UIpp
+     - 0.47 UIpp
+     - +0.02 UIpp
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
    * - Jitter tolerance at 20 MHz
      - ff_0p735v_m40c
-     - (sign-off run)
+     - 0.66 UIpp
      - 0.65 UIpp
-     - (sign-off run)
-     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, ``model-wire2x-ff_0p735v_m40c``
+     - -0.01 UIpp
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
    * - Lock time, reset to ready
      - tt_0p70v_25c
-     - (sign-off run)
      - 850 ns
-     - (sign-off run)
-     - ``model``, model, seed 1, ``model-wire2x-tt_0p70v_25c``
+     - 850 ns
+     - 0 ns
+     - ``model``, model, seed 1, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
    * - Lock time, reset to ready
      - ss_0p665v_125c
-     - (sign-off run)
      - 850 ns
-     - (sign-off run)
-     - ``model``, model, seed 1, ``model-wire2x-ss_0p665v_125c``
+     - 850 ns
+     - 0 ns
+     - ``model``, model, seed 1, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
    * - Lock time, reset to ready
      - ss_0p665v_m40c
-     - (sign-off run)
      - 850 ns
-     - (sign-off run)
-     - ``model``, model, seed 1, ``model-wire2x-ss_0p665v_m40c``
+     - 850 ns
+     - 0 ns
+     - ``model``, model, seed 1, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
    * - Lock time, reset to ready
      - ff_0p735v_m40c
-     - (sign-off run)
+     - 870 ns
      - 850 ns
-     - (sign-off run)
-     - ``model``, model, seed 1, ``model-wire2x-ff_0p735v_m40c``
+     - -20 ns
+     - ``model``, model, seed 1, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
    * - Slowest lock from any phase
      - tt_0p70v_25c
-     - (sign-off run)
+     - 2591 UI
      - 3424 UI
-     - (sign-off run)
-     - ``model``, model, seed 1, 48 starts, ``model-wire2x-tt_0p70v_25c``
+     - +833 UI
+     - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
    * - Slowest lock from any phase
      - ss_0p665v_125c
-     - (sign-off run)
+     - 3775 UI
      - 2848 UI
-     - (sign-off run)
-     - ``model``, model, seed 1, 48 starts, ``model-wire2x-ss_0p665v_125c``
+     - -927 UI
+     - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
    * - Slowest lock from any phase
      - ss_0p665v_m40c
-     - (sign-off run)
+     - 3776 UI
      - 6975 UI
-     - (sign-off run)
-     - ``model``, model, seed 1, 48 starts, ``model-wire2x-ss_0p665v_m40c``
+     - +3199 UI
+     - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
    * - Slowest lock from any phase
      - ff_0p735v_m40c
-     - (sign-off run)
+     - 2560 UI
      - 2625 UI
-     - (sign-off run)
-     - ``model``, model, seed 1, 48 starts, ``model-wire2x-ff_0p735v_m40c``
+     - +65 UI
+     - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
    * - Receiver energy
      - tt_0p70v_25c
      - (sign-off run)
