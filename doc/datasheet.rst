@@ -213,70 +213,70 @@ bits as early or late votes.
      - single
      - 0 / 128
      - 0 / 64
-     - 27 / 37
-     - 389.8 mV
-     - 0.884 UI
-     - 26.6 ps
+     - 29 / 35
+     - 387.8 mV
+     - 0.879 UI
+     - 26.0 ps
      - 0.206
      - 0.054
    * - tt_0p70v_25c
      - doubled
      - 0 / 128
      - 0 / 64
-     - 5 / 59
-     - 385.9 mV
-     - 0.882 UI
-     - 22.7 ps
-     - 0.236
+     - 64 / 0
+     - 377.9 mV
+     - 0.881 UI
+     - 22.4 ps
+     - 0.235
      - 0.101
    * - ss_0p665v_125c
      - single
      - 0 / 128
      - 0 / 64
-     - 19 / 45
-     - 304.1 mV
+     - 64 / 0
+     - 300.9 mV
      - 0.845 UI
-     - 23.3 ps
-     - 0.170
+     - 20.8 ps
+     - 0.169
      - 0.056
    * - ss_0p665v_125c
      - doubled
      - 0 / 128
      - 0 / 64
      - 64 / 0
-     - 285.6 mV
-     - 0.839 UI
-     - 22.2 ps
+     - 282.9 mV
+     - 0.842 UI
+     - 22.5 ps
      - 0.200
      - 0.107
    * - ss_0p665v_m40c
      - single
      - 0 / 128
      - 0 / 64
-     - 26 / 38
-     - 416.1 mV
-     - 0.806 UI
-     - 22.6 ps
+     - 64 / 0
+     - 411.6 mV
+     - 0.807 UI
+     - 18.5 ps
      - 0.156
      - 0.056
    * - ss_0p665v_m40c
      - doubled
      - 0 / 128
      - 0 / 64
-     - 26 / 38
-     - 403.6 mV
-     - 0.805 UI
-     - 23.0 ps
-     - 0.188
+     - 64 / 0
+     - 400.1 mV
+     - 0.804 UI
+     - 17.2 ps
+     - 0.187
      - 0.107
    * - ff_0p735v_m40c
      - single
      - 0 / 128
      - 0 / 63
-     - 62 / 3
-     - 359.4 mV
+     - 60 / 5
+     - 359.1 mV
      - 0.867 UI
-     - 24.2 ps
+     - 24.3 ps
      - 0.263
      - 0.050
    * - ff_0p735v_m40c
@@ -284,25 +284,22 @@ bits as early or late votes.
      - 0 / 128
      - 0 / 64
      - 1 / 63
-     - 359.4 mV
+     - 359.1 mV
      - 0.869 UI
-     - 23.9 ps
+     - 23.7 ps
      - 0.290
      - 0.091
 
 Every row comes from the schematic (junction estimates and wire loads, the mismatch of seed 1, no
-noise) in the sign-off run (``make check``), except ff_0p735v_m40c with doubled wires, whose
-characterisation stopped in that run at the settle check of its first mux code (failure note
-"Characterisation stopped at the fast cold corner"). That row comes from the lane bench run alone through
-``signoff sim`` at that corner and wire load after the check was corrected. 128 bits show that the
-lane works and prove no low error rate. The CTLE eye is measured on the lane's own CTLE output
+noise) in the sign-off run at commit 3f5ac09 (``make check``). 128 bits show that the lane works
+and prove no low error rate. The CTLE eye is measured on the lane's own CTLE output
 over the compared window, its width at the level midway between the inner rails, and the sampling
 margin is the smaller distance of the two data slicers' instants (clock edge in the run plus the
 characterised aperture) from the eye's edges. Energy is the lane's VDD current over the compared
 window times VDD and one UI. The phase energy is what the 16 bench phase sources deliver into the
 lane's phase inputs, shown apart as what a multiphase loop would have to drive. Early and late
-votes are one-sided because the lane holds its codes fixed, and the model puts the crossings a
-few ps from where the transistors put them.
+votes lean to one side in most runs, because the lane holds its codes fixed and the model puts
+the crossings a few ps from where the transistors put them.
 
 .. list-table::
    :header-rows: 1
@@ -320,64 +317,64 @@ few ps from where the transistors put them.
      - 3 / 7
      - 33 38 5 33
      - 5.39 mV
-     - 1.68 ps
-     - 1.01 ps
+     - 1.67 ps
+     - 1.35 ps
      - 0.490 V
    * - tt_0p70v_25c
      - doubled
-     - 2 / 6
+     - 1 / 5
      - 33 38 5 32
      - 5.88 mV
-     - 1.13 ps
-     - 2.32 ps
+     - -0.84 ps
+     - 0.49 ps
      - 0.490 V
    * - ss_0p665v_125c
      - single
-     - 1 / 5
+     - 0 / 4
      - 33 37 6 32
      - 4.21 mV
-     - -1.05 ps
-     - 0.56 ps
+     - -1.27 ps
+     - 0.66 ps
      - 0.466 V
    * - ss_0p665v_125c
      - doubled
      - 14 / 2
      - 33 37 6 32
      - 4.27 mV
-     - -2.44 ps
-     - -0.42 ps
+     - -2.43 ps
+     - -0.40 ps
      - 0.466 V
    * - ss_0p665v_m40c
      - single
-     - 2 / 6
+     - 1 / 5
      - 34 38 5 33
      - 4.93 mV
-     - -1.30 ps
-     - 2.71 ps
+     - -1.01 ps
+     - 0.10 ps
      - 0.466 V
    * - ss_0p665v_m40c
      - doubled
-     - 0 / 4
+     - 15 / 3
      - 34 38 5 33
      - 4.99 mV
-     - -1.41 ps
-     - 0.63 ps
+     - -2.56 ps
+     - -2.79 ps
      - 0.466 V
    * - ff_0p735v_m40c
      - single
      - 12 / 0
      - 34 38 4 33
      - 4.85 mV
-     - -0.44 ps
-     - -0.67 ps
+     - -0.47 ps
+     - -0.59 ps
      - 0.515 V
    * - ff_0p735v_m40c
      - doubled
      - 4 / 8
      - 34 38 4 33
      - 4.12 mV
-     - 0.91 ps
-     - 0.41 ps
+     - 0.86 ps
+     - 0.43 ps
      - 0.515 V
 
 The trims are the 6-bit codes in force at the end of training. The residual offset is the worst of
@@ -444,59 +441,59 @@ measured by the same code as the lane's. The difference is taken in percent of t
      - Eye width, lane / model
    * - tt_0p70v_25c
      - single
-     - 389.8 / 384.7 mV
-     - 1.3 %
-     - 26.6 / 25.4 ps
-     - 4.6 %
-     - 0.884 / 0.863 UI
+     - 387.8 / 384.7 mV
+     - 0.8 %
+     - 26.0 / 24.5 ps
+     - 5.5 %
+     - 0.879 / 0.863 UI
    * - tt_0p70v_25c
      - doubled
-     - 385.9 / 377.8 mV
-     - 2.1 %
-     - 22.7 / 21.5 ps
-     - 5.1 %
-     - 0.882 / 0.859 UI
+     - 377.9 / 377.8 mV
+     - 0.0 %
+     - 22.4 / 22.6 ps
+     - 0.9 %
+     - 0.881 / 0.859 UI
    * - ss_0p665v_125c
      - single
-     - 304.1 / 279.7 mV
-     - 8.0 %
-     - 23.3 / 20.3 ps
-     - 13.1 %
+     - 300.9 / 279.7 mV
+     - 7.0 %
+     - 20.8 / 21.1 ps
+     - 1.3 %
      - 0.845 / 0.793 UI
    * - ss_0p665v_125c
      - doubled
-     - 285.6 / 267.2 mV
-     - 6.5 %
-     - 22.2 / 22.1 ps
+     - 282.9 / 267.2 mV
+     - 5.5 %
+     - 22.5 / 22.6 ps
      - 0.5 %
-     - 0.839 / 0.786 UI
+     - 0.842 / 0.786 UI
    * - ss_0p665v_m40c
      - single
-     - 416.1 / 376.2 mV
-     - 9.6 %
-     - 22.6 / 18.5 ps
-     - 18.0 %
-     - 0.806 / 0.774 UI
+     - 411.6 / 376.2 mV
+     - 8.6 %
+     - 18.5 / 20.6 ps
+     - 11.8 %
+     - 0.807 / 0.774 UI
    * - ss_0p665v_m40c
      - doubled
-     - 403.6 / 358.9 mV
-     - 11.1 %
-     - 23.0 / 19.2 ps
-     - 16.7 %
-     - 0.805 / 0.766 UI
+     - 400.1 / 358.9 mV
+     - 10.3 %
+     - 17.2 / 18.8 ps
+     - 9.6 %
+     - 0.804 / 0.766 UI
    * - ff_0p735v_m40c
      - single
-     - 359.4 / 362.2 mV
-     - 0.8 %
-     - 24.2 / 26.6 ps
-     - 9.8 %
+     - 359.1 / 362.2 mV
+     - 0.9 %
+     - 24.3 / 26.6 ps
+     - 9.3 %
      - 0.867 / 0.891 UI
    * - ff_0p735v_m40c
      - doubled
-     - 359.4 / 360.6 mV
-     - 0.3 %
-     - 23.9 / 23.1 ps
-     - 3.0 %
+     - 359.1 / 360.6 mV
+     - 0.4 %
+     - 23.7 / 23.1 ps
+     - 2.4 %
      - 0.869 / 0.888 UI
 
 The model sums one characterised pulse response and applies the CTLE's compression, fitted from
@@ -1781,14 +1778,14 @@ Doubled wire loads
 
 The wire loads of the schematic are estimates, so every margin is also taken with every wire load
 doubled (``wscale`` = 2). The table gives each margin at both wire loads at every corner, with its
-move (doubled less single) and the bench that made it, one ``signoff sim`` run a bench, corner and
-wire load. The model's figures with doubled wires come from ``make model-wire2x`` into
-``build/sim/model-wire2x-<corner>/``, where the model runs on a characterisation made at that
+move (doubled less single) and the run that made it. The lane and return-loss figures at both wire
+loads and the model's figures with single wires come from the sign-off run at commit 3f5ac09, one
+run a bench, corner and wire load. The sign-off run holds the model bench with single wires only,
+so the model's figures with doubled wires come from ``make model-wire2x`` into
+``build/sim/model-wire2x-<corner>/``. There the model runs on a characterisation made at that
 corner with doubled wires and the lane's mismatch seed, with 1 ps rms jitter at each slicer and no
 other noise. The slicer offset comes from the runs of the chapter Slicer, section Offset over
-mismatch. A cell that reads (sign-off run) is filled from the next sign-off run, on the present
-decks: the lane's CTLE eye, sampling margin and energy at both wire loads, and the model's figures
-with single wires.
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1802,76 +1799,76 @@ with single wires.
      - Run
    * - CTLE eye height
      - tt_0p70v_25c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 387.8 mV
+     - 377.9 mV
+     - -9.9 mV
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - CTLE eye height
      - ss_0p665v_125c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 300.9 mV
+     - 282.9 mV
+     - -18.0 mV
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - CTLE eye height
      - ss_0p665v_m40c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 411.6 mV
+     - 400.1 mV
+     - -11.5 mV
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - CTLE eye height
      - ff_0p735v_m40c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 359.1 mV
+     - 359.1 mV
+     - 0.0 mV
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - CTLE eye width
      - tt_0p70v_25c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 0.879 UI
+     - 0.881 UI
+     - +0.002 UI
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - CTLE eye width
      - ss_0p665v_125c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 0.845 UI
+     - 0.842 UI
+     - -0.003 UI
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - CTLE eye width
      - ss_0p665v_m40c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 0.807 UI
+     - 0.804 UI
+     - -0.003 UI
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - CTLE eye width
      - ff_0p735v_m40c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 0.867 UI
+     - 0.869 UI
+     - +0.002 UI
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - Return loss to 8 GHz
      - tt_0p70v_25c
      - -13.94 dB
      - -13.64 dB
      - +0.30 dB
-     - ``return_loss``, schematic
+     - ``return_loss``, schematic, sign-off run 3f5ac09
    * - Return loss to 8 GHz
      - ss_0p665v_125c
      - -11.35 dB
      - -11.08 dB
      - +0.27 dB
-     - ``return_loss``, schematic
+     - ``return_loss``, schematic, sign-off run 3f5ac09
    * - Return loss to 8 GHz
      - ss_0p665v_m40c
      - -11.32 dB
      - -11.06 dB
      - +0.26 dB
-     - ``return_loss``, schematic
+     - ``return_loss``, schematic, sign-off run 3f5ac09
    * - Return loss to 8 GHz
      - ff_0p735v_m40c
      - -14.77 dB
      - -14.58 dB
      - +0.19 dB
-     - ``return_loss``, schematic
+     - ``return_loss``, schematic, sign-off run 3f5ac09
    * - Largest phase step
      - tt_0p70v_25c
      - 7.82 ps
@@ -1922,28 +1919,28 @@ with single wires.
      - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
    * - Sampling margin, model
      - tt_0p70v_25c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane`` (``link agree``), model, seed 1, 128 bits
+     - 24.5 ps
+     - 22.6 ps
+     - -1.9 ps
+     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 3f5ac09
    * - Sampling margin, model
      - ss_0p665v_125c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane`` (``link agree``), model, seed 1, 128 bits
+     - 21.1 ps
+     - 22.6 ps
+     - +1.5 ps
+     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 3f5ac09
    * - Sampling margin, model
      - ss_0p665v_m40c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane`` (``link agree``), model, seed 1, 128 bits
+     - 20.6 ps
+     - 18.8 ps
+     - -1.8 ps
+     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 3f5ac09
    * - Sampling margin, model
      - ff_0p735v_m40c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane`` (``link agree``), model, seed 1, 128 bits
+     - 26.6 ps
+     - 23.1 ps
+     - -3.5 ps
+     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 3f5ac09
    * - Jitter tolerance at 20 MHz
      - tt_0p70v_25c
      - 0.68 UIpp
@@ -2018,36 +2015,41 @@ with single wires.
      - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
    * - Receiver energy
      - tt_0p70v_25c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 0.206 pJ/bit
+     - 0.235 pJ/bit
+     - +0.029 pJ/bit
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - Receiver energy
      - ss_0p665v_125c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 0.169 pJ/bit
+     - 0.200 pJ/bit
+     - +0.031 pJ/bit
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - Receiver energy
      - ss_0p665v_m40c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 0.156 pJ/bit
+     - 0.187 pJ/bit
+     - +0.031 pJ/bit
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
    * - Receiver energy
      - ff_0p735v_m40c
-     - (sign-off run)
-     - (sign-off run)
-     - (sign-off run)
-     - ``lane``, schematic, seed 1, 128 bits
+     - 0.263 pJ/bit
+     - 0.290 pJ/bit
+     - +0.027 pJ/bit
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
 
-The return loss and the phase step are the benches' latest runs on their final decks. The phase
-step is taken on the 3.906 ps grid, which gave largest steps 1.27 ps lower to 0.04 ps higher than
-the 5 ps deck of the sign-off run in the chapter Phase-select mux (failure note "Phase-mux bench:
-step figure set by the time grid").
+The phase step is taken on the 3.906 ps grid of the chapter Phase-select mux. The sign-off run
+holds it with doubled wires at the slow corners only, and the doubled rows at tt_0p70v_25c and
+ff_0p735v_m40c come from runs of the bench alone on the same deck. Doubled wires raise the return
+loss by 0.19 to 0.30 dB and the largest phase step by at most 0.53 ps (ss_0p665v_125c), and both
+stay within the specification's -10 dB and 11 ps.
 
-Doubled wires raise the return loss by 0.19 to 0.30 dB and the largest phase step by at most
-0.53 ps (ss_0p665v_125c), and both stay within the specification's -10 dB and 11 ps.
+Doubled wires lower the CTLE eye by up to 18.0 mV (ss_0p665v_125c, 300.9 to 282.9 mV) and move its
+width by 0.003 UI at most, far from the specification's 60 mVppd and 0.35 UI. The receiver energy
+rises by 0.027 to 0.031 pJ/bit, to 0.235 pJ/bit at typical against 0.8 pJ/bit. The model's
+sampling margin moves by -3.5 to +1.5 ps. Part of that move is the training, which settles on
+another data code with doubled wires at every corner (3 to 1 at typical, 0 to 14 and 1 to 15 at
+the slow corners, 12 to 4 at ff_0p735v_m40c).
 
 The slicer's worst residual moves by -4.70 to +2.43 mV with doubled wires, in both directions,
 because the worst slicer is another seed or slicer in most runs and each residual carries the
@@ -2056,9 +2058,11 @@ at ss_0p665v_m40c with single wires and at ff_0p735v_m40c with doubled wires.
 
 With doubled wires the model locked from all 48 starts at every corner, reached ready 850 ns after
 reset, tracked 10\ :sup:`6` bits at each of +300 and -300 ppm without a slip or an error, and
-tolerated 0.47 to 0.65 UIpp of jitter at 20 MHz against the stretch row's 0.3 UIpp. Its slowest
-lock was 6975 UI at ss_0p665v_m40c, within the 10\ :sup:`4` UI a start is allowed but more than
-twice that of the other corners (2625 to 3424 UI).
+tolerated 0.47 to 0.65 UIpp of jitter at 20 MHz against the stretch row's 0.3 UIpp, -0.13 to
++0.06 UIpp from single wires. Its slowest lock was 6975 UI at ss_0p665v_m40c, within the
+10\ :sup:`4` UI a start is allowed and 3199 UI above the same corner with single wires. At the
+other corners the slowest lock moved by -927 to +833 UI. With single wires ff_0p735v_m40c reached
+ready at 870 ns, 20 ns later than with doubled wires.
 
 Parts not built yet
 -------------------
