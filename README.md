@@ -35,20 +35,20 @@ figure names its run and the bits behind it. The sign-off run is `make check`, w
 
 | Row of the specification | Limit | Worst figure | Corners | Source, run, bits |
 |---|---|---|---|---|
-| PRBS-7 errors through pads and channel | 0 | 0 at every corner, single and doubled wires | all four | schematic, `lane` bench, sign-off run (ff_0p735v_m40c with doubled wires: the bench alone), 128 bits a run |
+| PRBS-7 errors through pads and channel | 0 | 0 at every corner, single and doubled wires | all four | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits a run |
 | Bits compared after settling | at least 127 | 128 | all four | schematic, `lane` bench, as above |
-| Eye height at the CTLE output | at least 60 mVppd | 285.6 mVppd (ss_0p665v_125c, doubled wires) | both slow | schematic, `lane` bench, sign-off run, 128 bits |
-| Eye width at the CTLE output | at least 0.35 UI | 0.805 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, sign-off run, 128 bits |
-| Differential return loss to 8 GHz | -10 dB or better | -11.06 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench, sign-off run |
+| Eye height at the CTLE output | at least 60 mVppd | 282.9 mVppd (ss_0p665v_125c, doubled wires) | both slow | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
+| Eye width at the CTLE output | at least 0.35 UI | 0.804 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
+| Differential return loss to 8 GHz | -10 dB or better | -11.06 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench, sign-off run 3f5ac09 |
 | Largest phase-select step over the wrap | at most 11 ps | 8.45 ps (ss_0p665v_m40c) | both slow | schematic, `phase_mux` bench, sign-off run |
-| Receiver energy | at most 0.8 pJ/bit | 0.206 pJ/bit (0.236 with doubled wires) | typical | schematic, `lane` bench, sign-off run, 128 bits |
-| Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench, sign-off run |
-| Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench, sign-off run |
-| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.45 UIpp (ss_0p665v_125c) | all four | model, `model` bench, sign-off run, 10^6 bits a point |
-| Model eye height against transistors | within 20 % | 11.1 % (ss_0p665v_m40c, doubled wires) | all four, both wire loads | model and schematic, `lane` bench, sign-off run, 128 bits |
-| Model sampling margin against transistors | within 20 % | 18.0 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, sign-off run, 128 bits |
-| Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation |
-| Reset test | no unknown output | 0 | once | Icarus, `reset` bench |
+| Receiver energy | at most 0.8 pJ/bit | 0.206 pJ/bit (0.235 with doubled wires) | typical | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
+| Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench, sign-off run 3f5ac09 |
+| Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench, sign-off run 3f5ac09 |
+| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.45 UIpp (ss_0p665v_m40c) | all four | model, `model` bench, sign-off run 3f5ac09, 10^6 bits a point |
+| Model eye height against transistors | within 20 % | 10.3 % (ss_0p665v_m40c, doubled wires) | all four, both wire loads | model and schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
+| Model sampling margin against transistors | within 20 % | 11.8 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
+| Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation, sign-off run 3f5ac09 |
+| Reset test | no unknown output | 0 | once | Icarus, `reset` bench, sign-off run 3f5ac09 |
 | Slicer offset after trim, 20 seeds | at most 10 mV | 11.48 mV (ff_0p735v_m40c, doubled wires, seed 4 e0), missed; 10.54 mV at ss_0p665v_m40c with single wires, also missed; 8.52 mV at typical | all four, both wire loads | schematic, `slicer_offset` bench, seeds 1 to 20, runs in `build/sim/offset-all` |
 | Routed slack of the logic | | not built yet | | |
 
@@ -56,10 +56,10 @@ figure names its run and the bits behind it. The sign-off run is `make check`, w
 |---|---|---|---|---|
 | Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench, sign-off run |
 | Edge bits between equal data bits that differ | 0 | 0 of 63 to 64 a run | all four, both wire loads | schematic, `lane` bench, as above |
-| Data-to-edge clock spacing error | within 3 ps | -2.44 ps (ss_0p665v_125c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
-| Even/odd data clock skew | within 3 ps | 2.71 ps (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench, as above |
+| Data-to-edge clock spacing error | within 3 ps | -2.56 ps (ss_0p665v_m40c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
+| Even/odd data clock skew | within 3 ps | -2.79 ps (ss_0p665v_m40c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
 | Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 5.88 mV (tt_0p70v_25c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
-| Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench, sign-off run |
+| Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench, sign-off run 3f5ac09 |
 | Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 30 votes over 8 groups | typical | schematic, `edge_votes` bench run alone, seed 1, 72 data bits |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
