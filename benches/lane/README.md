@@ -239,22 +239,27 @@ which the last 9 ns are folded. `make test` runs the generator on a synthetic wa
 `tests/cases/plots` into `build/plots`, and leaves the committed plot as it is.
 
 The lane's figures at every corner and wire load, on the codes the logic found on the model with
-the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off run. The attempts
-above on the whole-lane deck's cost were made before the lane ran on the logic's codes; in the
-sign-off run the whole-lane transient took 345 to 659 s of ngspice time a run, and a whole run of
-the bench, with the characterisation, 13 to 24 CPU minutes, against the 10 of the plan. At
-ff_0p735v_m40c the whole-lane deck stopped once with "timestep too small" and was repeated at a
-smaller step limit (`spice_reruns = 1`), with single wires in the sign-off run and with doubled
-wires in the bench's run alone (484 s of whole-lane transient, 19 minutes for the bench).
+the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off run at commit
+3f5ac09. In that run the whole-lane transient took 427 to 882 s of ngspice time a run, the
+characterisation 337 to 530 s and the residual check 36 to 66 s, and a whole run of the bench 13.8
+to 24.4 minutes of wall time, against the 10 CPU minutes of the plan. No whole-lane run was
+repeated (`spice_reruns` = 0 in all eight), and ff_0p735v_m40c went through at the 3 ps limit with
+both wire loads. The run kept about ten ngspice processes going on 8 cores, so these times are
+upper bounds. The attempts above on the whole-lane deck's cost were made before the lane ran on the
+logic's codes. In the first sign-off run, with the PWL far end, the whole-lane transient took 345
+to 659 s a run and a whole run of the bench 13 to 24 CPU minutes. At ff_0p735v_m40c its
+whole-lane deck stopped once with "timestep too small" and was repeated at a smaller step limit
+(`spice_reruns = 1`), with single wires in that run and with doubled wires in the bench's run
+alone (484 s of whole-lane transient, 19 minutes for the bench).
 
-The runs below came after the sign-off run, through `signoff sim` on the logic's codes with seed
+The runs below came after the first sign-off run, through `signoff sim` on the logic's codes with seed
 1, on a machine loaded with up to a dozen other simulations, so their analysis times compare only
 roughly and the Newton iterations of the whole-lane run are given as well. CPU is the bench's
 whole user time.
 
 | Corner, wires | Decks | Characterisation | Whole-lane run (iterations) | Residual check | Bench CPU |
 |---|---|---|---|---|---|
-| tt_0p70v_25c, single | as in the sign-off run | 436.8 s | 476 s (13085) | 33 s | 13.4 min |
+| tt_0p70v_25c, single | as in the first sign-off run | 436.8 s | 476 s (13085) | 33 s | 13.4 min |
 | tt_0p70v_25c, single | far end as B-source | 350.6 s | 314 s (11856) | 29 s | 11.2 min |
 | tt_0p70v_25c, single | and the mux deck at 5 ps | 262.7 s | 328 s (11856) | 23 s | 10.3 min |
 | ss_0p665v_125c, doubled | far end as B-source, mux deck at 5 ps | 228.8 s | 247 s (8981; 10937 with the PWL far end) | 35 s | 8.6 min |
@@ -265,8 +270,8 @@ whole user time.
 Every row of the specification that the bench measures was met in each of these runs. At
 ff_0p735v_m40c with single wires the B-source far end moved the eye by -0.25 mV and the clock
 edges by up to 0.15 ps, and left the codes as they were. Against the
-sign-off run the ss_0p665v_125c run with doubled wires moved the eye by -2.7 mV (285.6 to 282.9
-mV) and 0.003 UI, the sampling margin by 0.3 ps, and the model's agreement to 5.55 % (eye height)
+first sign-off run the ss_0p665v_125c run with doubled wires moved the eye by -2.7 mV (285.6 to 282.9
+mV, the figure of the sign-off run at 3f5ac09 too) and 0.003 UI, the sampling margin by 0.3 ps, and the model's agreement to 5.55 % (eye height)
 and 0.47 % (sampling margin). At ff_0p735v_m40c with doubled wires the pulse deck at 5 ps moved
 the training to data code 3 in place of 4, with an eye of 356.6 mV in place of 359.4 mV and
 agreement figures of 1.73 % and 9.04 %; the pulse deck stays at 4 ps (characterisation README).
