@@ -226,9 +226,10 @@ the 5 ps limit that the deck now takes outside ff_0p735v_m40c, and the threshold
 
 The 3 CPU minute budget for the whole characterisation is not met at any corner; the failure note
 "Characterisation over its CPU budget" records what was tried. The table above predates the second
-pulse pair of the compression fit, which made the pulse part 2 ns longer. In the sign-off run,
-with that pair and on 8 cores shared with two other simulations, `char_cpu_s` was 381 to 483 s in
-the lane bench and 408 to 503 s in the model bench. The bench was not run at
+pulse pair of the compression fit, which made the pulse part 2 ns longer. In the sign-off run at
+commit 3f5ac09, with that pair and with about ten ngspice processes on 8 cores, `char_cpu_s` was
+337 to 530 s in the eight lane runs, 330 to 481 s in the four model runs and 466 s in the
+edge_votes run. The first sign-off run gave 381 to 483 s and 408 to 503 s. The bench was not run at
 ss_0p665v_m40c, at other boost codes or other seeds.
 
 The residual bench was run, as a check that the characterisation predicts the transistors, with
