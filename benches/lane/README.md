@@ -241,8 +241,8 @@ which the last 9 ns are folded. `make test` runs the generator on a synthetic wa
 The lane's figures at every corner and wire load, on the codes the logic found on the model with
 the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off run at commit
 3f5ac09. In that run the whole-lane transient took 427 to 882 s of ngspice time a run, the
-characterisation 337 to 530 s and the residual check 36 to 66 s, and a whole run of the bench 13.8
-to 24.4 minutes of wall time, against the 10 CPU minutes of the plan. No whole-lane run was
+characterisation 337 to 530 s and the residual check 36 to 66 s, 13.6 to 24.1 CPU minutes a run
+in all (13.8 to 24.4 minutes of wall time), against the 10 of the plan. No whole-lane run was
 repeated (`spice_reruns` = 0 in all eight), and ff_0p735v_m40c went through at the 3 ps limit with
 both wire loads. The run kept about ten ngspice processes going on 8 cores, so these times are
 upper bounds. The attempts above on the whole-lane deck's cost were made before the lane ran on the
