@@ -1344,107 +1344,109 @@ time on a shared machine.
      - CPU (s)
    * - tt_0p70v_25c
      - 1
-     - 8.65
-     - 7.08
+     - 7.82
+     - 7.81
      - 0
-     - 51.29
-     - 114.97
-     - 135.03
-     - 0.427
-     - 197
+     - 50.69
+     - 115.01
+     - 134.98
+     - 0.426
+     - 371
    * - tt_0p70v_25c
      - 2
-     - 8.37
-     - 7.10
+     - 7.85
+     - 7.80
      - 0
-     - 51.06
-     - 113.44
-     - 136.54
-     - 0.561
-     - 228
+     - 50.82
+     - 113.67
+     - 136.25
+     - 0.560
+     - 237
    * - ss_0p665v_125c
      - 1
-     - 8.30
-     - 7.41
+     - 7.87
+     - 7.76
      - 0
-     - 51.08
-     - 111.83
-     - 138.04
-     - 0.428
-     - 227
+     - 50.86
+     - 111.91
+     - 137.96
+     - 0.427
+     - 396
    * - ss_0p665v_125c
      - 2
-     - 8.36
-     - 7.41
+     - 8.40
+     - 7.22
      - 0
-     - 50.45
-     - 108.35
-     - 141.26
-     - 0.578
-     - 213
+     - 50.52
+     - 108.34
+     - 141.19
+     - 0.577
+     - 330
    * - ss_0p665v_m40c
      - 1
-     - 8.45
-     - 7.05
+     - 7.82
+     - 7.80
      - 0
-     - 51.41
-     - 113.35
-     - 136.66
+     - 50.95
+     - 113.80
+     - 136.15
      - 0.389
-     - 266
+     - 375
    * - ss_0p665v_m40c
      - 2
-     - 8.20
-     - 7.29
+     - 8.01
+     - 7.61
      - 0
-     - 51.17
-     - 111.34
-     - 138.48
+     - 50.84
+     - 111.43
+     - 138.41
      - 0.534
-     - 241
+     - 329
    * - ff_0p735v_m40c
      - 1
-     - 8.27
-     - 7.45
+     - 7.82
+     - 7.81
      - 0
-     - 50.62
-     - 116.25
-     - 133.88
-     - 0.443
-     - 460
+     - 50.58
+     - 116.63
+     - 133.37
+     - 0.444
+     - 402
    * - ff_0p735v_m40c
      - 2
-     - 9.09
-     - 6.38
+     - 7.82
+     - 7.81
      - 0
-     - 51.35
-     - 115.35
-     - 134.70
-     - 0.556
-     - 260
+     - 50.38
+     - 115.82
+     - 134.18
+     - 0.559
+     - 291
 
 No step went against the code, and no pulse was short or missing. Every row meets the
-specification's 11 ps largest step (8.45 ps at worst at the slow corners and 9.09 ps at
-ff_0p735v_m40c with doubled wires) and the 50 ± 3 % duty cycle of the block budget. Doubled wires
-move the largest step by 0.28 ps or less at typical and at the slow corners, and by 0.82 ps at
-ff_0p735v_m40c. The supply is 0.39 to 0.44 mA a mux with single wires and 0.53 to 0.58 mA with
-doubled wires, against 1.5 mA in the block budget.
+specification's 11 ps largest step (8.40 ps at worst, at ss_0p665v_125c with doubled wires) and the
+50 ± 3 % duty cycle of the block budget. Doubled wires move the largest step by 0.53 ps at most
+(ss_0p665v_125c) and by 0.03 ps or less at typical and at ff_0p735v_m40c. The supply is 0.39 to
+0.44 mA a mux with single wires and 0.53 to 0.58 mA with doubled wires, against 1.5 mA in the block
+budget.
 
 The shortest period is the one that holds a down step, because while two lines overlap the or of
 the two phases rises before the earlier phase alone (failure note "phase_mux: clock period during
-a step"). It is 108.35 ps at ss_0p665v_125c with doubled wires, 16.65 ps short of 125 ps. The
+a step"). It is 108.34 ps at ss_0p665v_125c with doubled wires, 16.66 ps short of 125 ps. The
 logic's timing must therefore allow 17 ps of clock uncertainty on c2 and clk_word for a down step.
 The timing flow of the logic is not built, so no run covers this yet.
 
-At ff_0p735v_m40c with single wires the run stopped at 2.05 ns at the 5 ps step limit and went
-through at 3 ps, and its CPU time holds both attempts (failure note "Phase-mux bench: time step
-too small at the fast corner"). At that corner the largest step moves by about 0.7 ps with the
-step limit.
+Every run went through on the grid at its first try, at ff_0p735v_m40c too. The step figures agree
+with runs at a 1 ps step limit at ss_0p665v_125c to within 0.02 ps. The 5 ps deck of the first
+sign-off run, whose select edges were breakpoints that moved the time points within the period
+from one code to the next, gave largest steps 0.04 ps lower to 1.27 ps higher than the grid, with
+8.45 ps at the slow corners and 9.09 ps at ff_0p735v_m40c with doubled wires, and it stopped once
+at ff_0p735v_m40c with single wires.
 
-Loaded as the edge mux (``make phase-mux-edge``, the clock_buffer with nothing behind it), the
-bench at ss_0p665v_125c with doubled wires gave every figure within 0.01 ps of the data-mux run,
-because the buffer's input stage hides what hangs behind it. The other corners were run with the
-data-mux load only.
+Loaded as the edge mux (``make phase-mux-edge``, the clock_buffer with nothing behind it), the 5 ps
+deck at ss_0p665v_125c with doubled wires gave every figure within 0.01 ps of the same deck with
+the data-mux load, because the buffer's input stage hides what hangs behind it. The edge load was
+not run on the grid or at the other corners.
 
 Clock buffer, retiming, divider and demux
 -----------------------------------------
@@ -1874,25 +1876,25 @@ mismatch.
      - 7.82 ps
      - 7.85 ps
      - +0.03 ps
-     - ``phase_mux``, schematic, 3.906 ps grid
+     - ``phase_mux``, schematic, 3.906 ps grid, single wires in sign-off run 3f5ac09 and doubled in a run of the bench alone
    * - Largest phase step
      - ss_0p665v_125c
      - 7.87 ps
      - 8.40 ps
      - +0.53 ps
-     - ``phase_mux``, schematic, 3.906 ps grid
+     - ``phase_mux``, schematic, 3.906 ps grid, sign-off run 3f5ac09
    * - Largest phase step
      - ss_0p665v_m40c
      - 7.82 ps
      - 8.01 ps
      - +0.19 ps
-     - ``phase_mux``, schematic, 3.906 ps grid
+     - ``phase_mux``, schematic, 3.906 ps grid, sign-off run 3f5ac09
    * - Largest phase step
      - ff_0p735v_m40c
      - 7.82 ps
      - 7.82 ps
      - 0.00 ps
-     - ``phase_mux``, schematic, 3.906 ps grid
+     - ``phase_mux``, schematic, 3.906 ps grid, single wires in sign-off run 3f5ac09 and doubled in a run of the bench alone
    * - Slicer residual offset, worst of 20 seeds
      - tt_0p70v_25c
      - 8.52 mV

@@ -69,6 +69,10 @@ time with every attempt added, on a shared machine with five to seven other simu
 | ff_0p735v_m40c | 1.0 | 7.82 | 7.81 | 0.00 | 0 | 50.58 | 116.63 | 133.37 | 0.00 | 0.444 | 239 |
 | ff_0p735v_m40c | 2.0 | 7.82 | 7.81 | 0.00 | 0 | 50.38 | 115.82 | 134.18 | 0.00 | 0.559 | 291 |
 
+The sign-off run at commit 3f5ac09 holds six of these runs, every corner with single wires and the
+slow corners with doubled wires, and gave the same figures to the last digit, in 329 to 402 s of
+analysis a run with about ten ngspice processes on 8 cores.
+
 The step figures agree with a run of the same schematic at a 1 ps step limit (the careful run),
 which gave 7.871 and 7.757 ps at ss_0p665v_125c with single wires and 8.415 and 7.212 ps with
 doubled wires, to within 0.02 ps.
@@ -79,7 +83,7 @@ phases rises before the earlier phase alone (failure note "phase_mux: clock peri
 step"). It is 108.34 ps at ss_0p665v_125c with doubled wires (108.30 ps in the careful run),
 16.66 ps short of 125 ps, so the logic's timing must allow 17 ps for a down step.
 
-The bench first ran with PWL select sources and a 5 ps step limit, and the sign-off run gave 211 to
+The bench first ran with PWL select sources and a 5 ps step limit, and the first sign-off run gave 211 to
 333 s a run. At ss_0p665v_125c with single wires it gave 8.30 and 7.41 ps, 0.42 ps off the
 careful run, in 14140 Newton iterations against 16184 on the grid. At ff_0p735v_m40c with single
 wires it stopped at 2.05 ns, went through at 4 ps and took 24293 iterations, against 20380 on the
