@@ -70,7 +70,7 @@ time with every attempt added, on a shared machine with five to seven other simu
 | ff_0p735v_m40c | 2.0 | 7.82 | 7.81 | 0.00 | 0 | 50.38 | 115.82 | 134.18 | 0.00 | 0.559 | 291 |
 
 The sign-off run at commit 3f5ac09 holds six of these runs, every corner with single wires and the
-slow corners with doubled wires, and gave the same figures to the last digit, in 329 to 402 s of
+slow corners with doubled wires, and gave every figure of the table unchanged, in 329 to 402 s of
 analysis a run with about ten ngspice processes on 8 cores.
 
 The step figures agree with a run of the same schematic at a 1 ps step limit (the careful run),
