@@ -416,11 +416,12 @@ already hold the edge path at every corner and both wire loads.
      - 8
      - 0 / 72
      - 0 / 38
-     - 579
+     - 763
 
-The row comes from the schematic with the mismatch of seed 1, in one ``signoff sim`` run of the
-bench alone, not in the sign-off run. Its CPU time is ngspice's analysis time: 354 s of
-characterisation and 225 s of whole-lane transient, which was not repeated. The other corners and
+The row comes from the schematic with the mismatch of seed 1, in the sign-off run at commit
+3f5ac09. Its CPU time is ngspice's analysis time: 466 s of characterisation and 297 s of
+whole-lane transient, which was not repeated. An earlier run of the bench alone through ``signoff
+sim`` gave the same codes, votes and bits in 579 s on a less loaded machine. The other corners and
 doubled wires were not run.
 
 Model against transistors

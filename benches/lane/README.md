@@ -97,13 +97,16 @@ The harness and the tool have their own tests in `make test` (`rtl-votes`), on P
 whose edges equal the earlier bit, the later one, or each in turn, at many starts in the period.
 
 The row `edge_votes_sense` holds the run at tt_0p70v_25c alone, because the lane's edge_errors
-rows hold the edge path at every corner and both wire loads. In the bench's run there, with single
+rows hold the edge path at every corner and both wire loads. In the bench's first run alone, with single
 wires, mismatch seed 1 and the schematic netlists, the training on the model gave data code 3
 and edge code 7, and the lane ran at edge code 5. The detector gave 30 early and 0 late votes over
 8 groups, and `lane_compare` found no error in 72 data bits and no edge error in 38 edge bits
 checked. The whole-lane transient took 225 s of ngspice analysis (1727 time points, 50 rejected,
 8575 iterations, no repeated run), and with the characterisation's 354 s the bench cost 579 s.
-The other corners and doubled wires were not run.
+The sign-off run at commit 3f5ac09 gave the same codes, votes and bits in 763 s (466 s of
+characterisation and 297 s of whole-lane transient in 7619 iterations, no repeated run), on a
+machine with about ten ngspice processes on 8 cores. The other corners and doubled wires were not
+run.
 
 The script exits non-zero when a tool is missing, when ngspice fails or stops short of its stop
 time, or when a figure cannot be read.
