@@ -40,7 +40,7 @@ figure names its run and the bits behind it. The sign-off run is `make check`, w
 | Eye height at the CTLE output | at least 60 mVppd | 282.9 mVppd (ss_0p665v_125c, doubled wires) | both slow | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
 | Eye width at the CTLE output | at least 0.35 UI | 0.804 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
 | Differential return loss to 8 GHz | -10 dB or better | -11.06 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench, sign-off run 3f5ac09 |
-| Largest phase-select step over the wrap | at most 11 ps | 8.45 ps (ss_0p665v_m40c) | both slow | schematic, `phase_mux` bench, sign-off run |
+| Largest phase-select step over the wrap | at most 11 ps | 8.40 ps (ss_0p665v_125c, doubled wires) | both slow, both wire loads | schematic, `phase_mux` bench on the 3.906 ps grid, sign-off run 3f5ac09 |
 | Receiver energy | at most 0.8 pJ/bit | 0.206 pJ/bit (0.235 with doubled wires) | typical | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
 | Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench, sign-off run 3f5ac09 |
 | Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench, sign-off run 3f5ac09 |
@@ -54,13 +54,13 @@ figure names its run and the bits behind it. The sign-off run is `make check`, w
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |
 |---|---|---|---|---|
-| Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench, sign-off run |
+| Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench, sign-off run 3f5ac09 |
 | Edge bits between equal data bits that differ | 0 | 0 of 63 to 64 a run | all four, both wire loads | schematic, `lane` bench, as above |
 | Data-to-edge clock spacing error | within 3 ps | -2.56 ps (ss_0p665v_m40c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
 | Even/odd data clock skew | within 3 ps | -2.79 ps (ss_0p665v_m40c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
 | Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 5.88 mV (tt_0p70v_25c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
 | Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench, sign-off run 3f5ac09 |
-| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 30 votes over 8 groups | typical | schematic, `edge_votes` bench run alone, seed 1, 72 data bits |
+| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 30 votes over 8 groups | typical | schematic, `edge_votes` bench, sign-off run 3f5ac09, seed 1, 72 data bits |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
 CPU time of each bench. The full list of rows not met yet, and of parts not built yet, is
