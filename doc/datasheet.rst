@@ -1192,7 +1192,7 @@ one decision").
      - 59, 4
      - 4
      - 0
-     - 7909
+     - 2568
    * - tt_0p70v_25c
      - doubled
      - +7.21 mV
@@ -1201,7 +1201,7 @@ one decision").
      - 36, 27
      - 3
      - 0
-     - 9325
+     - 2960
    * - ss_0p665v_125c
      - single
      - +6.72 mV
@@ -1210,7 +1210,7 @@ one decision").
      - 35, 28
      - 3
      - 0
-     - 8823
+     - 2875
    * - ss_0p665v_125c
      - doubled
      - +5.01 mV
@@ -1219,7 +1219,7 @@ one decision").
      - 41, 22
      - 4
      - 0
-     - 9750
+     - 3263
    * - ss_0p665v_m40c
      - single
      - +10.54 mV
@@ -1228,7 +1228,7 @@ one decision").
      - 62, 1
      - 1
      - 0
-     - 9060
+     - 2990
    * - ss_0p665v_m40c
      - doubled
      - +5.84 mV
@@ -1237,7 +1237,7 @@ one decision").
      - 28, 35
      - 0
      - 1
-     - 9825
+     - 3253
    * - ff_0p735v_m40c
      - single
      - +9.05 mV
@@ -1246,7 +1246,7 @@ one decision").
      - 15, 48
      - 2
      - 0
-     - 8463
+     - 2754
    * - ff_0p735v_m40c
      - doubled
      - +11.48 mV
@@ -1255,18 +1255,19 @@ one decision").
      - 59, 4
      - 4
      - 0
-     - 9375
+     - 2786
 
 Every row comes from the schematic with junction estimates and wire loads and the mismatch of
-seeds 1 to 20, without noise, from one ``signoff sim`` run of the bench at each corner and wire
-load into ``build/sim/offset-all/``. The worst residual is the largest magnitude over the 80
+seeds 1 to 20, without noise, from the sign-off run at commit 3f5ac09, one run of the bench at each
+corner and wire load. The same eight runs made before it through ``signoff sim`` into
+``build/sim/offset-all/`` gave the same level and residual for every slicer of every seed. The worst residual is the largest magnitude over the 80
 slicers of a run, given with its sign. The level is the trim level (0 to 63, a positive code of
 magnitude m at 32 + m and a negative one at 31 - m) with its 6-bit code in parentheses, and the
 distances are counted in levels from 0 and from 63. The nearest approach is the smallest such
 distance of any slicer of the run, and a pinned trim sits at level 0 or 63. CPU is ngspice's
-analysis time of the 20 seeds (``offset_cpu_s``). The eight runs went together on 8 cores with
-about 35 ngspice processes in all, and a seed took 124 to 815 s there against 64 to 129 s on a
-less loaded machine.
+analysis time of the 20 seeds (``offset_cpu_s``). Each run took two seeds at a time, with about
+ten ngspice processes on 8 cores in all, and a seed took 67 to 224 s there against 64 to 129 s on
+a less loaded machine.
 
 The specification's rows hold the worst residual at 10 mV at every corner with both wire loads.
 Six runs meet it and two miss it, both on e0 of seed 4: 10.54 mV at ss_0p665v_m40c with single
@@ -1781,14 +1782,13 @@ Doubled wire loads
 
 The wire loads of the schematic are estimates, so every margin is also taken with every wire load
 doubled (``wscale`` = 2). The table gives each margin at both wire loads at every corner, with its
-move (doubled less single) and the run that made it. The lane and return-loss figures at both wire
-loads and the model's figures with single wires come from the sign-off run at commit 3f5ac09, one
-run a bench, corner and wire load. The sign-off run holds the model bench with single wires only,
-so the model's figures with doubled wires come from ``make model-wire2x`` into
-``build/sim/model-wire2x-<corner>/``. There the model runs on a characterisation made at that
-corner with doubled wires and the lane's mismatch seed, with 1 ps rms jitter at each slicer and no
-other noise. The slicer offset comes from the runs of the chapter Slicer, section Offset over
-mismatch.
+move (doubled less single) and the run that made it. The lane, return-loss and slicer-offset figures
+at both wire loads and the model's figures with single wires come from the sign-off run at commit
+3f5ac09, one run a bench, corner and wire load, and so does the phase step except where noted below.
+The sign-off run holds the model bench with single wires only, so the model's figures with doubled
+wires come from ``make model-wire2x`` into ``build/sim/model-wire2x-<corner>/``. There the model
+runs on a characterisation made at that corner with doubled wires and the lane's mismatch seed, with
+1 ps rms jitter at each slicer and no other noise.
 
 .. list-table::
    :header-rows: 1
@@ -1901,25 +1901,25 @@ mismatch.
      - 8.52 mV
      - 7.21 mV
      - -1.31 mV
-     - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
+     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 3f5ac09
    * - Slicer residual offset, worst of 20 seeds
      - ss_0p665v_125c
      - 6.72 mV
      - 5.01 mV
      - -1.71 mV
-     - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
+     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 3f5ac09
    * - Slicer residual offset, worst of 20 seeds
      - ss_0p665v_m40c
      - 10.54 mV
      - 5.84 mV
      - -4.70 mV
-     - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
+     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 3f5ac09
    * - Slicer residual offset, worst of 20 seeds
      - ff_0p735v_m40c
      - 9.05 mV
      - 11.48 mV
      - +2.43 mV
-     - ``slicer_offset``, schematic, seeds 1 to 20, ``offset-all``
+     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 3f5ac09
    * - Sampling margin, model
      - tt_0p70v_25c
      - 24.5 ps
