@@ -131,6 +131,11 @@ times the figure of a less loaded machine (124 to 815 s a seed in place of 64 to
 | ff_0p735v_m40c, single | 9.054 mV | 18, d0 | 15 (48) | 15, 48 | 2 | 0 | 8463 s |
 | ff_0p735v_m40c, doubled | 11.482 mV | 4, e0 | 59 (27) | 59, 4 | 4 | 0 | 9375 s |
 
+The sign-off run at commit 3f5ac09 repeated the eight runs, two seeds at a time with about ten
+ngspice processes on 8 cores, and gave the same level and residual for every slicer of every seed.
+There `offset_cpu_s` was 2568 to 3263 s a run (67 to 224 s a seed) and 23448 s for the eight, and
+each run took 22 to 28 minutes of wall time.
+
 `seeds` is 20 in every run. The row `slicer_offset` (10 mV at every corner) is missed at
 ss_0p665v_m40c with single wires and `slicer_offset_wire2x` at ff_0p735v_m40c with doubled wires,
 both by e0 of seed 4, which kept level 62 with 10.54 mV and level 59 with 11.48 mV. The same slicer
