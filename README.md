@@ -49,17 +49,20 @@ figure names its run and the bits behind it. The sign-off run is `make check`, w
 | Model sampling margin against transistors | within 20 % | 11.8 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
 | Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation, sign-off run 3f5ac09 |
 | Reset test | no unknown output | 0 | once | Icarus, `reset` bench, sign-off run 3f5ac09 |
-| Slicer offset after trim, 20 seeds | at most 10 mV | 11.48 mV (ff_0p735v_m40c, doubled wires, seed 4 e0), missed; 10.54 mV at ss_0p665v_m40c with single wires, also missed; 8.52 mV at typical | all four, both wire loads | schematic, `slicer_offset` bench, seeds 1 to 20, runs in `build/sim/offset-all` |
+| Slicer offset after trim, 20 seeds | at most 10 mV | 10.54 mV (ss_0p665v_m40c, seed 4 e0), missed; 6.72 to 9.05 mV at the other corners | all four | schematic, `slicer_offset` bench, sign-off run 3f5ac09, seeds 1 to 20 |
+| Slicer offset after trim, 20 seeds, doubled wires | at most 10 mV | 11.48 mV (ff_0p735v_m40c, seed 4 e0), missed; 5.01 to 7.21 mV at the other corners | all four | schematic, `slicer_offset` bench, as above |
+| Mismatch seeds of the slicer offset run | at least 20 | 20 | all four | schematic, `slicer_offset` bench, as above |
 | Routed slack of the logic | | not built yet | | |
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |
 |---|---|---|---|---|
 | Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench, sign-off run 3f5ac09 |
-| Edge bits between equal data bits that differ | 0 | 0 of 63 to 64 a run | all four, both wire loads | schematic, `lane` bench, as above |
+| Edge bits between equal data bits that differ | 0 | 0 of 63 to 64 a run | all four, both wire loads | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits a run |
 | Data-to-edge clock spacing error | within 3 ps | -2.56 ps (ss_0p665v_m40c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
 | Even/odd data clock skew | within 3 ps | -2.79 ps (ss_0p665v_m40c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
 | Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 5.88 mV (tt_0p70v_25c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
 | Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench, sign-off run 3f5ac09 |
+| Slicer offset after trim at typical, 20 seeds | at most 10 mV | 8.52 mV (seed 4 e0) | typical | schematic, `slicer_offset` bench, sign-off run 3f5ac09, seeds 1 to 20 |
 | Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 30 votes over 8 groups | typical | schematic, `edge_votes` bench, sign-off run 3f5ac09, seed 1, 72 data bits |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
