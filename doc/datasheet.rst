@@ -563,52 +563,75 @@ time from the release of reset to ``rx_valid``. Tracking runs 10\ :sup:`6` data 
 CPU time
 ~~~~~~~~
 
-Each bench's time comes from its run folders in the sign-off run, on 8 cores shared with two other
-simulations. Nearly all of it is ngspice analysis time.
+Each bench's time comes from its run folders in the sign-off run at commit 3f5ac09. CPU is
+ngspice's analysis time as the benches print it (``char_cpu_s``, ``lane_cpu_s`` and the residual
+check in the lane bench, ``ngspice_cpu_s``, ``offset_cpu_s``, ``edge_votes_cpu_s``), and the wall
+time of a run is taken from its command line to its last log line. The run kept about ten ngspice
+processes going on 8 cores, and ngspice's analysis time grows with the load of the machine, so
+every figure is an upper bound of what a quiet machine would take.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Each run
-     - In all
+     - CPU each run
+     - CPU in all
+     - Wall time each run
      - What it holds
    * - lane
      - 8 (4 corners, single and doubled wires)
-     - 801 to 1460 s
-     - about 7820 s
-     - the characterisation (381 to 483 s a run), the whole-lane transient (345 to 659 s), the residual check (about 35 s) and the model runs
+     - 818 to 1447 s
+     - 8556 s
+     - 830 to 1462 s
+     - the characterisation (337 to 530 s), the whole-lane transient (427 to 882 s) and the residual check (36 to 66 s)
    * - model
      - 4 (one a corner)
-     - 430 to 528 s
-     - 1888 s
-     - the characterisation and the model bench, whose own share is under a minute
+     - 330 to 481 s
+     - 1622 s
+     - 349 to 509 s
+     - the characterisation, and the model bench in 19 to 28 s of wall time
+   * - edge_votes
+     - 1
+     - 763 s
+     - 763 s
+     - 778 s
+     - the characterisation (466 s) and the whole-lane transient (297 s)
    * - phase_mux
      - 6
-     - 211 to 333 s
-     - 1551 s
-     - 
+     - 329 to 402 s
+     - 2203 s
+     - 329 to 402 s
+     -
    * - return_loss
      - 8
-     - 48 to 93 s
-     - 524 s
-     - 
+     - 10 to 23 s
+     - 128 s
+     - 11 to 24 s
+     -
+   * - slicer_offset
+     - 8
+     - 2568 to 3263 s
+     - 23448 s
+     - 1304 to 1662 s
+     - 20 seeds, two at a time, 67 to 224 s a seed
    * - logic, reset
      - 1 each
-     - 3 s and under 1 s
-     - 3 s
-     - 
+     -
+     -
+     - 1 s and under 1 s
+     - no ngspice
    * - faults
-     - 2
-     - 
-     - 239 s of wall time
-     - the model bench at typical on the miswired mux, and the logic bench on the swapped edge groups
+     - 3
+     - FAULTS_EACH
+     - FAULTS_ALL
+     - FAULTS_WALL
+     - the logic bench on the swapped edge groups, the model bench at typical on the miswired mux, and the slicer_offset bench at typical on the crossed trim legs
 
-The whole run took 1557 s of wall time for the rows and 239 s for the faults, about 205 CPU minutes
-with the doubled-wire lane run at the fast corner counted at the 1155 s of its run alone.
-That misses the 160 CPU minutes that would let the run end within 120 minutes on 2 cores, and the
-lane misses its 10 CPU minutes a run. Both stand on the pending list.
+The rows took 36720 s of ngspice analysis (612 CPU minutes) in 3449 s of wall time, and the faults
+FAULTS_SENTENCE. The slicer_offset bench is about two thirds of the analysis time and the lane
+about a quarter. The run misses the 160 CPU minutes that would let it end within 120 minutes on
+2 cores, and the lane misses its 10 CPU minutes a run. Both stand on the pending list.
 
 Front end
 ---------
