@@ -623,15 +623,17 @@ every figure is an upper bound of what a quiet machine would take.
      - no ngspice
    * - faults
      - 3
-     - FAULTS_EACH
-     - FAULTS_ALL
-     - FAULTS_WALL
-     - the logic bench on the swapped edge groups, the model bench at typical on the miswired mux, and the slicer_offset bench at typical on the crossed trim legs
+     - none, 262 s and 1488 s
+     - 1750 s
+     - 48, 280 and 755 s
+     - the logic bench on the swapped edge groups, the model bench at typical on the miswired mux (its characterisation), and the slicer_offset bench at typical on the crossed trim legs
 
-The rows took 36720 s of ngspice analysis (612 CPU minutes) in 3449 s of wall time, and the faults
-FAULTS_SENTENCE. The slicer_offset bench is about two thirds of the analysis time and the lane
-about a quarter. The run misses the 160 CPU minutes that would let it end within 120 minutes on
-2 cores, and the lane misses its 10 CPU minutes a run. Both stand on the pending list.
+The rows took 36720 s of ngspice analysis (612 CPU minutes) in 3449 s of wall time, and the three
+faults, which ran together, 1750 s (29 CPU minutes) in 759 s. The whole run thus took about 641
+CPU minutes of analysis and 70 minutes of wall time. The slicer_offset bench is about two thirds
+of the analysis time and the lane about a quarter. The run misses the 160 CPU minutes that would
+let it end within 120 minutes on 2 cores, and the lane misses its 10 CPU minutes a run. Both stand
+on the pending list.
 
 Front end
 ---------
