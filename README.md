@@ -31,7 +31,9 @@ loads, the lane's mismatch seed, no noise, which ngspice's transient devices do 
 model figures come from the bit-by-bit link model on block characterisations made at each corner,
 with 1 ps rms random jitter at each slicer and no other noise, so its rates are estimates. Each
 figure names its run and the bits behind it. The sign-off run is `make check`, which runs
-`signoff run signoff/edesel.toml`.
+`signoff run signoff/edesel.toml`. Its latest run, at commit 3f5ac09, ended in `SIGNOFF OPEN`: 36
+of the 43 rows passed, the seven that failed (the two slicer offset rows and the five rows of the
+logic's flow) stand on the pending list, and all three faults were caught.
 
 | Row of the specification | Limit | Worst figure | Corners | Source, run, bits |
 |---|---|---|---|---|
@@ -45,7 +47,7 @@ figure names its run and the bits behind it. The sign-off run is `make check`, w
 | Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench, sign-off run 3f5ac09 |
 | Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench, sign-off run 3f5ac09 |
 | Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.45 UIpp (ss_0p665v_m40c) | all four | model, `model` bench, sign-off run 3f5ac09, 10^6 bits a point |
-| Model eye height against transistors | within 20 % | 10.3 % (ss_0p665v_m40c, doubled wires) | all four, both wire loads | model and schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
+| Model eye height against transistors | within 20 % | 8.6 % (ss_0p665v_m40c), 10.3 % there with doubled wires | all four, both wire loads | model and schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
 | Model sampling margin against transistors | within 20 % | 11.8 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
 | Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation, sign-off run 3f5ac09 |
 | Reset test | no unknown output | 0 | once | Icarus, `reset` bench, sign-off run 3f5ac09 |
