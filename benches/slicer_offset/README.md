@@ -182,4 +182,6 @@ The crossed bit-2 legs of `tests/faults/slicer_trim_bit2_legs_crossed.patch`, ru
 of one decision held for 9, 7, 5, 4 and 3 periods at tt_0p70v_25c with single wires, gave 48.1 mV,
 with every seed beyond 10 mV (20.6 to 48.1 mV), one trim pinned and 932 s of analysis. The fault is
 aimed at the project's row `slicer_offset_typical`, which holds the same figure at typical alone,
-so it reruns one run of the bench.
+so it reruns one run of the bench. In the sign-off run at commit 3f5ac09, with the present search,
+the fault gave 48.78 mV (seed 16, e0 at level 23), every seed beyond 10 mV (20.6 to 48.8 mV) and
+one trim pinned, in 1488 s of analysis, and the row caught it.
