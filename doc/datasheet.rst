@@ -628,12 +628,12 @@ every figure is an upper bound of what a quiet machine would take.
      - 48, 280 and 755 s
      - the logic bench on the swapped edge groups, the model bench at typical on the miswired mux (its characterisation), and the slicer_offset bench at typical on the crossed trim legs
 
-The rows took 36720 s of ngspice analysis (612 CPU minutes) in 3449 s of wall time, and the three
-faults, which ran together, 1750 s (29 CPU minutes) in 759 s. The whole run thus took about 641
-CPU minutes of analysis and 70 minutes of wall time. The slicer_offset bench is about two thirds
-of the analysis time and the lane about a quarter. The run misses the 160 CPU minutes that would
-let it end within 120 minutes on 2 cores, and the lane misses its 10 CPU minutes a run. Both stand
-on the pending list.
+The rows of the specification took 36720 s of ngspice analysis (612 CPU minutes) in 3449 s of wall
+time, and the three faults, which ran together, 1750 s (29 CPU minutes) in 759 s. The whole run thus
+took about 641 CPU minutes of analysis and 70 minutes of wall time. The slicer_offset bench is about
+two thirds of the analysis time and the lane about a quarter. The run misses the 160 CPU minutes
+that would let it end within 120 minutes on 2 cores, and the lane misses its 10 CPU minutes a run.
+Both stand on the pending list.
 
 Front end
 ---------
@@ -1282,17 +1282,17 @@ one decision").
      - 0
      - 2786
 
-Every row comes from the schematic with junction estimates and wire loads and the mismatch of
-seeds 1 to 20, without noise, from the sign-off run at commit 3f5ac09, one run of the bench at each
-corner and wire load. The same eight runs made before it through ``signoff sim`` into
-``build/sim/offset-all/`` gave the same level and residual for every slicer of every seed. The worst residual is the largest magnitude over the 80
-slicers of a run, given with its sign. The level is the trim level (0 to 63, a positive code of
-magnitude m at 32 + m and a negative one at 31 - m) with its 6-bit code in parentheses, and the
-distances are counted in levels from 0 and from 63. The nearest approach is the smallest such
-distance of any slicer of the run, and a pinned trim sits at level 0 or 63. CPU is ngspice's
-analysis time of the 20 seeds (``offset_cpu_s``). Each run took two seeds at a time, with about
-ten ngspice processes on 8 cores in all, and a seed took 67 to 224 s there against 64 to 129 s on
-a less loaded machine.
+Every row comes from the schematic with junction estimates and wire loads and the mismatch of seeds
+1 to 20, without noise, from the sign-off run at commit 3f5ac09, one run of the bench at each corner
+and wire load. The same eight runs made before it through ``signoff sim`` into
+``build/sim/offset-all/`` gave the same level and residual for every slicer of every seed. The worst
+residual is the largest magnitude over the 80 slicers of a run, given with its sign. The level is
+the trim level (0 to 63, a positive code of magnitude m at 32 + m and a negative one at 31 - m) with
+its 6-bit code in parentheses, and the distances are counted in levels from 0 and from 63. The
+nearest approach is the smallest such distance of any slicer of the run, and a pinned trim sits at
+level 0 or 63. CPU is ngspice's analysis time of the 20 seeds (``offset_cpu_s``). Each run took two
+seeds at a time, with about ten ngspice processes on 8 cores in all, and a seed took 67 to 224 s
+there against 64 to 129 s on a less loaded machine.
 
 The specification's rows hold the worst residual at 10 mV at every corner with both wire loads.
 Six runs meet it and two miss it, both on e0 of seed 4: 10.54 mV at ss_0p665v_m40c with single
