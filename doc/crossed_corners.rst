@@ -109,7 +109,7 @@ section Analog blocks.
    :widths: 10 12 12 20 14 12 7 22 6
 
    Block, Bench, Crossing, Row, Figure, Limit, Result, Run folder, CPU (s)
-   rx_term, return_loss, ss_m40c, return loss (wscale 1; 2), -11.32; -11.06 dB, at most -10 dB, met, sign-off run, 
+   rx_term, return_loss, ss_m40c, return loss (wscale 1; 2), -11.32; -11.06 dB, at most -10 dB, met, sign-off run 3f5ac09, 
    rx_term, return_loss, ff_0p665v_125c, return loss (wscale 1; 2), -14.79; -14.60 dB, at most -10 dB, met, crossed-return_loss-ff_0p665v_125c, 158
    rx_term, return_loss, ss_125c_rc0p8, return loss (wscale 1; 2), -14.84; -14.65 dB, at most -10 dB, met, crossed-return_loss-ss_125c_rc0p8, 112
    rx_term, return_loss, ss_m40c_rc0p8, return loss (wscale 1; 2), -14.83; -14.64 dB, at most -10 dB, met, crossed-return_loss-ss_m40c_rc0p8, 111
@@ -149,7 +149,7 @@ section Analog blocks.
    slicer, slicer_trim, ff_m40c_rc1p2, trim range, ±169.2 mV, at least ±120 mV, met, crossed-slicer_trim-ff_m40c_rc1p2, 391
    slicer, slicer_trim, ff_m40c_rc1p2, largest trim step, 5.86 mV, at most 4 mV, **missed**, crossed-slicer_trim-ff_m40c_rc1p2, 391
    slicer, slicer_trim, ff_m40c_rc1p2, monotonic, yes, yes, met, crossed-slicer_trim-ff_m40c_rc1p2, 391
-   phase_mux16, phase_mux, ss_m40c, "largest step (wscale 1; 2)", 8.45; 8.20 ps, at most 11 ps, met, sign-off run, 
+   phase_mux16, phase_mux, ss_m40c, "largest step (wscale 1; 2)", 7.82; 8.01 ps, at most 11 ps, met, sign-off run 3f5ac09 (3.906 ps grid), 
    phase_mux16, phase_mux, ff_0p665v_125c, "largest step (wscale 1; 2)", 8.67; 8.56 ps, at most 11 ps, met, crossed-phase_mux-ff_0p665v_125c, 511
    phase_mux16, phase_mux, ff_0p665v_125c, "short pulses; worst duty cycle; supply (wscale 1)", 0; 51.68 %; 0.434 mA, "0; 50 ± 3 %; at most 1.5 mA", met, crossed-phase_mux-ff_0p665v_125c, 511
    phase_mux16, phase_mux, ff_0p665v_125c, "short pulses; worst duty cycle; supply (wscale 2)", 0; 51.43 %; 0.540 mA, "0; 50 ± 3 %; at most 1.5 mA", met, crossed-phase_mux-ff_0p665v_125c, 511
@@ -173,7 +173,9 @@ The two slow-corner runs of ``return_loss`` and ``phase_mux`` at ss_0p665v_m40c 
 last sign-off run, as listed in the front-end and phase-mux chapters, and were not repeated. The
 slicer trim and the demux bench were run there during design (chapters Slicer and Clock buffer,
 retiming, divider and demux) and were not repeated either. The other ss_m40c rows are new runs
-on the current cells.
+on the current cells. The ``phase_mux`` runs at the other crossings were made on the bench's
+earlier deck with a 5 ps step limit, which overstated the largest step by about 0.4 ps against the
+present 3.906 ps grid, so their step figures err on the high side.
 
 Timing of the clocking cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
