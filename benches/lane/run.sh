@@ -72,6 +72,12 @@ bits=${LANE_BITS:-160}
 settle=${LANE_SETTLE:-2e-9}
 stop=${LANE_STOP:-10.05e-9}
 
+# runs repeated at a smaller step limit, as run_spice records them beside each deck's limit
+print_reruns() {
+    awk 'NF != 3 { bad = 1; exit 1 } { retried += $3 } END { if (bad) exit 1; printf "spice_reruns = %d\n", retried }' step_limits.txt \
+        || { echo "$mode: step_limits.txt is not read" >&2; exit 1; }
+}
+
 # Two steps down puts each edge clock 15.6 ps before its crossing, where a detector of the right
 # sense votes early only. The window after the settling holds at least nine c2 groups, the first
 # to prime the detector and eight to count.
@@ -93,7 +99,7 @@ if [ "$mode" = edge_votes ]; then
     show votes.txt early_votes late_votes wrong_votes groups_counted
     run_into compare.txt "$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" --min-bits 64
     show compare.txt errors bits_compared edge_errors edge_bits_checked
-    awk '{ sub(/p$/, "", $2); if ($2 + 0 < 5) retried++ } END { printf "spice_reruns = %d\n", retried + 0 }' step_limits.txt
+    print_reruns
     lane_cpu=$(cat lane*.log | awk -F '= ' '/^Total analysis time/ { t += $2; found = 1 } END { if (found) printf "%.0f", t }')
     [ -n "$lane_cpu" ] || { echo "edge_votes: no analysis time in lane.log" >&2; exit 1; }
     char_cpu=$(figure char_cpu_s characterise.txt)
@@ -164,7 +170,6 @@ show lane_supply.txt energy_pj_per_bit phase_energy_pj_per_bit pad_cm_v
 
 # step limit of each ngspice run of the lane, smaller where a run had to be repeated, and the
 # lane's own analysis time
-awk 'NF != 3 { exit 1 } { retried += $3 } END { printf "spice_reruns = %d\n", retried }' step_limits.txt \
-    || { echo "lane: step_limits.txt is not read" >&2; exit 1; }
+print_reruns
 awk -F '= ' '/^Total analysis time/ { t = $2 } END { if (t == "") exit 1; printf "lane_cpu_s = %.0f\n", t }' lane.log \
     || { echo "lane: no analysis time in lane.log" >&2; exit 1; }
