@@ -70,28 +70,36 @@ shared with other simulations.
    * - Block
      - Bench
      - Rows and budgets it covers
+     - Simulated in one run
    * - rx_term
      - ``return_loss`` (sign-off configuration)
      - differential return loss to 8 GHz, at most -10 dB, every boost code, clocks held low and
        high
+     - AC analysis, 159 points from 0.1 to 8 GHz for each code and clock level
    * - ctle_stage (front end)
      - ``frontend_ac``, ``frontend_linearity`` (front-end benches); ``frontend_eye`` with codes
        5 to 7 at the three crossings that missed the boost
      - boost at 8 GHz of 0 to at least 12 dB over the codes, at most 2 mA a stage, at least
        300 mVppd linear output; eye at the CTLE output of at least 60 mVppd and 0.35 UI
+     - operating point and AC analysis at 40 points a decade from 10 MHz to 40 GHz, DC sweep of
+       801 points a code, and 192 UI of PRBS-7 a code with the last 144 UI folded
    * - slicer
      - ``slicer_resolution``, ``slicer_trim`` with 22 codes (slicer benches)
      - 5 mV resolved within 40 ps; trim range at least ±120 mV, step at most 4 mV, monotonic
+     - 6 decisions, and 10 bisection runs a code judged on one decision each
    * - phase_mux16 with clock_buffer
      - ``phase_mux`` with the data-mux load (sign-off configuration)
      - largest step at most 11 ps, no short or missing pulse, duty cycle 50 ± 3 %, at most
        1.5 mA
+     - 32 code steps in 15.37 ns (about 123 periods of 8 GHz)
    * - retime_ff
      - ``retime_ff`` (clocking benches)
      - no failed capture or unfinished run
+     - 21 runs of 1.25 ns with two captures each
    * - clkdiv4 and demux14
      - ``demux`` (clocking benches)
      - no bit error, failed start state or unfinished run
+     - 16 ns with 116 or 120 bits compared, 3 more start states and 8 launch runs of 2.5 ns
 
 The clock buffer and the divider have no bench of their own. The buffer sits in the load of the
 phase-mux bench, and the demux bench drives clkdiv4 from ideal clocks.

@@ -377,11 +377,13 @@ the crossings a few ps from where the transistors put them.
      - 0.43 ps
      - 0.515 V
 
-The trims are the 6-bit codes in force at the end of training. The residual offset is the worst of
-the four slicers on transistors with those trims and the line idle (case S3), held at 10 mV by a
-row of the project. The spacing error is the edge clock's rising edge less the data clock's less
-half a UI, the worse of the p and n sides, and the skew is clk_dn less clk_dp less half a period,
-both held at 3 ps by rows of the project.
+The codes and trims are those in force at the end of training on the model. The residual offset
+is the worst of the four slicers on transistors with those trims and the line idle (case S3), read
+on a far-end ramp of 28 clock periods, one decision a slicer a period, and held at 10 mV by a row of
+the project. The spacing error is the edge clock's rising edge less the data clock's less half a
+UI, the worse of the p and n sides, and the skew is clk_dn less clk_dp less half a period, both
+means over the compared window (8.05 ns) and held at 3 ps by rows of the project. The pad common
+mode is taken over the same window.
 
 Phase detector on the lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -427,8 +429,9 @@ doubled wires were not run.
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``link agree`` runs the model over the same bits, window and codes without jitter, and its eye is
-measured by the same code as the lane's. The difference is taken in percent of the lane's figure.
+``link agree`` runs the model over the same 160 bits, window (2 to 10.05 ns) and codes without
+jitter, and its eye is measured by the same code as the lane's. The difference is taken in percent
+of the lane's figure.
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +509,8 @@ Link model
 
 The ``model`` bench characterises the blocks at its corner with single wires and runs the link
 model around the Verilated ``rx_core``. Every figure is an estimate from the model with 1 ps rms
-Gaussian jitter at each slicer and no other noise, from the sign-off run at commit 3f5ac09.
+Gaussian jitter at each slicer from the fixed seed 1 and no other noise, from the sign-off run at
+commit 3f5ac09.
 
 .. list-table::
    :header-rows: 1
@@ -555,10 +559,11 @@ Gaussian jitter at each slicer and no other noise, from the sign-off run at comm
 A lock start is a training or retrain from one of the 16 phase codes at each of three arrival
 offsets of the far end (48 starts). A start has locked when 64 clean words in a row end within
 10\ :sup:`4` UI of the retrain write; the slowest lock is given in UI. Training to ready is the
-time from the release of reset to ``rx_valid``. Tracking runs 10\ :sup:`6` data bits at +300 ppm and
-10\ :sup:`6` at -300 ppm after a training. The jitter tolerance is the largest sinusoidal jitter at
-20 MHz with no error or slip over 10\ :sup:`6` bits at each amplitude (stretch row, at least
-0.3 UIpp).
+time from the release of reset to ``rx_valid`` in one training, and the data code is the code
+nearest the mean of ``sel_data`` over the 256 words that follow it. Tracking runs 10\ :sup:`6`
+data bits at +300 ppm and 10\ :sup:`6` at -300 ppm after a training. The jitter tolerance is the
+largest sinusoidal jitter at 20 MHz with no error or slip over 10\ :sup:`6` bits at each amplitude
+(stretch row, at least 0.3 UIpp).
 
 CPU time
 ~~~~~~~~
@@ -678,11 +683,12 @@ noise.
 Boost
 ~~~~~
 
-Boost is the gain at 8 GHz over the gain at 100 MHz, from the AC bench (``make frontend-ac``),
-with the gain taken from the differential pad voltage to the differential output of the second
-stage. The slicer clocks cannot toggle in an AC run, so they are held through 100 ohm, once low and
-once high, and the worse figure is given. That was the clocks held high for every code at every
-corner and wire load, by 0.05 to 0.10 dB.
+Boost is the gain at 8 GHz over the gain at 100 MHz, from the AC bench (``make frontend-ac``, an AC
+analysis at 40 points a decade from 10 MHz to 40 GHz for each code and clock level), with the gain
+taken from the differential pad voltage to the differential output of the second stage. The slicer
+clocks cannot toggle in an AC run, so they are held through 100 ohm, once low and once high, and the
+worse figure is given. That was the clocks held high for every code at every corner and wire load,
+by 0.05 to 0.10 dB.
 
 .. list-table::
    :header-rows: 1
@@ -806,11 +812,12 @@ takes about 60 s of CPU time.
 Bias and linearity
 ~~~~~~~~~~~~~~~~~~
 
-The stage currents and the output common mode come from the same AC runs and are equal at both
-wire loads. The linear output is the differential output at which the gain has fallen 1 dB below
-its small-signal value, from the DC transfer bench (``make frontend-linearity``) with the slicer
-clocks held low and single wires. A DC transfer does not change with the wire load, so doubled
-wires were not run.
+The stage currents and the output common mode come from the operating point of the same AC runs and
+are equal at both wire loads. The linear output is the differential output at which the gain has
+fallen 1 dB below its small-signal value, from the DC transfer bench (``make frontend-linearity``, a
+DC sweep of the input from -0.8 to 0.8 V differential in 2 mV steps, 801 points a code) with the
+slicer clocks held low and single wires. A DC transfer does not change with the wire load, so
+doubled wires were not run.
 
 .. list-table::
    :header-rows: 1
@@ -954,10 +961,10 @@ mismatch or noise. One code costs about 3 CPU minutes.
 Return loss
 ~~~~~~~~~~~
 
-Return loss is the highest SDD11 from 0.1 to 8 GHz (159 points) over all eight codes and both
-held clock levels, into a 100 ohm differential port through the board's coupling capacitors, from
-the sign-off bench ``return_loss``. Every figure comes from the schematic in the sign-off run at
-commit 3f5ac09, one run a corner and wire load.
+Return loss is the highest SDD11 from 0.1 to 8 GHz (AC analysis, 159 points) over all eight codes
+and both held clock levels, into a 100 ohm differential port through the board's coupling
+capacitors, from the sign-off bench ``return_loss``. Every figure comes from the schematic in the
+sign-off run at commit 3f5ac09, one run a corner and wire load.
 
 .. list-table::
    :header-rows: 1
@@ -1015,25 +1022,30 @@ the line idle. The trim code is +0 except in the trim bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 44 44
+   :widths: 12 34 34 20
 
    * - Bench
      - Stimulus
      - Figure
+     - Decisions judged
    * - resolution
      - ±5 mV, sign alternating every cycle, six cycles
      - worst clock to q of q rising and of q falling, from clk at half supply to q at half supply
+     - 6, one a cycle, in one run of 9 periods
    * - trim
      - static input, bisected over ±250 mV in 10 steps (0.49 mV) for each of 22 codes
      - range, largest step between adjacent measured codes, monotonicity
+     - the third decision of each bisection run, 10 a code and 220 in all
    * - aperture
      - line step of ±50 mV with 15 ps edges, moved against the third clock edge by
        bisection over ±40 ps
      - time from clk at half supply to the instant at which the line must cross zero for the
        decision to flip
+     - the third decision of each bisection run, 10 for each step direction
    * - supply
      - ±30 mV alternating every cycle at 8 GHz, eight periods averaged
      - supply current, clock pin load from the charge of one rising edge
+     - none, in one run of 12 periods
 
 .. list-table::
    :header-rows: 1
@@ -1183,19 +1195,20 @@ s of CPU time, a supply run 10 to 11 s, an aperture run 51 to 88 s and a 22-code
 Offset over mismatch
 ~~~~~~~~~~~~~~~~~~~~
 
-The ``slicer_offset`` bench calibrates the four slicers through the front end with the line idle
-and measures the offset that each trim leaves, for the fixed mismatch seeds 1 to 20 (seed 1 is the
+The ``slicer_offset`` bench calibrates the four slicers through the front end with the line idle and
+measures the offset that each trim leaves, for the fixed mismatch seeds 1 to 20 (seed 1 is the
 lane's own). Every device of the termination, both CTLE stages and the four slicers carries a
 ``delvtrand`` of 10 mV sigma, so the calibration sees the slicers' input pairs and the CTLE's input
 pairs and tails together, as the logic's calibration does. Each seed is one deck at boost code 6 in
-one ngspice process, and two seeds run at a time. A successive approximation sets the trim level
-of all four slicers at once inside one transient. Each trial is held until the trim ladder has
-settled and is judged by the majority of three decisions. The far end then ramps slowly through the
-flips, and a slicer's residual is its flip on the ramp less the CTLE's mean idle output over the
-search, which refers it to the slicer input. The search keeps the highest level whose flip stays at
-or above the idle level, so a residual should lie between 0 and one trim step, widened by a band of
-a few mV in which the slicer's decisions are mixed (failure note "Offset search judged a trial by
-one decision").
+one ngspice process, and two seeds run at a time. A successive approximation sets the trim level of
+all four slicers at once inside one transient. Each of the six trials is held until the trim ladder
+has settled and is judged by the majority of three decisions. The far end then ramps slowly through
+the flips, and a slicer's residual is its flip on the ramp less the CTLE's mean idle output over the
+search, which refers it to the slicer input. The fine part of the ramp lasts 20 clock periods at
+about 1.2 mV a period at the CTLE output, with one decision a slicer a period. The search keeps the
+highest level whose flip stays at or above the idle level, so a residual should lie between 0 and
+one trim step, widened by a band of a few mV in which the slicer's decisions are mixed (failure note
+"Offset search judged a trial by one decision").
 
 .. list-table::
    :header-rows: 1
@@ -1347,8 +1360,8 @@ phase spacing. Every time point then falls on one grid that repeats with every p
 integration error of a settled edge is the same for every code and drops out of the step between
 codes (failure note "Phase-mux bench: step figure set by the time grid"). The code is held at 0
 for 611 ps, then steps up through every code and across the wrap, and down through every code and
-back across the wrap, one step every 458 ps, for 15.37 ns in all. An edge counts as settled from
-430 ps after a select change.
+back across the wrap. The 32 steps come one every 458 ps, and the run lasts 15.37 ns (about 123
+periods of 8 GHz). An edge counts as settled from 430 ps after a select change.
 
 Every figure is from the schematic without mismatch, one run a corner and wire load. Six rows come
 from the sign-off run at commit 3f5ac09. The sign-off run holds no phase-mux run at tt_0p70v_25c
@@ -1517,10 +1530,11 @@ Buffer delay and retimer margins
 
 The buffer delays come from a static run of phase_mux16 at code 2 with the lane's data load (a
 slicer on each output, the buffer, four retime_ff, the latch, clkdiv4 and their wires), trapezoidal
-rule, 2 ns, on the schematic. d0's retimer samples 62.5 ps plus the clk_rn delay after clk_dp, and
-its setup margin is that time less the slicer's clock to q at 5 mV and the retime_ff setup below.
-The edge retimers are sampled 93.75 ps plus the clk_rn delay after their own clocks, and their
-hold margin takes a 20 ps decision, the fastest the plan allows for, and the retime_ff hold.
+rule, 2 ns (16 periods), on the schematic. d0's retimer samples 62.5 ps plus the clk_rn delay after
+clk_dp, and its setup margin is that time less the slicer's clock to q at 5 mV and the retime_ff
+setup below. The edge retimers are sampled 93.75 ps plus the clk_rn delay after their own clocks,
+and their hold margin takes a 20 ps decision, the fastest the plan allows for, and the retime_ff
+hold.
 
 .. list-table::
    :header-rows: 1
@@ -1593,7 +1607,9 @@ retime_ff
 The retime_ff bench clocks one retime_ff at 8 GHz with 10 ps clock edges and loads it with a
 second retime_ff and 4 fF. Setup and hold are the shortest times before and after the edge for
 which both captures come within 10 % of the nominal clk-to-q, found by bisection. The supply is
-that of the cell under test at 8 GHz with the test pattern.
+that of the cell under test at 8 GHz with the test pattern. Every figure comes from the schematic
+without mismatch, from 21 runs of 1.25 ns (10 periods) with two captures each: one at the nominal
+timing and 10 bisection steps each for setup and hold.
 
 .. list-table::
    :header-rows: 1
@@ -1682,7 +1698,8 @@ order within the group and the capture edge are both checked. Three more runs of
 divider with each rail pair swapped, and with both rails of the first stage low and both of the
 second high. The c4 delay runs from clkp rising to c4p crossing, the skews are the n output less
 the p output, and the output clk-to-q runs from c2n rising to the outputs that change. Currents are
-averaged from 2 to 16 ns, and the demux14 figure is one cell.
+averaged from 2 to 16 ns, and the demux14 figure is one cell. Every figure comes from the
+schematic without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1813,7 +1830,7 @@ at both wire loads and the model's figures with single wires come from the sign-
 The sign-off run holds the model bench with single wires only, so the model's figures with doubled
 wires come from ``make model-wire2x`` into ``build/sim/model-wire2x-<corner>/``. There the model
 runs on a characterisation made at that corner with doubled wires and the lane's mismatch seed, with
-1 ps rms jitter at each slicer and no other noise.
+1 ps rms jitter at each slicer from the fixed jitter seed 1 and no other noise.
 
 .. list-table::
    :header-rows: 1
@@ -1878,49 +1895,49 @@ runs on a characterisation made at that corner with doubled wires and the lane's
      - -13.94 dB
      - -13.64 dB
      - +0.30 dB
-     - ``return_loss``, schematic, sign-off run 3f5ac09
+     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 3f5ac09
    * - Return loss to 8 GHz
      - ss_0p665v_125c
      - -11.35 dB
      - -11.08 dB
      - +0.27 dB
-     - ``return_loss``, schematic, sign-off run 3f5ac09
+     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 3f5ac09
    * - Return loss to 8 GHz
      - ss_0p665v_m40c
      - -11.32 dB
      - -11.06 dB
      - +0.26 dB
-     - ``return_loss``, schematic, sign-off run 3f5ac09
+     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 3f5ac09
    * - Return loss to 8 GHz
      - ff_0p735v_m40c
      - -14.77 dB
      - -14.58 dB
      - +0.19 dB
-     - ``return_loss``, schematic, sign-off run 3f5ac09
+     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 3f5ac09
    * - Largest phase step
      - tt_0p70v_25c
      - 7.82 ps
      - 7.85 ps
      - +0.03 ps
-     - ``phase_mux``, schematic, 3.906 ps grid, single wires in sign-off run 3f5ac09 and doubled in a run of the bench alone
+     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, single wires in sign-off run 3f5ac09 and doubled in a run of the bench alone
    * - Largest phase step
      - ss_0p665v_125c
      - 7.87 ps
      - 8.40 ps
      - +0.53 ps
-     - ``phase_mux``, schematic, 3.906 ps grid, sign-off run 3f5ac09
+     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, sign-off run 3f5ac09
    * - Largest phase step
      - ss_0p665v_m40c
      - 7.82 ps
      - 8.01 ps
      - +0.19 ps
-     - ``phase_mux``, schematic, 3.906 ps grid, sign-off run 3f5ac09
+     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, sign-off run 3f5ac09
    * - Largest phase step
      - ff_0p735v_m40c
      - 7.82 ps
      - 7.82 ps
      - 0.00 ps
-     - ``phase_mux``, schematic, 3.906 ps grid, single wires in sign-off run 3f5ac09 and doubled in a run of the bench alone
+     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, single wires in sign-off run 3f5ac09 and doubled in a run of the bench alone
    * - Slicer residual offset, worst of 20 seeds
      - tt_0p70v_25c
      - 8.52 mV
@@ -1998,25 +2015,25 @@ runs on a characterisation made at that corner with doubled wires and the lane's
      - 850 ns
      - 850 ns
      - 0 ns
-     - ``model``, model, seed 1, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
+     - ``model``, model, seed 1, one training, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
    * - Lock time, reset to ready
      - ss_0p665v_125c
      - 850 ns
      - 850 ns
      - 0 ns
-     - ``model``, model, seed 1, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
+     - ``model``, model, seed 1, one training, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
    * - Lock time, reset to ready
      - ss_0p665v_m40c
      - 850 ns
      - 850 ns
      - 0 ns
-     - ``model``, model, seed 1, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
+     - ``model``, model, seed 1, one training, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
    * - Lock time, reset to ready
      - ff_0p735v_m40c
      - 870 ns
      - 850 ns
      - -20 ns
-     - ``model``, model, seed 1, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
+     - ``model``, model, seed 1, one training, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
    * - Slowest lock from any phase
      - tt_0p70v_25c
      - 2591 UI

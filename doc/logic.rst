@@ -144,9 +144,9 @@ the fraction rests at half a code, so acquisition starts from the code in force 
      - code, sel_data and sel_edge
 
 A group therefore moves sel_data five c2 cycles (2.5 ns) after the edge that registers it, which
-the unit bench ``loop_latency_within_eight_c2_cycles`` measures (``loop_latency_c2 = 5``). The
-group is on din for half a cycle before that edge, and the phase mux adds about three 8 GHz
-periods of its own.
+the unit bench ``loop_latency_within_eight_c2_cycles`` measures on the Verilated ``rx_core`` with
+four groups of eight early votes (``loop_latency_c2 = 5``). The group is on din for half a cycle
+before that edge, and the phase mux adds about three 8 GHz periods of its own.
 
 Tracking gain
 ^^^^^^^^^^^^^
