@@ -955,8 +955,8 @@ All eight codes were run at typical and at ss_0p665v_125c with single wires. Cod
 eyes below 100 mVppd there, so the other runs took codes 4 to 7 only, and the best code of such a
 run is the best of those four. The eye bench was not run with doubled wires at typical or at
 ff_0p735v_m40c. At both slow corners every code from 4 to 7 opens more than the specification's
-60 mVppd and 0.35 UI with both wire loads. The eyes come from one PRBS period a code, without
-mismatch or noise. One code costs about 3 CPU minutes.
+60 mVppd and 0.35 UI with both wire loads. The eyes fold 144 UI a code (one 127-bit PRBS-7
+period and 17 bits more), without mismatch or noise. One code costs about 3 CPU minutes.
 
 Return loss
 ~~~~~~~~~~~
