@@ -66,3 +66,31 @@ model-wire2x: all
 	    signoff sim signoff/edesel.toml model -j 1 --corner $$corner --at wscale=2.0 \
 	        --out build/sim/model-wire2x-$$corner || status=1; \
 	done; exit $$status
+
+# the tracking-gain table: train, lock, offset and jtol at each kp and ki setting, on the logic
+# bench's characterisation unless GAIN_CHAR names a model bench run's char folder
+GAIN_CHAR ?= $(LOGIC_CHAR)
+gain_corner   = $(shell awk '$$1 == "corner" { print $$2 }' $(GAIN_CHAR)/pulse.txt)
+gain_dir      = build/model-gains/$(gain_corner)
+gain_settings := $(foreach kp,0 1 2 3,$(foreach ki,0 1 2 3,kp$(kp)ki$(ki)))
+.PHONY: model-gains
+model-gains: build/bin/link
+	@test -n "$(gain_corner)" || { echo "model-gains: no corner in $(GAIN_CHAR)/pulse.txt" >&2; exit 1; }
+	$(MAKE) $(foreach setting,$(gain_settings),$(gain_dir)/$(setting).txt) GAIN_CHAR=$(GAIN_CHAR)
+	$(PYTHON) model/gain_table.py --output $(gain_dir)/table.rst $(foreach setting,$(gain_settings),$(gain_dir)/$(setting).txt)
+
+build/model-gains/%.txt: build/bin/link
+	@mkdir -p $(@D)
+	setting=$(notdir $*); kp=$${setting#kp}; kp=$${kp%%ki*}; ki=$${setting##*ki}; \
+	gain="--char $(GAIN_CHAR) --kp $$kp --ki $$ki"; \
+	/usr/bin/time -o $@.cpu -f 'user_s = %U\nsys_s = %S' bash -c "set -e; \
+	    build/bin/link train $$gain; build/bin/link lock $$gain; build/bin/link offset $$gain; \
+	    build/bin/link jtol $$gain" > $@.part && cat $@.cpu >> $@.part && rm $@.cpu && mv $@.part $@
+
+# the margin scan and the training trace at typical, their data kept as the plot tests' inputs
+.PHONY: model-plots
+model-plots: build/bin/link
+	build/bin/link margin --char $(LOGIC_CHAR) --reach 8 --bits 1000000 --data tests/cases/plots/model_margin.txt
+	build/bin/link train --char $(LOGIC_CHAR) --trace tests/cases/plots/training_trace.txt
+	$(PYTHON) model/plot_margin.py tests/cases/plots/model_margin.txt --output doc/plots/model_bathtub.png
+	$(PYTHON) model/plot_training.py tests/cases/plots/training_trace.txt --output doc/plots/training_trace.png

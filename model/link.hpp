@@ -29,6 +29,11 @@ struct LinkOptions {
     // for clkdiv4 and the logic's clock to output
     double code_delay_ps = 50.0;
     int reset_cycles = 16;
+    // the LOOP setting a training from reset writes when write_loop is set; the write delays the
+    // STATUS polls behind it, and with them the far end's start, by one transfer (4 ns)
+    bool write_loop = false;
+    int kp = reg::kp_reset;
+    int ki = reg::ki_reset;
 };
 
 // the far end follows training (idle while STATUS names offset calibration, the pattern
@@ -64,6 +69,7 @@ public:
     double time_ps() const { return time_ps_; }
 
     const Characterisation& characterisation() const { return characterisation_; }
+    const LinkOptions& options() const { return options_; }
 
     // far end
     FarEnd& far_end() { return far_end_; }

@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <exception>
 #include <map>
@@ -16,9 +17,13 @@ namespace {
 const char* usage =
     "usage: link COMMAND --char DIR [--option value ...]\n"
     "commands:\n"
-    "  train   training from reset: boost, trims, data code, lock time   [--settle-words 256]\n"
+    "  train   training from reset: boost, trims, data code, lock time   [--settle-words 256] [--trace FILE]\n"
     "  lock    acquisition from every code at several arrival offsets    [--offsets-ps 0,3.90625,31.25] [--max-ui 10000]\n"
     "  track   +ppm and -ppm after lock                                 [--ppm 300] [--bits 1000000]\n"
+    "  offset  largest frequency offset tracked without a slip, +ppm     [--ppm-first 300] [--ppm-step 100]\n"
+    "          and -ppm, each from the first offset up to the first slip  [--ppm-last 5000] [--bits 1000000]\n"
+    "  margin  errors with the data code forced around the trained code  [--reach 8] [--bits 1000000]\n"
+    "                                                                    [--settle-words 256] [--data FILE]\n"
     "  jtol    sinusoidal jitter tolerance by bisection                  [--frequency-mhz 20] [--bits 1000000]\n"
     "                                                                    [--resolution-uipp 0.01]\n"
     "  agree   model CTLE eye over the lane's window                     --data-code K --trims D0,D1,E0,E1\n"
@@ -26,7 +31,8 @@ const char* usage =
     "                                                                    [--start-ps 2500] [--stop-ps 11500] [--fold FILE]\n"
     "  bench   train, lock, track and jtol in turn                       [--track-bits N] [--jtol-bits N]\n"
     "  speed   data bits per second after training                      [--bits 2000000]\n"
-    "every command: [--pattern prbs7|prbs15|random] [--jitter-ps 1] [--seed 1] [--max-train-words 200000]\n";
+    "every command: [--pattern prbs7|prbs15|random] [--jitter-ps 1] [--seed 1] [--max-train-words 200000]\n"
+    "               [--kp 1] [--ki 1]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -56,6 +62,8 @@ public:
         auto found = values_.find(name);
         return found == values_.end() ? fallback : edesel::number_argument("--" + name, found->second);
     }
+
+    bool given(const std::string& name) const { return values_.count(name) != 0; }
 
     double number(const std::string& name) { return edesel::number_argument("--" + name, text(name)); }
 
@@ -91,16 +99,45 @@ struct Common {
     edesel::LinkOptions link;
     edesel::Pattern pattern = edesel::Pattern::prbs7;
     long max_train_words = 0;
+    std::string folder;
+    std::string pattern_name;
 };
+
+// the run a recorded file comes from, as its first line
+std::string provenance(const Common& common) {
+    char line[512];
+    std::snprintf(line, sizeof line,
+                  "# link model, characterisation %s (corner %s), pattern %s, jitter %.2f ps rms, seed %llu, kp %d, ki %d",
+                  common.folder.c_str(), common.characterisation.pulse.corner.c_str(),
+                  common.pattern_name.c_str(), common.link.jitter_rms_ps,
+                  static_cast<unsigned long long>(common.link.jitter_seed), common.link.kp, common.link.ki);
+    return line;
+}
+
+FILE* open_record(const std::string& path) {
+    FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) throw std::runtime_error("cannot write " + path);
+    return file;
+}
+
+void close_record(FILE* file, const std::string& path) {
+    if (std::ferror(file) || std::fclose(file) != 0) throw std::runtime_error("cannot write " + path);
+}
 
 Common common_options(Options& options) {
     Common common;
     const std::string folder = options.text("char");
     common.link.jitter_rms_ps = options.number("jitter-ps", 1.0);
     common.link.jitter_seed = static_cast<uint64_t>(options.count("seed", 1));
-    common.pattern = edesel::pattern_named(options.text("pattern", "prbs7"));
+    common.pattern_name = options.text("pattern", "prbs7");
+    common.pattern = edesel::pattern_named(common.pattern_name);
     if (common.pattern == edesel::Pattern::idle) throw UsageError("the far end needs a data pattern");
     common.max_train_words = options.count("max-train-words", 200000);
+    common.link.kp = static_cast<int>(options.count("kp", edesel::reg::kp_reset));
+    common.link.ki = static_cast<int>(options.count("ki", edesel::reg::ki_reset));
+    if (common.link.kp > 3 || common.link.ki > 3) throw UsageError("--kp and --ki take a setting of 0 to 3");
+    common.link.write_loop = options.given("kp") || options.given("ki");
+    common.folder = folder;
     common.characterisation = edesel::read_characterisation(folder);
     return common;
 }
@@ -136,10 +173,32 @@ edesel::Training checked_training(edesel::Link& link, const Common& common) {
 void command_train(Options& options) {
     Common common = common_options(options);
     const long settle_words = options.count("settle-words", 256);
+    const std::string trace = options.text("trace", "-");
     options.finish();
     auto link = make_link(common);
+
+    // one line a word from the first word after reset, with the codes in force at its edge
+    FILE* file = nullptr;
+    if (trace != "-") {
+        file = open_record(trace);
+        std::fprintf(file, "%s\n# time_ns state sel_data trim_d0 trim_d1 trim_e0 trim_e1\n", provenance(common).c_str());
+        edesel::Link* traced = link.get();
+        link->on_word = [file, traced](uint32_t, bool) {
+            std::fprintf(file, "%.1f %d %d %d %d %d %d\n", traced->time_ps() * 1e-3, traced->state(), traced->sel_data(),
+                         traced->trim(0), traced->trim(1), traced->trim(2), traced->trim(3));
+        };
+    }
+    std::printf("%s\n", provenance(common).c_str());
     const edesel::Training training = checked_training(*link, common);
-    print_training(training, edesel::settle(*link, settle_words));
+    const edesel::Settled settled = edesel::settle(*link, settle_words);
+    if (file) {
+        link->on_word = nullptr;
+        close_record(file, trace);
+    }
+    print_training(training, settled);
+    const uint32_t loop = link->read_now(edesel::reg::loop);
+    std::printf("kp = %u\n", loop & 3);
+    std::printf("ki = %u\n", (loop >> 4) & 3);
 }
 
 void command_lock(Options& options, Common* given = nullptr) {
@@ -193,6 +252,103 @@ void command_track(Options& options, Common* given = nullptr) {
     std::printf("tracking_untrained = %ld\n", untrained);
     std::printf("bits_tracked = %ld\n", smallest);
     std::printf("tracking_errors = %ld\n", errors);
+}
+
+void print_search(const char* sign, const edesel::OffsetSearch& search) {
+    for (const auto& point : search.points) {
+        if (!point.trained) std::printf("offset %+.0f ppm: fail, the training did not reach ready\n", point.ppm);
+        else
+            std::printf("offset %+.0f ppm: %s, %ld bits, %ld errors, %ld slips\n", point.ppm,
+                        point.tally.slips == 0 ? "pass" : "fail", point.tally.data_bits, point.tally.errors,
+                        point.tally.slips);
+    }
+    if (search.below_range) std::printf("offset search %s: the first offset already fails\n", sign);
+    if (search.above_range) std::printf("offset search %s: no slip up to the last offset, the figure is a lower bound\n", sign);
+    // the errors of the passing points, which a slip-free track can still have
+    long errors = 0;
+    for (const auto& point : search.points)
+        if (point.trained && point.tally.slips == 0) errors += point.tally.errors;
+    if (!search.below_range) std::printf("offset_tracked_ppm_%s = %.0f\n", sign, search.largest_ppm);
+    std::printf("offset_below_range_%s = %d\n", sign, search.below_range ? 1 : 0);
+    std::printf("offset_lower_bound_%s = %d\n", sign, search.above_range ? 1 : 0);
+    std::printf("offset_errors_%s = %ld\n", sign, errors);
+    // whether the search ended on a training that never reached ready rather than on a slip
+    const bool untrained = !search.above_range && !search.points.empty() && !search.points.back().trained;
+    std::printf("offset_ended_untrained_%s = %d\n", sign, untrained ? 1 : 0);
+}
+
+void command_offset(Options& options) {
+    Common common = common_options(options);
+    const double first = options.number("ppm-first", 300);
+    const double step = options.number("ppm-step", 100);
+    const double last = options.number("ppm-last", 5000);
+    const long bits = options.count("bits", 1000000);
+    options.finish();
+    if (!(first > 0) || !(step > 0) || !(last >= first)) throw UsageError("--ppm-first and --ppm-step must be positive and --ppm-last at least --ppm-first");
+    if (bits < 1000) throw UsageError("--bits must be at least 1000");
+
+    const auto positive = edesel::offset_search(common.characterisation, common.link, +1, first, step, last, bits,
+                                                common.max_train_words);
+    const auto negative = edesel::offset_search(common.characterisation, common.link, -1, first, step, last, bits,
+                                                common.max_train_words);
+    print_search("positive", positive);
+    print_search("negative", negative);
+    std::printf("offset search: from the model, an estimate with %.2f ps rms random jitter at each slicer and no other noise\n",
+                common.link.jitter_rms_ps);
+    // no figure stands for a search whose first offset failed, so it cannot pass on it
+    if (!positive.below_range && !negative.below_range)
+        std::printf("offset_tracked_ppm = %.0f\n", std::min(positive.largest_ppm, negative.largest_ppm));
+    std::printf("offset_bits_per_point = %ld\n", bits);
+    std::printf("offset_points = %zu\n", positive.points.size() + negative.points.size());
+}
+
+void command_margin(Options& options) {
+    Common common = common_options(options);
+    const long reach = options.count("reach", 8);
+    const long bits = options.count("bits", 1000000);
+    const long settle_words = options.count("settle-words", 256);
+    const std::string data = options.text("data", "-");
+    options.finish();
+    if (reach < 1 || reach > 8) throw UsageError("--reach lies in 1..8 codes");
+    if (bits < 1000) throw UsageError("--bits must be at least 1000");
+
+    const edesel::MarginScan scan = edesel::phase_margin(common.characterisation, common.link, static_cast<int>(reach),
+                                                         bits, settle_words, common.max_train_words);
+    if (!scan.trained) throw std::runtime_error("margin scan: the training did not reach ready");
+    FILE* file = nullptr;
+    if (data != "-") {
+        file = open_record(data);
+        std::fprintf(file, "%s\n# trained_code %d, ui_ps %g\n# code_offset code offset_ps errors bits\n",
+                     provenance(common).c_str(), scan.trained_code, common.characterisation.pulse.ui_ps);
+    }
+    long errors_at_trained = -1;
+    for (const auto& point : scan.points) {
+        std::printf("margin code %+d (%2d) %+.3f ps: %ld errors in %ld bits\n", point.code_offset, point.code,
+                    point.offset_ps, point.tally.errors, point.tally.data_bits);
+        if (file)
+            std::fprintf(file, "%d %d %.3f %ld %ld\n", point.code_offset, point.code, point.offset_ps, point.tally.errors,
+                         point.tally.data_bits);
+        if (point.code_offset == 0) errors_at_trained = point.tally.errors;
+    }
+    if (file) close_record(file, data);
+
+    // codes on either side of the trained one without an error, counted outward to the first error
+    auto clean_reach = [&](int direction) {
+        int codes = 0;
+        for (int k = direction; std::abs(k) <= reach; k += direction) {
+            const auto& point = scan.points[static_cast<std::size_t>(k + reach)];
+            if (point.tally.errors != 0) break;
+            codes = std::abs(k);
+        }
+        return codes;
+    };
+    std::printf("margin scan: from the model, an estimate with %.2f ps rms random jitter at each slicer and no other noise\n",
+                common.link.jitter_rms_ps);
+    std::printf("margin_trained_code = %d\n", scan.trained_code);
+    std::printf("margin_errors_at_trained = %ld\n", errors_at_trained);
+    std::printf("margin_clean_codes_early = %d\n", clean_reach(-1));
+    std::printf("margin_clean_codes_late = %d\n", clean_reach(+1));
+    std::printf("margin_bits_per_point = %ld\n", bits);
 }
 
 void command_jtol(Options& options, Common* given = nullptr) {
@@ -307,6 +463,8 @@ int main(int argc, char** argv) {
         if (command == "train") command_train(options);
         else if (command == "lock") command_lock(options);
         else if (command == "track") command_track(options);
+        else if (command == "offset") command_offset(options);
+        else if (command == "margin") command_margin(options);
         else if (command == "jtol") command_jtol(options);
         else if (command == "agree") command_agree(options);
         else if (command == "bench") command_bench(options);

@@ -3,6 +3,8 @@
 #include <cmath>
 #include <stdexcept>
 
+#include "search.hpp"
+
 namespace edesel {
 
 namespace {
@@ -16,6 +18,8 @@ uint32_t ctrl_base(const Link& link) {
 Training train_from_reset(Link& link, long max_words) {
     // the first transfer after reset, long before the PRBS check stage
     if (link.pattern() == Pattern::prbs15) link.write(reg::ctrl, ctrl_base(link));
+    const LinkOptions& options = link.options();
+    if (options.write_loop) link.write(reg::loop, reg::loop_setting(options.kp, options.ki));
     while (link.in_reset()) link.cycle();
     const double released = link.time_ps();
 
@@ -103,6 +107,55 @@ Tracking track(const Characterisation& c, const LinkOptions& options, double ppm
     if (!link.run_until([&] { return link.tally().data_bits >= bits; }, bits / 4 + 1000))
         throw std::runtime_error("tracking: the far end sent too few data bits");
     return Tracking{ppm, true, link.tally()};
+}
+
+OffsetSearch offset_search(const Characterisation& c, const LinkOptions& options, double sign, double first_ppm,
+                           double step_ppm, double last_ppm, long bits, long max_train_words) {
+    OffsetSearch result;
+    const StepSearch search = step_search(first_ppm, step_ppm, last_ppm, [&](double ppm) {
+        result.points.push_back(track(c, options, sign * ppm, bits, max_train_words));
+        const Tracking& point = result.points.back();
+        return point.trained && point.tally.slips == 0;
+    });
+    result.largest_ppm = search.largest;
+    result.below_range = search.below_range;
+    result.above_range = search.above_range;
+    return result;
+}
+
+MarginScan phase_margin(const Characterisation& c, const LinkOptions& options, int reach, long bits, long settle_words,
+                        long max_train_words) {
+    Link link(c, options);
+    MarginScan scan;
+    if (!train_from_reset(link, max_train_words).ready) return scan;
+    scan.trained = true;
+    scan.trained_code = settle(link, settle_words).data_code;
+
+    // the scan's own errors must not start a retrain, so loss-of-lock detection is off
+    const uint32_t ctrl = (ctrl_base(link) & ~reg::lol_enable) | reg::manual_phase;
+    const auto& edges = c.clocks.edge_ps[d0];
+    for (int k = -reach; k <= reach; ++k) {
+        const int code = ring_code(scan.trained_code, k);
+        link.write_now(reg::phase_manual, static_cast<uint32_t>(code));
+        link.write_now(reg::ctrl, ctrl);
+        if (!link.run_until([&] { return link.sel_data() == code && link.sel_edge() == (code + 4) % 16; }, 1024))
+            throw std::runtime_error("margin scan: sel_data did not reach manual code " + std::to_string(code));
+        // the mux synchroniser and the din pipeline
+        link.run(8);
+
+        link.reset_tally();
+        if (!link.run_until([&] { return link.tally().data_bits >= bits; }, bits / 4 + 1000))
+            throw std::runtime_error("margin scan: the far end sent too few data bits");
+        MarginPoint point;
+        point.code_offset = k;
+        point.code = code;
+        // k steps of a sixteenth of the period, and the characterised departure from them
+        const double nominal = k * c.clocks.period_ps / 16;
+        point.offset_ps = nominal + wrapped_ps(edges[scan.trained_code] + nominal, edges[code], c.clocks.period_ps);
+        point.tally = link.tally();
+        scan.points.push_back(point);
+    }
+    return scan;
 }
 
 JitterPoint jitter_point(const Characterisation& c, const LinkOptions& options, double frequency_hz, double uipp,

@@ -57,6 +57,36 @@ struct Tracking {
 // a training that fails is returned as such, not thrown
 Tracking track(const Characterisation& c, const LinkOptions& options, double ppm, long bits, long max_train_words);
 
+struct OffsetSearch {
+    double largest_ppm = 0;  // largest offset tracked without a slip
+    std::vector<Tracking> points;
+    bool below_range = false;
+    bool above_range = false;
+};
+
+// tracking at first_ppm, first_ppm + step_ppm, ... (times sign) up to the first that slips or
+// does not train, or up to last_ppm
+OffsetSearch offset_search(const Characterisation& c, const LinkOptions& options, double sign, double first_ppm,
+                           double step_ppm, double last_ppm, long bits, long max_train_words);
+
+struct MarginPoint {
+    int code_offset = 0;
+    int code = 0;
+    double offset_ps = 0;  // of the d0 clock edge from the trained code's, from the characterisation
+    Tally tally;
+};
+
+struct MarginScan {
+    bool trained = false;
+    int trained_code = 0;
+    std::vector<MarginPoint> points;
+};
+
+// after a training, the data code is forced with manual_phase to each code within reach of the
+// trained one, and the errors of bits data bits are counted at each
+MarginScan phase_margin(const Characterisation& c, const LinkOptions& options, int reach, long bits, long settle_words,
+                        long max_train_words);
+
 struct JitterPoint {
     double uipp = 0;
     bool trained = true;

@@ -28,6 +28,13 @@ constexpr uint32_t prbs15 = 1u << 5;
 constexpr uint32_t lol_enable = 1u << 6;
 constexpr uint32_t ctrl_reset = auto_train | lol_enable;
 
+// LOOP
+constexpr int kp_reset = 1;
+constexpr int ki_reset = 1;
+inline uint32_t loop_setting(int kp, int ki, int dead_band = 0) {
+    return static_cast<uint32_t>((kp & 3) | (ki & 3) << 4 | (dead_band & 15) << 8);
+}
+
 // STATUS
 enum State { state_reset = 0, state_calibration = 1, state_acquisition = 2, state_prbs = 3, state_ready = 4, state_error = 7 };
 inline int state(uint32_t status) { return status & 7; }

@@ -26,6 +26,37 @@ for key in model_eye_height_mv model_eye_width_ui model_sampling_margin_ps model
 done
 [[ -s $scratch/fold.txt ]] || fail agree_writes_fold
 
+# the loop setting goes through the register bus and reads back field by field
+out=$($tool train --char $cases --kp 2 --ki 3 2>&1) || fail "train_gain_exit: $out"
+grep -q '^kp = 2$' <<<"$out" && grep -q '^ki = 3$' <<<"$out" || fail train_gain_reads_back
+grep -q 'seed 1, kp 2, ki 3$' <<<"$out" || fail train_gain_provenance
+out=$($tool train --char $cases 2>&1)
+grep -q '^kp = 1$' <<<"$out" && grep -q '^ki = 1$' <<<"$out" || fail train_reset_gain
+for option in "--kp 4" "--ki 1.5" "--kp -1" "--ki x"; do
+    $tool train --char $cases $option > /dev/null 2>&1 && fail "gain_option_${option// /_}_exit"
+done
+
+# the trace holds one word a line from reset to ready
+$tool train --char $cases --trace "$scratch/trace.txt" > /dev/null 2>&1 || fail train_trace_exit
+head -1 "$scratch/trace.txt" | grep -q '^# link model, characterisation' || fail trace_provenance
+awk '!/^#/ && NF != 7 { bad = 1 } END { exit bad }' "$scratch/trace.txt" || fail trace_fields
+[[ $(awk '!/^#/ { print $2 }' "$scratch/trace.txt" | uniq | paste -sd' ') == "0 1 2 3 4" ]] || fail trace_states
+$tool train --char $cases --trace /nonexistent/trace.txt > /dev/null 2>&1 && fail trace_unwritable_exit
+
+out=$($tool offset --char $cases --bits 2000 --ppm-last 500 2>&1) || fail "offset_exit: $out"
+for key in offset_tracked_ppm_positive offset_tracked_ppm_negative offset_ended_untrained_positive offset_bits_per_point; do
+    grep -qE "^$key = [0-9]+$" <<<"$out" || fail "offset_prints_$key"
+done
+[[ $(grep -c '^offset [+-][0-9]* ppm: ' <<<"$out") == 6 ]] || fail offset_points_both_signs
+$tool offset --char $cases --ppm-step 0 > /dev/null 2>&1 && fail offset_zero_step_exit
+$tool offset --char $cases --ppm-first 500 --ppm-last 300 > /dev/null 2>&1 && fail offset_empty_range_exit
+
+out=$($tool margin --char $cases --reach 2 --bits 2000 --data "$scratch/margin.txt" 2>&1) || fail "margin_exit: $out"
+grep -qE '^margin_trained_code = [0-9]+$' <<<"$out" || fail margin_prints_trained_code
+[[ $(grep -vc '^#' "$scratch/margin.txt") == 5 ]] || fail margin_points
+[[ $(grep -v '^#' "$scratch/margin.txt" | awk '{ print $1 }' | paste -sd' ') == "-2 -1 0 1 2" ]] || fail margin_offsets
+$tool margin --char $cases --reach 9 > /dev/null 2>&1 && fail margin_reach_9_exit
+
 # a missing or garbled characterisation fails every command
 cp -r $cases "$scratch/garbled"
 sed -i 's/^ui_ps 62.5/ui_ps 62,5/' "$scratch/garbled/pulse.txt"

@@ -103,6 +103,8 @@ garbled, or when a run cannot finish (a training that does not reach ready withi
 | `track` | training with the far end at +300 ppm, then 10^6 data bits; the same at -300 ppm | `slips` (both runs), `bits_tracked` (the smaller run), `tracking_errors` |
 | `jtol` | at each amplitude a training, then sinusoidal jitter at 20 MHz over 10^6 data bits (10^5 at least); doubling from 0.5 UIpp to the first failure, then bisection to 0.01 UIpp | `jtol_uipp_20mhz` (largest amplitude without error or slip), `jtol_bits_per_point`, `jtol_points` |
 | `agree` | the CTLE waveform over the lane's bits and window, no jitter, measured by `measure/eye.hpp` | `model_eye_height_mv`, `model_eye_width_ui`, `model_sampling_margin_d0_ps`, `model_sampling_margin_d1_ps`, `model_sampling_margin_ps` (the worse), `model_errors` over `model_bits` |
+| `offset` | `track` at +first, +first + step, ... up to the first failure (a slip, or a training that does not reach ready), 10^6 data bits each, then the same at negative offsets; 300 to 5000 ppm in steps of 100 by default | `offset_tracked_ppm_positive` and `_negative` (largest offset without a failure, not printed when the first offset fails), `offset_tracked_ppm` (the smaller), `offset_ended_untrained_positive` and `_negative`, `offset_lower_bound_positive` and `_negative` (no failure up to the last offset), `offset_errors_positive` and `_negative` (errors at the offsets tracked), `offset_bits_per_point` |
+| `margin` | a training and 256 words, then the data code forced with PHASE_MANUAL and `manual_phase` to each code within `--reach` (8) of the trained one, 10^6 data bits each, with loss-of-lock detection off | one line a code, `margin_trained_code`, `margin_errors_at_trained`, `margin_clean_codes_early` and `_late` (codes without an error on each side, counted outward), `margin_bits_per_point` |
 | `bench` | `train`, `lock`, `track` and `jtol` in turn, with `--track-bits` and `--jtol-bits` for their bit counts | all of the above |
 | `speed` | a training, then 2 x 10^6 data bits | `bits_per_second`, a benchmark of one core |
 
@@ -115,8 +117,20 @@ edge at the data code plus its aperture, against the open interval of the eye at
 `--fold FILE` writes the waveform folded at two unit intervals, one `trace phase_ps mV` line a
 point.
 
+`train` also prints the provenance line of its run and `kp` and `ki` as LOOP reads back at the
+end. `train --trace FILE` writes one line a word from reset to the end of the settling words:
+time in ns, the state STATUS last named, sel_data and the four trims, as they stand at the word's
+clk_word edge. `margin --data FILE` writes one line a code: the step from the trained code, the
+code, the offset of the d0 clock edge from the trained code's in the clock characterisation (ps),
+errors and data bits. Both files begin with the provenance line (characterisation, corner, pattern,
+jitter, seed, kp, ki).
+
 The options common to all commands are `--pattern` (prbs7, prbs15 or random), `--jitter-ps`
-(rms, 1), `--seed` (of the random jitter, 1) and `--max-train-words`.
+(rms, 1), `--seed` (of the random jitter, 1), `--max-train-words`, and `--kp` and `--ki` (0 to 3).
+When `--kp` or `--ki` is given, every training from reset writes LOOP with both fields, before the
+reset is released, as software would. The write delays the STATUS polls behind it, and with them
+the far end's start, by one transfer, so the training takes 4 ns longer than without it at the
+same setting.
 
 ## Files
 
@@ -130,8 +144,17 @@ The options common to all commands are `--pattern` (prbs7, prbs15 or random), `-
 | `link.hpp`, `link.cpp` | the link around `Vrx_core`, register bus, counts |
 | `procedures.hpp`, `procedures.cpp` | training, lock sweep, tracking, jitter tolerance |
 | `agreement.hpp` | the lane's bit sequence, the model's eye and sampling margin |
+| `search.hpp` | the stepped search of the offset command, codes on the ring and wrapped edge times |
 | `link_main.cpp` | the command |
+| `gain_table.py` | the tracking-gain table from the runs of `make model-gains` |
+| `plot_margin.py`, `plot_training.py` | `doc/plots/model_bathtub.png` and `doc/plots/training_trace.png` from the files of `margin --data` and `train --trace` |
 
 `make` builds `build/bin/link` after verilating `rtl/` into `build/model/verilated`. The unit tests
 `tests/test_model_*.cpp` and `tests/test_model_cli.sh` run in `make test`. `make model-speed`
 prints the speed on the logic bench's characterisation.
+
+`make model-gains` runs `train`, `lock`, `offset` and `jtol` at each of the 16 kp and ki settings on
+the logic bench's characterisation, or on the folder that `GAIN_CHAR` names, into
+`build/model-gains/CORNER/`, and writes `table.rst` there with `gain_table.py`. `doc/model_gains.rst`
+is its output at typical. `make model-plots` runs `margin` and `train --trace` at typical into
+`tests/cases/plots/` and draws the two plots from them.
