@@ -74,7 +74,7 @@ def main():
     axes.set_title("Margin scan, data code forced with manual_phase", fontsize=11)
     figure.text(0.01, 0.01, source, fontsize=6, color="gray")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="center left", fontsize=8)
+    axes.legend(loc="center", fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
 
     os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)

@@ -57,8 +57,11 @@ def main():
     codes.set_ylabel("sel_data code")
     codes.set_ylim(-0.5, 15.5)
     codes.set_yticks(range(0, 16, 3))
+    # the data trims drawn wide and solid, the edge trims dashed on top, so that equal codes stay visible
+    styles = [("-", 3.0), ("-", 3.0), ("--", 1.5), ("--", 1.5)]
     for column, name in enumerate(TRIMS):
-        trims.step(time_ns, [word[3 + column] for word in words], where="post", label=name)
+        trims.step(time_ns, [word[3 + column] for word in words], where="post", label=name,
+                   linestyle=styles[column][0], linewidth=styles[column][1])
     trims.set_ylabel("trim code")
     trims.set_ylim(-1, 64)
     trims.set_xlabel("time from the start of reset (ns)")

@@ -70,6 +70,27 @@ expect_failure lane_ctle_short short_eye.png \
 expect_failure lane_ctle_missing missing_eye.png \
     "${eye[@]}" "$cases/absent.txt" "missing" "$out/missing_eye.png"
 
+margin=(env -C "$out" "$python" "$root/model/plot_margin.py")
+training=(env -C "$out" "$python" "$root/model/plot_training.py")
+
+# the link model's runs at typical, as for the committed plots
+expect_plot model_bathtub model_bathtub.png "${margin[@]}" "$cases/model_margin.txt" --output "$out/model_bathtub.png"
+expect_failure model_margin_garbled garbled_margin.png \
+    "${margin[@]}" "$cases/model_margin_garbled.txt" --output "$out/garbled_margin.png"
+expect_failure model_margin_gap gap_margin.png \
+    "${margin[@]}" "$cases/model_margin_gap.txt" --output "$out/gap_margin.png"
+expect_failure model_margin_missing missing_margin.png \
+    "${margin[@]}" "$cases/absent.txt" --output "$out/missing_margin.png"
+
+expect_plot training_trace training_trace.png \
+    "${training[@]}" "$cases/training_trace.txt" --output "$out/training_trace.png"
+expect_failure training_trace_garbled garbled_trace.png \
+    "${training[@]}" "$cases/training_trace_garbled.txt" --output "$out/garbled_trace.png"
+expect_failure training_trace_unready unready_trace.png \
+    "${training[@]}" "$cases/training_trace_unready.txt" --output "$out/unready_trace.png"
+expect_failure training_trace_missing missing_trace.png \
+    "${training[@]}" "$cases/absent.txt" --output "$out/missing_trace.png"
+
 # a committed plot whose name was not written above has no generator under test
 shopt -s nullglob
 for plot in "$root"/doc/plots/*.png; do

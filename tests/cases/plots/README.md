@@ -2,8 +2,9 @@
 
 `tests/test_plots.sh` runs each generator of a plot under `doc/plots` on these files and writes
 into `build/plots`. `make.py` writes `lane_ctle.txt` and `channel_loss.txt`, which are synthetic
-and come from no simulation. The other files are written by hand and must make their generator
-fail.
+and come from no simulation. `make model-plots` writes `model_margin.txt` and `training_trace.txt`
+with the link model at typical, and the committed plots are drawn from them. The other files are
+written by hand, or cut from those two, and must make their generator fail.
 
 | File | Generator | Contents |
 |---|---|---|
@@ -12,3 +13,9 @@ fail.
 | `lane_ctle_short.txt` | `benches/lane/plot_eye.py` | a record that ends before two UI after the settling time |
 | `channel_loss.txt` | `benches/channel/plot_loss.py` | 121 points of loss from 10 MHz to 40 GHz |
 | `channel_loss_garbled.txt` | `benches/channel/plot_loss.py` | a loss table with a field that is not a number |
+| `model_margin.txt` | `model/plot_margin.py` | `link margin --data` at typical, 17 codes around the trained code, 10^6 data bits each |
+| `model_margin_garbled.txt` | `model/plot_margin.py` | a point with more errors than bits |
+| `model_margin_gap.txt` | `model/plot_margin.py` | a point left out, so the code steps do not run through |
+| `training_trace.txt` | `model/plot_training.py` | `link train --trace` at typical, one line a word from reset to the end of the settling words |
+| `training_trace_garbled.txt` | `model/plot_training.py` | a trim code of 64 |
+| `training_trace_unready.txt` | `model/plot_training.py` | a trace cut before STATUS names ready |
