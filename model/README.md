@@ -156,5 +156,6 @@ prints the speed on the logic bench's characterisation.
 `make model-gains` runs `train`, `lock`, `offset` and `jtol` at each of the 16 kp and ki settings on
 the logic bench's characterisation, or on the folder that `GAIN_CHAR` names, into
 `build/model-gains/CORNER/`, and writes `table.rst` there with `gain_table.py`. `doc/model_gains.rst`
-is its output at typical. `make model-plots` runs `margin` and `train --trace` at typical into
+is its output at typical, and `doc/model_gains_ss_0p665v_125c.rst` its output on the
+characterisation of one model bench run at ss_0p665v_125c with single wires. `make model-plots` runs `margin` and `train --trace` at typical into
 `tests/cases/plots/` and draws the two plots from them.
