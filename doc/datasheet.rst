@@ -565,6 +565,66 @@ data bits at +300 ppm and 10\ :sup:`6` at -300 ppm after a training. The jitter 
 largest sinusoidal jitter at 20 MHz with no error or slip over 10\ :sup:`6` bits at each amplitude
 (stretch row, at least 0.3 UIpp).
 
+Tracking gain on the link model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LOOP sets the phase loop's proportional gain kp and integral gain ki (chapter Logic, section
+Tracking gain). The link model was run at each of the 16 settings at typical, on the logic bench's
+committed characterisation (tt_0p70v_25c, seed 1, single wires), and at ss_0p665v_125c, on the
+characterisation of one ``model`` bench run with single wires. Every figure is an estimate from
+the model with 1 ps rms random jitter at each slicer from the fixed seed 1, PRBS-7 and no other
+noise. Each training writes LOOP before reset is released, so training to ready takes one bus
+transfer longer than in the ``model`` bench (854 ns at every setting at typical).
+
+The offset tracked is the largest frequency offset of the far end, searched in steps of 100 ppm
+from 300 ppm at each sign, that ran 10\ :sup:`6` data bits without a slip or an error after a
+training. The search stops at the first step with a slip or a training that does not reach
+ready, and the table names which. The lock sweep takes the 48 starts of the ``model`` bench, and
+the jitter tolerance at 20 MHz 10\ :sup:`6` data bits at each amplitude.
+
+.. include:: model_gains.rst
+
+.. include:: model_gains_ss_0p665v_125c.rst
+
+Every setting locked from all 48 starts and tracked at least ±1000 ppm, so each one meets the
+lock and ±300 ppm rows. The offset tracked rises with kp, to about ±3300 ppm at kp 3. kp 0 with
+ki 3 is close to the stability limit of the second-order loop: its slowest lock is the longest,
+and its jitter tolerance is 0.35 UIpp at typical and 0.28 UIpp at ss_0p665v_125c, below the
+0.3 UIpp of the stretch row (failure note "Jitter tolerance below 0.3 UIpp at kp 0, ki 3"). That
+setting must not be used. A second seed (2) moved the jitter tolerance by about 0.05 UIpp. The
+tables were not made at ss_0p665v_m40c or ff_0p735v_m40c.
+
+Margin scan on the link model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/model_bathtub.png
+   :width: 90 %
+
+After a training at typical (logic bench characterisation, PRBS-7, kp 1, ki 1, 1 ps rms jitter,
+seed 1), the data code was forced with CTRL.manual_phase to each code within ±8 of the trained
+code (code 3), and the PRBS checker counted errors over 10\ :sup:`6` data bits at each. The
+offset axis is the d0 clock edge of each code from the characterisation. Codes -3 to +2 of the
+trained code (-22.8 to +15.1 ps) had no error, so at least six codes, 0.61 UI at the 7.8 ps
+resolution of the code, are open, and the trained code sits about half a code late of their
+centre. Codes -4 and +4 sample at the crossings (about 0.2 of the bits in error). Beyond them the
+slicers sample the neighbouring bit, which the self-synchronising checker follows, so the scan
+shows the next eye opening. The rates are estimates from the model (17 points of
+10\ :sup:`6` bits, ``make model-plots``).
+
+Training trace on the link model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/training_trace.png
+   :width: 90 %
+
+A training from reset on the link model at typical, with the settings of the margin scan, one
+point a word (``make model-plots``). Offset calibration runs from 24 to 560 ns and leaves the
+trims at levels 30 (d0), 25 (d1), 37 (e0) and 30 (e1), on the scale of 0 to 63 whose zero trim
+lies between 31 and 32. Acquisition moves ``sel_data`` from 0 to 3
+by 604 ns, the PRBS check follows, and ``rx_valid`` rises at 850 ns. In the ready state the code
+dithers between 2 and 3. The state drawn is the one STATUS last named, so it lags ``rx_valid`` by
+up to one poll of the register.
+
 CPU time
 ~~~~~~~~
 

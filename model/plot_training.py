@@ -14,6 +14,14 @@ STATES = {0: "reset", 1: "offset calibration", 2: "acquisition", 3: "PRBS check"
 TRIMS = ["trim_d0", "trim_d1", "trim_e0", "trim_e1"]
 
 
+# a trim code is sign and magnitude (bit 5 set for a negative trim); its level u runs monotonically
+# from 0 (-31) to 63 (+31), with 31 and 32 the two zero codes
+def trim_level(code):
+    return 31 - (code & 31) if code & 32 else 32 + code
+
+
+
+
 def load(path):
     try:
         with open(path) as trace:
@@ -60,10 +68,11 @@ def main():
     # the data trims drawn wide and solid, the edge trims dashed on top, so that equal codes stay visible
     styles = [("-", 3.0), ("-", 3.0), ("--", 1.5), ("--", 1.5)]
     for column, name in enumerate(TRIMS):
-        trims.step(time_ns, [word[3 + column] for word in words], where="post", label=name,
+        trims.step(time_ns, [trim_level(word[3 + column]) for word in words], where="post", label=name,
                    linestyle=styles[column][0], linewidth=styles[column][1])
-    trims.set_ylabel("trim code")
+    trims.set_ylabel("trim level")
     trims.set_ylim(-1, 64)
+    trims.axhline(31.5, color="black", linewidth=0.5, alpha=0.5)
     trims.set_xlabel("time from the start of reset (ns)")
     trims.legend(loc="center right", fontsize=8, ncol=2)
 
