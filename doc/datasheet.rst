@@ -196,6 +196,14 @@ steps later. The far end sends PRBS-7 at 0.8 Vppd with 15 ps edges through the b
 alignment, checks every edge bit that lies between two equal data bits, and counts the other edge
 bits as early or late votes.
 
+.. image:: plots/channel_loss.png
+   :width: 80 %
+
+The board channel is the project's own model of a trace and connector: an RLGC ladder with skin
+and dielectric loss, a connector and the 100 nF coupling capacitors. Its SDD21 above, from an AC
+analysis of the channel's deck in ngspice (``make channel-plot``), is 3.1, 8.6 and 14.0 dB down at
+1, 4 and 8 GHz. No compliance with a standard is claimed.
+
 .. list-table::
    :header-rows: 1
 
@@ -300,6 +308,14 @@ window times VDD and one UI. The phase energy is what the 16 bench phase sources
 lane's phase inputs, shown apart as what a multiphase loop would have to drive. Early and late
 votes lean to one side in most runs, because the lane holds its codes fixed and the model puts
 the crossings a few ps from where the transistors put them.
+
+.. image:: plots/lane_ctle_eye.png
+   :width: 80 %
+
+The eye above is the CTLE output of one transistor lane run folded over two UI after 2.5 ns
+(``benches/lane/plot_eye.py``), from the schematic at ss_0p665v_125c with single wires, made
+before the lane carried mismatch and the logic's codes: trims at +0, boost code 6, PRBS-7, 11.5 ns
+of which the last 9 ns (144 UI) are folded.
 
 .. list-table::
    :header-rows: 1
@@ -619,8 +635,8 @@ Training trace on the link model
 
 A training from reset on the link model at typical, with the settings of the margin scan, one
 point a word (``make model-plots``). Offset calibration runs from 24 to 560 ns and leaves the
-trims at levels 30 (d0), 25 (d1), 37 (e0) and 30 (e1), on the scale of 0 to 63 whose zero trim
-lies between 31 and 32. Acquisition moves ``sel_data`` from 0 to 3
+trims at levels 30 (d0), 25 (d1), 37 (e0) and 30 (e1), the codes 33, 38, 5 and 33, on the scale of
+0 to 63 whose zero trim lies between 31 and 32. Acquisition moves ``sel_data`` from 0 to 3
 by 604 ns, the PRBS check follows, and ``rx_valid`` rises at 850 ns. In the ready state the code
 dithers between 2 and 3. The state drawn is the one STATUS last named, so it lags ``rx_valid`` by
 up to one poll of the register.
