@@ -1,4 +1,4 @@
-.PHONY: frontend-ac frontend-linearity frontend-eye frontend-return-loss
+.PHONY: frontend-ac frontend-linearity frontend-eye frontend-return-loss frontend-eye-table frontend-eye-plot
 .PHONY: slicer-resolution slicer-trim slicer-aperture slicer-supply
 
 # design benches of the front end and the slicer, one corner, both wire loads unless WSCALE picks one
@@ -12,6 +12,13 @@ frontend-linearity:
 
 frontend-eye:
 	$(call frontend_sim,benches/ctle/benches.toml,frontend_eye)
+
+# eye table from the datasheet and the eye runs named in EYE_RUNS, and its plot
+frontend-eye-table:
+	$(PYTHON) benches/ctle/eye_code_table.py $(EYE_RUNS)
+
+frontend-eye-plot:
+	$(PYTHON) benches/ctle/plot_eye_vs_code.py
 
 frontend-return-loss: build/bin/return_loss
 	$(call frontend_sim,signoff/edesel.toml,return_loss)

@@ -70,6 +70,69 @@ expect_failure lane_ctle_short short_eye.png \
 expect_failure lane_ctle_missing missing_eye.png \
     "${eye[@]}" "$cases/absent.txt" "missing" "$out/missing_eye.png"
 
+# eye against boost code, on the committed table and on its copy here
+codes=(env -C "$out" "$python" "$root/benches/ctle/plot_eye_vs_code.py")
+expect_plot ctle_eye_vs_code_committed ctle_eye_vs_code_committed.png \
+    "${codes[@]}" "$root/benches/ctle/eye_vs_code.txt" --output "$out/ctle_eye_vs_code_committed.png"
+expect_plot ctle_eye_vs_code ctle_eye_vs_code.png \
+    "${codes[@]}" "$cases/ctle_eye_vs_code.txt" --output "$out/ctle_eye_vs_code.png"
+expect_failure ctle_eye_vs_code_garbled garbled_codes.png \
+    "${codes[@]}" "$cases/ctle_eye_vs_code_garbled.txt" --output "$out/garbled_codes.png"
+expect_failure ctle_eye_vs_code_gap gap_codes.png \
+    "${codes[@]}" "$cases/ctle_eye_vs_code_gap.txt" --output "$out/gap_codes.png"
+expect_failure ctle_eye_vs_code_missing missing_codes.png \
+    "${codes[@]}" "$cases/absent.txt" --output "$out/missing_codes.png"
+
+# the table it draws, from a datasheet table and run folders
+runs=$cases/eye_code_table
+table=(env -C "$out" "$python" "$root/benches/ctle/eye_code_table.py" --datasheet "$runs/datasheet.rst")
+
+expect_table() {
+    local name=$1 expected=$2 output
+    shift 2
+    if ! output=$("${table[@]}" --output "$out/$name.txt" "$@" 2>&1); then
+        report fail "$name" "exited non-zero: $output"
+    elif ! cmp -s "$out/$name.txt" "$expected"; then
+        report fail "$name" "table differs from $expected: $(diff "$out/$name.txt" "$expected" | head -5)"
+    else
+        report ok "$name"
+    fi
+}
+
+expect_table_failure() {
+    local name=$1 message=$2 output
+    shift 2
+    if output=$("$@" --output "$out/$name.txt" 2>&1); then
+        report fail "$name" "exited 0: $output"
+    elif [ -e "$out/$name.txt" ]; then
+        report fail "$name" "wrote a table"
+    elif ! grep -q "$message" <<< "$output"; then
+        report fail "$name" "message does not name the fault: $output"
+    else
+        report ok "$name"
+    fi
+}
+
+expect_table eye_table_filled "$runs/expected.txt" "$runs/low" "$runs/doubled"
+expect_table eye_table_filled_reversed "$runs/expected.txt" "$runs/doubled" "$runs/low"
+expect_table eye_table_changed "$runs/expected_changed.txt" "$runs/low" "$runs/changed"
+expect_table eye_table_changed_reversed "$runs/expected_changed.txt" "$runs/changed" "$runs/low"
+if output=$("${table[@]}" --output "$out/eye_table_note.txt" "$runs/low" "$runs/changed" 2>&1) &&
+    grep -q "code 4: changed gives 48 / 0.48, the datasheet 24 / 0.24" <<< "$output"; then
+    report ok eye_table_change_printed
+else
+    report fail eye_table_change_printed "no note of the changed cell: $output"
+fi
+expect_table_failure eye_table_gap "has no eye for codes 0 1 2 3" "${table[@]}"
+expect_table_failure eye_table_unfinished "has no best_code" "${table[@]}" "$runs/unfinished"
+expect_table_failure eye_table_garbled "line '2  22.0  0.2x2'" "${table[@]}" "$runs/garbled"
+expect_table_failure eye_table_empty "no frontend_eye run" "${table[@]}" "$runs/empty"
+expect_table_failure eye_table_twice "is in both" "${table[@]}" "$runs/low" "$runs/low"
+expect_table_failure eye_table_datasheet_garbled "'24 / 0,24' of ss_0p665v_m40c, wscale 1, code 4" \
+    env -C "$out" "$python" "$root/benches/ctle/eye_code_table.py" --datasheet "$runs/datasheet_garbled.rst" "$runs/low"
+expect_table_failure eye_table_datasheet_missing "cannot read" \
+    env -C "$out" "$python" "$root/benches/ctle/eye_code_table.py" --datasheet "$runs/absent.rst" "$runs/low"
+
 # a committed plot whose name was not written above has no generator under test
 shopt -s nullglob
 for plot in "$root"/doc/plots/*.png; do

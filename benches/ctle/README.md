@@ -60,20 +60,26 @@ The plan asks for 0 to at least 12 dB of peaking over the codes, which holds at 
 
 The eye bench sends 192 UI of PRBS-7 at 0.8 Vppd through the board channel model into the front end and measures the eye at the CTLE output over the last 144 UI (from 3 ns) with `eye_scan`, at the level midway between the inner rails. The slicers are clocked, so their kickback is in the eye. The code with the tallest eye is reported as `best_code`.
 
-Each cell gives the eye height in mVppd and the eye width in UI.
+Each cell gives the eye height in mVppd and the eye width in UI. The best code is the tallest of all eight, and the CPU time is that of ngspice in each run that makes up the row.
 
 | Corner | wscale | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Best code | CPU time |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_0p70v_25c | 1 | 49 / 0.19 | 47 / 0.26 | 41 / 0.10 | 94 / 0.38 | 265 / 0.71 | 361 / 0.84 | 381 / 0.86 | 335 / 0.77 | 6 | 1242 s |
+| tt_0p70v_25c | 2 | 43 / 0.15 | 47 / 0.24 | 42 / 0.11 | 80 / 0.36 | 251 / 0.71 | 347 / 0.83 | 377 / 0.86 | 333 / 0.76 | 6 | 1177 s |
 | ss_0p665v_125c | 1 | 45 / 0.18 | 39 / 0.26 | 53 / 0.33 | 74 / 0.40 | 219 / 0.73 | 291 / 0.85 | 299 / 0.82 | 269 / 0.70 | 6 | 1469 s |
-| ss_0p665v_125c | 2 | not run | not run | not run | not run | 201 / 0.72 | 274 / 0.84 | 284 / 0.81 | 252 / 0.69 | 6 | 690 s |
-| ss_0p665v_m40c | 1 | not run | not run | not run | not run | 343 / 0.77 | 440 / 0.88 | 414 / 0.79 | 358 / 0.66 | 5 | 626 s |
-| ss_0p665v_m40c | 2 | not run | not run | not run | not run | 320 / 0.76 | 420 / 0.87 | 398 / 0.77 | 342 / 0.64 | 5 | 727 s |
-| ff_0p735v_m40c | 1 | not run | not run | not run | not run | 205 / 0.62 | 291 / 0.75 | 347 / 0.89 | 294 / 0.85 | 6 | 808 s |
+| ss_0p665v_125c | 2 | 31 / 0.15 | 43 / 0.10 | 58 / 0.28 | 54 / 0.35 | 201 / 0.72 | 274 / 0.84 | 284 / 0.81 | 252 / 0.69 | 6 | 496 s, 458 s |
+| ss_0p665v_m40c | 1 | 63 / 0.18 | 55 / 0.25 | 74 / 0.33 | 119 / 0.41 | 343 / 0.77 | 440 / 0.88 | 414 / 0.79 | 358 / 0.66 | 5 | 558 s, 522 s |
+| ss_0p665v_m40c | 2 | 44 / 0.15 | 59 / 0.22 | 78 / 0.29 | 90 / 0.37 | 320 / 0.76 | 420 / 0.87 | 398 / 0.77 | 342 / 0.64 | 5 | 545 s, 590 s |
+| ff_0p735v_m40c | 1 | 35 / 0.09 | 34 / 0.08 | 63 / 0.16 | 72 / 0.30 | 205 / 0.62 | 291 / 0.75 | 347 / 0.89 | 293 / 0.85 | 6 | 580 s, 624 s |
+| ff_0p735v_m40c | 2 | 35 / 0.08 | 34 / 0.09 | 62 / 0.16 | 64 / 0.29 | 200 / 0.62 | 285 / 0.75 | 345 / 0.88 | 292 / 0.84 | 6 | 1235 s |
 
-All eight codes were run at typical and at ss_0p665v_125c with single wires. Codes 0 to 3 give eyes below 100 mVppd there, so the other runs took codes 4 to 7 only (`FRONTEND_EYE_CODES`), and the fast corner was not run with doubled wires. The best code of a run with four codes is the best of those four.
+The rows at tt_0p70v_25c and ss_0p665v_125c with single wires each come from one earlier run of all eight codes. The doubled-wire rows at tt_0p70v_25c and ff_0p735v_m40c each come from one run of all eight codes into `build/sim/frontend-frontend_eye-<corner>-w2/`. The other four rows come from two runs each, codes 0 to 3 into `build/sim/frontend-frontend_eye-<corner>-w<wscale>/` and codes 4 to 7 into the same name with `-c4567` (`FRONTEND_EYE_CODES`). Codes 4 to 7 of those four rows had been run before, with bench phases of earlier edge shape and with e0 retimed from the slicer's other rail. Every figure of the repeat is within the rounding of the earlier one, except code 7 at ff_0p735v_m40c with single wires, which moved from 294 to 293 mVppd (293.4 mVppd in the repeat).
+
+Codes 0 to 3 leave the eye nearly closed on this channel. None of them reaches 120 mVppd, and at ss_0p665v_125c with doubled wires the tallest (code 2) is 58 mVppd at 0.28 UI, short of the specification's 60 mVppd and 0.35 UI. Every code from 4 to 7 opens more than both at both slow corners and wire loads, and the best code is 6, or 5 at ss_0p665v_m40c. Doubled wires lower the tallest eye by 2 to 20 mVppd and never change the best code.
 
 These eyes carry no mismatch and no noise, and they come from one PRBS period per code. The specification asks for 60 mVppd and 0.35 UI at the slow corners.
+
+`doc/plots/ctle_eye_vs_code.png` draws the table, with one line per corner and wire load. `eye_code_table.py` writes `eye_vs_code.txt` from the eye table of the datasheet (chapter Front end, section Eye against boost code) and the run folders it is given. A run's figure replaces the datasheet's cell and is kept at full precision, and a change beyond the rounding is printed. `plot_eye_vs_code.py` draws the plot from `eye_vs_code.txt`. The committed table was written from the datasheet, in which codes 0 to 3 of four rows and both doubled-wire rows at typical and at the fast corner were not yet given, and the ten runs above. `make test` runs both generators on the cases under `tests/cases/plots` into `build/plots`, and leaves the committed plot as it is.
 
 ### Return loss
 
@@ -126,6 +132,8 @@ The benches are listed in `benches/ctle/benches.toml`, which includes the locked
 | `make frontend-ac` | `frontend_ac.sp` through `run_deck.sh` | gain, peak, boost at 8 GHz, output common mode and current per code and clock level |
 | `make frontend-linearity` | `frontend_linearity.sp` through `run_deck.sh` | output at 1 dB compression per code, `linear_output_mvppd` |
 | `make frontend-eye` | `frontend_eye.sh` | eye per code, `best_code`, `ctle_eye_height_mv`, `ctle_eye_width_ui` |
+| `make frontend-eye-table` | `eye_code_table.py` on the run folders in `EYE_RUNS` | writes `eye_vs_code.txt`, prints each cell that a run changed beyond the rounding |
+| `make frontend-eye-plot` | `plot_eye_vs_code.py` on `eye_vs_code.txt` | `doc/plots/ctle_eye_vs_code.png` |
 | `make frontend-return-loss` | `../return_loss/run.sh` (sign-off configuration) | `worst_db`, `worst_code`, `worst_freq_ghz`, `worst_state` |
 
 `run_deck.sh` puts the corner header, the cells, `rx_frontend.sp`, `slicer_load.sp` and the deck together, runs ngspice with its notes apart from its output, and fails unless the deck printed `done`. The AC and linearity decks echo the boost code that the bit sources held and stop if it differs from the one asked for.

@@ -2,8 +2,15 @@
 
 `tests/test_plots.sh` runs each generator of a plot under `doc/plots` on these files and writes
 into `build/plots`. `make.py` writes `lane_ctle.txt` and `channel_loss.txt`, which are synthetic
-and come from no simulation. The other files are written by hand and must make their generator
-fail.
+and come from no simulation. `ctle_eye_vs_code.txt` is a copy of `benches/ctle/eye_vs_code.txt`,
+the table that `benches/ctle/eye_code_table.py` wrote from the datasheet and the eye bench's run
+folders, which are not committed. The other files are written by hand and must make their
+generator fail.
+
+`eye_code_table/` holds the cases of `eye_code_table.py`: a short datasheet with its eye table, and
+run folders that carry only the `command.log` of a `frontend_eye` run. Their figures are made up.
+`expected.txt` and `expected_changed.txt` were written by the generator and checked by hand
+against the cases.
 
 | File | Generator | Contents |
 |---|---|---|
@@ -12,3 +19,11 @@ fail.
 | `lane_ctle_short.txt` | `benches/lane/plot_eye.py` | a record that ends before two UI after the settling time |
 | `channel_loss.txt` | `benches/channel/plot_loss.py` | 121 points of loss from 10 MHz to 40 GHz |
 | `channel_loss_garbled.txt` | `benches/channel/plot_loss.py` | a loss table with a field that is not a number |
+| `ctle_eye_vs_code.txt` | `benches/ctle/plot_eye_vs_code.py` | the eye against boost code of every corner and wire load |
+| `ctle_eye_vs_code_garbled.txt` | `benches/ctle/plot_eye_vs_code.py` | an eye width that is not a number |
+| `ctle_eye_vs_code_gap.txt` | `benches/ctle/plot_eye_vs_code.py` | a corner without code 4 |
+| `eye_code_table/datasheet.rst` | `benches/ctle/eye_code_table.py` | two rows, one with codes 0 to 3 not run, and a later table that must not be read |
+| `eye_code_table/datasheet_garbled.rst` | `benches/ctle/eye_code_table.py` | a cell with a decimal comma |
+| `eye_code_table/low`, `doubled` | `benches/ctle/eye_code_table.py` | the missing codes of the slow row, a closed eye at code 0, and a new doubled-wire row |
+| `eye_code_table/changed` | `benches/ctle/eye_code_table.py` | codes 4 and 5 of the slow row again, code 4 far from the datasheet's figure |
+| `eye_code_table/unfinished`, `garbled`, `empty` | `benches/ctle/eye_code_table.py` | a run without `best_code`, a table line that is not three numbers, a folder without a run |
