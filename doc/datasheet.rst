@@ -966,6 +966,18 @@ midway between the inner rails. Each cell gives the height in mVppd and the widt
      - 335 / 0.77
      - 6
      - 1242 s
+   * - tt_0p70v_25c
+     - 2
+     - 43 / 0.15
+     - 47 / 0.24
+     - 42 / 0.11
+     - 80 / 0.36
+     - 251 / 0.71
+     - 347 / 0.83
+     - 377 / 0.86
+     - 333 / 0.76
+     - 6
+     - 1177 s
    * - ss_0p665v_125c
      - 1
      - 45 / 0.18
@@ -980,59 +992,83 @@ midway between the inner rails. Each cell gives the height in mVppd and the widt
      - 1469 s
    * - ss_0p665v_125c
      - 2
-     - not run
-     - not run
-     - not run
-     - not run
+     - 31 / 0.15
+     - 43 / 0.10
+     - 58 / 0.28
+     - 54 / 0.35
      - 201 / 0.72
      - 274 / 0.84
      - 284 / 0.81
      - 252 / 0.69
      - 6
-     - 690 s
+     - 496 s + 458 s
    * - ss_0p665v_m40c
      - 1
-     - not run
-     - not run
-     - not run
-     - not run
+     - 63 / 0.18
+     - 55 / 0.25
+     - 74 / 0.33
+     - 119 / 0.41
      - 343 / 0.77
      - 440 / 0.88
      - 414 / 0.79
      - 358 / 0.66
      - 5
-     - 626 s
+     - 558 s + 522 s
    * - ss_0p665v_m40c
      - 2
-     - not run
-     - not run
-     - not run
-     - not run
+     - 44 / 0.15
+     - 59 / 0.22
+     - 78 / 0.29
+     - 90 / 0.37
      - 320 / 0.76
      - 420 / 0.87
      - 398 / 0.77
      - 342 / 0.64
      - 5
-     - 727 s
+     - 545 s + 590 s
    * - ff_0p735v_m40c
      - 1
-     - not run
-     - not run
-     - not run
-     - not run
+     - 35 / 0.09
+     - 34 / 0.08
+     - 63 / 0.16
+     - 72 / 0.30
      - 205 / 0.62
      - 291 / 0.75
      - 347 / 0.89
-     - 294 / 0.85
+     - 293 / 0.85
      - 6
-     - 808 s
+     - 580 s + 624 s
+   * - ff_0p735v_m40c
+     - 2
+     - 35 / 0.08
+     - 34 / 0.09
+     - 62 / 0.16
+     - 64 / 0.29
+     - 200 / 0.62
+     - 285 / 0.75
+     - 345 / 0.88
+     - 292 / 0.84
+     - 6
+     - 1235 s
 
-All eight codes were run at typical and at ss_0p665v_125c with single wires. Codes 0 to 3 gave
-eyes below 100 mVppd there, so the other runs took codes 4 to 7 only, and the best code of such a
-run is the best of those four. The eye bench was not run with doubled wires at typical or at
-ff_0p735v_m40c. At both slow corners every code from 4 to 7 opens more than the specification's
-60 mVppd and 0.35 UI with both wire loads. The eyes fold 144 UI a code (one 127-bit PRBS-7
-period and 17 bits more), without mismatch or noise. One code costs about 3 CPU minutes.
+.. image:: plots/ctle_eye_vs_code.png
+   :width: 90 %
+
+Every cell comes from the schematic, without mismatch or noise, with PRBS-7 from seed 0x7f. The
+single-wire rows at tt_0p70v_25c and ss_0p665v_125c are runs of all eight codes made before the
+others. The other rows are one run of codes 0 to 3 and one of codes 4 to 7 (two CPU times), or
+one run of all eight, into ``build/sim/frontend-frontend_eye-<corner>-w<wscale>`` at commit
+e47d0c6. Codes 4 to 7 of those rows had been run before as well, on older bench phases and an
+older retimer load, and agree with the new runs within the rounding of the table except
+ff_0p735v_m40c code 7 with single wires (294 mVppd before). ``make frontend-eye-table`` writes
+the plot's table from this one and the run folders, and ``make frontend-eye-plot`` draws it.
+
+Codes 0 to 3 leave the eye at most 119 mVppd and 0.41 UI, and at ss_0p665v_125c with doubled wires
+below the specification's 60 mVppd and 0.35 UI, so the board channel needs code 4 or above. Every
+code from 4 to 7 opens more than 60 mVppd and 0.35 UI at both slow corners with both wire loads.
+Codes 5 and 6 give the best eye at every corner. Doubled wires lower the best eye by 2 to
+20 mVppd and never change the best code. The eyes fold 144 UI a code (one 127-bit PRBS-7 period
+and 17 bits more). One code costs about 2 to 3 CPU minutes.
 
 Return loss
 ~~~~~~~~~~~
