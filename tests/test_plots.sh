@@ -70,6 +70,19 @@ expect_failure lane_ctle_short short_eye.png \
 expect_failure lane_ctle_missing missing_eye.png \
     "${eye[@]}" "$cases/absent.txt" "missing" "$out/missing_eye.png"
 
+# the routed logic's plot, drawn here from a small layout built with the klayout module
+layout_python=${PYTHON_EXE:-}
+if [ -z "$layout_python" ] || ! "$layout_python" -c "import klayout.lay" 2> /dev/null; then
+    report fail flow_layout "PYTHON_EXE has no klayout module"
+elif ! "$layout_python" "$cases/tiny_layout.py" "$out/tiny.gds" 2> /dev/null; then
+    report fail flow_layout "the small layout was not built"
+else
+    layout=(env -C "$out" "$layout_python" "$root/flow/plot_layout.py")
+    expect_plot flow_layout flow_layout.png "${layout[@]}" --gds "$out/tiny.gds" --output "$out/flow_layout.png"
+    expect_failure flow_layout_missing missing_layout.png \
+        "${layout[@]}" --gds "$out/absent.gds" --output "$out/missing_layout.png"
+fi
+
 # a committed plot whose name was not written above has no generator under test
 shopt -s nullglob
 for plot in "$root"/doc/plots/*.png; do
