@@ -15,7 +15,7 @@ final GDS. The run is written to `build/flow/`, and `$FLOW_HOME` is never writte
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | |
 | SKIP_CTS_REPAIR_TIMING | 1 | timing repair after the tree runs in `post_cts.tcl` |
 | POST_FLOORPLAN_TCL | `word_clock.tcl` | adds the root gate of clk_word |
-| POST_CTS_TCL | `post_cts.tcl` | sources the SDC again with the tree built, then `repair_timing` and detailed placement |
+| POST_CTS_TCL | `post_cts.tcl` | clocks the code registers from the c2 root (`code_clock.tcl`), sources the SDC again with the tree built, then `repair_timing` and detailed placement |
 | NUM_CORES | 2 | the machine is shared |
 
 clk_word is count[1] of the divider in `clock_reset`. The flip-flop has only a QN output, so
@@ -25,6 +25,11 @@ created on its output. A generated clock on the register's own output crashes th
 one on the inverter is lost when the tree builder clones clock inverters, and a net that a buffer
 drives or loads gets no tree (failure note "flow: no tree for the word clock"). The clk_word
 output port is therefore driven by the root gate without a port buffer.
+
+The registers behind sel_data and sel_edge are clocked from the root net of the c2 tree, ahead of
+its leaves, because the asynchronous-reset flip-flop, its inverter and the port buffer take longer
+than one data period less the uncertainty (failure note "flow: phase codes late at the slow
+corner").
 
 ## Constraints
 
@@ -36,12 +41,14 @@ output port is therefore driven by the root gate without a port buffer.
 | clk_word | generated, divide by 4 (2 ns) | on `clk_word_root` |
 | setup uncertainty | 17 ps on both clocks | a down step of the phase mux shortens one period by up to 16.66 ps (108.34 ps against 125 ps at ss_0p665v_125c with doubled wires) |
 | derate | 0.95 early, 1.05 late | |
+| port budgets | from the mean clock arrival at the registers | `at_mean_arrival` of signoff's `sdc.tcl`, a plain clock before the tree |
 | din | 150 to 350 ps after c2 | the demux words arrive 250 ± 100 ps after c2 |
 | sel_data, sel_edge | output delay 375 ps on c2 | the code must settle within one data period (125 ps) after c2, and the phase-mux decoders resynchronise it |
-| psel penable pwrite paddr pwdata | input delay 0 to 1000 ps on clk_word | register bus, half a word period |
-| prdata pready rx_data rx_valid | output delay 0 to 1000 ps on clk_word | half a word period |
+| psel penable pwrite paddr pwdata | input delay 0 to 600 ps on clk_word | register bus, 30 % of the word period outside |
+| prdata pready rx_data rx_valid | output delay 0 to 600 ps on clk_word | the same, which leaves 40 % for the combinational read from paddr to prdata |
 | boost, trims | output delay 0 on clk_word | static levels to the analog ladders, settled within a word |
 | rst_n | false path | it reaches only the clear pins of the two reset synchronisers |
+| c2 to clk_word | hold multicycle 1, from the launch clock | the handoff registers load on the c2 edge after clk_word rises, so no c2 launch at a clk_word edge reaches the word domain |
 | inputs | driven by BUFx4, 20 fF on din and clk_2g | the wire-load table gives 20 fF for the demux outputs and c2 to the logic |
 | outputs | 20 fF | the same estimate for the wires back to the lane |
 
@@ -60,7 +67,7 @@ missing count exits non-zero with no figure.
 | setup_slack_slow_ps, setup_slack_fast_ps | worst setup or recovery slack over all path groups |
 | hold_slack_slow_ps, hold_slack_fast_ps | worst hold or removal slack over all path groups |
 | route_violations | `detailedroute__route__drc_errors` of the detailed router |
-| sel_data_clock_to_output_slow_ps, sel_data_clock_to_output_fast_ps | latest arrival of sel_data after the c2 edge at the clk_2g port |
+| sel_data_clock_to_output_slow_ps, sel_data_clock_to_output_fast_ps | latest arrival of sel_data after the c2 edge at the clk_2g port, tree included |
 | flow_cpu_s | processor time of the flow and the timing sessions |
 
 `make flow-plot` draws `doc/plots/flow_layout.png` from `6_final.gds` with `plot_layout.py`.
