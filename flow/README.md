@@ -71,3 +71,21 @@ missing count exits non-zero with no figure.
 | flow_cpu_s | processor time of the flow and the timing sessions |
 
 `make flow-plot` draws `doc/plots/flow_layout.png` from `6_final.gds` with `plot_layout.py`.
+
+## Results
+
+The figures come from the routed layout of one bench run (`make flow`, bench `flow` through
+`signoff sim` at tt_0p70v_25c, which sets no corner of its own, commit 520ad32), timed on the slow
+and fast NLDM libraries of the LVT cells with the extracted parasitics and the 5 % derate. The run
+took about 35 minutes of wall time and 3708 s of processor time on two threads, 22 minutes of it in
+detailed routing.
+
+| Corner | Setup slack | Hold slack | sel_data clock-to-output |
+|---|---|---|---|
+| slow (SS) | 21.92 ps (c2, filter.manual_2g) | 22.27 ps (clk_word, registers.lock_min_votes) | 221.62 ps |
+| fast (FF) | 70.85 ps (c2, sel_edge[3] output) | 10.12 ps (clk_word, registers.trim_manual) | 118.86 ps |
+
+The router left 0 violations. The layout has 8546 cells of 1061.7 um² (1184 flip-flops, 87 clock
+buffers, 453 repair buffers, 1188 tie cells) besides 11159 fill cells, on a core of 2343.6 um² at
+45 % utilisation. The clock-to-output counts from the c2 edge at the clk_2g port and includes the
+c2 tree up to its root net. `doc/plots/flow_layout.png` shows this layout.
