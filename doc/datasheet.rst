@@ -1585,8 +1585,8 @@ budget.
 The shortest period is the one that holds a down step, because while two lines overlap the or of
 the two phases rises before the earlier phase alone (failure note "phase_mux: clock period during
 a step"). It is 108.34 ps at ss_0p665v_125c with doubled wires, 16.66 ps short of 125 ps. The
-logic's timing must therefore allow 17 ps of clock uncertainty on c2 and clk_word for a down step.
-The timing flow of the logic is not built, so no run covers this yet.
+logic's timing must therefore allow 17 ps of clock uncertainty on c2 and clk_word for a down step,
+and the constraints of the routed logic carry exactly that (chapter Logic, section Routed logic).
 
 Every run went through on the grid at its first try, at ff_0p735v_m40c too. The step figures agree
 with runs at a 1 ps step limit at ss_0p665v_125c to within 0.02 ps. The 5 ps deck of the first

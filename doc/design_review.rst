@@ -115,8 +115,10 @@ First review
    * - R11
      - A down step shortens one c2 cycle to 492.2 ps against a 500 ps timing.
      - Minor
-     - 11 ps of clock uncertainty on c2 and clk_word.
-     - Not covered yet. The flow is not built.
+     - 11 ps of clock uncertainty on c2 and clk_word, raised to 17 ps by L9.
+     - The ``flow`` bench's slack rows (flow_setup_slow, flow_hold_slow, flow_setup_fast,
+       flow_hold_fast) with 17 ps of setup uncertainty on both clocks, and the fault of the late
+       derate, which the slow setup row catches.
    * - R12
      - Edge slicers deciding near zero resolve late and eat the demux overlap.
      - Minor
@@ -267,7 +269,8 @@ the design or its benches, except where the last column says otherwise.
        wires, final muxes), more than the 11 ps that the plan gave the logic's timing.
      - Minor
      - The logic's constraints must allow 17 ps of clock uncertainty.
-     - Not covered yet. The flow is not built.
+     - The ``flow`` bench's slack rows, timed with 17 ps of setup uncertainty on c2 and
+       clk_word.
    * - L10
      - Local runs used a runner of their own with a second copy of the corner header.
      - Minor

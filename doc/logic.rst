@@ -611,6 +611,71 @@ and so do unmapped addresses.
 PHASE and the vote counters follow the c2 logic one or two words late. The far end idles while
 STATUS.state is 1 and sends PRBS from then on.
 
+Routed logic
+~~~~~~~~~~~~
+
+.. image:: plots/flow_layout.png
+   :width: 70 %
+
+``rx_core`` goes through the stock OpenROAD flow on the ASAP7 LVT cells (``flow/``, the sign-off
+bench ``flow``), from Yosys synthesis on the slow library to detailed routing, with repair at the
+slow and fast corners. The routed design is then timed with its extracted parasitics, one Liberty
+corner a session, with propagated clocks and a derate of 0.95 early and 1.05 late. The
+constraints are in ps and fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock or port
+     - Constraint
+   * - clk_2g (c2)
+     - 500 ps, 17 ps of setup uncertainty
+   * - clk_word
+     - c2 divided by 4 (2 ns), generated on the divider's clock root gate, 17 ps of setup uncertainty
+   * - din
+     - 150 to 350 ps after c2
+   * - sel_data, sel_edge
+     - settled within 125 ps (one data period) after c2
+   * - psel, penable, pwrite, paddr, pwdata
+     - 0 to 600 ps after clk_word
+   * - prdata, pready, rx_data, rx_valid
+     - required 600 ps before the next clk_word edge
+   * - boost, trims
+     - settled within one word
+   * - rst_n
+     - asynchronous, into its two reset synchronisers only
+
+The uncertainty covers a down step of the phase mux, which shortens one data-clock period and so
+one c2 cycle by up to 16.66 ps (chapter Phase-select mux). The handoff registers of the word domain
+load on the c2 edge after clk_word rises, so a c2 launch never meets a clk_word capture on the same
+edge and the hold check between the two clocks is moved by one c2 cycle. The registers behind
+sel_data and sel_edge take c2 from the root of its tree, ahead of the leaves, so that the code
+settles within the data period at the slow corner (failure note "flow: phase codes late at the slow
+corner"). The bus budgets of 600 ps are the project's own choice. The layout and the timing below
+come from one run of the ``flow`` bench (``signoff sim signoff/edesel.toml flow``) at commit
+520ad32 with two flow threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty corner
+     - Setup slack
+     - Hold slack
+     - sel_data after c2 at the clk_2g port
+   * - slow (SS)
+     - 21.92 ps
+     - 22.27 ps
+     - 221.62 ps
+   * - fast (FF)
+     - 70.85 ps
+     - 10.12 ps
+     - 118.86 ps
+
+The detailed router left no violation. The layout holds 8546 cells of 1061.7 µm² (1184
+flip-flops) on a core of 2343.6 µm². sel_data's delay includes the c2 tree up to its root (about
+146 ps at the slow corner), which the lane's c2 wire has ahead of it as well. The flow is a logic
+figure from the extracted routed layout of the logic alone. No analog block is drawn.
+
 Checks
 ~~~~~~
 

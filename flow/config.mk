@@ -29,4 +29,6 @@ export POST_FLOORPLAN_TCL = $(flow_dir)/word_clock.tcl
 export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
 export EDESEL_SDC = $(flow_dir)/constraint.sdc
 
-export NUM_CORES = 2
+# detailed routing is most of the flow's time and scales with its threads, and in the sign-off
+# run the flow and its fault are the longest jobs
+export NUM_CORES = 8

@@ -16,7 +16,7 @@ final GDS. The run is written to `build/flow/`, and `$FLOW_HOME` is never writte
 | SKIP_CTS_REPAIR_TIMING | 1 | timing repair after the tree runs in `post_cts.tcl` |
 | POST_FLOORPLAN_TCL | `word_clock.tcl` | adds the root gate of clk_word |
 | POST_CTS_TCL | `post_cts.tcl` | clocks the code registers from the c2 root (`code_clock.tcl`), sources the SDC again with the tree built, then `repair_timing` and detailed placement |
-| NUM_CORES | 2 | the machine is shared |
+| NUM_CORES | 8 | detailed routing is most of the flow's time and scales with its threads |
 
 clk_word is count[1] of the divider in `clock_reset`. The flip-flop has only a QN output, so
 synthesis places an inverter behind it. The floorplan hook moves the clock's loads behind an and2
