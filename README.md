@@ -12,8 +12,9 @@ the codes the logic found there. Until the multiphase loop is designed, the 16 p
 the testbench.
 
 The design is a schematic. Every analog block is hand-written SPICE on `nmos_lvt` and `pmos_lvt`
-with junction areas and estimated wire loads, and nothing is drawn or extracted. The logic is
-synthesisable SystemVerilog and is not yet taken through a place-and-route flow.
+with junction areas and estimated wire loads, and no analog block is drawn or extracted. The logic
+is synthesisable SystemVerilog, taken through the stock OpenROAD flow on the ASAP7 cells and timed
+on its routed layout (`flow/`).
 
 ```
  far end --- board ---- pads -> rx_term -> ctle_stage -> ctle_stage --+--> slicer d0 -> retime -------> demux14 --+
@@ -54,7 +55,8 @@ logic's flow) stand on the pending list, and all three faults were caught.
 | Slicer offset after trim, 20 seeds | at most 10 mV | 10.54 mV (ss_0p665v_m40c, seed 4 e0), missed; 6.72 to 9.05 mV at the other corners | all four | schematic, `slicer_offset` bench, sign-off run 3f5ac09, seeds 1 to 20 |
 | Slicer offset after trim, 20 seeds, doubled wires | at most 10 mV | 11.48 mV (ff_0p735v_m40c, seed 4 e0), missed; 5.01 to 7.21 mV at the other corners | all four | schematic, `slicer_offset` bench, as above |
 | Mismatch seeds of the slicer offset run | at least 20 | 20 | all four | schematic, `slicer_offset` bench, as above |
-| Routed slack of the logic | | not built yet | | |
+| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 10.12 ps (hold, fast), 21.92 ps (setup, slow) | once | extracted routed layout of the logic, `flow` bench, run at 520ad32 |
+| Detailed-route violations of the logic | 0 | 0 | once | `flow` bench, as above |
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |
 |---|---|---|---|---|
@@ -94,7 +96,9 @@ conventions. Each bench folder under `benches/` has a README with its method and
 The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with the BSIM-CMG OSDI model, g++,
 GNU make, GoogleTest (the unit tests), Python 3 with numpy and matplotlib (`/usr/bin/python3`),
 Verilator (the link model and the unit benches of the logic), Icarus Verilog (the reset test), Yosys
-with `read_slang` (the synthesis check of the logic), and the `signoff` command. `signoff` is the
+with `read_slang` (the synthesis check of the logic), OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (the routed logic), KLayout with its Python module under `$PYTHON_EXE` (the layout
+plot), and the `signoff` command. `signoff` is the
 project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends in `SIGNOFF OPEN` has every failure on the pending list (`signoff/pending`, which the run
 prints) and is not signed off.
@@ -110,6 +114,11 @@ prints) and is not signed off.
 | `make model-wire2x` | runs the model bench at every corner with doubled wire loads |
 | `make logic-char` | remakes the typical characterisation under `tests/cases/logic_char` that the logic bench runs on |
 | `make model-speed` | prints the link model's bits per second on one core |
+| `make model-gains` | runs the link model at every kp and ki setting and writes the tracking-gain table |
+| `make model-plots` | runs the margin scan and the training trace on the link model and draws their plots |
+| `make frontend-eye-table`, `make frontend-eye-plot` | write the table of the eye against boost code from the datasheet and the eye bench's run folders, and draw it |
+| `make flow` | runs the `flow` bench: the logic through the OpenROAD flow, timed at the slow and fast Liberty corners |
+| `make flow-plot` | draws the routed logic from the flow's GDS |
 | `make check` | the test command: builds everything, runs the unit tests, then `signoff run signoff/edesel.toml` |
 
 `.ci/run` installs the Debian packages the build uses, checks that the tools above are on the
