@@ -11,7 +11,8 @@ hand 16 bits at 2 GHz to the logic. The logic closes the data loop through the t
 trims the slicers, sets the boost code and trains the link.
 
 The analog lane is a schematic on the predictive ASAP7 kit, and the logic is synthesisable
-SystemVerilog. No figure here comes from a drawn or extracted layout.
+SystemVerilog. No analog figure here comes from a drawn or extracted layout. The routed logic is
+timed on its extracted layout (chapter Logic, section Routed logic).
 
 Operating conditions
 --------------------
@@ -2221,15 +2222,13 @@ tolerated 0.47 to 0.65 UIpp of jitter at 20 MHz against the stretch row's 0.3 UI
 other corners the slowest lock moved by -927 to +833 UI. With single wires ff_0p735v_m40c reached
 ready at 870 ns, 20 ns later than with doubled wires.
 
-Parts not built yet
--------------------
+Rows not met
+------------
 
-The following parts of the specification are not built yet, and each stands on the pending list
-of the sign-off configuration (``signoff/pending``), which ``make check`` prints.
+Every part of the specification is built. Two rows of the specification are not met and stand on
+the pending list of the sign-off configuration (``signoff/pending``), which ``make check`` prints
+with the block budgets of the plan that are not met either.
 
-- The OpenROAD flow of the logic with its timing and routing rows and its fault. Its constraints
-  must allow 17 ps of clock uncertainty on c2 and ``clk_word``, the shortfall of the period that
-  holds a down step of the phase mux (chapter Phase-select mux).
-- For each ``kp`` and ``ki`` setting, the lock time, the frequency offset tracked without a slip
-  and the jitter tolerance from the model, and the plots of channel loss, eye, margin scan and
-  training trace.
+- The slicer offset after trim over 20 mismatch seeds, 10.54 mV at ss_0p665v_m40c and 11.48 mV at
+  ff_0p735v_m40c with doubled wires against 10 mV (chapter Slicer, section Offset over mismatch).
+  The attempts are recorded in the failure note on the offset limit.
