@@ -36,6 +36,7 @@ the row says otherwise. The analysis time is that of all seeds of the run.
 | the same with doubled wires | 7.72 ns a seed | 1370 s | 10.09 mV |
 | search held to 0.15 level, rest at the ramp's end, doubled wires | 9.72 ns a seed | 1564 s | 6.56 mV |
 | the same, three decisions a trial (the bench), 17 seeds | 11.2 ns a seed | 1680 s | 8.52 mV |
+| five decisions a trial, rising and falling ramps (a copy of the bench, not kept), 20 seeds | 16.4 ns a seed | 2057 s | 9.12 mV |
 
 Every row but the operating-point ones and the last two read the trim before it had settled (see the
 failure note on the offset search), so their residuals are not those of the bench. Not tried: the trapezoidal rule, which put the flips of the threshold
