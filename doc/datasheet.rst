@@ -1424,9 +1424,14 @@ The specification's rows hold the worst residual at 10 mV at every corner with b
 Six runs meet it and two miss it, both on e0 of seed 4: 10.54 mV at ss_0p665v_m40c with single
 wires and 11.48 mV at ff_0p735v_m40c with doubled wires. Over the eight runs the residuals spread
 from -6.67 to 11.48 mV, so the search's decisions and the flip on the ramp disagree by up to about
-6.5 mV beyond the window of 0 to one trim step, most often at ff_0p735v_m40c. The cause is not
-established, and the failure note "Slicer offset: residuals outside one trim step" gives the runs
-and the fixes proposed. Every run completed its 20 seeds. At ff_0p735v_m40c every seed with single
+6.5 mV beyond the window of 0 to one trim step, most often at ff_0p735v_m40c. Near the ends of
+the range a slicer's decisions at the idle level depend on its own recent decisions and on the
+other three slicers by up to about 8 mV, so a trial can be judged on the wrong side of the line:
+seed 4's e0 at ss_0p665v_m40c rejected level 63, whose flip lies 7.8 mV above the line, and kept
+62. The bench reads the flip on a rising ramp alone, which at ff_0p735v_m40c with doubled wires lay
+up to 2.2 mV from the mean of a rising and a falling ramp. The failure notes "Slicer offset:
+residuals outside one trim step" and on the offset limit give the runs, four attempts and the fixes
+proposed. Every run completed its 20 seeds. At ff_0p735v_m40c every seed with single
 wires and 10 of the 20 with doubled wires were repeated at a 3 ps step limit after stopping at
 5 ps.
 
