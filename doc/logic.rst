@@ -648,7 +648,9 @@ constraints are in ps and fF.
 The uncertainty covers a down step of the phase mux, which shortens one data-clock period and so
 one c2 cycle by up to 16.66 ps (chapter Phase-select mux). The handoff registers of the word domain
 load on the c2 edge after clk_word rises, so a c2 launch never meets a clk_word capture on the same
-edge and the hold check between the two clocks is moved by one c2 cycle. The registers behind
+edge and the hold check between the two clocks is moved by one c2 cycle. That exception rests on
+the structure of the RTL (``clock_reset`` and the handoff registers). No check proves that every
+path from c2 to clk_word starts at a register that loads on that edge. The registers behind
 sel_data and sel_edge take c2 from the root of its tree, ahead of the leaves, so that the code
 settles within the data period at the slow corner (failure note "flow: phase codes late at the slow
 corner"). The bus budgets of 600 ps are the project's own choice. The layout and the timing below
