@@ -313,10 +313,11 @@ the crossings a few ps from where the transistors put them.
 .. image:: plots/lane_ctle_eye.png
    :width: 80 %
 
-The eye above is the CTLE output of one transistor lane run folded over two UI after 2.5 ns
-(``benches/lane/plot_eye.py``), from the schematic at ss_0p665v_125c with single wires, made
-before the lane carried mismatch and the logic's codes: trims at +0, boost code 6, PRBS-7, 11.5 ns
-of which the last 9 ns (144 UI) are folded.
+The eye above is the CTLE output of the ``lane`` bench's run at ss_0p665v_125c with single wires in
+the release run at commit 7231c41, folded over two UI from 2.5 ns to the end of the 10.05 ns run
+(121 UI) by ``benches/lane/plot_eye.py``. It is the schematic with the mismatch of seed 1, boost
+code 6 and the logic's trims and codes (data code 0), the run whose row in the tables above gives
+300.9 mVppd and 0.845 UI.
 
 .. list-table::
    :header-rows: 1
@@ -716,6 +717,14 @@ took about 641 CPU minutes of analysis and 70 minutes of wall time. The slicer_o
 two thirds of the analysis time and the lane about a quarter. The run misses the 160 CPU minutes
 that would let it end within 120 minutes on 2 cores, and the lane misses its 10 CPU minutes a run.
 Both stand on the pending list.
+
+The release run at commit 7231c41 (``signoff run signoff/edesel.toml --release`` in a clean
+clone) added the ``flow`` bench and its fault. The flow took 4788 s of processor time with eight
+threads and 39 minutes of wall time while the other benches ran, and its fault 3928 s. The ngspice
+figures of the other benches were 12 to 75 % higher than those above under the heavier load
+(slicer_offset 27508 s, lane 9558 s, phase_mux 2685 s, edge_votes 1332 s). The rows took 72 minutes and the four faults 26 minutes, 98 minutes in all, with a second
+whole run sharing the machine for the last 30 minutes. That leaves little margin under the 120
+minutes that a run on 8 cores must stay within.
 
 Front end
 ---------

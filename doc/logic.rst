@@ -655,7 +655,8 @@ sel_data and sel_edge take c2 from the root of its tree, ahead of the leaves, so
 settles within the data period at the slow corner (failure note "flow: phase codes late at the slow
 corner"). The bus budgets of 600 ps are the project's own choice. The layout and the timing below
 come from one run of the ``flow`` bench (``signoff sim signoff/edesel.toml flow``) at commit
-520ad32 with two flow threads.
+520ad32 with two flow threads, and the release run at commit 7231c41 gave the same figures with
+eight.
 
 .. list-table::
    :header-rows: 1

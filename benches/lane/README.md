@@ -235,10 +235,10 @@ the compared bits are the same.
 ## Results
 
 `doc/plots/lane_ctle_eye.png` is the CTLE output of a schematic lane run folded over two UI after
-2.5 ns, drawn by `plot_eye.py` from the run's `lane_ctle.txt`. That run was made at
-ss_0p665v_125c with single wires (wire scale 1.0), before the lane had mismatch or the logic's
-codes: trims at +0, boost code 6, the bench's own data code, PRBS-7 from seed 0x7f, and 11.5 ns of
-which the last 9 ns are folded. `make test` runs the generator on a synthetic waveform under
+2.5 ns, drawn by `plot_eye.py` from the run's `lane_ctle.txt`. That run is the lane bench at
+ss_0p665v_125c with single wires in the release run at commit 7231c41 (`signoff run
+signoff/edesel.toml --release` in a clean clone): mismatch seed 1, boost code 6, the logic's trims
+and data code 0, PRBS-7, 10.05 ns of which 7.55 ns are folded. `make test` runs the generator on a synthetic waveform under
 `tests/cases/plots` into `build/plots`, and leaves the committed plot as it is.
 
 The lane's figures at every corner and wire load, on the codes the logic found on the model with
