@@ -32,9 +32,11 @@ loads, the lane's mismatch seed, no noise, which ngspice's transient devices do 
 model figures come from the bit-by-bit link model on block characterisations made at each corner,
 with 1 ps rms random jitter at each slicer and no other noise, so its rates are estimates. Each
 figure names its run and the bits behind it. The sign-off run is `make check`, which runs
-`signoff run signoff/edesel.toml`. Its latest run, at commit 3f5ac09, ended in `SIGNOFF OPEN`: 36
-of the 43 rows passed, the seven that failed (the two slicer offset rows and the five rows of the
-logic's flow) stand on the pending list, and all three faults were caught.
+`signoff run signoff/edesel.toml`. The release run (`signoff run signoff/edesel.toml --release`
+in a clean clone of commit 7231c41) ended in `SIGNOFF FAIL`, so the design is not signed off: 41
+of the 43 rows passed, the two slicer offset rows failed and stand on the pending list, which a
+release does not accept, and all four faults were caught. Every figure of that run equals the one
+of the sign-off run at commit 3f5ac09 that the table names, and the flow's rows come from it.
 
 | Row of the specification | Limit | Worst figure | Corners | Source, run, bits |
 |---|---|---|---|---|
@@ -55,7 +57,7 @@ logic's flow) stand on the pending list, and all three faults were caught.
 | Slicer offset after trim, 20 seeds | at most 10 mV | 10.54 mV (ss_0p665v_m40c, seed 4 e0), missed; 6.72 to 9.05 mV at the other corners | all four | schematic, `slicer_offset` bench, sign-off run 3f5ac09, seeds 1 to 20 |
 | Slicer offset after trim, 20 seeds, doubled wires | at most 10 mV | 11.48 mV (ff_0p735v_m40c, seed 4 e0), missed; 5.01 to 7.21 mV at the other corners | all four | schematic, `slicer_offset` bench, as above |
 | Mismatch seeds of the slicer offset run | at least 20 | 20 | all four | schematic, `slicer_offset` bench, as above |
-| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 10.12 ps (hold, fast), 21.92 ps (setup, slow) | once | extracted routed layout of the logic, `flow` bench, run at 520ad32 |
+| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 10.12 ps (hold, fast), 21.92 ps (setup, slow) | once | extracted routed layout of the logic, `flow` bench, release run 7231c41 |
 | Detailed-route violations of the logic | 0 | 0 | once | `flow` bench, as above |
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |
