@@ -4,8 +4,9 @@ Design review
 The plan of the receiver was reviewed before design work by reviewers who had no part in it. A
 second reading of the plan and the specification followed later. Every finding that held for the
 plan is listed below with its failing case, its severity, the fix that the plan or the design
-carries, and the test or run of this project that covers it. A finding whose part is not built
-yet says so plainly, and its part stands on the pending list of the sign-off configuration.
+carries, and the test or run of this project that covers it. Every part that a finding concerns
+is built, and a finding whose fix misses a figure says so, with its row on the pending list of
+the sign-off configuration.
 
 First review
 ------------

@@ -72,8 +72,8 @@ of the sign-off run at commit 3f5ac09 that the table names, and the flow's rows 
 | Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 30 votes over 8 groups | typical | schematic, `edge_votes` bench, sign-off run 3f5ac09, seed 1, 72 data bits |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
-CPU time of each bench. The full list of rows not met yet, and of parts not built yet, is
-`signoff/pending`, which `make check` prints before the sign-off run.
+CPU time of each bench. The full list of rows and block budgets not met yet is `signoff/pending`,
+which `make check` prints before the sign-off run.
 
 ## Blocks
 
