@@ -238,8 +238,9 @@ the compared bits are the same.
 2.5 ns, drawn by `plot_eye.py` from the run's `lane_ctle.txt`. That run is the lane bench at
 ss_0p665v_125c with single wires in the release run at commit 7231c41 (`signoff run
 signoff/edesel.toml --release` in a clean clone): mismatch seed 1, boost code 6, the logic's trims
-and data code 0, PRBS-7, 10.05 ns of which 7.55 ns are folded. `make test` runs the generator on a synthetic waveform under
-`tests/cases/plots` into `build/plots`, and leaves the committed plot as it is.
+and data code 0, PRBS-7, 10.05 ns of which 7.55 ns are folded. `make test` runs the generator on
+a synthetic waveform under `tests/cases/plots` into `build/plots`, and leaves the committed plot as
+it is.
 
 The lane's figures at every corner and wire load, on the codes the logic found on the model with
 the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off run at commit
