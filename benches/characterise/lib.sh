@@ -21,12 +21,6 @@ fail() {
 
 gray() { echo $(( $1 ^ ($1 >> 1) )); }
 
-# the trim level u of a 6-bit code: bit 5 the sign, bits 4..0 the magnitude
-trim_level() {
-    local magnitude=$(( $1 & 31 ))
-    if (( $1 & 32 )); then echo $(( 31 - magnitude )); else echo $(( 32 + magnitude )); fi
-}
-
 # body lines of rx_lane whose instance name matches the extended regex, continuation lines
 # joined, so that a bench places what the lane places under the lane's own names and nets
 lane_lines() {
@@ -62,17 +56,31 @@ digital_source() {
     echo "R$net ${net}_drive $net 100"
 }
 
-# the 6-bit trim code of one slicer on its lane nets t<slicer>_0 .. t<slicer>_5
+# the 7-bit trim level of one slicer on its lane nets t<slicer>_0 .. t<slicer>_6
 trim_sources() {
-    local slicer=$1 code=$2 i
-    for i in 0 1 2 3 4 5; do digital_source "t${slicer}_$i" $(( (code >> i) & 1 )); done
+    local slicer=$1 level=$2 i
+    for i in 0 1 2 3 4 5 6; do digital_source "t${slicer}_$i" $(( (level >> i) & 1 )); done
 }
 
-# ngspice control lines that set the trim code of one slicer on sources written by trim_sources
+# ngspice control lines that set the trim level of one slicer on sources written by trim_sources
 trim_alters() {
-    local slicer=$1 code=$2 i
-    for i in 0 1 2 3 4 5; do
-        echo "alter vt${slicer}_$i dc = $( (( (code >> i) & 1 )) && echo "$SIGNOFF_VDD" || echo 0)"
+    local slicer=$1 level=$2 i
+    for i in 0 1 2 3 4 5 6; do
+        echo "alter vt${slicer}_$i dc = $( (( (level >> i) & 1 )) && echo "$SIGNOFF_VDD" || echo 0)"
+    done
+}
+
+# the 7-bit common offset code of the front end on the lane nets cos0 .. cos6
+cos_sources() {
+    local code=$1 i
+    for i in 0 1 2 3 4 5 6; do digital_source "cos$i" $(( (code >> i) & 1 )); done
+}
+
+# ngspice control lines that set the common offset code on sources written by cos_sources
+cos_alters() {
+    local code=$1 i
+    for i in 0 1 2 3 4 5 6; do
+        echo "alter vcos$i dc = $( (( (code >> i) & 1 )) && echo "$SIGNOFF_VDD" || echo 0)"
     done
 }
 
