@@ -77,8 +77,8 @@ set_input_delay {*}$word_outside -min 0 $bus_inputs
 set_output_delay {*}$word_outside -max 600 $word_outputs
 set_output_delay {*}$word_outside -min 0 $word_outputs
 
-# static levels to the analog ladders
-set level_outputs [get_ports {boost[*] trim_d0[*] trim_d1[*] trim_e0[*] trim_e1[*]}]
+# static codes to the analog trims
+set level_outputs [get_ports {boost[*] cos[*] trim_d0[*] trim_d1[*] trim_e0[*] trim_e1[*]}]
 set_output_delay {*}$word_outside -max 0 $level_outputs
 set_output_delay {*}$word_outside -min 0 $level_outputs
 

@@ -4,33 +4,38 @@ module offset_cal (
     input  logic        enable,
     input  logic [31:0] word_data,
     input  logic [31:0] word_edges,
-    output logic [23:0] test_codes,
-    output logic [23:0] result_codes,
+    output logic [27:0] test_levels,
+    output logic [6:0]  test_common,
+    output logic [27:0] result_levels,
+    output logic [6:0]  result_common,
     output logic        done,
     output logic        pass,
     output logic        not_idle,
     output logic        out_of_range
 );
 
-    // 16 words of 16 samples a slicer, so half is 128
-    localparam int FIRST_SETTLE = 32;
-    localparam int SETTLE = 8;
+    // A trial's first counted word is the seventh after the state change that sets its codes: one
+    // word each for the test register here and the trim register of rx_core, one word in which
+    // the outputs may still settle, then four words through the retiming rank, the demuxes and
+    // deser4 before a word sampled wholly on the new codes is read here. The trims themselves
+    // settle within a clock period and hold no state, so no further wait is needed.
+    localparam int LATENCY = 6;
+    // 16 words of 16 samples a slicer, so half is 128 a slicer and 512 for the four
     localparam int COUNT = 16;
-    localparam logic [8:0] HALF = 9'd128;
-    localparam logic [8:0] NEARLY_ALL = 9'd240;
-    localparam logic [8:0] NEARLY_NONE = 9'd16;
-    localparam logic [5:0] SIDE = 6'd4;
+    localparam logic [8:0]  HALF = 9'd128;
+    localparam logic [10:0] HALF_SUM = 11'd512;
+    localparam logic [8:0]  NEARLY_ALL = 9'd240;
+    localparam logic [8:0]  NEARLY_NONE = 9'd16;
+    localparam logic [6:0]  SIDE = 7'd4;
+    localparam logic [6:0]  MIDDLE = 7'd64;
+    localparam logic [6:0]  TOP = 7'd127;
 
-    // steps 0 to 5 are the search, one level bit each
-    localparam logic [3:0] STEP_LOW = 4'd6;
-    localparam logic [3:0] STEP_HIGH = 4'd7;
-    localparam logic [3:0] STEP_ABOVE = 4'd8;
-    localparam logic [3:0] STEP_BELOW = 4'd9;
-
-    // level u = 32 + m for a positive sign, 31 - m for a negative one
-    function automatic logic [5:0] level_code(input logic [5:0] level);
-        return {~level[5], level[5] ? level[4:0] : ~level[4:0]};
-    endfunction
+    // steps 0 to 6 are the search, one code bit each, in both stages
+    localparam logic [3:0] STEP_LAST_BIT = 4'd6;
+    localparam logic [3:0] STEP_LOW = 4'd7;
+    localparam logic [3:0] STEP_HIGH = 4'd8;
+    localparam logic [3:0] STEP_ABOVE = 4'd9;
+    localparam logic [3:0] STEP_BELOW = 4'd10;
 
     // samples of each slicer: d0, d1, e0, e1
     logic [3:0][15:0] samples;
@@ -47,72 +52,88 @@ module offset_cal (
         ones_count #(.WIDTH(16)) count_ones (.bits(samples[s]), .count(ones[s]));
     end
 
-    logic            active, settling, last_word;
+    logic            active, settling, last_word, common_stage;
     logic [3:0]      step;
-    logic [5:0]      timer;
-    logic [3:0][5:0] search, final_level, level;
+    logic [4:0]      timer;
+    logic [6:0]      common_search, common_code;
+    logic [3:0][6:0] search, final_level, level;
     logic [3:0][8:0] count, count_low, total;
+    logic [10:0]     sum;
     logic [3:0]      idle_miss, below_miss, range_miss, idle_fail;
 
-    assign last_word = settling ? timer == 6'd0 : timer == 6'(COUNT - 1);
+    assign last_word = settling ? timer == 5'd0 : timer == 5'(COUNT - 1);
 
-    // level under test
+    // codes under test
+    assign common_code = common_stage ? common_search | (MIDDLE >> step) : common_search;
+
     always_comb
         for (int s = 0; s < 4; s++) begin
-            if (step < STEP_LOW)
-                level[s] = search[s] | (6'd32 >> step);
+            if (common_stage)
+                level[s] = MIDDLE;
+            else if (step < STEP_LOW)
+                level[s] = search[s] | (MIDDLE >> step);
             else if (step == STEP_LOW)
                 level[s] = search[s];
             else if (step == STEP_HIGH)
-                level[s] = search[s] == 6'd63 ? 6'd63 : search[s] + 6'd1;
+                level[s] = search[s] == TOP ? TOP : search[s] + 7'd1;
             else if (step == STEP_ABOVE)
-                level[s] = final_level[s] > 6'd63 - SIDE ? 6'd63 : final_level[s] + SIDE;
+                level[s] = final_level[s] > TOP - SIDE ? TOP : final_level[s] + SIDE;
             else
-                level[s] = final_level[s] < SIDE ? 6'd0 : final_level[s] - SIDE;
+                level[s] = final_level[s] < SIDE ? 7'd0 : final_level[s] - SIDE;
         end
 
     // checks at the end of an attempt; an out-of-range slicer reports only its range
-    always_comb
+    always_comb begin
+        sum = '0;
         for (int s = 0; s < 4; s++) begin
             total[s]      = count[s] + 9'(ones[s]);
+            sum           = sum + 11'(total[s]);
             below_miss[s] = total[s] > NEARLY_NONE;
-            range_miss[s] = final_level[s] == 6'd0 || final_level[s] == 6'd63;
+            range_miss[s] = final_level[s] == 7'd0 || final_level[s] == TOP;
             idle_fail[s]  = (idle_miss[s] || below_miss[s]) && !range_miss[s];
         end
+    end
 
     always_ff @(posedge clk_word or negedge rst_word_n)
         if (!rst_word_n) begin
-            active       <= 1'b0;
-            settling     <= 1'b1;
-            step         <= '0;
-            timer        <= '0;
-            search       <= '0;
-            final_level  <= '0;
-            count        <= '0;
-            count_low    <= '0;
-            idle_miss    <= '0;
-            test_codes   <= {4{level_code(6'd32)}};
-            result_codes <= {4{level_code(6'd32)}};
-            done         <= 1'b0;
-            pass         <= 1'b0;
-            not_idle     <= 1'b0;
-            out_of_range <= 1'b0;
+            active        <= 1'b0;
+            settling      <= 1'b1;
+            common_stage  <= 1'b1;
+            step          <= '0;
+            timer         <= '0;
+            common_search <= '0;
+            search        <= '0;
+            final_level   <= '0;
+            count         <= '0;
+            count_low     <= '0;
+            idle_miss     <= '0;
+            test_levels   <= {4{MIDDLE}};
+            test_common   <= MIDDLE;
+            result_levels <= {4{MIDDLE}};
+            result_common <= MIDDLE;
+            done          <= 1'b0;
+            pass          <= 1'b0;
+            not_idle      <= 1'b0;
+            out_of_range  <= 1'b0;
         end else begin
-            done <= 1'b0;
-            for (int s = 0; s < 4; s++) test_codes[6*s +: 6] <= level_code(level[s]);
+            done        <= 1'b0;
+            test_levels <= level;
+            test_common <= common_code;
 
             if (!enable) begin
                 active <= 1'b0;
 
             // a new attempt, unless the last one passed
             end else if (!active) begin
-                active      <= !(done && pass);
-                settling    <= 1'b1;
-                step        <= '0;
-                timer       <= 6'(FIRST_SETTLE - 1);
-                search      <= '0;
-                final_level <= '0;
-                idle_miss   <= '0;
+                active        <= !(done && pass);
+                settling      <= 1'b1;
+                common_stage  <= 1'b1;
+                step          <= '0;
+                timer         <= 5'(LATENCY - 1);
+                common_search <= '0;
+                search        <= '0;
+                final_level   <= '0;
+                idle_miss     <= '0;
 
             end else if (settling) begin
                 if (last_word) begin
@@ -120,12 +141,20 @@ module offset_cal (
                     timer    <= '0;
                     count    <= '0;
                 end else begin
-                    timer <= timer - 6'd1;
+                    timer <= timer - 5'd1;
                 end
 
             end else if (!last_word) begin
-                timer <= timer + 6'd1;
+                timer <= timer + 5'd1;
                 count <= total;
+
+            // common code: more ones than half from the four slicers ends the bit
+            end else if (common_stage) begin
+                if (sum < HALF_SUM) common_search <= common_code;
+                common_stage <= step != STEP_LAST_BIT;
+                step         <= step == STEP_LAST_BIT ? 4'd0 : step + 4'd1;
+                settling     <= 1'b1;
+                timer        <= 5'(LATENCY - 1);
 
             end else begin
                 for (int s = 0; s < 4; s++)
@@ -141,7 +170,7 @@ module offset_cal (
                             final_level[s] <= level[s];
                         else
                             final_level[s] <= search[s];
-                        if (count_low[s] >= HALF || total[s] < HALF || search[s] == 6'd63)
+                        if (count_low[s] >= HALF || total[s] < HALF || search[s] == TOP)
                             idle_miss[s] <= 1'b1;
                     end else if (step == STEP_ABOVE) begin
                         if (total[s] < NEARLY_ALL) idle_miss[s] <= 1'b1;
@@ -153,12 +182,14 @@ module offset_cal (
                     pass         <= range_miss == '0 && idle_fail == '0;
                     not_idle     <= idle_fail != '0;
                     out_of_range <= range_miss != '0;
-                    if (range_miss == '0 && idle_fail == '0)
-                        for (int s = 0; s < 4; s++) result_codes[6*s +: 6] <= level_code(final_level[s]);
+                    if (range_miss == '0 && idle_fail == '0) begin
+                        result_levels <= final_level;
+                        result_common <= common_search;
+                    end
                 end else begin
                     step     <= step + 4'd1;
                     settling <= 1'b1;
-                    timer    <= 6'(SETTLE - 1);
+                    timer    <= 5'(LATENCY - 1);
                 end
             end
         end

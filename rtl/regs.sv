@@ -25,6 +25,7 @@ module regs (
     output logic [23:0] timeout_prbs,
     output logic [3:0]  phase_manual,
     output logic [31:0] trim_manual,
+    output logic [6:0]  cos_manual,
     output logic [11:0] lock_window,
     output logic [3:0]  lock_one_sided,
     output logic [7:0]  lock_min_votes,
@@ -33,6 +34,7 @@ module regs (
     input  logic [31:0] status,
     input  logic [31:0] phase,
     input  logic [31:0] trims,
+    input  logic [6:0]  common,
     input  logic [31:0] prbs_errors,
     input  logic [31:0] early_votes,
     input  logic [31:0] late_votes,
@@ -49,6 +51,7 @@ module regs (
     localparam logic [5:0] PHASE_MANUAL = 6'h06;
     localparam logic [5:0] TRIM_MANUAL  = 6'h07;
     localparam logic [5:0] LOCK         = 6'h08;
+    localparam logic [5:0] COS_MANUAL   = 6'h09;
     localparam logic [5:0] STATUS       = 6'h10;
     localparam logic [5:0] PHASE        = 6'h11;
     localparam logic [5:0] TRIMS        = 6'h12;
@@ -57,6 +60,7 @@ module regs (
     localparam logic [5:0] LATE_VOTES   = 6'h15;
     localparam logic [5:0] LOCK_LOSSES  = 6'h16;
     localparam logic [5:0] TIMEOUTS     = 6'h17;
+    localparam logic [5:0] COS          = 6'h18;
 
     logic write;
     assign write  = psel && penable && pwrite;
@@ -79,7 +83,8 @@ module regs (
             timeout_acq    <= 24'd2048;
             timeout_prbs   <= 24'd1024;
             phase_manual   <= '0;
-            trim_manual    <= '0;
+            trim_manual    <= {4{8'd64}};
+            cos_manual     <= 7'd64;
             lock_window    <= 12'd64;
             lock_one_sided <= 4'd12;
             lock_min_votes <= 8'd32;
@@ -107,7 +112,8 @@ module regs (
                     TIMEOUT_ACQ:  timeout_acq  <= pwdata[23:0];
                     TIMEOUT_PRBS: timeout_prbs <= pwdata[23:0];
                     PHASE_MANUAL: phase_manual <= pwdata[3:0];
-                    TRIM_MANUAL:  trim_manual  <= pwdata & 32'h3f3f_3f3f;
+                    TRIM_MANUAL:  trim_manual  <= pwdata & 32'h7f7f_7f7f;
+                    COS_MANUAL:   cos_manual   <= pwdata[6:0];
                     LOCK: begin
                         lock_window    <= pwdata[11:0];
                         lock_one_sided <= pwdata[19:16];
@@ -129,6 +135,7 @@ module regs (
             PHASE_MANUAL: prdata = {28'd0, phase_manual};
             TRIM_MANUAL:  prdata = trim_manual;
             LOCK:         prdata = {lock_min_votes, 4'd0, lock_one_sided, 4'd0, lock_window};
+            COS_MANUAL:   prdata = {25'd0, cos_manual};
             STATUS:       prdata = status;
             PHASE:        prdata = phase;
             TRIMS:        prdata = trims;
@@ -137,6 +144,7 @@ module regs (
             LATE_VOTES:   prdata = late_votes;
             LOCK_LOSSES:  prdata = lock_losses;
             TIMEOUTS:     prdata = timeouts;
+            COS:          prdata = {25'd0, common};
             default:      prdata = '0;
         endcase
 

@@ -13,10 +13,11 @@ module rx_core (
     output logic [31:0] prdata,
     output logic        pready,
     output logic [2:0]  boost,
-    output logic [5:0]  trim_d0,
-    output logic [5:0]  trim_d1,
-    output logic [5:0]  trim_e0,
-    output logic [5:0]  trim_e1,
+    output logic [6:0]  cos,
+    output logic [6:0]  trim_d0,
+    output logic [6:0]  trim_d1,
+    output logic [6:0]  trim_e0,
+    output logic [6:0]  trim_e1,
     output logic [3:0]  sel_data,
     output logic [3:0]  sel_edge
 );
@@ -39,6 +40,7 @@ module rx_core (
     logic [3:0]  dead_band, phase_manual, lock_one_sided;
     logic [23:0] timeout_cal, timeout_acq, timeout_prbs;
     logic [31:0] trim_manual;
+    logic [6:0]  cos_manual, common;
     logic [11:0] lock_window;
     logic [7:0]  lock_min_votes;
     logic [31:0] status, phase, trims, prbs_errors, early_votes, late_votes, lock_losses, timeouts;
@@ -69,6 +71,7 @@ module rx_core (
         .timeout_prbs  (timeout_prbs),
         .phase_manual  (phase_manual),
         .trim_manual   (trim_manual),
+        .cos_manual    (cos_manual),
         .lock_window   (lock_window),
         .lock_one_sided(lock_one_sided),
         .lock_min_votes(lock_min_votes),
@@ -76,6 +79,7 @@ module rx_core (
         .status        (status),
         .phase         (phase),
         .trims         (trims),
+        .common        (common),
         .prbs_errors   (prbs_errors),
         .early_votes   (early_votes),
         .late_votes    (late_votes),
@@ -143,19 +147,22 @@ module rx_core (
 
     // offset calibration
     logic        cal_enable, cal_done, cal_pass, cal_not_idle, cal_out_of_range;
-    logic [23:0] test_codes, result_codes;
+    logic [3:0][6:0] test_levels, result_levels;
+    logic [6:0]      test_common, result_common;
     offset_cal calibration (
-        .clk_word    (clk_word),
-        .rst_word_n  (rst_word_n),
-        .enable      (cal_enable),
-        .word_data   (word_data),
-        .word_edges  (word_edges),
-        .test_codes  (test_codes),
-        .result_codes(result_codes),
-        .done        (cal_done),
-        .pass        (cal_pass),
-        .not_idle    (cal_not_idle),
-        .out_of_range(cal_out_of_range)
+        .clk_word     (clk_word),
+        .rst_word_n   (rst_word_n),
+        .enable       (cal_enable),
+        .word_data    (word_data),
+        .word_edges   (word_edges),
+        .test_levels  (test_levels),
+        .test_common  (test_common),
+        .result_levels(result_levels),
+        .result_common(result_common),
+        .done         (cal_done),
+        .pass         (cal_pass),
+        .not_idle     (cal_not_idle),
+        .out_of_range (cal_out_of_range)
     );
 
     // PRBS checker on the recovered word
@@ -219,26 +226,30 @@ module rx_core (
         .timeouts        (timeouts)
     );
 
-    // boost and trims in force
+    // boost, trims and common code in force
     always_ff @(posedge clk_word or negedge rst_word_n)
         if (!rst_word_n) begin
-            boost <= 3'd6;
-            trims <= '0;
+            boost  <= 3'd6;
+            trims  <= {4{8'd64}};
+            common <= 7'd64;
         end else begin
             if (boost_load) boost <= boost_request;
-            if (cal_enable)
-                trims <= {2'b0, test_codes[23:18], 2'b0, test_codes[17:12],
-                          2'b0, test_codes[11:6],  2'b0, test_codes[5:0]};
-            else if (manual_trim)
-                trims <= trim_manual;
-            else
-                trims <= {2'b0, result_codes[23:18], 2'b0, result_codes[17:12],
-                          2'b0, result_codes[11:6],  2'b0, result_codes[5:0]};
+            if (cal_enable) begin
+                trims  <= {1'b0, test_levels[3], 1'b0, test_levels[2], 1'b0, test_levels[1], 1'b0, test_levels[0]};
+                common <= test_common;
+            end else if (manual_trim) begin
+                trims  <= trim_manual;
+                common <= cos_manual;
+            end else begin
+                trims  <= {1'b0, result_levels[3], 1'b0, result_levels[2], 1'b0, result_levels[1], 1'b0, result_levels[0]};
+                common <= result_common;
+            end
         end
-    assign trim_d0 = trims[5:0];
-    assign trim_d1 = trims[13:8];
-    assign trim_e0 = trims[21:16];
-    assign trim_e1 = trims[29:24];
+    assign trim_d0 = trims[6:0];
+    assign trim_d1 = trims[14:8];
+    assign trim_e0 = trims[22:16];
+    assign trim_e1 = trims[30:24];
+    assign cos     = common;
 
     // read-only words
     always_ff @(posedge clk_word or negedge rst_word_n)

@@ -9,7 +9,7 @@ module tb_reset;
     logic        clk_word, rx_valid, pready;
     logic [31:0] rx_data, prdata;
     logic [2:0]  boost;
-    logic [5:0]  trim_d0, trim_d1, trim_e0, trim_e1;
+    logic [6:0]  cos, trim_d0, trim_d1, trim_e0, trim_e1;
     logic [3:0]  sel_data, sel_edge;
 
     rx_core core (.*);
@@ -22,6 +22,7 @@ module tb_reset;
         if ($isunknown(prdata))   begin count++; if (list) $display("unknown: prdata"); end
         if ($isunknown(pready))   begin count++; if (list) $display("unknown: pready"); end
         if ($isunknown(boost))    begin count++; if (list) $display("unknown: boost"); end
+        if ($isunknown(cos))      begin count++; if (list) $display("unknown: cos"); end
         if ($isunknown(trim_d0))  begin count++; if (list) $display("unknown: trim_d0"); end
         if ($isunknown(trim_d1))  begin count++; if (list) $display("unknown: trim_d1"); end
         if ($isunknown(trim_e0))  begin count++; if (list) $display("unknown: trim_e0"); end

@@ -22,6 +22,7 @@ enum Address : uint8_t {
     PHASE_MANUAL = 0x06,
     TRIM_MANUAL = 0x07,
     LOCK = 0x08,
+    COS_MANUAL = 0x09,
     STATUS = 0x10,
     PHASE = 0x11,
     TRIMS = 0x12,
@@ -30,6 +31,7 @@ enum Address : uint8_t {
     LATE_VOTES = 0x15,
     LOCK_LOSSES = 0x16,
     TIMEOUTS = 0x17,
+    COS = 0x18,
 };
 
 enum Control : uint32_t {

@@ -1,4 +1,5 @@
 #pragma once
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdint>
@@ -24,15 +25,12 @@ struct LinkSettings {
     int data_latency = 2;      // c2 cycles from the last sample of a group to its edge at the logic
     int mux_periods = 3;       // 8 GHz periods from a moved sel_data to the moved clock
     uint32_t seed = 1;
-    std::array<double, 4> threshold{31.5, 31.5, 31.5, 31.5};  // idle stand-in: d0 d1 e0 e1, in trim levels
+    std::array<double, 4> threshold{63.5, 63.5, 63.5, 63.5};  // idle stand-in: d0 d1 e0 e1, in trim levels
+    double common_gain = 1.0;                                  // trim levels a step of the common code moves
     double swing_levels = 12.0;                                // alternating or live line, in trim levels
     double idle_noise_levels = 0.0;                            // rms noise at the slicers, in trim levels
+    int trim_delay = 0;                                        // c2 cycles from a changed code to the slicers
 };
-
-inline int trim_level(int code) {
-    const int magnitude = code & 31;
-    return (code & 32) ? 31 - magnitude : 32 + magnitude;
-}
 
 // ideal samplers on the far end's bit stream, clocked by the codes that rx_core puts out
 class IdealLink {
@@ -53,6 +51,15 @@ public:
 
     uint16_t next() {
         const long m = calls_++;
+
+        // codes in force after each edge; a cycle's samples take those of the edge that opens it
+        codes_.push_back(current_codes());
+        const long opening = m - settings_.data_latency + 1 - settings_.trim_delay;
+        applied_ = codes_[static_cast<std::size_t>(std::max(0L, opening - first_code_))];
+        while (codes_.size() > 64) {
+            codes_.pop_front();
+            ++first_code_;
+        }
 
         // the code put out after the last edge moves the clock mux_periods later
         const int code = gray_to_binary(core_.top().sel_data);
@@ -105,8 +112,15 @@ private:
         long unwrapped;
     };
 
+    // slicer levels d0 d1 e0 e1 and the common code
+    using Codes = std::array<int, 5>;
+
+    Codes current_codes() const {
+        return {core_.top().trim_d0, core_.top().trim_d1, core_.top().trim_e0, core_.top().trim_e1, core_.top().cos};
+    }
+
     int sample(double t, int slicer) {
-        const int level = trim_level(slicer_code(slicer));
+        const double level = applied_[slicer] + settings_.common_gain * (applied_[4] - 64);
         switch (line) {
             case Line::idle:
                 return level + settings_.idle_noise_levels * noise_(random_) > settings_.threshold[slicer];
@@ -147,15 +161,6 @@ private:
         return bit(n - 2) == bit(n - 1) ? settings_.ddj_ps : -settings_.ddj_ps;
     }
 
-    int slicer_code(int slicer) const {
-        switch (slicer) {
-            case 0: return core_.top().trim_d0;
-            case 1: return core_.top().trim_d1;
-            case 2: return core_.top().trim_e0;
-            default: return core_.top().trim_e1;
-        }
-    }
-
     int bit(long n) {
         if (n < 0) return 0;
         while (static_cast<long>(bits_.size()) <= n) {
@@ -179,6 +184,9 @@ private:
     int code_ = 0;
     long calls_ = 0;
     int last_e0_ = 0, last_e1_ = 0;
+    std::deque<Codes> codes_;
+    long first_code_ = 0;
+    Codes applied_{64, 64, 64, 64, 64};
 };
 
 }  // namespace unit

@@ -13,7 +13,7 @@ LinkSettings live_link() {
     settings.ppm = 300.0;
     settings.jitter_ps = 1.0;
     settings.ddj_ps = 8.0;
-    settings.threshold = {22.5, 40.5, 35.5, 27.5};
+    settings.threshold = {54.5, 72.5, 67.5, 59.5};
     return settings;
 }
 
@@ -78,14 +78,29 @@ TEST(RxCore, retrain_command_keeps_the_trims) {
     EXPECT_TRUE(bench.core.wait_state({READY}, 1000) == READY) << "ready again";
 }
 
+TEST(RxCore, trims_and_common_code_sit_at_64_after_reset) {
+    Bench bench(live_link());
+    EXPECT_TRUE(bench.core.top().cos == 64) << "cos after reset";
+    EXPECT_TRUE(bench.core.top().trim_d0 == 64 && bench.core.top().trim_d1 == 64 && bench.core.top().trim_e0 == 64
+                && bench.core.top().trim_e1 == 64)
+        << "trim levels after reset";
+    EXPECT_TRUE(bench.core.read(TRIM_MANUAL) == 0x40404040) << "TRIM_MANUAL reset";
+    EXPECT_TRUE(bench.core.read(COS_MANUAL) == 64) << "COS_MANUAL reset";
+}
+
 TEST(RxCore, manual_trim_skips_calibration) {
     Bench bench(live_link());
-    bench.core.write(TRIM_MANUAL, 0x2a152b01);
+    bench.core.write(TRIM_MANUAL, 0xea952b01);
+    bench.core.write(COS_MANUAL, 0xffffff9c);
+    EXPECT_TRUE(bench.core.read(TRIM_MANUAL) == 0x6a152b01) << "TRIM_MANUAL keeps 7 bits a slicer";
+    EXPECT_TRUE(bench.core.read(COS_MANUAL) == 0x1c) << "COS_MANUAL keeps 7 bits";
     bench.core.write(CTRL, AUTO_TRAIN | LOL_ENABLE | MANUAL_TRIM | TRAIN);
     const uint32_t status = bench.core.read(STATUS);
     EXPECT_TRUE((status & 7) == ACQUISITION || (status & 7) == PRBS_CHECK) << "training goes to acquisition";
-    EXPECT_TRUE(bench.core.read(TRIMS) == 0x2a152b01) << "trims from TRIM_MANUAL";
+    EXPECT_TRUE(bench.core.read(TRIMS) == 0x6a152b01) << "trims from TRIM_MANUAL";
+    EXPECT_TRUE(bench.core.read(COS) == 0x1c) << "common code from COS_MANUAL";
     EXPECT_TRUE(bench.core.top().trim_d0 == 0x01 && bench.core.top().trim_d1 == 0x2b
-                && bench.core.top().trim_e0 == 0x15 && bench.core.top().trim_e1 == 0x2a)
+                && bench.core.top().trim_e0 == 0x15 && bench.core.top().trim_e1 == 0x6a)
         << "trim outputs from TRIM_MANUAL";
+    EXPECT_TRUE(bench.core.top().cos == 0x1c) << "cos output from COS_MANUAL";
 }
