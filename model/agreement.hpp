@@ -65,11 +65,14 @@ struct Agreement {
 };
 
 // the model's CTLE eye over the lane's window, measured by the lane's own eye code, and the
-// sampling margin of each data slicer at the given data code
+// sampling margin of each data slicer at the given data code, trim levels and common code
 inline Agreement agreement(const Characterisation& c, const LaneSequence& sequence, double start_ps, double stop_ps,
-                           int data_code, const std::array<int, 4>& trims, Waveform* keep = nullptr) {
+                           int data_code, const std::array<int, 4>& trims, int common_code,
+                           Waveform* keep = nullptr) {
     if (data_code < 0 || data_code > 15) throw std::runtime_error("data code must lie in 0..15");
-    const Waveform wave = lane_waveform(c.pulse, sequence, start_ps, stop_ps);
+    Waveform wave = lane_waveform(c.pulse, sequence, start_ps, stop_ps);
+    const double common_mv = c.common.change_mv(common_code);
+    for (double& v : wave.value_mv) v += common_mv;
     std::vector<double> time, value;
     for (std::size_t i = 0; i < wave.time_ps.size(); ++i) {
         time.push_back(wave.time_ps[i] * 1e-12);

@@ -17,17 +17,9 @@ namespace edesel {
 enum Slicer { d0 = 0, d1 = 1, e0 = 2, e1 = 3 };
 constexpr const char* slicer_names[4] = {"d0", "d1", "e0", "e1"};
 
-// trim code: bit 5 the sign (1 negative), bits 4..0 the magnitude
-inline int trim_level(int code) {
-    if (code < 0 || code > 63) throw std::runtime_error("trim code " + std::to_string(code) + " is not in 0..63");
-    const int magnitude = code & 31;
-    return (code & 32) ? 31 - magnitude : 32 + magnitude;
-}
-
-inline int trim_code(int level) {
-    if (level < 0 || level > 63) throw std::runtime_error("trim level " + std::to_string(level) + " is not in 0..63");
-    return level >= 32 ? level - 32 : 32 | (31 - level);
-}
+// slicer trim levels and common CTLE codes, offset binary, 64 near zero
+constexpr int code_top = 127;
+constexpr int code_middle = 64;
 
 struct PulseResponse {
     std::string corner;
@@ -55,23 +47,49 @@ inline PulseResponse linear_pulse(const PulseResponse& pulse) {
     return linear;
 }
 
+namespace detail {
+
+// linear between neighbouring points, and along the end segment beyond them
+inline double interpolated(const std::map<int, double>& curve, int x) {
+    auto upper = curve.lower_bound(x);
+    if (upper != curve.end() && upper->first == x) return upper->second;
+    if (upper == curve.begin()) ++upper;
+    if (upper == curve.end()) --upper;
+    auto lower = std::prev(upper);
+    const double fraction = double(x - lower->first) / (upper->first - lower->first);
+    return lower->second + fraction * (upper->second - lower->second);
+}
+
+inline void check_code(int code, const char* what) {
+    if (code < 0 || code > code_top)
+        throw std::runtime_error(std::string(what) + " " + std::to_string(code) + " is not in 0..127");
+}
+
+}  // namespace detail
+
 struct SlicerThresholds {
     std::string corner;
     long seed = 0;
     // characterised points of each slicer, level to threshold in mV
     std::array<std::map<int, double>, 4> points;
 
-    // linear in the level between characterised codes, and along the end segment beyond them
-    double threshold_mv(int slicer, int code) const {
-        const std::map<int, double>& curve = points.at(slicer);
-        const int level = trim_level(code);
-        auto upper = curve.lower_bound(level);
-        if (upper != curve.end() && upper->first == level) return upper->second;
-        if (upper == curve.begin()) ++upper;
-        if (upper == curve.end()) --upper;
-        auto lower = std::prev(upper);
-        const double fraction = double(level - lower->first) / (upper->first - lower->first);
-        return lower->second + fraction * (upper->second - lower->second);
+    double threshold_mv(int slicer, int level) const {
+        detail::check_code(level, "trim level");
+        return detail::interpolated(points.at(slicer), level);
+    }
+};
+
+// the CTLE's idle output against the common offset code
+struct CommonOffset {
+    std::string corner;
+    long seed = 0;
+    int boost = 0;
+    std::map<int, double> idle_mv;
+
+    // the change from the code of the pulse characterisation, which the model adds to v(t)
+    double change_mv(int code) const {
+        detail::check_code(code, "common code");
+        return detail::interpolated(idle_mv, code) - detail::interpolated(idle_mv, code_middle);
     }
 };
 
@@ -212,23 +230,45 @@ inline SlicerThresholds read_slicer_offset(const std::string& path) {
         if (keys.take(fields)) continue;
         const auto name = std::find(std::begin(slicer_names), std::end(slicer_names), fields[0]);
         if (name == std::end(slicer_names)) reader.fail("'" + fields[0] + "' is neither a key nor a slicer");
-        if (fields.size() != 4) reader.fail("a row needs slicer, code, level and threshold_mv");
-        const long code = reader.integer(fields[1]);
-        const long level = reader.integer(fields[2]);
-        const double threshold = reader.number(fields[3]);
-        if (code < 0 || code > 63) reader.fail("code must lie in 0..63");
-        if (level != trim_level(static_cast<int>(code)))
-            reader.fail("level " + std::to_string(level) + " does not belong to code " + std::to_string(code));
+        if (fields.size() != 3) reader.fail("a row needs slicer, level and threshold_mv");
+        const long level = reader.integer(fields[1]);
+        const double threshold = reader.number(fields[2]);
+        if (level < 0 || level > code_top) reader.fail("level must lie in 0..127");
         auto& curve = thresholds.points[name - std::begin(slicer_names)];
-        if (!curve.emplace(static_cast<int>(level), threshold).second) reader.fail("code given twice");
+        if (!curve.emplace(static_cast<int>(level), threshold).second) reader.fail("level given twice");
     }
     reader.line_number = 0;
     thresholds.corner = keys["corner"];
     thresholds.seed = reader.integer(keys["seed"]);
     for (int s = 0; s < 4; ++s)
         if (thresholds.points[s].size() < 2)
-            reader.fail(std::string("slicer ") + slicer_names[s] + " has fewer than two characterised codes");
+            reader.fail(std::string("slicer ") + slicer_names[s] + " has fewer than two characterised levels");
     return thresholds;
+}
+
+inline CommonOffset read_ctle_offset(const std::string& path) {
+    detail::Reader reader{path};
+    detail::Keys keys(reader, {"corner", "seed", "boost"});
+    CommonOffset offset;
+    for (const auto& [number, fields] : detail::content_lines(path)) {
+        reader.line_number = number;
+        if (keys.take(fields)) continue;
+        if (fields.size() != 2) reader.fail("'" + fields[0] + "' is neither a key nor a row of code and idle_mv");
+        const long code = reader.integer(fields[0]);
+        const double idle = reader.number(fields[1]);
+        if (code < 0 || code > code_top) reader.fail("code must lie in 0..127");
+        if (!offset.idle_mv.emplace(static_cast<int>(code), idle).second) reader.fail("code given twice");
+    }
+    reader.line_number = 0;
+    offset.corner = keys["corner"];
+    offset.seed = reader.integer(keys["seed"]);
+    offset.boost = static_cast<int>(reader.integer(keys["boost"]));
+    if (offset.idle_mv.size() < 2) reader.fail("fewer than two characterised codes");
+    for (auto point = std::next(offset.idle_mv.begin()); point != offset.idle_mv.end(); ++point)
+        if (!(point->second > std::prev(point)->second))
+            reader.fail("idle_mv does not rise from code " + std::to_string(std::prev(point)->first) + " to " +
+                        std::to_string(point->first));
+    return offset;
 }
 
 inline ClockEdges read_clock_edges(const std::string& path) {
@@ -276,16 +316,19 @@ struct Characterisation {
     PulseResponse pulse;
     SlicerThresholds slicers;
     ClockEdges clocks;
+    CommonOffset common;
 };
 
-// the three files of one run folder, which must name the same corner and seed
+// the four files of one run folder, which must name the same corner and seed
 inline Characterisation read_characterisation(const std::string& folder) {
     Characterisation c{read_pulse(folder + "/pulse.txt"), read_slicer_offset(folder + "/slicer_offset.txt"),
-                       read_clock_edges(folder + "/clock_edges.txt")};
-    if (c.pulse.corner != c.slicers.corner || c.pulse.corner != c.clocks.corner)
-        throw std::runtime_error(folder + ": the three files name different corners");
-    if (c.pulse.seed != c.slicers.seed || c.pulse.seed != c.clocks.seed)
-        throw std::runtime_error(folder + ": the three files name different seeds");
+                       read_clock_edges(folder + "/clock_edges.txt"), read_ctle_offset(folder + "/ctle_offset.txt")};
+    for (const std::string& corner : {c.slicers.corner, c.clocks.corner, c.common.corner})
+        if (corner != c.pulse.corner) throw std::runtime_error(folder + ": the four files name different corners");
+    for (long seed : {c.slicers.seed, c.clocks.seed, c.common.seed})
+        if (seed != c.pulse.seed) throw std::runtime_error(folder + ": the four files name different seeds");
+    if (c.common.boost != c.pulse.boost)
+        throw std::runtime_error(folder + ": ctle_offset.txt and pulse.txt name different boost codes");
     if (std::fabs(c.clocks.period_ps - 2 * c.pulse.ui_ps) > 1e-6)
         throw std::runtime_error(folder + ": period_ps is not two unit intervals");
     return c;

@@ -21,10 +21,11 @@ Link::Link(const Characterisation& characterisation, const LinkOptions& options)
     core_ = std::make_unique<Vrx_core>(context_.get(), "rx_core");
 
     for (int s = 0; s < 4; ++s)
-        for (int code = 0; code < 64; ++code) thresholds_[s][code] = characterisation_.slicers.threshold_mv(s, code);
+        for (int level = 0; level <= code_top; ++level) thresholds_[s][level] = characterisation_.slicers.threshold_mv(s, level);
+    for (int code = 0; code <= code_top; ++code) common_mv_[code] = characterisation_.common.change_mv(code);
 
-    // reset asserted, bus idle, line idle
-    core_->rst_n = 0;
+    // bus idle, line idle
+    core_->rst_n = 1;
     core_->clk_2g = 0;
     core_->din = 0;
     core_->psel = 0;
@@ -33,9 +34,22 @@ Link::Link(const Characterisation& characterisation, const LinkOptions& options)
     core_->paddr = 0;
     core_->pwdata = 0;
     core_->eval();
+
+    // Verilator starts every flop at 0, so the reset synchronisers never fall and the outputs
+    // would read 0 until the first word edge. The clock runs with reset released until both
+    // synchronisers have risen, and the falling rst_n then clears every flop as in the lane.
+    for (int i = 0; i < 32; ++i) {
+        core_->clk_2g = !core_->clk_2g;
+        core_->eval();
+        context_->timeInc(1);
+    }
+    core_->clk_2g = 0;
+    core_->rst_n = 0;
+    core_->eval();
     data_code_ = gray_to_binary(core_->sel_data);
     edge_code_ = gray_to_binary(core_->sel_edge);
     trims_ = {core_->trim_d0, core_->trim_d1, core_->trim_e0, core_->trim_e1};
+    common_code_ = core_->cos;
     boost_ = core_->boost;
     clocks_ = std::make_unique<SamplingClocks>(characterisation_.clocks, data_code_, edge_code_);
     din_pipeline_.assign(static_cast<std::size_t>(options_.pipeline_cycles), 0);
@@ -49,7 +63,9 @@ int Link::sel_edge_gray() const { return core_->sel_edge; }
 bool Link::rx_valid() const { return core_->rx_valid; }
 uint32_t Link::rx_data() const { return core_->rx_data; }
 
-double Link::threshold_mv(int slicer) const { return thresholds_[slicer][trims_[slicer] & 63] + threshold_shift_mv[slicer]; }
+double Link::threshold_mv(int slicer) const {
+    return thresholds_[slicer][trims_[slicer] & code_top] + threshold_shift_mv[slicer] - common_mv_[common_code_ & code_top];
+}
 
 void Link::set_pattern(Pattern pattern) {
     pattern_ = pattern;
@@ -86,12 +102,13 @@ void Link::cycle() {
     core_->eval();
     if (!word_before && core_->clk_word) word_edge(prdata_before, pready_before);
 
-    // codes and trims from this edge on
+    // codes, trims and common code from this edge on
     data_code_ = gray_to_binary(core_->sel_data);
     edge_code_ = gray_to_binary(core_->sel_edge);
     clocks_->data_codes().set(time_ps_, data_code_);
     clocks_->edge_codes().set(time_ps_, edge_code_);
     trims_ = {core_->trim_d0, core_->trim_d1, core_->trim_e0, core_->trim_e1};
+    common_code_ = core_->cos;
     boost_ = core_->boost;
 
     core_->clk_2g = 0;

@@ -94,6 +94,7 @@ public:
     int sel_data_gray() const;
     int sel_edge_gray() const;
     int trim(int slicer) const { return trims_[slicer]; }
+    int common_code() const { return common_code_; }
     int boost() const { return boost_; }
     bool rx_valid() const;
     uint32_t rx_data() const;
@@ -109,6 +110,7 @@ public:
     // called at every clk_word rising edge with rx_data and rx_valid
     std::function<void(uint32_t, bool)> on_word;
 
+    // the slicer's threshold at its level, less the common code's change of v(t)
     double threshold_mv(int slicer) const;
 
 private:
@@ -135,7 +137,8 @@ private:
     Line line_;
     std::unique_ptr<SamplingClocks> clocks_;
     Random jitter_;
-    std::array<std::array<double, 64>, 4> thresholds_{};
+    std::array<std::array<double, code_top + 1>, 4> thresholds_{};
+    std::array<double, code_top + 1> common_mv_{};
 
     long cycle_ = 0;
     double time_ps_ = 0;
@@ -144,6 +147,7 @@ private:
 
     int data_code_ = 0, edge_code_ = 0, boost_ = 0;
     std::array<int, 4> trims_{};
+    int common_code_ = code_middle;
 
     Drive drive_ = Drive::training;
     Pattern pattern_ = Pattern::prbs7;

@@ -17,7 +17,7 @@ namespace {
 const char* usage =
     "usage: link COMMAND --char DIR [--option value ...]\n"
     "commands:\n"
-    "  train   training from reset: boost, trims, data code, lock time   [--settle-words 256] [--trace FILE]\n"
+    "  train   training from reset: codes in force and lock time         [--settle-words 256] [--trace FILE]\n"
     "  lock    acquisition from every code at several arrival offsets    [--offsets-ps 0,3.90625,31.25] [--max-ui 10000]\n"
     "  track   +ppm and -ppm after lock                                 [--ppm 300] [--bits 1000000]\n"
     "  offset  largest frequency offset tracked without a slip, +ppm     [--ppm-first 300] [--ppm-step 100]\n"
@@ -26,7 +26,7 @@ const char* usage =
     "                                                                    [--settle-words 256] [--data FILE]\n"
     "  jtol    sinusoidal jitter tolerance by bisection                  [--frequency-mhz 20] [--bits 1000000]\n"
     "                                                                    [--resolution-uipp 0.01]\n"
-    "  agree   model CTLE eye over the lane's window                     --data-code K --trims D0,D1,E0,E1\n"
+    "  agree   model CTLE eye over the lane's window                     --data-code K --trims D0,D1,E0,E1 --cos C\n"
     "                                                                    [--launch-ps 0] [--idle 32] [--bits 160]\n"
     "                                                                    [--start-ps 2500] [--stop-ps 11500] [--fold FILE]\n"
     "  bench   train, lock, track and jtol in turn                       [--track-bits N] [--jtol-bits N]\n"
@@ -153,6 +153,7 @@ std::unique_ptr<edesel::Link> make_link(const Common& common) {
 void print_training(const edesel::Training& training, const edesel::Settled& settled) {
     std::printf("boost_code = %d\n", settled.boost);
     for (int s = 0; s < 4; ++s) std::printf("trim_%s = %d\n", edesel::slicer_names[s], settled.trims[s]);
+    std::printf("cos_code = %d\n", settled.common_code);
     std::printf("data_code = %d\n", settled.data_code);
     std::printf("edge_code = %d\n", settled.edge_code);
     std::printf("lock_time_ns = %.1f\n", training.lock_time_ns);
@@ -181,11 +182,11 @@ void command_train(Options& options) {
     FILE* file = nullptr;
     if (trace != "-") {
         file = open_record(trace);
-        std::fprintf(file, "%s\n# time_ns state sel_data trim_d0 trim_d1 trim_e0 trim_e1\n", provenance(common).c_str());
+        std::fprintf(file, "%s\n# time_ns state sel_data trim_d0 trim_d1 trim_e0 trim_e1 cos\n", provenance(common).c_str());
         edesel::Link* traced = link.get();
         link->on_word = [file, traced](uint32_t, bool) {
-            std::fprintf(file, "%.1f %d %d %d %d %d %d\n", traced->time_ps() * 1e-3, traced->state(), traced->sel_data(),
-                         traced->trim(0), traced->trim(1), traced->trim(2), traced->trim(3));
+            std::fprintf(file, "%.1f %d %d %d %d %d %d %d\n", traced->time_ps() * 1e-3, traced->state(), traced->sel_data(),
+                         traced->trim(0), traced->trim(1), traced->trim(2), traced->trim(3), traced->common_code());
         };
     }
     std::printf("%s\n", provenance(common).c_str());
@@ -379,6 +380,7 @@ void command_agree(Options& options) {
     const edesel::Characterisation c = edesel::read_characterisation(options.text("char"));
     const int data_code = static_cast<int>(options.count("data-code", 99));
     const std::vector<double> trim_values = options.list("trims", "");
+    const double common_value = options.number("cos");
     edesel::LaneSequence sequence;
     sequence.launch_ps = options.number("launch-ps", 0);
     sequence.idle = options.count("idle", 32);
@@ -388,15 +390,19 @@ void command_agree(Options& options) {
     const std::string fold = options.text("fold", "-");
     options.finish();
     if (data_code > 15) throw UsageError("--data-code must lie in 0..15");
-    if (trim_values.size() != 4) throw UsageError("--trims needs four codes, d0 d1 e0 e1");
+    if (trim_values.size() != 4) throw UsageError("--trims needs four levels, d0 d1 e0 e1");
     std::array<int, 4> trims{};
     for (int s = 0; s < 4; ++s) {
         trims[s] = static_cast<int>(trim_values[s]);
-        if (trims[s] != trim_values[s] || trims[s] < 0 || trims[s] > 63) throw UsageError("trim codes lie in 0..63");
+        if (trims[s] != trim_values[s] || trims[s] < 0 || trims[s] > edesel::code_top)
+            throw UsageError("trim levels lie in 0..127");
     }
+    const int common_code = static_cast<int>(common_value);
+    if (common_code != common_value || common_code < 0 || common_code > edesel::code_top)
+        throw UsageError("--cos lies in 0..127");
 
     edesel::Waveform wave;
-    const edesel::Agreement result = edesel::agreement(c, sequence, start, stop, data_code, trims, &wave);
+    const edesel::Agreement result = edesel::agreement(c, sequence, start, stop, data_code, trims, common_code, &wave);
     if (fold != "-") edesel::write_folded(fold, wave, c.pulse.ui_ps);
     std::printf("model_eye_height_mv = %.3f\n", result.eye.height_mv);
     std::printf("model_eye_width_ui = %.4f\n", result.eye.width_ui);

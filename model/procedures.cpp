@@ -53,6 +53,7 @@ Settled settle(Link& link, long words) {
     settled.data_code = nearest_mean_code(codes);
     settled.edge_code = (settled.data_code + 4) % 16;
     for (int s = 0; s < 4; ++s) settled.trims[s] = link.trim(s);
+    settled.common_code = link.common_code();
     settled.boost = link.boost();
     return settled;
 }

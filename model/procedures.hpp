@@ -21,11 +21,12 @@ struct Settled {
     int data_code = 0;
     int edge_code = 0;
     std::array<int, 4> trims{};
+    int common_code = code_middle;
     int boost = 0;
 };
 
 // runs the given number of words and returns the code nearest the mean of sel_data over them,
-// with the trims and boost in force at the end
+// with the trims, common code and boost in force at the end
 Settled settle(Link& link, long words);
 
 struct LockStart {

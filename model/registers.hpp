@@ -13,10 +13,12 @@ constexpr int timeout_prbs = 0x05;
 constexpr int phase_manual = 0x06;
 constexpr int trim_manual = 0x07;
 constexpr int lock = 0x08;
+constexpr int cos_manual = 0x09;
 constexpr int status = 0x10;
 constexpr int phase = 0x11;
 constexpr int trims = 0x12;
 constexpr int prbs_errors = 0x13;
+constexpr int cos = 0x18;
 
 // CTRL
 constexpr uint32_t train = 1u << 0;

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <cmath>
 #include <cstdarg>
 #include <cstdio>
 #include <exception>
@@ -95,10 +96,15 @@ Result training_from_start_phases(const Bench& bench) {
     return result;
 }
 
-// one slicer's thresholds moved 300 mV, beyond the trim range, so calibration cannot converge
+// one slicer's thresholds moved beyond what its trim and the common code reach together, so
+// calibration cannot converge
 Result calibration_time_out(const Bench& bench) {
+    const edesel::Characterisation& c = bench.characterisation();
+    const double reach_mv = std::fabs(c.slicers.threshold_mv(edesel::d1, 0) - c.slicers.threshold_mv(edesel::d1, edesel::code_top)) +
+                            std::fabs(c.common.change_mv(edesel::code_top) - c.common.change_mv(0));
+    const double shift_mv = reach_mv + 50;
     auto link = bench.link();
-    link->threshold_shift_mv[edesel::d1] = 300;
+    link->threshold_shift_mv[edesel::d1] = shift_mv;
     while (link->in_reset()) link->cycle();
     const double start = link->time_ps();
     link->run_until([&] { return link->state() == reg::state_error; }, 4 * train_words);
@@ -106,9 +112,9 @@ Result calibration_time_out(const Bench& bench) {
     Result result;
     result.pass = reg::state(status) == reg::state_error && reg::error(status) &&
                   reg::timed_out_stage(status) == reg::state_calibration && !link->rx_valid();
-    result.figure = format("STATUS 0x%03x after %.2f us: state %d, timed-out stage %d, offset out of range %d", status,
-                           (link->time_ps() - start) * 1e-6, reg::state(status), reg::timed_out_stage(status),
-                           reg::offset_out_of_range(status));
+    result.figure = format("d1 moved %.0f mV, STATUS 0x%03x after %.2f us: state %d, timed-out stage %d, offset out of range %d",
+                           shift_mv, status, (link->time_ps() - start) * 1e-6, reg::state(status),
+                           reg::timed_out_stage(status), reg::offset_out_of_range(status));
     return result;
 }
 
@@ -131,6 +137,7 @@ Result payload_and_loss_of_lock(const Bench& bench) {
     auto link = bench.link();
     bench.ready(*link);
     const uint32_t trims_before = link->read_now(reg::trims);
+    const uint32_t common_before = link->read_now(reg::cos);
 
     link->set_drive(edesel::Drive::manual);
     link->set_pattern(edesel::Pattern::random);
@@ -168,17 +175,19 @@ Result payload_and_loss_of_lock(const Bench& bench) {
         },
         4 * train_words);
     const uint32_t trims_after = link->read_now(reg::trims);
+    const uint32_t common_after = link->read_now(reg::cos);
 
     Result result;
     result.pass = invalid_cycles == 0 && payload.errors == 0 && dropped && states.count(reg::state_acquisition) &&
                   !states.count(reg::state_calibration) && ready_again && trims_after == trims_before &&
-                  trims_after == packed_trims(*link);
+                  trims_after == packed_trims(*link) && common_after == common_before &&
+                  common_after == static_cast<uint32_t>(link->common_code());
     std::string seen;
     for (int state : states) seen += std::to_string(state);
     result.figure = format("payload %ld words, %ld cycles without rx_valid, %ld errors; dead line: rx_valid dropped %d, "
-                           "states seen %s, ready again %d, trims 0x%08x before and 0x%08x after",
+                           "states seen %s, ready again %d, trims 0x%08x before and 0x%08x after, common code %u before and %u after",
                            payload_words, invalid_cycles, payload.errors, dropped, seen.c_str(), ready_again, trims_before,
-                           trims_after);
+                           trims_after, common_before, common_after);
     return result;
 }
 
@@ -363,9 +372,9 @@ int main(int argc, char** argv) {
     double latency_ns = -1;
     const std::vector<std::pair<std::string, std::function<Result()>>> cases = {
         {"training from reset to ready from four start phases", [&] { return training_from_start_phases(bench); }},
-        {"calibration that cannot converge times out (offset beyond the trim range)", [&] { return calibration_time_out(bench); }},
+        {"calibration that cannot converge times out (offset beyond both trims)", [&] { return calibration_time_out(bench); }},
         {"PRBS during calibration is reported as a line that is not idle", [&] { return live_line_during_calibration(bench); }},
-        {"payload keeps rx_valid, a dead line retrains from acquisition with the trims kept",
+        {"payload keeps rx_valid, a dead line retrains from acquisition with the trims and common code kept",
          [&] { return payload_and_loss_of_lock(bench); }},
         {"a manual write from 0 to 8 moves sel_data one Gray step a cycle", [&] { return far_manual_code(bench); }},
         {"a boost write while ready waits for the next training from reset", [&] { return boost_after_ready(bench); }},

@@ -6,7 +6,7 @@ set -euo pipefail
 bench=build/bin/logic_bench
 characterisation=${LOGIC_CHAR:-tests/cases/logic_char}
 [ -x "$bench" ] || { echo "logic: $bench is missing; run make first" >&2; exit 2; }
-for file in pulse.txt slicer_offset.txt clock_edges.txt; do
+for file in pulse.txt slicer_offset.txt clock_edges.txt ctle_offset.txt; do
     [ -f "$characterisation/$file" ] || { echo "logic: $characterisation/$file is missing" >&2; exit 2; }
 done
 exec "$bench" "$characterisation"
