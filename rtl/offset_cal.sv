@@ -14,11 +14,12 @@ module offset_cal (
     output logic        out_of_range
 );
 
-    // A trial's first counted word is the seventh after the state change that sets its codes: one
-    // word each for the test register here and the trim register of rx_core, one word in which
-    // the outputs may still settle, then four words through the retiming rank, the demuxes and
-    // deser4 before a word sampled wholly on the new codes is read here. The trims themselves
-    // settle within a clock period and hold no state, so no further wait is needed.
+    // A trial counts from the seventh word after the state change that sets its codes. The test
+    // register and the trim register of rx_core take a word each, the outputs may take another to
+    // settle, and four more pass through the retiming rank, the demuxes and deser4 before a word
+    // holds only decisions made on the new codes (its edge samples are a data period older than
+    // its data samples). The trims settle within a clock period and hold no state, so nothing
+    // else is waited for.
     localparam int LATENCY = 6;
     // 16 words of 16 samples a slicer, so half is 128 a slicer and 512 for the four
     localparam int COUNT = 16;
