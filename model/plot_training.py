@@ -14,14 +14,6 @@ STATES = {0: "reset", 1: "offset calibration", 2: "acquisition", 3: "PRBS check"
 TRIMS = ["trim_d0", "trim_d1", "trim_e0", "trim_e1"]
 
 
-# a trim code is sign and magnitude (bit 5 set for a negative trim); its level u runs monotonically
-# from 0 (-31) to 63 (+31), with 31 and 32 the two zero codes
-def trim_level(code):
-    return 31 - (code & 31) if code & 32 else 32 + code
-
-
-
-
 def load(path):
     try:
         with open(path) as trace:
@@ -40,8 +32,8 @@ def load(path):
             values = [int(field) for field in fields[1:]]
         except (ValueError, IndexError):
             sys.exit(f"plot_training: {path}:{number}: not a trace word: '{line}'")
-        if (len(values) != 6 or values[0] not in STATES or not 0 <= values[1] <= 15
-                or not all(0 <= trim <= 63 for trim in values[2:])):
+        if (len(values) != 7 or values[0] not in STATES or not 0 <= values[1] <= 15
+                or not all(0 <= code <= 127 for code in values[2:])):
             sys.exit(f"plot_training: {path}:{number}: not a trace word: '{line}'")
         if words and time_ns <= words[-1][0]:
             sys.exit(f"plot_training: {path}:{number}: time does not increase")
@@ -65,16 +57,18 @@ def main():
     codes.set_ylabel("sel_data code")
     codes.set_ylim(-0.5, 15.5)
     codes.set_yticks(range(0, 16, 3))
-    # the data trims drawn wide and solid, the edge trims dashed on top, so that equal codes stay visible
+    # the data trims drawn wide and solid, the edge trims dashed on top, so that equal levels stay visible
     styles = [("-", 3.0), ("-", 3.0), ("--", 1.5), ("--", 1.5)]
     for column, name in enumerate(TRIMS):
-        trims.step(time_ns, [trim_level(word[3 + column]) for word in words], where="post", label=name,
+        trims.step(time_ns, [word[3 + column] for word in words], where="post", label=name,
                    linestyle=styles[column][0], linewidth=styles[column][1])
-    trims.set_ylabel("trim level")
-    trims.set_ylim(-1, 64)
-    trims.axhline(31.5, color="black", linewidth=0.5, alpha=0.5)
+    trims.step(time_ns, [word[7] for word in words], where="post", label="cos", color="black", linewidth=1.0)
+    trims.set_ylabel("trim level, common code")
+    trims.set_ylim(-1, 128)
+    trims.set_yticks(range(0, 129, 32))
+    trims.axhline(64, color="black", linewidth=0.5, alpha=0.5)
     trims.set_xlabel("time from the start of reset (ns)")
-    trims.legend(loc="center right", fontsize=8, ncol=2)
+    trims.legend(loc="lower right", fontsize=8, ncol=3)
 
     # the state that STATUS named, shaded behind both panels
     start = 0

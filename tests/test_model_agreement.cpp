@@ -14,14 +14,16 @@ namespace {
 // tall and open from 5 to 67.5 ps. At data code 2, d0 samples at d0_phase and d1 at d1_phase.
 edesel::Characterisation trapezoid(double d0_phase, double d1_phase, double scale = 1.0) {
     edesel::Characterisation c;
-    c.pulse.corner = c.slicers.corner = c.clocks.corner = "tt_0p70v_25c";
+    c.pulse.corner = c.slicers.corner = c.clocks.corner = c.common.corner = "tt_0p70v_25c";
     c.pulse.ui_ps = 62.5;
     c.pulse.idle_mv = 7.0;
     c.pulse.launch_ps = 0;
     c.pulse.amplitude_mv = 400;
     c.pulse.t_ps = {0, 10, 62.5, 72.5};
     c.pulse.p_mv = {0, 100 * scale, 100 * scale, 0};
-    for (int s = 0; s < 4; ++s) c.slicers.points[s] = {{0, 7.0 + 150}, {63, 7.0 - 150}};
+    for (int s = 0; s < 4; ++s) c.slicers.points[s] = {{0, 7.0 + 150}, {64, 7.0}, {127, 7.0 - 150.0 * 63 / 64}};
+    // 2.5 mV a code through code 64
+    c.common.idle_mv = {{0, 7.0 - 160}, {127, 7.0 + 157.5}};
     c.clocks.period_ps = 125;
     c.clocks.aperture_ps = {3.5, 4.5, 3.5, 4.5};
     for (int code = 0; code < 16; ++code)
@@ -31,12 +33,12 @@ edesel::Characterisation trapezoid(double d0_phase, double d1_phase, double scal
     return c;
 }
 
-const std::array<int, 4> centred_trims{edesel::trim_code(32), edesel::trim_code(32), 0, 0};
+const std::array<int, 4> centred_trims{64, 64, 64, 64};
 
 }  // namespace
 
 TEST(ModelAgreement, known_eye) {
-    const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
+    const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims, 64);
     EXPECT_NEAR(a.eye.height_mv, 200, 0.5) << "height";
     EXPECT_NEAR(a.eye.width_ui, 1.0, 0.01) << "width";
     EXPECT_NEAR(a.eye.left_ps, 5, 0.3) << "left side";
@@ -45,8 +47,8 @@ TEST(ModelAgreement, known_eye) {
 }
 
 TEST(ModelAgreement, doubled_pulse_doubles_eye) {
-    const edesel::Agreement single = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
-    const edesel::Agreement doubled = edesel::agreement(trapezoid(20, 50, 2.0), {}, 2500, 11500, 2, centred_trims);
+    const edesel::Agreement single = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims, 64);
+    const edesel::Agreement doubled = edesel::agreement(trapezoid(20, 50, 2.0), {}, 2500, 11500, 2, centred_trims, 64);
     EXPECT_NEAR(doubled.eye.height_mv, 2 * single.eye.height_mv, 1.0) << "height doubles";
     EXPECT_NEAR(doubled.eye.width_ui, single.eye.width_ui, 0.01) << "width stays";
 }
@@ -60,7 +62,7 @@ TEST(ModelAgreement, compression_opens_the_inner_levels) {
         c.pulse.t_ps = {0, 10, 62.5, 72.5, 125, 135};
         c.pulse.p_mv = {0, 100, 100, 50, 50, 0};
         c.pulse.saturation_mv = saturation_mv;
-        return edesel::agreement(c, {}, 2500, 11500, 2, centred_trims).eye.height_mv;
+        return edesel::agreement(c, {}, 2500, 11500, 2, centred_trims, 64).eye.height_mv;
     };
     EXPECT_NEAR(height(INFINITY), 100, 0.5) << "linear";
     EXPECT_NEAR(height(200), 2 * 200 * std::tanh(std::atanh(0.5) - std::atanh(0.25)), 0.5) << "S = 200 mV";
@@ -69,38 +71,60 @@ TEST(ModelAgreement, compression_opens_the_inner_levels) {
 
 TEST(ModelAgreement, sampling_margin_both_orders) {
     // d0 early in the eye, d1 late: d0 is 15 ps from the left side, d1 17.5 ps from the right
-    const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims);
+    const edesel::Agreement a = edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 2, centred_trims, 64);
     EXPECT_NEAR(a.margin_ps[0], 15, 0.3) << "d0 margin to the left side";
     EXPECT_NEAR(a.margin_ps[1], 17.5, 0.3) << "d1 margin to the right side";
     EXPECT_TRUE(a.worse() == 0) << "d0 is the worse";
 
-    const edesel::Agreement b = edesel::agreement(trapezoid(50, 20), {}, 2500, 11500, 2, centred_trims);
+    const edesel::Agreement b = edesel::agreement(trapezoid(50, 20), {}, 2500, 11500, 2, centred_trims, 64);
     EXPECT_NEAR(b.margin_ps[0], 17.5, 0.3) << "d0 margin to the right side";
     EXPECT_NEAR(b.margin_ps[1], 15, 0.3) << "d1 margin to the left side";
     EXPECT_TRUE(b.worse() == 1) << "d1 is the worse";
 
     // the window starting a third of a bit later moves no instant within the eye
-    const edesel::Agreement c = edesel::agreement(trapezoid(20, 50), {}, 2520.8, 11500, 2, centred_trims);
+    const edesel::Agreement c = edesel::agreement(trapezoid(20, 50), {}, 2520.8, 11500, 2, centred_trims, 64);
     EXPECT_NEAR(c.margin_ps[0], 15, 0.3) << "d0 margin with another window start";
 }
 
 // the open interval is a whole bit wide, so an instant 3 ps before the crossing at 5 ps lies
 // 3 ps inside the interval of the bit before
 TEST(ModelAgreement, sampling_across_the_bit_boundary) {
-    const edesel::Agreement a = edesel::agreement(trapezoid(2, 36), {}, 2500, 11500, 2, centred_trims);
+    const edesel::Agreement a = edesel::agreement(trapezoid(2, 36), {}, 2500, 11500, 2, centred_trims, 64);
     EXPECT_NEAR(a.margin_ps[0], 3, 0.3) << "d0 3 ps from the crossing";
     EXPECT_TRUE(a.worse() == 0) << "d0 is the worse";
 }
 
 TEST(ModelAgreement, decisions_against_the_bits) {
-    const edesel::Agreement a = edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims);
+    const edesel::Agreement a = edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims, 64);
     EXPECT_TRUE(a.bits > 140) << "both slicers over the window, got " + std::to_string(a.bits);
     EXPECT_TRUE(a.errors == 0) << "no error at centred trims, got " + std::to_string(a.errors);
 
     // a threshold above the upper rail reads every 1 as a 0
     const edesel::Agreement high =
-        edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, {edesel::trim_code(0), edesel::trim_code(32), 0, 0});
+        edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, {0, 64, 64, 64}, 64);
     EXPECT_TRUE(high.errors > 30 && high.errors < 50) << "half of d0's bits wrong, got " + std::to_string(high.errors);
+}
+
+// 48 codes of 2.5 mV move v(t) by 120 mV, past the 100 mV half eye, so one of the two data
+// values is read wrong at both slicers; the eye itself does not move with an offset
+TEST(ModelAgreement, common_code_moves_the_waveform) {
+    const edesel::Agreement centred = edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims, 64);
+    const edesel::Agreement raised = edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims, 112);
+    const edesel::Agreement lowered = edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims, 16);
+    EXPECT_TRUE(centred.errors == 0) << "no error at code 64, got " + std::to_string(centred.errors);
+    EXPECT_TRUE(raised.errors > 60 && raised.errors < 100) << "every 0 read as 1, got " + std::to_string(raised.errors);
+    EXPECT_TRUE(lowered.errors > 60 && lowered.errors < 100) << "every 1 read as 0, got " + std::to_string(lowered.errors);
+    EXPECT_NEAR(raised.eye.height_mv, centred.eye.height_mv, 0.01) << "eye height with the offset";
+
+    // 20 codes (50 mV) stay inside the eye, and the raised waveform is 50 mV above the centred one
+    edesel::Waveform moved, still;
+    edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims, 84, &moved);
+    edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims, 64, &still);
+    ASSERT_TRUE(moved.value_mv.size() == still.value_mv.size() && !still.value_mv.empty()) << "same window";
+    EXPECT_NEAR(moved.value_mv[100] - still.value_mv[100], 50, 1e-9) << "v(t) raised by the common code";
+
+    EXPECT_THROW(edesel::agreement(trapezoid(30, 30), {}, 2500, 11500, 2, centred_trims, 128), std::runtime_error)
+        << "common code 128";
 }
 
 TEST(ModelAgreement, lane_sequence) {
@@ -127,9 +151,9 @@ TEST(ModelAgreement, lane_sequence) {
 }
 
 TEST(ModelAgreement, closed_or_bad_window_fails) {
-    EXPECT_THROW(edesel::agreement(trapezoid(20, 50), {}, 2500, 2400, 2, centred_trims), std::runtime_error)
+    EXPECT_THROW(edesel::agreement(trapezoid(20, 50), {}, 2500, 2400, 2, centred_trims, 64), std::runtime_error)
         << "a window that ends before it starts";
 
-    EXPECT_THROW(edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 16, centred_trims), std::runtime_error)
+    EXPECT_THROW(edesel::agreement(trapezoid(20, 50), {}, 2500, 11500, 16, centred_trims, 64), std::runtime_error)
         << "code 16";
 }

@@ -16,11 +16,18 @@ trap 'rm -rf "$scratch"' EXIT
 
 # a short training on the synthetic characterisation prints every code
 out=$($tool train --char $cases 2>&1) || fail "train_exit: $out"
-for key in boost_code trim_d0 trim_d1 trim_e0 trim_e1 data_code edge_code lock_time_ns; do
+for key in boost_code trim_d0 trim_d1 trim_e0 trim_e1 cos_code data_code edge_code lock_time_ns; do
     grep -qE "^$key = [0-9.]+$" <<<"$out" || fail "train_prints_$key"
 done
 
-out=$($tool agree --char $cases --data-code 0 --trims 0,0,0,0 --fold "$scratch/fold.txt" 2>&1) || fail "agree_exit: $out"
+# trims and the common code lie in 0..127
+out=$($tool train --char $cases 2>&1)
+for key in trim_d0 trim_d1 trim_e0 trim_e1 cos_code; do
+    value=$(sed -n "s/^$key = //p" <<<"$out")
+    [[ $value =~ ^[0-9]+$ ]] && (( value <= 127 )) || fail "train_${key}_in_range"
+done
+
+out=$($tool agree --char $cases --data-code 0 --trims 64,64,64,64 --cos 64 --fold "$scratch/fold.txt" 2>&1) || fail "agree_exit: $out"
 for key in model_eye_height_mv model_eye_width_ui model_sampling_margin_ps model_errors; do
     grep -qE "^$key = -?[0-9.]+$" <<<"$out" || fail "agree_prints_$key"
 done
@@ -39,7 +46,8 @@ done
 # the trace holds one word a line from reset to ready
 $tool train --char $cases --trace "$scratch/trace.txt" > /dev/null 2>&1 || fail train_trace_exit
 head -1 "$scratch/trace.txt" | grep -q '^# link model, characterisation' || fail trace_provenance
-awk '!/^#/ && NF != 7 { bad = 1 } END { exit bad }' "$scratch/trace.txt" || fail trace_fields
+awk '!/^#/ && NF != 8 { bad = 1 } END { exit bad }' "$scratch/trace.txt" || fail trace_fields
+grep -q '^# time_ns state sel_data trim_d0 trim_d1 trim_e0 trim_e1 cos$' "$scratch/trace.txt" || fail trace_columns
 [[ $(awk '!/^#/ { print $2 }' "$scratch/trace.txt" | uniq | paste -sd' ') == "0 1 2 3 4" ]] || fail trace_states
 $tool train --char $cases --trace /nonexistent/trace.txt > /dev/null 2>&1 && fail trace_unwritable_exit
 
@@ -64,8 +72,12 @@ cp -r $cases "$scratch/missing"
 rm "$scratch/missing/clock_edges.txt"
 cp -r $cases "$scratch/short"
 sed -i '/^d1 /d' "$scratch/short/slicer_offset.txt"
-for folder in garbled missing short; do
-    for command in train "agree --data-code 0 --trims 0,0,0,0"; do
+cp -r $cases "$scratch/no_common"
+rm "$scratch/no_common/ctle_offset.txt"
+cp -r $cases "$scratch/falling_common"
+sed -i 's/^96 .*/96 -200.0/' "$scratch/falling_common/ctle_offset.txt"
+for folder in garbled missing short no_common falling_common; do
+    for command in train "agree --data-code 0 --trims 64,64,64,64 --cos 64"; do
         if $tool $command --char "$scratch/$folder" > "$scratch/out" 2>&1; then
             fail "${folder}_${command%% *}_exit"
         fi
@@ -75,16 +87,21 @@ done
 $tool train --char /nonexistent > /dev/null 2>&1 && fail missing_folder_exit
 $tool train > /dev/null 2>&1 && fail no_char_exit
 $tool train --char $cases --bogus 1 > /dev/null 2>&1 && fail unknown_option_exit
-$tool agree --char $cases --data-code 16 --trims 0,0,0,0 > /dev/null 2>&1 && fail code_16_exit
+$tool agree --char $cases --data-code 16 --trims 64,64,64,64 --cos 64 > /dev/null 2>&1 && fail code_16_exit
+$tool agree --char $cases --data-code 0 --trims 64,64,64,64 > /dev/null 2>&1 && fail agree_without_cos_exit
+$tool agree --char $cases --data-code 0 --trims 64,64,64,64 --cos 128 > /dev/null 2>&1 && fail cos_128_exit
+$tool agree --char $cases --data-code 0 --trims 64,128,64,64 --cos 64 > /dev/null 2>&1 && fail trim_128_exit
+$tool agree --char $cases --data-code 0 --trims 64,64,64 --cos 64 > /dev/null 2>&1 && fail three_trims_exit
 $tool frobnicate --char $cases > /dev/null 2>&1 && fail unknown_command_exit
 
 # a training that cannot finish within its word limit fails
 $tool train --char $cases --max-train-words 10 > /dev/null 2>&1 && fail word_limit_exit
 
 # the bench reports a link that never trains as failed figures, not as a crash: every lock start
-# fails, and no slip count stands for tracking that never ran
+# fails, and no slip count stands for tracking that never ran. d0 is moved beyond what its trim
+# and the common code reach together.
 cp -r $cases "$scratch/untrainable"
-awk '$1 == "d0" { $4 = $4 + 400 } { print }' $cases/slicer_offset.txt > "$scratch/untrainable/slicer_offset.txt"
+awk '$1 == "d0" { $3 = $3 + 800 } { print }' $cases/slicer_offset.txt > "$scratch/untrainable/slicer_offset.txt"
 out=$($tool bench --char "$scratch/untrainable" --track-bits 100000 --jtol-bits 100000 --max-train-words 3000 2>&1) \
     || fail "untrainable_bench_exit: $out"
 grep -q '^training_ready = 0$' <<<"$out" || fail untrainable_training_ready

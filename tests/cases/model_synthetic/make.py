@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes a synthetic characterisation for the model's tests: pulse.txt, slicer_offset.txt and
-clock_edges.txt in this folder. The figures are made up to resemble a typical run and come from
+"""Writes a synthetic characterisation for the model's tests: pulse.txt, slicer_offset.txt,
+clock_edges.txt and ctle_offset.txt in this folder. The figures are made up to resemble a typical run and come from
 no simulation."""
 import math
 import os
@@ -29,11 +29,17 @@ with open(os.path.join(here, "pulse.txt"), "w") as out:
 offsets = {"d0": 12.0, "d1": -7.0, "e0": 3.0, "e1": -15.0}
 with open(os.path.join(here, "slicer_offset.txt"), "w") as out:
     out.write(header)
-    out.write("corner tt_0p70v_25c\nseed 1\n# slicer code level threshold_mv\n")
+    out.write("corner tt_0p70v_25c\nseed 1\n# slicer level threshold_mv\n")
     for name, offset in offsets.items():
-        for code in (63, 47, 32, 0, 16, 31):
-            level = 32 + (code & 31) if code < 32 else 31 - (code & 31)
-            out.write("%s %d %d %.3f\n" % (name, code, level, offset - 4.8 * (level - 31.5)))
+        for level in (0, 32, 63, 64, 96, 127):
+            out.write("%s %d %.3f\n" % (name, level, offset - 2.4 * (level - 63.5)))
+
+# 2.5 mV a code, through the pulse's idle level at code 64
+with open(os.path.join(here, "ctle_offset.txt"), "w") as out:
+    out.write(header)
+    out.write("corner tt_0p70v_25c\nseed 1\nboost 6\n# code idle_mv\n")
+    for code in (0, 32, 64, 96, 127):
+        out.write("%d %.3f\n" % (code, 8.0 + 2.5 * (code - 64)))
 
 with open(os.path.join(here, "clock_edges.txt"), "w") as out:
     out.write(header)

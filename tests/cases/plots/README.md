@@ -24,7 +24,7 @@ against the cases.
 | `model_margin_garbled.txt` | `model/plot_margin.py` | a point with more errors than bits |
 | `model_margin_gap.txt` | `model/plot_margin.py` | a point left out, so the code steps do not run through |
 | `training_trace.txt` | `model/plot_training.py` | `link train --trace` at typical, one line a word from reset to the end of the settling words |
-| `training_trace_garbled.txt` | `model/plot_training.py` | a trim code of 64 |
+| `training_trace_garbled.txt` | `model/plot_training.py` | a trim level of 128 |
 | `training_trace_unready.txt` | `model/plot_training.py` | a trace cut before STATUS names ready |
 | `ctle_eye_vs_code.txt` | `benches/ctle/plot_eye_vs_code.py` | the eye against boost code of every corner and wire load |
 | `ctle_eye_vs_code_garbled.txt` | `benches/ctle/plot_eye_vs_code.py` | an eye width that is not a number |
