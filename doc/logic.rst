@@ -3,8 +3,8 @@ Logic
 
 ``rx_core`` is the synthesisable SystemVerilog behind the four demuxes. It takes 16 bits from the
 slicers on every rising edge of c2 (2 GHz), forms the 32-bit recovered word at 500 MHz, closes the
-data loop by choosing the data and edge clock phases, trims the four slicers, runs the training
-sequence and holds the register block. The modules are ``deser4``, ``phase_detector``,
+data loop by choosing the data and edge clock phases, trims the CTLE's common offset and the four
+slicers, runs the training sequence and holds the register block. The modules are ``deser4``, ``phase_detector``,
 ``loop_filter``, ``offset_cal``, ``prbs_gen``, ``prbs_check``, ``regs`` and ``train_seq``, with the
 helpers ``clock_reset``, ``lock_monitor`` and ``ones_count``, one module a file under ``rtl/``.
 
@@ -67,10 +67,14 @@ Ports
      - out
      - 3
      - CTLE boost code, reset 6
+   * - cos
+     - out
+     - 7
+     - common CTLE offset code, offset binary, reset 64
    * - trim_d0, trim_d1, trim_e0, trim_e1
      - out
-     - 6 each
-     - slicer trims, bit 5 the sign (1 is negative), bits 4..0 the magnitude
+     - 7 each
+     - slicer trim levels, offset binary, reset 64
    * - sel_data, sel_edge
      - out
      - 4 each
@@ -78,8 +82,9 @@ Ports
 
 The data bits of one c2 cycle in time order are d0[0], d1[0], d0[1], ..., d1[3]. Edge bit e0[p]
 lies between d0[p-1] and d1[p-1] and e1[p] between d1[p-1] and d0[p], where p-1 of period 0 is
-period 3 of the previous cycle. A trim code with sign s and magnitude m stands for the level
-u = 32 + m (s = 0) or u = 31 - m (s = 1), and a higher level makes a decision of 1 more likely.
+period 3 of the previous cycle. Both trims sit near zero at 64. A higher slicer level makes a
+decision of 1 more likely at its own slicer, and a higher common code raises the CTLE's output and
+so does the same at all four.
 
 Clocks and reset
 ~~~~~~~~~~~~~~~~
@@ -271,32 +276,61 @@ second-order loop and should not be used. kp 3 dithers over about three codes.
 Offset calibration
 ~~~~~~~~~~~~~~~~~~
 
-With the far end idle, all four slicers are calibrated in parallel by successive approximation on
-the level u. Each step applies the levels, waits for the trims and the line to settle, and counts
-the ones of 16 words (256 decisions a slicer). The first step of an attempt waits 32 words, every
-later step 8 words, of which about four pass between the trim outputs and the counted word.
+With the far end idle, the offset is cancelled in two stages by successive approximation: first
+the common code ``cos``, then the four slicer levels in parallel with the common code held. Each
+trial applies its codes, lets six words pass and counts the ones of the next 16 words (256
+decisions a slicer).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 82
+   :widths: 12 12 76
 
-   * - Step
+   * - Stage
+     - Step
      - Action
-   * - 1 to 6
-     - one level bit each from bit 5 down; the bit is kept when fewer than 128 of 256 are ones
-   * - 7, 8
+   * - common
+     - 1 to 7
+     - slicer levels at 64, one bit of cos each from bit 6 down; the bit is kept when fewer than 512
+       of the 1024 decisions of the four slicers are ones
+   * - slicer
+     - 8 to 14
+     - cos held, one level bit each from bit 6 down; the bit is kept when fewer than 128 of 256 are
+       ones
+   * -
+     - 15, 16
      - count at the search result r and at r + 1; the final level is the one of the two whose count
        is nearer 128
-   * - 9
+   * -
+     - 17
      - count at the final level + 4, which must give at least 240 ones
-   * - 10
+   * -
+     - 18
      - count at the final level - 4, which must give at most 16 ones
 
-A slicer whose final level is 0 or 63 reports offset out of range. Otherwise the counts at r and
-r + 1 must straddle 128 and steps 9 and 10 must pass, or the slicer reports line not idle. On a live
-PRBS line the count stays near half inside the eye, so the search ends at an inner rail and the
-one-sided counts fail. An attempt in which no slicer reports passes, and its levels become the
-trims. Any report starts a new attempt until TIMEOUT_CAL.
+With quiet slicers the sum of the four counts reaches half once two slicers have flipped, so the
+common code lands between the second and third slicer's flip. It cancels the CTLE's own offset and
+the median of the slicers' offsets, and each slicer's level takes the rest. An attempt takes 397
+words (794 ns).
+
+The six words are the latency from the state change that sets a trial's codes to the first word
+sampled wholly on them. The test register in ``offset_cal`` and the output register of
+``rx_core`` take a word each, and the outputs may take one more to settle, since they are only
+constrained to settle within a word. Four more words pass before such decisions are read: two c2
+cycles through the retiming rank and the demuxes, then the group register, the shift register
+and the handoff of ``deser4`` and its word register. The edge samples of a word are one data period
+older than its data samples. The trims themselves settle within a clock period and hold no
+state, so nothing else is waited for. The unit bench ``calibration_counts_only_words_sampled_on_the_trial_codes``
+delays every code at its stand-in slicers. Codes up to 10 c2 cycles late pass, because the check
+below the final level tolerates 16 ones, and codes 11 cycles late are reported, which pins the
+latency to the cycle.
+
+A slicer whose final level is 0 or 127 reports offset out of range, which happens when the common
+code leaves it beyond its own reach. The common code may end at 0 or 127 without a report as long
+as every slicer stays in range. Otherwise the counts at r and r + 1 must straddle 128 and steps 17
+and 18 must pass, or the slicer reports line not idle. On a live PRBS line the count stays near
+half inside the eye, so the search ends at an inner rail and the one-sided counts fail. An attempt
+in which no slicer reports passes, and its levels and common code become the trims in force. Any
+report starts a new attempt until TIMEOUT_CAL.
 
 A line that alternates every bit shows every slicer a constant level, which an offset explains as
 well. Calibration cannot tell it from an idle line and trims it as an offset. The unit bench keeps this case as a listed miss.
@@ -325,7 +359,7 @@ Training
      - Time-out
    * - reset
      - 0
-     - trims +0, boost 6, loop open
+     - trims and common code at 64, boost 6, loop open
      - a training start: by itself on the first word after reset while CTRL.auto_train is set, or
        CTRL.train
      - none
@@ -351,7 +385,7 @@ Training
      - none
    * - error
      - 7
-     - trims of the last passed calibration (+0 if none), code as left, loop open
+     - trims and common code of the last passed calibration (64 if none), code as left, loop open
      - CTRL.train, or CTRL.retrain to acquisition
      - none
 
@@ -420,7 +454,8 @@ and so do unmapped addresses.
      - rw
      - [4]
      - 0
-     - manual_trim: trims from TRIM_MANUAL, calibration skipped at a training start
+     - manual_trim: trims from TRIM_MANUAL and the common code from COS_MANUAL, calibration skipped
+       at a training start
    * -
      -
      - rw
@@ -484,9 +519,9 @@ and so do unmapped addresses.
    * - 0x07
      - TRIM_MANUAL
      - rw
-     - [5:0], [13:8], [21:16], [29:24]
-     - 0
-     - d0, d1, e0, e1 trim codes
+     - [6:0], [14:8], [22:16], [30:24]
+     - 64 each
+     - d0, d1, e0, e1 trim levels
    * - 0x08
      - LOCK
      - rw
@@ -505,6 +540,12 @@ and so do unmapped addresses.
      - [31:24]
      - 32
      - min_votes in a window
+   * - 0x09
+     - COS_MANUAL
+     - rw
+     - [6:0]
+     - 64
+     - common CTLE offset code
    * - 0x10
      - STATUS
      - ro
@@ -575,8 +616,8 @@ and so do unmapped addresses.
      - TRIMS
      - ro
      - as TRIM_MANUAL
-     - 0
-     - trims in force
+     - 64 each
+     - trim levels in force
    * - 0x13
      - PRBS_ERRORS
      - ro, a write clears
@@ -607,6 +648,12 @@ and so do unmapped addresses.
      - [31:0]
      - 0
      - stage time-outs since reset
+   * - 0x18
+     - COS
+     - ro
+     - [6:0]
+     - 64
+     - common code in force
 
 PHASE and the vote counters follow the c2 logic one or two words late. The far end idles while
 STATUS.state is 1 and sends PRBS from then on.
@@ -640,7 +687,7 @@ constraints are in ps and fF.
      - 0 to 600 ps after clk_word
    * - prdata, pready, rx_data, rx_valid
      - required 600 ps before the next clk_word edge
-   * - boost, trims
+   * - boost, cos, trims
      - settled within one word
    * - rst_n
      - asynchronous, into its two reset synchronisers only
@@ -689,8 +736,10 @@ printed line. ``rtl-unit`` runs the Verilator unit benches under ``tb/unit/``: t
 its own (one flipped bit counts one error for PRBS-7 and PRBS-15, no lock on a dead or foreign line,
 relock after a slip), and ``rx_core`` against ideal samplers and an idle-line stand-in for the
 slicers (the slew stage, the vote sense, the dead band, the latency, lock from every code, 10^6 bits
-at +-300 ppm, calibration that converges, reports a PRBS line as not idle and times out beyond the
-range, the training sequence and the loss of lock). The case of a line that
+at +-300 ppm, calibration that converges with and without a common offset, counts only words
+sampled on its trial codes, reports a PRBS line as not idle and times out beyond the range of one
+slicer and beyond both trims, the reset values of the codes, the training sequence and the loss of
+lock). The case of a line that
 alternates every bit is a listed miss, as described under offset calibration.
 
 The sign-off bench ``reset`` (``tb/reset/run.sh``) runs ``rx_core`` in Icarus from unknown flops

@@ -3,8 +3,9 @@
 The link model is a bit-by-bit C++17 simulator built around the Verilated `rx_core`. It runs the
 far end, the board channel and both CTLE stages as one characterised pulse response, the four
 slicers on the clocks of the two phase muxes, and the logic at 2 GHz, so the data and phase loops
-close through the logic as in the lane. Every parameter comes from the three block
-characterisations of one corner (`pulse.txt`, `slicer_offset.txt`, `clock_edges.txt`). An error
+close through the logic as in the lane. Every parameter comes from the four block
+characterisations of one corner (`pulse.txt`, `slicer_offset.txt`, `clock_edges.txt`,
+`ctle_offset.txt`). An error
 rate from the model is an estimate. It assumes 1 ps rms random jitter at each slicer and no other
 noise.
 
@@ -12,7 +13,7 @@ noise.
 
 The CTLE output is
 
-    v(t) = idle + f(x(t)),  x(t) = sum over n of a_n q(t - launch - n UI (1 + delta) - s(t))
+    v(t) = idle + c(cos) + f(x(t)),  x(t) = sum over n of a_n q(t - launch - n UI (1 + delta) - s(t))
 
 with a_n = +1 or -1 for a sent 1 or 0 and 0 while the far end idles, delta the frequency offset
 of the far end and s(t) = (A / 2) UI sin(2 pi f (t - t_on)) its sinusoidal jitter of A UIpp
@@ -24,9 +25,13 @@ identity and q = p. q(t) is held on 256 points a unit interval (0.244 ps), inter
 and is zero outside its record. The sum and f are taken in single precision in the link, and f in
 double precision in `agree`.
 
-The slicer s decides 1 when v(t_k) > threshold_s(trim_s), with the threshold interpolated
-linearly in the trim level u between characterised codes and extended along the end segments
-beyond them. The instant is
+c(cos) is the change of the CTLE's idle output from code 64, the code at which the pulse response
+is characterised, to the common code in force. It is interpolated linearly between the codes of
+`ctle_offset.txt` and extended along the end segments beyond them.
+
+The slicer s decides 1 when v(t_k) > threshold_s(u_s), with the threshold interpolated linearly in
+the slicer's trim level u_s (0 to 127) between characterised levels and extended along the end
+segments beyond them. The instant is
 
     t_k = rising edge of the slicer's clock + aperture_s + N(0, 1 ps)
 
@@ -65,7 +70,8 @@ next period's places of `din`, as the retiming rank puts them.
 | c2 edge | the clk_dp edge that opens each group of four data periods |
 | din latency | the group sampled in c2 cycle m is taken by the logic at the c2 edge of cycle m + 2 (retiming rank and demuxes) |
 | new code at the mux decoders | 50 ps after the c2 edge (clkdiv4 and the logic's clock to output) |
-| trims | act on the next decisions after the c2 edge that changes them |
+| trims and common code | act on the next decisions after the c2 edge that changes them |
+| reset | the clock runs with reset released until both reset synchronisers have risen, then rst_n falls, so every flop is cleared as in the lane and not left at Verilator's zero |
 | boost | recorded only; the characterisation holds one boost code |
 | register bus | APB on clk_word; STATUS is read whenever no other transfer waits, which takes 4 ns a read |
 
@@ -98,7 +104,7 @@ garbled, or when a run cannot finish (a training that does not reach ready withi
 
 | Command | Runs | Prints |
 |---|---|---|
-| `train` | reset with `auto_train` to ready, then 256 words | `boost_code`, `trim_d0` to `trim_e1` (6-bit codes in force at the end), `data_code` (nearest the circular mean of `sel_data` over the 256 words), `edge_code`, `lock_time_ns` (release of reset to `rx_valid`), `training_words` |
+| `train` | reset with `auto_train` to ready, then 256 words | `boost_code`, `trim_d0` to `trim_e1` (levels 0 to 127 in force at the end), `cos_code` (common code in force at the end, 0 to 127), `data_code` (nearest the circular mean of `sel_data` over the 256 words), `edge_code`, `lock_time_ns` (release of reset to `rx_valid`), `training_words` |
 | `lock` | one training at each arrival offset (0, 3.906 and 31.25 ps by default), then for every code: PHASE_MANUAL and `manual_phase`, the code reached, CTRL.retrain | `lock_starts`, `lock_failures`, `lock_ui_slowest` and one line a start |
 | `track` | training with the far end at +300 ppm, then 10^6 data bits; the same at -300 ppm | `slips` (both runs), `bits_tracked` (the smaller run), `tracking_errors` |
 | `jtol` | at each amplitude a training, then sinusoidal jitter at 20 MHz over 10^6 data bits (10^5 at least); doubling from 0.5 UIpp to the first failure, then bisection to 0.01 UIpp | `jtol_uipp_20mhz` (largest amplitude without error or slip), `jtol_bits_per_point`, `jtol_points` |
@@ -110,7 +116,7 @@ garbled, or when a run cannot finish (a training that does not reach ready withi
 
 A start of `lock` has locked when 64 clean words in a row end within 10^4 UI of the retrain write.
 The starts are compared against the sent bits, not read from the logic's PRBS checker. `agree`
-takes `--data-code`, `--trims` (d0, d1, e0, e1), `--launch-ps` (the lane's far end begins bit 0
+takes `--data-code`, `--trims` (levels of d0, d1, e0 and e1), `--cos` (the common code), `--launch-ps` (the lane's far end begins bit 0
 of its idle stretch at 0 ps), `--idle 32`, `--bits 160`, `--start-ps 2500` and `--stop-ps 11500`,
 which match `benches/lane/run.sh`. Its sampling margin is measured from the data slicer's clock
 edge at the data code plus its aperture, against the open interval of the eye at its mid level.
@@ -119,8 +125,8 @@ point.
 
 `train` also prints the provenance line of its run and `kp` and `ki` as LOOP reads back at the
 end. `train --trace FILE` writes one line a word from reset to the end of the settling words:
-time in ns, the state STATUS last named, sel_data and the four trims, as they stand at the word's
-clk_word edge. `margin --data FILE` writes one line a code: the step from the trained code, the
+time in ns, the state STATUS last named, sel_data, the four trim levels and the common code, as
+they stand at the word's clk_word edge. `margin --data FILE` writes one line a code: the step from the trained code, the
 code, the offset of the d0 clock edge from the trained code's in the clock characterisation (ps),
 errors and data bits. Both files begin with the provenance line (characterisation, corner, pattern,
 jitter, seed, kp, ki).
@@ -136,7 +142,7 @@ same setting.
 
 | File | Contents |
 |---|---|
-| `characterisation.hpp` | readers of the three files, the trim level mapping, the compression and the linear pulse |
+| `characterisation.hpp` | readers of the four files, the threshold and common offset interpolation, the compression and the linear pulse |
 | `line.hpp` | far-end patterns, pulse table, v(t), the portable random source |
 | `clocks.hpp` | code history, phase-mux outputs, the four sampling clocks, Gray code |
 | `din.hpp` | the order of the decisions in `din` |
