@@ -7,7 +7,7 @@ samples of a word are one data period older than its data samples (the retiming 
 the next period's places), so a late code reaches one more edge sample into the count than data
 sample.
 
-The logic was not changed. The six words of wait still cover the one word that the outputs are
-allowed to settle, with two c2 cycles to spare. The cover is six c2 cycles, and the bench case
+The logic was not changed. The cover is six c2 cycles, which still holds the one word that the
+outputs are allowed to settle and the trims' own clock period of settling. The bench case
 ``calibration_counts_only_words_sampled_on_the_trial_codes`` passes at 6 and 10 cycles and
 catches 11.
