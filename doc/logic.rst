@@ -700,10 +700,11 @@ the structure of the RTL (``clock_reset`` and the handoff registers). No check p
 path from c2 to clk_word starts at a register that loads on that edge. The registers behind
 sel_data and sel_edge take c2 from the root of its tree, ahead of the leaves, so that the code
 settles within the data period at the slow corner (failure note "flow: phase codes late at the slow
-corner"). The bus budgets of 600 ps are the project's own choice. The layout and the timing below
-come from one run of the ``flow`` bench (``signoff sim signoff/edesel.toml flow``) at commit
-520ad32 with two flow threads, and the release run at commit 7231c41 gave the same figures with
-eight.
+corner"). The bus budgets of 600 ps are the project's own choice. The timing and the cell counts
+below come from one run of the ``flow`` bench (``make flow``, which runs
+``signoff sim signoff/edesel.toml flow``) on the logic of commit 3c27bc6 with eight flow threads.
+The layout plot is from the run at commit 7231c41, before the common offset code was added, and
+was not redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -713,17 +714,17 @@ eight.
      - Hold slack
      - sel_data after c2 at the clk_2g port
    * - slow (SS)
-     - 21.92 ps
-     - 22.27 ps
-     - 221.62 ps
+     - 18.80 ps
+     - 26.71 ps
+     - 229.07 ps
    * - fast (FF)
-     - 70.85 ps
-     - 10.12 ps
-     - 118.86 ps
+     - 67.70 ps
+     - 11.37 ps
+     - 121.49 ps
 
-The detailed router left no violation. The layout holds 8546 cells of 1061.7 µm² (1184
-flip-flops) on a core of 2343.6 µm². sel_data's delay includes the c2 tree up to its root (about
-146 ps at the slow corner), which the lane's c2 wire has ahead of it as well. The flow is a logic
+The detailed router left no violation. The layout holds 8967 cells other than fill, of 1118 µm²
+(1243 flip-flops), on a core of 2476.2 µm². sel_data's delay includes the c2 tree up to its root,
+which the lane's c2 wire has ahead of it as well. The flow is a logic
 figure from the extracted routed layout of the logic alone. No analog block is drawn.
 
 Checks
