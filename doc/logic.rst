@@ -703,8 +703,7 @@ settles within the data period at the slow corner (failure note "flow: phase cod
 corner"). The bus budgets of 600 ps are the project's own choice. The timing and the cell counts
 below come from one run of the ``flow`` bench (``make flow``, which runs
 ``signoff sim signoff/edesel.toml flow``) on the logic of commit 3c27bc6 with eight flow threads.
-The layout plot is from the run at commit 7231c41, before the common offset code was added, and
-was not redrawn.
+The layout plot above was drawn before the common offset code was added and was not redrawn.
 
 .. list-table::
    :header-rows: 1
