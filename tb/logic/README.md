@@ -45,6 +45,6 @@ Cases 2 and 3 run into the calibration time-out of TIMEOUT_CAL as the logic rese
 the slicer's offset is moved in the bench, not in the design.
 
 On the committed characterisation described above, `signoff sim signoff/edesel.toml logic` at
-commit 3c27bc6 passed every case (`failures = 0` of 8, `latency_ns = 2.5`). The training of
-case 1 ended at common code 60 and levels 65, 56, 78 and 66 (d0, d1, e0, e1). These are model
-figures on a converted characterisation, not on the circuits with the common code.
+commit c9fab57 passed every case (`failures = 0` of 8, `latency_ns = 2.5`), and `link train` on
+it ended at common code 60 and levels 65, 56, 78 and 66 (d0, d1, e0, e1). These are model figures
+on a converted characterisation, not on the circuits with the common code.
