@@ -1,4 +1,4 @@
-.subckt rx_frontend padp padn outp outn b0 b1 b2 vdd vss
+.subckt rx_frontend padp padn outp outn b0 b1 b2 c0 c1 c2 c3 c4 c5 c6 vdd vss
 
 Xterm padp padn vdd vss rx_term
 
@@ -15,4 +15,7 @@ Xstage1 padp padn interstagep interstagen b0 b1 b2 vdd vss ctle_stage rload=280 
 Cwireinterstagep interstagep vss {2f*wscale*cscale} $ long net estimate
 Cwireinterstagen interstagen vss {2f*wscale*cscale} $ long net estimate
 Xstage2 interstagep interstagen outp outn b0 b1 b2 vdd vss ctle_stage
+
+* common offset trim, placed at the second stage's loads
+Xoffset outp outn c0 c1 c2 c3 c4 c5 c6 vdd vss ctle_offset
 .ends rx_frontend

@@ -26,7 +26,21 @@ g++ -std=c++17 -O2 -I"$root/measure" -o "$run/eye_scan" "$root/measure/eye_scan.
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/circuits/rx_frontend.sp"
     echo "Vdd vdd 0 {vdd}"
-    echo "Xfrontend padp padn outp outn 0 0 0 vdd 0 rx_frontend"
+    echo "Vcos0 cos0_source 0 0"
+    echo "Rcos0 cos0_source cos0 100"
+    echo "Vcos1 cos1_source 0 0"
+    echo "Rcos1 cos1_source cos1 100"
+    echo "Vcos2 cos2_source 0 0"
+    echo "Rcos2 cos2_source cos2 100"
+    echo "Vcos3 cos3_source 0 0"
+    echo "Rcos3 cos3_source cos3 100"
+    echo "Vcos4 cos4_source 0 0"
+    echo "Rcos4 cos4_source cos4 100"
+    echo "Vcos5 cos5_source 0 0"
+    echo "Rcos5 cos5_source cos5 100"
+    echo "Vcos6 cos6_source 0 {vdd}"
+    echo "Rcos6 cos6_source cos6 100"
+    echo "Xfrontend padp padn outp outn 0 0 0 cos0 cos1 cos2 cos3 cos4 cos5 cos6 vdd 0 rx_frontend"
     echo ".control"
     echo "op"
     echo "print all"
@@ -65,9 +79,25 @@ Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
 
+* common offset code at 64
+Vcos0 cos0_source 0 0
+Rcos0 cos0_source cos0 100
+Vcos1 cos1_source 0 0
+Rcos1 cos1_source cos1 100
+Vcos2 cos2_source 0 0
+Rcos2 cos2_source cos2 100
+Vcos3 cos3_source 0 0
+Rcos3 cos3_source cos3 100
+Vcos4 cos4_source 0 0
+Rcos4 cos4_source cos4 100
+Vcos5 cos5_source 0 0
+Rcos5 cos5_source cos5 100
+Vcos6 cos6_source 0 {vdd}
+Rcos6 cos6_source cos6 100
+
 Xsource farp farn far_end
 Xchannel farp farn padp padn board_channel
-Xfrontend padp padn outp outn b0 b1 b2 vdd 0 rx_frontend
+Xfrontend padp padn outp outn b0 b1 b2 cos0 cos1 cos2 cos3 cos4 cos5 cos6 vdd 0 rx_frontend
 
 * slicers clocked by bench phases 0, 8, 4 and 12 in place of the muxes
 Xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 phase_source16 start=100p

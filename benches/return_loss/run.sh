@@ -36,6 +36,22 @@ Rb0 b0_source b0 100
 Rb1 b1_source b1 100
 Rb2 b2_source b2 100
 
+* common offset code at 64
+Vcos0 cos0_source 0 0
+Rcos0 cos0_source cos0 100
+Vcos1 cos1_source 0 0
+Rcos1 cos1_source cos1 100
+Vcos2 cos2_source 0 0
+Rcos2 cos2_source cos2 100
+Vcos3 cos3_source 0 0
+Rcos3 cos3_source cos3 100
+Vcos4 cos4_source 0 0
+Rcos4 cos4_source cos4 100
+Vcos5 cos5_source 0 0
+Rcos5 cos5_source cos5 100
+Vcos6 cos6_source 0 {vdd}
+Rcos6 cos6_source cos6 100
+
 * 100 ohm differential port, ac coupled as on the board
 Vportp sourcep 0 dc 0 ac 0.5
 Vportn sourcen 0 dc 0 ac -0.5
@@ -44,7 +60,7 @@ Rportn sourcen portn 50
 Ccouplep portp padp 100n
 Ccouplen portn padn 100n
 
-Xfront padp padn outp outn b0 b1 b2 vdd 0 rx_frontend
+Xfront padp padn outp outn b0 b1 b2 cos0 cos1 cos2 cos3 cos4 cos5 cos6 vdd 0 rx_frontend
 
 * clocks held through the mux's source impedance
 Vclock clock_level 0 0
