@@ -15,11 +15,12 @@ int main(int argc, char** argv) {
     }
     try {
         auto s = slicer::summarize(slicer::read_flips(in));
-        std::cout << "codes " << s.codes << "\n"
-                  << "offset_at_min_code_mv " << s.negative_end_mv << "\n"
-                  << "offset_at_max_code_mv " << s.positive_end_mv << "\n"
+        std::cout << "levels " << s.levels << "\n"
+                  << "offset_at_lowest_level_mv " << s.offset_at_lowest_mv << "\n"
+                  << "offset_at_highest_level_mv " << s.offset_at_highest_mv << "\n"
                   << "range_mv " << s.range_mv << "\n"
                   << "largest_step_mv " << s.largest_step_mv << "\n"
+                  << "largest_step_from_level " << s.largest_step_from << "\n"
                   << "monotonic " << (s.monotonic ? "yes" : "no") << "\n";
     } catch (const std::exception& e) {
         std::cerr << "slicer_trim_summary: " << argv[1] << ": " << e.what() << "\n";

@@ -1,6 +1,5 @@
 #pragma once
 #include <algorithm>
-#include <cstdlib>
 #include <cmath>
 #include <istream>
 #include <map>
@@ -10,65 +9,74 @@
 
 namespace slicer {
 
-// a code of magnitude m sits m + 1/2 steps from zero, and -0 is a code of its own
-inline double trim_level(const std::string& code) {
+constexpr int kLowestLevel = 0;
+constexpr int kHighestLevel = 127;
+constexpr int kMiddleLevel = 64;
+
+inline int trim_level(const std::string& text) {
     std::size_t used = 0;
-    int value = std::stoi(code, &used);
-    if (used != code.size() || value < -31 || value > 31) throw std::invalid_argument(code);
-    double level = std::abs(value) + 0.5;
-    return code[0] == '-' ? -level : level;
+    int level = std::stoi(text, &used);
+    if (used != text.size() || level < kLowestLevel || level > kHighestLevel) throw std::invalid_argument(text);
+    return level;
 }
 
 struct TrimSummary {
-    int codes = 0;
-    double negative_end_mv = 0;
-    double positive_end_mv = 0;
+    int levels = 0;
+    double offset_at_lowest_mv = 0;
+    double offset_at_highest_mv = 0;
     double range_mv = 0;
     double largest_step_mv = 0;
+    int largest_step_from = 0;
     bool monotonic = true;
 };
 
-// reads the "code C flip_mv F" lines of the trim bench, ignoring every other line
-inline std::map<double, double> read_flips(std::istream& in) {
-    std::map<double, double> flips;
+// reads the "level U flip_mv F" lines of the trim bench, ignoring every other line
+inline std::map<int, double> read_flips(std::istream& in) {
+    std::map<int, double> flips;
     std::string line;
     int number = 0;
     while (std::getline(in, line)) {
         ++number;
-        if (line.rfind("code ", 0) != 0) continue;
+        if (line.rfind("level ", 0) != 0) continue;
         std::istringstream fields(line);
-        std::string word, code, unit, rest;
+        std::string word, level_text, unit, rest;
         double flip;
-        if (!(fields >> word >> code >> unit >> flip) || unit != "flip_mv" || (fields >> rest) ||
+        if (!(fields >> word >> level_text >> unit >> flip) || unit != "flip_mv" || (fields >> rest) ||
             !std::isfinite(flip))
-            throw std::runtime_error("line " + std::to_string(number) + " is not 'code C flip_mv F': " + line);
-        double level;
+            throw std::runtime_error("line " + std::to_string(number) + " is not 'level U flip_mv F': " + line);
+        int level;
         try {
-            level = trim_level(code);
+            level = trim_level(level_text);
         } catch (const std::exception&) {
-            throw std::runtime_error("line " + std::to_string(number) + ": code " + code + " is not in -31..31");
+            throw std::runtime_error("line " + std::to_string(number) + ": level " + level_text + " is not in 0..127");
         }
         if (!flips.emplace(level, flip).second)
-            throw std::runtime_error("line " + std::to_string(number) + ": code " + code + " repeated");
+            throw std::runtime_error("line " + std::to_string(number) + ": level " + level_text + " repeated");
     }
     return flips;
 }
 
-// the trim acts as an input offset of minus the flip point
-inline TrimSummary summarize(const std::map<double, double>& flips) {
-    if (flips.size() < 2) throw std::runtime_error("fewer than two trim codes");
-    if (flips.begin()->first >= 0 || flips.rbegin()->first <= 0)
-        throw std::runtime_error("the codes must include both signs");
+// The trim acts as an input offset of minus the flip. The range is taken about level 64, where the
+// common search leaves every slicer, and a step between levels that are not adjacent is the mean
+// over the gap.
+inline TrimSummary summarize(const std::map<int, double>& flips) {
+    auto middle = flips.find(kMiddleLevel);
+    if (middle == flips.end()) throw std::runtime_error("no flip at level 64");
+    if (flips.begin()->first >= kMiddleLevel || flips.rbegin()->first <= kMiddleLevel)
+        throw std::runtime_error("the levels must include some below and some above 64");
     TrimSummary s;
-    s.codes = static_cast<int>(flips.size());
-    s.negative_end_mv = -flips.begin()->second;
-    s.positive_end_mv = -flips.rbegin()->second;
-    s.range_mv = std::min(-s.negative_end_mv, s.positive_end_mv);
+    s.levels = static_cast<int>(flips.size());
+    s.offset_at_lowest_mv = -flips.begin()->second;
+    s.offset_at_highest_mv = -flips.rbegin()->second;
+    s.range_mv = std::min(flips.begin()->second - middle->second, middle->second - flips.rbegin()->second);
     auto previous = flips.begin();
     for (auto it = std::next(flips.begin()); it != flips.end(); previous = it++) {
         double step = (previous->second - it->second) / (it->first - previous->first);
         if (step <= 0) s.monotonic = false;
-        s.largest_step_mv = std::max(s.largest_step_mv, std::fabs(step));
+        if (std::fabs(step) > s.largest_step_mv) {
+            s.largest_step_mv = std::fabs(step);
+            s.largest_step_from = previous->first;
+        }
     }
     return s;
 }

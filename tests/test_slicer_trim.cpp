@@ -23,58 +23,61 @@ bool fails(const std::string& text) {
 }  // namespace
 
 TEST(SlicerTrim, linear_trim) {
-    auto s = from_text("noise line\ncode -31 flip_mv 124\ncode 0 flip_mv 0\ncode 31 flip_mv -124\n");
-    EXPECT_NEAR(s.range_mv, 124, 1e-9) << "range";
-    EXPECT_NEAR(s.largest_step_mv, 4, 1e-9) << "step";
-    EXPECT_NEAR(s.negative_end_mv, -124, 1e-9) << "negative end";
-    EXPECT_TRUE(s.monotonic) << "a falling flip point is a rising trim";
-    EXPECT_TRUE(s.codes == 3) << "three codes";
+    auto s = from_text("noise line\nlevel 0 flip_mv 128\nlevel 64 flip_mv 0\nlevel 127 flip_mv -126\n");
+    EXPECT_NEAR(s.range_mv, 126, 1e-9) << "range";
+    EXPECT_NEAR(s.largest_step_mv, 2, 1e-9) << "step";
+    EXPECT_NEAR(s.offset_at_lowest_mv, -128, 1e-9) << "offset at level 0";
+    EXPECT_NEAR(s.offset_at_highest_mv, 126, 1e-9) << "offset at level 127";
+    EXPECT_TRUE(s.monotonic) << "a falling flip is a rising trim";
+    EXPECT_EQ(s.levels, 3);
 }
 
 TEST(SlicerTrim, reversed_sense_is_not_monotonic) {
-    auto s = from_text("code -31 flip_mv -124\ncode 0 flip_mv 0\ncode 31 flip_mv 124\n");
-    EXPECT_TRUE(!s.monotonic) << "flip point rising with code";
-    EXPECT_TRUE(s.range_mv < 0) << "range is negative when the sense is reversed";
+    auto s = from_text("level 0 flip_mv -128\nlevel 64 flip_mv 0\nlevel 127 flip_mv 126\n");
+    EXPECT_FALSE(s.monotonic) << "flip rising with the level";
+    EXPECT_LT(s.range_mv, 0) << "range is negative when the sense is reversed";
 }
 
-TEST(SlicerTrim, range_is_the_smaller_end) {
-    EXPECT_NEAR(from_text("code -31 flip_mv 150\ncode 31 flip_mv -120\n").range_mv, 120, 1e-9) << "positive end small";
-    EXPECT_NEAR(from_text("code -31 flip_mv 120\ncode 31 flip_mv -150\n").range_mv, 120, 1e-9) << "negative end small";
+TEST(SlicerTrim, range_is_the_smaller_side_about_level_64) {
+    EXPECT_NEAR(from_text("level 0 flip_mv 150\nlevel 64 flip_mv 10\nlevel 127 flip_mv -120\n").range_mv, 130, 1e-9)
+        << "upper side small";
+    EXPECT_NEAR(from_text("level 0 flip_mv 120\nlevel 64 flip_mv -10\nlevel 127 flip_mv -150\n").range_mv, 130, 1e-9)
+        << "lower side small";
 }
 
 TEST(SlicerTrim, largest_step_in_both_orders) {
-    auto early = from_text("code -2 flip_mv 14\ncode -1 flip_mv 4\ncode 0 flip_mv 0\ncode 1 flip_mv -4\n");
-    auto late = from_text("code -1 flip_mv 4\ncode 0 flip_mv 0\ncode 1 flip_mv -4\ncode 2 flip_mv -14\n");
-    EXPECT_NEAR(early.largest_step_mv, 10, 1e-9) << "large step first";
-    EXPECT_NEAR(late.largest_step_mv, 10, 1e-9) << "large step last";
+    auto early = from_text("level 0 flip_mv 20\nlevel 1 flip_mv 15\nlevel 64 flip_mv 0\nlevel 65 flip_mv -1\n");
+    auto late = from_text("level 0 flip_mv 20\nlevel 63 flip_mv 1\nlevel 64 flip_mv 0\nlevel 65 flip_mv -5\n");
+    EXPECT_NEAR(early.largest_step_mv, 5, 1e-9) << "large step first";
+    EXPECT_EQ(early.largest_step_from, 0);
+    EXPECT_NEAR(late.largest_step_mv, 5, 1e-9) << "large step last";
+    EXPECT_EQ(late.largest_step_from, 64);
 }
 
 TEST(SlicerTrim, step_is_averaged_over_a_gap) {
-    auto s = from_text("code -4 flip_mv 16\ncode 0 flip_mv 0\ncode 4 flip_mv -16\n");
-    EXPECT_NEAR(s.largest_step_mv, 4, 1e-9) << "sixteen over four codes";
-}
-
-TEST(SlicerTrim, negative_zero_is_its_own_code) {
-    auto s = from_text("code -0 flip_mv 2\ncode 0 flip_mv -2\n");
-    EXPECT_NEAR(s.largest_step_mv, 4, 1e-9) << "half a step either side of zero";
-    EXPECT_NEAR(s.range_mv, 2, 1e-9) << "range";
-    EXPECT_TRUE(s.codes == 2) << "two codes";
+    auto s = from_text("level 0 flip_mv 128\nlevel 64 flip_mv 0\nlevel 68 flip_mv -8\n");
+    EXPECT_NEAR(s.largest_step_mv, 2, 1e-9) << "eight over four levels";
 }
 
 TEST(SlicerTrim, one_reversal_breaks_monotonic) {
-    auto s = from_text("code -2 flip_mv 8\ncode -1 flip_mv 9\ncode 1 flip_mv -4\ncode 2 flip_mv -8\n");
-    EXPECT_TRUE(!s.monotonic) << "code -1 above code -2";
+    auto s = from_text("level 0 flip_mv 100\nlevel 63 flip_mv -1\nlevel 64 flip_mv 0\nlevel 127 flip_mv -100\n");
+    EXPECT_FALSE(s.monotonic) << "level 64 above level 63";
+    auto flat = from_text("level 0 flip_mv 100\nlevel 63 flip_mv 0\nlevel 64 flip_mv 0\nlevel 127 flip_mv -100\n");
+    EXPECT_FALSE(flat.monotonic) << "a flat step is not a step";
 }
 
 TEST(SlicerTrim, garbled_input_fails) {
     EXPECT_TRUE(fails("")) << "empty";
-    EXPECT_TRUE(fails("code 1 flip_mv -4\n")) << "one code";
-    EXPECT_TRUE(fails("code 1 flip_mv -4\ncode 2 flip_mv -8\n")) << "one sign only";
-    EXPECT_TRUE(fails("code -1 flip_mv x\ncode 1 flip_mv -4\n")) << "bad number";
-    EXPECT_TRUE(fails("code -1 flip_mv 4 extra\ncode 1 flip_mv -4\n")) << "trailing text";
-    EXPECT_TRUE(fails("code -1 flip_mv nan\ncode 1 flip_mv -4\n")) << "not finite";
-    EXPECT_TRUE(fails("code -40 flip_mv 4\ncode 1 flip_mv -4\n")) << "code out of range";
-    EXPECT_TRUE(fails("code -1x flip_mv 4\ncode 1 flip_mv -4\n")) << "code with trailing text";
-    EXPECT_TRUE(fails("code -1 flip_mv 4\ncode -1 flip_mv 4\ncode 1 flip_mv -4\n")) << "repeated code";
-    EXPECT_TRUE(fails("code -0 flip_mv 2\ncode -0 flip_mv 2\ncode 1 flip_mv -4\n")) << "repeated negative zero";
+    EXPECT_TRUE(fails("level 0 flip_mv 100\nlevel 127 flip_mv -100\n")) << "no level 64";
+    EXPECT_TRUE(fails("level 64 flip_mv 0\nlevel 127 flip_mv -100\n")) << "nothing below 64";
+    EXPECT_TRUE(fails("level 0 flip_mv 100\nlevel 64 flip_mv 0\n")) << "nothing above 64";
+    EXPECT_TRUE(fails("level 0 flip_mv x\nlevel 64 flip_mv 0\nlevel 127 flip_mv -100\n")) << "bad number";
+    EXPECT_TRUE(fails("level 0 flip_mv 100 extra\nlevel 64 flip_mv 0\nlevel 127 flip_mv -100\n")) << "trailing text";
+    EXPECT_TRUE(fails("level 0 flip_mv nan\nlevel 64 flip_mv 0\nlevel 127 flip_mv -100\n")) << "not finite";
+    EXPECT_TRUE(fails("level 0 flip_mv 100\nlevel 64 flip_mv 0\nlevel 128 flip_mv -100\n")) << "level out of range";
+    EXPECT_TRUE(fails("level -1 flip_mv 100\nlevel 64 flip_mv 0\nlevel 127 flip_mv -100\n")) << "negative level";
+    EXPECT_TRUE(fails("level 0x flip_mv 100\nlevel 64 flip_mv 0\nlevel 127 flip_mv -100\n")) << "level with trailing text";
+    EXPECT_TRUE(fails("level 0 flip_mv 100\nlevel 0 flip_mv 100\nlevel 64 flip_mv 0\nlevel 127 flip_mv -1\n"))
+        << "repeated level";
+    EXPECT_TRUE(fails("level 0 flip_v 100\nlevel 64 flip_mv 0\nlevel 127 flip_mv -100\n")) << "wrong unit";
 }

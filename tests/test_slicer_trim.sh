@@ -12,8 +12,9 @@ if [[ ! -x $tool ]]; then
 fi
 
 out=$($tool tests/cases/slicer_trim_linear.log) || fail linear_exit
-grep -qx "range_mv 124" <<<"$out" || fail linear_range
-grep -qx "largest_step_mv 4" <<<"$out" || fail linear_step
+grep -qx "range_mv 126" <<<"$out" || fail linear_range
+grep -qx "largest_step_mv 2" <<<"$out" || fail linear_step
+grep -qx "largest_step_from_level 0" <<<"$out" || fail linear_step_level
 grep -qx "monotonic yes" <<<"$out" || fail linear_monotonic
 
 $tool tests/cases/slicer_trim_garbled.log >/dev/null 2>&1 && fail garbled_exit

@@ -1,6 +1,6 @@
 * slicer aperture delay
 .param vcm=0.55 vstep=50m period=125p tstep=375p polarity=1
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=1
 .include stimulus.inc
 
 * clock crosses half supply at 125, 250 and 375 ps; the line steps once near the third edge

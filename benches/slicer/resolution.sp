@@ -1,6 +1,6 @@
 * slicer resolution time at 5 mV
 .param vcm=0.55 vdiff=5m period=125p
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=1
 .include stimulus.inc
 
 * clock rises at period, 2*period, ...; the line alternates sign every cycle

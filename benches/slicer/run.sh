@@ -1,6 +1,6 @@
 #!/bin/bash
-# usage (as a signoff command bench): bash benches/slicer/run.sh BENCH; SLICER_TRIM_CODES can
-# replace the trim bench's list of codes for a quicker look
+# usage (as a signoff command bench): bash benches/slicer/run.sh BENCH; SLICER_TRIM_LEVELS can
+# replace the trim bench's list of levels for a quicker look
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 bench=${1:?bench (resolution, trim, aperture or supply)}
@@ -22,7 +22,14 @@ boost=$(< "$root/benches/lane/boost_code")
   for bit in 0 1 2; do
     if (( (boost >> bit) & 1 )); then echo "Vb$bit b$bit 0 {vdd}"; else echo "Vb$bit b$bit 0 0"; fi
   done
-  echo "Xfrontend padp padn outp outn b0 b1 b2 vdd 0 rx_frontend"
+  # common offset code 64, where the front end has one
+  if grep -Eq '^\.subckt rx_frontend .* c0 ' "$root/circuits/rx_frontend.sp"; then
+    for bit in 0 1 2 3 4 5; do echo "Vc$bit c$bit 0 0"; done
+    echo "Vc6 c6 0 {vdd}"
+    echo "Xfrontend padp padn outp outn b0 b1 b2 c0 c1 c2 c3 c4 c5 c6 vdd 0 rx_frontend"
+  else
+    echo "Xfrontend padp padn outp outn b0 b1 b2 vdd 0 rx_frontend"
+  fi
   echo "Cwirep outp 0 {8f*wscale*cscale}"
   echo "Cwiren outn 0 {8f*wscale*cscale}"
   echo ".control"
@@ -48,7 +55,7 @@ log=slicer_$bench.log
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   edits=(-e "1d" -e "s|^\.include stimulus.inc|.include $here/stimulus.inc|" -e "s|^\.param vcm=[^ ]*|.param vcm=$vcm|")
-  [[ -n ${SLICER_TRIM_CODES:-} ]] && edits+=(-e "s|^set codes = .*|set codes = ( $SLICER_TRIM_CODES )|")
+  [[ -n ${SLICER_TRIM_LEVELS:-} ]] && edits+=(-e "s|^set levels = .*|set levels = ( $SLICER_TRIM_LEVELS )|")
   sed "${edits[@]}" "$body"
 } > "$deck"
 grep -q "^\.param vcm=$vcm " "$deck" || { echo "slicer run: $bench.sp has no vcm parameter to set" >&2; exit 1; }
@@ -61,9 +68,9 @@ fi
 
 grep -E "^(resolution|trim|aperture|supply):" "$log" >&2 && exit 1
 grep -q "^done$" "$log" || { echo "slicer run: $bench did not finish, see $log" >&2; exit 1; }
-figures=$(grep -E "^(figure|code) " "$log" || true)
+figures=$(grep -E "^(figure|level) " "$log" || true)
 [[ -n $figures ]] || { echo "slicer run: $bench printed no figure, see $log" >&2; exit 1; }
-grep -E "^code " <<< "$figures" || true
+grep -E "^level " <<< "$figures" || true
 { grep -E "^figure " <<< "$figures" || true; } | awk '{ print $2 " = " $3 }'
 if [[ $bench == trim ]]; then
   summary=$root/build/bin/slicer_trim_summary

@@ -1,6 +1,6 @@
 * slicer supply current and clock load
 .param vcm=0.55 vdiff=30m period=125p
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=1
 .include stimulus.inc
 
 Vclock clock_source 0 pulse(0 {vdd} {period-6p} 12p 12p {period/2-12p} {period})
