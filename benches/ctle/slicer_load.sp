@@ -1,4 +1,4 @@
-* the lane's load on the ctle output: four slicers at trim +0 behind 8 fF of wire per leg, each
+* the lane's load on the ctle output: four slicers at trim level 64 behind 8 fF of wire per leg, each
 * output with its wire and next stage (retime_ff for d0, e0 and e1, demux14 and clkdiv4 for d1)
 .subckt ctle_slicer_load inp inn clk_dp clk_dn clk_ep clk_en vdd vss
 Xslicers inp inn clk_dp clk_dn clk_ep clk_en d1 vdd vss ctle_slicer_core
@@ -33,10 +33,10 @@ Cwireclkep clk_ep vss {6f*wscale*cscale}
 Cwireclken clk_en vss {6f*wscale*cscale}
 
 * slicers
-xslicer_d0 inp inn clk_dp d0 d0_b vss vss vss vss vss vss vdd vss slicer
-xslicer_d1 inp inn clk_dn d1 d1_b vss vss vss vss vss vss vdd vss slicer
-xslicer_e0 inp inn clk_ep e0 e0_b vss vss vss vss vss vss vdd vss slicer
-xslicer_e1 inp inn clk_en e1 e1_b vss vss vss vss vss vss vdd vss slicer
+xslicer_d0 inp inn clk_dp d0 d0_b vss vss vss vss vss vss vdd vdd vss slicer
+xslicer_d1 inp inn clk_dn d1 d1_b vss vss vss vss vss vss vdd vdd vss slicer
+xslicer_e0 inp inn clk_ep e0 e0_b vss vss vss vss vss vss vdd vdd vss slicer
+xslicer_e1 inp inn clk_en e1 e1_b vss vss vss vss vss vss vdd vdd vss slicer
 Cwired0 d0 vss {4f*wscale*cscale}
 Cwired0b d0_b vss {4f*wscale*cscale}
 Cwired1 d1 vss {4f*wscale*cscale}

@@ -1,6 +1,6 @@
 # Front end
 
-The front end is the termination and two CTLE stages between the pads and the slicers. `rx_frontend` is a level above the cells and contains only `rx_term`, two `ctle_stage` instances and the long-net wire loads of 6 fF per leg from pad to the first stage and 2 fF per leg between the stages, both times `wscale` and `cscale`.
+The front end is the termination, two CTLE stages and the common offset trim between the pads and the slicers. `rx_frontend` is a level above the cells and contains only `rx_term`, two `ctle_stage` instances, one `ctle_offset` on the second stage's outputs and the long-net wire loads of 6 fF per leg from pad to the first stage and 2 fF per leg between the stages, both times `wscale` and `cscale`.
 
 ## Termination
 
@@ -27,11 +27,11 @@ The first stage runs about 20 % more current into a larger load, so the intersta
 | b0, b1, b2 | in | boost code, b2 the most significant, static CMOS levels |
 | vdd, vss | supply | 0.70 V supply and ground |
 
-`rx_term` has the ports `padp padn vdd vss`, and `rx_frontend` has `padp padn outp outn b0 b1 b2 vdd vss` in the same sense as the stage.
+`rx_term` has the ports `padp padn vdd vss`, and `rx_frontend` has `padp padn outp outn b0 b1 b2 c0 c1 c2 c3 c4 c5 c6 vdd vss` in the same sense as the stage, with c6..c0 the common offset code. Every deck drives the code pins as the logic does, each from a static source of 0 or `{vdd}` behind 100 ohm, and holds the code at 64 unless it sweeps it.
 
 ## Load
 
-Every front-end bench loads the CTLE output as the lane does, with 8 fF of wire per leg and the four slicers at trim +0 (`slicer_load.sp`). Each slicer output carries 4 fF of wire per rail and its next stage: a retime_ff for d0 (on clk_dn), e0 (on clk_dp) and e1 (on clk_dn), and for d1 a demux14 whose c4 and c2 come from a clkdiv4 on clk_dp and clk_dn. Each slicer clock carries the 6 fF wire of a mux output, and clk_dp and clk_dn the 8 fF more of the divider wire.
+Every front-end bench loads the CTLE output as the lane does, with 8 fF of wire per leg and the four slicers at trim level 64 (`slicer_load.sp`). Each slicer output carries 4 fF of wire per rail and its next stage: a retime_ff for d0 (on clk_dn), e0 (on clk_dp) and e1 (on clk_dn), and for d1 a demux14 whose c4 and c2 come from a clkdiv4 on clk_dp and clk_dn. Each slicer clock carries the 6 fF wire of a mux output, and clk_dp and clk_dn the 8 fF more of the divider wire.
 
 In the eye bench the slicers are clocked by the bench phases 0, 8, 4 and 12 of `benches/phases.sp` (10 ps edges through 100 ohm) in place of the muxes, so their kickback reaches the CTLE output. The AC and DC benches cannot toggle a clock, so they hold all four clocks through 100 ohm, once low and once high, and report the worse of the two. With the clocks held, the demux and divider flops have no operating point, so these benches use `ctle_slicer_load_held`, in which d1 drives a retime_ff on clk_dp in place of its demux (the retime_ff input is the larger). A slicer output at a rail carries no AC signal back to the CTLE, so the substitution does not reach the figures.
 

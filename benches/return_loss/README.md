@@ -2,7 +2,7 @@
 
 ## Testbench
 
-`run.sh` is a command bench for the cells `rx_term`, `ctle_stage`, `slicer` and `retime_ff`. It writes `return_loss.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, and includes `circuits/rx_frontend.sp` and `benches/ctle/slicer_load.sp` by absolute path from the project root. The front end is loaded as in the lane: 8 fF of wire per leg and the four slicers at trim +0, each output with 4 fF of wire and its next stage (`ctle_slicer_load_held`, described in the front-end README). Its code bits are driven to `{vdd}` or ground through 100 ohm.
+`run.sh` is a command bench for the cells `rx_term`, `ctle_stage`, `ctle_offset`, `slicer` and `retime_ff`. It writes `return_loss.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, and includes `circuits/rx_frontend.sp` and `benches/ctle/slicer_load.sp` by absolute path from the project root. The front end is loaded as in the lane: 8 fF of wire per leg and the four slicers at trim level 64, each output with 4 fF of wire and its next stage (`ctle_slicer_load_held`, described in the front-end README). Its boost bits are driven to `{vdd}` or ground through 100 ohm, and the common offset code is held at 64 the same way.
 
 The slicer clocks cannot toggle in an AC sweep. They are held through 100 ohm, first low and then high, and every code is swept in both states inside one ngspice process, which alters the code and clock sources before each sweep. The worse of the two states is the figure.
 
