@@ -1,7 +1,7 @@
 .subckt ctle_offset outp outn c0 c1 c2 c3 c4 c5 c6 vdd vss
 
 * bias
-Rreference vdd nbias {26500*rscale} $ (vdd - vgs) / R, so the trim gain follows the ratio to the stage's own load over corners
+Rreference vdd nbias {25500*rscale} $ (vdd - vgs) / R, so the trim gain follows the ratio to the stage's own load over corners
 Nreference nbias nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ four units, small against the 127 of the sinks
 Nreplica pbias nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the reference into the push diode, so push and sink track
 Npushreference pbias pbias vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ diode of the push mirror; six fins against two a unit, so the pushes, which run near the edge of saturation, match the sinks
