@@ -743,7 +743,8 @@ capacitor branch (32, 64 and 128 fF), so code 7 has the most degeneration and ca
 code 0 the least. The first stage runs about 20 % more current into a larger load, so the
 interstage common mode sits below the output common mode and the second pair keeps its drain
 headroom at full swing. Its larger base degeneration restores the boost that the slower
-interstage pole would take away.
+interstage pole would take away. ``ctle_offset`` on the second stage's outputs cancels the CTLE's
+own offset with a common code (section Common offset trim).
 
 .. list-table::
    :header-rows: 1
@@ -762,9 +763,11 @@ interstage pole would take away.
      - 550 ohm
 
 Every figure below comes from the schematic with the lane's load on the CTLE output: 8 fF of wire
-a leg and the four slicers at trim +0, each output with 4 fF of wire and its next stage. Each
-figure is one ``signoff sim`` run of its bench at one corner and wire load, without mismatch or
-noise.
+a leg and the four slicers, each output with 4 fF of wire and its next stage. Each figure is one
+``signoff sim`` run of its bench at one corner and wire load, without mismatch or noise. The runs
+made with the common offset trim hold its code at 64 and the slicers at trim level 64, and each
+section says which rows they are. The other rows come from the front end before the trim, with the
+slicers at trim +0 of their earlier 6-bit trim.
 
 Boost
 ~~~~~
@@ -1116,6 +1119,176 @@ Every corner meets the specification's -10 dB with both wire loads. The worst po
 at every corner with the clocks held low, and the two clock levels differ there by less than
 0.01 dB. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run took 10.3 to 23.1 s of
 ngspice analysis time (``ngspice_cpu_s``), 128 s for the eight runs.
+
+Common offset trim
+~~~~~~~~~~~~~~~~~~
+
+``ctle_offset`` moves the differential output of the second stage to cancel the CTLE's own offset,
+which reaches all four slicers alike. Each of its seven bits owns a binary-weighted NMOS sink and a
+PMOS push of equal weight. A set bit steers its push into outp and its sink out of outn, and a
+clear bit the reverse, so a bit of current I moves the output by 2 I R on a load R and leaves the
+common mode where the stage puts it. The code c6..c0 is offset binary: code 0 gives the most
+negative output, code 127 the most positive, and code 64 lies half a step above zero. A 27 kohm
+resistor from VDD feeds a 4-fin NMOS diode, which biases the 1-fin sink units directly and the
+2-fin push units through a replica leg and a 6-fin PMOS diode. Push and sink therefore track, and
+the trim gain follows the ratio of the reference resistor to the stage's load. Each bias line
+carries 1 pF to hold the mirror gates while the bits switch. The cell has 59 devices and adds no
+wire estimate, because it is placed at the stage's loads.
+
+The trim's range must be at least ±160 mV at the corner of least trim gain. That is four times
+the 40 mV standard deviation of the seed means in the slicer offset run at typical (section Offset
+over mismatch), which is the CTLE's share of the offset at its output. The step must be at most
+6 mV at the corner of most gain, the code monotonic, the output settled within one clock period
+(125 ps) after a full-scale code change, and the common mode moved by at most 20 mV over the
+codes, with at most 0.3 mA of current (edesel receiver architecture, section Analog blocks).
+
+The trim bench (``make ctle-offset``) runs the front end at boost code 6 with the
+line idle and the lane's load with its clocks held low. It sweeps the code through all 128 values
+and then steps it from 0 to 127 and back in a transient. The common mode against no trim is the
+difference from the same front end with the trim stripped out, and the added supply is the
+difference of the two supply currents, which is the steered sink current and the two reference
+branches. The largest and smallest steps name the upper code of the step. Settling runs from the
+middle of the code edge to the last time the output lies more than half a mean step from its final
+level. Every row is one run of the schematic without mismatch or noise, into
+``build/sim/ctle-offset-<corner>/``, and CPU is ngspice's user time of both decks of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wscale
+     - Range, code 0 and 127 (mV)
+     - Code 64 (mV)
+     - Largest step (mV, upper code)
+     - Smallest step (mV, upper code)
+     - Common mode, code 64 (V)
+     - Common-mode span (mV)
+     - Against no trim (mV)
+     - Added supply (mA)
+     - Settling, rise and fall (periods)
+     - CPU (s)
+   * - tt_0p70v_25c
+     - 1
+     - -194.4, +194.4
+     - +1.60
+     - 3.26 (63)
+     - 2.80 (126)
+     - 0.548
+     - 19.3
+     - -13.6 to +5.7
+     - 0.484
+     - 0.89, 0.74
+     - 147
+   * - tt_0p70v_25c
+     - 2
+     - -194.4, +194.4
+     - +1.60
+     - 3.26 (63)
+     - 2.80 (126)
+     - 0.548
+     - 19.3
+     - -13.6 to +5.7
+     - 0.484
+     - 0.93, 0.81
+     - 157
+   * - ss_0p665v_125c
+     - 1
+     - -177.1, +177.1
+     - +1.42
+     - 2.89 (65)
+     - 2.64 (2)
+     - 0.519
+     - 18.7
+     - -16.3 to +2.4
+     - 0.383
+     - 1.21, 1.12
+     - 164
+   * - ss_0p665v_125c
+     - 2
+     - -177.1, +177.1
+     - +1.42
+     - 2.89 (65)
+     - 2.64 (2)
+     - 0.519
+     - 18.7
+     - -16.3 to +2.4
+     - 0.383
+     - 1.27, 1.23
+     - 184
+   * - ss_0p665v_m40c
+     - 1
+     - -168.0, +168.0
+     - +1.40
+     - 2.84 (63)
+     - 2.40 (126)
+     - 0.534
+     - 15.6
+     - -11.1 to +4.5
+     - 0.344
+     - 1.01, 0.78
+     - 187
+   * - ss_0p665v_m40c
+     - 2
+     - -168.0, +168.0
+     - +1.40
+     - 2.84 (63)
+     - 2.40 (126)
+     - 0.534
+     - 15.6
+     - -11.1 to +4.5
+     - 0.344
+     - 1.06, 0.87
+     - 165
+   * - ff_0p735v_m40c
+     - 1
+     - -213.0, +213.0
+     - +1.78
+     - 3.62 (65)
+     - 3.00 (126)
+     - 0.574
+     - 18.8
+     - -12.1 to +6.7
+     - 0.648
+     - 0.69, 0.56
+     - 147
+   * - ff_0p735v_m40c
+     - 2
+     - -213.0, +213.0
+     - +1.78
+     - 3.62 (65)
+     - 3.00 (126)
+     - 0.574
+     - 18.8
+     - -12.1 to +6.7
+     - 0.648
+     - 0.71, 0.59
+     - 164
+
+The least trim gain is at ss_0p665v_m40c, where the range is ±168.0 mV, 5 % above the budget, and
+the most is at ff_0p735v_m40c, where the largest step is 3.62 mV. Every step is positive at every
+corner, so the code is monotonic, and the largest steps lie at the major transitions around
+code 64. Doubled wires change none of the DC figures and only the settling. The common mode
+bends down towards both ends of the range, because a push steered into the rising output loses
+headroom under VDD. The span is largest at tt_0p70v_25c (19.3 mV) and stays inside the 20 mV of
+the budget at every corner, by 0.7 mV at worst. Against the front end without the trim the common
+mode lies between 16.3 mV lower (ss_0p665v_125c, at the ends of the range) and 6.7 mV higher
+(ff_0p735v_m40c, near code 64).
+
+Two block budgets are missed. The trim adds 0.344 mA (ss_0p665v_m40c) to 0.648 mA
+(ff_0p735v_m40c) to the front end's supply, against 0.3 mA, because the loads are 200 ohm at the
+fast corner and a bias that follows (VDD - Vgs) / R draws 1.9 times more there than at the corner
+of least gain (failure note "Common offset trim: supply current above 0.3 mA"). The output settles
+within the period at tt_0p70v_25c and ff_0p735v_m40c, and takes 1.01 to 1.27 periods at the slow
+corners, where the
+stage's 300 ohm loads and the output capacitance, which the trim's steering switches add to, form
+a pole near 30 ps (failure note "Common offset trim: settling beyond one clock period at the slow
+corners").
+
+The bench runs without mismatch. Every instance of the kit carries 10 mV of threshold mismatch in
+the offset bench, so the large sink and push legs will err by several percent of their weight, and
+the common step can then leave a larger error near the major transitions. The slicers' own trims
+(±80 mV in 2.5 mV steps) take up what the common step leaves. No mismatch run of the trim was
+made.
 
 Slicer
 ------

@@ -29,6 +29,33 @@ The first stage runs about 20 % more current into a larger load, so the intersta
 
 `rx_term` has the ports `padp padn vdd vss`, and `rx_frontend` has `padp padn outp outn b0 b1 b2 c0 c1 c2 c3 c4 c5 c6 vdd vss` in the same sense as the stage, with c6..c0 the common offset code. Every deck drives the code pins as the logic does, each from a static source of 0 or `{vdd}` behind 100 ohm, and holds the code at 64 unless it sweeps it.
 
+## Common offset trim
+
+`ctle_offset` cancels the CTLE's own offset, which is common to the four slicers, at the second stage's outputs. Each of the seven bits owns a binary-weighted NMOS sink and a PMOS push of equal weight. A set bit steers its push into outp and its sink out of outn, and a clear bit the reverse, so the differential output moves by twice the bit current times the load while the common mode stays where the stage puts it. The code c6..c0 is offset binary: code 0 gives the most negative output, 127 the most positive, and 64 lies half a step above zero. One resistor from VDD feeds a 4-fin NMOS diode, which biases the 1-fin sink units directly and the 2-fin push units through a replica leg and a 6-fin PMOS diode, so push and sink track and both follow the ratio of the reference resistor to the stage's load over corners. The bias lines carry 1 pF each to hold the mirror gates while every bit switches. Each bit has its own inverter for the complement, and the cell has 59 devices.
+
+The trim adds no wire estimate, because it is placed at the second stage's loads.
+
+## Offset trim bench
+
+`offset_trim.sh` is a command bench for the front end with the trim. It runs the front end at boost code 6 with the line idle behind the board's coupling capacitors and the lane's load with its clocks held low (`ctle_slicer_load_held`). A first ngspice run finds the operating point of the front end without the trim, which the script strips from `rx_frontend.sp` (`rx_frontend_bare.sp`), for the common-mode shift and the supply current that the cell adds. The main run sweeps the code from 0 to 127 in one DC sweep, each point starting from the last, with every bit driven through 100 ohm from a source that decodes the swept value. The deck checks that every point ran with the bits of its code and writes the idle output, common mode and added supply current of every code to `offset_codes.txt`, which the script prints.
+
+A transient then starts at code 0, sets every bit at 200 ps (20 ps edges) and clears them all at 950 ps, and writes the differential output to `offset_settling.txt`. The settling time runs from the middle of the code edge to the last time the output lies more than half a mean step from its final level (the mean over the last 100 ps before the next edge), and is given in periods of 125 ps.
+
+| Figure | Meaning |
+|---|---|
+| range_low_mv, range_high_mv | idle output (p minus n) at code 0 and 127 |
+| idle_code64_mv | idle output at code 64 |
+| largest_step_mv, smallest_step_mv | largest and smallest change between adjacent codes, with the upper code of each in `largest_step_code` and `smallest_step_code`; a smallest step above 0 shows the code monotonic |
+| mean_step_mv | range over 127 |
+| cm_code64_v, cm_bare_v | output common mode at code 64 and without the trim |
+| cm_shift_range_mv | highest less lowest common mode over the codes |
+| cm_shift_bare_high_mv, cm_shift_bare_low_mv | highest and lowest common mode over the codes less the one without the trim |
+| added_supply_ma | most supply current that the trim adds to the front end over the codes |
+| settle_rise_periods, settle_fall_periods | settling after the step from code 0 to 127 and back |
+| settled_rise_error_mv, settled_fall_error_mv | settled transient level less the DC sweep's level at the same code |
+
+The script fails when either ngspice run fails or does not finish, when a point ran with the wrong bits, when the sweep misses a code, when the code table is not 128 rows of its four columns, and when the transient stops before 1700 ps. The figures are in the datasheet, chapter Front end, section Common offset trim. A run takes about 3 CPU minutes.
+
 ## Load
 
 Every front-end bench loads the CTLE output as the lane does, with 8 fF of wire per leg and the four slicers at trim level 64 (`slicer_load.sp`). Each slicer output carries 4 fF of wire per rail and its next stage: a retime_ff for d0 (on clk_dn), e0 (on clk_dp) and e1 (on clk_dn), and for d1 a demux14 whose c4 and c2 come from a clkdiv4 on clk_dp and clk_dn. Each slicer clock carries the 6 fF wire of a mux output, and clk_dp and clk_dn the 8 fF more of the divider wire.
@@ -134,6 +161,7 @@ The benches are listed in `benches/ctle/benches.toml`, which includes the locked
 | `make frontend-eye` | `frontend_eye.sh` | eye per code, `best_code`, `ctle_eye_height_mv`, `ctle_eye_width_ui` |
 | `make frontend-eye-table` | `eye_code_table.py` on the run folders in `EYE_RUNS` | writes `eye_vs_code.txt`, prints each cell that a run changed beyond the rounding |
 | `make frontend-eye-plot` | `plot_eye_vs_code.py` on `eye_vs_code.txt` | `doc/plots/ctle_eye_vs_code.png` |
+| `make ctle-offset` | `offset_trim.sh`, both wire loads unless `WSCALE` picks one, into `build/sim/ctle-offset-<corner>/` | range, steps, common mode, added supply and settling of the common offset trim |
 | `make frontend-return-loss` | `../return_loss/run.sh` (sign-off configuration) | `worst_db`, `worst_code`, `worst_freq_ghz`, `worst_state` |
 
 `run_deck.sh` puts the corner header, the cells, `rx_frontend.sp`, `slicer_load.sp` and the deck together, runs ngspice with its notes apart from its output, and fails unless the deck printed `done`. The AC and linearity decks echo the boost code that the bit sources held and stop if it differs from the one asked for.
