@@ -1088,8 +1088,9 @@ Return loss
 
 Return loss is the highest SDD11 from 0.1 to 8 GHz (AC analysis, 159 points) over all eight codes
 and both held clock levels, into a 100 ohm differential port through the board's coupling
-capacitors, from the sign-off bench ``return_loss``. Every figure comes from the schematic in the
-sign-off run at commit 3f5ac09, one run a corner and wire load.
+capacitors, from the sign-off bench ``return_loss``. Every figure comes from the schematic with
+the common offset trim at code 64, one ``signoff sim`` run of the bench at each corner and wire
+load into ``build/sim/ctle-rl-<corner>/``.
 
 .. list-table::
    :header-rows: 1
@@ -1103,11 +1104,11 @@ sign-off run at commit 3f5ac09, one run a corner and wire load.
      - -13.64 dB
      - 7
    * - ss_0p665v_125c
-     - -11.35 dB
+     - -11.34 dB
      - -11.08 dB
      - 7
    * - ss_0p665v_m40c
-     - -11.32 dB
+     - -11.31 dB
      - -11.06 dB
      - 7
    * - ff_0p735v_m40c
@@ -1116,9 +1117,10 @@ sign-off run at commit 3f5ac09, one run a corner and wire load.
      - 0
 
 Every corner meets the specification's -10 dB with both wire loads. The worst point is at 8 GHz
-at every corner with the clocks held low, and the two clock levels differ there by less than
-0.01 dB. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run took 10.3 to 23.1 s of
-ngspice analysis time (``ngspice_cpu_s``), 128 s for the eight runs.
+at every corner, with the clocks held low, except at both slow corners with doubled wires, where
+it is with the clocks held high. The trim moved no figure by more than 0.01 dB from the sign-off run at commit 3f5ac09,
+which had no trim. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run took 7.2 to
+20.6 s of ngspice analysis time (``ngspice_cpu_s``), 114 s for the eight runs.
 
 Common offset trim
 ~~~~~~~~~~~~~~~~~~

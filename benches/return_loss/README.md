@@ -27,16 +27,16 @@ as a complex vector to `zdiff_clock_<state>_code<k>.txt`, where ip and in are th
 
 ## Results
 
-The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. Each figure below is from the sign-off run at commit 3f5ac09, one run at each corner and wire load, on the schematic with the real slicer load. Earlier runs of the bench alone through `signoff sim` gave the same figures. Every corner passes, and the worst point is at 8 GHz at every corner, with the clocks held low. CPU seconds are ngspice's analysis time (`ngspice_cpu_s`) on a shared machine.
+The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. Each figure below is from one `signoff sim` run of the bench at each corner on the schematic with the real slicer load and the common offset trim at code 64, into `build/sim/ctle-rl-<corner>/`. Every corner passes, and the worst point is at 8 GHz at every corner, with the clocks held low except at both slow corners with doubled wires. CPU seconds are ngspice's analysis time (`ngspice_cpu_s`) on a shared machine.
 
 | Corner | wscale 1 | wscale 2 | Worst code | CPU seconds, wscale 1 and 2 |
 |---|---|---|---|---|
-| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 | 23.1, 20.2 |
-| ss_0p665v_125c | -11.35 dB | -11.08 dB | 7 | 19.1, 12.9 |
-| ss_0p665v_m40c | -11.32 dB | -11.06 dB | 7 | 16.6, 13.5 |
-| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 | 12.4, 10.3 |
+| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 | 20.6, 19.6 |
+| ss_0p665v_125c | -11.34 dB | -11.08 dB | 7 | 15.2, 16.0 |
+| ss_0p665v_m40c | -11.31 dB | -11.06 dB | 7 | 13.1, 14.0 |
+| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 | 7.2, 8.6 |
 
-The two clock levels differ by less than 0.01 dB at the worst point. The eight runs took 128 CPU seconds together, alongside the other benches of the run.
+The sign-off run at commit 3f5ac09, without the trim, gave the same figures within 0.01 dB.
 
 ## CPU time
 
