@@ -777,7 +777,7 @@ analysis at 40 points a decade from 10 MHz to 40 GHz for each code and clock lev
 taken from the differential pad voltage to the differential output of the second stage. The slicer
 clocks cannot toggle in an AC run, so they are held through 100 ohm, once low and once high, and the
 worse figure is given. That was the clocks held high for every code at every corner and wire load,
-by 0.05 to 0.10 dB.
+by 0.07 to 0.11 dB.
 
 .. list-table::
    :header-rows: 1
@@ -796,117 +796,125 @@ by 0.05 to 0.10 dB.
      - Peak over DC, code 7 (dB)
    * - tt_0p70v_25c
      - 1
-     - -0.3
-     - 0.4
-     - 1.6
-     - 2.7
-     - 6.6
-     - 8.5
-     - 12.5
-     - 15.1
-     - 6.5
-     - 15.4
+     - -0.8
+     - -0.1
+     - 1.1
+     - 2.2
+     - 6.1
+     - 8.0
+     - 12.0
+     - 14.6
+     - 5.4
+     - 14.7
    * - tt_0p70v_25c
      - 2
-     - -0.6
-     - 0.2
-     - 1.3
-     - 2.4
-     - 6.3
-     - 8.2
-     - 12.2
-     - 14.9
-     - 6.5
-     - 15.0
-   * - ss_0p665v_125c
-     - 1
-     - -0.5
-     - 0.5
-     - 1.6
-     - 2.7
-     - 5.9
-     - 7.4
-     - 10.6
-     - 12.7
-     - 4.0
-     - 12.7
-   * - ss_0p665v_125c
-     - 2
-     - -0.9
-     - 0.0
-     - 1.2
-     - 2.2
-     - 5.5
-     - 7.0
-     - 10.2
-     - 12.3
-     - 4.0
-     - 12.4
-   * - ss_0p665v_m40c
-     - 1
-     - -0.5
-     - 0.6
-     - 2.1
-     - 3.4
-     - 7.5
-     - 9.3
-     - 13.3
-     - 15.9
-     - 7.2
-     - 15.9
-   * - ss_0p665v_m40c
-     - 2
-     - -0.9
-     - 0.2
-     - 1.6
-     - 2.9
-     - 7.0
-     - 8.9
-     - 12.9
-     - 15.4
-     - 7.2
-     - 15.5
-   * - ff_0p735v_m40c
-     - 1
-     - -0.2
-     - 0.2
-     - 1.0
+     - -1.2
+     - -0.4
+     - 0.8
      - 1.9
-     - 5.6
-     - 7.7
+     - 5.7
+     - 7.6
+     - 11.6
+     - 14.3
+     - 5.4
+     - 14.3
+   * - ss_0p665v_125c
+     - 1
+     - -1.0
+     - -0.1
+     - 1.1
+     - 2.1
+     - 5.4
+     - 6.9
+     - 10.1
+     - 12.2
+     - 2.6
      - 12.3
-     - 15.5
+   * - ss_0p665v_125c
+     - 2
+     - -1.5
+     - -0.6
+     - 0.6
+     - 1.6
+     - 4.9
+     - 6.4
+     - 9.6
+     - 11.7
+     - 2.6
+     - 12.0
+   * - ss_0p665v_m40c
+     - 1
+     - -1.2
+     - -0.1
+     - 1.4
+     - 2.7
+     - 6.8
+     - 8.6
+     - 12.6
+     - 15.2
+     - 6.2
+     - 15.3
+   * - ss_0p665v_m40c
+     - 2
+     - -1.7
+     - -0.6
+     - 0.8
+     - 2.1
+     - 6.2
      - 8.1
-     - 17.0
+     - 12.1
+     - 14.7
+     - 6.2
+     - 14.9
+   * - ff_0p735v_m40c
+     - 1
+     - -0.6
+     - -0.2
+     - 0.6
+     - 1.5
+     - 5.2
+     - 7.3
+     - 11.9
+     - 15.1
+     - 7.2
+     - 16.0
    * - ff_0p735v_m40c
      - 2
-     - -0.3
-     - 0.1
-     - 0.9
-     - 1.8
-     - 5.5
-     - 7.6
-     - 12.2
-     - 15.4
-     - 8.1
-     - 16.6
+     - -0.8
+     - -0.4
+     - 0.4
+     - 1.3
+     - 5.0
+     - 7.1
+     - 11.7
+     - 14.9
+     - 7.2
+     - 15.6
 
-The boost runs from -0.9 to -0.2 dB at code 0 to at least 12.3 dB at code 7 at every corner and
-wire load, which meets the 0 to at least 12 dB of the block budget (edesel receiver architecture,
-section Analog blocks). The step from code 3 to code 4 is the largest, because the most
-significant shunt sets the degeneration of the lower four codes (failure note "Boost codes 0 to 3
-gave almost no peaking"). Doubled wires lower the boost of each code by at most 0.5 dB. One AC run
-takes about 60 s of CPU time.
+Every row comes from the front end with the common offset trim at code 64, one run a corner and
+wire load into ``build/sim/ctle-ac-<corner>/``. The boost runs from -1.7 to -0.6 dB at code 0 to
+at least 11.7 dB at code 7. It meets the 0 to at least 12 dB of the block budget (edesel receiver
+architecture, section Analog blocks) at every corner and wire load except ss_0p665v_125c with
+doubled wires, where code 7 gives 11.7 dB. Before the trim the same bench gave 12.3 dB there and
+at least 12.3 dB everywhere. The trim's pushes load the outputs and lower the DC gain at code 0 by
+0.9 to 1.4 dB, and its switches add capacitance to the outputs, which costs up to 0.6 dB at
+8 GHz (failure note "Front end: the common offset trim lowers the gain and the linear output").
+The step from code 3 to code 4 is the largest, because the most significant shunt sets the
+degeneration of the lower four codes (failure note "Boost codes 0 to 3 gave almost no peaking").
+Doubled wires lower the boost of each code by at most 0.6 dB. One AC run takes 25 to 43 s of CPU
+time.
 
 Bias and linearity
 ~~~~~~~~~~~~~~~~~~
 
 The stage currents and the output common mode come from the operating point of the same AC runs and
-are equal at both wire loads. The linear output is the differential output at which the gain has
-fallen 1 dB below its small-signal value, from the DC transfer bench (``make frontend-linearity``, a
-DC sweep of the input from -0.8 to 0.8 V differential in 2 mV steps, 801 points a code) with the
-slicer clocks held low and single wires. A DC transfer does not change with the wire load, so
-doubled wires were not run.
+are equal at both wire loads. The second stage's figure is the current of its loads and bias
+resistor, which the trim's pushes now share. The linear output is the differential output at which
+the gain has fallen 1 dB below its small-signal value, from the DC transfer bench
+(``make frontend-linearity``, a DC sweep of the input from -0.8 to 0.8 V differential in 2 mV
+steps, 801 points a code) with the slicer clocks held low. Every row comes from the front end with
+the common offset trim at code 64, with single wires, into ``build/sim/ctle-lin-<corner>/``. The
+runs at ss_0p665v_125c and ff_0p735v_m40c were repeated with doubled wires and gave equal figures.
 
 .. list-table::
    :header-rows: 1
@@ -918,30 +926,35 @@ doubled wires were not run.
      - Linear output, codes 0 to 7 (mVppd)
    * - tt_0p70v_25c
      - 1.50 mA
-     - 1.32 mA
-     - 0.543 V
-     - 467 467 465 463 449 443 418 381
+     - 1.27 mA
+     - 0.548 V
+     - 368 366 366 366 358 355 345 328
    * - ss_0p665v_125c
      - 1.15 mA
-     - 1.04 mA
-     - 0.516 V
-     - 390 389 385 381 355 346 319 301
+     - 1.02 mA
+     - 0.519 V
+     - 319 318 315 312 293 285 264 251
    * - ss_0p665v_m40c
      - 1.05 mA
-     - 0.94 mA
-     - 0.530 V
-     - 423 423 425 424 422 418 396 366
+     - 0.91 mA
+     - 0.534 V
+     - 328 330 330 331 331 331 326 310
    * - ff_0p735v_m40c
      - 2.02 mA
-     - 1.76 mA
-     - 0.567 V
-     - 536 536 536 537 526 521 464 384
+     - 1.69 mA
+     - 0.574 V
+     - 409 409 410 410 409 409 405 339
 
-Every code meets the 300 mVppd linear output of the block budget at every corner, code 7 at
-ss_0p665v_125c by 1.4 mVppd. The first stage draws 2.02 mA at ff_0p735v_m40c, above the 2 mA a
-stage of the block budget, and 1.50 mA at typical. Codes 6 and 7 at ss_0p665v_125c compressed at
-278 and 260 mVppd before the first stage took its present load, bias and degeneration, and the
-attempts that led there are listed in the front-end bench, section Attempts on the linear output.
+The 300 mVppd linear output of the block budget holds at tt_0p70v_25c, ss_0p665v_m40c and
+ff_0p735v_m40c, and fails at ss_0p665v_125c for codes 4 to 7 (292.6 mVppd at code 4 down to
+250.6 mVppd at code 7). Before the trim the same bench gave 467 to 301 mVppd over the corners and
+codes, 301 mVppd at code 7 at ss_0p665v_125c. The trim's pushes sit under VDD with less than
+150 mV of headroom at the slow corners, so they load the outputs and enter triode on the rising
+side of a large swing (failure note "Front end: the common offset trim lowers the gain and the
+linear output"). The first stage draws 2.02 mA at ff_0p735v_m40c, above the 2 mA a stage of the
+block budget, and 1.50 mA at typical. Codes 6 and 7 at ss_0p665v_125c compressed at 278 and
+260 mVppd before the first stage took its present load, bias and degeneration, and the attempts
+that led there are listed in the front-end bench, section Attempts on the linear output.
 
 Eye against boost code
 ~~~~~~~~~~~~~~~~~~~~~~
