@@ -963,7 +963,9 @@ The eye bench (``make frontend-eye``) sends 192 UI of PRBS-7 at 0.8 Vppd from th
 through the board channel model into the front end, and folds the CTLE output over the last
 144 UI (from 3 ns). The slicers are clocked by the bench phases, so their kickback is in the eye.
 The eye height is the inner opening, and the eye width is the open fraction of the UI at the level
-midway between the inner rails. Each cell gives the height in mVppd and the width in UI.
+midway between the inner rails. Each cell gives the height in mVppd and the width in UI. These
+runs were made before the common offset trim was added to the front end and were not repeated
+with it.
 
 .. list-table::
    :header-rows: 1
