@@ -12,7 +12,9 @@ The added output capacitance of the steering switches and the push nodes, which 
 
 ## Attempts
 
-Wider push units (two fins a unit) and wider push switches were adopted to keep the common mode within 20 mV over the codes, and they hold the push nearer saturation, but they add capacitance. No design that keeps the range was found that meets the linear output at ss_0p665v_125c, and none was run through the linearity bench before this design.
+Wider push units (two fins a unit) and wider push switches were adopted to keep the common mode within 20 mV over the codes, and they hold the push nearer saturation, but they add capacitance.
+
+A push a third weaker than the sink (a 9-fin push diode) with the reference at 22.5 kohm, to keep the range, lowers the output common mode and leaves the push more headroom. At ss_0p665v_125c it gave 325.9 to 260.6 mVppd over codes 0 to 7 (`frontend_linearity`, single wires), 10 mVppd more at code 7, still short of 300 mVppd, and it was not kept. No design that keeps the range was found that meets the linear output there.
 
 ## Proposed fix, not tried
 
