@@ -1,6 +1,6 @@
 # Common offset trim: settling beyond one clock period at the slow corners
 
-The trim must settle within one clock period (125 ps) after a full-scale code change, judged in the trim bench as the last time the output lies more than half a mean step from its final level. Half a step is about 1.3 mV of a 336 mV swing at the slow corners, 0.4 %, so the output must settle through about 5.5 time constants of its slowest pole within the period. SLOWFIGURES
+The trim must settle within one clock period (125 ps) after a full-scale code change, judged in the trim bench as the last time the output lies more than half a mean step from its final level. Half a step is about 1.3 mV of a 336 mV swing at the slow corners, 0.4 %, so the output must settle through about 5.5 time constants of its slowest pole within the period. The design (27 kohm reference, push switches half the push) takes 1.21 and 1.12 periods to settle after the rise and the fall at ss_0p665v_125c with single wires and 1.27 and 1.23 with doubled wires, and 1.01 and 0.78, and 1.06 and 0.87 at ss_0p665v_m40c. It settles within 0.56 to 0.93 periods at tt_0p70v_25c and ff_0p735v_m40c. Every figure is from the `offset_trim` bench, one run a corner and wire load.
 
 ## Cause
 
