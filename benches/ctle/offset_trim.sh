@@ -5,7 +5,22 @@ set -euo pipefail
 root=$(pwd)
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 boost=${CTLE_OFFSET_BOOST:-6}
+seed=${CTLE_OFFSET_SEED:-}
 cd "$SIGNOFF_DIR"
+
+# a mismatch seed puts 10 mV of threshold mismatch on every device of both decks; the draw follows
+# the device's path, so the front end without the trim carries the same mismatch as the one with it
+if [ -n "$seed" ]; then
+    g++ -std=c++17 -O2 -I"$root/measure" -o mismatch "$root/measure/mismatch.cpp" ||
+        { echo "offset_trim: the mismatch tool did not build" >&2; exit 1; }
+fi
+apply_mismatch() {
+    [ -n "$seed" ] || return 0
+    ./mismatch --seed "$seed" --sigma-mv 10 "$1" > "${1%.cir}.alters" ||
+        { echo "offset_trim: mismatch could not read $1" >&2; exit 1; }
+    grep -q "delvtrand" "${1%.cir}.alters" || { echo "offset_trim: no device of $1 took a mismatch" >&2; exit 1; }
+    sed -i -e "/^\.control\$/r ${1%.cir}.alters" "$1"
+}
 
 # the front end without its trim, for the common-mode shift and the supply that the cell adds
 sed -e '/ctle_offset$/d' -e 's/ c0 c1 c2 c3 c4 c5 c6 vdd vss$/ vdd vss/' \
@@ -71,6 +86,7 @@ echo done
 .end
 DECK
 } > offset_bare.cir
+apply_mismatch offset_bare.cir
 run offset_bare
 read -r _ bare_common < <(grep "^bare_common " offset_bare.log)
 read -r _ bare_draw < <(grep "^bare_draw " offset_bare.log)
@@ -172,6 +188,7 @@ echo done
 .end
 DECK
 } > offset_trim.cir
+apply_mismatch offset_trim.cir
 run offset_trim
 
 awk 'NR == 1 && !($2 == "applied" && $3 == "idle" && $4 == "common" && $5 == "added") { exit 1 }
@@ -179,4 +196,5 @@ awk 'NR == 1 && !($2 == "applied" && $3 == "idle" && $4 == "common" && $5 == "ad
     END { exit rows != 128 }' offset_codes.txt || { echo "offset_trim: offset_codes.txt is not the table of 128 codes" >&2; exit 1; }
 grep -E "^[a-z_0-9]+ = " offset_trim.log
 awk '/^stop_ps = / { exit !($3 > 1699) }' offset_trim.log || { echo "offset_trim: the transient stopped early" >&2; exit 1; }
+[ -n "$seed" ] && echo "seed = $seed"
 echo "cpu_s = $(cat offset_bare.cpu offset_trim.cpu | awk '{ total += $1 } END { print total }')"
