@@ -1301,11 +1301,19 @@ stage's 300 ohm loads and the output capacitance, which the trim's steering swit
 a pole near 30 ps (failure note "Common offset trim: settling beyond one clock period at the slow
 corners").
 
-The bench runs without mismatch. Every instance of the kit carries 10 mV of threshold mismatch in
-the offset bench, so the large sink and push legs will err by several percent of their weight, and
-the common step can then leave a larger error near the major transitions. The slicers' own trims
-(±80 mV in 2.5 mV steps) take up what the common step leaves. No mismatch run of the trim was
-made.
+The table carries no mismatch. Two runs of the bench at tt_0p70v_25c with single wires put 10 mV
+of threshold mismatch on every device of the front end and the load (``CTLE_OFFSET_SEED``, seeds 1
+and 4 of the slicer offset run, into ``build/sim/ctle-mm-seed<seed>/``). The idle output at code 64
+was +15.9 mV and -50.2 mV, and the range (-180.9 to +211.3 mV and -249.6 to +138.4 mV) held the
+CTLE's own offset with room on both sides. Each leg is one instance running at a low current
+density, where 10 mV of threshold moves its current by several percent, so the major transitions
+carry the error. The 22.0 mV step of seed 4 puts its most significant leg about 10 % away from the
+sum of the others. Seed 1 stepped by 9.7 mV into codes 32 and 96 and by -2.3 mV from 63 to 64, which is
+not monotonic there. Seed 4 stepped by 22.0 mV from 63 to 64 and stayed monotonic. The slicers'
+own trims (±80 mV in 2.5 mV steps) take up what the common step leaves. The push and sink no longer
+cancel in the common mode under mismatch, which moved it by -24.6 to +2.2 mV (seed 1) and -33.6 to
+-22.3 mV (seed 4) against the same front end without the trim, with a span over the codes of
+26.8 and 11.3 mV. The trim added 0.522 and 0.549 mA.
 
 Slicer
 ------
