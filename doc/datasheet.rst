@@ -1159,8 +1159,8 @@ over mismatch), which is the CTLE's share of the offset at its output. The step 
 (125 ps) after a full-scale code change, and the common mode moved by at most 20 mV over the
 codes, with at most 0.3 mA of current (edesel receiver architecture, section Analog blocks).
 
-The trim bench (``make ctle-offset``) runs the front end at boost code 6 with the
-line idle and the lane's load with its clocks held low. It sweeps the code through all 128 values
+The trim bench (``make ctle-offset``) runs the front end at boost code 6 with the line idle and
+the lane's load with its clocks held low. It sweeps the code through all 128 values
 and then steps it from 0 to 127 and back in a transient. The common mode against no trim is the
 difference from the same front end with the trim stripped out, and the added supply is the
 difference of the two supply currents, which is the steered sink current and the two reference
@@ -1291,29 +1291,29 @@ the budget at every corner, by 0.7 mV at worst. Against the front end without th
 mode lies between 16.3 mV lower (ss_0p665v_125c, at the ends of the range) and 6.7 mV higher
 (ff_0p735v_m40c, near code 64).
 
-Two block budgets are missed. The trim adds 0.344 mA (ss_0p665v_m40c) to 0.648 mA
-(ff_0p735v_m40c) to the front end's supply, against 0.3 mA, because the loads are 200 ohm at the
-fast corner and a bias that follows (VDD - Vgs) / R draws 1.9 times more there than at the corner
-of least gain (failure note "Common offset trim: supply current above 0.3 mA"). The output settles
-within the period at tt_0p70v_25c and ff_0p735v_m40c, and takes 1.01 to 1.27 periods at the slow
-corners, where the
-stage's 300 ohm loads and the output capacitance, which the trim's steering switches add to, form
-a pole near 30 ps (failure note "Common offset trim: settling beyond one clock period at the slow
-corners").
+Two block budgets are missed. The trim adds 0.344 mA (ss_0p665v_m40c) to 0.648 mA (ff_0p735v_m40c)
+to the front end's supply, against 0.3 mA, because the loads are 200 ohm at the fast corner and a
+bias that follows (VDD - Vgs) / R draws 1.9 times more there than at the corner of least gain
+(failure note "Common offset trim: supply current above 0.3 mA"). The output settles within the
+period at tt_0p70v_25c and ff_0p735v_m40c, and takes 1.01 to 1.27 periods at the slow corners, where
+the stage's 300 ohm loads and the output capacitance, which the trim's steering switches add to,
+form a pole near 30 ps (failure note "Common offset trim: settling beyond one clock period at the
+slow corners"). The trim also costs the front end its linear output and its boost with doubled wires
+at ss_0p665v_125c (sections Boost and Bias and linearity).
 
-The table carries no mismatch. Two runs of the bench at tt_0p70v_25c with single wires put 10 mV
-of threshold mismatch on every device of the front end and the load (``CTLE_OFFSET_SEED``, seeds 1
-and 4 of the slicer offset run, into ``build/sim/ctle-mm-seed<seed>/``). The idle output at code 64
-was +15.9 mV and -50.2 mV, and the range (-180.9 to +211.3 mV and -249.6 to +138.4 mV) held the
-CTLE's own offset with room on both sides. Each leg is one instance running at a low current
-density, where 10 mV of threshold moves its current by several percent, so the major transitions
-carry the error. The 22.0 mV step of seed 4 puts its most significant leg about 10 % away from the
-sum of the others. Seed 1 stepped by 9.7 mV into codes 32 and 96 and by -2.3 mV from 63 to 64, which is
-not monotonic there. Seed 4 stepped by 22.0 mV from 63 to 64 and stayed monotonic. The slicers'
-own trims (±80 mV in 2.5 mV steps) take up what the common step leaves. The push and sink no longer
-cancel in the common mode under mismatch, which moved it by -24.6 to +2.2 mV (seed 1) and -33.6 to
--22.3 mV (seed 4) against the same front end without the trim, with a span over the codes of
-26.8 and 11.3 mV. The trim added 0.522 and 0.549 mA.
+The table carries no mismatch. Two runs of the bench at tt_0p70v_25c with single wires put 10 mV of
+threshold mismatch on every device of the front end and the load (``CTLE_OFFSET_SEED``, seeds 1 and
+4 of the slicer offset run, into ``build/sim/ctle-mm-seed<seed>/``). The idle output at code 64 was
++15.9 mV and -50.2 mV, and the range (-180.9 to +211.3 mV and -249.6 to +138.4 mV) held the CTLE's
+own offset with room on both sides. Each leg is one instance running at a low current density, where
+10 mV of threshold moves its current by several percent, so the major transitions carry the error.
+Seed 1 stepped by 9.7 and 9.5 mV into codes 32 and 96 and by -2.3 mV from 63 to 64, which is not
+monotonic there. Seed 4 stepped by 22.0 mV from 63 to 64, which puts its most significant leg about
+10 % away from the sum of the others, and stayed monotonic. The slicers' own trims (±80 mV in 2.5 mV
+steps) take up what the common step leaves. Under mismatch the push and sink no longer cancel in the
+common mode, which lay 24.6 mV below to 2.2 mV above the same front end without the trim (seed 1)
+and 33.6 to 22.3 mV below it (seed 4), with a span over the codes of 26.8 and 11.3 mV. The trim
+added 0.522 and 0.549 mA.
 
 Slicer
 ------
