@@ -964,8 +964,11 @@ through the board channel model into the front end, and folds the CTLE output ov
 144 UI (from 3 ns). The slicers are clocked by the bench phases, so their kickback is in the eye.
 The eye height is the inner opening, and the eye width is the open fraction of the UI at the level
 midway between the inner rails. Each cell gives the height in mVppd and the width in UI. These
-runs were made before the common offset trim was added to the front end and were not repeated
-with it.
+runs were made before the common offset trim was added to the front end. With the trim at code
+64, code 6 at ss_0p665v_125c gave 258.6 mVppd and 0.814 UI with single wires and 237.3 mVppd and
+0.806 UI with doubled wires (``FRONTEND_EYE_CODES=6``, into ``build/sim/ctle-eye-ss125-w<wscale>/``),
+against 299 mVppd and 0.82 UI, and 284 mVppd and 0.81 UI, in the table. No other code or corner
+was repeated.
 
 .. list-table::
    :header-rows: 1

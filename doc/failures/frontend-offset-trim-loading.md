@@ -2,6 +2,8 @@
 
 With `ctle_offset` on the second stage's outputs at code 64, the front end at ss_0p665v_125c compresses at 250.6 mVppd at boost code 7 and below 300 mVppd at every code from 4 up (292.6, 285.0, 264.5 and 250.6 mVppd), against at least 300 mVppd. Before the trim the same bench gave 355 to 301 mVppd for those codes. The DC gain at code 0 fell from 4.0 to 2.6 dB there, and the boost of code 7 at 8 GHz with doubled wires from 12.3 to 11.7 dB, against at least 12 dB. At ff_0p735v_m40c every code still meets 300 mVppd (338.7 mVppd at code 7, 384 before) and code 7 gives 14.9 dB of boost.
 
+The eye at the CTLE output stays open: code 6 at ss_0p665v_125c gave 258.6 mVppd and 0.814 UI with single wires and 237.3 mVppd and 0.806 UI with doubled wires (`frontend_eye`), against 299 and 284 mVppd before the trim and the specification's 60 mVppd and 0.35 UI.
+
 The figures are from `frontend_linearity` (wscale 1 and 2 gave equal figures) and `frontend_ac` with the trim and the slicers at code and level 64, one `signoff sim` run a corner and wire load into `build/sim/ctle-lin-<corner>/` and `build/sim/ctle-ac-<corner>/`.
 
 ## Cause
