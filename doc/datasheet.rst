@@ -743,7 +743,8 @@ capacitor branch (32, 64 and 128 fF), so code 7 has the most degeneration and ca
 code 0 the least. The first stage runs about 20 % more current into a larger load, so the
 interstage common mode sits below the output common mode and the second pair keeps its drain
 headroom at full swing. Its larger base degeneration restores the boost that the slower
-interstage pole would take away.
+interstage pole would take away. ``ctle_offset`` on the second stage's outputs cancels the CTLE's
+own offset with a common code (section Common offset trim).
 
 .. list-table::
    :header-rows: 1
@@ -762,9 +763,11 @@ interstage pole would take away.
      - 550 ohm
 
 Every figure below comes from the schematic with the lane's load on the CTLE output: 8 fF of wire
-a leg and the four slicers at trim +0, each output with 4 fF of wire and its next stage. Each
-figure is one ``signoff sim`` run of its bench at one corner and wire load, without mismatch or
-noise.
+a leg and the four slicers, each output with 4 fF of wire and its next stage. Each figure is one
+``signoff sim`` run of its bench at one corner and wire load, without mismatch or noise. The runs
+made with the common offset trim hold its code at 64 and the slicers at trim level 64, and each
+section says which rows they are. The other rows come from the front end before the trim, with the
+slicers at trim +0 of their earlier 6-bit trim.
 
 Boost
 ~~~~~
@@ -774,7 +777,7 @@ analysis at 40 points a decade from 10 MHz to 40 GHz for each code and clock lev
 taken from the differential pad voltage to the differential output of the second stage. The slicer
 clocks cannot toggle in an AC run, so they are held through 100 ohm, once low and once high, and the
 worse figure is given. That was the clocks held high for every code at every corner and wire load,
-by 0.05 to 0.10 dB.
+by 0.07 to 0.11 dB.
 
 .. list-table::
    :header-rows: 1
@@ -793,117 +796,125 @@ by 0.05 to 0.10 dB.
      - Peak over DC, code 7 (dB)
    * - tt_0p70v_25c
      - 1
-     - -0.3
-     - 0.4
-     - 1.6
-     - 2.7
-     - 6.6
-     - 8.5
-     - 12.5
-     - 15.1
-     - 6.5
-     - 15.4
+     - -0.8
+     - -0.1
+     - 1.1
+     - 2.2
+     - 6.1
+     - 8.0
+     - 12.0
+     - 14.6
+     - 5.4
+     - 14.7
    * - tt_0p70v_25c
      - 2
-     - -0.6
-     - 0.2
-     - 1.3
-     - 2.4
-     - 6.3
-     - 8.2
-     - 12.2
-     - 14.9
-     - 6.5
-     - 15.0
-   * - ss_0p665v_125c
-     - 1
-     - -0.5
-     - 0.5
-     - 1.6
-     - 2.7
-     - 5.9
-     - 7.4
-     - 10.6
-     - 12.7
-     - 4.0
-     - 12.7
-   * - ss_0p665v_125c
-     - 2
-     - -0.9
-     - 0.0
-     - 1.2
-     - 2.2
-     - 5.5
-     - 7.0
-     - 10.2
-     - 12.3
-     - 4.0
-     - 12.4
-   * - ss_0p665v_m40c
-     - 1
-     - -0.5
-     - 0.6
-     - 2.1
-     - 3.4
-     - 7.5
-     - 9.3
-     - 13.3
-     - 15.9
-     - 7.2
-     - 15.9
-   * - ss_0p665v_m40c
-     - 2
-     - -0.9
-     - 0.2
-     - 1.6
-     - 2.9
-     - 7.0
-     - 8.9
-     - 12.9
-     - 15.4
-     - 7.2
-     - 15.5
-   * - ff_0p735v_m40c
-     - 1
-     - -0.2
-     - 0.2
-     - 1.0
+     - -1.2
+     - -0.4
+     - 0.8
      - 1.9
-     - 5.6
-     - 7.7
+     - 5.7
+     - 7.6
+     - 11.6
+     - 14.3
+     - 5.4
+     - 14.3
+   * - ss_0p665v_125c
+     - 1
+     - -1.0
+     - -0.1
+     - 1.1
+     - 2.1
+     - 5.4
+     - 6.9
+     - 10.1
+     - 12.2
+     - 2.6
      - 12.3
-     - 15.5
+   * - ss_0p665v_125c
+     - 2
+     - -1.5
+     - -0.6
+     - 0.6
+     - 1.6
+     - 4.9
+     - 6.4
+     - 9.6
+     - 11.7
+     - 2.6
+     - 12.0
+   * - ss_0p665v_m40c
+     - 1
+     - -1.2
+     - -0.1
+     - 1.4
+     - 2.7
+     - 6.8
+     - 8.6
+     - 12.6
+     - 15.2
+     - 6.2
+     - 15.3
+   * - ss_0p665v_m40c
+     - 2
+     - -1.7
+     - -0.6
+     - 0.8
+     - 2.1
+     - 6.2
      - 8.1
-     - 17.0
+     - 12.1
+     - 14.7
+     - 6.2
+     - 14.9
+   * - ff_0p735v_m40c
+     - 1
+     - -0.6
+     - -0.2
+     - 0.6
+     - 1.5
+     - 5.2
+     - 7.3
+     - 11.9
+     - 15.1
+     - 7.2
+     - 16.0
    * - ff_0p735v_m40c
      - 2
-     - -0.3
-     - 0.1
-     - 0.9
-     - 1.8
-     - 5.5
-     - 7.6
-     - 12.2
-     - 15.4
-     - 8.1
-     - 16.6
+     - -0.8
+     - -0.4
+     - 0.4
+     - 1.3
+     - 5.0
+     - 7.1
+     - 11.7
+     - 14.9
+     - 7.2
+     - 15.6
 
-The boost runs from -0.9 to -0.2 dB at code 0 to at least 12.3 dB at code 7 at every corner and
-wire load, which meets the 0 to at least 12 dB of the block budget (edesel receiver architecture,
-section Analog blocks). The step from code 3 to code 4 is the largest, because the most
-significant shunt sets the degeneration of the lower four codes (failure note "Boost codes 0 to 3
-gave almost no peaking"). Doubled wires lower the boost of each code by at most 0.5 dB. One AC run
-takes about 60 s of CPU time.
+Every row comes from the front end with the common offset trim at code 64, one run a corner and
+wire load into ``build/sim/ctle-ac-<corner>/``. The boost runs from -1.7 to -0.6 dB at code 0 to
+at least 11.7 dB at code 7. It meets the 0 to at least 12 dB of the block budget (edesel receiver
+architecture, section Analog blocks) at every corner and wire load except ss_0p665v_125c with
+doubled wires, where code 7 gives 11.7 dB. Before the trim the same bench gave 12.3 dB there and
+at least 12.3 dB everywhere. The trim's pushes load the outputs and lower the DC gain at code 0 by
+0.9 to 1.4 dB, and its switches add capacitance to the outputs, which costs up to 0.6 dB at
+8 GHz (failure note "Front end: the common offset trim lowers the gain and the linear output").
+The step from code 3 to code 4 is the largest, because the most significant shunt sets the
+degeneration of the lower four codes (failure note "Boost codes 0 to 3 gave almost no peaking").
+Doubled wires lower the boost of each code by at most 0.6 dB. One AC run takes 25 to 43 s of CPU
+time.
 
 Bias and linearity
 ~~~~~~~~~~~~~~~~~~
 
 The stage currents and the output common mode come from the operating point of the same AC runs and
-are equal at both wire loads. The linear output is the differential output at which the gain has
-fallen 1 dB below its small-signal value, from the DC transfer bench (``make frontend-linearity``, a
-DC sweep of the input from -0.8 to 0.8 V differential in 2 mV steps, 801 points a code) with the
-slicer clocks held low and single wires. A DC transfer does not change with the wire load, so
-doubled wires were not run.
+are equal at both wire loads. The second stage's figure is the current of its loads and bias
+resistor, which the trim's pushes now share. The linear output is the differential output at which
+the gain has fallen 1 dB below its small-signal value, from the DC transfer bench
+(``make frontend-linearity``, a DC sweep of the input from -0.8 to 0.8 V differential in 2 mV
+steps, 801 points a code) with the slicer clocks held low. Every row comes from the front end with
+the common offset trim at code 64, with single wires, into ``build/sim/ctle-lin-<corner>/``. The
+runs at ss_0p665v_125c and ff_0p735v_m40c were repeated with doubled wires and gave equal figures.
 
 .. list-table::
    :header-rows: 1
@@ -915,30 +926,35 @@ doubled wires were not run.
      - Linear output, codes 0 to 7 (mVppd)
    * - tt_0p70v_25c
      - 1.50 mA
-     - 1.32 mA
-     - 0.543 V
-     - 467 467 465 463 449 443 418 381
+     - 1.27 mA
+     - 0.548 V
+     - 368 366 366 366 358 355 345 328
    * - ss_0p665v_125c
      - 1.15 mA
-     - 1.04 mA
-     - 0.516 V
-     - 390 389 385 381 355 346 319 301
+     - 1.02 mA
+     - 0.519 V
+     - 319 318 315 312 293 285 264 251
    * - ss_0p665v_m40c
      - 1.05 mA
-     - 0.94 mA
-     - 0.530 V
-     - 423 423 425 424 422 418 396 366
+     - 0.91 mA
+     - 0.534 V
+     - 328 330 330 331 331 331 326 310
    * - ff_0p735v_m40c
      - 2.02 mA
-     - 1.76 mA
-     - 0.567 V
-     - 536 536 536 537 526 521 464 384
+     - 1.69 mA
+     - 0.574 V
+     - 409 409 410 410 409 409 405 339
 
-Every code meets the 300 mVppd linear output of the block budget at every corner, code 7 at
-ss_0p665v_125c by 1.4 mVppd. The first stage draws 2.02 mA at ff_0p735v_m40c, above the 2 mA a
-stage of the block budget, and 1.50 mA at typical. Codes 6 and 7 at ss_0p665v_125c compressed at
-278 and 260 mVppd before the first stage took its present load, bias and degeneration, and the
-attempts that led there are listed in the front-end bench, section Attempts on the linear output.
+The 300 mVppd linear output of the block budget holds at tt_0p70v_25c, ss_0p665v_m40c and
+ff_0p735v_m40c, and fails at ss_0p665v_125c for codes 4 to 7 (292.6 mVppd at code 4 down to
+250.6 mVppd at code 7). Before the trim the same bench gave 467 to 301 mVppd over the corners and
+codes, 301 mVppd at code 7 at ss_0p665v_125c. The trim's pushes sit under VDD with less than
+150 mV of headroom at the slow corners, so they load the outputs and enter triode on the rising
+side of a large swing (failure note "Front end: the common offset trim lowers the gain and the
+linear output"). The first stage draws 2.02 mA at ff_0p735v_m40c, above the 2 mA a stage of the
+block budget, and 1.50 mA at typical. Codes 6 and 7 at ss_0p665v_125c compressed at 278 and
+260 mVppd before the first stage took its present load, bias and degeneration, and the attempts
+that led there are listed in the front-end bench, section Attempts on the linear output.
 
 Eye against boost code
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -947,7 +963,12 @@ The eye bench (``make frontend-eye``) sends 192 UI of PRBS-7 at 0.8 Vppd from th
 through the board channel model into the front end, and folds the CTLE output over the last
 144 UI (from 3 ns). The slicers are clocked by the bench phases, so their kickback is in the eye.
 The eye height is the inner opening, and the eye width is the open fraction of the UI at the level
-midway between the inner rails. Each cell gives the height in mVppd and the width in UI.
+midway between the inner rails. Each cell gives the height in mVppd and the width in UI. These
+runs were made before the common offset trim was added to the front end. With the trim at code
+64, code 6 at ss_0p665v_125c gave 258.6 mVppd and 0.814 UI with single wires and 237.3 mVppd and
+0.806 UI with doubled wires (``FRONTEND_EYE_CODES=6``, into ``build/sim/ctle-eye-ss125-w<wscale>/``),
+against 299 mVppd and 0.82 UI, and 284 mVppd and 0.81 UI, in the table. No other code or corner
+was repeated.
 
 .. list-table::
    :header-rows: 1
@@ -1085,8 +1106,9 @@ Return loss
 
 Return loss is the highest SDD11 from 0.1 to 8 GHz (AC analysis, 159 points) over all eight codes
 and both held clock levels, into a 100 ohm differential port through the board's coupling
-capacitors, from the sign-off bench ``return_loss``. Every figure comes from the schematic in the
-sign-off run at commit 3f5ac09, one run a corner and wire load.
+capacitors, from the sign-off bench ``return_loss``. Every figure comes from the schematic with
+the common offset trim at code 64, one ``signoff sim`` run of the bench at each corner and wire
+load into ``build/sim/ctle-rl-<corner>/``.
 
 .. list-table::
    :header-rows: 1
@@ -1100,11 +1122,11 @@ sign-off run at commit 3f5ac09, one run a corner and wire load.
      - -13.64 dB
      - 7
    * - ss_0p665v_125c
-     - -11.35 dB
+     - -11.34 dB
      - -11.08 dB
      - 7
    * - ss_0p665v_m40c
-     - -11.32 dB
+     - -11.31 dB
      - -11.06 dB
      - 7
    * - ff_0p735v_m40c
@@ -1113,9 +1135,188 @@ sign-off run at commit 3f5ac09, one run a corner and wire load.
      - 0
 
 Every corner meets the specification's -10 dB with both wire loads. The worst point is at 8 GHz
-at every corner with the clocks held low, and the two clock levels differ there by less than
-0.01 dB. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run took 10.3 to 23.1 s of
-ngspice analysis time (``ngspice_cpu_s``), 128 s for the eight runs.
+at every corner, with the clocks held low, except at both slow corners with doubled wires, where
+it is with the clocks held high. The trim moved no figure by more than 0.01 dB from the sign-off run at commit 3f5ac09,
+which had no trim. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run took 7.2 to
+20.6 s of ngspice analysis time (``ngspice_cpu_s``), 114 s for the eight runs.
+
+Common offset trim
+~~~~~~~~~~~~~~~~~~
+
+``ctle_offset`` moves the differential output of the second stage to cancel the CTLE's own offset,
+which reaches all four slicers alike. Each of its seven bits owns a binary-weighted NMOS sink and a
+PMOS push of equal weight. A set bit steers its push into outp and its sink out of outn, and a
+clear bit the reverse, so a bit of current I moves the output by 2 I R on a load R and leaves the
+common mode where the stage puts it. The code c6..c0 is offset binary: code 0 gives the most
+negative output, code 127 the most positive, and code 64 lies half a step above zero. A 27 kohm
+resistor from VDD feeds a 4-fin NMOS diode, which biases the 1-fin sink units directly and the
+2-fin push units through a replica leg and a 6-fin PMOS diode. Push and sink therefore track, and
+the trim gain follows the ratio of the reference resistor to the stage's load. Each bias line
+carries 1 pF to hold the mirror gates while the bits switch. The cell has 59 devices and adds no
+wire estimate, because it is placed at the stage's loads.
+
+The trim's range must be at least ±160 mV at the corner of least trim gain. That is four times
+the 40 mV standard deviation of the seed means in the slicer offset run at typical (section Offset
+over mismatch), which is the CTLE's share of the offset at its output. The step must be at most
+6 mV at the corner of most gain, the code monotonic, the output settled within one clock period
+(125 ps) after a full-scale code change, and the common mode moved by at most 20 mV over the
+codes, with at most 0.3 mA of current (edesel receiver architecture, section Analog blocks).
+
+The trim bench (``make ctle-offset``) runs the front end at boost code 6 with the line idle and
+the lane's load with its clocks held low. It sweeps the code through all 128 values
+and then steps it from 0 to 127 and back in a transient. The common mode against no trim is the
+difference from the same front end with the trim stripped out, and the added supply is the
+difference of the two supply currents, which is the steered sink current and the two reference
+branches. The largest and smallest steps name the upper code of the step. Settling runs from the
+middle of the code edge to the last time the output lies more than half a mean step from its final
+level. Every row is one run of the schematic without mismatch or noise, into
+``build/sim/ctle-offset-<corner>/``, and CPU is ngspice's user time of both decks of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wscale
+     - Range, code 0 and 127 (mV)
+     - Code 64 (mV)
+     - Largest step (mV, upper code)
+     - Smallest step (mV, upper code)
+     - Common mode, code 64 (V)
+     - Common-mode span (mV)
+     - Against no trim (mV)
+     - Added supply (mA)
+     - Settling, rise and fall (periods)
+     - CPU (s)
+   * - tt_0p70v_25c
+     - 1
+     - -194.4, +194.4
+     - +1.60
+     - 3.26 (63)
+     - 2.80 (126)
+     - 0.548
+     - 19.3
+     - -13.6 to +5.7
+     - 0.484
+     - 0.89, 0.74
+     - 147
+   * - tt_0p70v_25c
+     - 2
+     - -194.4, +194.4
+     - +1.60
+     - 3.26 (63)
+     - 2.80 (126)
+     - 0.548
+     - 19.3
+     - -13.6 to +5.7
+     - 0.484
+     - 0.93, 0.81
+     - 157
+   * - ss_0p665v_125c
+     - 1
+     - -177.1, +177.1
+     - +1.42
+     - 2.89 (65)
+     - 2.64 (2)
+     - 0.519
+     - 18.7
+     - -16.3 to +2.4
+     - 0.383
+     - 1.21, 1.12
+     - 164
+   * - ss_0p665v_125c
+     - 2
+     - -177.1, +177.1
+     - +1.42
+     - 2.89 (65)
+     - 2.64 (2)
+     - 0.519
+     - 18.7
+     - -16.3 to +2.4
+     - 0.383
+     - 1.27, 1.23
+     - 184
+   * - ss_0p665v_m40c
+     - 1
+     - -168.0, +168.0
+     - +1.40
+     - 2.84 (63)
+     - 2.40 (126)
+     - 0.534
+     - 15.6
+     - -11.1 to +4.5
+     - 0.344
+     - 1.01, 0.78
+     - 187
+   * - ss_0p665v_m40c
+     - 2
+     - -168.0, +168.0
+     - +1.40
+     - 2.84 (63)
+     - 2.40 (126)
+     - 0.534
+     - 15.6
+     - -11.1 to +4.5
+     - 0.344
+     - 1.06, 0.87
+     - 165
+   * - ff_0p735v_m40c
+     - 1
+     - -213.0, +213.0
+     - +1.78
+     - 3.62 (65)
+     - 3.00 (126)
+     - 0.574
+     - 18.8
+     - -12.1 to +6.7
+     - 0.648
+     - 0.69, 0.56
+     - 147
+   * - ff_0p735v_m40c
+     - 2
+     - -213.0, +213.0
+     - +1.78
+     - 3.62 (65)
+     - 3.00 (126)
+     - 0.574
+     - 18.8
+     - -12.1 to +6.7
+     - 0.648
+     - 0.71, 0.59
+     - 164
+
+The least trim gain is at ss_0p665v_m40c, where the range is ±168.0 mV, 5 % above the budget, and
+the most is at ff_0p735v_m40c, where the largest step is 3.62 mV. Every step is positive at every
+corner, so the code is monotonic, and the largest steps lie at the major transitions around
+code 64. Doubled wires change none of the DC figures and only the settling. The common mode
+bends down towards both ends of the range, because a push steered into the rising output loses
+headroom under VDD. The span is largest at tt_0p70v_25c (19.3 mV) and stays inside the 20 mV of
+the budget at every corner, by 0.7 mV at worst. Against the front end without the trim the common
+mode lies between 16.3 mV lower (ss_0p665v_125c, at the ends of the range) and 6.7 mV higher
+(ff_0p735v_m40c, near code 64).
+
+Two block budgets are missed. The trim adds 0.344 mA (ss_0p665v_m40c) to 0.648 mA (ff_0p735v_m40c)
+to the front end's supply, against 0.3 mA, because the loads are 200 ohm at the fast corner and a
+bias that follows (VDD - Vgs) / R draws 1.9 times more there than at the corner of least gain
+(failure note "Common offset trim: supply current above 0.3 mA"). The output settles within the
+period at tt_0p70v_25c and ff_0p735v_m40c, and takes 1.01 to 1.27 periods at the slow corners, where
+the stage's 300 ohm loads and the output capacitance, which the trim's steering switches add to,
+form a pole near 30 ps (failure note "Common offset trim: settling beyond one clock period at the
+slow corners"). The trim also costs the front end its linear output and its boost with doubled wires
+at ss_0p665v_125c (sections Boost and Bias and linearity).
+
+The table carries no mismatch. Two runs of the bench at tt_0p70v_25c with single wires put 10 mV of
+threshold mismatch on every device of the front end and the load (``CTLE_OFFSET_SEED``, seeds 1 and
+4 of the slicer offset run, into ``build/sim/ctle-mm-seed<seed>/``). The idle output at code 64 was
++15.9 mV and -50.2 mV, and the range (-180.9 to +211.3 mV and -249.6 to +138.4 mV) held the CTLE's
+own offset with room on both sides. Each leg is one instance running at a low current density, where
+10 mV of threshold moves its current by several percent, so the major transitions carry the error.
+Seed 1 stepped by 9.7 and 9.5 mV into codes 32 and 96 and by -2.3 mV from 63 to 64, which is not
+monotonic there. Seed 4 stepped by 22.0 mV from 63 to 64, which puts its most significant leg about
+10 % away from the sum of the others, and stayed monotonic. The slicers' own trims (±80 mV in 2.5 mV
+steps) take up what the common step leaves. Under mismatch the push and sink no longer cancel in the
+common mode, which lay 24.6 mV below to 2.2 mV above the same front end without the trim (seed 1)
+and 33.6 to 22.3 mV below it (seed 4), with a span over the codes of 26.8 and 11.3 mV. The trim
+added 0.522 and 0.549 mA.
 
 Slicer
 ------
