@@ -10,39 +10,9 @@ body=$here/$bench.sp
 [[ -f $body ]] || { echo "slicer run: no bench $bench" >&2; exit 2; }
 cd "$SIGNOFF_DIR"
 
-# the line common mode is the ctle output's at this corner, from the front end's own operating
-# point with the line idle
-boost=$(< "$root/benches/lane/boost_code")
-{
-  echo "front end operating point"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".include $root/circuits/rx_frontend.sp"
-  echo "Vsupply vdd 0 {vdd}"
-  for bit in 0 1 2; do
-    if (( (boost >> bit) & 1 )); then echo "Vb$bit b$bit 0 {vdd}"; else echo "Vb$bit b$bit 0 0"; fi
-  done
-  # common offset code 64, where the front end has one
-  if grep -Eq '^\.subckt rx_frontend .* c0 ' "$root/circuits/rx_frontend.sp"; then
-    for bit in 0 1 2 3 4 5; do echo "Vc$bit c$bit 0 0"; done
-    echo "Vc6 c6 0 {vdd}"
-    echo "Xfrontend padp padn outp outn b0 b1 b2 c0 c1 c2 c3 c4 c5 c6 vdd 0 rx_frontend"
-  else
-    echo "Xfrontend padp padn outp outn b0 b1 b2 vdd 0 rx_frontend"
-  fi
-  echo "Cwirep outp 0 {8f*wscale*cscale}"
-  echo "Cwiren outn 0 {8f*wscale*cscale}"
-  echo ".control"
-  echo "op"
-  echo "let common_mode = (v(outp) + v(outn)) / 2"
-  echo 'echo "ctle_common_mode_v = $&common_mode"'
-  echo ".endc"
-  echo ".end"
-} > frontend_op.sp
-ngspice -b frontend_op.sp > frontend_op.log 2>&1 || { echo "slicer run: front end operating point failed, see frontend_op.log" >&2; exit 1; }
-vcm=$(awk '$1 == "ctle_common_mode_v" { print $3 }' frontend_op.log | tail -n 1)
-awk -v v="$vcm" 'BEGIN { exit !(v > 0.3 && v < 0.7) }' ||
-  { echo "slicer run: no plausible ctle common mode in frontend_op.log (read '$vcm')" >&2; exit 1; }
+# the line common mode is the CTLE output's at this corner
+source "$here/common_mode.sh"
+vcm=$(ctle_common_mode) || { echo "slicer run: no CTLE common mode" >&2; exit 1; }
 echo "ctle_common_mode_v = $vcm"
 
 deck=slicer_$bench.sp
