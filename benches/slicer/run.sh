@@ -1,6 +1,7 @@
 #!/bin/bash
 # usage (as a signoff command bench): bash benches/slicer/run.sh BENCH; SLICER_TRIM_LEVELS can
-# replace the trim bench's list of levels for a quicker look
+# replace the trim bench's list of levels for a quicker look, and SLICER_LEVEL the level 64 of the
+# other benches
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 bench=${1:?bench (resolution, trim, aperture or supply)}
@@ -26,6 +27,10 @@ log=slicer_$bench.log
   echo ".include $SIGNOFF_NETLIST"
   edits=(-e "1d" -e "s|^\.include stimulus.inc|.include $here/stimulus.inc|" -e "s|^\.param vcm=[^ ]*|.param vcm=$vcm|")
   [[ -n ${SLICER_TRIM_LEVELS:-} ]] && edits+=(-e "s|^set levels = .*|set levels = ( $SLICER_TRIM_LEVELS )|")
+  if [[ -n ${SLICER_LEVEL:-} ]]; then
+    bits=$(awk -v u="$SLICER_LEVEL" 'BEGIN { for (i = 0; i < 7; i++) printf " b%d=%d", i, int(u / 2^i) % 2 }')
+    edits+=(-e "s|^\.param b0=.*|.param$bits|")
+  fi
   sed "${edits[@]}" "$body"
 } > "$deck"
 grep -q "^\.param vcm=$vcm " "$deck" || { echo "slicer run: $bench.sp has no vcm parameter to set" >&2; exit 1; }

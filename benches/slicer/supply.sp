@@ -23,8 +23,21 @@ if supply eq -1
   quit 1
 end
 let supply_ua = -1e6*supply
+
+* the code pins at vdd feed the ladders from the logic's supply, which counts with the slicer's
+let code_ua = 0
+foreach pin 0 1 2 3 4 5 6
+  let pin_current = 0
+  meas tran pin_current avg i(Vt$pin) from=0.5n to=1.5n
+  if pin_current lt 0
+    let code_ua = code_ua - 1e6*pin_current
+  end
+end
+let total_ua = supply_ua + code_ua
 let clock_ff = -1e15*clock_charge/v(vdd)[0]
 echo figure supply_ua $&supply_ua
+echo figure code_pin_ua $&code_ua
+echo figure total_ua $&total_ua
 echo figure clock_load_ff $&clock_ff
 echo done
 .endc

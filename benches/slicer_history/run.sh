@@ -28,8 +28,8 @@ history_mv=50
 history_periods=16
 first_halvings=10
 first_window_mv=200
-halvings=${SLICER_HISTORY_HALVINGS:-5}
-window_mv=3
+halvings=${SLICER_HISTORY_HALVINGS:-6}
+window_mv=6
 
 vcm=$(ctle_common_mode) || fail "no CTLE common mode"
 rload=$(sed -nE 's/^\.subckt ctle_stage .* rload=([0-9.]+).*/\1/p' "$root/circuits/ctle_stage.sp")
@@ -39,8 +39,8 @@ require_lines 'xslicer_(d0|d1|e0|e1)' 4
 require_lines 'xretime_(d0|d1|e0a|e1)' 4
 require_lines 'cw_ctle[pn]' 2
 
-# The search is written out in full, one stop at each change of the line: ngspice's control
-# language has no functions, and each stop must lie ahead of the time reached.
+# The search is written out in full, one stop at each change of the line, because ngspice's
+# control language has no functions. Each stop must lie ahead of the time reached.
 period_ps=125
 d0_sample_ps=105
 started=0
@@ -52,6 +52,7 @@ advance() {
     echo "let reached = time[length(time) - 1]"
     echo "if reached lt $(ps "$1") - 0.1p"
     echo "  echo \"slicer_history: transient stopped at \$&reached\""
+    echo "  rusage all"
     echo "  quit 1"
     echo "end"
 }

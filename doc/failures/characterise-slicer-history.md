@@ -12,3 +12,8 @@ A bisection ends on tests whose history depends on its path, so the search now t
 a slow rising ramp, as the residual check does, after five periods a few mV below it, and takes
 the middle of a band of mixed decisions. The effect belongs to the slicer and is not modelled: the
 link model uses one threshold a code, while the lane's slicers see data of 100 mV and more.
+
+The 7-bit trim removes the ladder's part of this cause: its gates hang on about 12.5 kohm with no
+hold capacitor and forget a kick within a period. The flip still moves with the sign of the recent
+inputs by more than the 1 mV that the specification allows, and the `slicer_history` bench
+measures it (failure note "Slicer flip that follows its recent inputs").

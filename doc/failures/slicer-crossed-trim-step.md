@@ -32,3 +32,8 @@ carry, as at ff_0p735v_m40c.
 The fix is the one already open for the locked corners: a trim gain that tracks the input pair
 over corners, for example a ladder referred to a replica of the CTLE bias, or a range bit set
 from a corner detector. The crossings add nothing that fix must cover beyond the locked corners.
+
+## Since
+
+These figures belong to the 6-bit trim. The 7-bit trim has a budget of at most 2.5 mV a step with
+a gain spread of nearly two to one allowed, and it was not run at the crossed corners.
