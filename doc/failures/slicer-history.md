@@ -2,10 +2,10 @@
 
 The specification allows a slicer's flip to move by at most 1 mV between 16 periods of +50 mV and
 16 periods of -50 mV at its input. With the 7-bit trim the `slicer_history` bench gives more than
-that at every corner it was run at. At ss_0p665v_125c with single wires the flip of d1 at level 64
-is +3.38 mV after +50 mV and -5.62 mV after -50 mV, 9.0 mV apart, and d0 at level 64 moves by 2.6
-mV. Near the ends of the trim range the flips left their search window of ±6 mV, so they moved by
-more than the window allows. The bench README gives every run.
+that in every run. At typical with single wires the largest change is 2.44 mV (d0 at level 4) and
+with doubled wires 3.56 mV (d1 at level 64). At ss_0p665v_125c with single wires the flip of d1 at
+level 64 is +3.38 mV after +50 mV and -5.62 mV after -50 mV, 9.0 mV apart, and the flips near the
+ends of the trim range left their search window of ±6 mV. The bench README gives every run.
 
 ## Cause, as far as it was traced
 
@@ -24,12 +24,16 @@ histories differed by:
 
 A tenfold stiffer gate and the next stage change nothing, while stronger precharge devices on the
 integration nodes cut the change at level 0 from 1.06 to 0.63 mV. The latch is therefore not fully
-restored between decisions, and its next decision leans on the last one. Among the lane
-neighbours the change is larger, and largest on d1, whose neighbour e0 decides a quarter period
-before it on the same line.
+restored between decisions, and its next decision leans on the last ones.
+
+Among the lane neighbours the change is larger. The neighbour that samples a quarter period
+before a measured slicer decides on the history's sign and kicks the line just before the
+measured sample. With the line held at +50 mV for the last sample of each neighbour before the
+test, after either history, the largest change at typical with single wires was still 1.69 mV
+(d1 at levels 123 and 64, against 2.44 mV in the bench), on a copy of the bench that was not kept.
+Most of the change is therefore the slicers' own.
 
 ## Not done
 
 Stronger precharge devices were tried on a single slicer only. They load the clock more and were
-not taken through the benches of the lane. The neighbour's share was not separated from the
-slicer's own.
+not taken through the lane's benches or the history bench.
