@@ -87,14 +87,15 @@ Ninvn5 leg_n5 t5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 pse
 Ninvp6 leg_n6 t6 vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.160e-07 pdej=7.160e-07 $ a quarter step at the carry of bit 6
 Ninvn6 leg_n6 t6 vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.160e-07 pdej=7.160e-07 $ a quarter step at the carry of bit 6
 
-* The tail pulls the trim gates down through the pair's gate capacitance as it falls at the
-* clock edge, which cut the trim gain by four. The clock lifts them back by the same step.
+* The falling tail pulls the trim gates down through the pair's gate capacitance at the clock
+* edge, which would leave the trim pair nearly off while it integrates. The clock lifts the gates
+* back by about the same step.
 Cliftp clk trim_p {0.25f*cscale} $ cancels the tail's step on the gate
 Cliftn clk trim_n {0.25f*cscale} $ cancels the tail's step on the gate
 
 * trim pair
-Ntrimp drain_p trim_p tail vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ half the input pair, as before
-Ntrimn drain_n trim_n tail vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ half the input pair, as before
+Ntrimp drain_p trim_p tail vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ half the input pair
+Ntrimn drain_n trim_n tail vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.000e-07 pdej=5.000e-07 $ half the input pair
 
 * local wiring
 Cwtail tail vss {0.15f*wscale*cscale}
