@@ -1127,20 +1127,24 @@ inp was above inn at the sampling instant. The output stage drives q and qb from
 through separate pull-up and pull-down devices, and two weak keepers hold them through the
 precharge (failure note "Slicer output latch too slow to set").
 
-The trim is a second input pair of 8 fins on the same tail and drains, driven from two 6-bit R-2R
-ladders of 100 and 200 kohm that are lifted to about 0.54 V by 80 kohm to vdd. The n ladder takes
-the complement of the p ladder bits, so the two trim gates keep one common mode and only their
-difference moves with the code. A code of magnitude m sets the p ladder to 32 + m for a positive
-sign and to 31 - m for a negative sign, so the trim has 64 levels at ±(m + ½) steps. A positive
-code acts like a positive input. The ladders draw about 13 µA. The trim step follows vdd and the
-transconductance ratio of the trim pair to the input pair, which falls at the slow corners.
+The trim is a second input pair of 8 fins on the same tail and drains. Each trim gate hangs on a
+7-bit R-2R ladder of 50 and 100 kohm, lifted by 19 kohm to vdd and pulled by 140 kohm to vss, so
+that it swings a quarter of the ladder's range about 0.55 V through 12.5 kohm. The p ladder's legs
+hang on the code pins t6..t0, which carry the level u (0 to 127, offset binary) straight from the
+logic, and the n ladder's legs hang on inverters of the same pins, sized 12, 6 and 3 fins for bits
+6, 5 and 4 and 1 fin below. The gates thus move apart about one common mode, level 64 sits half a
+step above zero trim, and a higher level acts like a positive input. No capacitor holds the
+gates, so a kick from the latch is gone within the period. A capacitor of 0.25 fF from clk to each
+gate lifts it by about the step that the falling tail takes off it at the clock edge, which
+otherwise cut the trim gain by four. The cell has 43 devices and no code conversion.
 
 Every figure below comes from the slicer benches (``benches/slicer``), one ``signoff sim`` run of
 each bench at one corner and wire load, on the schematic without mismatch. The clock is a 12 ps
 pulse through 100 ohm, and the line comes from ideal sources through 500 ohm with 8 fF of wire a
-leg. q drives the lane's next stage, a retime_ff, and 4 fF of wire, and qb 4 fF of wire. The line
-sits at the CTLE output common mode of its corner, found from the front end's operating point with
-the line idle. The trim code is +0 except in the trim bench.
+leg. The code pins are static sources behind 100 ohm. q drives the lane's next stage, a retime_ff,
+and 4 fF of wire, and qb 4 fF of wire. The line sits at the CTLE output common mode of its corner,
+found from the front end's operating point with the line idle and the common offset code at 64.
+The trim level is 64 except in the trim bench.
 
 .. list-table::
    :header-rows: 1
@@ -1155,9 +1159,10 @@ the line idle. The trim code is +0 except in the trim bench.
      - worst clock to q of q rising and of q falling, from clk at half supply to q at half supply
      - 6, one a cycle, in one run of 9 periods
    * - trim
-     - static input, bisected over ±250 mV in 10 steps (0.49 mV) for each of 22 codes
-     - range, largest step between adjacent measured codes, monotonicity
-     - the third decision of each bisection run, 10 a code and 220 in all
+     - static input, 21 levels (both ends and both sides of the carries of bits 4, 5 and 6),
+       each bisected over ±200 mV in 12 halvings, or over ±8 mV about the level before in 9
+     - range about level 64, largest step between adjacent measured levels, monotonicity
+     - the third decision of each bisection run, 9 or 12 a level
    * - aperture
      - line step of ±50 mV with 15 ps edges, moved against the third clock edge by
        bisection over ±40 ps
@@ -1166,7 +1171,8 @@ the line idle. The trim code is +0 except in the trim bench.
      - the third decision of each bisection run, 10 for each step direction
    * - supply
      - ±30 mV alternating every cycle at 8 GHz, eight periods averaged
-     - supply current, clock pin load from the charge of one rising edge
+     - current from vdd and from the code pins at vdd, clock pin load from the charge of one
+       rising edge
      - none, in one run of 12 periods
 
 .. list-table::
@@ -1182,137 +1188,189 @@ the line idle. The trim code is +0 except in the trim bench.
    * - Line common mode (V)
      - 1, 2
      - 0.543
-     - 0.516
+     - 0.511
      - 0.530
-     - 0.567
+     - 0.570
    * - Clock to q rising at 5 mV (ps)
      - 1
-     - 26.2
-     - 37.1
-     - 33.2
-     - 19.0
-   * - Clock to q falling at 5 mV (ps)
-     - 1
-     - 28.0
+     - 27.0
      - 37.9
-     - 35.7
-     - 21.1
-   * - Clock to q rising at 5 mV (ps)
-     - 2
-     - 31.1
-     - 46.5
-     - 40.2
-     - 21.7
+     - 34.7
+     - 19.5
    * - Clock to q falling at 5 mV (ps)
+     - 1
+     - 28.2
+     - 38.6
+     - 36.6
+     - 20.9
+   * - Clock to q rising at 5 mV (ps)
      - 2
      - 31.8
-     - 45.4
-     - 41.4
-     - 23.2
-   * - Trim range (mV)
+     - 47.5
+     - 41.5
+     - 22.3
+   * - Clock to q falling at 5 mV (ps)
+     - 2
+     - 31.9
+     - 46.2
+     - 42.0
+     - 23.0
+   * - Trim range about level 64 (mV)
      - 1
-     - ±156.5
-     - ±148.7
-     - ±133.5
-     - ±171.1
+     - ±102.6
+     - ±116.7
+     - ±109.7
+     - ±88.2
+   * - Trim range about level 64 (mV)
+     - 2
+     - not run
+     - not run
+     - not run
+     - not run
    * - Largest trim step (mV)
      - 1
-     - 5.86
-     - 5.13
-     - 4.56
-     - 5.86
+     - 1.80
+     - 2.02
+     - 1.92
+     - 1.52
+   * - Largest trim step (mV)
+     - 2
+     - not run
+     - not run
+     - not run
+     - not run
    * - Trim monotonic
      - 1
      - yes
      - yes
      - yes
      - yes
-   * - Trim range, six codes (mV)
+   * - Trim monotonic
      - 2
      - not run
-     - ±145.8
-     - ±131.6
      - not run
-   * - Largest trim step, six codes (mV)
-     - 2
      - not run
+     - not run
+   * - Aperture delay at the pins, line falling (ps)
+     - 1
+     - 3.70
+     - 4.56
+     - 4.48
+     - 2.80
+   * - Aperture delay at the pins, line rising (ps)
+     - 1
+     - 3.94
      - 4.88
-     - 4.39
-     - not run
-   * - Aperture delay at the pins, line falling (ps)
-     - 1
-     - 3.46
-     - 4.40
-     - 4.47
-     - 2.49
-   * - Aperture delay at the pins, line rising (ps)
-     - 1
-     - 3.86
-     - 4.72
      - 4.79
-     - 2.97
+     - 3.05
    * - Aperture delay at the pins, line falling (ps)
      - 2
-     - 3.65
-     - 4.24
-     - 4.47
-     - 2.68
+     - not run
+     - not run
+     - not run
+     - not run
    * - Aperture delay at the pins, line rising (ps)
      - 2
-     - 4.12
-     - 4.63
-     - 4.94
-     - 3.15
-   * - Supply current (µA)
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Aperture delay at the source, line falling (ps)
      - 1
-     - 102.4
-     - 100.4
-     - 94.3
-     - 108.8
-   * - Supply current (µA)
-     - 2
+     - -0.20
+     - 0.04
+     - -0.04
+     - -0.43
+   * - Aperture delay at the source, line rising (ps)
+     - 1
+     - 0.04
+     - 0.35
+     - 0.27
+     - -0.20
+   * - Current from vdd (µA)
+     - 1
+     - 117.0
+     - 112.4
+     - 105.8
+     - 127.7
+   * - Current from the code pins (µA)
+     - 1
+     - 1.5
+     - 1.2
+     - 1.2
+     - 2.0
+   * - Supply current with the code pins (µA)
+     - 1
+     - 118.5
+     - 113.6
+     - 107.0
      - 129.7
-     - 130.4
-     - 124.9
-     - 131.8
+   * - Current from vdd (µA)
+     - 2
+     - 144.2
+     - 142.3
+     - 136.4
+     - 150.7
+   * - Current from the code pins (µA)
+     - 2
+     - 1.5
+     - 1.2
+     - 1.2
+     - 2.0
+   * - Supply current with the code pins (µA)
+     - 2
+     - 145.7
+     - 143.5
+     - 137.6
+     - 152.7
    * - Clock pin load (fF)
      - 1
-     - 2.45
-     - 2.15
-     - 2.08
-     - 2.90
+     - 2.96
+     - 2.77
+     - 2.69
+     - 3.32
+   * - Clock pin load (fF)
+     - 2
+     - 2.96
+     - 2.76
+     - 2.69
+     - 3.31
 
-The block budget asks for a resolution of 5 mV within 40 ps at the slow corners, a trim range of at
-least ±120 mV with a step of at most 4 mV, monotonic, and at most 0.15 mA. With single wires the
-resolution is met at both slow corners. With doubled wires it is not: q takes 46.5 ps at
-ss_0p665v_125c and 41.4 ps at ss_0p665v_m40c against 40 ps, because q then drives 8 fF of wire and
-the retime_ff input. The supply current is met at every corner and wire load, and with doubled
-wires it includes the charge of the doubled output wires.
+The block budget asks for a trim range of at least ±80 mV at the corner of least trim gain, a step
+of at most 2.5 mV at the corner of most, monotonic, a resolution of 5 mV within 40 ps at the slow
+corners with both wire loads, and at most 0.15 mA with the current that the trim draws from its
+code pins. The range is taken about level 64, where the common offset search leaves every slicer.
+The trim gains least at ff_0p735v_m40c (±88.2 mV) and most at ss_0p665v_125c (largest step 2.02
+mV), and it is monotonic in every run, so the trim budget is met. The steps at the carries of
+bits 4, 5 and 6 stay within the spread of the others. The trim with doubled wires was not run.
 
-The trim range is met and the trim is monotonic at every corner. The largest step misses the 4 mV
-of the block budget at every corner: 5.86 mV at typical and at ff_0p735v_m40c, 5.13 mV at
-ss_0p665v_125c and 4.56 mV at ss_0p665v_m40c. With 31 steps each way, both limits together need
-the trim gain to stay within 5 % over the corners, while the range spreads from ±133.5 mV to
-±171.1 mV. A trim pair of 6 fins met the step at typical (3.91 mV) and gave only ±99.9 mV at
-ss_0p665v_m40c. A ladder lifted to 0.86 VDD with a trim pair of 10 fins gave a step of 4.88 mV at
-typical, and a ladder termination through an always-on device changed nothing within the
-bisection step. The design keeps the 8-fin trim pair, which meets the range. The attempts are
-listed in the slicer bench, section Trim budget, and in the failure note "Slicer trim step and
-range over corners".
+The resolution with single wires is met at both slow corners, about 1 ps slower than with the
+6-bit trim. With doubled wires it is missed as before, and by about 1 ps more: 47.5 ps at
+ss_0p665v_125c and 42.0 ps at ss_0p665v_m40c against 40 ps (46.5 and 41.4 ps with the 6-bit
+trim). The trim pair now conducts fully while it integrates, and the CTLE output common mode at
+ss_0p665v_125c fell from 0.516 to 0.511 V with the common offset trim in the front end. The two were
+not separated.
 
-The ladders show an error at their major carries. Codes -0 and +0 sit ±1.2 mV from zero at
-typical instead of half a step, so the steps next to zero are the largest at typical and at the
-fast corner. At the slow corners the largest step is an average over four or three codes (-8 to
--4, -4 to -1). A step between adjacent codes is known to about 0.5 mV.
+The supply current includes the current that the code pins at vdd feed into the p ladder, 1.2 to
+2.0 µA at level 64. It is met in every run but one: with doubled wires at ff_0p735v_m40c the slicer
+draws 150.7 µA from vdd and 2.0 µA from its code pins, 152.7 µA against 150 µA (131.8 µA with the
+6-bit trim). About 20 µA of it flows statically through the lift resistors into the ladders and the
+pull-down resistors. Ladders and dividers of twice the resistance would halve that, and were not
+tried. The clock pin load rose by about 0.5 fF with the two 0.25 fF capacitors from clk.
 
-The aperture delay at the pins is 2.5 to 5 ps and applies in the lane, where the CTLE output sits
-at the slicer pins. Referred to the bench source it is -0.74 to +0.27 ps with single wires, because
-the bench's 500 ohm and 8 fF delay the line by about 4 ps.
+The aperture delay at the pins applies in the lane, where the CTLE output sits at the slicer pins.
+Referred to the bench source it includes the bench's 500 ohm and 8 fF, which delay the line by
+about 4 ps.
 
-The trim bench with doubled wires was run with six codes (-31, -1, -0, +0, +1, +31) at the slow
-corners only. The clock pin load was taken with single wires only. A resolution run takes 7 to 9
-s of CPU time, a supply run 10 to 11 s, an aperture run 51 to 88 s and a 22-code trim run 496 to
-580 s.
+The flip of a slicer among its lane neighbours moves by more than the specification's 1 mV with
+the sign of its recent inputs: 2.44 mV at typical with single wires and 3.56 mV with doubled wires,
+and 9.0 mV for d1 at level 64 at ss_0p665v_125c (``slicer_history`` bench, ``benches/slicer_history``,
+and failure note "Slicer flip that follows its recent inputs"). The trim gates forget a kick
+within a period, and the latch's own memory and the neighbour that samples a quarter period
+earlier remain.
+
+A resolution run takes 4 to 5 s of CPU time, a supply run 5 to 7 s, an aperture run 36 to 43 s
+and a trim run of 21 levels 346 to 368 s.
 
 Offset over mismatch
 ~~~~~~~~~~~~~~~~~~~~
