@@ -83,3 +83,21 @@ The aperture delay is the time from `clk` crossing half supply to the instant at
 | supply, one corner and wire load | 5 to 7 |
 
 The history of the flip over the last 16 periods is the `slicer_history` bench (`benches/slicer_history/README.md`).
+
+## Attempts
+
+The trim was built in the steps below. The first rows were screened on a single-slicer test deck with the stimulus of these benches (tt_0p70v_25c, single wires), the later ones with the trim bench at a few levels. Each row names its figure.
+
+| Attempt | Figure | Result |
+|---|---|---|
+| one ladder on the p gate at 0.6 of its swing through 24 kohm, the n gate on a matching divider, 8-fin pair | flip +6.7 mV at level 0 and −63 mV at level 127, tt | the tail's step turned the p trim device off while it integrated |
+| the same with a 12-fin pair and the gates between 0.45 and 0.65 V | +23 and −52 mV, tt | lopsided transfer |
+| the same with ten times stiffer gates | +53 and −88 mV, tt | still lopsided, at ten times the ladder current |
+| complementary ladders, 1-fin inverters, 8-fin pair, 0.42 of the swing | ±68.5 mV at tt, ±64 mV at ss_0p665v_m40c | range short |
+| the same with a 10-fin pair at 0.46 of the swing | 69.5 mV at level 0, and the flip rose by 0.08 mV from level 63 to 64, ss_0p665v_m40c | not monotonic at the carry of bit 6 |
+| 12-fin pair, inverters sized by bit weight | 75.9 mV at level 0, step of 1.27 mV from 63 to 64, ss_0p665v_m40c | range short |
+| the same with 0.25 fF from clk to each gate | step of 4.6 mV from 63 to 64, ss_0p665v_m40c | gain four times higher |
+| design: 8-fin pair at a quarter of the swing, inverters by weight, 0.25 fF from clk | the table above | trim budget met |
+
+The resolution with doubled wires and the supply current at ff_0p735v_m40c with doubled wires were not attempted beyond the design. Stronger precharge devices on the integration nodes (6 fins against 3) were tried for the history on the single-slicer deck only (failure note "Slicer flip that follows its recent inputs").
+
