@@ -2,10 +2,12 @@
 
 The specification allows a slicer's flip to move by at most 1 mV between 16 periods of +50 mV and
 16 periods of -50 mV at its input. With the 7-bit trim the `slicer_history` bench gives more than
-that in every run. At typical with single wires the largest change is 2.44 mV (d0 at level 4) and
-with doubled wires 3.56 mV (d1 at level 64). At ss_0p665v_125c with single wires the flip of d1 at
-level 64 is +3.38 mV after +50 mV and -5.62 mV after -50 mV, 9.0 mV apart, and the flips near the
-ends of the trim range left their search window of ±6 mV. The bench README gives every run.
+that in every run but one, and the slow corners miss it most. At typical the largest change is
+2.44 mV with single wires and 3.56 mV with doubled wires, and at ss_0p665v_m40c with doubled wires
+8.25 mV (d0 at level 4). At ss_0p665v_125c with single wires the flip of d1 at level 64 is +3.38 mV
+after +50 mV and -5.62 mV after -50 mV, 9.0 mV apart, and the flips near the ends of the trim range
+left their search window of ±6 mV. Only ff_0p735v_m40c with doubled wires meets the limit (0.75
+mV). The bench README gives every run.
 
 ## Cause, as far as it was traced
 
