@@ -1223,10 +1223,10 @@ The trim level is 64 except in the trim bench.
      - ±88.2
    * - Trim range about level 64 (mV)
      - 2
-     - not run
-     - not run
-     - not run
-     - not run
+     - ±100.0
+     - ±112.0
+     - ±104.1
+     - ±88.1
    * - Largest trim step (mV)
      - 1
      - 1.80
@@ -1235,10 +1235,10 @@ The trim level is 64 except in the trim bench.
      - 1.52
    * - Largest trim step (mV)
      - 2
-     - not run
-     - not run
-     - not run
-     - not run
+     - 1.77
+     - 2.42
+     - 1.92
+     - 1.52
    * - Trim monotonic
      - 1
      - yes
@@ -1247,10 +1247,10 @@ The trim level is 64 except in the trim bench.
      - yes
    * - Trim monotonic
      - 2
-     - not run
-     - not run
-     - not run
-     - not run
+     - yes
+     - yes
+     - yes
+     - yes
    * - Aperture delay at the pins, line falling (ps)
      - 1
      - 3.70
@@ -1265,16 +1265,16 @@ The trim level is 64 except in the trim bench.
      - 3.05
    * - Aperture delay at the pins, line falling (ps)
      - 2
-     - not run
-     - not run
-     - not run
-     - not run
+     - 3.89
+     - 4.24
+     - 4.47
+     - 2.92
    * - Aperture delay at the pins, line rising (ps)
      - 2
-     - not run
-     - not run
-     - not run
-     - not run
+     - 4.20
+     - 4.63
+     - 4.86
+     - 3.15
    * - Aperture delay at the source, line falling (ps)
      - 1
      - -0.20
@@ -1341,8 +1341,10 @@ of at most 2.5 mV at the corner of most, monotonic, a resolution of 5 mV within 
 corners with both wire loads, and at most 0.15 mA with the current that the trim draws from its
 code pins. The range is taken about level 64, where the common offset search leaves every slicer.
 The trim gains least at ff_0p735v_m40c (±88.2 mV) and most at ss_0p665v_125c (largest step 2.02
-mV), and it is monotonic in every run, so the trim budget is met. The steps at the carries of
-bits 4, 5 and 6 stay within the spread of the others. The trim with doubled wires was not run.
+mV), and it is monotonic in every run, so the trim budget is met. With doubled wires the range is ±88.1 to
+±112.0 mV and the largest step 2.42 mV. The steps at the carries of bits 4, 5 and 6 stay within
+the spread of the others, except at the carry of bit 6 at ss_0p665v_125c with doubled wires (2.42
+mV from level 63 to 64 and 1.55 mV from 64 to 65), where the inverters are weakest.
 
 The resolution with single wires is met at both slow corners, about 1 ps slower than with the
 6-bit trim. With doubled wires it is missed as before, and by about 1 ps more: 47.5 ps at
@@ -1364,13 +1366,16 @@ about 4 ps.
 
 The flip of a slicer among its lane neighbours moves by more than the specification's 1 mV with
 the sign of its recent inputs: 2.44 mV at typical with single wires and 3.56 mV with doubled wires,
-and 9.0 mV for d1 at level 64 at ss_0p665v_125c (``slicer_history`` bench, ``benches/slicer_history``,
-and failure note "Slicer flip that follows its recent inputs"). The trim gates forget a kick
-within a period, and the latch's own memory and the neighbour that samples a quarter period
-earlier remain.
+8.25 mV at ss_0p665v_m40c with doubled wires, and 9.0 mV for d1 at level 64 at ss_0p665v_125c,
+where flips near the ends left the search window. Only the run at ff_0p735v_m40c with doubled
+wires meets it (0.75 mV). The figures come from the ``slicer_history`` bench
+(``benches/slicer_history``), and the failure note "Slicer flip that follows its recent inputs"
+gives what was traced of the cause. The trim gates forget a kick within a period, and the latch's
+own memory and the neighbour that samples a quarter period earlier remain.
 
-A resolution run takes 4 to 5 s of CPU time, a supply run 5 to 7 s, an aperture run 36 to 43 s
-and a trim run of 21 levels 346 to 368 s.
+A resolution run takes 4 to 5 s of CPU time, a supply run 5 to 7 s, an aperture run 33 to 44 s,
+a trim run of 21 levels 307 to 368 s and a history run 193 to 307 s, on a machine shared with
+other runs.
 
 Offset over mismatch
 ~~~~~~~~~~~~~~~~~~~~

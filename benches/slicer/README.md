@@ -47,15 +47,15 @@ Every figure below is from the schematic at trim level 64 except in the trim ben
 | Clock to q rising at 5 mV (ps) | 2 | 31.8 | 47.5 | 41.5 | 22.3 |
 | Clock to q falling at 5 mV (ps) | 2 | 31.9 | 46.2 | 42.0 | 23.0 |
 | Trim range about level 64 (mV) | 1 | ±102.6 | ±116.7 | ±109.7 | ±88.2 |
-| Trim range about level 64 (mV) | 2 | not run | not run | not run | not run |
+| Trim range about level 64 (mV) | 2 | ±100.0 | ±112.0 | ±104.1 | ±88.1 |
 | Largest trim step (mV) | 1 | 1.80 | 2.02 | 1.92 | 1.52 |
-| Largest trim step (mV) | 2 | not run | not run | not run | not run |
+| Largest trim step (mV) | 2 | 1.77 | 2.42 | 1.92 | 1.52 |
 | Trim monotonic | 1 | yes | yes | yes | yes |
-| Trim monotonic | 2 | not run | not run | not run | not run |
+| Trim monotonic | 2 | yes | yes | yes | yes |
 | Aperture delay at the pins, line falling (ps) | 1 | 3.70 | 4.56 | 4.48 | 2.80 |
 | Aperture delay at the pins, line rising (ps) | 1 | 3.94 | 4.88 | 4.79 | 3.05 |
-| Aperture delay at the pins, line falling (ps) | 2 | not run | not run | not run | not run |
-| Aperture delay at the pins, line rising (ps) | 2 | not run | not run | not run | not run |
+| Aperture delay at the pins, line falling (ps) | 2 | 3.89 | 4.24 | 4.47 | 2.92 |
+| Aperture delay at the pins, line rising (ps) | 2 | 4.20 | 4.63 | 4.86 | 3.15 |
 | Aperture delay at the source, line falling (ps) | 1 | -0.20 | 0.04 | -0.04 | -0.43 |
 | Aperture delay at the source, line rising (ps) | 1 | 0.04 | 0.35 | 0.27 | -0.20 |
 | Current from vdd (µA) | 1 | 117.0 | 112.4 | 105.8 | 127.7 |
@@ -67,19 +67,19 @@ Every figure below is from the schematic at trim level 64 except in the trim ben
 | Clock pin load (fF) | 1 | 2.96 | 2.77 | 2.69 | 3.32 |
 | Clock pin load (fF) | 2 | 2.96 | 2.76 | 2.69 | 3.31 |
 
-The block budget asks for a trim range of at least ±80 mV at the corner of least trim gain and a step of at most 2.5 mV at the corner of most, monotonic, a resolution of 5 mV within 40 ps at the slow corners with both wire loads, and at most 0.15 mA. The trim gains least at ff_0p735v_m40c (±88.2 mV) and most at ss_0p665v_125c (largest step 2.02 mV), and the range, the step and monotonicity are met in every run. The trim with doubled wires was not run. The steps at the carries of bits 4, 5 and 6 stay within the spread of the others, and the largest lie near the middle of the range.
+The block budget asks for a trim range of at least ±80 mV at the corner of least trim gain and a step of at most 2.5 mV at the corner of most, monotonic, a resolution of 5 mV within 40 ps at the slow corners with both wire loads, and at most 0.15 mA. The trim gains least at ff_0p735v_m40c (±88.2 mV) and most at ss_0p665v_125c (largest step 2.02 mV), and the range, the step and monotonicity are met in every run, with doubled wires too (±88.1 to ±112.0 mV, largest step 2.42 mV). The steps at the carries of bits 4, 5 and 6 stay within the spread of the others, except at the carry of bit 6 at ss_0p665v_125c with doubled wires (2.42 mV from level 63 to 64 and 1.55 mV from 64 to 65), where the inverters are weakest.
 
 The resolution with single wires is met at both slow corners, 0.7 to 1.5 ps slower than with the 6-bit trim (37.1 and 33.2 ps rising). With doubled wires it is missed as before, and by about 1 ps more: 47.5 ps at ss_0p665v_125c and 42.0 ps at ss_0p665v_m40c against 46.5 and 41.4 ps. Two things changed at once. The trim pair now conducts fully while it integrates, where the old gates had dropped with the tail, so a larger common current discharges the integration nodes. The CTLE output common mode at ss_0p665v_125c fell from 0.516 to 0.511 V with the common offset trim in the front end. Neither was separated.
 
-The supply current counts the current that the code pins at `vdd` feed into the p ladder (at level 64 only t6 is high). It is met with single wires and at typical, and missed with doubled wires at ff_0p735v_m40c: 150.7 µA from `vdd` and 2.0 µA from the code pins, 152.7 µA against 150 µA. The 6-bit slicer drew 131.8 µA there. About 20 µA of the new figure flows statically from `vdd` through the two lift resistors into the ladders and the pull-down resistors, against 13 µA for the old ladders, by estimate from the resistor values at that corner. Ladders and dividers of twice the resistance would halve that and slow the gates to about 30 ps. This was not tried.
+The supply current counts the current that the code pins at `vdd` feed into the p ladder (at level 64 only t6 is high). It is met in every run but one, with doubled wires at ff_0p735v_m40c: 150.7 µA from `vdd` and 2.0 µA from the code pins, 152.7 µA against 150 µA. The 6-bit slicer drew 131.8 µA there. About 20 µA of the new figure flows statically from `vdd` through the two lift resistors into the ladders and the pull-down resistors, against 13 µA for the old ladders, by estimate from the resistor values at that corner. Ladders and dividers of twice the resistance would halve that and slow the gates to about 30 ps. This was not tried.
 
 The aperture delay is the time from `clk` crossing half supply to the instant at which the line must cross zero for the decision to flip. The source figure includes the 500 Ω and the 8 fF (16 fF with doubled wires) of the bench, which delay the line by about 4 ps (7 ps), so in the lane the pin figure applies with the CTLE output at the slicer pins.
 
 | Bench run | CPU time (s) |
 |---|---|
 | resolution, one corner and wire load | 4 to 5 |
-| trim, 21 levels, one corner and wire load | 346 to 368 |
-| aperture, one corner and wire load | 36 to 43 |
+| trim, 21 levels, one corner and wire load | 307 to 368 |
+| aperture, one corner and wire load | 33 to 44 |
 | supply, one corner and wire load | 5 to 7 |
 
 The history of the flip over the last 16 periods is the `slicer_history` bench (`benches/slicer_history/README.md`).

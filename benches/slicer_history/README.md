@@ -27,9 +27,11 @@ Each row is one `signoff sim` run of the bench at one corner and wire load, into
 | ss_0p665v_m40c | 1 | 98.20 / 100.82 (2.62), at the window edge | -101.57 / -105.69 (4.12) | -1.77 / 0.29 (2.06) | 0.62 / -2.57 (3.19) | not measured, at least 4.12 | 231.9 |
 | ff_0p735v_m40c | 1 | 83.65 / 87.21 (3.56) | -83.84 / -83.46 (0.38) | -0.68 / -0.68 (0.00) | -1.05 / -0.49 (0.56) | 3.56 | 272.6 |
 | tt_0p70v_25c | 2 | 97.57 / 99.26 (1.69) | -97.76 / -98.51 (0.75) | -0.65 / -1.02 (0.38) | 0.95 / -2.62 (3.56) | 3.56 | 307.2 |
-| ss_0p665v_m40c | 2 | no figures | | | | |  |
+| ss_0p665v_125c | 2 | 115.77 / 127.59 (11.81), at the window edge | -118.01 / -124.94 (6.94) | -5.71 / 3.85 (9.56), at the window edge | 2.65 / -4.85 (7.50) | not measured, at least 7.50 | 235.9 |
+| ss_0p665v_m40c | 2 | 105.01 / 113.26 (8.25) | -106.51 / -112.69 (6.19) | -3.84 / 2.16 (6.00) | 1.74 / -3.70 (5.44) | 8.25 | 291.3 |
+| ff_0p735v_m40c | 2 | 92.88 / 92.70 (0.19) | -92.27 / -92.46 (0.19) | -0.30 / -1.05 (0.75) | -0.49 / -1.05 (0.56) | 0.75 | 248.2 |
 
-The specification allows 1 mV, and every run misses it. The largest change is on d0 at level 4 or on d1 at level 64, depending on the run. In every run but the fast one the flip of d1 at level 64 lies higher after +50 mV than after −50 mV, so a run of ones makes the next one harder to get. The failure note "Slicer flip that follows its recent inputs" gives what was traced of the cause.
+The specification allows 1 mV. Every run misses it except the one at ff_0p735v_m40c with doubled wires (0.75 mV), and the slow corners miss it most. The largest change is on d0 at level 4 or on d1 at level 64, depending on the run. In every run but the fast one the flip of d1 at level 64 lies higher after +50 mV than after −50 mV, so a run of ones makes the next one harder to get. The failure note "Slicer flip that follows its recent inputs" gives what was traced of the cause.
 
 The neighbour that samples a quarter period before a measured slicer decides on the history's sign and kicks the line just before the measured sample. On a copy of the bench, not kept, that held the line at +50 mV for each neighbour's last sample before the test after either history, the largest change at typical with single wires was still 1.69 mV (d1 at levels 123 and 64), so most of the change is the slicers' own.
 
