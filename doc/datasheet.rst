@@ -1338,13 +1338,13 @@ The trim level is 64 except in the trim bench.
 
 The block budget asks for a trim range of at least ±80 mV at the corner of least trim gain, a step
 of at most 2.5 mV at the corner of most, monotonic, a resolution of 5 mV within 40 ps at the slow
-corners with both wire loads, and at most 0.15 mA with the current that the trim draws from its
-code pins. The range is taken about level 64, where the common offset search leaves every slicer.
-The trim gains least at ff_0p735v_m40c (±88.2 mV) and most at ss_0p665v_125c (largest step 2.02
-mV), and it is monotonic in every run, so the trim budget is met. With doubled wires the range is ±88.1 to
-±112.0 mV and the largest step 2.42 mV. The steps at the carries of bits 4, 5 and 6 stay within
-the spread of the others, except at the carry of bit 6 at ss_0p665v_125c with doubled wires (2.42
-mV from level 63 to 64 and 1.55 mV from 64 to 65), where the inverters are weakest.
+corners with both wire loads, and at most 0.15 mA with the current that the trim draws from its code
+pins. The range is taken about level 64, where the common offset search leaves every slicer. The
+trim gains least at ff_0p735v_m40c (±88.2 mV) and most at ss_0p665v_125c (largest step 2.02 mV), and
+it is monotonic in every run, so the trim budget is met. With doubled wires the range is ±88.1 to
+±112.0 mV and the largest step 2.42 mV. The steps at the carries of bits 4, 5 and 6 stay within the
+spread of the others, except at the carry of bit 6 at ss_0p665v_125c with doubled wires (2.42 mV
+from level 63 to 64 and 1.55 mV from 64 to 65), where the inverters are weakest.
 
 The resolution with single wires is met at both slow corners, about 1 ps slower than with the
 6-bit trim. With doubled wires it is missed as before, and by about 1 ps more: 47.5 ps at
