@@ -37,5 +37,8 @@ Most of the change is therefore the slicers' own.
 
 ## Not done
 
-Stronger precharge devices were tried on a single slicer only. They load the clock more and were
-not taken through the lane's benches or the history bench.
+On a copy of the project, not kept, the integration nodes' precharge devices were raised from 3
+to 6 fins and the history bench rerun with single wires. At typical the largest change grew from
+2.44 to 4.88 mV (d1 at level 123), while d0 at levels 4 and 64 improved to 0.38 and 0.19 mV and d1
+at level 64 stayed at 2.06 mV. At ss_0p665v_125c three flips still left their window. Stronger
+precharge alone is therefore not the fix, and no other change to the latch was tried.
