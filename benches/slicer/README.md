@@ -99,5 +99,5 @@ The trim was built in the steps below. The first rows were screened on a single-
 | the same with 0.25 fF from clk to each gate | step of 4.6 mV from 63 to 64, ss_0p665v_m40c | gain four times higher |
 | design: 8-fin pair at a quarter of the swing, inverters by weight, 0.25 fF from clk | the table above | trim budget met |
 
-The resolution with doubled wires and the supply current at ff_0p735v_m40c with doubled wires were not attempted beyond the design. Stronger precharge devices on the integration nodes (6 fins against 3) were tried for the history on the single-slicer deck only (failure note "Slicer flip that follows its recent inputs").
+The resolution with doubled wires and the supply current at ff_0p735v_m40c with doubled wires were not attempted beyond the design. Stronger precharge devices on the integration nodes (6 fins against 3) were tried for the history on the single-slicer deck and on the history bench, and did not meet it (failure note "Slicer flip that follows its recent inputs").
 
