@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -13,13 +14,28 @@
 namespace slicer_offset {
 
 const std::vector<std::string> slicers = {"d0", "d1", "e0", "e1"};
+const int top_code = 127;
+const int middle_code = 64;
 
 struct Seed {
     long number = 0;
     double cpu_s = 0;
+    int cos = 0;
+    int shifted_cos = 0;
+    double idle_64_mv = 0;
+    double idle_trimmed_mv = 0;
+    double idle_shifted_mv = 0;
     std::vector<int> level;
+    std::vector<int> shifted_level;
     std::vector<double> residual_mv;
     int worst = 0;
+
+    // trim gain in mV a level, and the flip at level 64 about the trimmed idle level
+    std::vector<double> gain_mv;
+    std::vector<bool> gain_measured;
+    std::vector<double> own_offset_mv;
+    double median_mv = 0;
+    int farthest = 0;
 };
 
 struct Summary {
@@ -27,20 +43,29 @@ struct Summary {
     int worst_seed = -1;
     double residual_mv = 0;
     double cpu_s = 0;
+    double largest_seed_cpu_s = 0;
     int pinned = 0;
-    int level_margin = 32;
+    int level_margin = top_code;
+    int gains_borrowed = 0;
+    int farthest_seed = -1;
+    double median_distance_mv = 0;
+    double ctle_share_mean_mv = 0;
+    double ctle_share_sigma_mv = 0;
 };
 
-// the 6-bit trim code of a level: bit 5 the sign, bits 4..0 the magnitude
-inline int level_code(int level) { return level >= 32 ? level - 32 : 32 + (31 - level); }
-
-inline int margin(int level) { return std::min(level, 63 - level); }
+inline int margin(int code) { return std::min(code, top_code - code); }
 
 [[noreturn]] inline void fail(int line, const std::string& message) {
     throw std::runtime_error("line " + std::to_string(line) + ": " + message);
 }
 
-// one line a seed: "seed N cpu_s X" and, for every slicer, "level_<slicer> L residual_mv_<slicer> R"
+inline double median_of_four(std::vector<double> values) {
+    std::sort(values.begin(), values.end());
+    return (values[1] + values[2]) / 2;
+}
+
+// one line a seed of "name value" pairs: seed, cpu_s, cos, shifted_cos, idle_64_mv,
+// idle_trimmed_mv, idle_shifted_mv and, for every slicer, level_, shifted_level_ and residual_mv_
 inline Seed read_seed(const std::string& text, int line) {
     std::istringstream in(text);
     std::map<std::string, std::string> field;
@@ -57,6 +82,11 @@ inline Seed read_seed(const std::string& text, int line) {
             fail(line, key + " is not a number: '" + found->second + "'");
         return x;
     };
+    auto code = [&](const std::string& key) {
+        const double x = number(key);
+        if (x != std::floor(x) || x < 0 || x > top_code) fail(line, key + " is not a code of 0 to 127");
+        return static_cast<int>(x);
+    };
 
     Seed seed;
     const double number_of_seed = number("seed");
@@ -64,15 +94,55 @@ inline Seed read_seed(const std::string& text, int line) {
     seed.number = static_cast<long>(number_of_seed);
     seed.cpu_s = number("cpu_s");
     if (seed.cpu_s < 0) fail(line, "cpu_s is negative");
+    seed.cos = code("cos");
+    seed.shifted_cos = code("shifted_cos");
+    if (seed.shifted_cos == seed.cos) fail(line, "shifted_cos equals cos");
+    seed.idle_64_mv = number("idle_64_mv");
+    seed.idle_trimmed_mv = number("idle_trimmed_mv");
+    seed.idle_shifted_mv = number("idle_shifted_mv");
     for (std::size_t i = 0; i < slicers.size(); ++i) {
-        const double level = number("level_" + slicers[i]);
-        if (level != std::floor(level) || level < 0 || level > 63) fail(line, "level_" + slicers[i] + " is not 0 to 63");
-        seed.level.push_back(static_cast<int>(level));
+        seed.level.push_back(code("level_" + slicers[i]));
+        seed.shifted_level.push_back(code("shifted_level_" + slicers[i]));
         seed.residual_mv.push_back(number("residual_mv_" + slicers[i]));
         if (std::fabs(seed.residual_mv[i]) > std::fabs(seed.residual_mv[seed.worst])) seed.worst = static_cast<int>(i);
     }
-    if (field.size() != 2 + 2 * slicers.size()) fail(line, "unknown fields");
+    if (field.size() != 7 + 3 * slicers.size()) fail(line, "unknown fields");
     return seed;
+}
+
+// The common code moved by the gain search shifts the CTLE output, and each slicer's level moves
+// the other way by that shift over its gain. A level that ends at an end of its range, or that
+// moves the wrong way, gives no gain, and the slicer takes the mean of the others.
+inline void measure_gains(Seed& seed) {
+    const double shift_mv = seed.idle_shifted_mv - seed.idle_trimmed_mv;
+    double sum = 0;
+    int measured = 0;
+    for (std::size_t i = 0; i < slicers.size(); ++i) {
+        const int moved = seed.level[i] - seed.shifted_level[i];
+        const double gain = moved == 0 ? 0 : shift_mv / moved;
+        const bool inside = margin(seed.shifted_level[i]) > 0 && margin(seed.level[i]) > 0;
+        seed.gain_measured.push_back(inside && gain > 0);
+        seed.gain_mv.push_back(seed.gain_measured.back() ? gain : 0);
+        if (seed.gain_measured.back()) {
+            sum += gain;
+            ++measured;
+        }
+    }
+    if (measured == 0) return;
+    for (std::size_t i = 0; i < slicers.size(); ++i)
+        if (!seed.gain_measured[i]) seed.gain_mv[i] = sum / measured;
+}
+
+inline void measure_offsets(Seed& seed) {
+    seed.own_offset_mv.clear();
+    for (std::size_t i = 0; i < slicers.size(); ++i)
+        seed.own_offset_mv.push_back(seed.residual_mv[i] + seed.gain_mv[i] * (seed.level[i] - middle_code));
+    seed.median_mv = median_of_four(seed.own_offset_mv);
+    seed.farthest = 0;
+    for (std::size_t i = 1; i < slicers.size(); ++i)
+        if (std::fabs(seed.own_offset_mv[i] - seed.median_mv) >
+            std::fabs(seed.own_offset_mv[seed.farthest] - seed.median_mv))
+            seed.farthest = static_cast<int>(i);
 }
 
 inline Summary summarise(std::istream& in) {
@@ -89,6 +159,28 @@ inline Summary summarise(std::istream& in) {
     }
     if (s.seeds.empty()) throw std::runtime_error("no seed");
 
+    // gains of a seed with no measured gain of its own come from the whole run
+    double gain_sum = 0;
+    int gain_count = 0;
+    for (Seed& seed : s.seeds) {
+        measure_gains(seed);
+        for (std::size_t i = 0; i < slicers.size(); ++i)
+            if (seed.gain_measured[i]) {
+                gain_sum += seed.gain_mv[i];
+                ++gain_count;
+            }
+    }
+    if (gain_count == 0) throw std::runtime_error("no slicer gives a trim gain");
+    for (Seed& seed : s.seeds) {
+        for (std::size_t i = 0; i < slicers.size(); ++i) {
+            if (seed.gain_measured[i]) continue;
+            ++s.gains_borrowed;
+            if (seed.gain_mv[i] == 0) seed.gain_mv[i] = gain_sum / gain_count;
+        }
+        measure_offsets(seed);
+    }
+
+    double share_sum = 0;
     for (std::size_t k = 0; k < s.seeds.size(); ++k) {
         const Seed& seed = s.seeds[k];
         const double worst = std::fabs(seed.residual_mv[seed.worst]);
@@ -96,49 +188,73 @@ inline Summary summarise(std::istream& in) {
             s.worst_seed = static_cast<int>(k);
             s.residual_mv = worst;
         }
-        s.cpu_s += seed.cpu_s;
-        for (int level : seed.level) {
-            if (margin(level) == 0) ++s.pinned;
-            s.level_margin = std::min(s.level_margin, margin(level));
+        const double distance = std::fabs(seed.own_offset_mv[seed.farthest] - seed.median_mv);
+        if (s.farthest_seed < 0 || distance > s.median_distance_mv) {
+            s.farthest_seed = static_cast<int>(k);
+            s.median_distance_mv = distance;
         }
+        s.cpu_s += seed.cpu_s;
+        s.largest_seed_cpu_s = std::max(s.largest_seed_cpu_s, seed.cpu_s);
+        std::vector<int> codes = seed.level;
+        codes.push_back(seed.cos);
+        for (int code : codes) {
+            if (margin(code) == 0) ++s.pinned;
+            s.level_margin = std::min(s.level_margin, margin(code));
+        }
+        share_sum += seed.idle_64_mv;
+    }
+    s.ctle_share_mean_mv = share_sum / s.seeds.size();
+    if (s.seeds.size() > 1) {
+        double squares = 0;
+        for (const Seed& seed : s.seeds) squares += std::pow(seed.idle_64_mv - s.ctle_share_mean_mv, 2);
+        s.ctle_share_sigma_mv = std::sqrt(squares / (s.seeds.size() - 1));
     }
     return s;
 }
 
 inline void write_table(std::ostream& out, const Summary& s) {
-    out << "# seed worst_slicer worst_residual_mv";
-    for (const std::string& name : slicers) out << " residual_mv_" << name << " level_" << name << " code_" << name;
+    out << "# seed worst_slicer worst_residual_mv cos idle_64_mv idle_trimmed_mv";
+    for (const std::string& name : slicers)
+        out << " residual_mv_" << name << " level_" << name << " gain_mv_" << name << " own_offset_mv_" << name;
     out << "\n";
-    char text[64];
+    char text[96];
     for (const Seed& seed : s.seeds) {
-        std::snprintf(text, sizeof text, "%ld %s %.3f", seed.number, slicers[seed.worst].c_str(),
-                      std::fabs(seed.residual_mv[seed.worst]));
+        std::snprintf(text, sizeof text, "%ld %s %.3f %d %.3f %.3f", seed.number, slicers[seed.worst].c_str(),
+                      std::fabs(seed.residual_mv[seed.worst]), seed.cos, seed.idle_64_mv, seed.idle_trimmed_mv);
         out << text;
         for (std::size_t i = 0; i < slicers.size(); ++i) {
-            std::snprintf(text, sizeof text, " %.3f %d %d", seed.residual_mv[i], seed.level[i], level_code(seed.level[i]));
+            std::snprintf(text, sizeof text, " %.3f %d %.3f%s %.3f", seed.residual_mv[i], seed.level[i], seed.gain_mv[i],
+                          seed.gain_measured[i] ? "" : "*", seed.own_offset_mv[i]);
             out << text;
         }
         out << "\n";
     }
 }
 
+inline void print_code(std::FILE* out, const std::string& name, int code) {
+    std::fprintf(out, "%s = %d\n", name.c_str(), code);
+    std::fprintf(out, "%s_from_low = %d\n", name.c_str(), code);
+    std::fprintf(out, "%s_from_high = %d\n", name.c_str(), top_code - code);
+}
+
 inline void print_figures(std::FILE* out, const Summary& s) {
     const Seed& worst = s.seeds[s.worst_seed];
-    const int level = worst.level[worst.worst];
+    const Seed& farthest = s.seeds[s.farthest_seed];
     std::fprintf(out, "residual_mv = %.3f\n", s.residual_mv);
     std::fprintf(out, "seeds = %zu\n", s.seeds.size());
     std::fprintf(out, "worst_seed = %ld\n", worst.number);
     std::fprintf(out, "worst_slicer_residual_signed_mv = %.3f\n", worst.residual_mv[worst.worst]);
-    std::fprintf(out, "worst_level = %d\n", level);
-    std::fprintf(out, "worst_code = %d\n", level_code(level));
-    std::fprintf(out, "worst_levels_from_low_end = %d\n", level);
-    std::fprintf(out, "worst_levels_from_high_end = %d\n", 63 - level);
-    int seed_margin = 32;
-    for (int l : worst.level) seed_margin = std::min(seed_margin, margin(l));
-    std::fprintf(out, "worst_seed_level_margin = %d\n", seed_margin);
-    std::fprintf(out, "level_margin = %d\n", s.level_margin);
+    print_code(out, "worst_seed_cos", worst.cos);
+    for (std::size_t i = 0; i < slicers.size(); ++i) print_code(out, "worst_seed_level_" + slicers[i], worst.level[i]);
+    if (s.seeds.size() > 1) std::fprintf(out, "ctle_share_sigma_mv = %.3f\n", s.ctle_share_sigma_mv);
+    std::fprintf(out, "ctle_share_mean_mv = %.3f\n", s.ctle_share_mean_mv);
+    std::fprintf(out, "median_distance_mv = %.3f\n", s.median_distance_mv);
+    std::fprintf(out, "median_distance_seed = %ld\n", farthest.number);
+    std::fprintf(out, "gains_borrowed = %d\n", s.gains_borrowed);
+    std::fprintf(out, "code_margin = %d\n", s.level_margin);
     std::fprintf(out, "pinned_trims = %d\n", s.pinned);
     std::fprintf(out, "offset_cpu_s = %.1f\n", s.cpu_s);
+    std::fprintf(out, "largest_seed_cpu_s = %.1f\n", s.largest_seed_cpu_s);
 }
 
 }  // namespace slicer_offset

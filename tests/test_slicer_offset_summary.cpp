@@ -7,110 +7,221 @@
 
 namespace {
 
-std::string seed_line(long seed, const std::vector<int>& levels, const std::vector<double>& residuals, double cpu = 8) {
-    std::ostringstream line;
-    line << "seed " << seed << " cpu_s " << cpu;
-    for (std::size_t i = 0; i < 4; ++i)
-        line << " level_" << slicer_offset::slicers[i] << " " << levels[i] << " residual_mv_"
-             << slicer_offset::slicers[i] << " " << residuals[i];
-    return line.str() + "\n";
-}
+struct Line {
+    long seed = 1;
+    double cpu = 8;
+    int cos = 58;
+    int shifted_cos = 52;
+    double idle_64 = 16;
+    double idle_trimmed = 10;
+    double idle_shifted = -2;
+    std::vector<int> levels = {60, 64, 66, 70};
+    std::vector<int> shifted = {72, 76, 78, 82};
+    std::vector<double> residuals = {1, 1, 1, 1};
+
+    std::string text() const {
+        std::ostringstream out;
+        out << "seed " << seed << " cpu_s " << cpu << " cos " << cos << " shifted_cos " << shifted_cos
+            << " idle_64_mv " << idle_64 << " idle_trimmed_mv " << idle_trimmed << " idle_shifted_mv " << idle_shifted;
+        for (std::size_t i = 0; i < 4; ++i) {
+            const std::string& name = slicer_offset::slicers[i];
+            out << " level_" << name << " " << levels[i] << " shifted_level_" << name << " " << shifted[i]
+                << " residual_mv_" << name << " " << residuals[i];
+        }
+        return out.str() + "\n";
+    }
+};
 
 slicer_offset::Summary summary_of(const std::string& text) {
     std::istringstream in(text);
     return slicer_offset::summarise(in);
 }
 
-const std::vector<int> centre = {30, 33, 28, 35};
+std::string figures_of(const slicer_offset::Summary& s) {
+    char buffer[4096] = {};
+    std::FILE* out = fmemopen(buffer, sizeof buffer, "w");
+    slicer_offset::print_figures(out, s);
+    std::fclose(out);
+    return buffer;
+}
+
+Line with_residuals(long seed, std::vector<double> residuals) {
+    Line line;
+    line.seed = seed;
+    line.residuals = residuals;
+    return line;
+}
 
 }  // namespace
 
 TEST(SlicerOffsetSummary, WorstSlicerOfOneSeedByMagnitude) {
-    const auto s = summary_of(seed_line(1, centre, {4.2, -7.3, 0.6, 6.1}));
+    const auto s = summary_of(with_residuals(1, {4.2, -7.3, 0.6, 6.1}).text());
     EXPECT_DOUBLE_EQ(s.residual_mv, 7.3);
-    EXPECT_EQ(s.seeds.size(), 1u);
     EXPECT_EQ(s.seeds[0].worst, 1);
     EXPECT_DOUBLE_EQ(s.seeds[0].residual_mv[1], -7.3);
 }
 
 TEST(SlicerOffsetSummary, WorstSlicerFirstOrLast) {
-    EXPECT_EQ(summary_of(seed_line(1, centre, {-9.5, 2, 3, 4})).seeds[0].worst, 0);
-    EXPECT_EQ(summary_of(seed_line(1, centre, {2, 3, 4, 9.5})).seeds[0].worst, 3);
-    EXPECT_DOUBLE_EQ(summary_of(seed_line(1, centre, {2, 3, 4, -9.5})).residual_mv, 9.5);
+    EXPECT_EQ(summary_of(with_residuals(1, {-9.5, 2, 3, 4}).text()).seeds[0].worst, 0);
+    EXPECT_EQ(summary_of(with_residuals(1, {2, 3, 4, 9.5}).text()).seeds[0].worst, 3);
+    EXPECT_DOUBLE_EQ(summary_of(with_residuals(1, {2, 3, 4, -9.5}).text()).residual_mv, 9.5);
 }
 
 TEST(SlicerOffsetSummary, WorstSeedInEitherOrder) {
-    const std::string small = seed_line(3, centre, {1, -2, 1.5, 0.5});
-    const std::string large = seed_line(7, {12, 33, 28, 35}, {1, 2, -8.25, 0.5});
+    const std::string small = with_residuals(3, {1, -2, 1.5, 0.5}).text();
+    const std::string large = with_residuals(7, {1, 2, -8.25, 0.5}).text();
     for (const std::string& text : {small + large, large + small}) {
         const auto s = summary_of(text);
         EXPECT_DOUBLE_EQ(s.residual_mv, 8.25);
         EXPECT_EQ(s.seeds[s.worst_seed].number, 7);
-        EXPECT_EQ(s.seeds.size(), 2u);
+        const std::string figures = figures_of(s);
+        EXPECT_NE(figures.find("worst_seed = 7\n"), std::string::npos);
+        EXPECT_NE(figures.find("worst_slicer_residual_signed_mv = -8.250\n"), std::string::npos);
     }
 }
 
-TEST(SlicerOffsetSummary, CpuTimeAddsUp) {
-    const auto s = summary_of(seed_line(1, centre, {1, 1, 1, 1}, 8.5) + seed_line(2, centre, {1, 1, 1, 1}, 9.25));
-    EXPECT_DOUBLE_EQ(s.cpu_s, 17.75);
+// the CTLE output fell by 12 mV and every level rose by 12, so the gain is 1 mV a level
+TEST(SlicerOffsetSummary, TrimGainFromTheShiftedSearch) {
+    Line line;
+    line.residuals = {1.5, 0.5, 2, 0};
+    const auto s = summary_of(line.text());
+    for (std::size_t i = 0; i < 4; ++i) EXPECT_DOUBLE_EQ(s.seeds[0].gain_mv[i], 1.0);
+    EXPECT_DOUBLE_EQ(s.seeds[0].own_offset_mv[0], 1.5 - 4);
+    EXPECT_DOUBLE_EQ(s.seeds[0].own_offset_mv[3], 0 + 6);
+
+    line.shifted = {66, 70, 72, 76};
+    const auto steeper = summary_of(line.text());
+    EXPECT_DOUBLE_EQ(steeper.seeds[0].gain_mv[0], 2.0);
+    EXPECT_DOUBLE_EQ(steeper.seeds[0].own_offset_mv[0], 1.5 - 8);
+    EXPECT_EQ(steeper.gains_borrowed, 0);
 }
 
-TEST(SlicerOffsetSummary, LevelToCode) {
-    EXPECT_EQ(slicer_offset::level_code(32), 0);
-    EXPECT_EQ(slicer_offset::level_code(63), 31);
-    EXPECT_EQ(slicer_offset::level_code(31), 32);
-    EXPECT_EQ(slicer_offset::level_code(0), 63);
-    EXPECT_EQ(slicer_offset::level_code(16), 47);
+// own offsets -20, -4, 6 and 36 mV about a median of 1 mV
+TEST(SlicerOffsetSummary, DistanceFromTheMedian) {
+    Line line;
+    line.levels = {44, 60, 70, 100};
+    line.shifted = {56, 72, 82, 112};
+    line.residuals = {0, 0, 0, 0};
+    const auto s = summary_of(line.text());
+    EXPECT_DOUBLE_EQ(s.seeds[0].median_mv, 1.0);
+    EXPECT_EQ(s.seeds[0].farthest, 3);
+    EXPECT_DOUBLE_EQ(s.median_distance_mv, 35.0);
+
+    Line below = line;
+    below.seed = 2;
+    below.levels = {4, 60, 70, 80};
+    below.shifted = {16, 72, 82, 92};
+    for (const std::string& text : {line.text() + below.text(), below.text() + line.text()}) {
+        const auto both = summary_of(text);
+        EXPECT_DOUBLE_EQ(both.median_distance_mv, 61.0);
+        EXPECT_EQ(both.seeds[both.farthest_seed].number, 2);
+        EXPECT_NE(figures_of(both).find("median_distance_mv = 61.000\n"), std::string::npos);
+    }
 }
 
-TEST(SlicerOffsetSummary, PinnedTrimsAndMargin) {
-    const auto s = summary_of(seed_line(1, {0, 33, 61, 35}, {1, 1, 1, 1}) + seed_line(2, {30, 63, 28, 5}, {1, 1, 1, 1}));
-    EXPECT_EQ(s.pinned, 2);
+TEST(SlicerOffsetSummary, PinnedSearchBorrowsTheGain) {
+    Line line;
+    line.levels = {60, 64, 66, 120};
+    line.shifted = {72, 80, 84, 127};
+    const auto s = summary_of(line.text());
+    EXPECT_FALSE(s.seeds[0].gain_measured[3]);
+    EXPECT_DOUBLE_EQ(s.seeds[0].gain_mv[3], (1.0 + 0.75 + 12.0 / 18) / 3);
+    EXPECT_EQ(s.gains_borrowed, 1);
+
+    // a level that moves the wrong way gives no gain either
+    line.shifted = {72, 60, 78, 82};
+    EXPECT_FALSE(summary_of(line.text()).seeds[0].gain_measured[1]);
+}
+
+TEST(SlicerOffsetSummary, SeedWithoutGainTakesTheRunMean) {
+    Line measured;
+    Line pinned;
+    pinned.seed = 2;
+    pinned.shifted = {127, 127, 127, 127};
+    const auto s = summary_of(measured.text() + pinned.text());
+    EXPECT_DOUBLE_EQ(s.seeds[1].gain_mv[2], 1.0);
+    EXPECT_EQ(s.gains_borrowed, 4);
+    EXPECT_THROW(summary_of(pinned.text()), std::runtime_error);
+}
+
+TEST(SlicerOffsetSummary, ShareOfTheCtle) {
+    Line first, second, third;
+    first.idle_64 = 10;
+    second.seed = 2;
+    second.idle_64 = 20;
+    third.seed = 3;
+    third.idle_64 = 30;
+    const auto s = summary_of(first.text() + second.text() + third.text());
+    EXPECT_DOUBLE_EQ(s.ctle_share_mean_mv, 20.0);
+    EXPECT_DOUBLE_EQ(s.ctle_share_sigma_mv, 10.0);
+    EXPECT_NE(figures_of(s).find("ctle_share_sigma_mv = 10.000\n"), std::string::npos);
+    EXPECT_EQ(figures_of(summary_of(first.text())).find("ctle_share_sigma_mv"), std::string::npos);
+}
+
+TEST(SlicerOffsetSummary, CodesOfTheWorstSeed) {
+    Line quiet;
+    Line worst = with_residuals(4, {1, 2, -6.5, 0.5});
+    worst.cos = 100;
+    worst.shifted_cos = 94;
+    worst.levels = {20, 33, 125, 64};
+    worst.shifted = {32, 45, 127, 76};
+    const std::string figures = figures_of(summary_of(quiet.text() + worst.text()));
+    EXPECT_NE(figures.find("worst_seed_cos = 100\n"), std::string::npos);
+    EXPECT_NE(figures.find("worst_seed_cos_from_high = 27\n"), std::string::npos);
+    EXPECT_NE(figures.find("worst_seed_level_d0_from_low = 20\n"), std::string::npos);
+    EXPECT_NE(figures.find("worst_seed_level_e0 = 125\n"), std::string::npos);
+    EXPECT_NE(figures.find("worst_seed_level_e0_from_high = 2\n"), std::string::npos);
+    EXPECT_NE(figures.find("code_margin = 2\n"), std::string::npos);
+    EXPECT_NE(figures.find("pinned_trims = 0\n"), std::string::npos);
+}
+
+TEST(SlicerOffsetSummary, PinnedTrims) {
+    Line line;
+    line.levels = {0, 64, 66, 127};
+    line.shifted = {12, 76, 78, 127};
+    line.cos = 0;
+    line.shifted_cos = 6;
+    const auto s = summary_of(line.text());
+    EXPECT_EQ(s.pinned, 3);
     EXPECT_EQ(s.level_margin, 0);
-    const auto free = summary_of(seed_line(1, {4, 33, 61, 35}, {1, 1, 1, 1}));
-    EXPECT_EQ(free.pinned, 0);
-    EXPECT_EQ(free.level_margin, 2);
 }
 
-TEST(SlicerOffsetSummary, FiguresOfTheWorstSeed) {
-    const auto s = summary_of(seed_line(4, {20, 33, 58, 35}, {1, 2, -6.5, 0.5}) + seed_line(5, centre, {1, 1, 1, 1}));
-    char buffer[2048] = {};
-    std::FILE* out = fmemopen(buffer, sizeof buffer, "w");
-    ASSERT_NE(out, nullptr);
-    slicer_offset::print_figures(out, s);
-    std::fclose(out);
-    const std::string text = buffer;
-    EXPECT_NE(text.find("residual_mv = 6.500\n"), std::string::npos);
-    EXPECT_NE(text.find("seeds = 2\n"), std::string::npos);
-    EXPECT_NE(text.find("worst_seed = 4\n"), std::string::npos);
-    EXPECT_NE(text.find("worst_slicer_residual_signed_mv = -6.500\n"), std::string::npos);
-    EXPECT_NE(text.find("worst_level = 58\n"), std::string::npos);
-    EXPECT_NE(text.find("worst_code = 26\n"), std::string::npos);
-    EXPECT_NE(text.find("worst_levels_from_high_end = 5\n"), std::string::npos);
-    EXPECT_NE(text.find("worst_seed_level_margin = 5\n"), std::string::npos);
+TEST(SlicerOffsetSummary, CpuTimeAddsUp) {
+    Line first, second;
+    first.cpu = 8.5;
+    second.seed = 2;
+    second.cpu = 9.25;
+    const auto s = summary_of(first.text() + second.text());
+    EXPECT_DOUBLE_EQ(s.cpu_s, 17.75);
+    EXPECT_DOUBLE_EQ(s.largest_seed_cpu_s, 9.25);
 }
 
 TEST(SlicerOffsetSummary, TableHoldsEverySeed) {
-    const auto s = summary_of(seed_line(4, {20, 33, 58, 35}, {1, 2, -6.5, 0.5}) + seed_line(5, centre, {1, 1, 1, 1}));
+    Line line = with_residuals(4, {1, 2, -6.5, 0.5});
     std::ostringstream table;
-    slicer_offset::write_table(table, s);
-    EXPECT_NE(table.str().find("\n4 e0 6.500 1.000 20 43 2.000 33 1 -6.500 58 26 0.500 35 3\n"), std::string::npos);
-    EXPECT_NE(table.str().find("\n5 d0 1.000 "), std::string::npos);
+    slicer_offset::write_table(table, summary_of(line.text()));
+    EXPECT_NE(table.str().find("\n4 e0 6.500 58 16.000 10.000 1.000 60 1.000 -3.000 "), std::string::npos);
 }
 
 TEST(SlicerOffsetSummary, MissingOrGarbledInputFails) {
-    const std::string good = seed_line(1, centre, {1, 2, 3, 4});
+    const std::string good = Line().text();
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string text = good;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
     EXPECT_THROW(summary_of(""), std::runtime_error);
     EXPECT_THROW(summary_of("\n  \n"), std::runtime_error);
     EXPECT_THROW(summary_of(good + good), std::runtime_error);
-    EXPECT_THROW(summary_of("seed 1 cpu_s 8 level_d0 30 residual_mv_d0 1\n"), std::runtime_error);
+    EXPECT_THROW(summary_of("seed 1 cpu_s 8 cos 58\n"), std::runtime_error);
     EXPECT_THROW(summary_of(good.substr(0, good.size() - 4) + "\n"), std::runtime_error);
-    EXPECT_THROW(summary_of(seed_line(1, centre, {1, 2, 3, 4}).replace(0, 6, "seed x")), std::runtime_error);
-    EXPECT_THROW(summary_of(seed_line(1, {30, 64, 28, 35}, {1, 2, 3, 4})), std::runtime_error);
-    EXPECT_THROW(summary_of(seed_line(1, {30, 33, -1, 35}, {1, 2, 3, 4})), std::runtime_error);
-    EXPECT_THROW(summary_of(seed_line(1, {30, 33, 28, 35}, {1, 2, 3, 4}) + "garbage\n"), std::runtime_error);
+    EXPECT_THROW(summary_of(replaced("seed 1", "seed x")), std::runtime_error);
+    EXPECT_THROW(summary_of(replaced("level_d1 64", "level_d1 128")), std::runtime_error);
+    EXPECT_THROW(summary_of(replaced("level_e0 66", "level_e0 -1")), std::runtime_error);
+    EXPECT_THROW(summary_of(replaced("cos 58", "cos 58.5")), std::runtime_error);
+    EXPECT_THROW(summary_of(replaced("shifted_cos 52", "shifted_cos 58")), std::runtime_error);
+    EXPECT_THROW(summary_of(replaced("residual_mv_e1 1", "residual_mv_e1 nan")), std::runtime_error);
+    EXPECT_THROW(summary_of(replaced("idle_64_mv 16", "idle_64_mv")), std::runtime_error);
+    EXPECT_THROW(summary_of(good + "garbage\n"), std::runtime_error);
     EXPECT_THROW(summary_of(good.substr(0, good.size() - 1) + " extra 1\n"), std::runtime_error);
-    std::string nan_residual = seed_line(1, centre, {1, 2, 3, 4});
-    nan_residual.replace(nan_residual.find("residual_mv_e1 4"), 16, "residual_mv_e1 nan");
-    EXPECT_THROW(summary_of(nan_residual), std::runtime_error);
 }

@@ -1,11 +1,11 @@
 #!/bin/bash
-# bench slicer_offset: for each mismatch seed, one ngspice run of the front end and the four
-# slicers that searches every trim with the line idle and then measures each slicer's residual
-# offset on a slow far-end ramp
+# bench slicer_offset: one ngspice run a mismatch seed of the front end and the four slicers,
+# which searches the common code and the slicer levels with the line idle, measures the trim gain
+# of each slicer and then its residual offset on a far-end ramp
 set -euo pipefail
 
 root=$(pwd)
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_RSCALE:?}" "${SIGNOFF_CSCALE:?}"
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 bin=$root/build/bin
 for tool in mismatch char_residual slicer_offset_summary; do
     [ -x "$bin/$tool" ] || { echo "slicer_offset: $bin/$tool is missing; run make first" >&2; exit 2; }
@@ -22,79 +22,151 @@ fail() {
 seeds=${SLICER_OFFSET_SEEDS:-$(seq 1 20)}
 boost=$(cat "$root/benches/lane/boost_code")
 
-# Search: every trial is judged by the majority of three decisions, as the logic judges it by its
-# ones count, because near its flip a slicer's decisions are mixed over a band of a few mV and one
-# decision can fall either way. The first trial votes on the second to fourth decisions. Each later
-# trial moves the level by 16, 8, 4, 2 and 1 and is held until the trim ladders, which settle with
-# a time constant of about 270 ps at typical and scale with rscale and cscale, are within 0.15 level
-# of it, and then for the two more decisions of its vote.
-first_periods=4
-votes=3
-ladder_ps=$(awk -v r="$SIGNOFF_RSCALE" -v c="$SIGNOFF_CSCALE" 'BEGIN { print 270 * r * c }')
-hold_periods=()
-for move in 16 8 4 2 1; do
-    hold_periods+=($(awk -v tau="$ladder_ps" -v m="$move" -v v="$votes" 'BEGIN {
-        n = (tau * log(m / 0.15) + 65) / 125; printf "%d", (n == int(n) ? n : int(n) + 1) + v - 1 }'))
-done
+# Every trial is judged on the decisions of the clock edges that follow it by at least
+# settle_ps, so no trial waits for a trim to settle. hold and votes add periods of waiting and
+# decisions a trial, and step the time-step limit, for checks of the bench itself.
+read_ps=65
+settle_ps=60
+hold=${SLICER_OFFSET_HOLD:-0}
+votes=${SLICER_OFFSET_VOTES:-1}
+step_limits=${SLICER_OFFSET_STEP:-5p 3p}
+shift_codes=6
+slicers="d0 e0 d1 e1"
 declare -A clock_edge_ps=([d0]=105 [e0]=136.25 [d1]=167.5 [e1]=198.75)
-read_ps() {
-    awk -v e="${clock_edge_ps[$1]}" -v n="$2" 'BEGIN { printf "%.2f", e + (n - 1) * 125 + 65 }'
+
+# the first edge of a slicer at or after a time, as the count of periods since its first edge
+first_edge() {
+    awk -v e="${clock_edge_ps[$1]}" -v t="$2" 'BEGIN { n = (t - e) / 125; k = int(n); if (k < n) k++; if (k < 0) k = 0; print k }'
 }
-read_periods=($first_periods)
-for hold in "${hold_periods[@]}"; do read_periods+=($(( ${read_periods[-1]} + hold ))); done
-search_end_ps=$(read_ps e1 "${read_periods[5]}")
 
-# Residual: the far end steps down at the end of the search and rests for three periods, then
-# ramps up in three parts, a fine ramp of 20 periods over about +-12 mV at the CTLE output between
-# two coarse ramps of three periods that reach about +-60 mV, and rests again for three periods,
-# because the channel's slow tail leaves the CTLE output well short of the far end at the end of
-# the ramp. A flip far from the idle level thus still gives a figure, and one beyond 12 mV reads
-# beyond 12 mV.
+edge_ps() {
+    awk -v e="${clock_edge_ps[$1]}" -v n="$2" 'BEGIN { printf "%.2f", e + n * 125 }'
+}
+
+later() {
+    awk -v a="$1" -v b="$2" 'BEGIN { print (a > b ? a : b) }'
+}
+
+plus() {
+    awk -v a="$1" -v b="$2" 'BEGIN { printf "%.2f", a + b }'
+}
+
+# reads of one trial of one slicer applied at a time, one line "time kind slicer step last"
+trial_reads() {
+    local kind=$1 slicer=$2 step=$3 applied=$4 n j last
+    n=$(first_edge "$slicer" "$(plus "$applied" $(( settle_ps + 125 * hold )))")
+    for (( j = 0; j < votes; j++ )); do
+        last=$(( j == votes - 1 ? 1 : 0 ))
+        echo "$(plus "$(edge_ps "$slicer" $(( n + j )))" $read_ps) $kind $slicer $step $last"
+    done
+}
+
+# Schedule: the common code from 64 by seven trials, each judged by the four slicers at once and
+# applied after the last read of the one before; then the levels of the four slicers, each on its
+# own clock; then the same search again with the common code moved by shift_codes, which gives
+# each slicer's trim gain; then the ramp. The first trial skips the first period after the
+# operating point.
+schedule() {
+    local step slicer applied=165 end search from
+    : > events.txt
+    for step in 0 1 2 3 4 5 6; do
+        for slicer in $slicers; do trial_reads common "$slicer" "$step" "$applied"; done > trial.txt
+        end=$(sort -n -k1,1 trial.txt | tail -n 1 | cut -d' ' -f1)
+
+        # only the read that ends the trial decides it
+        awk -v t="$end" '{ $5 = ($1 == t) } { print }' trial.txt >> events.txt
+        applied=$end
+    done
+    rm -f trial.txt
+    common_end=$applied
+
+    end=$common_end
+    for search in level gain; do
+        from=$end
+        for slicer in $slicers; do
+            applied=$from
+            for step in 0 1 2 3 4 5 6; do
+                trial_reads "$search" "$slicer" "$step" "$applied" >> events.txt
+                applied=$(tail -n 1 events.txt | cut -d' ' -f1)
+            done
+            end=$(later "$end" "$applied")
+        done
+        [ "$search" = level ] && level_end=$end
+    done
+    gain_end=$end
+    sort -n -k1,1 events.txt > events.tmp && mv events.tmp events.txt
+}
+
+# Residual: after the searches the far end drops and ramps up, a coarse part to 3 mV below the
+# idle level at the CTLE output, a fine part of 1 mV a period to 11 mV above it, and a coarse part
+# to 40 mV above it. The far end moves by the CTLE output's span over a DC gain of 0.7, and the
+# channel's slow tail leaves the CTLE output short of that, which does not matter because the
+# decisions are read against the CTLE output itself.
 ctle_gain=0.7
-fine_mv=12
-coarse_mv=60
-down_ps=$(awk -v t="$search_end_ps" 'BEGIN { printf "%.0f", t + 10 }')
-ramp_from_ps=$(( down_ps + 100 + 3 * 125 ))
-fine_from_ps=$(( ramp_from_ps + 3 * 125 ))
-fine_to_ps=$(( fine_from_ps + 20 * 125 ))
-ramp_to_ps=$(( fine_to_ps + 3 * 125 ))
-stop_ps=$(( ramp_to_ps + 3 * 125 + 100 ))
+ramp_low_mv=20
+fine_low_mv=3
+fine_high_mv=11
+ramp_high_mv=40
+fine_periods=$(( fine_low_mv + fine_high_mv ))
+ramp_times() {
+    awk -v g="$gain_end" -v f="$fine_periods" 'BEGIN {
+        drop = g + 10; low = drop + 60; fine = low + 125; high = fine + f * 125; top = high + 250
+        printf "%.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, top + 140 }'
+}
 
-# the 6-bit code of each trim is set from the level in level_<slicer>: bit 5 is the complement of
-# the level's bit 5, and bits 4..0 are the level's own bits for a positive sign and their
-# complement for a negative one
+# the coupling capacitors of the board pass every change of the far end and block its own level
+far_end() {
+    local leg sign
+    read -r drop low fine high top stop <<< "$(ramp_times)"
+    echo ".subckt far_end outp outn"
+    for leg in p n; do
+        sign=$([ $leg = p ] && echo 1 || echo -1)
+        awk -v s="$sign" -v g="$ctle_gain" -v leg="$leg" -v t="$drop $low $fine $high $top" \
+            -v mv="$ramp_low_mv $fine_low_mv $fine_high_mv $ramp_high_mv" 'BEGIN {
+            split(t, at, " "); split(mv, level, " ")
+            for (i = 1; i <= 4; i++) v[i] = s * level[i] / g * 1e-3
+            printf "Vfar%s source%s 0 pwl(0 0 %dp 0 %dp %g %dp %g %dp %g %dp %g)\n", leg, leg, at[1], at[2], -v[1],
+                at[3], -v[2], at[4], v[3], at[5], v[4] }'
+        echo "Rfar$leg source$leg out$leg 50"
+    done
+    echo ".ends far_end"
+}
+
+# control lines that put the level in the vector level_<slicer> on its seven sources
 level_alters() {
-    local slicer=$1 i
-    echo "let sign = floor(level_$slicer/32)"
-    echo "let bit = (1 - sign)*$SIGNOFF_VDD"
-    echo "alter vt${slicer}_5 dc = \$&bit"
-    for i in 0 1 2 3 4; do
-        echo "let level_bit = floor(level_$slicer/$(( 1 << i ))) % 2"
-        echo "let bit = (level_bit*sign + (1 - level_bit)*(1 - sign))*$SIGNOFF_VDD"
+    local slicer=$1 vector=${2:-level_$1} i
+    for i in 0 1 2 3 4 5 6; do
+        echo "let bit = (floor($vector/$(( 1 << i ))) % 2)*$SIGNOFF_VDD"
         echo "alter vt${slicer}_$i dc = \$&bit"
     done
 }
 
-# Every slicer tries one level bit at a time from the top, starting at level 32, and keeps it
-# when most of its decisions are 0, since a higher level lowers the flip. The four searches run a
-# quarter period apart, each on its own clock. The chosen levels go to a file of their own, because
-# in the log ngspice's messages on stderr can split a line of its buffered output.
+cos_vector_alters() {
+    local i
+    for i in 0 1 2 3 4 5 6; do
+        echo "let bit = (floor(cos_code/$(( 1 << i ))) % 2)*$SIGNOFF_VDD"
+        echo "alter vcos$i dc = \$&bit"
+    done
+}
+
+# One transient with a stop at every read. A trial keeps its bit while its ones are fewer than
+# half its decisions, since a higher code or level gives more ones, so the search ends at the
+# highest code or level whose decisions stay below half. The common code counts the decisions of
+# all four slicers. What the searches find goes to a file of its own, because ngspice's messages
+# on stderr can split a line of the log.
 search_control() {
-    local step slicer events time vote started=0
-    echo "echo \"* levels chosen by the search\" > levels.txt"
-    for slicer in d0 d1 e0 e1; do
+    local time kind slicer step last started=0 bit
+    echo "echo \"* found by the searches\" > found.txt"
+    echo "let cos_kept = 0"
+    echo "let cos_code = 64"
+    echo "let ones_common = 0"
+    for slicer in $slicers; do
         echo "let kept_$slicer = 0"
-        echo "let level_$slicer = 32"
+        echo "let level_$slicer = 64"
+        echo "let found_$slicer = 64"
         echo "let ones_$slicer = 0"
     done
-    events=$(for step in 0 1 2 3 4 5; do
-        for slicer in d0 e0 d1 e1; do
-            for vote in $(seq $(( votes - 1 )) -1 0); do
-                echo "$(read_ps "$slicer" $(( read_periods[step] - vote ))) $step $slicer $vote"
-            done
-        done
-    done | sort -n -k1,1)
-    while read -r time step slicer vote; do
+    while read -r time kind slicer step last; do
         echo "delete all"
         echo "stop when time > ${time}p"
         if (( started == 0 )); then
@@ -103,52 +175,107 @@ search_control() {
         else
             echo "resume"
         fi
-        echo "if v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2"
-        echo "  let ones_$slicer = ones_$slicer + 1"
-        echo "end"
-        (( vote == 0 )) || continue
-        echo "if ones_$slicer lt $votes/2"
-        echo "  let kept_$slicer = level_$slicer"
-        echo "end"
-        echo "let ones_$slicer = 0"
-        if (( step < 5 )); then
-            echo "let level_$slicer = kept_$slicer + $(( 16 >> step ))"
-        else
-            echo "let level_$slicer = kept_$slicer"
-            echo "echo \"level_$slicer = \$&level_$slicer\" >> levels.txt"
-        fi
-        level_alters "$slicer"
-    done <<< "$events"
+        bit=$(( 64 >> step ))
+        case $kind in
+        common)
+            echo "if v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2"
+            echo "  let ones_common = ones_common + 1"
+            echo "end"
+            (( last )) || continue
+            echo "if ones_common lt $(( 2 * votes ))"
+            echo "  let cos_kept = cos_code"
+            echo "end"
+            echo "let ones_common = 0"
+            if (( step < 6 )); then
+                echo "let cos_code = cos_kept + $(( bit >> 1 ))"
+            else
+                echo "let cos_code = cos_kept"
+                echo "echo \"cos = \$&cos_code\" >> found.txt"
+            fi
+            cos_vector_alters
+            ;;
+        level|gain)
+            echo "if v($slicer)[length(time) - 1] gt $SIGNOFF_VDD/2"
+            echo "  let ones_$slicer = ones_$slicer + 1"
+            echo "end"
+            (( last )) || continue
+            echo "if ones_$slicer lt $votes/2"
+            echo "  let kept_$slicer = level_$slicer"
+            echo "end"
+            echo "let ones_$slicer = 0"
+            if (( step < 6 )); then
+                echo "let level_$slicer = kept_$slicer + $(( bit >> 1 ))"
+                level_alters "$slicer"
+            elif [ "$kind" = level ]; then
+                echo "let found_$slicer = kept_$slicer"
+                echo "echo \"level_$slicer = \$&found_$slicer\" >> found.txt"
+                level_alters "$slicer" "found_$slicer"
+                # the gain search starts once the last slicer has found its level
+                if awk -v t="$time" -v e="$level_end" 'BEGIN { exit !(t >= e) }'; then gain_start; fi
+            else
+                echo "echo \"shifted_level_$slicer = \$&kept_$slicer\" >> found.txt"
+                level_alters "$slicer" "found_$slicer"
+                if awk -v t="$time" -v e="$gain_end" 'BEGIN { exit !(t >= e) }'; then
+                    echo "let cos_code = cos_kept"
+                    cos_vector_alters
+                fi
+            fi
+            ;;
+        esac
+    done < events.txt
     echo "delete all"
     echo "resume"
 }
 
-# the coupling capacitors of the board pass every change of the far end and block its own level
-far_end() {
-    local leg sign
-    echo ".subckt far_end outp outn"
-    for leg in p n; do
-        sign=$([ $leg = p ] && echo 1 || echo -1)
-        awk -v s="$sign" -v g="$ctle_gain" -v fine="$fine_mv" -v coarse="$coarse_mv" -v leg="$leg" \
-            -v t="$down_ps $ramp_from_ps $fine_from_ps $fine_to_ps $ramp_to_ps" 'BEGIN {
-            split(t, at, " ")
-            a = s * fine / g * 1e-3
-            b = s * coarse / g * 1e-3
-            printf "Vfar%s source%s 0 pwl(0 0 %dp 0 %dp %g %dp %g %dp %g %dp %g %dp %g)\n", leg, leg, at[1], at[1] + 100,
-                -b, at[2], -b, at[3], -a, at[4], a, at[5], b }'
-        echo "Rfar$leg source$leg out$leg 50"
+# The common code moves by shift_codes to the side that leaves the slicers the more room, so that
+# no slicer's second search runs into an end of its range.
+gain_start() {
+    local slicer
+    echo "let lowest = 127"
+    echo "let highest = 0"
+    for slicer in $slicers; do
+        echo "if found_$slicer lt lowest"
+        echo "  let lowest = found_$slicer"
+        echo "end"
+        echo "if found_$slicer gt highest"
+        echo "  let highest = found_$slicer"
+        echo "end"
+        echo "let kept_$slicer = 0"
+        echo "let level_$slicer = 64"
+        level_alters "$slicer"
     done
-    echo ".ends far_end"
+    # a lower common code lowers the CTLE output and sends the levels up
+    echo "let cos_code = cos_kept + $shift_codes"
+    echo "if 127 - highest ge lowest"
+    echo "  let cos_code = cos_kept - $shift_codes"
+    echo "end"
+    echo "if cos_code lt 0"
+    echo "  let cos_code = cos_kept + $shift_codes"
+    echo "end"
+    echo "if cos_code gt 127"
+    echo "  let cos_code = cos_kept - $shift_codes"
+    echo "end"
+    echo "echo \"shifted_cos = \$&cos_code\" >> found.txt"
+    cos_vector_alters
 }
 
-# one seed: the lane's front end with the board channel, the four slicers with their clock, input
-# and output wires as in the lane, no retimers, and the lane's clocks from the bench phases
-# A transient that stops with a time step too small leaves the control lines to run on, so "done"
-# is printed only at the last time point, and run_deck then repeats the seed at the next step limit.
+# The idle level of each search is the mean CTLE output over whole periods that end at its last
+# read: the last period of the first trial (code 64), the level search and the gain search.
+idle_windows() {
+    awk -v a="$first_trial_end" -v c="$common_end" -v l="$level_end" -v g="$gain_end" -v s="$settle_ps" 'BEGIN {
+        n = int((l - c - s) / 125); m = int((g - l - s) / 125)
+        printf "%.2f %.2f %.2f %.2f %.2f %.2f\n", a - 125, a, l - 125 * n, l, g - 125 * m, g }'
+}
+
+# one seed: the lane's front end with the board channel, the four slicers on the CTLE output with
+# their clock, input and output wires, the clock buffers and the retiming rank behind them, all
+# under the lane's names, and the lane's clocks from the bench phases. A transient that stops with
+# a time step too small leaves the control lines to run on, so "done" is printed only at the last
+# time point, and run_deck then repeats the seed at the next step limit.
 seed_deck() {
     local slicer i
-    deck_head "slicer offset: trim search and residual through the front end, mismatch seed $seed" \
-        "$slicer_accuracy" gear "$slicer_shunt"
+    deck_head "slicer offset: common and slicer trim searches and residual, mismatch seed $seed" \
+        "${SLICER_OFFSET_ACCURACY:-$slicer_accuracy}" gear "$slicer_shunt"
     echo ".include $root/circuits/rx_frontend.sp"
     echo ".include $root/benches/channel/channel.sp"
     echo ".include $root/benches/phases.sp"
@@ -159,14 +286,23 @@ seed_deck() {
     echo "xfar farp farn far_end"
     echo "xchannel farp farn padp padn board_channel"
     for i in 0 1 2; do digital_source "b$i" $(( (boost >> i) & 1 )); done
-    for slicer in d0 d1 e0 e1; do trim_sources "$slicer" 0; done
-    lane_lines 'xfront|cw_ctle[pn]|xslicer_(d0|d1|e0|e1)|cw_clk_(dp|dn|ep|en)|cw_[de][01](_b)?'
+    cos_sources 64
+    for slicer in d0 d1 e0 e1; do trim_sources "$slicer" 64; done
+    lane_lines "$lane_pattern"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "* alters"
     search_control
     echo "rusage all"
+    echo "let line = v(ctlep) - v(ctlen)"
+    echo "meas tran idle_64 avg line from=${idle64_from}p to=${idle64_to}p"
+    echo "meas tran idle_trimmed avg line from=${level_from}p to=${level_to}p"
+    echo "meas tran idle_shifted avg line from=${gain_from}p to=${gain_to}p"
+    for slicer in idle_64 idle_trimmed idle_shifted; do
+        echo "let value = 1000*$slicer"
+        echo "echo \"${slicer}_mv = \$&value\" >> found.txt"
+    done
     echo "wrdata offset_waves.txt v(ctlep) v(ctlen) v(d0) v(d1) v(e0) v(e1) v(clk_dp) v(clk_dn) v(clk_ep) v(clk_en)"
     echo "let reached_time = time[length(time) - 1]"
     echo "echo \"reached_time = \$&reached_time\""
@@ -177,26 +313,48 @@ seed_deck() {
     echo ".end"
 }
 
+# the lane's lines from the CTLE output to the retiming rank; the divider and the demuxes behind
+# the rank are left out, and the buffered data clocks keep their wire to the divider
+lane_pattern='xfront|cw_ctle[pn]|xslicer_(d0|d1|e0|e1)|cw_clk_(dp|dn|ep|en)|cw_[de][01](_b)?'
+lane_pattern+='|xclkbuf_(data|edge)|xretime_(d0|d1|e0a|e0b|e1)|cw_(d0|d1|e0|e1)_r|cw_e0_ab|cw_clkdiv_[pn]'
+require_lines 'xfront' 1
 require_lines 'xslicer_(d0|d1|e0|e1)' 4
 require_lines 'cw_ctle[pn]' 2
+require_lines 'xclkbuf_(data|edge)' 2
+require_lines 'xretime_(d0|d1|e0a|e0b|e1)' 5
+lane_lines 'xslicer_(d0|d1|e0|e1)' | grep -q ' td0_6 \| td1_6 \| te0_6 \| te1_6 ' \
+    || fail "the lane's slicers have no seventh trim pin"
+lane_lines 'xfront' | grep -q ' cos6 ' || fail "the lane's front end has no common code pins"
+
+schedule
+first_trial_end=$(awk '$2 == "common" && $4 == 0 && $5 == 1 { print $1 }' events.txt)
+read -r drop low fine high top stop_ps <<< "$(ramp_times)"
+ramp_from_ps=$(plus "$low" 0)
+
 # one seed in its own folder, its line of figures in line.txt once it has run through
 run_seed() {
-    local seed=$1 work=$SIGNOFF_DIR/seed_$1
+    local seed=$1 work=$SIGNOFF_DIR/seed_$1 slicer
     mkdir -p "$work"
+    cp events.txt "$work/"
     (
         cd "$work"
-        rm -f line.txt
+        rm -f line.txt found.txt
         far_end > far_end.inc
         seed_deck > offset.sp
         apply_mismatch offset.sp
-        run_deck offset.sp "${stop_ps}e-12" "5p 3p"
+        run_deck offset.sp "${stop_ps}e-12" "$step_limits"
         ! grep -q '^Error' offset.log || fail "ngspice reported an error for seed $seed, see offset.log"
-        "$bin/char_residual" offset_waves.txt --vdd "$SIGNOFF_VDD" --idle-from-ps 225 --idle-to-ps "$search_end_ps" \
-            --ramp-from-ps "$ramp_from_ps" > residual.txt || fail "the residual scan of seed $seed failed"
+        "$bin/char_residual" offset_waves.txt --vdd "$SIGNOFF_VDD" --idle-from-ps "$level_from" \
+            --idle-to-ps "$level_to" --ramp-from-ps "$ramp_from_ps" > residual.txt \
+            || fail "the residual scan of seed $seed failed"
         {
             printf "seed %s cpu_s %s" "$seed" "$(deck_cpu offset.sp)"
+            printf " cos %s shifted_cos %s" "$(figure cos found.txt)" "$(figure shifted_cos found.txt)"
+            printf " idle_64_mv %s idle_trimmed_mv %s idle_shifted_mv %s" "$(figure idle_64_mv found.txt)" \
+                "$(figure idle_trimmed_mv found.txt)" "$(figure idle_shifted_mv found.txt)"
             for slicer in d0 d1 e0 e1; do
-                printf " level_%s %s residual_mv_%s %s" "$slicer" "$(figure "level_$slicer" levels.txt)" \
+                printf " level_%s %s shifted_level_%s %s residual_mv_%s %s" "$slicer" "$(figure "level_$slicer" found.txt)" \
+                    "$slicer" "$(figure "shifted_level_$slicer" found.txt)" \
                     "$slicer" "$(figure "residual_mv_$slicer" residual.txt)"
             done
             printf "\n"
@@ -204,6 +362,7 @@ run_seed() {
         mv line.tmp line.txt
     ) > "$work/seed.out" 2>&1
 }
+read -r idle64_from idle64_to level_from level_to gain_from gain_to <<< "$(idle_windows)"
 
 # Seeds run as separate ngspice processes of one thread each, two at a time, so that a run
 # of 20 seeds does not hold up the end of the sign-off run; the figures do not depend on the order.
