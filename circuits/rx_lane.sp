@@ -2,14 +2,14 @@
 * long nets carry their floorplan estimate per wire; the cells carry their own local nets
 
 .subckt rx_lane
-+ padp padn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 sd0 sd1 sd2
-+ sd3 se0 se1 se2 se3 b0 b1 b2 td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td1_0 td1_1 td1_2 td1_3 td1_4
-+ td1_5 te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 din0 din1 din2
-+ din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 c2p c2n clk_dp clk_dn
-+ vdd vss
++ padp padn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 sd0 sd1 sd2 sd3
++ se0 se1 se2 se3 b0 b1 b2 cos0 cos1 cos2 cos3 cos4 cos5 cos6 td0_0 td0_1 td0_2 td0_3 td0_4 td0_5
++ td0_6 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6 te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 te1_0
++ te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10
++ din11 din12 din13 din14 din15 c2p c2n clk_dp clk_dn vdd vss
 
 * front end
-xfront padp padn ctlep ctlen b0 b1 b2 vdd vss rx_frontend
+xfront padp padn ctlep ctlen b0 b1 b2 cos0 cos1 cos2 cos3 cos4 cos5 cos6 vdd vss rx_frontend
 Cw_ctlep ctlep vss {8f*wscale*cscale}
 Cw_ctlen ctlen vss {8f*wscale*cscale}
 
@@ -38,10 +38,10 @@ Cw_clk_ep clk_ep vss {6f*wscale*cscale}
 Cw_clk_en clk_en vss {6f*wscale*cscale}
 
 * slicers
-xslicer_d0 ctlep ctlen clk_dp d0 d0_b td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 vdd vss slicer
-xslicer_d1 ctlep ctlen clk_dn d1 d1_b td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 vdd vss slicer
-xslicer_e0 ctlep ctlen clk_ep e0 e0_b te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 vdd vss slicer
-xslicer_e1 ctlep ctlen clk_en e1 e1_b te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 vdd vss slicer
+xslicer_d0 ctlep ctlen clk_dp d0 d0_b td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 vdd vss slicer
+xslicer_d1 ctlep ctlen clk_dn d1 d1_b td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6 vdd vss slicer
+xslicer_e0 ctlep ctlen clk_ep e0 e0_b te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 vdd vss slicer
+xslicer_e1 ctlep ctlen clk_en e1 e1_b te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 vdd vss slicer
 Cw_d0 d0 vss {4f*wscale*cscale}
 Cw_d0_b d0_b vss {4f*wscale*cscale}
 Cw_d1 d1 vss {4f*wscale*cscale}

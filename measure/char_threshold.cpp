@@ -18,14 +18,13 @@ struct Slicer {
 const std::vector<Slicer> slicers = {{"d0", "clk_dp"}, {"d1", "clk_dn"}, {"e0", "clk_ep"}, {"e1", "clk_en"}};
 
 struct Options {
-    int code = -1;
+    int level = -1;
     double vdd = NAN;
     double start_ps = 0;
     double before_ps = 15;
     double after_ps = 110;
-    double resolution_mv = 2.5;
-    double band_limit_mv = 25.0;
-    double drop_mv = 0.1;
+    double resolution_mv = 1.0;
+    double band_limit_mv = 3.0;
 };
 
 struct Test {
@@ -39,8 +38,6 @@ struct Flip {
     double gap_mv;
     int tests;
 };
-
-inline int trim_level(int code) { return code & 32 ? 31 - (code & 31) : 32 + (code & 31); }
 
 // every decision of one slicer: the input at its pins just before its clock edge, and its output
 // once settled
@@ -63,41 +60,40 @@ inline std::vector<Test> tests(const edesel::WaveTable& table, const Slicer& sli
     return found;
 }
 
-// the input at which the decision flips to 1 on the last rising ramp: midway between its last 0
-// and its first 1. A slicer whose decision leans on the ones before gives mixed decisions over a
-// band, and the middle of the band is taken; a band wider than the limit means the decisions are
-// not a threshold at all. The ramp starts at the last test of the hold after the last drop of the
-// input, because the first tests of the hold can still repeat the 1 before the drop.
+// The flip lies midway between the highest input that gave a 0 and the lowest that gave a 1,
+// whatever the order of the tests. Overlapping decisions within the band limit still give their
+// middle, because a slicer with a little memory mixes its decisions over a narrow band.
 inline Flip flip(const std::vector<Test>& found, const Options& o, const std::string& where) {
-    std::size_t start = 0;
-    for (std::size_t i = 1; i < found.size(); ++i)
-        if (found[i].input_mv < found[i - 1].input_mv - o.drop_mv) start = i;
-    while (start + 1 < found.size() && std::fabs(found[start + 1].input_mv - found[start].input_mv) <= o.drop_mv)
-        ++start;
-    double last_zero = NAN, first_one = NAN;
-    for (std::size_t i = start; i < found.size(); ++i) {
-        if (found[i].one && std::isnan(first_one)) first_one = found[i].input_mv;
-        if (!found[i].one) last_zero = found[i].input_mv;
+    double highest_zero = -std::numeric_limits<double>::infinity();
+    double lowest_one = std::numeric_limits<double>::infinity();
+    for (const Test& test : found) {
+        if (test.one) lowest_one = std::min(lowest_one, test.input_mv);
+        else highest_zero = std::max(highest_zero, test.input_mv);
     }
-    const int tests = static_cast<int>(found.size() - start);
-    if (tests < 3 || found[start].one || !found.back().one)
-        throw std::runtime_error(where + ": the last ramp of " + std::to_string(tests) +
-                                 " tests does not run from a 0 to a 1, so the flip lies outside it");
-    const double gap = first_one - last_zero;
+    const int count = static_cast<int>(found.size());
+    if (count < 3) throw std::runtime_error(where + ": " + std::to_string(count) + " decisions, too few for a flip");
+    if (std::isinf(highest_zero) || std::isinf(lowest_one))
+        throw std::runtime_error(where + ": every decision is " + (std::isinf(lowest_one) ? "0" : "1") +
+                                 ", so the flip lies outside the tested inputs");
+    const double gap = lowest_one - highest_zero;
     if (gap < -o.band_limit_mv)
-        throw std::runtime_error(where + ": a 0 at " + std::to_string(last_zero) + " mV lies above a 1 at " +
-                                 std::to_string(first_one) + " mV");
+        throw std::runtime_error(where + ": a 0 at " + std::to_string(highest_zero) + " mV lies above a 1 at " +
+                                 std::to_string(lowest_one) + " mV");
     if (gap > o.resolution_mv)
         throw std::runtime_error(where + ": the flip is bracketed only to " + std::to_string(gap) + " mV");
-    return {(last_zero + first_one) / 2, gap, tests};
+    return {(highest_zero + lowest_one) / 2, gap, count};
 }
 
 inline Options parse(int argc, char** argv, std::string& path) {
     Options o;
     path = edesel::parse_command_line(argc, argv, [&](const std::string& name, const std::string& value) {
         auto number = [&] { return edesel::number_argument(name, value); };
-        if (name == "--code") o.code = static_cast<int>(number());
-        else if (name == "--vdd") o.vdd = number();
+        if (name == "--level") {
+            const double level = number();
+            if (level != std::floor(level) || level < 0 || level > 127)
+                throw std::runtime_error("--level must be a trim level, 0 to 127");
+            o.level = static_cast<int>(level);
+        } else if (name == "--vdd") o.vdd = number();
         else if (name == "--start-ps") o.start_ps = number();
         else if (name == "--before-ps") o.before_ps = number();
         else if (name == "--after-ps") o.after_ps = number();
@@ -106,7 +102,7 @@ inline Options parse(int argc, char** argv, std::string& path) {
         else return false;
         return true;
     });
-    if (o.code < 0 || o.code > 63) throw std::runtime_error("--code must be a 6-bit code, 0 to 63");
+    if (o.level < 0) throw std::runtime_error("--level is needed");
     if (!(o.vdd > 0)) throw std::runtime_error("--vdd is needed");
     return o;
 }
@@ -124,10 +120,9 @@ int main(int argc, char** argv) {
             const auto found = char_threshold::tests(table, slicer, options);
             const auto result = char_threshold::flip(found, options, path + " " + slicer.name);
             char line[96];
-            std::snprintf(line, sizeof line, "%s %d %d %.3f\n", slicer.name.c_str(), options.code,
-                          char_threshold::trim_level(options.code), result.threshold_mv);
+            std::snprintf(line, sizeof line, "%s %d %.3f\n", slicer.name.c_str(), options.level, result.threshold_mv);
             rows.push_back(line);
-            std::fprintf(stderr, "%s code %d: %d decisions, gap %.3f mV\n", slicer.name.c_str(), options.code,
+            std::fprintf(stderr, "%s level %d: %d decisions, gap %.3f mV\n", slicer.name.c_str(), options.level,
                          result.tests, result.gap_mv);
         }
         for (const auto& row : rows) std::fputs(row.c_str(), stdout);

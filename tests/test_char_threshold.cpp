@@ -24,52 +24,30 @@ double clock_level(double t, double rise) {
     return 0;
 }
 
-// one slicer searched as the bench does it: a coarse ramp up to the first 1, a hold below the
-// last 0, then a fine ramp to three 1s in a row; a decision is 1 when the input is above the
-// threshold, shifted by half the memory band against the previous decision
+// one slicer searched as the bench does it: a first period at the window's centre that is not
+// counted, then a bisection of the window; a decision is 1 above the threshold, shifted by half
+// the memory band against the previous decision
 struct Search {
     explicit Search(double threshold) : threshold_mv(threshold) {}
     double threshold_mv;
     double band_mv = 0;
-    double below_mv = 40.3;
-    double coarse_mv = 4;
-    double fine_mv = 1;
-    int periods = 40;
-    // the first test of the hold repeats the 1 before the drop, as a slicer with a long memory does
-    bool first_hold_repeats = false;
+    double centre_mv = 0;
+    double window_mv = 256;
+    int steps = 10;
     std::vector<double> levels;
     std::vector<bool> decisions;
 
     void run() {
-        double level = threshold_mv - below_mv;
-        int mode = 1, count = 0;
+        double low = centre_mv - window_mv, high = centre_mv + window_mv;
+        double level = centre_mv;
         bool previous = false;
-        for (int period = 0; period <= periods; ++period) {
+        for (int period = 0; period <= steps; ++period) {
             levels.push_back(level);
-            const bool repeated = first_hold_repeats && mode == 2 && count == 0;
-            const bool one = repeated || level > threshold_mv + band_mv * (previous ? 0.5 : -0.5);
+            const bool one = level > threshold_mv + band_mv * (previous ? -0.5 : 0.5);
             decisions.push_back(one);
             previous = one;
-            if (period == 0) continue;
-            if (mode == 1) {
-                if (one) {
-                    mode = 2;
-                    count = 0;
-                    level -= coarse_mv + 4;
-                } else {
-                    level += coarse_mv;
-                }
-            } else if (mode == 2) {
-                if (++count >= 5) {
-                    mode = 3;
-                    count = 0;
-                    level += fine_mv;
-                }
-            } else if (mode == 3) {
-                count = one ? count + 1 : 0;
-                if (count >= 3) mode = 4;
-                else level += fine_mv;
-            }
+            if (period > 0) (one ? high : low) = level;
+            level = (low + high) / 2;
         }
     }
 };
@@ -78,15 +56,15 @@ std::string write_searches(const scratch::Directory& directory, std::map<std::st
                            bool swap_d0_legs = false) {
     for (auto& [name, search] : searches) search.run();
     std::vector<std::vector<double>> rows;
-    const double stop = 198.75 + 125 * 40 + 120;
+    const double stop = 198.75 + 125 * 10 + 115;
     for (double t = 0; t <= stop; t += 0.5) {
         std::vector<double> row = {t * 1e-12};
         std::map<std::string, double> q;
         for (const std::string& name : names) {
             const Search& s = searches.at(name);
             const double c = crossing.at(name);
-            // the level of period n holds from 70 ps after clock edge n - 1 to 70 ps after edge n
-            int period = static_cast<int>(std::floor((t - c - 70) / 125)) + 1;
+            // the level of period n holds from 85 ps after clock edge n - 1 to 85 ps after edge n
+            int period = static_cast<int>(std::floor((t - c - 85) / 125)) + 1;
             period = std::max(0, std::min(period, static_cast<int>(s.levels.size()) - 1));
             const double input = s.levels[period] * 1e-3;
             double pos = cm + input / 2, neg = cm - input / 2;
@@ -115,14 +93,14 @@ std::map<std::string, Search> four() {
     std::map<std::string, Search> searches;
     searches.emplace("d0", Search(12.3));
     searches.emplace("d1", Search(-7.7));
-    searches.emplace("e0", Search(40.1));
-    searches.emplace("e1", Search(-55.0));
+    searches.emplace("e0", Search(140.1));
+    searches.emplace("e1", Search(-155.1));
     return searches;
 }
 
 char_threshold::Options options() {
     char_threshold::Options o;
-    o.code = 47;
+    o.level = 96;
     o.vdd = vdd;
     o.start_ps = 225;
     return o;
@@ -142,38 +120,28 @@ TEST(CharThreshold, known_thresholds_of_four_slicers) {
     auto searches = four();
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
     for (const auto& [name, search] : searches)
-        EXPECT_NEAR(measured(table, name), search.threshold_mv, 0.5) << name + " within half a fine step";
+        EXPECT_NEAR(measured(table, name), search.threshold_mv, 0.25) << name + " within half the last bracket";
 }
 
-TEST(CharThreshold, only_the_last_ramp_counts) {
-    const char_threshold::Options o = options();
-    const std::vector<char_threshold::Test> ramps = {{-10, false}, {0, true}, {-7, false}, {-7, false},
-                                                     {-6, false}, {-5, true}, {-4, true}, {-3, true}};
-    EXPECT_NEAR(char_threshold::flip(ramps, o, "a").threshold_mv, -5.5, 1e-12) << "coarse 1 at 0 ignored";
-    EXPECT_TRUE(char_threshold::flip(ramps, o, "a").tests == 5) << "the ramp from the last test of the hold";
-}
-
-TEST(CharThreshold, hold_that_repeats_the_last_one) {
-    // decisions of d1 at level 63 at ff_0p735v_m40c: the first test after the drop is still a 1
-    const char_threshold::Options o = options();
-    const std::vector<char_threshold::Test> held = {{-186.3, false}, {-181.3, false}, {-176.3, false}, {-171.3, true},
-                                                    {-180.3, true},  {-180.3, false}, {-180.3, false}, {-180.3, false},
-                                                    {-180.3, false}, {-178.3, false}, {-176.3, false}, {-174.3, true},
-                                                    {-172.3, true},  {-170.3, true},  {-170.3, true}};
-    EXPECT_NEAR(char_threshold::flip(held, o, "held").threshold_mv, -175.3, 1e-9) << "between -176.3 and -174.3";
-
-    // a hold that ends on a 1 has its flip below the ramp
-    std::vector<char_threshold::Test> late = held;
-    late[8].one = true;
-    EXPECT_THROW(char_threshold::flip(late, o, "late"), std::runtime_error) << "a hold that ends on a 1 must fail";
-
+TEST(CharThreshold, first_period_is_not_counted) {
+    // the decision at the first edge (105 ps) sits before the start and would widen no bracket,
+    // but a 1 there at the centre would pull e1's flip up if it were read
     scratch::Directory directory;
     auto searches = four();
-    searches.at("d1").first_hold_repeats = true;
-    searches.at("e1").first_hold_repeats = true;
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
-    EXPECT_NEAR(measured(table, "d1"), -7.7, 0.5) << "d1 with a repeated 1";
-    EXPECT_NEAR(measured(table, "e1"), -55.0, 0.5) << "e1 with a repeated 1";
+    const auto& e1 = char_threshold::slicers[3];
+    EXPECT_TRUE(char_threshold::tests(table, e1, options()).size() == 10) << "ten bisection steps after the start";
+}
+
+TEST(CharThreshold, order_of_the_tests_does_not_matter) {
+    const char_threshold::Options o = options();
+    const std::vector<char_threshold::Test> down = {{64, true}, {32, true}, {16, false}, {24, true}, {20, false}};
+    const std::vector<char_threshold::Test> up = {{20, false}, {24, true}, {16, false}, {32, true}, {64, true}};
+    char_threshold::Options wide = o;
+    wide.resolution_mv = 4;
+    EXPECT_NEAR(char_threshold::flip(down, wide, "down").threshold_mv, 22, 1e-12) << "between 20 and 24";
+    EXPECT_NEAR(char_threshold::flip(up, wide, "up").threshold_mv, 22, 1e-12) << "same tests in another order";
+    EXPECT_NEAR(char_threshold::flip(down, wide, "down").gap_mv, 4, 1e-12) << "gap from the highest 0 to the lowest 1";
 }
 
 TEST(CharThreshold, crossed_legs_give_another_answer) {
@@ -201,9 +169,9 @@ TEST(CharThreshold, memory_band_gives_its_middle) {
 
     scratch::Directory directory;
     auto searches = four();
-    searches.at("e0").band_mv = 3;
+    searches.at("e0").band_mv = 1;
     const auto table = edesel::read_wrdata(write_searches(directory, searches));
-    EXPECT_NEAR(measured(table, "e0"), 40.1, 1.5 + 0.5) << "within half the band and half a step";
+    EXPECT_NEAR(measured(table, "e0"), 140.1, 0.5 + 0.25) << "within half the band and half the bracket";
 }
 
 TEST(CharThreshold, undecided_or_contradictory_decisions_fail) {
@@ -218,45 +186,58 @@ TEST(CharThreshold, undecided_or_contradictory_decisions_fail) {
     };
     EXPECT_TRUE(fails({{-5, false}, {0, false}, {5, false}})) << "all zeros";
     EXPECT_TRUE(fails({{-5, true}, {0, true}, {5, true}})) << "all ones";
-    EXPECT_TRUE(fails({{-5, false}, {0, true}, {5, false}})) << "ramp ends at 0";
     EXPECT_TRUE(fails({{-5, false}, {0, false}, {5, true}})) << "bracket wider than the resolution";
-    EXPECT_TRUE(fails({{-30, false}, {-29, true}, {0, true}, {1, false}, {2, true}})) << "band wider than the limit";
+    EXPECT_TRUE(fails({{-5, false}, {-4, true}, {0, true}, {1, false}, {2, true}})) << "band wider than the limit";
     EXPECT_TRUE(fails({{0, false}, {1, true}})) << "too few tests";
     EXPECT_TRUE(fails({})) << "no decision";
+
+    scratch::Directory directory;
+    auto searches = four();
+    searches.at("d1").threshold_mv = 300;
+    const auto table = edesel::read_wrdata(write_searches(directory, searches));
+    bool caught = false;
+    try {
+        measured(table, "d1");
+    } catch (const std::runtime_error&) {
+        caught = true;
+    }
+    EXPECT_TRUE(caught) << "a flip outside the window must fail";
 }
 
 TEST(CharThreshold, bad_input_fails) {
     scratch::Directory directory;
     auto searches = four();
     const std::string waves = write_searches(directory, searches);
-    const scratch::Run good = scratch::run_tool("char_threshold", waves + " --code 47 --vdd 0.7 --start-ps 225");
+    const scratch::Run good = scratch::run_tool("char_threshold", waves + " --level 96 --vdd 0.7 --start-ps 225");
     EXPECT_TRUE(good.status == 0) << "tool ran: " + good.output;
     std::map<std::string, double> rows_read;
     std::istringstream lines(good.output);
     for (std::string line; std::getline(lines, line);) {
         std::istringstream fields(line);
         std::string name;
-        int code = 0, level = 0;
+        int level = 0;
         double threshold = 0;
-        if (fields >> name >> code >> level >> threshold && code == 47 && level == 16) rows_read[name] = threshold;
+        if (fields >> name >> level >> threshold && level == 96 && fields.eof()) rows_read[name] = threshold;
     }
-    EXPECT_TRUE(rows_read.size() == 4) << "four rows: " + good.output;
-    EXPECT_NEAR(rows_read["e0"], 40.1, 0.5) << "e0 row";
-    EXPECT_NEAR(rows_read["d1"], -7.7, 0.5) << "d1 row";
+    EXPECT_TRUE(rows_read.size() == 4) << "four rows of slicer, level and threshold: " + good.output;
+    EXPECT_NEAR(rows_read["e0"], 140.1, 0.25) << "e0 row";
+    EXPECT_NEAR(rows_read["d1"], -7.7, 0.25) << "d1 row";
     const std::vector<std::string> failing = {
-        waves + " --code 64 --vdd 0.7",
-        waves + " --code 47",
-        directory.file("none.txt") + " --code 47 --vdd 0.7",
-        waves + " --code 47 --vdd 0.7 --start-ps 5000",
+        waves + " --level 128 --vdd 0.7",
+        waves + " --level 2.5 --vdd 0.7",
+        waves + " --level 96",
+        waves + " --vdd 0.7",
+        directory.file("none.txt") + " --level 96 --vdd 0.7",
+        waves + " --level 96 --vdd 0.7 --start-ps 5000",
     };
     for (const std::string& arguments : failing)
         EXPECT_TRUE(scratch::run_tool("char_threshold", arguments).status != 0) << "must fail: " + arguments;
 
     std::vector<std::vector<double>> rows = {{0, 0.5, 0.5}, {1e-12, 0.5, 0.5}};
     scratch::write_table(directory.file("short.txt"), {"time", "v(line_d0p)", "v(line_d0n)"}, rows);
-    EXPECT_TRUE(scratch::run_tool("char_threshold", directory.file("short.txt") + " --code 47 --vdd 0.7").status != 0)
+    EXPECT_TRUE(scratch::run_tool("char_threshold", directory.file("short.txt") + " --level 96 --vdd 0.7").status != 0)
         << "missing columns";
-    EXPECT_TRUE(char_threshold::trim_level(47) == 16 && char_threshold::trim_level(15) == 47
-                && char_threshold::trim_level(32) == 31 && char_threshold::trim_level(0) == 32)
-        << "trim levels of the shared interface";
+    std::ofstream(directory.file("garbled.txt")) << " time v(line_d0p)\n 0 0.5\n 1e-12 x\n";
+    EXPECT_TRUE(scratch::run_tool("char_threshold", directory.file("garbled.txt") + " --level 96 --vdd 0.7").status != 0)
+        << "garbled line";
 }

@@ -45,8 +45,8 @@ aperture_part() {
     local slicer output periods stop threshold expression
     declare -A centre
     for slicer in d0 d1 e0 e1; do
-        threshold=$(awk -v s="$slicer" '$1 == s && $2 == 0 { print $4 }' threshold_rows.txt)
-        [ -n "$threshold" ] || fail "no threshold of $slicer at code 0 for the aperture run"
+        threshold=$(awk -v s="$slicer" '$1 == s && $2 == 64 { print $3 }' threshold_rows.txt)
+        [ -n "$threshold" ] || fail "no threshold of $slicer at level 64 for the aperture run"
         centre[$slicer]=$threshold
     done
     periods=$(( 2 * aperture_steps + 2 ))

@@ -64,7 +64,7 @@ clock_part() {
             select_source "sd$bit" "$bit" 0 0
             select_source "se$bit" "$bit" "$clock_edge_offset" "$clock_edge_delay_ps"
         done
-        for slicer in d0 d1 e0 e1; do trim_sources "$slicer" 0; done
+        for slicer in d0 d1 e0 e1; do trim_sources "$slicer" 64; done
 
         # slicer inputs held at the CTLE output common mode through the CTLE load
         echo "Vcm cm_drive 0 $ctle_cm"

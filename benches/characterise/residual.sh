@@ -1,13 +1,14 @@
 #!/bin/bash
-# usage: residual.sh [FOLDER], inside a sign-off command bench, with boost, seed and trims
-# ("d0 d1 e0 e1", 6-bit codes) in the environment
+# usage: residual.sh [FOLDER], inside a sign-off command bench, with boost, seed, trims
+# ("d0 d1 e0 e1", levels 0 to 127) and cos_code (0 to 127) in the environment
 set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
-: "${boost:?boost code in use}" "${seed:?mismatch seed}" "${trims:?four 6-bit trim codes, d0 d1 e0 e1}"
+: "${boost:?boost code in use}" "${seed:?mismatch seed}" "${trims:?four trim levels, d0 d1 e0 e1}"
+: "${cos_code:?common offset code}"
 work=${1:-residual}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
@@ -15,10 +16,10 @@ source "$here/lib.sh"
 for tool in mismatch char_residual; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing; run make first"
 done
-read -r -a codes <<< "$trims"
-[ "${#codes[@]}" -eq 4 ] || fail "trims must hold four codes, d0 d1 e0 e1"
-for code in "${codes[@]}"; do
-    [[ $code =~ ^[0-9]+$ ]] && (( code <= 63 )) || fail "trim code '$code' is not 0 to 63"
+read -r -a levels <<< "$trims"
+[ "${#levels[@]}" -eq 4 ] || fail "trims must hold four levels, d0 d1 e0 e1"
+for level in "${levels[@]}" "$cos_code"; do
+    [[ $level =~ ^[0-9]+$ ]] && (( level <= 127 )) || fail "trim level or common code '$level' is not 0 to 127"
 done
 cd "$work"
 
@@ -52,9 +53,10 @@ stop_ps=$(( ramp_to_ps + 100 ))
     echo "xfar farp farn far_end"
     echo "xchannel farp farn padp padn board_channel"
     for i in 0 1 2; do digital_source "b$i" $(( (boost >> i) & 1 )); done
+    cos_sources "$cos_code"
     index=0
     for slicer in d0 d1 e0 e1; do
-        trim_sources "$slicer" "${codes[$index]}"
+        trim_sources "$slicer" "${levels[$index]}"
         index=$(( index + 1 ))
     done
 

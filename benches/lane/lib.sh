@@ -90,11 +90,21 @@ smooth_far_end() {
         }' "$1"
 }
 
+# a static code on nets prefix0, prefix1 and so on, each bit behind 100 ohm as the logic drives it
 code_sources() {
     local prefix=$1 value=$2 width=$3 i
     for ((i = 0; i < width; i++)); do
-        echo "V${prefix}_$i ${prefix}_src$i 0 $(level "$value" "$i")"
-        echo "R${prefix}_$i ${prefix}_src$i ${prefix}$i 100"
+        echo "V$prefix$i $prefix${i}_drive 0 $(level "$value" "$i")"
+        echo "R$prefix$i $prefix${i}_drive $prefix$i 100"
     done
+}
+
+# the sources of a code written by code_sources whose bit is 1, which deliver current to the lane
+high_sources() {
+    local prefix=$1 value=$2 width=$3 i
+    for ((i = 0; i < width; i++)); do
+        (( (value >> i) & 1 )) && printf 'v%s%d\n' "$prefix" "$i"
+    done
+    return 0
 }
 

@@ -22,8 +22,11 @@ done
 cd "$SIGNOFF_DIR"
 source "$root/benches/lane/lib.sh"
 
-# the lane's mismatch seed, and the boost code chosen for the board channel
-seed=1
+# the lane's mismatch seed, another one where LANE_SEED asks for it, and the boost code chosen
+# for the board channel
+seed=${LANE_SEED:-1}
+[[ $seed =~ ^[0-9]+$ ]] || { echo "$mode: LANE_SEED must be a whole number" >&2; exit 2; }
+echo "mismatch_seed = $seed"
 boost=$(cat "$root/benches/lane/boost_code")
 export root bin seed boost
 
@@ -53,7 +56,7 @@ if [ "$mode" = model ]; then
     run_into model.txt "$bin/link" bench --char char
     show model.txt training_ready lock_failures lock_starts lock_ui_slowest tracking_untrained bits_tracked \
         tracking_errors jtol_uipp_20mhz jtol_bits_per_point
-    grep -E '^(slips|boost_code|data_code|edge_code|trim_d0|trim_d1|trim_e0|trim_e1|lock_time_ns) = ' model.txt || true
+    grep -E '^(slips|boost_code|data_code|edge_code|trim_d0|trim_d1|trim_e0|trim_e1|cos_code|lock_time_ns) = ' model.txt || true
     exit 0
 fi
 
@@ -63,7 +66,8 @@ boost=$(figure boost_code train.txt)
 data_code=$(figure data_code train.txt)
 edge_code=$(figure edge_code train.txt)
 trims="$(figure trim_d0 train.txt) $(figure trim_d1 train.txt) $(figure trim_e0 train.txt) $(figure trim_e1 train.txt)"
-show train.txt boost_code data_code edge_code trim_d0 trim_d1 trim_e0 trim_e1 lock_time_ns
+cos_code=$(figure cos_code train.txt)
+show train.txt boost_code data_code edge_code trim_d0 trim_d1 trim_e0 trim_e1 cos_code lock_time_ns
 
 # transistor lane on those codes, PRBS-7 from the fixed seed after 32 UI of its own tail
 ui=62.5e-12
@@ -89,7 +93,7 @@ fi
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 "$bin/prbs_pwl" --idle "$idle" --bits "$bits" --output far_end.inc
 pad_start=$(figure pad_start char/work/pulse.log)
-export boost data_code edge_code trims pad_start settle stop
+export boost data_code edge_code trims cos_code pad_start settle stop
 bash "$root/benches/lane/deck.sh"
 
 # the groups of din through the phase detector, and the data and edge bits against PRBS-7; the
@@ -150,7 +154,7 @@ echo "ctle_eye_width_ui = $lane_width"
 echo "sampling_margin_ps = $lane_margin"
 
 # the model over the same bits and window, at the same codes, measured by the same code
-run_into agree.txt "$bin/link" agree --char char --data-code "$data_code" --trims "${trims// /,}" \
+run_into agree.txt "$bin/link" agree --char char --data-code "$data_code" --trims "${trims// /,}" --cos "$cos_code" \
     --launch-ps 0 --idle "$idle" --bits "$bits" --start-ps "$start_ps" --stop-ps "$stop_ps" --fold model_fold.txt
 show agree.txt model_eye_height_mv model_eye_width_ui model_sampling_margin_ps
 awk -v m="$(figure model_eye_height_mv agree.txt)" -v l="$lane_height" \
@@ -164,9 +168,10 @@ awk -v m="$(figure model_sampling_margin_ps agree.txt)" -v l="$lane_margin" \
 run_into residual.txt bash "$root/benches/characterise/residual.sh" residual
 show residual.txt residual_mv residual_mv_d0 residual_mv_d1 residual_mv_e0 residual_mv_e1
 
-# energy: the lane's own supply over the compared window; the phase sources' share apart, and the
-# pad common mode that the termination sets behind the board's coupling capacitors
-show lane_supply.txt energy_pj_per_bit phase_energy_pj_per_bit pad_cm_v
+# energy: the lane's own supply and its code pins over the compared window, the code pins' share
+# and the phase sources' share apart, and the pad common mode that the termination sets behind the
+# board's coupling capacitors
+show lane_supply.txt energy_pj_per_bit code_energy_pj_per_bit phase_energy_pj_per_bit pad_cm_v
 
 # step limit of each ngspice run of the lane, smaller where a run had to be repeated, and the
 # lane's own analysis time

@@ -50,6 +50,15 @@ select_source() {
     }'
 }
 
+# trim level 64 on one slicer's pins, each behind 100 ohm as the logic drives it
+trim_level_64() {
+    local i
+    for i in 0 1 2 3 4 5 6; do
+        echo "Vt$1$i t$1${i}_drive 0 $([ "$i" -eq 6 ] && echo '{vdd}' || echo 0)"
+        echo "Rt$1$i t$1${i}_drive t$1$i 100"
+    done
+}
+
 # what the lane hangs behind the data mux's clock buffer
 retimers_and_divider() {
     cat <<EOF
@@ -98,14 +107,14 @@ xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 s0 s1
 Cw_clkp clkp 0 {6f*wscale*cscale}
 Cw_clkn clkn 0 {6f*wscale*cscale}
 
-* one slicer on each output, fed a steady 10 mV at the CTLE's output common mode
+* one slicer on each output, fed a steady 10 mV at the CTLE's output common mode, trim at level 64
 Vlinep linep 0 {0.75*vdd+5m}
 Vlinen linen 0 {0.75*vdd-5m}
 Rlinep linep inp 200
 Rlinen linen inn 200
-Vtrim trim 0 0
-xslicer_p inp inn clkp d0 d0_b trim trim trim trim trim trim vdd 0 slicer
-xslicer_n inp inn clkn d1 d1_b trim trim trim trim trim trim vdd 0 slicer
+$(trim_level_64 p; trim_level_64 n)
+xslicer_p inp inn clkp d0 d0_b tp0 tp1 tp2 tp3 tp4 tp5 tp6 vdd 0 slicer
+xslicer_n inp inn clkn d1 d1_b tn0 tn1 tn2 tn3 tn4 tn5 tn6 vdd 0 slicer
 Cw_d0 d0 0 {4f*wscale*cscale}
 Cw_d0_b d0_b 0 {4f*wscale*cscale}
 Cw_d1 d1 0 {4f*wscale*cscale}

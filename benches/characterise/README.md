@@ -1,8 +1,8 @@
 # Block characterisation for the link model
 
 `run.sh OUTDIR` characterises the lane's analog blocks at one corner for the C++ link model and
-writes `pulse.txt`, `slicer_offset.txt` and `clock_edges.txt` into `OUTDIR`, in the formats that
-the model reads. It runs inside a sign-off command bench (the lane and model bench) with the corner
+writes `pulse.txt`, `ctle_offset.txt`, `slicer_offset.txt` and `clock_edges.txt` into `OUTDIR`, in
+the formats that the model reads. It runs inside a sign-off command bench (the lane and model bench) with the corner
 variables that `signoff` sets, and with `boost` (the CTLE code in use) and `seed` (the lane's
 mismatch seed) in the environment. Working decks, logs and waveforms go to `OUTDIR/work`. It prints
 the pulse peak (`char_pulse_peak_mv`), the largest step between adjacent codes of any mux output
@@ -18,7 +18,11 @@ lane's seed (1) and boost code (`benches/lane/boost_code`) unless the environmen
 `CHARACTERISE_PARTS` reruns some parts alone while working (for example `clock`, or `threshold
 clock`). The pulse part always runs, because the others take the CTLE output common mode from it,
 and such a run writes no `clock_edges.txt` and no `char_cpu_s`. `residual.sh [FOLDER]` is the
-transistor check of a set of trim codes (case S3). It is described at the end.
+transistor check of a set of trim levels and a common code (case S3). It is described at the end.
+
+Code pins are driven as the logic drives them, a static source of 0 or VDD behind 100 ohm on every
+bit. The slicers sit at trim level 64 and the front end at common code 64 wherever a deck does not
+set another.
 
 Every deck instantiates the lane's blocks under the lane's own instance names, with lines taken
 from `circuits/rx_lane.sp` itself by instance name, and carries the mismatch of the seed on every
@@ -80,37 +84,47 @@ A 5 ps limit took 7880 Newton iterations in place of 8932 at tt_0p70v_25c with s
 moved the response by at most 0.11 mV at the unit-interval points, but took 9866 in place of
 9534 at ff_0p735v_m40c with doubled wires, so the deck stays at 4 ps.
 
+## Common offset code
+
+The same deck then takes the CTLE's idle output at common codes 0, 32, 96 and 127. For each code
+the sources of `cos0` to `cos6` are altered and a `tran` runs from the operating point to 625 ps,
+the start of the first pulse bit, and the mean of ctlep and of ctlen from 250 to 625 ps are
+measured, as for the idle level of the pulse run. `ctle_offset.txt` lists the differential idle
+level at each of these codes and at code 64, which is taken from the pulse run itself, so the
+change from code 64 that the model adds to v(t) has the same window and the same slicer kickback
+on both sides.
+
 ## Slicer threshold against trim
 
 The four slicers are driven directly, each from a line of its own: a source at the CTLE output
 common mode of the pulse run behind `{250*rscale}` (the CTLE load) on each leg, with the lane's 8
 fF CTLE wire. A shared line would let one slicer be searched at a time. Each slicer is clocked
 by ph0 of a set of bench phases of its own, so all four decide at 105 ps and every 125 ps after.
-ngspice then takes the short steps of the four latches together, which took a fifth less time
-than clocks a quarter period apart, and one `stop` a period serves all four searches. Six codes
-are characterised on every slicer, levels 32, 31, 16, 47, 0 and 63, one `tran` from the
-operating point each, inside one ngspice process that moves the lines with `alter` between `stop`
-and `resume`. Each search ramps the input up in coarse steps a period to the first 1, drops to 4
-mV below the last 0, holds there five periods and ramps up in 1 mV steps (2 mV at levels 0 and
-63) until three 1s in a row. `char_threshold` reads the input at the slicer pins 15 ps before each
-clock edge and the decision 110 ps after it. It takes the flip midway between the last 0 and the
-first 1 of the last ramp, which starts at the last test of the hold, because the first decisions
-of the hold can still repeat the 1 before the drop.
+ngspice then takes the short steps of the four latches together, and one `stop` a period serves
+all four searches. Levels 64, 0, 127, 32 and 96 are characterised on every slicer, one `tran`
+from the operating point each, inside one ngspice process that moves the lines with `alter`
+between `stop` and `resume`.
 
-The slicer's threshold leans on its recent inputs and decisions. At reltol 1e-3 a bisection, whose
-inputs swing by tens of mV, put the flips 1 to 5 mV from those of a slow ramp at the same codes,
-and a slow ramp through the flip gave mixed decisions over a band up to 15 mV wide at levels 0 and
-63 (2 to 4 mV near the middle of the trim) at typical. The residual check below takes its flips on
-a slow ramp, so the search does too, and the middle of a band is taken.
+The trim settles within a clock period and the slicer holds no memory of its earlier decisions,
+so each level is a plain bisection. The line sits at zero for the first period, whose decision is
+not counted, and then the window of +-256 mV is halved ten times, one test a period, to 0.5 mV.
+The deck reads each decision 80 ps after the clock edge and moves the line 5 ps later with a 10 ps
+ramp, which leaves it 30 ps to settle before the next edge. `char_threshold` reads the input at
+the slicer pins 15 ps before each clock edge from 225 ps on, and the decision 110 ps after the
+edge. It takes the flip midway between the highest input that gave a 0 and the lowest that gave
+a 1, and fails when every decision is the same (a flip outside the window), when the two are more
+than 1 mV apart, or when a 0 lies more than 3 mV above a 1.
 
-The flip also moves with the integration. The deck runs gear at reltol 3e-4 and trtol 2 with a 4 ps
+The flip moves with the integration. The deck runs gear at reltol 3e-4 and trtol 2 with a 4 ps
 limit, and with a shunt of 1 Gohm on every node, because at 10 Gohm an operating point failed at
-ff_0p735v_m40c (failure note "Characterisation stopped at the fast cold corner"). Against a
-reference at a 1 ps limit and reltol 1e-4, where gear and the trapezoidal rule agreed within 1 mV,
-the flips at tt_0p70v_25c came within 1.5 mV at levels 16 to 47 and within 3.5 mV at levels 0 and
-63. With the default trtol of 7 they were off by up to 3 mV and 9 mV, and the trapezoidal rule at
-trtol 7 put levels 0 and 63 up to 15 mV too far out. These are the uncertainties of the figures
-below. The lane itself runs at the default reltol of 1e-3.
+ff_0p735v_m40c (failure note "Characterisation stopped at the fast cold corner"). With the earlier
+slicer, against a reference at a 1 ps limit and reltol 1e-4, the flips at tt_0p70v_25c came
+within 1.5 mV in the middle of the trim and within 3.5 mV at its ends. The lane itself runs at the
+default reltol of 1e-3.
+
+The earlier slicer remembered its last decisions through its trim ladder by 2 to 15 mV, and its
+search needed a slow ramp with a hold of five periods before it, 36 to 48 periods a code (failure
+note "Slicer threshold leans on its history"). The bisection takes 11 periods a level.
 
 ## Mux output edges
 
@@ -163,11 +177,11 @@ the lane runs at 5 ps too.
 
 ## Aperture delay
 
-Each slicer sits on its own line as in the threshold run, at trim code 0, and its clock is one
+Each slicer sits on its own line as in the threshold run, at trim level 64, and its clock is one
 period of the mux output that drives it in the lane (d0 clk_dp, d1 clk_dn, e0 clk_ep, e1 clk_en),
 replayed behind 100 ohm by the `pwl` function of a behavioural source. A `pwl` source would put a
 breakpoint at every point, and the run then took six times as long. The line steps by 100 mV
-through the slicer's threshold at code 0 with 15 ps edges, rising on odd periods and falling on
+through the slicer's threshold at level 64 with 15 ps edges, rising on odd periods and falling on
 even ones, and the step time against the clock edge is bisected for each direction in 7 steps over
 +-30 ps, to 0.47 ps. The four clocks cross half the supply together, as in the threshold run.
 `char_aperture` takes the time from the clock pin's half-supply crossing to the line's crossing of
@@ -177,7 +191,8 @@ out 0.9 ps early.
 
 ## Residual offset (case S3)
 
-`residual.sh` takes `trims="d0 d1 e0 e1"` (6-bit codes) with `boost` and `seed`. The far end idles
+`residual.sh` takes `trims="d0 d1 e0 e1"` (levels 0 to 127) and `cos_code` (0 to 127) with `boost`
+and `seed`, and sets them on the slicers and the front end. The far end idles
 through the board channel into the front end and the four slicers (as in the pulse run), steps to
 -40 mV in 100 ps at 500 ps, and ramps to +40 mV over 28 periods from 850 ps (`RESIDUAL_SPAN_MV`
 sets the 40). The coupling capacitors pass every change of the far end and block its idle level,
@@ -249,7 +264,7 @@ and was not repeated with the deck above.
 |---|---|---|
 | `mismatch` | a deck and its includes | alter lines |
 | `char_pulse` | ctlep, ctlen | `pulse.txt`, and idle_mv, peak_mv (signed), peak_ps |
-| `char_threshold` | each slicer's line, q and clock | one row a slicer at one code |
+| `char_threshold` | each slicer's line, q and clock | one row a slicer at one level |
 | `char_clock` | clk_dp, clk_dn, clk_ep, clk_en and the first-level gates of both muxes | 16 rows of edges, the waveforms, the trace of every edge, spacing error, odd skew, largest step, odd codes, rise and fall times |
 | `char_aperture` | each slicer's line, q and clock | the `aperture_ps` line |
 | `char_residual` | ctlep, ctlen, each slicer's q and clock | the residual figures |

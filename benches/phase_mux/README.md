@@ -28,7 +28,7 @@ In the lane all four mux outputs carry the same load: one slicer, the input of o
 
 `run.sh` is a command bench. It writes `phase_mux.sp` in `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` included, runs ngspice and then `build/bin/clock_scan` on the waveforms. The 16 phases come from `phase_source16` in `benches/phases.sp` behind 100 Ohm, with 12 fF of wire on each phase. The select comes from behavioural sources behind 200 Ohm, each a sum of tanh edges of 20 ps (10 to 90 %), which set no breakpoint.
 
-Each output carries what the lane puts there: 6 fF of wire, a slicer fed a steady 10 mV at 0.75 vdd through 200 Ohm per leg, and one input of a `clock_buffer`. Behind the buffer sit, as behind the lane's data mux, 8 fF of wire on each rail, the four `retime_ff` cells and the `retime_latch` with 4 fF on each output, and `clkdiv4` with the divided clocks' wire. With `PHASE_MUX_LOAD=edge` the buffer drives nothing, as on the lane's edge clocks. The mux has its own supply, and `supply_ma` is the mux alone. The retimers and the divider have no operating point, so the run starts from zero (`uic`), and it uses the trapezoidal rule as the lane does, with KLU.
+Each output carries what the lane puts there: 6 fF of wire, a slicer fed a steady 10 mV at 0.75 vdd through 200 Ohm per leg with its trim at level 64 (t6 at vdd, t0 to t5 at 0, each behind 100 Ohm), and one input of a `clock_buffer`. Behind the buffer sit, as behind the lane's data mux, 8 fF of wire on each rail, the four `retime_ff` cells and the `retime_latch` with 4 fF on each output, and `clkdiv4` with the divided clocks' wire. With `PHASE_MUX_LOAD=edge` the buffer drives nothing, as on the lane's edge clocks. The mux has its own supply, and `supply_ma` is the mux alone. The retimers and the divider have no operating point, so the run starts from zero (`uic`), and it uses the trapezoidal rule as the lane does, with KLU.
 
 The step limit is 3.90625 ps, half the phase spacing, and no source in the deck sets a breakpoint, so after the first few steps every time point falls on one grid that repeats with every phase. The integration error of a settled edge is then the same for every code and drops out of the step between codes. A grid of the whole phase spacing took about a third fewer Newton iterations, but there the truncation test cut steps off the grid at ss_0p665v_m40c, the trapezoidal rule rang, and runs at tt_0p70v_25c and ff_0p735v_m40c stopped with "timestep too small", so it saved nothing once their repeats were counted. The failure note "Phase-mux bench: step figure set by the time grid" gives the runs behind this.
 
