@@ -166,7 +166,7 @@ awk -v m="$(figure model_sampling_margin_ps agree.txt)" -v l="$lane_margin" \
 
 # case S3 on transistors: the handed trims with the line idle
 run_into residual.txt bash "$root/benches/characterise/residual.sh" residual
-show residual.txt residual_mv residual_mv_d0 residual_mv_d1 residual_mv_e0 residual_mv_e1
+show residual.txt residual_mv residual_mv_d0 residual_mv_d1 residual_mv_e0 residual_mv_e1 residual_cpu_s
 
 # energy: the lane's own supply and its code pins over the compared window, the code pins' share
 # and the phase sources' share apart, and the pad common mode that the termination sets behind the

@@ -4,7 +4,10 @@
 benches `model` and `edge_votes`, of the sign-off configuration. It includes the corner header and the cells that the sign-off tool
 hands it, and the levels above (`circuits/rx_frontend.sp`, `circuits/rx_lane.sp`), the board
 channel and the bench phase source by path. `make lane` runs it through `signoff sim` at one
-corner.
+corner. `make lane-seed SEED=n CORNER=... WSCALE=...` runs the lane bench on another mismatch seed
+(through `LANE_SEED`, which every part of the bench then uses in place of seed 1), outside the
+sign-off run, and prints the errors, the eye, the residual offsets, the codes and the energy from
+its run folders.
 
 ## Sequence
 
@@ -16,9 +19,9 @@ corner.
 2. The model bench (`run.sh model`) then runs `link bench` on that characterisation and stops
    there. The model's figures are described in the model's README.
 3. The lane bench (`run.sh lane`) runs `link train`: the logic trains from reset on the model and
-   hands over the four trims it holds at the end, the boost code, and the data code nearest the
-   mean of `sel_data` over the last 256 words. The edge code is four steps later. The bench prints
-   these codes and the lock time.
+   hands over the four trim levels (0 to 127) and the common offset code it holds at the end, the
+   boost code, and the data code nearest the mean of `sel_data` over the last 256 words. The edge
+   code is four steps later. The bench prints these codes and the lock time.
 4. `prbs_pwl` writes the far end: PRBS-7 from seed 0x7f, 32 UI of idle that are the end of the
    previous PRBS period, then 160 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
    with 15 ps edges.
@@ -38,12 +41,13 @@ corner.
    same code, and the bench prints the differences of eye height and sampling margin in percent
    of the lane's.
 9. `benches/characterise/residual.sh` runs the front end and the four slicers with the handed
-   trims and an idle line, and prints each slicer's residual offset (case S3).
+   trims and common code and an idle line, and prints each slicer's residual offset (case S3).
 
 | Figure | Meaning |
 |---|---|
+| mismatch_seed | the seed of the run, 1 unless `LANE_SEED` sets another |
 | char_cpu_s | ngspice analysis time of the characterisation |
-| boost_code, data_code, edge_code, trim_d0 to trim_e1, lock_time_ns | the codes of the training on the model and its lock time |
+| boost_code, data_code, edge_code, trim_d0 to trim_e1, cos_code, lock_time_ns | the codes of the training on the model (trims as levels) and its lock time |
 | errors, bits_compared, alignment | bit errors and data bits compared after 2 ns, and the PRBS-7 offset of the window |
 | edge_errors, edge_bits_checked | edge bits between two equal data bits that differ from them, and how many were checked |
 | early_votes, late_votes | edge bits between two different data bits that equal the later or the earlier bit |
@@ -58,11 +62,13 @@ corner.
 | model_eye_height_mv, model_eye_width_ui, model_sampling_margin_ps | the same figures of the model |
 | eye_height_error_pct, sampling_margin_error_pct | model less lane, magnitude, in percent of the lane's figure |
 | residual_mv_d0 to residual_mv_e1, residual_mv | residual offset of each slicer with the handed trims, and the largest magnitude |
-| energy_pj_per_bit | the lane's VDD current over the compared window times VDD and one UI |
+| energy_pj_per_bit | the lane's VDD current and the current of its code pins over the compared window, times VDD and one UI |
+| code_energy_pj_per_bit | the share of the code pins |
 | phase_energy_pj_per_bit | VDD times the charging current that the 16 bench phase sources push into the lane's phase inputs, times one UI; outside the receiver's energy |
 | pad_cm_v | the pad common mode over the compared window, set by the termination |
 | spice_reruns | whole-lane runs repeated at a smaller step limit |
 | lane_cpu_s | ngspice analysis time of the whole-lane run |
+| residual_cpu_s | ngspice analysis time of the residual check |
 
 ## The edge_votes run
 
@@ -114,22 +120,30 @@ time, or when a figure cannot be read.
 ## The lane deck
 
 `deck.sh` writes and runs the whole-lane deck in the current folder on the codes in its
-environment (`boost`, `data_code`, `edge_code`, `trims` as four 6-bit codes d0 d1 e0 e1,
-`pad_start`, `settle`, `stop`) and leaves these files for the scripts that follow it.
+environment (`boost`, `data_code`, `edge_code`, `trims` as four levels d0 d1 e0 e1, `cos_code`,
+`pad_start`, `settle`, `stop`) and leaves these files for the scripts that follow it. Every code
+pin is driven as the logic drives it, a static source of 0 or VDD behind 100 ohm a bit.
 
 | File | Contents |
 |---|---|
 | `lane_din.txt` | `wrdata` of c2p and din0 to din15 |
 | `lane_ctle.txt` | `wrdata` of the CTLE outputs `xlane.ctlep` and `xlane.ctlen` |
 | `lane_clocks.txt` | `wrdata` of the four mux outputs, named clk_dp, clk_dn, clk_ep and clk_en |
-| `lane_supply.txt` | `name = value` lines: supply_current_a, energy_pj_per_bit, phase_current_a, phase_energy_pj_per_bit and pad_cm_v, over the window from `settle` to `stop` |
-| `lane.log` | the ngspice log, with `supply_current`, `pad_p`, `pad_n` and `phase_current` |
+| `lane_supply.txt` | `name = value` lines: supply_current_a, code_current_a, code_energy_pj_per_bit, energy_pj_per_bit, phase_current_a, phase_energy_pj_per_bit and pad_cm_v, over the window from `settle` to `stop` |
+| `lane.log` | the ngspice log, with `supply_current`, `code_current`, `pad_p`, `pad_n` and `phase_current` |
 | `far_end_smooth.inc` | the far end of `prbs_pwl` with each pwl leg as a behavioural source |
 
 `build/bin/lane_clocks lane_clocks.txt --threshold VDD/2 --start SETTLE` prints the clock figures
 of the table above as `name = value` lines. It fails on a missing column, on fewer than 8 rising
 edges of a clock after the start, and on any interval between rising edges more than a quarter
 period away from 125 ps.
+
+The slicers' trim ladders hang on their code pins, so part of the trim's current comes from the
+logic's output drivers and not from the lane's VDD pin. The deck sums the current that every code
+source at 1 delivers (`-i(V...)` of the sources of the select, boost, common code and trim bits
+that are set) over the window and adds it to the supply current for `energy_pj_per_bit`. A source
+at 0 only returns current to ground and delivers no energy. The share is printed apart as
+`code_energy_pj_per_bit`.
 
 The phase sources are smooth sines behind 100 ohm, and such a source takes most of the charge of
 its net back on the falling edge, so the energy it delivers is far below what a clock driver
