@@ -21,6 +21,7 @@ struct Seed {
     long number = 0;
     double cpu_s = 0;
     int cos = 0;
+    bool shifted = false;
     int shifted_cos = 0;
     double idle_64_mv = 0;
     double idle_trimmed_mv = 0;
@@ -64,8 +65,9 @@ inline double median_of_four(std::vector<double> values) {
     return (values[1] + values[2]) / 2;
 }
 
-// one line a seed of "name value" pairs: seed, cpu_s, cos, shifted_cos, idle_64_mv,
-// idle_trimmed_mv, idle_shifted_mv and, for every slicer, level_, shifted_level_ and residual_mv_
+// one line a seed of "name value" pairs: seed, cpu_s, cos, idle_64_mv, idle_trimmed_mv and, for
+// every slicer, level_ and residual_mv_; a seed that measured the trim gain adds shifted_cos,
+// idle_shifted_mv and a shifted_level_ for every slicer
 inline Seed read_seed(const std::string& text, int line) {
     std::istringstream in(text);
     std::map<std::string, std::string> field;
@@ -95,25 +97,35 @@ inline Seed read_seed(const std::string& text, int line) {
     seed.cpu_s = number("cpu_s");
     if (seed.cpu_s < 0) fail(line, "cpu_s is negative");
     seed.cos = code("cos");
-    seed.shifted_cos = code("shifted_cos");
-    if (seed.shifted_cos == seed.cos) fail(line, "shifted_cos equals cos");
     seed.idle_64_mv = number("idle_64_mv");
     seed.idle_trimmed_mv = number("idle_trimmed_mv");
-    seed.idle_shifted_mv = number("idle_shifted_mv");
+    seed.shifted = field.count("shifted_cos") > 0;
+    if (seed.shifted) {
+        seed.shifted_cos = code("shifted_cos");
+        if (seed.shifted_cos == seed.cos) fail(line, "shifted_cos equals cos");
+        seed.idle_shifted_mv = number("idle_shifted_mv");
+    }
     for (std::size_t i = 0; i < slicers.size(); ++i) {
         seed.level.push_back(code("level_" + slicers[i]));
-        seed.shifted_level.push_back(code("shifted_level_" + slicers[i]));
+        seed.shifted_level.push_back(seed.shifted ? code("shifted_level_" + slicers[i]) : 0);
         seed.residual_mv.push_back(number("residual_mv_" + slicers[i]));
         if (std::fabs(seed.residual_mv[i]) > std::fabs(seed.residual_mv[seed.worst])) seed.worst = static_cast<int>(i);
     }
-    if (field.size() != 7 + 3 * slicers.size()) fail(line, "unknown fields");
+    const std::size_t expected = seed.shifted ? 7 + 3 * slicers.size() : 5 + 2 * slicers.size();
+    if (field.size() != expected) fail(line, "unknown fields");
     return seed;
 }
 
 // The common code moved by the gain search shifts the CTLE output, and each slicer's level moves
 // the other way by that shift over its gain. A level that ends at an end of its range, or that
-// moves the wrong way, gives no gain, and the slicer takes the mean of the others.
+// moves the wrong way, gives no gain, and the slicer takes the mean of the others of its seed, or
+// of the run where its seed measured none.
 inline void measure_gains(Seed& seed) {
+    if (!seed.shifted) {
+        seed.gain_measured.assign(slicers.size(), false);
+        seed.gain_mv.assign(slicers.size(), 0);
+        return;
+    }
     const double shift_mv = seed.idle_shifted_mv - seed.idle_trimmed_mv;
     double sum = 0;
     int measured = 0;

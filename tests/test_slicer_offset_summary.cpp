@@ -18,15 +18,17 @@ struct Line {
     std::vector<int> levels = {60, 64, 66, 70};
     std::vector<int> shifted = {72, 76, 78, 82};
     std::vector<double> residuals = {1, 1, 1, 1};
+    bool gain = true;
 
     std::string text() const {
         std::ostringstream out;
-        out << "seed " << seed << " cpu_s " << cpu << " cos " << cos << " shifted_cos " << shifted_cos
-            << " idle_64_mv " << idle_64 << " idle_trimmed_mv " << idle_trimmed << " idle_shifted_mv " << idle_shifted;
+        out << "seed " << seed << " cpu_s " << cpu << " cos " << cos << " idle_64_mv " << idle_64
+            << " idle_trimmed_mv " << idle_trimmed;
+        if (gain) out << " shifted_cos " << shifted_cos << " idle_shifted_mv " << idle_shifted;
         for (std::size_t i = 0; i < 4; ++i) {
             const std::string& name = slicer_offset::slicers[i];
-            out << " level_" << name << " " << levels[i] << " shifted_level_" << name << " " << shifted[i]
-                << " residual_mv_" << name << " " << residuals[i];
+            out << " level_" << name << " " << levels[i] << " residual_mv_" << name << " " << residuals[i];
+            if (gain) out << " shifted_level_" << name << " " << shifted[i];
         }
         return out.str() + "\n";
     }
@@ -142,6 +144,26 @@ TEST(SlicerOffsetSummary, SeedWithoutGainTakesTheRunMean) {
     EXPECT_DOUBLE_EQ(s.seeds[1].gain_mv[2], 1.0);
     EXPECT_EQ(s.gains_borrowed, 4);
     EXPECT_THROW(summary_of(pinned.text()), std::runtime_error);
+}
+
+TEST(SlicerOffsetSummary, SeedsWithoutGainSearchTakeTheMeasuredGain) {
+    Line measured;
+    measured.shifted = {66, 70, 72, 76};
+    Line plain;
+    plain.seed = 2;
+    plain.gain = false;
+    plain.levels = {60, 64, 66, 100};
+    plain.residuals = {0, 0, 0, 0};
+    for (const std::string& text : {measured.text() + plain.text(), plain.text() + measured.text()}) {
+        const auto s = summary_of(text);
+        const auto& seed = s.seeds[s.seeds[0].number == 2 ? 0 : 1];
+        EXPECT_DOUBLE_EQ(seed.gain_mv[3], 2.0);
+        EXPECT_DOUBLE_EQ(seed.own_offset_mv[3], 72.0);
+        EXPECT_EQ(s.gains_borrowed, 4);
+    }
+    EXPECT_THROW(summary_of(plain.text()), std::runtime_error);
+    EXPECT_THROW(summary_of(measured.text().replace(measured.text().find(" shifted_level_e1 76"), 20, "")),
+                 std::runtime_error);
 }
 
 TEST(SlicerOffsetSummary, ShareOfTheCtle) {

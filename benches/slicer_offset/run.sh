@@ -18,8 +18,9 @@ fail() {
     exit 1
 }
 
-# seed 1 is the lane's seed
+# seed 1 is the lane's seed, and the trim gain is measured on it alone
 seeds=${SLICER_OFFSET_SEEDS:-$(seq 1 20)}
+gain_seeds=${SLICER_OFFSET_GAIN_SEEDS:-1}
 boost=$(cat "$root/benches/lane/boost_code")
 
 # Every trial is judged on the decisions of the clock edges that follow it by at least
@@ -30,6 +31,8 @@ settle_ps=60
 hold=${SLICER_OFFSET_HOLD:-0}
 votes=${SLICER_OFFSET_VOTES:-1}
 step_limits=${SLICER_OFFSET_STEP:-5p 3p}
+accuracy=${SLICER_OFFSET_ACCURACY:-reltol=1e-3}
+method=${SLICER_OFFSET_METHOD:-gear}
 shift_codes=6
 slicers="d0 e0 d1 e1"
 declare -A clock_edge_ps=([d0]=105 [e0]=136.25 [d1]=167.5 [e1]=198.75)
@@ -63,11 +66,10 @@ trial_reads() {
 
 # Schedule: the common code from 64 by seven trials, each judged by the four slicers at once and
 # applied after the last read of the one before; then the levels of the four slicers, each on its
-# own clock; then the same search again with the common code moved by shift_codes, which gives
-# each slicer's trim gain; then the ramp. The first trial skips the first period after the
-# operating point.
+# own clock; on the seeds that measure the trim gain, the same search again with the common code
+# moved by shift_codes; then the ramp.
 schedule() {
-    local step slicer applied=165 end search from
+    local step slicer applied=0 end search from
     : > events.txt
     for step in 0 1 2 3 4 5 6; do
         for slicer in $slicers; do trial_reads common "$slicer" "$step" "$applied"; done > trial.txt
@@ -76,12 +78,14 @@ schedule() {
         # only the read that ends the trial decides it
         awk -v t="$end" '{ $5 = ($1 == t) } { print }' trial.txt >> events.txt
         applied=$end
+        [ "$step" = 0 ] && first_trial_end=$end
     done
     rm -f trial.txt
     common_end=$applied
 
     end=$common_end
-    for search in level gain; do
+    gain_end=
+    for search in level $([ "$with_gain" = 1 ] && echo gain); do
         from=$end
         for slicer in $slicers; do
             applied=$from
@@ -92,37 +96,35 @@ schedule() {
             end=$(later "$end" "$applied")
         done
         [ "$search" = level ] && level_end=$end
+        [ "$search" = gain ] && gain_end=$end
     done
-    gain_end=$end
+    search_end=$end
     sort -n -k1,1 events.txt > events.tmp && mv events.tmp events.txt
 }
 
-# Residual: after the searches the far end drops and ramps up, a coarse part to 3 mV below the
-# idle level at the CTLE output, a fine part of 1 mV a period to 11 mV above it, and a coarse part
+# Residual: the far end drops 60 ps before the last read of the searches, which the channel
+# delays by more than that, and ramps up: a coarse part from 20 mV below the idle level at the
+# CTLE output to 4 mV below it, a fine part of 2 mV a period to 12 mV above it and a coarse part
 # to 40 mV above it. The far end moves by the CTLE output's span over a DC gain of 0.7, and the
 # channel's slow tail leaves the CTLE output short of that, which does not matter because the
-# decisions are read against the CTLE output itself.
+# decisions are read against the CTLE output itself. The first read of the ramp is taken 250 ps
+# after the drop, near the bottom of the dip.
 ctle_gain=0.7
-ramp_low_mv=20
-fine_low_mv=3
-fine_high_mv=11
-ramp_high_mv=40
-fine_periods=$(( fine_low_mv + fine_high_mv ))
+ramp_levels_mv="20 4 12 40"
+fine_periods=8
 ramp_times() {
-    awk -v g="$gain_end" -v f="$fine_periods" 'BEGIN {
-        drop = g + 10; low = drop + 60; fine = low + 125; high = fine + f * 125; top = high + 250
-        printf "%.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, top + 140 }'
+    awk -v g="$search_end" -v f="$fine_periods" 'BEGIN {
+        drop = g - 60; low = drop + 60; fine = low + 250; high = fine + f * 125; top = high + 250
+        printf "%.0f %.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, top + 140, drop + 250 }'
 }
 
 # the coupling capacitors of the board pass every change of the far end and block its own level
 far_end() {
     local leg sign
-    read -r drop low fine high top stop <<< "$(ramp_times)"
     echo ".subckt far_end outp outn"
     for leg in p n; do
         sign=$([ $leg = p ] && echo 1 || echo -1)
-        awk -v s="$sign" -v g="$ctle_gain" -v leg="$leg" -v t="$drop $low $fine $high $top" \
-            -v mv="$ramp_low_mv $fine_low_mv $fine_high_mv $ramp_high_mv" 'BEGIN {
+        awk -v s="$sign" -v g="$ctle_gain" -v leg="$leg" -v t="$drop $low $fine $high $top" -v mv="$ramp_levels_mv" 'BEGIN {
             split(t, at, " "); split(mv, level, " ")
             for (i = 1; i <= 4; i++) v[i] = s * level[i] / g * 1e-3
             printf "Vfar%s source%s 0 pwl(0 0 %dp 0 %dp %g %dp %g %dp %g %dp %g)\n", leg, leg, at[1], at[2], -v[1],
@@ -211,7 +213,9 @@ search_control() {
                 echo "echo \"level_$slicer = \$&found_$slicer\" >> found.txt"
                 level_alters "$slicer" "found_$slicer"
                 # the gain search starts once the last slicer has found its level
-                if awk -v t="$time" -v e="$level_end" 'BEGIN { exit !(t >= e) }'; then gain_start; fi
+                if [ "$with_gain" = 1 ] && awk -v t="$time" -v e="$level_end" 'BEGIN { exit !(t >= e) }'; then
+                    gain_start
+                fi
             else
                 echo "echo \"shifted_level_$slicer = \$&kept_$slicer\" >> found.txt"
                 level_alters "$slicer" "found_$slicer"
@@ -262,7 +266,7 @@ gain_start() {
 # The idle level of each search is the mean CTLE output over whole periods that end at its last
 # read: the last period of the first trial (code 64), the level search and the gain search.
 idle_windows() {
-    awk -v a="$first_trial_end" -v c="$common_end" -v l="$level_end" -v g="$gain_end" -v s="$settle_ps" 'BEGIN {
+    awk -v a="$first_trial_end" -v c="$common_end" -v l="$level_end" -v g="${gain_end:-0}" -v s="$settle_ps" 'BEGIN {
         n = int((l - c - s) / 125); m = int((g - l - s) / 125)
         printf "%.2f %.2f %.2f %.2f %.2f %.2f\n", a - 125, a, l - 125 * n, l, g - 125 * m, g }'
 }
@@ -275,7 +279,7 @@ idle_windows() {
 seed_deck() {
     local slicer i
     deck_head "slicer offset: common and slicer trim searches and residual, mismatch seed $seed" \
-        "${SLICER_OFFSET_ACCURACY:-$slicer_accuracy}" gear "$slicer_shunt"
+        "$accuracy" "$method" "$slicer_shunt"
     echo ".include $root/circuits/rx_frontend.sp"
     echo ".include $root/benches/channel/channel.sp"
     echo ".include $root/benches/phases.sp"
@@ -298,8 +302,8 @@ seed_deck() {
     echo "let line = v(ctlep) - v(ctlen)"
     echo "meas tran idle_64 avg line from=${idle64_from}p to=${idle64_to}p"
     echo "meas tran idle_trimmed avg line from=${level_from}p to=${level_to}p"
-    echo "meas tran idle_shifted avg line from=${gain_from}p to=${gain_to}p"
-    for slicer in idle_64 idle_trimmed idle_shifted; do
+    [ "$with_gain" = 1 ] && echo "meas tran idle_shifted avg line from=${gain_from}p to=${gain_to}p"
+    for slicer in idle_64 idle_trimmed $([ "$with_gain" = 1 ] && echo idle_shifted); do
         echo "let value = 1000*$slicer"
         echo "echo \"${slicer}_mv = \$&value\" >> found.txt"
     done
@@ -326,43 +330,42 @@ lane_lines 'xslicer_(d0|d1|e0|e1)' | grep -q ' td0_6 \| td1_6 \| te0_6 \| te1_6 
     || fail "the lane's slicers have no seventh trim pin"
 lane_lines 'xfront' | grep -q ' cos6 ' || fail "the lane's front end has no common code pins"
 
-schedule
-first_trial_end=$(awk '$2 == "common" && $4 == 0 && $5 == 1 { print $1 }' events.txt)
-read -r drop low fine high top stop_ps <<< "$(ramp_times)"
-ramp_from_ps=$(plus "$low" 0)
-
 # one seed in its own folder, its line of figures in line.txt once it has run through
 run_seed() {
-    local seed=$1 work=$SIGNOFF_DIR/seed_$1 slicer
+    local seed=$1 work=$SIGNOFF_DIR/seed_$1 slicer with_gain=0
+    [[ " $gain_seeds " == *" $1 "* ]] && with_gain=1
     mkdir -p "$work"
-    cp events.txt "$work/"
     (
         cd "$work"
         rm -f line.txt found.txt
+        schedule
+        read -r idle64_from idle64_to level_from level_to gain_from gain_to <<< "$(idle_windows)"
+        read -r drop low fine high top stop_ps ramp_from <<< "$(ramp_times)"
         far_end > far_end.inc
         seed_deck > offset.sp
         apply_mismatch offset.sp
         run_deck offset.sp "${stop_ps}e-12" "$step_limits"
         ! grep -q '^Error' offset.log || fail "ngspice reported an error for seed $seed, see offset.log"
         "$bin/char_residual" offset_waves.txt --vdd "$SIGNOFF_VDD" --idle-from-ps "$level_from" \
-            --idle-to-ps "$level_to" --ramp-from-ps "$ramp_from_ps" > residual.txt \
+            --idle-to-ps "$level_to" --ramp-from-ps "$ramp_from" > residual.txt \
             || fail "the residual scan of seed $seed failed"
         {
-            printf "seed %s cpu_s %s" "$seed" "$(deck_cpu offset.sp)"
-            printf " cos %s shifted_cos %s" "$(figure cos found.txt)" "$(figure shifted_cos found.txt)"
-            printf " idle_64_mv %s idle_trimmed_mv %s idle_shifted_mv %s" "$(figure idle_64_mv found.txt)" \
-                "$(figure idle_trimmed_mv found.txt)" "$(figure idle_shifted_mv found.txt)"
+            printf "seed %s cpu_s %s cos %s" "$seed" "$(deck_cpu offset.sp)" "$(figure cos found.txt)"
+            printf " idle_64_mv %s idle_trimmed_mv %s" "$(figure idle_64_mv found.txt)" "$(figure idle_trimmed_mv found.txt)"
+            if [ "$with_gain" = 1 ]; then
+                printf " shifted_cos %s idle_shifted_mv %s" "$(figure shifted_cos found.txt)" \
+                    "$(figure idle_shifted_mv found.txt)"
+            fi
             for slicer in d0 d1 e0 e1; do
-                printf " level_%s %s shifted_level_%s %s residual_mv_%s %s" "$slicer" "$(figure "level_$slicer" found.txt)" \
-                    "$slicer" "$(figure "shifted_level_$slicer" found.txt)" \
+                printf " level_%s %s residual_mv_%s %s" "$slicer" "$(figure "level_$slicer" found.txt)" \
                     "$slicer" "$(figure "residual_mv_$slicer" residual.txt)"
+                [ "$with_gain" = 1 ] && printf " shifted_level_%s %s" "$slicer" "$(figure "shifted_level_$slicer" found.txt)"
             done
             printf "\n"
         } > line.tmp
         mv line.tmp line.txt
     ) > "$work/seed.out" 2>&1
 }
-read -r idle64_from idle64_to level_from level_to gain_from gain_to <<< "$(idle_windows)"
 
 # Seeds run as separate ngspice processes of one thread each, two at a time, so that a run
 # of 20 seeds does not hold up the end of the sign-off run; the figures do not depend on the order.
