@@ -31,7 +31,7 @@ settle_ps=60
 hold=${SLICER_OFFSET_HOLD:-0}
 votes=${SLICER_OFFSET_VOTES:-1}
 step_limits=${SLICER_OFFSET_STEP:-5p 3p}
-accuracy=${SLICER_OFFSET_ACCURACY:-reltol=1e-3}
+accuracy=${SLICER_OFFSET_ACCURACY:-$slicer_accuracy}
 method=${SLICER_OFFSET_METHOD:-gear}
 shift_codes=6
 slicers="d0 e0 d1 e1"
