@@ -1,7 +1,7 @@
 #!/bin/bash
 # bench slicer_offset: one ngspice run a mismatch seed of the front end and the four slicers,
-# which searches the common code and the slicer levels with the line idle, measures the trim gain
-# of each slicer and then its residual offset on a far-end ramp
+# which searches the common code and then the slicer levels with the line idle, and reads each
+# slicer's residual offset on a far-end ramp
 set -euo pipefail
 
 root=$(pwd)
@@ -24,8 +24,9 @@ gain_seeds=${SLICER_OFFSET_GAIN_SEEDS:-1}
 boost=$(cat "$root/benches/lane/boost_code")
 
 # Every trial is judged on the decisions of the clock edges that follow it by at least
-# settle_ps, so no trial waits for a trim to settle. hold and votes add periods of waiting and
-# decisions a trial, and step the time-step limit, for checks of the bench itself.
+# settle_ps, so no trial waits for a trim to settle. The settings below the two fixed times
+# change the bench only for its own checks: more periods of waiting or more decisions a trial,
+# and other step limits, tolerances or integration methods.
 read_ps=65
 settle_ps=60
 hold=${SLICER_OFFSET_HOLD:-0}
