@@ -48,8 +48,8 @@ and a trial is applied right after the read that ends the one before.
    the slicer's clock edge and judged at the next edge, 60 ps later.
 
 Both trims settle within a clock period and hold no state, so no trial waits beyond the next
-decision. One decision a trial is used because the next decision was no steadier than the first
-(see Integration and cost). `SLICER_OFFSET_HOLD` adds whole periods of waiting to every trial and
+decision. One decision a trial is enough: the majority of three gave the same levels (see
+Integration and cost). `SLICER_OFFSET_HOLD` adds whole periods of waiting to every trial and
 `SLICER_OFFSET_VOTES` judges it by the majority of more decisions, for checks of the bench.
 
 The logic chooses the nearer of two levels from its ones count, which needs noise at the slicer
@@ -71,21 +71,23 @@ second and third. A level that ends at 0 or 127 in either search gives no gain.
 ## Residual
 
 The far end drops 60 ps before the last read of the searches (the channel delays the change by more
-than 150 ps) and ramps up: a coarse part from 20 mV below the idle level at the CTLE output to 4 mV
-below it over two periods, a fine part of 2 mV a period to 12 mV above it over eight periods, and a
-coarse part to 40 mV above it over two periods. The far end moves by the CTLE output span over a DC
-gain of 0.7, and the channel's slow tail leaves the CTLE output short of that (about 1.4 mV a period
-on the fine part at typical), which does not matter because the decisions are read against the CTLE
-output itself.
+than 150 ps) to 40 mV below the idle level at the CTLE output and ramps up: a coarse part to 6 mV
+below it over three periods, a fine part of 2 mV a period to 12 mV above it over nine periods, and a
+coarse part to 50 mV above it over two periods. The far end moves by the CTLE output span over a DC
+gain of 0.7, and the channel's slow tail leaves the CTLE output short of that (about 1.5 mV a period
+on the fine part at typical, and the dip reaches about 35 mV), which does not matter because the
+decisions are read against the CTLE output itself.
 
 `build/bin/char_residual` (`measure/char_residual.cpp`, as the lane's residual check) reads the
-differential at the CTLE output at each clock edge of a slicer from 250 ps after the drop, and the
-decision 110 ps later, and takes the flip midway between the last 0 and the first 1. The residual is
-that flip less the mean CTLE output over the last whole periods of the level search, the idle level
+differential at the CTLE output at each clock edge of a slicer from 280 ps after the drop, near the
+bottom of the dip, and the decision 110 ps later, and takes the flip midway between the last 0 and
+the first 1. The residual is that flip less the mean CTLE output over the last whole periods of the level search, the idle level
 the levels were searched on. A flip beyond the fine part is read on a coarse part and still lands
-beyond 12 mV. A flip beyond the reach of the ramp has no 0 or no 1 on it, and the seed fails. The
-ramp replaces the slow ramp of 20 periods of the earlier bench because a flip only needs to be
-resolved to about a millivolt near the idle level, and more finely than the 10 mV row beyond it.
+beyond 12 mV, and a slicer pinned at an end of its range still reads a flip down to about 30 mV
+below the idle level. A flip beyond the reach of the ramp has no 0 or no 1 on it, and the seed
+fails. The ramp replaces the slow ramp of 20 periods of the earlier bench, because a flip needs to be
+resolved to about a millivolt only near the idle level. A shallower dip (20 mV) left the flip of a
+slicer pinned at level 0 below the ramp at seed 13, and that seed failed.
 
 The CTLE's share is its idle output over the last period of the first common trial (code 64, every
 slicer at 64), in mV. It is measured directly, where the common code's offset would have to be
@@ -119,3 +121,28 @@ The decks run gear at reltol 3e-4 with a 5 ps step limit and a 1 Gohm shunt on e
 slicer decks of the characterisation, and a deck that stops with a time step too small is repeated at
 3 ps. `SLICER_OFFSET_ACCURACY`, `SLICER_OFFSET_METHOD` and `SLICER_OFFSET_STEP` replace the
 tolerance, the method and the step limits for the checks below.
+
+The checks ran at tt_0p70v_25c with single wires on seeds 1 to 4, each as one `signoff sim` run
+into `build/sim/` of a copy of the project, on the slicer and the common trim of this bench and
+the shallower ramp of 20 mV (the searches are the same as now).
+
+| Check | Compared with | Levels | Residuals |
+|---|---|---|---|
+| gear at reltol 1e-4 with a 2 ps limit (the reference) | the bench, seeds 1 to 3 | up to 5 apart (seed 1 e0 at 95 against 100, seed 3 d1 at 106 against 111) | within 2.0 mV, 0.15 mV on the pinned slicers |
+| gear at reltol 1e-3 | the reference, seeds 1 to 4 | the common code of seed 4 one apart, levels up to 5 apart | up to 4.1 mV apart, 6.8 mV on a pinned slicer |
+| trapezoidal rule at reltol 3e-4 | the reference, seeds 1 to 3 | the common code of seed 2 one apart, levels up to 9 apart | up to 7.0 mV apart |
+| one more period before every decision | the bench, seeds 1 to 3 | up to 4 apart | up to 4.4 mV apart (seed 3 d1) |
+| majority of three decisions a trial | the bench, seeds 1 and 2 | the same | within 0.6 mV |
+
+Levels that lie 5 apart with residuals within 2 mV of each other show that a slicer's flip moves
+with its recent decisions as much as with its level. On the ramp the same slicer's decisions are
+mixed over a band: seed 1's e0 decided 1, 1, 0 and 1 at -4.2, -4.0, -2.3 and -0.6 mV from the idle
+level, and the deeper ramp of the bench moved its residual from -1.31 to -3.34 mV and that of d1
+(pinned at level 0) from -10.25 to -13.09 mV at the same levels. A residual therefore carries a
+band of about 3 mV that neither the tolerance nor the search can remove, and the searches of the
+bench read one decision a trial.
+
+A seed simulates 4.4 ns (5.35 ns on seed 1 with the gain search) and costs 27 to 37 s of ngspice
+analysis at typical (39 to 43 s on seed 1) on the shared machine, so a run of 20 seeds takes about
+11 CPU minutes against the 4 that the plan allows. The attempts are in the failure note on the
+bench's CPU budget.

@@ -1,45 +1,44 @@
 # Slicer offset bench over its CPU budget
 
-The slicer_offset bench was meant to take at most 3 CPU minutes a run for its 20 seeds, about 9 s
-a seed, counted as ngspice's analysis time (`offset_cpu_s`). With its present search, which
-simulates 11.2 ns a seed, it took 1680 s for 17 seeds at tt_0p70v_25c with single wires (about 99 s
-a seed), so a run of 20 seeds misses the budget by a factor of about 11. The same deck took up to a
-third longer on a busy machine than on a quiet one.
+The slicer_offset bench is meant to take at most 4 CPU minutes of ngspice analysis a run of 20
+seeds, 12 s a seed, counted as ngspice's analysis time (`offset_cpu_s`). With the two-step
+calibration on trims that settle within a period it takes RESULT_SEED_RANGE a seed at
+tt_0p70v_25c, RESULT_RUN_RANGE a run over the eight runs of the sign-off corners (bench README),
+so it misses the budget by a factor of about RESULT_FACTOR. The earlier bench, on the slicer whose
+trim ladders settled in 270 ps, took 2568 to 3263 s a run.
 
 ## Cause
 
-A seed simulates about 400 BSIM-CMG devices: the four slicers of 93 devices each, of which about
-two thirds are static trim logic, and the front end. Each Newton iteration costs about 5 ms, most of
-it in the device evaluation (64 s of 72 s in one run), and each clock period holds four latch
-decisions a quarter period apart, which take the short steps. A period costs about 0.8 CPU seconds
-whatever the step limit. The search needs 55 periods at typical (70 at the slow corners), because
-the trim ladders settle with a time constant of 270 ps and each trial is judged by three decisions
-(see the failure notes on the offset search), and the ramp with its rests 35.
+A seed simulates about 270 BSIM-CMG devices: the front end with the common offset trim (94), the
+four slicers (116) and the clock buffers and retiming rank behind them (58). Each Newton iteration
+costs about 3.5 ms, nearly all of it in the device evaluation, and ngspice needs about five
+iterations a time point. The four slicers decide a quarter period apart, so a clock period holds
+about 30 time points whatever the step limit, and a period costs 0.6 to 0.9 CPU seconds. The
+calibration needs 12.3 periods for the seven trials of the common code (each trial waits for all
+four slicers), 7.75 for the slicer levels and 14 for the ramp, 34 in all (4.4 ns), and seed 1 adds
+7.75 for the trim gain. The budget allows about 15 periods.
 
 ## Attempts
 
-All at tt_0p70v_25c with boost code 6, through `signoff sim`, with single wires and seed 1 unless
-the row says otherwise. The analysis time is that of all seeds of the run.
+All at tt_0p70v_25c with single wires and boost code 6, seed 1 unless the row says otherwise, on
+the schematic of the front end with its common trim and the slicer with the seven-bit trim. A plain
+transient is the seed's deck run for 6 ns without any stop or alter.
 
-| Attempt | Simulated | Analysis time | Worst residual |
+| Attempt | Simulated | Analysis time | Result |
 |---|---|---|---|
-| search three periods a bit, ramp of 40 periods, 2 ps limit, reltol 3e-4 | 8.6 ns | 93.3 s | 5.69 mV |
-| the same at a 5 ps limit | 8.6 ns | 65.5 s | 5.72 mV |
-| the same at a 5 ps limit and reltol 1e-3 | stopped at 0.64 ns, time step too small | | |
-| a transient from the operating point for each trial, 5 ps limit | 6.1 ns | 71.8 s | 5.95 mV |
-| the same at a 10 ps limit | stopped, time step too small | | |
-| held search (9, 7, 5, 4, 3 periods), ramp of 26 periods and 4 rest, 8 ps limit | stopped, time step too small | | |
-| the same at a 5 ps limit | 7.85 ns | 63.7 s | 5.26 mV |
-| the same at a 1 ps limit and reltol 1e-4 (reference) | 7.85 ns | 107.9 s | 4.02 mV |
-| held search, ramp of 26 periods and 3 rest, 5 ps limit | 7.72 ns | 51.0 s | 5.81 mV |
-| the same over 20 seeds | 7.72 ns a seed | 1051 s | 8.60 mV |
-| the same with doubled wires | 7.72 ns a seed | 1370 s | 10.09 mV |
-| search held to 0.15 level, rest at the ramp's end, doubled wires | 9.72 ns a seed | 1564 s | 6.56 mV |
-| the same, three decisions a trial (the bench), 17 seeds | 11.2 ns a seed | 1680 s | 8.52 mV |
-| five decisions a trial, rising and falling ramps (a copy of the bench, not kept), 20 seeds | 16.4 ns a seed | 2057 s | 9.12 mV |
+| first schedule: a settling period before the first trial, the gain search on every seed, a ramp of 14 fine periods, gear at reltol 3e-4, 5 ps limit | 5.97 ns | 42.9 s | figures as the bench |
+| plain transient, gear at reltol 3e-4, 5 ps limit | 6 ns | 41.9 s | 1604 time points and 611 rejected, so the stops and alters cost nothing |
+| the same at a 10 ps limit | 6 ns | 48.6 s | the step limit is not what sets the time points |
+| plain transient at reltol 1e-3 | 6 ns | 26.3 s | 1223 time points, one rejected |
+| plain transient, trapezoidal rule at reltol 3e-4 | 6 ns | 26.0 s | 1234 time points, one rejected |
+| plain transient at reltol 1e-3 with a 7, 8 or 10 ps limit | stopped at 0.22 to 0.60 ns | | time step too small at node `clk_dp` |
+| plain transient at reltol 1e-3, abstol 1e-9 and vntol 1e-5 | 6 ns | 25.0 to 25.2 s | four iterations or more a time point remain |
+| present schedule, reltol 1e-3, seeds 1 to 4 | 4.4 ns, 5.35 ns on seed 1 | 20.4 to 23.1 s, 27.5 s on seed 1 | levels up to 5 and residuals up to 4.1 mV from the reference |
+| present schedule, trapezoidal rule at reltol 3e-4, seeds 1 to 3 | as above | 17.0 to 21.3 s, 24.9 s on seed 1 | the common code of seed 2 one off, residuals up to 7 mV from the reference |
+| present schedule, gear at reltol 3e-4 (the bench), seeds 1 to 3 | as above | 27.3 to 30.4 s, 39.1 s on seed 1 | residuals within 2.0 mV of the reference |
+| present schedule, gear at reltol 1e-4 with a 2 ps limit (the reference), seeds 1 to 4 | as above | 37.3 to 38.9 s, 47.0 s on seed 1 | |
 
-Every row but the operating-point ones and the last two read the trim before it had settled (see the
-failure note on the offset search), so their residuals are not those of the bench. Not tried: the trapezoidal rule, which put the flips of the threshold
-characterisation up to 15 mV out at the ends of the trim, and clocking the four slicers at one
-instant, which saved a fifth of the threshold run's time but would change the kickback that each
-slicer sees from the others on the shared CTLE output.
+The looser tolerances meet the budget's order of magnitude but move the levels and residuals by
+more than the project's 5 mV aim, so the bench keeps gear at reltol 3e-4. Not tried: leaving out
+the clock buffers and the retiming rank (the slicers' real next stages), and a lighter common trim
+(its 60 devices are a fifth of the deck).

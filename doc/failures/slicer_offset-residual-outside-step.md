@@ -83,3 +83,14 @@ following, none of them built:
 - Widen the trim range, so that no slicer trims near an end. Seed 4's e0 at ss_0p665v_m40c with
   single wires still lies 7.8 mV above the line at level 63.
 - A trim step of at most 4 mV, the slicer's pending block budget, narrows the window by up to 1.4 mV.
+
+## With the seven-bit trim and the common code
+
+The seven-bit trim has no hold capacitor behind its gates, the searches run on a trim that settles
+within a period, and the common code takes the CTLE's own offset before the slicers are searched,
+so only a slicer whose own offset lies beyond the trim's reach ends at an end of its range. The
+dependence on the slicer's recent decisions is smaller but not gone. At tt_0p70v_25c with single wires, seeds
+1 to 3, one more period of waiting before every decision moved levels by up to 4 and residuals by
+up to 4.4 mV, and on the residual ramp seed 1's e0 decided 1, 1, 0 and 1 at -4.2, -4.0, -2.3 and
+-0.6 mV from the idle level (bench README). The slicer_history rows of the specification (1 mV)
+hold the slicer to this.

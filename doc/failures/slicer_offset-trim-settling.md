@@ -35,3 +35,13 @@ the bench's README.
 
 The logic waits 8 words (16 ns) after each trial, far longer than the ladder needs, so the design
 itself is not affected.
+
+## Closed by the seven-bit trim
+
+The seven-bit trim has no hold capacitor, and its gate hangs on about 24 kohm (the ladder's 40 kohm
+in parallel with the 60 kohm lift), so the cause is gone and the bench no longer holds any trial. In
+the bench's deck at tt_0p70v_25c (seed 1, common code 58), with d1's level stepped from 0 to 127 at
+5 ps after a clock edge, the trim gate stood at 0.6026 V at the next edge, 120 ps later, and at
+0.6028 V one period after that. Within each period the gate still swings by about 0.3 V with the
+clock edges. Each trial is now judged on the next decision, 60 ps after it is applied (bench
+README).
