@@ -105,18 +105,18 @@ schedule() {
 
 # Residual: the far end drops 60 ps before the last read of the searches, which the channel
 # delays by more than that, to 40 mV below the idle level at the CTLE output, and ramps up: a
-# coarse part to 6 mV below the idle level over three periods, a fine part of 2 mV a period to
-# 12 mV above it over nine periods and a coarse part to 50 mV above it over two periods. The far
-# end moves by the CTLE output's span over a DC gain of 0.7, and the channel's slow tail leaves the
-# CTLE output short of that, which does not matter because the decisions are read against the
-# CTLE output itself. The first read of the ramp is taken 280 ps after the drop, near the bottom
-# of the dip, so that a slicer pinned at an end of its range still reads a flip.
+# coarse part to 8 mV below the idle level over three periods, a fine part to 16 mV above it over
+# nine periods and a coarse part to 60 mV above it over two periods, where it rests for two more.
+# The far end moves by the CTLE output's span over a DC gain of 0.7, and the channel's slow tail
+# leaves the CTLE output well short of that and about 250 ps late, which does not matter because
+# the decisions are read against the CTLE output itself. The first read of the ramp is taken 280 ps
+# after the drop, near the bottom of the dip, so that a slicer far from its flip still reads one.
 ctle_gain=0.7
-ramp_levels_mv="40 6 12 50"
+ramp_levels_mv="40 8 16 60"
 ramp_times() {
     awk -v g="$search_end" 'BEGIN {
         drop = g - 60; low = drop + 60; fine = low + 375; high = fine + 9 * 125; top = high + 250
-        printf "%.0f %.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, top + 140, drop + 280 }'
+        printf "%.0f %.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, top + 390, drop + 280 }'
 }
 
 # the coupling capacitors of the board pass every change of the far end and block its own level
