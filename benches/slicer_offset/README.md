@@ -71,23 +71,25 @@ second and third. A level that ends at 0 or 127 in either search gives no gain.
 ## Residual
 
 The far end drops 60 ps before the last read of the searches (the channel delays the change by more
-than 150 ps) to 40 mV below the idle level at the CTLE output and ramps up: a coarse part to 6 mV
-below it over three periods, a fine part of 2 mV a period to 12 mV above it over nine periods, and a
-coarse part to 50 mV above it over two periods. The far end moves by the CTLE output span over a DC
-gain of 0.7, and the channel's slow tail leaves the CTLE output short of that (about 1.5 mV a period
-on the fine part at typical, and the dip reaches about 35 mV), which does not matter because the
-decisions are read against the CTLE output itself.
+than 150 ps) to 40 mV below the idle level at the CTLE output and ramps up: a coarse part to 8 mV
+below it over three periods, a fine part to 16 mV above it over nine periods, and a coarse part to
+60 mV above it over two periods, where it rests for two more. The far end moves by the CTLE output
+span over a DC gain of 0.7. The channel's slow tail leaves the CTLE output well short of that and
+about 250 ps late (at typical the dip reaches about 26 mV below the idle level and the fine part
+rises about 1.5 mV a period), which does not matter because the decisions are read against the
+CTLE output itself.
 
 `build/bin/char_residual` (`measure/char_residual.cpp`, as the lane's residual check) reads the
 differential at the CTLE output at each clock edge of a slicer from 280 ps after the drop, near the
 bottom of the dip, and the decision 110 ps later, and takes the flip midway between the last 0 and
-the first 1. The residual is that flip less the mean CTLE output over the last whole periods of the level search, the idle level
-the levels were searched on. A flip beyond the fine part is read on a coarse part and still lands
-beyond 12 mV, and a slicer pinned at an end of its range still reads a flip down to about 30 mV
-below the idle level. A flip beyond the reach of the ramp has no 0 or no 1 on it, and the seed
-fails. The ramp replaces the slow ramp of 20 periods of the earlier bench, because a flip needs to be
-resolved to about a millivolt only near the idle level. A shallower dip (20 mV) left the flip of a
-slicer pinned at level 0 below the ramp at seed 13, and that seed failed.
+the first 1. The residual is that flip less the mean CTLE output over the last whole periods of the
+level search, the idle level the levels were searched on. A flip beyond the fine part is read on a
+coarse part. A flip beyond the reach of the ramp has no 0 or no 1 on it, and the seed fails. The
+ramp replaces the slow ramp of 20 periods of the earlier bench, because a flip needs to be resolved
+to about a millivolt only near the idle level. Two shorter ramps failed a seed this way: with a dip
+of 20 mV the flip of a slicer pinned at level 0 of the first seven-bit slicer lay below the ramp
+(seed 13), and with a top of 50 mV and no rest the CTLE output reached only about 8 mV above the
+idle level before the run ended, below the flip of seed 7's e0 at typical.
 
 The CTLE's share is its idle output over the last period of the first common trial (code 64, every
 slicer at 64), in mV. It is measured directly, where the common code's offset would have to be
@@ -123,8 +125,9 @@ slicer decks of the characterisation, and a deck that stops with a time step too
 tolerance, the method and the step limits for the checks below.
 
 The checks ran at tt_0p70v_25c with single wires on seeds 1 to 4, each as one `signoff sim` run
-into `build/sim/` of a copy of the project, on the slicer and the common trim of this bench and
-the shallower ramp of 20 mV (the searches are the same as now).
+into `build/sim/` of a copy of the project, with the shallower ramp of 20 mV (the searches were the
+same as now) and on the first form of the seven-bit slicer, whose n trim gate sat on a fixed
+divider. They were not repeated on the present slicer.
 
 | Check | Compared with | Levels | Residuals |
 |---|---|---|---|

@@ -2,27 +2,27 @@
 
 The slicer_offset bench is meant to take at most 4 CPU minutes of ngspice analysis a run of 20
 seeds, 12 s a seed, counted as ngspice's analysis time (`offset_cpu_s`). With the two-step
-calibration on trims that settle within a period it takes RESULT_SEED_RANGE a seed at
-tt_0p70v_25c, RESULT_RUN_RANGE a run over the eight runs of the sign-off corners (bench README),
-so it misses the budget by a factor of about RESULT_FACTOR. The earlier bench, on the slicer whose
-trim ladders settled in 270 ps, took 2568 to 3263 s a run.
+calibration on trims that settle within a period it took RESULT_RUNS (bench README), so it misses
+the budget by a factor of RESULT_FACTOR. The earlier bench, on the slicer whose trim ladders settled
+in 270 ps, took 2568 to 3263 s a run.
 
 ## Cause
 
-A seed simulates about 270 BSIM-CMG devices: the front end with the common offset trim (94), the
-four slicers (116) and the clock buffers and retiming rank behind them (58). Each Newton iteration
-costs about 3.5 ms, nearly all of it in the device evaluation, and ngspice needs about five
-iterations a time point. The four slicers decide a quarter period apart, so a clock period holds
-about 30 time points whatever the step limit, and a period costs 0.6 to 0.9 CPU seconds. The
-calibration needs 12.3 periods for the seven trials of the common code (each trial waits for all
-four slicers), 7.75 for the slicer levels and 14 for the ramp, 34 in all (4.4 ns), and seed 1 adds
-7.75 for the trim gain. The budget allows about 15 periods.
+A seed simulates about 320 BSIM-CMG devices: the front end with the common offset trim (94), the
+four slicers (172) and the clock buffers and retiming rank behind them (58). Each Newton iteration
+costs about 3.5 ms on the first seven-bit slicer (29 devices), nearly all of it in the device
+evaluation, and ngspice needs about five iterations a time point. The four slicers decide a quarter
+period apart, so a clock period holds about 30 time points whatever the step limit, and a period
+costs 0.6 to 1 CPU second. The calibration needs 12.3 periods for the seven trials of the common code
+(each trial waits for all four slicers), 7.75 for the slicer levels and 16 for the ramp, 36 in all
+(4.6 ns), and seed 1 adds 7.75 for the trim gain. The budget allows about 15 periods.
 
 ## Attempts
 
 All at tt_0p70v_25c with single wires and boost code 6, seed 1 unless the row says otherwise, on
-the schematic of the front end with its common trim and the slicer with the seven-bit trim. A plain
-transient is the seed's deck run for 6 ns without any stop or alter.
+the schematic of the front end with its common trim and the first form of the seven-bit slicer
+(a ladder on the p trim gate and a fixed divider on the n gate, 29 devices), with the shallower ramp
+of the bench's README. A plain transient is the seed's deck run for 6 ns without any stop or alter.
 
 | Attempt | Simulated | Analysis time | Result |
 |---|---|---|---|
