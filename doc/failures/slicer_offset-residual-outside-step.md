@@ -87,10 +87,11 @@ following, none of them built:
 ## With the seven-bit trim and the common code
 
 The seven-bit trim has no hold capacitor behind its gates, the searches run on a trim that settles
-within a period, and the common code takes the CTLE's own offset before the slicers are searched,
-so only a slicer whose own offset lies beyond the trim's reach ends at an end of its range. The
-dependence on the slicer's recent decisions is smaller but not gone. At tt_0p70v_25c with single wires, seeds
-1 to 3, one more period of waiting before every decision moved levels by up to 4 and residuals by
-up to 4.4 mV, and on the residual ramp seed 1's e0 decided 1, 1, 0 and 1 at -4.2, -4.0, -2.3 and
--0.6 mV from the idle level (bench README). The slicer_history rows of the specification (1 mV)
-hold the slicer to this.
+within a period, and the common code takes the CTLE's own offset before the slicers are searched, so
+only a slicer whose own offset lies beyond the trim's reach ends at an end of its range, and none
+did in the runs of the present slicer. The dependence on the slicer's recent decisions is not gone.
+On the first form of the seven-bit slicer at tt_0p70v_25c with single wires, seeds 1 to 3, one more
+period of waiting before every decision moved levels by up to 4 and residuals by up to 4.4 mV. On
+the present slicer the residuals still lie outside one trim step (about 1.5 mV at typical) by up to
+about 9 mV, the most on the slicers farthest from level 64 (bench README and failure note on the
+offset limit). The slicer_history rows (at most 1 mV) hold the slicer to this.

@@ -25,8 +25,9 @@ still a pending budget of the slicer, would leave more room under the 10 mV row.
 ## With the seven-bit trim
 
 The bench again reads one decision a trial, on the first clock edge after the trial is applied. On
-the trim that settles within a period, the majority of three decisions a trial gave the same levels
+the first form of the seven-bit slicer, the majority of three decisions a trial gave the same levels
 for all eight slicers of seeds 1 and 2 at tt_0p70v_25c with single wires, so the search no longer
-needs the vote. The band of mixed decisions is not gone: on the residual ramp seed 1's e0 decided
-1, 1, 0 and 1 at -4.2, -4.0, -2.3 and -0.6 mV from the idle level, a band of about 3.6 mV, and
-one more period of waiting before every decision moved levels by up to 4 (bench README).
+needs the vote (bench README). The band of mixed decisions is not gone: on the residual ramp seed
+1's e0 decided 1, 1, 0 and 1 at -4.2, -4.0, -2.3 and -0.6 mV from the idle level on that slicer, and
+on the present one seed 4's e0 at tt_0p70v_25c decided 1 at level 107 at the idle level but 0 at
+level 106 up to 9 mV above it on the ramp (failure note on the offset limit).

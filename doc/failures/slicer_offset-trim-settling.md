@@ -38,10 +38,11 @@ itself is not affected.
 
 ## Closed by the seven-bit trim
 
-The seven-bit trim has no hold capacitor, and its gate hangs on about 24 kohm (the ladder's 40 kohm
-in parallel with the 60 kohm lift), so the cause is gone and the bench no longer holds any trial. In
-the bench's deck at tt_0p70v_25c (seed 1, common code 58), with d1's level stepped from 0 to 127 at
-5 ps after a clock edge, the trim gate stood at 0.6026 V at the next edge, 120 ps later, and at
-0.6028 V one period after that. Within each period the gate still swings by about 0.3 V with the
-clock edges. Each trial is now judged on the next decision, 60 ps after it is applied (bench
-README).
+The seven-bit trim has no hold capacitor, and each of its gates hangs on about 12.5 kohm (a ladder
+of 50 and 100 kohm with its lift), so the cause is gone and the bench no longer holds any trial.
+Each trial is now judged on the next decision, 60 ps after it is applied (bench README). On the
+first form of the seven-bit slicer, whose p gate hung on about 24 kohm, d1's gate in the bench's
+deck at tt_0p70v_25c (seed 1, common code 58) stood at 0.6026 V at the next clock edge after a step
+from level 0 to 127, 120 ps later, and at 0.6028 V one period after that, while it swung by about
+0.3 V with the clock edges within each period. The present slicer lifts its gates from the clock
+against that swing, and the measurement was not repeated on it.
