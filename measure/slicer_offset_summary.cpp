@@ -31,8 +31,7 @@ struct Seed {
     std::vector<double> residual_mv;
     int worst = 0;
 
-    // trim gain in mV a level, and the flip at level 64 about the trimmed idle level
-    std::vector<double> gain_mv;
+    // slicers whose gain search counts, and the flip at level 64 about the trimmed idle level
     std::vector<bool> gain_measured;
     std::vector<double> own_offset_mv;
     double median_mv = 0;
@@ -47,7 +46,8 @@ struct Summary {
     double largest_seed_cpu_s = 0;
     int pinned = 0;
     int level_margin = top_code;
-    int gains_borrowed = 0;
+    double gain_mv = 0;
+    int gain_slicers = 0;
     int farthest_seed = -1;
     double median_distance_mv = 0;
     double ctle_share_mean_mv = 0;
@@ -117,38 +117,29 @@ inline Seed read_seed(const std::string& text, int line) {
 }
 
 // The common code moved by the gain search shifts the CTLE output, and each slicer's level moves
-// the other way by that shift over its gain. A level that ends at an end of its range, or that
-// moves the wrong way, gives no gain, and the slicer takes the mean of the others of its seed, or
-// of the run where its seed measured none.
-inline void measure_gains(Seed& seed) {
-    if (!seed.shifted) {
-        seed.gain_measured.assign(slicers.size(), false);
-        seed.gain_mv.assign(slicers.size(), 0);
-        return;
-    }
+// the other way by that shift over the trim gain. A level that ends at an end of its range, or
+// that does not move the right way, does not count. The gain is pooled over the slicers that
+// count, the sum of the shifts over the sum of the moves, because a move of a few levels alone
+// is known only to a level.
+inline void mark_gains(Seed& seed, double& shift_sum, double& move_sum, int& count) {
+    seed.gain_measured.assign(slicers.size(), false);
+    if (!seed.shifted) return;
     const double shift_mv = seed.idle_shifted_mv - seed.idle_trimmed_mv;
-    double sum = 0;
-    int measured = 0;
     for (std::size_t i = 0; i < slicers.size(); ++i) {
         const int moved = seed.level[i] - seed.shifted_level[i];
-        const double gain = moved == 0 ? 0 : shift_mv / moved;
         const bool inside = margin(seed.shifted_level[i]) > 0 && margin(seed.level[i]) > 0;
-        seed.gain_measured.push_back(inside && gain > 0);
-        seed.gain_mv.push_back(seed.gain_measured.back() ? gain : 0);
-        if (seed.gain_measured.back()) {
-            sum += gain;
-            ++measured;
-        }
+        if (!inside || moved == 0 || shift_mv / moved <= 0) continue;
+        seed.gain_measured[i] = true;
+        shift_sum += std::fabs(shift_mv);
+        move_sum += std::abs(moved);
+        ++count;
     }
-    if (measured == 0) return;
-    for (std::size_t i = 0; i < slicers.size(); ++i)
-        if (!seed.gain_measured[i]) seed.gain_mv[i] = sum / measured;
 }
 
-inline void measure_offsets(Seed& seed) {
+inline void measure_offsets(Seed& seed, double gain_mv) {
     seed.own_offset_mv.clear();
     for (std::size_t i = 0; i < slicers.size(); ++i)
-        seed.own_offset_mv.push_back(seed.residual_mv[i] + seed.gain_mv[i] * (seed.level[i] - middle_code));
+        seed.own_offset_mv.push_back(seed.residual_mv[i] + gain_mv * (seed.level[i] - middle_code));
     seed.median_mv = median_of_four(seed.own_offset_mv);
     seed.farthest = 0;
     for (std::size_t i = 1; i < slicers.size(); ++i)
@@ -171,26 +162,11 @@ inline Summary summarise(std::istream& in) {
     }
     if (s.seeds.empty()) throw std::runtime_error("no seed");
 
-    // gains of a seed with no measured gain of its own come from the whole run
-    double gain_sum = 0;
-    int gain_count = 0;
-    for (Seed& seed : s.seeds) {
-        measure_gains(seed);
-        for (std::size_t i = 0; i < slicers.size(); ++i)
-            if (seed.gain_measured[i]) {
-                gain_sum += seed.gain_mv[i];
-                ++gain_count;
-            }
-    }
-    if (gain_count == 0) throw std::runtime_error("no slicer gives a trim gain");
-    for (Seed& seed : s.seeds) {
-        for (std::size_t i = 0; i < slicers.size(); ++i) {
-            if (seed.gain_measured[i]) continue;
-            ++s.gains_borrowed;
-            if (seed.gain_mv[i] == 0) seed.gain_mv[i] = gain_sum / gain_count;
-        }
-        measure_offsets(seed);
-    }
+    double shift_sum = 0, move_sum = 0;
+    for (Seed& seed : s.seeds) mark_gains(seed, shift_sum, move_sum, s.gain_slicers);
+    if (s.gain_slicers == 0) throw std::runtime_error("no slicer gives a trim gain");
+    s.gain_mv = shift_sum / move_sum;
+    for (Seed& seed : s.seeds) measure_offsets(seed, s.gain_mv);
 
     double share_sum = 0;
     for (std::size_t k = 0; k < s.seeds.size(); ++k) {
@@ -226,8 +202,7 @@ inline Summary summarise(std::istream& in) {
 
 inline void write_table(std::ostream& out, const Summary& s) {
     out << "# seed worst_slicer worst_residual_mv cos idle_64_mv idle_trimmed_mv";
-    for (const std::string& name : slicers)
-        out << " residual_mv_" << name << " level_" << name << " gain_mv_" << name << " own_offset_mv_" << name;
+    for (const std::string& name : slicers) out << " residual_mv_" << name << " level_" << name << " own_offset_mv_" << name;
     out << "\n";
     char text[96];
     for (const Seed& seed : s.seeds) {
@@ -235,8 +210,7 @@ inline void write_table(std::ostream& out, const Summary& s) {
                       std::fabs(seed.residual_mv[seed.worst]), seed.cos, seed.idle_64_mv, seed.idle_trimmed_mv);
         out << text;
         for (std::size_t i = 0; i < slicers.size(); ++i) {
-            std::snprintf(text, sizeof text, " %.3f %d %.3f%s %.3f", seed.residual_mv[i], seed.level[i], seed.gain_mv[i],
-                          seed.gain_measured[i] ? "" : "*", seed.own_offset_mv[i]);
+            std::snprintf(text, sizeof text, " %.3f %d %.3f", seed.residual_mv[i], seed.level[i], seed.own_offset_mv[i]);
             out << text;
         }
         out << "\n";
@@ -262,7 +236,8 @@ inline void print_figures(std::FILE* out, const Summary& s) {
     std::fprintf(out, "ctle_share_mean_mv = %.3f\n", s.ctle_share_mean_mv);
     std::fprintf(out, "median_distance_mv = %.3f\n", s.median_distance_mv);
     std::fprintf(out, "median_distance_seed = %ld\n", farthest.number);
-    std::fprintf(out, "gains_borrowed = %d\n", s.gains_borrowed);
+    std::fprintf(out, "trim_gain_mv = %.3f\n", s.gain_mv);
+    std::fprintf(out, "trim_gain_slicers = %d\n", s.gain_slicers);
     std::fprintf(out, "code_margin = %d\n", s.level_margin);
     std::fprintf(out, "pinned_trims = %d\n", s.pinned);
     std::fprintf(out, "offset_cpu_s = %.1f\n", s.cpu_s);

@@ -87,15 +87,31 @@ TEST(SlicerOffsetSummary, TrimGainFromTheShiftedSearch) {
     Line line;
     line.residuals = {1.5, 0.5, 2, 0};
     const auto s = summary_of(line.text());
-    for (std::size_t i = 0; i < 4; ++i) EXPECT_DOUBLE_EQ(s.seeds[0].gain_mv[i], 1.0);
+    EXPECT_DOUBLE_EQ(s.gain_mv, 1.0);
+    EXPECT_EQ(s.gain_slicers, 4);
     EXPECT_DOUBLE_EQ(s.seeds[0].own_offset_mv[0], 1.5 - 4);
     EXPECT_DOUBLE_EQ(s.seeds[0].own_offset_mv[3], 0 + 6);
+    EXPECT_NE(figures_of(s).find("trim_gain_mv = 1.000\n"), std::string::npos);
 
     line.shifted = {66, 70, 72, 76};
     const auto steeper = summary_of(line.text());
-    EXPECT_DOUBLE_EQ(steeper.seeds[0].gain_mv[0], 2.0);
+    EXPECT_DOUBLE_EQ(steeper.gain_mv, 2.0);
     EXPECT_DOUBLE_EQ(steeper.seeds[0].own_offset_mv[0], 1.5 - 8);
-    EXPECT_EQ(steeper.gains_borrowed, 0);
+}
+
+// moves of 1, 3, 5 and 3 levels for 6 mV pool to 2 mV a level, where the mean of the four
+// ratios would give 2.8
+TEST(SlicerOffsetSummary, GainPooledOverTheSlicers) {
+    Line line;
+    line.idle_trimmed = 10;
+    line.idle_shifted = 4;
+    line.shifted = {61, 67, 71, 73};
+    EXPECT_DOUBLE_EQ(summary_of(line.text()).gain_mv, 2.0);
+
+    // the CTLE output rose, so the levels fell
+    line.idle_shifted = 16;
+    line.shifted = {59, 61, 61, 67};
+    EXPECT_DOUBLE_EQ(summary_of(line.text()).gain_mv, 2.0);
 }
 
 // own offsets -20, -4, 6 and 36 mV about a median of 1 mV
@@ -121,29 +137,19 @@ TEST(SlicerOffsetSummary, DistanceFromTheMedian) {
     }
 }
 
-TEST(SlicerOffsetSummary, PinnedSearchBorrowsTheGain) {
+TEST(SlicerOffsetSummary, PinnedOrWrongWayLevelsDoNotCount) {
     Line line;
     line.levels = {60, 64, 66, 120};
     line.shifted = {72, 80, 84, 127};
     const auto s = summary_of(line.text());
     EXPECT_FALSE(s.seeds[0].gain_measured[3]);
-    EXPECT_DOUBLE_EQ(s.seeds[0].gain_mv[3], (1.0 + 0.75 + 12.0 / 18) / 3);
-    EXPECT_EQ(s.gains_borrowed, 1);
+    EXPECT_EQ(s.gain_slicers, 3);
+    EXPECT_DOUBLE_EQ(s.gain_mv, 36.0 / 46);
 
-    // a level that moves the wrong way gives no gain either
     line.shifted = {72, 60, 78, 82};
-    EXPECT_FALSE(summary_of(line.text()).seeds[0].gain_measured[1]);
-}
-
-TEST(SlicerOffsetSummary, SeedWithoutGainTakesTheRunMean) {
-    Line measured;
-    Line pinned;
-    pinned.seed = 2;
-    pinned.shifted = {127, 127, 127, 127};
-    const auto s = summary_of(measured.text() + pinned.text());
-    EXPECT_DOUBLE_EQ(s.seeds[1].gain_mv[2], 1.0);
-    EXPECT_EQ(s.gains_borrowed, 4);
-    EXPECT_THROW(summary_of(pinned.text()), std::runtime_error);
+    const auto wrong = summary_of(line.text());
+    EXPECT_FALSE(wrong.seeds[0].gain_measured[1]);
+    EXPECT_DOUBLE_EQ(wrong.gain_mv, 1.0);
 }
 
 TEST(SlicerOffsetSummary, SeedsWithoutGainSearchTakeTheMeasuredGain) {
@@ -157,11 +163,13 @@ TEST(SlicerOffsetSummary, SeedsWithoutGainSearchTakeTheMeasuredGain) {
     for (const std::string& text : {measured.text() + plain.text(), plain.text() + measured.text()}) {
         const auto s = summary_of(text);
         const auto& seed = s.seeds[s.seeds[0].number == 2 ? 0 : 1];
-        EXPECT_DOUBLE_EQ(seed.gain_mv[3], 2.0);
         EXPECT_DOUBLE_EQ(seed.own_offset_mv[3], 72.0);
-        EXPECT_EQ(s.gains_borrowed, 4);
+        EXPECT_EQ(s.gain_slicers, 4);
     }
     EXPECT_THROW(summary_of(plain.text()), std::runtime_error);
+    Line pinned;
+    pinned.shifted = {127, 127, 127, 127};
+    EXPECT_THROW(summary_of(pinned.text()), std::runtime_error);
     EXPECT_THROW(summary_of(measured.text().replace(measured.text().find(" shifted_level_e1 76"), 20, "")),
                  std::runtime_error);
 }
@@ -222,7 +230,7 @@ TEST(SlicerOffsetSummary, TableHoldsEverySeed) {
     Line line = with_residuals(4, {1, 2, -6.5, 0.5});
     std::ostringstream table;
     slicer_offset::write_table(table, summary_of(line.text()));
-    EXPECT_NE(table.str().find("\n4 e0 6.500 58 16.000 10.000 1.000 60 1.000 -3.000 "), std::string::npos);
+    EXPECT_NE(table.str().find("\n4 e0 6.500 58 16.000 10.000 1.000 60 -3.000 2.000 64 2.000 "), std::string::npos);
 }
 
 TEST(SlicerOffsetSummary, MissingOrGarbledInputFails) {

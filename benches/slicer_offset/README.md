@@ -61,12 +61,12 @@ that a transient does not have. The bench does not make that choice, so its resi
 On seed 1 alone (`SLICER_OFFSET_GAIN_SEEDS` sets others), the level search is repeated with the
 common code moved by 6 codes to the side that leaves the slicers more room. The CTLE output moves by
 the difference of the mean idle output over the two level searches, and each slicer's level moves
-the other way by that shift over its trim gain (mV a level). The summary takes that gain for every
-slicer of seed 1 and the mean of the measured gains for every other seed, and it refers each
-slicer's level to level 64. A slicer's own offset is then its residual plus its gain times its
-level less 64, the flip that it would have at level 64 against the trimmed CTLE output. The distance
-from the median is that offset less the median of the four offsets of its seed, the middle of the
-second and third. A level that ends at 0 or 127 in either search gives no gain.
+the other way by that shift over the trim gain (mV a level). The summary pools the gain over the
+slicers, as the sum of the shifts over the sum of the moves, because a move of a few levels alone is
+known only to a level, and a level that ends at 0 or 127 in either search does not count. A slicer's
+own offset is then its residual plus the gain times its level less 64, the flip that it would have
+at level 64 against the trimmed CTLE output. The distance from the median is that offset less the
+median of the four offsets of its seed, the middle of the second and third.
 
 ## Residual
 
@@ -98,8 +98,8 @@ turned into mV by the code's own gain.
 ## Figures
 
 `build/bin/slicer_offset_summary` (`measure/slicer_offset_summary.cpp`) reads one line a seed from
-`seeds.txt`, writes `seed_table.txt` (each seed's worst slicer, common code, idle levels, and every
-slicer's residual, level, gain and own offset, a borrowed gain marked `*`), and prints the figures.
+`seeds.txt`, writes `seed_table.txt` (each seed's worst slicer, common code and idle levels, and
+every slicer's residual, level and own offset), and prints the figures.
 
 | Figure | Meaning |
 |---|---|
@@ -109,7 +109,7 @@ slicer's residual, level, gain and own offset, a borrowed gain marked `*`), and 
 | `worst_seed_cos`, `worst_seed_level_<slicer>` | the common code and the four levels of that seed, each with `_from_low` and `_from_high`, its distance from 0 and from 127 |
 | `ctle_share_sigma_mv`, `ctle_share_mean_mv` | standard deviation (n - 1) and mean over the seeds of the CTLE's idle output at code 64 |
 | `median_distance_mv`, `median_distance_seed` | the largest distance of a slicer from its seed's median, and its seed |
-| `gains_borrowed` | slicers whose gain came from other slicers |
+| `trim_gain_mv`, `trim_gain_slicers` | the pooled trim gain and the number of slicers it comes from |
 | `code_margin`, `pinned_trims` | the least distance of any code or level from an end of its range, and the codes and levels at an end |
 | `offset_cpu_s`, `largest_seed_cpu_s` | ngspice analysis time of all seeds, and of the longest seed |
 
