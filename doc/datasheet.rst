@@ -1317,20 +1317,26 @@ s of CPU time, a supply run 10 to 11 s, an aperture run 51 to 88 s and a 22-code
 Offset over mismatch
 ~~~~~~~~~~~~~~~~~~~~
 
-The ``slicer_offset`` bench calibrates the four slicers through the front end with the line idle and
-measures the offset that each trim leaves, for the fixed mismatch seeds 1 to 20 (seed 1 is the
-lane's own). Every device of the termination, both CTLE stages and the four slicers carries a
-``delvtrand`` of 10 mV sigma, so the calibration sees the slicers' input pairs and the CTLE's input
-pairs and tails together, as the logic's calibration does. Each seed is one deck at boost code 6 in
-one ngspice process, and two seeds run at a time. A successive approximation sets the trim level of
-all four slicers at once inside one transient. Each of the six trials is held until the trim ladder
-has settled and is judged by the majority of three decisions. The far end then ramps slowly through
-the flips, and a slicer's residual is its flip on the ramp less the CTLE's mean idle output over the
-search, which refers it to the slicer input. The fine part of the ramp lasts 20 clock periods at
-about 1.2 mV a period at the CTLE output, with one decision a slicer a period. The search keeps the
-highest level whose flip stays at or above the idle level, so a residual should lie between 0 and
-one trim step, widened by a band of a few mV in which the slicer's decisions are mixed (failure note
-"Offset search judged a trial by one decision").
+The ``slicer_offset`` bench calibrates the lane's offset trims through the front end with the line
+idle, in the two steps of the logic, and measures the offset that each slicer is left with, for the
+fixed mismatch seeds 1 to 20 (seed 1 is the lane's own). Every device of the termination, both CTLE
+stages, the common offset trim, the four slicers and the clock buffers and retiming rank behind them
+carries a ``delvtrand`` of 10 mV sigma, so the calibration sees the CTLE's own offset and the
+slicers' together, as the logic's calibration does. Each seed is one deck at boost code 6 in one
+ngspice process, and two seeds run at a time.
+
+Inside one transient the common code is found first by successive approximation from 64, with the
+four slicers at level 64, each trial judged by the sum of one decision of each slicer against two.
+The four slicer levels are then found at once with the common code held, each trial judged by that
+slicer's next decision. Both trims settle within a clock period, so a trial waits only for the next
+clock edge, and a slicer trial takes one period. On seed 1 the level search is repeated with the
+common code moved by 6 codes, which gives each slicer's trim gain. The far end then drops and ramps
+through the flips, and a slicer's residual is its flip on the ramp less the CTLE's mean idle output
+over the level search, which refers it to the slicer input. The fine part of the ramp rises about
+1.5 mV a period at the CTLE output, with one decision a slicer a period. The search keeps the
+highest level whose decisions stay below half, so a residual lies between 0 and one trim step where
+the slicer's decisions at idle agree with those on the ramp. The bench's README gives the schedule
+and its checks.
 
 .. list-table::
    :header-rows: 1
@@ -1339,122 +1345,121 @@ one trim step, widened by a band of a few mV in which the slicer's decisions are
      - Wires
      - Worst residual
      - Seed, slicer
-     - Level (code)
-     - Levels from low, high end
-     - Nearest approach to an end
-     - Pinned trims
-     - CPU (s)
+     - Codes (cos; d0, d1, e0, e1)
+     - From low/high end
+     - CTLE share sigma
+     - Largest distance from median (seed)
+     - CPU
    * - tt_0p70v_25c
      - single
-     - +8.52 mV
+     - +10.30 mV
      - 4, e0
-     - 59 (27)
-     - 59, 4
-     - 4
-     - 0
-     - 2568
+     - 97; 69, 65, 106, 57
+     - 97/30, 69/58, 65/62, 106/21, 57/70
+     - 34.9 mV
+     - 66.8 mV (4)
+     - 764 s
    * - tt_0p70v_25c
      - doubled
-     - +7.21 mV
-     - 12, e0
-     - 36 (4)
-     - 36, 27
-     - 3
-     - 0
-     - 2960
+     - +3.76 mV
+     - 11, e1
+     - 61; 66, 84, 69, 52
+     - 61/66, 66/61, 84/43, 69/58, 52/75
+     - 34.9 mV
+     - 66.6 mV (7)
+     - 958 s
    * - ss_0p665v_125c
      - single
-     - +6.72 mV
-     - 9, e1
-     - 35 (3)
-     - 35, 28
-     - 3
-     - 0
-     - 2875
+     - +6.46 mV
+     - 16, d0
+     - 59; 93, 61, 63, 90
+     - 59/68, 93/34, 61/66, 63/64, 90/37
+     - 25.0 mV
+     - 72.8 mV (4)
+     - 684 s
    * - ss_0p665v_125c
      - doubled
-     - +5.01 mV
-     - 19, d0
-     - 41 (9)
-     - 41, 22
-     - 4
-     - 0
-     - 3263
+     - -10.82 mV
+     - 2, e0
+     - 75; 76, 67, 56, 64
+     - 75/52, 76/51, 67/60, 56/71, 64/63
+     - 25.0 mV
+     - 70.8 mV (4)
+     - 918 s
    * - ss_0p665v_m40c
      - single
-     - +10.54 mV
-     - 4, e0
-     - 62 (30)
-     - 62, 1
-     - 1
-     - 0
-     - 2990
+     - +11.53 mV
+     - 17, d1
+     - 47; 69, 83, 64, 72
+     - 47/80, 69/58, 83/44, 64/63, 72/55
+     - 36.7 mV
+     - 65.3 mV (4)
+     - 761 s
    * - ss_0p665v_m40c
      - doubled
-     - +5.84 mV
+     - +5.58 mV
      - 17, e1
-     - 28 (35)
-     - 28, 35
-     - 0
-     - 1
-     - 3253
+     - 47; 71, 88, 64, 73
+     - 47/80, 71/56, 88/39, 64/63, 73/54
+     - 36.7 mV
+     - 79.9 mV (7)
+     - 898 s
    * - ff_0p735v_m40c
      - single
-     - +9.05 mV
-     - 18, d0
-     - 15 (48)
-     - 15, 48
-     - 2
-     - 0
-     - 2754
+     - +7.52 mV
+     - 4, d1
+     - 102; 71, 64, 110, 56
+     - 102/25, 71/56, 64/63, 110/17, 56/71
+     - 44.6 mV
+     - 57.7 mV (7)
+     - 1161 s
    * - ff_0p735v_m40c
      - doubled
-     - +11.48 mV
-     - 4, e0
-     - 59 (27)
-     - 59, 4
-     - 4
-     - 0
-     - 2786
+     - +7.69 mV
+     - 16, d0
+     - 62; 92, 64, 61, 87
+     - 62/65, 92/35, 64/63, 61/66, 87/40
+     - 44.6 mV
+     - 51.8 mV (7)
+     - 1250 s
 
 Every row comes from the schematic with junction estimates and wire loads and the mismatch of seeds
-1 to 20, without noise, from the sign-off run at commit 3f5ac09, one run of the bench at each corner
-and wire load. The same eight runs made before it through ``signoff sim`` into
-``build/sim/offset-all/`` gave the same level and residual for every slicer of every seed. The worst
-residual is the largest magnitude over the 80 slicers of a run, given with its sign. The level is
-the trim level (0 to 63, a positive code of magnitude m at 32 + m and a negative one at 31 - m) with
-its 6-bit code in parentheses, and the distances are counted in levels from 0 and from 63. The
-nearest approach is the smallest such distance of any slicer of the run, and a pinned trim sits at
-level 0 or 63. CPU is ngspice's analysis time of the 20 seeds (``offset_cpu_s``). Each run took two
-seeds at a time, with about ten ngspice processes on 8 cores in all, and a seed took 67 to 224 s
-there against 64 to 129 s on a less loaded machine.
+1 to 20, without noise, one ``signoff sim`` run of the bench at each corner with both wire loads,
+into ``build/sim/offset-<corner>/`` of an export of the bench's commit. The bench's cell list held
+the clock buffers and the retiming cells that its deck places. The worst residual is the largest
+magnitude over the 80 slicers of a run, given with its sign, and the codes are the common code and
+the four slicer levels of that seed, each counted from 0 and from 127. The CTLE's share is its idle
+output with the common code and every slicer at 64, and its standard deviation is taken over the 20
+seeds. The largest distance from the median is that of a slicer's own offset (its flip at level 64
+against the trimmed CTLE output) from the median of its seed's four, at the trim gain that seed 1's
+second level search gives (1.28 to 2.05 mV a level over the runs), with its seed. CPU is ngspice's
+analysis time of the 20 seeds, two at a time, on 8 cores shared with about ten other ngspice
+processes, 22 to 83 s a seed.
 
-The specification's rows hold the worst residual at 10 mV at every corner with both wire loads.
-Six runs meet it and two miss it, both on e0 of seed 4: 10.54 mV at ss_0p665v_m40c with single
-wires and 11.48 mV at ff_0p735v_m40c with doubled wires. Over the eight runs the residuals spread
-from -6.67 to 11.48 mV, so the search's decisions and the flip on the ramp disagree by up to about
-6.5 mV beyond the window of 0 to one trim step, most often at ff_0p735v_m40c. Near the ends of
-the range a slicer's decisions at the idle level depend on its own recent decisions and on the
-other three slicers by up to about 8 mV, so a trial can be judged on the wrong side of the line:
-seed 4's e0 at ss_0p665v_m40c rejected level 63, whose flip lies 7.8 mV above the line, and kept
-62. The bench reads the flip on a rising ramp alone, which at ff_0p735v_m40c with doubled wires lay
-up to 2.2 mV from the mean of a rising and a falling ramp. The failure notes "Slicer offset:
-residuals outside one trim step" and on the offset limit give the runs, four attempts and the fixes
-proposed. Every run completed its 20 seeds. At ff_0p735v_m40c every seed with single
-wires and 10 of the 20 with doubled wires were repeated at a 3 ps step limit after stopping at
-5 ps.
+The specification's rows hold the worst residual at 10 mV at every corner with both wire loads. Five
+runs meet it and three miss it: +10.30 mV at tt_0p70v_25c and +11.53 mV at ss_0p665v_m40c with
+single wires, and -10.82 mV at ss_0p665v_125c with doubled wires. The other five lie between 3.76
+and 7.69 mV. No trim ended at an end of its range, and the nearest approach of any code of any run
+was 7 levels. Over the eight runs the residuals spread from -10.82 to +11.53 mV, while the search
+keeps the highest level whose decision at the idle level is 0, which would leave a residual between
+0 and one trim step (about 1.5 mV). A slicer's decisions at the idle level during the search and its
+flip on the ramp thus disagree by up to about 11 mV. At tt_0p70v_25c with single wires seed 4's e0
+decided 0 at level 106 and 1 at level 107 within 0.2 mV of the idle level, and on the ramp at level
+106 decided 0 up to 9.0 mV above it. The slicer's threshold still leans on its recent decisions or
+on its neighbours' levels, which the slicer_history rows hold to 1 mV. The failure note on the
+offset limit gives the runs and the attempts.
 
-At tt_0p70v_25c with single wires the chosen levels spread with a standard deviation of 8.8
-levels, 44 mV at the slicer input at the mean trim step of 4.97 mV. The four slicers of a seed
-differ from their mean by 4.4 levels (22 mV), and the seed means spread by 8.1 levels (40 mV). That
-common part is the CTLE's own offset, whose idle output ranged from -90.3 to +76.2 mV over the
-seeds. The calibration therefore sees about 44 mV sigma of offset, most of it the CTLE's, where
-review finding R4 assumed 26 mV for the slicer and the CTLE together. At the other corners the
-spread is 38 mV (ss_0p665v_125c) to 53 mV (ff_0p735v_m40c) at the corner's mean step, and the trim
-range covers 3.0 standard deviations at ss_0p665v_m40c (±133.5 mV) to 3.9 at ss_0p665v_125c. The
-margin is thin: seed 4's e0 came within one level of the top at ss_0p665v_m40c with single wires
-and reached level 63 with doubled wires, where its residual of 3.00 mV shows that its offset was
-still within reach. No other trim was pinned.
+The CTLE's own offset at the slicers has a standard deviation of 25.0 mV (ss_0p665v_125c) to 44.6 mV
+(ff_0p735v_m40c) over the seeds, which the common code now takes. The largest distance of a slicer's
+own offset from its seed's median is 51.8 to 79.9 mV over the runs, about 40 levels at the measured
+gain, inside the reach of 63 levels each way. On seed 1 the gain search moves each level by only 1
+to 9 levels, so the pooled gain and the distances carry an error of up to about 10 %. At
+ff_0p735v_m40c 19 seeds with single wires and 13 with doubled wires stopped with a time step too
+small at 5 ps and ran at 3 ps.
+
+The worst seed of the eight runs is seed 17 at ss_0p665v_m40c with single wires (d1 at level 83,
++11.53 mV, common code 47). The lane has been run on seed 1 alone, and a run of the lane on that
+seed is not part of the sign-off run.
 
 Phase-select mux
 ----------------
