@@ -1434,7 +1434,9 @@ seeds. The largest distance from the median is that of a slicer's own offset (it
 against the trimmed CTLE output) from the median of its seed's four, at the trim gain that seed 1's
 second level search gives (1.28 to 2.05 mV a level over the runs), with its seed. CPU is ngspice's
 analysis time of the 20 seeds, two at a time, on 8 cores shared with about ten other ngspice
-processes, 22 to 83 s a seed.
+processes, 22 to 83 s a seed. The trim gain and the distances are those of the bench's summary over the
+runs' seed lines, which pools the gain over the slicers, where the runs printed them from the mean of
+the four slicers' own ratios.
 
 The specification's rows hold the worst residual at 10 mV at every corner with both wire loads. Five
 runs meet it and three miss it: +10.30 mV at tt_0p70v_25c and +11.53 mV at ss_0p665v_m40c with

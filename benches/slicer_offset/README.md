@@ -145,7 +145,33 @@ level, and the deeper ramp of the bench moved its residual from -1.31 to -3.34 m
 band of about 3 mV that neither the tolerance nor the search can remove, and the searches of the
 bench read one decision a trial.
 
-A seed simulates 4.4 ns (5.35 ns on seed 1 with the gain search) and costs 27 to 37 s of ngspice
-analysis at typical (39 to 43 s on seed 1) on the shared machine, so a run of 20 seeds takes about
-11 CPU minutes against the 4 that the plan allows. The attempts are in the failure note on the
-bench's CPU budget.
+A seed simulates 4.69 ns (5.65 ns on seed 1 with the gain search) and costs 22 to 83 s of ngspice
+analysis on the shared machine, so a run of 20 seeds takes 11 to 21 CPU minutes against the 4 that
+the plan allows (Results). The attempts are in the failure note on the bench's CPU budget.
+
+## Results
+
+Every figure is from the schematic, with seeds 1 to 20 and boost code 6, one `signoff sim` run of
+the bench at each corner with both wire loads into `build/sim/offset-<corner>/` of an export of the
+bench's commit, with the clock buffers and the retiming cells in the bench's cell list. The runs
+shared 8 cores with about ten other ngspice processes. The trim gain and the distances are those of
+the present summary over the runs' seed lines.
+
+| Corner, wires | `residual_mv` | Worst seed, slicer | Its codes (cos; d0, d1, e0, e1) | From low/high end | All residuals | CTLE share sigma | Largest distance from median (seed) | Trim gain | Pinned | `offset_cpu_s` | A seed |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, single | +10.30 mV | 4, e0 | 97; 69, 65, 106, 57 | 97/30, 69/58, 65/62, 106/21, 57/70 | -5.31 to +10.30 mV | 34.9 mV | 66.8 mV (4) | 1.46 mV | 0 | 764 s | 26 to 48 s |
+| tt_0p70v_25c, doubled | +3.76 mV | 11, e1 | 61; 66, 84, 69, 52 | 61/66, 66/61, 84/43, 69/58, 52/75 | -3.38 to +3.76 mV | 34.9 mV | 66.6 mV (7) | 1.71 mV | 0 | 958 s | 42 to 55 s |
+| ss_0p665v_125c, single | +6.46 mV | 16, d0 | 59; 93, 61, 63, 90 | 59/68, 93/34, 61/66, 63/64, 90/37 | -4.51 to +6.46 mV | 25.0 mV | 72.8 mV (4) | 1.71 mV | 0 | 684 s | 22 to 45 s |
+| ss_0p665v_125c, doubled | -10.82 mV | 2, e0 | 75; 76, 67, 56, 64 | 75/52, 76/51, 67/60, 56/71, 64/63 | -10.82 to +3.46 mV | 25.0 mV | 70.8 mV (4) | 1.70 mV | 0 | 918 s | 41 to 53 s |
+| ss_0p665v_m40c, single | +11.53 mV | 17, d1 | 47; 69, 83, 64, 72 | 47/80, 69/58, 83/44, 64/63, 72/55 | -3.70 to +11.53 mV | 36.7 mV | 65.3 mV (4) | 1.56 mV | 0 | 761 s | 22 to 54 s |
+| ss_0p665v_m40c, doubled | +5.58 mV | 17, e1 | 47; 71, 88, 64, 73 | 47/80, 71/56, 88/39, 64/63, 73/54 | -5.05 to +5.58 mV | 36.7 mV | 79.9 mV (7) | 2.05 mV | 0 | 898 s | 32 to 54 s |
+| ff_0p735v_m40c, single | +7.52 mV | 4, d1 | 102; 71, 64, 110, 56 | 102/25, 71/56, 64/63, 110/17, 56/71 | -7.08 to +7.52 mV | 44.6 mV | 57.7 mV (7) | 1.38 mV | 0 | 1161 s | 31 to 80 s |
+| ff_0p735v_m40c, doubled | +7.69 mV | 16, d0 | 62; 92, 64, 61, 87 | 62/65, 92/35, 64/63, 61/66, 87/40 | -6.73 to +7.69 mV | 44.6 mV | 51.8 mV (7) | 1.28 mV | 0 | 1250 s | 31 to 83 s |
+
+`seeds` is 20 in every run and no trim ended at an end of its range. The rows `slicer_offset` and
+`slicer_offset_wire2x` (10 mV) are missed at three points: +10.30 mV at tt_0p70v_25c and +11.53 mV
+at ss_0p665v_m40c with single wires, and -10.82 mV at ss_0p665v_125c with doubled wires (failure
+note on the offset limit). The worst seed is seed 17 at ss_0p665v_m40c with single wires. At
+ff_0p735v_m40c 19 seeds with single wires and 13 with doubled wires stopped at 5 ps and ran at 3 ps.
+The eight runs took 7394 s of analysis, 684 to 1250 s a run against the 240 s of the plan (failure
+note on the bench's CPU budget).

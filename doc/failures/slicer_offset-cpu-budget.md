@@ -2,8 +2,8 @@
 
 The slicer_offset bench is meant to take at most 4 CPU minutes of ngspice analysis a run of 20
 seeds, 12 s a seed, counted as ngspice's analysis time (`offset_cpu_s`). With the two-step
-calibration on trims that settle within a period it took RESULT_RUNS (bench README), so it misses
-the budget by a factor of RESULT_FACTOR. The earlier bench, on the slicer whose trim ladders settled
+calibration on trims that settle within a period it took 684 to 1250 s a run of 20 seeds over the eight runs at the sign-off corners (22 to 83 s a seed on 8 cores shared with about ten other ngspice processes, bench README), so it misses
+the budget by a factor of 3 to 5. The earlier bench, on the slicer whose trim ladders settled
 in 270 ps, took 2568 to 3263 s a run.
 
 ## Cause
@@ -37,6 +37,7 @@ of the bench's README. A plain transient is the seed's deck run for 6 ns without
 | present schedule, trapezoidal rule at reltol 3e-4, seeds 1 to 3 | as above | 17.0 to 21.3 s, 24.9 s on seed 1 | the common code of seed 2 one off, residuals up to 7 mV from the reference |
 | present schedule, gear at reltol 3e-4 (the bench), seeds 1 to 3 | as above | 27.3 to 30.4 s, 39.1 s on seed 1 | residuals within 2.0 mV of the reference |
 | present schedule, gear at reltol 1e-4 with a 2 ps limit (the reference), seeds 1 to 4 | as above | 37.3 to 38.9 s, 47.0 s on seed 1 | |
+| the bench on the present slicer (43 devices), with a ramp two periods longer, 160 seeds at every corner and wire load | 4.69 ns, 5.65 ns on seed 1 | 22 to 83 s, 684 to 1250 s a run | the bench's figures; at ff_0p735v_m40c 32 of 40 seeds ran at 3 ps |
 
 The looser tolerances meet the budget's order of magnitude but move the levels and residuals by
 more than the project's 5 mV aim, so the bench keeps gear at reltol 3e-4. Not tried: leaving out
