@@ -1425,7 +1425,8 @@ and its checks.
 
 Every row comes from the schematic with junction estimates and wire loads and the mismatch of seeds
 1 to 20, without noise, one ``signoff sim`` run of the bench at each corner with both wire loads,
-into ``build/sim/offset-<corner>/`` of an export of the bench's commit. The bench's cell list held
+into ``build/sim/offset-<corner>/`` of an export of commit 3971a9e, whose slicer and common offset
+trim they ran on. The bench's cell list held
 the clock buffers and the retiming cells that its deck places. The worst residual is the largest
 magnitude over the 80 slicers of a run, given with its sign, and the codes are the common code and
 the four slicer levels of that seed, each counted from 0 and from 127. The CTLE's share is its idle

@@ -152,8 +152,9 @@ the plan allows (Results). The attempts are in the failure note on the bench's C
 ## Results
 
 Every figure is from the schematic, with seeds 1 to 20 and boost code 6, one `signoff sim` run of
-the bench at each corner with both wire loads into `build/sim/offset-<corner>/` of an export of the
-bench's commit, with the clock buffers and the retiming cells in the bench's cell list. The runs
+the bench at each corner with both wire loads into `build/sim/offset-<corner>/` of an export of
+commit 3971a9e (the bench, the slicer and the common offset trim of that commit), with the clock
+buffers and the retiming cells in the bench's cell list. The runs
 shared 8 cores with about ten other ngspice processes. The trim gain and the distances are those of
 the present summary over the runs' seed lines.
 
