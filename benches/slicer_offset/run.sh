@@ -18,9 +18,9 @@ fail() {
     exit 1
 }
 
-# seed 1 is the lane's seed, and the trim gain is measured on it alone
+# seed 1 is the lane's seed, and the trim gain is measured on the first seed alone
 seeds=${SLICER_OFFSET_SEEDS:-$(seq 1 20)}
-gain_seeds=${SLICER_OFFSET_GAIN_SEEDS:-1}
+gain_seeds=${SLICER_OFFSET_GAIN_SEEDS:-$(echo $seeds | cut -d' ' -f1)}
 boost=$(cat "$root/benches/lane/boost_code")
 
 # Every trial is judged on the decisions of the clock edges that follow it by at least
@@ -31,8 +31,10 @@ read_ps=65
 settle_ps=60
 hold=${SLICER_OFFSET_HOLD:-0}
 votes=${SLICER_OFFSET_VOTES:-1}
-step_limits=${SLICER_OFFSET_STEP:-5p 3p}
-accuracy=${SLICER_OFFSET_ACCURACY:-$slicer_accuracy}
+# reltol 3e-4 at a 5 ps limit, the tolerance of the characterisation's slicer decks, moved the
+# common code by one and residuals by up to 6 mV against this one
+step_limits=${SLICER_OFFSET_STEP:-2p 1p}
+accuracy=${SLICER_OFFSET_ACCURACY:-reltol=1e-4}
 method=${SLICER_OFFSET_METHOD:-gear}
 shift_codes=6
 slicers="d0 e0 d1 e1"
