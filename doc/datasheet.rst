@@ -1442,15 +1442,20 @@ the four slicers' own ratios.
 The specification's rows hold the worst residual at 10 mV at every corner with both wire loads. Five
 runs meet it and three miss it: +10.30 mV at tt_0p70v_25c and +11.53 mV at ss_0p665v_m40c with
 single wires, and -10.82 mV at ss_0p665v_125c with doubled wires. The other five lie between 3.76
-and 7.69 mV. No trim ended at an end of its range, and the nearest approach of any code of any run
-was 7 levels. Over the eight runs the residuals spread from -10.82 to +11.53 mV, while the search
-keeps the highest level whose decision at the idle level is 0, which would leave a residual between
-0 and one trim step (about 1.5 mV). A slicer's decisions at the idle level during the search and its
-flip on the ramp thus disagree by up to about 11 mV. At tt_0p70v_25c with single wires seed 4's e0
-decided 0 at level 106 and 1 at level 107 within 0.2 mV of the idle level, and on the ramp at level
-106 decided 0 up to 9.0 mV above it. The slicer's threshold still leans on its recent decisions or
-on its neighbours' levels, which the slicer_history rows hold to 1 mV. The failure note on the
-offset limit gives the runs and the attempts.
+and 7.69 mV. These runs used gear at reltol 3e-4 with a 5 ps step limit. Against a reference at
+reltol 1e-4 with a 2 ps limit on seeds 1 to 3 at tt_0p70v_25c with single wires, that tolerance
+moved the common code by one and the residuals by up to 6.0 mV, and the worst seed of each missing
+run reads only +2.73 mV (seed 4 at tt_0p70v_25c), +3.35 mV (seed 2 at ss_0p665v_125c, doubled wires)
+and +4.09 mV (seed 17 at ss_0p665v_m40c) at the reference's tolerance, which the bench now uses. The
+eight runs were not repeated at it, so the rows stay open. No trim ended at an end of its range, and
+the nearest approach of any code of any run was 7 levels. Over the eight runs the residuals spread
+from -10.82 to +11.53 mV, while the search keeps the highest level whose decision at the idle level
+is 0, which would leave a residual between 0 and one trim step (about 1.5 mV). Most of the excess is
+the integration error: at the reference's tolerance the residuals of seeds 1 to 3 at tt_0p70v_25c
+lie between -2.53 and +1.98 mV, still up to 2.5 mV outside that window. One more period before every
+decision moved them by up to 6.6 mV at the former tolerance, so the slicer's threshold still leans
+on its recent decisions, which the slicer_history rows hold to 1 mV. The failure note on the offset
+limit gives the runs and the attempts.
 
 The CTLE's own offset at the slicers has a standard deviation of 25.0 mV (ss_0p665v_125c) to 44.6 mV
 (ff_0p735v_m40c) over the seeds, which the common code now takes. The largest distance of a slicer's

@@ -119,35 +119,47 @@ when a seed line is incomplete. Every seed must complete, and none is skipped.
 
 ## Integration and cost
 
-The decks run gear at reltol 3e-4 with a 5 ps step limit and a 1 Gohm shunt on every node, as the
-slicer decks of the characterisation, and a deck that stops with a time step too small is repeated at
-3 ps. `SLICER_OFFSET_ACCURACY`, `SLICER_OFFSET_METHOD` and `SLICER_OFFSET_STEP` replace the
+The decks run gear at reltol 1e-4 with a 2 ps step limit and a 1 Gohm shunt on every node, and a
+deck that stops with a time step too small is repeated at 1 ps. The Results were made at reltol
+3e-4 with a 5 ps limit (3 ps on a time step too small), the tolerance of the characterisation's
+slicer decks, before the checks below showed that it moves the figures by up to about 6 mV. `SLICER_OFFSET_ACCURACY`, `SLICER_OFFSET_METHOD` and `SLICER_OFFSET_STEP` replace the
 tolerance, the method and the step limits for the checks below.
 
-The checks ran at tt_0p70v_25c with single wires on seeds 1 to 4, each as one `signoff sim` run
-into `build/sim/` of a copy of the project, with the shallower ramp of 20 mV (the searches were the
-same as now) and on the first form of the seven-bit slicer, whose n trim gate sat on a fixed
-divider. They were not repeated on the present slicer.
+The checks ran at tt_0p70v_25c with single wires, each as one `signoff sim` run into `build/sim/`
+of a copy of the project. The first five rows used the shallower ramp of 20 mV (the searches were
+the same as now) on the first form of the seven-bit slicer, whose n trim gate sat on a fixed
+divider. The last two ran the bench and the cells of the Results on seeds 1 to 3
+(`build/sim/check-reference`, `build/sim/check-hold`).
 
-| Check | Compared with | Levels | Residuals |
+| Check | Compared with | Codes and levels | Residuals |
 |---|---|---|---|
-| gear at reltol 1e-4 with a 2 ps limit (the reference) | the bench, seeds 1 to 3 | up to 5 apart (seed 1 e0 at 95 against 100, seed 3 d1 at 106 against 111) | within 2.0 mV, 0.15 mV on the pinned slicers |
-| gear at reltol 1e-3 | the reference, seeds 1 to 4 | the common code of seed 4 one apart, levels up to 5 apart | up to 4.1 mV apart, 6.8 mV on a pinned slicer |
-| trapezoidal rule at reltol 3e-4 | the reference, seeds 1 to 3 | the common code of seed 2 one apart, levels up to 9 apart | up to 7.0 mV apart |
-| one more period before every decision | the bench, seeds 1 to 3 | up to 4 apart | up to 4.4 mV apart (seed 3 d1) |
-| majority of three decisions a trial | the bench, seeds 1 and 2 | the same | within 0.6 mV |
+| gear at reltol 1e-4 with a 2 ps limit (the reference), first slicer | the bench, seeds 1 to 3 | levels up to 5 apart (seed 1 e0 at 95 against 100, seed 3 d1 at 106 against 111) | within 2.0 mV, 0.15 mV on the slicers at level 0 |
+| gear at reltol 1e-3, first slicer | the reference, seeds 1 to 4 | the common code of seed 4 one apart, levels up to 5 apart | up to 4.1 mV apart, 6.8 mV on a slicer at level 0 |
+| trapezoidal rule at reltol 3e-4, first slicer | the reference, seeds 1 to 3 | the common code of seed 2 one apart, levels up to 9 apart | up to 7.0 mV apart |
+| one more period before every decision, first slicer | the bench, seeds 1 to 3 | levels up to 4 apart | up to 4.4 mV apart (seed 3 d1) |
+| majority of three decisions a trial, first slicer | the bench, seeds 1 and 2 | the same | within 0.6 mV |
+| gear at reltol 1e-4 with a 2 ps limit (the reference), present slicer | the bench, seeds 1 to 3 | the common code of seeds 2 and 3 one apart, levels up to 3 apart | up to 6.0 mV apart (seed 3 d1, +3.44 against -2.53 mV); the reference's lie within -2.53 and +1.98 mV, the bench's within -3.76 and +3.44 mV |
+| one more period before every decision, present slicer | the bench, seeds 1 to 3 | the common code of seed 2 two apart, levels up to 4 apart | up to 6.6 mV apart (seed 2 e0) |
 
-Levels that lie 5 apart with residuals within 2 mV of each other show that a slicer's flip moves
-with its recent decisions as much as with its level. On the ramp the same slicer's decisions are
-mixed over a band: seed 1's e0 decided 1, 1, 0 and 1 at -4.2, -4.0, -2.3 and -0.6 mV from the idle
-level, and the deeper ramp of the bench moved its residual from -1.31 to -3.34 mV and that of d1
-(pinned at level 0) from -10.25 to -13.09 mV at the same levels. A residual therefore carries a
-band of about 3 mV that neither the tolerance nor the search can remove, and the searches of the
-bench read one decision a trial.
+Levels that lie several apart with residuals within a few mV of each other show that a slicer's
+flip moves with its recent decisions and with its neighbours as much as with its level, and the
+reference shows that the bench's tolerance moves the residuals by up to about 6 mV on the present
+slicer, more than the 0.5 mV that the same tolerance gave in the threshold decks. On the ramp a
+slicer's decisions are mixed over a band: on the first slicer seed 1's e0 decided 1, 1, 0 and 1 at
+-4.2, -4.0, -2.3 and -0.6 mV from the idle level, and the deeper ramp moved its residual from -1.31
+to -3.34 mV at the same level. The reference cost 42.8 to 49.0 s a seed against 40.6 to 44.0 s for the same seeds of the bench on
+the loaded machine, so the bench now runs at the reference's tolerance. Its eight runs were not
+repeated at it for want of time. The worst seeds of the three runs that miss the row were rerun
+alone at the reference's tolerance (+2.73 mV for seed 4 at tt_0p70v_25c with single wires, +3.35 mV
+for seed 2 at ss_0p665v_125c with doubled wires and +4.09 mV for seed 17 at ss_0p665v_m40c with
+single wires, against +10.30, -10.82 and +11.53 mV, into `build/sim/ref-tt-4`,
+`build/sim/ref-ss125w2-2` and `build/sim/ref-ssm40-17`, 46.0 to 51.4 s a seed), which puts the three
+misses down to the tolerance rather than to the design, but the other 19 seeds of each of those runs
+were not rerun.
 
-A seed simulates 4.69 ns (5.65 ns on seed 1 with the gain search) and costs 22 to 83 s of ngspice
-analysis on the shared machine, so a run of 20 seeds takes 11 to 21 CPU minutes against the 4 that
-the plan allows (Results). The attempts are in the failure note on the bench's CPU budget.
+A seed simulates 4.69 ns (5.65 ns on seed 1 with the gain search) and cost 22 to 83 s of ngspice
+analysis at reltol 3e-4 on the shared machine, so a run of 20 seeds took 11 to 21 CPU minutes against
+the 4 that the plan allows (Results), and the reference's tolerance adds about a tenth at typical. The attempts are in the failure note on the bench's CPU budget.
 
 ## Results
 
@@ -169,10 +181,12 @@ the present summary over the runs' seed lines.
 | ff_0p735v_m40c, single | +7.52 mV | 4, d1 | 102; 71, 64, 110, 56 | 102/25, 71/56, 64/63, 110/17, 56/71 | -7.08 to +7.52 mV | 44.6 mV | 57.7 mV (7) | 1.38 mV | 0 | 1161 s | 31 to 80 s |
 | ff_0p735v_m40c, doubled | +7.69 mV | 16, d0 | 62; 92, 64, 61, 87 | 62/65, 92/35, 64/63, 61/66, 87/40 | -6.73 to +7.69 mV | 44.6 mV | 51.8 mV (7) | 1.28 mV | 0 | 1250 s | 31 to 83 s |
 
-`seeds` is 20 in every run and no trim ended at an end of its range. The rows `slicer_offset` and
-`slicer_offset_wire2x` (10 mV) are missed at three points: +10.30 mV at tt_0p70v_25c and +11.53 mV
-at ss_0p665v_m40c with single wires, and -10.82 mV at ss_0p665v_125c with doubled wires (failure
-note on the offset limit). The worst seed is seed 17 at ss_0p665v_m40c with single wires. At
-ff_0p735v_m40c 19 seeds with single wires and 13 with doubled wires stopped at 5 ps and ran at 3 ps.
-The eight runs took 7394 s of analysis, 684 to 1250 s a run against the 240 s of the plan (failure
-note on the bench's CPU budget).
+These runs used reltol 3e-4 with a 5 ps limit, which moves the residuals by up to about 6 mV
+(Integration and cost). `seeds` is 20 in every run and no trim ended at an end of its range. The
+rows `slicer_offset` and `slicer_offset_wire2x` (10 mV) are missed at three points: +10.30 mV at
+tt_0p70v_25c and +11.53 mV at ss_0p665v_m40c with single wires, and -10.82 mV at ss_0p665v_125c with
+doubled wires (failure note on the offset limit), and the worst seed of each of them reads 2.73 to
+4.09 mV at the bench's present tolerance. The worst seed is seed 17 at ss_0p665v_m40c with single
+wires. At ff_0p735v_m40c 19 seeds with single wires and 13 with doubled wires stopped at 5 ps and
+ran at 3 ps. The eight runs took 7394 s of analysis, 684 to 1250 s a run against the 240 s of the
+plan (failure note on the bench's CPU budget).

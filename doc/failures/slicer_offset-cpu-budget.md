@@ -37,9 +37,11 @@ of the bench's README. A plain transient is the seed's deck run for 6 ns without
 | present schedule, trapezoidal rule at reltol 3e-4, seeds 1 to 3 | as above | 17.0 to 21.3 s, 24.9 s on seed 1 | the common code of seed 2 one off, residuals up to 7 mV from the reference |
 | present schedule, gear at reltol 3e-4 (the bench), seeds 1 to 3 | as above | 27.3 to 30.4 s, 39.1 s on seed 1 | residuals within 2.0 mV of the reference |
 | present schedule, gear at reltol 1e-4 with a 2 ps limit (the reference), seeds 1 to 4 | as above | 37.3 to 38.9 s, 47.0 s on seed 1 | |
-| the bench on the present slicer (43 devices), with a ramp two periods longer, 160 seeds at every corner and wire load | 4.69 ns, 5.65 ns on seed 1 | 22 to 83 s, 684 to 1250 s a run | the bench's figures; at ff_0p735v_m40c 32 of 40 seeds ran at 3 ps |
+| the bench on the present slicer (43 devices), with a ramp two periods longer, 160 seeds at every corner and wire load | 4.69 ns, 5.65 ns on seed 1 | 22 to 83 s, 684 to 1250 s a run | the Results of the bench README; at ff_0p735v_m40c 32 of 40 seeds ran at 3 ps |
+| the same at reltol 1e-4 with a 2 ps limit (the bench now), seeds 1 to 3 at tt_0p70v_25c | as above | 42.8 to 49.0 s against 40.6 to 44.0 s at reltol 3e-4 | residuals up to 6.0 mV from those at reltol 3e-4 |
 
-The looser tolerances meet the budget's order of magnitude but move the levels and residuals by
-more than the project's 5 mV aim, so the bench keeps gear at reltol 3e-4. Not tried: leaving out
+The looser tolerances come nearer the budget but move the levels and residuals by more than the
+project's 5 mV aim, and so does reltol 3e-4 on the present slicer, so the bench now runs at reltol
+1e-4 with a 2 ps limit. Not tried: leaving out
 the clock buffers and the retiming rank (the slicers' real next stages), and a lighter common trim
 (its 60 devices are a fifth of the deck).

@@ -11,17 +11,22 @@ trim without the common code, missed the row at 10.54 mV (ss_0p665v_m40c) and 11
 
 ## Cause
 
-The common code now takes the CTLE's own offset, and no slicer ends at an end of its range. The
-worst slicers end anywhere from level 56 to level 106, and their decisions at the idle level during
-the search disagree with their flip on the ramp by far more than one trim step (about 1.5 mV at
-typical). At tt_0p70v_25c with single wires seed 4's e0 decided 0 at level 106 and 1 at level 107
-within 0.2 mV of the idle level, yet at level 106 it decided 0 on the ramp up to 9.0 mV above the
-idle level and 1 from 11.6 mV, so its residual reads 10.30 mV. Seed 7's e0 at level 114 decided a
-lone 1 at 4.3 mV and 0 again at 5.7 and 7.7 mV on an earlier ramp. A slicer's threshold thus still
-leans on its recent decisions, or on its neighbours' levels, which differ between the search and the
-ramp, by several mV away from level 64. The slicer_history rows (at most 1 mV) hold the slicer to
-this, and the bench was not changed to hide it. The residual also moves with the ramp's shape by up
-to about 3 mV at the same levels (bench README, Integration and cost).
+The common code now takes the CTLE's own offset, and no slicer ends at an end of its range. Most of
+each miss is the bench's integration error. The eight runs used gear at reltol 3e-4 with a 5 ps step
+limit, the tolerance of the characterisation's slicer decks. Against a reference at reltol 1e-4 with
+a 2 ps limit on seeds 1 to 3 at tt_0p70v_25c with single wires it moved the common code by one and
+the residuals by up to 6.0 mV, and the worst seed of each missing run, rerun alone at the
+reference's tolerance, reads +2.73 mV (seed 4 at tt_0p70v_25c, against +10.30 mV), +3.35 mV (seed 2
+at ss_0p665v_125c with doubled wires, against -10.82 mV) and +4.09 mV (seed 17 at ss_0p665v_m40c,
+against +11.53 mV). At the former tolerance seed 4's e0 at tt_0p70v_25c decided 0 at level 106 and 1
+at level 107 within 0.2 mV of the idle level, yet on the ramp at level 106 decided 0 up to 9.0 mV
+above it. The bench now runs at the reference's tolerance, and its eight runs were not repeated at
+it, so the rows stay open.
+
+At the reference's tolerance the residuals of seeds 1 to 3 at tt_0p70v_25c still lie up to 2.5 mV
+outside the window of 0 to one trim step (about 1.5 mV), and one more period of waiting before every
+decision moved them by up to 6.6 mV at the former tolerance, so a slicer's threshold still leans on
+its recent decisions. The slicer_history rows (at most 1 mV) hold the slicer to this.
 
 On the first form of the seven-bit slicer, whose n trim gate sat on a fixed divider, the p trim gate
 at low levels fell below the trim device's threshold (0.29 V at level 0 against 0.50 V on the n
@@ -42,7 +47,8 @@ otherwise.
 | six-bit trim, trials held until the ladders settle, majority of three decisions | 8.52, 6.72, 10.54 and 9.05 mV at tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c; 7.21, 5.01, 5.84 and 11.48 mV with doubled wires |
 | six-bit trim, majority of five decisions, flip taken as the mean of a rising and a falling ramp (a copy of the bench, not kept) | 10.93 mV at ss_0p665v_m40c (seed 4, e0, level 62), 9.12 mV at tt_0p70v_25c, both with single wires, and 9.40 mV at ff_0p735v_m40c with doubled wires (seed 4, e0, level 59); the other five points not run |
 | common code and the first seven-bit slicer (n trim gate on a fixed divider), one decision a trial, seeds 1 to 4 at tt_0p70v_25c with single wires | 13.21 mV (seed 2, e0 at level 0); one slicer of each seed at level 0 |
-| common code and the present seven-bit slicer, one decision a trial (the bench) | +10.30, +6.46, +11.53 and +7.52 mV at tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c; +3.76, -10.82, +5.58 and +7.69 mV with doubled wires; no trim at an end |
+| common code and the present seven-bit slicer, one decision a trial, reltol 3e-4 at 5 ps | +10.30, +6.46, +11.53 and +7.52 mV at tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c and ff_0p735v_m40c; +3.76, -10.82, +5.58 and +7.69 mV with doubled wires; no trim at an end |
+| the same at reltol 1e-4 with a 2 ps limit (the bench now), the worst seed of each missing run alone | +2.73 mV (seed 4, tt_0p70v_25c), +3.35 mV (seed 2, ss_0p665v_125c, doubled wires), +4.09 mV (seed 17, ss_0p665v_m40c); the other seeds not run |
 
 The fourth attempt ran a copy of the bench, one `signoff sim` run at each of the three points, into
 `build/sim/offset4-ss-m40c/`, `build/sim/offset4-tt/` and `build/sim/offset4-ff-m40c-w2/`, with 2328
@@ -58,7 +64,8 @@ give the detail of the first two.
 
 ## Fix, not built yet
 
-A slicer whose threshold does not lean on its recent decisions (the slicer_history rows), so that
-the decisions at the idle level and on the ramp agree. The logic's choice of the nearer of two
+The eight runs repeated at the bench's present tolerance, which is a run and not a change to the
+design. A slicer whose threshold does not lean on its recent decisions (the slicer_history rows), so
+that the decisions at the idle level and on the ramp agree. The logic's choice of the nearer of two
 levels would then halve the window of one trim step, which the bench does not make for want of noise
-in the transient. None of these is a change to the bench.
+in the transient.
