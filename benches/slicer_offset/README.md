@@ -58,15 +58,16 @@ that a transient does not have. The bench does not make that choice, so its resi
 
 ## Trim gain and the distance from the median
 
-On seed 1 alone (`SLICER_OFFSET_GAIN_SEEDS` sets others), the level search is repeated with the
-common code moved by 6 codes to the side that leaves the slicers more room. The CTLE output moves by
-the difference of the mean idle output over the two level searches, and each slicer's level moves
-the other way by that shift over the trim gain (mV a level). The summary pools the gain over the
-slicers, as the sum of the shifts over the sum of the moves, because a move of a few levels alone is
-known only to a level, and a level that ends at 0 or 127 in either search does not count. A slicer's
-own offset is then its residual plus the gain times its level less 64, the flip that it would have
-at level 64 against the trimmed CTLE output. The distance from the median is that offset less the
-median of the four offsets of its seed, the middle of the second and third.
+On the first seed of the list alone, seed 1 in a full run (`SLICER_OFFSET_GAIN_SEEDS` sets others),
+the level search is repeated with the common code moved by 6 codes to the side that leaves the
+slicers more room. The CTLE output moves by the difference of the mean idle output over the two
+level searches, and each slicer's level moves the other way by that shift over the trim gain (mV a
+level). The summary pools the gain over the slicers, as the sum of the shifts over the sum of the
+moves, because a move of a few levels alone is known only to a level, and a level that ends at 0 or
+127 in either search does not count. A slicer's own offset is then its residual plus the gain times
+its level less 64, the flip that it would have at level 64 against the trimmed CTLE output. The
+distance from the median is that offset less the median of the four offsets of its seed, the middle
+of the second and third.
 
 ## Residual
 

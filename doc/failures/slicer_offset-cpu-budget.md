@@ -42,6 +42,5 @@ of the bench's README. A plain transient is the seed's deck run for 6 ns without
 
 The looser tolerances come nearer the budget but move the levels and residuals by more than the
 project's 5 mV aim, and so does reltol 3e-4 on the present slicer, so the bench now runs at reltol
-1e-4 with a 2 ps limit. Not tried: leaving out
-the clock buffers and the retiming rank (the slicers' real next stages), and a lighter common trim
-(its 60 devices are a fifth of the deck).
+1e-4 with a 2 ps limit. Not tried: leaving out the clock buffers and the retiming rank (the slicers'
+real next stages), and a lighter common trim (its 60 devices are a fifth of the deck).
