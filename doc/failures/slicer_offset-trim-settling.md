@@ -35,3 +35,14 @@ the bench's README.
 
 The logic waits 8 words (16 ns) after each trial, far longer than the ladder needs, so the design
 itself is not affected.
+
+## Closed by the seven-bit trim
+
+The seven-bit trim has no hold capacitor, and each of its gates hangs on about 12.5 kohm (a ladder
+of 50 and 100 kohm with its lift), so the cause is gone and the bench no longer holds any trial.
+Each trial is now judged on the next decision, 60 ps after it is applied (bench README). On the
+first form of the seven-bit slicer, whose p gate hung on about 24 kohm, d1's gate in the bench's
+deck at tt_0p70v_25c (seed 1, common code 58) stood at 0.6026 V at the next clock edge after a step
+from level 0 to 127, 120 ps later, and at 0.6028 V one period after that, while it swung by about
+0.3 V with the clock edges within each period. The present slicer lifts its gates from the clock
+against that swing, and the measurement was not repeated on it.
