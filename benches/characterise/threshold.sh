@@ -2,7 +2,7 @@
 # level is found by a plain bisection of the input, one test a clock period, inside one ngspice
 # process. Every slicer starts a level at the centre of the window for one period that is not
 # counted, then halves the window ten times, to 0.5 mV.
-threshold_levels=(64 0 127 32 96)
+threshold_levels=(64 0 127 32 96 16 48 80 112)
 threshold_window_mv=256
 threshold_steps=10
 
