@@ -101,9 +101,15 @@ common mode of the pulse run behind `{250*rscale}` (the CTLE load) on each leg, 
 fF CTLE wire. A shared line would let one slicer be searched at a time. Each slicer is clocked
 by ph0 of a set of bench phases of its own, so all four decide at 105 ps and every 125 ps after.
 ngspice then takes the short steps of the four latches together, and one `stop` a period serves
-all four searches. Levels 64, 0, 127, 32 and 96 are characterised on every slicer, one `tran`
-from the operating point each, inside one ngspice process that moves the lines with `alter`
-between `stop` and `resume`.
+all four searches. Nine levels are characterised on every slicer, every 16 from 0 to 112 and 127,
+one `tran` from the operating point each, inside one ngspice process that moves the lines with
+`alter` between `stop` and `resume`.
+
+The model interpolates linearly between the characterised levels, and the trim bends strongly.
+At tt_0p70v_25c with single wires d0's flip moved by 1.0 mV from level 0 to 32 and by 36 mV from 96
+to 127. With levels 0, 32, 64, 96 and 127 alone the interpolated flips at levels 48, 80 and 112
+came out up to 2.3, 3.7 and 2.6 mV from the characterised ones, which the calibration on the model
+would carry straight into the lane's residual offset. Four more levels cost about 10 s.
 
 The trim settles within a clock period and the slicer holds no memory of its earlier decisions,
 so each level is a plain bisection. The line sits at zero for the first period, whose decision is

@@ -6,7 +6,7 @@ s pulse, 171 s thresholds, 766 s mux edges, 41 s apertures) and 585 s at tt_0p70
 and 34 s, model bench, wire load 1). It then took 247 s at ss_0p665v_125c with doubled wires, 274
 to 348 s at tt_0p70v_25c and 398 s at ff_0p735v_m40c, and in the latest runs, with the
 quarter-amplitude pulse pair and on a more heavily loaded machine, 229 s, 263 to 437 s and 509 s,
-so the limit is still not met. All figures
+so the limit was not met. All figures
 are from the schematic with seed 1 and boost code 6. The analysis time of one deck varied by up to
 a third between runs on the shared machine (the same pulse deck took 21 to 34 s, the same threshold
 deck 72 to 116 s), so differences smaller than that are not significant.
@@ -120,3 +120,27 @@ doubled wires, and the worst 509.0 s at ff_0p735v_m40c on the loaded machine. Th
 saves about a tenth of that part outside ff_0p735v_m40c. What remains is set by the accuracy the
 model needs from the threshold and aperture decks and by the 4.7 ns of the two muxes with their
 loads, 2198 devices of which 1744 are in the muxes.
+
+## With the seven-bit trim
+
+The slicer of the seven-bit trim has 29 devices in place of 85 and keeps no memory of its last
+decisions, so the threshold search became a plain bisection of 11 periods a level (see the
+README), and the front end gained the common offset code, whose idle output is read in four short
+runs after the pulse run. At tt_0p70v_25c with single wires (`make characterise`, schematic, seed
+1, boost 6) the parts took the times below.
+
+| Part | Earlier decks | Seven-bit trim |
+|---|---|---|
+| pulse, with the idle runs at four common codes | 20 to 54 s | 20.2 s |
+| thresholds | 72 to 161 s (six codes) | 20.6 s (five levels), 31.1 s (nine levels, kept) |
+| mux edges | 110 to 260 s | 144.3 s |
+| apertures | 17 to 31 s | 10.9 s |
+| `char_cpu_s` | 229 to 530 s | 196.0 s with five levels, about 206 s with nine |
+
+The budget of 180 s is still missed, by the mux deck alone, which is now 70 % of the run. Its two
+phase muxes hold 1744 of the deck's 1974 devices, and each code needs two clock periods before its
+new line drives an output alone, so neither its length nor its load can be cut without the
+lighter mux that the architecture names as the lever. The four extra trim levels (10 s) were kept
+against the budget, because without them the model's interpolated flips came out up to 3.7 mV
+from the transistors'.
+
