@@ -86,13 +86,23 @@ moved the response by at most 0.11 mV at the unit-interval points, but took 9866
 
 ## Common offset code
 
-The same deck then takes the CTLE's idle output at common codes 0, 32, 96 and 127. For each code
-the sources of `cos0` to `cos6` are altered and a `tran` runs from the operating point to 625 ps,
-the start of the first pulse bit, and the mean of ctlep and of ctlen from 250 to 625 ps are
-measured, as for the idle level of the pulse run. `ctle_offset.txt` lists the differential idle
-level at each of these codes and at code 64, which is taken from the pulse run itself, so the
-change from code 64 that the model adds to v(t) has the same window and the same slicer kickback
-on both sides.
+The same deck then takes the CTLE's idle output at common codes 0, 32, 48, 56, 72, 80, 96 and 127.
+For each code the sources of `cos0` to `cos6` are altered and a `tran` runs from the operating
+point to 375 ps, and the mean of ctlep and of ctlen from 250 to 375 ps (one clock period, in
+which every slicer kicks the line once) are measured. Code 64 is measured over the same period of
+the pulse run itself. `ctle_offset.txt` lists the differential idle level at each code, and the
+model adds the change from code 64 to v(t), interpolated linearly between the listed codes.
+
+The trim is binary weighted, and with the mismatch of seed 1 at tt_0p70v_25c (single wires, the
+slicer of the lane's trial run) its output bent at the major carries: 7.4, 15.8, 19.8, 21.9 and 16.7
+mV at codes 56, 60, 62, 63 and 64, so code 63 lies 5.2 mV above code 64. With codes 0, 32, 64, 96
+and 127 alone the model put code 62 at 13.2 mV, 6.6 mV below the transistors, and all four
+residual offsets of that lane run came out between -6.5 and -9.6 mV. The codes lie closer about
+64, where calibration ends, but none just below 64, because the model takes only levels that
+rise with the code. Each code costs an operating point and 375 ps. Stepping the code inside one
+transient, one period to settle and one to measure, took 40 % fewer Newton iterations a code, but
+its levels differed from those from an operating point by up to 2.3 mV, and at one code by 70 mV,
+which was not traced, so it was not used.
 
 ## Slicer threshold against trim
 
