@@ -115,11 +115,12 @@ all four searches. Nine levels are characterised on every slicer, every 16 from 
 one `tran` from the operating point each, inside one ngspice process that moves the lines with
 `alter` between `stop` and `resume`.
 
-The model interpolates linearly between the characterised levels, and the trim bends strongly.
-At tt_0p70v_25c with single wires d0's flip moved by 1.0 mV from level 0 to 32 and by 36 mV from 96
-to 127. With levels 0, 32, 64, 96 and 127 alone the interpolated flips at levels 48, 80 and 112
-came out up to 2.3, 3.7 and 2.6 mV from the characterised ones, which the calibration on the model
-would carry straight into the lane's residual offset. Four more levels cost about 10 s.
+The model interpolates linearly between the characterised levels, and the trim bends. In the lane
+run at tt_0p70v_25c with doubled wires, levels 0, 32, 64, 96 and 127 alone put the interpolated
+flips at levels 16, 48, 80 and 112 up to 2.5 mV from the characterised ones (d0 at level 16), and
+with the first committed slicer of the seven-bit trim, whose flip moved by 1.0 mV from level 0 to
+32 and by 36 mV from 96 to 127, up to 3.7 mV. The calibration on the model carries such an error
+straight into the lane's residual offset, so the four levels between are kept for about 10 s.
 
 The trim settles within a clock period and the slicer holds no memory of its earlier decisions,
 so each level is a plain bisection. The line sits at zero for the first period, whose decision is

@@ -20,3 +20,8 @@ nearly idle. The trim is one-sided, while the architecture asks for at least 80 
 about the point that the common search leaves (edesel receiver architecture, section Analog
 blocks). The lane cannot run until the slicer meets that range, because it runs only on codes
 the logic found on the model.
+
+The slicer that replaced it drives both trim gates from complementary seven-bit ladders. In the
+lane run at tt_0p70v_25c with doubled wires d1's flip lay at 85.7, -13.3 and -114.7 mV at levels 0,
+64 and 127, about 100 mV either way, and the training reached ready with levels 65, 50, 87 and 67
+(d0, d1, e0, e1) and common code 58.
