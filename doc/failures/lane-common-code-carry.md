@@ -1,0 +1,26 @@
+# Lane residual offsets of one sign from the common code's carry
+
+A trial lane run at tt_0p70v_25c with single wires (seed 1, boost 6, an intermediate slicer with
+complementary ladders) trained to common code 62 and levels 65, 49, 85 and 66, and every slicer's
+residual offset came out of one sign: -8.6, -9.6, -6.5 and -7.4 mV (d0, d1, e0, e1), within the
+10 mV row by 0.4 mV. A spread of one sign points at the common part, the CTLE's idle level, and
+not at the slicers.
+
+The characterisation then listed the idle level at codes 0, 32, 64, 96 and 127 only, and the model
+put code 62 at 13.2 mV, interpolated between codes 32 and 64. The residual run measured 19.8 mV.
+Operating points of the same deck at more codes showed why.
+
+| Code | 48 | 56 | 60 | 62 | 63 | 64 | 65 | 66 |
+|---|---|---|---|---|---|---|---|---|
+| idle level (mV) | -8.1 | 7.4 | 15.8 | 19.8 | 21.9 | 16.7 | 18.8 | 20.7 |
+
+The trim is binary weighted, and with the mismatch of seed 1 its most significant bit is 5.2 mV
+short of the other six together, so the level falls from code 63 to 64. The model takes only
+levels that rise with the code and interpolates linearly, so it cannot follow such a carry.
+
+Fix: the characterisation lists codes 0, 32, 48, 56, 64, 72, 80, 96 and 127, closer about 64 where
+calibration ends, and none just below 64. With them the training ended at code 58, where the
+model's interpolation between 56 and 64 holds, and the lane's residual offsets at tt_0p70v_25c with
+doubled wires were -3.6, -0.6, -3.0 and -2.2 mV. A calibration that ends at 61 to 63 would still
+meet the carry. The cure belongs to the common trim, whose carry must stay monotonic under the
+mismatch that the lane carries.
