@@ -190,12 +190,14 @@ The lane is judged on transistors at every corner and both wire loads, on the co
 logic finds on the link model. Each run of the ``lane`` bench characterises the blocks at its
 corner and wire load with the lane's mismatch seed (seed 1, ``delvtrand`` of 10 mV sigma on every
 device), trains ``rx_core`` from reset on the model, and runs the whole transistor lane with the
-same mismatch on what the logic holds at the end of training: the four trims, boost code 6, and
-the data code nearest the mean of ``sel_data`` over the last 256 words, with the edge code four
-steps later. The far end sends PRBS-7 at 0.8 Vppd with 15 ps edges through the board channel
+same mismatch on what the logic holds at the end of training: the four trim levels, the common
+offset code, boost code 6, and the data code nearest the mean of ``sel_data`` over the last 256
+words, with the edge code four steps later. The far end sends PRBS-7 at 0.8 Vppd with 15 ps edges through the board channel
 (14 dB at 8 GHz). The bench compares 128 data bits in ``din`` after 2 ns (32 UI) at one PRBS
 alignment, checks every edge bit that lies between two equal data bits, and counts the other edge
-bits as early or late votes.
+bits as early or late votes. The tables of this section come from the sign-off run at commit
+3f5ac09, on the earlier slicer with its six-bit trim and without the common offset code. The
+present design has been run at typical only (subsection "On the present design" below).
 
 .. image:: plots/channel_loss.png
    :width: 80 %
@@ -402,6 +404,192 @@ the project. The spacing error is the edge clock's rising edge less the data clo
 UI, the worse of the p and n sides, and the skew is clk_dn less clk_dp less half a period, both
 means over the compared window (8.05 ns) and held at 3 ps by rows of the project. The pad common
 mode is taken over the same window.
+
+On the present design
+~~~~~~~~~~~~~~~~~~~~~
+
+The present design, with the seven-bit offset-binary slicer trim and the common offset code on the
+CTLE output, has been run at tt_0p70v_25c with both wire loads (``signoff sim signoff/edesel.toml
+lane --corner tt_0p70v_25c``, schematic, seed 1, boost code 6, 128 bits a run). Every row of the
+specification and of the project that the bench holds was met in both runs. The other corners
+were not run on it, and the tables after this subsection come from the sign-off run at commit
+3f5ac09, on the earlier slicer with its six-bit sign-magnitude trim and without the common code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Single wires
+     - Doubled wires
+   * - Errors / bits compared
+     - 0 / 128
+     - 0 / 128
+   * - Edge errors / checked
+     - 0 / 64
+     - 0 / 64
+   * - Early / late votes
+     - 55 / 9
+     - 32 / 32
+   * - CTLE eye height, lane / model
+     - 343.1 / 341.8 mV
+     - 335.3 / 329.9 mV
+   * - Difference of eye height
+     - 0.4 %
+     - 1.6 %
+   * - CTLE eye width, lane / model
+     - 0.873 / 0.859 UI
+     - 0.871 / 0.854 UI
+   * - Sampling margin, lane / model
+     - 24.4 / 25.1 ps
+     - 24.8 / 23.2 ps
+   * - Difference of sampling margin
+     - 2.8 %
+     - 6.5 %
+   * - Data / edge code
+     - 3 / 7
+     - 2 / 6
+   * - Trim levels d0 d1 e0 e1
+     - 65 51 87 67
+     - 65 50 87 67
+   * - Common offset code
+     - 58
+     - 58
+   * - Residual offset d0 d1 e0 e1
+     - -3.41, -4.25, -1.30, -2.21 mV
+     - -3.58, -0.62, -2.97, -2.19 mV
+   * - Data-to-edge spacing error
+     - 1.68 ps
+     - -1.28 ps
+   * - Even/odd skew
+     - 1.35 ps
+     - 2.31 ps
+   * - Energy, of which code pins (pJ/bit)
+     - 0.224, 0.0015
+     - 0.255, 0.0014
+   * - Phase energy (pJ/bit)
+     - 0.054
+     - 0.101
+   * - Pad common mode
+     - 0.490 V
+     - 0.490 V
+   * - Lock time on the model
+     - 1106 ns
+     - 1106 ns
+
+The energy now holds the current that the set code pins deliver, because the slicers' trim
+ladders hang on their code pins, 33 to 34 uA on these codes. The residual offsets are all of one
+sign. The residual runs found the CTLE's idle output at code 58 at 11.4 mV, and the model,
+interpolating between codes 56 and 64, at 9.7 mV, so about 1.7 mV of every residual is the common
+trim's bend between its listed codes (failure note "Lane residual offsets of one sign from the
+common code's carry").
+
+Block characterisation
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each lane and model run characterises the blocks at its corner and wire load with the lane's seed
+(``benches/characterise``). The slicers' flips are found by bisection at trim levels 0, 16, 32, 48,
+64, 80, 96, 112 and 127, and the CTLE's idle output at common codes 0, 32, 48, 56, 64, 72, 80, 96
+and 127. The model interpolates linearly between them. In the run at tt_0p70v_25c with doubled
+wires they were as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer
+     - Level 0
+     - 32
+     - 64
+     - 96
+     - 127
+   * - d0
+     - 106.7 mV
+     - 58.7
+     - 10.8
+     - -41.2
+     - -86.7
+   * - d1
+     - 85.7
+     - 37.2
+     - -13.3
+     - -65.2
+     - -114.7
+   * - e0
+     - 133.2
+     - 87.7
+     - 42.7
+     - -5.2
+     - -50.7
+   * - e1
+     - 116.7
+     - 68.2
+     - 13.8
+     - -37.2
+     - -82.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common code
+     - 0
+     - 32
+     - 48
+     - 56
+     - 64
+     - 72
+     - 80
+     - 96
+     - 127
+   * - CTLE idle output (mV)
+     - -109.5
+     - -39.7
+     - -8.1
+     - 7.4
+     - 16.7
+     - 32.1
+     - 48.2
+     - 87.7
+     - 145.5
+
+The CPU of the two runs is ngspice's analysis time from their run folders, with the Newton
+iterations in brackets. Between 6 and 14 other ngspice processes shared the 8 cores, so the
+seconds are upper bounds and the iterations compare better.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Single wires
+     - Doubled wires
+   * - pulse, with the idle runs at eight common codes
+     - 53.2 s (13711)
+     - 47.9 s (13434)
+   * - thresholds at nine levels
+     - 47.7 s (25376)
+     - 72.0 s (28663)
+   * - mux edges
+     - 162.3 s (5602)
+     - 145.0 s (5443)
+   * - apertures
+     - 14.0 s (6670)
+     - 13.1 s (6502)
+   * - characterisation (``char_cpu_s``)
+     - 277.2 s
+     - 278.0 s
+   * - whole-lane transient
+     - 379 s (11477)
+     - 348 s (10480)
+   * - residual check
+     - 23.8 s (6327)
+     - 31.3 s (8377)
+   * - lane bench in all
+     - 680 s (11.3 min)
+     - 657 s (11.0 min)
+
+The characterisation misses its budget of 3 CPU minutes and the lane with doubled wires its 8 CPU
+minutes (edesel receiver architecture, section Benches and rows). The mux deck is 52 to 59 % of
+the characterisation, because its two phase muxes hold 1744 of its 1974 devices (failure note
+"Characterisation over its CPU budget"). In the sign-off run at commit 3f5ac09 a lane run took
+818 to 1447 s, with 337 to 530 s of characterisation.
 
 Phase detector on the lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -646,7 +834,9 @@ up to one poll of the register.
 CPU time
 ~~~~~~~~
 
-Each bench's time comes from its run folders in the sign-off run at commit 3f5ac09. CPU is
+Each bench's time comes from its run folders in the sign-off run at commit 3f5ac09, on the earlier
+slicer. The lane runs of the present design at typical are given under "Block characterisation"
+above. CPU is
 ngspice's analysis time as the benches print it (``char_cpu_s``, ``lane_cpu_s`` and the residual
 check in the lane bench, ``ngspice_cpu_s``, ``offset_cpu_s``, ``edge_votes_cpu_s``), and the wall
 time of a run is taken from its command line to its last log line. The run kept about ten ngspice

@@ -137,7 +137,14 @@ runs after the pulse run. At tt_0p70v_25c with single wires (`make characterise`
 | apertures | 17 to 31 s | 10.9 s |
 | `char_cpu_s` | 229 to 530 s | 196.0 s with five levels, about 206 s with nine |
 
-The budget of 180 s is still missed, by the mux deck alone, which is now 70 % of the run. Its two
+That run used the first committed slicer of the seven-bit trim (29 devices) and the front end
+without the common trim. The lane runs at tt_0p70v_25c that followed, with the slicer of
+complementary ladders (43 devices), the common trim and idle runs at eight codes, took 277.2 s
+with single wires (pulse 53.2, thresholds 47.7, mux edges 162.3, apertures 14.0 s) and 278.0 s
+with doubled wires (47.9, 72.0, 145.0 and 13.1 s), with 6 to 14 other ngspice processes on the 8
+cores. The thresholds took 25376 and 28663 Newton iterations, the mux deck 5602 and 5443.
+
+The budget of 180 s is still missed, by the mux deck alone, which is 52 to 74 % of the run. Its two
 phase muxes hold 1744 of the deck's 1974 devices, and each code needs two clock periods before its
 new line drives an output alone, so neither its length nor its load can be cut without the
 lighter mux that the architecture names as the lever. The four extra trim levels (10 s) were kept
