@@ -221,9 +221,32 @@ magnitude), and fails when a slicer does not start the ramp at 0 and end it at 1
 
 ## Results
 
-The runs are from the schematic with seed 1 and boost code 6, made through `signoff sim` with a
-configuration that lists the bench. Each figure names its corner and wire load. Every deck went
-through at its first step limit.
+The present design (the slicer of the seven-bit trim with complementary ladders, the common offset
+trim on the CTLE output) has been characterised at tt_0p70v_25c only, with both wire loads, inside
+the two lane runs of `signoff sim signoff/edesel.toml lane --corner tt_0p70v_25c` (schematic, seed
+1, boost code 6). Every deck went through at its first step limit.
+
+| Figure | wscale 1 | wscale 2 |
+|---|---|---|
+| CTLE idle level at common code 64 | 16.65 mV | 16.66 mV |
+| CTLE output common mode | 0.557 V | 0.557 V |
+| pulse peak, time from the start of the pulse bit | 209.9 mV at 260 ps | 206.9 mV at 261 ps |
+| `saturation_mv` | 338.6 mV | 337.1 mV |
+| d0 flip at levels 0, 64, 127 | 106.7, 10.8, -86.7 mV (wscale 2) | |
+| largest step between adjacent codes | 9.52 ps, clk_dn 15 to 0 | 9.78 ps, clk_dn 5 to 6 |
+| worst edge spacing error, worst odd skew | 2.58 ps, 2.91 ps | 2.92 ps, 3.75 ps |
+| aperture d0, d1, e0, e1 | 3.27, 3.58, 2.78, 3.33 ps | 3.78, 4.00, 2.80, 4.02 ps |
+| `char_odd_codes` | 0 | 0 |
+| CPU: pulse, thresholds, mux edges, apertures | 53.2, 47.7, 162.3, 14.0 s | 47.9, 72.0, 145.0, 13.1 s |
+| `char_cpu_s` | 277.2 s | 278.0 s |
+
+The datasheet's lane chapter lists every slicer's flips and the idle level at every common code of
+the run with doubled wires. The machine ran 6 to 14 other ngspice processes during both runs. The
+other corners were not run on the present design.
+
+The rest of this section comes from the earlier slicer with its six-bit sign-magnitude trim and
+the front end without the common trim, and is kept for the method's history. Each figure names its
+corner and wire load. Every deck went through at its first step limit.
 
 | Figure | tt_0p70v_25c, wscale 1 | ss_0p665v_125c, wscale 2 | ff_0p735v_m40c, wscale 1 |
 |---|---|---|---|
