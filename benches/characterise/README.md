@@ -232,7 +232,7 @@ the two lane runs of `signoff sim signoff/edesel.toml lane --corner tt_0p70v_25c
 | CTLE output common mode | 0.557 V | 0.557 V |
 | pulse peak, time from the start of the pulse bit | 209.9 mV at 260 ps | 206.9 mV at 261 ps |
 | `saturation_mv` | 338.6 mV | 337.1 mV |
-| d0 flip at levels 0, 64, 127 | 106.7, 10.8, -86.7 mV (wscale 2) | |
+| d0 flip at levels 0, 64, 127 | 109.2, 10.2, -90.7 mV | 106.7, 10.8, -86.7 mV |
 | largest step between adjacent codes | 9.52 ps, clk_dn 15 to 0 | 9.78 ps, clk_dn 5 to 6 |
 | worst edge spacing error, worst odd skew | 2.58 ps, 2.91 ps | 2.92 ps, 3.75 ps |
 | aperture d0, d1, e0, e1 | 3.27, 3.58, 2.78, 3.33 ps | 3.78, 4.00, 2.80, 4.02 ps |
