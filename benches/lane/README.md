@@ -256,9 +256,20 @@ and data code 0, PRBS-7, 10.05 ns of which 7.55 ns are folded. `make test` runs 
 a synthetic waveform under `tests/cases/plots` into `build/plots`, and leaves the committed plot as
 it is.
 
-The lane's figures at every corner and wire load, on the codes the logic found on the model with
-the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off run at commit
-3f5ac09. In that run the whole-lane transient took 427 to 882 s of ngspice time a run, the
+On the present design (seven-bit slicer trim, common offset code) the bench has been run at
+tt_0p70v_25c with both wire loads, and every row it holds was met: 0 errors in 128 bits and 0 edge
+errors in 64 at both, eyes of 343.1 and 335.3 mV and 0.873 and 0.871 UI, model agreement within
+1.6 % (eye height) and 6.5 % (sampling margin), residual offsets of at most 4.25 and 3.58 mV on
+levels 65 51 87 67 and 65 50 87 67 with common code 58, and 0.224 and 0.255 pJ/bit, single wires
+first. Each run took 657 to 680 s of ngspice time (277 to 278 s of characterisation, 348 to 379
+s of whole-lane transient in 10480 to 11477 iterations, 24 to 31 s of residual check), against
+the 8 CPU minutes that the architecture gives the run with doubled wires. The datasheet's lane
+chapter has every figure. The other corners and the `model` and `edge_votes` benches were not run
+on the present design.
+
+The lane's figures at every corner and wire load on the earlier slicer, on the codes the logic
+found on the model with the mismatch of seed 1, are in the datasheet's lane chapter, from the
+sign-off run at commit 3f5ac09. In that run the whole-lane transient took 427 to 882 s of ngspice time a run, the
 characterisation 337 to 530 s and the residual check 36 to 66 s, 13.6 to 24.1 CPU minutes a run
 in all (13.8 to 24.4 minutes of wall time), against the 10 of the plan. No whole-lane run was
 repeated (`spice_reruns` = 0 in all eight), and ff_0p735v_m40c went through at the 3 ps limit with
