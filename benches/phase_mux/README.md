@@ -69,6 +69,13 @@ time with every attempt added, on a shared machine with five to seven other simu
 | ff_0p735v_m40c | 1.0 | 7.82 | 7.81 | 0.00 | 0 | 50.58 | 116.63 | 133.37 | 0.00 | 0.444 | 239 |
 | ff_0p735v_m40c | 2.0 | 7.82 | 7.81 | 0.00 | 0 | 50.38 | 115.82 | 134.18 | 0.00 | 0.559 | 291 |
 
+With the slicer of the seven-bit trim (complementary ladders, trim at level 64) on both outputs,
+the run at ss_0p665v_125c with doubled wires (`make phase-mux CORNER=ss_0p665v_125c WSCALE=2`)
+gave max_step_ps 8.41, min_step_ps 7.21, settle_spread_ps 0.02, short_pulses 0, duty_pct_worst
+50.55, period_min_ps 108.26, period_max_ps 141.25, quarter_error_ps 0.74 and supply_ma 0.583, in
+212 s of analysis with no repeat. The table's row moved by at most 0.07 ps and 0.006 mA. The
+other corners were not run with this slicer.
+
 The sign-off run at commit 3f5ac09 holds six of these runs, every corner with single wires and the
 slow corners with doubled wires, and gave every figure of the table unchanged, in 329 to 402 s of
 analysis a run with about ten ngspice processes on 8 cores.
