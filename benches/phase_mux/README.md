@@ -73,7 +73,7 @@ With the slicer of the seven-bit trim (complementary ladders, trim at level 64) 
 the run at ss_0p665v_125c with doubled wires (`make phase-mux CORNER=ss_0p665v_125c WSCALE=2`)
 gave max_step_ps 8.41, min_step_ps 7.21, settle_spread_ps 0.02, short_pulses 0, duty_pct_worst
 50.55, period_min_ps 108.26, period_max_ps 141.25, quarter_error_ps 0.74 and supply_ma 0.583, in
-212 s of analysis with no repeat. The table's row moved by at most 0.07 ps and 0.006 mA. The
+212 s of analysis with no repeat. The table's row moved by at most 0.08 ps and 0.006 mA. The
 other corners were not run with this slicer.
 
 The sign-off run at commit 3f5ac09 holds six of these runs, every corner with single wires and the
