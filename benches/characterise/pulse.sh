@@ -110,6 +110,8 @@ pulse_part() {
 set wr_singlescale
 set wr_vecnames
 * alters
+op
+print all > frontend_op.txt
 run
 rusage all
 meas tran pad_start find v(padp) at=0

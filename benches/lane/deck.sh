@@ -1,11 +1,12 @@
 #!/bin/bash
 # the whole transistor lane on the codes in the environment: boost, data_code, edge_code, trims
-# (four levels, d0 d1 e0 e1), cos_code, pad_start, settle and stop; runs in the current folder and
-# writes lane_din.txt, lane_ctle.txt, lane_clocks.txt and lane_supply.txt
+# (four levels, d0 d1 e0 e1), cos_code, pad_start, start_ic (a file of .ic lines), settle and stop;
+# runs in the current folder and writes lane_din.txt, lane_ctle.txt, lane_clocks.txt and
+# lane_supply.txt
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 : "${root:?}" "${bin:?}" "${seed:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${cos_code:?}"
-: "${pad_start:?}" "${settle:?}" "${stop:?}"
+: "${pad_start:?}" "${start_ic:?}" "${settle:?}" "${stop:?}"
 source "$root/benches/lane/lib.sh"
 
 # Charge that the bench phase sources push into the lane's phase inputs. A smooth source behind a
@@ -32,9 +33,9 @@ code_drive_terms=$(for source in $code_drive_sources; do printf 'i(%s)\n' "$sour
 
 smooth_far_end "$SIGNOFF_DIR/far_end.inc" > far_end_smooth.inc
 
-# whole lane, started from the pad level of the front end's operating point, because the
-# dividers and dynamic flops give the lane no operating point of its own and the board's
-# coupling capacitors would otherwise take microseconds to charge
+# whole lane, started from the pad level and the front end's nodes at their operating point,
+# because the dividers and dynamic flops give the lane no operating point of its own and the
+# board's coupling capacitors would otherwise take microseconds to charge
 {
     echo "lane prbs7"
     common
@@ -56,6 +57,7 @@ smooth_far_end "$SIGNOFF_DIR/far_end.inc" > far_end_smooth.inc
         "$(printf 'din%d ' $(seq 0 15))"
     cat <<EOF
 .ic v(padp)=$pad_start v(padn)=$pad_start
+.include $start_ic
 .tran 5p $stop uic
 .control
 set wr_singlescale

@@ -93,7 +93,14 @@ fi
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 "$bin/prbs_pwl" --idle "$idle" --bits "$bits" --output far_end.inc
 pad_start=$(figure pad_start char/work/pulse.log)
-export boost data_code edge_code trims cos_code pad_start settle stop
+
+# Every node of the front end starts at its operating point in the pulse run, because the common
+# trim's bias lines hold 1 pF behind 27 kohm and would take some 20 ns to charge from zero.
+start_ic=$SIGNOFF_DIR/frontend_start.ic
+awk '$2 == "=" && ($1 ~ /^xfront\./ || $1 == "ctlep" || $1 == "ctlen") && $1 !~ /#/ { printf ".ic v(xlane.%s)=%s\n", $1, $3 }' \
+    char/work/frontend_op.txt > "$start_ic"
+grep -q 'xlane\.xfront\.' "$start_ic" || { echo "$mode: no front-end operating point in char/work/frontend_op.txt" >&2; exit 1; }
+export boost data_code edge_code trims cos_code pad_start start_ic settle stop
 bash "$root/benches/lane/deck.sh"
 
 # the groups of din through the phase detector, and the data and edge bits against PRBS-7; the
