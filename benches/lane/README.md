@@ -26,9 +26,12 @@ its run folders.
    previous PRBS period, then 160 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
    with 15 ps edges.
 5. `deck.sh` runs the whole lane for 10.05 ns on those codes, with the same mismatch on every
-   device and the far end's points in behavioural sources (see the lane deck below). It starts with `uic` from the pad level at the operating point of the characterisation's
-   pulse run, because the divider and the dynamic flops give the lane no operating point of its
-   own, and the board's 100 nF coupling capacitors would otherwise take microseconds to charge.
+   device and the far end's points in behavioural sources (see the lane deck below). It starts
+   with `uic` from the pad level and every node of the front end at the operating point of the
+   characterisation's pulse run, because the divider and the dynamic flops give the lane no
+   operating point of its own, the board's 100 nF coupling capacitors would otherwise take
+   microseconds to charge, and the common trim's bias lines about 20 ns (failure note "Lane
+   started with the common trim unbiased").
 6. `lane_compare` samples `din` at every rising c2p edge after 2 ns (32 UI), forms the data
    stream in the stated order of `din`, takes one PRBS-7 alignment for the whole window and
    counts errors. It also checks each edge bit whose two neighbouring data bits agree, and counts
@@ -121,7 +124,9 @@ time, or when a figure cannot be read.
 
 `deck.sh` writes and runs the whole-lane deck in the current folder on the codes in its
 environment (`boost`, `data_code`, `edge_code`, `trims` as four levels d0 d1 e0 e1, `cos_code`,
-`pad_start`, `settle`, `stop`) and leaves these files for the scripts that follow it. Every code
+`pad_start`, `start_ic`, `settle`, `stop`) and leaves these files for the scripts that follow it.
+`start_ic` is a file of `.ic` lines, which `run.sh` writes from the front end's nodes in the pulse
+run's `frontend_op.txt`. Every code
 pin is driven as the logic drives it, a static source of 0 or VDD behind 100 ohm a bit.
 
 | File | Contents |
