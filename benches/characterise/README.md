@@ -52,7 +52,8 @@ of ctlep - ctlen from 250 ps to 625 ps (three clock periods) and p(t) as half th
 the two full responses, 2500 points at 1 ps from the start of each pulse bit. The half difference
 cancels the idle level and every even-order term. The tail of the +1 response at 2.5 ns (about
 0.2 mV) is the error of the first points. The log also gives the pad level at the operating point
-(`pad_start`), from which the lane bench starts its whole-lane run. The peak is the point of
+(`pad_start`), and `frontend_op.txt` every node at the operating point, from which the lane bench
+starts its whole-lane run. The peak is the point of
 largest magnitude with its sign, so a front end that inverts gives a negative peak rather than a
 stopped run.
 
