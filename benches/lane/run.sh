@@ -95,10 +95,15 @@ half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 pad_start=$(figure pad_start char/work/pulse.log)
 
 # Every node of the front end starts at its operating point in the pulse run, because the common
-# trim's bias lines hold 1 pF behind 27 kohm and would take some 20 ns to charge from zero.
+# trim's bias lines hold 1 pF behind 27 kohm and would take some 20 ns to charge from zero. vdd is
+# set too, because uic takes a capacitor's start from the .ic levels of both its nodes, and one
+# bias line is decoupled to vdd.
 start_ic=$SIGNOFF_DIR/frontend_start.ic
-awk '$2 == "=" && ($1 ~ /^xfront\./ || $1 == "ctlep" || $1 == "ctlen") && $1 !~ /#/ { printf ".ic v(xlane.%s)=%s\n", $1, $3 }' \
-    char/work/frontend_op.txt > "$start_ic"
+{
+    echo ".ic v(vdd)=$SIGNOFF_VDD"
+    awk '$2 == "=" && ($1 ~ /^xfront\./ || $1 == "ctlep" || $1 == "ctlen") && $1 !~ /#/ { printf ".ic v(xlane.%s)=%s\n", $1, $3 }' \
+        char/work/frontend_op.txt
+} > "$start_ic"
 grep -q 'xlane\.xfront\.' "$start_ic" || { echo "$mode: no front-end operating point in char/work/frontend_op.txt" >&2; exit 1; }
 export boost data_code edge_code trims cos_code pad_start start_ic settle stop
 bash "$root/benches/lane/deck.sh"
