@@ -13,6 +13,12 @@ nothing, and the CTLE outputs missed the trim's load, which the pulse run, start
 operating point, had.
 
 Fix: the pulse run prints every node at its operating point (`frontend_op.txt`), and the lane deck
-sets every node of the front end and the CTLE outputs to it with `.ic` lines, so the lane starts
-with its front end biased. The residual check and the characterisation start from operating
-points of their own and were not affected.
+sets every node of the front end and the CTLE outputs to it with `.ic` lines. With those lines
+alone the lane at single wires still gave 361.3 mV against 309.1 mV on the model (14.5 %), and its
+CTLE common mode over the compared window was 0.501 V against 0.565 V in the pulse run. With
+`uic` ngspice takes a capacitor's starting voltage from the `.ic` levels of both its nodes, and
+vdd, which had none, counted as zero, so the push bias line, decoupled to vdd, started 0.7 V too
+high and kept the push legs off. The lane deck therefore sets vdd in its `.ic` lines as well, and
+a 100 ps run of the lane then reached the pulse run's common mode (0.564 V) and idle level within
+90 ps. The residual check and the characterisation start from operating points of their own and
+were not affected.
