@@ -19,6 +19,6 @@ CTLE common mode over the compared window was 0.501 V against 0.565 V in the pul
 `uic` ngspice takes a capacitor's starting voltage from the `.ic` levels of both its nodes, and
 vdd, which had none, counted as zero, so the push bias line, decoupled to vdd, started 0.7 V too
 high and kept the push legs off. The lane deck therefore sets vdd in its `.ic` lines as well, and
-a 100 ps run of the lane then reached the pulse run's common mode (0.564 V) and idle level within
+a 100 ps run of the lane then came within 1 mV of the pulse run's common mode and 1.6 mV of its idle level within
 90 ps. The residual check and the characterisation start from operating points of their own and
 were not affected.
