@@ -19,8 +19,11 @@ short of the other six together, so the level falls from code 63 to 64. The mode
 levels that rise with the code and interpolates linearly, so it cannot follow such a carry.
 
 Fix: the characterisation lists codes 0, 32, 48, 56, 64, 72, 80, 96 and 127, closer about 64 where
-calibration ends, and none just below 64. With them the training ended at code 58, where the
-model's interpolation between 56 and 64 holds, and the lane's residual offsets at tt_0p70v_25c with
-doubled wires were -3.6, -0.6, -3.0 and -2.2 mV. A calibration that ends at 61 to 63 would still
-meet the carry. The cure belongs to the common trim, whose carry must stay monotonic under the
-mismatch that the lane carries.
+calibration ends, and none just below 64. With them the training ended at code 58, and the lane's
+residual offsets at tt_0p70v_25c with doubled wires were -3.6, -0.6, -3.0 and -2.2 mV. The common
+trim that followed, with about 3 mV a code, ended at code 61, where the residual run found the
+idle output at 12.0 mV and the model, interpolating between codes 56 and 64, at 8.3 mV. The
+residual offsets were then -6.4, -2.2, -4.1 and -5.1 mV with doubled wires, within the 10 mV row
+but above the 5 mV that the project aims at. A calibration that ends at 57 to 63 still meets the
+bend below the carry. The cure belongs to the common trim, whose carry must stay monotonic under
+the mismatch that the lane carries, or to a model that takes the level of each bit.
