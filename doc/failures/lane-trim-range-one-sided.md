@@ -24,4 +24,5 @@ the logic found on the model.
 The slicer that replaced it drives both trim gates from complementary seven-bit ladders. In the
 lane run at tt_0p70v_25c with doubled wires d1's flip lay at 85.7, -13.3 and -114.7 mV at levels 0,
 64 and 127, about 100 mV either way, and the training reached ready with levels 65, 50, 87 and 67
-(d0, d1, e0, e1) and common code 58.
+(d0, d1, e0, e1) and common code 58, and with the later common trim with levels 66, 50, 88 and 69
+and common code 61.
