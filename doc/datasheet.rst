@@ -428,44 +428,44 @@ were not run on it, and the tables after this subsection come from the sign-off 
      - 0 / 64
      - 0 / 64
    * - Early / late votes
-     - 55 / 9
-     - 32 / 32
+     - 53 / 11
+     - 28 / 36
    * - CTLE eye height, lane / model
-     - 343.1 / 341.8 mV
-     - 335.3 / 329.9 mV
+     - 310.8 / 309.1 mV
+     - 305.9 / 299.9 mV
    * - Difference of eye height
-     - 0.4 %
-     - 1.6 %
+     - 0.6 %
+     - 1.9 %
    * - CTLE eye width, lane / model
-     - 0.873 / 0.859 UI
-     - 0.871 / 0.854 UI
+     - 0.879 / 0.860 UI
+     - 0.874 / 0.855 UI
    * - Sampling margin, lane / model
-     - 24.4 / 25.1 ps
-     - 24.8 / 23.2 ps
+     - 25.5 / 25.7 ps
+     - 24.2 / 22.5 ps
    * - Difference of sampling margin
-     - 2.8 %
-     - 6.5 %
+     - 1.1 %
+     - 6.9 %
    * - Data / edge code
      - 3 / 7
      - 2 / 6
    * - Trim levels d0 d1 e0 e1
-     - 65 51 87 67
-     - 65 50 87 67
+     - 66 51 87 69
+     - 66 50 88 69
    * - Common offset code
-     - 58
-     - 58
+     - 61
+     - 61
    * - Residual offset d0 d1 e0 e1
-     - -3.41, -4.25, -1.30, -2.21 mV
-     - -3.58, -0.62, -2.97, -2.19 mV
+     - -6.21, -8.39, -1.09, -3.56 mV
+     - -6.38, -2.23, -4.10, -5.14 mV
    * - Data-to-edge spacing error
-     - 1.68 ps
+     - 1.17 ps
      - -1.28 ps
    * - Even/odd skew
-     - 1.35 ps
-     - 2.31 ps
+     - 0.73 ps
+     - 2.32 ps
    * - Energy, of which code pins (pJ/bit)
-     - 0.224, 0.0015
-     - 0.255, 0.0014
+     - 0.232, 0.0015
+     - 0.264, 0.0013
    * - Phase energy (pJ/bit)
      - 0.054
      - 0.101
@@ -477,11 +477,12 @@ were not run on it, and the tables after this subsection come from the sign-off 
      - 1106 ns
 
 The energy now holds the current that the set code pins deliver, because the slicers' trim
-ladders hang on their code pins, 33 to 34 uA on these codes. The residual offsets are all of one
-sign. The residual runs found the CTLE's idle output at code 58 at 11.4 mV, and the model,
-interpolating between codes 56 and 64, at 9.7 mV, so about 1.7 mV of every residual is the common
-trim's bend between its listed codes (failure note "Lane residual offsets of one sign from the
-common code's carry").
+ladders hang on their code pins, 30 to 35 uA on these codes. The residual offsets are all of one
+sign. Both residual runs found the CTLE's idle output at code 61 at 12.0 mV, and the model,
+interpolating between codes 56 and 64, put it at 8.3 mV, so about 3.7 mV of every residual is the
+common trim's bend between its listed codes (failure note "Lane residual offsets of one
+sign from the common code's carry"). The lane starts with every front-end node at the pulse run's
+operating point (failure note "Lane started with the common trim unbiased").
 
 Block characterisation
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -502,29 +503,29 @@ wires they were as follows.
      - 96
      - 127
    * - d0
-     - 106.7 mV
+     - 105.2 mV
      - 58.7
      - 10.8
-     - -41.2
-     - -86.7
+     - -37.2
+     - -85.2
    * - d1
-     - 85.7
+     - 85.2
      - 37.2
      - -13.3
-     - -65.2
-     - -114.7
+     - -62.7
+     - -109.2
    * - e0
-     - 133.2
-     - 87.7
+     - 130.7
+     - 85.7
      - 42.7
-     - -5.2
-     - -50.7
+     - -5.3
+     - -46.7
    * - e1
-     - 116.7
-     - 68.2
-     - 13.8
-     - -37.2
-     - -82.7
+     - 113.2
+     - 66.2
+     - 16.3
+     - -34.7
+     - -81.2
 
 .. list-table::
    :header-rows: 1
@@ -540,19 +541,19 @@ wires they were as follows.
      - 96
      - 127
    * - CTLE idle output (mV)
-     - -109.5
-     - -39.7
-     - -8.1
-     - 7.4
-     - 16.7
-     - 32.1
-     - 48.2
-     - 87.7
-     - 145.5
+     - -180.8
+     - -79.2
+     - -28.9
+     - -4.5
+     - 15.9
+     - 40.3
+     - 66.3
+     - 121.6
+     - 211.3
 
 The CPU of the two runs is ngspice's analysis time from their run folders, with the Newton
-iterations in brackets. Between 6 and 14 other ngspice processes shared the 8 cores, so the
-seconds are upper bounds and the iterations compare better.
+iterations in brackets. Other ngspice processes shared the 8 cores, so the seconds are upper
+bounds and the iterations compare better.
 
 .. list-table::
    :header-rows: 1
@@ -561,33 +562,33 @@ seconds are upper bounds and the iterations compare better.
      - Single wires
      - Doubled wires
    * - pulse, with the idle runs at eight common codes
-     - 53.2 s (13711)
-     - 47.9 s (13434)
+     - 43.8 s (13708)
+     - 43.9 s (13458)
    * - thresholds at nine levels
-     - 47.7 s (25376)
-     - 72.0 s (28663)
+     - 48.0 s (24509)
+     - 47.1 s (27807)
    * - mux edges
-     - 162.3 s (5602)
-     - 145.0 s (5443)
+     - 145.1 s (5608)
+     - 141.2 s (5440)
    * - apertures
-     - 14.0 s (6670)
-     - 13.1 s (6502)
+     - 11.6 s (6601)
+     - 15.1 s (6600)
    * - characterisation (``char_cpu_s``)
-     - 277.2 s
-     - 278.0 s
+     - 248.5 s
+     - 247.3 s
    * - whole-lane transient
-     - 379 s (11477)
-     - 348 s (10480)
+     - 295 s (11161)
+     - 333 s (10555)
    * - residual check
-     - 23.8 s (6327)
-     - 31.3 s (8377)
+     - 21.8 s (6335)
+     - 27.1 s (8469)
    * - lane bench in all
-     - 680 s (11.3 min)
-     - 657 s (11.0 min)
+     - 565 s (9.4 min)
+     - 607 s (10.1 min)
 
 The characterisation misses its budget of 3 CPU minutes and the lane with doubled wires its 8 CPU
-minutes (edesel receiver architecture, section Benches and rows). The mux deck is 52 to 59 % of
-the characterisation, because its two phase muxes hold 1744 of its 1974 devices (failure note
+minutes (edesel receiver architecture, section Benches and rows). The mux deck is 57 to 58 % of
+the characterisation, because its two phase muxes hold 1744 of its 2030 devices (failure note
 "Characterisation over its CPU budget"). In the sign-off run at commit 3f5ac09 a lane run took
 818 to 1447 s, with 337 to 530 s of characterisation.
 

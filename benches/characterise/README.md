@@ -229,17 +229,17 @@ the two lane runs of `signoff sim signoff/edesel.toml lane --corner tt_0p70v_25c
 
 | Figure | wscale 1 | wscale 2 |
 |---|---|---|
-| CTLE idle level at common code 64 | 16.65 mV | 16.66 mV |
-| CTLE output common mode | 0.557 V | 0.557 V |
-| pulse peak, time from the start of the pulse bit | 209.9 mV at 260 ps | 206.9 mV at 261 ps |
-| `saturation_mv` | 338.6 mV | 337.1 mV |
-| d0 flip at levels 0, 64, 127 | 109.2, 10.2, -90.7 mV | 106.7, 10.8, -86.7 mV |
+| CTLE idle level at common code 64 | 15.93 mV | 15.93 mV |
+| CTLE output common mode | 0.565 V | 0.565 V |
+| pulse peak, time from the start of the pulse bit | 189.3 mV at 260 ps | 187.0 mV at 261 ps |
+| `saturation_mv` | 309.5 mV | 308.1 mV |
+| d0 flip at levels 0, 64, 127 | 106.7, 10.2, -86.7 mV | 105.2, 10.8, -85.2 mV |
 | largest step between adjacent codes | 9.52 ps, clk_dn 15 to 0 | 9.78 ps, clk_dn 5 to 6 |
 | worst edge spacing error, worst odd skew | 2.58 ps, 2.91 ps | 2.92 ps, 3.75 ps |
-| aperture d0, d1, e0, e1 | 3.27, 3.58, 2.78, 3.33 ps | 3.78, 4.00, 2.80, 4.02 ps |
+| aperture d0, d1, e0, e1 | 3.27, 3.58, 2.77, 3.33 ps | 3.78, 4.00, 3.04, 3.79 ps |
 | `char_odd_codes` | 0 | 0 |
-| CPU: pulse, thresholds, mux edges, apertures | 53.2, 47.7, 162.3, 14.0 s | 47.9, 72.0, 145.0, 13.1 s |
-| `char_cpu_s` | 277.2 s | 278.0 s |
+| CPU: pulse, thresholds, mux edges, apertures | 43.8, 48.0, 145.1, 11.6 s | 43.9, 47.1, 141.2, 15.1 s |
+| `char_cpu_s` | 248.5 s | 247.3 s |
 
 The datasheet's lane chapter lists every slicer's flips and the idle level at every common code of
 the run with doubled wires. The machine ran 6 to 14 other ngspice processes during both runs. The

@@ -263,14 +263,15 @@ it is.
 
 On the present design (seven-bit slicer trim, common offset code) the bench has been run at
 tt_0p70v_25c with both wire loads, and every row it holds was met: 0 errors in 128 bits and 0 edge
-errors in 64 at both, eyes of 343.1 and 335.3 mV and 0.873 and 0.871 UI, model agreement within
-1.6 % (eye height) and 6.5 % (sampling margin), residual offsets of at most 4.25 and 3.58 mV on
-levels 65 51 87 67 and 65 50 87 67 with common code 58, and 0.224 and 0.255 pJ/bit, single wires
-first. Each run took 657 to 680 s of ngspice time (277 to 278 s of characterisation, 348 to 379
-s of whole-lane transient in 10480 to 11477 iterations, 24 to 31 s of residual check), against
-the 8 CPU minutes that the architecture gives the run with doubled wires. The datasheet's lane
-chapter has every figure. The other corners and the `model` and `edge_votes` benches were not run
-on the present design.
+errors in 64 at single wires, 0 in 128 and 0 in 64 with doubled wires, eyes of 310.8 and 305.9 mV and
+0.879 and 0.874 UI, model agreement of 0.57 and 1.94 % (eye height) and 1.07 and 6.91 %
+(sampling margin), residual offsets of at most 8.39 and 6.38 mV on levels 66 51 87 69 and
+66 50 88 69 with common code 61 and 61, and 0.232 and 0.264 pJ/bit, single wires first.
+The runs took 565 and 607 s of ngspice time (248.5 and 247.3 s of characterisation, 295 and
+333 s of whole-lane transient in 11161 and 10555 iterations, 21.8 and 27.1 s of residual
+check), against the 8 CPU minutes that the architecture gives the run with doubled wires. The
+datasheet's lane chapter has every figure. The other corners and the `model` and `edge_votes`
+benches were not run on the present design.
 
 The lane's figures at every corner and wire load on the earlier slicer, on the codes the logic
 found on the model with the mismatch of seed 1, are in the datasheet's lane chapter, from the

@@ -138,14 +138,14 @@ runs after the pulse run. At tt_0p70v_25c with single wires (`make characterise`
 | `char_cpu_s` | 229 to 530 s | 196.0 s with five levels, about 206 s with nine |
 
 That run used the first committed slicer of the seven-bit trim (29 devices) and the front end
-without the common trim. The lane runs at tt_0p70v_25c that followed, with the slicer of
-complementary ladders (43 devices), the common trim and idle runs at eight codes, took 277.2 s
-with single wires (pulse 53.2, thresholds 47.7, mux edges 162.3, apertures 14.0 s) and 278.0 s
-with doubled wires (47.9, 72.0, 145.0 and 13.1 s), with 6 to 14 other ngspice processes on the 8
-cores. The thresholds took 25376 and 28663 Newton iterations, the mux deck 5602 and 5443.
+without the common trim. The lane runs at tt_0p70v_25c on the present design, with the slicer of
+complementary ladders (43 devices), the common trim and idle runs at eight codes, took
+248.5 s with single wires (pulse 43.8, thresholds 48.0, mux edges 145.1, apertures 11.6 s) and
+247.3 s with doubled wires (43.9, 47.1, 141.2 and 15.1 s), with other ngspice processes on
+the 8 cores. The thresholds took 24509 and 27807 Newton iterations, the mux deck 5608 and 5440.
 
-The budget of 180 s is still missed, by the mux deck alone, which is 52 to 74 % of the run. Its two
-phase muxes hold 1744 of the deck's 1974 devices, and each code needs two clock periods before its
+The budget of 180 s is still missed, by the mux deck alone, which is 57 to 74 % of the run. Its two
+phase muxes hold 1744 of the deck's 2030 devices (1974 with the first slicer), and each code needs two clock periods before its
 new line drives an output alone, so neither its length nor its load can be cut without the
 lighter mux that the architecture names as the lever. The four extra trim levels (10 s) were kept
 against the budget, because without them the model's interpolated flips came out up to 3.7 mV
