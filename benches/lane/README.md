@@ -266,7 +266,7 @@ tt_0p70v_25c with both wire loads, and every row it holds was met: 0 errors in 1
 errors in 64 at single wires, 0 in 128 and 0 in 64 with doubled wires, eyes of 310.8 and 305.9 mV and
 0.879 and 0.874 UI, model agreement of 0.57 and 1.94 % (eye height) and 1.07 and 6.91 %
 (sampling margin), residual offsets of at most 8.39 and 6.38 mV on levels 66 51 87 69 and
-66 50 88 69 with common code 61 and 61, and 0.232 and 0.264 pJ/bit, single wires first.
+66 50 88 69 with common code 61 in both, and 0.232 and 0.264 pJ/bit, single wires first.
 The runs took 565 and 607 s of ngspice time (248.5 and 247.3 s of characterisation, 295 and
 333 s of whole-lane transient in 11161 and 10555 iterations, 21.8 and 27.1 s of residual
 check), against the 8 CPU minutes that the architecture gives the run with doubled wires. The
