@@ -29,6 +29,35 @@ The first stage runs about 20 % more current into a larger load, so the intersta
 
 `rx_term` has the ports `padp padn vdd vss`, and `rx_frontend` has `padp padn outp outn b0 b1 b2 c0 c1 c2 c3 c4 c5 c6 vdd vss` in the same sense as the stage, with c6..c0 the common offset code. Every deck drives the code pins as the logic does, each from a static source of 0 or `{vdd}` behind 100 ohm, and holds the code at 64 unless it sweeps it.
 
+## Common offset trim
+
+`ctle_offset` cancels the CTLE's own offset, which is common to the four slicers, at the second stage's outputs. Each of the seven bits owns a binary-weighted NMOS sink and a PMOS push of equal weight. A set bit steers its push into outp and its sink out of outn, and a clear bit the reverse, so the differential output moves by twice the bit current times the load while the common mode stays where the stage puts it. The code c6..c0 is offset binary: code 0 gives the most negative output, 127 the most positive, and 64 lies half a step above zero. One resistor from VDD feeds a 4-fin NMOS diode, which biases the 1-fin sink units directly and the 2-fin push units through a replica leg and a 6-fin PMOS diode, so push and sink track and both follow the ratio of the reference resistor to the stage's load over corners. The bias lines carry 1 pF each to hold the mirror gates while every bit switches. Each bit has its own inverter for the complement, and the cell has 59 devices.
+
+The trim adds no wire estimate, because it is placed at the second stage's loads.
+
+## Offset trim bench
+
+`offset_trim.sh` is a command bench for the front end with the trim. It runs the front end at boost code 6 with the line idle behind the board's coupling capacitors and the lane's load with its clocks held low (`ctle_slicer_load_held`). A first ngspice run finds the operating point of the front end without the trim, which the script strips from `rx_frontend.sp` (`rx_frontend_bare.sp`), for the common-mode shift and the supply current that the cell adds. The main run sweeps the code from 0 to 127 in one DC sweep, each point starting from the last, with every bit driven through 100 ohm from a source that decodes the swept value. The deck checks that every point ran with the bits of its code and writes the idle output, common mode and added supply current of every code to `offset_codes.txt`, which the script prints.
+
+A transient then starts at code 0, sets every bit at 200 ps (20 ps edges) and clears them all at 950 ps, and writes the differential output to `offset_settling.txt`. The settling time runs from the middle of the code edge to the last time the output lies more than half a mean step from its final level (the mean over the last 100 ps before the next edge), and is given in periods of 125 ps.
+
+| Figure | Meaning |
+|---|---|
+| range_low_mv, range_high_mv | idle output (p minus n) at code 0 and 127 |
+| idle_code64_mv | idle output at code 64 |
+| largest_step_mv, smallest_step_mv | largest and smallest change between adjacent codes, with the upper code of each in `largest_step_code` and `smallest_step_code`; a smallest step above 0 shows the code monotonic |
+| mean_step_mv | range over 127 |
+| cm_code64_v, cm_bare_v | output common mode at code 64 and without the trim |
+| cm_shift_range_mv | highest less lowest common mode over the codes |
+| cm_shift_bare_high_mv, cm_shift_bare_low_mv | highest and lowest common mode over the codes less the one without the trim |
+| added_supply_ma | most supply current that the trim adds to the front end over the codes |
+| settle_rise_periods, settle_fall_periods | settling after the step from code 0 to 127 and back |
+| settled_rise_error_mv, settled_fall_error_mv | settled transient level less the DC sweep's level at the same code |
+
+With `CTLE_OFFSET_SEED` set, the script builds `measure/mismatch.cpp` into the run folder and puts 10 mV of threshold mismatch from that seed on every device of both decks, as the slicer offset bench does. The draw follows each device's path, so the front end without the trim carries the same mismatch as the one with it, and the script prints `seed`.
+
+The script fails when either ngspice run fails or does not finish, when a point ran with the wrong bits, when the sweep misses a code, when the code table is not 128 rows of its four columns, when a seed puts mismatch on no device, and when the transient stops before 1700 ps. The figures are in the datasheet, chapter Front end, section Common offset trim. A run takes about 3 CPU minutes.
+
 ## Load
 
 Every front-end bench loads the CTLE output as the lane does, with 8 fF of wire per leg and the four slicers at trim level 64 (`slicer_load.sp`). Each slicer output carries 4 fF of wire per rail and its next stage: a retime_ff for d0 (on clk_dn), e0 (on clk_dp) and e1 (on clk_dn), and for d1 a demux14 whose c4 and c2 come from a clkdiv4 on clk_dp and clk_dn. Each slicer clock carries the 6 fF wire of a mux output, and clk_dp and clk_dn the 8 fF more of the divider wire.
@@ -37,24 +66,24 @@ In the eye bench the slicers are clocked by the bench phases 0, 8, 4 and 12 of `
 
 ## Results
 
-Every figure below comes from the schematic with junction estimates and wire loads and the lane's load described above, with no mismatch and no noise. Each run was one `signoff sim` of the bench at one corner and wire load, into `build/sim/frontend-<bench>-<corner>-w<wscale>/`. Gain is from the differential pad voltage to the differential output of the second stage.
+Every figure below comes from the schematic with junction estimates and wire loads and the lane's load described above, with no mismatch and no noise. Each run was one `signoff sim` of the bench at one corner and wire load. The eye runs were made before the common offset trim, into `build/sim/frontend-<bench>-<corner>-w<wscale>/`, and the other runs with the trim at code 64, into the folders each section names. Gain is from the differential pad voltage to the differential output of the second stage.
 
 ### Boost
 
-Boost is the gain at 8 GHz over the gain at 100 MHz (`frontend_ac`). Each figure is the worse of the two held clock levels, and that was the clocks held high for every code at every corner and wire load, by 0.05 to 0.10 dB.
+Boost is the gain at 8 GHz over the gain at 100 MHz (`frontend_ac`), with the common offset trim at code 64, from runs into `build/sim/ctle-ac-<corner>/`. Each figure is the worse of the two held clock levels, and that was the clocks held high for every code at every corner and wire load, by 0.07 to 0.11 dB.
 
 | Corner | wscale | DC gain, code 0 | Boost at 8 GHz, codes 0 to 7 (dB) | Peak over DC, code 7 | Output common mode | Stage 1, stage 2 current |
 |---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1 | 6.5 dB | -0.3 0.4 1.6 2.7 6.6 8.5 12.5 15.1 | 15.4 dB | 0.543 V | 1.50, 1.32 mA |
-| tt_0p70v_25c | 2 | 6.5 dB | -0.6 0.2 1.3 2.4 6.3 8.2 12.2 14.9 | 15.0 dB | 0.543 V | 1.50, 1.32 mA |
-| ss_0p665v_125c | 1 | 4.0 dB | -0.5 0.5 1.6 2.7 5.9 7.4 10.6 12.7 | 12.7 dB | 0.516 V | 1.15, 1.04 mA |
-| ss_0p665v_125c | 2 | 4.0 dB | -0.9 0.0 1.2 2.2 5.5 7.0 10.2 12.3 | 12.4 dB | 0.516 V | 1.15, 1.04 mA |
-| ss_0p665v_m40c | 1 | 7.2 dB | -0.5 0.6 2.1 3.4 7.5 9.3 13.3 15.9 | 15.9 dB | 0.530 V | 1.05, 0.94 mA |
-| ss_0p665v_m40c | 2 | 7.2 dB | -0.9 0.2 1.6 2.9 7.0 8.9 12.9 15.4 | 15.5 dB | 0.530 V | 1.05, 0.94 mA |
-| ff_0p735v_m40c | 1 | 8.1 dB | -0.2 0.2 1.0 1.9 5.6 7.7 12.3 15.5 | 17.0 dB | 0.567 V | 2.02, 1.76 mA |
-| ff_0p735v_m40c | 2 | 8.1 dB | -0.3 0.1 0.9 1.8 5.5 7.6 12.2 15.4 | 16.6 dB | 0.567 V | 2.02, 1.76 mA |
+| tt_0p70v_25c | 1 | 5.4 dB | -0.8 -0.1 1.1 2.2 6.1 8.0 12.0 14.6 | 14.7 dB | 0.548 V | 1.50, 1.27 mA |
+| tt_0p70v_25c | 2 | 5.4 dB | -1.2 -0.4 0.8 1.9 5.7 7.6 11.6 14.3 | 14.3 dB | 0.548 V | 1.50, 1.27 mA |
+| ss_0p665v_125c | 1 | 2.6 dB | -1.0 -0.1 1.1 2.1 5.4 6.9 10.1 12.2 | 12.3 dB | 0.519 V | 1.15, 1.02 mA |
+| ss_0p665v_125c | 2 | 2.6 dB | -1.5 -0.6 0.6 1.6 4.9 6.4 9.6 11.7 | 12.0 dB | 0.519 V | 1.15, 1.02 mA |
+| ss_0p665v_m40c | 1 | 6.2 dB | -1.2 -0.1 1.4 2.7 6.8 8.6 12.6 15.2 | 15.3 dB | 0.534 V | 1.05, 0.91 mA |
+| ss_0p665v_m40c | 2 | 6.2 dB | -1.7 -0.6 0.8 2.1 6.2 8.1 12.1 14.7 | 14.9 dB | 0.534 V | 1.05, 0.91 mA |
+| ff_0p735v_m40c | 1 | 7.2 dB | -0.6 -0.2 0.6 1.5 5.2 7.3 11.9 15.1 | 16.0 dB | 0.574 V | 2.02, 1.69 mA |
+| ff_0p735v_m40c | 2 | 7.2 dB | -0.8 -0.4 0.4 1.3 5.0 7.1 11.7 14.9 | 15.6 dB | 0.574 V | 2.02, 1.69 mA |
 
-The plan asks for 0 to at least 12 dB of peaking over the codes, which holds at every corner and wire load. The step from code 3 to code 4 is the largest, because the most significant shunt sets the degeneration of the lower four codes. The first stage draws 2.02 mA at ff_0p735v_m40c, just above the plan's 2 mA a stage, and 1.50 mA at typical. An AC run takes about 60 s of CPU time.
+The plan asks for 0 to at least 12 dB of peaking over the codes. Code 7 at ss_0p665v_125c with doubled wires gives 11.7 dB and misses it, and every other corner and wire load holds it. Before the trim the bench gave 12.3 dB there, and 0.9 to 1.4 dB more DC gain at code 0 (failure note "Front end: the common offset trim lowers the gain and the linear output"). The step from code 3 to code 4 is the largest, because the most significant shunt sets the degeneration of the lower four codes. The second stage's current is that of its loads and bias resistor, which the trim's pushes share. The first stage draws 2.02 mA at ff_0p735v_m40c, just above the plan's 2 mA a stage, and 1.50 mA at typical. An AC run takes 25 to 43 s of CPU time.
 
 ### Eye against boost code
 
@@ -83,29 +112,20 @@ These eyes carry no mismatch and no noise, and they come from one PRBS period pe
 
 ### Return loss
 
-Return loss is the highest SDD11 from 0.1 to 8 GHz over all eight codes and both held clock levels, into a 100 ohm differential port, from the sign-off bench `return_loss` (`benches/return_loss/`).
-
-| Corner | wscale 1 | wscale 2 | Worst code |
-|---|---|---|---|
-| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 |
-| ss_0p665v_125c | -11.35 dB | -11.08 dB | 7 |
-| ss_0p665v_m40c | -11.32 dB | -11.06 dB | 7 |
-| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 |
-
-The worst point is at 8 GHz at every corner, with the clocks held low (state 0), by less than 0.01 dB.
+Return loss is the highest SDD11 from 0.1 to 8 GHz over all eight codes and both held clock levels, into a 100 ohm differential port, from the sign-off bench `return_loss` with the trim at code 64. Its figures are in `benches/return_loss/README.md`, and they equal those without the trim within 0.01 dB.
 
 ### Linearity
 
-Linearity is taken from the DC transfer (`frontend_linearity`), as the output where the gain has fallen 1 dB below its small-signal value, with the slicer clocks held low. The slicer inputs are gates, and a run at ss_0p665v_125c with the clocks held low and again held high gave equal figures for every code, so the bench holds them low only. Doubled wires do not change a DC transfer, so the bench was run at wscale 1.
+Linearity is taken from the DC transfer (`frontend_linearity`), as the output where the gain has fallen 1 dB below its small-signal value, with the slicer clocks held low and the trim at code 64, into `build/sim/ctle-lin-<corner>/`. The slicer inputs are gates, and a run at ss_0p665v_125c with the clocks held low and again held high gave equal figures for every code, so the bench holds them low only. Doubled wires gave equal figures at ss_0p665v_125c and ff_0p735v_m40c, so the other corners were run at wscale 1.
 
 | Corner | Codes 0 to 7 (mVppd) |
 |---|---|
-| tt_0p70v_25c | 467 467 465 463 449 443 418 381 |
-| ss_0p665v_125c | 390 389 385 381 355 346 319 301 |
-| ss_0p665v_m40c | 423 423 425 424 422 418 396 366 |
-| ff_0p735v_m40c | 536 536 536 537 526 521 464 384 |
+| tt_0p70v_25c | 368 366 366 366 358 355 345 328 |
+| ss_0p665v_125c | 319 318 315 312 293 285 264 251 |
+| ss_0p665v_m40c | 328 330 330 331 331 331 326 310 |
+| ff_0p735v_m40c | 409 409 410 410 409 409 405 339 |
 
-Every code meets the plan's 300 mVppd at every corner. Code 7 at ss_0p665v_125c holds it by 1.4 mVppd.
+Codes 4 to 7 at ss_0p665v_125c miss the plan's 300 mVppd, and every other corner and code meets it. Before the trim the lowest figure was 301 mVppd, at code 7 at ss_0p665v_125c. The trim's pushes load the outputs and enter triode on the rising side of a large swing (failure note "Front end: the common offset trim lowers the gain and the linear output").
 
 ### Attempts on the linear output
 
@@ -134,6 +154,7 @@ The benches are listed in `benches/ctle/benches.toml`, which includes the locked
 | `make frontend-eye` | `frontend_eye.sh` | eye per code, `best_code`, `ctle_eye_height_mv`, `ctle_eye_width_ui` |
 | `make frontend-eye-table` | `eye_code_table.py` on the run folders in `EYE_RUNS` | writes `eye_vs_code.txt`, prints each cell that a run changed beyond the rounding |
 | `make frontend-eye-plot` | `plot_eye_vs_code.py` on `eye_vs_code.txt` | `doc/plots/ctle_eye_vs_code.png` |
+| `make ctle-offset` | `offset_trim.sh`, both wire loads unless `WSCALE` picks one, into `build/sim/ctle-offset-<corner>/` | range, steps, common mode, added supply and settling of the common offset trim |
 | `make frontend-return-loss` | `../return_loss/run.sh` (sign-off configuration) | `worst_db`, `worst_code`, `worst_freq_ghz`, `worst_state` |
 
 `run_deck.sh` puts the corner header, the cells, `rx_frontend.sp`, `slicer_load.sp` and the deck together, runs ngspice with its notes apart from its output, and fails unless the deck printed `done`. The AC and linearity decks echo the boost code that the bit sources held and stop if it differs from the one asked for.
