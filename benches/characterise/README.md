@@ -52,7 +52,8 @@ of ctlep - ctlen from 250 ps to 625 ps (three clock periods) and p(t) as half th
 the two full responses, 2500 points at 1 ps from the start of each pulse bit. The half difference
 cancels the idle level and every even-order term. The tail of the +1 response at 2.5 ns (about
 0.2 mV) is the error of the first points. The log also gives the pad level at the operating point
-(`pad_start`), from which the lane bench starts its whole-lane run. The peak is the point of
+(`pad_start`), and `frontend_op.txt` every node at the operating point, from which the lane bench
+starts its whole-lane run. The peak is the point of
 largest magnitude with its sign, so a front end that inverts gives a negative peak rather than a
 stopped run.
 
@@ -86,13 +87,23 @@ moved the response by at most 0.11 mV at the unit-interval points, but took 9866
 
 ## Common offset code
 
-The same deck then takes the CTLE's idle output at common codes 0, 32, 96 and 127. For each code
-the sources of `cos0` to `cos6` are altered and a `tran` runs from the operating point to 625 ps,
-the start of the first pulse bit, and the mean of ctlep and of ctlen from 250 to 625 ps are
-measured, as for the idle level of the pulse run. `ctle_offset.txt` lists the differential idle
-level at each of these codes and at code 64, which is taken from the pulse run itself, so the
-change from code 64 that the model adds to v(t) has the same window and the same slicer kickback
-on both sides.
+The same deck then takes the CTLE's idle output at common codes 0, 32, 48, 56, 72, 80, 96 and 127.
+For each code the sources of `cos0` to `cos6` are altered and a `tran` runs from the operating
+point to 375 ps, and the mean of ctlep and of ctlen from 250 to 375 ps (one clock period, in
+which every slicer kicks the line once) are measured. Code 64 is measured over the same period of
+the pulse run itself. `ctle_offset.txt` lists the differential idle level at each code, and the
+model adds the change from code 64 to v(t), interpolated linearly between the listed codes.
+
+The trim is binary weighted, and with the mismatch of seed 1 at tt_0p70v_25c (single wires, the
+slicer of the lane's trial run) its output bent at the major carries: 7.4, 15.8, 19.8, 21.9 and 16.7
+mV at codes 56, 60, 62, 63 and 64, so code 63 lies 5.2 mV above code 64. With codes 0, 32, 64, 96
+and 127 alone the model put code 62 at 13.2 mV, 6.6 mV below the transistors, and all four
+residual offsets of that lane run came out between -6.5 and -9.6 mV. The codes lie closer about
+64, where calibration ends, but none just below 64, because the model takes only levels that
+rise with the code. Each code costs an operating point and 375 ps. Stepping the code inside one
+transient, one period to settle and one to measure, took 40 % fewer Newton iterations a code, but
+its levels differed from those from an operating point by up to 2.3 mV, and at one code by 70 mV,
+which was not traced, so it was not used.
 
 ## Slicer threshold against trim
 
@@ -101,9 +112,16 @@ common mode of the pulse run behind `{250*rscale}` (the CTLE load) on each leg, 
 fF CTLE wire. A shared line would let one slicer be searched at a time. Each slicer is clocked
 by ph0 of a set of bench phases of its own, so all four decide at 105 ps and every 125 ps after.
 ngspice then takes the short steps of the four latches together, and one `stop` a period serves
-all four searches. Levels 64, 0, 127, 32 and 96 are characterised on every slicer, one `tran`
-from the operating point each, inside one ngspice process that moves the lines with `alter`
-between `stop` and `resume`.
+all four searches. Nine levels are characterised on every slicer, every 16 from 0 to 112 and 127,
+one `tran` from the operating point each, inside one ngspice process that moves the lines with
+`alter` between `stop` and `resume`.
+
+The model interpolates linearly between the characterised levels, and the trim bends. In the lane
+run at tt_0p70v_25c with doubled wires, levels 0, 32, 64, 96 and 127 alone put the interpolated
+flips at levels 16, 48, 80 and 112 up to 2.5 mV from the characterised ones (d0 at level 16), and
+with the first committed slicer of the seven-bit trim, whose flip moved by 1.0 mV from level 0 to
+32 and by 36 mV from 96 to 127, up to 3.7 mV. The calibration on the model carries such an error
+straight into the lane's residual offset, so the four levels between are kept for about 10 s.
 
 The trim settles within a clock period and the slicer holds no memory of its earlier decisions,
 so each level is a plain bisection. The line sits at zero for the first period, whose decision is
@@ -204,9 +222,32 @@ magnitude), and fails when a slicer does not start the ramp at 0 and end it at 1
 
 ## Results
 
-The runs are from the schematic with seed 1 and boost code 6, made through `signoff sim` with a
-configuration that lists the bench. Each figure names its corner and wire load. Every deck went
-through at its first step limit.
+The present design (the slicer of the seven-bit trim with complementary ladders, the common offset
+trim on the CTLE output) has been characterised at tt_0p70v_25c only, with both wire loads, inside
+the two lane runs of `signoff sim signoff/edesel.toml lane --corner tt_0p70v_25c` (schematic, seed
+1, boost code 6). Every deck went through at its first step limit.
+
+| Figure | wscale 1 | wscale 2 |
+|---|---|---|
+| CTLE idle level at common code 64 | 15.93 mV | 15.93 mV |
+| CTLE output common mode | 0.565 V | 0.565 V |
+| pulse peak, time from the start of the pulse bit | 189.3 mV at 260 ps | 187.0 mV at 261 ps |
+| `saturation_mv` | 309.5 mV | 308.1 mV |
+| d0 flip at levels 0, 64, 127 | 106.7, 10.2, -86.7 mV | 105.2, 10.8, -85.2 mV |
+| largest step between adjacent codes | 9.52 ps, clk_dn 15 to 0 | 9.78 ps, clk_dn 5 to 6 |
+| worst edge spacing error, worst odd skew | 2.58 ps, 2.91 ps | 2.92 ps, 3.75 ps |
+| aperture d0, d1, e0, e1 | 3.27, 3.58, 2.77, 3.33 ps | 3.78, 4.00, 3.04, 3.79 ps |
+| `char_odd_codes` | 0 | 0 |
+| CPU: pulse, thresholds, mux edges, apertures | 43.8, 48.0, 145.1, 11.6 s | 43.9, 47.1, 141.2, 15.1 s |
+| `char_cpu_s` | 248.5 s | 247.3 s |
+
+The datasheet's lane chapter lists every slicer's flips and the idle level at every common code of
+the run with doubled wires. The machine ran 6 to 14 other ngspice processes during both runs. The
+other corners were not run on the present design.
+
+The rest of this section comes from the earlier slicer with its six-bit sign-magnitude trim and
+the front end without the common trim, and is kept for the method's history. Each figure names its
+corner and wire load. Every deck went through at its first step limit.
 
 | Figure | tt_0p70v_25c, wscale 1 | ss_0p665v_125c, wscale 2 | ff_0p735v_m40c, wscale 1 |
 |---|---|---|---|

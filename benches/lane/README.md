@@ -26,9 +26,12 @@ its run folders.
    previous PRBS period, then 160 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
    with 15 ps edges.
 5. `deck.sh` runs the whole lane for 10.05 ns on those codes, with the same mismatch on every
-   device and the far end's points in behavioural sources (see the lane deck below). It starts with `uic` from the pad level at the operating point of the characterisation's
-   pulse run, because the divider and the dynamic flops give the lane no operating point of its
-   own, and the board's 100 nF coupling capacitors would otherwise take microseconds to charge.
+   device and the far end's points in behavioural sources (see the lane deck below). It starts
+   with `uic` from the pad level and every node of the front end at the operating point of the
+   characterisation's pulse run, because the divider and the dynamic flops give the lane no
+   operating point of its own, the board's 100 nF coupling capacitors would otherwise take
+   microseconds to charge, and the common trim's bias lines about 20 ns (failure note "Lane
+   started with the common trim unbiased").
 6. `lane_compare` samples `din` at every rising c2p edge after 2 ns (32 UI), forms the data
    stream in the stated order of `din`, takes one PRBS-7 alignment for the whole window and
    counts errors. It also checks each edge bit whose two neighbouring data bits agree, and counts
@@ -121,7 +124,9 @@ time, or when a figure cannot be read.
 
 `deck.sh` writes and runs the whole-lane deck in the current folder on the codes in its
 environment (`boost`, `data_code`, `edge_code`, `trims` as four levels d0 d1 e0 e1, `cos_code`,
-`pad_start`, `settle`, `stop`) and leaves these files for the scripts that follow it. Every code
+`pad_start`, `start_ic`, `settle`, `stop`) and leaves these files for the scripts that follow it.
+`start_ic` is a file of `.ic` lines, which `run.sh` writes from the front end's nodes in the pulse
+run's `frontend_op.txt`. Every code
 pin is driven as the logic drives it, a static source of 0 or VDD behind 100 ohm a bit.
 
 | File | Contents |
@@ -256,9 +261,21 @@ and data code 0, PRBS-7, 10.05 ns of which 7.55 ns are folded. `make test` runs 
 a synthetic waveform under `tests/cases/plots` into `build/plots`, and leaves the committed plot as
 it is.
 
-The lane's figures at every corner and wire load, on the codes the logic found on the model with
-the mismatch of seed 1, are in the datasheet's lane chapter, from the sign-off run at commit
-3f5ac09. In that run the whole-lane transient took 427 to 882 s of ngspice time a run, the
+On the present design (seven-bit slicer trim, common offset code) the bench has been run at
+tt_0p70v_25c with both wire loads, and every row it holds was met: 0 errors in 128 bits and 0 edge
+errors in 64 at single wires, 0 in 128 and 0 in 64 with doubled wires, eyes of 310.8 and 305.9 mV and
+0.879 and 0.874 UI, model agreement of 0.57 and 1.94 % (eye height) and 1.07 and 6.91 %
+(sampling margin), residual offsets of at most 8.39 and 6.38 mV on levels 66 51 87 69 and
+66 50 88 69 with common code 61 in both, and 0.232 and 0.264 pJ/bit, single wires first.
+The runs took 565 and 607 s of ngspice time (248.5 and 247.3 s of characterisation, 295 and
+333 s of whole-lane transient in 11161 and 10555 iterations, 21.8 and 27.1 s of residual
+check), against the 8 CPU minutes that the architecture gives the run with doubled wires. The
+datasheet's lane chapter has every figure. The other corners and the `model` and `edge_votes`
+benches were not run on the present design.
+
+The lane's figures at every corner and wire load on the earlier slicer, on the codes the logic
+found on the model with the mismatch of seed 1, are in the datasheet's lane chapter, from the
+sign-off run at commit 3f5ac09. In that run the whole-lane transient took 427 to 882 s of ngspice time a run, the
 characterisation 337 to 530 s and the residual check 36 to 66 s, 13.6 to 24.1 CPU minutes a run
 in all (13.8 to 24.4 minutes of wall time), against the 10 of the plan. No whole-lane run was
 repeated (`spice_reruns` = 0 in all eight), and ff_0p735v_m40c went through at the 3 ps limit with
