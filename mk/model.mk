@@ -52,9 +52,12 @@ model-speed: build/bin/link
 logic-bench: build/bin/logic_bench
 	bash tb/logic/run.sh
 
-# the logic bench's characterisation, made by the model bench at typical and copied here
+# the logic bench's characterisation, made by the model bench at typical and copied here; the
+# bench's rows of parts not built yet print no figure, so the run's verdict is shown and not
+# used, and copy_char.sh fails on a missing or empty characterisation file
 logic-char: all
-	signoff sim signoff/edesel.toml model -j 1 --corner tt_0p70v_25c --at wscale=1.0 --out build/sim/model-logic-char
+	signoff sim signoff/edesel.toml model -j 1 --corner tt_0p70v_25c --at wscale=1.0 --out build/sim/model-logic-char \
+	    || echo "logic-char: the model bench's verdict above is not used here"
 	bash tb/logic/copy_char.sh build/sim/model-logic-char $(LOGIC_CHAR)
 
 # the model bench at every corner with doubled wire loads, outside the sign-off run; the
