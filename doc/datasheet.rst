@@ -810,13 +810,14 @@ Margin scan on the link model
 After a training at typical (logic bench characterisation, PRBS-7, kp 1, ki 1, 1 ps rms jitter,
 seed 1), the data code was forced with CTRL.manual_phase to each code within ±8 of the trained
 code (code 3), and the PRBS checker counted errors over 10\ :sup:`6` data bits at each. The
-offset axis is the d0 clock edge of each code from the characterisation. Codes -3 to +2 of the
-trained code (-22.8 to +15.1 ps) had no error, so at least six codes, 0.61 UI at the 7.8 ps
-resolution of the code, are open, and the trained code sits about half a code late of their
-centre. Codes -4 and +4 sample at the crossings (about 0.2 of the bits in error). Beyond them the
-slicers sample the neighbouring bit, which the self-synchronising checker follows, so the scan
-shows the next eye opening. The rates are estimates from the model (17 points of
-10\ :sup:`6` bits, ``make model-plots``).
+offset axis is the d0 clock edge of each code from the characterisation. Codes -2 to +2 of the
+trained code (-15.1 to +15.2 ps) had no error, so at least five codes, 0.49 UI at the 7.8 ps
+resolution of the code, are open, and the trained code sits at their centre. Code -3 gave 17
+errors and code +3 gave 732. Codes -4 and +4 sample at the crossings (about 0.2 of the bits in
+error). Beyond them the slicers sample the neighbouring bit, which the self-synchronising checker
+follows, so the scan shows the next eye opening. The rates are estimates from the model (17
+points of 10\ :sup:`6` bits, ``make model-plots``), on the characterisation of the seven-bit
+trims and the common offset code.
 
 Training trace on the link model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -825,12 +826,13 @@ Training trace on the link model
    :width: 90 %
 
 A training from reset on the link model at typical, with the settings of the margin scan, one
-point a word (``make model-plots``). Offset calibration runs from 24 to 560 ns and leaves the
-trims at levels 30 (d0), 25 (d1), 37 (e0) and 30 (e1), the codes 33, 38, 5 and 33, on the scale of
-0 to 63 whose zero trim lies between 31 and 32. Acquisition moves ``sel_data`` from 0 to 3
-by 604 ns, the PRBS check follows, and ``rx_valid`` rises at 850 ns. In the ready state the code
-dithers between 2 and 3. The state drawn is the one STATUS last named, so it lags ``rx_valid`` by
-up to one poll of the register.
+point a word (``make model-plots``). Offset calibration runs from 20 to 814 ns. The common code
+is searched first with the four slicer levels at 64 and ends at 61 by 286 ns. Each slicer's level
+is then searched with the common code held, and the straddle and one-sided checks follow, which
+leave the levels at 66 (d0), 51 (d1), 87 (e0) and 69 (e1) on the scale of 0 to 127. Acquisition
+moves ``sel_data`` from 0 to 3 by 856 ns, the PRBS check follows, and STATUS names the ready
+state from 1120 ns. In the ready state the code dithers between 3 and 4. The state drawn is the one STATUS
+last named, so it lags ``rx_valid`` by up to one poll of the register.
 
 CPU time
 ~~~~~~~~
