@@ -90,12 +90,18 @@ chapter Logic, section Ports.
      - in
      - boost[0] to boost[2]
      - CTLE boost code of both stages, b2 the most significant, static CMOS levels.
-   * - td0_0 to td0_5, td1_0 to td1_5,
-       te0_0 to te0_5, te1_0 to te1_5
+   * - cos0 to cos6
+     - in
+     - cos[0] to cos[6]
+     - Common offset code of the CTLE output, offset binary (64 near zero trim, a higher code
+       raises outp against outn). Static CMOS levels.
+   * - td0_0 to td0_6, td1_0 to td1_6,
+       te0_0 to te0_6, te1_0 to te1_6
      - in
      - trim_d0, trim_d1, trim_e0 and trim_e1, bit k on pin _k
-     - Trim of the d0, d1, e0 and e1 slicer. _5 is the sign (1 for a negative trim) and _4 to
-       _0 the magnitude. Static CMOS levels, changed only between calibration steps.
+     - Trim level of the d0, d1, e0 and e1 slicer, offset binary from 0 to 127 (64 near zero
+       trim, a higher level lowers the flip). Static CMOS levels. Each pin drives a 100 kohm
+       ladder leg and, on the complementary ladder, one inverter.
    * - din0 to din15
      - out
      - din[0] to din[15]
