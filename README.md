@@ -5,11 +5,11 @@ FinFETs at 0.70 V ±5 % from -40 to 125 °C. It takes the line at two pads behin
 connector and delivers four 4-bit groups at 2 GHz to the logic. Clock and data recovery is
 half-rate and dual-loop: a multiphase clock loop supplies 16 phases of 8 GHz, and a digital data
 loop selects among them with a sampling phase detector and a data delay window held between the
-data and edge codes. The logic (`rtl/`) trains the lane: it calibrates each slicer's offset with
-the line idle, acquires the phase and checks PRBS before it asserts ready. A bit-by-bit C++ link
-model (`model/`) closes that logic around characterised blocks, and the transistor lane runs on
-the codes the logic found there. Until the multiphase loop is designed, the 16 phases come from
-the testbench.
+data and edge codes. The logic (`rtl/`) trains the lane: with the line idle it calibrates the
+CTLE's common offset code and then each slicer's trim level, acquires the phase and checks PRBS
+before it asserts ready. A bit-by-bit C++ link model (`model/`) closes that logic around
+characterised blocks, and the transistor lane runs on the codes the logic found there. Until the
+multiphase loop is designed, the 16 phases come from the testbench.
 
 The design is a schematic. Every analog block is hand-written SPICE on `nmos_lvt` and `pmos_lvt`
 with junction areas and estimated wire loads, and no analog block is drawn or extracted. The logic
@@ -19,8 +19,9 @@ on its routed layout (`flow/`).
 ```
  far end --- board ---- pads -> rx_term -> ctle_stage -> ctle_stage --+--> slicer d0 -> retime -------> demux14 --+
  0.8 Vppd    14 dB at   100 ohm            boost[2:0]    boost[2:0]    +--> slicer e0 -> retime x2 ----> demux14 --+ din[15:0]
- 15 ps       8 GHz      150 fF                                         +--> slicer d1 ---------------> demux14 --+ 2 GHz
+ 15 ps       8 GHz      150 fF                  ctle_offset cos[6:0] +--> slicer d1 ---------------> demux14 --+ 2 GHz
              100 nF                                                    +--> slicer e1 -> retime -------> demux14 --+
+                                                 trim levels [6:0] on each slicer
  ph[15:0] 8 GHz --+--> phase_mux16 (data, sel_data) -> clk_dp, clk_dn -> d0, d1, retime, clkdiv4 -> c4, c2 -> demux14
                   +--> phase_mux16 (edge, sel_data + 4) -> clk_ep, clk_en -> e0, e1
 ```
@@ -81,7 +82,8 @@ which `make check` prints before the sign-off run.
 |---|---|---|
 | rx_term | `circuits/rx_term.sp` | 150 fF pad and ESD per leg, 2 x 50 ohm to a centre tap held at 0.70 VDD by a 6 and 14 kohm divider and decoupled by 2 pF |
 | ctle_stage | `circuits/ctle_stage.sp` | source-degenerated CML stage with split mirrored tails, boost code b2..b0 opening degeneration shunts and switching in 32, 64 and 128 fF |
-| slicer | `circuits/slicer.sp` | StrongARM latch with driven q and qb and weak keepers that hold the decision for the period, trim t5 (sign) and t4..t0 by a second input pair on two complementary R-2R ladders |
+| ctle_offset | `circuits/ctle_offset.sp` | common offset trim on the CTLE output, code c6..c0 in offset binary, seven push-pull bits that steer binary-weighted NMOS sinks and PMOS pushes of one replica bias to opposite outputs |
+| slicer | `circuits/slicer.sp` | StrongARM latch with driven q and qb and weak keepers that hold the decision for the period, trim level t6..t0 in offset binary by a second input pair on two complementary 7-bit R-2R ladders of 12.5 kohm at the gates, with no hold capacitor |
 | phase_mux16 | `circuits/phase_mux16.sp` | Gray predecode to 16 one-hot lines, two dynamic flops per line on the complement of its phase, matched and-or tree and three-inverter buffer per output, ph(k) to clkp and ph(k+8) to clkn |
 | clock_buffer | `circuits/clock_buffer.sp` | two inverters per rail for clkp and clkn, driving the retimers, the d1 latch and clkdiv4 from the data mux, and an identical load on the edge mux |
 | retime_ff | `circuits/retime_ff.sp` | master-slave clocked-inverter flip-flop on the rising edge with a local clock inverter, q follows d |
