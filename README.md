@@ -115,6 +115,9 @@ prints) and is not signed off.
 | `make characterise` | runs the block characterisations of the model alone at `CORNER` and `WSCALE` |
 | `make phase-mux` | runs the phase-mux stepping bench at `CORNER` |
 | `make slicer-offset` | runs the slicer offset bench over its 20 mismatch seeds at `CORNER`, with both wire loads or the one `WSCALE` names |
+| `make slicer-history` | runs the slicer history bench (the flip after 16 periods of +50 and of -50 mV) at `CORNER`, with both wire loads or the one `WSCALE` names |
+| `make ctle-offset` | runs the common offset trim's bench in the front end at `CORNER`, with both wire loads or the one `WSCALE` names |
+| `make lane-seed SEED=n` | runs the lane bench on mismatch seed n at `CORNER`, outside the sign-off run |
 | `make model-wire2x` | runs the model bench at every corner with doubled wire loads |
 | `make logic-char` | remakes the typical characterisation under `tests/cases/logic_char` that the logic bench runs on |
 | `make model-speed` | prints the link model's bits per second on one core |
