@@ -42,3 +42,52 @@ to 6 fins and the history bench rerun with single wires. At typical the largest 
 2.44 to 4.88 mV (d1 at level 123), while d0 at levels 4 and 64 improved to 0.38 and 0.19 mV and d1
 at level 64 stayed at 2.06 mV. At ss_0p665v_125c three flips still left their window. Stronger
 precharge alone is therefore not the fix, and no other change to the latch was tried.
+
+## Output stage, equalisation and neutralisation
+
+Three further changes were tried on the history bench, each with one wire load a run unless a row
+says otherwise. The output stage was first isolated from the latch nodes. In the design the
+12-fin pull-ups of q and qb have their gates on the latch nodes, so a latch node sees a channel
+to a q at `vdd` or a device in saturation to a q at `vss`, and its load depends on the last
+decision. In the isolated stage every latch node drives only its set or reset inverter, and a
+second inverter of 2 and 4 fins (`set_b`, `reset_b`) drives the 12-fin pull-up and the keeper
+that the latch node drove before. That stage costs one inverter in the rising path, so the hybrid
+stage adds back a 6-fin pull-up from each latch node for the first part of the edge.
+
+| Variant | Corner | wscale | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 | history_mv |
+|---|---|---|---|---|---|---|---|
+| design | tt_0p70v_25c | 1 | 2.44 | 0.19 | 0.56 | 2.06 | 2.44 |
+| isolated output stage | tt_0p70v_25c | 1 | 3.19 | 0.00 | 0.00 | 0.00 | 3.19 |
+| isolated output stage | tt_0p70v_25c | 2 | 1.13 | 1.13 | 0.94 | 0.56 | 1.13 |
+| hybrid output stage | tt_0p70v_25c | 1 | 0.00 | 3.19 | 1.13 | 1.69 | 3.19 |
+| hybrid output stage | tt_0p70v_25c | 2 | 2.06 | 0.94 | 0.19 | 2.25 | 2.25 |
+| hybrid output stage | ss_0p665v_125c | 1 | 5.63 | 5.44 | 2.81 | 5.63 | 5.63 |
+| hybrid output stage | ss_0p665v_125c | 2 | at least 10.88, at the window edge | 6.00 | at least 9.75, at the window edge | 4.50 | at least 10.88 |
+| hybrid output stage | ss_0p665v_m40c | 1 | at least 1.13, at the window edge | 3.56 | 1.69 | 2.06 | at least 3.56 |
+| hybrid output stage | ss_0p665v_m40c | 2 | 7.50 | 5.44 | 6.00 | 4.50 | 7.50 |
+| hybrid, 0.18 fF from each drain to the opposite input | tt_0p70v_25c | 1 | at least 5.81, at the window edge | 1.31 | 0.19 | 2.63 | at least 5.81 |
+| hybrid, 2-fin equalisers across the latch nodes and across the drains on the precharge phase | tt_0p70v_25c | 1 | at least 9.00, at the window edge | 5.44 | 0.00 | 1.88 | at least 9.00 |
+
+All figures are in mV, each the change of the flip between the two histories. The isolated stage
+misses the resolution: at ss_0p665v_125c with single wires q rises 44.3 ps after the clock
+(37.9 ps in the design), and 54.5 ps with doubled wires. The hybrid stage rises in 39.6 ps and
+47.5 ps, the same as the design with doubled wires. A 4-fin fast pull-up gave 40.7 and 49.1 ps.
+The 0.18 fF of the neutralising capacitors is the gate-drain overlap of a 16-fin input device from
+the model's `cgdo`.
+
+The isolated stage cancels the change at level 64 at typical with single wires, and the hybrid
+stage, which keeps a third of the latch nodes' load on q and qb, leaves 1.13 and 1.69 mV there.
+Neither cancels it at the ends of the trim range, where the measured slicer makes the same decision
+after both histories, so its own last decision cannot be the cause there. At level 4 and 123 only
+the neighbours at level 64 and the line change with the history. d1 at level 123 moves against
+the history, as a kick from e0, a quarter period before it, would move it, and the neutralising
+capacitors cut that change from 3.19 to 1.31 mV. d0 moves with the history at the slow corner.
+Note that the bench returns the line to the history value 6.25 ps after d0's clock source
+crosses half supply, and the aperture delay at the pins is 4 to 5 ps at the slow corners, so d0
+may still integrate while the line moves towards the history value. The neutralising
+capacitors and the equalisers make d0 at level 4 worse, and neither was kept.
+
+No variant improves every run at both corners. The hybrid stage gains at ss_0p665v_125c with
+single wires (at least 9.00 to 5.63 mV), at typical with doubled wires (3.56 to 2.25 mV) and at
+ss_0p665v_m40c with doubled wires (8.25 to 7.50 mV), and loses at typical with single wires
+(2.44 to 3.19 mV), so the design was kept unchanged.
