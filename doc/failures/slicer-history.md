@@ -87,6 +87,23 @@ crosses half supply, and the aperture delay at the pins is 4 to 5 ps at the slow
 may still integrate while the line moves towards the history value. The neutralising
 capacitors and the equalisers make d0 at level 4 worse, and neither was kept.
 
+To separate that movement of the line, a copy of the bench, not kept, held the line at d0's
+test value until d1's test instead of returning it to the history value. At ss_0p665v_125c with
+single wires it gave the changes below (mV). e0 then samples d0's test value, so its decision no
+longer follows the history either.
+
+| Variant | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 |
+|---|---|---|---|---|
+| design | at least 0.00, at the window edge | 6.94 | 2.81 | 8.63 |
+| hybrid output stage | 0.38 | 6.19 | 1.31 | 6.56 |
+
+With the line held, the change of d0 at level 4 falls from 5.63 to 0.38 mV with the hybrid stage,
+and at level 64 d0 now moves against the history like d1. Most of d0's change in the bench is
+therefore the line that moves during d0's own evaluation. d1 still changes by 6 to 9 mV against
+the history at level 123, where its decision is 1 after both histories and no neighbour decides
+on the history's sign. That part follows the input level of the earlier periods rather than the
+last decisions, and its cause was not found.
+
 No variant improves every run at both corners. The hybrid stage gains at ss_0p665v_125c with
 single wires (at least 9.00 to 5.63 mV), at typical with doubled wires (3.56 to 2.25 mV) and at
 ss_0p665v_m40c with doubled wires (8.25 to 7.50 mV), and loses at typical with single wires
