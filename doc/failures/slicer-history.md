@@ -76,7 +76,7 @@ The 0.18 fF of the neutralising capacitors is the gate-drain overlap of a 16-fin
 the model's `cgdo`.
 
 The isolated stage cancels the change at level 64 at typical with single wires, and the hybrid
-stage, which keeps a third of the latch nodes' load on q and qb, leaves 1.13 and 1.69 mV there.
+stage, which keeps half of the pull-up load on the latch nodes, leaves 1.13 and 1.69 mV there.
 Neither cancels it at the ends of the trim range, where the measured slicer makes the same decision
 after both histories, so its own last decision cannot be the cause there. At level 4 and 123 only
 the neighbours at level 64 and the line change with the history. d1 at level 123 moves against
@@ -94,15 +94,18 @@ longer follows the history either.
 
 | Variant | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 |
 |---|---|---|---|---|
-| design | at least 0.00, at the window edge | 6.94 | 2.81 | 8.63 |
+| design | not measured, both flips at the window edge | 6.94 | 2.81 | 8.63 |
 | hybrid output stage | 0.38 | 6.19 | 1.31 | 6.56 |
+| design, every ladder resistor a tenth (a diagnostic, far over the supply budget) | 0.19 | 4.69 | 2.25 | 8.06 |
+| design, precharge doubled (8 fins on the latch nodes, 6 on the integration nodes) | not measured, both flips at the window edge | at least 8.06, at the window edge | 3.38 | 9.19 |
 
 With the line held, the change of d0 at level 4 falls from 5.63 to 0.38 mV with the hybrid stage,
 and at level 64 d0 now moves against the history like d1. Most of d0's change in the bench is
-therefore the line that moves during d0's own evaluation. d1 still changes by 6 to 9 mV against
-the history at level 123, where its decision is 1 after both histories and no neighbour decides
-on the history's sign. That part follows the input level of the earlier periods rather than the
-last decisions, and its cause was not found.
+therefore the line that moves during d0's own evaluation. d1 still changes by 6.6 to 8.6 mV against
+the history at level 64, and by 6.2 to 6.9 mV at level 123, where its decision is 1 after both
+histories and no neighbour decides on the history's sign. That part follows the input level of the earlier periods rather than the
+last decisions. Stiffer trim gates change it little and stronger precharge makes it worse, so
+neither the trim gates nor an incomplete reset explains it, and its cause was not found.
 
 No variant improves every run at both corners. The hybrid stage gains at ss_0p665v_125c with
 single wires (at least 9.00 to 5.63 mV), at typical with doubled wires (3.56 to 2.25 mV) and at
