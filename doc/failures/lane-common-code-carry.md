@@ -27,3 +27,24 @@ residual offsets were then -6.4, -2.2, -4.1 and -5.1 mV with doubled wires, with
 but above the 5 mV that the project aims at. A calibration that ends at 57 to 63 still meets the
 bend below the carry. The cure belongs to the common trim, whose carry must stay monotonic under
 the mismatch that the lane carries, or to a model that takes the level of each bit.
+
+## The lane on the worst seed of the offset run
+
+The lane was run once outside the sign-off run on mismatch seed 17 at ss_0p665v_m40c with single
+wires (`make lane-seed SEED=17 CORNER=ss_0p665v_m40c WSCALE=1`), the worst seed of the offset
+runs made while the bench was designed. The logic trained on the model to common code 47 and levels
+65, 84, 61 and 70 (d0, d1, e0, e1), and the transistor lane on those codes carried 128 PRBS-7 bits
+without an error or an edge error, with an eye of 400.2 mV and 0.853 UI at the CTLE output and the
+model within 5.9 % on eye height and 15.0 % on sampling margin. The residual check failed: d1's
+decisions never reached 1 on the ramp, so its flip lay beyond the ramp's reach at the CTLE output.
+
+Seed 17's characterisation shows the cause. The idle output rose by 67.4 mV from code 32 to 48,
+15.7 mV from 48 to 56, 4.9 mV from 56 to 64 and 52.6 mV from 72 to 80, so the binary-weighted legs
+err by several steps under the lane's mismatch, and code 47 lies just below the carry of bit 4,
+which the model interpolates between codes 32 and 48. The common code the logic found on the model
+is therefore off on transistors by an amount that the slicer trims, found on the same model, do
+not cancel. The offset bench, which calibrates on the transistors themselves, does not meet this.
+
+Not fixed. The fix is the one above: a common trim that stays monotonic under mismatch (segmented
+upper bits), or a characterisation of every common code by operating points, so that the model
+holds the trim as it is.
