@@ -6,6 +6,12 @@ threshold_levels=(64 0 127 32 96 16 48 80 112)
 threshold_window_mv=256
 threshold_steps=10
 
+# The last decisions of a bisection must bracket the flip within 2 mV. The slicer's flip still leans
+# on its recent inputs by several mV at the slow corners (slicer_history), so one late decision can
+# leave a wider gap than the 0.5 mV of the last halving: e1 at level 16 gave 1.42 mV at
+# ss_0p665v_125c with doubled wires, and the flip is then known to within 0.71 mV.
+threshold_resolution_mv=2
+
 # the decision is read 80 ps after the clock edge and the line moves 5 ps later, so it has settled
 # for 30 ps before the next edge
 threshold_read_ps=80
@@ -139,7 +145,7 @@ threshold_part() {
         index=$(( index + 1 ))
         [ -s "threshold_$index.txt" ] || fail "the search at level $level did not run, see threshold.log"
         "$bin/char_threshold" "threshold_$index.txt" --level "$level" --vdd "$SIGNOFF_VDD" --start-ps 225 \
-            >> threshold_rows.txt 2>> threshold_scan.log \
+            --resolution-mv "$threshold_resolution_mv" >> threshold_rows.txt 2>> threshold_scan.log \
             || { tail -n 1 threshold_scan.log >&2; fail "the threshold scan at level $level failed"; }
     done
     sort -s -k1,1 -k2,2n threshold_rows.txt >> "$outdir/slicer_offset.txt"
