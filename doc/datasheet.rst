@@ -843,14 +843,13 @@ last named, so it lags ``rx_valid`` by up to one poll of the register.
 CPU time
 ~~~~~~~~
 
-Each bench's time comes from its run folders in the sign-off run at commit 3f5ac09, on the earlier
-slicer. The lane runs of the present design at typical are given under "Block characterisation"
-above. CPU is
-ngspice's analysis time as the benches print it (``char_cpu_s``, ``lane_cpu_s`` and the residual
-check in the lane bench, ``ngspice_cpu_s``, ``offset_cpu_s``, ``edge_votes_cpu_s``), and the wall
-time of a run is taken from its command line to its last log line. The run kept about ten ngspice
-processes going on 8 cores, and ngspice's analysis time grows with the load of the machine, so
-every figure is an upper bound of what a quiet machine would take.
+Each bench's time comes from its run folders in the sign-off run of ``.ci/run`` in a clean clone of
+commit 42d4d8f, on the seven-bit trims and the common offset code. CPU is ngspice's analysis time,
+the sum of the ``Total analysis time`` of every ngspice log in a run folder (characterisation,
+transients and residual checks together), and the flow's is its processor time (``flow_cpu_s``).
+The run kept 11 to 17 processes going on 8 cores for most of its length, and ngspice's analysis time
+grows with the load of the machine, so every figure is an upper bound of what a quiet machine would
+take.
 
 .. list-table::
    :header-rows: 1
@@ -859,71 +858,67 @@ every figure is an upper bound of what a quiet machine would take.
      - Runs
      - CPU each run
      - CPU in all
-     - Wall time each run
-     - What it holds
+     - Budget each run
    * - lane
      - 8 (4 corners, single and doubled wires)
-     - 818 to 1447 s
-     - 8556 s
-     - 830 to 1462 s
-     - the characterisation (337 to 530 s), the whole-lane transient (427 to 882 s) and the residual check (36 to 66 s)
+     - 919 to 1490 s
+     - 7843 s
+     - 480 s (8 CPU minutes, doubled wires)
    * - model
-     - 4 (one a corner)
-     - 330 to 481 s
-     - 1622 s
-     - 349 to 509 s
-     - the characterisation, and the model bench in 19 to 28 s of wall time
+     - 4
+     - 298 to 439 s
+     - 1345 s
+     - 180 s
    * - edge_votes
      - 1
-     - 763 s
-     - 763 s
-     - 778 s
-     - the characterisation (466 s) and the whole-lane transient (297 s)
+     - stopped in its characterisation, see below
+     - 52 s
+     - none, a segment of the lane's transient by plan
    * - phase_mux
      - 6
-     - 329 to 402 s
-     - 2203 s
-     - 329 to 402 s
-     -
+     - 253 to 412 s
+     - 1988 s
+     - 120 s
    * - return_loss
      - 8
-     - 10 to 23 s
-     - 128 s
-     - 11 to 24 s
-     -
+     - 12 to 22 s
+     - 129 s
+     - 30 s
+   * - slicer_history
+     - 8
+     - 367 to 409 s where the search completed
+     - 3050 s
+     - 30 s
    * - slicer_offset
      - 8
-     - 2568 to 3263 s
-     - 23448 s
-     - 1304 to 1662 s
-     - 20 seeds, two at a time, 67 to 224 s a seed
-   * - logic, reset
-     - 1 each
-     -
-     -
-     - 1 s and under 1 s
-     - no ngspice
-   * - faults
-     - 3
-     - none, 262 s and 1488 s
-     - 1750 s
-     - 48, 280 and 755 s
-     - the logic bench on the swapped edge groups, the model bench at typical on the miswired mux (its characterisation), and the slicer_offset bench at typical on the crossed trim legs
+     - 1560 to 2141 s
+     - 13908 s
+     - 240 s
+   * - flow
+     - 1
+     - 4934 s with eight threads
+     - 4934 s
+     - 720 s
 
-The rows of the specification took 36720 s of ngspice analysis (612 CPU minutes) in 3449 s of wall
-time, and the three faults, which ran together, 1750 s (29 CPU minutes) in 759 s. The whole run thus
-took about 641 CPU minutes of analysis and 70 minutes of wall time. The slicer_offset bench is about
-two thirds of the analysis time and the lane about a quarter. The run misses the 160 CPU minutes
-that would let it end within 120 minutes on 2 cores, and the lane misses its 10 CPU minutes a run.
-Both stand on the pending list.
+The rows took 28315 s of ngspice analysis (472 CPU minutes) and 4934 s of flow, against the 160
+CPU minutes that the architecture gives the whole run before the multiphase loop (section Benches
+and rows). WALL_TEXT The slicer_offset bench is still half of the analysis time, at about seven
+times its budget: the two-step search takes 36 clock periods a seed, and the residuals need reltol
+1e-4 with a 2 ps step limit. It took 23448 s in the sign-off run at commit 3f5ac09 on the earlier
+slicer. Every bench misses its budget, and the lane, characterisation, phase-mux and flow cuts of
+the architecture are not built. The CPU rows stand on the pending list.
 
-The release run at commit 7231c41 (``signoff run signoff/edesel.toml --release`` in a clean
-clone) added the ``flow`` bench and its fault. The flow took 4788 s of processor time with eight
-threads and 39 minutes of wall time while the other benches ran, and its fault 3928 s. The ngspice
-figures of the other benches were 12 to 75 % higher than those above under the heavier load
-(slicer_offset 27508 s, lane 9558 s, phase_mux 2685 s, edge_votes 1332 s). The rows took 72 minutes and the four faults 26 minutes, 98 minutes in all, with a second
-whole run sharing the machine for the last 30 minutes. That leaves little margin under the 120
-minutes that a run on 8 cores must stay within.
+In that run the characterisation of the lane at ss_0p665v_125c with doubled wires stopped at the
+threshold scan of e1 at level 16, whose last decisions bracketed the flip to 1.42 mV against the
+scan's 1 mV, and the edge_votes bench stopped when ngspice aborted with a corrupted heap after the
+fourth of the common code's idle transients in one process. The characterisation now runs each
+idle code in a process of its own and accepts a bracket of 2 mV (failure note "Characterisation
+stopped in the sign-off run"). The two benches were rerun once after the change (``signoff sim``,
+commit 7108ddb): edge_votes at tt_0p70v_25c gave 0 wrong votes of 28 early, in 574 s of transient
+and 273 s of characterisation, and the lane at ss_0p665v_125c with doubled wires carried 128 bits without a data error,
+with an eye of 216.1 mV and 0.839 UI and a residual of 5.78 mV, but with one edge error of 63 and
+an even/odd skew of -3.31 ps, which miss the project's rows and stand on the pending list.
+The whole run was not repeated after the change.
 
 Front end
 ---------
@@ -1815,122 +1810,122 @@ and its checks.
      - CPU
    * - tt_0p70v_25c
      - single
-     - +10.30 mV
-     - 4, e0
-     - 97; 69, 65, 106, 57
-     - 97/30, 69/58, 65/62, 106/21, 57/70
-     - 34.9 mV
-     - 66.8 mV (4)
-     - 764 s
+     - +3.22 mV
+     - 7, e0
+     - 49; 47, 69, 107, 64
+     - 49/78, 47/80, 69/58, 107/20, 64/63
+     - 33.9 mV
+     - 59.6 mV (4)
+     - 1604 s
    * - tt_0p70v_25c
      - doubled
-     - +3.76 mV
+     - -2.70 mV
+     - 9, e1
+     - 63; 78, 60, 73, 85
+     - 63/64, 78/49, 60/67, 73/54, 85/42
+     - 33.9 mV
+     - 66.5 mV (7)
+     - 1722 s
+   * - ss_0p665v_125c
+     - single
+     - +16.17 mV
+     - 7, e0
+     - 31; 74, 98, 127, 92
+     - 31/96, 74/53, 98/29, 127/0, 92/35
+     - 23.6 mV
+     - 72.3 mV (4)
+     - 1560 s
+   * - ss_0p665v_125c
+     - doubled
+     - +16.00 mV
+     - 7, e0
+     - 31; 76, 99, 127, 96
+     - 31/96, 76/51, 99/28, 127/0, 96/31
+     - 23.6 mV
+     - 88.5 mV (4)
+     - 1650 s
+   * - ss_0p665v_m40c
+     - single
+     - +9.61 mV
+     - 7, e0
+     - 31; 69, 92, 127, 88
+     - 31/96, 69/58, 92/35, 127/0, 88/39
+     - 35.9 mV
+     - 68.5 mV (7)
+     - 1626 s
+   * - ss_0p665v_m40c
+     - doubled
+     - +9.60 mV
+     - 7, e0
+     - 31; 71, 96, 127, 92
+     - 31/96, 71/56, 96/31, 127/0, 92/35
+     - 35.9 mV
+     - 67.2 mV (7)
+     - 1820 s
+   * - ff_0p735v_m40c
+     - single
+     - -8.62 mV
      - 11, e1
-     - 61; 66, 84, 69, 52
-     - 61/66, 66/61, 84/43, 69/58, 52/75
-     - 34.9 mV
-     - 66.6 mV (7)
-     - 958 s
-   * - ss_0p665v_125c
-     - single
-     - +6.46 mV
-     - 16, d0
-     - 59; 93, 61, 63, 90
-     - 59/68, 93/34, 61/66, 63/64, 90/37
-     - 25.0 mV
-     - 72.8 mV (4)
-     - 684 s
-   * - ss_0p665v_125c
-     - doubled
-     - -10.82 mV
-     - 2, e0
-     - 75; 76, 67, 56, 64
-     - 75/52, 76/51, 67/60, 56/71, 64/63
-     - 25.0 mV
-     - 70.8 mV (4)
-     - 918 s
-   * - ss_0p665v_m40c
-     - single
-     - +11.53 mV
-     - 17, d1
-     - 47; 69, 83, 64, 72
-     - 47/80, 69/58, 83/44, 64/63, 72/55
-     - 36.7 mV
-     - 65.3 mV (4)
-     - 761 s
-   * - ss_0p665v_m40c
-     - doubled
-     - +5.58 mV
-     - 17, e1
-     - 47; 71, 88, 64, 73
-     - 47/80, 71/56, 88/39, 64/63, 73/54
-     - 36.7 mV
-     - 79.9 mV (7)
-     - 898 s
-   * - ff_0p735v_m40c
-     - single
-     - +7.52 mV
-     - 4, d1
-     - 102; 71, 64, 110, 56
-     - 102/25, 71/56, 64/63, 110/17, 56/71
-     - 44.6 mV
-     - 57.7 mV (7)
-     - 1161 s
+     - 61; 64, 88, 72, 55
+     - 61/66, 64/63, 88/39, 72/55, 55/72
+     - 44.2 mV
+     - 58.1 mV (7)
+     - 1785 s
    * - ff_0p735v_m40c
      - doubled
-     - +7.69 mV
-     - 16, d0
-     - 62; 92, 64, 61, 87
-     - 62/65, 92/35, 64/63, 61/66, 87/40
-     - 44.6 mV
-     - 51.8 mV (7)
-     - 1250 s
+     - -4.74 mV
+     - 7, d0
+     - 49; 50, 72, 110, 64
+     - 49/78, 50/77, 72/55, 110/17, 64/63
+     - 44.2 mV
+     - 55.5 mV (7)
+     - 2141 s
 
 Every row comes from the schematic with junction estimates and wire loads and the mismatch of seeds
-1 to 20, without noise, one ``signoff sim`` run of the bench at each corner with both wire loads,
-into ``build/sim/offset-<corner>/`` of an export of commit 3971a9e, whose slicer and common offset
-trim they ran on. The bench's cell list held
-the clock buffers and the retiming cells that its deck places. The worst residual is the largest
-magnitude over the 80 slicers of a run, given with its sign, and the codes are the common code and
-the four slicer levels of that seed, each counted from 0 and from 127. The CTLE's share is its idle
-output with the common code and every slicer at 64, and its standard deviation is taken over the 20
-seeds. The largest distance from the median is that of a slicer's own offset (its flip at level 64
-against the trimmed CTLE output) from the median of its seed's four, at the trim gain that seed 1's
-second level search gives (1.28 to 2.05 mV a level over the runs), with its seed. CPU is ngspice's
-analysis time of the 20 seeds, two at a time, on 8 cores shared with about ten other ngspice
-processes, 22 to 83 s a seed. The trim gain and the distances are those of the bench's summary over the
-runs' seed lines, which pools the gain over the slicers, where the runs printed them from the mean of
-the four slicers' own ratios.
+1 to 20, without noise, from the sign-off run of ``.ci/run`` in a clean clone of commit 42d4d8f, one
+run of the bench at each corner and wire load, at the bench's tolerance (gear, reltol 1e-4, 2 ps
+step limit with a fallback to 1 ps). The worst residual is the largest magnitude over the 80 slicers
+of a run, given with its sign, and the codes are the common code and the four slicer levels of that
+seed, each counted from 0 and from 127. The CTLE's share is its idle output with the common code and
+every slicer at 64, and its standard deviation is taken over the 20 seeds. The largest distance from
+the median is that of a slicer's own offset (its flip at level 64 against the trimmed CTLE output)
+from the median of its seed's four, at the trim gain that seed 1's second level search gives (1.29
+to 2.04 mV a level over the runs). CPU is ngspice's analysis time of the 20 seeds, two at a time,
+while the rest of the sign-off run shared the 8 cores (a load of 11 to 17), so it is an upper bound.
 
-The specification's rows hold the worst residual at 10 mV at every corner with both wire loads. Five
-runs meet it and three miss it: +10.30 mV at tt_0p70v_25c and +11.53 mV at ss_0p665v_m40c with
-single wires, and -10.82 mV at ss_0p665v_125c with doubled wires. The other five lie between 3.76
-and 7.69 mV. These runs used gear at reltol 3e-4 with a 5 ps step limit. Against a reference at
-reltol 1e-4 with a 2 ps limit on seeds 1 to 3 at tt_0p70v_25c with single wires, that tolerance
-moved the common code by one and the residuals by up to 6.0 mV, and the worst seed of each missing
-run reads only +2.73 mV (seed 4 at tt_0p70v_25c), +3.35 mV (seed 2 at ss_0p665v_125c, doubled wires)
-and +4.09 mV (seed 17 at ss_0p665v_m40c) at the reference's tolerance, which the bench now uses. The
-eight runs were not repeated at it, so the rows stay open. No trim ended at an end of its range, and
-the nearest approach of any code of any run was 7 levels. Over the eight runs the residuals spread
-from -10.82 to +11.53 mV, while the search keeps the highest level whose decision at the idle level
-is 0, which would leave a residual between 0 and one trim step (about 1.5 mV). Most of the excess is
-the integration error: at the reference's tolerance the residuals of seeds 1 to 3 at tt_0p70v_25c
-lie between -2.53 and +1.98 mV, still up to 2.5 mV outside that window. One more period before every
-decision moved them by up to 6.6 mV at the former tolerance, so the slicer's threshold still leans
-on its recent decisions, which the slicer_history rows hold to 1 mV. The failure note on the offset
-limit gives the runs and the attempts.
+The specification's rows hold the worst residual at 10 mV at every corner with both wire loads. Six
+runs meet it, from 2.70 mV (tt_0p70v_25c, doubled wires) to 9.61 mV (ss_0p665v_m40c), and both runs
+at ss_0p665v_125c miss it at 16.17 and 16.01 mV. Seed 7 is the worst seed at both slow corners with
+both wire loads. Its common search ended at code 31, just below the carry of bit 5, and moved the
+CTLE's idle output from +24.6 mV at code 64 to -64.2 mV at ss_0p665v_125c, far below the median of
+the slicers, because the binary-weighted legs of the common trim err by several units under the
+mismatch and code 32 lies that far above code 31. e0 then needed 112 to 145 mV of its trim, beyond
+its reach, and was pinned at level 127 in all four runs at the slow corners, the only pinned trims
+of the eight runs. At ss_0p665v_m40c its residual stayed just within the row (9.61 mV).
+The failure note "Common offset trim that jumps at a carry under mismatch" gives the cause and the
+fix, a common trim that stays monotonic under mismatch, which is not built. Where no trim is pinned
+the residuals stay within 8.62 mV, and at typical within 3.22 mV. Residuals beyond one trim step
+(about 1.5 mV) remain, because the slicer's flip still leans on its recent inputs by a few mV (the
+``slicer_history`` rows in the Slicer chapter above).
 
-The CTLE's own offset at the slicers has a standard deviation of 25.0 mV (ss_0p665v_125c) to 44.6 mV
-(ff_0p735v_m40c) over the seeds, which the common code now takes. The largest distance of a slicer's
-own offset from its seed's median is 51.8 to 79.9 mV over the runs, about 40 levels at the measured
-gain, inside the reach of 63 levels each way. On seed 1 the gain search moves each level by only 1
-to 9 levels, so the pooled gain and the distances carry an error of up to about 10 %. At
-ff_0p735v_m40c 19 seeds with single wires and 13 with doubled wires stopped with a time step too
-small at 5 ps and ran at 3 ps.
+The CTLE's own offset at the slicers has a standard deviation of 23.6 mV (ss_0p665v_125c) to 44.2 mV
+(ff_0p735v_m40c) over the seeds, which the common code takes. The largest distance of a slicer's own
+offset from its seed's median is 55.5 to 88.5 mV over the runs, inside the slicer trim's reach at
+every corner but the one of seed 7 above. The 20 seeds took 1560 to 2141 s of ngspice analysis a
+run, against the 4 CPU minutes that the architecture gives the bench (section Benches and rows).
+The earlier bench on the six-bit trim took 2568 to 3263 s a run in the sign-off run at commit
+3f5ac09, and its worst residuals were 10.54 mV (ss_0p665v_m40c) and 11.48 mV (ff_0p735v_m40c with
+doubled wires).
 
-The worst seed of the eight runs is seed 17 at ss_0p665v_m40c with single wires (d1 at level 83,
-+11.53 mV, common code 47). The lane has been run on seed 1 alone, and a run of the lane on that
-seed is not part of the sign-off run.
+The lane was run once outside the sign-off run on seed 17 at ss_0p665v_m40c with single wires
+(``make lane-seed SEED=17 CORNER=ss_0p665v_m40c WSCALE=1``), the worst seed of the offset runs made
+while the bench was designed, on the codes that the logic found on the model for that seed (common
+code 47, levels 65, 84, 61 and 70). It carried 128 PRBS-7 bits with no error and no edge error, with
+an eye of 400.2 mV and 0.853 UI at the CTLE output, and the model agreed within 5.9 % on eye height
+and 15.0 % on sampling margin. Its residual check failed: d1's flip lay beyond the reach of the
+check's ramp, because code 47 sits just below the carry of bit 4, which the model interpolates
+between codes 32 and 48 (failure note "Lane residual offsets of one sign from the common code's
+carry"). The lane has not been run on seed 7.
 
 Phase-select mux
 ----------------
@@ -2715,10 +2710,17 @@ ready at 870 ns, 20 ns later than with doubled wires.
 Rows not met
 ------------
 
-Every part of the specification is built. Two rows of the specification are not met and stand on
-the pending list of the sign-off configuration (``signoff/pending``), which ``make check`` prints
-with the block budgets of the plan that are not met either.
+Every part of the specification is built. The rows below are not met and stand on the pending list
+of the sign-off configuration (``signoff/pending``), which ``make check`` prints with the block
+budgets of the plan that are not met either and the rows of the later work (the multiphase clock
+loop, the package channel and spread-spectrum tracking), whose parts are not built yet.
 
-- The slicer offset after trim over 20 mismatch seeds, 10.54 mV at ss_0p665v_m40c and 11.48 mV at
-  ff_0p735v_m40c with doubled wires against 10 mV (chapter Slicer, section Offset over mismatch).
-  The attempts are recorded in the failure note on the offset limit.
+- The slicer offset after trim over 20 mismatch seeds, 16.17 mV at ss_0p665v_125c and 16.01 mV
+  there with doubled wires against 10 mV, where the common trim jumps at a carry under the
+  mismatch of seed 7 and pins a slicer trim (chapter Slicer, section Offset over mismatch). The
+  attempts are recorded in the failure note on the offset limit.
+- The slicer's flip after 16 periods of +50 and of -50 mV, at least 7.88 mV at ss_0p665v_125c and
+  at least 10.88 mV there with doubled wires against 1 mV (chapter Slicer). Six attempts are
+  recorded in the failure note on the flip that follows its recent inputs.
+- The lane's edge errors (1 of 63) and even/odd clock skew (-3.31 ps) at ss_0p665v_125c with
+  doubled wires, both met on the earlier slicer (section CPU time gives the run).

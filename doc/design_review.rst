@@ -53,16 +53,15 @@ First review
      - A trim range of +-70 mV covers only 2.7 sigma of the 26 mV offset it cancels.
      - Serious
      - Trim range at least +-120 mV at the slicer input with a step of at most 4 mV.
-     - The slicer's trim transfer bench prints its range and largest step (±133.5 to ±171.1 mV
-       over the corners). The ``slicer_offset`` bench calibrates the four slicers through the
-       front end over the mismatch seeds 1 to 20 at every corner and both wire loads, prints the
-       worst residual, held at 10 mV by the specification's rows, and how far the worst trims lie
-       from the ends of the range. It found that the calibration sees about 44 mV sigma of offset
-       at typical (38 to 53 mV over the corners), most of it the CTLE's own and common to the four
-       slicers, against the 26 mV assumed here. The range then covers 3.0 to 3.9 sigma, a thin
-       margin: one trim came within one level of an end and one reached it, still within reach.
-       The worst residual misses the 10 mV at two points (11.48 mV at ff_0p735v_m40c with
-       doubled wires), as the datasheet's section Offset over mismatch gives.
+     - The slicer's trim bench prints its range and largest step (±88.1 to ±116.7 mV and 1.52 to
+       2.42 mV over the corners and wire loads, on the seven-bit trim). The ``slicer_offset``
+       bench calibrates the common code and the four slicers through the front end over the
+       mismatch seeds 1 to 20 at every corner and both wire loads and prints the worst residual,
+       held at 10 mV by the specification's rows, and how far the worst trims lie from the ends
+       of their ranges. It found that the calibration sees about 44 mV sigma of offset, most of it
+       the CTLE's own, against the 26 mV assumed here, which led to the common trim of finding
+       D2. The worst residual misses the 10 mV at ss_0p665v_125c (16.17 mV), as the datasheet's
+       section Offset over mismatch gives.
    * - R5
      - A boost change after calibration leaves the trims stale by about 10 mV sigma.
      - Serious
@@ -292,3 +291,144 @@ the design or its benches, except where the last column says otherwise.
        flop takes e0_b.
      - The project's rows ``lane_edge_errors`` and ``lane_edge_errors_wire2x`` at every corner.
        The same corner then printed no edge error.
+
+Review of the built specification
+---------------------------------
+
+When every part of the specification had been built, its netlists, benches and logic were read
+again as a lane is read at a design review, and the link model was run against the logic's unit
+benches. The findings on the offset path (D1 to D3) are repaired. The others belong to later work,
+and the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The slicer's trim gates hung on R-2R ladders of about 44 kohm with a 5 fF hold capacitor,
+       which the latch's drains kicked every period, so the flip leaned on the last decisions by
+       2 to 15 mV, calibration trials near the ends of the range were judged on the wrong side,
+       and every trial waited 9 to 18 periods for the ladder.
+     - Serious
+     - Complementary 7-bit R-2R ladders of 12.5 kohm at the trim gates with no hold capacitor,
+       so a kick is gone within the period. The trim settles within a period and the calibration
+       judges a trial on the words after its pipeline latency.
+     - The ``slicer_history`` bench (rows ``slicer_history`` and ``slicer_history_wire2x``, at
+       most 1 mV at every corner) and the ``slicer_offset`` bench. The trim gates are no longer
+       the cause, but the rows are not met: HISTORY. They stand on the pending list with the
+       attempts in the failure note on the flip that follows its recent inputs.
+   * - D2
+     - About 44 mV sigma of offset reached the slicers, most of it the CTLE's own and common to
+       all four, so a slicer trim alone needed an impractical range and a bad seed's eye sat off
+       centre in the CTLE's compression. The lane had run on seed 1 only.
+     - Serious
+     - A common trim ``ctle_offset`` on the CTLE output, searched first on the sum of the four
+       ones counts, then each slicer's own trim (edesel receiver architecture, section Offset
+       calibration).
+     - The ``slicer_offset`` bench prints the sigma of the CTLE's share and each slicer's largest
+       distance from its seed's median, and the lane was run on the worst seed of the offset run
+       (datasheet, section Offset over mismatch). The common trim takes the CTLE's share
+       (23.6 to 44.2 mV sigma over the corners), and six of the eight offset runs meet the 10 mV
+       row. Both runs at ss_0p665v_125c miss it at 16.17 and 16.01 mV, because the common
+       trim's binary-weighted legs jump at a carry under mismatch and pin a slicer trim. The lane
+       on the worst seed carried PRBS-7 without error but failed its residual check for the same
+       reason. Both stand in failure notes, and the specification's rows on the pending list.
+   * - D3
+     - 56 of the slicer's 85 devices turned the sign-magnitude code into ladder bits and drove
+       the ladders.
+     - Serious for cost
+     - The logic sends the offset-binary level. The slicer has 43 devices, of which 14 are the
+       inverters of the complementary ladder.
+     - The device count in the circuits README and the CPU table of the datasheet.
+   * - D4
+     - The sign-off run took about 940 CPU minutes and a fresh clone's CI 117 minutes on 8 cores.
+     - Serious
+     - A budget and a lever for each bench (edesel receiver architecture, section Benches and
+       rows).
+     - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. CPUFIG The
+       lane, the characterisation, the phase mux and the flow are not cut yet.
+   * - D5
+     - An idle line after ready keeps ``rx_valid`` high with noise in ``rx_data``.
+     - Serious
+     - Signal detect with e1's trim moved, and slicer noise in the model.
+     - Not covered yet. ``signal_detect`` stands on the pending list.
+   * - D6
+     - A retrain from the error state reaches ready on stale trims.
+     - Serious
+     - A retrain starts from reset unless a calibration has passed at the boost in force.
+     - Not covered yet.
+   * - D7
+     - Legal dead-band settings lose tracking while ``rx_valid`` is high.
+     - Serious
+     - Refuse or clamp what cannot track, and list the legal range.
+     - Not covered yet.
+   * - D8
+     - The loop latency in the model is a guess.
+     - Serious
+     - The lane measures the delays and the model takes them.
+     - Not covered yet.
+   * - D9
+     - The model's slicers are noiseless.
+     - Minor
+     - An input-referred slicer noise in the model.
+     - Not covered yet.
+   * - D10
+     - ``link agree`` refuses options its usage gives.
+     - Minor
+     - Honour the options or narrow the usage.
+     - Not covered yet.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The CPU budget was set without the measured figures.
+     - Serious
+     - Budgets from the measured figures, each with a lever.
+     - The CPU of each bench from the sign-off run, in the datasheet. Only the offset bench's
+       lever is built.
+   * - A2
+     - The data loop could not track 5000 ppm of spread-spectrum clocking.
+     - Serious
+     - A frequency word and drift path of at least ±6000 ppm.
+     - Not covered yet. The rows ``ssc_slips`` and ``ssc_bits`` stand on the pending list.
+   * - A3
+     - A 6-bit trim could not give ±80 mV with 2.5 mV steps over the spread of the trim gain,
+       and the common step cancels the median of the slicers, not their mean.
+     - Serious
+     - Seven bits for both trims, sized at the corners of least and most gain about the median.
+     - The slicer trim bench (range ±88.1 to ±116.7 mV, largest step 1.52 to 2.42 mV over the
+       corners and wire loads, monotonic) and the ``slicer_offset`` bench, which prints each
+       slicer's largest distance from its seed's median (55.5 to 88.5 mV over the runs). No
+       trim reached an end of its range except e0 of seed 7 at the slow corners, pushed there by
+       the common trim's carry (finding D2).
+   * - A4
+     - The ring could not cover the corners with a KVCO of at most 8 GHz/V.
+     - Serious
+     - A 3-bit coarse band chosen by counting against the reference.
+     - Not covered yet. The multiphase loop is not built.
+   * - A5
+     - The loop's power could neither drive the phase nets nor meet the jitter budget.
+     - Serious
+     - Phase buffers of 0.15 mA, a ring of about 2 mA, 40 MHz of bandwidth.
+     - Not covered yet.
+   * - A6
+     - Filter phase margin, the edge-code scan for the boost choice, the divider's load on ph0,
+       the pads' settling before calibration, training before the loop locks.
+     - Minor
+     - As the architecture now gives them.
+     - Not covered yet.

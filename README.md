@@ -33,44 +33,47 @@ loads, the lane's mismatch seed, no noise, which ngspice's transient devices do 
 model figures come from the bit-by-bit link model on block characterisations made at each corner,
 with 1 ps rms random jitter at each slicer and no other noise, so its rates are estimates. Each
 figure names its run and the bits behind it. The sign-off run is `make check`, which runs
-`signoff run signoff/edesel.toml`. The release run (`signoff run signoff/edesel.toml --release`
-in a clean clone of commit 7231c41) ended in `SIGNOFF FAIL`, so the design is not signed off: 41
-of the 43 rows passed, the two slicer offset rows failed and stand on the pending list, which a
-release does not accept, and all four faults were caught. Every figure of that run equals the one
-of the sign-off run at commit 3f5ac09 that the table names, and the flow's rows come from it.
+`signoff run signoff/edesel.toml`. The figures below come from the sign-off run of `.ci/run` in a
+clean clone of commit 42d4d8f, on the seven-bit slicer trims and the common offset code, except
+where a row names the rerun at commit 7108ddb: in that run the characterisation of the lane at
+ss_0p665v_125c with doubled wires and of the edge_votes bench stopped, and after the fix both were
+rerun once by `signoff sim`. The run did not end in `SIGNOFF PASS`: the rows that fail stand on the
+pending list, and the design is not signed off.
 
 | Row of the specification | Limit | Worst figure | Corners | Source, run, bits |
 |---|---|---|---|---|
-| PRBS-7 errors through pads and channel | 0 | 0 at every corner, single and doubled wires | all four | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits a run |
+| PRBS-7 errors through pads and channel | 0 | 0 at every corner, single and doubled wires | all four | schematic, `lane` bench, 128 bits a run (ss_0p665v_125c doubled from the rerun) |
 | Bits compared after settling | at least 127 | 128 | all four | schematic, `lane` bench, as above |
-| Eye height at the CTLE output | at least 60 mVppd | 282.9 mVppd (ss_0p665v_125c, doubled wires) | both slow | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
-| Eye width at the CTLE output | at least 0.35 UI | 0.804 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
-| Differential return loss to 8 GHz | -10 dB or better | -11.06 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench, sign-off run 3f5ac09 |
-| Largest phase-select step over the wrap | at most 11 ps | 8.40 ps (ss_0p665v_125c, doubled wires) | both slow, both wire loads | schematic, `phase_mux` bench on the 3.906 ps grid, sign-off run 3f5ac09 |
-| Receiver energy | at most 0.8 pJ/bit | 0.206 pJ/bit (0.235 with doubled wires) | typical | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
-| Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench, sign-off run 3f5ac09 |
-| Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench, sign-off run 3f5ac09 |
-| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.45 UIpp (ss_0p665v_m40c) | all four | model, `model` bench, sign-off run 3f5ac09, 10^6 bits a point |
-| Model eye height against transistors | within 20 % | 8.6 % (ss_0p665v_m40c), 10.3 % there with doubled wires | all four, both wire loads | model and schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
-| Model sampling margin against transistors | within 20 % | 11.8 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, sign-off run 3f5ac09, 128 bits |
-| Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation, sign-off run 3f5ac09 |
-| Reset test | no unknown output | 0 | once | Icarus, `reset` bench, sign-off run 3f5ac09 |
-| Slicer offset after trim, 20 seeds | at most 10 mV | 10.54 mV (ss_0p665v_m40c, seed 4 e0), missed; 6.72 to 9.05 mV at the other corners | all four | schematic, `slicer_offset` bench, sign-off run 3f5ac09, seeds 1 to 20 |
-| Slicer offset after trim, 20 seeds, doubled wires | at most 10 mV | 11.48 mV (ff_0p735v_m40c, seed 4 e0), missed; 5.01 to 7.21 mV at the other corners | all four | schematic, `slicer_offset` bench, as above |
-| Mismatch seeds of the slicer offset run | at least 20 | 20 | all four | schematic, `slicer_offset` bench, as above |
-| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 10.12 ps (hold, fast), 21.92 ps (setup, slow) | once | extracted routed layout of the logic, `flow` bench, release run 7231c41 |
-| Detailed-route violations of the logic | 0 | 0 | once | `flow` bench, as above |
+| Eye height at the CTLE output | at least 60 mVppd | 216.1 mVppd (ss_0p665v_125c, doubled wires, rerun) | both slow | schematic, `lane` bench, 128 bits |
+| Eye width at the CTLE output | at least 0.35 UI | 0.809 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, 128 bits |
+| Differential return loss to 8 GHz | -10 dB or better | -11.06 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench |
+| Largest phase-select step over the wrap | at most 11 ps | 8.41 ps (ss_0p665v_125c, doubled wires) | both slow, both wire loads | schematic, `phase_mux` bench |
+| Receiver energy | at most 0.8 pJ/bit | 0.232 pJ/bit (0.264 with doubled wires) | typical | schematic, `lane` bench, 128 bits, the code pins' current included |
+| Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench |
+| Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench |
+| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.51 UIpp (ss_0p665v_125c) | all four | model, `model` bench, 10^6 bits a point |
+| Model eye height against transistors | within 20 % | 7.99 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
+| Model sampling margin against transistors | within 20 % | 16.42 % (ss_0p665v_m40c, doubled wires) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
+| Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation |
+| Reset test | no unknown output | 0 | once | Icarus, `reset` bench |
+| Slicer offset after trim, 20 seeds | at most 10 mV | 16.17 mV (ss_0p665v_125c, seed 7 e0, pinned by the common trim's carry), missed; 3.22 to 9.61 mV at the other corners | all four | schematic, `slicer_offset` bench, seeds 1 to 20 |
+| Slicer offset after trim, 20 seeds, doubled wires | at most 10 mV | 16.01 mV (ss_0p665v_125c, seed 7 e0), missed; 2.70 to 9.60 mV at the other corners | all four | schematic, `slicer_offset` bench, as above |
+| Mismatch seeds of the slicer offset run | at least 20 | 20 | all four | schematic, `slicer_offset` bench |
+| Slicer flip after +50 and -50 mV histories | at most 1 mV | at least 7.88 mV (ss_0p665v_125c), missed; 0.56 mV at ff_0p735v_m40c | all four | schematic, `slicer_history` bench |
+| The same, doubled wires | at most 1 mV | at least 10.88 mV (ss_0p665v_125c), missed; 1.88 to 7.88 mV elsewhere | all four | schematic, `slicer_history` bench |
+| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 11.37 ps (hold, fast), 18.80 ps (setup, slow) | once | extracted routed layout of the logic, `flow` bench |
+| Detailed-route violations of the logic | 0 | 0 | once | `flow` bench |
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |
 |---|---|---|---|---|
-| Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench, sign-off run 3f5ac09 |
-| Edge bits between equal data bits that differ | 0 | 0 of 63 to 64 a run | all four, both wire loads | schematic, `lane` bench, sign-off run 3f5ac09, 128 bits a run |
-| Data-to-edge clock spacing error | within 3 ps | -2.56 ps (ss_0p665v_m40c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
-| Even/odd data clock skew | within 3 ps | -2.79 ps (ss_0p665v_m40c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
-| Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 5.88 mV (tt_0p70v_25c, doubled wires) | all four, both wire loads | schematic, `lane` bench, as above |
-| Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench, sign-off run 3f5ac09 |
-| Slicer offset after trim at typical, 20 seeds | at most 10 mV | 8.52 mV (seed 4 e0) | typical | schematic, `slicer_offset` bench, sign-off run 3f5ac09, seeds 1 to 20 |
-| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 30 votes over 8 groups | typical | schematic, `edge_votes` bench, sign-off run 3f5ac09, seed 1, 72 data bits |
+| Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench |
+| Edge bits between equal data bits that differ | 0 | 1 of 63 (ss_0p665v_125c, doubled wires, rerun), missed; 0 in every other run | all four, both wire loads | schematic, `lane` bench, 128 bits a run |
+| Data-to-edge clock spacing error | within 3 ps | -2.97 ps (ss_0p665v_125c, doubled wires, rerun) | all four, both wire loads | schematic, `lane` bench |
+| Even/odd data clock skew | within 3 ps | -3.31 ps (ss_0p665v_125c, doubled wires, rerun, data code 15), missed; 2.71 ps at worst elsewhere | all four, both wire loads | schematic, `lane` bench |
+| Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 8.84 mV (ss_0p665v_125c) | all four, both wire loads | schematic, `lane` bench |
+| Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench |
+| Slicer offset after trim at typical, 20 seeds | at most 10 mV | 3.22 mV (seed 7 e0) | typical | schematic, `slicer_offset` bench, seeds 1 to 20 |
+| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 28 votes | typical | schematic, `edge_votes` bench, rerun at 7108ddb |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
 CPU time of each bench. The full list of rows and block budgets not met yet is `signoff/pending`,
