@@ -320,8 +320,9 @@ and the last column says so.
        judges a trial on the words after its pipeline latency.
      - The ``slicer_history`` bench (rows ``slicer_history`` and ``slicer_history_wire2x``, at
        most 1 mV at every corner) and the ``slicer_offset`` bench. The trim gates are no longer
-       the cause, but the rows are not met: HISTORY. They stand on the pending list with the
-       attempts in the failure note on the flip that follows its recent inputs.
+       the cause, but the rows are not met: at least 7.88 mV at ss_0p665v_125c and at least
+       10.88 mV there with doubled wires, 0.56 mV at ff_0p735v_m40c. They stand on the pending
+       list with the attempts in the failure note on the flip that follows its recent inputs.
    * - D2
      - About 44 mV sigma of offset reached the slicers, most of it the CTLE's own and common to
        all four, so a slicer trim alone needed an impractical range and a bad seed's eye sat off
@@ -350,8 +351,10 @@ and the last column says so.
      - Serious
      - A budget and a lever for each bench (edesel receiver architecture, section Benches and
        rows).
-     - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. CPUFIG The
-       lane, the characterisation, the phase mux and the flow are not cut yet.
+     - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. The offset
+       bench took 1560 to 2141 s a run against 2568 to 3263 s before, and the rows 472 CPU
+       minutes of ngspice analysis against 612. The lane, the characterisation, the phase mux
+       and the flow are not cut yet.
    * - D5
      - An idle line after ready keeps ``rx_valid`` high with noise in ``rx_data``.
      - Serious
