@@ -902,7 +902,10 @@ take.
 
 The rows took 28315 s of ngspice analysis (472 CPU minutes) and 4934 s of flow, against the 160
 CPU minutes that the architecture gives the whole run before the multiphase loop (section Benches
-and rows). WALL_TEXT The slicer_offset bench is still half of the analysis time, at about seven
+and rows). The whole ``.ci/run`` took 5155 s (86 minutes) of wall time on 8 cores, of which the
+rows took 3092 s and the four faults 1683 s, the rest being the build and the unit tests. For
+its last 30 minutes a characterisation and two bench reruns shared the machine. That is within the
+120 minutes of CI on 8 cores, but a machine of 2 cores could not finish it. The slicer_offset bench is still half of the analysis time, at about seven
 times its budget: the two-step search takes 36 clock periods a seed, and the residuals need reltol
 1e-4 with a 2 ps step limit. It took 23448 s in the sign-off run at commit 3f5ac09 on the earlier
 slicer. Every bench misses its budget, and the lane, characterisation, phase-mux and flow cuts of
