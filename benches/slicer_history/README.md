@@ -37,4 +37,4 @@ The neighbour that samples a quarter period before a measured slicer decides on 
 
 The budget of 0.5 CPU minute of analysis a run is missed by six to ten times. The search takes 432 periods of one transient of the four slicers and their loads, about 0.35 s a period on a quiet core (a test transient of 17 periods) and 0.45 to 0.7 s in these runs on the shared machine. Bisection needs 17 periods a test and a sign, so each halving of the four flips costs 68 periods. The earlier searches were cheaper and gave no figure. Three measured slicers in one test period with one window of ±2 mV (182 periods, 108 s) let a measured slicer's test decision kick the next one's sample, and windows of ±1.2 mV (296 periods, 156 and 166 s) and ±3 mV (364 periods, 178 and 181 s) were left by flips at every corner run. A search inside the budget would need a cheaper test than a decision after 16 periods, for example the flip read from the latch's differential early in regeneration, and none was built. At ff_0p735v_m40c the transient stalled at the 4 ps step limit and was repeated at 3 ps, and the CPU figure is the sum of both.
 
-With the circuit fault `tests/faults/slicer_trim_gate_wire_in_picofarads.patch` applied to a copy of the project, the bench at tt_0p70v_25c with single wires failed because all four flips left their windows (205 s). The first flips had moved to 85.7 mV for d0 at level 4, −31.1 mV for d1 at level 123, and 40.8 and 12.3 mV for d0 and d1 at level 64, against 95.5, −95.5, −1.0 and −1.0 mV without it. The row fails with the fault as it fails without it, so the fault's run shows that the bench sees the slip, not that the row would.
+With the circuit fault `tests/faults/slicer_trim_gate_wire_in_picofarads.patch` applied to a copy of the project, the bench at tt_0p70v_25c with single wires failed because all four flips left their windows (205 s). The first flips had moved to 85.7 mV for d0 at level 4, −31.1 mV for d1 at level 123, and 40.8 and 12.3 mV for d0 and d1 at level 64, against 95.5, −95.5, −1.0 and −1.0 mV without it. The row fails with the fault as it fails without it, so the sign-off configuration aims the fault at the project's row `slicer_offset_typical` instead, which the sign-off run at 42d4d8f met at 3.22 mV and which the fault raised to 18.72 mV (seed 14) in one run of the `slicer_offset` bench at tt_0p70v_25c on a patched copy of commit 7108ddb (956 s of ngspice analysis).
