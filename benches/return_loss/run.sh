@@ -7,6 +7,7 @@ root=$(pwd)
 tool=$root/build/bin/return_loss
 [ -x "$tool" ] || { echo "return_loss: $tool is missing; run make first" >&2; exit 2; }
 cd "$SIGNOFF_DIR"
+source "$root/benches/characterise/lib.sh"
 
 codes=(0 1 2 3 4 5 6 7)
 rm -f return_loss.sp return_loss.log zdiff_*.txt
@@ -36,21 +37,10 @@ Rb0 b0_source b0 100
 Rb1 b1_source b1 100
 Rb2 b2_source b2 100
 
-* common offset code at 64
-Vcos0 cos0_source 0 0
-Rcos0 cos0_source cos0 100
-Vcos1 cos1_source 0 0
-Rcos1 cos1_source cos1 100
-Vcos2 cos2_source 0 0
-Rcos2 cos2_source cos2 100
-Vcos3 cos3_source 0 0
-Rcos3 cos3_source cos3 100
-Vcos4 cos4_source 0 0
-Rcos4 cos4_source cos4 100
-Vcos5 cos5_source 0 0
-Rcos5 cos5_source cos5 100
-Vcos6 cos6_source 0 {vdd}
-Rcos6 cos6_source cos6 100
+EOF
+    echo "* common offset code at 64"
+    cos_sources 64
+    cat <<'EOF'
 
 * 100 ohm differential port, ac coupled as on the board
 Vportp sourcep 0 dc 0 ac 0.5
