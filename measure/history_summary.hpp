@@ -17,7 +17,7 @@ struct HistoryFlip {
     double after_positive_mv = 0;
     double after_negative_mv = 0;
     double bracket_mv = 0;
-    bool at_window_edge = false;
+    bool unbracketed = false;
 };
 
 struct HistorySummary {
@@ -26,7 +26,7 @@ struct HistorySummary {
     std::string worst_slicer;
     int worst_level = -1;
     double bracket_mv = 0;
-    int window_edges = 0;
+    int unbracketed = 0;
 };
 
 inline double finite_number(const std::string& text, int line) {
@@ -43,7 +43,7 @@ inline double finite_number(const std::string& text, int line) {
 }
 
 // reads "level S U" and "slicer S first_mv F after_positive_mv P after_negative_mv N bracket_mv B
-// at_window_edge E" lines; every measured slicer needs its level and one line of flips
+// unbracketed E" lines; every measured slicer needs its level and one line of flips
 inline std::vector<HistoryFlip> read_history(std::istream& in) {
     std::map<std::string, HistoryFlip> by_slicer;
     std::map<std::string, int> levels;
@@ -65,7 +65,7 @@ inline std::vector<HistoryFlip> read_history(std::istream& in) {
                 throw std::runtime_error("line " + std::to_string(number) + ": second level of " + word[1]);
         } else if (word[0] == "slicer") {
             static const char* keys[] = {"first_mv", "after_positive_mv", "after_negative_mv", "bracket_mv",
-                                         "at_window_edge"};
+                                         "unbracketed"};
             if (word.size() != 12) throw std::runtime_error("line " + std::to_string(number) + " has not 12 fields");
             double value[5];
             for (int k = 0; k < 5; ++k) {
@@ -80,8 +80,8 @@ inline std::vector<HistoryFlip> read_history(std::istream& in) {
             flip.after_negative_mv = value[2];
             flip.bracket_mv = value[3];
             if (value[4] != 0 && value[4] != 1)
-                throw std::runtime_error("line " + std::to_string(number) + ": at_window_edge is not 0 or 1");
-            flip.at_window_edge = value[4] == 1;
+                throw std::runtime_error("line " + std::to_string(number) + ": unbracketed is not 0 or 1");
+            flip.unbracketed = value[4] == 1;
             if (!(flip.bracket_mv > 0))
                 throw std::runtime_error("line " + std::to_string(number) + ": bracket is not positive");
             if (!by_slicer.emplace(flip.slicer, flip).second)
@@ -115,7 +115,7 @@ inline HistorySummary summarize_history(const std::vector<HistoryFlip>& flips) {
             s.worst_level = flip.level;
         }
         s.bracket_mv = std::max(s.bracket_mv, flip.bracket_mv);
-        if (flip.at_window_edge) ++s.window_edges;
+        if (flip.unbracketed) ++s.unbracketed;
     }
     return s;
 }

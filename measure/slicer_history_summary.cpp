@@ -18,7 +18,7 @@ int main(int argc, char** argv) {
         std::cout << "history_mv " << s.history_mv << "\n"
                   << "worst_level " << s.worst_level << "\n"
                   << "bracket_mv " << s.bracket_mv << "\n"
-                  << "window_edges " << s.window_edges << "\n";
+                  << "unbracketed " << s.unbracketed << "\n";
         for (const auto& flip : s.flips) {
             std::cout << flip.slicer << "_level " << flip.level << "\n"
                       << flip.slicer << "_after_positive_mv " << flip.after_positive_mv << "\n"

@@ -23,7 +23,7 @@ bool fails(const std::string& text) {
 std::string line(const std::string& slicer, double positive, double negative, int edge = 0) {
     std::ostringstream out;
     out << "slicer " << slicer << " first_mv 1 after_positive_mv " << positive << " after_negative_mv " << negative
-        << " bracket_mv 0.125 at_window_edge " << edge << "\n";
+        << " bracket_mv 0.125 unbracketed " << edge << "\n";
     return out.str();
 }
 
@@ -37,7 +37,7 @@ TEST(SlicerHistory, change_is_the_difference_of_the_two_flips) {
     EXPECT_EQ(s.worst_slicer, "d0");
     EXPECT_EQ(s.worst_level, 4);
     EXPECT_NEAR(s.bracket_mv, 0.125, 1e-12);
-    EXPECT_EQ(s.window_edges, 0);
+    EXPECT_EQ(s.unbracketed, 0);
 }
 
 TEST(SlicerHistory, either_sign_counts) {
@@ -56,9 +56,9 @@ TEST(SlicerHistory, worst_in_both_orders) {
     EXPECT_EQ(last.worst_level, 123);
 }
 
-TEST(SlicerHistory, window_edges_are_counted) {
+TEST(SlicerHistory, unbracketed_are_counted) {
     auto s = from_text(levels + line("d0", 2, -2, 1) + line("e0", 0, 0) + line("d1", 0, 0, 1));
-    EXPECT_EQ(s.window_edges, 2);
+    EXPECT_EQ(s.unbracketed, 2);
     EXPECT_NEAR(s.history_mv, 4, 1e-9);
 }
 
@@ -72,20 +72,20 @@ TEST(SlicerHistory, garbled_input_fails) {
     EXPECT_TRUE(fails("level d0 128\n" + line("d0", 1, 0))) << "level out of range";
     EXPECT_TRUE(fails("level d0 4.5\n" + line("d0", 1, 0))) << "level not whole";
     EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv x after_negative_mv 0 bracket_mv 0.1 "
-                      "at_window_edge 0\n"))
+                      "unbracketed 0\n"))
         << "bad number";
     EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv nan after_negative_mv 0 bracket_mv 0.1 "
-                      "at_window_edge 0\n"))
+                      "unbracketed 0\n"))
         << "not finite";
     EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_negative_mv 0 after_positive_mv 1 bracket_mv 0.1 "
-                      "at_window_edge 0\n"))
+                      "unbracketed 0\n"))
         << "fields swapped";
     EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0.1\n"))
         << "field missing";
     EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0 "
-                      "at_window_edge 0\n"))
+                      "unbracketed 0\n"))
         << "no bracket";
     EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0.1 "
-                      "at_window_edge 2\n"))
+                      "unbracketed 2\n"))
         << "edge flag not 0 or 1";
 }

@@ -14,7 +14,7 @@ fi
 out=$($tool tests/cases/slicer_history_flips.txt) || fail flips_exit
 grep -qx "history_mv 2.5" <<<"$out" || fail flips_history
 grep -qx "worst_level 123" <<<"$out" || fail flips_worst_level
-grep -qx "window_edges 0" <<<"$out" || fail flips_edges
+grep -qx "unbracketed 0" <<<"$out" || fail flips_edges
 
 $tool tests/cases/slicer_history_missing.txt >/dev/null 2>&1 && fail missing_exit
 $tool tests/cases/slicer_trim_garbled.log >/dev/null 2>&1 && fail garbled_exit

@@ -1,6 +1,6 @@
 #!/bin/bash
-# bench slicer_history: the flip of a slicer after 16 periods of +50 mV and after 16 periods of
-# -50 mV at its input, among its lane neighbours, at three trim levels
+# bench slicer_history: the flip of a slicer after periods of +50 mV and of -50 mV at its input,
+# among its lane neighbours, at three trim levels
 set -euo pipefail
 
 root=$(pwd)
@@ -17,19 +17,24 @@ fail() {
     exit 1
 }
 
-# d0 and d1, half a period apart, are measured in the same test period, and e0 and e1 between
-# them stay at level 64 and see the line at its history value, so that no neighbour decides near
-# its flip just before a measured sample. Set 0 puts d0 and d1 near the two ends of the trim range,
-# set 1 both at level 64.
+# d0 and d1 are measured, e0 and e1 are the neighbours that sample a quarter period before them.
+# Set 0 puts d0 and d1 near the two ends of the trim range and set 1 both at level 64. In set 1
+# the neighbours sit about 25 mV off zero, so that they still decide on the history's sign but
+# never near their flip at a test value close to zero.
+slicers=(d0 d1 e0 e1)
 targets=(d0 d1)
 target_quarter=(0 2)
-set_levels=("${SLICER_HISTORY_LOW:-4} ${SLICER_HISTORY_HIGH:-123}" "64 64")
+set_levels=("${SLICER_HISTORY_LOW:-4} ${SLICER_HISTORY_HIGH:-123} 64 64" "64 64 80 48")
 history_mv=50
-history_periods=16
-first_halvings=10
-first_window_mv=200
-halvings=${SLICER_HISTORY_HALVINGS:-6}
-window_mv=6
+history_periods=${SLICER_HISTORY_PERIODS:-3}
+(( history_periods >= 2 )) || { echo "slicer_history: at least two history periods, for the decisions read in the next block" >&2; exit 2; }
+first_halvings=8
+first_window_mv=128
+reach_mv=200
+rounds=${SLICER_HISTORY_ROUNDS:-7}
+first_step_mv=1
+step_limits=${SLICER_HISTORY_STEPS:-4p 3p}
+accuracy=${SLICER_HISTORY_ACCURACY:-$slicer_accuracy}
 
 vcm=$(ctle_common_mode) || fail "no CTLE common mode"
 rload=$(sed -nE 's/^\.subckt ctle_stage .* rload=([0-9.]+).*/\1/p' "$root/circuits/ctle_stage.sp")
@@ -39,12 +44,20 @@ require_lines 'xslicer_(d0|d1|e0|e1)' 4
 require_lines 'xretime_(d0|d1|e0a|e1)' 4
 require_lines 'cw_ctle[pn]' 2
 
-# The search is written out in full, one stop at each change of the line, because ngspice's
-# control language has no functions. Each stop must lie ahead of the time reached.
+# A measured slicer's test value is put on the line 16 ps after the sample two quarters before
+# its own and kept until 16 ps after its own sample. Behind the CTLE's resistance the line settles
+# with a time constant of up to 6.5 ps (ss_0p665v_125c, doubled wires), and there a change of the
+# line up to 12 ps after the clock still moves the decision.
 period_ps=125
 d0_sample_ps=105
+hold_ps=16
+first_read_ps=70
+read_ps=99
 started=0
 ps() { awk -v t="$1" 'BEGIN { printf "%.2fp", t }'; }
+sample_ps() { awk -v d="$d0_sample_ps" -v p="$period_ps" -v n="$1" -v q="$2" 'BEGIN { print d + n * p + q * p / 4 }'; }
+after() { awk -v t="$1" -v d="$2" 'BEGIN { print t + d }'; }
+
 advance() {
     echo "delete all"
     echo "stop when time = $(ps "$1")"
@@ -56,13 +69,19 @@ advance() {
     echo "  quit 1"
     echo "end"
 }
+
 line_to() {
     echo "let value_p = vcm + ($1)/2"
     echo "let value_n = vcm - ($1)/2"
     echo "alter vlinep dc = \$&value_p"
     echo "alter vlinen dc = \$&value_n"
 }
-# reads target $1's decision at time $2 into "one", 1 for q high
+
+history_line() {
+    line_to "$([ "$1" = 0 ] && echo "${history_mv}e-3" || echo "-${history_mv}e-3")"
+}
+
+# target $1's decision at time $2 into "one", 1 for q high
 read_decision() {
     echo "let decision = -1"
     echo "meas tran decision find v(${targets[$1]}) at=$(ps "$2")"
@@ -72,110 +91,147 @@ read_decision() {
     echo "end"
     echo "let one = decision gt $SIGNOFF_VDD/2"
 }
-sample_ps() { awk -v d="$d0_sample_ps" -v p="$period_ps" -v n="$1" -v t="$2" 'BEGIN { print d + n * p + t * p / 4 }'; }
 
-sets=${#set_levels[@]}
-blocks=$(( 2 * sets * halvings ))
-stop_ps=$(awk -v d="$d0_sample_ps" -v p="$period_ps" -v n="$(( sets * (first_halvings + 1) + blocks * (history_periods + 1) + 2 ))" 'BEGIN { print d + n * p }')
-
-# trim sources of both measured slicers at the levels of a set
 set_trims() {
-    local levels=(${set_levels[$1]}) target
-    for target in 0 1; do trim_alters "${targets[$target]}" "${levels[$target]}"; done
+    local levels=(${set_levels[$1]}) k
+    for k in 0 1 2 3; do trim_alters "${slicers[$k]}" "${levels[$k]}"; done
 }
 
-# bisection index of a target in a set
-slot() { echo $(( 2 * $1 + $2 )); }
+# bisection of the first flips, each decision taken into the next test of its slicer
+first_slot() { echo $(( 2 * $1 + $2 )); }
+
+first_update() {
+    echo "if one gt 0"
+    echo "  let first_high[$1] = first_test[$1]"
+    echo "else"
+    echo "  let first_low[$1] = first_test[$1]"
+    echo "end"
+}
+
+# search of the flips after the history: from the first flip outwards in steps that double until
+# a decision of each side brackets the flip, then halving
+slot() { echo $(( 4 * $1 + 2 * $2 + $3 )); }
+
+update() {
+    echo "if one gt 0"
+    echo "  let high[$1] = test[$1]"
+    echo "  let high_found[$1] = 1"
+    echo "else"
+    echo "  let low[$1] = test[$1]"
+    echo "  let low_found[$1] = 1"
+    echo "end"
+}
+
+next_test() {
+    echo "if low_found[$1] + high_found[$1] gt 1.5"
+    echo "  let test[$1] = (low[$1] + high[$1])/2"
+    echo "else"
+    echo "  if high_found[$1] gt 0.5"
+    echo "    let test[$1] = high[$1] - step[$1]"
+    echo "  else"
+    echo "    let test[$1] = low[$1] + step[$1]"
+    echo "  end"
+    echo "  if abs(test[$1]) gt ${reach_mv}e-3"
+    echo "    let test[$1] = sgn(test[$1]) * ${reach_mv}e-3"
+    echo "  end"
+    echo "  let step[$1] = 2*step[$1]"
+    echo "end"
+}
+
+sets=${#set_levels[@]}
+first_periods=$(( sets * (first_halvings + 2) ))
+blocks=$(( 2 * sets * rounds ))
+stop_ps=$(sample_ps $(( first_periods + blocks * (history_periods + 1) + 1 )) 0)
 
 control() {
+    local set target sign round k p i t block=0 pending=""
     echo "let vcm = $vcm"
     echo "let first_low = unitvec($(( 2 * sets ))) * -${first_window_mv}e-3"
     echo "let first_high = unitvec($(( 2 * sets ))) * ${first_window_mv}e-3"
-    echo "let test = unitvec($(( 2 * sets ))) * 0"
+    echo "let first_test = unitvec($(( 2 * sets ))) * 0"
 
-    # phase 1: a first flip of each target, one test a period, read 99 ps after its sample
-    local set step target t i period=0
+    # first flips: a lead period with the set's trims, one test of each target a period, and a
+    # period that reads the last tests. A first flip only centres the search, so its decisions are
+    # read 70 ps after the sample, in time for the next test of the same slicer.
+    p=0
     for (( set = 0; set < sets; set++ )); do
         echo "* first flips of set $set"
-        for (( step = 0; step <= first_halvings; step++ )); do
+        for (( k = -1; k <= first_halvings; k++ )); do
             for target in 0 1; do
-                i=$(slot "$set" "$target")
-                t=$(sample_ps "$period" "${target_quarter[$target]}")
-                advance "$(awk -v t="$t" 'BEGIN { print t - 25 }')"
-                if (( step == 0 && target == 0 )); then set_trims "$set"; fi
-                if (( step > 0 )); then
-                    read_decision "$target" "$(awk -v t="$t" -v p="$period_ps" 'BEGIN { print t - p + 99 }')"
-                    echo "if one gt 0"
-                    echo "  let first_high[$i] = test[$i]"
-                    echo "else"
-                    echo "  let first_low[$i] = test[$i]"
-                    echo "end"
+                i=$(first_slot "$set" "$target")
+                t=$(sample_ps "$p" "${target_quarter[$target]}")
+                advance "$(after "$t" $(( hold_ps - period_ps / 2 )))"
+                if (( k == -1 && target == 0 )); then set_trims "$set"; fi
+                if (( k >= 1 )); then
+                    read_decision "$target" "$(after "$t" $(( first_read_ps - period_ps )))"
+                    first_update "$i"
                 fi
-                if (( step < first_halvings )); then
-                    echo "let test[$i] = (first_low[$i] + first_high[$i])/2"
-                    line_to "test[$i]"
-                    advance "$(awk -v t="$t" 'BEGIN { print t + 6.25 }')"
-                    line_to 0
-                fi
-            done
-            period=$(( period + 1 ))
-        done
-    done
-    echo "let first = (first_low + first_high)/2"
-    for sign in positive negative; do
-        echo "let low_$sign = first - ${window_mv}e-3"
-        echo "let high_$sign = first + ${window_mv}e-3"
-    done
-
-    # phase 2: blocks of 16 periods at +50 or -50 mV and a test period; the history starts just
-    # after the last sample of the test period before and the decisions of that test are read
-    # early in the new history
-    local block sign history test_period previous="" previous_set=0 bit
-    local start_period=$period
-    block=0
-    for (( bit = 0; bit <= halvings; bit++ )); do
-        for (( set = 0; set < sets; set++ )); do
-            for sign in positive negative; do
-                echo "* block $block"
-                if (( block == 0 )); then
-                    t=$(sample_ps "$start_period" 0)
-                    advance "$(awk -v t="$t" -v p="$period_ps" 'BEGIN { print t - p / 4 - 25 }')"
-                fi
-                if (( bit < halvings )); then
-                    set_trims "$set"
-                    line_to "$([ "$sign" = positive ] && echo "${history_mv}e-3" || echo "-${history_mv}e-3")"
+                if (( k >= 0 && k < first_halvings )); then
+                    echo "let first_test[$i] = (first_low[$i] + first_high[$i])/2"
+                    line_to "first_test[$i]"
                 else
                     line_to 0
                 fi
-                if [ -n "$previous" ]; then
-                    advance "$(awk -v t="$(sample_ps "$start_period" 1)" 'BEGIN { print t + 15 }')"
-                    for target in 0 1; do
-                        i=$(slot "$previous_set" "$target")
-                        read_decision "$target" "$(awk -v t="$(sample_ps $(( start_period - 1 )) "${target_quarter[$target]}")" 'BEGIN { print t + 99 }')"
-                        echo "if one gt 0"
-                        echo "  let high_$previous[$i] = test[$i]"
-                        echo "else"
-                        echo "  let low_$previous[$i] = test[$i]"
-                        echo "end"
-                    done
-                fi
-                if (( bit == halvings )); then break 3; fi
-                test_period=$(( start_period + history_periods ))
+            done
+            p=$(( p + 1 ))
+        done
+    done
+    echo "let first = (first_low + first_high)/2"
+    echo "let low = unitvec($(( 4 * sets ))) * 0"
+    echo "let high = unitvec($(( 4 * sets ))) * 0"
+    echo "let test = unitvec($(( 4 * sets ))) * 0"
+    echo "let low_found = unitvec($(( 4 * sets ))) * 0"
+    echo "let high_found = unitvec($(( 4 * sets ))) * 0"
+    echo "let step = unitvec($(( 4 * sets ))) * ${first_step_mv}e-3"
+    for (( set = 0; set < sets; set++ )); do
+        for sign in 0 1; do
+            for target in 0 1; do
+                i=$(slot "$set" "$sign" "$target")
+                k=$(first_slot "$set" "$target")
+                echo "let low[$i] = first[$k]"
+                echo "let high[$i] = first[$k]"
+                echo "let test[$i] = first[$k]"
+            done
+        done
+    done
+
+    # blocks of the history and a test period; each block starts 16 ps after d1's sample of the
+    # test period before, and the decisions of that test are read in the next block
+    local test_period previous_set previous_sign previous_period
+    for (( round = 0; round < rounds; round++ )); do
+        for (( set = 0; set < sets; set++ )); do
+            for sign in 0 1; do
+                echo "* block $block, round $round, set $set, $([ "$sign" = 0 ] && echo positive || echo negative)"
+                advance "$(after "$(sample_ps $(( p - 1 )) 2)" "$hold_ps")"
+                set_trims "$set"
+                history_line "$sign"
+                test_period=$(( p + history_periods ))
                 for target in 0 1; do
-                    i=$(slot "$set" "$target")
+                    i=$(slot "$set" "$sign" "$target")
                     t=$(sample_ps "$test_period" "${target_quarter[$target]}")
-                    advance "$(awk -v t="$t" 'BEGIN { print t - 25 }')"
-                    echo "let test[$i] = (low_$sign[$i] + high_$sign[$i])/2"
+                    advance "$(after "$t" $(( hold_ps - period_ps / 2 )))"
+                    if [ -n "$pending" ]; then
+                        read_decision "$target" "$(after "$(sample_ps "$previous_period" "${target_quarter[$target]}")" "$read_ps")"
+                        update "$(slot "$previous_set" "$previous_sign" "$target")"
+                    fi
+                    (( round == 0 )) || next_test "$i"
                     line_to "test[$i]"
-                    advance "$(awk -v t="$t" 'BEGIN { print t + 6.25 }')"
-                    (( target == 1 )) || line_to "$([ "$sign" = positive ] && echo "${history_mv}e-3" || echo "-${history_mv}e-3")"
                 done
-                previous=$sign
+                pending=1
                 previous_set=$set
-                start_period=$(( test_period + 1 ))
+                previous_sign=$sign
+                previous_period=$test_period
+                p=$(( test_period + 1 ))
                 block=$(( block + 1 ))
             done
         done
+    done
+    advance "$(after "$(sample_ps $(( p - 1 )) 2)" "$hold_ps")"
+    line_to 0
+    advance "$(after "$(sample_ps $(( p - 1 )) 2)" "$(( read_ps + 1 ))")"
+    for target in 0 1; do
+        read_decision "$target" "$(after "$(sample_ps "$previous_period" "${target_quarter[$target]}")" "$read_ps")"
+        update "$(slot "$previous_set" "$previous_sign" "$target")"
     done
 
     echo "rusage all"
@@ -184,24 +240,25 @@ control() {
     for (( set = 0; set < sets; set++ )); do
         local levels=(${set_levels[$set]})
         for target in 0 1; do
-            i=$(slot "$set" "$target")
-            echo "let first_mv = 1000*first[$i]"
-            echo "let after_positive = 1000*(low_positive[$i] + high_positive[$i])/2"
-            echo "let after_negative = 1000*(low_negative[$i] + high_negative[$i])/2"
-            echo "let bracket = 1000*max(high_positive[$i] - low_positive[$i], high_negative[$i] - low_negative[$i])"
-            echo "let edge = (low_positive[$i] le first[$i] - ${window_mv}e-3) or (high_positive[$i] ge first[$i] + ${window_mv}e-3) or (low_negative[$i] le first[$i] - ${window_mv}e-3) or (high_negative[$i] ge first[$i] + ${window_mv}e-3)"
-            echo "echo \"slicer ${targets[$target]}_level${levels[$target]} first_mv \$&first_mv after_positive_mv \$&after_positive after_negative_mv \$&after_negative bracket_mv \$&bracket at_window_edge \$&edge\""
+            k=$(first_slot "$set" "$target")
+            local positive negative
+            positive=$(slot "$set" 0 "$target")
+            negative=$(slot "$set" 1 "$target")
+            echo "let first_mv = 1000*first[$k]"
+            echo "let after_positive = 1000*(low[$positive] + high[$positive])/2"
+            echo "let after_negative = 1000*(low[$negative] + high[$negative])/2"
+            echo "let bracket_positive = abs(high[$positive] - low[$positive])"
+            echo "let bracket_negative = abs(high[$negative] - low[$negative])"
+            echo "let bracket = 500*(bracket_positive + bracket_negative + abs(bracket_positive - bracket_negative))"
+            echo "let unbracketed = (2 - low_found[$positive]*high_found[$positive] - low_found[$negative]*high_found[$negative]) gt 0.5"
+            echo "echo \"slicer ${targets[$target]}_level${levels[$target]} first_mv \$&first_mv after_positive_mv \$&after_positive after_negative_mv \$&after_negative bracket_mv \$&bracket unbracketed \$&unbracketed\""
         done
     done
     echo "echo \"done = 1\""
 }
 
-# Every slicer samples the line on its own phase, d0 at 105 ps + n x 125 ps and e0, d1 and e1 a
-# quarter period apart. A test holds the line at a target's test value from just after the
-# previous slicer's sample to just after its own, so each target has a test value of its own in one
-# period, and the line settles within about 5 ps behind the CTLE's output resistance.
 {
-    deck_head "slicer history: flips after 16 periods of +50 mV and of -50 mV, three slicers at three trim levels" "$slicer_accuracy" gear "$slicer_shunt"
+    deck_head "slicer history: flips after periods of +50 mV and of -50 mV, two slicers at three trim levels among their neighbours" "$accuracy" gear "$slicer_shunt"
     echo ".include $root/benches/phases.sp"
     echo "Vdd vdd 0 {vdd}"
     echo "Vss vss 0 0"
@@ -214,16 +271,15 @@ control() {
     echo "Rlinen linen_drive ctlen {${rload}*rscale}"
     for slicer in d0 d1 e0 e1; do trim_sources "$slicer" 64; done
 
-    # the lane's lines, slicer trims widened to seven pins where the lane still has six
-    lane_lines 'cw_ctle[pn]|xslicer_(d0|d1|e0|e1)|cw_clk_(dp|dn|ep|en)|cw_[de][01](_b)?|xretime_(d0|d1|e0a|e1)|cw_(d0_r|d1_r|e0_ab|e1_r)' |
-        sed -E 's/ (t[de][01]_)5 (vdd )/ \15 \16 \2/'
+    lane_lines 'cw_ctle[pn]|xslicer_(d0|d1|e0|e1)|cw_clk_(dp|dn|ep|en)|cw_[de][01](_b)?|xretime_(d0|d1|e0a|e1)|cw_(d0_r|d1_r|e0_ab|e1_r)'
     echo ".control"
+    echo "save v(d0) v(d1)"
     control
     echo ".endc"
     echo ".end"
 } > history.sp
 
-run_deck history.sp searched "4p 3p"
+run_deck history.sp searched "$step_limits"
 {
     for (( set = 0; set < sets; set++ )); do
         levels=(${set_levels[$set]})
@@ -233,8 +289,8 @@ run_deck history.sp searched "4p 3p"
 } > history_flips.txt
 figures=$("$summary" history_flips.txt) || fail "history_flips.txt could not be read"
 awk '{ print $1 " = " $2 }' <<< "$figures"
-edges=$(awk '$1 == "window_edges" { print $2 }' <<< "$figures")
-# a flip at the edge of its window is somewhere beyond it, so the change is not known
-[ "$edges" = 0 ] || fail "$edges flips left their search window of +-${window_mv} mV about the first flip, see history.log"
+unbracketed=$(awk '$1 == "unbracketed" { print $2 }' <<< "$figures")
+# a flip that no decision brackets lies beyond the line's reach, so the change is not known
+[ "$unbracketed" = 0 ] || fail "$unbracketed flips were not bracketed within +-${reach_mv} mV, see history.log"
 echo "ctle_common_mode_v = $vcm"
 echo "cpu_s = $(deck_cpu history.sp)"
