@@ -17,18 +17,17 @@ fail() {
     exit 1
 }
 
-# d0 and d1 are measured, e0 and e1 are the neighbours that sample a quarter period before them.
-# Set 0 puts d0 and d1 near the two ends of the trim range and set 1 both at level 64. In set 1
-# the neighbours sit about 25 mV off zero, so that they still decide on the history's sign but
-# never near their flip at a test value close to zero.
+# d0 and d1 are measured, and e1 and e0 sample a quarter period before each of them. Set 0 puts
+# d0 and d1 near the two ends of the trim range and set 1 both at level 64. The neighbours sit
+# near the ends in both sets (e0 at level 4, e1 at level 123), so that each makes the same decision
+# at every sample and its kick on the line is the same after both histories.
 slicers=(d0 d1 e0 e1)
 targets=(d0 d1)
 target_quarter=(0 2)
-set_levels=("${SLICER_HISTORY_LOW:-4} ${SLICER_HISTORY_HIGH:-123} 64 64" "64 64 80 48")
+set_levels=("${SLICER_HISTORY_LOW:-4} ${SLICER_HISTORY_HIGH:-123} 4 123" "64 64 4 123")
 history_mv=50
 history_periods=${SLICER_HISTORY_PERIODS:-3}
-(( history_periods >= 2 )) || { echo "slicer_history: at least two history periods, for the decisions read in the next block" >&2; exit 2; }
-first_halvings=8
+first_halvings=7
 first_window_mv=128
 reach_mv=200
 rounds=${SLICER_HISTORY_ROUNDS:-7}
@@ -97,7 +96,7 @@ set_trims() {
     for k in 0 1 2 3; do trim_alters "${slicers[$k]}" "${levels[$k]}"; done
 }
 
-# bisection of the first flips, each decision taken into the next test of its slicer
+# first flips by bisection, each test after a period of the line at 0
 first_slot() { echo $(( 2 * $1 + $2 )); }
 
 first_update() {
@@ -108,8 +107,8 @@ first_update() {
     echo "end"
 }
 
-# search of the flips after the history: from the first flip outwards in steps that double until
-# a decision of each side brackets the flip, then halving
+# flips after the history, searched from the first flip outwards in steps that double until a
+# decision of each side brackets the flip, then by halving
 slot() { echo $(( 4 * $1 + 2 * $2 + $3 )); }
 
 update() {
@@ -139,114 +138,98 @@ next_test() {
 }
 
 sets=${#set_levels[@]}
-first_periods=$(( sets * (first_halvings + 2) ))
 blocks=$(( 2 * sets * rounds ))
-stop_ps=$(sample_ps $(( first_periods + blocks * (history_periods + 1) + 1 )) 0)
+stop_ps=$(sample_ps $(( 2 * sets * first_halvings + blocks * (history_periods + 1) + 3 )) 0)
+
+# the test of the last block, read in the next one: kind, set, sign, test period
+pending=()
+
+read_pending() {
+    local target=$1
+    (( ${#pending[@]} )) || return 0
+    read_decision "$target" "$(after "$(sample_ps "${pending[3]}" "${target_quarter[$target]}")" "$read_ps")"
+    if [ "${pending[0]}" = first ]; then
+        first_update "$(first_slot "${pending[1]}" "$target")"
+    else
+        update "$(slot "${pending[1]}" "${pending[2]}" "$target")"
+    fi
+}
+
+# One block: the set's trims and the line at the block's level for its periods, then a test
+# period. Each test value goes on the line 16 ps after the sample two quarters before its own.
+# p is the block's first period and moves past its test period.
+block() {
+    local kind=$1 set=$2 sign=$3 periods=$4 round=$5 target i k t test_period
+    advance "$(after "$(sample_ps $(( p - 1 )) 2)" "$hold_ps")"
+    set_trims "$set"
+    if [ "$kind" = first ]; then line_to 0; else history_line "$sign"; fi
+    test_period=$(( p + periods ))
+    for target in 0 1; do
+        t=$(sample_ps "$test_period" "${target_quarter[$target]}")
+        advance "$(after "$t" $(( hold_ps - period_ps / 2 )))"
+        read_pending "$target"
+        k=$(first_slot "$set" "$target")
+        if [ "$kind" = first ]; then
+            echo "let first_test[$k] = (first_low[$k] + first_high[$k])/2"
+            line_to "first_test[$k]"
+        else
+            i=$(slot "$set" "$sign" "$target")
+            if (( round == 0 )); then
+                echo "let test[$i] = (first_low[$k] + first_high[$k])/2"
+                echo "let low[$i] = test[$i]"
+                echo "let high[$i] = test[$i]"
+            else
+                next_test "$i"
+            fi
+            line_to "test[$i]"
+        fi
+    done
+    pending=("$kind" "$set" "$sign" "$test_period")
+    p=$(( test_period + 1 ))
+}
 
 control() {
-    local set target sign round k p i t block=0 pending=""
+    local set target sign round k i positive negative levels
+    local width=$(( 2 * sets )) slots=$(( 4 * sets ))
     echo "let vcm = $vcm"
-    echo "let first_low = unitvec($(( 2 * sets ))) * -${first_window_mv}e-3"
-    echo "let first_high = unitvec($(( 2 * sets ))) * ${first_window_mv}e-3"
-    echo "let first_test = unitvec($(( 2 * sets ))) * 0"
+    echo "let first_low = unitvec($width) * -${first_window_mv}e-3"
+    echo "let first_high = unitvec($width) * ${first_window_mv}e-3"
+    echo "let first_test = unitvec($width) * 0"
+    for name in low high test low_found high_found; do echo "let $name = unitvec($slots) * 0"; done
+    echo "let step = unitvec($slots) * ${first_step_mv}e-3"
 
-    # first flips: a lead period with the set's trims, one test of each target a period, and a
-    # period that reads the last tests. A first flip only centres the search, so its decisions are
-    # read 70 ps after the sample, in time for the next test of the same slicer.
-    p=0
+    p=1
     for (( set = 0; set < sets; set++ )); do
-        echo "* first flips of set $set"
-        for (( k = -1; k <= first_halvings; k++ )); do
-            for target in 0 1; do
-                i=$(first_slot "$set" "$target")
-                t=$(sample_ps "$p" "${target_quarter[$target]}")
-                advance "$(after "$t" $(( hold_ps - period_ps / 2 )))"
-                if (( k == -1 && target == 0 )); then set_trims "$set"; fi
-                if (( k >= 1 )); then
-                    read_decision "$target" "$(after "$t" $(( first_read_ps - period_ps )))"
-                    first_update "$i"
-                fi
-                if (( k >= 0 && k < first_halvings )); then
-                    echo "let first_test[$i] = (first_low[$i] + first_high[$i])/2"
-                    line_to "first_test[$i]"
-                else
-                    line_to 0
-                fi
-            done
-            p=$(( p + 1 ))
+        for (( k = 0; k < first_halvings; k++ )); do
+            echo "* first flips of set $set, halving $k"
+            block first "$set" 0 1 0
         done
     done
-    echo "let first = (first_low + first_high)/2"
-    echo "let low = unitvec($(( 4 * sets ))) * 0"
-    echo "let high = unitvec($(( 4 * sets ))) * 0"
-    echo "let test = unitvec($(( 4 * sets ))) * 0"
-    echo "let low_found = unitvec($(( 4 * sets ))) * 0"
-    echo "let high_found = unitvec($(( 4 * sets ))) * 0"
-    echo "let step = unitvec($(( 4 * sets ))) * ${first_step_mv}e-3"
-    for (( set = 0; set < sets; set++ )); do
-        for sign in 0 1; do
-            for target in 0 1; do
-                i=$(slot "$set" "$sign" "$target")
-                k=$(first_slot "$set" "$target")
-                echo "let low[$i] = first[$k]"
-                echo "let high[$i] = first[$k]"
-                echo "let test[$i] = first[$k]"
-            done
-        done
-    done
-
-    # blocks of the history and a test period; each block starts 16 ps after d1's sample of the
-    # test period before, and the decisions of that test are read in the next block
-    local test_period previous_set previous_sign previous_period
     for (( round = 0; round < rounds; round++ )); do
         for (( set = 0; set < sets; set++ )); do
             for sign in 0 1; do
-                echo "* block $block, round $round, set $set, $([ "$sign" = 0 ] && echo positive || echo negative)"
-                advance "$(after "$(sample_ps $(( p - 1 )) 2)" "$hold_ps")"
-                set_trims "$set"
-                history_line "$sign"
-                test_period=$(( p + history_periods ))
-                for target in 0 1; do
-                    i=$(slot "$set" "$sign" "$target")
-                    t=$(sample_ps "$test_period" "${target_quarter[$target]}")
-                    advance "$(after "$t" $(( hold_ps - period_ps / 2 )))"
-                    if [ -n "$pending" ]; then
-                        read_decision "$target" "$(after "$(sample_ps "$previous_period" "${target_quarter[$target]}")" "$read_ps")"
-                        update "$(slot "$previous_set" "$previous_sign" "$target")"
-                    fi
-                    (( round == 0 )) || next_test "$i"
-                    line_to "test[$i]"
-                done
-                pending=1
-                previous_set=$set
-                previous_sign=$sign
-                previous_period=$test_period
-                p=$(( test_period + 1 ))
-                block=$(( block + 1 ))
+                echo "* round $round, set $set, $([ "$sign" = 0 ] && echo positive || echo negative) history"
+                block history "$set" "$sign" "$history_periods" "$round"
             done
         done
     done
     advance "$(after "$(sample_ps $(( p - 1 )) 2)" "$hold_ps")"
     line_to 0
     advance "$(after "$(sample_ps $(( p - 1 )) 2)" "$(( read_ps + 1 ))")"
-    for target in 0 1; do
-        read_decision "$target" "$(after "$(sample_ps "$previous_period" "${target_quarter[$target]}")" "$read_ps")"
-        update "$(slot "$previous_set" "$previous_sign" "$target")"
-    done
+    for target in 0 1; do read_pending "$target"; done
 
     echo "rusage all"
     echo "let reached_time = time[length(time) - 1]"
     echo "echo \"reached_time = \$&reached_time\""
     for (( set = 0; set < sets; set++ )); do
-        local levels=(${set_levels[$set]})
+        levels=(${set_levels[$set]})
         for target in 0 1; do
             k=$(first_slot "$set" "$target")
-            local positive negative
             positive=$(slot "$set" 0 "$target")
             negative=$(slot "$set" 1 "$target")
-            echo "let first_mv = 1000*first[$k]"
-            echo "let after_positive = 1000*(low[$positive] + high[$positive])/2"
-            echo "let after_negative = 1000*(low[$negative] + high[$negative])/2"
+            echo "let first_mv = 500*(first_low[$k] + first_high[$k])"
+            echo "let after_positive = 500*(low[$positive] + high[$positive])"
+            echo "let after_negative = 500*(low[$negative] + high[$negative])"
             echo "let bracket_positive = abs(high[$positive] - low[$positive])"
             echo "let bracket_negative = abs(high[$negative] - low[$negative])"
             echo "let bracket = 500*(bracket_positive + bracket_negative + abs(bracket_positive - bracket_negative))"
