@@ -13,7 +13,7 @@ namespace slicer {
 struct HistoryFlip {
     std::string slicer;
     int level = -1;
-    double first_mv = 0;
+    double start_mv = 0;
     double after_positive_mv = 0;
     double after_negative_mv = 0;
     double bracket_mv = 0;
@@ -42,7 +42,7 @@ inline double finite_number(const std::string& text, int line) {
     return value;
 }
 
-// reads "level S U" and "slicer S first_mv F after_positive_mv P after_negative_mv N bracket_mv B
+// reads "level S U" and "slicer S start_mv F after_positive_mv P after_negative_mv N bracket_mv B
 // unbracketed E" lines; every measured slicer needs its level and one line of flips
 inline std::vector<HistoryFlip> read_history(std::istream& in) {
     std::map<std::string, HistoryFlip> by_slicer;
@@ -64,7 +64,7 @@ inline std::vector<HistoryFlip> read_history(std::istream& in) {
             if (!levels.emplace(word[1], static_cast<int>(level)).second)
                 throw std::runtime_error("line " + std::to_string(number) + ": second level of " + word[1]);
         } else if (word[0] == "slicer") {
-            static const char* keys[] = {"first_mv", "after_positive_mv", "after_negative_mv", "bracket_mv",
+            static const char* keys[] = {"start_mv", "after_positive_mv", "after_negative_mv", "bracket_mv",
                                          "unbracketed"};
             if (word.size() != 12) throw std::runtime_error("line " + std::to_string(number) + " has not 12 fields");
             double value[5];
@@ -75,7 +75,7 @@ inline std::vector<HistoryFlip> read_history(std::istream& in) {
             }
             HistoryFlip flip;
             flip.slicer = word[1];
-            flip.first_mv = value[0];
+            flip.start_mv = value[0];
             flip.after_positive_mv = value[1];
             flip.after_negative_mv = value[2];
             flip.bracket_mv = value[3];

@@ -22,7 +22,7 @@ bool fails(const std::string& text) {
 
 std::string line(const std::string& slicer, double positive, double negative, int edge = 0) {
     std::ostringstream out;
-    out << "slicer " << slicer << " first_mv 1 after_positive_mv " << positive << " after_negative_mv " << negative
+    out << "slicer " << slicer << " start_mv 1 after_positive_mv " << positive << " after_negative_mv " << negative
         << " bracket_mv 0.125 unbracketed " << edge << "\n";
     return out.str();
 }
@@ -71,21 +71,21 @@ TEST(SlicerHistory, garbled_input_fails) {
     EXPECT_TRUE(fails("level d0 4\nlevel d0 5\n" + line("d0", 1, 0))) << "repeated level";
     EXPECT_TRUE(fails("level d0 128\n" + line("d0", 1, 0))) << "level out of range";
     EXPECT_TRUE(fails("level d0 4.5\n" + line("d0", 1, 0))) << "level not whole";
-    EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv x after_negative_mv 0 bracket_mv 0.1 "
+    EXPECT_TRUE(fails("level d0 4\nslicer d0 start_mv 1 after_positive_mv x after_negative_mv 0 bracket_mv 0.1 "
                       "unbracketed 0\n"))
         << "bad number";
-    EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv nan after_negative_mv 0 bracket_mv 0.1 "
+    EXPECT_TRUE(fails("level d0 4\nslicer d0 start_mv 1 after_positive_mv nan after_negative_mv 0 bracket_mv 0.1 "
                       "unbracketed 0\n"))
         << "not finite";
-    EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_negative_mv 0 after_positive_mv 1 bracket_mv 0.1 "
+    EXPECT_TRUE(fails("level d0 4\nslicer d0 start_mv 1 after_negative_mv 0 after_positive_mv 1 bracket_mv 0.1 "
                       "unbracketed 0\n"))
         << "fields swapped";
-    EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0.1\n"))
+    EXPECT_TRUE(fails("level d0 4\nslicer d0 start_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0.1\n"))
         << "field missing";
-    EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0 "
+    EXPECT_TRUE(fails("level d0 4\nslicer d0 start_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0 "
                       "unbracketed 0\n"))
         << "no bracket";
-    EXPECT_TRUE(fails("level d0 4\nslicer d0 first_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0.1 "
+    EXPECT_TRUE(fails("level d0 4\nslicer d0 start_mv 1 after_positive_mv 1 after_negative_mv 0 bracket_mv 0.1 "
                       "unbracketed 2\n"))
         << "edge flag not 0 or 1";
 }

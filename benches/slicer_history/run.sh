@@ -33,7 +33,9 @@ reach_mv=200
 rounds=${SLICER_HISTORY_ROUNDS:-7}
 first_step_mv=1
 step_limits=${SLICER_HISTORY_STEPS:-4p 3p}
-accuracy=${SLICER_HISTORY_ACCURACY:-$slicer_accuracy}
+# At reltol 3e-4 the flips at the ends of the trim range move by up to 13 mV against a run at 1e-5,
+# and the change with the history by 0.7 mV. At 1e-4 the change stays within about 0.2 mV.
+accuracy=${SLICER_HISTORY_ACCURACY:-reltol=1e-4}
 
 vcm=$(ctle_common_mode) || fail "no CTLE common mode"
 rload=$(sed -nE 's/^\.subckt ctle_stage .* rload=([0-9.]+).*/\1/p' "$root/circuits/ctle_stage.sp")
@@ -96,7 +98,7 @@ set_trims() {
     for k in 0 1 2 3; do trim_alters "${slicers[$k]}" "${levels[$k]}"; done
 }
 
-# first flips by bisection, each test after a period of the line at 0
+# first flips of set 0 by bisection, each test after a period of the line at 0
 first_slot() { echo $(( 2 * $1 + $2 )); }
 
 first_update() {
@@ -107,7 +109,7 @@ first_update() {
     echo "end"
 }
 
-# flips after the history, searched from the first flip outwards in steps that double until a
+# flips after the history, searched from the first flip (or 0) outwards in steps that double until a
 # decision of each side brackets the flip, then by halving
 slot() { echo $(( 4 * $1 + 2 * $2 + $3 )); }
 
@@ -139,7 +141,7 @@ next_test() {
 
 sets=${#set_levels[@]}
 blocks=$(( 2 * sets * rounds ))
-stop_ps=$(sample_ps $(( 2 * sets * first_halvings + blocks * (history_periods + 1) + 3 )) 0)
+stop_ps=$(sample_ps $(( 2 * first_halvings + blocks * (history_periods + 1) + 3 )) 0)
 
 # the test of the last block, read in the next one: kind, set, sign, test period
 pending=()
@@ -192,18 +194,21 @@ control() {
     local set target sign round k i positive negative levels
     local width=$(( 2 * sets )) slots=$(( 4 * sets ))
     echo "let vcm = $vcm"
-    echo "let first_low = unitvec($width) * -${first_window_mv}e-3"
-    echo "let first_high = unitvec($width) * ${first_window_mv}e-3"
+    echo "let first_low = unitvec($width) * 0"
+    echo "let first_high = unitvec($width) * 0"
     echo "let first_test = unitvec($width) * 0"
+    for target in 0 1; do
+        echo "let first_low[$(first_slot 0 "$target")] = -${first_window_mv}e-3"
+        echo "let first_high[$(first_slot 0 "$target")] = ${first_window_mv}e-3"
+    done
     for name in low high test low_found high_found; do echo "let $name = unitvec($slots) * 0"; done
     echo "let step = unitvec($slots) * ${first_step_mv}e-3"
 
+    # level 64 sits within a few mV of zero at every corner, so set 1 starts its search at 0
     p=1
-    for (( set = 0; set < sets; set++ )); do
-        for (( k = 0; k < first_halvings; k++ )); do
-            echo "* first flips of set $set, halving $k"
-            block first "$set" 0 1 0
-        done
+    for (( k = 0; k < first_halvings; k++ )); do
+        echo "* first flips of set 0, halving $k"
+        block first 0 0 1 0
     done
     for (( round = 0; round < rounds; round++ )); do
         for (( set = 0; set < sets; set++ )); do
@@ -227,14 +232,14 @@ control() {
             k=$(first_slot "$set" "$target")
             positive=$(slot "$set" 0 "$target")
             negative=$(slot "$set" 1 "$target")
-            echo "let first_mv = 500*(first_low[$k] + first_high[$k])"
+            echo "let start_mv = 500*(first_low[$k] + first_high[$k])"
             echo "let after_positive = 500*(low[$positive] + high[$positive])"
             echo "let after_negative = 500*(low[$negative] + high[$negative])"
             echo "let bracket_positive = abs(high[$positive] - low[$positive])"
             echo "let bracket_negative = abs(high[$negative] - low[$negative])"
             echo "let bracket = 500*(bracket_positive + bracket_negative + abs(bracket_positive - bracket_negative))"
             echo "let unbracketed = (2 - low_found[$positive]*high_found[$positive] - low_found[$negative]*high_found[$negative]) gt 0.5"
-            echo "echo \"slicer ${targets[$target]}_level${levels[$target]} first_mv \$&first_mv after_positive_mv \$&after_positive after_negative_mv \$&after_negative bracket_mv \$&bracket unbracketed \$&unbracketed\""
+            echo "echo \"slicer ${targets[$target]}_level${levels[$target]} start_mv \$&start_mv after_positive_mv \$&after_positive after_negative_mv \$&after_negative bracket_mv \$&bracket unbracketed \$&unbracketed\""
         done
     done
     echo "echo \"done = 1\""
