@@ -1762,18 +1762,49 @@ The aperture delay at the pins applies in the lane, where the CTLE output sits a
 Referred to the bench source it includes the bench's 500 ohm and 8 fF, which delay the line by
 about 4 ps.
 
-The flip of a slicer among its lane neighbours moves by more than the specification's 1 mV with
-the sign of its recent inputs: 2.44 mV at typical with single wires and 3.56 mV with doubled wires,
-8.25 mV at ss_0p665v_m40c with doubled wires, and 9.0 mV for d1 at level 64 at ss_0p665v_125c,
-where flips near the ends left the search window. Only the run at ff_0p735v_m40c with doubled
-wires meets it (0.75 mV). The figures come from the ``slicer_history`` bench
-(``benches/slicer_history``), and the failure note "Slicer flip that follows its recent inputs"
-gives what was traced of the cause. The trim gates forget a kick within a period, and the latch's
-own memory and the neighbour that samples a quarter period earlier remain.
+The flip of a slicer among its lane neighbours moves with the sign of its recent inputs by more
+than the specification's 1 mV in six of the eight runs. The ``slicer_history`` bench
+(``benches/slicer_history``) measures d0 and d1 at levels 4, 123 and 64 after two periods of
++50 mV and of −50 mV, which give the same flips as 16 periods. Each test value is settled on the
+line before the measured sample and held past the aperture, and the neighbours sit at the ends of
+the trim range, so that they decide the same after both histories. Each figure is the largest
+change of the four flips in mV, from one run of the bench at commit 10b0048 on the schematic, and
+is known to about 0.2 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14 14 14
+
+   * - Figure
+     - wscale
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ss_0p665v_m40c
+     - ff_0p735v_m40c
+   * - Flip change with the history (mV)
+     - 1
+     - 1.27
+     - 3.17
+     - 1.50
+     - 1.67
+   * - Flip change with the history (mV)
+     - 2
+     - 1.80
+     - 1.30
+     - 0.50
+     - 0.41
+
+The largest changes are at level 64, where the slicer's own decisions follow the history and the
+flip lies higher after +50 mV than after −50 mV, so a run of ones makes the next one harder to get.
+Near the ends of the trim range the decisions are the same after both histories, and the flip
+still follows the level of the line by up to 1.67 mV. The earlier figures of up to more than 10 mV
+came in large part from that bench's timing, which moved the line during the measured slicer's
+aperture. The failure note "Slicer flip that follows its recent inputs" gives both and the
+attempts on the cause.
 
 A resolution run takes 4 to 5 s of CPU time, a supply run 5 to 7 s, an aperture run 33 to 44 s,
-a trim run of 21 levels 307 to 368 s and a history run 193 to 307 s, on a machine shared with
-other runs.
+a trim run of 21 levels 307 to 368 s and a history run 47 to 67 s (against a budget of 30 s), on a
+machine shared with other runs.
 
 Offset over mismatch
 ~~~~~~~~~~~~~~~~~~~~
@@ -2722,8 +2753,9 @@ loop, the package channel and spread-spectrum tracking), whose parts are not bui
   there with doubled wires against 10 mV, where the common trim jumps at a carry under the
   mismatch of seed 7 and pins a slicer trim (chapter Slicer, section Offset over mismatch). The
   attempts are recorded in the failure note on the offset limit.
-- The slicer's flip after 16 periods of +50 and of -50 mV, at least 7.88 mV at ss_0p665v_125c and
-  at least 10.88 mV there with doubled wires against 1 mV (chapter Slicer). Six attempts are
-  recorded in the failure note on the flip that follows its recent inputs.
+- The slicer's flip after 16 periods of +50 and of -50 mV, 3.17 mV at ss_0p665v_125c and 1.27 to
+  1.67 mV at the other corners with single wires, and 1.80 mV at typical and 1.30 mV at
+  ss_0p665v_125c with doubled wires, against 1 mV (chapter Slicer). The attempts are recorded in
+  the failure note on the flip that follows its recent inputs.
 - The lane's edge errors (1 of 63) and even/odd clock skew (-3.31 ps) at ss_0p665v_125c with
   doubled wires, both met on the earlier slicer (section CPU time gives the run).

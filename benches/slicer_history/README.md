@@ -23,10 +23,47 @@ With 46.5 ps of lead the line is within 4 × 10⁻⁴ of a step at the slowest c
 
 ## Method
 
-1. First flips. For each set, d0 and d1 are bisected over ±128 mV in 7 halvings, each test after one period of the line at 0, so each first flip is known within 2 mV.
-2. Blocks. A block sets the levels of its set, holds the line at +50 mV or −50 mV for two periods and then gives d0 and d1 their test values. A round is four blocks (set 0 after +50 mV, set 0 after −50 mV, set 1 after +50 mV, set 1 after −50 mV), so each block follows a history of the other sign, and 7 rounds are run. Each of the eight flips is searched from its first flip outwards, in steps of 1, 2, 4 mV and so on, until a decision on each side brackets it, and then by halving. The decisions of a block are read 99 ps after their samples, in the next block.
+1. First flips. In set 0, d0 and d1 are bisected over ±128 mV in 7 halvings, each test after one period of the line at 0, so each first flip is known within 2 mV. Level 64 sits within a few mV of zero at every corner, so set 1 needs no first flips and its search starts at 0.
+2. Blocks. A block sets the levels of its set, holds the line at +50 mV or −50 mV for two periods and then gives d0 and d1 their test values. A round is four blocks (set 0 after +50 mV, set 0 after −50 mV, set 1 after +50 mV, set 1 after −50 mV), so each block follows a history of the other sign, and 7 rounds are run. Each of the eight flips is searched from its first flip (or 0) outwards, in steps of 1, 2, 4 mV and so on, until a decision on each side brackets it, and then by halving. The decisions of a block are read 99 ps after their samples, in the next block.
 3. `history_mv` is the largest magnitude of the flip after +50 mV less the flip after −50 mV over the four measured flips (`measure/slicer_history_summary.cpp`). A flip that no pair of decisions brackets within ±200 mV lies beyond the line's reach, and the bench then fails.
 
-The whole search is one transient of 115 periods (14.4 ns) in one ngspice process, with stops, `alter` and `resume`, at a `reltol` of 3e-4 and a 4 ps step limit. Only `d0` and `d1` are saved. The bench prints, besides `history_mv`, the level of the worst flip, the largest bracket, the number of flips not bracketed, every flip, the common mode and the analysis time (`cpu_s`, ngspice's own total). `history.log` holds the first flips.
+The whole search is one transient of 101 periods (12.6 ns) in one ngspice process, with stops, `alter` and `resume`, at a `reltol` of 1e-4 and a 4 ps step limit. Only `d0` and `d1` are saved. The bench prints, besides `history_mv`, the level of the worst flip, the largest bracket, the number of flips not bracketed, every flip, the common mode and the analysis time (`cpu_s`, ngspice's own total). `history.log` also holds the start of each search (`start_mv`).
 
 `SLICER_HISTORY_PERIODS` sets the number of history periods, `SLICER_HISTORY_ROUNDS` the number of rounds, `SLICER_HISTORY_ACCURACY` the deck's tolerance options and `SLICER_HISTORY_STEPS` its step limits, for the checks below. The sign-off rows run the defaults.
+
+## Checks of the method
+
+Two periods of history are enough. At ss_0p665v_125c with doubled wires, at the earlier reltol of 3e-4 and with first flips for both sets, 16 periods and 2 periods gave the same eight flips within 0.03 mV and the same `history_mv` of 0.94 mV (`build/sim/h3-ss125-w2-n16/` and `build/sim/h3-ss125-w2-n2/`). The line and the decisions are slowest at that corner.
+
+The tolerance was chosen at tt_0p70v_25c with single wires and two periods of history, with first flips for both sets. Each cell gives the change of a flip between the two histories in mV.
+
+| Options | Step limit | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 | history_mv | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| reltol 1e-3 | 4 ps | 0.47 | 0.00 | 0.97 | 1.00 | 1.00 | 52.9 |
+| reltol 3e-4 | 4 ps | 0.03 | 1.92 | 0.59 | 0.78 | 1.92 | 52.8 |
+| reltol 1e-4 | 4 ps | 0.53 | 0.12 | 0.97 | 1.22 | 1.22 | 90.1 |
+| reltol 1e-4 | 2 ps | 0.28 | 0.16 | 0.91 | 1.06 | 1.06 | 75.8 |
+| reltol 3e-5 | 4 ps | 0.47 | 0.09 | 1.00 | 1.38 | 1.38 | 69.4 |
+| reltol 1e-5 | 4 ps | 0.31 | 0.19 | 1.00 | 1.25 | 1.25 | 142.1 |
+| reltol 3e-4, chgtol 1e-18 | 4 ps | 0.12 | 0.03 | 1.00 | 1.25 | 1.25 | 431.5 |
+
+The last row lets the truncation error of every charge set the time step, and it agrees with reltol 1e-5 to 0.03 mV at level 64, so it is taken as the reference. Against it reltol 1e-4 with a 4 ps limit moves `history_mv` by 0.03 mV, while 3e-4 moves it by 0.67 mV and shifts the flip of d1 at level 123 itself by 7 mV. The runs at or below 1e-4 still scatter by up to 0.2 mV, which is the uncertainty of a figure. A 6 ps limit at 3e-4 (after 8 ps stopped with a time step too small) left a bracket of 8 mV at level 4. The bench runs at reltol 1e-4 and 4 ps. The flips at the ends of the trim range move by several mV between these settings (99.0 mV at 1e-4 against 93.6 mV in the reference for d0 at level 4), so an absolute flip there is known to a few mV only, while the change between the histories is known far better.
+
+## Results
+
+Each row is one `signoff sim` run of the bench at one corner and wire load, into `build/sim/final-slicer_history-<run>/`, at commit 10b0048 on the schematic without mismatch. A cell gives the flip after +50 mV and after −50 mV and, in parentheses, their difference, all in mV. Every flip is bracketed within 0.125 mV. CPU is ngspice's analysis time on a machine shared with other runs (a load of about 5 on 8 cores).
+
+| Corner | wscale | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 | history_mv | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | 99.33 / 99.55 (0.22) | -99.64 / -99.80 (0.16) | -0.14 / -1.06 (0.92) | -0.42 / -1.69 (1.27) | 1.27 | 49.1 |
+| ss_0p665v_125c | 1 | 108.44 / 108.06 (0.38) | -107.94 / -109.08 (1.14) | 0.52 / -2.06 (2.58) | 0.48 / -2.69 (3.17) | 3.17 | 56.5 |
+| ss_0p665v_m40c | 1 | 105.69 / 104.19 (1.50) | -106.69 / -105.92 (0.77) | -0.83 / -0.61 (0.22) | -1.06 / -1.19 (0.13) | 1.50 | 46.6 |
+| ff_0p735v_m40c | 1 | 86.19 / 85.64 (0.55) | -84.44 / -86.11 (1.67) | -0.83 / -0.48 (0.34) | -0.83 / -0.86 (0.03) | 1.67 | 61.5 |
+| tt_0p70v_25c | 2 | 95.31 / 95.06 (0.25) | -96.06 / -95.27 (0.80) | 0.27 / -1.44 (1.70) | -0.14 / -1.94 (1.80) | 1.80 | 54.6 |
+| ss_0p665v_125c | 2 | 102.77 / 104.06 (1.29) | -104.17 / -104.77 (0.60) | -1.06 / -0.58 (0.48) | -0.83 / -0.92 (0.09) | 1.30 | 67.4 |
+| ss_0p665v_m40c | 2 | 97.23 / 97.48 (0.25) | -98.56 / -98.06 (0.50) | -0.70 / -0.67 (0.03) | -0.80 / -1.19 (0.39) | 0.50 | 59.1 |
+| ff_0p735v_m40c | 2 | 86.58 / 86.48 (0.09) | -86.61 / -87.02 (0.41) | -0.48 / -0.77 (0.28) | -0.73 / -1.06 (0.33) | 0.41 | 60.9 |
+
+The specification allows 1 mV. Every run with single wires misses it, from 1.27 mV at typical to 3.17 mV at ss_0p665v_125c, and with doubled wires the runs at typical (1.80 mV) and ss_0p665v_125c (1.30 mV) miss it while ss_0p665v_m40c (0.50 mV) and ff_0p735v_m40c (0.41 mV) meet it. At level 64 at typical and at ss_0p665v_125c with single wires, the flip lies higher after +50 mV than after −50 mV, so a run of ones makes the next one harder to get. There the slicer's own decisions follow the history. Near the ends of the trim range the measured slicer makes the same decision after both histories, and the change of up to 1.67 mV follows the level of the line during the history. The failure note "Slicer flip that follows its recent inputs" records what was traced and tried.
+
+The budget of 0.5 CPU minute of analysis a run is missed by 1.5 to 2.3 times. The transient of 101 periods costs about 0.5 s a period. The tolerance needs reltol 1e-4 (table above) and the step limit cannot be raised from 4 ps. Two periods of history are the fewest shown to be settled, and seven rounds keep every bracket within 0.125 mV. The first version of this bench took 367 to 409 s a run in the sign-off run at 42d4d8f.

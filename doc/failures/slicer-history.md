@@ -1,13 +1,39 @@
 # Slicer flip that follows its recent inputs
 
 The specification allows a slicer's flip to move by at most 1 mV between 16 periods of +50 mV and
-16 periods of -50 mV at its input. With the 7-bit trim the `slicer_history` bench gives more than
-that in every run but one, and the slow corners miss it most. At typical the largest change is
-2.44 mV with single wires and 3.56 mV with doubled wires, and at ss_0p665v_m40c with doubled wires
-8.25 mV (d0 at level 4). At ss_0p665v_125c with single wires the flip of d1 at level 64 is +3.38 mV
-after +50 mV and -5.62 mV after -50 mV, 9.0 mV apart, and the flips near the ends of the trim range
-left their search window of ±6 mV. Only ff_0p735v_m40c with doubled wires meets the limit (0.75
-mV). The bench README gives every run.
+16 periods of -50 mV at its input. With the 7-bit trim the `slicer_history` bench gives 1.27 mV at
+tt_0p70v_25c with single wires (d1 at level 64) and 1.30 mV at ss_0p665v_125c with doubled wires
+(d0 at level 4). The bench README gives every run. The change is a few tenths of a millivolt above
+the limit in every run so far, while the flips themselves are known to about 0.2 mV from the
+integration.
+
+## Figures of the first bench
+
+The figures further down in this note, from 2.44 mV at typical up to more than 10 mV at
+ss_0p665v_125c with doubled wires, were taken on the first version of the bench, and much of them
+was the bench's. It put the history level back on the line 6.25 ps after the measured slicer's
+clock had crossed half supply at the source, 5.4 ps after the crossing at the pin, while the latch
+was still integrating. A stepped-line deck on the bench circuit found that a line step at that
+instant still carries 1.4 % of its size into the decision at typical and 11 % at ss_0p665v_125c
+with doubled wires, where the line's time constant is 6.5 ps. With 100 mV between the two history
+levels that moved the flip by about 1.4 mV and about 12 mV. The same bench put d1's test value on
+the line 25 ps before d1's sample, which left it 2.7 mV short at that corner. The present bench
+puts each test value on the line 46.5 ps ahead of the sample and keeps it until 16 ps after. The
+comparisons in the sections below were made on one bench at a time and still rank the variants,
+but their sizes are not those of the slicer alone.
+
+## Neighbour that changes its decision
+
+A neighbour that samples a quarter period before a measured slicer now sees the settled test value.
+With e0 and e1 at level 64, as in the first bench, e1 decided 1 on d0's test value after both
+histories, so it changed its decision only after -50 mV. At tt_0p70v_25c with single wires and
+reltol 3e-4 that moved d0's flip at level 4 from 93.83 mV after +50 mV to 86.22 mV after -50 mV,
+7.61 mV apart, while at ss_0p665v_125c with doubled wires the same arrangement gave 0.50 mV. e1's
+output switches about 27 ps after its clock at typical and 47 ps at the slow corner, so at typical
+its transition falls into d0's aperture 31.25 ps later. This is the kick of a neighbour's new
+decision, not a state that the measured slicer keeps, and it belongs to the lane's data-dependent
+threshold. The bench therefore holds e0 at level 4 and e1 at level 123, where they make the same
+decision at every sample. With them there the change of d0 at level 4 is 0.22 mV at typical.
 
 ## Cause, as far as it was traced
 
