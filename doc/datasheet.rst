@@ -1768,8 +1768,8 @@ than the specification's 1 mV in six of the eight runs. The ``slicer_history`` b
 +50 mV and of −50 mV, which give the same flips as 16 periods. Each test value is settled on the
 line before the measured sample and held past the aperture, and the neighbours sit at the ends of
 the trim range, so that they decide the same after both histories. Each figure is the largest
-change of the four flips in mV, from one run of the bench at commit 10b0048 on the schematic, and
-is known to about 0.2 mV.
+change of the four flips in mV, from one run of the bench at commit 10b0048 on the schematic. A
+change at level 64 is known to about 0.2 mV and one near the ends of the range to about 0.5 mV.
 
 .. list-table::
    :header-rows: 1

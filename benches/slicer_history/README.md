@@ -33,7 +33,7 @@ The whole search is one transient of 101 periods (12.6 ns) in one ngspice proces
 
 ## Checks of the method
 
-Two periods of history are enough. At ss_0p665v_125c with doubled wires, at the earlier reltol of 3e-4 and with first flips for both sets, 16 periods and 2 periods gave the same eight flips within 0.03 mV and the same `history_mv` of 0.94 mV (`build/sim/h3-ss125-w2-n16/` and `build/sim/h3-ss125-w2-n2/`). The line and the decisions are slowest at that corner.
+Two periods of history are enough for the figure. At ss_0p665v_125c with doubled wires, at the earlier reltol of 3e-4 and with first flips for both sets, 16 periods and 2 periods gave the same eight flips within 0.03 mV and the same `history_mv` of 0.94 mV (`build/sim/h3-ss125-w2-n16/` and `build/sim/h3-ss125-w2-n2/`). At ss_0p665v_125c with single wires and the bench's own settings, 16 periods gave the same flips at level 64 and the same `history_mv` of 3.17 mV (`build/sim/h4-ss125-w1-n16/`, 212.1 s), while the flips near the ends of the trim range moved by up to 0.53 mV (d1 at level 123 after −50 mV). That is the size of their scatter with the integration settings below, so a change at level 4 or 123 is known to about 0.5 mV and one at level 64 to about 0.2 mV.
 
 The tolerance was chosen at tt_0p70v_25c with single wires and two periods of history, with first flips for both sets. Each cell gives the change of a flip between the two histories in mV.
 
@@ -47,7 +47,7 @@ The tolerance was chosen at tt_0p70v_25c with single wires and two periods of hi
 | reltol 1e-5 | 4 ps | 0.31 | 0.19 | 1.00 | 1.25 | 1.25 | 142.1 |
 | reltol 3e-4, chgtol 1e-18 | 4 ps | 0.12 | 0.03 | 1.00 | 1.25 | 1.25 | 431.5 |
 
-The last row lets the truncation error of every charge set the time step, and it agrees with reltol 1e-5 to 0.03 mV at level 64, so it is taken as the reference. Against it reltol 1e-4 with a 4 ps limit moves `history_mv` by 0.03 mV, while 3e-4 moves it by 0.67 mV and shifts the flip of d1 at level 123 itself by 7 mV. The runs at or below 1e-4 still scatter by up to 0.2 mV, which is the uncertainty of a figure. A 6 ps limit at 3e-4 (after 8 ps stopped with a time step too small) left a bracket of 8 mV at level 4. The bench runs at reltol 1e-4 and 4 ps. The flips at the ends of the trim range move by several mV between these settings (99.0 mV at 1e-4 against 93.6 mV in the reference for d0 at level 4), so an absolute flip there is known to a few mV only, while the change between the histories is known far better.
+The last row lets the truncation error of every charge set the time step, and it agrees with reltol 1e-5 to 0.03 mV at level 64, so it is taken as the reference. Against it reltol 1e-4 with a 4 ps limit moves `history_mv` by 0.03 mV, while 3e-4 moves it by 0.67 mV and shifts the flip of d1 at level 123 itself by 7 mV. The runs at or below 1e-4 still scatter by up to 0.2 mV at level 64 and 0.4 mV near the ends of the trim range. A 6 ps limit at 3e-4 (after 8 ps stopped with a time step too small) left a bracket of 8 mV at level 4. The bench runs at reltol 1e-4 and 4 ps. The flips at the ends of the trim range move by several mV between these settings (99.0 mV at 1e-4 against 93.6 mV in the reference for d0 at level 4), so an absolute flip there is known to a few mV only, while the change between the histories is known far better.
 
 ## Results
 

@@ -1,11 +1,15 @@
 # Slicer flip that follows its recent inputs
 
 The specification allows a slicer's flip to move by at most 1 mV between 16 periods of +50 mV and
-16 periods of -50 mV at its input. With the 7-bit trim the `slicer_history` bench gives 1.27 mV at
-tt_0p70v_25c with single wires (d1 at level 64) and 1.30 mV at ss_0p665v_125c with doubled wires
-(d0 at level 4). The bench README gives every run. The change is a few tenths of a millivolt above
-the limit in every run so far, while the flips themselves are known to about 0.2 mV from the
-integration.
+16 periods of -50 mV at its input. With the 7-bit trim the `slicer_history` bench misses it in six
+of its eight runs, by the most at ss_0p665v_125c with single wires (3.17 mV, d1 at level 64). At
+typical it gives 1.27 mV with single wires and 1.80 mV with doubled wires, and with doubled wires
+ss_0p665v_m40c (0.50 mV) and ff_0p735v_m40c (0.41 mV) meet it. The bench README gives every flip.
+At level 64, where the slicer's own decisions follow the history, the flip lies up to 3.17 mV
+higher after +50 mV than after -50 mV at typical with both wire loads and at ss_0p665v_125c with
+single wires. Near the ends of the trim
+range its decisions are the same after both histories, and the flip still moves by up to 1.67 mV
+with the level of the line.
 
 ## Figures of the first bench
 
