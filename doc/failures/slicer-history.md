@@ -141,3 +141,34 @@ No variant improves every run at both corners. The hybrid stage gains at ss_0p66
 single wires (at least 9.00 to 5.63 mV), at typical with doubled wires (3.56 to 2.25 mV) and at
 ss_0p665v_m40c with doubled wires (8.25 to 7.50 mV), and loses at typical with single wires
 (2.44 to 3.19 mV), so the design was kept unchanged.
+
+## Attempt seven: the output stage's load on the settled bench
+
+The change at level 64 follows the slicer's own last decisions, and the 12-fin pull-ups of q and
+qb load the latch nodes differently with q high and q low. Three ways of making that load the
+same after both decisions were run on copies of the project, one `signoff sim` run for each cell with the present bench (two periods
+of history, reltol 1e-4), each changing `circuits/slicer.sp` only. The isolated and hybrid stages
+are those of the section above, the hybrid one with a 4-fin direct pull-up. The mirror loads add
+to each latch node a PMOS gate whose source and drain sit on the other output, so that each latch
+node sees one channel at `vdd` and one at `vss` whatever q holds. The table gives `history_mv` in
+mV and the worst clock-to-q time of the resolution bench at 5 mV, rising and falling, at
+ss_0p665v_125c.
+
+| Variant | tt, wscale 1 | tt, wscale 2 | ss_0p665v_125c, wscale 1 | ss_0p665v_125c, wscale 2 | q at wscale 1 (ps) | q at wscale 2 (ps) |
+|---|---|---|---|---|---|---|
+| design | 1.27 | 1.80 | 3.17 | 1.30 | 37.9 / 38.5 | 47.5 / 46.2 |
+| isolated output stage | 0.64 | 0.41 | 1.92 | 3.88 | 44.3 / 37.6 | 54.5 / 45.2 |
+| hybrid output stage, 4-fin direct pull-up | 1.11 | 1.11 | 1.70 | 2.36 | 40.7 / 38.1 | 49.1 / 45.7 |
+| mirror loads of 12 fins | 5.56 | | 14.75 | | | |
+| mirror loads of 2 fins | 0.38 | 0.30 | 1.14 | 3.88 | 39.8 / 40.5 | 49.8 / 48.9 |
+
+The mirror loads of 2 fins also gave 1.27 and 0.50 mV at ss_0p665v_m40c and 1.11 and 0.66 mV at
+ff_0p735v_m40c (single and doubled wires), against 1.50, 0.50, 1.67 and 0.41 mV in the design.
+Mirror loads of 12 fins reverse the change at level 64 to -14.75 mV, so the last decision's load
+is a strong lever, and 2 fins come close to cancelling it at typical. At ss_0p665v_125c with
+doubled wires, however, the design is already nearly neutral at level 64 (0.48 and 0.09 mV), and
+every variant that takes the decision's load off the latch nodes reverses it there, to about
+-3.9 mV with the isolated stage and the 2-fin mirror loads. A second part of opposite sign thus
+grows with the wire load at that corner, and its source was not found. The 2-fin mirror loads
+also slow q to 40.5 ps with single wires, past the 40 ps that the resolution allows, and the
+hybrid stage to 40.7 ps. No variant was kept, and the copies were not kept either.
