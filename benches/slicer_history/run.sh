@@ -33,8 +33,8 @@ reach_mv=200
 rounds=${SLICER_HISTORY_ROUNDS:-7}
 first_step_mv=1
 step_limits=${SLICER_HISTORY_STEPS:-4p 3p}
-# At reltol 3e-4 the flips at the ends of the trim range move by up to 13 mV against a run at 1e-5,
-# and the change with the history by 0.7 mV. At 1e-4 the change stays within about 0.2 mV.
+# At reltol 3e-4 a flip near the ends of the trim range moved by 7 mV against a run whose steps the
+# charge error set, and the change with the history by 0.67 mV. At 1e-4 the change moved by 0.03 mV.
 accuracy=${SLICER_HISTORY_ACCURACY:-reltol=1e-4}
 
 vcm=$(ctle_common_mode) || fail "no CTLE common mode"
@@ -45,14 +45,13 @@ require_lines 'xslicer_(d0|d1|e0|e1)' 4
 require_lines 'xretime_(d0|d1|e0a|e1)' 4
 require_lines 'cw_ctle[pn]' 2
 
-# A measured slicer's test value is put on the line 16 ps after the sample two quarters before
-# its own and kept until 16 ps after its own sample. Behind the CTLE's resistance the line settles
-# with a time constant of up to 6.5 ps (ss_0p665v_125c, doubled wires), and there a change of the
-# line up to 12 ps after the clock still moves the decision.
+# A measured slicer's test value is put on the line 46 ps ahead of its sample and kept until 16 ps
+# after it. Behind the CTLE's resistance the line settles with a time constant of up to 6.5 ps
+# (ss_0p665v_125c, doubled wires), and there a change of the line up to 12 ps after the clock
+# still moves the decision.
 period_ps=125
 d0_sample_ps=105
 hold_ps=16
-first_read_ps=70
 read_ps=99
 started=0
 ps() { awk -v t="$1" 'BEGIN { printf "%.2fp", t }'; }
@@ -158,7 +157,7 @@ read_pending() {
 }
 
 # One block: the set's trims and the line at the block's level for its periods, then a test
-# period. Each test value goes on the line 16 ps after the sample two quarters before its own.
+# period. Each test value goes on the line 46 ps ahead of its sample.
 # p is the block's first period and moves past its test period.
 block() {
     local kind=$1 set=$2 sign=$3 periods=$4 round=$5 target i k t test_period

@@ -10,7 +10,7 @@ d0 and d1 are the slicers measured. In set 0 d0 sits at level 4 and d1 at level 
 
 ## Test timing
 
-Every slicer samples the line on its own phase, d0 when its phase crosses half supply at the source at 105 ps + n × 125 ps, e0, d1 and e1 a quarter period apart. At the slicer's clock pin the crossing is 0.8 ps later. A measured slicer's test value is put on the line 16 ps after the sample two quarters before its own, 46.5 ps ahead of its own sample, and it stays there until 16 ps after that sample. Every change of the line or of a level is made at a stop of the transient, with `alter` on the ideal sources.
+Every slicer samples the line on its own phase, d0 when its phase crosses half supply at the source at 105 ps + n × 125 ps, e0, d1 and e1 a quarter period apart. At the slicer's clock pin the crossing is 0.8 ps later. A measured slicer's test value is put on the line 46 ps ahead of its sample, 16.5 ps after the sample two quarters before, and it stays there until 16 ps after its own sample. Every change of the line or of a level is made at a stop of the transient, with `alter` on the ideal sources.
 
 Both margins come from the line's settling and from the slicer's aperture, which a stepped-line deck measured on the bench circuit. The line settles behind the CTLE's resistance with the time constant below, and the decision still takes a share of a line step made after the clock has crossed half supply at the pin.
 
@@ -19,7 +19,7 @@ Both margins come from the line's settling and from the slicer's aperture, which
 | tt_0p70v_25c | 1 | 2.7 ps | 1.4 % | below 0.5 % | below 0.5 % |
 | ss_0p665v_125c | 2 | 6.5 ps | 11 % | 1.8 % | below 0.2 % |
 
-With 46.5 ps of lead the line is within 4 × 10⁻⁴ of a step at the slowest corner, which is 0.04 mV of the 100 mV between the two histories. Note that the share is larger than the aperture delay of the datasheet suggests, because the line moves on the pins while the latch is still integrating. A bench that puts the history level back on the line 6.25 ps after the source crossing, as the first version of this bench did, moves the flip by about 1.4 mV at typical and by about 12 mV at ss_0p665v_125c with doubled wires.
+With 46 ps of lead the line is within 4 × 10⁻⁴ of a step at the slowest corner, which is 0.04 mV of the 100 mV between the two histories. Note that the share is larger than the aperture delay of the datasheet suggests, because the line moves on the pins while the latch is still integrating. A bench that puts the history level back on the line 6.25 ps after the source crossing, as the first version of this bench did, moves the flip by about 1.4 mV at typical and by about 12 mV at ss_0p665v_125c with doubled wires.
 
 ## Method
 

@@ -22,7 +22,7 @@ instant still carries 1.4 % of its size into the decision at typical and 11 % at
 with doubled wires, where the line's time constant is 6.5 ps. With 100 mV between the two history
 levels that moved the flip by about 1.4 mV and about 12 mV. The same bench put d1's test value on
 the line 25 ps before d1's sample, which left it 2.7 mV short at that corner. The present bench
-puts each test value on the line 46.5 ps ahead of the sample and keeps it until 16 ps after. The
+puts each test value on the line 46 ps ahead of the sample and keeps it until 16 ps after. The
 comparisons in the sections below were made on one bench at a time and still rank the variants,
 but their sizes are not those of the slicer alone.
 
