@@ -7,9 +7,8 @@ typical it gives 1.27 mV with single wires and 1.80 mV with doubled wires, and w
 ss_0p665v_m40c (0.50 mV) and ff_0p735v_m40c (0.41 mV) meet it. The bench README gives every flip.
 At level 64, where the slicer's own decisions follow the history, the flip lies up to 3.17 mV
 higher after +50 mV than after -50 mV at typical with both wire loads and at ss_0p665v_125c with
-single wires. Near the ends of the trim
-range its decisions are the same after both histories, and the flip still moves by up to 1.67 mV
-with the level of the line.
+single wires. Near the ends of the trim range its decisions are the same after both histories,
+and the flip still moves by up to 1.67 mV with the level of the line.
 
 ## Figures of the first bench
 
@@ -30,14 +29,15 @@ but their sizes are not those of the slicer alone.
 
 A neighbour that samples a quarter period before a measured slicer now sees the settled test value.
 With e0 and e1 at level 64, as in the first bench, e1 decided 1 on d0's test value after both
-histories, so it changed its decision only after -50 mV. At tt_0p70v_25c with single wires and
-reltol 3e-4 that moved d0's flip at level 4 from 93.83 mV after +50 mV to 86.22 mV after -50 mV,
-7.61 mV apart, while at ss_0p665v_125c with doubled wires the same arrangement gave 0.50 mV. e1's
-output switches about 27 ps after its clock at typical and 47 ps at the slow corner, so at typical
-its transition falls into d0's aperture 31.25 ps later. This is the kick of a neighbour's new
-decision, not a state that the measured slicer keeps, and it belongs to the lane's data-dependent
-threshold. The bench therefore holds e0 at level 4 and e1 at level 123, where they make the same
-decision at every sample. With them there the change of d0 at level 4 is 0.22 mV at typical.
+histories, so it changed its decision only after -50 mV. At tt_0p70v_25c with single wires, three
+periods of history and reltol 3e-4 that moved d0's flip at level 4 from 93.83 mV after +50 mV to
+86.22 mV after -50 mV, 7.61 mV apart, while at ss_0p665v_125c with doubled wires the same
+arrangement gave 0.50 mV. e1's output switches about 27 ps after its clock at typical and 47 ps at
+the slow corner, so at typical its transition falls into d0's aperture 31.25 ps later. This is the
+kick of a neighbour's new decision, not a state that the measured slicer keeps, and it belongs to
+the lane's data-dependent threshold. The bench therefore holds e0 at level 4 and e1 at level 123,
+where they make the same decision at every sample. With them there the change of d0 at level 4 is
+0.22 mV at typical.
 
 ## Cause, as far as it was traced
 
