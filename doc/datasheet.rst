@@ -1765,7 +1765,7 @@ about 4 ps.
 The flip of a slicer among its lane neighbours moves with the sign of its recent inputs by more
 than the specification's 1 mV in six of the eight runs. The ``slicer_history`` bench
 (``benches/slicer_history``) measures d0 and d1 at levels 4, 123 and 64 after two periods of
-+50 mV and of −50 mV, which give the same flips as 16 periods. Each test value is settled on the
++50 mV and of −50 mV, which gave the same figure as 16 periods at ss_0p665v_125c. Each test value is settled on the
 line before the measured sample and held past the aperture, and the neighbours sit at the ends of
 the trim range, so that they decide the same after both histories. Each figure is the largest
 change of the four flips in mV, from one run of the bench at commit 10b0048 on the schematic. A
@@ -1794,12 +1794,12 @@ change at level 64 is known to about 0.2 mV and one near the ends of the range t
      - 0.50
      - 0.41
 
-The largest changes are at level 64, where the slicer's own decisions follow the history and the
-flip lies higher after +50 mV than after −50 mV, so a run of ones makes the next one harder to get.
-Near the ends of the trim range the decisions are the same after both histories, and the flip
-still follows the level of the line by up to 1.67 mV. The earlier figures of up to more than 10 mV
-came in large part from that bench's timing, which moved the line during the measured slicer's
-aperture. The failure note "Slicer flip that follows its recent inputs" gives both and the
+The largest changes, 3.17 mV at ss_0p665v_125c and 1.80 mV at typical, are at level 64, where the
+slicer's own decisions follow the history and the flip lies higher after +50 mV than after −50 mV,
+so a run of ones makes the next one harder to get. Near the ends of the trim range the decisions
+are the same after both histories, and the flip still follows the level of the line by up to
+1.67 mV. The earlier figures of up to more than 10 mV came in large part from the timing of the
+bench's first version, which moved the line during the measured slicer's aperture. The failure note "Slicer flip that follows its recent inputs" gives both and the
 attempts on the cause.
 
 A resolution run takes 4 to 5 s of CPU time, a supply run 5 to 7 s, an aperture run 33 to 44 s,
