@@ -66,4 +66,6 @@ Each row is one `signoff sim` run of the bench at one corner and wire load, into
 
 The specification allows 1 mV. Every run with single wires misses it, from 1.27 mV at typical to 3.17 mV at ss_0p665v_125c, and with doubled wires the runs at typical (1.80 mV) and ss_0p665v_125c (1.30 mV) miss it while ss_0p665v_m40c (0.50 mV) and ff_0p735v_m40c (0.41 mV) meet it. At level 64 at typical and at ss_0p665v_125c with single wires, the flip lies higher after +50 mV than after −50 mV, so a run of ones makes the next one harder to get. There the slicer's own decisions follow the history. Near the ends of the trim range the measured slicer makes the same decision after both histories, and the change of up to 1.67 mV follows the level of the line during the history. The failure note "Slicer flip that follows its recent inputs" records what was traced and tried.
 
-The budget of 0.5 CPU minute of analysis a run is missed by 1.5 to 2.3 times. The transient of 101 periods costs about 0.5 s a period. The tolerance needs reltol 1e-4 (table above) and the step limit cannot be raised from 4 ps. Two periods of history are the fewest shown to be settled, and seven rounds keep every bracket within 0.125 mV. The first version of this bench took 367 to 409 s a run in the sign-off run at 42d4d8f.
+A repeat at typical with single wires on commit 55cd07f, whose deck is the same, gave the same flips in 40.7 s (`build/sim/check-slicer_history-tt-w1/`).
+
+The budget of 0.5 CPU minute of analysis a run is missed by 1.4 to 2.3 times. The transient of 101 periods costs about 0.5 s a period. The tolerance needs reltol 1e-4 (table above) and the step limit cannot be raised from 4 ps. Two periods of history are the fewest shown to be settled, and seven rounds keep every bracket within 0.125 mV. The first version of this bench took 367 to 409 s a run in the sign-off run at 42d4d8f.
