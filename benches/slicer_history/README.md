@@ -33,7 +33,18 @@ The whole search is one transient of 101 periods (12.6 ns) in one ngspice proces
 
 ## Checks of the method
 
-Two periods of history are enough for the figure. At ss_0p665v_125c with doubled wires, at the earlier reltol of 3e-4 and with first flips for both sets, 16 periods and 2 periods gave the same eight flips within 0.03 mV and the same `history_mv` of 0.94 mV (`build/sim/h3-ss125-w2-n16/` and `build/sim/h3-ss125-w2-n2/`). At ss_0p665v_125c with single wires and the bench's own settings, 16 periods gave the same flips at level 64 and the same `history_mv` of 3.17 mV (`build/sim/h4-ss125-w1-n16/`, 212.1 s), while the flips near the ends of the trim range moved by up to 0.53 mV (d1 at level 123 after −50 mV). That is the size of their scatter with the integration settings below, so a change at level 4 or 123 is known to about 0.5 mV and one at level 64 to about 0.2 mV.
+Two periods of history are enough for the figure. The table gives the change of each flip between the two histories in mV, with the bench's own settings and the number of history periods set by `SLICER_HISTORY_PERIODS`, in the run folders `build/sim/h4-ss125-w1-n16/`, `build/sim/h5-ss125-w1-n1/`, `build/sim/h5-tt-w1-n16/` and `build/sim/h5-tt-w1-n1/` and the results below.
+
+| Corner | wscale | Periods | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 | history_mv | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | 16 | 0.13 | 0.45 | 0.92 | 1.30 | 1.30 | 191.8 |
+| tt_0p70v_25c | 1 | 2 | 0.22 | 0.16 | 0.92 | 1.27 | 1.27 | 49.1 |
+| tt_0p70v_25c | 1 | 1 | 0.77 | 0.19 | 1.05 | 1.27 | 1.27 | 31.4 |
+| ss_0p665v_125c | 1 | 16 | 0.25 | 0.41 | 2.58 | 3.17 | 3.17 | 212.1 |
+| ss_0p665v_125c | 1 | 2 | 0.38 | 1.14 | 2.58 | 3.17 | 3.17 | 56.5 |
+| ss_0p665v_125c | 1 | 1 | 0.88 | 1.14 | 2.55 | 3.11 | 3.11 | 29.5 |
+
+At level 64 two periods give the flips of 16 within 0.03 mV. Near the ends of the trim range the changes with two periods differ from those with 16 by up to 0.73 mV, in both directions, which is the size of their scatter with the integration settings below, so a change at level 4 or 123 is known to about 0.7 mV. One period makes the change of d0 at level 4 larger by more than 0.6 mV at both corners, so it is not enough. An earlier comparison at ss_0p665v_125c with doubled wires, at reltol 3e-4 and with first flips for both sets, gave the same eight flips within 0.03 mV with 2 and 16 periods (`build/sim/h3-ss125-w2-n2/` and `build/sim/h3-ss125-w2-n16/`).
 
 The tolerance was chosen at tt_0p70v_25c with single wires and two periods of history, with first flips for both sets. Each cell gives the change of a flip between the two histories in mV.
 
@@ -64,8 +75,8 @@ Each row is one `signoff sim` run of the bench at one corner and wire load, into
 | ss_0p665v_m40c | 2 | 97.23 / 97.48 (0.25) | -98.56 / -98.06 (0.50) | -0.70 / -0.67 (0.03) | -0.80 / -1.19 (0.39) | 0.50 | 59.1 |
 | ff_0p735v_m40c | 2 | 86.58 / 86.48 (0.09) | -86.61 / -87.02 (0.41) | -0.48 / -0.77 (0.28) | -0.73 / -1.06 (0.33) | 0.41 | 60.9 |
 
-The specification allows 1 mV. Every run with single wires misses it, from 1.27 mV at typical to 3.17 mV at ss_0p665v_125c, and with doubled wires the runs at typical (1.80 mV) and ss_0p665v_125c (1.30 mV) miss it while ss_0p665v_m40c (0.50 mV) and ff_0p735v_m40c (0.41 mV) meet it. At level 64 at typical and at ss_0p665v_125c with single wires, the flip lies higher after +50 mV than after −50 mV, so a run of ones makes the next one harder to get. There the slicer's own decisions follow the history. Near the ends of the trim range the measured slicer makes the same decision after both histories, and the change of up to 1.67 mV follows the level of the line during the history. The failure note "Slicer flip that follows its recent inputs" records what was traced and tried.
+The specification allows 1 mV. Every run with single wires misses it, from 1.27 mV at typical to 3.17 mV at ss_0p665v_125c, and with doubled wires the runs at typical (1.80 mV) and ss_0p665v_125c (1.30 mV) miss it while ss_0p665v_m40c (0.50 mV) and ff_0p735v_m40c (0.41 mV) meet it. Both have their largest change near the ends of the trim range, where a change is known to about 0.7 mV only. At level 64 at typical and at ss_0p665v_125c with single wires, the flip lies higher after +50 mV than after −50 mV, so a run of ones makes the next one harder to get. There the slicer's own decisions follow the history. Near the ends of the trim range the measured slicer makes the same decision after both histories, and the change of up to 1.67 mV follows the level of the line during the history. The failure note "Slicer flip that follows its recent inputs" records what was traced and tried.
 
 A repeat at typical with single wires on commit 55cd07f, whose deck is the same, gave the same flips in 40.7 s (`build/sim/check-slicer_history-tt-w1/`).
 
-The budget of 0.5 CPU minute of analysis a run is missed by 1.4 to 2.3 times. The transient of 101 periods costs about 0.5 s a period. The tolerance needs reltol 1e-4 (table above) and the step limit cannot be raised from 4 ps. Two periods of history are the fewest shown to be settled, and seven rounds keep every bracket within 0.125 mV. The first version of this bench took 367 to 409 s a run in the sign-off run at 42d4d8f.
+The budget of 0.5 CPU minute of analysis a run is missed by 1.4 to 2.3 times. The transient of 101 periods costs about 0.5 s a period. The tolerance needs reltol 1e-4 (table above) and the step limit cannot be raised from 4 ps. Two periods of history are the fewest shown to be settled (one period would meet the budget at 29.5 to 31.4 s), and seven rounds keep every bracket within 0.125 mV. The first version of this bench took 367 to 409 s a run in the sign-off run at 42d4d8f.
