@@ -277,7 +277,7 @@ run_deck history.sp searched "$step_limits"
 figures=$("$summary" history_flips.txt) || fail "history_flips.txt could not be read"
 awk '{ print $1 " = " $2 }' <<< "$figures"
 unbracketed=$(awk '$1 == "unbracketed" { print $2 }' <<< "$figures")
-# a flip that no decision brackets lies beyond the line's reach, so the change is not known
-[ "$unbracketed" = 0 ] || fail "$unbracketed flips were not bracketed within +-${reach_mv} mV, see history.log"
+# a flip without a decision on each side is beyond the search's reach, so the change is not known
+[ "$unbracketed" = 0 ] || fail "$unbracketed flips were not bracketed by the search, see history.log"
 echo "ctle_common_mode_v = $vcm"
 echo "cpu_s = $(deck_cpu history.sp)"

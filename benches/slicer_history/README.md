@@ -25,7 +25,7 @@ With 46 ps of lead the line is within 4 × 10⁻⁴ of a step at the slowest cor
 
 1. First flips. In set 0, d0 and d1 are bisected over ±128 mV in 7 halvings, each test after one period of the line at 0, so each first flip is known within 2 mV. Level 64 sits within a few mV of zero at every corner, so set 1 needs no first flips and its search starts at 0.
 2. Blocks. A block sets the levels of its set, holds the line at +50 mV or −50 mV for two periods and then gives d0 and d1 their test values. A round is four blocks (set 0 after +50 mV, set 0 after −50 mV, set 1 after +50 mV, set 1 after −50 mV), so each block follows a history of the other sign, and 7 rounds are run. Each of the eight flips is searched from its first flip (or 0) outwards, in steps of 1, 2, 4 mV and so on, until a decision on each side brackets it, and then by halving. The decisions of a block are read 99 ps after their samples, in the next block.
-3. `history_mv` is the largest magnitude of the flip after +50 mV less the flip after −50 mV over the four measured flips (`measure/slicer_history_summary.cpp`). A flip that no pair of decisions brackets within ±200 mV lies beyond the line's reach, and the bench then fails.
+3. `history_mv` is the largest magnitude of the flip after +50 mV less the flip after −50 mV over the four measured flips (`measure/slicer_history_summary.cpp`). A flip that the search leaves without a decision on each side, because it lies beyond ±200 mV or more than 63 mV from the start of its search, fails the bench.
 
 The whole search is one transient of 101 periods (12.6 ns) in one ngspice process, with stops, `alter` and `resume`, at a `reltol` of 1e-4 and a 4 ps step limit. Only `d0` and `d1` are saved. The bench prints, besides `history_mv`, the level of the worst flip, the largest bracket, the number of flips not bracketed, every flip, the common mode and the analysis time (`cpu_s`, ngspice's own total). `history.log` also holds the start of each search (`start_mv`).
 
