@@ -1764,8 +1764,10 @@ about 4 ps.
 
 The flip of a slicer among its lane neighbours moves with the sign of its recent inputs by more
 than the specification's 1 mV in six of the eight runs. The ``slicer_history`` bench
-(``benches/slicer_history``) measures d0 and d1 at levels 4, 123 and 64 after two periods of
-+50 mV and of −50 mV, which gave the same figure as 16 periods within 0.03 mV at typical and at ss_0p665v_125c. Each test value is settled on the
+(``benches/slicer_history``) measures d0 and d1 at levels 4, 123 and 64 after 16 periods of
++50 mV and of −50 mV. The table below comes from runs with two periods of history, which gave the
+figure of 16 periods within 0.03 mV at level 64 and within about 0.7 mV near the ends of the trim
+range, at typical and at ss_0p665v_125c. Each test value is settled on the
 line before the measured sample and held past the aperture, and the neighbours sit at the ends of
 the trim range, so that they decide the same after both histories. Each figure is the largest
 change of the four flips in mV, from one run of the bench at commit 10b0048 on the schematic. A

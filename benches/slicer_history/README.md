@@ -24,7 +24,7 @@ With 46 ps of lead the line is within 4 × 10⁻⁴ of a step at the slowest cor
 ## Method
 
 1. First flips. In set 0, d0 and d1 are bisected over ±128 mV in 7 halvings, each test after one period of the line at 0, so each first flip is known within 2 mV. Level 64 sits within a few mV of zero at every corner, so set 1 needs no first flips and its search starts at 0.
-2. Blocks. A block sets the levels of its set, holds the line at +50 mV or −50 mV for two periods and then gives d0 and d1 their test values. A round is four blocks (set 0 after +50 mV, set 0 after −50 mV, set 1 after +50 mV, set 1 after −50 mV), so each block follows a history of the other sign, and 7 rounds are run. Each of the eight flips is searched from its first flip (or 0) outwards, in steps of 1, 2, 4 mV and so on, until a decision on each side brackets it, and then by halving. The decisions of a block are read 99 ps after their samples, in the next block.
+2. Blocks. A block sets the levels of its set, holds the line at +50 mV or −50 mV for 16 periods and then gives d0 and d1 their test values. A round is four blocks (set 0 after +50 mV, set 0 after −50 mV, set 1 after +50 mV, set 1 after −50 mV), so each block follows a history of the other sign, and 7 rounds are run. Each of the eight flips is searched from its first flip (or 0) outwards, in steps of 1, 2, 4 mV and so on, until a decision on each side brackets it, and then by halving. The decisions of a block are read 99 ps after their samples, in the next block.
 3. `history_mv` is the largest magnitude of the flip after +50 mV less the flip after −50 mV over the four measured flips (`measure/slicer_history_summary.cpp`). A flip that the search leaves without a decision on each side, because it lies beyond ±200 mV or more than 63 mV from the start of its search, fails the bench.
 
 The whole search is one transient of 101 periods (12.6 ns) in one ngspice process, with stops, `alter` and `resume`, at a `reltol` of 1e-4 and a 4 ps step limit. Only `d0` and `d1` are saved. The bench prints, besides `history_mv`, the level of the worst flip, the largest bracket, the number of flips not bracketed, every flip, the common mode and the analysis time (`cpu_s`, ngspice's own total). `history.log` also holds the start of each search (`start_mv`).
@@ -33,7 +33,7 @@ The whole search is one transient of 101 periods (12.6 ns) in one ngspice proces
 
 ## Checks of the method
 
-Two periods of history are enough for the figure. The table gives the change of each flip between the two histories in mV, with the bench's own settings and the number of history periods set by `SLICER_HISTORY_PERIODS`, in the run folders `build/sim/h4-ss125-w1-n16/`, `build/sim/h5-ss125-w1-n1/`, `build/sim/h5-tt-w1-n16/` and `build/sim/h5-tt-w1-n1/` and the results below.
+The rows run 16 periods of history. Two periods give nearly the same figure, which makes them useful for quick checks. The table gives the change of each flip between the two histories in mV, with the bench's own settings and the number of history periods set by `SLICER_HISTORY_PERIODS`, in the run folders `build/sim/h4-ss125-w1-n16/`, `build/sim/h5-ss125-w1-n1/`, `build/sim/h5-tt-w1-n16/` and `build/sim/h5-tt-w1-n1/` and the results below.
 
 | Corner | wscale | Periods | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 | history_mv | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The last row lets the truncation error of every charge set the time step, and it
 
 ## Results
 
-Each row is one `signoff sim` run of the bench at one corner and wire load, into `build/sim/final-slicer_history-<run>/`, at commit 10b0048 on the schematic without mismatch. A cell gives the flip after +50 mV and after −50 mV and, in parentheses, their difference, all in mV. Every flip is bracketed within 0.125 mV. CPU is ngspice's analysis time on a machine shared with other runs (a load of about 5 on 8 cores).
+Each row is one `signoff sim` run of the bench at one corner and wire load with two periods of history, into `build/sim/final-slicer_history-<run>/`, at commit 10b0048 on the schematic without mismatch. A cell gives the flip after +50 mV and after −50 mV and, in parentheses, their difference, all in mV. Every flip is bracketed within 0.125 mV. CPU is ngspice's analysis time on a machine shared with other runs (a load of about 5 on 8 cores).
 
 | Corner | wscale | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 | history_mv | CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -79,4 +79,4 @@ The specification allows 1 mV. Every run with single wires misses it, from 1.27 
 
 A repeat at typical with single wires on commit 55cd07f, whose deck is the same, gave the same flips in 40.7 s (`build/sim/check-slicer_history-tt-w1/`).
 
-The budget of 0.5 CPU minute of analysis a run is missed by 1.4 to 2.3 times. The transient of 101 periods costs about 0.5 s a period. The tolerance needs reltol 1e-4 (table above) and the step limit cannot be raised from 4 ps. Two periods of history are the fewest shown to be settled (one period would meet the budget at 29.5 to 31.4 s), and seven rounds keep every bracket within 0.125 mV. The first version of this bench took 367 to 409 s a run in the sign-off run at 42d4d8f.
+The budget of 0.5 CPU minute of analysis a run is missed. With 16 periods of history the transient runs 493 periods and took 191.8 s at typical and 212.1 s at ss_0p665v_125c (table above), about 0.4 s a period. The tolerance needs reltol 1e-4 (table above) and the step limit cannot be raised from 4 ps. Two periods of history (101 periods, 40.7 to 67.4 s a run) give the figure of 16 within 0.03 mV at level 64 and within about 0.7 mV near the ends of the trim range, and one period would meet the budget at 29.5 to 31.4 s but moves the change at level 4 by more than 0.6 mV. The rows keep the 16 periods of the bench's definition, because the shorter history still misses the budget. Seven rounds keep every bracket within 0.125 mV. The first version of this bench took 367 to 409 s a run in the sign-off run at 42d4d8f. The first version of this bench took 367 to 409 s a run in the sign-off run at 42d4d8f.
