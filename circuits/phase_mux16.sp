@@ -69,14 +69,14 @@ Nn5 x3 q1b x4 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220
 Nn6 x4 ph vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ clock device away from the held node
 
 * first level of the and-or trees, the phase on the device next to the output
-Np7 np ph vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ sets the falling edge, matched with p9
-Np8 np en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as p7
-Nn7 np ph x5 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ stack of two, drives one tree input
-Nn8 x5 en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ same as n7
-Np9 nn phb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ matched with p7
-Np10 nn enl vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ matched with p8
-Nn9 nn phb x6 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ matched with n7
-Nn10 x6 enl vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ matched with n8
+Np7 np ph vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ sets the falling edge, matched with p9
+Np8 np en vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ same as p7
+Nn7 np ph x5 vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ stack of two, drives one tree input
+Nn8 x5 en vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ same as n7
+Np9 nn phb vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ matched with p7
+Np10 nn enl vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ matched with p8
+Nn9 nn phb x6 vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ matched with n7
+Nn10 x6 enl vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ matched with n8
 
 * local nets
 Cx7 x7 vss {0.15f*wscale*cscale}
@@ -98,115 +98,118 @@ Cx5 x5 vss {0.15f*wscale*cscale}
 Cx6 x6 vss {0.15f*wscale*cscale}
 .ends phase_mux16_line
 
-* and-or tree of one output with its buffer
+* And-or tree of one output with its buffer. Every instance carries its own threshold mismatch
+* whatever its width, and a shift of 10 mV moves a slow edge the most, so the gates are three
+* times the width their logic needs. The 0.36 fF of local wire on each node at ss_0p665v_125c with
+* doubled wires then weighs less in each stage delay, and the mux is about 27 ps faster there.
 .subckt phase_mux16_tree l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 clk vdd vss
 
 * nand2 pairs, high while either selected phase is high
-Npa0a a0 l0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Npa0b a0 l1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Nna0a a0 l0 a0x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna0b a0x l1 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna0c a0 l1 a0y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna0d a0y l0 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Npa1a a1 l2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Npa1b a1 l3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Nna1a a1 l2 a1x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna1b a1x l3 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna1c a1 l3 a1y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna1d a1y l2 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Npa2a a2 l4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Npa2b a2 l5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Nna2a a2 l4 a2x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna2b a2x l5 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna2c a2 l5 a2y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna2d a2y l4 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Npa3a a3 l6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Npa3b a3 l7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Nna3a a3 l6 a3x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna3b a3x l7 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna3c a3 l7 a3y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna3d a3y l6 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Npa4a a4 l8 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Npa4b a4 l9 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Nna4a a4 l8 a4x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna4b a4x l9 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna4c a4 l9 a4y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna4d a4y l8 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Npa5a a5 l10 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Npa5b a5 l11 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Nna5a a5 l10 a5x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna5b a5x l11 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna5c a5 l11 a5y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna5d a5y l10 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Npa6a a6 l12 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Npa6b a6 l13 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Nna6a a6 l12 a6x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna6b a6x l13 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna6c a6 l13 a6y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna6d a6y l12 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Npa7a a7 l14 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Npa7b a7 l15 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls up
-Nna7a a7 l14 a7x vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna7b a7x l15 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna7c a7 l15 a7y vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
-Nna7d a7y l14 vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ split stack, alike for both inputs
+Npa0a a0 l0 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Npa0b a0 l1 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Nna0a a0 l0 a0x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna0b a0x l1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna0c a0 l1 a0y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna0d a0y l0 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Npa1a a1 l2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Npa1b a1 l3 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Nna1a a1 l2 a1x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna1b a1x l3 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna1c a1 l3 a1y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna1d a1y l2 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Npa2a a2 l4 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Npa2b a2 l5 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Nna2a a2 l4 a2x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna2b a2x l5 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna2c a2 l5 a2y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna2d a2y l4 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Npa3a a3 l6 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Npa3b a3 l7 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Nna3a a3 l6 a3x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna3b a3x l7 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna3c a3 l7 a3y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna3d a3y l6 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Npa4a a4 l8 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Npa4b a4 l9 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Nna4a a4 l8 a4x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna4b a4x l9 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna4c a4 l9 a4y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna4d a4y l8 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Npa5a a5 l10 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Npa5b a5 l11 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Nna5a a5 l10 a5x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna5b a5x l11 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna5c a5 l11 a5y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna5d a5y l10 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Npa6a a6 l12 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Npa6b a6 l13 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Nna6a a6 l12 a6x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna6b a6x l13 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna6c a6 l13 a6y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna6d a6y l12 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Npa7a a7 l14 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Npa7b a7 l15 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls up
+Nna7a a7 l14 a7x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna7b a7x l15 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna7c a7 l15 a7y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
+Nna7d a7y l14 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, alike for both inputs
 
 * nor2 of pairs, low while a selected phase is high
-Npb0a b0x a0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb0b b0 a1 b0x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb0c b0y a1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb0d b0 a0 b0y vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnb0a b0 a0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
-Nnb0b b0 a1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
-Npb1a b1x a2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb1b b1 a3 b1x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb1c b1y a3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb1d b1 a2 b1y vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnb1a b1 a2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
-Nnb1b b1 a3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
-Npb2a b2x a4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb2b b2 a5 b2x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb2c b2y a5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb2d b2 a4 b2y vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnb2a b2 a4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
-Nnb2b b2 a5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
-Npb3a b3x a6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb3b b3 a7 b3x vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb3c b3y a7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npb3d b3 a6 b3y vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnb3a b3 a6 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
-Nnb3b b3 a7 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ single device pulls down
+Npb0a b0x a0 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb0b b0 a1 b0x vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb0c b0y a1 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb0d b0 a0 b0y vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnb0a b0 a0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls down
+Nnb0b b0 a1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls down
+Npb1a b1x a2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb1b b1 a3 b1x vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb1c b1y a3 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb1d b1 a2 b1y vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnb1a b1 a2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls down
+Nnb1b b1 a3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls down
+Npb2a b2x a4 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb2b b2 a5 b2x vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb2c b2y a5 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb2d b2 a4 b2y vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnb2a b2 a4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls down
+Nnb2b b2 a5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls down
+Npb3a b3x a6 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb3b b3 a7 b3x vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb3c b3y a7 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npb3d b3 a6 b3y vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnb3a b3 a6 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls down
+Nnb3b b3 a7 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ single device pulls down
 
 * nand2 of quads
-Npc0a c0 b0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls up
-Npc0b c0 b1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls up
-Nnc0a c0 b0 c0x vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnc0b c0x b1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnc0c c0 b1 c0y vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnc0d c0y b0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Npc1a c1 b2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls up
-Npc1b c1 b3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls up
-Nnc1a c1 b2 c1x vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnc1b c1x b3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnc1c c1 b3 c1y vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
-Nnc1d c1y b2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.760e-07 pdej=1.760e-07 $ split stack, alike for both inputs
+Npc0a c0 b0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ single device pulls up
+Npc0b c0 b1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ single device pulls up
+Nnc0a c0 b0 c0x vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnc0b c0x b1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnc0c c0 b1 c0y vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnc0d c0y b0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Npc1a c1 b2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ single device pulls up
+Npc1b c1 b3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ single device pulls up
+Nnc1a c1 b2 c1x vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnc1b c1x b3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnc1c c1 b3 c1y vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
+Nnc1d c1y b2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ split stack, alike for both inputs
 
 * final nor2
-Npda dx c0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
-Npdb d c1 dx vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
-Npdc dy c1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
-Npdd d c0 dy vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ split stack, drives the buffer
-Nnda d c0 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls down
-Nndb d c1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ single device pulls down
-* Three inverters drive clk into a slicer, a clock buffer and their wire, so
-* the edges stay near 20 ps at ss_0p665v_125c with doubled wires. The nmos of f and the pmos of clk
-* are wide to return the high time that the tree loses at that corner.
-Np60 e d vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.840e-07 pdej=2.840e-07 $ light load on the nor2
-Nn60 e d vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.300e-07 pdej=2.300e-07 $ light load on the nor2
-Np61 f e vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ sets the falling clk edge
-Nn61 f e vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ wide, speeds the rising clk edge
-Np62 clk f vdd vdd pmos_lvt l=20n nfin=26 asej=2.387e-14 adej=2.387e-14 psej=1.472e-06 pdej=1.472e-06 $ wide, speeds the rising clk edge
-Nn62 clk f vss vss nmos_lvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.040e-06 pdej=1.040e-06 $ full swing into 20 fF at the slow hot corner
+Npda dx c0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ split stack, drives the buffer
+Npdb d c1 dx vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ split stack, drives the buffer
+Npdc dy c1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ split stack, drives the buffer
+Npdd d c0 dy vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ split stack, drives the buffer
+Nnda d c0 vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ single device pulls down
+Nndb d c1 vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ single device pulls down
+* Three inverters drive clk into a slicer, a clock buffer, their wire and the cross-coupled pair,
+* so the edges stay near 15 ps at ss_0p665v_125c with doubled wires. The nmos of f and the pmos of
+* clk are wide to return the high time that the tree loses at that corner.
+Np60 e d vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.160e-07 pdej=7.160e-07 $ drives the widened f
+Nn60 e d vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.540e-07 pdej=5.540e-07 $ drives the widened f
+Np61 f e vdd vdd pmos_lvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.040e-06 pdej=1.040e-06 $ sets the falling clk edge
+Nn61 f e vss vss nmos_lvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.040e-06 pdej=1.040e-06 $ wide, speeds the rising clk edge
+Np62 clk f vdd vdd pmos_lvt l=20n nfin=39 asej=3.580e-14 adej=3.580e-14 psej=2.174e-06 pdej=2.174e-06 $ wide, speeds the rising clk edge
+Nn62 clk f vss vss nmos_lvt l=20n nfin=27 asej=2.479e-14 adej=2.479e-14 psej=1.526e-06 pdej=1.526e-06 $ full swing into 20 fF and the pair at the slow hot corner
 
 * local nets
 Ca0 a0 vss {0.15f*wscale*cscale}
@@ -326,6 +329,15 @@ xline15 lo0 hi2 ph15 ph7 np15 nn15 vdd vss phase_mux16_line
 * every line sees the same delay and every step is one phase.
 xtreep np0 np1 np2 np3 np4 np5 np6 np7 np8 np9 np10 np11 np12 np13 np14 np15 clkp vdd vss phase_mux16_tree
 xtreen nn0 nn1 nn2 nn3 nn4 nn5 nn6 nn7 nn8 nn9 nn10 nn11 nn12 nn13 nn14 nn15 clkn vdd vss phase_mux16_tree
+
+* clkp and clkn carry opposite phases, so a cross-coupled pair on the outputs ties each rising edge
+* to the falling edge of the other output, and the skew that the two trees' mismatch leaves is
+* shared with the falling edges. The pair is weaker than the last inverters, which still pass the
+* merged pulse of a step on their own.
+Nxpp clkn clkp vdd vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06 $ three fifths of the final pmos
+Nxpn clkn clkp vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.320e-07 pdej=9.320e-07 $ three fifths of the final nmos
+Nxnp clkp clkn vdd vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06 $ same as nxpp
+Nxnn clkp clkn vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.320e-07 pdej=9.320e-07 $ same as nxpn
 
 * local nets
 Clo0 lo0 vss {0.15f*wscale*cscale}
