@@ -68,7 +68,8 @@ Nn4 enl q2b x3 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.22
 Nn5 x3 q1b x4 vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ minimum
 Nn6 x4 ph vss vss nmos_lvt l=20n nfin=1 asej=9.180e-16 adej=9.180e-16 psej=1.220e-07 pdej=1.220e-07 $ clock device away from the held node
 
-* first level of the and-or trees, the phase on the device next to the output
+* first level of the and-or trees, the phase on the device next to the output, as wide for the
+* same reason as the trees below
 Np7 np ph vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ sets the falling edge, matched with p9
 Np8 np en vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ same as p7
 Nn7 np ph x5 vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.920e-07 pdej=3.920e-07 $ stack of two, drives one tree input

@@ -158,8 +158,8 @@ the output is the or of both lines for that period. The data mux steps from code
 ps before an edge of ph(k+7), the clock of the old line, and holds each code for two periods and
 one phase step (257.8125 ps). Every output then carries one pulse of the new line alone, on clkp
 from 195 ps and on clkn from 258 ps after that edge, before the next line comes on. Code 0 is
-held from the start to 562.5 ps, and the edge mux runs two codes ahead of the data mux, stepping
-15.625 ps after it. The run lasts 4.7 ns.
+held from the start to 812.5 ps, and the edge mux runs two codes ahead of the data mux, stepping
+15.625 ps after it. The run lasts 4.955 ns.
 
 A select change moves an output edge that is crossing the tree by up to 0.6 ps, while a change 20
 ps or more before the fall of the line's first-level gate moved it by 0.2 ps at most
@@ -176,7 +176,10 @@ ps before it, and counts the edge as that line alone when no other gate of the s
 within 50 ps of the fall. A code's edge is the first one of a new line alone from a period after
 the change to it up to two periods after the next change. Code 0 is read as late as it can be
 before the first change and must repeat an earlier edge of its line within 1 ps, which shows
-that the synchronisers have settled from the start. The select change moves an edge already in
+that the synchronisers have settled from the start. With the cross-coupled outputs of the present
+mux the first pulses of code 0 drifted by about 1 ps over three periods (tt_0p70v_25c, doubled
+wires, 42.16, 41.61 and 40.96 ps), and with code 0 held to 562.5 ps that run stopped here, so code
+0 is now held for two periods more. The select change moves an edge already in
 the tree by up to 0.63 ps (ff_0p735v_m40c with doubled wires), so 0.5 ps stopped that run. A miswired line can keep a code's pulses
 from ever being alone, or stay alone after its code. The edge farthest from every other line's
 pulse, or else an edge of the old line, is then taken and counted in `odd_codes`, and only a code

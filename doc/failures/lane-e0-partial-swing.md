@@ -24,7 +24,8 @@ The phase-mux change of the failure note "Lane: even/odd skew set by the data mu
 the slow hot corner" brings both data clocks' high times to about 63.5 ps at code 14 in the
 characterisation's mux run, which gives the flop about 5 ps more. With it the lane at
 ss_0p665v_125c with doubled wires trained to data code 2 and edge code 6 and gave no edge error in
-64 checked and no data error in 128 bits.
+64 checked and no data error in 128 bits. Its deck, rerun to 6.1 ns in the same way, had the
+buffered clk_dp high for 65.3 ps, and e0_ab fell to 0.02 to 0.21 V and rose to 0.50 to 0.58 V.
 
 The retiming rank itself stays marginal at this corner: a dynamic slave that must finish within
 one high phase, driving 9.6 fF of wire and a latch input, with no margin for a clock shorter than

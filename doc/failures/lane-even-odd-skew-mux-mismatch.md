@@ -48,16 +48,24 @@ With the kept design the lane at ss_0p665v_125c with doubled wires trained to da
 edge code 6, because the faster mux moves the data clock earlier, and gave an even/odd skew of
 1.945 ps and a spacing error of -0.937 ps, with no error in 128 bits and no edge error in 64. The
 phase-mux bench without mismatch gave a largest step of 9.37 ps there (8.41 ps before), 7.85 ps
-with single wires and 9.19 and 7.83 ps at ss_0p665v_m40c, no short pulse, a worst duty cycle of
-51.57 % and 0.63 to 0.89 mA a mux. With doubled wires at ss_0p665v_125c, three of the down steps
+with single wires, 9.19 and 7.83 ps at ss_0p665v_m40c with doubled and single wires and 7.82 ps
+at ff_0p735v_m40c with either, no short pulse, a worst duty cycle of 51.57 % and 0.63 to 0.89 mA a
+mux. With doubled wires at ss_0p665v_125c, three of the down steps
 left the first settled clkp edge 1.6 ps later than the same code on the way up, with clkn 1.6 ps
 nearer to it than in the other windows. The pair couples the two outputs, so a transient of one
 now reaches the other, and that is the likely cause of the larger step. The step was not
 separated further.
 
+The mux deck reads each code at the first pulse of its line alone, right after a select change.
+With the pair, a transient of the other output moves that edge, so the deck's skew at the trained
+code came 0.3 to 1.5 ps from the lane's, whose codes are held, in the lane runs at every corner
+with the kept design (tt_0p70v_25c single wires: -1.12 ps in the lane, 0.40 ps in the deck). The
+attempts with the pair in the table carry that error. In the failing run, before the change, the
+two agreed within 0.1 ps.
+
 ## What remains
 
-The skew still reaches 3.40 ps at code 6 at that corner, so the lane row holds only while the
-training ends away from it. Each instance carries 10 mV whatever its width, so wider devices help
-only as far as they shorten the edges. A skew trim on one output, set during training, or a
+In the mux deck the skew still reaches 3.40 ps at code 6 at that corner, so the lane row may hold
+only while the training ends away from it. The lane's held codes were not swept. Each instance
+carries 10 mV whatever its width, so wider devices help only as far as they shorten the edges. A skew trim on one output, set during training, or a
 multiphase loop that drives the muxes with sharper phases would cover every code.
