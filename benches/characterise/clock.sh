@@ -13,8 +13,8 @@ clock_edge_delay_ps=15.625
 clock_hold_ps=$(awk -v n="$clock_hold_periods" 'BEGIN { print 125 * n + 7.8125 }')
 # The first change comes before the sixth edge of ph8, so that the first code shows four pulses
 # of its line alone that no select change has moved, after the synchronisers have settled from
-# the start. The cross-coupled outputs of the mux drift by about 1 ps over their first three
-# pulses, so two pulses were too few.
+# the start. The cross-coupled outputs of the mux move by up to 1.6 ps from pulse to pulse, so
+# two pulses were too few.
 clock_first_ps=$(awk -v s="$clock_setup_ps" 'BEGIN { print 167.5 + 6 * 125 - s }')
 
 rail() { [ "$1" -eq 1 ] && echo '{vdd}' || echo 0; }

@@ -177,9 +177,9 @@ within 50 ps of the fall. A code's edge is the first one of a new line alone fro
 the change to it up to two periods after the next change. Code 0 is read as late as it can be
 before the first change and must repeat an earlier edge of its line within 1 ps, which shows
 that the synchronisers have settled from the start. With the cross-coupled outputs of the present
-mux the first pulses of code 0 drifted by about 1 ps over three periods (tt_0p70v_25c, doubled
-wires, 42.16, 41.61 and 40.96 ps), and with code 0 held to 562.5 ps that run stopped here, so code
-0 is now held for two periods more. The select change moves an edge already in
+mux, code 0 held to 562.5 ps gave clk_dn edges at 103.72, 102.81 and 104.44 ps (tt_0p70v_25c,
+doubled wires), none within 1 ps of the last, and that run stopped here. Held two periods more,
+it gave 103.72, 104.03, 104.03, 102.81 and 104.44 ps and passed. The select change moves an edge already in
 the tree by up to 0.63 ps (ff_0p735v_m40c with doubled wires), so 0.5 ps stopped that run. A miswired line can keep a code's pulses
 from ever being alone, or stay alone after its code. The edge farthest from every other line's
 pulse, or else an edge of the old line, is then taken and counted in `odd_codes`, and only a code
