@@ -203,7 +203,8 @@ words, with the edge code four steps later. The far end sends PRBS-7 at 0.8 Vppd
 alignment, checks every edge bit that lies between two equal data bits, and counts the other edge
 bits as early or late votes. The tables of this section come from the sign-off run at commit
 3f5ac09, on the earlier slicer with its six-bit trim and without the common offset code. The
-present design has been run at typical only (subsection "On the present design" below).
+present design has been run at typical only (subsection "On the present design" below), and
+with its present phase mux at every corner (subsection "With the present phase mux").
 
 .. image:: plots/channel_loss.png
    :width: 80 %
@@ -489,6 +490,177 @@ interpolating between codes 56 and 64, put it at 8.3 mV, so about 3.7 mV of ever
 common trim's bend between its listed codes (failure note "Lane residual offsets of one
 sign from the common code's carry"). The lane starts with every front-end node at the pulse run's
 operating point (failure note "Lane started with the common trim unbiased").
+
+With the present phase mux
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_0p665v_125c with doubled wires the lane on the rebuilt slicer trained to data code 15 and
+missed two rows of the project: one edge bit of 63 and an even/odd skew of -3.31 ps. Both came
+from the data phase mux. Its trees' mismatch gave an odd skew from -3.21 to 5.93 ps over the 16
+codes in the characterisation's mux run, and at code 15 it left clk_dp high for 59.5 ps, so the e0
+retimer on the buffered clk_dp swung only part of the way and a demux read a one as 0 (failure
+notes "Lane: even/odd skew set by the data mux's mismatch at the slow hot corner" and "Lane: an e0
+bit lost to a partial swing of its retimer at the slow hot corner"). The phase mux now has trees
+three times as wide, faster output inverters and a cross-coupled pair on its outputs. In the mux
+run its odd skew over all codes at that corner is -1.20 to 3.40 ps, and the lane trains to data
+code 2 there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Earlier mux
+     - Present mux
+   * - Errors / bits compared
+     - 0 / 128
+     - 0 / 128
+   * - Edge errors / checked
+     - 1 / 63
+     - 0 / 64
+   * - Early / late votes
+     - 31 / 34
+     - 52 / 12
+   * - Data / edge code
+     - 15 / 3
+     - 2 / 6
+   * - Data-to-edge spacing error
+     - -2.97 ps
+     - -0.94 ps
+   * - Even/odd skew
+     - -3.31 ps
+     - 1.95 ps
+   * - CTLE eye height, lane / model
+     - 216.1 / 207.4 mV
+     - 216.6 / 207.4 mV
+   * - CTLE eye width
+     - 0.839 UI
+     - 0.837 UI
+   * - Sampling margin, lane / model
+     - 22.8 / 19.2 ps
+     - 23.8 / 22.5 ps
+   * - Difference of eye height, of sampling margin
+     - 4.0 %, 15.6 %
+     - 4.3 %, 5.6 %
+   * - Residual offset, worst
+     - 5.78 mV
+     - 5.78 mV
+   * - Energy, phase energy (pJ/bit)
+     - 0.220, 0.107
+     - 0.242, 0.111
+   * - Characterisation, lane transient (CPU)
+     - 260 s, 296 s
+     - 184 s, 196 s
+
+Both runs are ``signoff sim signoff/edesel.toml lane --corner ss_0p665v_125c --at wscale=2.0``
+on the schematic with seed 1, boost code 6, trim levels 65, 50, 88 and 68 and common code 62, the
+first on the phase mux before the change and the second after it. The lane was then run with the
+present mux at every corner and both wire loads (``signoff sim signoff/edesel.toml lane --corner
+...``), schematic, seed 1, 128 bits a run. Every row of the specification and of the project that
+the bench holds was met in every run. The odd skew over all codes is the worst of the
+characterisation's mux run of the same lane run. That deck reads each code just after a select
+change, and with the present mux its skew at the trained code came 0.3 to 1.5 ps from the lane's
+own figure. The run at tt_0p70v_25c with doubled wires stopped first in the characterisation's
+settle check of code 0 and was repeated after code 0 was held two periods longer there
+(characterisation bench, section Mux output edges), and the other runs are from before that change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Data / edge code
+     - Errors, edge errors
+     - Spacing error
+     - Even/odd skew
+     - Odd skew, all codes
+     - Residual offset
+     - CTLE eye height
+     - Energy (pJ/bit)
+   * - tt_0p70v_25c
+     - single
+     - 12 / 0
+     - 0 of 128, 0 of 63
+     - -0.60 ps
+     - -1.12 ps
+     - 2.15 ps
+     - 8.39 mV
+     - 311.1 mV
+     - 0.255
+   * - tt_0p70v_25c
+     - doubled
+     - 4 / 8
+     - 0 of 128, 0 of 64
+     - 0.90 ps
+     - 0.80 ps
+     - 2.19 ps
+     - 6.38 mV
+     - 305.3 mV
+     - 0.288
+   * - ss_0p665v_125c
+     - single
+     - 3 / 7
+     - 0 of 128, 0 of 64
+     - 0.98 ps
+     - 0.83 ps
+     - 2.98 ps
+     - 8.84 mV
+     - 230.6 mV
+     - 0.210
+   * - ss_0p665v_125c
+     - doubled
+     - 2 / 6
+     - 0 of 128, 0 of 64
+     - -0.94 ps
+     - 1.95 ps
+     - 3.40 ps
+     - 5.78 mV
+     - 216.6 mV
+     - 0.242
+   * - ss_0p665v_m40c
+     - single
+     - 4 / 8
+     - 0 of 128, 0 of 64
+     - 0.79 ps
+     - 0.45 ps
+     - 3.21 ps
+     - 6.08 mV
+     - 328.3 mV
+     - 0.194
+   * - ss_0p665v_m40c
+     - doubled
+     - 3 / 7
+     - 0 of 128, 0 of 64
+     - 1.20 ps
+     - 1.10 ps
+     - 2.80 ps
+     - 5.31 mV
+     - 310.0 mV
+     - 0.226
+   * - ff_0p735v_m40c
+     - single
+     - 13 / 1
+     - 0 of 128, 0 of 63
+     - -0.06 ps
+     - -0.04 ps
+     - -1.28 ps
+     - 5.62 mV
+     - 297.1 mV
+     - 0.329
+   * - ff_0p735v_m40c
+     - doubled
+     - 13 / 1
+     - 0 of 128, 0 of 63
+     - -0.06 ps
+     - -0.01 ps
+     - 1.56 ps
+     - 4.69 mV
+     - 296.1 mV
+     - 0.356
+
+The mux's trees, output stage and cross-coupled pair draw more current, so the lane's energy at
+tt_0p70v_25c rose from 0.232 to 0.255 pJ/bit with single wires and from 0.264 to 0.288 pJ/bit
+with doubled wires. The CPU seconds in the first table come from a machine shared with other
+ngspice runs.
 
 Block characterisation
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -920,8 +1092,9 @@ stopped in the sign-off run"). The two benches were rerun once after the change 
 commit 7108ddb): edge_votes at tt_0p70v_25c gave 0 wrong votes of 28 early, in 574 s of transient
 and 273 s of characterisation, and the lane at ss_0p665v_125c with doubled wires carried 128 bits without a data error,
 with an eye of 216.1 mV and 0.839 UI and a residual of 5.78 mV, but with one edge error of 63 and
-an even/odd skew of -3.31 ps, which miss the project's rows and stand on the pending list.
-The whole run was not repeated after the change.
+an even/odd skew of -3.31 ps, which miss the project's rows. The phase-mux change that mends both
+is in the subsection "With the present phase mux". The whole run was not repeated
+after either change.
 
 Front end
 ---------
