@@ -48,9 +48,9 @@ With the kept design the lane at ss_0p665v_125c with doubled wires trained to da
 edge code 6, because the faster mux moves the data clock earlier, and gave an even/odd skew of
 1.945 ps and a spacing error of -0.937 ps, with no error in 128 bits and no edge error in 64. The
 phase-mux bench without mismatch gave a largest step of 9.37 ps there (8.41 ps before), 7.85 ps
-with single wires, 9.19 and 7.83 ps at ss_0p665v_m40c with doubled and single wires and 7.82 ps
-at ff_0p735v_m40c with either, no short pulse, a worst duty cycle of 51.57 % and 0.63 to 0.89 mA a
-mux. With doubled wires at ss_0p665v_125c, three of the down steps
+with single wires, 9.19 and 7.83 ps at ss_0p665v_m40c with doubled and single wires, 7.84 ps at
+tt_0p70v_25c and 7.82 ps at ff_0p735v_m40c with either, no short pulse, a worst duty cycle of
+51.57 % and 0.63 to 0.89 mA a mux. With doubled wires at ss_0p665v_125c, three of the down steps
 left the first settled clkp edge 1.6 ps later than the same code on the way up, with clkn 1.6 ps
 nearer to it than in the other windows. The pair couples the two outputs, so a transient of one
 now reaches the other, and that is the likely cause of the larger step. The step was not
