@@ -14,8 +14,8 @@ falls. At code 15 the data mux's mismatch left clk_dp high for 59.5 ps and the b
 for 58.6 ps, against 68.3 ps for the buffered clk_dn. In that time the flop pulled e0_ab from
 0.67 V down to 0.25 V only, and up to 0.45 to 0.57 V, at every change of the window. The latch,
 transparent on such an input, raised e0_r slowly: the bit reached the demux's c4p edge at
-5706.6 ps at 0.46 V and was read as 0. The other e0 ones of the window met that edge at 0.47 to
-0.49 V and were read as 1. The d0 and e1 flops on the buffered clk_dn swing to 0.17 and 0.15 V in
+5706.6 ps at 0.46 V and was read as 0. Other ones of the window met c4p edges at 0.47 to 0.49 V
+and were read as 1. The d0 and e1 flops on the buffered clk_dn swing to 0.17 and 0.15 V in
 the same time.
 
 ## Fix
