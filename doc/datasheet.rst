@@ -2153,8 +2153,11 @@ it through the high half of ph(j+8).
 Both outputs have the same and-or tree of nand2 and nor2 levels. Every series stack is split into
 two halves with the inputs in opposite order, so every line sees the same delay (failure note
 "phase_mux: step size set by the position in the tree"). Three inverters drive each output, and
-the rising edge is sped up to return the high time that the tree loses at ss_0p665v_125c. The cell
-has 872 devices. Any deck that contains it needs ``.option rshunt=1e10``, because the nodes of the
+the rising edge is sped up to return the high time that the tree loses at ss_0p665v_125c. The tree
+devices are three times the width that the step alone needs, so a threshold mismatch moves their
+faster edges less, and a cross-coupled inverter pair on clkp and clkn ties each rising edge to the
+other output's falling edge (failure note "Lane: even/odd skew set by the data mux's mismatch at the slow hot corner"). The
+cell has 876 devices. Any deck that contains it needs ``.option rshunt=1e10``, because the nodes of the
 dynamic flops float at the operating point. In the lane every mux output drives one slicer, one
 clock_buffer input and 6 fF of wire.
 

@@ -20,7 +20,7 @@ Both outputs have the same and-or tree. A nand2 per line gates the phase with it
 | clkn | out | ph((k+8) mod 16) delayed by the mux, the same load |
 | vdd vss | supply | |
 
-The cell has 872 devices (1016 with the third flop). Any deck that contains it needs `.option rshunt=1e10`, because the dynamic flop nodes float at the operating point and it fails without the shunt (failure note "phase_mux: operating point of the dynamic flops").
+The cell has 876 devices (1020 with the third flop). Any deck that contains it needs `.option rshunt=1e10`, because the dynamic flop nodes float at the operating point and it fails without the shunt (failure note "phase_mux: operating point of the dynamic flops").
 
 In the lane all four mux outputs carry the same load: one slicer, the input of one `clock_buffer` and 6 fF of wire. The data clocks reach the retimers and clkdiv4 through their own `clock_buffer`, and the edge clocks carry an identical buffer with nothing behind it (failure note "phase_mux: output swing at the lane's real data-clock load").
 
