@@ -118,25 +118,40 @@ apply_mismatch() {
 # limit and not at another, so a deck runs at the first of its step limits (4 ps, unless it names
 # others) and is repeated at the next; the analysis time of every attempt is kept in its .cpu file
 run_deck() {
-    local deck=$1 stop=$2 limits=${3:-4p 3p 2p} log=${1%.sp}.log cpu=${1%.sp}.cpu limit reached
+    local deck=$1 stop=$2 limits=${3:-4p 3p 2p} log=${1%.sp}.log cpu=${1%.sp}.cpu limit
     : > "$cpu"
     for limit in $limits; do
         sed -i -E "s/^( *\.?tran) [0-9.]+p /\1 $limit /" "$deck"
-        if ngspice -b "$deck" > "$log" 2>&1 && grep -q '^done = 1' "$log"; then
-            cpu_seconds "$log" >> "$cpu"
-            if [ "$stop" != searched ]; then
-                reached=$(awk '$1 == "reached_time" { value = $3 } END { print value }' "$log")
-                [ -n "$reached" ] && awk -v r="$reached" -v s="$stop" 'BEGIN { exit !(r >= s * 0.999) }' \
-                    || fail "$deck stopped short of $stop s, see $log"
-            fi
-            echo "$deck $limit" >> step_limits.txt
-            return 0
+        deck_passed "$deck" "$stop" "$limit" && return 0
+
+        # KLU missed an operating point that ngspice's own solver finds (one mismatch seed of the
+        # offset run), so a failed operating point is tried once more without it
+        if grep -q 'Transient op failed' "$log" && grep -Eq '^\.option.* klu( |$)' "$deck"; then
+            cpu_seconds "$log" >> "$cpu" 2> /dev/null || echo 0 >> "$cpu"
+            cp "$log" "${log%.log}_klu_$limit.log"
+            sed -i -E '/^\.option/ s/ klu( |$)/\1/' "$deck"
+            echo "$deck $limit" >> solver_fallbacks.txt
+            deck_passed "$deck" "$stop" "$limit" && return 0
         fi
+
         grep -q 'Timestep too small' "$log" || fail "ngspice failed on $deck, see $log"
         cpu_seconds "$log" >> "$cpu" 2> /dev/null || echo 0 >> "$cpu"
         cp "$log" "${log%.log}_$limit.log"
     done
     fail "$deck stopped with a time step too small at every step limit, see $log"
+}
+
+# one ngspice run of a deck that ended and reached its stop time
+deck_passed() {
+    local deck=$1 stop=$2 limit=$3 log=${1%.sp}.log cpu=${1%.sp}.cpu reached
+    ngspice -b "$deck" > "$log" 2>&1 && grep -q '^done = 1' "$log" || return 1
+    cpu_seconds "$log" >> "$cpu"
+    if [ "$stop" != searched ]; then
+        reached=$(awk '$1 == "reached_time" { value = $3 } END { print value }' "$log")
+        [ -n "$reached" ] && awk -v r="$reached" -v s="$stop" 'BEGIN { exit !(r >= s * 0.999) }' \
+            || fail "$deck stopped short of $stop s, see $log"
+    fi
+    echo "$deck $limit" >> step_limits.txt
 }
 
 # analysis time of every attempt at a deck
