@@ -1,107 +1,102 @@
 .subckt ctle_offset outp outn c0 c1 c2 c3 c4 c5 c6 vdd vss
 
 * bias
-Rreference vdd nbias {27000*rscale} $ (vdd - vgs) / R, so the trim gain follows its ratio to the stage's load over corners
-Nreference nbias nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ four units, small against the 127 of the sinks
-Nreplica pbias nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the reference into the push diode, so push and sink track
-Npushreference pbias pbias vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ diode of the push mirror; six fins against two a unit, so the pushes, which run near the edge of saturation, match the sinks
-Cnbias nbias vss {1p*cscale} $ holds the sink gates while every bit switches
-Cpbias pbias vdd {1p*cscale} $ holds the push gates while every bit switches
+Rreference vdd nbias {7500*rscale} $ (vdd - vgs) / R, so the trim gain follows its ratio to the stage's load over corners
+Nreference nbias nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one 36th of the tail
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=144 asej=1.322e-13 adej=1.322e-13 psej=7.844e-06 pdej=7.844e-06 $ low density, so it stays saturated under the pair at mid code
+Nreplica pbias nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the reference into the push diode, so push and tail track
+Npushreference pbias pbias vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one 17th of each push
+Cnbias nbias vss {1p*cscale} $ holds the tail gate against the kick of the tail node
+Cpbias pbias vdd {1p*cscale} $ holds the push gates against the kick of the outputs
 
-* a set bit pushes into outp and sinks from outn, a clear bit the reverse
+* Each push returns about half the tail current to its output, so the common mode stays near
+* where the stage puts it. They are single devices at low density because a full-scale code
+* leaves the rising output less than 100 mV below VDD at the slow corners.
+Npushp outp pbias vdd vdd pmos_lvt l=20n nfin=68 asej=6.242e-14 adej=6.242e-14 psej=3.74e-06 pdej=3.74e-06 $ about half the tail, low density for a low saturation voltage
+Npushn outn pbias vdd vdd pmos_lvt l=20n nfin=68 asej=6.242e-14 adej=6.242e-14 psej=3.74e-06 pdej=3.74e-06 $ matches Npushp
 
-* bit 0
-Ninvertlow0 c0_inverted c0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Ninverthigh0 c0_inverted c0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Nsink0 sink0 nbias vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 sink unit of one fin
-Nsinkn0 outn c0 sink0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin, the least
-Nsinkp0 outp c0_inverted sink0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ matches Nsinkn0
-Npush0 push0 pbias vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 1 push unit of two fins, for a low saturation voltage below the output
-Npushp0 outp c0_inverted push0 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ half the push, wide for a small drop below the raised output
-Npushn0 outn c0 push0 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ matches Npushp0
+* steering pair
+Nsteerp outp trim_n source_p vss nmos_lvt l=20n nfin=72 asej=6.61e-14 adej=6.61e-14 psej=3.956e-06 pdej=3.956e-06 $ moderate inversion at mid code, for a gentle compression towards the ends
+Nsteern outn trim_p source_n vss nmos_lvt l=20n nfin=72 asej=6.61e-14 adej=6.61e-14 psej=3.956e-06 pdej=3.956e-06 $ matches Nsteerp
+Rdegenp source_p tail {60*rscale} $ evens the steps over the corners
+Rdegenn source_n tail {60*rscale} $ matches Rdegenp
 
-* bit 1
-Ninvertlow1 c1_inverted c1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Ninverthigh1 c1_inverted c1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Nsink1 sink1 nbias vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 sink units of one fin
-Nsinkn1 outn c1 sink1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin, the least
-Nsinkp1 outp c1_inverted sink1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ matches Nsinkn1
-Npush1 push1 pbias vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 2 push units of two fins, for a low saturation voltage below the output
-Npushp1 outp c1_inverted push1 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ half the push, wide for a small drop below the raised output
-Npushn1 outn c1 push1 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ matches Npushp1
+* The p ladder takes the code from the pins and the n ladder its complement from the inverters,
+* so the pair's gates move apart about one common mode and code 64 sits half a step above zero.
+* Mismatch in the pair or the pushes only shifts the offset, because the steps are set by the
+* resistors.
+Rtermp ladder_p0 vss {15k*rscale} $ 2R, like the legs
+Rlegp0 c0 ladder_p0 {15k*rscale} $ 2R, driven by the logic
+Rlegp1 c1 ladder_p1 {15k*rscale} $ 2R, driven by the logic
+Rlegp2 c2 ladder_p2 {15k*rscale} $ 2R, driven by the logic
+Rlegp3 c3 ladder_p3 {15k*rscale} $ 2R, driven by the logic
+Rlegp4 c4 ladder_p4 {15k*rscale} $ 2R, driven by the logic
+Rlegp5 c5 ladder_p5 {15k*rscale} $ 2R, driven by the logic
+Rlegp6 c6 trim_p {15k*rscale} $ 2R, driven by the logic
+Rseriesp0 ladder_p0 ladder_p1 {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
+Rseriesp1 ladder_p1 ladder_p2 {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
+Rseriesp2 ladder_p2 ladder_p3 {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
+Rseriesp3 ladder_p3 ladder_p4 {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
+Rseriesp4 ladder_p4 ladder_p5 {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
+Rseriesp5 ladder_p5 trim_p {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
+Rliftp trim_p vdd {6.8k*rscale} $ against the ladder's 7.5 kohm, the gate swings 0.48 of the ladder's range about 0.76 VDD
+Rtermn ladder_n0 vss {15k*rscale} $ 2R, like the legs
+Rlegn0 leg_n0 ladder_n0 {15k*rscale} $ 2R
+Rlegn1 leg_n1 ladder_n1 {15k*rscale} $ 2R
+Rlegn2 leg_n2 ladder_n2 {15k*rscale} $ 2R
+Rlegn3 leg_n3 ladder_n3 {15k*rscale} $ 2R
+Rlegn4 leg_n4 ladder_n4 {15k*rscale} $ 2R
+Rlegn5 leg_n5 ladder_n5 {15k*rscale} $ 2R
+Rlegn6 leg_n6 trim_n {15k*rscale} $ 2R
+Rseriesn0 ladder_n0 ladder_n1 {7.5k*rscale} $ R, matches the p ladder
+Rseriesn1 ladder_n1 ladder_n2 {7.5k*rscale} $ R, matches the p ladder
+Rseriesn2 ladder_n2 ladder_n3 {7.5k*rscale} $ R, matches the p ladder
+Rseriesn3 ladder_n3 ladder_n4 {7.5k*rscale} $ R, matches the p ladder
+Rseriesn4 ladder_n4 ladder_n5 {7.5k*rscale} $ R, matches the p ladder
+Rseriesn5 ladder_n5 trim_n {7.5k*rscale} $ R, matches the p ladder
+Rliftn trim_n vdd {6.8k*rscale} $ matches Rliftp
 
-* bit 2
-Ninvertlow2 c2_inverted c2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Ninverthigh2 c2_inverted c2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Nsink2 sink2 nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 sink units of one fin
-Nsinkn2 outn c2 sink2 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ half the sink, for little load on the output
-Nsinkp2 outp c2_inverted sink2 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ matches Nsinkn2
-Npush2 push2 pbias vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ 4 push units of two fins, for a low saturation voltage below the output
-Npushp2 outp c2_inverted push2 vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ half the push, wide for a small drop below the raised output
-Npushn2 outn c2 push2 vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ matches Npushp2
-
-* bit 3
-Ninvertlow3 c3_inverted c3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Ninverthigh3 c3_inverted c3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Nsink3 sink3 nbias vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ 8 sink units of one fin
-Nsinkn3 outn c3 sink3 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ half the sink, for little load on the output
-Nsinkp3 outp c3_inverted sink3 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ matches Nsinkn3
-Npush3 push3 pbias vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ 8 push units of two fins, for a low saturation voltage below the output
-Npushp3 outp c3_inverted push3 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ half the push, wide for a small drop below the raised output
-Npushn3 outn c3 push3 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ matches Npushp3
-
-* bit 4
-Ninvertlow4 c4_inverted c4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Ninverthigh4 c4_inverted c4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Nsink4 sink4 nbias vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 sink units of one fin
-Nsinkn4 outn c4 sink4 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ half the sink, for little load on the output
-Nsinkp4 outp c4_inverted sink4 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ matches Nsinkn4
-Npush4 push4 pbias vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ 16 push units of two fins, for a low saturation voltage below the output
-Npushp4 outp c4_inverted push4 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ half the push, wide for a small drop below the raised output
-Npushn4 outn c4 push4 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ matches Npushp4
-
-* bit 5
-Ninvertlow5 c5_inverted c5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Ninverthigh5 c5_inverted c5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Nsink5 sink5 nbias vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ 32 sink units of one fin
-Nsinkn5 outn c5 sink5 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ half the sink, for little load on the output
-Nsinkp5 outp c5_inverted sink5 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ matches Nsinkn5
-Npush5 push5 pbias vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ 32 push units of two fins, for a low saturation voltage below the output
-Npushp5 outp c5_inverted push5 vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ half the push, wide for a small drop below the raised output
-Npushn5 outn c5 push5 vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ matches Npushp5
-
-* bit 6
-Ninvertlow6 c6_inverted c6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Ninverthigh6 c6_inverted c6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static gate drive only
-Nsink6 sink6 nbias vss vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ 64 sink units of one fin
-Nsinkn6 outn c6 sink6 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ half the sink, for little load on the output
-Nsinkp6 outp c6_inverted sink6 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ matches Nsinkn6
-Npush6 push6 pbias vdd vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.98e-06 pdej=6.98e-06 $ 64 push units of two fins, for a low saturation voltage below the output
-Npushp6 outp c6_inverted push6 vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ half the push, wide for a small drop below the raised output
-Npushn6 outn c6 push6 vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ matches Npushp6
+* complement of the code for the n ladder
+Ninvp0 leg_n0 c0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ small against the 15 kohm leg
+Ninvn0 leg_n0 c0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ small against the 15 kohm leg
+Ninvp1 leg_n1 c1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ small against the 15 kohm leg
+Ninvn1 leg_n1 c1 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ small against the 15 kohm leg
+Ninvp2 leg_n2 c2 vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ small against the 15 kohm leg
+Ninvn2 leg_n2 c2 vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ small against the 15 kohm leg
+Ninvp3 leg_n3 c3 vdd vdd pmos_lvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 $ scaled with the bit's weight, so its on-resistance moves the carry by a fraction of a step
+Ninvn3 leg_n3 c3 vss vss nmos_lvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 $ scaled with the bit's weight, so its on-resistance moves the carry by a fraction of a step
+Ninvp4 leg_n4 c4 vdd vdd pmos_lvt l=20n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.148e-06 pdej=1.148e-06 $ scaled with the bit's weight, so its on-resistance moves the carry by a fraction of a step
+Ninvn4 leg_n4 c4 vss vss nmos_lvt l=20n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.148e-06 pdej=1.148e-06 $ scaled with the bit's weight, so its on-resistance moves the carry by a fraction of a step
+Ninvp5 leg_n5 c5 vdd vdd pmos_lvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ scaled with the bit's weight, so its on-resistance moves the carry by a fraction of a step
+Ninvn5 leg_n5 c5 vss vss nmos_lvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ scaled with the bit's weight, so its on-resistance moves the carry by a fraction of a step
+Ninvp6 leg_n6 c6 vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ scaled with the bit's weight, so its on-resistance moves the carry by a fraction of a step
+Ninvn6 leg_n6 c6 vss vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ scaled with the bit's weight, so its on-resistance moves the carry by a fraction of a step
 
 * local wires
 Cwirenbias nbias vss {0.15f*wscale*cscale}
 Cwirepbias pbias vss {0.15f*wscale*cscale}
-Cwirec0inverted c0_inverted vss {0.15f*wscale*cscale}
-Cwirec1inverted c1_inverted vss {0.15f*wscale*cscale}
-Cwirec2inverted c2_inverted vss {0.15f*wscale*cscale}
-Cwirec3inverted c3_inverted vss {0.15f*wscale*cscale}
-Cwirec4inverted c4_inverted vss {0.15f*wscale*cscale}
-Cwirec5inverted c5_inverted vss {0.15f*wscale*cscale}
-Cwirec6inverted c6_inverted vss {0.15f*wscale*cscale}
-Cwiresink0 sink0 vss {0.15f*wscale*cscale}
-Cwiresink1 sink1 vss {0.15f*wscale*cscale}
-Cwiresink2 sink2 vss {0.15f*wscale*cscale}
-Cwiresink3 sink3 vss {0.15f*wscale*cscale}
-Cwiresink4 sink4 vss {0.15f*wscale*cscale}
-Cwiresink5 sink5 vss {0.15f*wscale*cscale}
-Cwiresink6 sink6 vss {0.15f*wscale*cscale}
-Cwirepush0 push0 vss {0.15f*wscale*cscale}
-Cwirepush1 push1 vss {0.15f*wscale*cscale}
-Cwirepush2 push2 vss {0.15f*wscale*cscale}
-Cwirepush3 push3 vss {0.15f*wscale*cscale}
-Cwirepush4 push4 vss {0.15f*wscale*cscale}
-Cwirepush5 push5 vss {0.15f*wscale*cscale}
-Cwirepush6 push6 vss {0.15f*wscale*cscale}
+Cwiretail tail vss {0.15f*wscale*cscale}
+Cwiresourcep source_p vss {0.15f*wscale*cscale}
+Cwiresourcen source_n vss {0.15f*wscale*cscale}
+Cwiretrimp trim_p vss {0.15f*wscale*cscale}
+Cwiretrimn trim_n vss {0.15f*wscale*cscale}
+Cwireladderp0 ladder_p0 vss {0.15f*wscale*cscale}
+Cwireladderp1 ladder_p1 vss {0.15f*wscale*cscale}
+Cwireladderp2 ladder_p2 vss {0.15f*wscale*cscale}
+Cwireladderp3 ladder_p3 vss {0.15f*wscale*cscale}
+Cwireladderp4 ladder_p4 vss {0.15f*wscale*cscale}
+Cwireladderp5 ladder_p5 vss {0.15f*wscale*cscale}
+Cwireladdern0 ladder_n0 vss {0.15f*wscale*cscale}
+Cwireladdern1 ladder_n1 vss {0.15f*wscale*cscale}
+Cwireladdern2 ladder_n2 vss {0.15f*wscale*cscale}
+Cwireladdern3 ladder_n3 vss {0.15f*wscale*cscale}
+Cwireladdern4 ladder_n4 vss {0.15f*wscale*cscale}
+Cwireladdern5 ladder_n5 vss {0.15f*wscale*cscale}
+Cwirelegn0 leg_n0 vss {0.15f*wscale*cscale}
+Cwirelegn1 leg_n1 vss {0.15f*wscale*cscale}
+Cwirelegn2 leg_n2 vss {0.15f*wscale*cscale}
+Cwirelegn3 leg_n3 vss {0.15f*wscale*cscale}
+Cwirelegn4 leg_n4 vss {0.15f*wscale*cscale}
+Cwirelegn5 leg_n5 vss {0.15f*wscale*cscale}
+Cwirelegn6 leg_n6 vss {0.15f*wscale*cscale}
 .ends ctle_offset
