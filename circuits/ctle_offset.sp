@@ -1,7 +1,7 @@
 .subckt ctle_offset outp outn c0 c1 c2 c3 c4 c5 c6 vdd vss
 
 * bias
-Rreference vdd nbias {7500*rscale} $ (vdd - vgs) / R, so the trim gain follows its ratio to the stage's load over corners
+Rreference vdd nbias {7.2k*rscale} $ (vdd - vgs) / R, so the trim gain follows its ratio to the stage's load over corners
 Nreference nbias nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one 36th of the tail
 Ntail tail nbias vss vss nmos_lvt l=20n nfin=144 asej=1.322e-13 adej=1.322e-13 psej=7.844e-06 pdej=7.844e-06 $ low density, so it stays saturated under the pair at mid code
 Nreplica pbias nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the reference into the push diode, so push and tail track
@@ -39,7 +39,7 @@ Rseriesp2 ladder_p2 ladder_p3 {7.5k*rscale} $ R, low enough to charge the pair's
 Rseriesp3 ladder_p3 ladder_p4 {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
 Rseriesp4 ladder_p4 ladder_p5 {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
 Rseriesp5 ladder_p5 trim_p {7.5k*rscale} $ R, low enough to charge the pair's gate within the period
-Rliftp trim_p vdd {6.8k*rscale} $ against the ladder's 7.5 kohm, the gate swings 0.48 of the ladder's range about 0.76 VDD
+Rliftp trim_p vdd {5.9k*rscale} $ against the ladder's 7.5 kohm, the gate swings 0.44 of the ladder's range about 0.78 VDD
 Rtermn ladder_n0 vss {15k*rscale} $ 2R, like the legs
 Rlegn0 leg_n0 ladder_n0 {15k*rscale} $ 2R
 Rlegn1 leg_n1 ladder_n1 {15k*rscale} $ 2R
@@ -54,7 +54,7 @@ Rseriesn2 ladder_n2 ladder_n3 {7.5k*rscale} $ R, matches the p ladder
 Rseriesn3 ladder_n3 ladder_n4 {7.5k*rscale} $ R, matches the p ladder
 Rseriesn4 ladder_n4 ladder_n5 {7.5k*rscale} $ R, matches the p ladder
 Rseriesn5 ladder_n5 trim_n {7.5k*rscale} $ R, matches the p ladder
-Rliftn trim_n vdd {6.8k*rscale} $ matches Rliftp
+Rliftn trim_n vdd {5.9k*rscale} $ matches Rliftp
 
 * complement of the code for the n ladder
 Ninvp0 leg_n0 c0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ small against the 15 kohm leg
