@@ -27,16 +27,16 @@ as a complex vector to `zdiff_clock_<state>_code<k>.txt`, where ip and in are th
 
 ## Results
 
-The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. Each figure below is from one `signoff sim` run of the bench at each corner on the schematic with the real slicer load and the common offset trim at code 64, into `build/sim/ctle-rl-<corner>/`. Every corner passes, and the worst point is at 8 GHz at every corner, with the clocks held low except at both slow corners with doubled wires. CPU seconds are ngspice's analysis time (`ngspice_cpu_s`) on a shared machine.
+The sign-off rows ask for -10 dB or better at every corner, with wscale 1 and 2. Each figure below is from one `signoff sim` run of the bench at each corner, which runs both wire loads, on the schematic with the real slicer load and the common offset trim (the steering pair on R-2R ladders) at code 64, into `build/sim/ctle-rl-<corner>/`. Every corner passes, and the worst point is at 8 GHz at every corner, with the clocks held low except at ss_0p665v_125c with doubled wires. CPU seconds are ngspice's analysis time (`ngspice_cpu_s`) on a shared machine.
 
 | Corner | wscale 1 | wscale 2 | Worst code | CPU seconds, wscale 1 and 2 |
 |---|---|---|---|---|
-| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 | 20.6, 19.6 |
-| ss_0p665v_125c | -11.34 dB | -11.08 dB | 7 | 15.2, 16.0 |
-| ss_0p665v_m40c | -11.31 dB | -11.06 dB | 7 | 13.1, 14.0 |
-| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 | 7.2, 8.6 |
+| tt_0p70v_25c | -13.94 dB | -13.64 dB | 7 | 8.3, 8.3 |
+| ss_0p665v_125c | -11.34 dB | -11.08 dB | 7 | 6.1, 6.2 |
+| ss_0p665v_m40c | -11.31 dB | -11.05 dB | 7 | 7.7, 7.4 |
+| ff_0p735v_m40c | -14.77 dB | -14.58 dB | 0 | 5.6, 5.2 |
 
-The sign-off run at commit 3f5ac09, without the trim, gave the same figures within 0.01 dB.
+The sign-off run at commit 3f5ac09, without the trim, and the runs on the binary-weighted trim gave the same figures within 0.01 dB.
 
 ## CPU time
 

@@ -1,32 +1,38 @@
 # Common offset trim: supply current above 0.3 mA
 
-The common offset trim must reach ±160 mV at the CTLE output at the corner of least trim gain, four times the 40 mV standard deviation of the seed means in the slicer offset run at typical (datasheet, section Offset over mismatch). It steers current into the second stage's loads, and a push-pull bit moves the output by twice its current times the load. At ff_0p735v_m40c the loads are 200 ohm, and the trim gain measured there gives about 175 ohm a side with the pair's output resistance, so ±160 mV needs at least 0.46 mA of steered current at that corner, plus the reference branches, whatever the bias. The 0.3 mA of the block budget would give about ±105 mV there.
+The common offset trim must reach ±160 mV at the CTLE output at the corner of least trim gain, four times the 40 mV standard deviation of the seed means in the slicer offset run at typical (datasheet, section Offset over mismatch), with a step of at most 6 mV at the corner of most gain. The trim steers one tail current between the second stage's loads, and a pair that carries I moves the differential output by at most I R on a load R. The loads are 300 ohm at the slow corners and 200 ohm at the fast corner, and the pair's transfer compresses towards both ends so that the middle step stays small, so ±160 mV at ss_0p665v_125c takes about 0.9 mA of tail current there. The two pushes that return half of it to the outputs come from VDD, so the tail current is also the current that the trim adds to the supply, with about 0.1 mA more for the reference, the replica and the ladders' lifts.
 
-The reference current follows (VDD - Vgs) / R, so the trim gain follows the ratio of that resistor to the stage's load and changes over corners only with VDD - Vgs. The current, however, also follows 1/R, and it is 1.9 times higher at ff_0p735v_m40c than at ss_0p665v_m40c, the corner of least trim gain. With the range met there, the design adds 0.34 mA to the front end's supply at ss_0p665v_m40c and 0.65 mA at ff_0p735v_m40c. The design meets the range and the common-mode row instead of the current.
+The tail follows (VDD - Vgs) / R, so the trim gain follows the ratio of that resistor to the stage's load and changes over corners only with VDD - Vgs. The current, however, also follows 1/R, and it is about 1.9 times higher at ff_0p735v_m40c than at the slow corners. The design adds 1.04 mA to the front end's supply at both slow corners and 1.97 mA at ff_0p735v_m40c (datasheet, section Common offset trim). The design meets the range, the step, the monotonicity under mismatch and the common-mode span instead of the current.
+
+The binary-weighted trim before it drew 0.344 to 0.648 mA, because a push-pull bit moves the output by twice its current times the load. A complementary pair, with a PMOS pair on its own tail in place of the two pushes, would have the same advantage. It was not built, because a full-scale code raises the rising output to within about 90 mV of VDD at the slow corners, which leaves no room for a PMOS tail and a PMOS pair in series above it.
 
 ## Attempts
 
-Every row is one `offset_trim` run of the schematic at boost code 6 with single wires unless the row says otherwise. The range is that of code 0 and 127 (symmetric within 0.01 mV), and the current is the supply that the trim adds to the front end. The runs of the first row and of the 29 kohm row at ff_0p735v_m40c had the six-pin slicer in the load and stepped the code by separate operating points. The 29 and 26.5 kohm rows timed the settling from the start of the code edge, 10 ps earlier than the later rows.
+Every row is one `offset_trim` run of the schematic at boost code 6 with single wires, on the steering pair with PMOS pushes, with a 4-fin reference diode and pushes of half the tail's fin count unless the row says otherwise. The rows marked DC ran a copy of the bench without its transient. The added supply is the most over the codes.
 
-| Design | Corner | Range | Added supply | Common-mode span | Settling, rise and fall (periods) |
-|---|---|---|---|---|---|
-| 1-fin push units, 8-fin diodes, 24 kohm | tt_0p70v_25c | ±120.9 mV | 0.316 mA | 3.9 mV | not measured |
-| 4-fin diodes, 29 kohm | ss_0p665v_125c | ±156.6 mV | 0.361 mA | 10.8 mV | 1.31, 2.49 |
-| as above | ff_0p735v_m40c | ±186.7 mV | 0.605 mA | not run to the end | |
-| 3-fin push diode, 1 pF on both bias lines, 26.5 kohm | ss_0p665v_125c | ±171.8 mV | 0.388 mA | 16.9 mV | 1.31, 1.19 |
-| as above | ff_0p735v_m40c | ±207.7 mV | 0.658 mA | 19.5 mV | 0.77, 0.63 |
-| 2-fin push units, push switches a quarter of the push | ss_0p665v_125c | ±169.7 mV | 0.388 mA | 16.9 mV | 0.98, 0.73 |
-| as above | ss_0p665v_m40c | ±162.7 mV | 0.349 mA | 16.3 mV | 0.77, 0.70 |
-| as above, 25.5 kohm | ff_0p735v_m40c | ±211.3 mV | 0.679 mA | 21.6 mV | 0.48, 0.45 |
-| as above | ss_0p665v_m40c | ±166.4 mV | 0.360 mA | 17.2 mV | 0.77, 0.69 |
-| push switches half the push, 25.5 kohm | ff_0p735v_m40c | ±220.3 mV | 0.680 mA | 20.9 mV | 0.68, 0.57 |
-| as above, doubled wires | ss_0p665v_125c | ±182.8 mV | 0.401 mA | 20.0 mV | 1.27, 1.27 |
-| 2-fin sink units and 8-fin diodes, to lower Vgs and its spread | ff_0p735v_m40c | ±223.4 mV | 0.737 mA | 25.0 mV | 0.48, 0.52 |
-| as above | ss_0p665v_m40c | ±176.6 mV | 0.392 mA | 19.8 mV | 0.77, 0.79 |
-| push switches half the push, 27 kohm (the design) | datasheet, section Common offset trim | | | | |
+| Design | Corner | Range | Largest step | Added supply | Common-mode span | Settling (periods) |
+|---|---|---|---|---|---|---|
+| 48-fin pair and pushes, 96-fin tail, 100 ohm degeneration, 20 kohm ladder, gate swing 0.27 of the ladder's range, 10 kohm reference | ss_0p665v_m40c | ±97.2 mV | 1.72 mV | 0.571 mA | 3.4 mV | DC |
+| as above, 50 ohm degeneration, swing 0.36, 7.5 kohm | ss_0p665v_m40c | ±137.6 mV | 2.71 mV | 0.687 mA | 8.4 mV | DC |
+| 64-fin pair and pushes, 128-fin tail, swing 0.40, 8.2 kohm | ss_0p665v_m40c | ±171.1 mV | 3.58 mV | 0.833 mA | 14.1 mV | DC |
+| as above | ss_0p665v_125c | ±146.4 mV | 2.79 mV | 0.841 mA | 8.8 mV | 1.33, 1.33 |
+| as above | ff_0p735v_m40c | ±212.0 mV | 4.29 mV | 1.589 mA | 13.3 mV | 0.91, 0.91 |
+| 10 kohm ladder, swing 0.46, 30 ohm degeneration, 7.5 kohm | ss_0p665v_125c | ±169.0 mV | 3.70 mV | 0.927 mA | 12.2 mV | 0.95, 0.95 |
+| as above | ff_0p735v_m40c | ±235.6 mV | 5.65 mV | 1.758 mA | 17.8 mV | 0.53, 0.53 |
+| 60 ohm degeneration, swing 0.48 | ss_0p665v_125c | ±160.0 mV | 3.25 mV | 0.900 mA | 11.3 mV | 0.95, 0.95 |
+| as above | ff_0p735v_m40c | ±225.2 mV | 4.85 mV | 1.710 mA | 16.6 mV | 0.56, 0.57 |
+| pushes 68 fins, 6 % above half the tail, 6.9 kohm | ss_0p665v_125c | ±158.0 mV | 3.16 mV | 0.930 mA | 11.8 mV | 0.94, 0.94 |
+| 72-fin pair, 144-fin tail, 60-fin pushes, 7.5 kohm | ss_0p665v_125c | ±179.5 mV | 3.67 mV | 0.980 mA | 11.5 mV | 1.05, 1.05 |
+| as above | ff_0p735v_m40c | ±252.3 mV | 5.46 mV | 1.861 mA | 15.3 mV | 0.66, 0.66 |
+| 68-fin pushes, 7.5 kohm ladder | ss_0p665v_125c | ±173.5 mV | 3.52 mV | 1.004 mA | 12.3 mV | 0.90, 0.90 |
+| as above | ss_0p665v_m40c | ±200.5 mV | 4.41 mV | 1.010 mA | 20.4 mV, above 20 mV | 0.74, 0.74 |
+| as above | ff_0p735v_m40c | ±244.4 mV | 5.23 mV | 1.904 mA | 17.9 mV | 0.52, 0.53 |
+| swing 0.40 | ss_0p665v_125c | ±157.2 mV | 3.02 mV | 1.041 mA | 8.0 mV | 0.87, 0.87 |
+| as above | ss_0p665v_m40c | ±191.8 mV | 3.81 mV | 1.030 mA | 14.2 mV | 0.74, 0.74 |
+| swing 0.44, 7.2 kohm (the design) | datasheet, section Common offset trim | | | | | |
 
-The lower Vgs of the wider sinks did not narrow the spread of the trim gain over corners (1.27 between ff_0p735v_m40c and ss_0p665v_m40c before and after), and the larger range it gave at the fast corner bent the common mode further, so it was not kept.
+A wider swing steers the pair further and widens the range at ss_0p665v_125c, but the common-source node then follows the higher gate further, the tail's drain voltage grows towards the ends of the range, and the common mode bends down there, most at ss_0p665v_m40c. Stronger pushes raise the common mode towards the stage's own and leave the rising output's push less headroom, which cost range at ss_0p665v_125c.
 
 ## Proposed fix, not tried
 
-A reference that holds its current against the resistor spread would bring the fast corner down to about 0.5 mA, still above the budget. Meeting 0.3 mA at every corner needs a range that follows the CTLE's own offset at its output over corners, which is smaller where the stage's loads are smaller, in place of a fixed ±160 mV. That is a change of the block budget and is left to the architecture.
+A reference that holds its current against the resistor spread would bring the fast corner down to about 1.2 mA, still far above the budget. Meeting 0.3 mA at every corner needs either a range that follows the CTLE's own offset at its output over corners, or a complementary trim that keeps its push-pull gain without a PMOS stack under VDD, such as a trim on the second stage's source nodes, which changes the cell's pins. Both are changes of the block budget or of the shared interfaces and are left to the architecture.

@@ -1,25 +1,32 @@
 # Front end: the common offset trim lowers the gain and the linear output
 
-With `ctle_offset` on the second stage's outputs at code 64, the front end at ss_0p665v_125c compresses at 250.6 mVppd at boost code 7 and below 300 mVppd at every code from 4 up (292.6, 285.0, 264.5 and 250.6 mVppd), against at least 300 mVppd. Before the trim the same bench gave 355 to 301 mVppd for those codes. The DC gain at code 0 fell from 4.0 to 2.6 dB there, and the boost of code 7 at 8 GHz with doubled wires from 12.3 to 11.7 dB, against at least 12 dB. At ff_0p735v_m40c every code still meets 300 mVppd (338.7 mVppd at code 7, 384 before) and code 7 gives 14.9 dB of boost.
+With `ctle_offset` on the second stage's outputs at code 64, the front end at ss_0p665v_125c compresses at 216.2 mVppd at boost code 7 and below 300 mVppd at every code (278.1, 277.4, 274.9, 272.2, 253.4, 247.7, 228.8 and 216.2 mVppd for codes 0 to 7), against at least 300 mVppd. At ff_0p735v_m40c code 7 compresses at 288.7 mVppd and the other codes at 346.5 mVppd or more. Before any trim the same bench gave 355 to 301 mVppd for codes 4 to 7 at ss_0p665v_125c, and the binary-weighted trim gave 292.6 to 250.6 mVppd there and 338.7 mVppd at code 7 at ff_0p735v_m40c. The DC gain at code 0 at ss_0p665v_125c fell from 4.0 dB before any trim to 2.6 dB with the binary-weighted trim and 1.3 dB with the steering pair. The boost of code 7 at 8 GHz with doubled wires there is 11.9 dB, against at least 12 dB (11.7 dB with the binary-weighted trim, 12.3 dB before any trim), and 12.3 dB with single wires.
 
-The eye at the CTLE output stays open: code 6 at ss_0p665v_125c gave 258.6 mVppd and 0.814 UI with single wires and 237.3 mVppd and 0.806 UI with doubled wires (`frontend_eye`), against 299 and 284 mVppd before the trim and the specification's 60 mVppd and 0.35 UI.
-
-The figures are from `frontend_linearity` (wscale 1 and 2 gave equal figures) and `frontend_ac` with the trim and the slicers at code and level 64, one `signoff sim` run a corner and wire load into `build/sim/ctle-lin-<corner>/` and `build/sim/ctle-ac-<corner>/`.
+The figures of the steering pair are from `frontend_linearity` and `frontend_ac` with the trim at code 64 and the slicers at level 64, one `signoff sim` run a corner and wire load into `build/sim/ctle-lin-<corner>-w<wscale>/` and `build/sim/ctle-ac-<corner>-w<wscale>/`. Both wire loads gave equal linear outputs.
 
 ## Cause
 
-Each bit's PMOS push sits between VDD and an output that lies 146 mV below VDD at ss_0p665v_125c, so the push runs at the edge of saturation even at rest and enters triode as its output rises with the signal. At code 64 each output carries half the push, about 0.19 mA at that corner, and its output conductance loads the stage's 300 ohm by about 0.6 mS, which accounts for the 1.4 dB of gain. As the signal raises one output, that side's push loses the rest of its headroom and its conductance grows, so the stage compresses earlier. The push current is set by the range: ±160 mV at the corner of least trim gain needs about 0.17 mA a side there whatever the split between push and sink (failure note "Common offset trim: supply current above 0.3 mA").
+Each PMOS push sits between VDD and an output that lies 150 mV below VDD at ss_0p665v_125c without the trim, so the push runs near the edge of saturation at rest and enters triode as its output rises with the signal. Its output conductance loads the stage's 300 ohm, which accounts for the lost gain, and as the signal raises one output that side's push loses the rest of its headroom, so the stage compresses earlier. The load grows with the push current. The binary-weighted trim pushed about 0.19 mA into each output at that corner, and the steering pair, which needs one tail current of about 0.9 mA for the range, pushes about 0.45 mA (failure note "Common offset trim: supply current above 0.3 mA").
 
-The added output capacitance of the steering switches and the push nodes, which the on switch shows to the output, costs a further 0.5 dB of boost at 8 GHz with doubled wires.
+The steering pair adds less capacitance to the outputs than the binary-weighted trim's switches, so the boost at 8 GHz rose by 0.2 dB, while the DC gain fell further.
 
 ## Attempts
 
-Wider push units (two fins a unit) and wider push switches were adopted to keep the common mode within 20 mV over the codes, and they hold the push nearer saturation, but they add capacitance.
+Wider push units (two fins a unit) and wider push switches were adopted in the binary-weighted trim to keep the common mode within 20 mV over the codes. A push a third weaker than the sink (a 9-fin push diode) with the reference at 22.5 kohm gave 325.9 to 260.6 mVppd over codes 0 to 7 there, 10 mVppd more at code 7, and it was not kept.
 
-A push a third weaker than the sink (a 9-fin push diode) with the reference at 22.5 kohm, to keep the range, lowers the output common mode and leaves the push more headroom. At ss_0p665v_125c it gave 325.9 to 260.6 mVppd over codes 0 to 7 (`frontend_linearity`, single wires), 10 mVppd more at code 7, still short of 300 mVppd, and it was not kept. No design that keeps the range was found that meets the linear output there.
+On the steering pair a weaker push also helps a little, because it lowers the output common mode and leaves the push more headroom. Each row is one `frontend_linearity` run at ss_0p665v_125c with single wires.
+
+| Pushes against half the tail | Tail, reference | Code 7 (mVppd) | Common mode against no trim, code 64 |
+|---|---|---|---|
+| 106 % (68 fins on a 128-fin tail) | 6.9 kohm | 213.7 | -6.4 mV |
+| 94 % (68 fins on a 144-fin tail) | 7.5 kohm | 217.7 | -16.2 mV |
+| 83 % (60 fins on a 144-fin tail) | 7.5 kohm | 224.5 | -25.9 mV |
+| 94 %, gate swing 0.44 (the design) | 7.2 kohm | 216.2 | -18.9 mV |
+
+The weakest push bent the common mode down by 37.4 mV at the ends of the range, which takes the second pair's drain headroom instead, and it does not come near 300 mVppd, so the design keeps the pushes near half the tail.
 
 ## Proposed fix, not tried
 
-- A sink-only trim does not load the outputs, but it lowers the output common mode by R I / 2 (about 90 mV at the slow corners for the range), which takes the second pair's drain headroom, so it must come with a lower second-stage tail (its rbias) and a check of the slicer's input range.
+- A sink-only trim does not load the outputs, but it lowers the output common mode by R I / 2 (about 140 mV at the slow corners for the range), which takes the second pair's drain headroom, so it must come with a lower second-stage tail (its rbias) and a check of the slicer's input range.
 - A trim on the second stage's source nodes (a steered current between its two tails) works at the pair's gain and away from the outputs' headroom. It changes the cell's pins, which the shared interfaces fix at outp and outn.
 - A smaller range, sized from the CTLE's own offset at its output at each corner, lowers the push current in proportion.
