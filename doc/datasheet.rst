@@ -974,7 +974,7 @@ analysis at 40 points a decade from 10 MHz to 40 GHz for each code and clock lev
 taken from the differential pad voltage to the differential output of the second stage. The slicer
 clocks cannot toggle in an AC run, so they are held through 100 ohm, once low and once high, and the
 worse figure is given. That was the clocks held high for every code at every corner and wire load,
-by 0.07 to 0.11 dB.
+by 0.05 to 0.07 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1001,79 +1001,79 @@ by 0.07 to 0.11 dB.
      - 8.0
      - 12.0
      - 14.6
-     - 5.4
+     - 4.0
      - 14.7
    * - tt_0p70v_25c
      - 2
-     - -1.2
-     - -0.4
+     - -1.1
+     - -0.3
      - 0.8
-     - 1.9
-     - 5.7
-     - 7.6
-     - 11.6
-     - 14.3
-     - 5.4
-     - 14.3
+     - 2.0
+     - 5.8
+     - 7.7
+     - 11.7
+     - 14.4
+     - 4.0
+     - 14.4
    * - ss_0p665v_125c
      - 1
      - -1.0
-     - -0.1
-     - 1.1
-     - 2.1
+     - 0.0
+     - 1.2
+     - 2.2
      - 5.4
      - 6.9
-     - 10.1
-     - 12.2
-     - 2.6
+     - 10.2
+     - 12.3
+     - 1.3
      - 12.3
    * - ss_0p665v_125c
      - 2
-     - -1.5
-     - -0.6
-     - 0.6
-     - 1.6
-     - 4.9
-     - 6.4
-     - 9.6
-     - 11.7
-     - 2.6
-     - 12.0
+     - -1.3
+     - -0.4
+     - 0.8
+     - 1.8
+     - 5.1
+     - 6.6
+     - 9.8
+     - 11.9
+     - 1.3
+     - 12.1
    * - ss_0p665v_m40c
      - 1
-     - -1.2
-     - -0.1
+     - -1.1
+     - 0.0
      - 1.4
      - 2.7
      - 6.8
-     - 8.6
-     - 12.6
-     - 15.2
-     - 6.2
+     - 8.7
+     - 12.7
+     - 15.3
+     - 4.8
      - 15.3
    * - ss_0p665v_m40c
      - 2
-     - -1.7
-     - -0.6
-     - 0.8
-     - 2.1
-     - 6.2
-     - 8.1
-     - 12.1
-     - 14.7
-     - 6.2
+     - -1.5
+     - -0.4
+     - 1.1
+     - 2.3
+     - 6.5
+     - 8.3
+     - 12.3
      - 14.9
+     - 4.8
+     - 15.0
    * - ff_0p735v_m40c
      - 1
-     - -0.6
-     - -0.2
-     - 0.6
-     - 1.5
-     - 5.2
+     - -0.7
+     - -0.3
+     - 0.5
+     - 1.4
+     - 5.1
      - 7.3
-     - 11.9
+     - 11.8
      - 15.1
-     - 7.2
+     - 5.8
      - 16.0
    * - ff_0p735v_m40c
      - 2
@@ -1085,33 +1085,33 @@ by 0.07 to 0.11 dB.
      - 7.1
      - 11.7
      - 14.9
-     - 7.2
-     - 15.6
+     - 5.8
+     - 15.7
 
-Every row comes from the front end with the common offset trim at code 64, one run a corner and
-wire load into ``build/sim/ctle-ac-<corner>/``. The boost runs from -1.7 to -0.6 dB at code 0 to
-at least 11.7 dB at code 7. It meets the 0 to at least 12 dB of the block budget (edesel receiver
-architecture, section Analog blocks) at every corner and wire load except ss_0p665v_125c with
-doubled wires, where code 7 gives 11.7 dB. Before the trim the same bench gave 12.3 dB there and
-at least 12.3 dB everywhere. The trim's pushes load the outputs and lower the DC gain at code 0 by
-0.9 to 1.4 dB, and its switches add capacitance to the outputs, which costs up to 0.6 dB at
-8 GHz (failure note "Front end: the common offset trim lowers the gain and the linear output").
-The step from code 3 to code 4 is the largest, because the most significant shunt sets the
-degeneration of the lower four codes (failure note "Boost codes 0 to 3 gave almost no peaking").
-Doubled wires lower the boost of each code by at most 0.6 dB. One AC run takes 25 to 43 s of CPU
-time.
+Every row comes from the front end with the common offset trim (the steering pair on R-2R ladders)
+at code 64, one run a corner and wire load into ``build/sim/ctle-ac-<corner>-w<wscale>/``. The
+boost runs from -1.5 to -0.7 dB at code 0 to at least 11.9 dB at code 7. It meets the 0 to at
+least 12 dB of the block budget (edesel receiver architecture, section Analog blocks) at every
+corner and wire load except ss_0p665v_125c with doubled wires, where code 7 gives 11.9 dB (11.7 dB
+with the binary-weighted trim, 12.3 dB before any trim). The trim's pushes load the outputs and
+lower the DC gain at code 0 by 1.3 to 1.4 dB against the binary-weighted trim, and by 2.7 dB
+against no trim at ss_0p665v_125c, and the loss of gain at low frequency raises the boost by up to 0.2 dB (failure
+note "Front end: the common offset trim lowers the gain and the linear output"). The step from
+code 3 to code 4 is the largest, because the most significant shunt sets the degeneration of the
+lower four codes (failure note "Boost codes 0 to 3 gave almost no peaking"). Doubled wires lower
+the boost of each code by at most 0.4 dB. One AC run takes 14 to 23 s of CPU time.
 
 Bias and linearity
 ~~~~~~~~~~~~~~~~~~
 
 The stage currents and the output common mode come from the operating point of the same AC runs and
 are equal at both wire loads. The second stage's figure is the current of its loads and bias
-resistor, which the trim's pushes now share. The linear output is the differential output at which
+resistor, which the trim's pushes share. The linear output is the differential output at which
 the gain has fallen 1 dB below its small-signal value, from the DC transfer bench
 (``make frontend-linearity``, a DC sweep of the input from -0.8 to 0.8 V differential in 2 mV
 steps, 801 points a code) with the slicer clocks held low. Every row comes from the front end with
-the common offset trim at code 64, with single wires, into ``build/sim/ctle-lin-<corner>/``. The
-runs at ss_0p665v_125c and ff_0p735v_m40c were repeated with doubled wires and gave equal figures.
+the common offset trim (the steering pair) at code 64, one run a corner and wire load into
+``build/sim/ctle-lin-<corner>-w<wscale>/``, and both wire loads gave equal figures at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1123,33 +1123,35 @@ runs at ss_0p665v_125c and ff_0p735v_m40c were repeated with doubled wires and g
      - Linear output, codes 0 to 7 (mVppd)
    * - tt_0p70v_25c
      - 1.50 mA
-     - 1.27 mA
-     - 0.548 V
-     - 368 366 366 366 358 355 345 328
+     - 1.47 mA
+     - 0.523 V
+     - 330 328 329 327 318 315 301 281
    * - ss_0p665v_125c
      - 1.15 mA
-     - 1.02 mA
-     - 0.519 V
-     - 319 318 315 312 293 285 264 251
+     - 1.16 mA
+     - 0.497 V
+     - 278 277 275 272 253 248 229 216
    * - ss_0p665v_m40c
      - 1.05 mA
-     - 0.91 mA
-     - 0.534 V
-     - 328 330 330 331 331 331 326 310
+     - 1.05 mA
+     - 0.514 V
+     - 302 303 301 302 301 300 289 271
    * - ff_0p735v_m40c
      - 2.02 mA
-     - 1.69 mA
-     - 0.574 V
-     - 409 409 410 410 409 409 405 339
+     - 1.97 mA
+     - 0.546 V
+     - 373 374 375 375 369 367 347 289
 
-The 300 mVppd linear output of the block budget holds at tt_0p70v_25c, ss_0p665v_m40c and
-ff_0p735v_m40c, and fails at ss_0p665v_125c for codes 4 to 7 (292.6 mVppd at code 4 down to
-250.6 mVppd at code 7). Before the trim the same bench gave 467 to 301 mVppd over the corners and
-codes, 301 mVppd at code 7 at ss_0p665v_125c. The trim's pushes sit under VDD with less than
-150 mV of headroom at the slow corners, so they load the outputs and enter triode on the rising
-side of a large swing (failure note "Front end: the common offset trim lowers the gain and the
-linear output"). The first stage draws 2.02 mA at ff_0p735v_m40c, above the 2 mA a stage of the
-block budget, and 1.50 mA at typical. Codes 6 and 7 at ss_0p665v_125c compressed at 278 and
+The 300 mVppd linear output of the block budget is missed at every corner. Code 7 compresses at
+216 mVppd at ss_0p665v_125c, where every code lies below 300 mVppd, 271 mVppd at ss_0p665v_m40c,
+281 mVppd at tt_0p70v_25c and 289 mVppd at ff_0p735v_m40c. The binary-weighted trim missed it at
+ss_0p665v_125c only (251 mVppd at code 7), and before any trim the same bench gave 467 to
+301 mVppd over the corners and codes. The trim's pushes sit under VDD with less than 150 mV of
+headroom at the slow corners and carry about 0.45 mA each there, more than twice the
+binary-weighted trim's, so they load the outputs and enter triode on the rising side of a large
+swing (failure note "Front end: the common offset trim lowers the gain and the linear output").
+The trim also lowers the output common mode by 15 to 21 mV at code 64. The first stage draws
+2.02 mA at ff_0p735v_m40c, above the 2 mA a stage of the block budget, and 1.50 mA at typical. Codes 6 and 7 at ss_0p665v_125c compressed at 278 and
 260 mVppd before the first stage took its present load, bias and degeneration, and the attempts
 that led there are listed in the front-end bench, section Attempts on the linear output.
 
@@ -1304,8 +1306,8 @@ Return loss
 Return loss is the highest SDD11 from 0.1 to 8 GHz (AC analysis, 159 points) over all eight codes
 and both held clock levels, into a 100 ohm differential port through the board's coupling
 capacitors, from the sign-off bench ``return_loss``. Every figure comes from the schematic with
-the common offset trim at code 64, one ``signoff sim`` run of the bench at each corner and wire
-load into ``build/sim/ctle-rl-<corner>/``.
+the common offset trim (the steering pair on R-2R ladders) at code 64, one ``signoff sim`` run of
+the bench at each corner, which runs both wire loads, into ``build/sim/ctle-rl-<corner>/``.
 
 .. list-table::
    :header-rows: 1
@@ -1324,7 +1326,7 @@ load into ``build/sim/ctle-rl-<corner>/``.
      - 7
    * - ss_0p665v_m40c
      - -11.31 dB
-     - -11.06 dB
+     - -11.05 dB
      - 7
    * - ff_0p735v_m40c
      - -14.77 dB
@@ -1332,25 +1334,37 @@ load into ``build/sim/ctle-rl-<corner>/``.
      - 0
 
 Every corner meets the specification's -10 dB with both wire loads. The worst point is at 8 GHz
-at every corner, with the clocks held low, except at both slow corners with doubled wires, where
-it is with the clocks held high. The trim moved no figure by more than 0.01 dB from the sign-off run at commit 3f5ac09,
-which had no trim. Doubled wires raise the worst SDD11 by 0.19 to 0.30 dB. A run took 7.2 to
-20.6 s of ngspice analysis time (``ngspice_cpu_s``), 114 s for the eight runs.
+at every corner, with the clocks held low, except at ss_0p665v_125c with doubled wires, where it
+is with the clocks held high. Neither the binary-weighted trim nor the steering pair moved a
+figure by more than 0.01 dB from the sign-off run at commit 3f5ac09, which had no trim. Doubled
+wires raise the worst SDD11 by 0.19 to 0.30 dB. A run took 5.2 to 8.3 s of ngspice analysis time
+(``ngspice_cpu_s``), 55 s for the eight runs.
 
 Common offset trim
 ~~~~~~~~~~~~~~~~~~
 
 ``ctle_offset`` moves the differential output of the second stage to cancel the CTLE's own offset,
-which reaches all four slicers alike. Each of its seven bits owns a binary-weighted NMOS sink and a
-PMOS push of equal weight. A set bit steers its push into outp and its sink out of outn, and a
-clear bit the reverse, so a bit of current I moves the output by 2 I R on a load R and leaves the
-common mode where the stage puts it. The code c6..c0 is offset binary: code 0 gives the most
-negative output, code 127 the most positive, and code 64 lies half a step above zero. A 27 kohm
-resistor from VDD feeds a 4-fin NMOS diode, which biases the 1-fin sink units directly and the
-2-fin push units through a replica leg and a 6-fin PMOS diode. Push and sink therefore track, and
-the trim gain follows the ratio of the reference resistor to the stage's load. Each bias line
-carries 1 pF to hold the mirror gates while the bits switch. The cell has 59 devices and adds no
-wire estimate, because it is placed at the stage's loads.
+which reaches all four slicers alike. An NMOS pair of 72 fins a side steers the current of a
+144-fin tail between the two outputs, and two 68-fin PMOS pushes return about half of that current
+to each output, so the differential output moves by up to the tail current times the load while
+the common mode stays near where the stage puts it. The pair is degenerated by 60 ohm a side. Its
+gates hang on two complementary 7-bit R-2R ladders of 7.5 and 15 kohm. The p ladder's legs hang on
+the code pins c6..c0 and the n ladder's on inverters of the same pins, and a 5.9 kohm lift to VDD
+on each ladder's top sets the gate swing to 0.44 of the ladder's range about 0.78 VDD. The code is
+offset binary: code 0 gives the most negative output, code 127 the most positive, and code 64 lies
+about half a step above zero. The resistors alone set the steps, so the mismatch of the pair, the
+tail and the pushes shifts the trim's offset and gain and never its monotonicity, and the pair's
+transfer compresses gently towards both ends. A 7.2 kohm resistor from VDD feeds a 4-fin NMOS
+diode, which biases the tail directly and the pushes through a replica leg and a 4-fin PMOS diode,
+so the trim gain follows the ratio of that resistor to the stage's load. Each bias line carries
+1 pF. The inverters are scaled with their bit's weight (2 to 64 fins), so their on-resistance errs
+a carry by a fraction of a step. The cell has 22 devices and adds no wire estimate, because it is
+placed at the stage's loads.
+
+A complementary pair, with a PMOS pair on its own tail in place of the pushes, would give the same
+swing for half the current. It was not built, because a full-scale code raises one output to
+within about 90 mV of VDD at the slow corners, which leaves no room for a PMOS tail and a PMOS pair
+in series above it.
 
 The trim's range must be at least ±160 mV at the corner of least trim gain. That is four times
 the 40 mV standard deviation of the seed means in the slicer offset run at typical (section Offset
@@ -1363,11 +1377,12 @@ The trim bench (``make ctle-offset``) runs the front end at boost code 6 with th
 the lane's load with its clocks held low. It sweeps the code through all 128 values
 and then steps it from 0 to 127 and back in a transient. The common mode against no trim is the
 difference from the same front end with the trim stripped out, and the added supply is the
-difference of the two supply currents, which is the steered sink current and the two reference
-branches. The largest and smallest steps name the upper code of the step. Settling runs from the
-middle of the code edge to the last time the output lies more than half a mean step from its final
-level. Every row is one run of the schematic without mismatch or noise, into
-``build/sim/ctle-offset-<corner>/``, and CPU is ngspice's user time of both decks of the run.
+difference of the two supply currents, which is the tail current, the reference and replica
+branches and the current of the ladders' lifts. The largest and smallest steps name the upper
+code of the step. Settling runs from the middle of the code edge to the last time the output lies
+more than half a mean step from its final level. Every row is one run of the schematic without
+mismatch or noise, into ``build/sim/ctle-offset-<corner>-w<wscale>/``, and CPU is ngspice's user
+time of both decks of the run.
 
 .. list-table::
    :header-rows: 1
@@ -1386,134 +1401,182 @@ level. Every row is one run of the schematic without mismatch or noise, into
      - CPU (s)
    * - tt_0p70v_25c
      - 1
-     - -194.4, +194.4
-     - +1.60
-     - 3.26 (63)
-     - 2.80 (126)
-     - 0.548
-     - 19.3
-     - -13.6 to +5.7
-     - 0.484
-     - 0.89, 0.74
-     - 147
+     - -205.8, +205.9
+     - +2.00
+     - 4.10 (72)
+     - 1.76 (127)
+     - 0.523
+     - 13.7
+     - -33.1 to -19.4
+     - 1.408
+     - 0.66, 0.67
+     - 46
    * - tt_0p70v_25c
      - 2
-     - -194.4, +194.4
-     - +1.60
-     - 3.26 (63)
-     - 2.80 (126)
-     - 0.548
-     - 19.3
-     - -13.6 to +5.7
-     - 0.484
-     - 0.93, 0.81
-     - 157
+     - -205.8, +205.9
+     - +2.00
+     - 4.10 (72)
+     - 1.76 (127)
+     - 0.523
+     - 13.7
+     - -33.1 to -19.4
+     - 1.408
+     - 0.72, 0.73
+     - 55
    * - ss_0p665v_125c
      - 1
-     - -177.1, +177.1
-     - +1.42
-     - 2.89 (65)
-     - 2.64 (2)
-     - 0.519
-     - 18.7
-     - -16.3 to +2.4
-     - 0.383
-     - 1.21, 1.12
-     - 164
+     - -167.1, +167.2
+     - +1.62
+     - 3.28 (72)
+     - 1.64 (127)
+     - 0.497
+     - 10.2
+     - -29.1 to -18.9
+     - 1.036
+     - 0.88, 0.88
+     - 36
    * - ss_0p665v_125c
      - 2
-     - -177.1, +177.1
-     - +1.42
-     - 2.89 (65)
-     - 2.64 (2)
-     - 0.519
-     - 18.7
-     - -16.3 to +2.4
-     - 0.383
-     - 1.27, 1.23
-     - 184
+     - -167.1, +167.2
+     - +1.62
+     - 3.28 (72)
+     - 1.64 (127)
+     - 0.497
+     - 10.2
+     - -29.1 to -18.9
+     - 1.036
+     - 0.96, 0.96
+     - 35
    * - ss_0p665v_m40c
      - 1
-     - -168.0, +168.0
-     - +1.40
-     - 2.84 (63)
-     - 2.40 (126)
-     - 0.534
-     - 15.6
-     - -11.1 to +4.5
-     - 0.344
-     - 1.01, 0.78
-     - 187
+     - -199.2, +199.3
+     - +2.02
+     - 4.12 (72)
+     - 1.34 (127)
+     - 0.514
+     - 17.8
+     - -33.2 to -15.4
+     - 1.036
+     - 0.75, 0.75
+     - 92
    * - ss_0p665v_m40c
      - 2
-     - -168.0, +168.0
-     - +1.40
-     - 2.84 (63)
-     - 2.40 (126)
-     - 0.534
-     - 15.6
-     - -11.1 to +4.5
-     - 0.344
-     - 1.06, 0.87
-     - 165
+     - -199.2, +199.3
+     - +2.02
+     - 4.12 (72)
+     - 1.34 (127)
+     - 0.514
+     - 17.8
+     - -33.2 to -15.4
+     - 1.036
+     - 0.83, 0.84
+     - 95
    * - ff_0p735v_m40c
      - 1
-     - -213.0, +213.0
-     - +1.78
-     - 3.62 (65)
-     - 3.00 (126)
-     - 0.574
-     - 18.8
-     - -12.1 to +6.7
-     - 0.648
-     - 0.69, 0.56
-     - 147
+     - -238.2, +238.4
+     - +2.36
+     - 4.85 (72)
+     - 1.80 (127)
+     - 0.546
+     - 15.3
+     - -36.4 to -21.1
+     - 1.971
+     - 0.53, 0.53
+     - 68
    * - ff_0p735v_m40c
      - 2
-     - -213.0, +213.0
-     - +1.78
-     - 3.62 (65)
-     - 3.00 (126)
-     - 0.574
-     - 18.8
-     - -12.1 to +6.7
-     - 0.648
-     - 0.71, 0.59
-     - 164
+     - -238.2, +238.4
+     - +2.36
+     - 4.85 (72)
+     - 1.80 (127)
+     - 0.546
+     - 15.3
+     - -36.4 to -21.1
+     - 1.971
+     - 0.56, 0.57
+     - 66
 
-The least trim gain is at ss_0p665v_m40c, where the range is ±168.0 mV, 5 % above the budget, and
-the most is at ff_0p735v_m40c, where the largest step is 3.62 mV. Every step is positive at every
-corner, so the code is monotonic, and the largest steps lie at the major transitions around
-code 64. Doubled wires change none of the DC figures and only the settling. The common mode
-bends down towards both ends of the range, because a push steered into the rising output loses
-headroom under VDD. The span is largest at tt_0p70v_25c (19.3 mV) and stays inside the 20 mV of
-the budget at every corner, by 0.7 mV at worst. Against the front end without the trim the common
-mode lies between 16.3 mV lower (ss_0p665v_125c, at the ends of the range) and 6.7 mV higher
-(ff_0p735v_m40c, near code 64).
+The least trim gain is at ss_0p665v_125c, where the range is ±167.1 mV, 4 % above the budget, and
+the most is at ff_0p735v_m40c, where the largest step is 4.85 mV. Every step is positive at every
+corner, so the code is monotonic, and the largest step lies at code 72 at every corner, near the
+middle of the range, where the pair's transfer is steepest. The smallest steps lie at the ends of the range, where the pair compresses,
+and are 1.34 mV or more. Doubled wires change none of the DC figures and only the settling, and
+every run settles within the period, the slowest in 0.96 periods at ss_0p665v_125c with doubled
+wires. The common mode bends down towards both ends of the range, because the pair's common
+source follows the higher gate there and the tail's drain voltage grows. The span is largest at
+ss_0p665v_m40c (17.8 mV) and stays inside the 20 mV of the budget at every corner. Each push
+is mirrored at 17 parts to the tail's 36, a little under half, which leaves the rising output's
+push some headroom, so the common mode lies 15.4 to 36.4 mV below that of the front end without
+the trim.
 
-Two block budgets are missed. The trim adds 0.344 mA (ss_0p665v_m40c) to 0.648 mA (ff_0p735v_m40c)
-to the front end's supply, against 0.3 mA, because the loads are 200 ohm at the fast corner and a
-bias that follows (VDD - Vgs) / R draws 1.9 times more there than at the corner of least gain
-(failure note "Common offset trim: supply current above 0.3 mA"). The output settles within the
-period at tt_0p70v_25c and ff_0p735v_m40c, and takes 1.01 to 1.27 periods at the slow corners, where
-the stage's 300 ohm loads and the output capacitance, which the trim's steering switches add to,
-form a pole near 30 ps (failure note "Common offset trim: settling beyond one clock period at the
-slow corners"). The trim also costs the front end its linear output and its boost with doubled wires
-at ss_0p665v_125c (sections Boost and Bias and linearity).
+One block budget is missed. The trim adds 1.036 mA at both slow corners and 1.971 mA at
+ff_0p735v_m40c to the front end's supply, against 0.3 mA, because one tail current sets the range
+on loads of 200 to 300 ohm and a bias that follows (VDD - Vgs) / R draws 1.9 times more at the
+fast corner (failure note "Common offset trim: supply current above 0.3 mA"). The pushes, which
+carry twice the current of the binary-weighted trim's, also cost the front end more of its linear
+output at ss_0p665v_125c (section Bias and linearity).
 
-The table carries no mismatch. Two runs of the bench at tt_0p70v_25c with single wires put 10 mV of
-threshold mismatch on every device of the front end and the load (``CTLE_OFFSET_SEED``, seeds 1 and
-4 of the slicer offset run, into ``build/sim/ctle-mm-seed<seed>/``). The idle output at code 64 was
-+15.9 mV and -50.2 mV, and the range (-180.9 to +211.3 mV and -249.6 to +138.4 mV) held the CTLE's
-own offset with room on both sides. Each leg is one instance running at a low current density, where
-10 mV of threshold moves its current by several percent, so the major transitions carry the error.
-Seed 1 stepped by 9.7 and 9.5 mV into codes 32 and 96 and by -2.3 mV from 63 to 64, which is not
-monotonic there. Seed 4 stepped by 22.0 mV from 63 to 64, which puts its most significant leg about
-10 % away from the sum of the others, and stayed monotonic. The slicers' own trims (±80 mV in 2.5 mV
-steps) take up what the common step leaves. Under mismatch the push and sink no longer cancel in the
-common mode, which lay 24.6 mV below to 2.2 mV above the same front end without the trim (seed 1)
-and 33.6 to 22.3 mV below it (seed 4), with a span over the codes of 26.8 and 11.3 mV. The trim
-added 0.522 and 0.549 mA.
+The table carries no mismatch. Five runs of the bench at ss_0p665v_125c with single wires put
+10 mV of threshold mismatch on every device of the front end and the load (``CTLE_OFFSET_SEED``,
+seeds of the slicer offset run, into ``build/sim/ctle-mm-ss125-seed<seed>/``). Seed 7 was run on
+the binary-weighted trim as well, whose sweep found no operating point at code 121, so its deck
+was swept to code 120 only. Steps name the upper code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Seed
+     - Code 64 (mV)
+     - Range, code 0 and 127 (mV)
+     - Smallest step (mV, upper code)
+     - Largest step (mV, upper code)
+   * - binary weighted
+     - 7
+     - +24.57
+     - -126.33 at code 0, sweep to code 120
+     - -3.60 (112)
+     - 14.36 (32)
+   * - steering pair
+     - 7
+     - +15.69
+     - -145.70, +173.42
+     - 1.61 (127)
+     - 3.08 (72)
+   * - steering pair
+     - 1
+     - -6.83
+     - -158.83, +163.32
+     - 1.37 (1)
+     - 3.16 (72)
+   * - steering pair
+     - 4
+     - -26.04
+     - -196.76, +144.02
+     - 1.70 (127)
+     - 3.36 (72)
+   * - steering pair
+     - 11
+     - +9.96
+     - -162.41, +168.49
+     - 1.59 (127)
+     - 3.19 (56)
+   * - steering pair
+     - 17
+     - +23.91
+     - -157.00, +193.83
+     - 1.62 (127)
+     - 3.46 (48)
+
+The binary-weighted trim jumped by about 14 mV at each carry of bit 5 or 6 and fell back by about
+3 mV at each carry of bit 4 with this seed, and its common search in the slicer offset run ended
+just below code 32 (failure note "Common offset trim that jumps at a carry under mismatch"). On
+the steering pair every seed stays monotonic with a smallest step of at least 1.37 mV, and its
+largest step lies within 0.2 mV of the one without mismatch. The mismatch of the front end and the
+trim moves code 64 by -26.04 to +23.91 mV, and every seed reaches at least 144.0 mV on either side
+of zero. In a ``slicer_offset`` run of seeds 1 to 20 at ss_0p665v_125c with single
+wires on this trim (``build/sim/offset-ss125/``), seed 7 ended its common search at code 52, no
+trim was pinned, and the worst residual was 4.98 mV (seed 2, e1).
 
 Slicer
 ------

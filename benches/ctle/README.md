@@ -66,24 +66,24 @@ In the eye bench the slicers are clocked by the bench phases 0, 8, 4 and 12 of `
 
 ## Results
 
-Every figure below comes from the schematic with junction estimates and wire loads and the lane's load described above, with no mismatch and no noise. Each run was one `signoff sim` of the bench at one corner and wire load. The eye runs were made before the common offset trim, into `build/sim/frontend-<bench>-<corner>-w<wscale>/`, and the other runs with the trim at code 64, into the folders each section names. Gain is from the differential pad voltage to the differential output of the second stage.
+Every figure below comes from the schematic with junction estimates and wire loads and the lane's load described above, with no mismatch and no noise. Each run was one `signoff sim` of the bench at one corner and wire load. The eye runs were made before the common offset trim, into `build/sim/frontend-<bench>-<corner>-w<wscale>/`, and the other runs with the steering-pair trim at code 64, into the folders each section names. Gain is from the differential pad voltage to the differential output of the second stage.
 
 ### Boost
 
-Boost is the gain at 8 GHz over the gain at 100 MHz (`frontend_ac`), with the common offset trim at code 64, from runs into `build/sim/ctle-ac-<corner>/`. Each figure is the worse of the two held clock levels, and that was the clocks held high for every code at every corner and wire load, by 0.07 to 0.11 dB.
+Boost is the gain at 8 GHz over the gain at 100 MHz (`frontend_ac`), with the common offset trim (the steering pair) at code 64, from runs into `build/sim/ctle-ac-<corner>-w<wscale>/`. Each figure is the worse of the two held clock levels, and that was the clocks held high for every code at every corner and wire load, by 0.05 to 0.07 dB.
 
 | Corner | wscale | DC gain, code 0 | Boost at 8 GHz, codes 0 to 7 (dB) | Peak over DC, code 7 | Output common mode | Stage 1, stage 2 current |
 |---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1 | 5.4 dB | -0.8 -0.1 1.1 2.2 6.1 8.0 12.0 14.6 | 14.7 dB | 0.548 V | 1.50, 1.27 mA |
-| tt_0p70v_25c | 2 | 5.4 dB | -1.2 -0.4 0.8 1.9 5.7 7.6 11.6 14.3 | 14.3 dB | 0.548 V | 1.50, 1.27 mA |
-| ss_0p665v_125c | 1 | 2.6 dB | -1.0 -0.1 1.1 2.1 5.4 6.9 10.1 12.2 | 12.3 dB | 0.519 V | 1.15, 1.02 mA |
-| ss_0p665v_125c | 2 | 2.6 dB | -1.5 -0.6 0.6 1.6 4.9 6.4 9.6 11.7 | 12.0 dB | 0.519 V | 1.15, 1.02 mA |
-| ss_0p665v_m40c | 1 | 6.2 dB | -1.2 -0.1 1.4 2.7 6.8 8.6 12.6 15.2 | 15.3 dB | 0.534 V | 1.05, 0.91 mA |
-| ss_0p665v_m40c | 2 | 6.2 dB | -1.7 -0.6 0.8 2.1 6.2 8.1 12.1 14.7 | 14.9 dB | 0.534 V | 1.05, 0.91 mA |
-| ff_0p735v_m40c | 1 | 7.2 dB | -0.6 -0.2 0.6 1.5 5.2 7.3 11.9 15.1 | 16.0 dB | 0.574 V | 2.02, 1.69 mA |
-| ff_0p735v_m40c | 2 | 7.2 dB | -0.8 -0.4 0.4 1.3 5.0 7.1 11.7 14.9 | 15.6 dB | 0.574 V | 2.02, 1.69 mA |
+| tt_0p70v_25c | 1 | 4.0 dB | -0.8 -0.1 1.1 2.2 6.1 8.0 12.0 14.6 | 14.7 dB | 0.523 V | 1.50, 1.47 mA |
+| tt_0p70v_25c | 2 | 4.0 dB | -1.1 -0.3 0.8 2.0 5.8 7.7 11.7 14.4 | 14.4 dB | 0.523 V | 1.50, 1.47 mA |
+| ss_0p665v_125c | 1 | 1.3 dB | -1.0 0.0 1.2 2.2 5.4 6.9 10.2 12.3 | 12.3 dB | 0.497 V | 1.15, 1.16 mA |
+| ss_0p665v_125c | 2 | 1.3 dB | -1.3 -0.4 0.8 1.8 5.1 6.6 9.8 11.9 | 12.1 dB | 0.497 V | 1.15, 1.16 mA |
+| ss_0p665v_m40c | 1 | 4.8 dB | -1.1 0.0 1.4 2.7 6.8 8.7 12.7 15.3 | 15.3 dB | 0.514 V | 1.05, 1.05 mA |
+| ss_0p665v_m40c | 2 | 4.8 dB | -1.5 -0.4 1.1 2.3 6.5 8.3 12.3 14.9 | 15.0 dB | 0.514 V | 1.05, 1.05 mA |
+| ff_0p735v_m40c | 1 | 5.8 dB | -0.7 -0.3 0.5 1.4 5.1 7.3 11.8 15.1 | 16.0 dB | 0.546 V | 2.02, 1.97 mA |
+| ff_0p735v_m40c | 2 | 5.8 dB | -0.8 -0.4 0.4 1.3 5.0 7.1 11.7 14.9 | 15.7 dB | 0.546 V | 2.02, 1.97 mA |
 
-The plan asks for 0 to at least 12 dB of peaking over the codes. Code 7 at ss_0p665v_125c with doubled wires gives 11.7 dB and misses it, and every other corner and wire load holds it. Before the trim the bench gave 12.3 dB there, and 0.9 to 1.4 dB more DC gain at code 0 (failure note "Front end: the common offset trim lowers the gain and the linear output"). The step from code 3 to code 4 is the largest, because the most significant shunt sets the degeneration of the lower four codes. The second stage's current is that of its loads and bias resistor, which the trim's pushes share. The first stage draws 2.02 mA at ff_0p735v_m40c, just above the plan's 2 mA a stage, and 1.50 mA at typical. An AC run takes 25 to 43 s of CPU time.
+The plan asks for 0 to at least 12 dB of peaking over the codes. Code 7 at ss_0p665v_125c with doubled wires gives 11.9 dB and misses it, and every other corner and wire load holds it. The binary-weighted trim gave 11.7 dB there and 1.3 to 1.4 dB more DC gain at code 0, and before any trim the bench gave 12.3 dB there (failure note "Front end: the common offset trim lowers the gain and the linear output"). The step from code 3 to code 4 is the largest, because the most significant shunt sets the degeneration of the lower four codes. The second stage's current is that of its loads and bias resistor, which the trim's pushes share. The first stage draws 2.02 mA at ff_0p735v_m40c, just above the plan's 2 mA a stage, and 1.50 mA at typical. An AC run takes 14 to 23 s of CPU time.
 
 ### Eye against boost code
 
@@ -116,16 +116,16 @@ Return loss is the highest SDD11 from 0.1 to 8 GHz over all eight codes and both
 
 ### Linearity
 
-Linearity is taken from the DC transfer (`frontend_linearity`), as the output where the gain has fallen 1 dB below its small-signal value, with the slicer clocks held low and the trim at code 64, into `build/sim/ctle-lin-<corner>/`. The slicer inputs are gates, and a run at ss_0p665v_125c with the clocks held low and again held high gave equal figures for every code, so the bench holds them low only. Doubled wires gave equal figures at ss_0p665v_125c and ff_0p735v_m40c, so the other corners were run at wscale 1.
+Linearity is taken from the DC transfer (`frontend_linearity`), as the output where the gain has fallen 1 dB below its small-signal value, with the slicer clocks held low and the trim at code 64, into `build/sim/ctle-lin-<corner>-w<wscale>/`. The slicer inputs are gates, and a run at ss_0p665v_125c with the clocks held low and again held high gave equal figures for every code, so the bench holds them low only. Both wire loads gave equal figures at every corner.
 
 | Corner | Codes 0 to 7 (mVppd) |
 |---|---|
-| tt_0p70v_25c | 368 366 366 366 358 355 345 328 |
-| ss_0p665v_125c | 319 318 315 312 293 285 264 251 |
-| ss_0p665v_m40c | 328 330 330 331 331 331 326 310 |
-| ff_0p735v_m40c | 409 409 410 410 409 409 405 339 |
+| tt_0p70v_25c | 330 328 329 327 318 315 301 281 |
+| ss_0p665v_125c | 278 277 275 272 253 248 229 216 |
+| ss_0p665v_m40c | 302 303 301 302 301 300 289 271 |
+| ff_0p735v_m40c | 373 374 375 375 369 367 347 289 |
 
-Codes 4 to 7 at ss_0p665v_125c miss the plan's 300 mVppd, and every other corner and code meets it. Before the trim the lowest figure was 301 mVppd, at code 7 at ss_0p665v_125c. The trim's pushes load the outputs and enter triode on the rising side of a large swing (failure note "Front end: the common offset trim lowers the gain and the linear output").
+Code 7 misses the plan's 300 mVppd at every corner, and every code misses it at ss_0p665v_125c. The binary-weighted trim missed it at codes 4 to 7 at ss_0p665v_125c only, and before any trim the lowest figure was 301 mVppd, at code 7 at ss_0p665v_125c. The trim's pushes, which carry about half the tail current of the steering pair each, load the outputs and enter triode on the rising side of a large swing (failure note "Front end: the common offset trim lowers the gain and the linear output").
 
 ### Attempts on the linear output
 
