@@ -1499,8 +1499,8 @@ time of both decks of the run.
 The least trim gain is at ss_0p665v_125c, where the range is ±167.1 mV, 4 % above the budget, and
 the most is at ff_0p735v_m40c, where the largest step is 4.85 mV. Every step is positive at every
 corner, so the code is monotonic, and the largest step lies at code 72 at every corner, near the
-middle of the range, where the pair's transfer is steepest. The smallest steps lie at the ends of the range, where the pair compresses,
-and are 1.34 mV or more. Doubled wires change none of the DC figures and only the settling, and
+middle of the range, where the pair's transfer is steepest. The smallest steps lie at the ends of
+the range, where the pair compresses, and are 1.34 mV or more. Doubled wires change none of the DC figures and only the settling, and
 every run settles within the period, the slowest in 0.96 periods at ss_0p665v_125c with doubled
 wires. The common mode bends down towards both ends of the range, because the pair's common
 source follows the higher gate there and the tail's drain voltage grows. The span is largest at
@@ -1513,8 +1513,9 @@ One block budget is missed. The trim adds 1.036 mA at both slow corners and 1.97
 ff_0p735v_m40c to the front end's supply, against 0.3 mA, because one tail current sets the range
 on loads of 200 to 300 ohm and a bias that follows (VDD - Vgs) / R draws 1.9 times more at the
 fast corner (failure note "Common offset trim: supply current above 0.3 mA"). The pushes, which
-carry twice the current of the binary-weighted trim's, also cost the front end more of its linear
-output at ss_0p665v_125c (section Bias and linearity).
+carry more than twice the current of the binary-weighted trim's, also cost the front end its
+linear output at every corner and its boost with doubled wires at ss_0p665v_125c (sections Boost
+and Bias and linearity).
 
 The table carries no mismatch. Five runs of the bench at ss_0p665v_125c with single wires put
 10 mV of threshold mismatch on every device of the front end and the load (``CTLE_OFFSET_SEED``,
