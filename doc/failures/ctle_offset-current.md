@@ -35,4 +35,4 @@ A wider swing steers the pair further and widens the range at ss_0p665v_125c, bu
 
 ## Proposed fix, not tried
 
-A reference that holds its current against the resistor spread would bring the fast corner down to about 1.2 mA, still far above the budget. Meeting 0.3 mA at every corner needs either a range that follows the CTLE's own offset at its output over corners, or a complementary trim that keeps its push-pull gain without a PMOS stack under VDD, such as a trim on the second stage's source nodes, which changes the cell's pins. Both are changes of the block budget or of the shared interfaces and are left to the architecture.
+A reference that holds its current against the resistor spread would bring the fast corner down to about 1.3 mA, still far above the budget. Meeting 0.3 mA at every corner needs either a range that follows the CTLE's own offset at its output over corners, or a trim that needs no PMOS device under the outputs, such as one on the second stage's source nodes, which changes the cell's pins. Both are changes of the block budget or of the shared interfaces and are left to the architecture.
