@@ -22,8 +22,9 @@ On the steering pair a weaker push also helps a little, because it lowers the ou
 | 94 % (68 fins on a 144-fin tail) | 7.5 kohm | 217.7 | -16.2 mV |
 | 83 % (60 fins on a 144-fin tail) | 7.5 kohm | 224.5 | -25.9 mV |
 | 94 %, gate swing 0.44 (the design) | 7.2 kohm | 216.2 | -18.9 mV |
+| 94 %, gate swing 0.44, pushes of 136 fins on an 8-fin diode | 7.2 kohm | 215.9 | not run |
 
-The weakest push bent the common mode down by 37.4 mV at the ends of the range, which takes the second pair's drain headroom instead, and it does not come near 300 mVppd, so the design keeps the pushes near half the tail.
+The weakest push bent the common mode down by 37.4 mV at the ends of the range, which takes the second pair's drain headroom instead, and it does not come near 300 mVppd, so the design keeps the pushes near half the tail. Pushes of twice the fins, at half the density and a lower saturation voltage, changed the linear output by less than 1 mVppd, so the loss does not come from the pushes' saturation alone.
 
 ## Proposed fix, not tried
 
