@@ -8,7 +8,7 @@ The settling waveform (`offset_settling.txt`) of the binary-weighted trim at ss_
 
 ## Fix
 
-The steering pair puts 72 fins of NMOS drain and 68 fins of PMOS drain on each output, and its gates are driven from R-2R ladders of 7.5 and 15 kohm, so no switch adds to the output. With a 20 kohm ladder the pair's gate formed a second pole, and the output took 1.33 periods at ss_0p665v_125c, with an error that still decayed with a time constant of about 40 ps 150 ps after the edge. The 7.5 kohm ladder, with its lift of 5.9 kohm, drives each gate from about 3.3 kohm.
+The steering pair puts 72 fins of NMOS drain and 68 fins of PMOS drain on each output, and its gates are driven from R-2R ladders of 7.5 and 15 kohm, so no switch adds to the output. With a 20 kohm ladder the pair's gate formed a second pole, and the output took 1.33 periods at ss_0p665v_125c, where 150 ps after the edge its error still decayed with a time constant of about 40 ps. The 7.5 kohm ladder, with its lift of 5.9 kohm, drives each gate from about 3.3 kohm.
 
 | Design | Corner, wires | Settling, rise and fall (periods) |
 |---|---|---|
