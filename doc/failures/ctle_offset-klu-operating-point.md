@@ -1,0 +1,20 @@
+# Slicer offset run at typical: no operating point for seed 3 with the steering-pair trim
+
+A `slicer_offset` run at tt_0p70v_25c with single wires on the steering-pair trim (`build/sim/offset-tt/`) stopped at seed 3. The transient's operating point failed at every step limit (gmin stepping, source stepping and the transient operating point all failed, with trouble at node `clk_dp`), so the run gave no figure. The runs of all 20 seeds at ss_0p665v_125c and ss_0p665v_m40c with both wire loads found every operating point.
+
+## Cause
+
+The bench's decks select the KLU solver. An `op` alone of seed 3's deck, with the same options and mismatch, was run four ways:
+
+| Deck | Operating point |
+|---|---|
+| as the bench writes it (KLU) | failed |
+| ngspice's default solver in place of KLU | found |
+| KLU, the trim's devices without mismatch | found |
+| KLU, the binary-weighted trim without mismatch | found |
+
+The circuit has an operating point with seed 3, and KLU fails to find it only with that seed's draw on the trim's devices. The same solver failed on one code of the return loss bench (benches/return_loss/README.md, section CPU time), which dropped it.
+
+## Proposed fix, not tried
+
+The slicer offset bench takes the default solver for its operating point, or falls back to it when KLU fails, as the return loss bench does. The cell itself was not changed for it, because the failure is the solver's and the operating point exists.
