@@ -1,6 +1,6 @@
 # Slicer offset run at typical: no operating point for seed 3 with the steering-pair trim
 
-A `slicer_offset` run at tt_0p70v_25c with single wires on the steering-pair trim (`build/sim/offset-tt/`) stopped at seed 3. The transient's operating point failed at every step limit (gmin stepping, source stepping and the transient operating point all failed, with trouble at node `clk_dp`), so the run gave no figure. The runs of all 20 seeds at ss_0p665v_125c and ss_0p665v_m40c with both wire loads found every operating point.
+A `slicer_offset` run at tt_0p70v_25c with single wires on the steering-pair trim (`build/sim/offset-tt/`) stopped at seed 3. The transient's operating point failed at every step limit (gmin stepping, source stepping and the transient operating point all failed, with trouble at node `clk_dp`), so the run gave no figure. The runs of all 20 seeds at ss_0p665v_125c and ss_0p665v_m40c with both wire loads found every operating point, and a run of the other 19 seeds at tt_0p70v_25c with single wires (`SLICER_OFFSET_SEEDS`, `build/sim/offset-tt-no3/`) gave a worst residual of 3.45 mV (seed 17, e1) with no trim pinned.
 
 ## Cause
 
