@@ -56,7 +56,7 @@ A transient then starts at code 0, sets every bit at 200 ps (20 ps edges) and cl
 
 With `CTLE_OFFSET_SEED` set, the script builds `measure/mismatch.cpp` into the run folder and puts 10 mV of threshold mismatch from that seed on every device of both decks, as the slicer offset bench does. The draw follows each device's path, so the front end without the trim carries the same mismatch as the one with it, and the script prints `seed`.
 
-The script fails when either ngspice run fails or does not finish, when a point ran with the wrong bits, when the sweep misses a code, when the code table is not 128 rows of its four columns, when a seed puts mismatch on no device, and when the transient stops before 1700 ps. The figures are in the datasheet, chapter Front end, section Common offset trim. A run takes about 3 CPU minutes.
+The script fails when either ngspice run fails or does not finish, when a point ran with the wrong bits, when the sweep misses a code, when the code table is not 128 rows of its four columns, when a seed puts mismatch on no device, and when the transient stops before 1700 ps. The figures are in the datasheet, chapter Front end, section Common offset trim. A run takes 0.5 to 1.5 CPU minutes.
 
 ## Load
 
