@@ -2,6 +2,8 @@
 
 With `ctle_offset` on the second stage's outputs at code 64, the front end at ss_0p665v_125c compresses at 216.2 mVppd at boost code 7 and below 300 mVppd at every code (278.1, 277.4, 274.9, 272.2, 253.4, 247.7, 228.8 and 216.2 mVppd for codes 0 to 7), against at least 300 mVppd. Code 7 also misses it at the other corners, at 270.8 mVppd at ss_0p665v_m40c (codes 5 and 6 at 299.8 and 289.4 mVppd), 280.9 mVppd at tt_0p70v_25c and 288.7 mVppd at ff_0p735v_m40c. Before any trim the same bench gave 355 to 301 mVppd for codes 4 to 7 at ss_0p665v_125c, and the binary-weighted trim gave 292.6 to 250.6 mVppd there and met 300 mVppd at every other corner (310 mVppd at code 7 at ss_0p665v_m40c). The DC gain at code 0 at ss_0p665v_125c fell from 4.0 dB before any trim to 2.6 dB with the binary-weighted trim and 1.3 dB with the steering pair. The boost of code 7 at 8 GHz with doubled wires there is 11.9 dB, against at least 12 dB (11.7 dB with the binary-weighted trim, 12.3 dB before any trim), and 12.3 dB with single wires.
 
+The eye at the CTLE output stays open: code 6 at ss_0p665v_125c gave 236.4 mVppd and 0.838 UI with single wires and 223.1 mVppd and 0.832 UI with doubled wires (`frontend_eye` with `FRONTEND_EYE_CODES=6`, into `build/sim/ctle-eye-ss125-w<wscale>/`), against 258.6 and 237.3 mVppd on the binary-weighted trim, 299 and 284 mVppd before any trim and the specification's 60 mVppd and 0.35 UI.
+
 The figures of the steering pair are from `frontend_linearity` and `frontend_ac` with the trim at code 64 and the slicers at level 64, one `signoff sim` run a corner and wire load into `build/sim/ctle-lin-<corner>-w<wscale>/` and `build/sim/ctle-ac-<corner>-w<wscale>/`. Both wire loads gave equal linear outputs.
 
 ## Cause
