@@ -7,6 +7,7 @@ root=$(pwd)
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_WSCALE:?}"
 codes=${FRONTEND_EYE_CODES:-0 1 2 3 4 5 6 7}
 run=$SIGNOFF_DIR
+source "$root/benches/characterise/lib.sh"
 
 idle=32
 bits=160
@@ -26,20 +27,7 @@ g++ -std=c++17 -O2 -I"$root/measure" -o "$run/eye_scan" "$root/measure/eye_scan.
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/circuits/rx_frontend.sp"
     echo "Vdd vdd 0 {vdd}"
-    echo "Vcos0 cos0_source 0 0"
-    echo "Rcos0 cos0_source cos0 100"
-    echo "Vcos1 cos1_source 0 0"
-    echo "Rcos1 cos1_source cos1 100"
-    echo "Vcos2 cos2_source 0 0"
-    echo "Rcos2 cos2_source cos2 100"
-    echo "Vcos3 cos3_source 0 0"
-    echo "Rcos3 cos3_source cos3 100"
-    echo "Vcos4 cos4_source 0 0"
-    echo "Rcos4 cos4_source cos4 100"
-    echo "Vcos5 cos5_source 0 0"
-    echo "Rcos5 cos5_source cos5 100"
-    echo "Vcos6 cos6_source 0 {vdd}"
-    echo "Rcos6 cos6_source cos6 100"
+    cos_sources 64
     echo "Xfrontend padp padn outp outn 0 0 0 cos0 cos1 cos2 cos3 cos4 cos5 cos6 vdd 0 rx_frontend"
     echo ".control"
     echo "op"
