@@ -68,20 +68,9 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 
 * common offset code at 64
-Vcos0 cos0_source 0 0
-Rcos0 cos0_source cos0 100
-Vcos1 cos1_source 0 0
-Rcos1 cos1_source cos1 100
-Vcos2 cos2_source 0 0
-Rcos2 cos2_source cos2 100
-Vcos3 cos3_source 0 0
-Rcos3 cos3_source cos3 100
-Vcos4 cos4_source 0 0
-Rcos4 cos4_source cos4 100
-Vcos5 cos5_source 0 0
-Rcos5 cos5_source cos5 100
-Vcos6 cos6_source 0 {vdd}
-Rcos6 cos6_source cos6 100
+DECK
+    cos_sources 64
+    cat <<DECK
 
 Xsource farp farn far_end
 Xchannel farp farn padp padn board_channel
