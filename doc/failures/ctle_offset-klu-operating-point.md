@@ -15,6 +15,11 @@ The bench's decks select the KLU solver. An `op` alone of seed 3's deck, with th
 
 The circuit has an operating point with seed 3, and KLU fails to find it only with that seed's draw on the trim's devices. The same solver failed on one code of the return loss bench (benches/return_loss/README.md, section CPU time), which dropped it.
 
-## Proposed fix, not tried
+## Fix
 
-The slicer offset bench takes the default solver for its operating point, or falls back to it when KLU fails, as the return loss bench does. The cell itself was not changed for it, because the failure is the solver's and the operating point exists.
+Every deck of the characterisation helpers (`run_deck` in `benches/characterise/lib.sh`), which the
+slicer offset bench also uses, is run once more without KLU when its operating point fails, at the
+same step limit, and the deck and limit are written to `solver_fallbacks.txt` in its folder. The
+cell was not changed for it, because the failure is the solver's and the operating point exists.
+A run of seed 3 alone at tt_0p70v_25c (`SLICER_OFFSET_SEEDS=3`) then found the operating point
+without KLU at both wire loads and left 1.36 mV with single wires and 1.92 mV with doubled wires.

@@ -45,6 +45,7 @@ which the model interpolates between codes 32 and 48. The common code the logic 
 is therefore off on transistors by an amount that the slicer trims, found on the same model, do
 not cancel. The offset bench, which calibrates on the transistors themselves, does not meet this.
 
-Not fixed. The fix is the one above: a common trim that stays monotonic under mismatch (segmented
-upper bits), or a characterisation of every common code by operating points, so that the model
-holds the trim as it is.
+The common trim is now a steering pair whose gates hang on complementary R-2R ladders, so its steps
+are set by resistors and mismatch only shifts its offset (failure note "Common offset trim that
+jumps at a carry under mismatch"). The model's interpolation between characterised codes then holds
+for every code. The lane has not been run again on seed 17.
