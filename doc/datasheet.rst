@@ -2083,122 +2083,120 @@ and its checks.
      - CPU
    * - tt_0p70v_25c
      - single
-     - +3.22 mV
-     - 7, e0
-     - 49; 47, 69, 107, 64
-     - 49/78, 47/80, 69/58, 107/20, 64/63
-     - 33.9 mV
-     - 59.6 mV (4)
-     - 1604 s
+     - +3.45 mV
+     - 17, e1
+     - 47; 67, 85, 61, 70
+     - 47/80, 67/60, 85/42, 61/66, 70/57
+     - 28.9 mV
+     - 69.9 mV (4)
+     - 912 s
    * - tt_0p70v_25c
      - doubled
-     - -2.70 mV
-     - 9, e1
-     - 63; 78, 60, 73, 85
-     - 63/64, 78/49, 60/67, 73/54, 85/42
-     - 33.9 mV
-     - 66.5 mV (7)
-     - 1722 s
+     - -3.32 mV
+     - 4, d1
+     - 74; 68, 65, 108, 56
+     - 74/53, 68/59, 65/62, 108/19, 56/71
+     - 28.9 mV
+     - 72.1 mV (4)
+     - 1022 s
    * - ss_0p665v_125c
      - single
-     - +16.17 mV
-     - 7, e0
-     - 31; 74, 98, 127, 92
-     - 31/96, 74/53, 98/29, 127/0, 92/35
-     - 23.6 mV
-     - 72.3 mV (4)
-     - 1560 s
+     - +4.98 mV
+     - 2, e1
+     - 66; 77, 69, 56, 63
+     - 66/61, 77/50, 69/58, 56/71, 63/64
+     - 21.5 mV
+     - 80.6 mV (4)
+     - 453 s
    * - ss_0p665v_125c
      - doubled
-     - +16.00 mV
-     - 7, e0
-     - 31; 76, 99, 127, 96
-     - 31/96, 76/51, 99/28, 127/0, 96/31
-     - 23.6 mV
-     - 88.5 mV (4)
-     - 1650 s
+     - -8.19 mV
+     - 4, e0
+     - 75; 67, 65, 112, 56
+     - 75/52, 67/60, 65/62, 112/15, 56/71
+     - 21.5 mV
+     - 98.4 mV (4)
+     - 452 s
    * - ss_0p665v_m40c
      - single
-     - +9.61 mV
-     - 7, e0
-     - 31; 69, 92, 127, 88
-     - 31/96, 69/58, 92/35, 127/0, 88/39
-     - 35.9 mV
-     - 68.5 mV (7)
-     - 1626 s
+     - +4.36 mV
+     - 6, d1
+     - 58; 76, 82, 48, 65
+     - 58/69, 76/51, 82/45, 48/79, 65/62
+     - 30.9 mV
+     - 69.5 mV (4)
+     - 446 s
    * - ss_0p665v_m40c
      - doubled
-     - +9.60 mV
-     - 7, e0
-     - 31; 71, 96, 127, 92
-     - 31/96, 71/56, 96/31, 127/0, 92/35
-     - 35.9 mV
-     - 67.2 mV (7)
-     - 1820 s
+     - -8.77 mV
+     - 2, e0
+     - 66; 71, 64, 56, 67
+     - 66/61, 71/56, 64/63, 56/71, 67/60
+     - 30.9 mV
+     - 64.7 mV (4)
+     - 565 s
    * - ff_0p735v_m40c
      - single
-     - -8.62 mV
-     - 11, e1
-     - 61; 64, 88, 72, 55
-     - 61/66, 64/63, 88/39, 72/55, 55/72
-     - 44.2 mV
-     - 58.1 mV (7)
-     - 1785 s
+     - -7.52 mV
+     - 17, d0
+     - 51; 67, 85, 58, 69
+     - 51/76, 67/60, 85/42, 58/69, 69/58
+     - 36.2 mV
+     - 61.6 mV (4)
+     - 797 s
    * - ff_0p735v_m40c
      - doubled
-     - -4.74 mV
-     - 7, d0
-     - 49; 50, 72, 110, 64
-     - 49/78, 50/77, 72/55, 110/17, 64/63
-     - 44.2 mV
-     - 55.5 mV (7)
-     - 2141 s
+     - +3.26 mV
+     - 2, e0
+     - 65; 70, 65, 49, 66
+     - 65/62, 70/57, 65/62, 49/78, 66/61
+     - 36.2 mV
+     - 61.2 mV (4)
+     - 1167 s
 
 Every row comes from the schematic with junction estimates and wire loads and the mismatch of seeds
-1 to 20, without noise, from the sign-off run of ``.ci/run`` in a clean clone of commit 42d4d8f, one
-run of the bench at each corner and wire load, at the bench's tolerance (gear, reltol 1e-4, 2 ps
-step limit with a fallback to 1 ps). The worst residual is the largest magnitude over the 80 slicers
-of a run, given with its sign, and the codes are the common code and the four slicer levels of that
-seed, each counted from 0 and from 127. The CTLE's share is its idle output with the common code and
-every slicer at 64, and its standard deviation is taken over the 20 seeds. The largest distance from
-the median is that of a slicer's own offset (its flip at level 64 against the trimmed CTLE output)
-from the median of its seed's four, at the trim gain that seed 1's second level search gives (1.29
-to 2.04 mV a level over the runs). CPU is ngspice's analysis time of the 20 seeds, two at a time,
-while the rest of the sign-off run shared the 8 cores (a load of 11 to 17), so it is an upper bound.
+1 to 20, without noise, on the steering-pair common trim, one ``signoff sim`` run of the bench at
+each corner and wire load (at commit 37d4e04 of the cell for ss_0p665v_125c, ss_0p665v_m40c and
+ff_0p735v_m40c with single wires, and at commit 0dce814 with the solver fallback below for
+typical and ff_0p735v_m40c with doubled wires), at the bench's tolerance (gear, reltol 1e-4, 2 ps
+step limit with a fallback to 1 ps). The worst residual is the largest magnitude over the 80
+slicers of a run, given with its sign, and the codes are the common code and the four slicer levels
+of that seed, each counted from 0 and from 127. The CTLE's share is its idle output with the common
+code and every slicer at 64, and its standard deviation is taken over the 20 seeds. The largest
+distance from the median is that of a slicer's own offset (its flip at level 64 against the
+trimmed CTLE output) from the median of its seed's four, at the trim gain that seed 1's second
+level search gives. CPU is ngspice's analysis time of the 20 seeds, two at a time, on a machine
+that other runs shared, so it is an upper bound.
 
-The specification's rows hold the worst residual at 10 mV at every corner with both wire loads. Six
-runs meet it, from 2.70 mV (tt_0p70v_25c, doubled wires) to 9.61 mV (ss_0p665v_m40c), and both runs
-at ss_0p665v_125c miss it at 16.17 and 16.01 mV. Seed 7 is the worst seed at both slow corners with
-both wire loads. Its common search ended at code 31, just below the carry of bit 5, and moved the
-CTLE's idle output from +24.6 mV at code 64 to -64.2 mV at ss_0p665v_125c, far below the median of
-the slicers, because the binary-weighted legs of the common trim err by several units under the
-mismatch and code 32 lies that far above code 31. e0 then needed 112 to 145 mV of its trim, beyond
-its reach, and was pinned at level 127 in all four runs at the slow corners, the only pinned trims
-of the eight runs. At ss_0p665v_m40c its residual stayed just within the row (9.61 mV).
-The failure note "Common offset trim that jumps at a carry under mismatch" gives the cause and the
-fix, a common trim that stays monotonic under mismatch, which is not built. Where no trim is pinned
-the residuals stay within 8.62 mV, and at typical within 3.22 mV. Residuals beyond one trim step
-(about 1.5 mV) remain, because the slicer's flip still leans on its recent inputs by a few mV (the
-``slicer_history`` rows in the Slicer chapter above).
+The specification's rows hold the worst residual at 10 mV at every corner with both wire loads, and
+every run meets them, from 3.26 mV (ff_0p735v_m40c, doubled wires) to 8.77 mV (ss_0p665v_m40c,
+doubled wires). No trim is pinned in any run, and the worst seed's codes stay at least 15 levels
+from either end of their range. The common trim's steps are set by its resistor ladders, so it
+stays monotonic under mismatch, and the common search lands near the median of the four slicers
+(failure note "Common offset trim that jumps at a carry under mismatch", which also gives the
+binary-weighted trim's jump at the carry of bit 5 that pinned e0 of seed 7 at 16.17 mV in the
+sign-off run at 42d4d8f). Seed 7 now ends its common search at code 52 at ss_0p665v_125c and keeps
+1.56 mV. The stretch row of 5 mV is met at typical and at both slow corners with single wires, and
+missed with doubled wires at both slow corners (8.19 and 8.77 mV) and at ff_0p735v_m40c with single
+wires (7.52 mV). Residuals beyond one trim step (1.3 to 2.4 mV) remain, because the slicer's flip
+leans on its recent inputs by 1 to 3 mV (the ``slicer_history`` rows in the Slicer chapter above)
+and on a neighbour's decision.
 
-The CTLE's own offset at the slicers has a standard deviation of 23.6 mV (ss_0p665v_125c) to 44.2 mV
-(ff_0p735v_m40c) over the seeds, which the common code takes. The largest distance of a slicer's own
-offset from its seed's median is 55.5 to 88.5 mV over the runs, inside the slicer trim's reach at
-every corner but the one of seed 7 above. The 20 seeds took 1560 to 2141 s of ngspice analysis a
-run, against the 4 CPU minutes that the architecture gives the bench (section Benches and rows).
-The earlier bench on the six-bit trim took 2568 to 3263 s a run in the sign-off run at commit
-3f5ac09, and its worst residuals were 10.54 mV (ss_0p665v_m40c) and 11.48 mV (ff_0p735v_m40c with
-doubled wires).
+On seed 3 at typical the operating point of the offset deck failed with the KLU solver and was
+found by ngspice's default solver. Every deck of the characterisation helpers, which this bench
+uses, is therefore run once more without KLU when its operating point fails, and the deck and limit
+are written to ``solver_fallbacks.txt`` in the seed's folder (failure note "Slicer offset run at
+typical: no operating point for seed 3 with the steering-pair trim").
 
-The lane was run once outside the sign-off run on seed 17 at ss_0p665v_m40c with single wires
-(``make lane-seed SEED=17 CORNER=ss_0p665v_m40c WSCALE=1``), the worst seed of the offset runs made
-while the bench was designed, on the codes that the logic found on the model for that seed (common
-code 47, levels 65, 84, 61 and 70). It carried 128 PRBS-7 bits with no error and no edge error, with
-an eye of 400.2 mV and 0.853 UI at the CTLE output, and the model agreed within 5.9 % on eye height
-and 15.0 % on sampling margin. Its residual check failed: d1's flip lay beyond the reach of the
-check's ramp, because code 47 sits just below the carry of bit 4, which the model interpolates
-between codes 32 and 48 (failure note "Lane residual offsets of one sign from the common code's
-carry"). The lane has not been run on seed 7.
+The CTLE's own offset at the slicers has a standard deviation of 21.5 mV (ss_0p665v_125c) to
+36.2 mV (ff_0p735v_m40c) over the seeds, which the common code takes. The largest distance of a
+slicer's own offset from its seed's median is 61.2 to 98.4 mV over the runs, inside the slicer
+trim's reach (±88.1 to ±116.7 mV) at every corner. The 20 seeds took 446 to 1167 s of ngspice
+analysis a run, against the 4 CPU minutes that the architecture gives the bench (section Benches
+and rows). The bench on the binary-weighted common trim took 1560 to 2141 s a run in the sign-off
+run at commit 42d4d8f, and the earlier bench on the six-bit trim 2568 to 3263 s a run.
+
+LANE_SEED_PARAGRAPH
 
 Phase-select mux
 ----------------

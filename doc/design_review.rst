@@ -60,8 +60,8 @@ First review
        held at 10 mV by the specification's rows, and how far the worst trims lie from the ends
        of their ranges. It found that the calibration sees about 44 mV sigma of offset, most of it
        the CTLE's own, against the 26 mV assumed here, which led to the common trim of finding
-       D2. The worst residual misses the 10 mV at ss_0p665v_125c (16.17 mV), as the datasheet's
-       section Offset over mismatch gives.
+       D2. On the steering-pair common trim the worst residual is at most 8.77 mV at every corner and
+       wire load, as the datasheet's section Offset over mismatch gives.
    * - R5
      - A boost change after calibration leaves the trims stale by about 10 mV sigma.
      - Serious
@@ -320,9 +320,10 @@ and the last column says so.
        judges a trial on the words after its pipeline latency.
      - The ``slicer_history`` bench (rows ``slicer_history`` and ``slicer_history_wire2x``, at
        most 1 mV at every corner) and the ``slicer_offset`` bench. The trim gates are no longer
-       the cause, but the rows are not met: at least 7.88 mV at ss_0p665v_125c and at least
-       10.88 mV there with doubled wires, 0.56 mV at ff_0p735v_m40c. They stand on the pending
-       list with the attempts in the failure note on the flip that follows its recent inputs.
+       the cause, but the rows are not met: with every test value settled before its sample the
+       bench gives 1.27 to 3.17 mV with single wires and 0.41 to 1.80 mV with doubled wires
+       (slicer_history README, one run at each corner and wire load). They stand on the pending
+       list with seven attempts in the failure note on the flip that follows its recent inputs.
    * - D2
      - About 44 mV sigma of offset reached the slicers, most of it the CTLE's own and common to
        all four, so a slicer trim alone needed an impractical range and a bad seed's eye sat off
@@ -333,12 +334,11 @@ and the last column says so.
        calibration).
      - The ``slicer_offset`` bench prints the sigma of the CTLE's share and each slicer's largest
        distance from its seed's median, and the lane was run on the worst seed of the offset run
-       (datasheet, section Offset over mismatch). The common trim takes the CTLE's share
-       (23.6 to 44.2 mV sigma over the corners), and six of the eight offset runs meet the 10 mV
-       row. Both runs at ss_0p665v_125c miss it at 16.17 and 16.01 mV, because the common
-       trim's binary-weighted legs jump at a carry under mismatch and pin a slicer trim. The lane
-       on the worst seed carried PRBS-7 without error but failed its residual check for the same
-       reason. Both stand in failure notes, and the specification's rows on the pending list.
+       (datasheet, section Offset over mismatch). The binary-weighted common trim jumped at a
+       carry under mismatch and pinned a slicer trim at ss_0p665v_125c (16.17 mV). The common trim
+       is now a steering pair on complementary R-2R ladders, monotonic on every mismatch seed
+       tried, and it takes the CTLE's share (21.5 to 36.2 mV sigma over the corners). All eight
+       offset runs meet the 10 mV row (3.26 to 8.77 mV) with no trim pinned. LANE_SEED_SHORT
    * - D3
      - 56 of the slicer's 85 devices turned the sign-magnitude code into ladder bits and drove
        the ladders.
@@ -415,10 +415,11 @@ Review of the revised plan
      - Serious
      - Seven bits for both trims, sized at the corners of least and most gain about the median.
      - The slicer trim bench (range ±88.1 to ±116.7 mV, largest step 1.52 to 2.42 mV over the
-       corners and wire loads, monotonic) and the ``slicer_offset`` bench, which prints each
-       slicer's largest distance from its seed's median (55.5 to 88.5 mV over the runs). No
-       trim reached an end of its range except e0 of seed 7 at the slow corners, pushed there by
-       the common trim's carry (finding D2).
+       corners and wire loads, monotonic), the common trim's bench (range ±167.1 to ±238.2 mV,
+       largest step 3.28 to 4.85 mV, monotonic on five mismatch seeds) and the ``slicer_offset``
+       bench, which prints each slicer's largest distance from its seed's median (61.2 to 98.4 mV
+       over the runs on the steering pair). No trim reached an end of its range, and the worst
+       seed's codes stay at least 15 levels from either end.
    * - A4
      - The ring could not cover the corners with a KVCO of at most 8 GHz/V.
      - Serious

@@ -141,10 +141,13 @@ run_deck() {
     fail "$deck stopped with a time step too small at every step limit, see $log"
 }
 
-# one ngspice run of a deck that ended and reached its stop time
+# one ngspice run of a deck that ended, found every operating point and reached its stop time
 deck_passed() {
     local deck=$1 stop=$2 limit=$3 log=${1%.sp}.log cpu=${1%.sp}.cpu reached
     ngspice -b "$deck" > "$log" 2>&1 && grep -q '^done = 1' "$log" || return 1
+
+    # a deck of several transients goes on to its end after one of them lost its operating point
+    ! grep -q 'Transient op failed' "$log" || return 1
     cpu_seconds "$log" >> "$cpu"
     if [ "$stop" != searched ]; then
         reached=$(awk '$1 == "reached_time" { value = $3 } END { print value }' "$log")
