@@ -338,7 +338,9 @@ and the last column says so.
        carry under mismatch and pinned a slicer trim at ss_0p665v_125c (16.17 mV). The common trim
        is now a steering pair on complementary R-2R ladders, monotonic on every mismatch seed
        tried, and it takes the CTLE's share (21.5 to 36.2 mV sigma over the corners). All eight
-       offset runs meet the 10 mV row (3.26 to 8.77 mV) with no trim pinned. LANE_SEED_SHORT
+       offset runs meet the 10 mV row (3.26 to 8.77 mV) with no trim pinned. The lane on the worst seed
+       of these runs (seed 2, ss_0p665v_m40c, doubled wires) carried 128 PRBS-7 bits without
+       error and left 4.59 mV with the logic's trims.
    * - D3
      - 56 of the slicer's 85 devices turned the sign-magnitude code into ladder bits and drove
        the ladders.
