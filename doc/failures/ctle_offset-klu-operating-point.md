@@ -23,3 +23,9 @@ same step limit, and the deck and limit are written to `solver_fallbacks.txt` in
 cell was not changed for it, because the failure is the solver's and the operating point exists.
 A run of seed 3 alone at tt_0p70v_25c (`SLICER_OFFSET_SEEDS=3`) then found the operating point
 without KLU at both wire loads and left 1.36 mV with single wires and 1.92 mV with doubled wires.
+
+The lane's characterisation on seed 2 at ss_0p665v_m40c with doubled wires then lost the operating
+point of its threshold deck at level 80 with KLU. That deck runs one transient a level in one
+process and went on to its end, so it had counted as passed and only the missing search file
+stopped the bench. A deck in which any transient loses its operating point now counts as failed,
+so the fallback takes it, and the lane on that seed ran to its end without KLU for that deck.
