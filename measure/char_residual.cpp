@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -22,12 +23,14 @@ struct Options {
     double idle_to_ps = NAN;
     double ramp_from_ps = NAN;
     double after_ps = 110;
+    bool bound_outside = false;
 };
 
 struct Residual {
     double idle_mv = 0;
     std::vector<double> residual_mv;
     double worst_mv = 0;
+    int unbracketed = 0;
 };
 
 // mean of the CTLE differential over a window, by the trapezoid rule
@@ -43,19 +46,25 @@ inline double mean(const std::vector<double>& time, const std::vector<double>& v
 
 // the CTLE differential at a slicer's flip on a rising ramp: midway between its last 0 and its
 // first 1, each read at the slicer's clock edge, so a band of mixed decisions counts by its middle
+// With bound_outside, a flip beyond the ramp is given as the end of the ramp it lies past (the
+// lowest or highest input read) and counted in outside, so a gross offset still yields a figure
+// that is a bound on it.
 inline double flip_mv(const edesel::WaveTable& table, const std::vector<double>& difference, const Slicer& slicer,
-                      const Options& o) {
+                      const Options& o, bool& outside) {
     const double ps = 1e-12;
     const auto& time = table.scale;
     const auto& clock = table.column(slicer.clock);
     const auto& q = table.column(slicer.name);
-    double first_one = NAN, last_zero = NAN;
+    double first_one = NAN, last_zero = NAN, lowest = INFINITY, highest = -INFINITY;
     bool first = true, starts_low = false, ends_high = false;
+    outside = false;
     for (const auto& edge : edesel::level_crossings(time, clock, o.vdd / 2)) {
         if (!edge.rising || edge.time < o.ramp_from_ps * ps) continue;
         if (edge.time + o.after_ps * ps > time.back()) continue;
         const double input = 1e3 * edesel::value_at(time, difference, edge.time);
         const bool one = edesel::value_at(time, q, edge.time + o.after_ps * ps) > o.vdd / 2;
+        lowest = std::min(lowest, input);
+        highest = std::max(highest, input);
         if (first) starts_low = !one;
         first = false;
         ends_high = one;
@@ -63,6 +72,10 @@ inline double flip_mv(const edesel::WaveTable& table, const std::vector<double>&
         if (!one) last_zero = input;
     }
     if (first) throw std::runtime_error(slicer.name + ": no clock edge on the ramp");
+    if (o.bound_outside && starts_low != ends_high) {
+        outside = true;
+        return starts_low ? highest : lowest;
+    }
     if (!starts_low || !ends_high)
         throw std::runtime_error(slicer.name + ": the decisions " + (starts_low ? "never reach 1" : "start at 1") +
                                  ", so the flip lies outside the ramp");
@@ -85,7 +98,9 @@ inline Residual measure(const edesel::WaveTable& table, const Options& o) {
     Residual r;
     r.idle_mv = 1e3 * mean(time, difference, o.idle_from_ps * ps, o.idle_to_ps * ps);
     for (const Slicer& slicer : slicers) {
-        const double residual = flip_mv(table, difference, slicer, o) - r.idle_mv;
+        bool outside = false;
+        const double residual = flip_mv(table, difference, slicer, o, outside) - r.idle_mv;
+        if (outside) ++r.unbracketed;
         r.residual_mv.push_back(residual);
         if (std::fabs(residual) > std::fabs(r.worst_mv)) r.worst_mv = residual;
     }
@@ -101,6 +116,10 @@ inline Options parse(int argc, char** argv, std::string& path) {
         else if (name == "--idle-to-ps") o.idle_to_ps = number();
         else if (name == "--ramp-from-ps") o.ramp_from_ps = number();
         else if (name == "--after-ps") o.after_ps = number();
+        else if (name == "--outside-ramp") {
+            if (value != "bound" && value != "fail") throw std::runtime_error("--outside-ramp takes bound or fail");
+            o.bound_outside = value == "bound";
+        }
         else return false;
         return true;
     });
@@ -119,6 +138,7 @@ int main(int argc, char** argv) {
         for (std::size_t i = 0; i < char_residual::slicers.size(); ++i)
             std::printf("residual_mv_%s = %.3f\n", char_residual::slicers[i].name.c_str(), r.residual_mv[i]);
         std::printf("residual_mv = %.3f\n", std::fabs(r.worst_mv));
+        if (options.bound_outside) std::printf("unbracketed = %d\n", r.unbracketed);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "char_residual: %s\n", error.what());
         return 2;

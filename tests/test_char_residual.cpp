@@ -100,6 +100,21 @@ TEST(CharResidual, flip_outside_the_ramp_fails) {
     }
 }
 
+TEST(CharResidual, flip_outside_the_ramp_gives_the_ramp_end_as_a_bound) {
+    for (double outside : {-25.0, 25.0}) {
+        scratch::Directory directory;
+        const std::map<std::string, double> flips = {{"d0", 3.0}, {"d1", 0}, {"e0", outside}, {"e1", -2.0}};
+        char_residual::Options o = options();
+        o.bound_outside = true;
+        const auto r = char_residual::measure(edesel::read_wrdata(write_run(directory, flips)), o);
+        const double end = outside < 0 ? -20.0 : 20.0;
+        EXPECT_NEAR(r.residual_mv[2], end, 1.5) << "e0 at the last read before the ramp end it lies past";
+        EXPECT_NEAR(r.residual_mv[0], 3.0, 0.8) << "d0 still measured";
+        EXPECT_NEAR(r.worst_mv, end, 1.5) << "the bound is the worst";
+        EXPECT_EQ(r.unbracketed, 1);
+    }
+}
+
 TEST(CharResidual, tool_prints_the_figures_and_bad_input_fails) {
     scratch::Directory directory;
     const std::string waves = write_run(directory, {{"d0", 4.2}, {"d1", -7.3}, {"e0", 0.6}, {"e1", 6.1}});
@@ -108,11 +123,15 @@ TEST(CharResidual, tool_prints_the_figures_and_bad_input_fails) {
     EXPECT_TRUE(run.status == 0) << "tool ran: " + run.output;
     EXPECT_NEAR(scratch::printed(run.output, "residual_mv_d1"), -7.3, 0.8) << "signed figure";
     EXPECT_NEAR(scratch::printed(run.output, "residual_mv"), 7.3, 0.8) << "largest magnitude, positive";
+    const scratch::Run bounded = scratch::run_tool("char_residual", waves + arguments + " --outside-ramp bound");
+    EXPECT_TRUE(bounded.status == 0) << "tool ran: " + bounded.output;
+    EXPECT_EQ(scratch::printed(bounded.output, "unbracketed"), 0) << "every flip on the ramp";
     const std::vector<std::string> failing = {
         waves + " --vdd 0.7 --idle-from-ps 225 --idle-to-ps 475",
         waves + " --vdd 0.7 --idle-from-ps 225 --idle-to-ps 900 --ramp-from-ps 850",
         waves + " --vdd 0.7 --idle-from-ps 225 --idle-to-ps 475 --ramp-from-ps 9000",
         directory.file("none.txt") + arguments,
+        waves + arguments + " --outside-ramp maybe",
     };
     for (const std::string& bad : failing)
         EXPECT_TRUE(scratch::run_tool("char_residual", bad).status != 0) << "must fail: " + bad;

@@ -350,7 +350,7 @@ run_seed() {
         run_deck offset.sp "${stop_ps}e-12" "$step_limits"
         ! grep -q '^Error' offset.log || fail "ngspice reported an error for seed $seed, see offset.log"
         "$bin/char_residual" offset_waves.txt --vdd "$SIGNOFF_VDD" --idle-from-ps "$level_from" \
-            --idle-to-ps "$level_to" --ramp-from-ps "$ramp_from" > residual.txt \
+            --idle-to-ps "$level_to" --ramp-from-ps "$ramp_from" --outside-ramp bound > residual.txt \
             || fail "the residual scan of seed $seed failed"
         {
             printf "seed %s cpu_s %s cos %s" "$seed" "$(deck_cpu offset.sp)" "$(figure cos found.txt)"
@@ -388,3 +388,13 @@ done
 
 "$bin/slicer_offset_summary" seeds.txt seed_table.txt > summary.txt || fail "the summary of seeds.txt failed"
 cat summary.txt
+
+# a flip beyond the ramp enters the figure as the end of the ramp, so the figure is then a bound
+unbracketed=0
+for seed in $seeds; do
+    count=$(awk '$1 == "unbracketed" { print $3 }' "$SIGNOFF_DIR/seed_$seed/residual.txt")
+    [ -n "$count" ] || fail "no unbracketed count for seed $seed"
+    unbracketed=$(( unbracketed + count ))
+done
+echo "unbracketed_slicers = $unbracketed"
+[ "$unbracketed" -eq 0 ] || echo "slicer_offset: $unbracketed flips lie beyond the ramp, so residual_mv is a lower bound" >&2
