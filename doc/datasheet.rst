@@ -1016,12 +1016,13 @@ CPU time
 ~~~~~~~~
 
 Each bench's time comes from its run folders in the sign-off run of ``.ci/run`` in a clean clone of
-commit 42d4d8f, on the seven-bit trims and the common offset code. CPU is ngspice's analysis time,
-the sum of the ``Total analysis time`` of every ngspice log in a run folder (characterisation,
-transients and residual checks together), and the flow's is its processor time (``flow_cpu_s``).
-The run kept 11 to 17 processes going on 8 cores for most of its length, and ngspice's analysis time
-grows with the load of the machine, so every figure is an upper bound of what a quiet machine would
-take.
+commit 505cbbb, on the seven-bit trims and the steering-pair common offset trim. CPU is ngspice's
+analysis time, the sum of the ``Total analysis time`` of every ngspice log in a run folder
+(characterisation, transients and residual checks together), and the flow's is its processor time
+(``flow_cpu_s``). The run kept about 10 to 16 processes going on 8 cores for most of its length,
+and ngspice's analysis time grows with the load of the machine, so every figure is an upper bound
+of what a quiet machine would take. The slicer_offset runs, for example, took 446 to 1167 s a run
+when run alone or beside one other run.
 
 .. list-table::
    :header-rows: 1
@@ -1033,57 +1034,66 @@ take.
      - Budget each run
    * - lane
      - 8 (4 corners, single and doubled wires)
-     - 919 to 1490 s
-     - 7843 s
+     - 656 to 1368 s
+     - 7271 s
      - 480 s (8 CPU minutes, doubled wires)
    * - model
      - 4
-     - 298 to 439 s
-     - 1345 s
+     - 203 to 460 s
+     - 1128 s
      - 180 s
    * - edge_votes
      - 1
-     - stopped in its characterisation, see below
-     - 52 s
+     - 489 s
+     - 489 s
      - none, a segment of the lane's transient by plan
    * - phase_mux
      - 6
-     - 253 to 412 s
-     - 1988 s
+     - 219 to 434 s
+     - 1840 s
      - 120 s
    * - return_loss
      - 8
-     - 12 to 22 s
-     - 129 s
+     - 10 to 21 s
+     - 117 s
      - 30 s
    * - slicer_history
-     - 8
-     - 367 to 409 s where the search completed
-     - 3050 s
+     - 8 (16 periods of history)
+     - 435 to 682 s
+     - 4641 s
      - 30 s
    * - slicer_offset
      - 8
-     - 1560 to 2141 s
-     - 13908 s
+     - 1170 to 1908 s
+     - 11338 s
      - 240 s
    * - flow
      - 1
-     - 4934 s with eight threads
-     - 4934 s
+     - 4614 s with eight threads
+     - 4614 s
      - 720 s
 
-The rows took 28315 s of ngspice analysis (472 CPU minutes) and 4934 s of flow, against the 160
+The rows took 26824 s of ngspice analysis (447 CPU minutes) and 4614 s of flow, against the 160
 CPU minutes that the architecture gives the whole run before the multiphase loop (section Benches
-and rows). The whole ``.ci/run`` took 5155 s (86 minutes) of wall time on 8 cores, of which the
-rows took 3092 s and the four faults 1683 s, the rest being the build and the unit tests. For
-its last 30 minutes a characterisation and two bench reruns shared the machine. That is within the
-120 minutes of CI on 8 cores, but a machine of 2 cores could not finish it. The slicer_offset bench is still half of the analysis time, at about seven
-times its budget: the two-step search takes 36 clock periods a seed, and the residuals need reltol
-1e-4 with a 2 ps step limit. It took 23448 s in the sign-off run at commit 3f5ac09 on the earlier
-slicer. Every bench misses its budget, and the lane, characterisation, phase-mux and flow cuts of
-the architecture are not built. The CPU rows stand on the pending list.
+and rows). The whole ``.ci/run`` took 4948 s (82 minutes) of wall time on 8 cores, of which the
+rows took 3164 s and the four faults 1390 s, the rest being the build and the unit tests. That is
+within the 120 minutes of CI on 8 cores, but a machine of 2 cores could not finish it. The
+slicer_offset bench is still the largest share, at five to eight times its budget under that
+load: the two-step search takes 36 clock periods a seed, and the residuals need reltol 1e-4 with
+a 2 ps step limit. It took 13908 s in the sign-off run at commit 42d4d8f on the binary-weighted
+common trim. The slicer_history bench grew from 3050 s to 4641 s, because it now runs 16 periods
+of history with every test value settled. Every bench misses its budget, and the lane,
+characterisation, phase-mux and flow cuts of the architecture are not built. The CPU rows stand on
+the pending list.
 
-In that run the characterisation of the lane at ss_0p665v_125c with doubled wires stopped at the
+The run ended in ``SIGNOFF FAIL`` on its faults, not its rows. The planted trim fault
+(``tests/faults/slicer_trim_gate_wire_in_picofarads.patch``) left a slicer of seed 8 with its
+flip beyond the residual ramp, and the bench stopped without a figure, which the sign-off does not
+count as a caught fault. The bench now enters such a flip as the end of the ramp it lies past, a
+bound that fails the row, and prints ``unbracketed_slicers`` (section Offset over mismatch). The
+whole run was not repeated after that change.
+
+In the sign-off run at commit 42d4d8f the characterisation of the lane at ss_0p665v_125c with doubled wires stopped at the
 threshold scan of e1 at level 16, whose last decisions bracketed the flip to 1.42 mV against the
 scan's 1 mV, and the edge_votes bench stopped when ngspice aborted with a corrupted heap after the
 fourth of the common code's idle transients in one process. The characterisation now runs each
@@ -1093,8 +1103,9 @@ commit 7108ddb): edge_votes at tt_0p70v_25c gave 0 wrong votes of 28 early, in 5
 and 273 s of characterisation, and the lane at ss_0p665v_125c with doubled wires carried 128 bits without a data error,
 with an eye of 216.1 mV and 0.839 UI and a residual of 5.78 mV, but with one edge error of 63 and
 an even/odd skew of -3.31 ps, which miss the project's rows. The phase-mux change that mends both
-is in the subsection "With the present phase mux". The whole run was not repeated
-after either change.
+is in the subsection "With the present phase mux". The sign-off run at 505cbbb ran both benches
+to their ends, with 0 wrong votes of 29 early and the lane's rows met at every corner and wire
+load.
 
 Front end
 ---------
@@ -2000,15 +2011,14 @@ Referred to the bench source it includes the bench's 500 ohm and 8 fF, which del
 about 4 ps.
 
 The flip of a slicer among its lane neighbours moves with the sign of its recent inputs by more
-than the specification's 1 mV in six of the eight runs. The ``slicer_history`` bench
+than the specification's 1 mV in five of the eight runs. The ``slicer_history`` bench
 (``benches/slicer_history``) measures d0 and d1 at levels 4, 123 and 64 after 16 periods of
-+50 mV and of −50 mV. The table below comes from runs with two periods of history, which gave the
-figure of 16 periods within 0.03 mV at level 64 and within about 0.7 mV near the ends of the trim
-range, at typical and at ss_0p665v_125c. Each test value is settled on the
-line before the measured sample and held past the aperture, and the neighbours sit at the ends of
-the trim range, so that they decide the same after both histories. Each figure is the largest
-change of the four flips in mV, from one run of the bench at commit 10b0048 on the schematic. A
-change at level 64 is known to about 0.2 mV and one near the ends of the range to about 0.7 mV.
++50 mV and of −50 mV. Each test value is settled on the line before the measured sample and held
+past the aperture, and the neighbours sit at the ends of the trim range, so that they decide the
+same after both histories. Each figure is the largest change of the four flips in mV, with the
+level where it lies, from the sign-off run of ``.ci/run`` in a clean clone of commit 505cbbb, on
+the schematic. A change at level 64 is known to about 0.2 mV and one near the ends of the range to
+about 0.7 mV.
 
 .. list-table::
    :header-rows: 1
@@ -2020,30 +2030,32 @@ change at level 64 is known to about 0.2 mV and one near the ends of the range t
      - ss_0p665v_125c
      - ss_0p665v_m40c
      - ff_0p735v_m40c
-   * - Flip change with the history (mV)
+   * - Flip change with the history (mV, level)
      - 1
-     - 1.27
-     - 3.17
-     - 1.50
-     - 1.67
-   * - Flip change with the history (mV)
+     - 1.20 (64)
+     - 3.05 (64)
+     - 1.44 (123)
+     - 3.86 (4)
+   * - Flip change with the history (mV, level)
      - 2
-     - 1.80
-     - 1.30
-     - 0.50
-     - 0.41
+     - 1.89 (4)
+     - 1.00 (4)
+     - 1.00 (4)
+     - 0.75 (123)
 
-The largest changes, 3.17 mV at ss_0p665v_125c and 1.80 mV at typical, are at level 64, where the
-slicer's own decisions follow the history and the flip lies higher after +50 mV than after −50 mV,
-so a run of ones makes the next one harder to get. Near the ends of the trim range the decisions
-are the same after both histories, and the flip still follows the level of the line by up to
-1.67 mV. The earlier figures of up to more than 10 mV came in large part from the timing of the
-bench's first version, which moved the line during the measured slicer's aperture. The failure note "Slicer flip that follows its recent inputs" gives both and the
-attempts on the cause.
+At level 64 the slicer's own decisions follow the history, and the flip lies higher after +50 mV
+than after −50 mV, so a run of ones makes the next one harder to get (3.05 mV at ss_0p665v_125c).
+Near the ends of the trim range the decisions are the same after both histories, and the flip
+still follows the level of the line, by up to 3.86 mV at ff_0p735v_m40c. Runs with two periods of
+history gave 1.67 mV there and agreed with 16 periods within 0.03 mV at level 64 at typical and at
+ss_0p665v_125c (bench README), so part of the history near the ends of the range is slower than two
+periods. The earlier figures of up to more than 10 mV came in large part from the timing of the
+bench's first version, which moved the line during the measured slicer's aperture. The failure
+note "Slicer flip that follows its recent inputs" gives both and the attempts on the cause.
 
 A resolution run takes 4 to 5 s of CPU time, a supply run 5 to 7 s, an aperture run 33 to 44 s,
-a trim run of 21 levels 307 to 368 s and a history run 47 to 67 s (against a budget of 30 s), on a
-machine shared with other runs.
+a trim run of 21 levels 307 to 368 s, on a machine shared with other runs. A history run of 16
+periods took 435 to 682 s in the sign-off run at 505cbbb (against a budget of 30 s).
 
 Offset over mismatch
 ~~~~~~~~~~~~~~~~~~~~
@@ -2999,7 +3011,7 @@ of the sign-off configuration (``signoff/pending``), which ``make check`` prints
 budgets of the plan that are not met either and the rows of the later work (the multiphase clock
 loop, the package channel and spread-spectrum tracking), whose parts are not built yet.
 
-- The slicer's flip after 16 periods of +50 and of -50 mV, 3.17 mV at ss_0p665v_125c and 1.27 to
-  1.67 mV at the other corners with single wires, and 1.80 mV at typical and 1.30 mV at
-  ss_0p665v_125c with doubled wires, against 1 mV (chapter Slicer). The attempts are recorded in
-  the failure note on the flip that follows its recent inputs.
+- The slicer's flip after 16 periods of +50 and of -50 mV, 3.86 mV at ff_0p735v_m40c and 1.20 to
+  3.05 mV at the other corners with single wires, and 1.89 mV at typical with doubled wires,
+  against 1 mV (chapter Slicer, sign-off run at 505cbbb). The attempts are recorded in the failure
+  note on the flip that follows its recent inputs.

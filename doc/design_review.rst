@@ -353,10 +353,11 @@ and the last column says so.
      - Serious
      - A budget and a lever for each bench (edesel receiver architecture, section Benches and
        rows).
-     - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. The offset
-       bench took 1560 to 2141 s a run against 2568 to 3263 s before, and the rows 472 CPU
-       minutes of ngspice analysis against 612. The lane, the characterisation, the phase mux
-       and the flow are not cut yet.
+     - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. In the
+       sign-off run at 505cbbb the offset bench took 1170 to 1908 s a run (446 to 1167 s when
+       run alone), against 2568 to 3263 s on the six-bit trim, and the rows 447 CPU minutes of
+       ngspice analysis against 612, in 82 minutes of wall time on 8 cores. The lane, the
+       characterisation, the phase mux and the flow are not cut yet.
    * - D5
      - An idle line after ready keeps ``rx_valid`` high with noise in ``rx_data``.
      - Serious

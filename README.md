@@ -34,46 +34,46 @@ model figures come from the bit-by-bit link model on block characterisations mad
 with 1 ps rms random jitter at each slicer and no other noise, so its rates are estimates. Each
 figure names its run and the bits behind it. The sign-off run is `make check`, which runs
 `signoff run signoff/edesel.toml`. The figures below come from the sign-off run of `.ci/run` in a
-clean clone of commit 42d4d8f, on the seven-bit slicer trims and the common offset code, except
-where a row names the rerun at commit 7108ddb: in that run the characterisation of the lane at
-ss_0p665v_125c with doubled wires and of the edge_votes bench stopped, and after the fix both were
-rerun once by `signoff sim`. The run did not end in `SIGNOFF PASS`: the rows that fail stand on the
-pending list, and the design is not signed off.
+clean clone of commit 505cbbb, on the seven-bit slicer trims and the steering-pair common offset
+trim. Its rows ended open (every failing row stands on the pending list), but the run ended in
+`SIGNOFF FAIL` because the planted trim fault stopped the offset bench without a figure, which the
+bench now replaces with a failing bound (datasheet, section CPU time). The design is not signed
+off.
 
 | Row of the specification | Limit | Worst figure | Corners | Source, run, bits |
 |---|---|---|---|---|
-| PRBS-7 errors through pads and channel | 0 | 0 at every corner, single and doubled wires | all four | schematic, `lane` bench, 128 bits a run (ss_0p665v_125c doubled from the rerun) |
+| PRBS-7 errors through pads and channel | 0 | 0 at every corner, single and doubled wires | all four | schematic, `lane` bench, 128 bits a run |
 | Bits compared after settling | at least 127 | 128 | all four | schematic, `lane` bench, as above |
-| Eye height at the CTLE output | at least 60 mVppd | 216.1 mVppd (ss_0p665v_125c, doubled wires, rerun) | both slow | schematic, `lane` bench, 128 bits |
-| Eye width at the CTLE output | at least 0.35 UI | 0.809 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, 128 bits |
-| Differential return loss to 8 GHz | -10 dB or better | -11.06 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench |
-| Largest phase-select step over the wrap | at most 11 ps | 8.41 ps (ss_0p665v_125c, doubled wires) | both slow, both wire loads | schematic, `phase_mux` bench |
-| Receiver energy | at most 0.8 pJ/bit | 0.232 pJ/bit (0.264 with doubled wires) | typical | schematic, `lane` bench, 128 bits, the code pins' current included |
+| Eye height at the CTLE output | at least 60 mVppd | 188.1 mVppd (ss_0p665v_125c, doubled wires) | both slow | schematic, `lane` bench, 128 bits |
+| Eye width at the CTLE output | at least 0.35 UI | 0.811 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, 128 bits |
+| Differential return loss to 8 GHz | -10 dB or better | -11.05 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench |
+| Largest phase-select step over the wrap | at most 11 ps | 9.37 ps (ss_0p665v_125c, doubled wires) | both slow, both wire loads | schematic, `phase_mux` bench |
+| Receiver energy | at most 0.8 pJ/bit | 0.295 pJ/bit (0.328 with doubled wires) | typical | schematic, `lane` bench, 128 bits, the code pins' current included |
 | Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench |
 | Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench |
-| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.51 UIpp (ss_0p665v_125c) | all four | model, `model` bench, 10^6 bits a point |
-| Model eye height against transistors | within 20 % | 7.99 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
-| Model sampling margin against transistors | within 20 % | 16.42 % (ss_0p665v_m40c, doubled wires) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
+| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.46 UIpp (ss_0p665v_m40c) | all four | model, `model` bench, 10^6 bits a point |
+| Model eye height against transistors | within 20 % | 8.21 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
+| Model sampling margin against transistors | within 20 % | 14.52 % (ss_0p665v_125c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
 | Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation |
 | Reset test | no unknown output | 0 | once | Icarus, `reset` bench |
-| Slicer offset after trim, 20 seeds | at most 10 mV | 16.17 mV (ss_0p665v_125c, seed 7 e0, pinned by the common trim's carry), missed; 3.22 to 9.61 mV at the other corners | all four | schematic, `slicer_offset` bench, seeds 1 to 20 |
-| Slicer offset after trim, 20 seeds, doubled wires | at most 10 mV | 16.01 mV (ss_0p665v_125c, seed 7 e0), missed; 2.70 to 9.60 mV at the other corners | all four | schematic, `slicer_offset` bench, as above |
+| Slicer offset after trim, 20 seeds | at most 10 mV | 7.52 mV (ff_0p735v_m40c, seed 17 d0); 3.45 to 4.98 mV at the other corners | all four | schematic, `slicer_offset` bench, seeds 1 to 20 |
+| Slicer offset after trim, 20 seeds, doubled wires | at most 10 mV | 8.77 mV (ss_0p665v_m40c, seed 2 e0); 3.26 to 8.19 mV at the other corners | all four | schematic, `slicer_offset` bench, as above |
 | Mismatch seeds of the slicer offset run | at least 20 | 20 | all four | schematic, `slicer_offset` bench |
-| Slicer flip after +50 and -50 mV histories | at most 1 mV | at least 7.88 mV (ss_0p665v_125c), missed; 0.56 mV at ff_0p735v_m40c | all four | schematic, `slicer_history` bench |
-| The same, doubled wires | at most 1 mV | at least 10.88 mV (ss_0p665v_125c), missed; 1.88 to 7.88 mV elsewhere | all four | schematic, `slicer_history` bench |
+| Slicer flip after +50 and -50 mV histories | at most 1 mV | 3.86 mV (ff_0p735v_m40c, level 4), missed; 1.20 to 3.05 mV at the other corners, all missed | all four | schematic, `slicer_history` bench, 16 periods of history |
+| The same, doubled wires | at most 1 mV | 1.89 mV (tt_0p70v_25c, level 4), missed; 0.75 to 1.00 mV at the other corners | all four | schematic, `slicer_history` bench |
 | Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 11.37 ps (hold, fast), 18.80 ps (setup, slow) | once | extracted routed layout of the logic, `flow` bench |
 | Detailed-route violations of the logic | 0 | 0 | once | `flow` bench |
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |
 |---|---|---|---|---|
 | Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench |
-| Edge bits between equal data bits that differ | 0 | 1 of 63 (ss_0p665v_125c, doubled wires, rerun), missed; 0 in every other run | all four, both wire loads | schematic, `lane` bench, 128 bits a run |
-| Data-to-edge clock spacing error | within 3 ps | -2.97 ps (ss_0p665v_125c, doubled wires, rerun) | all four, both wire loads | schematic, `lane` bench |
-| Even/odd data clock skew | within 3 ps | -3.31 ps (ss_0p665v_125c, doubled wires, rerun, data code 15), missed; 2.71 ps at worst elsewhere | all four, both wire loads | schematic, `lane` bench |
-| Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 8.84 mV (ss_0p665v_125c) | all four, both wire loads | schematic, `lane` bench |
+| Edge bits between equal data bits that differ | 0 | 0 in every run | all four, both wire loads | schematic, `lane` bench, 128 bits a run |
+| Data-to-edge clock spacing error | within 3 ps | 1.46 ps (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench |
+| Even/odd data clock skew | within 3 ps | 1.94 ps (ss_0p665v_125c, doubled wires) | all four, both wire loads | schematic, `lane` bench |
+| Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 3.38 mV (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench |
 | Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench |
-| Slicer offset after trim at typical, 20 seeds | at most 10 mV | 3.22 mV (seed 7 e0) | typical | schematic, `slicer_offset` bench, seeds 1 to 20 |
-| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 28 votes | typical | schematic, `edge_votes` bench, rerun at 7108ddb |
+| Slicer offset after trim at typical, 20 seeds | at most 10 mV | 3.45 mV (seed 17 e1) | typical | schematic, `slicer_offset` bench, seeds 1 to 20 |
+| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 29 votes | typical | schematic, `edge_votes` bench |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
 CPU time of each bench. The full list of rows and block budgets not met yet is `signoff/pending`,
@@ -85,7 +85,7 @@ which `make check` prints before the sign-off run.
 |---|---|---|
 | rx_term | `circuits/rx_term.sp` | 150 fF pad and ESD per leg, 2 x 50 ohm to a centre tap held at 0.70 VDD by a 6 and 14 kohm divider and decoupled by 2 pF |
 | ctle_stage | `circuits/ctle_stage.sp` | source-degenerated CML stage with split mirrored tails, boost code b2..b0 opening degeneration shunts and switching in 32, 64 and 128 fF |
-| ctle_offset | `circuits/ctle_offset.sp` | common offset trim on the CTLE output, code c6..c0 in offset binary, seven push-pull bits that steer binary-weighted NMOS sinks and PMOS pushes of one replica bias to opposite outputs |
+| ctle_offset | `circuits/ctle_offset.sp` | common offset trim on the CTLE output, code c6..c0 in offset binary, an NMOS pair that steers its tail between the outputs with its gates on complementary 7-bit R-2R ladders, and PMOS pushes that hold the common mode |
 | slicer | `circuits/slicer.sp` | StrongARM latch with driven q and qb and weak keepers that hold the decision for the period, trim level t6..t0 in offset binary by a second input pair on two complementary 7-bit R-2R ladders of 12.5 kohm at the gates, with no hold capacitor |
 | phase_mux16 | `circuits/phase_mux16.sp` | Gray predecode to 16 one-hot lines, two dynamic flops per line on the complement of its phase, matched and-or tree and three-inverter buffer per output, ph(k) to clkp and ph(k+8) to clkn |
 | clock_buffer | `circuits/clock_buffer.sp` | two inverters per rail for clkp and clkn, driving the retimers, the d1 latch and clkdiv4 from the data mux, and an identical load on the edge mux |

@@ -33,7 +33,7 @@ The whole search is one transient of 101 periods (12.6 ns) in one ngspice proces
 
 ## Checks of the method
 
-The rows run 16 periods of history. Two periods give nearly the same figure, which makes them useful for quick checks. The table gives the change of each flip between the two histories in mV, with the bench's own settings and the number of history periods set by `SLICER_HISTORY_PERIODS`, in the run folders `build/sim/h4-ss125-w1-n16/`, `build/sim/h5-ss125-w1-n1/`, `build/sim/h5-tt-w1-n16/` and `build/sim/h5-tt-w1-n1/` and the results below.
+The rows run 16 periods of history. Two periods give nearly the same figure at typical and ss_0p665v_125c, but not at ff_0p735v_m40c with single wires, where the sign-off run at 505cbbb gave 3.86 mV at level 4 with 16 periods against 1.67 mV with two, so two periods serve for quick checks only. The table gives the change of each flip between the two histories in mV, with the bench's own settings and the number of history periods set by `SLICER_HISTORY_PERIODS`, in the run folders `build/sim/h4-ss125-w1-n16/`, `build/sim/h5-ss125-w1-n1/`, `build/sim/h5-tt-w1-n16/` and `build/sim/h5-tt-w1-n1/` and the results below.
 
 | Corner | wscale | Periods | d0 at level 4 | d1 at level 123 | d0 at level 64 | d1 at level 64 | history_mv | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
