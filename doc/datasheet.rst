@@ -1090,8 +1090,10 @@ The run ended in ``SIGNOFF FAIL`` on its faults, not its rows. The planted trim 
 (``tests/faults/slicer_trim_gate_wire_in_picofarads.patch``) left a slicer of seed 8 with its
 flip beyond the residual ramp, and the bench stopped without a figure, which the sign-off does not
 count as a caught fault. The bench now enters such a flip as the end of the ramp it lies past, a
-bound that fails the row, and prints ``unbracketed_slicers`` (section Offset over mismatch). The
-whole run was not repeated after that change.
+bound that fails the row, and prints ``unbracketed_slicers``. A ``signoff sim`` run of the
+bench at tt_0p70v_25c with the fault applied to a copy (commit dac2018) then gave 22.32 mV
+(seed 6, one flip beyond the ramp), and the same run without the fault 3.45 mV with every flip on
+the ramp, as in the sign-off run. The whole run was not repeated after that change.
 
 In the sign-off run at commit 42d4d8f the characterisation of the lane at ss_0p665v_125c with doubled wires stopped at the
 threshold scan of e1 at level 16, whose last decisions bracketed the flip to 1.42 mV against the

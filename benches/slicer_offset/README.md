@@ -191,3 +191,5 @@ doubled wires (failure note on the offset limit), and the worst seed of each of 
 wires. At ff_0p735v_m40c 19 seeds with single wires and 13 with doubled wires stopped at 5 ps and
 ran at 3 ps. The eight runs took 7394 s of analysis, 684 to 1250 s a run against the 240 s of the
 plan (failure note on the bench's CPU budget).
+
+A flip that lies beyond the residual ramp enters the figure as the end of the ramp it lies past (`char_residual --outside-ramp bound`), so a gross offset still gives a figure, which is then a lower bound and fails the row. The bench prints the number of such flips as `unbracketed_slicers`.
