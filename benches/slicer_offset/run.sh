@@ -392,8 +392,7 @@ cat summary.txt
 # a flip beyond the ramp enters the figure as the end of the ramp, so the figure is then a bound
 unbracketed=0
 for seed in $seeds; do
-    count=$(awk '$1 == "unbracketed" { print $3 }' "$SIGNOFF_DIR/seed_$seed/residual.txt")
-    [ -n "$count" ] || fail "no unbracketed count for seed $seed"
+    count=$(figure unbracketed "$SIGNOFF_DIR/seed_$seed/residual.txt") || exit 1
     unbracketed=$(( unbracketed + count ))
 done
 echo "unbracketed_slicers = $unbracketed"
