@@ -33,6 +33,26 @@ Every row is one `offset_trim` run of the schematic at boost code 6 with single 
 
 A wider swing steers the pair further and widens the range at ss_0p665v_125c, but the common-source node then follows the higher gate further, the tail's drain voltage grows towards the ends of the range, and the common mode bends down there, most at ss_0p665v_m40c. Stronger pushes raise the common mode towards the stage's own and leave the rising output's push less headroom, which cost range at ss_0p665v_125c.
 
+## Bound on the current of any trim at the outputs
+
+A trim that moves the second stage's differential output by V on loads of R must move a
+differential current of V / R through them, whatever its structure: a steering pair moves at most
+its tail current, and a push-pull cell moves the sum of what it sources and sinks, which is again
+what it draws. The CTLE's own offset at its output has a standard deviation of 21.5 mV at
+ss_0p665v_125c and 36.2 mV at ff_0p735v_m40c over seeds 1 to 20 (datasheet, section Offset over
+mismatch), so a range of four of them needs at least 86 mV / 300 ohm = 0.29 mA at
+ss_0p665v_125c and 145 mV / 200 ohm = 0.72 mA at ff_0p735v_m40c with an ideal pair that steers its
+whole tail, before any compression towards the ends of the range. The whole front end's DC gain at
+boost code 0 is 4.0 dB at ss_0p665v_125c without a trim (1.3 dB with it, failure note "Front end:
+the common offset trim lowers the gain and the linear output"), about 1.3 a stage, so a trim ahead
+of the second stage or of the first would save at most that factor and would then depend on the
+boost code. With the loads and the DC gain the front end has, 0.3 mA at every corner is out of reach
+for any trim that works on the CTLE's signal path; the design draws 1.04 mA at the slow corners and
+1.97 mA at ff_0p735v_m40c, for a range of 6.4 to 7.8 standard deviations of each corner's own
+offset. A range cut to about 4.6 standard deviations at the corner where the ratio is least
+(ss_0p665v_m40c) would lower the tail, the pushes and the current by about 0.72. This was worked
+out from the bench figures above and not built or run.
+
 ## Proposed fix, not tried
 
 A reference that holds its current against the resistor spread would bring the fast corner down to about 1.3 mA, still far above the budget. Meeting 0.3 mA at every corner needs either a range that follows the CTLE's own offset at its output over corners, or a trim that needs no PMOS device under the outputs, such as one on the second stage's source nodes, which changes the cell's pins. Both are changes of the block budget or of the shared interfaces and are left to the architecture.
