@@ -17,10 +17,11 @@ struct Options {
     double delay = 0.0;
     double start = 0.0;
     long min_bits = 127;
+    std::string pattern = "prbs7";
 };
 
 const char* usage =
-    "usage: lane_compare FILE [--vdd V] [--delay S] [--start S] [--min-bits N]\n"
+    "usage: lane_compare FILE [--vdd V] [--delay S] [--start S] [--min-bits N] [--pattern prbs7|prbs15]\n"
     "FILE is ngspice wrdata output (wr_singlescale, wr_vecnames) holding c2p and din0..din15\n";
 
 Options parse_options(int argc, char** argv) {
@@ -30,10 +31,13 @@ Options parse_options(int argc, char** argv) {
         else if (option == "--delay") options.delay = edesel::number_argument(option, value);
         else if (option == "--start") options.start = edesel::number_argument(option, value);
         else if (option == "--min-bits") options.min_bits = static_cast<long>(edesel::number_argument(option, value));
+        else if (option == "--pattern") options.pattern = value;
         else return false;
         return true;
     });
     if (options.vdd <= 0) throw std::runtime_error("--vdd must be positive");
+    if (options.pattern != "prbs7" && options.pattern != "prbs15")
+        throw std::runtime_error("--pattern takes prbs7 or prbs15, got '" + options.pattern + "'");
     return options;
 }
 
@@ -73,12 +77,13 @@ int main(int argc, char** argv) {
 
     // one alignment for the whole stream
     // a search per path or per word would hide a swapped data pair
-    const std::vector<int> pattern = edesel::prbs7_sequence(127);
+    const std::vector<int> pattern = edesel::prbs_period(options.pattern, edesel::prbs_default_seed(options.pattern));
+    const long period = static_cast<long>(pattern.size());
     long best_errors = -1;
-    int alignment = 0;
-    for (int offset = 0; offset < 127; ++offset) {
+    long alignment = 0;
+    for (long offset = 0; offset < period; ++offset) {
         long errors = 0;
-        for (std::size_t n = 0; n < stream.size(); ++n) errors += stream[n] != pattern[(n + offset) % 127];
+        for (std::size_t n = 0; n < stream.size(); ++n) errors += stream[n] != pattern[(n + offset) % period];
         if (best_errors < 0 || errors < best_errors) {
             best_errors = errors;
             alignment = offset;
@@ -88,7 +93,7 @@ int main(int argc, char** argv) {
     // An edge bit between two equal data bits must equal them. Between two differing bits it
     // votes early when it equals the earlier one and late when it equals the later one.
     long edge_errors = 0, edge_checked = 0, early = 0, late = 0;
-    auto expected = [&](long n) { return pattern[((n + alignment) % 127 + 127) % 127]; };
+    auto expected = [&](long n) { return pattern[((n + alignment) % period + period) % period]; };
     for (const auto& [n, sample] : edges) {
         const int before = expected(n), after = expected(n + 1);
         if (before == after) {
@@ -108,7 +113,7 @@ int main(int argc, char** argv) {
     std::printf("early_votes = %ld\n", early);
     std::printf("late_votes = %ld\n", late);
     std::printf("bits_compared = %ld\n", bits);
-    std::printf("alignment = %d\n", alignment);
+    std::printf("alignment = %ld\n", alignment);
     std::printf("words = %ld\n", words);
     if (bits < options.min_bits) {
         std::fprintf(stderr, "lane_compare: %s: only %ld bits compared, at least %ld needed\n", options.path.c_str(),

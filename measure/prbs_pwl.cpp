@@ -20,7 +20,8 @@ constexpr double leg_resistance_ohm = 50.0;
 constexpr long max_bits = 100000;
 
 struct Options {
-    long seed = 0x7f;
+    std::string pattern = "prbs7";
+    long seed = 0;
     long bits = 127;
     long idle = 32;
     bool pulse = false;
@@ -30,7 +31,7 @@ struct Options {
 
 [[noreturn]] void fail(const std::string& message) {
     std::cerr << "prbs_pwl: " << message << "\n"
-              << "usage: prbs_pwl [--seed N] [--bits N] [--idle N] [--pulse] [--output FILE] "
+              << "usage: prbs_pwl [--pattern prbs7|prbs15] [--seed N] [--bits N] [--idle N] [--pulse] [--output FILE] "
                  "[--bit-file FILE]\n";
     std::exit(2);
 }
@@ -55,8 +56,10 @@ Options parse(int argc, char** argv) {
             if (i + 1 >= argc) fail(option + " needs a value");
             return argv[++i];
         };
-        if (option == "--seed")
-            options.seed = parse_count(option, value(), 1, 0x7f);
+        if (option == "--pattern")
+            options.pattern = value();
+        else if (option == "--seed")
+            options.seed = parse_count(option, value(), 1, 0x7fff);
         else if (option == "--bits")
             options.bits = parse_count(option, value(), 1, max_bits);
         else if (option == "--idle")
@@ -70,6 +73,11 @@ Options parse(int argc, char** argv) {
         else
             fail("unknown argument '" + option + "'");
     }
+    if (options.pattern != "prbs7" && options.pattern != "prbs15")
+        fail("--pattern takes prbs7 or prbs15, got '" + options.pattern + "'");
+    const long top = options.pattern == "prbs15" ? 0x7fff : 0x7f;
+    if (options.seed > top) fail("--seed must lie in 1 to " + std::to_string(top) + " for " + options.pattern);
+    if (options.seed == 0) options.seed = edesel::prbs_default_seed(options.pattern);
     return options;
 }
 
@@ -83,9 +91,10 @@ std::vector<int> line_levels(const Options& options) {
 
     // the idle bits are the end of the previous PRBS period, so the line runs one
     // unbroken sequence and the first compared bit is the first bit after the seed
-    auto period = edesel::prbs7_sequence(127, static_cast<uint8_t>(options.seed));
+    const auto period = edesel::prbs_period(options.pattern, static_cast<uint32_t>(options.seed));
+    const long length = static_cast<long>(period.size());
     for (long k = 0; k < options.idle + options.bits; ++k) {
-        long index = ((k - options.idle) % 127 + 127) % 127;
+        long index = ((k - options.idle) % length + length) % length;
         levels[k] = period[index] ? 1 : -1;
     }
     return levels;
@@ -134,7 +143,7 @@ void write_include(std::ostream& out, const Options& options, const std::vector<
     if (options.pulse)
         out << "* isolated 1 UI pulse at UI " << options.idle << " of " << levels.size() << "\n";
     else
-        out << "* prbs-7 seed 0x" << std::hex << options.seed << std::dec << ", " << options.idle << " UI of prbs idle, "
+        out << "* prbs-" << options.pattern.substr(4) << " seed 0x" << std::hex << options.seed << std::dec << ", " << options.idle << " UI of prbs idle, "
             << options.bits << " bits from UI " << options.idle << "\n";
     out << ".subckt far_end outp outn\n";
     write_source(out, "Vfarp", "sourcep", levels, 1.0);

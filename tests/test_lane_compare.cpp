@@ -27,9 +27,10 @@ enum class Edges { random, early, late, alternate };
 // bits e0[i] and e1[i] are the crossings after d0[i-1] and d1[i-1], one period older. Between
 // equal bits an edge sample equals them; between differing bits the policy picks the earlier
 // bit (an early edge clock), the later one, or each in turn. Random edges ignore the data.
-std::vector<Word> prbs_words(int count, int phase, Edges edges = Edges::alternate) {
-    const std::vector<int> pattern = edesel::prbs7_sequence(127);
-    auto data = [&](long n) { return pattern[((phase + n) % 127 + 127) % 127]; };
+std::vector<Word> prbs_words(int count, int phase, Edges edges = Edges::alternate, const std::string& name = "prbs7") {
+    const std::vector<int> pattern = edesel::prbs_period(name, edesel::prbs_default_seed(name));
+    const long period = static_cast<long>(pattern.size());
+    auto data = [&](long n) { return pattern[((phase + n) % period + period) % period]; };
     unsigned edge_state = 12345;
     long crossings = 0;
     auto edge = [&](long n) {
@@ -148,6 +149,29 @@ TEST(LaneCompare, other_prbs_phase) {
     const auto run = compare(prbs_words(24, 50));
     expect_clean(run, 192);
     EXPECT_TRUE(printed(run.output, "alignment") == 50) << "alignment 50: " + run.output;
+}
+
+TEST(LaneCompare, prbs15_stream) {
+    const auto run = compare(prbs_words(24, 20000, Edges::alternate, "prbs15"), "--pattern prbs15");
+    expect_clean(run, 192);
+    EXPECT_TRUE(printed(run.output, "alignment") == 20000) << "alignment 20000: " + run.output;
+}
+
+// the first PRBS-15 bits from its seed hold a run of 14 zeros, which no PRBS-7 alignment matches
+TEST(LaneCompare, prbs15_stream_against_prbs7) {
+    const auto run = compare(prbs_words(24, 0, Edges::alternate, "prbs15"));
+    EXPECT_TRUE(run.status == 0) << "exit status 0, got " + std::to_string(run.status) + ": " + run.output;
+    EXPECT_TRUE(printed(run.output, "errors") >= 10) << "PRBS-15 read as PRBS-7: " + run.output;
+}
+
+TEST(LaneCompare, prbs7_stream_against_prbs15) {
+    const auto run = compare(prbs_words(24, 0), "--pattern prbs15");
+    EXPECT_TRUE(printed(run.output, "errors") >= 10) << "PRBS-7 read as PRBS-15: " + run.output;
+}
+
+TEST(LaneCompare, unknown_pattern_fails) {
+    const auto run = compare(prbs_words(24, 0), "--pattern prbs9");
+    EXPECT_TRUE(run.status == 2) << "exit status 2, got " + std::to_string(run.status) + ": " + run.output;
 }
 
 TEST(LaneCompare, plain_names_in_any_order) {

@@ -19,6 +19,10 @@ const double ui = 62.5;
 const std::vector<int> seed_7f_bits{0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0};
 const std::vector<int> seed_01_bits{0, 0, 0, 0, 0, 1, 1, 0};
 
+// x^15 + x^14 + 1 from 0x7fff: the first one comes when the seed's ones reach bit 13, and the
+// 15 ones of the seed are the last bits of the previous period
+const std::vector<int> prbs15_bits{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1};
+
 std::string tool() {
     const char* path = std::getenv("PRBS_PWL");
     return path ? path : "build/bin/prbs_pwl";
@@ -115,6 +119,23 @@ TEST(PrbsPwl, first_bits_from_seed_option) {
     EXPECT_TRUE(bits == seed_01_bits) << "got " + text(bits) + ", want " + text(seed_01_bits);
 }
 
+TEST(PrbsPwl, prbs15_first_bits_and_idle) {
+    auto r = run("--pattern prbs15 --idle 16 --bits 30");
+    EXPECT_TRUE(r.status == 0) << "exit status " + std::to_string(r.status) + ": " + r.err;
+    Wave p = source(r.out, "Vfarp");
+    auto bits = bits_at(p, 16, 30);
+    EXPECT_TRUE(bits == prbs15_bits) << "got " + text(bits) + ", want " + text(prbs15_bits);
+    auto idle = bits_at(p, 0, 16);
+    EXPECT_TRUE(text(idle) == "0111111111111111") << "idle ends in 15 ones, got " + text(idle);
+    EXPECT_TRUE(r.out.find("* prbs-15 seed 0x7fff, 16 UI of prbs idle, 30 bits from UI 16\n") != std::string::npos)
+        << "header line";
+}
+
+TEST(PrbsPwl, prbs15_seed_option) {
+    auto seeded = bits_at(source(run("--pattern prbs15 --seed 0x4000 --idle 0 --bits 20").out, "Vfarp"), 0, 20);
+    EXPECT_TRUE(text(seeded) == "10000000000000110000") << "got " + text(seeded);
+}
+
 TEST(PrbsPwl, levels_and_leg_polarity) {
     auto r = run("--idle 0 --bits 16");
     Wave p = source(r.out, "Vfarp");
@@ -189,7 +210,7 @@ TEST(PrbsPwl, only_spice_in_the_include) {
 
 TEST(PrbsPwl, bad_arguments_fail) {
     for (std::string arguments :
-         {"--seed 0", "--seed 0x80", "--bits 0", "--bits 12x", "--idle -1", "--frobnicate", "--bits"}) {
+         {"--seed 0", "--seed 0x80", "--pattern prbs15 --seed 0x8000", "--pattern prbs9", "--pattern", "--bits 0", "--bits 12x", "--idle -1", "--frobnicate", "--bits"}) {
         auto r = run(arguments);
         EXPECT_TRUE(r.status != 0) << "'" + arguments + "' exited 0";
         EXPECT_TRUE(r.out.empty()) << "'" + arguments + "' wrote to stdout";

@@ -31,13 +31,22 @@ code_drive_sources=$(
 )
 code_drive_terms=$(for source in $code_drive_sources; do printf 'i(%s)\n' "$source"; done | paste -sd+)
 
+# LANE_PATTERN=prbs15 replaces the PRBS-7 far end by PRBS-15 over the same idle stretch and bits,
+# for the model's comparison outside the sign-off run
+pattern=${LANE_PATTERN:-prbs7}
+if [ "$pattern" != prbs7 ]; then
+    read -r idle bits < <(sed -n 's/^\* prbs-7 seed 0x7f, \([0-9]*\) UI of prbs idle, \([0-9]*\) bits from UI .*/\1 \2/p' \
+        "$SIGNOFF_DIR/far_end.inc") || true
+    [ -n "${bits:-}" ] || { echo "lane: no PRBS-7 idle and bit count in far_end.inc" >&2; exit 1; }
+    "$bin/prbs_pwl" --pattern "$pattern" --idle "$idle" --bits "$bits" --output "$SIGNOFF_DIR/far_end.inc"
+fi
 smooth_far_end "$SIGNOFF_DIR/far_end.inc" > far_end_smooth.inc
 
 # whole lane, started from the pad level and the front end's nodes at their operating point,
 # because the dividers and dynamic flops give the lane no operating point of its own and the
 # board's coupling capacitors would otherwise take microseconds to charge
 {
-    echo "lane prbs7"
+    echo "lane $pattern"
     common
     echo ".include $root/benches/phases.sp"
     echo ".include $root/circuits/rx_lane.sp"
