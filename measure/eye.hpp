@@ -72,14 +72,42 @@ public:
         return sum / (static_cast<double>(traces_) * steps_);
     }
 
+    // Midway between the means of the samples above and below it, reached from the overall
+    // mean. The mean alone follows the share of ones, so a stretch with few ones (PRBS-15 after
+    // its all-ones state) pulls it below the inner zero rail.
+    double split_level() const {
+        std::vector<double> samples;
+        samples.reserve(static_cast<std::size_t>(traces_) * steps_);
+        for (long k = 0; k < traces_; ++k)
+            for (int j = 0; j < steps_; ++j) samples.push_back(at(start_ + k * ui_ + j * step_));
+        double level = mean();
+        for (int pass = 0; pass < 100; ++pass) {
+            double above = 0, below = 0;
+            long high = 0, low = 0;
+            for (double v : samples) {
+                if (v > level) {
+                    above += v;
+                    ++high;
+                } else {
+                    below += v;
+                    ++low;
+                }
+            }
+            if (high == 0 || low == 0) break;
+            const double next = (above / high + below / low) / 2;
+            if (next == level) break;
+            level = next;
+        }
+        return level;
+    }
+
     Eye measure() const {
         Eye eye;
         eye.ui_ps = ui_ * 1e12;
         eye.unit_intervals = traces_;
 
-        // the traces are split at their mean, which lies inside the eye for a balanced
-        // pattern and moves with any DC offset.
-        const double level = mean();
+        // the traces are split between their two groups, a level that moves with any DC offset
+        const double level = split_level();
         eye.mid_v = level;
         std::vector<double> openings(static_cast<std::size_t>(steps_));
         for (int j = 0; j < steps_; ++j) openings[j] = opening(j * step_, level);

@@ -14,19 +14,20 @@
 
 namespace edesel {
 
-// the lane's far end: PRBS-7 from the seed, the idle stretch being the end of the previous
-// period, bit 0 of the stretch beginning at launch, the line at 0 before it and held at the
-// last bit after the record
+// the lane's far end: PRBS-7 or PRBS-15 from the seed prbs_pwl uses, the idle stretch being
+// the end of the previous period, bit 0 of the stretch beginning at launch, the line at 0 before
+// it and held at the last bit after the record
 struct LaneSequence {
-    int seed = 0x7f;
+    std::string pattern = "prbs7";
     long idle = 32;
     long bits = 160;
     double launch_ps = 0;
 
     std::vector<int> symbols() const {
-        const std::vector<int> period = prbs7_sequence(127, static_cast<uint8_t>(seed));
+        const std::vector<int> period = prbs_period(pattern, prbs_default_seed(pattern));
+        const long length = static_cast<long>(period.size());
         std::vector<int> levels(static_cast<std::size_t>(idle + bits));
-        for (long k = 0; k < idle + bits; ++k) levels[k] = period[((k - idle) % 127 + 127) % 127] ? 1 : -1;
+        for (long k = 0; k < idle + bits; ++k) levels[k] = period[((k - idle) % length + length) % length] ? 1 : -1;
         return levels;
     }
 };
@@ -65,10 +66,12 @@ struct Agreement {
 };
 
 // the model's CTLE eye over the lane's window, measured by the lane's own eye code, and the
-// sampling margin of each data slicer at the given data code, trim levels and common code
+// sampling margin of each data slicer at the given data code, trim levels and common code.
+// Random jitter moves each decision's instant as in the link, so it enters the error count only.
 inline Agreement agreement(const Characterisation& c, const LaneSequence& sequence, double start_ps, double stop_ps,
                            int data_code, const std::array<int, 4>& trims, int common_code,
-                           Waveform* keep = nullptr) {
+                           Waveform* keep = nullptr, double jitter_rms_ps = 0, uint64_t jitter_seed = 1) {
+    if (!(jitter_rms_ps >= 0)) throw std::runtime_error("jitter must not be negative");
     if (data_code < 0 || data_code > 15) throw std::runtime_error("data code must lie in 0..15");
     Waveform wave = lane_waveform(c.pulse, sequence, start_ps, stop_ps);
     const double common_mv = c.common.change_mv(common_code);
@@ -84,6 +87,7 @@ inline Agreement agreement(const Characterisation& c, const LaneSequence& sequen
 
     const PulseTable table(c.pulse);
     const std::vector<int> symbols = sequence.symbols();
+    Random random(jitter_seed);
     const int outputs[2] = {data_p, data_n};
     for (int s = 0; s < 2; ++s) {
         const double instant = c.clocks.edge_ps[outputs[s]][data_code] + c.clocks.aperture_ps[s];
@@ -96,7 +100,8 @@ inline Agreement agreement(const Characterisation& c, const LaneSequence& sequen
         for (; t <= stop_ps; t += c.clocks.period_ps) {
             const long bit = std::lround((t - sequence.launch_ps - table.cursor()) / c.pulse.ui_ps);
             if (bit < 0 || bit >= static_cast<long>(symbols.size())) continue;
-            const bool decision = value_at(wave.time_ps, wave.value_mv, t) > threshold;
+            const double sampled = t + jitter_rms_ps * random.normal();
+            const bool decision = value_at(wave.time_ps, wave.value_mv, sampled) > threshold;
             ++result.bits;
             if (decision != (symbols[bit] > 0)) ++result.errors;
         }

@@ -16,7 +16,7 @@ namespace {
 
 const char* usage =
     "usage: link COMMAND --char DIR [--option value ...]\n"
-    "commands:\n"
+    "commands and their own options:\n"
     "  train   training from reset: codes in force and lock time         [--settle-words 256] [--trace FILE]\n"
     "  lock    acquisition from every code at several arrival offsets    [--offsets-ps 0,3.90625,31.25] [--max-ui 10000]\n"
     "  track   +ppm and -ppm after lock                                 [--ppm 300] [--bits 1000000]\n"
@@ -26,13 +26,17 @@ const char* usage =
     "                                                                    [--settle-words 256] [--data FILE]\n"
     "  jtol    sinusoidal jitter tolerance by bisection                  [--frequency-mhz 20] [--bits 1000000]\n"
     "                                                                    [--resolution-uipp 0.01]\n"
-    "  agree   model CTLE eye over the lane's window                     --data-code K --trims D0,D1,E0,E1 --cos C\n"
+    "  bench   train, lock, track and jtol in turn                       [--settle-words 256] [--offsets-ps 0,3.90625,31.25]\n"
+    "                                                                    [--max-ui 10000] [--ppm 300] [--track-bits 1000000]\n"
+    "                                                                    [--frequency-mhz 20] [--jtol-bits 1000000]\n"
+    "                                                                    [--resolution-uipp 0.01]\n"
+    "  speed   data bits per second after training                      [--bits 2000000]\n"
+    "  agree   model CTLE eye over the lane's window, without training   --data-code K --trims D0,D1,E0,E1 --cos C\n"
+    "                                                                    [--pattern prbs7|prbs15] [--jitter-ps 0] [--seed 1]\n"
     "                                                                    [--launch-ps 0] [--idle 32] [--bits 160]\n"
     "                                                                    [--start-ps 2500] [--stop-ps 11500] [--fold FILE]\n"
-    "  bench   train, lock, track and jtol in turn                       [--track-bits N] [--jtol-bits N]\n"
-    "  speed   data bits per second after training                      [--bits 2000000]\n"
-    "every command: [--pattern prbs7|prbs15|random] [--jitter-ps 1] [--seed 1] [--max-train-words 200000]\n"
-    "               [--kp 1] [--ki 1]\n";
+    "every command but agree: [--pattern prbs7|prbs15|random] [--jitter-ps 1] [--seed 1]\n"
+    "                         [--max-train-words 200000] [--kp 1] [--ki 1]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -60,12 +64,12 @@ public:
     double number(const std::string& name, double fallback) {
         used_.push_back(name);
         auto found = values_.find(name);
-        return found == values_.end() ? fallback : edesel::number_argument("--" + name, found->second);
+        return found == values_.end() ? fallback : parsed(name, found->second);
     }
 
     bool given(const std::string& name) const { return values_.count(name) != 0; }
 
-    double number(const std::string& name) { return edesel::number_argument("--" + name, text(name)); }
+    double number(const std::string& name) { return parsed(name, text(name)); }
 
     long count(const std::string& name, long fallback) {
         const double value = number(name, static_cast<double>(fallback));
@@ -77,19 +81,32 @@ public:
         std::vector<double> values;
         std::istringstream stream(text(name, fallback));
         std::string item;
-        while (std::getline(stream, item, ',')) values.push_back(edesel::number_argument("--" + name, item));
+        while (std::getline(stream, item, ',')) values.push_back(parsed(name, item));
         if (values.empty()) throw UsageError("--" + name + " needs at least one value");
         return values;
     }
 
-    // every option given must have been asked for
+    // every option given must have been asked for; all strays are named at once
     void finish() const {
+        std::vector<std::string> strays;
         for (const auto& [name, value] : values_)
-            if (std::find(used_.begin(), used_.end(), name) == used_.end())
-                throw UsageError("option --" + name + " does not belong to this command");
+            if (std::find(used_.begin(), used_.end(), name) == used_.end()) strays.push_back("--" + name);
+        if (strays.empty()) return;
+        std::string names = strays.front();
+        for (std::size_t i = 1; i < strays.size(); ++i) names += ", " + strays[i];
+        throw UsageError((strays.size() == 1 ? "option " + names + " does not" : "options " + names + " do not") +
+                         " belong to this command");
     }
 
 private:
+    static double parsed(const std::string& name, const std::string& text) {
+        try {
+            return edesel::number_argument("--" + name, text);
+        } catch (const std::runtime_error& error) {
+            throw UsageError(error.what());
+        }
+    }
+
     std::map<std::string, std::string> values_;
     std::vector<std::string> used_;
 };
@@ -124,14 +141,28 @@ void close_record(FILE* file, const std::string& path) {
     if (std::ferror(file) || std::fclose(file) != 0) throw std::runtime_error("cannot write " + path);
 }
 
+// one of the names a command takes for its far end
+std::string pattern_option(Options& options, const std::vector<std::string>& names) {
+    const std::string name = options.text("pattern", names.front());
+    if (std::find(names.begin(), names.end(), name) != names.end()) return name;
+    std::string list = names.front();
+    for (std::size_t i = 1; i < names.size(); ++i) list += (i + 1 == names.size() ? " or " : ", ") + names[i];
+    throw UsageError("--pattern takes " + list + ", not '" + name + "'");
+}
+
+double jitter_option(Options& options, double fallback) {
+    const double jitter = options.number("jitter-ps", fallback);
+    if (!(jitter >= 0)) throw UsageError("--jitter-ps must not be negative");
+    return jitter;
+}
+
 Common common_options(Options& options) {
     Common common;
     const std::string folder = options.text("char");
-    common.link.jitter_rms_ps = options.number("jitter-ps", 1.0);
+    common.link.jitter_rms_ps = jitter_option(options, 1.0);
     common.link.jitter_seed = static_cast<uint64_t>(options.count("seed", 1));
-    common.pattern_name = options.text("pattern", "prbs7");
+    common.pattern_name = pattern_option(options, {"prbs7", "prbs15", "random"});
     common.pattern = edesel::pattern_named(common.pattern_name);
-    if (common.pattern == edesel::Pattern::idle) throw UsageError("the far end needs a data pattern");
     common.max_train_words = options.count("max-train-words", 200000);
     common.link.kp = static_cast<int>(options.count("kp", edesel::reg::kp_reset));
     common.link.ki = static_cast<int>(options.count("ki", edesel::reg::ki_reset));
@@ -382,6 +413,9 @@ void command_agree(Options& options) {
     const std::vector<double> trim_values = options.list("trims", "");
     const double common_value = options.number("cos");
     edesel::LaneSequence sequence;
+    sequence.pattern = pattern_option(options, {"prbs7", "prbs15"});
+    const double jitter = jitter_option(options, 0.0);
+    const uint64_t seed = static_cast<uint64_t>(options.count("seed", 1));
     sequence.launch_ps = options.number("launch-ps", 0);
     sequence.idle = options.count("idle", 32);
     sequence.bits = options.count("bits", 160);
@@ -402,8 +436,11 @@ void command_agree(Options& options) {
         throw UsageError("--cos lies in 0..127");
 
     edesel::Waveform wave;
-    const edesel::Agreement result = edesel::agreement(c, sequence, start, stop, data_code, trims, common_code, &wave);
+    const edesel::Agreement result =
+        edesel::agreement(c, sequence, start, stop, data_code, trims, common_code, &wave, jitter, seed);
     if (fold != "-") edesel::write_folded(fold, wave, c.pulse.ui_ps);
+    std::printf("agree: %s, %ld bits after %ld of idle, %.2f ps rms random jitter at each decision, seed %llu\n",
+                sequence.pattern.c_str(), sequence.bits, sequence.idle, jitter, static_cast<unsigned long long>(seed));
     std::printf("model_eye_height_mv = %.3f\n", result.eye.height_mv);
     std::printf("model_eye_width_ui = %.4f\n", result.eye.width_ui);
     std::printf("model_eye_left_ps = %.3f\n", result.eye.left_ps);

@@ -111,6 +111,37 @@ TEST(Eye, dc_offset_moves_nothing) {
     EXPECT_NEAR(shifted.mid_v - plain.mid_v, 0.35, 1e-6) << "mid level follows the offset";
 }
 
+// Each bit is 100 mV times its sign plus 5 mV times the sum of the 14 signs before it, flat
+// after a 10 ps edge. Over 288 bits after 32 of the previous period, PRBS-15 from its seed has a
+// one after 14 zeros and a zero after 14 ones, so its inner eye is 200 - 5 x 28 = 60 mV, and
+// PRBS-7 130 mV (sums of -8 and +6). Only 32 % of those PRBS-15 bits are ones, which puts the
+// mean of the waveform below the inner zero rail.
+Waveform tail_levels(const std::vector<int>& period) {
+    const long count = static_cast<long>(period.size());
+    auto sign = [&](long n) { return period[((n - 32) % count + count) % count] ? 1.0 : -1.0; };
+    auto level = [&](long n) {
+        double sum = 0;
+        for (int k = 1; k <= 14; ++k) sum += sign(n - k);
+        return 0.1 * sign(n) + 0.005 * sum;
+    };
+    std::vector<Corner> corners{{0.0, level(32)}};
+    for (long n = 33; n < 320; ++n) {
+        const double begin = (n - 32) * ui;
+        corners.push_back({begin, level(n - 1)});
+        corners.push_back({begin + 10 * ps, level(n)});
+    }
+    corners.push_back({288 * ui, level(319)});
+    return sample(corners);
+}
+
+TEST(Eye, unbalanced_pattern) {
+    const edesel::Eye sparse = measure(tail_levels(edesel::prbs15_sequence(32767)));
+    EXPECT_NEAR(sparse.height_mv, 60.0, 0.5) << "PRBS-15 height";
+    const edesel::Eye balanced = measure(tail_levels(edesel::prbs7_sequence(127)));
+    EXPECT_NEAR(balanced.height_mv, 130.0, 0.5) << "PRBS-7 height";
+    EXPECT_NEAR(sparse.mid_v, 0.0, 1e-6) << "mid level between the inner rails";
+}
+
 TEST(Eye, edges_swapped_in_time) {
     // rise and fall times exchanged: crossings at 9 ps (rising) and 10 ps (falling)
     const edesel::Eye eye = measure(nrz(prbs_bits(4), 0.1, 0.0, 10 * ps, 4 * ps, 20 * ps));

@@ -150,6 +150,63 @@ TEST(ModelAgreement, lane_sequence) {
         EXPECT_TRUE((written[k] == '1') == (symbols[32 + k] > 0)) << "prbs_pwl bit " + std::to_string(k);
 }
 
+TEST(ModelAgreement, prbs15_lane_sequence) {
+    edesel::LaneSequence sequence;
+    sequence.pattern = "prbs15";
+    sequence.bits = 300;
+    const std::vector<int> symbols = sequence.symbols();
+    const std::vector<int> period = edesel::prbs15_sequence(32767);
+    ASSERT_TRUE(symbols.size() == 332) << "32 idle and 300 bits";
+    for (int k = 0; k < 300; ++k)
+        EXPECT_TRUE(symbols[32 + k] == (period[k] ? 1 : -1)) << "bit " + std::to_string(k);
+    for (int k = 0; k < 32; ++k)
+        EXPECT_TRUE(symbols[k] == (period[32767 - 32 + k] ? 1 : -1)) << "idle stretch " + std::to_string(k);
+
+    scratch::Directory folder;
+    const scratch::Run run = scratch::run_tool(
+        "prbs_pwl", "--pattern prbs15 --bits 300 --output " + folder.file("far.inc") + " --bit-file " + folder.file("bits.txt"));
+    EXPECT_TRUE(run.status == 0) << "prbs_pwl ran: " + run.output;
+    std::ifstream file(folder.file("bits.txt"));
+    std::string written;
+    file >> written;
+    ASSERT_TRUE(written.size() == 300) << "300 bits written";
+    for (int k = 0; k < 300; ++k)
+        EXPECT_TRUE((written[k] == '1') == (symbols[32 + k] > 0)) << "prbs_pwl bit " + std::to_string(k);
+
+    sequence.pattern = "random";
+    EXPECT_THROW(sequence.symbols(), std::runtime_error) << "a pattern the lane has no far end for";
+}
+
+// With 15 ps rms jitter, d0 at 15 ps after the crossing before it and 47.5 ps before the one
+// after it reads the previous bit with probability Q(1) where that bit differs, and the next bit
+// with Q(3.17) where that one differs; d1 at 33 and 29.5 ps likewise. Over 8000 bits the expected
+// count is about 390, so a factor of 2 in the jitter or a distance taken from the wrong side fails.
+TEST(ModelAgreement, jitter_errors_known_rate) {
+    edesel::LaneSequence sequence;
+    sequence.bits = 8100;
+    const std::vector<int> symbols = sequence.symbols();
+    auto tail = [](double distance) { return 0.5 * std::erfc(distance / 15.0 / std::sqrt(2.0)); };
+    double want = 0;
+    for (long n = 40; n < 32 + 8000; ++n) {
+        const double phase = n % 2 == 0 ? 20 : 38;
+        if (symbols[n - 1] != symbols[n]) want += tail(phase - 5);
+        if (symbols[n + 1] != symbols[n]) want += tail(67.5 - phase);
+    }
+
+    const double stop = (32 + 8000) * 62.5 - 1;
+    const edesel::Agreement a =
+        edesel::agreement(trapezoid(20, 38), sequence, 2500, stop, 2, centred_trims, 64, nullptr, 15, 1);
+    EXPECT_TRUE(a.bits == 7992) << "decisions, got " + std::to_string(a.bits);
+    EXPECT_NEAR(a.errors, want, 0.1 * want) << "errors, expected " + std::to_string(want);
+    const edesel::Agreement still = edesel::agreement(trapezoid(20, 38), sequence, 2500, stop, 2, centred_trims, 64);
+    EXPECT_TRUE(still.errors == 0) << "no errors without jitter, got " + std::to_string(still.errors);
+    EXPECT_NEAR(still.eye.height_mv, a.eye.height_mv, 1e-9) << "the eye does not see the jitter";
+
+    EXPECT_THROW(edesel::agreement(trapezoid(20, 38), sequence, 2500, stop, 2, centred_trims, 64, nullptr, -1, 1),
+                 std::runtime_error)
+        << "negative jitter";
+}
+
 TEST(ModelAgreement, closed_or_bad_window_fails) {
     EXPECT_THROW(edesel::agreement(trapezoid(20, 50), {}, 2500, 2400, 2, centred_trims, 64), std::runtime_error)
         << "a window that ends before it starts";

@@ -33,6 +33,104 @@ for key in model_eye_height_mv model_eye_width_ui model_sampling_margin_ps model
 done
 [[ -s $scratch/fold.txt ]] || fail agree_writes_fold
 
+# agree takes the lane's two patterns and random jitter at its decisions
+for options in "--pattern prbs15" "--pattern prbs7 --jitter-ps 2 --seed 3"; do
+    out=$($tool agree --char $cases --data-code 0 --trims 64,64,64,64 --cos 64 $options 2>&1) || fail "agree_${options// /_}_exit: $out"
+    for key in model_eye_height_mv model_eye_width_ui model_sampling_margin_ps model_errors model_bits; do
+        grep -qE "^$key = -?[0-9.]+$" <<<"$out" || fail "agree_${options// /_}_prints_$key"
+    done
+done
+grep -q '^agree: prbs7, 160 bits after 32 of idle, 2.00 ps rms random jitter at each decision, seed 3$' <<<"$out" \
+    || fail agree_names_its_run
+agree_run() { $tool agree --char "$1" --data-code 0 --trims 64,64,64,64 --cos 64 "${@:2}" 2>&1; }
+for options in "--pattern prbs9" "--pattern random" "--pattern idle" "--jitter-ps -1" "--jitter-ps x"; do
+    out=$(agree_run $cases $options) && fail "agree_${options// /_}_exit"
+    [[ $? == 2 ]] || fail "agree_${options// /_}_exit_2"
+done
+for command in train "bench --track-bits 100000"; do
+    for options in "--pattern prbs9" "--pattern idle" "--jitter-ps -1"; do
+        $tool $command --char $cases $options > /dev/null 2>&1
+        [[ $? == 2 ]] || fail "${command%% *}_${options// /_}_exit_2"
+    done
+done
+
+# With a 100 mV one-UI pulse and a flat tail of 5 mV over the next 14 UI, the level of a bit is
+# 100 mV times its sign plus 5 mV times the sum of the 14 signs before it, so the inner eye is
+# 200 mV less 5 mV times the spread of that sum between ones and zeros. Over 288 bits from the
+# seed, PRBS-15 holds a one after 14 zeros and a zero after 14 ones (spread 28, 60 mV), and
+# PRBS-7 at most a one after a sum of -8 and a zero after +6 (spread 14, 130 mV).
+cp -r $cases "$scratch/tail"
+{
+    printf 'corner tt_0p70v_25c\nboost 6\nseed 1\nui_ps 62.5\nidle_mv 8.0\nlaunch_ps 0\namplitude_mv 400\nsaturation_mv none\n'
+    printf 'points 6\n0 0\n10 100\n62.5 100\n72.5 5\n937.5 5\n947.5 0\n'
+} > "$scratch/tail/pulse.txt"
+window="--idle 32 --bits 288 --start-ps 2000 --stop-ps 20000"
+for pattern in prbs7:130 prbs15:60; do
+    out=$(agree_run "$scratch/tail" $window --pattern ${pattern%:*}) || fail "tail_${pattern%:*}_exit: $out"
+    height=$(sed -n 's/^model_eye_height_mv = //p' <<<"$out")
+    awk -v h="$height" -v want=${pattern#*:} 'BEGIN { exit !(h != "" && h > want - 0.5 && h < want + 0.5) }' \
+        || fail "tail_${pattern%:*}_eye_height: $height mV, want ${pattern#*:}"
+done
+
+# jitter moves the decisions and leaves the eye, the same seed repeats and another one differs
+still=$(agree_run $cases --jitter-ps 0)
+shaken=$(agree_run $cases --jitter-ps 25)
+again=$(agree_run $cases --jitter-ps 25)
+other=$(agree_run $cases --jitter-ps 25 --seed 2)
+figure_of() { sed -n "s/^$1 = //p" <<<"$2"; }
+[[ $(figure_of model_errors "$still") == 0 ]] || fail agree_no_jitter_no_errors
+errors=$(figure_of model_errors "$shaken")
+[[ $errors =~ ^[0-9]+$ ]] && (( errors > 0 )) || fail "agree_jitter_errors: $errors"
+[[ $(figure_of model_eye_height_mv "$shaken") == $(figure_of model_eye_height_mv "$still") ]] || fail agree_jitter_leaves_eye
+[[ $shaken == "$again" ]] || fail agree_jitter_repeats
+[[ $(grep -v '^agree:' <<<"$other") != $(grep -v '^agree:' <<<"$shaken") ]] || fail agree_jitter_seed
+
+# Every option of the usage is taken by the commands it is listed for and refused by the others.
+# A stray option is added to each run, so that the command stops at its option check and names
+# every option it refuses.
+usage_text=$($tool 2>&1)
+[[ $? == 2 ]] || fail usage_exit_2
+listed=$(awk '
+    /^commands/ { inside = 1; next }
+    /^every command but/ { inside = 0; common = 1; except = $0; sub(/^every command but /, "", except); sub(/:.*/, "", except) }
+    {
+        if (inside && $0 ~ /^  [a-z]+ /) command = $1
+        else if (!inside && !common) next
+        for (i = 1; i < NF; ++i)
+            if ($i ~ /^\[?--[a-z-]+$/) {
+                name = $i; value = $(i + 1)
+                sub(/^\[/, "", name); sub(/\]$/, "", value); sub(/\|.*/, "", value)
+                print (common ? "*" : command), name, value
+            }
+    }
+    END { print "except", except }' <<<"$usage_text")
+commands=$(awk '$1 != "*" && $1 != "except" { print $1 }' <<<"$listed" | sort -u)
+excepted=$(awk '$1 == "except" { $1 = ""; print }' <<<"$listed")
+[[ $(paste -sd' ' <<<"$commands") == "agree bench jtol lock margin offset speed track train" ]] \
+    || fail "usage_commands: $(paste -sd' ' <<<"$commands")"
+[[ $(echo $excepted) == agree ]] || fail "usage_common_exception: $excepted"
+all_options=$(awk '$1 != "except" { print $2 }' <<<"$listed" | sort -u)
+for command in $commands; do
+    required=""
+    [[ $command == agree ]] && required="--data-code 0 --trims 64,64,64,64 --cos 64"
+    taken=$(awk -v c=$command -v x=" $excepted " '$1 == c || ($1 == "*" && index(x, " " c " ") == 0) { print $2, $3 }' <<<"$listed")
+    for option in $all_options; do
+        [[ $option == --char ]] && continue
+        value=$(awk -v o=$option '$1 == o { print $2; exit }' <<<"$taken")
+        [[ -n $required && $required == *"$option "* ]] && continue
+        [[ $value == FILE ]] && value=$scratch/usage_file.txt
+        given=$option; [[ -z $value ]] && given="$option 1"; [[ -n $value ]] && given="$option $value"
+        message=$($tool $command --char $cases $required $given --not-an-option 1 2>&1 | head -1)
+        strays=$(sed -En 's/^link: options? (.*) (do|does) not belong to this command$/\1/p' <<<"$message")
+        if [[ -n $value ]]; then
+            [[ $strays == --not-an-option ]] || fail "usage_${command}_takes_$option: $message"
+        else
+            [[ ", $strays, " == *", $option, "* ]] || fail "usage_${command}_refuses_$option: $message"
+        fi
+    done
+done
+[[ -e $scratch/usage_file.txt ]] && fail usage_check_wrote_a_file
+
 # the loop setting goes through the register bus and reads back field by field
 out=$($tool train --char $cases --kp 2 --ki 3 2>&1) || fail "train_gain_exit: $out"
 grep -q '^kp = 2$' <<<"$out" && grep -q '^ki = 3$' <<<"$out" || fail train_gain_reads_back
