@@ -98,9 +98,12 @@ clean word has no error and no slip.
 ## Command
 
 `build/bin/link COMMAND --char DIR [options]` prints its figures as `name = value` lines. Every
-command exits non-zero with a message on stderr when a characterisation file is missing or
-garbled, or when a run cannot finish (a training that does not reach ready within
-`--max-train-words`, 200000 by default, or a register transfer that does not complete).
+command exits with 1 and a message on stderr when a characterisation file is missing or garbled,
+or when a run cannot finish (a training that does not reach ready within `--max-train-words`,
+200000 by default, or a register transfer that does not complete). It exits with 2 and the usage
+on a command line it does not take: an unknown command, an option the command does not list
+(every such option is named), a missing required option, or a value that is not a number, out of
+range or not one of the names the option takes.
 
 | Command | Runs | Prints |
 |---|---|---|
@@ -108,20 +111,26 @@ garbled, or when a run cannot finish (a training that does not reach ready withi
 | `lock` | one training at each arrival offset (0, 3.906 and 31.25 ps by default), then for every code: PHASE_MANUAL and `manual_phase`, the code reached, CTRL.retrain | `lock_starts`, `lock_failures`, `lock_ui_slowest` and one line a start |
 | `track` | training with the far end at +300 ppm, then 10^6 data bits; the same at -300 ppm | `slips` (both runs), `bits_tracked` (the smaller run), `tracking_errors` |
 | `jtol` | at each amplitude a training, then sinusoidal jitter at 20 MHz over 10^6 data bits (10^5 at least); doubling from 0.5 UIpp to the first failure, then bisection to 0.01 UIpp | `jtol_uipp_20mhz` (largest amplitude without error or slip), `jtol_bits_per_point`, `jtol_points` |
-| `agree` | the CTLE waveform over the lane's bits and window, no jitter, measured by `measure/eye.hpp` | `model_eye_height_mv`, `model_eye_width_ui`, `model_sampling_margin_d0_ps`, `model_sampling_margin_d1_ps`, `model_sampling_margin_ps` (the worse), `model_errors` over `model_bits` |
+| `agree` | the CTLE waveform over the lane's bits and window, measured by `measure/eye.hpp`, and each data slicer's decisions there, without a training | a line naming the pattern, bits, jitter and seed, `model_eye_height_mv`, `model_eye_width_ui`, `model_sampling_margin_d0_ps`, `model_sampling_margin_d1_ps`, `model_sampling_margin_ps` (the worse), `model_errors` over `model_bits` |
 | `offset` | `track` at +first, +first + step, ... up to the first failure (a slip, or a training that does not reach ready), 10^6 data bits each, then the same at negative offsets; 300 to 5000 ppm in steps of 100 by default | `offset_tracked_ppm_positive` and `_negative` (largest offset without a failure, not printed when the first offset fails), `offset_tracked_ppm` (the smaller), `offset_ended_untrained_positive` and `_negative`, `offset_lower_bound_positive` and `_negative` (no failure up to the last offset), `offset_errors_positive` and `_negative` (errors at the offsets tracked), `offset_bits_per_point` |
 | `margin` | a training and 256 words, then the data code forced with PHASE_MANUAL and `manual_phase` to each code within `--reach` (8) of the trained one, 10^6 data bits each, with loss-of-lock detection off | one line a code, `margin_trained_code`, `margin_errors_at_trained`, `margin_clean_codes_early` and `_late` (codes without an error on each side, counted outward), `margin_bits_per_point` |
 | `bench` | `train`, `lock`, `track` and `jtol` in turn, with `--track-bits` and `--jtol-bits` for their bit counts | all of the above |
 | `speed` | a training, then 2 x 10^6 data bits | `bits_per_second`, a benchmark of one core |
 
 A start of `lock` has locked when 64 clean words in a row end within 10^4 UI of the retrain write.
-The starts are compared against the sent bits, not read from the logic's PRBS checker. `agree`
-takes `--data-code`, `--trims` (levels of d0, d1, e0 and e1), `--cos` (the common code), `--launch-ps` (the lane's far end begins bit 0
-of its idle stretch at 0 ps), `--idle 32`, `--bits 160`, `--start-ps 2500` and `--stop-ps 11500`,
-which match `benches/lane/run.sh`. Its sampling margin is measured from the data slicer's clock
-edge at the data code plus its aperture, against the open interval of the eye at its mid level.
-`--fold FILE` writes the waveform folded at two unit intervals, one `trace phase_ps mV` line a
-point.
+The starts are compared against the sent bits, not read from the logic's PRBS checker.
+
+`agree` takes `--data-code`, `--trims` (levels of d0, d1, e0 and e1), `--cos` (the common code),
+`--launch-ps` (the lane's far end begins bit 0 of its idle stretch at 0 ps), `--idle 32`,
+`--bits 160`, `--start-ps 2500` and `--stop-ps 11500`, which match `benches/lane/run.sh`. Its far
+end is `--pattern` prbs7 (seed 0x7f, the default) or prbs15 (seed 0x7fff), as `prbs_pwl` writes
+them for the lane, with the idle stretch taken from the end of the previous period. Its sampling
+margin is measured from the data slicer's clock edge at the data code plus its aperture, against
+the open interval of the eye at its mid level. `--jitter-ps` (0 by default, because the lane has
+no noise) moves each decision instant by a normal deviate from `--seed` (1), as the link does. It
+enters `model_errors` only, since the eye and the margins are those of the waveform and of the
+mean instant. `--fold FILE` writes the waveform folded at two unit intervals, one
+`trace phase_ps mV` line a point.
 
 `train` also prints the provenance line of its run and `kp` and `ki` as LOOP reads back at the
 end. `train --trace FILE` writes one line a word from reset to the end of the settling words:
@@ -131,8 +140,10 @@ code, the offset of the d0 clock edge from the trained code's in the clock chara
 errors and data bits. Both files begin with the provenance line (characterisation, corner, pattern,
 jitter, seed, kp, ki).
 
-The options common to all commands are `--pattern` (prbs7, prbs15 or random), `--jitter-ps`
-(rms, 1), `--seed` (of the random jitter, 1), `--max-train-words`, and `--kp` and `--ki` (0 to 3).
+Every command but `agree` also takes `--pattern` (prbs7, prbs15 or random), `--jitter-ps` (rms,
+1), `--seed` (of the random jitter, 1), `--max-train-words`, and `--kp` and `--ki` (0 to 3). The
+usage lists each command's own options, and `tests/test_model_cli.sh` checks that every command
+takes exactly the options listed for it.
 When `--kp` or `--ki` is given, every training from reset writes LOOP with both fields, before the
 reset is released, as software would. The write delays the STATUS polls behind it, and with them
 the far end's start, by one transfer, so the training takes 4 ns longer than without it at the
@@ -149,7 +160,8 @@ same setting.
 | `slips.hpp` | alignment and slip count |
 | `link.hpp`, `link.cpp` | the link around `Vrx_core`, register bus, counts |
 | `procedures.hpp`, `procedures.cpp` | training, lock sweep, tracking, jitter tolerance |
-| `agreement.hpp` | the lane's bit sequence, the model's eye and sampling margin |
+| `agreement.hpp` | the lane's bit sequence, the model's eye, sampling margin and decisions |
+| `lane_agreement.sh` | the model against one lane bench run on the pattern its far end sent, for `make model-agree-prbs15` |
 | `search.hpp` | the stepped search of the offset command, codes on the ring and wrapped edge times |
 | `link_main.cpp` | the command |
 | `gain_table.py` | the tracking-gain table from the runs of `make model-gains` |
@@ -165,3 +177,17 @@ the logic bench's characterisation, or on the folder that `GAIN_CHAR` names, int
 is its output at typical, and `doc/model_gains_ss_0p665v_125c.rst` its output on the
 characterisation of one model bench run at ss_0p665v_125c with single wires. `make model-plots` runs `margin` and `train --trace` at typical into
 `tests/cases/plots/` and draws the two plots from them.
+
+`make model-agree-prbs15` compares the model with the transistor lane on PRBS-15 at `CORNER`,
+with single wires unless `WSCALE` names another load, outside the sign-off run. It runs the lane
+bench through `signoff sim` with `LANE_PATTERN=prbs15`, which makes `benches/lane/deck.sh` write
+the far end with `prbs_pwl --pattern prbs15` over the same idle stretch, and with `LANE_BITS` and
+`LANE_STOP` set for `AGREE_BITS` (256) compared bits after the 2 ns of settling, so the
+whole-lane transient runs 18.05 ns. The bench's own error and agreement figures are taken
+against PRBS-7 and are not used. `lane_agreement.sh` then compares the lane's `din` with
+PRBS-15, measures the lane's eye and sampling margin as the bench does, runs `agree --pattern
+prbs15` on the run's characterisation and codes over the same bits and window, and writes the
+figures and `eye_height_error_pct` and `sampling_margin_error_pct` to `agreement_prbs15.txt` in
+the run folder. The first 256 bits after the seed hold runs of 14, 13, 12, 11 and 10 zeros, one
+of 13 ones, and 81 ones in all, so the eye code splits the traces between their two groups
+rather than at the mean (`measure/eye.hpp`).
