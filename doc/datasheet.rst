@@ -889,6 +889,42 @@ The model sums one characterised pulse response and applies the CTLE's compressi
 two pulse amplitudes, after the sum (failure note "Model eye height against the lane"). Without
 the compression its eye was 26.2 % low at ss_0p665v_125c with doubled wires.
 
+``make model-agree-prbs15`` repeats the comparison on PRBS-15, outside the sign-off run. The lane
+bench runs with a PRBS-15 far end (seed 0x7fff, 32 UI of idle from the end of the previous
+period, then 288 bits) for 18.05 ns, and ``link agree --pattern prbs15`` runs the model on the
+run's characterisation and codes over the same 256 bits after 2 ns. These bits follow the
+generator's all-ones state, so they hold runs of 14, 13, 12, 11 and 10 zeros and one of 13 ones,
+which PRBS-7 lacks, and only 81 ones. The eye code therefore splits the traces midway between
+their two groups rather than at their mean, and on this run both splits give the same lane eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Bits
+     - Eye height, lane / model
+     - Difference
+     - Sampling margin, lane / model
+     - Difference
+     - Eye width, lane / model
+   * - tt_0p70v_25c
+     - single
+     - 256
+     - 257.5 / 261.5 mV
+     - 1.6 %
+     - 23.7 / 25.2 ps
+     - 6.2 %
+     - 0.848 / 0.849 UI
+
+The run used mismatch seed 1 and the codes of the training on the model (boost code 6, data code
+12, trims 65, 52, 87 and 67, common code 68), on the circuits, benches and model of commit
+fc800aa. The lane recovered all 256 bits against PRBS-15 without an error, with no error in the
+173 edge bits checked. Over the same window and codes the model's eye on PRBS-7 is 258.3 mV. The
+bench took 302 s of ngspice analysis for the characterisation, 710 s for the whole-lane transient
+(21466 iterations, no repeated run) and 18 s for the residual check, 17.2 CPU minutes in all. The
+other corners and doubled wires were not run on PRBS-15.
+
 Link model
 ~~~~~~~~~~
 
