@@ -897,19 +897,29 @@ generator's all-ones state, so they hold runs of 14, 13, 12, 11 and 10 zeros and
 which PRBS-7 lacks, and only 81 ones. The eye code therefore splits the traces midway between
 their two groups rather than at their mean, and on this run both splits give the same lane eye.
 
+The table gives that run and a run of the PRBS-7 lane bench on the same corner, wire load and
+codes, both at tt_0p70v_25c with single wires and mismatch seed 1, on the circuits, benches and
+model of commit fc800aa. The training on the model handed both the same codes (boost code 6, data
+code 12, trims 65, 52, 87 and 67, common code 68).
+
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Wires
+   * - Far end
      - Bits
      - Eye height, lane / model
      - Difference
      - Sampling margin, lane / model
      - Difference
      - Eye width, lane / model
-   * - tt_0p70v_25c
-     - single
+   * - PRBS-7
+     - 128
+     - 259.6 / 258.3 mV
+     - 0.5 %
+     - 25.0 / 25.0 ps
+     - 0.1 %
+     - 0.883 / 0.860 UI
+   * - PRBS-15
      - 256
      - 257.5 / 261.5 mV
      - 1.6 %
@@ -917,13 +927,14 @@ their two groups rather than at their mean, and on this run both splits give the
      - 6.2 %
      - 0.848 / 0.849 UI
 
-The run used mismatch seed 1 and the codes of the training on the model (boost code 6, data code
-12, trims 65, 52, 87 and 67, common code 68), on the circuits, benches and model of commit
-fc800aa. The lane recovered all 256 bits against PRBS-15 without an error, with no error in the
-173 edge bits checked. Over the same window and codes the model's eye on PRBS-7 is 258.3 mV. The
-bench took 302 s of ngspice analysis for the characterisation, 710 s for the whole-lane transient
-(21466 iterations, no repeated run) and 18 s for the residual check, 17.2 CPU minutes in all. The
-other corners and doubled wires were not run on PRBS-15.
+The lane recovered all 256 PRBS-15 bits without an error, with no error in the 173 edge bits
+checked, and all 128 PRBS-7 bits with none in 63. From PRBS-7 to PRBS-15 the lane's eye lost
+2.1 mV, 0.035 UI and 1.3 ps of sampling margin, while the model's grew by 3.2 mV and lost
+0.011 UI, so the model does not follow the lane's small loss of height on the long runs. The
+PRBS-15 bench took 302 s of ngspice analysis for the characterisation, 710 s for the whole-lane
+transient (21466 iterations, no repeated run) and 18 s for the residual check, 17.2 CPU minutes
+in all, and the PRBS-7 bench 12.3 CPU minutes. The other corners and doubled wires were not run
+on PRBS-15.
 
 Link model
 ~~~~~~~~~~
