@@ -119,8 +119,7 @@ for command in $commands; do
         value=$(awk -v o=$option '$1 == o { print $2; exit }' <<<"$taken")
         [[ -n $required && $required == *"$option "* ]] && continue
         [[ $value == FILE ]] && value=$scratch/usage_file.txt
-        given=$option; [[ -z $value ]] && given="$option 1"; [[ -n $value ]] && given="$option $value"
-        message=$($tool $command --char $cases $required $given --not-an-option 1 2>&1 | head -1)
+        message=$($tool $command --char $cases $required $option "${value:-1}" --not-an-option 1 2>&1 | head -1)
         strays=$(sed -En 's/^link: options? (.*) (do|does) not belong to this command$/\1/p' <<<"$message")
         if [[ -n $value ]]; then
             [[ $strays == --not-an-option ]] || fail "usage_${command}_takes_$option: $message"
