@@ -23,12 +23,30 @@ export HOLD_SLACK_MARGIN = 10
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
+# a free site beside every cell, so that no two cells abut and the pin access of each cell is
+# found on its own, not for every pattern pair of its neighbours
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # the tree is built before the SDC is read with clk_word on its gate
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_FLOORPLAN_TCL = $(flow_dir)/word_clock.tcl
 export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
 export EDESEL_SDC = $(flow_dir)/constraint.sdc
 
-# detailed routing is most of the flow's time and scales with its threads, and in the sign-off
-# run the flow and its fault are the longest jobs
-export NUM_CORES = 8
+# signals stay on M2 to M5, the layers that global routing used
+export MAX_ROUTING_LAYER = M5
+
+# no repair after global routing, so the pin access found there still holds and the detailed
+# router takes it from the database in place of running it again
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access -drc_report_iter_step 5
+
+# the bench reads neither the stage metrics nor an IR drop
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
+# the budget is processor time, and on a loaded machine the placer and the router burn more of it
+# waiting on each other's threads than they save
+export NUM_CORES = 1
