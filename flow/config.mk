@@ -47,6 +47,9 @@ export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
-# the budget is processor time, and on a loaded machine the placer and the router burn more of it
-# waiting on each other's threads than they save
+# the budget is processor time, and on a loaded machine the placer and the tree builder burn more
+# of it waiting on their threads than they save, while the router's threads cost almost none
 export NUM_CORES = 1
+export ROUTE_THREADS = 4
+export PRE_GLOBAL_ROUTE_TCL = $(flow_dir)/route_threads.tcl
+export PRE_DETAIL_ROUTE_TCL = $(flow_dir)/route_threads.tcl
