@@ -13,10 +13,16 @@ final GDS. The run is written to `build/flow/`, and `$FLOW_HOME` is never writte
 | CORNERS | slow fast | repair sees both corners, `$(WC_NLDM_LIB_FILES)` and `$(BC_NLDM_LIB_FILES)` |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 5 ps, 10 ps | repair aims past zero, because the flow's last slack and the final timing can differ |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | no two cells abut, so pin access takes about 50 s in place of 340 s (failure note "flow: over its CPU budget") |
 | SKIP_CTS_REPAIR_TIMING | 1 | timing repair after the tree runs in `post_cts.tcl` |
 | POST_FLOORPLAN_TCL | `word_clock.tcl` | adds the root gate of clk_word |
 | POST_CTS_TCL | `post_cts.tcl` | clocks the code registers from the c2 root (`code_clock.tcl`), sources the SDC again with the tree built, then `repair_timing` and detailed placement |
-| NUM_CORES | 8 | detailed routing is most of the flow's time and scales with its threads |
+| MAX_ROUTING_LAYER | M5 | with the stock M7 the routers put 3 µm of wire above M5 |
+| SKIP_INCREMENTAL_REPAIR | 1 | no cell changes after global routing, so its pin access still holds, and the routed slacks need no repair on global-route parasitics |
+| DETAILED_ROUTE_ARGS | `-no_pin_access` and the stock arguments | the detailed router reads that pin access from the database in place of running it again |
+| SKIP_REPORT_METRICS, PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | 1, empty, empty | the bench reads neither the stage metrics nor an IR drop |
+| NUM_CORES | 1 | the placer and the tree builder take several times the processor time with more threads |
+| ROUTE_THREADS, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL | 4, `route_threads.tcl` | pin access and detailed routing share their work evenly between threads, so they take four for the wall time at almost no cost in processor time |
 
 clk_word is count[1] of the divider in `clock_reset`. The flip-flop has only a QN output, so
 synthesis places an inverter behind it. The floorplan hook moves the clock's loads behind an and2
@@ -74,18 +80,31 @@ missing count exits non-zero with no figure.
 
 ## Results
 
-The figures come from the routed layout of one bench run (`make flow`, bench `flow` through
-`signoff sim` at tt_0p70v_25c, which sets no corner of its own, commit 520ad32), timed on the slow
-and fast NLDM libraries of the LVT cells with the extracted parasitics and the 5 % derate. The run
-took about 35 minutes of wall time and 3708 s of processor time on two threads, 22 minutes of it in
-detailed routing.
+The figures come from the routed layout of one bench run (`signoff sim signoff/edesel.toml flow`,
+commit 56c5c30, at tt_0p70v_25c, which sets no corner of its own), timed on the slow and fast NLDM
+libraries of the LVT cells with the extracted parasitics and the 5 % derate.
 
 | Corner | Setup slack | Hold slack | sel_data clock-to-output |
 |---|---|---|---|
-| slow (SS) | 21.92 ps (c2, filter.manual_2g) | 22.27 ps (clk_word, registers.lock_min_votes) | 221.62 ps |
-| fast (FF) | 70.85 ps (c2, sel_edge[3] output) | 10.12 ps (clk_word, registers.trim_manual) | 118.86 ps |
+| slow (SS) | 6.89 ps (c2, detector.late_count[2]) | 15.89 ps (clk_word, registers.timeout_cal[7]) | 233.73 ps |
+| fast (FF) | 66.06 ps (c2, sel_data[2] output) | 7.74 ps (clk_word, registers.timeout_cal[7]) | 124.69 ps |
 
-The router left 0 violations. The layout has 8546 cells of 1061.7 um² (1184 flip-flops, 87 clock
-buffers, 453 repair buffers, 1188 tie cells) besides 11159 fill cells, on a core of 2343.6 um² at
-45 % utilisation. The clock-to-output counts from the c2 edge at the clk_2g port and includes the
-c2 tree up to its root net. `doc/plots/flow_layout.png` shows this layout.
+The router left 0 violations. The layout has 8951 cells of 1116.1 µm² (1243 flip-flops, 92 clock
+buffers, 457 repair buffers, 1247 tie cells, 461 tap cells) besides 15345 fill cells, on a core of
+2476.2 µm² at 45 % utilisation. The clock-to-output counts from the c2 edge at the clk_2g port and
+includes the c2 tree up to its root net. `doc/plots/flow_layout.png` shows an earlier layout,
+before the common offset code and the padded placement.
+
+The run took 2915 s of processor time (`flow_cpu_s`) and 24 minutes of wall time, against a budget
+of 720 s (failure note "flow: over its CPU budget"). Detailed routing is most of it.
+
+| Step | Processor time |
+|---|---|
+| synthesis | 41 s |
+| floorplan, taps and power grid | 49 s |
+| placement | 110 s |
+| clock trees and timing repair | 87 s |
+| pin access and global routing | 72 s |
+| detailed routing | 2429 s (iterations of 930, 1128, 270 and 47 s, leaving 1483, 60, 23 and 0 violations) |
+| fill cells, GDS and final report | 62 s |
+| timing at both corners, make and the reader | 65 s |
