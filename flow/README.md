@@ -95,6 +95,9 @@ buffers, 457 repair buffers, 1247 tie cells, 461 tap cells) besides 15345 fill c
 includes the c2 tree up to its root net. `doc/plots/flow_layout.png` shows an earlier layout,
 before the common offset code and the padded placement.
 
+With the planted late derate of 1.5 (`tests/faults/flow_late_derate_typo.patch`) applied to a copy,
+the same settings gave -209.84 ps of setup slack at the slow corner.
+
 The run took 2915 s of processor time (`flow_cpu_s`) and 24 minutes of wall time, against a budget
 of 720 s (failure note "flow: over its CPU budget"). Detailed routing is most of it.
 
