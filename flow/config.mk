@@ -20,8 +20,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN = 5
 export HOLD_SLACK_MARGIN = 10
 
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY = 0.70
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
 
 # a free site beside every cell, so that no two cells abut and the pin access of each cell is
 # found on its own, not for every pattern pair of its neighbours
