@@ -34,7 +34,7 @@ export POST_FLOORPLAN_TCL = $(flow_dir)/word_clock.tcl
 export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
 export EDESEL_SDC = $(flow_dir)/constraint.sdc
 
-# signals stay on M2 to M5, the layers that global routing used
+# global routing put almost nothing above M5
 export MAX_ROUTING_LAYER = M5
 
 # no repair after global routing, so the pin access found there still holds and the detailed
