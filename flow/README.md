@@ -18,7 +18,7 @@ final GDS. The run is written to `build/flow/`, and `$FLOW_HOME` is never writte
 | POST_FLOORPLAN_TCL | `word_clock.tcl` | adds the root gate of clk_word |
 | POST_CTS_TCL | `post_cts.tcl` | clocks the code registers from the c2 root (`code_clock.tcl`), sources the SDC again with the tree built, then `repair_timing` and detailed placement |
 | MAX_ROUTING_LAYER | M5 | with the stock M7 the routers put 3 µm of wire above M5 |
-| SKIP_INCREMENTAL_REPAIR | 1 | no cell changes after global routing, so its pin access still holds, and the routed slacks need no repair on global-route parasitics |
+| SKIP_INCREMENTAL_REPAIR | 1 | no cell changes after global routing, so its pin access still holds, and the routed slacks stay positive without that repair |
 | DETAILED_ROUTE_ARGS | `-no_pin_access` and the stock arguments | the detailed router reads that pin access from the database in place of running it again |
 | SKIP_REPORT_METRICS, PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | 1, empty, empty | the bench reads neither the stage metrics nor an IR drop |
 | NUM_CORES | 1 | the placer and the tree builder take several times the processor time with more threads |

@@ -13,9 +13,10 @@ Its first two iterations both rip up and reroute every net, and the third and fo
 left, so a layout with no violation takes at least two full passes. Iteration 0 left 1533
 violations with the stock settings and 1483 with a free site beside every cell, most of them
 end-of-line keep-outs, rechecks and shorts on M2. A profile of iteration 0 put about a quarter of
-its samples in the maze search, and much of the rest in memory allocation, spacing-cost lookups and
-the set-up of each clip's grid graph and DRC engine. The threads are not the cause: iteration 0 took 1079 s of
-processor time with eight threads, 1120 s with one and 930 s with four.
+its samples in the maze search, and much of the rest in memory allocation, spacing-cost lookups
+and the set-up of each clip's grid graph and DRC engine. The router's threads are not the cause,
+since iteration 0 took 1079 s of processor time with eight threads, 1120 s with one and 930 s with
+four.
 
 Pin access was the second cost. It ran twice, once before global routing and again in the detailed
 router, at about 340 CPU seconds each. Most of it went to the access patterns of abutting cells,
@@ -34,12 +35,12 @@ and flow-3 are whole runs through `signoff sim` (`build/sim/flow-2`, `build/sim/
 
 | Run | Settings | Placement | Trees | Global routing | Detailed routing | Result |
 |---|---|---|---|---|---|---|
-| sign-off run, 505cbbb | stock, 8 threads, 40 % and 0.60, signals to M7 | 423 | 185 | 554, pin access 339 | 3177: pin access 366, iterations 1079, 1130, 443, 100 leaving 1533, 144, 70, 0 violations | 4614 s, slacks 18.80 and 26.71 ps slow, 67.70 and 11.37 ps fast |
+| sign-off run, 505cbbb | stock, 8 threads, 40 % and 0.60, signals to M7 | 423 | 185 | 554, pin access 339 | 3177: pin access 366, iterations 1079, 1130, 443, 100 leaving 1533, 144, 70, 0 violations | 4614 s, setup and hold slack 18.80 and 26.71 ps slow, 67.70 and 11.37 ps fast |
 | A | 1 thread, no repair after global routing, no stage metrics or IR drop, placement neither timing- nor routability-driven | 68 | 90 | | | stopped in pin access |
 | B | A with the stock placement modes, signals to M5, pin access of global routing reused | 118 | 102 | | | stopped in pin access |
 | C | B with one free site beside every cell | 108 | 117 | 85, pin access 50 | iteration 0: 1120, 1483 violations | stopped after iteration 0 |
 | D | C at 55 % and 0.70 with A's placement modes | 80 | 89 | 78, pin access 49 | | stopped in iteration 0 |
-| flow-2, 56c5c30 | C with 4 threads in pin access and detailed routing | 110 | 87 | 72, pin access 43 | 2429: iterations 930, 1128, 270, 47 leaving 1483, 60, 23, 0 violations | 2915 s, slacks 6.89 and 15.89 ps slow, 66.06 and 7.74 ps fast, 0 violations |
+| flow-2, 56c5c30 | C with 4 threads in pin access and detailed routing | 110 | 87 | 72, pin access 43 | 2429: iterations 930, 1128, 270, 47 leaving 1483, 60, 23, 0 violations | 2915 s, setup and hold slack 6.89 and 15.89 ps slow, 66.06 and 7.74 ps fast, 0 violations |
 | flow-3, b294452 | flow-2 at 55 % and 0.70 | 112 | 100 | 65, pin access 40 | 2679: iterations 1040, 976, 323, 69, then two more in 224, leaving 1440, 99, 39, 2, 2, 0 violations | 3135 s, setup slack -22.58 ps slow (filter.run_2g), so not kept |
 
 The detailed router was also run alone, with one thread, on the global routing of the sign-off
