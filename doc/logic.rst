@@ -731,7 +731,8 @@ The run took 2915 s of processor time, 2429 s of it in detailed routing, against
 the architecture gives the flow (section Benches and rows). Each full pass of the detailed router
 over the 9,100 nets costs 15 to 19 CPU minutes, and the router needs two of them before it repairs
 the last violations, so the budget is missed (failure note "flow: over its CPU budget"). The
-sign-off run at 505cbbb took 4614 s with the stock settings and eight threads.
+sign-off run at 505cbbb took 4614 s with the stock settings and eight threads. A second run of the
+present settings (commit 7e5c553) gave the same slacks in 3005 s.
 
 Checks
 ~~~~~~

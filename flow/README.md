@@ -99,7 +99,8 @@ With the planted late derate of 1.5 (`tests/faults/flow_late_derate_typo.patch`)
 the same settings gave -209.84 ps of setup slack at the slow corner.
 
 The run took 2915 s of processor time (`flow_cpu_s`) and 24 minutes of wall time, against a budget
-of 720 s (failure note "flow: over its CPU budget"). Detailed routing is most of it.
+of 720 s (failure note "flow: over its CPU budget"). Detailed routing is most of it. A second run
+at 7e5c553, whose flow settings differ only in a comment, gave the same figures in 3005 s.
 
 | Step | Processor time |
 |---|---|

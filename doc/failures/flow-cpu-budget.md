@@ -3,8 +3,8 @@
 The flow bench is allowed 12 CPU minutes (edesel receiver architecture, section Benches and rows,
 CI cost table), counted as `flow_cpu_s`, the user and system time of the whole bench. In the
 sign-off run at 505cbbb it took 4614 s with eight threads and the stock settings. The present
-settings bring it to 2915 s (run flow-2 below), four times the budget, and detailed routing alone
-takes 2429 s of that.
+settings bring it to 2915 to 3005 s (runs flow-2 and flow-4 below), about four times the budget,
+and detailed routing alone takes 2429 to 2541 s of that.
 
 ## Cause
 
@@ -15,8 +15,8 @@ violations with the stock settings and 1483 with a free site beside every cell, 
 end-of-line keep-outs, rechecks and shorts on M2. A profile of iteration 0 put about a quarter of
 its samples in the maze search, and much of the rest in memory allocation, spacing-cost lookups
 and the set-up of each clip's grid graph and DRC engine. The router's threads are not the cause,
-since iteration 0 took 1079 s of processor time with eight threads, 1120 s with one and 930 s with
-four.
+since iteration 0 took 1079 s of processor time with eight threads, 1120 s with one and 930 and
+1080 s with four.
 
 Pin access was the second cost. It ran twice, once before global routing and again in the detailed
 router, at about 340 CPU seconds each. Most of it went to the access patterns of abutting cells,
@@ -30,8 +30,9 @@ eight threads and 53 s with one, the clock trees with their timing repair 185 s 
 
 The figures are processor seconds from the stage logs of each run, on the shared machine with five
 to seven other processes running. Every run is the `flow` bench on the same RTL. Runs A to D were
-stopped once they had given the figure they were run for, to free their slot for the next. flow-2
-and flow-3 are whole runs through `signoff sim` (`build/sim/flow-2`, `build/sim/flow-3`).
+stopped once they had given the figure they were run for, to free their slot for the next. flow-2,
+flow-3 and flow-4 are whole runs through `signoff sim` (`build/sim/flow-N`). The same settings
+took 2915 s and 3005 s in two runs, so differences of a few percent are load, not settings.
 
 | Run | Settings | Placement | Trees | Global routing | Detailed routing | Result |
 |---|---|---|---|---|---|---|
@@ -41,6 +42,7 @@ and flow-3 are whole runs through `signoff sim` (`build/sim/flow-2`, `build/sim/
 | C | B with one free site beside every cell | 108 | 117 | 85, pin access 50 | iteration 0: 1120, 1483 violations | stopped after iteration 0 |
 | D | C at 55 % and 0.70 with A's placement modes | 80 | 89 | 78, pin access 49 | | stopped in iteration 0 |
 | flow-2, 56c5c30 | C with 4 threads in pin access and detailed routing | 110 | 87 | 72, pin access 43 | 2429: iterations 930, 1128, 270, 47 leaving 1483, 60, 23, 0 violations | 2915 s, setup and hold slack 6.89 and 15.89 ps slow, 66.06 and 7.74 ps fast, 0 violations |
+| flow-4, 7e5c553 | flow-2 again | 106 | 110 | 63 | 2541: iterations 1080, 1124, 253, 39 leaving 1483, 60, 23, 0 violations | 3005 s, the same slacks as flow-2 |
 | flow-3, b294452 | flow-2 at 55 % and 0.70 | 112 | 100 | 65, pin access 40 | 2679: iterations 1040, 976, 323, 69, then two more in 224, leaving 1440, 99, 39, 2, 2, 0 violations | 3135 s, setup slack -22.58 ps slow (filter.run_2g), so not kept |
 
 The detailed router was also run alone, with one thread, on the global routing of the sign-off
