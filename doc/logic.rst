@@ -728,7 +728,7 @@ which the lane's c2 wire has ahead of it as well. The flow is a logic
 figure from the extracted routed layout of the logic alone. No analog block is drawn.
 
 The run took 2915 s of processor time, 2429 s of it in detailed routing, against the 720 s that
-the architecture gives the flow (section Benches and rows). Each full pass of the detailed router
+the flow is given (edesel receiver architecture, section Benches and rows). Each full pass of the detailed router
 over the 9,100 nets costs 15 to 19 CPU minutes, and the router needs two of them before it repairs
 the last violations, so the budget is missed (failure note "flow: over its CPU budget"). The
 sign-off run at 505cbbb took 4614 s with the stock settings and eight threads. A second run of the
