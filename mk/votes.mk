@@ -1,6 +1,6 @@
 .PHONY: rtl-votes
 
-# the phase detector alone, for the edge_votes bench and its tests
+# the phase detector alone, for the lane's last segment and its tests
 votes_dir     := build/rtl/votes
 votes_vdir    := $(votes_dir)/verilated
 votes_rtl     := rtl/phase_detector.sv rtl/ones_count.sv
@@ -30,3 +30,6 @@ rtl-votes: build/tests/test_edge_votes build/bin/edge_votes
 	build/tests/test_edge_votes
 
 test_targets += rtl-votes
+
+# the loop latency test compiles the tool's source into itself
+build/tests/test_loop_latency: measure/loop_latency.cpp

@@ -108,3 +108,26 @@ high_sources() {
     return 0
 }
 
+
+# The rows of a wrdata table up to a time, ending with a row interpolated at that time, so the
+# measurements of the compared window see the record that a run stopped there would leave.
+window_cut() {
+    awk -v stop="$2" '
+        NR == 1 { print; next }
+        $1 + 0 <= stop + 0 { print; last = $0; next }
+        {
+            if (last != "") {
+                split(last, before)
+                previous = before[1] + 0
+                if (previous < stop + 0) {
+                    fraction = (stop - previous) / ($1 - previous)
+                    row = sprintf("%.9e", stop)
+                    for (i = 2; i <= NF; i++) row = row sprintf(" %.9e", before[i] + fraction * ($i - before[i]))
+                    print row
+                }
+            }
+            cut = 1
+            exit
+        }
+        END { if (!cut) { print "lane: " FILENAME " ends before " stop > "/dev/stderr"; exit 1 } }' "$1"
+}
