@@ -93,6 +93,16 @@ struct CommonOffset {
     }
 };
 
+// the loop's delays that the lane's last segment measures: din_cycles c2 cycles from the data
+// clock edge that opens a group to the logic edge that takes it, and the new code at the mux
+// decoders code_delay_ps after the data clock edge that opens the cycle of the logic's change
+struct LoopLatency {
+    std::string corner;
+    long seed = 0;
+    int din_cycles = 0;
+    double code_delay_ps = 0;
+};
+
 struct ClockEdges {
     std::string corner;
     long seed = 0;
@@ -312,21 +322,42 @@ inline ClockEdges read_clock_edges(const std::string& path) {
     return edges;
 }
 
+inline LoopLatency read_loop_latency(const std::string& path) {
+    detail::Reader reader{path};
+    detail::Keys keys(reader, {"corner", "seed", "din_cycles", "code_delay_ps"});
+    for (const auto& [number, fields] : detail::content_lines(path)) {
+        reader.line_number = number;
+        if (!keys.take(fields)) reader.fail("'" + fields[0] + "' is not a key of the loop latency");
+    }
+    reader.line_number = 0;
+    LoopLatency latency;
+    latency.corner = keys["corner"];
+    latency.seed = reader.integer(keys["seed"]);
+    const long cycles = reader.integer(keys["din_cycles"]);
+    latency.code_delay_ps = reader.number(keys["code_delay_ps"]);
+    if (cycles < 1 || cycles > 8) reader.fail("din_cycles must lie in 1..8");
+    latency.din_cycles = static_cast<int>(cycles);
+    if (!(latency.code_delay_ps > 0 && latency.code_delay_ps < 1000)) reader.fail("code_delay_ps must lie between 0 and 1000");
+    return latency;
+}
+
 struct Characterisation {
     PulseResponse pulse;
     SlicerThresholds slicers;
     ClockEdges clocks;
     CommonOffset common;
+    LoopLatency latency;
 };
 
-// the four files of one run folder, which must name the same corner and seed
+// the five files of one run folder, which must name the same corner and seed
 inline Characterisation read_characterisation(const std::string& folder) {
     Characterisation c{read_pulse(folder + "/pulse.txt"), read_slicer_offset(folder + "/slicer_offset.txt"),
-                       read_clock_edges(folder + "/clock_edges.txt"), read_ctle_offset(folder + "/ctle_offset.txt")};
-    for (const std::string& corner : {c.slicers.corner, c.clocks.corner, c.common.corner})
-        if (corner != c.pulse.corner) throw std::runtime_error(folder + ": the four files name different corners");
-    for (long seed : {c.slicers.seed, c.clocks.seed, c.common.seed})
-        if (seed != c.pulse.seed) throw std::runtime_error(folder + ": the four files name different seeds");
+                       read_clock_edges(folder + "/clock_edges.txt"), read_ctle_offset(folder + "/ctle_offset.txt"),
+                       read_loop_latency(folder + "/loop_latency.txt")};
+    for (const std::string& corner : {c.slicers.corner, c.clocks.corner, c.common.corner, c.latency.corner})
+        if (corner != c.pulse.corner) throw std::runtime_error(folder + ": the five files name different corners");
+    for (long seed : {c.slicers.seed, c.clocks.seed, c.common.seed, c.latency.seed})
+        if (seed != c.pulse.seed) throw std::runtime_error(folder + ": the five files name different seeds");
     if (c.common.boost != c.pulse.boost)
         throw std::runtime_error(folder + ": ctle_offset.txt and pulse.txt name different boost codes");
     if (std::fabs(c.clocks.period_ps - 2 * c.pulse.ui_ps) > 1e-6)

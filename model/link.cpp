@@ -16,7 +16,7 @@ Link::Link(const Characterisation& characterisation, const LinkOptions& options)
       far_end_(1 << 14, options.payload_seed),
       line_(characterisation_.pulse, far_end_),
       jitter_(options.jitter_seed) {
-    if (options_.pipeline_cycles < 1) throw std::runtime_error("the din pipeline needs at least one cycle");
+    if (characterisation_.latency.din_cycles < 1) throw std::runtime_error("the din pipeline needs at least one cycle");
     context_->randReset(0);
     core_ = std::make_unique<Vrx_core>(context_.get(), "rx_core");
 
@@ -52,7 +52,7 @@ Link::Link(const Characterisation& characterisation, const LinkOptions& options)
     common_code_ = core_->cos;
     boost_ = core_->boost;
     clocks_ = std::make_unique<SamplingClocks>(characterisation_.clocks, data_code_, edge_code_);
-    din_pipeline_.assign(static_cast<std::size_t>(options_.pipeline_cycles), 0);
+    din_pipeline_.assign(static_cast<std::size_t>(characterisation_.latency.din_cycles), 0);
     far_end_.set_pattern(Pattern::idle);
 }
 
@@ -89,7 +89,7 @@ void Link::apply_drive() {
 
 void Link::cycle() {
     const double opening = clocks_->peek_data_edge();
-    time_ps_ = opening + options_.code_delay_ps;
+    time_ps_ = opening + characterisation_.latency.code_delay_ps;
 
     core_->rst_n = cycle_ >= options_.reset_cycles;
     core_->din = din_pipeline_.front();

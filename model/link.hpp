@@ -22,12 +22,6 @@ struct LinkOptions {
     double jitter_rms_ps = 1.0;
     uint64_t jitter_seed = 1;
     uint64_t payload_seed = 0x5eed;
-    // c2 cycles from the cycle whose data a din group holds to the logic edge that takes it,
-    // for the retiming rank and the demuxes
-    int pipeline_cycles = 2;
-    // from the data clock edge that opens a c2 cycle to the new code at the mux decoders,
-    // for clkdiv4 and the logic's clock to output
-    double code_delay_ps = 50.0;
     int reset_cycles = 16;
     // the LOOP setting a training from reset writes when write_loop is set; the write delays the
     // STATUS polls behind it, and with them the far end's start, by one transfer (4 ns)

@@ -1,12 +1,12 @@
 #!/bin/bash
 # the whole transistor lane on the codes in the environment: boost, data_code, edge_code, trims
-# (four levels, d0 d1 e0 e1), cos_code, pad_start, start_ic (a file of .ic lines), settle and stop;
-# runs in the current folder and writes lane_din.txt, lane_ctle.txt, lane_clocks.txt and
-# lane_supply.txt
+# (four levels, d0 d1 e0 e1), cos_code, pad_start, start_ic (a file of .ic lines), settle,
+# window_stop, stop and logic_delay; runs in the current folder and writes lane_din.txt,
+# lane_ctle.txt, lane_clocks.txt, lane_loop.txt and lane_supply.txt
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 : "${root:?}" "${bin:?}" "${seed:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${cos_code:?}"
-: "${pad_start:?}" "${start_ic:?}" "${settle:?}" "${stop:?}"
+: "${pad_start:?}" "${start_ic:?}" "${settle:?}" "${window_stop:?}" "${stop:?}" "${logic_delay:?}"
 source "$root/benches/lane/lib.sh"
 
 # Charge that the bench phase sources push into the lane's phase inputs. A smooth source behind a
@@ -31,6 +31,36 @@ code_drive_sources=$(
 )
 code_drive_terms=$(for source in $code_drive_sources; do printf 'i(%s)\n' "$source"; done | paste -sd+)
 
+# The logic's stand-in for the last segment. It arms in a c2p low phase after the window, starts a
+# ramp of one volt a c2 cycle at the next c2p rise, and moves the edge code one step down
+# logic_delay after that rise and one more a cycle later, as the slew stage does. The steps sit
+# behind the static code sources, so the window sees the same sources as before.
+half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+first_step=$(awk -v d="$logic_delay" 'BEGIN { if (d <= 0 || d >= 250e-12) exit 1; printf "%.6f", d / 500e-12 }') \
+    || { echo "lane: logic_delay must lie between 0 and a c2 half cycle" >&2; exit 1; }
+edge_code_drive() {
+    local codes=("$(gray "$edge_code")" "$(gray $(( (edge_code + 15) % 16 )))" "$(gray $(( (edge_code + 14) % 16 )))")
+    local i k change terms
+    echo "Cvotes_arm votes_arm 0 1p"
+    echo "Bvotes_arm 0 votes_arm i = u(time - $window_stop) * u($half_vdd - v(c2p)) * 0.5 * (1 - v(votes_arm))"
+    echo "Cvotes_go votes_go 0 1p"
+    echo "Bvotes_go 0 votes_go i = u(v(votes_arm) - 0.5) * u(v(c2p) - $half_vdd) * 0.5 * (1 - v(votes_go))"
+    echo "Cvotes_ramp votes_ramp 0 1p"
+    echo "Bvotes_ramp 0 votes_ramp i = u(v(votes_go) - 0.5) * 2e-3"
+    for ((i = 0; i < 4; i++)); do
+        terms=0
+        for k in 1 2; do
+            change=$(( ((codes[k] >> i) & 1) - ((codes[k - 1] >> i) & 1) ))
+            if [ "$change" -ne 0 ]; then
+                terms="$terms + $change * $SIGNOFF_VDD * 0.5 * (1 + tanh((v(votes_ramp) - $(( k - 1 )) - $first_step) / 0.01))"
+            fi
+        done
+        echo "Vse$i se${i}_drive se${i}_step $(level "${codes[0]}" "$i")"
+        echo "Bse$i se${i}_step 0 v = $terms"
+        echo "Rse$i se${i}_drive se$i 100"
+    done
+}
+
 smooth_far_end "$SIGNOFF_DIR/far_end.inc" > far_end_smooth.inc
 
 # whole lane, started from the pad level and the front end's nodes at their operating point,
@@ -46,7 +76,7 @@ smooth_far_end "$SIGNOFF_DIR/far_end.inc" > far_end_smooth.inc
     echo "xchannel farp farn padp padn board_channel"
     echo "xphases $(printf 'ph%d ' $(seq 0 15))phase_source16 ohms=$phase_ohms"
     code_sources sd "$(gray "$data_code")" 4
-    code_sources se "$(gray "$edge_code")" 4
+    edge_code_drive
     code_sources b "$boost" 3
     code_sources cos "$cos_code" 7
     index=0
@@ -65,19 +95,22 @@ set wr_vecnames
 * alters
 run
 rusage all
-meas tran supply_current avg i(vdd) from=$settle to=$stop
-meas tran pad_p avg v(padp) from=$settle to=$stop
-meas tran pad_n avg v(padn) from=$settle to=$stop
+meas tran supply_current avg i(vdd) from=$settle to=$window_stop
+meas tran pad_p avg v(padp) from=$settle to=$window_stop
+meas tran pad_n avg v(padn) from=$settle to=$window_stop
 let phase_charging = ($phase_charge_terms)/(2*$phase_ohms)
-meas tran phase_current avg phase_charging from=$settle to=$stop
+meas tran phase_current avg phase_charging from=$settle to=$window_stop
 let code_drive = -(${code_drive_terms:-0*time})
-meas tran code_current avg code_drive from=$settle to=$stop
+meas tran code_current avg code_drive from=$settle to=$window_stop
 print supply_current pad_p pad_n phase_current code_current
 wrdata lane_din.txt v(c2p) $(printf 'v(din%d) ' $(seq 0 15))
 wrdata lane_ctle.txt v(xlane.ctlep) v(xlane.ctlen)
 let clk_ep = v(xlane.clk_ep)
 let clk_en = v(xlane.clk_en)
 wrdata lane_clocks.txt v(clk_dp) v(clk_dn) clk_ep clk_en
+let d0 = v(xlane.d0)
+$(for k in 0 1 2 3; do echo "let lo$k = v(xlane.xmux_edge.lo$k)"; echo "let hi$k = v(xlane.xmux_edge.hi$k)"; done)
+wrdata lane_loop.txt v(c2p) v(clk_dp) d0 v(din0) v(din1) v(din2) v(din3) v(se0) v(se1) v(se2) v(se3) clk_ep clk_en lo0 lo1 lo2 lo3 hi0 hi1 hi2 hi3
 $(reached_time)
 .endc
 .end

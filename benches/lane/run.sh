@@ -1,21 +1,19 @@
 #!/bin/bash
-# benches lane, model and edge_votes: characterise the blocks at the corner with the lane's
-# mismatch seed and train the logic on the model; the lane then runs the whole transistor lane on
-# the codes the logic found and compares it with the model, and edge_votes runs a short lane with
-# the edge code two steps early through the logic's phase detector
+# benches lane and model: characterise the blocks at the corner with the lane's mismatch seed and
+# train the logic on the model; the lane then runs the whole transistor lane on the codes the
+# logic found, compares it with the model, and ends with the edge code two steps early
 set -euo pipefail
 
 mode=${1:-}
 case $mode in
-    lane | model | edge_votes) ;;
-    *) echo "usage: benches/lane/run.sh lane|model|edge_votes" >&2; exit 2 ;;
+    lane | model) ;;
+    *) echo "usage: benches/lane/run.sh lane|model" >&2; exit 2 ;;
 esac
 
 root=$(pwd)
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 bin=$root/build/bin
-tools="link prbs_pwl lane_compare eye_scan lane_clocks mismatch"
-[ "$mode" = edge_votes ] && tools="$tools edge_votes"
+tools="link prbs_pwl lane_compare eye_scan lane_clocks mismatch loop_latency edge_votes"
 for tool in $tools; do
     [ -x "$bin/$tool" ] || { echo "$mode: $bin/$tool is missing; run make first" >&2; exit 2; }
 done
@@ -46,9 +44,26 @@ show() {
     for name in "$@"; do grep -qE "^$name = " "$file" || { echo "$mode: no $name in $file" >&2; exit 1; }; done
 }
 
+# The model's din latency and code delay at this corner and wire load, from the lane's last
+# segment as loop_latency.txt records it. The lane bench prints the same figures from its own run.
+loop_figures() {
+    awk -v corner="$SIGNOFF_CORNER" -v wires="${SIGNOFF_WSCALE:-1}" -v seed="$seed" '
+        /^#/ || NF == 0 { next }
+        NF != 4 { bad = 1; exit 1 }
+        $1 == corner && $2 + 0 == wires + 0 { found++; cycles = $3; delay = $4 }
+        END {
+            if (bad || found != 1) exit 1
+            printf "# written by benches/lane/run.sh from benches/lane/loop_latency.txt\n"
+            printf "corner %s\nseed %s\ndin_cycles %s\ncode_delay_ps %s\n", corner, seed, cycles, delay
+        }' "$root/benches/lane/loop_latency.txt" > "$1/loop_latency.txt" \
+        || { echo "$mode: no single row for $SIGNOFF_CORNER at wscale ${SIGNOFF_WSCALE:-1} in benches/lane/loop_latency.txt" >&2; exit 1; }
+    sed -n -e 's/^din_cycles /model_din_cycles_used = /p' -e 's/^code_delay_ps /model_code_delay_ps_used = /p' "$1/loop_latency.txt"
+}
+
 # blocks at this corner
 run_into characterise.txt bash "$root/benches/characterise/run.sh" char
 show characterise.txt char_cpu_s char_largest_step_ps char_odd_codes char_pulse_peak_mv
+loop_figures char
 
 # The model bench reports a link that does not train as failed figures: every lock start fails and
 # no slip count is printed, so those rows fail on the figures rather than on a stopped bench.
@@ -69,12 +84,17 @@ trims="$(figure trim_d0 train.txt) $(figure trim_d1 train.txt) $(figure trim_e0 
 cos_code=$(figure cos_code train.txt)
 show train.txt boost_code data_code edge_code trim_d0 trim_d1 trim_e0 trim_e1 cos_code lock_time_ns
 
-# transistor lane on those codes, PRBS-7 from the fixed seed after 32 UI of its own tail
+# Transistor lane on those codes, PRBS-7 from the fixed seed after 32 UI of its own tail. The
+# compared window ends at window_stop, and the run goes on with the edge code two steps early. A
+# step down moves each edge clock 7.8 ps earlier, so two put it 15.6 ps before its crossing, where
+# a detector of the right sense votes early only. After the steps the run holds the din latency
+# and nine c2 groups, the first to prime the detector and eight to count.
 ui=62.5e-12
 idle=32
-bits=${LANE_BITS:-160}
+bits=${LANE_BITS:-256}
 settle=${LANE_SETTLE:-2e-9}
-stop=${LANE_STOP:-10.05e-9}
+window_stop=${LANE_STOP:-10.05e-9}
+stop=${LANE_SEGMENT_STOP:-17.65e-9}
 
 # runs repeated at a smaller step limit, as run_spice records them beside each deck's limit
 print_reruns() {
@@ -82,14 +102,13 @@ print_reruns() {
         || { echo "$mode: step_limits.txt is not read" >&2; exit 1; }
 }
 
-# Two steps down puts each edge clock 15.6 ps before its crossing, where a detector of the right
-# sense votes early only. The window after the settling holds at least nine c2 groups, the first
-# to prime the detector and eight to count.
-if [ "$mode" = edge_votes ]; then
-    edge_code=$(( (edge_code + 14) % 16 ))
-    stop=${VOTES_STOP:-6.55e-9}
-    echo "votes_edge_code = $edge_code"
-fi
+# The logic moves the code sel_data's clock-to-output after c2, from the routed logic at the slow
+# Liberty corner (229.07 ps) and at the fast one (121.49 ps); the typical corner takes the slow
+# figure, the later of the two.
+case $SIGNOFF_CORNER in
+    ff_*) logic_delay=121.49e-12 ;;
+    *) logic_delay=229.07e-12 ;;
+esac
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 "$bin/prbs_pwl" --idle "$idle" --bits "$bits" --output far_end.inc
 pad_start=$(figure pad_start char/work/pulse.log)
@@ -105,29 +124,17 @@ start_ic=$SIGNOFF_DIR/frontend_start.ic
         char/work/frontend_op.txt
 } > "$start_ic"
 grep -q 'xlane\.xfront\.' "$start_ic" || { echo "$mode: no front-end operating point in char/work/frontend_op.txt" >&2; exit 1; }
-export boost data_code edge_code trims cos_code pad_start start_ic settle stop
+export boost data_code edge_code trims cos_code pad_start start_ic settle window_stop stop logic_delay
 bash "$root/benches/lane/deck.sh"
-
-# the groups of din through the phase detector, and the data and edge bits against PRBS-7; the
-# cost is the characterisation's and the lane's analysis time, with any run repeated at a smaller step
-if [ "$mode" = edge_votes ]; then
-    run_into votes.txt "$bin/edge_votes" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" --expect early --min-groups 8
-    show votes.txt early_votes late_votes wrong_votes groups_counted
-    run_into compare.txt "$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" --min-bits 64
-    show compare.txt errors bits_compared edge_errors edge_bits_checked
-    print_reruns
-    lane_cpu=$(cat lane*.log | awk -F '= ' '/^Total analysis time/ { t += $2; found = 1 } END { if (found) printf "%.0f", t }')
-    [ -n "$lane_cpu" ] || { echo "edge_votes: no analysis time in lane.log" >&2; exit 1; }
-    char_cpu=$(figure char_cpu_s characterise.txt)
-    awk -v c="$char_cpu" -v l="$lane_cpu" 'BEGIN { printf "edge_votes_cpu_s = %.0f\n", c + l }'
-    exit 0
-fi
+for record in lane_din lane_ctle lane_clocks; do
+    window_cut $record.txt "$window_stop" > ${record}_window.txt || { echo "lane: $record.txt not cut" >&2; exit 1; }
+done
 
 # too few bits (exit 1) still gives the other figures, and the error count is then left unprinted
 # so that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the
 # bench
 compare_status=0
-"$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" > compare.txt || compare_status=$?
+"$bin/lane_compare" lane_din_window.txt --vdd "$SIGNOFF_VDD" --start "$settle" > compare.txt || compare_status=$?
 if [ "$compare_status" -gt 1 ]; then
     cat compare.txt >&2
     echo "lane: bit compare failed" >&2
@@ -141,13 +148,13 @@ else
 fi
 
 # clocks of the lane: data-to-edge spacing, even/odd skew and the data clock's edges
-run_into clocks.txt "$bin/lane_clocks" lane_clocks.txt --threshold "$half_vdd" --start "$settle"
+run_into clocks.txt "$bin/lane_clocks" lane_clocks_window.txt --threshold "$half_vdd" --start "$settle"
 cat clocks.txt
 
 # CTLE eye of the lane, and its sampling margin at each data slicer's own instant (its clock
 # edge in this run plus the aperture the characterisation found)
 start_ps=$(awk -v s="$settle" 'BEGIN { printf "%.3f", s * 1e12 }')
-stop_ps=$(awk -v s="$stop" 'BEGIN { printf "%.3f", s * 1e12 }')
+stop_ps=$(awk -v s="$window_stop" 'BEGIN { printf "%.3f", s * 1e12 }')
 aperture_d0=$(awk '$1 == "aperture_ps" { print $3 }' char/clock_edges.txt)
 aperture_d1=$(awk '$1 == "aperture_ps" { print $5 }' char/clock_edges.txt)
 [ -n "$aperture_d0" ] && [ -n "$aperture_d1" ] || { echo "lane: no apertures in char/clock_edges.txt" >&2; exit 1; }
@@ -155,7 +162,7 @@ edge_dp=$(figure clk_dp_edge_ps clocks.txt)
 edge_dn=$(figure clk_dn_edge_ps clocks.txt)
 samples=$(awk -v p="$edge_dp" -v n="$edge_dn" -v a="$aperture_d0" -v b="$aperture_d1" -v s="$start_ps" \
     'BEGIN { printf "%.3f,%.3f", p + a - s, n + b - s }')
-run_into lane_eye.txt "$bin/eye_scan" lane_ctle.txt --pos xlane.ctlep --neg xlane.ctlen --ui "$ui" --start "$settle" \
+run_into lane_eye.txt "$bin/eye_scan" lane_ctle_window.txt --pos xlane.ctlep --neg xlane.ctlen --ui "$ui" --start "$settle" \
     --sample "$samples"
 lane_height=$(figure eye_height_mv lane_eye.txt)
 lane_width=$(figure eye_width_ui lane_eye.txt)
@@ -175,6 +182,26 @@ awk -v m="$(figure model_eye_height_mv agree.txt)" -v l="$lane_height" \
 awk -v m="$(figure model_sampling_margin_ps agree.txt)" -v l="$lane_margin" \
     'BEGIN { if (l <= 0) exit 1; d = m - l; if (d < 0) d = -d; printf "sampling_margin_error_pct = %.2f\n", 100 * d / l }' \
     || { echo "lane: the lane samples outside its eye, no agreement figure" >&2; exit 1; }
+
+# The last segment: the delays of the loop on transistors, and din after the steps through the
+# logic's phase detector. A segment that cannot be read leaves its figures out, so only its
+# rows fail.
+if "$bin/loop_latency" lane_loop.txt --vdd "$SIGNOFF_VDD" --start "$settle" --after "$window_stop" > latency.txt 2>&1; then
+    show latency.txt code_delay_ps decode_delay_ps logic_delay_ps din_latency_ps din_latency_c2 model_din_cycles \
+        model_code_delay_ps
+    votes_start=$(awk '$1 == "votes_start_s" { print $3 }' latency.txt)
+    if "$bin/edge_votes" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$votes_start" --expect early --min-groups 8 \
+        > votes.txt 2>&1; then
+        sed -n -e 's/^early_votes = /detector_early_votes = /p' -e 's/^late_votes = /detector_late_votes = /p' votes.txt
+        show votes.txt wrong_votes groups_counted
+    else
+        cat votes.txt >&2
+        echo "lane: the detector's votes of the last segment were not read, so no wrong_votes is printed" >&2
+    fi
+else
+    cat latency.txt >&2
+    echo "lane: the last segment was not read, so no delays and no wrong_votes are printed" >&2
+fi
 
 # case S3 on transistors: the handed trims with the line idle
 run_into residual.txt bash "$root/benches/characterise/residual.sh" residual

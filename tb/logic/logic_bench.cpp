@@ -273,7 +273,7 @@ LatencyRun latency_run(const Bench& bench, int phase, long last) {
         if (feed == early) return 0xf0f0;
         return din;
     };
-    const long pipeline = edesel::LinkOptions{}.pipeline_cycles;
+    const long pipeline = link->characterisation().latency.din_cycles;
     link->run(4 * 64);
     feed = quiet;
     int code = -1;

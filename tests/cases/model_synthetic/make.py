@@ -51,3 +51,7 @@ with open(os.path.join(here, "clock_edges.txt"), "w") as out:
         edge_n = (data_n + 0.2) % 125.0
         out.write("%d %.3f %.3f %.3f %.3f\n" % (code, data_p, data_n, edge_p, edge_n))
     out.write("aperture_ps d0 3.6 d1 3.8 e0 3.7 e1 3.9\n")
+
+with open(os.path.join(here, "loop_latency.txt"), "w") as out:
+    out.write(header)
+    out.write("corner tt_0p70v_25c\nseed 1\ndin_cycles 2\ncode_delay_ps 50\n")

@@ -5,7 +5,7 @@ far end, the board channel and both CTLE stages as one characterised pulse respo
 slicers on the clocks of the two phase muxes, and the logic at 2 GHz, so the data and phase loops
 close through the logic as in the lane. Every parameter comes from the four block
 characterisations of one corner (`pulse.txt`, `slicer_offset.txt`, `clock_edges.txt`,
-`ctle_offset.txt`). An error
+`ctle_offset.txt`) and the loop's delays measured on the lane (`loop_latency.txt`). An error
 rate from the model is an estimate. It assumes 1 ps rms random jitter at each slicer and no other
 noise.
 
@@ -68,15 +68,18 @@ next period's places of `din`, as the retiming rank puts them.
 | Item | Value in the model |
 |---|---|
 | c2 edge | the clk_dp edge that opens each group of four data periods |
-| din latency | the group sampled in c2 cycle m is taken by the logic at the c2 edge of cycle m + 2 (retiming rank and demuxes) |
-| new code at the mux decoders | 50 ps after the c2 edge (clkdiv4 and the logic's clock to output) |
+| din latency | the group sampled in c2 cycle m is taken by the logic at the c2 edge of cycle m + `din_cycles` (retiming rank and demuxes) |
+| new code at the mux decoders | `code_delay_ps` after the c2 edge (clkdiv4, the logic's clock to output and the mux's predecode) |
 | trims and common code | act on the next decisions after the c2 edge that changes them |
 | reset | the clock runs with reset released until both reset synchronisers have risen, then rst_n falls, so every flop is cleared as in the lane and not left at Verilator's zero |
 | boost | recorded only; the characterisation holds one boost code |
 | register bus | APB on clk_word; STATUS is read whenever no other transfer waits, which takes 4 ns a read |
 
-The din latency and the code delay are estimates from the structure of the retiming rank, the
-demuxes and clkdiv4. No bench has measured them.
+`din_cycles` and `code_delay_ps` come from `loop_latency.txt` in the characterisation folder,
+which the lane and model benches write from the lane's own measurement at the corner and wire load
+(`benches/lane/README.md`, section The last segment). Their sum over the loop equals the lane's
+time from a sample's clock edge to the new code at the mux decoders. The model's synchronisers
+take the code at the rise of the opposite phase with no setup time.
 
 The logic must run at the boost code of the pulse response. When its boost after reset differs,
 the model writes BOOST and starts a training from reset with CTRL.train, and a training that
@@ -142,7 +145,7 @@ same setting.
 
 | File | Contents |
 |---|---|
-| `characterisation.hpp` | readers of the four files, the threshold and common offset interpolation, the compression and the linear pulse |
+| `characterisation.hpp` | readers of the five files, the threshold and common offset interpolation, the compression and the linear pulse |
 | `line.hpp` | far-end patterns, pulse table, v(t), the portable random source |
 | `clocks.hpp` | code history, phase-mux outputs, the four sampling clocks, Gray code |
 | `din.hpp` | the order of the decisions in `din` |

@@ -1,7 +1,7 @@
 # Lane bench
 
-`run.sh` is the command bench `lane`, and with its arguments `model` and `edge_votes` the command
-benches `model` and `edge_votes`, of the sign-off configuration. It includes the corner header and the cells that the sign-off tool
+`run.sh` is the command bench `lane`, and with its argument `model` the command bench `model`, of
+the sign-off configuration. It includes the corner header and the cells that the sign-off tool
 hands it, and the levels above (`circuits/rx_frontend.sp`, `circuits/rx_lane.sp`), the board
 channel and the bench phase source by path. `make lane` runs it through `signoff sim` at one
 corner. `make lane-seed SEED=n CORNER=... WSCALE=...` runs the lane bench on another mismatch seed
@@ -15,7 +15,8 @@ its run folders.
 
 1. `benches/characterise/run.sh` characterises the blocks at the corner and wire load of the run,
    with the lane's mismatch seed (1) on every device and the boost code in `boost_code` (its
-   README gives the method). It prints `char_cpu_s`.
+   README gives the method). It prints `char_cpu_s`, and writes the row of `loop_latency.txt` for
+   the corner and wire load into the characterisation (see the last segment below).
 2. The model bench (`run.sh model`) then runs `link bench` on that characterisation and stops
    there. The model's figures are described in the model's README.
 3. The lane bench (`run.sh lane`) runs `link train`: the logic trains from reset on the model and
@@ -23,16 +24,19 @@ its run folders.
    boost code, and the data code nearest the mean of `sel_data` over the last 256 words. The edge
    code is four steps later. The bench prints these codes and the lock time.
 4. `prbs_pwl` writes the far end: PRBS-7 from seed 0x7f, 32 UI of idle that are the end of the
-   previous PRBS period, then 160 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
+   previous PRBS period, then 256 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
    with 15 ps edges.
-5. `deck.sh` runs the whole lane for 10.05 ns on those codes, with the same mismatch on every
+5. `deck.sh` runs the whole lane for 17.65 ns on those codes, with the same mismatch on every
    device and the far end's points in behavioural sources (see the lane deck below). It starts
    with `uic` from the pad level and every node of the front end at the operating point of the
    characterisation's pulse run, because the divider and the dynamic flops give the lane no
    operating point of its own, the board's 100 nF coupling capacitors would otherwise take
    microseconds to charge, and the common trim's bias lines about 20 ns (failure note "Lane
-   started with the common trim unbiased").
-6. `lane_compare` samples `din` at every rising c2p edge after 2 ns (32 UI), forms the data
+   started with the common trim unbiased"). The compared window ends at 10.05 ns, and the run goes
+   on with the last segment. Every record of the window is cut at 10.05 ns (`window_cut` in
+   `lib.sh`, with a last row interpolated there), so the figures of steps 6 to 8 see what a run
+   that stopped at the window's end would leave.
+6. `lane_compare` samples `din` at every rising c2p edge from 2 ns (32 UI) to 10.05 ns, forms the data
    stream in the stated order of `din`, takes one PRBS-7 alignment for the whole window and
    counts errors. It also checks each edge bit whose two neighbouring data bits agree, and counts
    the early and late votes of the others. c2p rises every 500 ps, so the window of 8.05 ns holds
@@ -43,8 +47,10 @@ its run folders.
 8. `link agree` runs the model over the same bits, window and codes and measures its eye with the
    same code, and the bench prints the differences of eye height and sampling margin in percent
    of the lane's.
-9. `benches/characterise/residual.sh` runs the front end and the four slicers with the handed
-   trims and common code and an idle line, and prints each slicer's residual offset (case S3).
+9. The last segment of the whole-lane run gives the loop's delays and the detector's votes with
+   the edge code two steps early (below).
+10. `benches/characterise/residual.sh` runs the front end and the four slicers with the handed
+    trims and common code and an idle line, and prints each slicer's residual offset (case S3).
 
 | Figure | Meaning |
 |---|---|
@@ -73,49 +79,80 @@ its run folders.
 | lane_cpu_s | ngspice analysis time of the whole-lane run |
 | residual_cpu_s | ngspice analysis time of the residual check |
 
-## The edge_votes run
+## The last segment
 
-`run.sh edge_votes` takes steps 1 and 3 of the sequence and then sets the edge code two steps below
-the trained one, two steps after the data code in place of four. A code step moves a mux output
-7.8 ps later, in the model as in the logic, where an early vote moves the code up. Each edge
-clock then rises 15.6 ps before its crossing, so a retiming rank that keeps the bits in their
-stated order and a detector of the right sense give early votes only.
+After the compared window the bench's stand-in for the logic moves the edge code as the logic's
+slew stage does, one step down at the first c2p rise after 10.05 ns and one more at the next,
+each the logic's clock-to-output after its c2p rise. That delay is the latest arrival of
+`sel_data` after c2 on the routed logic (datasheet, chapter Logic): 229.07 ps at the slow Liberty
+corner, which the bench takes at tt_0p70v_25c and both slow corners, and 121.49 ps at the fast
+one, which it takes at ff_0p735v_m40c. The stand-in reads c2p without loading it. Three
+behavioural integrators on 1 pF arm in a c2p low phase after the window, latch at the next c2p
+rise and ramp by 1 V a c2 cycle from there, and each code bit that changes is a tanh step of
+about 11 ps on that ramp. The steps sit behind the static sources of the trained code and their
+100 ohm, so the window sees the same code sources, and the energy counts their current as before.
 
-The far end and the deck are those of steps 4 and 5, but the run stops at 6.55 ns, so c2p rises
-at least nine times after the 2 ns (32 UI) of settling. `edge_votes` samples `din` at those edges
-as `lane_compare` does and runs `rtl/phase_detector.sv`, Verilated, on the 16-bit groups, one a
-c2 cycle, with `word_load` and `clk_word` in the timing that `clock_reset` gives them. The first
-group only sets the detector's last data bits, because its first two edge bits lie between data
-bits older than the window. The votes of the next whole words of four groups are read from
-`word_early` and `word_late`, and a partial last word is left out. The tool fails on a missing
-column or garbled line, on an interval between c2p rises more than a quarter off 500 ps, on fewer
-than 8 groups to count, and when the detector gives no vote. `lane_compare` then checks the same
-window against PRBS-7.
+The edge code ends two steps below the trained one, two steps after the data code in place of
+four. A step down moves a mux output 7.8 ps earlier, so each edge clock then rises 15.6 ps before
+its crossing, and a retiming rank that keeps the bits in their stated order and a detector of
+the right sense give early votes only (an early vote moves the code up, in the model as in the
+logic).
+
+`loop_latency` (`measure/loop_latency.cpp`) reads `lane_loop.txt` and measures both delays.
+
+- For each step it takes the last c2p rise before the code pins cross VDD/2, the rise of the
+  edge mux's predecode line that selects the new code, and the first rise of `clk_ep` or
+  `clk_en` at the new phase, which is the first rise whose offset from that clock's last rise
+  before the pins moved lies nearer the step than zero.
+- The d0 slicer's decision in each period is its output just before the next `clk_dp` rise, and
+  where it changes, the instant the output crosses VDD/2. These decisions are matched to
+  `din0` to `din3` at every c2p rise from 2 ns on, at one lag in clock periods for the whole
+  record, and every bit must agree at exactly one lag. A group's latency runs from the decision of
+  its oldest d0 bit to the c2p rise that samples it, and its span from that bit's `clk_dp` rise.
+
+The tool fails on a missing column or garbled line, on other than two code-pin changes after the
+window, on a step of more than one code, on a predecode line or a new phase that does not come
+within a c2 cycle, on fewer than 8 groups, and on a lag that is missing or not unique. Its tests
+(`tests/test_loop_latency.cpp`) run a synthetic record with known delays, steps down and up, a
+longer lag, the slower step first and second, and missing or wrong inputs.
+
+`edge_votes` then samples `din` at every c2p rise from `votes_start_s`, the first new-phase edge
+of the second step plus the din latency, as `lane_compare` does, and runs `rtl/phase_detector.sv`,
+Verilated, on the 16-bit groups, one a c2 cycle, with `word_load` and `clk_word` in the timing
+that `clock_reset` gives them. The first group only sets the detector's last data bits. The votes
+of the next two whole words of four groups are read from `word_early` and `word_late`, and a
+partial last word is left out. The tool fails on a missing column or garbled line, on an interval
+between c2p rises more than a quarter off 500 ps, on fewer than 8 groups to count, and when the
+detector gives no vote. The harness and the tool have their own tests in `make test`
+(`rtl-votes`). A segment that cannot be read leaves its figures out, so its rows fail while the
+other figures of the run stand.
 
 | Figure | Meaning |
 |---|---|
-| votes_edge_code | the edge code of the run |
-| early_votes, late_votes | the detector's word totals over the counted groups |
+| code_delay_ps | c2p rise to the first `clk_ep` or `clk_en` rise at the new phase, the later of the two steps |
+| decode_delay_ps | c2p rise to the rise of the predecode line of the new code, the later step |
+| logic_delay_ps | c2p rise to the code pins' crossing, the stand-in's clock-to-output |
+| din_latency_ps | the d0 decision of a group's oldest bit to the c2p rise that samples the group, largest over the groups |
+| din_latency_c2 | c2p rises after that decision up to and including the sampling one, largest over the groups |
+| model_din_cycles, model_code_delay_ps | the model's figures from this run (below) |
+| model_din_cycles_used, model_code_delay_ps_used | the row of `loop_latency.txt` that the training of this run used |
+| detector_early_votes, detector_late_votes | the detector's word totals over the counted groups |
 | wrong_votes | the late votes |
 | groups_counted | groups whose votes were read |
-| errors, bits_compared, edge_errors, edge_bits_checked | as in the lane bench, over the same window |
-| spice_reruns | whole-lane runs repeated at a smaller step limit |
-| edge_votes_cpu_s | char_cpu_s plus the ngspice analysis time of every whole-lane run |
 
-The harness and the tool have their own tests in `make test` (`rtl-votes`), on PRBS-7 groups
-whose edges equal the earlier bit, the later one, or each in turn, at many starts in the period.
+The link model opens each c2 cycle at a data clock edge, decides the four periods after it,
+hands that group to the logic `din_cycles` edges later and puts the logic's new code at the mux
+decoders `code_delay_ps` after the opening edge of the cycle in which the logic changed it. The
+lane's group span is split into whole c2 cycles (`model_din_cycles`) and the rest, which is added
+to the decode delay (`model_code_delay_ps`), so that the model's time from a sample's clock edge
+to the new code at the decoders equals the lane's. The model's mux then synchronises the code on
+the complement of each phase as the transistor mux does, with no setup time of its own.
 
-The row `edge_votes_sense` holds the run at tt_0p70v_25c alone, because the lane's edge_errors
-rows hold the edge path at every corner and both wire loads. In the bench's first run alone, with single
-wires, mismatch seed 1 and the schematic netlists, the training on the model gave data code 3
-and edge code 7, and the lane ran at edge code 5. The detector gave 30 early and 0 late votes over
-8 groups, and `lane_compare` found no error in 72 data bits and no edge error in 38 edge bits
-checked. The whole-lane transient took 225 s of ngspice analysis (1727 time points, 50 rejected,
-8575 iterations, no repeated run), and with the characterisation's 354 s the bench cost 579 s.
-The sign-off run at commit 3f5ac09 gave the same codes, votes and bits in 763 s (466 s of
-characterisation and 297 s of whole-lane transient in 7619 iterations, no repeated run), on a
-machine with about ten ngspice processes on 8 cores. The other corners and doubled wires were not
-run.
+`loop_latency.txt` holds those two figures for each corner and wire load from the lane's runs
+with mismatch seed 1, and both the lane and the model bench write its row into the
+characterisation as `loop_latency.txt` for the link model, under the seed of the run. A corner
+or wire load without a row stops the bench, so a row is added from the lane's own figures when a
+corner is first run, and replaced when they change.
 
 The script exits non-zero when a tool is missing, when ngspice fails or stops short of its stop
 time, or when a figure cannot be read.
@@ -124,17 +161,19 @@ time, or when a figure cannot be read.
 
 `deck.sh` writes and runs the whole-lane deck in the current folder on the codes in its
 environment (`boost`, `data_code`, `edge_code`, `trims` as four levels d0 d1 e0 e1, `cos_code`,
-`pad_start`, `start_ic`, `settle`, `stop`) and leaves these files for the scripts that follow it.
-`start_ic` is a file of `.ic` lines, which `run.sh` writes from the front end's nodes in the pulse
-run's `frontend_op.txt`. Every code
-pin is driven as the logic drives it, a static source of 0 or VDD behind 100 ohm a bit.
+`pad_start`, `start_ic`, `settle`, `window_stop`, `stop`, `logic_delay`) and leaves these files
+for the scripts that follow it. `start_ic` is a file of `.ic` lines, which `run.sh` writes from the
+front end's nodes in the pulse run's `frontend_op.txt`. Every code pin is driven as the logic
+drives it, a static source of 0 or VDD behind 100 ohm a bit, and the edge code's pins carry the
+steps of the last segment behind their sources.
 
 | File | Contents |
 |---|---|
 | `lane_din.txt` | `wrdata` of c2p and din0 to din15 |
 | `lane_ctle.txt` | `wrdata` of the CTLE outputs `xlane.ctlep` and `xlane.ctlen` |
 | `lane_clocks.txt` | `wrdata` of the four mux outputs, named clk_dp, clk_dn, clk_ep and clk_en |
-| `lane_supply.txt` | `name = value` lines: supply_current_a, code_current_a, code_energy_pj_per_bit, energy_pj_per_bit, phase_current_a, phase_energy_pj_per_bit and pad_cm_v, over the window from `settle` to `stop` |
+| `lane_loop.txt` | `wrdata` of c2p, clk_dp, the d0 slicer's output (d0), din0 to din3, the edge code pins se0 to se3, clk_ep, clk_en and the edge mux's predecode lines lo0 to lo3 and hi0 to hi3 |
+| `lane_supply.txt` | `name = value` lines: supply_current_a, code_current_a, code_energy_pj_per_bit, energy_pj_per_bit, phase_current_a, phase_energy_pj_per_bit and pad_cm_v, over the window from `settle` to `window_stop` |
 | `lane.log` | the ngspice log, with `supply_current`, `code_current`, `pad_p`, `pad_n` and `phase_current` |
 | `far_end_smooth.inc` | the far end of `prbs_pwl` with each pwl leg as a behavioural source |
 
