@@ -770,46 +770,66 @@ the characterisation, because its two phase muxes hold 1744 of its 2030 devices 
 "Characterisation over its CPU budget"). In the sign-off run at commit 3f5ac09 a lane run took
 818 to 1447 s, with 337 to 530 s of characterisation.
 
-Phase detector on the lane
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Last segment of the lane
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``edge_votes`` bench shows the sense of the phase detector on transistors. It characterises
-the blocks and trains the logic on the model as the lane bench does, then runs the transistor lane
-with the edge code two steps below the trained one. Each edge clock then rises 15.6 ps before its
-crossing, so a retiming rank that keeps the bits in their stated order and a detector of the right
-sense give early votes only. The run stops at 6.55 ns. ``din`` is sampled on c2p as in the bit
-compare and fed, one 16-bit group a c2 cycle, to the Verilated ``phase_detector`` of the logic,
-and the early and late votes of its whole words are counted. The project's row
-``edge_votes_sense`` holds the late votes at zero at typical, because the lane's edge-error rows
-already hold the edge path at every corner and both wire loads.
+The lane bench's whole-lane run goes on after the compared window with the edge code moved two
+steps down, one step at each of two c2 edges, as the logic's slew stage moves it. A stand-in for
+the logic switches the code pins the routed logic's clock-to-output after each c2p rise (229.07
+ps, the slow Liberty figure, at tt_0p70v_25c and both slow corners, and 121.49 ps at
+ff_0p735v_m40c). The segment gives two things.
+
+The loop's delays on transistors. ``code_delay_ps`` runs from the c2p rise at which the logic
+changes the code to the first ``clk_ep`` or ``clk_en`` rise at the new phase, the later of the
+two steps. ``din_latency_ps`` runs from the d0 slicer's decision of a group's oldest bit to the
+c2p rise that samples that group in ``din``, and ``din_latency_c2`` counts the c2p rises in
+between, the sampling one included. The link model takes its din latency in whole c2 cycles and
+its code delay at the mux decoders from the same run (``model_din_cycles``,
+``model_code_delay_ps``), so that its time from a sample's clock edge to the new code at the
+decoders equals the lane's.
+
+The phase detector's sense. After the steps each edge clock rises 15.6 ps before its crossing, so
+a retiming rank that keeps the bits in their stated order and a detector of the right sense give
+early votes only. ``din`` is sampled on c2p from the first new-phase edge plus the din latency,
+and fed, one 16-bit group a c2 cycle, to the Verilated ``phase_detector`` of the logic. The
+project's row ``edge_votes_sense`` holds the late votes (``wrong_votes``) at zero at
+tt_0p70v_25c. The lane prints them at every corner and wire load.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Wires
-     - Trained data / edge code
-     - Edge code run
-     - Early / late votes
-     - Groups counted
-     - Errors / bits
-     - Edge errors / checked
-     - CPU (s)
-   * - tt_0p70v_25c
-     - single
-     - 3 / 7
-     - 5
-     - 30 / 0
-     - 8
-     - 0 / 72
-     - 0 / 38
-     - 763
+   * - Figure
+     - Single wires
+     - Doubled wires
+   * - Trained data / edge code, edge code at the end
+     - 12 / 0, 14
+     - 4 / 8, 6
+   * - Code delay, c2p to the new phase, steps 1 and 2
+     - 410.26, 402.53 ps
+     - 372.42, 364.68 ps
+   * - c2p to the new code's predecode line
+     - 247.94 ps
+     - 243.65 ps
+   * - c2p to the code pins (stand-in)
+     - 228.74 ps
+     - 226.90 ps
+   * - din latency
+     - 970.68 ps, 2 c2 cycles
+     - 1004.86 ps, 3 c2 cycles
+   * - Model's din cycles and code delay
+     - 1, 737.02 ps
+     - 2, 271.41 ps
+   * - Early / late votes, groups counted
+     - 33 / 0, 8
+     - 34 / 0, 8
 
-The row comes from the schematic with the mismatch of seed 1, in the sign-off run at commit
-3f5ac09. Its CPU time is ngspice's analysis time: 466 s of characterisation and 297 s of
-whole-lane transient, which was not repeated. An earlier run of the bench alone through ``signoff
-sim`` gave the same codes, votes and bits in 579 s on a less loaded machine. The other corners and
-doubled wires were not run.
+The figures come from the lane bench at tt_0p70v_25c (``signoff sim signoff/edesel.toml lane
+--corner tt_0p70v_25c --at wscale=...``, schematic, seed 1), each wire load run alone, with the
+training on the model at its earlier delays (2 c2 cycles of din latency and a new code 50 ps after
+the opening data clock edge). The same runs' compared windows gave 0 errors in 128 bits and 0 edge
+errors in 63 and 64 edge bits checked. From a sample's clock edge to the new code at the decoders
+the lane takes 1237 ps with single wires and 1271 ps with doubled wires, against the model's
+earlier 1050 ps. The other corners were not run.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -949,6 +969,17 @@ nearest the mean of ``sel_data`` over the 256 words that follow it. Tracking run
 data bits at +300 ppm and 10\ :sup:`6` at -300 ppm after a training. The jitter tolerance is the
 largest sinusoidal jitter at 20 MHz with no error or slip over 10\ :sup:`6` bits at each amplitude
 (stretch row, at least 0.3 UIpp).
+
+The table above came from the model's earlier loop delays (din taken two c2 cycles after the
+cycle it was sampled in, and a new code at the mux 50 ps after the opening data clock edge). The
+model now takes both from the lane's last segment through ``loop_latency.txt`` (section Last
+segment of the lane). On the delays measured at tt_0p70v_25c with single wires (1 c2 cycle and
+737.02 ps, 1237 ps from a sample's clock edge to the new code at the decoders in place of
+1050 ps), the model bench at that corner (``signoff sim signoff/edesel.toml model --corner
+tt_0p70v_25c --at wscale=1.0``, present design) gave 0 lock failures of 48 starts with the slowest
+lock at 2495 UI, 0 slips and 0 tracking errors over 10\ :sup:`6` bits, a jitter tolerance of
+0.63 UIpp at 20 MHz, and data code 12, with 281.3 s of characterisation. The other corners were
+not run on measured delays.
 
 Tracking gain on the link model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

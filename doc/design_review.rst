@@ -377,7 +377,12 @@ and the last column says so.
      - The loop latency in the model is a guess.
      - Serious
      - The lane measures the delays and the model takes them.
-     - Not covered yet.
+     - The lane bench's last segment moves the edge code at two c2 edges and measures, on
+       transistors, the c2 edge to the moved mux output edge and the din latency from a slicer
+       decision (datasheet, section Last segment of the lane). The link model reads both from
+       ``loop_latency.txt`` in place of its estimates, and the model bench ran on them at
+       tt_0p70v_25c. The rows of the other corners are not measured yet, so the model bench
+       stops there.
    * - D9
      - The model's slicers are noiseless.
      - Minor
