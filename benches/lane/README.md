@@ -309,8 +309,22 @@ errors in 64 at single wires, 0 in 128 and 0 in 64 with doubled wires, eyes of 3
 The runs took 565 and 607 s of ngspice time (248.5 and 247.3 s of characterisation, 295 and
 333 s of whole-lane transient in 11161 and 10555 iterations, 21.8 and 27.1 s of residual
 check), against the 8 CPU minutes that the architecture gives the run with doubled wires. The
-datasheet's lane chapter has every figure. The other corners and the `model` and `edge_votes`
-benches were not run on the present design.
+datasheet's lane chapter has every figure.
+
+With the last segment the bench was run at tt_0p70v_25c with each wire load alone, on the training
+with the model's earlier delays (2 c2 cycles, 50 ps). The window's rows were all met: 0 errors in
+128 bits and 0 edge errors in 63 and 64, eyes of 259.6 and 256.9 mV and 0.883 and 0.879 UI,
+model agreement of 0.48 and 1.41 % (eye height) and 0.11 and 6.44 % (sampling margin), spacing
+errors of -0.61 and 0.92 ps, even/odd skews of -1.12 and 0.81 ps, residual offsets of at most
+3.04 and 2.15 mV and 0.295 and 0.328 pJ/bit, single wires first, on data codes 12 and 4. The
+segment gave code delays of 410.26 and 372.42 ps, din latencies of 970.68 ps (2 c2 cycles) and
+1004.86 ps (3 c2 cycles), model figures of 1 cycle and 737.02 ps and of 2 cycles and 271.41 ps,
+and 33 and 34 early votes with no late vote over 8 groups. The runs took 1032 and 933 s of
+ngspice time (326.3 and 279.7 s of characterisation, 684.5 and 626.3 s of whole-lane transient in
+21324 and 18625 iterations, 20.4 and 26.6 s of residual check), so the segment nearly doubles the
+transient (failure note "Lane's last segment over the lane's CPU budget"). The window's figures
+moved from the run above because the design and the training changed between the two (data code
+3 and 12), and no run of the earlier bench on the same design was completed.
 
 The lane's figures at every corner and wire load on the earlier slicer, on the codes the logic
 found on the model with the mismatch of seed 1, are in the datasheet's lane chapter, from the
