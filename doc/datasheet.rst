@@ -798,38 +798,103 @@ tt_0p70v_25c. The lane prints them at every corner and wire load.
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Single wires
-     - Doubled wires
-   * - Trained data / edge code, edge code at the end
+   * - Corner
+     - Wires
+     - Trained data / edge code, edge code at the end
+     - Code delay, steps 1 and 2
+     - c2p to the new predecode line
+     - din latency, c2 cycles
+     - Model din cycles, code delay
+     - Early / late votes, groups
+     - Whole-lane transient (iterations), bench CPU (s)
+   * - tt_0p70v_25c
+     - single
      - 12 / 0, 14
-     - 4 / 8, 6
-   * - Code delay, c2p to the new phase, steps 1 and 2
      - 410.26, 402.53 ps
-     - 372.42, 364.68 ps
-   * - c2p to the new code's predecode line
      - 247.94 ps
-     - 243.65 ps
-   * - c2p to the code pins (stand-in)
-     - 228.74 ps
-     - 226.90 ps
-   * - din latency
-     - 970.68 ps, 2 c2 cycles
-     - 1004.86 ps, 3 c2 cycles
-   * - Model's din cycles and code delay
+     - 970.68 ps, 2
      - 1, 737.02 ps
-     - 2, 271.41 ps
-   * - Early / late votes, groups counted
      - 33 / 0, 8
+     - 685 (21324), 1032
+   * - tt_0p70v_25c
+     - doubled
+     - 4 / 8, 6
+     - 372.42, 364.68 ps
+     - 243.65 ps
+     - 1004.86 ps, 3
+     - 2, 271.41 ps
      - 34 / 0, 8
+     - 626 (18625), 932
+   * - ss_0p665v_125c
+     - single
+     - 3 / 7, 5
+     - 481.66, 473.23 ps
+     - 251.66 ps
+     - 1016.24 ps, 3
+     - 2, 294.63 ps
+     - 34 / 0, 8
+     - 523 (17255), 779
+   * - ss_0p665v_125c
+     - doubled
+     - 2 / 6, 4
+     - 415.93, 408.80 ps
+     - 261.75 ps
+     - 1073.31 ps, 3
+     - 2, 369.81 ps
+     - 33 / 0, 8
+     - 498 (15893), 743
+   * - ss_0p665v_m40c
+     - single
+     - 3 / 7, 5
+     - 381.17, 373.17 ps
+     - 251.13 ps
+     - 995.26 ps, 2
+     - 2, 269.61 ps
+     - 33 / 0, 8
+     - 628 (18974), 904
+   * - ss_0p665v_m40c
+     - doubled
+     - 2 / 6, 4
+     - 448.46, 440.92 ps
+     - 253.66 ps
+     - 1045.44 ps, 3
+     - 2, 328.97 ps
+     - 34 / 0, 8
+     - 615 (18149), 902
+   * - ff_0p735v_m40c
+     - single
+     - 13 / 1, 15
+     - 318.28, 311.47 ps
+     - 138.54 ps
+     - 942.96 ps, 2
+     - 1, 594.53 ps
+     - 34 / 0, 8
+     - 932 (31415), 1419
+   * - ff_0p735v_m40c
+     - doubled
+     - 13 / 1, 15
+     - 297.31, 290.25 ps
+     - 141.06 ps
+     - 961.68 ps, 2
+     - 1, 618.52 ps
+     - 34 / 0, 8
+     - 927 (29289), 1293
 
-The figures come from the lane bench at tt_0p70v_25c (``signoff sim signoff/edesel.toml lane
---corner tt_0p70v_25c --at wscale=...``, schematic, seed 1), each wire load run alone, with the
-training on the model at its earlier delays (2 c2 cycles of din latency and a new code 50 ps after
-the opening data clock edge). The same runs' compared windows gave 0 errors in 128 bits and 0 edge
-errors in 63 and 64 edge bits checked. From a sample's clock edge to the new code at the decoders
-the lane takes 1237 ps with single wires and 1271 ps with doubled wires, against the model's
-earlier 1050 ps. The other corners were not run.
+Each row is one run of the lane bench at its corner and wire load (``signoff sim
+signoff/edesel.toml lane --corner ... --at wscale=...``, schematic, seed 1, two runs at a time on
+the shared machine). The typical runs trained on the model's earlier delays (2 c2 cycles of din
+latency and a new code 50 ps after the opening data clock edge), the other corners on the typical
+rows measured before them, so the trained codes are those of the model's delays at the time. In
+every run the compared window gave 0 errors in 128 bits and 0 edge errors, and every row of the
+window was met. From a sample's clock edge to the new code at the decoders the lane takes 1237 to
+1370 ps at typical and the slow corners, and 1095 and 1119 ps at ff_0p735v_m40c with the fast
+logic's clock-to-output, against the model's earlier 1050 ps. The detector's groups began 11.98 to
+12.38 ns into the run, so the last counted group ended at least 0.77 ns before its stop. The
+code delay moves by up to a clock period with the instant at which the new code meets its
+synchroniser's phase, which is why it does not follow the corner. CPU is ngspice's analysis time, the bench's being the characterisation, the
+whole-lane transient and the residual check together, 743 to 1419 s a run against the 480 s that
+the architecture gives a run with doubled wires (failure note "Lane's last segment over the lane's
+CPU budget").
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -380,9 +380,8 @@ and the last column says so.
      - The lane bench's last segment moves the edge code at two c2 edges and measures, on
        transistors, the c2 edge to the moved mux output edge and the din latency from a slicer
        decision (datasheet, section Last segment of the lane). The link model reads both from
-       ``loop_latency.txt`` in place of its estimates, and the model bench ran on them at
-       tt_0p70v_25c. The rows of the other corners are not measured yet, so the model bench
-       stops there.
+       ``loop_latency.txt`` in place of its estimates, with a row measured at every corner and
+       wire load. The model bench has run on them at tt_0p70v_25c only.
    * - D9
      - The model's slicers are noiseless.
      - Minor
