@@ -311,8 +311,10 @@ The runs took 565 and 607 s of ngspice time (248.5 and 247.3 s of characterisati
 check), against the 8 CPU minutes that the architecture gives the run with doubled wires. The
 datasheet's lane chapter has every figure.
 
-With the last segment the bench was run at tt_0p70v_25c with each wire load alone, on the training
-with the model's earlier delays (2 c2 cycles, 50 ps). The window's rows were all met: 0 errors in
+With the last segment the bench was run at every corner and wire load, one `signoff sim` run each
+(datasheet, section Last segment of the lane, which has the delays, votes and CPU of all eight).
+Every row it holds was met in each, with 0 errors in 128 bits, 0 edge errors and 0 late votes.
+The typical runs trained on the model's earlier delays (2 c2 cycles, 50 ps). The window's rows were all met: 0 errors in
 128 bits and 0 edge errors in 63 and 64, eyes of 259.6 and 256.9 mV and 0.883 and 0.879 UI,
 model agreement of 0.48 and 1.41 % (eye height) and 0.11 and 6.44 % (sampling margin), spacing
 errors of -0.61 and 0.92 ps, even/odd skews of -1.12 and 0.81 ps, residual offsets of at most

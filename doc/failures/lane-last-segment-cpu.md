@@ -11,9 +11,13 @@ characterisation (326.3 and 279.7 s) and the residual check (20.4 and 26.6 s) th
 segment replaces cost a characterisation and a 6.55 ns transient at one corner (763 s in the
 sign-off run at commit 3f5ac09), while the segment runs in each of the eight lane runs.
 
+At the other corners the bench took 779 and 743 s at ss_0p665v_125c, 904 and 902 s at
+ss_0p665v_m40c and 1419 and 1293 s at ff_0p735v_m40c (single and doubled wires, 15893 to 31415
+iterations), two runs at a time on the shared machine.
+
 The segment's length is set by the steps (up to 1 ns from the window's end to the second new
-phase), the din latency (about 1 ns) and nine groups (4.5 ns). In the two runs the detector's
-groups began at 11.99 and 12.22 ns, so about 1 ns of the run is margin for the slow corners,
-which were not run when this was written. Not tried yet: one word of votes (five groups) in
-place of two, which saves 2 ns, a stop set from the corner's measured votes start, and moving
-the code before the window's end with the clock figures cut where the edge clock first moves.
+phase), the din latency (about 1 ns) and nine groups (4.5 ns). Over the eight runs the detector's
+groups began 11.98 to 12.38 ns into the run, so at least 0.77 ns of the run is margin. Not tried
+yet: one word of votes (five groups) in place of two, which saves 2 ns, a stop set from the
+corner's measured start of the votes, and moving the code before the window's end with the clock
+figures cut where the edge clock first moves.
