@@ -884,7 +884,10 @@ Each row is one run of the lane bench at its corner and wire load (``signoff sim
 signoff/edesel.toml lane --corner ... --at wscale=...``, schematic, seed 1, two runs at a time on
 the shared machine). The typical runs trained on the model's earlier delays (2 c2 cycles of din
 latency and a new code 50 ps after the opening data clock edge), the other corners on the typical
-rows measured before them, so the trained codes are those of the model's delays at the time. In
+rows measured before them, so the trained codes are those of the model's delays at the time. A
+second typical run with single wires, trained on its own measured row, gave the same codes and the
+same figures in every digit, and the characterisation, transient and residual check took 218.2,
+676 and 21.9 s. In
 every run the compared window gave 0 errors in 128 bits and 0 edge errors, and every row of the
 window was met. From a sample's clock edge to the new code at the decoders the lane takes 1237 to
 1370 ps at typical and the slow corners, and 1095 and 1119 ps at ff_0p735v_m40c with the fast
