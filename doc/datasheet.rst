@@ -1041,13 +1041,56 @@ largest sinusoidal jitter at 20 MHz with no error or slip over 10\ :sup:`6` bits
 The table above came from the model's earlier loop delays (din taken two c2 cycles after the
 cycle it was sampled in, and a new code at the mux 50 ps after the opening data clock edge). The
 model now takes both from the lane's last segment through ``loop_latency.txt`` (section Last
-segment of the lane). On the delays measured at tt_0p70v_25c with single wires (1 c2 cycle and
-737.02 ps, 1237 ps from a sample's clock edge to the new code at the decoders in place of
-1050 ps), the model bench at that corner (``signoff sim signoff/edesel.toml model --corner
-tt_0p70v_25c --at wscale=1.0``, present design) gave 0 lock failures of 48 starts with the slowest
-lock at 2495 UI, 0 slips and 0 tracking errors over 10\ :sup:`6` bits, a jitter tolerance of
-0.63 UIpp at 20 MHz, and data code 12, with 281.3 s of characterisation. The other corners were
-not run on measured delays.
+segment of the lane). On the rows measured with single wires, the model bench at each corner
+(``signoff sim signoff/edesel.toml model --corner ... --at wscale=1.0``, present design, one run
+each) gave these figures, with 10\ :sup:`6` bits tracked at each offset and each jitter point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Din cycles, code delay
+     - Lock failures / starts
+     - Slowest lock
+     - Slips, errors while tracking
+     - Jitter tolerance at 20 MHz
+     - Data code
+     - Characterisation CPU
+   * - tt_0p70v_25c
+     - 1, 737.02 ps
+     - 0 / 48
+     - 2495 UI
+     - 0, 0
+     - 0.63 UIpp
+     - 12
+     - 281.3 s
+   * - ss_0p665v_125c
+     - 2, 294.63 ps
+     - 0 / 48
+     - 2623 UI
+     - 0, 0
+     - 0.53 UIpp
+     - 3
+     - 259.8 s
+   * - ss_0p665v_m40c
+     - 2, 269.61 ps
+     - 0 / 48
+     - 2625 UI
+     - 0, 0
+     - 0.47 UIpp
+     - 3
+     - 308.2 s
+   * - ff_0p735v_m40c
+     - 1, 594.53 ps
+     - 0 / 48
+     - 2272 UI
+     - 0, 0
+     - 0.65 UIpp
+     - 13
+     - 444.5 s
+
+Every row of the specification that the model bench holds was met at each corner. The doubled
+wire loads (``make model-wire2x``) were not run on measured delays.
 
 Tracking gain on the link model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -381,7 +381,7 @@ and the last column says so.
        transistors, the c2 edge to the moved mux output edge and the din latency from a slicer
        decision (datasheet, section Last segment of the lane). The link model reads both from
        ``loop_latency.txt`` in place of its estimates, with a row measured at every corner and
-       wire load. The model bench has run on them at tt_0p70v_25c only.
+       wire load. The model bench has run on them at every corner with single wires.
    * - D9
      - The model's slicers are noiseless.
      - Minor
