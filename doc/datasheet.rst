@@ -770,46 +770,134 @@ the characterisation, because its two phase muxes hold 1744 of its 2030 devices 
 "Characterisation over its CPU budget"). In the sign-off run at commit 3f5ac09 a lane run took
 818 to 1447 s, with 337 to 530 s of characterisation.
 
-Phase detector on the lane
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Last segment of the lane
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``edge_votes`` bench shows the sense of the phase detector on transistors. It characterises
-the blocks and trains the logic on the model as the lane bench does, then runs the transistor lane
-with the edge code two steps below the trained one. Each edge clock then rises 15.6 ps before its
-crossing, so a retiming rank that keeps the bits in their stated order and a detector of the right
-sense give early votes only. The run stops at 6.55 ns. ``din`` is sampled on c2p as in the bit
-compare and fed, one 16-bit group a c2 cycle, to the Verilated ``phase_detector`` of the logic,
-and the early and late votes of its whole words are counted. The project's row
-``edge_votes_sense`` holds the late votes at zero at typical, because the lane's edge-error rows
-already hold the edge path at every corner and both wire loads.
+The lane bench's whole-lane run goes on after the compared window with the edge code moved two
+steps down, one step at each of two c2 edges, as the logic's slew stage moves it. A stand-in for
+the logic switches the code pins the routed logic's clock-to-output after each c2p rise (229.07
+ps, the slow Liberty figure, at tt_0p70v_25c and both slow corners, and 121.49 ps at
+ff_0p735v_m40c). The segment gives two things.
+
+The loop's delays on transistors. ``code_delay_ps`` runs from the c2p rise at which the logic
+changes the code to the first ``clk_ep`` or ``clk_en`` rise at the new phase, the later of the
+two steps. ``din_latency_ps`` runs from the d0 slicer's decision of a group's oldest bit to the
+c2p rise that samples that group in ``din``, and ``din_latency_c2`` counts the c2p rises in
+between, the sampling one included. The link model takes its din latency in whole c2 cycles and
+its code delay at the mux decoders from the same run (``model_din_cycles``,
+``model_code_delay_ps``), so that its time from a sample's clock edge to the new code at the
+decoders equals the lane's.
+
+The phase detector's sense. After the steps each edge clock rises 15.6 ps before its crossing, so
+a retiming rank that keeps the bits in their stated order and a detector of the right sense give
+early votes only. ``din`` is sampled on c2p from the first new-phase edge plus the din latency,
+and fed, one 16-bit group a c2 cycle, to the Verilated ``phase_detector`` of the logic. The
+project's row ``edge_votes_sense`` holds the late votes (``wrong_votes``) at zero at
+tt_0p70v_25c. The lane prints them at every corner and wire load.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Wires
-     - Trained data / edge code
-     - Edge code run
-     - Early / late votes
-     - Groups counted
-     - Errors / bits
-     - Edge errors / checked
-     - CPU (s)
+     - Trained data / edge code, edge code at the end
+     - Code delay, steps 1 and 2
+     - c2p to the new predecode line
+     - din latency, c2 cycles
+     - Model din cycles, code delay
+     - Early / late votes, groups
+     - Whole-lane transient (iterations), bench CPU (s)
    * - tt_0p70v_25c
      - single
-     - 3 / 7
-     - 5
-     - 30 / 0
-     - 8
-     - 0 / 72
-     - 0 / 38
-     - 763
+     - 12 / 0, 14
+     - 410.26, 402.53 ps
+     - 247.94 ps
+     - 970.68 ps, 2
+     - 1, 737.02 ps
+     - 33 / 0, 8
+     - 685 (21324), 1032
+   * - tt_0p70v_25c
+     - doubled
+     - 4 / 8, 6
+     - 372.42, 364.68 ps
+     - 243.65 ps
+     - 1004.86 ps, 3
+     - 2, 271.41 ps
+     - 34 / 0, 8
+     - 626 (18625), 932
+   * - ss_0p665v_125c
+     - single
+     - 3 / 7, 5
+     - 481.66, 473.23 ps
+     - 251.66 ps
+     - 1016.24 ps, 3
+     - 2, 294.63 ps
+     - 34 / 0, 8
+     - 523 (17255), 779
+   * - ss_0p665v_125c
+     - doubled
+     - 2 / 6, 4
+     - 415.93, 408.80 ps
+     - 261.75 ps
+     - 1073.31 ps, 3
+     - 2, 369.81 ps
+     - 33 / 0, 8
+     - 498 (15893), 743
+   * - ss_0p665v_m40c
+     - single
+     - 3 / 7, 5
+     - 381.17, 373.17 ps
+     - 251.13 ps
+     - 995.26 ps, 2
+     - 2, 269.61 ps
+     - 33 / 0, 8
+     - 628 (18974), 904
+   * - ss_0p665v_m40c
+     - doubled
+     - 2 / 6, 4
+     - 448.46, 440.92 ps
+     - 253.66 ps
+     - 1045.44 ps, 3
+     - 2, 328.97 ps
+     - 34 / 0, 8
+     - 615 (18149), 902
+   * - ff_0p735v_m40c
+     - single
+     - 13 / 1, 15
+     - 318.28, 311.47 ps
+     - 138.54 ps
+     - 942.96 ps, 2
+     - 1, 594.53 ps
+     - 34 / 0, 8
+     - 932 (31415), 1419
+   * - ff_0p735v_m40c
+     - doubled
+     - 13 / 1, 15
+     - 297.31, 290.25 ps
+     - 141.06 ps
+     - 961.68 ps, 2
+     - 1, 618.52 ps
+     - 34 / 0, 8
+     - 927 (29289), 1293
 
-The row comes from the schematic with the mismatch of seed 1, in the sign-off run at commit
-3f5ac09. Its CPU time is ngspice's analysis time: 466 s of characterisation and 297 s of
-whole-lane transient, which was not repeated. An earlier run of the bench alone through ``signoff
-sim`` gave the same codes, votes and bits in 579 s on a less loaded machine. The other corners and
-doubled wires were not run.
+Each row is one run of the lane bench at its corner and wire load (``signoff sim
+signoff/edesel.toml lane --corner ... --at wscale=...``, schematic, seed 1, two runs at a time on
+the shared machine). The typical runs trained on the model's earlier delays (2 c2 cycles of din
+latency and a new code 50 ps after the opening data clock edge), the other corners on the typical
+rows measured before them, so the trained codes are those of the model's delays at the time. A
+second typical run with single wires, trained on its own measured row, gave the same codes and the
+same figures in every digit, and the characterisation, transient and residual check took 218.2,
+676 and 21.9 s. In
+every run the compared window gave 0 errors in 128 bits and 0 edge errors, and every row of the
+window was met. From a sample's clock edge to the new code at the decoders the lane takes 1237 to
+1370 ps at typical and the slow corners, and 1095 and 1119 ps at ff_0p735v_m40c with the fast
+logic's clock-to-output, against the model's earlier 1050 ps. The detector's groups began 11.98 to
+12.38 ns into the run, so the last counted group ended at least 0.77 ns before its stop. The
+code delay moves by up to a clock period with the instant at which the new code meets its
+synchroniser's phase, which is why it does not follow the corner. CPU is ngspice's analysis time, the bench's being the characterisation, the
+whole-lane transient and the residual check together, 743 to 1419 s a run against the 480 s that
+the architecture gives a run with doubled wires (failure note "Lane's last segment over the lane's
+CPU budget").
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -996,6 +1084,60 @@ nearest the mean of ``sel_data`` over the 256 words that follow it. Tracking run
 data bits at +300 ppm and 10\ :sup:`6` at -300 ppm after a training. The jitter tolerance is the
 largest sinusoidal jitter at 20 MHz with no error or slip over 10\ :sup:`6` bits at each amplitude
 (stretch row, at least 0.3 UIpp).
+
+The table above came from the model's earlier loop delays (din taken two c2 cycles after the
+cycle it was sampled in, and a new code at the mux 50 ps after the opening data clock edge). The
+model now takes both from the lane's last segment through ``loop_latency.txt`` (section Last
+segment of the lane). On the rows measured with single wires, the model bench at each corner
+(``signoff sim signoff/edesel.toml model --corner ... --at wscale=1.0``, present design, one run
+each) gave these figures, with 10\ :sup:`6` bits tracked at each offset and each jitter point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Din cycles, code delay
+     - Lock failures / starts
+     - Slowest lock
+     - Slips, errors while tracking
+     - Jitter tolerance at 20 MHz
+     - Data code
+     - Characterisation CPU
+   * - tt_0p70v_25c
+     - 1, 737.02 ps
+     - 0 / 48
+     - 2495 UI
+     - 0, 0
+     - 0.63 UIpp
+     - 12
+     - 281.3 s
+   * - ss_0p665v_125c
+     - 2, 294.63 ps
+     - 0 / 48
+     - 2623 UI
+     - 0, 0
+     - 0.53 UIpp
+     - 3
+     - 259.8 s
+   * - ss_0p665v_m40c
+     - 2, 269.61 ps
+     - 0 / 48
+     - 2625 UI
+     - 0, 0
+     - 0.47 UIpp
+     - 3
+     - 308.2 s
+   * - ff_0p735v_m40c
+     - 1, 594.53 ps
+     - 0 / 48
+     - 2272 UI
+     - 0, 0
+     - 0.65 UIpp
+     - 13
+     - 444.5 s
+
+Every row of the specification that the model bench holds was met at each corner. The doubled
+wire loads (``make model-wire2x``) were not run on measured delays.
 
 Tracking gain on the link model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
