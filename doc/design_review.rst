@@ -29,9 +29,9 @@ First review
        least 60 ps after its own clock.
      - The lane bench. Its bit compare takes ``din`` in the stated order with one alignment for
        the whole window and no search between paths, and its unit tests catch a swapped data
-       pair and an edge bit in a data position. The ``edge_votes`` bench runs the transistor lane
-       at typical with the edge code two steps early and feeds its ``din`` through the logic's
-       phase detector, and the project's row ``edge_votes_sense`` holds its late votes at zero.
+       pair and an edge bit in a data position. The lane's own transient ends with a segment in
+       which the edge code is two steps early, its ``din`` goes through the logic's phase
+       detector, and the project's row ``edge_votes_sense`` holds the late votes at zero.
    * - R2
      - A select retimed on the mux output and then decoded arrives 50 to 115 ps after the phase
        edge, where old and new phase may differ, giving a runt clock pulse.
@@ -391,7 +391,12 @@ and the last column says so.
      - ``link agree`` refuses options its usage gives.
      - Minor
      - Honour the options or narrow the usage.
-     - Not covered yet.
+     - ``link agree`` takes ``--pattern`` (PRBS-7 or PRBS-15) and ``--jitter-ps``, and the usage
+       names the options of each command. The model's command-line test in ``make test`` runs
+       agree with both options, checks a PRBS-15 eye against a known answer, fails a bad pattern
+       or value with exit 2 and checks the usage against what each command accepts. ``make
+       model-agree-prbs15`` compares the model's eye with the transistor lane's on PRBS-15 at
+       one corner (datasheet, section Model against transistors).
 
 Review of the revised plan
 --------------------------

@@ -73,7 +73,7 @@ off.
 | Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 3.38 mV (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench |
 | Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench |
 | Slicer offset after trim at typical, 20 seeds | at most 10 mV | 3.45 mV (seed 17 e1) | typical | schematic, `slicer_offset` bench, seeds 1 to 20 |
-| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 29 votes | typical | schematic, `edge_votes` bench |
+| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 33 to 34 early votes | every corner and wire load | schematic, the lane's last segment (runs of the lane bench outside the sign-off run) |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
 CPU time of each bench. The full list of rows and block budgets not met yet is `signoff/pending`,
@@ -121,6 +121,7 @@ prints) and is not signed off.
 | `make slicer-history` | runs the slicer history bench (the flip after 16 periods of +50 and of -50 mV) at `CORNER`, with both wire loads or the one `WSCALE` names |
 | `make ctle-offset` | runs the common offset trim's bench in the front end at `CORNER`, with both wire loads or the one `WSCALE` names |
 | `make lane-seed SEED=n` | runs the lane bench on mismatch seed n at `CORNER`, outside the sign-off run |
+| `make model-agree-prbs15` | runs the lane bench on a PRBS-15 far end (`LANE_PATTERN=prbs15`) at `CORNER` and `WSCALE` and compares the model's eye with the lane's on the same bits, outside the sign-off run |
 | `make model-wire2x` | runs the model bench at every corner with doubled wire loads |
 | `make logic-char` | remakes the typical characterisation under `tests/cases/logic_char` that the logic bench runs on |
 | `make model-speed` | prints the link model's bits per second on one core |
