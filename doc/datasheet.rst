@@ -1205,13 +1205,13 @@ CPU time
 ~~~~~~~~
 
 Each bench's time comes from its run folders in the sign-off run of ``.ci/run`` in a clean clone of
-commit 505cbbb, on the seven-bit trims and the steering-pair common offset trim. CPU is ngspice's
-analysis time, the sum of the ``Total analysis time`` of every ngspice log in a run folder
-(characterisation, transients and residual checks together), and the flow's is its processor time
-(``flow_cpu_s``). The run kept about 10 to 16 processes going on 8 cores for most of its length,
-and ngspice's analysis time grows with the load of the machine, so every figure is an upper bound
-of what a quiet machine would take. The slicer_offset runs, for example, took 446 to 1167 s a run
-when run alone or beside one other run.
+commit 44d656e, with the lane's last segment in place of the edge_votes bench and the flow's
+present settings. CPU is ngspice's analysis time, the sum of the ``Total analysis time`` of every
+ngspice log in a run folder (characterisation, transients and residual checks together), and the
+flow's is its processor time (``flow_cpu_s``). The run kept about 8 to 13 processes going on 8
+cores for most of its length, and ngspice's analysis time grows with the load of the machine, so
+every figure is an upper bound of what a quiet machine would take. The slicer_offset runs, for
+example, took 446 to 1167 s a run when run alone or beside one other run.
 
 .. list-table::
    :header-rows: 1
@@ -1223,66 +1223,70 @@ when run alone or beside one other run.
      - Budget each run
    * - lane
      - 8 (4 corners, single and doubled wires)
-     - 656 to 1368 s
-     - 7271 s
-     - 480 s (8 CPU minutes, doubled wires)
+     - 911 to 1720 s (characterisation 189 to 678 s, whole-lane transient 557 to 1274 s)
+     - 9402 s
+     - 480 s (8 CPU minutes, doubled wires; characterisation 180 s of it)
    * - model
      - 4
-     - 203 to 460 s
-     - 1128 s
+     - 165 to 395 s
+     - 967 s
      - 180 s
-   * - edge_votes
-     - 1
-     - 489 s
-     - 489 s
-     - none, a segment of the lane's transient by plan
    * - phase_mux
      - 6
-     - 219 to 434 s
-     - 1840 s
+     - 184 to 368 s
+     - 1682 s
      - 120 s
    * - return_loss
      - 8
-     - 10 to 21 s
-     - 117 s
+     - 6 to 19 s
+     - 92 s
      - 30 s
    * - slicer_history
      - 8 (16 periods of history)
-     - 435 to 682 s
-     - 4641 s
+     - 398 to 547 s
+     - 3666 s
      - 30 s
    * - slicer_offset
      - 8
-     - 1170 to 1908 s
-     - 11338 s
+     - 1094 to 1607 s
+     - 10578 s
      - 240 s
    * - flow
      - 1
-     - 4614 s with eight threads
-     - 4614 s
+     - 2904 s (four threads in pin access and detailed routing, one elsewhere)
+     - 2904 s
      - 720 s
+   * - faults
+     - 4
+     - trim fault 836 s, phase-mux fault 263 s (model bench), flow fault 3301 s, logic fault under 1 s
+     - 4400 s
+     - 240 s
 
-The rows took 26824 s of ngspice analysis (447 CPU minutes) and 4614 s of flow, against the 160
-CPU minutes that the architecture gives the whole run before the multiphase loop (section Benches
-and rows). The whole ``.ci/run`` took 4948 s (82 minutes) of wall time on 8 cores, of which the
-rows took 3164 s and the four faults 1390 s, the rest being the build and the unit tests. That is
-within the 120 minutes of CI on 8 cores, but a machine of 2 cores could not finish it. The
-slicer_offset bench is still the largest share, at five to eight times its budget under that
-load: the two-step search takes 36 clock periods a seed, and the residuals need reltol 1e-4 with
-a 2 ps step limit. It took 13908 s in the sign-off run at commit 42d4d8f on the binary-weighted
-common trim. The slicer_history bench grew from 3050 s to 4641 s, because it now runs 16 periods
-of history with every test value settled. Every bench misses its budget, and the lane,
-characterisation, phase-mux and flow cuts of the architecture are not built. The CPU rows stand on
-the pending list.
+The rows took 26387 s of ngspice analysis (440 CPU minutes) and 2904 s of flow, and the faults
+4400 s, about 561 CPU minutes in all against the 160 that the architecture gives the whole run
+before the multiphase loop (section Benches and rows). The whole ``.ci/run`` took 4785 s (80
+minutes) of wall time on 8 cores, of which the rows took 3050 s and the four faults 1338 s, the
+rest being the build and the unit tests. That is within the 120 minutes of CI on 8 cores, but a
+machine of 2 cores could not finish it. Against the sign-off run at 505cbbb (447 CPU minutes of
+rows, 77 of flow), the flow fell from 4614 to 2904 s and the edge_votes bench (489 s) is gone,
+while the lane grew from 7271 to 9402 s, because its transient now runs on for 7.6 ns after the
+compared window (failure note "Lane's last segment over the lane's CPU budget"). The slicer_offset
+bench is still the largest share, at four to seven times its budget under that load: the two-step
+search takes 36 clock periods a seed, and the residuals need reltol 1e-4 with a 2 ps step limit.
+Every bench misses its budget, and the lane, characterisation and phase-mux cuts of the
+architecture are not built. The CPU rows stand on the pending list.
 
-The run ended in ``SIGNOFF FAIL`` on its faults, not its rows. The planted trim fault
+In the sign-off run at 505cbbb, which took 4948 s of wall time, the run ended in ``SIGNOFF FAIL``
+on its faults, not its rows. The planted trim fault
 (``tests/faults/slicer_trim_gate_wire_in_picofarads.patch``) left a slicer of seed 8 with its
 flip beyond the residual ramp, and the bench stopped without a figure, which the sign-off does not
 count as a caught fault. The bench now enters such a flip as the end of the ramp it lies past, a
 bound that fails the row, and prints ``unbracketed_slicers``. A ``signoff sim`` run of the
 bench at tt_0p70v_25c with the fault applied to a copy (commit dac2018) then gave 22.32 mV
 (seed 6, one flip beyond the ramp), and the same run without the fault 3.45 mV with every flip on
-the ramp, as in the sign-off run. The whole run was not repeated after that change.
+the ramp, as in the sign-off run. In the sign-off run at 44d656e the fault was caught at
+22.318 mV, and all four faults were caught (logic bench 6 cases, lock failures 12 starts with the
+phase-mux fault, flow setup slack -209.84 ps at the slow corner).
 
 In the sign-off run at commit 42d4d8f the characterisation of the lane at ss_0p665v_125c with doubled wires stopped at the
 threshold scan of e1 at level 16, whose last decisions bracketed the flip to 1.42 mV against the

@@ -354,10 +354,13 @@ and the last column says so.
      - A budget and a lever for each bench (edesel receiver architecture, section Benches and
        rows).
      - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. In the
-       sign-off run at 505cbbb the offset bench took 1170 to 1908 s a run (446 to 1167 s when
-       run alone), against 2568 to 3263 s on the six-bit trim, and the rows 447 CPU minutes of
-       ngspice analysis against 612, in 82 minutes of wall time on 8 cores. The lane, the
-       characterisation, the phase mux and the flow are not cut yet.
+       sign-off run at 44d656e the offset bench took 1094 to 1607 s a run (446 to 1167 s when
+       run alone), against 2568 to 3263 s on the six-bit trim, the rows 440 CPU minutes of
+       ngspice analysis and the flow 48 (77 before its settings were changed), the whole run
+       about 561 CPU minutes with its faults, in 80 minutes of wall time on 8 cores. The
+       edge_votes bench is a segment of the lane's transient, which made the lane longer. The
+       lane, the characterisation and the phase mux are not cut yet, and every bench misses
+       its budget.
    * - D5
      - An idle line after ready keeps ``rx_valid`` high with noise in ``rx_data``.
      - Serious
@@ -414,8 +417,9 @@ Review of the revised plan
      - The CPU budget was set without the measured figures.
      - Serious
      - Budgets from the measured figures, each with a lever.
-     - The CPU of each bench from the sign-off run, in the datasheet. Only the offset bench's
-       lever is built.
+     - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. The offset
+       bench's lever, the flow's settings and the lane's last segment in place of a separate
+       bench are built; the lighter phase mux and the characterisation's cut are not.
    * - A2
      - The data loop could not track 5000 ppm of spread-spectrum clocking.
      - Serious

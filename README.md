@@ -34,11 +34,9 @@ model figures come from the bit-by-bit link model on block characterisations mad
 with 1 ps rms random jitter at each slicer and no other noise, so its rates are estimates. Each
 figure names its run and the bits behind it. The sign-off run is `make check`, which runs
 `signoff run signoff/edesel.toml`. The figures below come from the sign-off run of `.ci/run` in a
-clean clone of commit 505cbbb, on the seven-bit slicer trims and the steering-pair common offset
-trim. Its rows ended open (every failing row stands on the pending list), but the run ended in
-`SIGNOFF FAIL` because the planted trim fault stopped the offset bench without a figure, which the
-bench now replaces with a failing bound (datasheet, section CPU time). The design is not signed
-off.
+clean clone of commit 44d656e, on the seven-bit slicer trims and the steering-pair common offset
+trim. It ended in `SIGNOFF OPEN`: every failing row stands on the pending list, and all four
+planted faults were caught. The design is not signed off.
 
 | Row of the specification | Limit | Worst figure | Corners | Source, run, bits |
 |---|---|---|---|---|
@@ -51,7 +49,7 @@ off.
 | Receiver energy | at most 0.8 pJ/bit | 0.295 pJ/bit (0.328 with doubled wires) | typical | schematic, `lane` bench, 128 bits, the code pins' current included |
 | Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench |
 | Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench |
-| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.46 UIpp (ss_0p665v_m40c) | all four | model, `model` bench, 10^6 bits a point |
+| Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.47 UIpp (ss_0p665v_m40c) | all four | model, `model` bench, 10^6 bits a point |
 | Model eye height against transistors | within 20 % | 8.21 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
 | Model sampling margin against transistors | within 20 % | 14.52 % (ss_0p665v_125c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
 | Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation |
@@ -61,7 +59,7 @@ off.
 | Mismatch seeds of the slicer offset run | at least 20 | 20 | all four | schematic, `slicer_offset` bench |
 | Slicer flip after +50 and -50 mV histories | at most 1 mV | 3.86 mV (ff_0p735v_m40c, level 4), missed; 1.20 to 3.05 mV at the other corners, all missed | all four | schematic, `slicer_history` bench, 16 periods of history |
 | The same, doubled wires | at most 1 mV | 1.89 mV (tt_0p70v_25c, level 4), missed; 0.75 to 1.00 mV at the other corners | all four | schematic, `slicer_history` bench |
-| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 11.37 ps (hold, fast), 18.80 ps (setup, slow) | once | extracted routed layout of the logic, `flow` bench |
+| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 6.89 ps (setup, slow), 7.74 ps (hold, fast) | once | extracted routed layout of the logic, `flow` bench |
 | Detailed-route violations of the logic | 0 | 0 | once | `flow` bench |
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |
@@ -73,7 +71,7 @@ off.
 | Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 3.38 mV (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench |
 | Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench |
 | Slicer offset after trim at typical, 20 seeds | at most 10 mV | 3.45 mV (seed 17 e1) | typical | schematic, `slicer_offset` bench, seeds 1 to 20 |
-| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late of 33 to 34 early votes | every corner and wire load | schematic, the lane's last segment (runs of the lane bench outside the sign-off run) |
+| Late phase-detector votes on the lane's `din`, edge code two steps early | 0 | 0 late votes | all four | schematic, the lane's last segment, `lane` bench |
 
 The datasheet (`doc/datasheet.rst`) gives every run's figures, the codes the logic found, and the
 CPU time of each bench. The full list of rows and block budgets not met yet is `signoff/pending`,
