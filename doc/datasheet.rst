@@ -979,8 +979,8 @@ the compression its eye was 26.2 % low at ss_0p665v_125c with doubled wires.
 
 ``make model-agree-prbs15`` repeats the comparison on PRBS-15, outside the sign-off run. The lane
 bench runs with a PRBS-15 far end (seed 0x7fff, 32 UI of idle from the end of the previous
-period, then 288 bits) for 18.05 ns, and ``link agree --pattern prbs15`` runs the model on the
-run's characterisation and codes over the same 256 bits after 2 ns. These bits follow the
+period, then the bits), compares ``din`` with PRBS-15 and runs ``link agree --pattern prbs15`` on
+the run's characterisation and codes over the same 256 bits after 2 ns, before its last segment. These bits follow the
 generator's all-ones state, so they hold runs of 14, 13, 12, 11 and 10 zeros and one of 13 ones,
 which PRBS-7 lacks, and only 81 ones. The eye code therefore splits the traces midway between
 their two groups rather than at their mean, and on this run both splits give the same lane eye.
@@ -1021,8 +1021,10 @@ checked, and all 128 PRBS-7 bits with none in 63. From PRBS-7 to PRBS-15 the lan
 0.011 UI, so the model does not follow the lane's small loss of height on the long runs. The
 PRBS-15 bench took 302 s of ngspice analysis for the characterisation, 710 s for the whole-lane
 transient (21466 iterations, no repeated run) and 18 s for the residual check, 17.2 CPU minutes
-in all, and the PRBS-7 bench 12.3 CPU minutes. The other corners and doubled wires were not run
-on PRBS-15.
+in all, and the PRBS-7 bench 12.3 CPU minutes. That run stopped at the end of the compared window
+and measured the PRBS-15 figures with a separate script that repeated the bench's steps. The
+target now takes them from the lane bench itself, which also runs its last segment, and it has
+not been run in that form. The other corners and doubled wires were not run on PRBS-15.
 
 Link model
 ~~~~~~~~~~

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "gray_code.hpp"
 #include "wrdata.hpp"
 
 namespace clock_scan {
@@ -46,12 +47,6 @@ inline double fold(double delta, double period) {
     return folded;
 }
 
-inline int gray_to_binary(int gray) {
-    int binary = 0;
-    for (; gray; gray >>= 1) binary ^= gray;
-    return binary;
-}
-
 struct Segment {
     double begin;
     double end;
@@ -76,7 +71,7 @@ inline std::vector<Segment> segments(const edesel::WaveTable& table, double thre
         int gray = 0;
         for (int b = 0; b < 4; ++b)
             if ((*bits[b])[i] > threshold) gray |= 1 << b;
-        return gray_to_binary(gray);
+        return edesel::gray_to_binary(gray);
     };
 
     std::vector<Segment> result;

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "command_line.hpp"
+#include "gray_code.hpp"
 #include "wrdata.hpp"
 
 namespace loop_latency {
@@ -43,14 +44,6 @@ struct Result {
     double votes_start = 0;
 };
 
-inline int gray(int binary) { return binary ^ (binary >> 1); }
-
-inline int binary(int gray_code) {
-    int value = gray_code;
-    for (int shift = 1; shift < 4; shift <<= 1) value ^= value >> shift;
-    return value & 15;
-}
-
 inline std::vector<double> rises(const edesel::WaveTable& table, const std::string& name, double threshold) {
     std::vector<double> times;
     for (const edesel::Crossing& crossing : edesel::level_crossings(table.scale, table.column(name), threshold))
@@ -69,7 +62,7 @@ inline int code_at(const edesel::WaveTable& table, double t, double threshold) {
     int value = 0;
     for (int i = 0; i < 4; ++i)
         if (edesel::value_at(table.scale, table.column("se" + std::to_string(i)), t) > threshold) value |= 1 << i;
-    return binary(value);
+    return edesel::gray_to_binary(value);
 }
 
 // the first rise of clk_ep or clk_en after the pins changed that lies nearer the new phase than the old
@@ -121,7 +114,7 @@ inline std::vector<Step> code_steps(const edesel::WaveTable& table, const Option
         step.logic_delay = pin - step.c2_edge;
         if (step.logic_delay >= group_period) throw std::runtime_error("a code pin moved with no c2p rise in the cycle before");
 
-        const int old_gray = gray(step.old_code), new_gray = gray(step.new_code);
+        const int old_gray = edesel::binary_to_gray(step.old_code), new_gray = edesel::binary_to_gray(step.new_code);
         const std::string line = (old_gray & 3) != (new_gray & 3) ? "lo" + std::to_string(new_gray & 3)
                                                                    : "hi" + std::to_string(new_gray >> 2);
         const std::vector<double> decoded = rises(table, line, options.threshold);

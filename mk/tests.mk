@@ -1,2 +1,2 @@
 # shared test helpers
-$(tests): tests/scratch.hpp
+$(tests): tests/scratch.hpp tests/expect_failure.hpp

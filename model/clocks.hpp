@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "characterisation.hpp"
+#include "gray_code.hpp"
 
 namespace edesel {
 
@@ -14,14 +15,6 @@ constexpr double clock_period_ps = 125.0;
 constexpr double phase_step_ps = clock_period_ps / 16;
 // ph0 crosses mid-swing 5 ps after the bench phases' start of 100 ps
 constexpr double phase_zero_ps = 105.0;
-
-inline int gray_to_binary(int gray) {
-    int binary = gray & 15;
-    for (int shift = 1; shift < 4; shift <<= 1) binary ^= binary >> shift;
-    return binary & 15;
-}
-
-inline int binary_to_gray(int binary) { return (binary ^ (binary >> 1)) & 15; }
 
 // the code nearest the circular mean of codes on the circle of 16
 inline int nearest_mean_code(const std::vector<int>& codes) {

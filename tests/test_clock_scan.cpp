@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include <gtest/gtest.h>
+#include "expect_failure.hpp"
 
 namespace {
 
@@ -90,17 +91,6 @@ clock_scan::Options options() {
     o.settle = 300 * ps;
     o.start = 500 * ps;
     return o;
-}
-
-void expect_failure(const std::function<void()>& body, const std::string& fragment) {
-    try {
-        body();
-    } catch (const std::runtime_error& e) {
-        EXPECT_TRUE(std::string(e.what()).find(fragment) != std::string::npos)
-            << std::string("message '") + e.what() + "' lacks '" + fragment + "'";
-        return;
-    }
-    ADD_FAILURE() << "no failure, expected one mentioning '" + fragment + "'";
 }
 
 }  // namespace

@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include "scratch.hpp"
+#include "expect_failure.hpp"
 
 namespace {
 
@@ -57,17 +58,6 @@ lane_clocks::Options options() {
     o.threshold = vdd / 2;
     o.start = 500 * ps;
     return o;
-}
-
-void expect_failure(const std::function<void()>& body, const std::string& fragment) {
-    try {
-        body();
-    } catch (const std::runtime_error& e) {
-        EXPECT_TRUE(std::string(e.what()).find(fragment) != std::string::npos)
-            << std::string("message '") + e.what() + "' lacks '" + fragment + "'";
-        return;
-    }
-    ADD_FAILURE() << "no failure, expected one mentioning '" + fragment + "'";
 }
 
 }  // namespace

@@ -8,6 +8,7 @@
 
 #include "prbs.hpp"
 #include "scratch.hpp"
+#include "expect_failure.hpp"
 
 namespace {
 
@@ -105,7 +106,7 @@ Record record(const Lane& lane) {
         const long last_clock = static_cast<long>(std::floor((c2_edge(g) - clock_edge(0)) / (125 * ps) - 1e-9));
         for (int i = 0; i < 4; ++i) row.push_back(bit(last_clock - lane.lag - 3 + i) ? vdd : 0);
 
-        const int pins = loop_latency::gray(code_at(t));
+        const int pins = edesel::binary_to_gray(code_at(t));
         for (int i = 0; i < 4; ++i) row.push_back((pins >> i) & 1 ? vdd : 0);
 
         double edge_level = 0;
@@ -117,7 +118,7 @@ Record record(const Lane& lane) {
             edge_n = std::max(edge_n, square(edge_rise(n) + 62.5 * ps, 1e-6, 62.5 * ps, t));
         row.push_back(edge_n);
 
-        const int decoded = loop_latency::gray(decoded_at(t));
+        const int decoded = edesel::binary_to_gray(decoded_at(t));
         for (int i = 0; i < 4; ++i) row.push_back((decoded & 3) == i ? vdd : 0);
         for (int i = 0; i < 4; ++i) row.push_back((decoded >> 2) == i ? vdd : 0);
         out.rows.push_back(row);
@@ -144,17 +145,6 @@ loop_latency::Options options(const Lane& lane) {
     o.start = 1000 * ps;
     o.after = lane.after;
     return o;
-}
-
-void expect_failure(const std::function<void()>& body, const std::string& fragment) {
-    try {
-        body();
-    } catch (const std::runtime_error& e) {
-        EXPECT_TRUE(std::string(e.what()).find(fragment) != std::string::npos)
-            << std::string("message '") + e.what() + "' lacks '" + fragment + "'";
-        return;
-    }
-    ADD_FAILURE() << "no failure, expected one mentioning '" + fragment + "'";
 }
 
 }  // namespace

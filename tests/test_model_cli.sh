@@ -207,20 +207,5 @@ starts=$(sed -n 's/^lock_starts = //p' <<<"$out")
 grep -q '^slips = ' <<<"$out" && fail untrainable_prints_no_slips
 grep -q '^tracking_untrained = 2$' <<<"$out" || fail untrainable_tracking_untrained
 
-# the lane comparison refuses a run it cannot read or whose far end sent another pattern
-compare=model/lane_agreement.sh
-bash $compare > /dev/null 2>&1; [[ $? == 2 ]] || fail lane_agreement_no_arguments
-bash $compare "$scratch" random > /dev/null 2>&1; [[ $? == 2 ]] || fail lane_agreement_random
-run="$scratch/lane_run"
-mkdir -p "$run/char"
-for file in lane.sp header.spice train.txt lane_din.txt lane_ctle.txt lane_clocks.txt char/clock_edges.txt command.log; do
-    echo "x = 1" > "$run/$file"
-done
-out=$(bash $compare "$run" prbs15 2>&1) && fail lane_agreement_without_far_end
-grep -q 'no far_end.inc' <<<"$out" || fail "lane_agreement_names_far_end: $out"
-build/bin/prbs_pwl --idle 32 --bits 288 --output "$run/far_end.inc"
-out=$(bash $compare "$run" prbs15 2>&1) && fail lane_agreement_prbs7_far_end
-grep -q 'is not prbs15 from seed 0x7fff' <<<"$out" || fail "lane_agreement_names_pattern: $out"
-
 [[ $failed == 0 ]] && echo "model_cli: passed"
 exit $failed

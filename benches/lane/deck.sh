@@ -1,7 +1,7 @@
 #!/bin/bash
 # the whole transistor lane on the codes in the environment: boost, data_code, edge_code, trims
 # (four levels, d0 d1 e0 e1), cos_code, pad_start, start_ic (a file of .ic lines), settle,
-# window_stop, stop and logic_delay; runs in the current folder and writes lane_din.txt,
+# window_stop, stop, logic_delay and pattern (the far end's, for the title); runs in the current folder and writes lane_din.txt,
 # lane_ctle.txt, lane_clocks.txt, lane_loop.txt and lane_supply.txt
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
@@ -30,16 +30,6 @@ code_drive_sources=$(
     for slicer in d0 d1 e0 e1; do high_sources "t${slicer}_" "${levels[$index]}" 7; index=$(( index + 1 )); done
 )
 code_drive_terms=$(for source in $code_drive_sources; do printf 'i(%s)\n' "$source"; done | paste -sd+)
-
-# LANE_PATTERN=prbs15 replaces the PRBS-7 far end by PRBS-15 over the same idle stretch and bits,
-# for the model's comparison outside the sign-off run
-pattern=${LANE_PATTERN:-prbs7}
-if [ "$pattern" != prbs7 ]; then
-    read -r idle bits < <(sed -n 's/^\* prbs-7 seed 0x7f, \([0-9]*\) UI of prbs idle, \([0-9]*\) bits from UI .*/\1 \2/p' \
-        "$SIGNOFF_DIR/far_end.inc") || true
-    [ -n "${bits:-}" ] || { echo "lane: no PRBS-7 idle and bit count in far_end.inc" >&2; exit 1; }
-    "$bin/prbs_pwl" --pattern "$pattern" --idle "$idle" --bits "$bits" --output "$SIGNOFF_DIR/far_end.inc"
-fi
 
 # The logic's stand-in for the last segment. It arms in a c2p low phase after the window, starts a
 # ramp of one volt a c2 cycle at the next c2p rise, and moves the edge code one step down

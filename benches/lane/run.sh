@@ -92,6 +92,12 @@ show train.txt boost_code data_code edge_code trim_d0 trim_d1 trim_e0 trim_e1 co
 ui=62.5e-12
 idle=32
 bits=${LANE_BITS:-256}
+pattern=${LANE_PATTERN:-prbs7}
+case $pattern in
+    prbs7 | prbs15) ;;
+    *) echo "$mode: LANE_PATTERN must be prbs7 or prbs15" >&2; exit 2 ;;
+esac
+echo "far_end_prbs_order = ${pattern#prbs}"
 settle=${LANE_SETTLE:-2e-9}
 window_stop=${LANE_STOP:-10.05e-9}
 stop=${LANE_SEGMENT_STOP:-17.65e-9}
@@ -110,7 +116,7 @@ case $SIGNOFF_CORNER in
     *) logic_delay=229.07e-12 ;;
 esac
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-"$bin/prbs_pwl" --idle "$idle" --bits "$bits" --output far_end.inc
+"$bin/prbs_pwl" --pattern "$pattern" --idle "$idle" --bits "$bits" --output far_end.inc
 pad_start=$(figure pad_start char/work/pulse.log)
 
 # Every node of the front end starts at its operating point in the pulse run, because the common
@@ -124,7 +130,7 @@ start_ic=$SIGNOFF_DIR/frontend_start.ic
         char/work/frontend_op.txt
 } > "$start_ic"
 grep -q 'xlane\.xfront\.' "$start_ic" || { echo "$mode: no front-end operating point in char/work/frontend_op.txt" >&2; exit 1; }
-export boost data_code edge_code trims cos_code pad_start start_ic settle window_stop stop logic_delay
+export boost data_code edge_code trims cos_code pad_start start_ic settle window_stop stop logic_delay pattern
 bash "$root/benches/lane/deck.sh"
 for record in lane_din lane_ctle lane_clocks; do
     window_cut $record.txt "$window_stop" > ${record}_window.txt || { echo "lane: $record.txt not cut" >&2; exit 1; }
@@ -134,7 +140,7 @@ done
 # so that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the
 # bench
 compare_status=0
-"$bin/lane_compare" lane_din_window.txt --vdd "$SIGNOFF_VDD" --start "$settle" > compare.txt || compare_status=$?
+"$bin/lane_compare" lane_din_window.txt --vdd "$SIGNOFF_VDD" --start "$settle" --pattern "$pattern" > compare.txt || compare_status=$?
 if [ "$compare_status" -gt 1 ]; then
     cat compare.txt >&2
     echo "lane: bit compare failed" >&2
@@ -174,7 +180,8 @@ echo "sampling_margin_ps = $lane_margin"
 
 # the model over the same bits and window, at the same codes, measured by the same code
 run_into agree.txt "$bin/link" agree --char char --data-code "$data_code" --trims "${trims// /,}" --cos "$cos_code" \
-    --launch-ps 0 --idle "$idle" --bits "$bits" --start-ps "$start_ps" --stop-ps "$stop_ps" --fold model_fold.txt
+    --pattern "$pattern" --launch-ps 0 --idle "$idle" --bits "$bits" --start-ps "$start_ps" --stop-ps "$stop_ps" \
+    --fold model_fold.txt
 show agree.txt model_eye_height_mv model_eye_width_ui model_sampling_margin_ps
 awk -v m="$(figure model_eye_height_mv agree.txt)" -v l="$lane_height" \
     'BEGIN { if (l <= 0) exit 1; d = m - l; if (d < 0) d = -d; printf "eye_height_error_pct = %.2f\n", 100 * d / l }' \

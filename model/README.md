@@ -158,13 +158,12 @@ same setting.
 |---|---|
 | `characterisation.hpp` | readers of the five files, the threshold and common offset interpolation, the compression and the linear pulse |
 | `line.hpp` | far-end patterns, pulse table, v(t), the portable random source |
-| `clocks.hpp` | code history, phase-mux outputs, the four sampling clocks, Gray code |
+| `clocks.hpp` | code history, phase-mux outputs, the four sampling clocks |
 | `din.hpp` | the order of the decisions in `din` |
 | `slips.hpp` | alignment and slip count |
 | `link.hpp`, `link.cpp` | the link around `Vrx_core`, register bus, counts |
 | `procedures.hpp`, `procedures.cpp` | training, lock sweep, tracking, jitter tolerance |
 | `agreement.hpp` | the lane's bit sequence, the model's eye, sampling margin and decisions |
-| `lane_agreement.sh` | the model against one lane bench run on the pattern its far end sent, for `make model-agree-prbs15` |
 | `search.hpp` | the stepped search of the offset command, codes on the ring and wrapped edge times |
 | `link_main.cpp` | the command |
 | `gain_table.py` | the tracking-gain table from the runs of `make model-gains` |
@@ -183,14 +182,11 @@ characterisation of one model bench run at ss_0p665v_125c with single wires. `ma
 
 `make model-agree-prbs15` compares the model with the transistor lane on PRBS-15 at `CORNER`,
 with single wires unless `WSCALE` names another load, outside the sign-off run. It runs the lane
-bench through `signoff sim` with `LANE_PATTERN=prbs15`, which makes `benches/lane/deck.sh` write
-the far end with `prbs_pwl --pattern prbs15` over the same idle stretch, and with `LANE_BITS` and
-`LANE_STOP` set for `AGREE_BITS` (256) compared bits after the 2 ns of settling, so the
-whole-lane transient runs 18.05 ns. The bench's own error and agreement figures are taken
-against PRBS-7 and are not used. `lane_agreement.sh` then compares the lane's `din` with
-PRBS-15, measures the lane's eye and sampling margin as the bench does, runs `agree --pattern
-prbs15` on the run's characterisation and codes over the same bits and window, and writes the
-figures and `eye_height_error_pct` and `sampling_margin_error_pct` to `agreement_prbs15.txt` in
-the run folder. The first 256 bits after the seed hold runs of 14, 13, 12, 11 and 10 zeros, one
-of 13 ones, and 81 ones in all, so the eye code splits the traces between their two groups
-rather than at the mean (`measure/eye.hpp`).
+bench through `signoff sim` with `LANE_PATTERN=prbs15`, so the bench writes the far end with
+`prbs_pwl --pattern prbs15`, compares `din` with PRBS-15 and runs `agree --pattern prbs15` over the
+same bits and window. `LANE_BITS`, `LANE_STOP` and `LANE_SEGMENT_STOP` are set for `AGREE_BITS`
+(256) compared bits after the 2 ns of settling, followed by the lane's last segment. The target
+prints the bench's bit compare, both eyes and `eye_height_error_pct` and
+`sampling_margin_error_pct`. The first 256 bits after the seed hold runs of 14, 13, 12, 11 and 10
+zeros, one of 13 ones, and 81 ones in all, so the eye code splits the traces between their two
+groups rather than at the mean (`measure/eye.hpp`).
