@@ -1,12 +1,12 @@
 #!/bin/bash
 # the whole transistor lane on the codes in the environment: boost, data_code, edge_code, trims
 # (four levels, d0 d1 e0 e1), cos_code, pad_start, start_ic (a file of .ic lines), settle,
-# window_stop, stop, logic_delay and pattern (the far end's, for the title); runs in the current folder and writes lane_din.txt,
+# window_stop, segment_start, stop, logic_delay and pattern (the far end's, for the title); runs in the current folder and writes lane_din.txt,
 # lane_ctle.txt, lane_clocks.txt, lane_loop.txt and lane_supply.txt
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 : "${root:?}" "${bin:?}" "${seed:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${cos_code:?}"
-: "${pad_start:?}" "${start_ic:?}" "${settle:?}" "${window_stop:?}" "${stop:?}" "${logic_delay:?}"
+: "${pad_start:?}" "${start_ic:?}" "${settle:?}" "${window_stop:?}" "${segment_start:?}" "${stop:?}" "${logic_delay:?}"
 source "$root/benches/lane/lib.sh"
 
 # Charge that the bench phase sources push into the lane's phase inputs. A smooth source behind a
@@ -31,10 +31,10 @@ code_drive_sources=$(
 )
 code_drive_terms=$(for source in $code_drive_sources; do printf 'i(%s)\n' "$source"; done | paste -sd+)
 
-# The logic's stand-in for the last segment. It arms in a c2p low phase after the window, starts a
+# The logic's stand-in for the last segment. It arms in a c2p low phase after segment_start, starts a
 # ramp of one volt a c2 cycle at the next c2p rise, and moves the edge code one step down
 # logic_delay after that rise and one more a cycle later, as the slew stage does. The steps sit
-# behind the static code sources, so the window sees the same sources as before.
+# behind the static code sources, so the code pins' current counts the steps too.
 half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 first_step=$(awk -v d="$logic_delay" 'BEGIN { if (d <= 0 || d >= 250e-12) exit 1; printf "%.6f", d / 500e-12 }') \
     || { echo "lane: logic_delay must lie between 0 and a c2 half cycle" >&2; exit 1; }
@@ -42,7 +42,7 @@ edge_code_drive() {
     local codes=("$(gray "$edge_code")" "$(gray $(( (edge_code + 15) % 16 )))" "$(gray $(( (edge_code + 14) % 16 )))")
     local i k change terms
     echo "Cvotes_arm votes_arm 0 1p"
-    echo "Bvotes_arm 0 votes_arm i = u(time - $window_stop) * u($half_vdd - v(c2p)) * 0.5 * (1 - v(votes_arm))"
+    echo "Bvotes_arm 0 votes_arm i = u(time - $segment_start) * u($half_vdd - v(c2p)) * 0.5 * (1 - v(votes_arm))"
     echo "Cvotes_go votes_go 0 1p"
     echo "Bvotes_go 0 votes_go i = u(v(votes_arm) - 0.5) * u(v(c2p) - $half_vdd) * 0.5 * (1 - v(votes_go))"
     echo "Cvotes_ramp votes_ramp 0 1p"

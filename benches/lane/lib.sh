@@ -110,11 +110,12 @@ high_sources() {
 
 
 # The rows of a wrdata table up to a time, ending with a row interpolated at that time, so the
-# measurements of the compared window see the record that a run stopped there would leave.
+# measurements of the compared window see the record that a run stopped there would leave. A
+# record whose last row lies on that time, where the run itself stops, is passed whole.
 window_cut() {
     awk -v stop="$2" '
         NR == 1 { print; next }
-        $1 + 0 <= stop + 0 { print; last = $0; next }
+        $1 + 0 <= stop + 0 { print; last = $0; final = $1 + 0; next }
         {
             if (last != "") {
                 split(last, before)
@@ -129,5 +130,48 @@ window_cut() {
             cut = 1
             exit
         }
-        END { if (!cut) { print "lane: " FILENAME " ends before " stop > "/dev/stderr"; exit 1 } }' "$1"
+        END {
+            if (!cut && (final == "" || final < stop * (1 - 1e-9))) {
+                print "lane: " FILENAME " ends before " stop > "/dev/stderr"
+                exit 1
+            }
+        }' "$1"
+}
+
+# Rows that signoff sim printed on stdin, judged against the pending list in $1 and the stretch
+# rows of the configuration files after it. A row that was not met passes only where the pending
+# list holds it, such as a row of a bench not built yet, or where it is a stretch row, which gates
+# nothing; a bench that stopped, an unreadable file or no row met at all fails.
+judge_rows() {
+    local pending=$1
+    shift
+    awk -v pending="$pending" -v configs="$*" '
+        function unreadable(file) { print "judge_rows: cannot read " file; bad = 1; exit }
+        BEGIN {
+            while ((status = getline line < pending) > 0)
+                if (line ~ /^edesel:spec:/) { split(line, field, /[ \t]+/); open[substr(field[1], 13)] = 1 }
+            if (status < 0) unreadable(pending)
+            count = split(configs, files, " ")
+            if (count == 0) { print "judge_rows: no configuration file given"; bad = 1; exit }
+            for (k = 1; k <= count; k++) {
+                name = ""
+                while ((status = getline line < files[k]) > 0) {
+                    if (line ~ /^\[/) name = ""
+                    if (line ~ /^name *= *"/) { name = line; sub(/^name *= *"/, "", name); sub(/".*$/, "", name) }
+                    if (line ~ /^stretch *= *true/ && name != "") open[name] = 1
+                }
+                if (status < 0) unreadable(files[k])
+            }
+        }
+        / exited with / { print; bad = 1 }
+        /^row [^,]+, / {
+            name = $2
+            sub(/,$/, "", name)
+            if ($3 == "met") met++
+            else if (!(name in open)) { print; bad = 1 }
+        }
+        END {
+            if (!bad && !met) { print "judge_rows: no row met"; bad = 1 }
+            exit bad
+        }'
 }

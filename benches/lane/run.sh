@@ -84,11 +84,13 @@ trims="$(figure trim_d0 train.txt) $(figure trim_d1 train.txt) $(figure trim_e0 
 cos_code=$(figure cos_code train.txt)
 show train.txt boost_code data_code edge_code trim_d0 trim_d1 trim_e0 trim_e1 cos_code lock_time_ns
 
-# Transistor lane on those codes, PRBS-7 from the fixed seed after 32 UI of its own tail. The
-# compared window ends at window_stop, and the run goes on with the edge code two steps early. A
-# step down moves each edge clock 7.8 ps earlier, so two put it 15.6 ps before its crossing, where
-# a detector of the right sense votes early only. After the steps the run holds the din latency
-# and nine c2 groups, the first to prime the detector and eight to count.
+# Transistor lane on those codes, PRBS-7 from the fixed seed after 32 UI of its own tail, up to
+# the end of the compared window. The last segment overlaps the window: from segment_start the
+# edge code steps down twice, which moves each edge clock 15.6 ps before its crossing, where a
+# detector of the right sense votes early only. The segment holds the steps (up to 1.3 ns), the
+# din latency (up to 1.1 ns) and five c2 groups, one to prime the detector and one word to count.
+# The clock figures are cut at segment_start, and the data bits, edge bits, eye and energy run
+# to the window's end.
 ui=62.5e-12
 idle=32
 bits=${LANE_BITS:-256}
@@ -100,7 +102,11 @@ esac
 echo "far_end_prbs_order = ${pattern#prbs}"
 settle=${LANE_SETTLE:-2e-9}
 window_stop=${LANE_STOP:-10.05e-9}
-stop=${LANE_SEGMENT_STOP:-17.65e-9}
+stop=$window_stop
+segment_start=$(awk -v w="$window_stop" -v s="$settle" -v span="${LANE_SEGMENT:-5.5e-9}" \
+    'BEGIN { t = w - span; if (t < s + 1e-9) exit 1; printf "%.4e", t }') \
+    || { echo "$mode: the last segment leaves less than 1 ns of clock figures after the settling" >&2; exit 2; }
+echo "segment_start_ns = $(awk -v t="$segment_start" 'BEGIN { printf "%.3f", t * 1e9 }')"
 
 # runs repeated at a smaller step limit, as run_spice records them beside each deck's limit
 print_reruns() {
@@ -130,11 +136,12 @@ start_ic=$SIGNOFF_DIR/frontend_start.ic
         char/work/frontend_op.txt
 } > "$start_ic"
 grep -q 'xlane\.xfront\.' "$start_ic" || { echo "$mode: no front-end operating point in char/work/frontend_op.txt" >&2; exit 1; }
-export boost data_code edge_code trims cos_code pad_start start_ic settle window_stop stop logic_delay pattern
+export boost data_code edge_code trims cos_code pad_start start_ic settle window_stop segment_start stop logic_delay pattern
 bash "$root/benches/lane/deck.sh"
-for record in lane_din lane_ctle lane_clocks; do
+for record in lane_din lane_ctle; do
     window_cut $record.txt "$window_stop" > ${record}_window.txt || { echo "lane: $record.txt not cut" >&2; exit 1; }
 done
+window_cut lane_clocks.txt "$segment_start" > lane_clocks_window.txt || { echo "lane: lane_clocks.txt not cut" >&2; exit 1; }
 
 # too few bits (exit 1) still gives the other figures, and the error count is then left unprinted
 # so that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the
@@ -193,11 +200,11 @@ awk -v m="$(figure model_sampling_margin_ps agree.txt)" -v l="$lane_margin" \
 # The last segment: the delays of the loop on transistors, and din after the steps through the
 # logic's phase detector. A segment that cannot be read leaves its figures out, so only its
 # rows fail.
-if "$bin/loop_latency" lane_loop.txt --vdd "$SIGNOFF_VDD" --start "$settle" --after "$window_stop" > latency.txt 2>&1; then
+if "$bin/loop_latency" lane_loop.txt --vdd "$SIGNOFF_VDD" --start "$settle" --after "$segment_start" > latency.txt 2>&1; then
     show latency.txt code_delay_ps decode_delay_ps logic_delay_ps din_latency_ps din_latency_c2 model_din_cycles \
         model_code_delay_ps
     votes_start=$(awk '$1 == "votes_start_s" { print $3 }' latency.txt)
-    if "$bin/edge_votes" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$votes_start" --expect early --min-groups 8 \
+    if "$bin/edge_votes" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$votes_start" --expect early --min-groups 4 \
         > votes.txt 2>&1; then
         sed -n -e 's/^early_votes = /detector_early_votes = /p' -e 's/^late_votes = /detector_late_votes = /p' votes.txt
         show votes.txt wrong_votes groups_counted

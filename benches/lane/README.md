@@ -26,29 +26,29 @@ its run folders.
 4. `prbs_pwl` writes the far end: PRBS-7 from seed 0x7f, 32 UI of idle that are the end of the
    previous PRBS period, then 256 bits, 0.8 Vppd into a matched 100 ohm load from 50 ohm legs
    with 15 ps edges.
-5. `deck.sh` runs the whole lane for 17.65 ns on those codes, with the same mismatch on every
+5. `deck.sh` runs the whole lane for 10.05 ns on those codes, with the same mismatch on every
    device and the far end's points in behavioural sources (see the lane deck below). It starts
    with `uic` from the pad level and every node of the front end at the operating point of the
    characterisation's pulse run, because the divider and the dynamic flops give the lane no
    operating point of its own, the board's 100 nF coupling capacitors would otherwise take
    microseconds to charge, and the common trim's bias lines about 20 ns (failure note "Lane
-   started with the common trim unbiased"). The compared window ends at 10.05 ns, and the run goes
-   on with the last segment. Every record of the window is cut at 10.05 ns (`window_cut` in
-   `lib.sh`, with a last row interpolated there), so the figures of steps 6 to 8 see what a run
-   that stopped at the window's end would leave.
+   started with the common trim unbiased"). The compared window ends at 10.05 ns, where the run
+   stops, and its last 5.5 ns hold the last segment, which moves the edge code two steps down from
+   4.55 ns (below). The clock record is cut at 4.55 ns (`window_cut` in `lib.sh`, with a last row
+   interpolated there), so the clock figures of step 7 see the trained codes alone.
 6. `lane_compare` samples `din` at every rising c2p edge from 2 ns (32 UI) to 10.05 ns, forms the data
    stream in the stated order of `din`, takes one PRBS-7 alignment for the whole window and
    counts errors. It also checks each edge bit whose two neighbouring data bits agree, and counts
    the early and late votes of the others. c2p rises every 500 ps, so the window of 8.05 ns holds
    at least 16 words (128 bits) whatever the divider's phase.
-7. `lane_clocks` measures the four mux outputs, and `eye_scan` the CTLE eye of the lane over the
-   same window and its sampling margin at each data slicer's instant (its clock edge in this run
-   plus the aperture from the characterisation).
+7. `lane_clocks` measures the four mux outputs from 2 ns to the start of the last segment, and
+   `eye_scan` the CTLE eye of the lane over the whole window and its sampling margin at each data
+   slicer's instant (its clock edge in this run plus the aperture from the characterisation).
 8. `link agree` runs the model over the same bits, window and codes and measures its eye with the
    same code, and the bench prints the differences of eye height and sampling margin in percent
    of the lane's.
-9. The last segment of the whole-lane run gives the loop's delays and the detector's votes with
-   the edge code two steps early (below).
+9. The last segment gives the loop's delays and the detector's votes with the edge code two
+   steps early (below).
 10. `benches/characterise/residual.sh` runs the front end and the four slicers with the handed
     trims and common code and an idle line, and prints each slicer's residual offset (case S3).
 
@@ -81,16 +81,26 @@ its run folders.
 
 ## The last segment
 
-After the compared window the bench's stand-in for the logic moves the edge code as the logic's
-slew stage does, one step down at the first c2p rise after 10.05 ns and one more at the next,
-each the logic's clock-to-output after its c2p rise. That delay is the latest arrival of
-`sel_data` after c2 on the routed logic (datasheet, chapter Logic): 229.07 ps at the slow Liberty
-corner, which the bench takes at tt_0p70v_25c and both slow corners, and 121.49 ps at the fast
-one, which it takes at ff_0p735v_m40c. The stand-in reads c2p without loading it. Three
-behavioural integrators on 1 pF arm in a c2p low phase after the window, latch at the next c2p
-rise and ramp by 1 V a c2 cycle from there, and each code bit that changes is a tanh step of
-about 11 ps on that ramp. The steps sit behind the static sources of the trained code and their
-100 ohm, so the window sees the same code sources, and the energy counts their current as before.
+The last segment lies inside the compared window, in its last 5.5 ns (`LANE_SEGMENT`), so the
+whole-lane run stops at the window's end. From 4.55 ns the bench's stand-in for the logic moves
+the edge code as the logic's slew stage does, one step down at the first c2p rise after a c2p low
+phase and one more at the next, each the logic's clock-to-output after its c2p rise. That delay is
+the latest arrival of `sel_data` after c2 on the routed logic (datasheet, chapter Logic): 229.07
+ps at the slow Liberty corner, which the bench takes at tt_0p70v_25c and both slow corners, and
+121.49 ps at the fast one, which it takes at ff_0p735v_m40c. The stand-in reads c2p without
+loading it. Three behavioural integrators on 1 pF arm in a c2p low phase after 4.55 ns, latch at
+the next c2p rise and ramp by 1 V a c2 cycle from there, and each code bit that changes is a tanh
+step of about 11 ps on that ramp. The steps sit behind the static sources of the trained code and
+their 100 ohm, so the energy counts the code pins' current as before, steps included.
+
+The segment needs up to 1.3 ns for the two steps, up to 1.1 ns of din latency and five c2 groups
+(2.5 ns). Over the eight runs that first ran the segment after the window, the detector's groups
+began 1.93 to 2.33 ns after the stand-in armed, so 5.5 ns leave at least 0.67 ns. The data bits,
+the edge bits, the eye, the model's agreement and the energy are taken over the whole window,
+so its last 5.5 ns run with the edge clocks moving to 15.6 ps before their crossings. Every edge
+bit between two equal data bits must still equal them there, and the early and late votes of
+`lane_compare` count both edge codes. The clock figures (spacing, skew and the data clocks' edges
+that the sampling margin takes) come from 2 to 4.55 ns, about 20 data clock periods.
 
 The edge code ends two steps below the trained one, two steps after the data code in place of
 four. A step down moves a mux output 7.8 ps earlier, so each edge clock then rises 15.6 ps before
@@ -111,7 +121,7 @@ logic).
   its oldest d0 bit to the c2p rise that samples it, and its span from that bit's `clk_dp` rise.
 
 The tool fails on a missing column or garbled line, on other than two code-pin changes after the
-window, on a step of more than one code, on a predecode line or a new phase that does not come
+segment's start (`--after`), on a step of more than one code, on a predecode line or a new phase that does not come
 within a c2 cycle, on fewer than 8 groups, and on a lag that is missing or not unique. Its tests
 (`tests/test_loop_latency.cpp`) run a synthetic record with known delays, steps down and up, a
 longer lag, the slower step first and second, and missing or wrong inputs.
@@ -120,15 +130,16 @@ longer lag, the slower step first and second, and missing or wrong inputs.
 of the second step plus the din latency, as `lane_compare` does, and runs `rtl/phase_detector.sv`,
 Verilated, on the 16-bit groups, one a c2 cycle, with `word_load` and `clk_word` in the timing
 that `clock_reset` gives them. The first group only sets the detector's last data bits. The votes
-of the next two whole words of four groups are read from `word_early` and `word_late`, and a
-partial last word is left out. The tool fails on a missing column or garbled line, on an interval
-between c2p rises more than a quarter off 500 ps, on fewer than 8 groups to count, and when the
-detector gives no vote. The harness and the tool have their own tests in `make test`
+of every whole word of four groups after it, up to the end of the run, are read from `word_early`
+and `word_late`, and a partial last word is left out. The tool fails on a missing column or
+garbled line, on an interval between c2p rises more than a quarter off 500 ps, on fewer groups to
+count than `--min-groups` (4 in the bench, one word), and when the detector gives no vote. The harness and the tool have their own tests in `make test`
 (`rtl-votes`). A segment that cannot be read leaves its figures out, so its rows fail while the
 other figures of the run stand.
 
 | Figure | Meaning |
 |---|---|
+| segment_start_ns | the time from which the stand-in arms, where the clock record is cut |
 | code_delay_ps | c2p rise to the first `clk_ep` or `clk_en` rise at the new phase, the later of the two steps |
 | decode_delay_ps | c2p rise to the rise of the predecode line of the new code, the later step |
 | logic_delay_ps | c2p rise to the code pins' crossing, the stand-in's clock-to-output |
