@@ -1,10 +1,16 @@
 # The trim settles within a period and the slicer keeps no memory of its last decisions, so each
 # level is found by a plain bisection of the input, one test a clock period, inside one ngspice
 # process. Every slicer starts a level at the centre of the window for one period that is not
-# counted, then halves the window ten times, to 0.5 mV.
+# counted, then halves the window down to 0.5 mV. Levels 64, 0 and 127 search the full +-256 mV in
+# ten halvings. Each later level lies between two levels already found, so its window is their
+# bracket widened by the margin on both sides, and it takes as many halvings as its widest slicer
+# needs.
 threshold_levels=(64 0 127 32 96 16 48 80 112)
 threshold_window_mv=256
 threshold_steps=10
+threshold_final_mv=0.5
+threshold_margin_mv=6
+declare -A threshold_bracket=([32]="0 64" [96]="64 127" [16]="0 32" [48]="32 64" [80]="64 96" [112]="96 127")
 
 # The last decisions of a bisection must bracket the flip within 2 mV. The slicer's flip still leans
 # on its recent inputs by several mV at the slow corners (slicer_history), so one late decision can
@@ -54,27 +60,39 @@ EOF
 
 # one bisection of every slicer at one trim level, from the operating point at that level
 threshold_search() {
-    local index=$1 level=$2 stop slicer
-    stop=$(awk -v c="$slicer_crossing_ps" -v n="$threshold_steps" 'BEGIN { printf "%.2f", c + 125 * n + 115 }')
+    local index=$1 level=$2 slicer below above
     echo "* level $level"
+    if [ -n "${threshold_bracket[$level]:-}" ]; then echo "let steps = 0"; else echo "let steps = $threshold_steps"; fi
     for slicer in d0 d1 e0 e1; do
         trim_alters "$slicer" "$level"
-        echo "let low_$slicer = -${threshold_window_mv}e-3"
-        echo "let high_$slicer = ${threshold_window_mv}e-3"
+        if [ -n "${threshold_bracket[$level]:-}" ]; then
+            read -r below above <<< "${threshold_bracket[$level]}"
+            echo "let low_$slicer = ((\$low_${slicer}_$below) + (\$low_${slicer}_$above))/2 - mag((\$low_${slicer}_$below) - (\$low_${slicer}_$above))/2 - ${threshold_margin_mv}e-3"
+            echo "let high_$slicer = ((\$high_${slicer}_$below) + (\$high_${slicer}_$above))/2 + mag((\$high_${slicer}_$below) - (\$high_${slicer}_$above))/2 + ${threshold_margin_mv}e-3"
+            echo "let steps_$slicer = ceil(ln((high_$slicer - low_$slicer)/${threshold_final_mv}e-3)/ln(2) - 1e-6)"
+            echo "if steps_$slicer gt steps"
+            echo "  let steps = steps_$slicer"
+            echo "end"
+        else
+            echo "let low_$slicer = -${threshold_window_mv}e-3"
+            echo "let high_$slicer = ${threshold_window_mv}e-3"
+        fi
         echo "let level_$slicer = 0"
         echo "alter @vline_${slicer}p[pwl] = [ 0 $ctle_cm 1 $ctle_cm ]"
         echo "alter @vline_${slicer}n[pwl] = [ 0 $ctle_cm 1 $ctle_cm ]"
         echo "let last_$slicer = 0"
     done
+    echo "let search_stop = ${slicer_crossing_ps}p + steps*125p + 115p"
+    echo "echo \"threshold_halvings_$level = \$&steps\""
     echo "let period = 0"
     echo "let started = 0"
     cat <<EOF
-while period le $threshold_steps
+while period le steps
   let now = ${slicer_crossing_ps}p + period*125p + ${threshold_read_ps}p
   delete all
   stop when time > \$&now
   if started eq 0
-    tran 4p ${stop}p
+    tran 4p \$&search_stop
     let started = 1
   else
     resume
@@ -97,6 +115,13 @@ EOF
     cat <<EOF
   let period = period + 1
 end
+EOF
+    # the bounds of every search are kept as variables, which outlive the plot of their run
+    for slicer in d0 d1 e0 e1; do
+        echo "set low_${slicer}_$level = \"\$&low_$slicer\""
+        echo "set high_${slicer}_$level = \"\$&high_$slicer\""
+    done
+    cat <<EOF
 delete all
 resume
 wrdata threshold_$index.txt v(line_d0p) v(line_d0n) v(line_d1p) v(line_d1n) v(line_e0p) v(line_e0n) v(line_e1p) v(line_e1n) v(d0) v(d1) v(e0) v(e1) v(clk_dp) v(clk_dn) v(clk_ep) v(clk_en)
