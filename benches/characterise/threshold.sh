@@ -1,10 +1,12 @@
 # The trim settles within a period and the slicer keeps no memory of its last decisions, so each
 # level is found by a plain bisection of the input, one test a clock period, inside one ngspice
-# process. Every slicer starts a level at the centre of the window for one period that is not
-# counted, then halves the window down to 0.5 mV. Levels 64, 0 and 127 search the full +-256 mV in
-# ten halvings. Each later level lies between two levels already found, so its window is their
-# bracket widened by the margin on both sides, and it takes as many halvings as its widest slicer
-# needs.
+# process. Every slicer starts a level at the centre of the window, from the operating point
+# there, for one period that is not counted, then halves the window down to 0.5 mV. Levels 64, 0
+# and 127 search the full +-256 mV in ten halvings. Each later level lies between two levels
+# already found, so its window is their bracket widened by the margin on both sides, and it takes
+# as many halvings as its widest slicer needs. A window's first test at its centre must not follow
+# a step of the line, which at ss_0p665v_125c with doubled wires left e1 at level 16 bracketed to
+# 3.2 mV only.
 threshold_levels=(64 0 127 32 96 16 48 80 112)
 threshold_window_mv=256
 threshold_steps=10
@@ -77,10 +79,12 @@ threshold_search() {
             echo "let low_$slicer = -${threshold_window_mv}e-3"
             echo "let high_$slicer = ${threshold_window_mv}e-3"
         fi
-        echo "let level_$slicer = 0"
-        echo "alter @vline_${slicer}p[pwl] = [ 0 $ctle_cm 1 $ctle_cm ]"
-        echo "alter @vline_${slicer}n[pwl] = [ 0 $ctle_cm 1 $ctle_cm ]"
-        echo "let last_$slicer = 0"
+        echo "let level_$slicer = (low_$slicer + high_$slicer)/2"
+        echo "let start_p = $ctle_cm + level_$slicer/2"
+        echo "let start_n = $ctle_cm - level_$slicer/2"
+        echo "alter @vline_${slicer}p[pwl] = [ 0 \$&start_p 1 \$&start_p ]"
+        echo "alter @vline_${slicer}n[pwl] = [ 0 \$&start_n 1 \$&start_n ]"
+        echo "let last_$slicer = level_$slicer"
     done
     echo "let search_stop = ${slicer_crossing_ps}p + steps*125p + 115p"
     echo "echo \"threshold_halvings_$level = \$&steps\""
