@@ -1,7 +1,7 @@
 # Lane's last segment over the lane's CPU budget
 
-The whole-lane run now goes on for 7.6 ns after the compared window, so that the edge code can
-move two steps at two c2 edges and the phase detector can count eight groups after the din
+The whole-lane run first went on for 7.6 ns after the compared window, so that the edge code could
+move two steps at two c2 edges and the phase detector could count eight groups after the din
 latency. At tt_0p70v_25c with single wires (schematic, seed 1, `signoff sim` run alone beside one
 other simulation) the 17.65 ns run took 21324 Newton iterations in 3559 time points and 684.5 s
 of ngspice analysis, against 11161 iterations and 295 s for the 10.05 ns window alone in the
@@ -15,9 +15,46 @@ At the other corners the bench took 779 and 743 s at ss_0p665v_125c, 904 and 902
 ss_0p665v_m40c and 1419 and 1293 s at ff_0p735v_m40c (single and doubled wires, 15893 to 31415
 iterations), two runs at a time on the shared machine.
 
-The segment's length is set by the steps (up to 1 ns from the window's end to the second new
+The segment's length was set by the steps (up to 1 ns from the window's end to the second new
 phase), the din latency (about 1 ns) and nine groups (4.5 ns). Over the eight runs the detector's
-groups began 11.98 to 12.38 ns into the run, so at least 0.77 ns of the run is margin. Not tried
-yet: one word of votes (five groups) in place of two, which saves 2 ns, a stop set from the
-corner's measured start of the votes, and moving the code before the window's end with the clock
-figures cut where the edge clock first moves.
+groups began 11.98 to 12.38 ns into the run, so at least 0.77 ns of the run is margin. The attempts
+below move the code before the window's end, with the clock figures cut where the stand-in arms,
+and count one word of votes (five groups) in place of two. A stop set from each corner's measured
+start of the votes was not needed once the run stops at the window's end.
+
+## Attempts
+
+Each attempt is a `signoff sim signoff/edesel.toml lane -j 1 --corner ... --at wscale=...` run,
+schematic, seed 1, two simulations at a time on the shared machine. CPU is the sum of the
+`Total analysis time` of every ngspice log in the run folder.
+
+| Attempt | Run | Whole-lane transient (iterations, time points) | Characterisation, residual check | Bench |
+|---|---|---|---|---|
+| the segment in the window's last 5.5 ns, one word of votes, the run stopped at 10.05 ns | tt_0p70v_25c, single wires, benches of commit 887958d | 258 s (12069, 2038) | 166.5 s, 11.3 s | 435.8 s |
+| the same | ff_0p735v_m40c, doubled wires, commit 887958d | 346 s (16706, 3367) | 272.6 s, 15.1 s | 633.9 s |
+| the same | ss_0p665v_125c, doubled wires, commit 773b120 | 182 s (9096, 2044) | 141.3 s, 12.6 s | 335.7 s |
+
+The stand-in now arms at 4.55 ns, and the detector's groups began 1.94 ns (tt_0p70v_25c), 1.93 ns
+(ff_0p735v_m40c) and 2.24 ns (ss_0p665v_125c) after it, so the fifth group was sampled at least
+0.76 ns before the run's end. The iterations fell by 43 % at typical against the 17.65 ns run and
+stand 8 % above the 11161 of the 10.05 ns run before the segment, the cost of the steps and of the
+stand-in's sources.
+
+The figures stayed within a fraction of a picosecond of the runs of the earlier bench (datasheet,
+section Last segment of the lane, and the sign-off run at commit 44d656e). At tt_0p70v_25c with
+single wires the trained codes were the same (data code 12, trims 65 52 86 67 against 65 52 87 67,
+common code 68), the eye 260.3 mV and 0.886 UI against 259.6 mV and 0.883 UI, the model's
+agreement 0.77 % and 0.33 % against 0.48 % and 0.11 %, the spacing error -0.56 against -0.61 ps,
+the skew -1.13 against -1.12 ps, the residual 3.03 against 3.04 mV and the energy 0.2954 against
+0.295 pJ/bit. The code delays came out 410.57 and 402.20 ps against 410.26 and 402.53 ps, the din
+latency 970.98 ps (2 c2 cycles) against 970.68 ps, and the model's figures 1 cycle and 738.05 ps
+against 737.02 ps. At ff_0p735v_m40c with doubled wires the code delays were 297.05 and 289.88
+ps against 297.31 and 290.25 ps, the din latency 961.68 ps in both, and at ss_0p665v_125c with
+doubled wires 415.84 and 407.82 ps against 415.93 and 408.80 ps and 1073.16 against 1073.31 ps,
+with an eye of 188.8 mV against 188.1 mV, a skew of 1.95 ps against 1.94 ps and a sampling-margin
+agreement of 14.60 % against 14.52 %. Every run gave 0 errors in 128 bits, 0 edge errors and 0
+late votes, with 17 or 18 early votes over the one word in place of 33 or 34 over two.
+
+The bench now meets 480 s at tt_0p70v_25c and at ss_0p665v_125c with doubled wires. At
+ff_0p735v_m40c the 3 ps step limit keeps the transient at 346 s and the characterisation took
+272.6 s, of which 143.4 s were the mux-edge deck at its 4 ps limit, so that corner misses.
