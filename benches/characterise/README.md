@@ -124,14 +124,20 @@ with the first committed slicer of the seven-bit trim, whose flip moved by 1.0 m
 straight into the lane's residual offset, so the four levels between are kept for about 10 s.
 
 The trim settles within a clock period and the slicer holds no memory of its earlier decisions,
-so each level is a plain bisection. The line sits at zero for the first period, whose decision is
-not counted, and then the window of +-256 mV is halved ten times, one test a period, to 0.5 mV.
-The deck reads each decision 80 ps after the clock edge and moves the line 5 ps later with a 10 ps
+so each level is a plain bisection, one test a period. Levels 64, 0 and 127 come first and halve
+the whole window of +-256 mV ten times, to 0.5 mV. The trim is monotonic, so each later level lies
+between two levels found before it (32 between 0 and 64, 16 between 0 and 32, and so on), and its
+window runs from the lower of their lower bounds to the higher of their upper bounds, widened by 6
+mV on both sides. It is halved as often as the widest window of the four slicers needs to reach
+0.5 mV, 7 to 9 times at the corners run. Each search starts from the operating point with the line
+at its window's centre, and the decision of that first period is not counted (failure note
+"Threshold search stopped on its narrowed window's first test"). A trim that is not monotonic puts
+a flip outside its window, and the scan then fails. The deck reads each decision 80 ps after the clock edge and moves the line 5 ps later with a 10 ps
 ramp, which leaves it 30 ps to settle before the next edge. `char_threshold` reads the input at
 the slicer pins 15 ps before each clock edge from 225 ps on, and the decision 110 ps after the
 edge. It takes the flip midway between the highest input that gave a 0 and the lowest that gave
 a 1, and fails when every decision is the same (a flip outside the window), when the two are more
-than 1 mV apart, or when a 0 lies more than 3 mV above a 1.
+than 2 mV apart, or when a 0 lies more than 3 mV above a 1.
 
 The flip moves with the integration. The deck runs gear at reltol 3e-4 and trtol 2 with a 4 ps
 limit, and with a shunt of 1 Gohm on every node, because at 10 Gohm an operating point failed at
@@ -142,7 +148,16 @@ default reltol of 1e-3.
 
 The earlier slicer remembered its last decisions through its trim ladder by 2 to 15 mV, and its
 search needed a slow ramp with a hold of five periods before it, 36 to 48 periods a code (failure
-note "Slicer threshold leans on its history"). The bisection takes 11 periods a level.
+note "Slicer threshold leans on its history"). The bisection takes 11 periods at levels 64, 0 and
+127 and 8 to 10 at the others.
+
+With the narrowed windows the deck at tt_0p70v_25c with single wires took 87 periods in place of
+99 and 22663 Newton iterations in place of 27266 (model bench, `signoff sim`, commit 773b120,
+against the lane bench at commit 5b665b8, the same pulse run to the last digit). The flips at
+levels 64, 0 and 127 were the same, and those of the narrowed levels moved by 1.48 mV at most (e0
+at level 16) and 0.6 mV on average, which is the size of the search path's own effect on a flip
+(failure note "Characterisation over its CPU budget"). The training on the model ended on the same
+codes (trims 65 52 87 67, common code 68, data code 12).
 
 ## Mux output edges
 

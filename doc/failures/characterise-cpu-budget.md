@@ -151,3 +151,48 @@ lighter mux that the architecture names as the lever. The four extra trim levels
 against the budget, because without them the model's interpolated flips came out up to 3.7 mV
 from the transistors'.
 
+
+## Narrowed threshold windows
+
+The threshold deck searched every level over the whole +-256 mV in ten halvings, though the trim is
+monotonic and levels 32, 96, 16, 48, 80 and 112 each lie between two levels found before them.
+Each attempt below was a `signoff sim` run, schematic, seed 1, boost code 6, two simulations at a
+time on the shared machine.
+
+| Attempt | Run | Threshold deck | Kept |
+|---|---|---|---|
+| reference, every level over the whole window | lane bench at commit 5b665b8, tt_0p70v_25c, single wires | 99 periods, 27266 iterations, 31.5 s | |
+| later levels over their bracket widened by 6 mV, each search starting with the line at zero | characterise bench (`CHARACTERISE_PARTS=threshold`), tt_0p70v_25c, single wires | 87 periods, 24013 iterations (-12 %); flips of the narrowed levels within 1.65 mV of the reference | no |
+| the same | lane bench at commit 887958d, ss_0p665v_125c, doubled wires | stopped: e1 at level 16 bracketed to 3.19 mV (failure note "Threshold search stopped on its narrowed window's first test") | no |
+| the same, each search starting from the operating point at its window's centre | model bench at commit 773b120, tt_0p70v_25c | 87 periods, 22663 iterations (-17 %), 27.3 s; flips within 1.48 mV, 0.6 mV on average; the same trained codes | yes |
+| the same | characterise bench and lane bench at commit 773b120, ss_0p665v_125c, doubled wires | 24260 iterations, every narrowed flip bracketed to 0.5 mV or better | yes |
+
+Starting each idle run of the common code from the pulse run's operating point (every node as a
+`.nodeset`) was tried at ss_0p665v_125c with doubled wires. The idle levels came out the same to
+0.001 mV, but the eight runs took 5239 iterations in place of 4873, fewer at five codes and more
+at three, so it was not kept.
+
+Not tried: one transient for all nine levels with the trim changed between them, which would save
+the nine operating points (2924 of the 22663 iterations at typical), because each level then
+starts from the last decisions of the one before.
+
+## Runs on the present decks
+
+The characterisation inside the runs of the lane and model benches at commits 887958d and 773b120
+took the times below (ngspice analysis, load of the shared machine about 8 to 9).
+
+| Run | Pulse with idle runs | Thresholds | Mux edges | Apertures | `char_cpu_s` | Non-mux share |
+|---|---|---|---|---|---|---|
+| lane, tt_0p70v_25c, single wires, 773b120 | 39.1 s | 30.3 s | 105.2 s | 8.1 s | 182.7 s | 77.5 s |
+| lane, tt_0p70v_25c, doubled wires, 773b120 | 25.4 s | 31.2 s | 96.5 s | 7.6 s | 160.7 s | 64.2 s |
+| model, tt_0p70v_25c, 773b120 | 27.3 s | 27.3 s | 104.3 s | 9.1 s | 168.0 s | 63.7 s |
+| lane, ss_0p665v_125c, doubled wires, 773b120 | 22.0 s | 27.4 s | 83.8 s | 8.1 s | 141.3 s | 57.5 s |
+| lane, ff_0p735v_m40c, doubled wires, 887958d | 66.6 s | 53.2 s | 143.4 s | 9.4 s | 272.6 s | 129.2 s |
+| lane, tt_0p70v_25c, single wires, 5b665b8, before the change | 25.8 s | 31.5 s | 98.4 s | 7.8 s | 163.5 s | 65.1 s |
+
+The 180 s budget was met at typical and at ss_0p665v_125c in every run but one, where the pulse
+deck alone took 39.1 s in place of 25 to 27 s for the same 9155 iterations. At ff_0p735v_m40c the
+decks took about twice their typical time for about the same iterations (the pulse run 9545
+against 9155, the thresholds 24163 against 22663), so most of that excess was the machine's
+load, and the mux-edge deck, which runs there at 4 ps, is still about half the run at every
+corner.
