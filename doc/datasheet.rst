@@ -773,11 +773,13 @@ the characterisation, because its two phase muxes hold 1744 of its 2030 devices 
 Last segment of the lane
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lane bench's whole-lane run goes on after the compared window with the edge code moved two
-steps down, one step at each of two c2 edges, as the logic's slew stage moves it. A stand-in for
-the logic switches the code pins the routed logic's clock-to-output after each c2p rise (229.07
+In the last 5.5 ns of the lane bench's compared window the edge code moves two steps down, one
+step at each of two c2 edges, as the logic's slew stage moves it. A stand-in for the logic arms at
+4.55 ns and switches the code pins the routed logic's clock-to-output after each c2p rise (229.07
 ps, the slow Liberty figure, at tt_0p70v_25c and both slow corners, and 121.49 ps at
-ff_0p735v_m40c). The segment gives two things.
+ff_0p735v_m40c). The whole-lane run stops at the window's end (10.05 ns). The data bits, edge
+bits, eye, model agreement and energy are taken over the whole window, and the clock figures from
+2 to 4.55 ns, before the edge clocks move. The segment gives two things.
 
 The loop's delays on transistors. ``code_delay_ps`` runs from the c2p rise at which the logic
 changes the code to the first ``clk_ep`` or ``clk_en`` rise at the new phase, the later of the
@@ -791,9 +793,69 @@ decoders equals the lane's.
 The phase detector's sense. After the steps each edge clock rises 15.6 ps before its crossing, so
 a retiming rank that keeps the bits in their stated order and a detector of the right sense give
 early votes only. ``din`` is sampled on c2p from the first new-phase edge plus the din latency,
-and fed, one 16-bit group a c2 cycle, to the Verilated ``phase_detector`` of the logic. The
-project's row ``edge_votes_sense`` holds the late votes (``wrong_votes``) at zero at
-tt_0p70v_25c. The lane prints them at every corner and wire load.
+and fed, one 16-bit group a c2 cycle, to the Verilated ``phase_detector`` of the logic, whose
+votes are counted over one word of four groups after the first. The project's row
+``edge_votes_sense`` holds the late votes (``wrong_votes``) at zero at every corner and wire load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wires
+     - Trained data / edge code, edge code at the end
+     - Code delay, steps 1 and 2
+     - c2p to the new predecode line
+     - din latency, c2 cycles
+     - Model din cycles, code delay
+     - Early / late votes, groups
+     - Whole-lane transient (iterations), bench CPU (s)
+   * - tt_0p70v_25c
+     - single
+     - 12 / 0, 14
+     - 410.57, 402.20 ps
+     - 248.55 ps
+     - 970.98 ps, 2
+     - 1, 738.05 ps
+     - 17 / 0, 4
+     - 256 (12064), 453
+   * - tt_0p70v_25c
+     - doubled
+     - 4 / 8, 6
+     - 372.79, 363.74 ps
+     - 244.23 ps
+     - 1004.63 ps, 3
+     - 2, 272.10 ps
+     - 18 / 0, 4
+     - 203 (10742), 386
+   * - ss_0p665v_125c
+     - doubled
+     - 2 / 6, 4
+     - 415.84, 407.82 ps
+     - 259.90 ps
+     - 1073.16 ps, 3
+     - 2, 367.93 ps
+     - 18 / 0, 4
+     - 182 (9096), 336
+   * - ff_0p735v_m40c
+     - doubled
+     - 13 / 1, 15
+     - 297.05, 289.88 ps
+     - 141.46 ps
+     - 961.68 ps, 2
+     - 1, 618.92 ps
+     - 18 / 0, 4
+     - 338 (16706), 549
+
+Each row is one run of the lane bench (``signoff sim signoff/edesel.toml lane -j 1 --corner ...``,
+schematic, seed 1, two simulations at a time on the shared machine), on the benches of commit
+773b120. Every run gave 0 errors in 128 bits, 0 edge errors and 0 late votes, and met every row
+that it measures. The detector's groups began 1.93 to 2.24 ns after the stand-in armed, so the
+last counted group was sampled at least 0.76 ns before the run's end. CPU is ngspice's analysis time of the characterisation, the whole-lane transient and the
+residual check together. The other corners and wire loads were not run in this form, and their
+figures are in the table below.
+
+The table below comes from the runs in which the whole-lane run went on for 7.6 ns after the
+compared window and the detector's votes were counted over two words.
 
 .. list-table::
    :header-rows: 1
@@ -980,7 +1042,7 @@ the compression its eye was 26.2 % low at ss_0p665v_125c with doubled wires.
 ``make model-agree-prbs15`` repeats the comparison on PRBS-15, outside the sign-off run. The lane
 bench runs with a PRBS-15 far end (seed 0x7fff, 32 UI of idle from the end of the previous
 period, then the bits), compares ``din`` with PRBS-15 and runs ``link agree --pattern prbs15`` on
-the run's characterisation and codes over the same 256 bits after 2 ns, before its last segment. These bits follow the
+the run's characterisation and codes over the same 256 bits after 2 ns. These bits follow the
 generator's all-ones state, so they hold runs of 14, 13, 12, 11 and 10 zeros and one of 13 ones,
 which PRBS-7 lacks, and only 81 ones. The eye code therefore splits the traces midway between
 their two groups rather than at their mean, and on this run both splits give the same lane eye.
@@ -1022,9 +1084,25 @@ checked, and all 128 PRBS-7 bits with none in 63. From PRBS-7 to PRBS-15 the lan
 PRBS-15 bench took 302 s of ngspice analysis for the characterisation, 710 s for the whole-lane
 transient (21466 iterations, no repeated run) and 18 s for the residual check, 17.2 CPU minutes
 in all, and the PRBS-7 bench 12.3 CPU minutes. That run stopped at the end of the compared window
-and measured the PRBS-15 figures with a separate script that repeated the bench's steps. The
-target now takes them from the lane bench itself, which also runs its last segment, and it has
-not been run in that form. The other corners and doubled wires were not run on PRBS-15.
+and measured the PRBS-15 figures with a separate script that repeated the bench's steps.
+
+The target then took the figures from the lane bench itself. At commit 5b665b8, where the last
+segment ran for 7.6 ns after the window, ``make model-agree-prbs15 CORNER=tt_0p70v_25c`` gave the
+figures of the table's PRBS-15 row in every digit shown, on the same codes: 0 errors in 256 bits, 0
+edge errors in 173, eyes of 257.48 and 261.55 mV (1.58 %), sampling margins of 23.72 and 25.18 ps
+(6.15 %) and eye widths of 0.848 and 0.849 UI, lane and model. It took 163.5 s of
+characterisation, 631 s of whole-lane transient (25.65 ns, 30550 iterations) and 12.1 s of
+residual check. Every row that the run measures was met, but the target reported an error,
+because ``signoff sim`` exits 1 on the rows of the multiphase loop and the package channel that
+the lane does not print yet (failure note "PRBS-15 comparison reported as failed on rows it does
+not measure"). With the segment in the window's last 5.5
+ns (commit 773b120) the target passed, on the same codes: 0 errors in 256 bits, 0 edge errors in
+173, eyes of 257.07 and 261.55 mV (1.74 %), sampling margins of 23.77 and 25.18 ps (5.91 %) and
+eye widths of 0.848 and 0.849 UI, lane and model, with 0 late votes of 21 early in the segment.
+The lane's eye lost 0.41 mV and its sampling margin gained 0.05 ps against the run before, as the
+edge clocks now move inside the window and the data clocks' edges are taken up to 12.55 ns. It
+took 194.1 s of characterisation, 454 s of whole-lane transient (18.05 ns, 21372 iterations) and
+13.1 s of residual check, 660.9 s in all against 807.1 s before. The other corners and doubled wires were not run on PRBS-15.
 
 Link model
 ~~~~~~~~~~
@@ -1277,6 +1355,59 @@ bench is still the largest share, at four to seven times its budget under that l
 search takes 36 clock periods a seed, and the residuals need reltol 1e-4 with a 2 ps step limit.
 Every bench misses its budget, and the lane, characterisation and phase-mux cuts of the
 architecture are not built. The CPU rows stand on the pending list.
+
+After that run the lane's last segment was moved into the last 5.5 ns of the compared window, so
+the whole-lane run stops at 10.05 ns, and the threshold deck of the characterisation searches
+its later levels over the bracket of the levels found before them. The lane and model benches
+were then run outside the sign-off run (``signoff sim``, schematic, seed 1, two simulations at a
+time on a machine with a load of about 8 to 9), on the benches of commit 773b120.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, wires
+     - Characterisation (non-mux share)
+     - Whole-lane transient (iterations)
+     - Residual check
+     - CPU of the run
+   * - lane, tt_0p70v_25c, single
+     - 182.7 s (77.5 s)
+     - 256 s (12064)
+     - 13.7 s
+     - 452.5 s
+   * - lane, tt_0p70v_25c, doubled
+     - 160.7 s (64.2 s)
+     - 203 s (10742)
+     - 22.7 s
+     - 386.3 s
+   * - lane, ss_0p665v_125c, doubled
+     - 141.3 s (57.5 s)
+     - 182 s (9096)
+     - 12.6 s
+     - 335.7 s
+   * - lane, ff_0p735v_m40c, doubled
+     - 196.8 s (71.5 s)
+     - 338 s (16706)
+     - 13.9 s
+     - 548.9 s
+   * - model, tt_0p70v_25c
+     - 168.0 s (63.7 s)
+     -
+     -
+     - 168.2 s
+   * - model, ff_0p735v_m40c
+     - 298.4 s (69.3 s)
+     -
+     -
+     - 298.3 s
+
+The lane runs at tt_0p70v_25c and ss_0p665v_125c met the 480 s of a lane run, and so did the
+characterisation inside them its 180 s but for the typical run with single wires (182.7 s), whose
+pulse deck took 39.1 s for the iterations that took 25 to 27 s in the others. The model bench met
+its 180 s at tt_0p70v_25c. At ff_0p735v_m40c the lane took 548.9 s, of which 338 s were the
+whole-lane transient at its 3 ps step limit, and the model bench 298.4 s, of which 229.1 s were
+the mux-edge deck. The lane was not run with single wires at ss_0p665v_125c and ff_0p735v_m40c,
+nor at ss_0p665v_m40c, and the model bench was not run at the slow corners.
 
 In the sign-off run at 505cbbb, which took 4948 s of wall time, the run ended in ``SIGNOFF FAIL``
 on its faults, not its rows. The planted trim fault

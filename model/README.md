@@ -184,9 +184,12 @@ characterisation of one model bench run at ss_0p665v_125c with single wires. `ma
 with single wires unless `WSCALE` names another load, outside the sign-off run. It runs the lane
 bench through `signoff sim` with `LANE_PATTERN=prbs15`, so the bench writes the far end with
 `prbs_pwl --pattern prbs15`, compares `din` with PRBS-15 and runs `agree --pattern prbs15` over the
-same bits and window. `LANE_BITS`, `LANE_STOP` and `LANE_SEGMENT_STOP` are set for `AGREE_BITS`
-(256) compared bits after the 2 ns of settling, followed by the lane's last segment. The target
+same bits and window. `LANE_BITS` and `LANE_STOP` are set for `AGREE_BITS` (256) compared bits
+after the 2 ns of settling, and the lane's last segment takes the window's last 5.5 ns. The target
 prints the bench's bit compare, both eyes and `eye_height_error_pct` and
-`sampling_margin_error_pct`. The first 256 bits after the seed hold runs of 14, 13, 12, 11 and 10
+`sampling_margin_error_pct`, and fails when one of them is missing, when the bench stopped, or when
+a row that the run printed was not met and is neither on the pending list nor a stretch row. The first 256 bits after the seed hold runs of 14, 13, 12, 11 and 10
 zeros, one of 13 ones, and 81 ones in all, so the eye code splits the traces between their two
-groups rather than at the mean (`measure/eye.hpp`).
+groups rather than at the mean (`measure/eye.hpp`). At tt_0p70v_25c with single wires (commit
+773b120) the target passed with 0 errors in 256 bits and the model within 1.74 % (eye height) and
+5.91 % (sampling margin) of the lane (datasheet, section Model against transistors).
