@@ -1349,7 +1349,7 @@ minutes) of wall time on 8 cores, of which the rows took 3050 s and the four fau
 rest being the build and the unit tests. That is within the 120 minutes of CI on 8 cores, but a
 machine of 2 cores could not finish it. Against the sign-off run at 505cbbb (447 CPU minutes of
 rows, 77 of flow), the flow fell from 4614 to 2904 s and the edge_votes bench (489 s) is gone,
-while the lane grew from 7271 to 9402 s, because its transient now runs on for 7.6 ns after the
+while the lane grew from 7271 to 9402 s, because its transient then ran on for 7.6 ns after the
 compared window (failure note "Lane's last segment over the lane's CPU budget"). The slicer_offset
 bench is still the largest share, at four to seven times its budget under that load: the two-step
 search takes 36 clock periods a seed, and the residuals need reltol 1e-4 with a 2 ps step limit.
