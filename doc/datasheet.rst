@@ -828,6 +828,15 @@ votes are counted over one word of four groups after the first. The project's ro
      - 18 / 0, 4
      - 203 (10742), 386
    * - ss_0p665v_125c
+     - single
+     - 3 / 7, 5
+     - 481.28, 472.66 ps
+     - 253.26 ps
+     - 1016.05 ps, 3
+     - 2, 296.19 ps
+     - 18 / 0, 4
+     - 198 (9780), 361
+   * - ss_0p665v_125c
      - doubled
      - 2 / 6, 4
      - 415.84, 407.82 ps
@@ -836,6 +845,33 @@ votes are counted over one word of four groups after the first. The project's ro
      - 2, 367.93 ps
      - 18 / 0, 4
      - 182 (9096), 336
+   * - ss_0p665v_m40c
+     - single
+     - 3 / 7, 5
+     - 381.85, 498.12 ps
+     - 251.93 ps
+     - 994.91 ps, 2
+     - 2, 270.14 ps
+     - 18 / 0, 4
+     - 232 (10906), 428
+   * - ss_0p665v_m40c
+     - doubled
+     - 2 / 6, 4
+     - 448.74, 440.54 ps
+     - 254.53 ps
+     - 1045.11 ps, 3
+     - 2, 329.82 ps
+     - 18 / 0, 4
+     - 220 (10353), 408
+   * - ff_0p735v_m40c
+     - single
+     - 13 / 1, 15
+     - 318.73, 310.93 ps
+     - 139.28 ps
+     - 942.96 ps, 2
+     - 1, 595.27 ps
+     - 19 / 0, 4
+     - 388 (18095), 733
    * - ff_0p735v_m40c
      - doubled
      - 13 / 1, 15
@@ -849,10 +885,14 @@ votes are counted over one word of four groups after the first. The project's ro
 Each row is one run of the lane bench (``signoff sim signoff/edesel.toml lane -j 1 --corner ...``,
 schematic, seed 1, two simulations at a time on the shared machine), on the benches of commit
 773b120. Every run gave 0 errors in 128 bits, 0 edge errors and 0 late votes, and met every row
-that it measures. The detector's groups began 1.93 to 2.24 ns after the stand-in armed, so the
-last counted group was sampled at least 0.76 ns before the run's end. CPU is ngspice's analysis time of the characterisation, the whole-lane transient and the
-residual check together. The other corners and wire loads were not run in this form, and their
-figures are in the table below.
+that it measures. The detector's groups began 1.93 to 2.33 ns after the stand-in armed, so the
+last counted group was sampled at least 0.67 ns before the run's end. The codes, delays and model
+figures came within 2 ps of the runs below, but for the second step at ss_0p665v_m40c with single
+wires, which met its synchroniser's phase one clock period later (498.12 ps against 373.17 ps), so
+that the later step's code delay grew by a period while the model's figures stayed within 0.6 ps.
+The rows of ``loop_latency.txt`` that the training takes are those of the runs below. CPU is
+ngspice's analysis time of the characterisation, the whole-lane transient and the residual check
+together, 335.7 to 732.6 s a run against 911 to 1720 s in the sign-off run at commit 44d656e.
 
 The table below comes from the runs in which the whole-lane run went on for 7.6 ns after the
 compared window and the detector's votes were counted over two words.
@@ -1359,8 +1399,9 @@ architecture are not built. The CPU rows stand on the pending list.
 After that run the lane's last segment was moved into the last 5.5 ns of the compared window, so
 the whole-lane run stops at 10.05 ns, and the threshold deck of the characterisation searches
 its later levels over the bracket of the levels found before them. The lane and model benches
-were then run outside the sign-off run (``signoff sim``, schematic, seed 1, two simulations at a
-time on a machine with a load of about 8 to 9), on the benches of commit 773b120.
+were then run at every corner outside the sign-off run (``signoff sim``, schematic, seed 1, two
+simulations at a time on a machine with a load of about 8 to 9), on the benches of commit 773b120.
+The non-mux share is the pulse run with its idle runs, the threshold deck and the aperture deck.
 
 .. list-table::
    :header-rows: 1
@@ -1380,11 +1421,31 @@ time on a machine with a load of about 8 to 9), on the benches of commit 773b120
      - 203 s (10742)
      - 22.7 s
      - 386.3 s
+   * - lane, ss_0p665v_125c, single
+     - 152.1 s (60.9 s)
+     - 198 s (9780)
+     - 11.4 s
+     - 361.2 s
    * - lane, ss_0p665v_125c, doubled
      - 141.3 s (57.5 s)
      - 182 s (9096)
      - 12.6 s
      - 335.7 s
+   * - lane, ss_0p665v_m40c, single
+     - 184.0 s (71.5 s)
+     - 232 s (10906)
+     - 12.5 s
+     - 428.4 s
+   * - lane, ss_0p665v_m40c, doubled
+     - 174.1 s (72.6 s)
+     - 220 s (10353)
+     - 14.8 s
+     - 408.3 s
+   * - lane, ff_0p735v_m40c, single
+     - 332.0 s (70.9 s)
+     - 388 s (18095)
+     - 12.8 s
+     - 732.6 s
    * - lane, ff_0p735v_m40c, doubled
      - 196.8 s (71.5 s)
      - 338 s (16706)
@@ -1395,19 +1456,32 @@ time on a machine with a load of about 8 to 9), on the benches of commit 773b120
      -
      -
      - 168.2 s
+   * - model, ss_0p665v_125c
+     - 151.0 s (63.9 s)
+     -
+     -
+     - 151.0 s
+   * - model, ss_0p665v_m40c
+     - 154.4 s (60.8 s)
+     -
+     -
+     - 154.5 s
    * - model, ff_0p735v_m40c
      - 298.4 s (69.3 s)
      -
      -
      - 298.3 s
 
-The lane runs at tt_0p70v_25c and ss_0p665v_125c met the 480 s of a lane run, and so did the
-characterisation inside them its 180 s but for the typical run with single wires (182.7 s), whose
-pulse deck took 39.1 s for the iterations that took 25 to 27 s in the others. The model bench met
-its 180 s at tt_0p70v_25c. At ff_0p735v_m40c the lane took 548.9 s, of which 338 s were the
-whole-lane transient at its 3 ps step limit, and the model bench 298.4 s, of which 229.1 s were
-the mux-edge deck. The lane was not run with single wires at ss_0p665v_125c and ff_0p735v_m40c,
-nor at ss_0p665v_m40c, and the model bench was not run at the slow corners.
+The eight lane runs took 3654 s against 9402 s in the sign-off run at 44d656e, and the four model
+runs 772 s against 967 s. Six lane runs met the 480 s of a run and both ff_0p735v_m40c runs
+missed it (548.9 and 732.6 s), where the whole-lane run keeps its 3 ps step limit. The
+characterisation met its 180 s at tt_0p70v_25c and the slow corners in every run but two (182.7
+and 184.0 s), and missed it at ff_0p735v_m40c, where the mux-edge deck took 125.3 to 261.1 s, with
+single wires 82.0 s of it in an attempt at 4 ps that stopped and was repeated at 3 ps. The model
+bench met its 180 s at every corner but ff_0p735v_m40c (298.3 s). The analysis time of one deck
+varied by up to half between these runs (the pulse run at tt_0p70v_25c with single wires took
+17.3 s in one and 25.6 s in another for the same 9155 iterations), so the figures near a budget
+can fall on either side of it in another run.
 
 In the sign-off run at 505cbbb, which took 4948 s of wall time, the run ended in ``SIGNOFF FAIL``
 on its faults, not its rows. The planted trim fault

@@ -322,27 +322,28 @@ The runs took 565 and 607 s of ngspice time (248.5 and 247.3 s of characterisati
 check), against the 8 CPU minutes that the architecture gives the run with doubled wires. The
 datasheet's lane chapter has every figure.
 
-With the last segment inside the compared window the bench was run at tt_0p70v_25c with both wire
-loads and at ss_0p665v_125c and ff_0p735v_m40c with doubled wires, one `signoff sim` run each on the
-benches of commit 773b120 (datasheet, section Last segment of the lane). Every row it holds was met
-in each, with 0 errors in 128 bits, 0 edge errors and 0 late votes of 17 or 18 early. At
-tt_0p70v_25c the training handed the same data codes as before (12 and 4), with trims 65 52 87 67
-and common code 68 at both wire loads, and the figures moved little from the runs with the segment
-after the window described next: eyes of 260.3 and 256.2 mV and 0.886 and 0.877 UI, model agreement
-of 0.77 and 1.16 % (eye height) and 0.33 and 6.56 % (sampling margin), spacing errors of -0.56 and
-0.84 ps, even/odd skews of -1.13 and 0.79 ps, residual offsets of at most 3.04 and 1.33 mV and 0.295
-and 0.327 pJ/bit, single wires first. The code delays, din latencies and model figures moved by
-1.03 ps at most (410.57 and 372.79 ps, 970.98 and 1004.63 ps, 738.05 and 272.10 ps). The runs took 453 and
-386 s of ngspice time (182.7 and 160.7 s of characterisation, 256 and 203 s of whole-lane transient
-in 12064 and 10742 iterations, 13.7 and 22.7 s of residual check), against 1032 and 933 s before,
-and the whole-lane transient now costs 8 % more iterations than the 10.05 ns run without a segment.
-At ss_0p665v_125c and ff_0p735v_m40c with doubled wires the runs took 335.7 and 548.9 s
-(characterisation 141.3 and 196.8 s, whole-lane transient 182 and 338 s in 9096 and 16706
-iterations, residual check 12.6 and 13.9 s) against 743 and 1293 s, their delays and the model's
-figures moved by less than 2 ps, and at ss_0p665v_125c the eye (188.8 mV), the skew (1.95 ps) and
-the sampling-margin agreement (14.60 %) came within 0.7 mV, 0.01 ps and 0.08 % of the worst figures
-of the sign-off run at commit 44d656e. The bench still misses its 480 s at ff_0p735v_m40c, where the
-whole-lane run needs its 3 ps step limit.
+With the last segment inside the compared window the bench was run at every corner and wire load,
+one `signoff sim` run each on the benches of commit 773b120 (datasheet, sections Last segment of the
+lane and CPU time). Every row it holds was met in each, with 0 errors in 128 bits, 0 edge errors and
+0 late votes of 17 to 19 early, on the same trained data codes as the runs with the segment after
+the window described next. At tt_0p70v_25c, with trims 65 52 87 67 and common code 68 at both wire
+loads, the figures moved little from those runs: eyes of 260.3 and 256.2 mV and 0.886 and 0.877 UI,
+model agreement of 0.77 and 1.16 % (eye height) and 0.33 and 6.56 % (sampling margin), spacing errors
+of -0.56 and 0.84 ps, even/odd skews of -1.13 and 0.79 ps, residual offsets of at most 3.04 and 1.33
+mV and 0.295 and 0.327 pJ/bit, single wires first. The code delays, din latencies and model figures
+moved by 2 ps at most at every corner, but for the second step at ss_0p665v_m40c with single wires,
+which met its synchroniser's phase a clock period later (498.12 against 373.17 ps) while the model's
+figures stayed within 0.6 ps. At ss_0p665v_125c with doubled wires the eye (188.8 mV), the skew (1.95
+ps) and the sampling-margin agreement (14.60 %) came within 0.7 mV, 0.01 ps and 0.08 % of the worst
+figures of the sign-off run at commit 44d656e.
+
+The runs took 335.7 to 452.5 s of ngspice time at typical and the slow corners and 548.9 and 732.6 s
+at ff_0p735v_m40c (doubled and single wires), against 743 to 1419 s with the segment after the
+window. At tt_0p70v_25c they took 452.5 and 386.3 s (182.7 and 160.7 s of characterisation, 256 and
+203 s of whole-lane transient in 12064 and 10742 iterations, 13.7 and 22.7 s of residual check), and
+the whole-lane transient now costs 8 % more iterations than the 10.05 ns run without a segment. The
+bench still misses its 480 s at ff_0p735v_m40c, where the whole-lane run needs its 3 ps step limit
+(338 and 388 s) and the characterisation's mux-edge deck runs at 4 ps or less.
 
 With the last segment after the window the bench was run at every corner and wire load, one
 `signoff sim` run each (datasheet, section Last segment of the lane, which has the delays, votes

@@ -178,21 +178,30 @@ starts from the last decisions of the one before.
 
 ## Runs on the present decks
 
-The characterisation inside the runs of the lane and model benches at commits 887958d and 773b120
-took the times below (ngspice analysis, load of the shared machine about 8 to 9).
+The characterisation inside the runs of the lane and model benches on the benches of commit
+773b120 took the times below (ngspice analysis, `signoff sim`, two simulations at a time on a
+machine with a load of about 8 to 9). The non-mux share is the pulse part with its idle runs, the
+thresholds and the apertures.
 
 | Run | Pulse with idle runs | Thresholds | Mux edges | Apertures | `char_cpu_s` | Non-mux share |
 |---|---|---|---|---|---|---|
-| lane, tt_0p70v_25c, single wires, 773b120 | 39.1 s | 30.3 s | 105.2 s | 8.1 s | 182.7 s | 77.5 s |
-| lane, tt_0p70v_25c, doubled wires, 773b120 | 25.4 s | 31.2 s | 96.5 s | 7.6 s | 160.7 s | 64.2 s |
-| model, tt_0p70v_25c, 773b120 | 27.3 s | 27.3 s | 104.3 s | 9.1 s | 168.0 s | 63.7 s |
-| lane, ss_0p665v_125c, doubled wires, 773b120 | 22.0 s | 27.4 s | 83.8 s | 8.1 s | 141.3 s | 57.5 s |
-| lane, ff_0p735v_m40c, doubled wires, 887958d | 66.6 s | 53.2 s | 143.4 s | 9.4 s | 272.6 s | 129.2 s |
-| lane, tt_0p70v_25c, single wires, 5b665b8, before the change | 25.8 s | 31.5 s | 98.4 s | 7.8 s | 163.5 s | 65.1 s |
+| lane, tt_0p70v_25c, single wires | 39.1 s | 30.3 s | 105.2 s | 8.1 s | 182.7 s | 77.5 s |
+| lane, tt_0p70v_25c, doubled wires | 25.4 s | 31.2 s | 96.5 s | 7.6 s | 160.7 s | 64.2 s |
+| lane, ss_0p665v_125c, single wires | 23.3 s | 29.9 s | 91.2 s | 7.7 s | 152.1 s | 60.9 s |
+| lane, ss_0p665v_125c, doubled wires | 22.0 s | 27.4 s | 83.8 s | 8.1 s | 141.3 s | 57.5 s |
+| lane, ss_0p665v_m40c, single wires | 29.1 s | 30.5 s | 112.5 s | 11.9 s | 184.0 s | 71.5 s |
+| lane, ss_0p665v_m40c, doubled wires | 30.1 s | 33.3 s | 101.5 s | 9.2 s | 174.1 s | 72.6 s |
+| lane, ff_0p735v_m40c, single wires | 34.9 s | 28.9 s | 261.1 s | 7.1 s | 332.0 s | 70.9 s |
+| lane, ff_0p735v_m40c, doubled wires | 26.4 s | 34.9 s | 125.3 s | 10.2 s | 196.8 s | 71.5 s |
+| model, tt_0p70v_25c | 27.3 s | 27.3 s | 104.3 s | 9.1 s | 168.0 s | 63.7 s |
+| model, ss_0p665v_125c | 30.4 s | 25.4 s | 87.1 s | 8.1 s | 151.0 s | 63.9 s |
+| model, ss_0p665v_m40c | 24.5 s | 28.4 s | 93.6 s | 7.9 s | 154.4 s | 60.8 s |
+| model, ff_0p735v_m40c | 31.8 s | 29.6 s | 229.1 s | 7.9 s | 298.4 s | 69.3 s |
+| lane, tt_0p70v_25c, single wires, commit 5b665b8, before the change | 25.8 s | 31.5 s | 98.4 s | 7.8 s | 163.5 s | 65.1 s |
 
-The 180 s budget was met at typical and at ss_0p665v_125c in every run but one, where the pulse
-deck alone took 39.1 s in place of 25 to 27 s for the same 9155 iterations. At ff_0p735v_m40c the
-decks took about twice their typical time for about the same iterations (the pulse run 9545
-against 9155, the thresholds 24163 against 22663), so most of that excess was the machine's
-load, and the mux-edge deck, which runs there at 4 ps, is still about half the run at every
-corner.
+The 180 s budget was met at tt_0p70v_25c and both slow corners in every run but two, the lane's
+single-wire runs at tt_0p70v_25c (182.7 s), where the pulse part took 39.1 s in place of 25.8 to
+27.3 s (its pulse run 25.6 s against 17.3 s in the model bench for the same 9155 iterations), and
+at ss_0p665v_m40c (184.0 s). It was missed at ff_0p735v_m40c by the mux-edge deck, which runs there
+at 4 ps, and with single wires stopped at 4 ps after 82.0 s and was repeated at 3 ps (179.1 s); an
+idle run at code 96 did the same (3.6 s and 3.2 s). The non-mux share was 57.5 to 77.5 s a run.

@@ -55,6 +55,26 @@ with an eye of 188.8 mV against 188.1 mV, a skew of 1.95 ps against 1.94 ps and 
 agreement of 14.60 % against 14.52 %. Every run gave 0 errors in 128 bits, 0 edge errors and 0
 late votes, with 17 or 18 early votes over the one word in place of 33 or 34 over two.
 
-The bench now meets 480 s at tt_0p70v_25c and at ss_0p665v_125c with doubled wires. At
-ff_0p735v_m40c the 3 ps step limit keeps the transient at 346 s and the characterisation took
-272.6 s, of which 143.4 s were the mux-edge deck at its 4 ps limit, so that corner misses.
+The same bench, with the threshold deck starting each search at its window's centre, was then run
+at every corner and wire load on the benches of commit 773b120 (datasheet, sections Last segment
+of the lane and CPU time, which give every figure).
+
+| Corner, wires | Whole-lane transient (iterations) | Characterisation, residual check | Bench | Bench with the segment after the window (iterations) |
+|---|---|---|---|---|
+| tt_0p70v_25c, single | 256 s (12064) | 182.7 s, 13.7 s | 452.5 s | 1032 s (21324) |
+| tt_0p70v_25c, doubled | 203 s (10742) | 160.7 s, 22.7 s | 386.3 s | 933 s (18625) |
+| ss_0p665v_125c, single | 198 s (9780) | 152.1 s, 11.4 s | 361.2 s | 779 s (17255) |
+| ss_0p665v_125c, doubled | 182 s (9096) | 141.3 s, 12.6 s | 335.7 s | 743 s (15893) |
+| ss_0p665v_m40c, single | 232 s (10906) | 184.0 s, 12.5 s | 428.4 s | 904 s (18974) |
+| ss_0p665v_m40c, doubled | 220 s (10353) | 174.1 s, 14.8 s | 408.3 s | 902 s (18149) |
+| ff_0p735v_m40c, single | 388 s (18095) | 332.0 s, 12.8 s | 732.6 s | 1419 s (31415) |
+| ff_0p735v_m40c, doubled | 338 s (16706) | 196.8 s, 13.9 s | 548.9 s | 1293 s (29289) |
+
+The last column is the run of each corner in the datasheet's earlier table. Every run gave 0
+errors in 128 bits, 0 edge errors and 0 late votes, on the same trained data codes as before. The
+detector's groups began 1.93 to 2.33 ns after the stand-in armed, so 5.5 ns left at least 0.67 ns.
+The whole-lane transient's iterations fell by 42 to 43 %, and the bench meets 480 s at typical and
+both slow corners. At ff_0p735v_m40c it still misses, with 338 and 388 s of transient at the 3 ps
+step limit and a characterisation whose mux-edge deck runs at 4 ps there and with single wires
+stopped once at 4 ps and was repeated at 3 ps (261.1 s in all), so that corner stays on the
+pending list.
