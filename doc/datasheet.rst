@@ -1006,7 +1006,10 @@ Model against transistors
 
 ``link agree`` runs the model over the same 160 bits, window (2 to 10.05 ns) and codes without
 jitter, and its eye is measured by the same code as the lane's. The difference is taken in percent
-of the lane's figure.
+of the lane's figure. The table comes from the lane bench at every corner and wire load on the
+benches of commit 773b120 (``signoff sim``, schematic, seed 1), the runs of section Last segment
+of the lane, in which the edge clocks move in the window's last 5.5 ns and the data clocks' edges
+that set the sampling instants are taken from 2 to 4.55 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1020,60 +1023,60 @@ of the lane's figure.
      - Eye width, lane / model
    * - tt_0p70v_25c
      - single
-     - 387.8 / 384.7 mV
-     - 0.8 %
-     - 26.0 / 24.5 ps
-     - 5.5 %
-     - 0.879 / 0.863 UI
+     - 260.3 / 258.3 mV
+     - 0.77 %
+     - 25.1 / 25.0 ps
+     - 0.33 %
+     - 0.886 / 0.860 UI
    * - tt_0p70v_25c
      - doubled
-     - 377.9 / 377.8 mV
-     - 0.0 %
-     - 22.4 / 22.6 ps
-     - 0.9 %
-     - 0.881 / 0.859 UI
+     - 256.2 / 253.3 mV
+     - 1.16 %
+     - 24.3 / 22.7 ps
+     - 6.56 %
+     - 0.877 / 0.858 UI
    * - ss_0p665v_125c
      - single
-     - 300.9 / 279.7 mV
-     - 7.0 %
-     - 20.8 / 21.1 ps
-     - 1.3 %
-     - 0.845 / 0.793 UI
+     - 197.4 / 187.4 mV
+     - 5.09 %
+     - 24.5 / 21.1 ps
+     - 13.87 %
+     - 0.845 / 0.789 UI
    * - ss_0p665v_125c
      - doubled
-     - 282.9 / 267.2 mV
-     - 5.5 %
-     - 22.5 / 22.6 ps
-     - 0.5 %
-     - 0.842 / 0.786 UI
+     - 188.8 / 180.1 mV
+     - 4.64 %
+     - 23.6 / 20.2 ps
+     - 14.60 %
+     - 0.841 / 0.784 UI
    * - ss_0p665v_m40c
      - single
-     - 411.6 / 376.2 mV
-     - 8.6 %
-     - 18.5 / 20.6 ps
-     - 11.8 %
-     - 0.807 / 0.774 UI
+     - 275.2 / 253.0 mV
+     - 8.07 %
+     - 18.1 / 19.8 ps
+     - 9.35 %
+     - 0.813 / 0.770 UI
    * - ss_0p665v_m40c
      - doubled
-     - 400.1 / 358.9 mV
-     - 10.3 %
-     - 17.2 / 18.8 ps
-     - 9.6 %
-     - 0.804 / 0.766 UI
+     - 264.0 / 243.8 mV
+     - 7.62 %
+     - 17.5 / 18.7 ps
+     - 6.84 %
+     - 0.811 / 0.765 UI
    * - ff_0p735v_m40c
      - single
-     - 359.1 / 362.2 mV
-     - 0.9 %
-     - 24.3 / 26.6 ps
-     - 9.3 %
-     - 0.867 / 0.891 UI
+     - 244.5 / 246.1 mV
+     - 0.66 %
+     - 24.5 / 25.6 ps
+     - 4.54 %
+     - 0.868 / 0.886 UI
    * - ff_0p735v_m40c
      - doubled
-     - 359.1 / 360.6 mV
-     - 0.4 %
-     - 23.7 / 23.1 ps
-     - 2.4 %
-     - 0.869 / 0.888 UI
+     - 243.9 / 245.3 mV
+     - 0.55 %
+     - 26.6 / 25.3 ps
+     - 4.72 %
+     - 0.870 / 0.884 UI
 
 The model sums one characterised pulse response and applies the CTLE's compression, fitted from
 two pulse amplitudes, after the sum (failure note "Model eye height against the lane"). Without
@@ -1195,6 +1198,14 @@ commit 3f5ac09.
      - 0
      - 0.66 UIpp
      - 12
+
+The model bench was run again at every corner on the benches of commit 773b120, whose threshold
+deck searches its later levels over narrowed windows (``signoff sim``, schematic, seed 1). Every
+row it holds was met: 0 failed starts of 48 at each corner, the slowest lock in 2495, 2623, 2625
+and 2241 UI, 0 slips and 0 errors in 10^6 bits at +-300 ppm, and jitter tolerances at 20 MHz of
+0.63, 0.56, 0.47 and 0.64 UIpp (tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_m40c), on
+data codes 12, 3, 3 and 13. The design had changed since the table above (the seven-bit trims,
+the common offset trim and the present phase mux), so the two compare only loosely.
 
 A lock start is a training or retrain from one of the 16 phase codes at each of three arrival
 offsets of the far end (48 starts). A start has locked when 64 clean words in a row end within
