@@ -1492,7 +1492,8 @@ single wires 82.0 s of it in an attempt at 4 ps that stopped and was repeated at
 bench met its 180 s at every corner but ff_0p735v_m40c (298.3 s). The analysis time of one deck
 varied by up to half between these runs (the pulse run at tt_0p70v_25c with single wires took
 17.3 s in one and 25.6 s in another for the same 9155 iterations), so the figures near a budget
-can fall on either side of it in another run.
+can fall on either side of it in another run. The sign-off run itself and its faults were not
+repeated on these benches.
 
 In the sign-off run at 505cbbb, which took 4948 s of wall time, the run ended in ``SIGNOFF FAIL``
 on its faults, not its rows. The planted trim fault
