@@ -94,8 +94,9 @@ step of about 11 ps on that ramp. The steps sit behind the static sources of the
 their 100 ohm, so the energy counts the code pins' current as before, steps included.
 
 The segment needs up to 1.3 ns for the two steps, up to 1.1 ns of din latency and five c2 groups
-(2.5 ns). Over the eight runs that first ran the segment after the window, the detector's groups
-began 1.93 to 2.33 ns after the stand-in armed, so 5.5 ns leave at least 0.67 ns. The data bits,
+(2.5 ns). In the eight runs that first ran the segment after the window, and again in the eight
+with it inside, the detector's groups began 1.93 to 2.33 ns after the stand-in armed, so 5.5 ns
+leave at least 0.67 ns. The data bits,
 the edge bits, the eye, the model's agreement and the energy are taken over the whole window,
 so its last 5.5 ns run with the edge clocks moving to 15.6 ps before their crossings. Every edge
 bit between two equal data bits must still equal them there, and the early and late votes of
