@@ -7,9 +7,7 @@ exit status of `signoff sim`, which is 1 whenever a row gives no value, and the 
 print the figures of the multiphase loop and the package channel yet (`mpll_lane_prbs7`,
 `package_prbs7`, `energy_with_clocking` and their companions).
 
-The target now ignores that status and judges the run itself. Every figure of the comparison must
-be in the run's log, and every row that `signoff sim` printed must be met, on the pending list
-(`signoff/pending`) or a stretch row, which gates nothing; a bench that stopped fails.
-`judge_rows` in `benches/lane/lib.sh` does the judging, and `tests/test_judge_rows.sh` checks it
-on rows met, pending, stretch and not met, in both orders, and on a stopped bench, an empty output
-and missing files.
+The target no longer uses that status. It keeps what `signoff sim` printed, rows and verdict, in a
+log beside the run folder and prints it, and fails only when the run folder or a figure of the
+comparison is missing. Whether the rows were met is read from those printed rows. `make lane-seed`
+had the same fault and has the same fix.
