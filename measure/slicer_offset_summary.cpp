@@ -43,6 +43,7 @@ struct Summary {
     int worst_seed = -1;
     double residual_mv = 0;
     double cpu_s = 0;
+    double start_cpu_s = 0;
     double largest_seed_cpu_s = 0;
     int pinned = 0;
     int level_margin = top_code;
@@ -148,14 +149,33 @@ inline void measure_offsets(Seed& seed, double gain_mv) {
             seed.farthest = static_cast<int>(i);
 }
 
+// the line "start cpu_s <s>" of the operating point that every seed starts from
+inline double read_start(const std::string& text, int line) {
+    std::istringstream in(text);
+    std::string start, name, value, extra;
+    double x = 0;
+    if (!(in >> start >> name >> value) || name != "cpu_s" || (in >> extra))
+        fail(line, "a start line holds cpu_s alone");
+    if (!edesel::parse_number(value, x) || !std::isfinite(x) || x < 0) fail(line, "start cpu_s is not a time");
+    return x;
+}
+
 inline Summary summarise(std::istream& in) {
     Summary s;
     std::set<long> numbers;
     std::string text;
     int line = 0;
+    bool started = false;
     while (std::getline(in, text)) {
         ++line;
         if (text.find_first_not_of(" \t\r") == std::string::npos) continue;
+        if (text.compare(0, 6, "start ") == 0) {
+            if (started) fail(line, "start given twice");
+            started = true;
+            s.start_cpu_s = read_start(text, line);
+            s.cpu_s += s.start_cpu_s;
+            continue;
+        }
         Seed seed = read_seed(text, line);
         if (!numbers.insert(seed.number).second) fail(line, "seed " + std::to_string(seed.number) + " given twice");
         s.seeds.push_back(seed);
@@ -242,6 +262,7 @@ inline void print_figures(std::FILE* out, const Summary& s) {
     std::fprintf(out, "pinned_trims = %d\n", s.pinned);
     std::fprintf(out, "offset_cpu_s = %.1f\n", s.cpu_s);
     std::fprintf(out, "largest_seed_cpu_s = %.1f\n", s.largest_seed_cpu_s);
+    std::fprintf(out, "start_cpu_s = %.1f\n", s.start_cpu_s);
 }
 
 }  // namespace slicer_offset

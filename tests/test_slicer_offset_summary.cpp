@@ -226,6 +226,29 @@ TEST(SlicerOffsetSummary, CpuTimeAddsUp) {
     EXPECT_DOUBLE_EQ(s.largest_seed_cpu_s, 9.25);
 }
 
+TEST(SlicerOffsetSummary, StartPointCountsOnceInCpuTime) {
+    Line first, second;
+    first.cpu = 8.5;
+    second.seed = 2;
+    second.cpu = 9.3;
+    const auto s = summary_of(first.text() + "start cpu_s 1.5\n" + second.text());
+    EXPECT_DOUBLE_EQ(s.start_cpu_s, 1.5);
+    EXPECT_DOUBLE_EQ(s.cpu_s, 19.3);
+    EXPECT_DOUBLE_EQ(s.largest_seed_cpu_s, 9.3);
+    EXPECT_NE(figures_of(s).find("offset_cpu_s = 19.3\nlargest_seed_cpu_s = 9.3\nstart_cpu_s = 1.5\n"), std::string::npos);
+}
+
+TEST(SlicerOffsetSummary, GarbledStartLineFails) {
+    const std::string good = Line().text();
+    EXPECT_THROW(summary_of(good + "start cpu_s\n"), std::runtime_error);
+    EXPECT_THROW(summary_of(good + "start cpu_s x\n"), std::runtime_error);
+    EXPECT_THROW(summary_of(good + "start cpu_s -1\n"), std::runtime_error);
+    EXPECT_THROW(summary_of(good + "start seed 1\n"), std::runtime_error);
+    EXPECT_THROW(summary_of(good + "start cpu_s 1 extra 2\n"), std::runtime_error);
+    EXPECT_THROW(summary_of(good + "start cpu_s 1\nstart cpu_s 2\n"), std::runtime_error);
+    EXPECT_THROW(summary_of("start cpu_s 1\n"), std::runtime_error);
+}
+
 TEST(SlicerOffsetSummary, TableHoldsEverySeed) {
     Line line = with_residuals(4, {1, 2, -6.5, 0.5});
     std::ostringstream table;

@@ -107,18 +107,20 @@ schedule() {
 
 # Residual: the far end drops 60 ps before the last read of the searches, which the channel
 # delays by more than that, to 40 mV below the idle level at the CTLE output, and ramps up: a
-# coarse part to 8 mV below the idle level over three periods, a fine part to 16 mV above it over
-# nine periods and a coarse part to 60 mV above it over two periods, where it rests for two more.
+# coarse part to 8 mV below the idle level over two periods, a fine part to 16 mV above it over
+# nine periods and a coarse part to 60 mV above it over two periods.
 # The far end moves by the CTLE output's span over a DC gain of 0.7, and the channel's slow tail
 # leaves the CTLE output well short of that and about 250 ps late, which does not matter because
 # the decisions are read against the CTLE output itself. The first read of the ramp is taken 280 ps
 # after the drop, near the bottom of the dip, so that a slicer far from its flip still reads one.
+# The run ends 460 ps after the fine part, once every slicer has decided on the upper coarse part,
+# about 14 mV above the idle level or more at typical.
 ctle_gain=0.7
 ramp_levels_mv="40 8 16 60"
 ramp_times() {
     awk -v g="$search_end" 'BEGIN {
-        drop = g - 60; low = drop + 60; fine = low + 375; high = fine + 9 * 125; top = high + 250
-        printf "%.0f %.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, top + 390, drop + 280 }'
+        drop = g - 60; low = drop + 60; fine = low + 250; high = fine + 9 * 125; top = high + 250
+        printf "%.0f %.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, high + 460, drop + 280 }'
 }
 
 # the coupling capacitors of the board pass every change of the far end and block its own level
@@ -274,15 +276,8 @@ idle_windows() {
         printf "%.2f %.2f %.2f %.2f %.2f %.2f\n", a - 125, a, l - 125 * n, l, g - 125 * m, g }'
 }
 
-# one seed: the lane's front end with the board channel, the four slicers on the CTLE output with
-# their clock, input and output wires, the clock buffers and the retiming rank behind them, all
-# under the lane's names, and the lane's clocks from the bench phases. A transient that stops with
-# a time step too small leaves the control lines to run on, so "done" is printed only at the last
-# time point, and run_deck then repeats the seed at the next step limit.
-seed_deck() {
+seed_circuit() {
     local slicer i
-    deck_head "slicer offset: common and slicer trim searches and residual, mismatch seed $seed" \
-        "$accuracy" "$method" "$slicer_shunt"
     echo ".include $root/circuits/rx_frontend.sp"
     echo ".include $root/benches/channel/channel.sp"
     echo ".include $root/benches/phases.sp"
@@ -296,6 +291,19 @@ seed_deck() {
     cos_sources 64
     for slicer in d0 d1 e0 e1; do trim_sources "$slicer" 64; done
     lane_lines "$lane_pattern"
+}
+
+# one seed: the lane's front end with the board channel, the four slicers on the CTLE output with
+# their clock, input and output wires, the clock buffers and the retiming rank behind them, all
+# under the lane's names, and the lane's clocks from the bench phases. A transient that stops with
+# a time step too small leaves the control lines to run on, so "done" is printed only at the last
+# time point, and run_deck then repeats the seed at the next step limit.
+seed_deck() {
+    local slicer
+    deck_head "slicer offset: common and slicer trim searches and residual, mismatch seed $seed" \
+        "$accuracy" "$method" "$slicer_shunt"
+    seed_circuit
+    echo ".include $start_point"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -370,6 +378,47 @@ run_seed() {
     ) > "$work/seed.out" 2>&1
 }
 
+# The operating point of the deck without mismatch is every seed's nodeset, so that a seed finds
+# its own in a few Newton iterations rather than by gmin or source stepping. KLU missed an
+# operating point that ngspice's own solver finds on one seed, so a failed one is tried without it.
+start_point=$SIGNOFF_DIR/start/nodeset.inc
+find_start_point() {
+    local work=$SIGNOFF_DIR/start with_gain=0
+    mkdir -p "$work"
+    cd "$work"
+    schedule
+    read -r drop low fine high top stop_ps ramp_from <<< "$(ramp_times)"
+    far_end > far_end.inc
+    {
+        deck_head "slicer offset: operating point without mismatch, the nodeset of every seed" \
+            "$accuracy" "$method" "$slicer_shunt"
+        seed_circuit
+        echo ".control"
+        echo "op"
+        echo "wrnodev start.ic"
+        echo "rusage all"
+        echo ".endc"
+        echo ".end"
+    } > start.sp
+    rm -f start.ic
+    ngspice -b start.sp > start.log 2>&1 || true
+    if [ ! -s start.ic ] || grep -q 'aborted' start.log; then
+        rm -f start.ic
+        cp start.log start_klu.log
+        sed -i -E '/^\.option/ s/ klu( |$)/\1/' start.sp
+        ngspice -b start.sp > start.log 2>&1 || true
+    fi
+    [ -s start.ic ] && ! grep -q 'aborted' start.log || fail "no operating point without mismatch, see $work/start.log"
+    cpu_seconds start.log > start.cpu
+    if [ -f start_klu.log ] && grep -q '^Total analysis time' start_klu.log; then
+        cpu_seconds start_klu.log >> start.cpu
+    fi
+    awk '$1 == ".ic" && $2 !~ /#/ { sub(/^\.ic/, ".nodeset"); print }' start.ic > nodeset.inc
+    [ -s nodeset.inc ] || fail "the operating point without mismatch gave no node voltages"
+    cd "$SIGNOFF_DIR"
+}
+find_start_point
+
 # Seeds run as separate ngspice processes of one thread each, two at a time, so that a run
 # of 20 seeds does not hold up the end of the sign-off run; the figures do not depend on the order.
 parallel=${SLICER_OFFSET_JOBS:-2}
@@ -379,7 +428,7 @@ for seed in $seeds; do
 done
 wait || true
 
-: > seeds.txt
+echo "start cpu_s $(deck_cpu "$SIGNOFF_DIR/start/start.sp")" > seeds.txt
 for seed in $seeds; do
     line=$SIGNOFF_DIR/seed_$seed/line.txt
     [ -s "$line" ] || { cat "$SIGNOFF_DIR/seed_$seed/seed.out" >&2; fail "seed $seed failed, see $SIGNOFF_DIR/seed_$seed"; }
