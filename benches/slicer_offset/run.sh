@@ -107,7 +107,7 @@ schedule() {
 
 # Residual: the far end drops 60 ps before the last read of the searches, which the channel
 # delays by more than that, to 40 mV below the idle level at the CTLE output, and ramps up: a
-# coarse part to 8 mV below the idle level over two periods, a fine part to 16 mV above it over
+# coarse part to 8 mV below the idle level over three periods, a fine part to 16 mV above it over
 # nine periods and a coarse part to 60 mV above it over two periods.
 # The far end moves by the CTLE output's span over a DC gain of 0.7, and the channel's slow tail
 # leaves the CTLE output well short of that and about 250 ps late, which does not matter because
@@ -119,7 +119,7 @@ ctle_gain=0.7
 ramp_levels_mv="40 8 16 60"
 ramp_times() {
     awk -v g="$search_end" 'BEGIN {
-        drop = g - 60; low = drop + 60; fine = low + 250; high = fine + 9 * 125; top = high + 250
+        drop = g - 60; low = drop + 60; fine = low + 375; high = fine + 9 * 125; top = high + 250
         printf "%.0f %.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, high + 460, drop + 280 }'
 }
 

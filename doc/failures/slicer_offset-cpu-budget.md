@@ -1,23 +1,37 @@
 # Slicer offset bench over its CPU budget
 
 The slicer_offset bench is meant to take at most 4 CPU minutes of ngspice analysis a run of 20
-seeds, 12 s a seed, counted as ngspice's analysis time (`offset_cpu_s`). With the two-step
-calibration on trims that settle within a period it took 684 to 1250 s a run of 20 seeds over the eight runs at the sign-off corners (22 to 83 s a seed on 8 cores shared with about ten other ngspice processes, bench README), so it misses
-the budget by a factor of 3 to 5. The earlier bench, on the slicer whose trim ladders settled
-in 270 ps, took 2568 to 3263 s a run.
+seeds, 12 s a seed, counted as ngspice's analysis time (`offset_cpu_s`). In the sign-off run of
+`.ci/run` at 44d656e it took 1094 to 1607 s a run, the largest share of that run (176 of 561 CPU
+minutes). Alone on a shared machine it took 505 s at tt_0p70v_25c with single wires before the
+changes below and 496 s after them, on a machine about a tenth busier (table below), so it still
+misses the budget by about a factor of two.
 
 ## Cause
 
-A seed simulates about 320 BSIM-CMG devices: the front end with the common offset trim (94), the
-four slicers (172) and the clock buffers and retiming rank behind them (58). Each Newton iteration
-costs about 3.5 ms on the first seven-bit slicer (29 devices), nearly all of it in the device
-evaluation, and ngspice needs about five iterations a time point. The four slicers decide a quarter
-period apart, so a clock period holds about 30 time points whatever the step limit, and a period
-costs 0.6 to 1 CPU second. The calibration needs 12.3 periods for the seven trials of the common code
-(each trial waits for all four slicers), 7.75 for the slicer levels and 16 for the ramp, 36 in all
-(4.6 ns), and seed 1 adds 7.75 for the trim gain. The budget allows about 15 periods.
+A seed holds 324 BSIM-CMG devices: the front end with the common offset trim (94), the four
+slicers (172) and the clock buffers and retiming rank behind them (58). A run at tt_0p70v_25c with
+single wires (commit 5b665b8, `build/sim/offset-base-tt`) shows where the time goes:
 
-## Attempts
+| Part | Figure |
+|---|---|
+| Newton iterations, 20 seeds | 229636, of which 15351 in the operating points |
+| time points, 20 seeds | 53421, 757 of them rejected |
+| time points a seed | about 2640 over 4.69 ns (3275 over 5.65 ns on seed 1 with the gain search) |
+| iterations a time point | 4.0 on every seed |
+| cost of an iteration | 2.2 ms, 88 % of it in the device evaluation (matrix load) |
+| operating point a seed | 206 to 2307 iterations, 0.4 to 4.1 s; seed 1 needed source stepping after both gmin steppings failed, and seed 3 lost 7.1 s on a KLU attempt that failed |
+
+The 2 ps step limit sets nearly every step: 4.69 ns at 2 ps is 2345 points, and the clock edges add
+the rest. Letting the step grow between decisions does not pay, because the four slicers and their
+clocks switch every 31 ps, and earlier decks at reltol 3e-4 took more time with a 10 ps limit than
+with 5 ps (first table below). A seed's 37.5 periods split into the common search (12.6 periods,
+seven trials of 1.75 periods each), the level search (7.75 periods) and the residual ramp (17.6
+periods before the changes below). A trial cannot be shorter: a decision is read 65 ps after its
+edge (the slowest at typical take 54 ps to resolve), and the common trial waits 60 ps for the trim
+before four edges a quarter period apart. The budget allows about 15 periods a seed at this cost.
+
+## Attempts on the earlier forms
 
 All at tt_0p70v_25c with single wires and boost code 6, seed 1 unless the row says otherwise, on
 the schematic of the front end with its common trim and the first form of the seven-bit slicer
@@ -41,6 +55,51 @@ of the bench's README. A plain transient is the seed's deck run for 6 ns without
 | the same at reltol 1e-4 with a 2 ps limit (the bench now), seeds 1 to 3 at tt_0p70v_25c | as above | 42.8 to 49.0 s against 40.6 to 44.0 s at reltol 3e-4 | residuals up to 6.0 mV from those at reltol 3e-4 |
 
 The looser tolerances come nearer the budget but move the levels and residuals by more than the
-project's 5 mV aim, and so does reltol 3e-4 on the present slicer, so the bench now runs at reltol
-1e-4 with a 2 ps limit. Not tried: leaving out the clock buffers and the retiming rank (the slicers'
-real next stages), and a lighter common trim (its 60 devices are a fifth of the deck).
+project's 5 mV aim, and so does reltol 3e-4 on the present slicer, so the bench runs at reltol
+1e-4 with a 2 ps limit.
+
+## Attempts on the present bench
+
+Each row is one `signoff sim signoff/edesel.toml slicer_offset -j 1 --corner tt_0p70v_25c --at
+wscale=1.0` run of all 20 seeds on the schematic, two seeds at a time, into `build/sim/<folder>/`,
+and is compared seed by seed with the first. The machine was shared with three other benches, so
+an iteration cost 2.2 to 2.7 ms from run to run. Newton iterations follow the design and the
+analysis time follows the load as well.
+
+| Attempt (folder) | Newton iterations (operating points) | Time points | Analysis time | Figures against the first row |
+|---|---|---|---|---|
+| the bench at 5b665b8 (`offset-base-tt`) | 229636 (15351) | 53421 | 505.2 s | worst 3.452 mV, seed 17 e1 |
+| A: the run ends 460 ps after the fine part of the ramp, not 640 ps (`offset-a-tt`) | 222129 (15351) | 51616 | 594.0 s | every code, level and residual the same |
+| B: A, the phases start at 30 ps rather than 100 ps, the dip rises in two periods rather than three, and the far end drops 150 ps before the last read rather than 60 ps (`offset-b-tt`) | 213334 (15351) | 49154 | 584.0 s | the common code of 3 seeds 1 apart, 19 levels up to 3 apart, residuals up to 3.27 mV apart; worst 2.947 mV |
+| B without the later start of the phases (`offset-bp-tt`) | 213403 (15351) | 49533 | 544.2 s | common codes the same, 15 levels 1 apart, residuals up to 3.79 mV apart; worst 3.982 mV |
+| C: B without the later start, and every seed starts from the operating point of the deck without mismatch (`offset-c-tt`) | 199872 (468) | 49533 | 461.3 s | every code, level and residual the same as in the row above |
+| D: A, the dip in two periods and the start point, the drop kept 60 ps before the last read (the bench, `offset-d-tt`) | 203368 (468) | 50375 | 495.6 s | every code and level the same; 68 of 80 residuals within 0.25 mV, the others 1.1 to 2.1 mV apart (one read on the ramp); worst 3.121 mV, seed 16 d0 |
+
+Ending the run earlier and the start point leave every figure as it was. A's run cuts only the
+part of the ramp after each slicer's last decision above 14 mV. The start point gives a seed's
+operating point in 8 to 14 iterations (0.06 to 0.11 s) in place of 206 to 2307, and its node
+voltages agree with the old operating point to every printed digit, so the transient is the same.
+The start point itself costs 0.7 to 0.8 s a run. It also ended the KLU failure of seed 3.
+
+Moving any time point before the searches end moves the levels. Starting the phases earlier
+shifts the whole time grid, and the far end's drop, when put 90 ps earlier, forces a time point
+during the last level trial, 85 ps before its decision. Neither changes the circuit's inputs before
+the last decision (the channel delays the far end by about 215 ps), yet 15 levels moved by one,
+because a decision near the flip turns on the last digits of the solution (failure note "Slicer
+offset levels that follow the time grid"). D keeps the drop where it was. Its shorter dip moves
+only the reads of the ramp, so a residual moves by at most one read (1.6 to 2.1 mV at typical),
+and its mean moves by 0.13 mV.
+
+D saves 11.4 % of the Newton iterations of a run at typical with single wires, and about as much
+of the analysis time at equal load. The later checks of D at the other corners and with doubled wires
+are in the bench's README (Results).
+
+## What is left
+
+The bench still takes about twice its budget. The cost is 37 periods of 324 devices at a 2 ps
+step, and the figures need all three. A coarser ramp, fewer periods of ramp or a search trial
+shorter than its decision moves the figures beyond their resolution. What remains is in the
+circuits, which the bench must simulate as the lane places them. The n ladder of every slicer trim
+hangs on seven inverters of the code pins (14 devices a slicer, 56 in all, a sixth of the deck), and
+the common trim has seven more. A trim that took both polarities of its code from the logic would
+drop them, at the cost of seven more wires a trim. That was not tried.
