@@ -113,14 +113,15 @@ schedule() {
 # leaves the CTLE output well short of that and about 250 ps late, which does not matter because
 # the decisions are read against the CTLE output itself. The first read of the ramp is taken 280 ps
 # after the drop, near the bottom of the dip, so that a slicer far from its flip still reads one.
-# The run ends 460 ps after the fine part, once every slicer has decided on the upper coarse part,
-# about 14 mV above the idle level or more at typical.
+# The run ends 520 ps after the fine part, once every slicer has decided on the upper coarse part,
+# at least 16 mV above the idle level at typical, so that a flip beyond the ramp still gives a bound
+# that fails the row.
 ctle_gain=0.7
 ramp_levels_mv="40 8 16 60"
 ramp_times() {
     awk -v g="$search_end" 'BEGIN {
         drop = g - 60; low = drop + 60; fine = low + 375; high = fine + 9 * 125; top = high + 250
-        printf "%.0f %.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, high + 460, drop + 280 }'
+        printf "%.0f %.0f %.0f %.0f %.0f %.0f %.0f\n", drop, low, fine, high, top, high + 520, drop + 280 }'
 }
 
 # the coupling capacitors of the board pass every change of the far end and block its own level
