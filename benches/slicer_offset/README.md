@@ -30,6 +30,14 @@ pin or no common code pins, or when one of these lines is missing.
 The code pins (`cos0` to `cos6`, `t<slicer>_0` to `t<slicer>_6`) are driven by static sources
 behind 100 ohm, as the logic drives them, and both codes start at 64.
 
+Every seed starts from a stored operating point. Before the seeds run, the bench solves the same
+deck without mismatch once (`start/start.sp` of the run folder) and writes its node voltages as
+`.nodeset` lines (`start/nodeset.inc`), which every seed's deck includes. A seed then finds its own
+operating point in 8 to 14 Newton iterations, where gmin or source stepping from scratch took 206
+to 2307. Its codes, levels and residuals come out the same to the last printed digit, and the
+CTLE's share within 1 uV (failure note on the bench's CPU budget). A start point that fails with KLU is solved once more without it,
+and the bench stops with an error when neither finds it.
+
 ## Calibration
 
 Both searches are successive approximations from 64 inside one transient, with `stop`, `resume`
@@ -71,26 +79,39 @@ of the second and third.
 
 ## Residual
 
-The far end drops 60 ps before the last read of the searches (the channel delays the change by more
-than 150 ps) to 40 mV below the idle level at the CTLE output and ramps up: a coarse part to 8 mV
+The far end drops 60 ps before the last read of the searches (the channel delays the change by
+about 215 ps) to 40 mV below the idle level at the CTLE output and ramps up: a coarse part to 8 mV
 below it over three periods, a fine part to 16 mV above it over nine periods, and a coarse part to
-60 mV above it over two periods, where it rests for two more. The far end moves by the CTLE output
-span over a DC gain of 0.7. The channel's slow tail leaves the CTLE output well short of that and
-about 250 ps late (at typical the dip reaches about 26 mV below the idle level and the fine part
-rises about 1.5 mV a period), which does not matter because the decisions are read against the
-CTLE output itself.
+60 mV above it over two periods. The far end moves by the CTLE output span over a DC gain of 0.7.
+The channel's slow tail leaves the CTLE output well short of that and about 250 ps late (at typical
+the dip reaches about 26 mV below the idle level and the fine part rises about 1.7 mV a period),
+which does not matter because the decisions are read against the CTLE output itself. The run ends
+520 ps after the fine part ends at the far end. Each slicer's last clock edge then falls 285 to 410
+ps after that point, on the upper coarse part, where the CTLE output stands at least 16 mV above
+the idle level at typical, so a flip beyond the ramp still enters as a bound above the row's 10 mV.
+A run that ended 460 ps after the fine part left seed 7's d1 with its last read 10.5 mV above the
+idle level, too near the row.
+
+The drop stays after the last decision of the searches, and the dip keeps its three periods, on
+purpose. The corner of the far-end waveform forces a time point, and when the drop was moved 90 ps
+earlier, into the last level trial, the new time grid alone moved 15 of the 80 levels of a run at
+typical by one. A dip of two periods left the levels as they were but read the flips below the fine
+part on a coarser step, which moved two residuals at ss_0p665v_125c with doubled wires from -7.94
+and -8.19 mV to -13.28 and -11.56 mV (failure note on the bench's CPU budget). A flip below the fine
+part, more than about 4 mV below the idle level, is read on the coarse part with steps of 6 to 8
+mV at the slow corners, so such a residual is known only to that step.
 
 `build/bin/char_residual` (`measure/char_residual.cpp`, as the lane's residual check) reads the
 differential at the CTLE output at each clock edge of a slicer from 280 ps after the drop, near the
 bottom of the dip, and the decision 110 ps later, and takes the flip midway between the last 0 and
 the first 1. The residual is that flip less the mean CTLE output over the last whole periods of the
 level search, the idle level the levels were searched on. A flip beyond the fine part is read on a
-coarse part. A flip beyond the reach of the ramp has no 0 or no 1 on it, and the seed fails. The
-ramp replaces the slow ramp of 20 periods of the earlier bench, because a flip needs to be resolved
-to about a millivolt only near the idle level. Two shorter ramps failed a seed this way: with a dip
-of 20 mV the flip of a slicer pinned at level 0 of the first seven-bit slicer lay below the ramp
-(seed 13), and with a top of 50 mV and no rest the CTLE output reached only about 8 mV above the
-idle level before the run ended, below the flip of seed 7's e0 at typical.
+coarse part. A flip beyond the reach of the ramp has no 0 or no 1 on it and enters the figure as a
+bound (section Figures). The ramp replaces the slow ramp of 20 periods of the earlier bench,
+because a flip needs to be resolved to about a millivolt only near the idle level. Two shorter
+ramps lost a flip this way: with a dip of 20 mV the flip of a slicer pinned at level 0 of the first
+seven-bit slicer lay below the ramp (seed 13), and with a top of 50 mV that ended with the run the
+CTLE output reached only about 8 mV above the idle level, below the flip of seed 7's e0 at typical.
 
 The CTLE's share is its idle output over the last period of the first common trial (code 64, every
 slicer at 64), in mV. It is measured directly, where the common code's offset would have to be
@@ -112,19 +133,20 @@ every slicer's residual, level and own offset), and prints the figures.
 | `median_distance_mv`, `median_distance_seed` | the largest distance of a slicer from its seed's median, and its seed |
 | `trim_gain_mv`, `trim_gain_slicers` | the pooled trim gain and the number of slicers it comes from |
 | `code_margin`, `pinned_trims` | the least distance of any code or level from an end of its range, and the codes and levels at an end |
-| `offset_cpu_s`, `largest_seed_cpu_s` | ngspice analysis time of all seeds, and of the longest seed |
+| `offset_cpu_s`, `largest_seed_cpu_s`, `start_cpu_s` | ngspice analysis time of the run (all seeds and the start point), of the longest seed, and of the start point alone |
 
-The bench stops with an error when a tool is missing, when ngspice fails or stops short of its
-last time point, when ngspice reports an error, when a seed's waveform has no flip on the ramp, or
-when a seed line is incomplete. Every seed must complete, and none is skipped.
+The bench stops with an error when a tool is missing, when the start point has no operating
+point, when ngspice fails or stops short of its last time point, when ngspice reports an error,
+when a slicer has no clock edge on the ramp, or when a seed line or the start line is incomplete. Every seed must complete, and none is skipped.
 
 ## Integration and cost
 
 The decks run gear at reltol 1e-4 with a 2 ps step limit and a 1 Gohm shunt on every node, and a
-deck that stops with a time step too small is repeated at 1 ps. The Results were made at reltol
-3e-4 with a 5 ps limit (3 ps on a time step too small), the tolerance of the characterisation's
-slicer decks, before the checks below showed that it moves the figures by up to about 6 mV. `SLICER_OFFSET_ACCURACY`, `SLICER_OFFSET_METHOD` and `SLICER_OFFSET_STEP` replace the
-tolerance, the method and the step limits for the checks below.
+deck that stops with a time step too small is repeated at 1 ps. The bench ran at reltol 3e-4 with
+a 5 ps limit (3 ps on a time step too small), the tolerance of the characterisation's slicer decks,
+until the checks below showed that it moves the figures by up to about 6 mV.
+`SLICER_OFFSET_ACCURACY`, `SLICER_OFFSET_METHOD` and `SLICER_OFFSET_STEP` replace the tolerance,
+the method and the step limits for the checks below.
 
 The checks ran at tt_0p70v_25c with single wires, each as one `signoff sim` run into `build/sim/`
 of a copy of the project. The first five rows used the shallower ramp of 20 mV (the searches were
@@ -149,18 +171,22 @@ slicer, more than the 0.5 mV that the same tolerance gave in the threshold decks
 slicer's decisions are mixed over a band: on the first slicer seed 1's e0 decided 1, 1, 0 and 1 at
 -4.2, -4.0, -2.3 and -0.6 mV from the idle level, and the deeper ramp moved its residual from -1.31
 to -3.34 mV at the same level. The reference cost 42.8 to 49.0 s a seed against 40.6 to 44.0 s for the same seeds of the bench on
-the loaded machine, so the bench now runs at the reference's tolerance. Its eight runs were not
-repeated at it for want of time. The worst seeds of the three runs that miss the row were rerun
-alone at the reference's tolerance (+2.73 mV for seed 4 at tt_0p70v_25c with single wires, +3.35 mV
+the loaded machine, so the bench now runs at the reference's tolerance. The worst seeds of the
+three runs at reltol 3e-4 that missed the row were rerun alone at the reference's tolerance (+2.73 mV for seed 4 at tt_0p70v_25c with single wires, +3.35 mV
 for seed 2 at ss_0p665v_125c with doubled wires and +4.09 mV for seed 17 at ss_0p665v_m40c with
 single wires, against +10.30, -10.82 and +11.53 mV, into `build/sim/ref-tt-4`,
 `build/sim/ref-ss125w2-2` and `build/sim/ref-ssm40-17`, 46.0 to 51.4 s a seed), which puts the three
 misses down to the tolerance rather than to the design, but the other 19 seeds of each of those runs
 were not rerun.
 
-A seed simulates 4.69 ns (5.65 ns on seed 1 with the gain search) and cost 22 to 83 s of ngspice
-analysis at reltol 3e-4 on the shared machine, so a run of 20 seeds took 11 to 21 CPU minutes against
-the 4 that the plan allows (Results), and the reference's tolerance adds about a tenth at typical. The attempts are in the failure note on the bench's CPU budget.
+A seed simulates 4.51 ns, 36 clock periods (5.47 ns on seed 1 with the gain search), at about
+2560 time points and 4.0 Newton iterations a point, and an iteration costs about 2.2 ms on a quiet
+machine, nearly all of it in the device evaluation of the 324 transistors. A seed therefore costs
+about 22 s, and a run of 20 seeds about 450 s at typical, against the 240 s that the plan allows.
+The stored operating point and the end of the run 520 ps after the fine part of the ramp leave every
+code, level and residual as it was, and together they take about a tenth of the Newton iterations
+off a run. The attempts, with the changes that moved the figures, are in the failure note on the
+bench's CPU budget.
 
 ## Results
 

@@ -3,9 +3,9 @@
 The slicer_offset bench is meant to take at most 4 CPU minutes of ngspice analysis a run of 20
 seeds, 12 s a seed, counted as ngspice's analysis time (`offset_cpu_s`). In the sign-off run of
 `.ci/run` at 44d656e it took 1094 to 1607 s a run, the largest share of that run (176 of 561 CPU
-minutes). Alone on a shared machine it took 505 s at tt_0p70v_25c with single wires before the
-changes below and 496 s after them, on a machine about a tenth busier (table below), so it still
-misses the budget by about a factor of two.
+minutes). Beside three other benches on 8 cores it took 505 s at tt_0p70v_25c with single wires
+before the changes below. After them it takes 8 % fewer Newton iterations there, about 464 s at the
+same load (table below), so it still misses the budget by about a factor of two.
 
 ## Cause
 
@@ -73,30 +73,47 @@ analysis time follows the load as well.
 | B: A, the phases start at 30 ps rather than 100 ps, the dip rises in two periods rather than three, and the far end drops 150 ps before the last read rather than 60 ps (`offset-b-tt`) | 213334 (15351) | 49154 | 584.0 s | the common code of 3 seeds 1 apart, 19 levels up to 3 apart, residuals up to 3.27 mV apart; worst 2.947 mV |
 | B without the later start of the phases (`offset-bp-tt`) | 213403 (15351) | 49533 | 544.2 s | common codes the same, 15 levels 1 apart, residuals up to 3.79 mV apart; worst 3.982 mV |
 | C: B without the later start, and every seed starts from the operating point of the deck without mismatch (`offset-c-tt`) | 199872 (468) | 49533 | 461.3 s | every code, level and residual the same as in the row above |
-| D: A, the dip in two periods and the start point, the drop kept 60 ps before the last read (the bench, `offset-d-tt`) | 203368 (468) | 50375 | 495.6 s | every code and level the same; 68 of 80 residuals within 0.25 mV, the others 1.1 to 2.1 mV apart (one read on the ramp); worst 3.121 mV, seed 16 d0 |
+| D: A, the dip in two periods and the start point, the drop kept 60 ps before the last read (`offset-d-tt`) | 203368 (468) | 50375 | 495.6 s | every code and level the same; 68 of 80 residuals within 0.25 mV, the others 1.1 to 2.1 mV apart (one read on the ramp); worst 3.121 mV, seed 16 d0 |
+| E: A and the start point (`offset-e-tt`) | 208601 (468) | 51616 | 551.4 s | every code, level and residual the same, the CTLE's share within 1 uV; seed 7's d1 reads last at 10.5 mV above the idle level |
+| F: E with the run ending 520 ps after the fine part (the bench at 6782468, `offset-f-tt`) | 211110 (468) | 52219 | 672.3 s | every code, level and residual the same, the CTLE's share within 1 uV; every slicer reads last at 16.9 mV or more |
+
+D was then run at ss_0p665v_125c with doubled wires (`--at wscale=2.0`, `offset-d-ss125w2`)
+against the bench at 5b665b8 there (`offset-base-ss125w2`): 199605 Newton iterations against
+222301 and 453.8 s against 671.9 s, with every code and level the same. Its shorter dip, though,
+left the coarse part below the fine part with two reads of each slicer in place of three, and the
+flips that lie there moved by a whole coarse step: seed 10 d0 from -7.94 to -13.28 mV and seed 4 e0
+from -8.19 to -11.56 mV, which fails the row at 13.28 mV. Both flips lie between reads 8 to 15 mV
+apart in either form, so neither figure is known better than that. The bench keeps the dip of three
+periods (E and F).
 
 Ending the run earlier and the start point leave every figure as it was. A's run cuts only the
-part of the ramp after each slicer's last decision above 14 mV. The start point gives a seed's
-operating point in 8 to 14 iterations (0.06 to 0.11 s) in place of 206 to 2307, and its node
-voltages agree with the old operating point to every printed digit, so the transient is the same.
-The start point itself costs 0.7 to 0.8 s a run. It also ended the KLU failure of seed 3.
+part of the ramp after each slicer's last decision on the upper coarse part. At 460 ps after the
+fine part that last decision lay only 10.5 mV above the idle level for seed 7's d1, so a flip
+beyond the ramp would have entered as a bound barely above the row. F ends the run 520 ps after
+the fine part, where every slicer's last read lies 16.9 mV or more above the idle level at typical,
+at the cost of 60 ps a seed. The start point gives
+a seed's operating point in 8 to 14 iterations (0.06 to 0.11 s) in place of 206 to 2307, and its
+node voltages agree with the old operating point closely enough that every code, level and residual
+is the same, and the CTLE's share at code 64 within 1 uV. The start point itself costs 0.5 to 1.1 s
+a run, and it also ended the KLU failure of seed 3.
 
 Moving any time point before the searches end moves the levels. Starting the phases earlier
 shifts the whole time grid, and the far end's drop, when put 90 ps earlier, forces a time point
 during the last level trial, 85 ps before its decision. Neither changes the circuit's inputs before
-the last decision (the channel delays the far end by about 215 ps), yet 15 levels moved by one,
-because a decision near the flip turns on the last digits of the solution (failure note "Slicer
-offset levels that follow the time grid"). D keeps the drop where it was. Its shorter dip moves
-only the reads of the ramp, so a residual moves by at most one read (1.6 to 2.1 mV at typical),
-and its mean moves by 0.13 mV.
+the last decision (the channel delays the far end by about 215 ps), yet 15 levels moved by one
+(failure note "Slicer offset levels that follow the time grid"). The bench keeps the drop where it
+was.
 
-D saves 11.4 % of the Newton iterations of a run at typical with single wires, and about as much
-of the analysis time at equal load. The later checks of D at the other corners and with doubled wires
-are in the bench's README (Results).
+F, the bench now, saves 8.1 % of the Newton iterations of a run at typical with single wires
+(211110 against 229636), which at the 2.2 ms an iteration of the first row is 464 s against 505 s.
+Its own run took 672.3 s because the machine was busier (3.2 ms an iteration). E at
+ss_0p665v_125c with doubled wires (`offset-e-ss125w2`) took 205036 iterations against 222301 with
+every figure the same. The runs of the bench at every corner and wire load are in its README
+(Results).
 
 ## What is left
 
-The bench still takes about twice its budget. The cost is 37 periods of 324 devices at a 2 ps
+The bench still takes about twice its budget. The cost is 36 periods of 324 devices at a 2 ps
 step, and the figures need all three. A coarser ramp, fewer periods of ramp or a search trial
 shorter than its decision moves the figures beyond their resolution. What remains is in the
 circuits, which the bench must simulate as the lane places them. The n ladder of every slicer trim

@@ -20,7 +20,8 @@ error of a different grid can turn it.
 
 ## Fix
 
-The bench keeps the phases' start and the drop where they were, and changes only what comes after
-the last decision. The shorter dip alone moves no code or level, and a residual by at most one
-read of the ramp. A change that moves a time point before the searches end must be compared seed
-by seed, because a level may move by one with no change in the circuit.
+The bench keeps the phases' start and the drop where they were. With the drop back in its place,
+the shorter dip alone moved no code or level, but it moved residuals on the ramp, so it was dropped
+as well (failure note "Slicer offset bench over its CPU budget"). A change that moves a time point
+before the searches end must be compared seed by seed, because a level may move by one with no
+change in the circuit.
