@@ -1278,6 +1278,19 @@ search takes 36 clock periods a seed, and the residuals need reltol 1e-4 with a 
 Every bench misses its budget, and the lane, characterisation and phase-mux cuts of the
 architecture are not built. The CPU rows stand on the pending list.
 
+Since that run the slicer_offset bench starts every seed from the operating point of its deck
+without mismatch, solved once a run, and ends each seed 520 ps after the fine part of the residual
+ramp in place of 640 ps (failure note "Slicer offset bench over its CPU budget"). Both leave every
+code, level and residual as it was, seed by seed, at tt_0p70v_25c with single wires and at
+ss_0p665v_125c with doubled wires. A run at typical with single wires takes 211110 Newton
+iterations against 229636 before, 8 % fewer, which is 464 s against 505 s at the 2.2 ms an
+iteration of a machine with three other benches on it. The runs of section Offset over mismatch,
+at commit 6782468 beside three other benches (2.1 to 3.2 ms an iteration), took 410 to 672 s a
+run. The
+bench still needs about twice its 240 s, and a shorter dip of the ramp, an earlier drop of the far
+end or an earlier start of the phases, which the failure note also gives, moved residuals at one
+corner or more.
+
 In the sign-off run at 505cbbb, which took 4948 s of wall time, the run ended in ``SIGNOFF FAIL``
 on its faults, not its rows. The planted trim fault
 (``tests/faults/slicer_trim_gate_wire_in_picofarads.patch``) left a slicer of seed 8 with its
@@ -1288,7 +1301,9 @@ bench at tt_0p70v_25c with the fault applied to a copy (commit dac2018) then gav
 (seed 6, one flip beyond the ramp), and the same run without the fault 3.45 mV with every flip on
 the ramp, as in the sign-off run. In the sign-off run at 44d656e the fault was caught at
 22.318 mV, and all four faults were caught (logic bench 6 cases, lock failures 12 starts with the
-phase-mux fault, flow setup slack -209.84 ps at the slow corner).
+phase-mux fault, flow setup slack -209.84 ps at the slow corner). The same ``signoff sim`` run on a
+patched copy of commit 6782468, with the stored operating point and the shorter run, gave 22.318 mV
+again (seed 6, one flip beyond the ramp, ``build/sim/offset-fault-tt``).
 
 In the sign-off run at commit 42d4d8f the characterisation of the lane at ss_0p665v_125c with doubled wires stopped at the
 threshold scan of e1 at level 16, whose last decisions bracketed the flip to 1.42 mV against the
@@ -2298,7 +2313,7 @@ and its checks.
      - 47/80, 67/60, 85/42, 61/66, 70/57
      - 28.9 mV
      - 69.9 mV (4)
-     - 912 s
+     - 672 s
    * - tt_0p70v_25c
      - doubled
      - -3.32 mV
@@ -2307,7 +2322,7 @@ and its checks.
      - 74/53, 68/59, 65/62, 108/19, 56/71
      - 28.9 mV
      - 72.1 mV (4)
-     - 1022 s
+     - 494 s
    * - ss_0p665v_125c
      - single
      - +4.98 mV
@@ -2316,7 +2331,7 @@ and its checks.
      - 66/61, 77/50, 69/58, 56/71, 63/64
      - 21.5 mV
      - 80.6 mV (4)
-     - 453 s
+     - 410 s
    * - ss_0p665v_125c
      - doubled
      - -8.19 mV
@@ -2325,7 +2340,7 @@ and its checks.
      - 75/52, 67/60, 65/62, 112/15, 56/71
      - 21.5 mV
      - 98.4 mV (4)
-     - 452 s
+     - 501 s
    * - ss_0p665v_m40c
      - single
      - +4.36 mV
@@ -2334,7 +2349,7 @@ and its checks.
      - 58/69, 76/51, 82/45, 48/79, 65/62
      - 30.9 mV
      - 69.5 mV (4)
-     - 446 s
+     - 560 s
    * - ss_0p665v_m40c
      - doubled
      - -8.77 mV
@@ -2343,7 +2358,7 @@ and its checks.
      - 66/61, 71/56, 64/63, 56/71, 67/60
      - 30.9 mV
      - 64.7 mV (4)
-     - 565 s
+     - 514 s
    * - ff_0p735v_m40c
      - single
      - -7.52 mV
@@ -2352,7 +2367,7 @@ and its checks.
      - 51/76, 67/60, 85/42, 58/69, 69/58
      - 36.2 mV
      - 61.6 mV (4)
-     - 797 s
+     - 575 s
    * - ff_0p735v_m40c
      - doubled
      - +3.26 mV
@@ -2361,21 +2376,23 @@ and its checks.
      - 65/62, 70/57, 65/62, 49/78, 66/61
      - 36.2 mV
      - 61.2 mV (4)
-     - 1167 s
+     - 614 s
 
 Every row comes from the schematic with junction estimates and wire loads and the mismatch of seeds
 1 to 20, without noise, on the steering-pair common trim, one ``signoff sim`` run of the bench at
 each corner and wire load (at commit 37d4e04 of the cell for ss_0p665v_125c, ss_0p665v_m40c and
 ff_0p735v_m40c with single wires, and at commit 0dce814 with the solver fallback below for
 typical and ff_0p735v_m40c with doubled wires), at the bench's tolerance (gear, reltol 1e-4, 2 ps
-step limit with a fallback to 1 ps). The worst residual is the largest magnitude over the 80
+step limit with a fallback to 1 ps). The eight runs were repeated at commit 6782468, whose bench
+starts every seed from a stored operating point and ends it 120 ps earlier (``build/sim/offset-f-*``),
+and gave every figure of the table again except the CPU, which is theirs. The worst residual is the largest magnitude over the 80
 slicers of a run, given with its sign, and the codes are the common code and the four slicer levels
 of that seed, each counted from 0 and from 127. The CTLE's share is its idle output with the common
 code and every slicer at 64, and its standard deviation is taken over the 20 seeds. The largest
 distance from the median is that of a slicer's own offset (its flip at level 64 against the
 trimmed CTLE output) from the median of its seed's four, at the trim gain that seed 1's second
-level search gives. CPU is ngspice's analysis time of the 20 seeds, two at a time, on a machine
-that other runs shared, so it is an upper bound.
+level search gives. CPU is ngspice's analysis time of the 20 seeds, two at a time, and of the start
+point, on a machine that three other benches shared, so it is an upper bound.
 
 The specification's rows hold the worst residual at 10 mV at every corner with both wire loads, and
 every run meets them, from 3.26 mV (ff_0p735v_m40c, doubled wires) to 8.77 mV (ss_0p665v_m40c,
@@ -2400,9 +2417,10 @@ typical: no operating point for seed 3 with the steering-pair trim").
 The CTLE's own offset at the slicers has a standard deviation of 21.5 mV (ss_0p665v_125c) to
 36.2 mV (ff_0p735v_m40c) over the seeds, which the common code takes. The largest distance of a
 slicer's own offset from its seed's median is 61.2 to 98.4 mV over the runs, inside the slicer
-trim's reach (±88.1 to ±116.7 mV) at every corner. The 20 seeds took 446 to 1167 s of ngspice
-analysis a run, against the 4 CPU minutes that the architecture gives the bench (section Benches
-and rows). The bench on the binary-weighted common trim took 1560 to 2141 s a run in the sign-off
+trim's reach (±88.1 to ±116.7 mV) at every corner. The runs at 6782468 took 410 to 672 s of
+ngspice analysis a run (198629 to 261808 Newton iterations), and those at 37d4e04 and 0dce814 446
+to 1167 s, against the 4 CPU minutes that the architecture gives the bench (section Benches and
+rows). The bench on the binary-weighted common trim took 1560 to 2141 s a run in the sign-off
 run at commit 42d4d8f, and the earlier bench on the six-bit trim 2568 to 3263 s a run.
 
 The lane was run once outside the sign-off run on seed 2 at ss_0p665v_m40c with doubled wires

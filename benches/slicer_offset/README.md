@@ -35,8 +35,8 @@ deck without mismatch once (`start/start.sp` of the run folder) and writes its n
 `.nodeset` lines (`start/nodeset.inc`), which every seed's deck includes. A seed then finds its own
 operating point in 8 to 14 Newton iterations, where gmin or source stepping from scratch took 206
 to 2307. Its codes, levels and residuals come out the same to the last printed digit, and the
-CTLE's share within 1 uV (failure note on the bench's CPU budget). A start point that fails with KLU is solved once more without it,
-and the bench stops with an error when neither finds it.
+CTLE's share within 1 uV (failure note on the bench's CPU budget). A start point that fails with
+KLU is solved once more without it, and the bench stops with an error when neither finds it.
 
 ## Calibration
 
@@ -137,7 +137,8 @@ every slicer's residual, level and own offset), and prints the figures.
 
 The bench stops with an error when a tool is missing, when the start point has no operating
 point, when ngspice fails or stops short of its last time point, when ngspice reports an error,
-when a slicer has no clock edge on the ramp, or when a seed line or the start line is incomplete. Every seed must complete, and none is skipped.
+when a slicer has no clock edge on the ramp, or when a seed line or the start line is incomplete.
+Every seed must complete, and none is skipped.
 
 ## Integration and cost
 
@@ -170,52 +171,65 @@ reference shows that the bench's tolerance moves the residuals by up to about 6 
 slicer, more than the 0.5 mV that the same tolerance gave in the threshold decks. On the ramp a
 slicer's decisions are mixed over a band: on the first slicer seed 1's e0 decided 1, 1, 0 and 1 at
 -4.2, -4.0, -2.3 and -0.6 mV from the idle level, and the deeper ramp moved its residual from -1.31
-to -3.34 mV at the same level. The reference cost 42.8 to 49.0 s a seed against 40.6 to 44.0 s for the same seeds of the bench on
-the loaded machine, so the bench now runs at the reference's tolerance. The worst seeds of the
-three runs at reltol 3e-4 that missed the row were rerun alone at the reference's tolerance (+2.73 mV for seed 4 at tt_0p70v_25c with single wires, +3.35 mV
-for seed 2 at ss_0p665v_125c with doubled wires and +4.09 mV for seed 17 at ss_0p665v_m40c with
-single wires, against +10.30, -10.82 and +11.53 mV, into `build/sim/ref-tt-4`,
-`build/sim/ref-ss125w2-2` and `build/sim/ref-ssm40-17`, 46.0 to 51.4 s a seed), which puts the three
-misses down to the tolerance rather than to the design, but the other 19 seeds of each of those runs
-were not rerun.
+to -3.34 mV at the same level. The reference cost 42.8 to 49.0 s a seed against 40.6 to 44.0 s for
+the same seeds of the bench on the loaded machine, so the bench now runs at the reference's
+tolerance. The worst seeds of the three runs at reltol 3e-4 that missed the row were rerun alone at
+the reference's tolerance (+2.73 mV for seed 4 at tt_0p70v_25c with single wires, +3.35 mV for seed
+2 at ss_0p665v_125c with doubled wires and +4.09 mV for seed 17 at ss_0p665v_m40c with single wires,
+against +10.30, -10.82 and +11.53 mV, into `build/sim/ref-tt-4`, `build/sim/ref-ss125w2-2` and
+`build/sim/ref-ssm40-17`, 46.0 to 51.4 s a seed), which puts the three misses down to the tolerance
+rather than to the design, but the other 19 seeds of each of those runs were not rerun.
 
-A seed simulates 4.51 ns, 36 clock periods (5.47 ns on seed 1 with the gain search), at about
-2560 time points and 4.0 Newton iterations a point, and an iteration costs about 2.2 ms on a quiet
-machine, nearly all of it in the device evaluation of the 324 transistors. A seed therefore costs
-about 22 s, and a run of 20 seeds about 450 s at typical, against the 240 s that the plan allows.
+A seed simulates 4.57 ns, 36.5 clock periods (5.53 ns on seed 1 with the gain search), at about
+2600 time points and 4.0 Newton iterations a point, and an iteration costs 2.1 to 3.2 ms with
+three other benches on the machine, nearly all of it in the device evaluation of the 324
+transistors. A seed therefore costs 20 to 40 s, and a run of 20 seeds 410 to 672 s (Results),
+against the 240 s that the plan allows.
 The stored operating point and the end of the run 520 ps after the fine part of the ramp leave every
-code, level and residual as it was, and together they take about a tenth of the Newton iterations
-off a run. The attempts, with the changes that moved the figures, are in the failure note on the
+code, level and residual as it was, and together they take 8 % of the Newton iterations off a run
+at typical. The attempts, with the changes that moved the figures, are in the failure note on the
 bench's CPU budget.
 
 ## Results
 
-Every figure is from the schematic, with seeds 1 to 20 and boost code 6, one `signoff sim` run of
-the bench at each corner with both wire loads into `build/sim/offset-<corner>/` of an export of
-commit 3971a9e (the bench, the slicer and the common offset trim of that commit), with the clock
-buffers and the retiming cells in the bench's cell list. The runs
-shared 8 cores with about ten other ngspice processes. The trim gain and the distances are those of
-the present summary over the runs' seed lines.
+Every figure is from the schematic, with seeds 1 to 20 and boost code 6, one `signoff sim
+signoff/edesel.toml slicer_offset -j 1 --corner <corner> --at wscale=<1.0 or 2.0>` run of commit
+6782468 a corner and wire load, into `build/sim/offset-f-tt`, `offset-f-ttw2`, `offset-f-ss125`,
+`offset-f-ss125w2`, `offset-f-ssm40`, `offset-f-ssm40w2`, `offset-f-ff` and `offset-f-ffw2` of its
+worktree. The runs shared 8 cores with three other benches, at 2.1 to 3.2 ms a Newton iteration, so
+`offset_cpu_s` is an upper bound. The Newton iterations of a run do not depend on the load.
 
-| Corner, wires | `residual_mv` | Worst seed, slicer | Its codes (cos; d0, d1, e0, e1) | From low/high end | All residuals | CTLE share sigma | Largest distance from median (seed) | Trim gain | Pinned | `offset_cpu_s` | A seed |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c, single | +10.30 mV | 4, e0 | 97; 69, 65, 106, 57 | 97/30, 69/58, 65/62, 106/21, 57/70 | -5.31 to +10.30 mV | 34.9 mV | 66.8 mV (4) | 1.46 mV | 0 | 764 s | 26 to 48 s |
-| tt_0p70v_25c, doubled | +3.76 mV | 11, e1 | 61; 66, 84, 69, 52 | 61/66, 66/61, 84/43, 69/58, 52/75 | -3.38 to +3.76 mV | 34.9 mV | 66.6 mV (7) | 1.71 mV | 0 | 958 s | 42 to 55 s |
-| ss_0p665v_125c, single | +6.46 mV | 16, d0 | 59; 93, 61, 63, 90 | 59/68, 93/34, 61/66, 63/64, 90/37 | -4.51 to +6.46 mV | 25.0 mV | 72.8 mV (4) | 1.71 mV | 0 | 684 s | 22 to 45 s |
-| ss_0p665v_125c, doubled | -10.82 mV | 2, e0 | 75; 76, 67, 56, 64 | 75/52, 76/51, 67/60, 56/71, 64/63 | -10.82 to +3.46 mV | 25.0 mV | 70.8 mV (4) | 1.70 mV | 0 | 918 s | 41 to 53 s |
-| ss_0p665v_m40c, single | +11.53 mV | 17, d1 | 47; 69, 83, 64, 72 | 47/80, 69/58, 83/44, 64/63, 72/55 | -3.70 to +11.53 mV | 36.7 mV | 65.3 mV (4) | 1.56 mV | 0 | 761 s | 22 to 54 s |
-| ss_0p665v_m40c, doubled | +5.58 mV | 17, e1 | 47; 71, 88, 64, 73 | 47/80, 71/56, 88/39, 64/63, 73/54 | -5.05 to +5.58 mV | 36.7 mV | 79.9 mV (7) | 2.05 mV | 0 | 898 s | 32 to 54 s |
-| ff_0p735v_m40c, single | +7.52 mV | 4, d1 | 102; 71, 64, 110, 56 | 102/25, 71/56, 64/63, 110/17, 56/71 | -7.08 to +7.52 mV | 44.6 mV | 57.7 mV (7) | 1.38 mV | 0 | 1161 s | 31 to 80 s |
-| ff_0p735v_m40c, doubled | +7.69 mV | 16, d0 | 62; 92, 64, 61, 87 | 62/65, 92/35, 64/63, 61/66, 87/40 | -6.73 to +7.69 mV | 44.6 mV | 51.8 mV (7) | 1.28 mV | 0 | 1250 s | 31 to 83 s |
+| Corner, wires | `residual_mv` | Worst seed, slicer | Its codes (cos; d0, d1, e0, e1) | From low/high end | All residuals | CTLE share sigma | Largest distance from median (seed) | Trim gain | Pinned | `offset_cpu_s` | Newton iterations | A seed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, single | +3.45 mV | 17, e1 | 47; 67, 85, 61, 70 | 47/80, 67/60, 85/42, 61/66, 70/57 | -2.64 to +3.45 mV | 28.9 mV | 69.9 mV (4) | 1.68 mV | 0 | 672 s | 211110 | 26 to 41 s |
+| tt_0p70v_25c, doubled | -3.32 mV | 4, d1 | 74; 68, 65, 108, 56 | 74/53, 68/59, 65/62, 108/19, 56/71 | -3.32 to +2.05 mV | 28.9 mV | 72.1 mV (4) | 1.74 mV | 0 | 494 s | 225117 | 21 to 30 s |
+| ss_0p665v_125c, single | +4.98 mV | 2, e1 | 66; 77, 69, 56, 63 | 66/61, 77/50, 69/58, 56/71, 63/64 | -2.36 to +4.98 mV | 21.5 mV | 80.6 mV (4) | 1.92 mV | 0 | 410 s | 198629 | 19 to 27 s |
+| ss_0p665v_125c, doubled | -8.19 mV | 4, e0 | 75; 67, 65, 112, 56 | 75/52, 67/60, 65/62, 112/15, 56/71 | -8.19 to +4.01 mV | 21.5 mV | 98.4 mV (4) | 2.37 mV | 0 | 501 s | 207770 | 22 to 32 s |
+| ss_0p665v_m40c, single | +4.36 mV | 6, d1 | 58; 76, 82, 48, 65 | 58/69, 76/51, 82/45, 48/79, 65/62 | -2.78 to +4.36 mV | 30.9 mV | 69.5 mV (4) | 1.82 mV | 0 | 560 s | 225455 | 24 to 41 s |
+| ss_0p665v_m40c, doubled | -8.77 mV | 2, e0 | 66; 71, 64, 56, 67 | 66/61, 71/56, 64/63, 56/71, 67/60 | -8.77 to +3.62 mV | 30.9 mV | 64.7 mV (4) | 1.68 mV | 0 | 514 s | 234073 | 22 to 30 s |
+| ff_0p735v_m40c, single | -7.52 mV | 17, d0 | 51; 67, 85, 58, 69 | 51/76, 67/60, 85/42, 58/69, 69/58 | -7.52 to +6.81 mV | 36.2 mV | 61.6 mV (4) | 1.40 mV | 0 | 575 s | 245095 | 25 to 35 s |
+| ff_0p735v_m40c, doubled | +3.26 mV | 2, e0 | 65; 70, 65, 49, 66 | 65/62, 70/57, 65/62, 49/78, 66/61 | -2.56 to +3.26 mV | 36.2 mV | 61.2 mV (4) | 1.46 mV | 0 | 614 s | 261808 | 26 to 37 s |
 
-These runs used reltol 3e-4 with a 5 ps limit, which moves the residuals by up to about 6 mV
-(Integration and cost). `seeds` is 20 in every run and no trim ended at an end of its range. The
-rows `slicer_offset` and `slicer_offset_wire2x` (10 mV) are missed at three points: +10.30 mV at
-tt_0p70v_25c and +11.53 mV at ss_0p665v_m40c with single wires, and -10.82 mV at ss_0p665v_125c with
-doubled wires (failure note on the offset limit), and the worst seed of each of them reads 2.73 to
-4.09 mV at the bench's present tolerance. The worst seed is seed 17 at ss_0p665v_m40c with single
-wires. At ff_0p735v_m40c 19 seeds with single wires and 13 with doubled wires stopped at 5 ps and
-ran at 3 ps. The eight runs took 7394 s of analysis, 684 to 1250 s a run against the 240 s of the
-plan (failure note on the bench's CPU budget).
+`seeds` is 20 and `unbracketed_slicers` 0 in every run, every seed ran at the 2 ps limit, and no trim
+ended at an end of its range. Every run meets the rows `slicer_offset` and `slicer_offset_wire2x`
+(10 mV), the worst being -8.77 mV at ss_0p665v_m40c with doubled wires. The stretch row of 5 mV is
+met at typical and at both slow corners with single wires, and missed with doubled wires at both slow
+corners and at ff_0p735v_m40c with single wires. The worst residuals with doubled wires at the slow
+corners lie below the fine part of the ramp and are read on its coarse part, between reads about 8 mV
+apart (section Residual).
 
-A flip that lies beyond the residual ramp enters the figure as the end of the ramp it lies past (`char_residual --outside-ramp bound`), so a gross offset still gives a figure, which is then a lower bound and fails the row. The bench prints the number of such flips as `unbracketed_slicers`.
+The runs at tt_0p70v_25c with both wire loads and at ss_0p665v_125c with doubled wires were
+compared seed by seed with the bench at 5b665b8 (`build/sim/offset-base-tt` and
+`offset-base-ss125w2`, the same command): every common code, level and residual is the same, and
+the CTLE's share within 1 uV. The other runs give the same worst residual, seed, codes, CTLE share
+and distance from the median as the runs of the datasheet at 37d4e04 and 0dce814. The two runs at
+5b665b8 took 505 s and 538 s at typical and 672 s at ss_0p665v_125c with doubled wires, with
+229636, 244197 and 222301 Newton iterations, so the present bench takes 6.5 to 8.1 % fewer.
+
+A run of the bench at tt_0p70v_25c with single wires on a copy of commit 6782468 with the planted
+fault `tests/faults/slicer_trim_gate_wire_in_picofarads.patch` (`build/sim/offset-fault-tt`) gave
+22.318 mV (seed 6, one flip beyond the ramp), which fails the rows as it should.
+
+A flip that lies beyond the residual ramp enters the figure as the end of the ramp it lies past
+(`char_residual --outside-ramp bound`), so a gross offset still gives a figure, which is then a
+lower bound and fails the row. The bench prints the number of such flips as `unbracketed_slicers`.

@@ -61,8 +61,8 @@ project's 5 mV aim, and so does reltol 3e-4 on the present slicer, so the bench 
 ## Attempts on the present bench
 
 Each row is one `signoff sim signoff/edesel.toml slicer_offset -j 1 --corner tt_0p70v_25c --at
-wscale=1.0` run of all 20 seeds on the schematic, two seeds at a time, into `build/sim/<folder>/`,
-and is compared seed by seed with the first. The machine was shared with three other benches, so
+wscale=1.0` run of all 20 seeds on the schematic, two seeds at a time, into `build/sim/<folder>/`
+(the first without `--at`, which ran both wire loads), and is compared seed by seed with the first. The machine was shared with three other benches, so
 an iteration cost 2.2 to 2.7 ms from run to run. Newton iterations follow the design and the
 analysis time follows the load as well.
 
@@ -108,8 +108,9 @@ F, the bench now, saves 8.1 % of the Newton iterations of a run at typical with 
 (211110 against 229636), which at the 2.2 ms an iteration of the first row is 464 s against 505 s.
 Its own run took 672.3 s because the machine was busier (3.2 ms an iteration). E at
 ss_0p665v_125c with doubled wires (`offset-e-ss125w2`) took 205036 iterations against 222301 with
-every figure the same. The runs of the bench at every corner and wire load are in its README
-(Results).
+every figure the same. The bench at 6782468 then took 410 to 672 s a run at every corner and wire
+load, 198629 to 261808 Newton iterations, with every worst figure as before (bench README,
+Results).
 
 ## What is left
 
