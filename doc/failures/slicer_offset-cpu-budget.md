@@ -9,9 +9,9 @@ same load (table below), so it still misses the budget by about a factor of two.
 
 ## Cause
 
-A seed holds 324 BSIM-CMG devices: the front end with the common offset trim (94), the four
-slicers (172) and the clock buffers and retiming rank behind them (58). A run at tt_0p70v_25c with
-single wires (commit 5b665b8, `build/sim/offset-base-tt`) shows where the time goes:
+A seed holds 324 BSIM-CMG devices: the front end with the common offset trim (94), the four slicers
+(172) and the clock buffers and retiming rank behind them (58). A run at tt_0p70v_25c with single
+wires (commit 5b665b8, `build/sim/offset-base-tt`) shows where the time goes:
 
 | Part | Figure |
 |---|---|
@@ -29,14 +29,14 @@ with 5 ps (first table below). A seed's 37.5 periods split into the common searc
 seven trials of 1.75 periods each), the level search (7.75 periods) and the residual ramp (17.6
 periods before the changes below). A trial cannot be shorter: a decision is read 65 ps after its
 edge (the slowest at typical take 54 ps to resolve), and the common trial waits 60 ps for the trim
-before four edges a quarter period apart. The budget allows about 15 periods a seed at this cost.
+before four edges a quarter period apart. The budget allows about 18 periods a seed at this cost.
 
 ## Attempts on the earlier forms
 
-All at tt_0p70v_25c with single wires and boost code 6, seed 1 unless the row says otherwise, on
-the schematic of the front end with its common trim and the first form of the seven-bit slicer
-(a ladder on the p trim gate and a fixed divider on the n gate, 29 devices), with the shallower ramp
-of the bench's README. A plain transient is the seed's deck run for 6 ns without any stop or alter.
+All at tt_0p70v_25c with single wires and boost code 6, seed 1 unless the row says otherwise, on the
+schematic of the front end with its common trim and the first form of the seven-bit slicer (a ladder
+on the p trim gate and a fixed divider on the n gate, 29 devices), with the shallower ramp of the
+bench's README. A plain transient is the seed's deck run for 6 ns without any stop or alter.
 
 | Attempt | Simulated | Analysis time | Result |
 |---|---|---|---|
@@ -55,16 +55,16 @@ of the bench's README. A plain transient is the seed's deck run for 6 ns without
 | the same at reltol 1e-4 with a 2 ps limit (the bench now), seeds 1 to 3 at tt_0p70v_25c | as above | 42.8 to 49.0 s against 40.6 to 44.0 s at reltol 3e-4 | residuals up to 6.0 mV from those at reltol 3e-4 |
 
 The looser tolerances come nearer the budget but move the levels and residuals by more than the
-project's 5 mV aim, and so does reltol 3e-4 on the present slicer, so the bench runs at reltol
-1e-4 with a 2 ps limit.
+project's 5 mV aim, and so does reltol 3e-4 on the present slicer, so the bench runs at reltol 1e-4
+with a 2 ps limit.
 
 ## Attempts on the present bench
 
 Each row is one `signoff sim signoff/edesel.toml slicer_offset -j 1 --corner tt_0p70v_25c --at
 wscale=1.0` run of all 20 seeds on the schematic, two seeds at a time, into `build/sim/<folder>/`
-(the first without `--at`, which ran both wire loads), and is compared seed by seed with the first. The machine was shared with three other benches, so
-an iteration cost 2.2 to 2.7 ms from run to run. Newton iterations follow the design and the
-analysis time follows the load as well.
+(the first without `--at`, which ran both wire loads), and is compared seed by seed with the first.
+The machine was shared with three other benches, so an iteration cost 2.2 to 3.2 ms from run to run.
+Newton iterations follow the design and the analysis time follows the load as well.
 
 | Attempt (folder) | Newton iterations (operating points) | Time points | Analysis time | Figures against the first row |
 |---|---|---|---|---|
@@ -77,44 +77,41 @@ analysis time follows the load as well.
 | E: A and the start point (`offset-e-tt`) | 208601 (468) | 51616 | 551.4 s | every code, level and residual the same, the CTLE's share within 1 uV; seed 7's d1 reads last at 10.5 mV above the idle level |
 | F: E with the run ending 520 ps after the fine part (the bench at 6782468, `offset-f-tt`) | 211110 (468) | 52219 | 672.3 s | every code, level and residual the same, the CTLE's share within 1 uV; every slicer reads last at 16.9 mV or more |
 
-D was then run at ss_0p665v_125c with doubled wires (`--at wscale=2.0`, `offset-d-ss125w2`)
-against the bench at 5b665b8 there (`offset-base-ss125w2`): 199605 Newton iterations against
-222301 and 453.8 s against 671.9 s, with every code and level the same. Its shorter dip, though,
-left the coarse part below the fine part with two reads of each slicer in place of three, and the
-flips that lie there moved by a whole coarse step: seed 10 d0 from -7.94 to -13.28 mV and seed 4 e0
-from -8.19 to -11.56 mV, which fails the row at 13.28 mV. Both flips lie between reads 8 to 15 mV
-apart in either form, so neither figure is known better than that. The bench keeps the dip of three
-periods (E and F).
+D was then run at ss_0p665v_125c with doubled wires (`--at wscale=2.0`, `offset-d-ss125w2`) against
+the bench at 5b665b8 there (`offset-base-ss125w2`): 199605 Newton iterations against 222301 and
+453.8 s against 671.9 s, with every code and level the same. Its shorter dip, though, left the
+coarse part below the fine part with two reads of each slicer in place of three, and the flips that
+lie there moved by a whole coarse step: seed 10 d0 from -7.94 to -13.28 mV and seed 4 e0 from -8.19
+to -11.56 mV, which fails the row at 13.28 mV. Both flips lie between reads 8 to 15 mV apart in
+either form, so neither figure is known better than that. The bench keeps the dip of three periods
+(E and F).
 
-Ending the run earlier and the start point leave every figure as it was. A's run cuts only the
-part of the ramp after each slicer's last decision on the upper coarse part. At 460 ps after the
-fine part that last decision lay only 10.5 mV above the idle level for seed 7's d1, so a flip
-beyond the ramp would have entered as a bound barely above the row. F ends the run 520 ps after
-the fine part, where every slicer's last read lies 16.9 mV or more above the idle level at typical,
-at the cost of 60 ps a seed. The start point gives
-a seed's operating point in 8 to 14 iterations (0.06 to 0.11 s) in place of 206 to 2307, and its
-node voltages agree with the old operating point closely enough that every code, level and residual
-is the same, and the CTLE's share at code 64 within 1 uV. The start point itself costs 0.5 to 1.1 s
-a run, and it also ended the KLU failure of seed 3.
+Ending the run earlier and the start point leave every figure as it was. A's run cuts only the part
+of the ramp after each slicer's last decision on the upper coarse part. At 460 ps after the fine
+part that last decision lay only 10.5 mV above the idle level for seed 7's d1, so a flip beyond the
+ramp would have entered as a bound barely above the row. F ends the run 520 ps after the fine part,
+where every slicer's last read lies 16.9 mV or more above the idle level at typical, at the cost of
+60 ps a seed. The start point gives a seed's operating point in 8 to 14 iterations (0.06 to 0.11 s)
+in place of 206 to 2307, and its node voltages agree with the old operating point closely enough
+that every code, level and residual is the same, and the CTLE's share at code 64 within 1 uV. The
+start point itself costs 0.4 to 1.7 s a run, and it also ended the KLU failure of seed 3.
 
-Moving any time point before the searches end moves the levels. Starting the phases earlier
-shifts the whole time grid, and the far end's drop, when put 90 ps earlier, forces a time point
-during the last level trial, 85 ps before its decision. Neither changes the circuit's inputs before
-the last decision (the channel delays the far end by about 215 ps), yet 15 levels moved by one
-(failure note "Slicer offset levels that follow the time grid"). The bench keeps the drop where it
-was.
+Moving any time point before the searches end moves the levels. Starting the phases earlier shifts
+the whole time grid, and the far end's drop, when put 90 ps earlier, forces a time point during the
+last level trial, 85 ps before its decision. Neither changes the circuit's inputs before the last
+decision (the channel delays the far end by about 215 ps), yet 15 levels moved by one (failure note
+"Slicer offset levels that follow the time grid"). The bench keeps the drop where it was.
 
-F, the bench now, saves 8.1 % of the Newton iterations of a run at typical with single wires
-(211110 against 229636), which at the 2.2 ms an iteration of the first row is 464 s against 505 s.
-Its own run took 672.3 s because the machine was busier (3.2 ms an iteration). E at
-ss_0p665v_125c with doubled wires (`offset-e-ss125w2`) took 205036 iterations against 222301 with
-every figure the same. The bench at 6782468 then took 410 to 672 s a run at every corner and wire
-load, 198629 to 261808 Newton iterations, with every worst figure as before (bench README,
-Results).
+F, the bench now, saves 8.1 % of the Newton iterations of a run at typical with single wires (211110
+against 229636), which at the 2.2 ms an iteration of the first row is 464 s against 505 s. Its own
+run took 672.3 s because the machine was busier (3.2 ms an iteration). E at ss_0p665v_125c with
+doubled wires (`offset-e-ss125w2`) took 205036 iterations against 222301 and F 207770, with every
+figure the same. The bench at 6782468 then took 410 to 672 s a run at every corner and wire load,
+198629 to 261808 Newton iterations, with every worst figure as before (bench README, Results).
 
 ## What is left
 
-The bench still takes about twice its budget. The cost is 36 periods of 324 devices at a 2 ps
+The bench still takes about twice its budget. The cost is 36.5 periods of 324 devices at a 2 ps
 step, and the figures need all three. A coarser ramp, fewer periods of ramp or a search trial
 shorter than its decision moves the figures beyond their resolution. What remains is in the
 circuits, which the bench must simulate as the lane places them. The n ladder of every slicer trim
