@@ -40,7 +40,14 @@ export MAX_ROUTING_LAYER = M5
 # no repair after global routing, so the pin access found there still holds and the detailed
 # router takes it from the database in place of running it again
 export SKIP_INCREMENTAL_REPAIR = 1
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access -drc_report_iter_step 5
+
+# the router only sets up here, and its passes run in route_passes.tcl
+export DETAILED_ROUTE_ARGS = -single_step_dr -verbose 1 -no_pin_access
+export POST_DETAIL_ROUTE_TCL = $(flow_dir)/route_passes.tcl
+
+# the kit has no diode cell, and a repair between the router's set-up and its passes would see
+# no detailed routes
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # the bench reads neither the stage metrics nor an IR drop
 export SKIP_REPORT_METRICS = 1
@@ -50,6 +57,6 @@ export GND_NETS_VOLTAGES =
 # the budget is processor time, and on a loaded machine the placer and the tree builder burn more
 # of it waiting on their threads than they save, while the router's threads cost almost none
 export NUM_CORES = 1
-export ROUTE_THREADS = 4
+export ROUTE_THREADS = 2
 export PRE_GLOBAL_ROUTE_TCL = $(flow_dir)/route_threads.tcl
 export PRE_DETAIL_ROUTE_TCL = $(flow_dir)/route_threads.tcl

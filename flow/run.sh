@@ -20,6 +20,12 @@ for tool in make yosys openroad klayout; do
 done
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
+# the detailed router spends about a fifth of its processor time in glibc's allocator, and
+# under jemalloc the same pass gives the same routes in that much less time
+jemalloc=$(ldconfig -p | awk '$1 == "libjemalloc.so.2" { print $NF; exit }')
+[ -n "$jemalloc" ] && [ -f "$jemalloc" ] || fail "libjemalloc.so.2 is not installed (Debian package libjemalloc2)"
+export LD_PRELOAD=$jemalloc
+
 rm -rf "$work"
 mkdir -p "$work" "$out"
 
