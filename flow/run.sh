@@ -20,17 +20,20 @@ for tool in make yosys openroad klayout; do
 done
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
-# the detailed router spends about a fifth of its processor time in glibc's allocator, and
-# under jemalloc the same pass gives the same routes in that much less time
+# the detailed router spends about a fifth of its processor time in glibc's allocator, and under
+# jemalloc the same pass gives the same violations in that much less time
 jemalloc=$(ldconfig -p | awk '$1 == "libjemalloc.so.2" { print $NF; exit }')
 [ -n "$jemalloc" ] && [ -f "$jemalloc" ] || fail "libjemalloc.so.2 is not installed (Debian package libjemalloc2)"
-export LD_PRELOAD=$jemalloc
 
 rm -rf "$work"
 mkdir -p "$work" "$out"
 
-# the whole flow from synthesis to the final report
-"${orfs[@]}" > "$out/flow.log" 2>&1 || { tail -n 40 "$out/flow.log" >&2; fail "the ORFS flow failed ($out/flow.log)"; }
+# the whole flow from synthesis to the final report, with jemalloc in detailed routing alone,
+# because timing repair after the clock tree crashed under it
+"${orfs[@]}" grt > "$out/flow.log" 2>&1 &&
+    LD_PRELOAD=$jemalloc "${orfs[@]}" 5_2_route >> "$out/flow.log" 2>&1 &&
+    "${orfs[@]}" >> "$out/flow.log" 2>&1 ||
+    { tail -n 40 "$out/flow.log" >&2; fail "the ORFS flow failed ($out/flow.log)"; }
 
 results=$work/results/asap7/rx_core/base
 logs=$work/logs/asap7/rx_core/base
