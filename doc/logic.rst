@@ -701,10 +701,10 @@ path from c2 to clk_word starts at a register that loads on that edge. The regis
 sel_data and sel_edge take c2 from the root of its tree, ahead of the leaves, so that the code
 settles within the data period at the slow corner (failure note "flow: phase codes late at the slow
 corner"). The bus budgets of 600 ps are the project's own choice. The timing and the cell counts
-below come from one run of the ``flow`` bench (``signoff sim signoff/edesel.toml flow``, commit
-56c5c30), with one thread in the flow and four in pin access and detailed routing. The layout plot
-above was drawn on an earlier layout, before the common offset code was added and the cells were
-placed with a free site between them, and was not redrawn.
+below come from one run of the ``flow`` bench (``signoff sim signoff/edesel.toml flow -j 1 --out
+build/sim/flow-steps14b``, commit 1662c4f), with one thread in the flow and two in pin access and
+detailed routing. The layout plot
+above is drawn from the GDS of the same run (``make flow-plot``).
 
 .. list-table::
    :header-rows: 1
@@ -714,25 +714,26 @@ placed with a free site between them, and was not redrawn.
      - Hold slack
      - sel_data after c2 at the clk_2g port
    * - slow (SS)
-     - 6.89 ps
-     - 15.89 ps
-     - 233.73 ps
+     - 4.05 ps
+     - 14.99 ps
+     - 232.41 ps
    * - fast (FF)
-     - 66.06 ps
-     - 7.74 ps
-     - 124.69 ps
+     - 66.76 ps
+     - 7.55 ps
+     - 123.54 ps
 
 The detailed router left no violation. The layout holds 8951 cells other than fill, of 1116 µm²
 (1243 flip-flops), on a core of 2476.2 µm². sel_data's delay includes the c2 tree up to its root,
 which the lane's c2 wire has ahead of it as well. The flow is a logic
 figure from the extracted routed layout of the logic alone. No analog block is drawn.
 
-The run took 2915 s of processor time, 2429 s of it in detailed routing, against the 720 s that
-the flow is given (edesel receiver architecture, section Benches and rows). Each full pass of the detailed router
-over the 9,100 nets costs 15 to 19 CPU minutes, and the router needs two of them before it repairs
-the last violations, so the budget is missed (failure note "flow: over its CPU budget"). The
-sign-off run at 505cbbb took 4614 s with the stock settings and eight threads. A second run of the
-present settings (commit 7e5c553) gave the same slacks in 3005 s.
+The run took 1120 s of processor time, 764 s of it in detailed routing, against the 720 s that
+the flow is given (edesel receiver architecture, section Benches and rows), so the budget is
+missed (failure note "flow: over its CPU budget"). The detailed router routes every net once in
+clips of 14 global routing cells and then reroutes only the nets of the clips with violations,
+under jemalloc. With the stock schedule, which routes every net twice in clips of 7 cells, the
+same settings took 2915 s (commit 56c5c30) and 3005 s (commit 7e5c553), and the sign-off run at
+505cbbb took 4614 s with the stock settings and eight threads.
 
 Checks
 ~~~~~~

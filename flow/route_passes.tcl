@@ -1,10 +1,9 @@
-# the detailed router was started with -single_step_dr, so its passes run here: one pass that
-# routes every net once, then passes that reroute the nets of the clips with violations until
-# none is left. Clips of 14 global routing cells in place of the stock 7, and no maze retry in the
-# first pass, cut the router's processor time to about a third (failure note "flow: over its CPU
-# budget"). Each pass is size, offset, maze iterations, DRC cost, marker cost, fixed shape cost,
-# marker decay, rip-up mode (1 every net, 0 the nets of violations, 2 those near them) and whether
-# to keep to the guides.
+# the router was started with -single_step_dr, so its passes run here. Clips of 14 global routing
+# cells in place of the stock 7, and no maze retry in the first pass, take about a third of the
+# stock schedule's processor time (failure note "flow: over its CPU budget").
+
+# size, offset, maze iterations, DRC, marker and fixed shape costs, marker decay, rip-up mode
+# (1 all nets, 0 nets of violations, 2 nets near them), follow guides
 set route_all {14 0 1 8 0 8 0.95 1 1}
 set route_violations {
   {14 -7 8 8 32 16 0.95 0 0}
