@@ -1,11 +1,12 @@
-# the router was started with -single_step_dr, so its passes run here. Clips of 14 global routing
-# cells in place of the stock 7, and no maze retry in the first pass, take about a third of the
-# stock schedule's processor time (failure note "flow: over its CPU budget").
+# the router was started with -single_step_dr, so its passes run here. Clips of 14 and 21 global
+# routing cells in place of the stock 7, and no maze retry in the first pass, take about a third of
+# the stock schedule's processor time (failure note "flow: over its CPU budget").
 
 # size, offset, maze iterations, DRC, marker and fixed shape costs, marker decay, rip-up mode
 # (1 all nets, 0 nets of violations, 2 nets near them), follow guides
 set route_all {14 0 1 8 0 8 0.95 1 1}
 set route_violations {
+  {21 -10 8 8 32 16 0.95 0 0}
   {14 -7 8 8 32 16 0.95 0 0}
   {14 -3 8 8 32 16 0.95 0 0}
   {7 -1 8 8 32 16 0.95 0 0}
