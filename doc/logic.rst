@@ -702,7 +702,7 @@ sel_data and sel_edge take c2 from the root of its tree, ahead of the leaves, so
 settles within the data period at the slow corner (failure note "flow: phase codes late at the slow
 corner"). The bus budgets of 600 ps are the project's own choice. The timing and the cell counts
 below come from one run of the ``flow`` bench (``signoff sim signoff/edesel.toml flow -j 1 --out
-build/sim/flow-steps14b``, commit 1662c4f), with one thread in the flow and two in pin access and
+build/sim/flow-steps21``, commit 4f195b4), with one thread in the flow and two in pin access and
 detailed routing. The layout plot
 above is drawn from the GDS of the same run (``make flow-plot``).
 
@@ -714,24 +714,24 @@ above is drawn from the GDS of the same run (``make flow-plot``).
      - Hold slack
      - sel_data after c2 at the clk_2g port
    * - slow (SS)
-     - 4.05 ps
-     - 14.99 ps
-     - 232.41 ps
+     - 3.73 ps
+     - 14.68 ps
+     - 232.68 ps
    * - fast (FF)
-     - 66.76 ps
-     - 7.55 ps
-     - 123.54 ps
+     - 66.63 ps
+     - 6.34 ps
+     - 123.84 ps
 
 The detailed router left no violation. The layout holds 8951 cells other than fill, of 1116 µm²
 (1243 flip-flops), on a core of 2476.2 µm². sel_data's delay includes the c2 tree up to its root,
 which the lane's c2 wire has ahead of it as well. The flow is a logic
 figure from the extracted routed layout of the logic alone. No analog block is drawn.
 
-The run took 1120 s of processor time, 764 s of it in detailed routing, against the 720 s that
+The run took 1099 s of processor time, 754 s of it in detailed routing, against the 720 s that
 the flow is given (edesel receiver architecture, section Benches and rows), so the budget is
 missed (failure note "flow: over its CPU budget"). The detailed router routes every net once in
-clips of 14 global routing cells and then reroutes only the nets of the clips with violations,
-under jemalloc. With the stock schedule, which routes every net twice in clips of 7 cells, the
+clips of 14 global routing cells and then reroutes only the nets of the clips with violations in
+clips of 21 and 14 cells, under jemalloc. With the stock schedule, which routes every net twice in clips of 7 cells, the
 same settings took 2915 s (commit 56c5c30) and 3005 s (commit 7e5c553), and the sign-off run at
 505cbbb took 4614 s with the stock settings and eight threads.
 

@@ -59,7 +59,7 @@ planted faults were caught. The design is not signed off.
 | Mismatch seeds of the slicer offset run | at least 20 | 20 | all four | schematic, `slicer_offset` bench |
 | Slicer flip after +50 and -50 mV histories | at most 1 mV | 3.86 mV (ff_0p735v_m40c, level 4), missed; 1.20 to 3.05 mV at the other corners, all missed | all four | schematic, `slicer_history` bench, 16 periods of history |
 | The same, doubled wires | at most 1 mV | 1.89 mV (tt_0p70v_25c, level 4), missed; 0.75 to 1.00 mV at the other corners | all four | schematic, `slicer_history` bench |
-| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 4.05 ps (setup, slow), 7.55 ps (hold, fast) | once | extracted routed layout of the logic, `flow` bench |
+| Routed setup and hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 | 3.73 ps (setup, slow), 6.34 ps (hold, fast) | once | extracted routed layout of the logic, `flow` bench |
 | Detailed-route violations of the logic | 0 | 0 | once | `flow` bench |
 
 | Row of the project | Limit | Worst figure | Corners | Source, run |

@@ -19,10 +19,12 @@ final GDS. The run is written to `build/flow/`, and `$FLOW_HOME` is never writte
 | POST_CTS_TCL | `post_cts.tcl` | clocks the code registers from the c2 root (`code_clock.tcl`), sources the SDC again with the tree built, then `repair_timing` and detailed placement |
 | MAX_ROUTING_LAYER | M5 | with the stock M7 the routers put 3 µm of wire above M5 |
 | SKIP_INCREMENTAL_REPAIR | 1 | no cell changes after global routing, so its pin access still holds, and the routed slacks stay positive without that repair |
-| DETAILED_ROUTE_ARGS | `-no_pin_access` and the stock arguments | the detailed router reads that pin access from the database in place of running it again |
+| DETAILED_ROUTE_ARGS | `-single_step_dr -verbose 1 -no_pin_access` | the detailed router reads that pin access from the database in place of running it again, and only sets up |
+| POST_DETAIL_ROUTE_TCL | `route_passes.tcl` | the router's passes (below) |
+| SKIP_ANTENNA_REPAIR_POST_DRT | 1 | the kit has no diode cell, and the repair would run between the router's set-up and its passes |
 | SKIP_REPORT_METRICS, PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | 1, empty, empty | the bench reads neither the stage metrics nor an IR drop |
 | NUM_CORES | 1 | the placer and the tree builder take several times the processor time with more threads |
-| ROUTE_THREADS, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL | 4, `route_threads.tcl` | pin access and detailed routing share their work evenly between threads, so they take four for the wall time at almost no cost in processor time |
+| ROUTE_THREADS, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL | 2, `route_threads.tcl` | pin access and detailed routing share their work evenly between threads, so they take two for the wall time at almost no cost in processor time |
 
 clk_word is count[1] of the divider in `clock_reset`. The flip-flop has only a QN output, so
 synthesis places an inverter behind it. The floorplan hook moves the clock's loads behind an and2
@@ -36,6 +38,17 @@ The registers behind sel_data and sel_edge are clocked from the root net of the 
 its leaves, because the asynchronous-reset flip-flop, its inverter and the port buffer take longer
 than one data period less the uncertainty (failure note "flow: phase codes late at the slow
 corner").
+
+The detailed router runs in single steps from `route_passes.tcl`. Its first pass routes every
+net once in clips of 14 global routing cells (about 8 µm), with no maze retry in a clip. The
+passes after it reroute only the nets of the clips that hold violations, first in clips of 21
+cells at an offset of 10, then of 14 cells at offsets of 7 and 3, then with the later rows of the
+stock schedule until no violation is left. The stock schedule routes every net twice in clips of
+7 cells, leaving 1483 and then 60 violations, and took 2429 of the flow's 2915 s at 56c5c30.
+`run.sh` runs the detailed router alone with jemalloc preloaded (Debian package libjemalloc2),
+which takes about a fifth less processor time than glibc's allocator for the same routes, and
+every other step under glibc, because timing repair after the tree crashed under jemalloc (failure
+note "flow: timing repair crashed under jemalloc").
 
 ## Constraints
 
@@ -80,35 +93,41 @@ missing count exits non-zero with no figure.
 
 ## Results
 
-The figures come from the routed layout of one bench run (`signoff sim signoff/edesel.toml flow`,
-commit 56c5c30, at tt_0p70v_25c, which sets no corner of its own), timed on the slow and fast NLDM
-libraries of the LVT cells with the extracted parasitics and the 5 % derate.
+The figures come from the routed layout of one bench run (`signoff sim signoff/edesel.toml flow
+-j 1 --out build/sim/flow-steps21`, commit 4f195b4, at tt_0p70v_25c, which sets no corner of its
+own), timed on the slow and fast NLDM libraries of the LVT cells with the extracted parasitics and
+the 5 % derate.
 
 | Corner | Setup slack | Hold slack | sel_data clock-to-output |
 |---|---|---|---|
-| slow (SS) | 6.89 ps (c2, detector.late_count[2]) | 15.89 ps (clk_word, registers.timeout_cal[7]) | 233.73 ps |
-| fast (FF) | 66.06 ps (c2, sel_data[2] output) | 7.74 ps (clk_word, registers.timeout_cal[7]) | 124.69 ps |
+| slow (SS) | 3.73 ps (c2, detector.late_count[2]) | 14.68 ps (clk_word, registers.timeout_acq[7]) | 232.68 ps |
+| fast (FF) | 66.63 ps (c2, sel_data[2] output) | 6.34 ps (clk_word, registers.timeout_acq[7]) | 123.84 ps |
 
 The router left 0 violations. The layout has 8951 cells of 1116.1 µm² (1243 flip-flops, 92 clock
 buffers, 457 repair buffers, 1247 tie cells, 461 tap cells) besides 15345 fill cells, on a core of
-2476.2 µm² at 45 % utilisation. The clock-to-output counts from the c2 edge at the clk_2g port and
-includes the c2 tree up to its root net. `doc/plots/flow_layout.png` shows an earlier layout,
-before the common offset code and the padded placement.
+2476.2 µm² at 45 % utilisation. The RTL and the settings up to global routing are those of the runs
+at 56c5c30 and 7e5c553, and the slacks moved by up to 3.16 ps with the new routes. The
+clock-to-output counts from the c2 edge at the clk_2g port and includes the c2 tree up to its root net.
+`doc/plots/flow_layout.png` is drawn from the GDS of this run by `make flow-plot`.
 
-With the planted late derate of 1.5 (`tests/faults/flow_late_derate_typo.patch`) applied to a copy,
-the same settings gave -209.84 ps of setup slack at the slow corner.
+With the planted late derate of 1.5 (`tests/faults/flow_late_derate_typo.patch`) applied to a copy
+of commit 1662c4f, the bench gave -212.05 ps of setup slack at the slow corner, so the row
+flow_setup_slow fails, and hold slacks of -63.14 ps (slow) and -22.78 ps (fast), in 1145 s of
+processor time.
 
-The run took 2915 s of processor time (`flow_cpu_s`) and 24 minutes of wall time, against a budget
-of 720 s (failure note "flow: over its CPU budget"). Detailed routing is most of it. A second run
-at 7e5c553, whose flow settings differ only in a comment, gave the same figures in 3005 s.
+The run took 1099 s of processor time (`flow_cpu_s`) and 12 minutes of wall time on a machine that
+ran about ten processes on its 8 cores, against a budget of 720 s (failure note "flow: over its CPU
+budget"). The run before it, with the first pass over the violations in clips of 14 cells (commit
+1662c4f, `build/sim/flow-steps14b`), took 1120 s with slacks within 1.21 ps of these. The same
+settings with the stock router schedule took 2915 s at 56c5c30 and 3005 s at 7e5c553.
 
 | Step | Processor time |
 |---|---|
-| synthesis | 41 s |
-| floorplan, taps and power grid | 49 s |
-| placement | 110 s |
-| clock trees and timing repair | 87 s |
-| pin access and global routing | 72 s |
-| detailed routing | 2429 s (iterations of 930, 1128, 270 and 47 s, leaving 1483, 60, 23 and 0 violations) |
-| fill cells, GDS and final report | 62 s |
-| timing at both corners, make and the reader | 65 s |
+| synthesis | 26 s |
+| floorplan, taps and power grid | 30 s |
+| placement | 73 s |
+| clock trees and timing repair | 73 s |
+| pin access and global routing | 49 s |
+| detailed routing | 754 s (passes of 421, 298 and 13 s, leaving 1795, 11 and 0 violations) |
+| fill cells, GDS and final report | 43 s |
+| timing at both corners, make and the reader | 50 s |
