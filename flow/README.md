@@ -111,9 +111,9 @@ clock-to-output counts from the c2 edge at the clk_2g port and includes the c2 t
 `doc/plots/flow_layout.png` is drawn from the GDS of this run by `make flow-plot`.
 
 With the planted late derate of 1.5 (`tests/faults/flow_late_derate_typo.patch`) applied to a copy
-of commit 1662c4f, the bench gave -212.05 ps of setup slack at the slow corner, so the row
-flow_setup_slow fails, and hold slacks of -63.14 ps (slow) and -22.78 ps (fast), in 1145 s of
-processor time.
+of commit 4f195b4, the bench gave -209.01 ps of setup slack at the slow corner, so the row
+flow_setup_slow fails, and hold slacks of -61.23 ps (slow) and -21.67 ps (fast), in 1250 s of
+processor time. A copy of 1662c4f gave -212.05 ps in 1145 s.
 
 The run took 1099 s of processor time (`flow_cpu_s`) and 12 minutes of wall time on a machine that
 ran about ten processes on its 8 cores, against a budget of 720 s (failure note "flow: over its CPU
