@@ -110,8 +110,8 @@ machine's load.
 - Clips larger than 21 cells for the passes over the violations, and other clip sizes for the
   first pass.
 - Placement neither timing- nor routability-driven with the present router schedule. It saved
-  about 40 s in run A, against 4.05 ps of setup slack at the slow corner.
-- The steps other than detailed routing, 356 s together, half of the budget. Each ORFS step reads
+  about 40 s in run A, against 3.73 ps of setup slack at the slow corner.
+- The steps other than detailed routing, 345 s together, half of the budget. Each ORFS step reads
   both Liberty corners again in its own openroad session, about 5 s a step over 14 steps.
 - A synchronous reset in the RTL, which would drop the 1247 tie cells but add a gate in front of
   most flip-flops.
