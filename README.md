@@ -102,8 +102,9 @@ The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with the BSIM-CMG 
 GNU make, GoogleTest (the unit tests), Python 3 with numpy and matplotlib (`/usr/bin/python3`),
 Verilator (the link model and the unit benches of the logic), Icarus Verilog (the reset test), Yosys
 with `read_slang` (the synthesis check of the logic), OpenROAD with the OpenROAD flow scripts under
-`$FLOW_HOME` (the routed logic), KLayout with its Python module under `$PYTHON_EXE` (the layout
-plot), and the `signoff` command. `signoff` is the
+`$FLOW_HOME` (the routed logic), the jemalloc library (`libjemalloc2`, preloaded in detailed
+routing), KLayout with its Python module under `$PYTHON_EXE` (the layout plot), and the `signoff`
+command. `signoff` is the
 project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends in `SIGNOFF OPEN` has every failure on the pending list (`signoff/pending`, which the run
 prints) and is not signed off.
