@@ -65,6 +65,9 @@ struct Result {
     std::array<std::vector<Edge>, 4> edges;
     // codes read from an edge that was not a new line alone
     int odd = 0;
+    // codes read at the first pulse of their line, with no pulse of it alone after the other
+    // output's step
+    int first_pulse = 0;
 };
 
 // the pulse that starts with the rising mid-swing crossing at edge, between rails low and high
@@ -158,8 +161,9 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
     const auto& time = table.scale;
 
     Result result;
+    std::array<std::array<const Edge*, 16>, 4> first{};
+    std::array<std::array<bool, 16>, 4> alone{};
     for (std::size_t output = 0; output < outputs.size(); ++output) {
-        const auto& values = table.column(outputs[output]);
         const double delay = output < 2 ? 0 : o.edge_delay_ps;
         result.edges[output] = output_edges(table, output, o);
         const auto& edges = result.edges[output];
@@ -199,6 +203,7 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
                     crowded = &e;
                 }
             }
+            alone[output][segment] = chosen != nullptr;
             if (!chosen && (crowded || repeated)) {
                 chosen = crowded ? crowded : repeated;
                 ++result.odd;
@@ -213,11 +218,37 @@ inline Result scan(const edesel::WaveTable& table, const Options& o) {
             if (segment == 0 && std::none_of(earlier.begin(), earlier.end(), repeats))
                 throw std::runtime_error(where + ": the first code does not give the same edge in two periods");
             previous = chosen->line;
+            first[output][segment] = chosen;
+        }
+    }
+
+    // The two outputs of a mux take a step half a period apart, and the first new pulse of the
+    // output that takes it first is moved by the cross-coupled pair while the other output still
+    // runs the old phase. Each code is therefore read at the first pulse of its line alone after
+    // the other output's first new pulse and before that output's first pulse of the next code.
+    // Where there is none, the first pulse is read and counted.
+    for (std::size_t output = 0; output < outputs.size(); ++output) {
+        const std::size_t other = output ^ 1;
+        for (int segment = 0; segment < 16; ++segment) {
+            const Edge* chosen = first[output][segment];
+            if (segment > 0 && alone[output][segment] && alone[other][segment]) {
+                const double after = first[other][segment]->time;
+                const double before = segment == 15 ? std::numeric_limits<double>::infinity() : first[other][segment + 1]->time;
+                const Edge* settled = nullptr;
+                for (const Edge* e = chosen; e != result.edges[output].data() + result.edges[output].size(); ++e)
+                    if (e->line == chosen->line && e->margin >= o.quiet_ps && e->time > after && e->time < before) {
+                        settled = e;
+                        break;
+                    }
+                if (settled) chosen = settled;
+                else ++result.first_pulse;
+            }
 
             const int code = output < 2 ? segment : (segment + o.edge_offset) % 16;
             result.edge[output][code] = modulo(chosen->time, o.period_ps);
             result.line[output][code] = chosen->line;
             if (segment == 14) {
+                const auto& values = table.column(outputs[output]);
                 const auto [low, high] = std::minmax_element(values.begin(), values.end());
                 result.shape[output] = pulse_shape(time, values, chosen->time, *low, *high, o.period_ps);
                 for (std::size_t i = 0; i < time.size(); ++i) {
@@ -351,9 +382,9 @@ int main(int argc, char** argv) {
         const char_clock::Spacing s = char_clock::spacing(result, options.period_ps);
         std::printf("edge_spacing_error_ps = %.3f\nodd_skew_ps = %.3f\nlargest_step_ps = %.3f\n",
                     s.worst_edge_spacing_error_ps, s.worst_odd_skew_ps, s.largest_step_ps);
-        std::printf("largest step on %s from code %d to %d\nodd_codes = %d\n",
+        std::printf("largest step on %s from code %d to %d\nodd_codes = %d\nfirst_pulse_codes = %d\n",
                     char_clock::outputs[s.largest_step_output].c_str(), s.largest_step_code, (s.largest_step_code + 1) % 16,
-                    result.odd);
+                    result.odd, result.first_pulse);
         for (std::size_t output = 0; output < char_clock::outputs.size(); ++output) {
             const auto& shape = result.shape[output];
             std::printf("%s_rise_ps = %.3f\n%s_fall_ps = %.3f\n%s_high_ps = %.3f\n", char_clock::outputs[output].c_str(),

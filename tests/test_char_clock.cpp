@@ -36,6 +36,9 @@ struct Mux {
     std::array<int, 16> phase{}, opposite{}, decode{};
     std::array<double, 16> delay_p{}, delay_n{};
     double on_edges = 1, off_edges = 2;
+    // clkp pulses of a new line that start before clkn takes the same code come this much early,
+    // as the cross-coupled pair moves them
+    double moved_ps = 0;
     std::array<std::vector<std::pair<double, double>>, 16> enable, enable_n;
 
     void schedule() {
@@ -64,7 +67,11 @@ struct Mux {
     double gate(int line, bool n, double t) const {
         const bool on = within(n ? enable_n[line] : enable[line], t);
         const int k = n ? opposite[line] : phase[line];
-        return on ? vdd - trapezoid(t, phase_rise(k)) : vdd;
+        double shift = 0;
+        if (!n)
+            for (std::size_t i = 0; i < enable[line].size(); ++i)
+                if (t >= enable[line][i].first && t < enable_n[line][i].first) shift = moved_ps;
+        return on ? vdd - trapezoid(t + shift, phase_rise(k)) : vdd;
     }
 
     double output(bool n, double t) const {
@@ -166,6 +173,22 @@ TEST(CharClock, edge_of_each_line_alone_at_every_code) {
     ASSERT_TRUE(waveform.size() > 100) << "waveform points";
     EXPECT_NEAR(waveform.front().first, -40, 1) << "starts 40 ps before the edge";
     EXPECT_NEAR(waveform.back().first, 85, 1) << "ends 85 ps after it";
+}
+
+TEST(CharClock, pulse_moved_before_the_other_output_steps_is_not_read) {
+    // the old line goes off at the edge where the new one comes on, clkp takes each code half a
+    // period before clkn, and its first pulse comes 2.7 ps early
+    scratch::Directory directory;
+    Lane l = lane();
+    l.data.off_edges = l.edge.off_edges = 1;
+    l.data.moved_ps = 2.7;
+    const auto result = char_clock::scan(edesel::read_wrdata(write_lane(directory, l)), options());
+    for (int code = 1; code < 16; ++code) {
+        EXPECT_NEAR(result.edge[0][code], l.data.expected(code, false), 0.01) << "clk_dp code " << code;
+        EXPECT_NEAR(result.edge[1][code], l.data.expected(code, true), 0.01) << "clk_dn code " << code;
+    }
+    EXPECT_EQ(result.first_pulse, 0) << "every code read after both outputs stepped";
+    EXPECT_EQ(result.odd, 0);
 }
 
 TEST(CharClock, merged_pulses_are_not_read) {

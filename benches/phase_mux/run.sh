@@ -7,6 +7,10 @@ root=$(cd "$here/../.." && pwd)
 : "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
 : "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+
+# the mismatch run of both muxes as the lane places them, outside the sign-off run
+[ -z "${PHASE_MUX_SEEDS:-}" ] || exec bash "$here/seeds.sh"
+
 scan=$root/build/bin/clock_scan
 [ -x "$scan" ] || { echo "phase_mux: $scan is missing, run make first" >&2; exit 1; }
 cd "$SIGNOFF_DIR"
