@@ -161,6 +161,10 @@ TEST(CharClock, edge_of_each_line_alone_at_every_code) {
         }
     EXPECT_TRUE(result.odd == 0) << "every edge read from its line alone";
 
+    // the next line comes on a period before the old one goes off, so clkp of each mux has one
+    // pulse of its line alone, before clkn steps, at every code but the first and the last
+    EXPECT_EQ(result.first_pulse, 28) << "codes 1 to 14 of clk_dp and clk_ep read at their first pulse";
+
     // 10 ps linear edges give 6 ps from 20 to 80 %, and the high phase is half a period
     for (int output = 0; output < 4; ++output) {
         EXPECT_NEAR(result.shape[output].rise, 6, 0.05) << char_clock::outputs[output] + " rise";
