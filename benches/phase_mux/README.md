@@ -112,3 +112,36 @@ at ss_0p665v_125c with doubled wires in 348 s, and 8.42 ps, 51.5 % and 111.6 ps 
 ss_0p665v_m40c with doubled wires in 306 s. With the lane's real data-clock load it did not swing
 to the rails at ss_0p665v_125c with doubled wires (failure note "phase_mux: output swing at the
 lane's real data-clock load").
+
+## Mismatch run
+
+`seeds.sh` runs both muxes as the lane places them, with mismatch, over seeds 1 to 20. `run.sh` hands over to it when `PHASE_MUX_SEEDS` lists the seeds, and `make phase-mux-seeds CORNER=... WSCALE=...` runs it through `signoff sim` with seeds 1 to 20, keeping signoff sim's own output in a log beside the run folder. The run is not part of the sign-off run and gives none of the bench's rows, so signoff sim exits 1 on them.
+
+Each seed has its own folder with the characterisation's mux deck (characterisation README, section Mux output edges): the data mux steps up through every code, holding each for two periods and one phase step, and the edge mux runs two codes ahead and 15.625 ps later. The deck takes every line of `rx_lane` from `circuits/rx_lane.sp` except the front end, the demuxes and their wires, so both muxes carry the four slicers at trim level 64, both clock buffers, the retimers, the divider and every wire of the lane. The CTLE outputs are held at 0.75 vdd through the CTLE load, where the characterisation takes the common mode from its pulse run. `build/bin/mismatch` gives every device a threshold offset of 10 mV times a standard normal drawn from the seed and the device's path, so seed 1 is the lane's own. The deck runs at the lane's 5 ps step limit and is repeated at 4 and then 3 ps if it stops with a time step too small, with the analysis time of every attempt kept. `char_clock` reads each seed's waveforms as the characterisation does, and the script prints one line a seed and the worst spacing error and even/odd skew over the seeds with their seeds, the codes read from an edge that was not a new line alone (`odd_codes`), the codes read at their first pulse (`first_pulse_codes`), the seeds beyond 3 ps and the analysis time of all seeds (`ngspice_cpu_s`). A seed that fails, stops short or gives no figure stops the run. Two seeds run at a time, each ngspice on one thread.
+
+`make phase-mux-seeds CORNER=ss_0p665v_125c WSCALE=2.0` at commit b89352c (schematic, seeds 1 to 20) gave the figures below, each the worst over the 16 codes of the seed. Over the seeds the worst data-to-edge spacing error was 3.024 ps (seed 19) and the worst even/odd skew 4.227 ps (seed 11), against the lane's rows of 3 ps, and four seeds went beyond 3 ps in one figure: seed 1 (skew 3.404 ps), 11 (skew 4.227 ps), 19 (spacing 3.024 ps) and 20 (skew 3.068 ps). No code was read from an edge that was not a new line alone. The 20 seeds took 1625 s of analysis, every seed through at 5 ps at its first try. Seed 1 gives the odd skew of 3.40 ps over all codes that the lane's characterisation gave at that corner. The other corners were not run.
+
+| Seed | Spacing error (ps) | Even/odd skew (ps) | CPU seconds |
+|---|---|---|---|
+| 1 | 2.296 | 3.404 | 75 |
+| 2 | 2.567 | 2.417 | 75 |
+| 3 | -2.446 | -1.633 | 79 |
+| 4 | -2.985 | -1.776 | 80 |
+| 5 | 2.028 | 2.172 | 81 |
+| 6 | 2.050 | 1.980 | 82 |
+| 7 | -1.547 | -2.026 | 82 |
+| 8 | -1.498 | -2.135 | 81 |
+| 9 | -1.851 | -1.326 | 85 |
+| 10 | 1.213 | 1.739 | 85 |
+| 11 | 1.619 | 4.227 | 78 |
+| 12 | 2.279 | 1.732 | 77 |
+| 13 | -0.996 | 1.994 | 83 |
+| 14 | 1.522 | 1.180 | 85 |
+| 15 | -2.015 | 2.670 | 80 |
+| 16 | -1.981 | -2.266 | 80 |
+| 17 | -2.843 | -2.099 | 80 |
+| 18 | 1.698 | 1.523 | 82 |
+| 19 | 3.024 | 1.735 | 87 |
+| 20 | 1.883 | 3.068 | 88 |
+
+On this cell the next line comes on a period before the old one goes off, so the output of each mux that takes a step first has one pulse of its new line alone, before the other output steps. Codes 1 to 14 of clk_dp and clk_ep were therefore read at their first pulse (28 codes a seed, counted in `first_pulse_codes`), and only the last code of each mux at a later one. Read again with the `char_clock` of commit adc4332, which takes every code at its first pulse, the same waveforms gave the same worst figures over the seeds. The later pulse put clk_dp at code 15 and clk_ep at code 1 0.50 to 0.75 ps later than the first pulse in every seed, which is the move of the first pulse by the cross-coupled pair, and changed the worst spacing error of seven seeds (by up to 2.9 ps, seed 8 from 1.399 to -1.498 ps) and the worst skew of two (seed 8 from 1.712 to -2.135 ps). The failure note "phase_mux: mismatch run of the lane's cell beyond 3 ps" gives the misses.
