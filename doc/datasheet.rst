@@ -2796,6 +2796,16 @@ deck at ss_0p665v_125c with doubled wires gave every figure within 0.01 ps of th
 the data-mux load, because the buffer's input stage hides what hangs behind it. The edge load was
 not run on the grid or at the other corners.
 
+Both muxes were also run as the lane places them with mismatch on every device over seeds 1 to 20
+(``make phase-mux-seeds CORNER=ss_0p665v_125c WSCALE=2.0``, commit b89352c, schematic), in the
+characterisation's mux deck, which steps both muxes through every code. The worst data-to-edge
+spacing error over the 16 codes and the seeds was 3.024 ps (seed 19) and the worst even/odd skew
+4.227 ps (seed 11), against the 3 ps of the lane's rows, and four seeds went beyond 3 ps in one
+figure (1, 11, 19 and 20). The lane meets both rows at the code it trains to with seed 1, and the
+miss over every code is on the pending list (failure note "phase_mux: mismatch run of the lane's
+cell beyond 3 ps"). The 20 seeds took 1625 s of analysis. The other corners were not run. The
+phase mux bench README lists every seed.
+
 Clock buffer, retiming, divider and demux
 -----------------------------------------
 

@@ -203,6 +203,20 @@ spacing error and odd skew, the largest step between adjacent codes of any outpu
 output's 20 to 80 % rise and fall time and one period of its waveform at code 14 for the
 aperture run. `clock_trace.txt` lists every output edge with its line, gate fall and margin.
 
+The first new pulse of the output that takes a step first can be moved by the cross-coupled pair
+while the other output still runs the old phase. Each code is therefore read at the first pulse of
+its line alone after the other output of the same mux has taken the code, and before that output
+takes the next one. Where there is none, the first pulse is read and counted in
+`first_pulse_codes`. On the present mux a new line is alone for one pulse only before the next
+line comes on, so clk_dp and clk_ep are read at their first pulse at codes 1 to 14 of their
+select order (28 codes a run), and only the last code of each mux at a later pulse. In the phase
+mux's mismatch run (phase mux bench README, section Mismatch run) that later pulse came 0.50 to
+0.75 ps after the first, and against the earlier reading of every code at its first pulse it
+changed the largest step of four seeds of 20 by up to 0.39 ps and the worst spacing error or skew
+of seven, while the worst figures over the seeds stayed the same. The lane and model benches were
+not run on this reading, so the characterisation figures in the Results section are from the
+earlier one.
+
 The mux deck integrates as the lane does, with the trapezoidal rule at the lane's 5 ps limit and
 reltol 1e-3. At ff_0p735v_m40c it stopped at 5 ps with a time step too small, as the lane does,
 so that corner runs at 4 ps. At 4 ps the edges came 1.0 to 1.3 ps later than at a 2 ps limit, and
