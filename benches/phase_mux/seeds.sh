@@ -181,23 +181,4 @@ done
 cat seeds.txt
 
 # worst of each figure over the seeds, against the lane's rows of 3 ps
-awk -v limit="$limit_ps" '
-    function abs(x) { return x < 0 ? -x : x }
-    {
-        n++
-        if (n == 1 || abs($4) > abs(spacing)) { spacing = $4; spacing_seed = $2 }
-        if (n == 1 || abs($6) > abs(skew)) { skew = $6; skew_seed = $2 }
-        odd += $8
-        first += $10
-        cpu += $12
-        over += abs($4) > limit || abs($6) > limit
-    }
-    END {
-        printf "seeds = %d\n", n
-        printf "spacing_error_worst_ps = %s\nspacing_error_worst_seed = %d\n", spacing, spacing_seed
-        printf "odd_skew_worst_ps = %s\nodd_skew_worst_seed = %d\n", skew, skew_seed
-        printf "odd_codes = %d\n", odd
-        printf "first_pulse_codes = %d\n", first
-        printf "seeds_over_3ps = %d\n", over
-        printf "ngspice_cpu_s = %.0f\n", cpu
-    }' seeds.txt
+awk -v limit="$limit_ps" -f "$here/seeds_summary.awk" seeds.txt || fail "the seeds' figures could not be summed up"
