@@ -1336,13 +1336,13 @@ CPU time
 ~~~~~~~~
 
 Each bench's time comes from its run folders in the sign-off run of ``.ci/run`` in a clean clone of
-commit 44d656e, with the lane's last segment in place of the edge_votes bench and the flow's
-present settings. CPU is ngspice's analysis time, the sum of the ``Total analysis time`` of every
+commit 31cc8a8, with the lane's last segment inside the compared window, the narrowed threshold
+windows of the characterisation, the offset bench's stored operating point and the flow's stepped
+router schedule. CPU is ngspice's analysis time, the sum of the ``Total analysis time`` of every
 ngspice log in a run folder (characterisation, transients and residual checks together), and the
-flow's is its processor time (``flow_cpu_s``). The run kept about 8 to 13 processes going on 8
+flow's is its processor time (``flow_cpu_s``). The run kept about 8 to 12 processes going on 8
 cores for most of its length, and ngspice's analysis time grows with the load of the machine, so
-every figure is an upper bound of what a quiet machine would take. The slicer_offset runs, for
-example, took 446 to 1167 s a run when run alone or beside one other run.
+every figure is an upper bound of what a quiet machine would take.
 
 .. list-table::
    :header-rows: 1
@@ -1354,60 +1354,62 @@ example, took 446 to 1167 s a run when run alone or beside one other run.
      - Budget each run
    * - lane
      - 8 (4 corners, single and doubled wires)
-     - 911 to 1720 s (characterisation 189 to 678 s, whole-lane transient 557 to 1274 s)
-     - 9402 s
+     - 439 to 969 s (characterisation 143 to 534 s, whole-lane transient 258 to 486 s)
+     - 5182 s
      - 480 s (8 CPU minutes, doubled wires; characterisation 180 s of it)
    * - model
      - 4
-     - 165 to 395 s
+     - 179 to 373 s
      - 967 s
      - 180 s
    * - phase_mux
      - 6
-     - 184 to 368 s
-     - 1682 s
+     - 151 to 208 s
+     - 1098 s
      - 120 s
    * - return_loss
      - 8
-     - 6 to 19 s
-     - 92 s
+     - 5 to 17 s
+     - 76 s
      - 30 s
    * - slicer_history
      - 8 (16 periods of history)
-     - 398 to 547 s
-     - 3666 s
+     - 248 to 280 s
+     - 2084 s
      - 30 s
    * - slicer_offset
      - 8
-     - 1094 to 1607 s
-     - 10578 s
+     - 721 to 1001 s
+     - 6808 s
      - 240 s
    * - flow
      - 1
-     - 2904 s (four threads in pin access and detailed routing, one elsewhere)
-     - 2904 s
+     - 1082 s (two threads in detailed routing, one elsewhere)
+     - 1082 s
      - 720 s
    * - faults
      - 4
-     - trim fault 836 s, phase-mux fault 263 s (model bench), flow fault 3301 s, logic fault under 1 s
-     - 4400 s
+     - trim fault 421 s, phase-mux fault 168 s (model bench), flow fault 1123 s, logic fault under 1 s
+     - 1712 s
      - 240 s
 
-The rows took 26387 s of ngspice analysis (440 CPU minutes) and 2904 s of flow, and the faults
-4400 s, about 561 CPU minutes in all against the 160 that the architecture gives the whole run
-before the multiphase loop (section Benches and rows). The whole ``.ci/run`` took 4785 s (80
-minutes) of wall time on 8 cores, of which the rows took 3050 s and the four faults 1338 s, the
-rest being the build and the unit tests. That is within the 120 minutes of CI on 8 cores, but a
-machine of 2 cores could not finish it. Against the sign-off run at 505cbbb (447 CPU minutes of
-rows, 77 of flow), the flow fell from 4614 to 2904 s and the edge_votes bench (489 s) is gone,
-while the lane grew from 7271 to 9402 s, because its transient then ran on for 7.6 ns after the
-compared window (failure note "Lane's last segment over the lane's CPU budget"). The slicer_offset
-bench is still the largest share, at four to seven times its budget under that load: the two-step
-search takes 36 clock periods a seed, and the residuals need reltol 1e-4 with a 2 ps step limit.
-Every bench misses its budget, and the lane, characterisation and phase-mux cuts of the
-architecture are not built. The CPU rows stand on the pending list.
+The rows took 16215 s of ngspice analysis (270 CPU minutes) and 1082 s of flow, and the faults
+1712 s, about 317 CPU minutes in all against the 160 that the architecture gives the whole run
+before the multiphase loop (section Benches and rows). The whole ``.ci/run`` took 2835 s (47
+minutes) of wall time on 8 cores, of which the rows took 1803 s and the four faults 782 s, the
+rest being the build and the unit tests. A machine of 2 cores would need about 160 minutes for the
+same CPU, beyond CI's 120. Against the sign-off run at 44d656e (440 CPU minutes of ngspice in the
+rows, 2904 s of flow, 4400 s of faults, 80 minutes of wall time), the lane fell from 9402 to 5182 s,
+the slicer_offset bench from 10578 to 6808 s, the flow from 2904 to 1082 s and its fault from 3301
+to 1123 s; the machine's load was also a little lower. The lane meets its 480 s only at
+ss_0p665v_125c with doubled wires (439 s), the model bench only at ss_0p665v_m40c (179 s), and the
+characterisation only at ss_0p665v_125c with doubled wires (143 s). The slicer_offset bench is
+still the largest share, at three to four times its budget: 36 clock periods a seed of 324
+transistors at a 2 ps step limit, which its residuals need. The slicer_history bench, at eight to
+nine times its budget, is the second. Every other bench misses its budget too, and the CPU rows
+stand on the pending list with their attempts in the failure notes.
 
-After that run the lane's last segment was moved into the last 5.5 ns of the compared window, so
+Before that run the lane's last segment was moved into the last 5.5 ns of the compared window, so
 the whole-lane run stops at 10.05 ns, and the threshold deck of the characterisation searches
 its later levels over the bracket of the levels found before them. The lane and model benches
 were then run at every corner outside the sign-off run (``signoff sim``, schematic, seed 1, two
@@ -1492,18 +1494,19 @@ single wires 82.0 s of it in an attempt at 4 ps that stopped and was repeated at
 bench met its 180 s at every corner but ff_0p735v_m40c (298.3 s). The analysis time of one deck
 varied by up to half between these runs (the pulse run at tt_0p70v_25c with single wires took
 17.3 s in one and 25.6 s in another for the same 9155 iterations), so the figures near a budget
-can fall on either side of it in another run. The sign-off run itself and its faults were not
-repeated on these benches.
+can fall on either side of it in another run. The sign-off run at 31cc8a8 above ran the same
+lane and characterisation decks.
 
-Since that run the slicer_offset bench starts every seed from the operating point of its deck
-without mismatch, solved once a run, and ends each seed 520 ps after the fine part of the residual
+Before that run, too, the slicer_offset bench was changed to start every seed from the operating
+point of its deck without mismatch, solved once a run, and to end each seed 520 ps after the fine part of the residual
 ramp in place of 640 ps (failure note "Slicer offset bench over its CPU budget"). Both leave every
 code, level and residual as it was, seed by seed, at tt_0p70v_25c with single wires and at
 ss_0p665v_125c with doubled wires. A run at typical with single wires takes 211110 Newton
 iterations against 229636 before, 8 % fewer, which is 464 s against 505 s at the 2.2 ms an
 iteration of a machine with three other benches on it. The runs of section Offset over mismatch,
 at commit 6782468 beside three other benches (2.1 to 3.2 ms an iteration), took 410 to 672 s a
-run. The bench still needs about twice its 240 s, and a shorter dip of the ramp, an earlier drop of the far
+run, and 721 to 1001 s a run in the sign-off run at 31cc8a8 on a more loaded machine. The bench
+still needs two to four times its 240 s, and a shorter dip of the ramp, an earlier drop of the far
 end or an earlier start of the phases, which the failure note also gives, moved residuals at one
 corner or more.
 
