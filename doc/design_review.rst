@@ -354,13 +354,14 @@ and the last column says so.
      - A budget and a lever for each bench (edesel receiver architecture, section Benches and
        rows).
      - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. In the
-       sign-off run at 44d656e the offset bench took 1094 to 1607 s a run (446 to 1167 s when
-       run alone), against 2568 to 3263 s on the six-bit trim, the rows 440 CPU minutes of
-       ngspice analysis and the flow 48 (77 before its settings were changed), the whole run
-       about 561 CPU minutes with its faults, in 80 minutes of wall time on 8 cores. The
-       edge_votes bench is a segment of the lane's transient, which made the lane longer. The
-       lane, the characterisation and the phase mux are not cut yet, and every bench misses
-       its budget.
+       sign-off run at 31cc8a8 the rows took 270 CPU minutes of ngspice analysis and the flow 18,
+       the whole run about 317 CPU minutes with its faults, in 47 minutes of wall time on 8 cores
+       (561 CPU minutes and 80 minutes at 44d656e, about 940 before the budgets). The offset bench
+       took 721 to 1001 s a run, the lane 439 to 969 s with its last segment inside the compared
+       window, the flow 1082 s on a stepped router schedule. Every bench but return_loss misses
+       its budget in most of its runs, and the whole run misses its 160 CPU minutes, so a machine of 2 cores could
+       not finish it within 120 minutes. The misses stand on the pending list with their
+       attempts.
    * - D5
      - An idle line after ready keeps ``rx_valid`` high with noise in ``rx_data``.
      - Serious
@@ -418,8 +419,11 @@ Review of the revised plan
      - Serious
      - Budgets from the measured figures, each with a lever.
      - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. The offset
-       bench's lever, the flow's settings and the lane's last segment in place of a separate
-       bench are built; the lighter phase mux and the characterisation's cut are not.
+       bench's lever, the flow's settings and router schedule, the lane's last segment inside its
+       compared window in place of a separate bench, and the characterisation's narrowed
+       threshold windows are built. A lighter phase mux (a Johnson-coded cell of 654 devices) was
+       built and run but is not in the lane, because its synchronisers do not regenerate
+       (failure note on the Johnson-coded phase mux).
    * - A2
      - The data loop could not track 5000 ppm of spread-spectrum clocking.
      - Serious

@@ -34,7 +34,7 @@ model figures come from the bit-by-bit link model on block characterisations mad
 with 1 ps rms random jitter at each slicer and no other noise, so its rates are estimates. Each
 figure names its run and the bits behind it. The sign-off run is `make check`, which runs
 `signoff run signoff/edesel.toml`. The figures below come from the sign-off run of `.ci/run` in a
-clean clone of commit 44d656e, on the seven-bit slicer trims and the steering-pair common offset
+clean clone of commit 31cc8a8, on the seven-bit slicer trims and the steering-pair common offset
 trim. It ended in `SIGNOFF OPEN`: every failing row stands on the pending list, and all four
 planted faults were caught. The design is not signed off.
 
@@ -42,16 +42,16 @@ planted faults were caught. The design is not signed off.
 |---|---|---|---|---|
 | PRBS-7 errors through pads and channel | 0 | 0 at every corner, single and doubled wires | all four | schematic, `lane` bench, 128 bits a run |
 | Bits compared after settling | at least 127 | 128 | all four | schematic, `lane` bench, as above |
-| Eye height at the CTLE output | at least 60 mVppd | 188.1 mVppd (ss_0p665v_125c, doubled wires) | both slow | schematic, `lane` bench, 128 bits |
+| Eye height at the CTLE output | at least 60 mVppd | 188.8 mVppd (ss_0p665v_125c, doubled wires) | both slow | schematic, `lane` bench, 128 bits |
 | Eye width at the CTLE output | at least 0.35 UI | 0.811 UI (ss_0p665v_m40c, doubled wires) | both slow | schematic, `lane` bench, 128 bits |
-| Differential return loss to 8 GHz | -10 dB or better | -11.05 dB (ss_0p665v_m40c, doubled wires) | all four | schematic, `return_loss` bench |
+| Differential return loss to 8 GHz | -10 dB or better | -11.05 dB (ss_0p665v_m40c, doubled wires; -11.31 dB with single wires) | all four | schematic, `return_loss` bench |
 | Largest phase-select step over the wrap | at most 11 ps | 9.37 ps (ss_0p665v_125c, doubled wires) | both slow, both wire loads | schematic, `phase_mux` bench |
-| Receiver energy | at most 0.8 pJ/bit | 0.295 pJ/bit (0.328 with doubled wires) | typical | schematic, `lane` bench, 128 bits, the code pins' current included |
+| Receiver energy | at most 0.8 pJ/bit | 0.295 pJ/bit (0.327 with doubled wires) | typical | schematic, `lane` bench, 128 bits, the code pins' current included |
 | Lock from every initial phase | no failed start of at least 16 | 0 failed of 48 | all four | model, `model` bench |
 | Cycle slips at +300 and -300 ppm | 0 over at least 10^6 bits each | 0 over 10^6 bits each | all four | model, `model` bench |
 | Jitter tolerance at 20 MHz (stretch) | at least 0.3 UIpp | 0.47 UIpp (ss_0p665v_m40c) | all four | model, `model` bench, 10^6 bits a point |
-| Model eye height against transistors | within 20 % | 8.21 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
-| Model sampling margin against transistors | within 20 % | 14.52 % (ss_0p665v_125c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
+| Model eye height against transistors | within 20 % | 8.07 % (ss_0p665v_m40c) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
+| Model sampling margin against transistors | within 20 % | 14.60 % (ss_0p665v_125c, doubled wires) | all four, both wire loads | model and schematic, `lane` bench, 128 bits |
 | Logic bench | no failed case | 0 of 8 | once | model, `logic` bench on the committed typical characterisation |
 | Reset test | no unknown output | 0 | once | Icarus, `reset` bench |
 | Slicer offset after trim, 20 seeds | at most 10 mV | 7.52 mV (ff_0p735v_m40c, seed 17 d0); 3.45 to 4.98 mV at the other corners | all four | schematic, `slicer_offset` bench, seeds 1 to 20 |
@@ -67,7 +67,7 @@ planted faults were caught. The design is not signed off.
 | Short or missing clock pulses while stepping | 0 | 0 | all four | schematic, `phase_mux` bench |
 | Edge bits between equal data bits that differ | 0 | 0 in every run | all four, both wire loads | schematic, `lane` bench, 128 bits a run |
 | Data-to-edge clock spacing error | within 3 ps | 1.46 ps (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench |
-| Even/odd data clock skew | within 3 ps | 1.94 ps (ss_0p665v_125c, doubled wires) | all four, both wire loads | schematic, `lane` bench |
+| Even/odd data clock skew | within 3 ps | 1.95 ps (ss_0p665v_125c, doubled wires) | all four, both wire loads | schematic, `lane` bench |
 | Residual slicer offset with the logic's trims, seed 1 | at most 10 mV | 3.38 mV (ss_0p665v_m40c) | all four, both wire loads | schematic, `lane` bench |
 | Lock from every initial phase at typical | no failed start | 0 of 48 | typical | model, `model` bench |
 | Slicer offset after trim at typical, 20 seeds | at most 10 mV | 3.45 mV (seed 17 e1) | typical | schematic, `slicer_offset` bench, seeds 1 to 20 |
