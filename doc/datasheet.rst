@@ -198,13 +198,14 @@ corner and wire load with the lane's mismatch seed (seed 1, ``delvtrand`` of 10 
 device), trains ``rx_core`` from reset on the model, and runs the whole transistor lane with the
 same mismatch on what the logic holds at the end of training: the four trim levels, the common
 offset code, boost code 6, and the data code nearest the mean of ``sel_data`` over the last 256
-words, with the edge code four steps later. The far end sends PRBS-7 at 0.8 Vppd with 15 ps edges through the board channel
-(14 dB at 8 GHz). The bench compares 128 data bits in ``din`` after 2 ns (32 UI) at one PRBS
-alignment, checks every edge bit that lies between two equal data bits, and counts the other edge
-bits as early or late votes. The tables of this section come from the sign-off run at commit
-3f5ac09, on the earlier slicer with its six-bit trim and without the common offset code. The
-present design has been run at typical only (subsection "On the present design" below), and
-with its present phase mux at every corner (subsection "With the present phase mux").
+words, with the edge code four steps later. The far end sends PRBS-7 at 0.8 Vppd with 15 ps edges
+through the board channel (14 dB at 8 GHz). The bench compares 128 data bits in ``din`` after 2 ns
+(32 UI) at one PRBS alignment, checks every edge bit that lies between two equal data bits, and
+counts the other edge bits as early or late votes. The tables of this section come from the
+sign-off run of ``.ci/run`` in a clean clone of commit 31cc8a8, which ran the present design (the
+seven-bit slicer trim, the common offset code and the present phase mux) at every corner with both
+wire loads. Every row of the specification and of the project that the bench holds was met in all
+eight runs.
 
 .. image:: plots/channel_loss.png
    :width: 80 %
@@ -230,94 +231,96 @@ analysis of the channel's deck in ngspice (``make channel-plot``), is 3.1, 8.6 a
    * - tt_0p70v_25c
      - single
      - 0 / 128
-     - 0 / 64
-     - 29 / 35
-     - 387.8 mV
-     - 0.879 UI
-     - 26.0 ps
-     - 0.206
-     - 0.054
+     - 0 / 63
+     - 64 / 1
+     - 260.3 mV
+     - 0.886 UI
+     - 25.1 ps
+     - 0.295
+     - 0.058
    * - tt_0p70v_25c
      - doubled
      - 0 / 128
      - 0 / 64
-     - 64 / 0
-     - 377.9 mV
-     - 0.881 UI
-     - 22.4 ps
-     - 0.235
-     - 0.101
+     - 37 / 27
+     - 256.2 mV
+     - 0.877 UI
+     - 24.3 ps
+     - 0.327
+     - 0.105
    * - ss_0p665v_125c
      - single
      - 0 / 128
      - 0 / 64
-     - 64 / 0
-     - 300.9 mV
+     - 44 / 20
+     - 197.4 mV
      - 0.845 UI
-     - 20.8 ps
-     - 0.169
-     - 0.056
+     - 24.5 ps
+     - 0.237
+     - 0.060
    * - ss_0p665v_125c
      - doubled
      - 0 / 128
      - 0 / 64
-     - 64 / 0
-     - 282.9 mV
-     - 0.842 UI
-     - 22.5 ps
-     - 0.200
-     - 0.107
+     - 49 / 15
+     - 188.8 mV
+     - 0.841 UI
+     - 23.6 ps
+     - 0.270
+     - 0.111
    * - ss_0p665v_m40c
      - single
      - 0 / 128
      - 0 / 64
      - 64 / 0
-     - 411.6 mV
-     - 0.807 UI
-     - 18.5 ps
-     - 0.156
-     - 0.056
+     - 275.2 mV
+     - 0.813 UI
+     - 18.1 ps
+     - 0.221
+     - 0.060
    * - ss_0p665v_m40c
      - doubled
      - 0 / 128
      - 0 / 64
      - 64 / 0
-     - 400.1 mV
-     - 0.804 UI
-     - 17.2 ps
-     - 0.187
-     - 0.107
+     - 264.0 mV
+     - 0.811 UI
+     - 17.5 ps
+     - 0.253
+     - 0.111
    * - ff_0p735v_m40c
      - single
      - 0 / 128
      - 0 / 63
-     - 60 / 5
-     - 359.1 mV
-     - 0.867 UI
-     - 24.3 ps
-     - 0.263
-     - 0.050
+     - 63 / 2
+     - 244.5 mV
+     - 0.868 UI
+     - 24.5 ps
+     - 0.389
+     - 0.056
    * - ff_0p735v_m40c
      - doubled
      - 0 / 128
-     - 0 / 64
-     - 1 / 63
-     - 359.1 mV
-     - 0.869 UI
-     - 23.7 ps
-     - 0.290
-     - 0.091
+     - 0 / 63
+     - 53 / 12
+     - 243.9 mV
+     - 0.870 UI
+     - 26.6 ps
+     - 0.418
+     - 0.097
 
 Every row comes from the schematic (junction estimates and wire loads, the mismatch of seed 1, no
-noise) in the sign-off run at commit 3f5ac09 (``make check``). 128 bits show that the lane works
-and prove no low error rate. The CTLE eye is measured on the lane's own CTLE output
-over the compared window, its width at the level midway between the inner rails, and the sampling
-margin is the smaller distance of the two data slicers' instants (clock edge in the run plus the
-characterised aperture) from the eye's edges. Energy is the lane's VDD current over the compared
-window times VDD and one UI. The phase energy is what the 16 bench phase sources deliver into the
-lane's phase inputs, shown apart as what a multiphase loop would have to drive. Early and late
-votes lean to one side in most runs, because the lane holds its codes fixed and the model puts
-the crossings a few ps from where the transistors put them.
+noise) in the sign-off run at commit 31cc8a8, one run of 128 compared bits at each corner and wire
+load. 128 bits show that the lane works and prove no low error rate. The CTLE eye is measured on
+the lane's own CTLE output over the compared window, its width at the level midway between the
+inner rails, and the sampling margin is the smaller distance of the two data slicers' instants
+(clock edge in the run plus the characterised aperture) from the eye's edges. Energy is the lane's
+VDD current and the current of its code pins over the compared window, times VDD and one UI. The
+phase energy is what the 16 bench phase sources deliver into the lane's phase inputs, shown apart
+as what a multiphase loop would have to drive. Early votes outnumber late ones in every run. In the
+window's last 5.5 ns the edge clocks move to 15.6 ps before their crossings (section Last segment
+of the lane), and before that the lane holds the codes trained on the model, which puts the
+crossings a few ps from where the transistors put them.
 
 .. image:: plots/lane_ctle_eye.png
    :width: 80 %
@@ -325,8 +328,10 @@ the crossings a few ps from where the transistors put them.
 The eye above is the CTLE output of the ``lane`` bench's run at ss_0p665v_125c with single wires in
 the release run at commit 7231c41, folded over two UI from 2.5 ns to the end of the 10.05 ns run
 (121 UI) by ``benches/lane/plot_eye.py``. It is the schematic with the mismatch of seed 1, boost
-code 6 and the logic's trims and codes (data code 0), the run whose row in the tables above gives
-300.9 mVppd and 0.845 UI.
+code 6 and the logic's trims and codes (data code 0) on the earlier slicer with its six-bit trim,
+and that run measured 300.9 mVppd and 0.845 UI. The plot is therefore not the present design's
+eye, which gave 197.4 mV and 0.845 UI on data code 3 at the same corner and wire load in the
+sign-off run at commit 31cc8a8.
 
 .. list-table::
    :header-rows: 1
@@ -334,162 +339,152 @@ code 6 and the logic's trims and codes (data code 0), the run whose row in the t
    * - Corner
      - Wires
      - Data / edge code
-     - Trims d0 d1 e0 e1
+     - Trims d0 d1 e0 e1, common code
      - Residual offset
      - Data-to-edge spacing error
      - Even/odd skew
+     - Odd skew, all codes
      - Pad common mode
    * - tt_0p70v_25c
      - single
-     - 3 / 7
-     - 33 38 5 33
-     - 5.39 mV
-     - 1.67 ps
-     - 1.35 ps
+     - 12 / 0
+     - 65 52 87 67, 68
+     - 3.04 mV
+     - -0.56 ps
+     - -1.13 ps
+     - 2.15 ps
      - 0.490 V
    * - tt_0p70v_25c
      - doubled
-     - 1 / 5
-     - 33 38 5 32
-     - 5.88 mV
-     - -0.84 ps
-     - 0.49 ps
+     - 4 / 8
+     - 65 52 87 67, 68
+     - 1.33 mV
+     - 0.84 ps
+     - 0.79 ps
+     - 2.19 ps
      - 0.490 V
    * - ss_0p665v_125c
      - single
-     - 0 / 4
-     - 33 37 6 32
-     - 4.21 mV
-     - -1.27 ps
-     - 0.66 ps
+     - 3 / 7
+     - 65 51 85 67, 69
+     - 3.03 mV
+     - 1.23 ps
+     - 1.13 ps
+     - 2.98 ps
      - 0.466 V
    * - ss_0p665v_125c
      - doubled
-     - 14 / 2
-     - 33 37 6 32
-     - 4.27 mV
-     - -2.43 ps
-     - -0.40 ps
+     - 2 / 6
+     - 65 51 87 67, 69
+     - 2.37 mV
+     - -0.94 ps
+     - 1.95 ps
+     - 3.41 ps
      - 0.466 V
    * - ss_0p665v_m40c
      - single
-     - 1 / 5
-     - 34 38 5 33
-     - 4.93 mV
-     - -1.01 ps
-     - 0.10 ps
+     - 3 / 7
+     - 65 52 87 68, 68
+     - 3.38 mV
+     - 1.46 ps
+     - 1.29 ps
+     - 3.21 ps
      - 0.466 V
    * - ss_0p665v_m40c
      - doubled
-     - 15 / 3
-     - 34 38 5 33
-     - 4.99 mV
-     - -2.56 ps
-     - -2.79 ps
+     - 2 / 6
+     - 65 52 87 69, 68
+     - 3.17 mV
+     - -0.90 ps
+     - 1.94 ps
+     - 2.80 ps
      - 0.466 V
    * - ff_0p735v_m40c
      - single
-     - 12 / 0
-     - 34 38 4 33
-     - 4.85 mV
-     - -0.47 ps
-     - -0.59 ps
+     - 13 / 1
+     - 65 51 88 68, 67
+     - 2.00 mV
+     - -0.08 ps
+     - -0.03 ps
+     - 1.33 ps
      - 0.515 V
    * - ff_0p735v_m40c
      - doubled
-     - 4 / 8
-     - 34 38 4 33
-     - 4.12 mV
-     - 0.86 ps
-     - 0.43 ps
+     - 13 / 1
+     - 66 52 88 68, 67
+     - 1.51 mV
+     - -0.05 ps
+     - -0.02 ps
+     - 1.56 ps
      - 0.515 V
 
-The codes and trims are those in force at the end of training on the model. The residual offset
-is the worst of the four slicers on transistors with those trims and the line idle (case S3), read
-on a far-end ramp of 28 clock periods, one decision a slicer a period, and held at 10 mV by a row of
-the project. The spacing error is the edge clock's rising edge less the data clock's less half a
-UI, the worse of the p and n sides, and the skew is clk_dn less clk_dp less half a period, both
-means over the compared window (8.05 ns) and held at 3 ps by rows of the project. The pad common
-mode is taken over the same window.
+The codes and trims are those in force at the end of training on the model, the trim levels on the
+scale of 0 to 127. The residual offset is the worst of the four slicers on transistors with those
+trims and the line idle (case S3), read on a far-end ramp of 28 clock periods, one decision a
+slicer a period, and held at 10 mV by a row of the project. The spacing error is the edge clock's
+rising edge less the data clock's less half a UI, the worse of the p and n sides, and the skew is
+clk_dn less clk_dp less half a period, both means from 2 to 4.55 ns, before the edge clocks move,
+and held at 3 ps by rows of the project. The odd skew over all codes is the worst of the 16 codes
+in the characterisation's mux run of the same lane run. The pad common mode is taken over the
+compared window.
 
-On the present design
-~~~~~~~~~~~~~~~~~~~~~
+Residual offsets
+~~~~~~~~~~~~~~~~
 
-The present design, with the seven-bit offset-binary slicer trim and the common offset code on the
-CTLE output, has been run at tt_0p70v_25c with both wire loads (``signoff sim signoff/edesel.toml
-lane --corner tt_0p70v_25c``, schematic, seed 1, boost code 6, 128 bits a run). Every row of the
-specification and of the project that the bench holds was met in both runs. The other corners
-were not run on it, and the tables after this subsection come from the sign-off run at commit
-3f5ac09, on the earlier slicer with its six-bit sign-magnitude trim and without the common code.
+Each slicer's residual offset and the share of the energy that the set code pins deliver are given
+below, from the same runs. The slicers' trim ladders hang on their code pins, so the energy holds
+their current.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Single wires
-     - Doubled wires
-   * - Errors / bits compared
-     - 0 / 128
-     - 0 / 128
-   * - Edge errors / checked
-     - 0 / 64
-     - 0 / 64
-   * - Early / late votes
-     - 53 / 11
-     - 28 / 36
-   * - CTLE eye height, lane / model
-     - 310.8 / 309.1 mV
-     - 305.9 / 299.9 mV
-   * - Difference of eye height
-     - 0.6 %
-     - 1.9 %
-   * - CTLE eye width, lane / model
-     - 0.879 / 0.860 UI
-     - 0.874 / 0.855 UI
-   * - Sampling margin, lane / model
-     - 25.5 / 25.7 ps
-     - 24.2 / 22.5 ps
-   * - Difference of sampling margin
-     - 1.1 %
-     - 6.9 %
-   * - Data / edge code
-     - 3 / 7
-     - 2 / 6
-   * - Trim levels d0 d1 e0 e1
-     - 66 51 87 69
-     - 66 50 88 69
-   * - Common offset code
-     - 61
-     - 61
-   * - Residual offset d0 d1 e0 e1
-     - -6.21, -8.39, -1.09, -3.56 mV
-     - -6.38, -2.23, -4.10, -5.14 mV
-   * - Data-to-edge spacing error
-     - 1.17 ps
-     - -1.28 ps
-   * - Even/odd skew
-     - 0.73 ps
-     - 2.32 ps
-   * - Energy, of which code pins (pJ/bit)
-     - 0.232, 0.0015
-     - 0.264, 0.0013
-   * - Phase energy (pJ/bit)
-     - 0.054
-     - 0.101
-   * - Pad common mode
-     - 0.490 V
-     - 0.490 V
-   * - Lock time on the model
-     - 1106 ns
-     - 1106 ns
+   * - Corner
+     - Wires
+     - Residual d0, d1, e0, e1
+     - Code-pin energy (pJ/bit)
+   * - tt_0p70v_25c
+     - single
+     - -1.13, -3.04, 0.40, 1.01 mV
+     - 0.0031
+   * - tt_0p70v_25c
+     - doubled
+     - -1.33, -1.13, -0.90, -0.26 mV
+     - 0.0031
+   * - ss_0p665v_125c
+     - single
+     - -2.30, -3.03, 2.10, 0.07 mV
+     - 0.0032
+   * - ss_0p665v_125c
+     - doubled
+     - -2.37, -1.64, -0.58, -0.15 mV
+     - 0.0031
+   * - ss_0p665v_m40c
+     - single
+     - -2.68, -3.38, -0.60, 0.20 mV
+     - 0.0022
+   * - ss_0p665v_m40c
+     - doubled
+     - -0.99, -0.36, 1.06, -3.17 mV
+     - 0.0023
+   * - ff_0p735v_m40c
+     - single
+     - 0.02, -2.00, -1.43, -0.48 mV
+     - 0.0050
+   * - ff_0p735v_m40c
+     - doubled
+     - -1.19, -0.54, 1.51, -0.43 mV
+     - 0.0048
 
-The energy now holds the current that the set code pins deliver, because the slicers' trim
-ladders hang on their code pins, 30 to 35 uA on these codes. The residual offsets are all of one
-sign. Both residual runs found the CTLE's idle output at code 61 at 12.0 mV, and the model,
-interpolating between codes 56 and 64, put it at 8.3 mV, so about 3.7 mV of every residual is the
-common trim's bend between its listed codes (failure note "Lane residual offsets of one
-sign from the common code's carry"). The lane starts with every front-end node at the pulse run's
-operating point (failure note "Lane started with the common trim unbiased").
+The residuals lie between -3.38 and 2.10 mV. They take both signs in six of the eight runs, and in
+the other two (tt_0p70v_25c and ss_0p665v_125c with doubled wires) all four are negative and at
+most 2.37 mV. The residual runs found the CTLE's idle output at the trained common code (67 to 69)
+at 7.94 to 9.09 mV, within 0.11 mV of the model's interpolation between codes 64 and 72. An
+earlier run of the same slicer and common trim at tt_0p70v_25c (``signoff sim``, schematic, seed
+1) trained to common code 61, whose idle output lay 3.7 mV from the model's interpolation between
+codes 56 and 64, and its residuals were all negative, down to -8.39 mV (failure note "Lane
+residual offsets of one sign from the common code's carry"). The lane starts with every front-end
+node at the pulse run's operating point (failure note "Lane started with the common trim
+unbiased").
 
 With the present phase mux
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -553,114 +548,12 @@ code 2 there.
 
 Both runs are ``signoff sim signoff/edesel.toml lane --corner ss_0p665v_125c --at wscale=2.0``
 on the schematic with seed 1, boost code 6, trim levels 65, 50, 88 and 68 and common code 62, the
-first on the phase mux before the change and the second after it. The lane was then run with the
-present mux at every corner and both wire loads (``signoff sim signoff/edesel.toml lane --corner
-...``), schematic, seed 1, 128 bits a run. Every row of the specification and of the project that
-the bench holds was met in every run. The odd skew over all codes is the worst of the
-characterisation's mux run of the same lane run. That deck reads each code just after a select
-change, and with the present mux its skew at the trained code came 0.3 to 1.5 ps from the lane's
-own figure. The run at tt_0p70v_25c with doubled wires stopped first in the characterisation's
-settle check of code 0 and was repeated after code 0 was held two periods longer there
-(characterisation bench, section Mux output edges), and the other runs are from before that change.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Wires
-     - Data / edge code
-     - Errors, edge errors
-     - Spacing error
-     - Even/odd skew
-     - Odd skew, all codes
-     - Residual offset
-     - CTLE eye height
-     - Energy (pJ/bit)
-   * - tt_0p70v_25c
-     - single
-     - 12 / 0
-     - 0 of 128, 0 of 63
-     - -0.60 ps
-     - -1.12 ps
-     - 2.15 ps
-     - 8.39 mV
-     - 311.1 mV
-     - 0.255
-   * - tt_0p70v_25c
-     - doubled
-     - 4 / 8
-     - 0 of 128, 0 of 64
-     - 0.90 ps
-     - 0.80 ps
-     - 2.19 ps
-     - 6.38 mV
-     - 305.3 mV
-     - 0.288
-   * - ss_0p665v_125c
-     - single
-     - 3 / 7
-     - 0 of 128, 0 of 64
-     - 0.98 ps
-     - 0.83 ps
-     - 2.98 ps
-     - 8.84 mV
-     - 230.6 mV
-     - 0.210
-   * - ss_0p665v_125c
-     - doubled
-     - 2 / 6
-     - 0 of 128, 0 of 64
-     - -0.94 ps
-     - 1.95 ps
-     - 3.40 ps
-     - 5.78 mV
-     - 216.6 mV
-     - 0.242
-   * - ss_0p665v_m40c
-     - single
-     - 4 / 8
-     - 0 of 128, 0 of 64
-     - 0.79 ps
-     - 0.45 ps
-     - 3.21 ps
-     - 6.08 mV
-     - 328.3 mV
-     - 0.194
-   * - ss_0p665v_m40c
-     - doubled
-     - 3 / 7
-     - 0 of 128, 0 of 64
-     - 1.20 ps
-     - 1.10 ps
-     - 2.80 ps
-     - 5.31 mV
-     - 310.0 mV
-     - 0.226
-   * - ff_0p735v_m40c
-     - single
-     - 13 / 1
-     - 0 of 128, 0 of 63
-     - -0.06 ps
-     - -0.04 ps
-     - -1.28 ps
-     - 5.62 mV
-     - 297.1 mV
-     - 0.329
-   * - ff_0p735v_m40c
-     - doubled
-     - 13 / 1
-     - 0 of 128, 0 of 63
-     - -0.06 ps
-     - -0.01 ps
-     - 1.56 ps
-     - 4.69 mV
-     - 296.1 mV
-     - 0.356
-
-The mux's trees, output stage and cross-coupled pair draw more current, so the lane's energy at
-tt_0p70v_25c rose from 0.232 to 0.255 pJ/bit with single wires and from 0.264 to 0.288 pJ/bit
-with doubled wires. The CPU seconds in the first table come from a machine shared with other
-ngspice runs.
+first on the phase mux before the change and the second after it. Their CPU seconds come from a
+machine shared with other ngspice runs. The sign-off run at commit 31cc8a8 ran the present mux at
+every corner and both wire loads (tables at the head of this section). At this corner with doubled
+wires it trained to data code 2 again, with 0 edge errors in 64, a spacing error of -0.94 ps and
+an even/odd skew of 1.95 ps, and over the eight runs the even/odd skew stayed within -1.13 to
+1.95 ps and the mux run's odd skew over all codes within 1.33 to 3.41 ps.
 
 Block characterisation
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -668,8 +561,8 @@ Block characterisation
 Each lane and model run characterises the blocks at its corner and wire load with the lane's seed
 (``benches/characterise``). The slicers' flips are found by bisection at trim levels 0, 16, 32, 48,
 64, 80, 96, 112 and 127, and the CTLE's idle output at common codes 0, 32, 48, 56, 64, 72, 80, 96
-and 127. The model interpolates linearly between them. In the run at tt_0p70v_25c with doubled
-wires they were as follows.
+and 127. The model interpolates linearly between them. In the lane run at tt_0p70v_25c with
+doubled wires of the sign-off run at commit 31cc8a8 they were as follows.
 
 .. list-table::
    :header-rows: 1
@@ -681,29 +574,29 @@ wires they were as follows.
      - 96
      - 127
    * - d0
-     - 105.2 mV
-     - 58.7
+     - 109.2 mV
+     - 62.4
      - 10.8
-     - -37.2
-     - -85.2
+     - -42.4
+     - -90.7
    * - d1
-     - 85.2
-     - 37.2
-     - -13.3
-     - -62.7
-     - -109.2
+     - 91.2
+     - 41.5
+     - -13.2
+     - -67.7
+     - -117.2
    * - e0
-     - 130.7
-     - 85.7
+     - 138.7
+     - 93.1
      - 42.7
-     - -5.3
-     - -46.7
+     - -7.2
+     - -53.2
    * - e1
-     - 113.2
-     - 66.2
-     - 16.3
-     - -34.7
-     - -81.2
+     - 119.2
+     - 68.8
+     - 13.3
+     - -39.1
+     - -86.7
 
 .. list-table::
    :header-rows: 1
@@ -719,19 +612,20 @@ wires they were as follows.
      - 96
      - 127
    * - CTLE idle output (mV)
-     - -180.8
-     - -79.2
-     - -28.9
-     - -4.5
-     - 15.9
-     - 40.3
-     - 66.3
-     - 121.6
-     - 211.3
+     - -188.6
+     - -115.8
+     - -62.9
+     - -34.4
+     - -5.8
+     - 23.8
+     - 53.2
+     - 110.4
+     - 202.3
 
-The CPU of the two runs is ngspice's analysis time from their run folders, with the Newton
-iterations in brackets. Other ngspice processes shared the 8 cores, so the seconds are upper
-bounds and the iterations compare better.
+The CPU of the two lane runs at tt_0p70v_25c in that sign-off run is ngspice's analysis time from
+their run folders, with the Newton iterations in brackets. The pulse run's log prints its running
+total twice, once for each ``rusage``, and it is counted once. Other ngspice processes shared the
+8 cores, so the seconds are upper bounds and the iterations compare better.
 
 .. list-table::
    :header-rows: 1
@@ -740,33 +634,36 @@ bounds and the iterations compare better.
      - Single wires
      - Doubled wires
    * - pulse, with the idle runs at eight common codes
-     - 43.8 s (13708)
-     - 43.9 s (13458)
+     - 54.4 s (16069)
+     - 29.1 s (15771)
    * - thresholds at nine levels
-     - 48.0 s (24509)
-     - 47.1 s (27807)
+     - 49.2 s (22663)
+     - 30.7 s (27020)
    * - mux edges
-     - 145.1 s (5608)
-     - 141.2 s (5440)
+     - 180.3 s (6108)
+     - 104.6 s (5825)
    * - apertures
-     - 11.6 s (6601)
-     - 15.1 s (6600)
+     - 11.6 s (6743)
+     - 9.1 s (6488)
    * - characterisation (``char_cpu_s``)
-     - 248.5 s
-     - 247.3 s
+     - 295.5 s
+     - 173.5 s
    * - whole-lane transient
-     - 295 s (11161)
-     - 333 s (10555)
+     - 321 s (12064)
+     - 306 s (10742)
    * - residual check
-     - 21.8 s (6335)
-     - 27.1 s (8469)
+     - 11.7 s (6473)
+     - 23.9 s (8415)
    * - lane bench in all
-     - 565 s (9.4 min)
-     - 607 s (10.1 min)
+     - 628.2 s (10.5 min)
+     - 503.4 s (8.4 min)
 
-The characterisation misses its budget of 3 CPU minutes and the lane with doubled wires its 8 CPU
-minutes (edesel receiver architecture, section Benches and rows). The mux deck is 57 to 58 % of
-the characterisation, because its two phase muxes hold 1744 of its 2030 devices (failure note
+Over the eight lane runs the characterisation took 143.0 to 534.2 s and met its budget of 3 CPU
+minutes only with doubled wires at tt_0p70v_25c and ss_0p665v_125c (173.5 and 143.0 s). The lane
+runs with doubled wires took 426.4 to 752.9 s and met their 8 CPU minutes only at ss_0p665v_125c
+(edesel receiver architecture, section Benches and rows). The mux deck is 58 to 62 % of the
+characterisation, and 76 % at ff_0p735v_m40c with single wires, where it stopped with a time step
+too small at 4 ps after 125.7 s and was repeated at 3 ps in 278.0 s (failure note
 "Characterisation over its CPU budget"). In the sign-off run at commit 3f5ac09 a lane run took
 818 to 1447 s, with 337 to 530 s of characterisation.
 
@@ -795,7 +692,8 @@ a retiming rank that keeps the bits in their stated order and a detector of the 
 early votes only. ``din`` is sampled on c2p from the first new-phase edge plus the din latency,
 and fed, one 16-bit group a c2 cycle, to the Verilated ``phase_detector`` of the logic, whose
 votes are counted over one word of four groups after the first. The project's row
-``edge_votes_sense`` holds the late votes (``wrong_votes``) at zero at every corner and wire load.
+``edge_votes_sense`` holds the late votes (``wrong_votes``) at zero at every corner with single
+wires, and the runs with doubled wires gave none either.
 
 .. list-table::
    :header-rows: 1
@@ -817,7 +715,7 @@ votes are counted over one word of four groups after the first. The project's ro
      - 970.98 ps, 2
      - 1, 738.05 ps
      - 17 / 0, 4
-     - 256 (12064), 453
+     - 321 (12064), 628
    * - tt_0p70v_25c
      - doubled
      - 4 / 8, 6
@@ -826,7 +724,7 @@ votes are counted over one word of four groups after the first. The project's ro
      - 1004.63 ps, 3
      - 2, 272.10 ps
      - 18 / 0, 4
-     - 203 (10742), 386
+     - 306 (10742), 503
    * - ss_0p665v_125c
      - single
      - 3 / 7, 5
@@ -835,7 +733,7 @@ votes are counted over one word of four groups after the first. The project's ro
      - 1016.05 ps, 3
      - 2, 296.19 ps
      - 18 / 0, 4
-     - 198 (9780), 361
+     - 297 (9780), 591
    * - ss_0p665v_125c
      - doubled
      - 2 / 6, 4
@@ -844,7 +742,7 @@ votes are counted over one word of four groups after the first. The project's ro
      - 1073.16 ps, 3
      - 2, 367.93 ps
      - 18 / 0, 4
-     - 182 (9096), 336
+     - 258 (9096), 426
    * - ss_0p665v_m40c
      - single
      - 3 / 7, 5
@@ -853,7 +751,7 @@ votes are counted over one word of four groups after the first. The project's ro
      - 994.91 ps, 2
      - 2, 270.14 ps
      - 18 / 0, 4
-     - 232 (10906), 428
+     - 308 (10906), 612
    * - ss_0p665v_m40c
      - doubled
      - 2 / 6, 4
@@ -862,7 +760,7 @@ votes are counted over one word of four groups after the first. The project's ro
      - 1045.11 ps, 3
      - 2, 329.82 ps
      - 18 / 0, 4
-     - 220 (10353), 408
+     - 301 (10353), 520
    * - ff_0p735v_m40c
      - single
      - 13 / 1, 15
@@ -871,7 +769,7 @@ votes are counted over one word of four groups after the first. The project's ro
      - 942.96 ps, 2
      - 1, 595.27 ps
      - 19 / 0, 4
-     - 388 (18095), 733
+     - 386 (18095), 935
    * - ff_0p735v_m40c
      - doubled
      - 13 / 1, 15
@@ -880,19 +778,21 @@ votes are counted over one word of four groups after the first. The project's ro
      - 961.68 ps, 2
      - 1, 618.92 ps
      - 18 / 0, 4
-     - 338 (16706), 549
+     - 486 (16706), 753
 
-Each row is one run of the lane bench (``signoff sim signoff/edesel.toml lane -j 1 --corner ...``,
-schematic, seed 1, two simulations at a time on the shared machine), on the benches of commit
-773b120. Every run gave 0 errors in 128 bits, 0 edge errors and 0 late votes, and met every row
-that it measures. The detector's groups began 1.93 to 2.33 ns after the stand-in armed, so the
-last counted group was sampled at least 0.67 ns before the run's end. The codes, delays and model
-figures came within 2 ps of the runs below, but for the second step at ss_0p665v_m40c with single
-wires, which met its synchroniser's phase one clock period later (498.12 ps against 373.17 ps), so
-that the later step's code delay grew by a period while the model's figures stayed within 0.6 ps.
-The rows of ``loop_latency.txt`` that the training takes are those of the runs below. CPU is
-ngspice's analysis time of the characterisation, the whole-lane transient and the residual check
-together, 335.7 to 732.6 s a run against 911 to 1720 s in the sign-off run at commit 44d656e.
+Each row is one run of the lane bench in the sign-off run of ``.ci/run`` at commit 31cc8a8
+(schematic, seed 1). Every run gave 0 errors in 128 bits, 0 edge errors and 0 late votes, and met
+every row that it measures. The codes, delays, votes and iteration counts equal in every digit
+those of the runs on the benches of commit 773b120 (one ``signoff sim`` run each, two at a time),
+and only the CPU differs. The detector's groups began 1.93 to 2.33 ns after the stand-in armed, so
+the last counted group was sampled at least 0.67 ns before the run's end. The codes, delays and
+model figures came within 2 ps of the runs below, but for the second step at ss_0p665v_m40c with
+single wires, which met its synchroniser's phase one clock period later (498.12 ps against
+373.17 ps), so that the later step's code delay grew by a period while the model's figures stayed
+within 0.6 ps. The rows of ``loop_latency.txt`` that the training takes are those of the runs
+below. The bench CPU is ngspice's analysis time of the characterisation, the whole-lane transient
+and the residual check together, 426 to 935 s a run against 335.7 to 732.6 s in the runs on the
+benches of commit 773b120 and 911 to 1720 s in the sign-off run at commit 44d656e.
 
 The table below comes from the runs in which the whole-lane run went on for 7.6 ns after the
 compared window and the detector's votes were counted over two words.
@@ -1006,10 +906,12 @@ Model against transistors
 
 ``link agree`` runs the model over the same 160 bits, window (2 to 10.05 ns) and codes without
 jitter, and its eye is measured by the same code as the lane's. The difference is taken in percent
-of the lane's figure. The table comes from the lane bench at every corner and wire load on the
-benches of commit 773b120 (``signoff sim``, schematic, seed 1), the runs of section Last segment
+of the lane's figure. The table comes from the lane bench at every corner and wire load in the
+sign-off run of ``.ci/run`` at commit 31cc8a8 (schematic, seed 1), the runs of section Last segment
 of the lane, in which the edge clocks move in the window's last 5.5 ns and the data clocks' edges
-that set the sampling instants are taken from 2 to 4.55 ns.
+that set the sampling instants are taken from 2 to 4.55 ns. The specification's rows on the
+agreement hold the runs with single wires, whose worst differences are 8.07 % in eye height
+(ss_0p665v_m40c) and 13.87 % in sampling margin (ss_0p665v_125c).
 
 .. list-table::
    :header-rows: 1
@@ -1151,77 +1053,11 @@ Link model
 ~~~~~~~~~~
 
 The ``model`` bench characterises the blocks at its corner with single wires and runs the link
-model around the Verilated ``rx_core``. Every figure is an estimate from the model with 1 ps rms
-Gaussian jitter at each slicer from the fixed seed 1 and no other noise, from the sign-off run at
-commit 3f5ac09.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Lock failures / starts
-     - Slowest lock
-     - Training to ready
-     - Slips / bits at +-300 ppm
-     - Errors while tracking
-     - Jitter tolerance at 20 MHz
-     - Data code
-   * - tt_0p70v_25c
-     - 0 / 48
-     - 2591 UI
-     - 850.0 ns
-     - 0 / 1000000
-     - 0
-     - 0.68 UIpp
-     - 3
-   * - ss_0p665v_125c
-     - 0 / 48
-     - 3775 UI
-     - 850.0 ns
-     - 0 / 1000000
-     - 0
-     - 0.47 UIpp
-     - 0
-   * - ss_0p665v_m40c
-     - 0 / 48
-     - 3776 UI
-     - 850.0 ns
-     - 0 / 1000000
-     - 0
-     - 0.45 UIpp
-     - 1
-   * - ff_0p735v_m40c
-     - 0 / 48
-     - 2560 UI
-     - 870.0 ns
-     - 0 / 1000000
-     - 0
-     - 0.66 UIpp
-     - 12
-
-The model bench was run again at every corner on the benches of commit 773b120, whose threshold
-deck searches its later levels over narrowed windows (``signoff sim``, schematic, seed 1). Every
-row it holds was met: 0 failed starts of 48 at each corner, the slowest lock in 2495, 2623, 2625
-and 2241 UI, 0 slips and 0 errors in 10^6 bits at +-300 ppm, and jitter tolerances at 20 MHz of
-0.63, 0.56, 0.47 and 0.64 UIpp (tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_m40c), on
-data codes 12, 3, 3 and 13. The design had changed since the table above (the seven-bit trims,
-the common offset trim and the present phase mux), so the two compare only loosely.
-
-A lock start is a training or retrain from one of the 16 phase codes at each of three arrival
-offsets of the far end (48 starts). A start has locked when 64 clean words in a row end within
-10\ :sup:`4` UI of the retrain write; the slowest lock is given in UI. Training to ready is the
-time from the release of reset to ``rx_valid`` in one training, and the data code is the code
-nearest the mean of ``sel_data`` over the 256 words that follow it. Tracking runs 10\ :sup:`6`
-data bits at +300 ppm and 10\ :sup:`6` at -300 ppm after a training. The jitter tolerance is the
-largest sinusoidal jitter at 20 MHz with no error or slip over 10\ :sup:`6` bits at each amplitude
-(stretch row, at least 0.3 UIpp).
-
-The table above came from the model's earlier loop delays (din taken two c2 cycles after the
-cycle it was sampled in, and a new code at the mux 50 ps after the opening data clock edge). The
-model now takes both from the lane's last segment through ``loop_latency.txt`` (section Last
-segment of the lane). On the rows measured with single wires, the model bench at each corner
-(``signoff sim signoff/edesel.toml model --corner ... --at wscale=1.0``, present design, one run
-each) gave these figures, with 10\ :sup:`6` bits tracked at each offset and each jitter point.
+model around the Verilated ``rx_core``. It takes the din latency in whole c2 cycles and the code
+delay at the mux decoders from the lane's last segment through ``loop_latency.txt`` (section Last
+segment of the lane). Every figure is an estimate from the model with 1 ps rms Gaussian jitter at
+each slicer from the fixed seed 1 and no other noise, from the sign-off run of ``.ci/run`` at
+commit 31cc8a8.
 
 .. list-table::
    :header-rows: 1
@@ -1230,7 +1066,9 @@ each) gave these figures, with 10\ :sup:`6` bits tracked at each offset and each
      - Din cycles, code delay
      - Lock failures / starts
      - Slowest lock
-     - Slips, errors while tracking
+     - Training to ready
+     - Slips / bits at +-300 ppm
+     - Errors while tracking
      - Jitter tolerance at 20 MHz
      - Data code
      - Characterisation CPU
@@ -1238,37 +1076,61 @@ each) gave these figures, with 10\ :sup:`6` bits tracked at each offset and each
      - 1, 737.02 ps
      - 0 / 48
      - 2495 UI
-     - 0, 0
-     - 0.63 UIpp
+     - 1132.0 ns
+     - 0 / 1000000
+     - 0
+     - 0.61 UIpp
      - 12
-     - 281.3 s
+     - 189.0 s
    * - ss_0p665v_125c
      - 2, 294.63 ps
      - 0 / 48
-     - 2623 UI
-     - 0, 0
-     - 0.53 UIpp
+     - 2687 UI
+     - 1106.0 ns
+     - 0 / 1000000
+     - 0
+     - 0.56 UIpp
      - 3
-     - 259.8 s
+     - 178.2 s
    * - ss_0p665v_m40c
      - 2, 269.61 ps
      - 0 / 48
      - 2625 UI
-     - 0, 0
+     - 1118.0 ns
+     - 0 / 1000000
+     - 0
      - 0.47 UIpp
      - 3
-     - 308.2 s
+     - 161.0 s
    * - ff_0p735v_m40c
      - 1, 594.53 ps
      - 0 / 48
-     - 2272 UI
-     - 0, 0
-     - 0.65 UIpp
+     - 2241 UI
+     - 1106.0 ns
+     - 0 / 1000000
+     - 0
+     - 0.64 UIpp
      - 13
-     - 444.5 s
+     - 355.0 s
 
-Every row of the specification that the model bench holds was met at each corner. The doubled
-wire loads (``make model-wire2x``) were not run on measured delays.
+A lock start is a training or retrain from one of the 16 phase codes at each of three arrival
+offsets of the far end (48 starts). A start has locked when 64 clean words in a row end within
+10\ :sup:`4` UI of the retrain write; the slowest lock is given in UI. Training to ready is the
+time from the release of reset to ``rx_valid`` in one training, and the data code is the code
+nearest the mean of ``sel_data`` over the 256 words that follow it. Tracking runs 10\ :sup:`6`
+data bits at +300 ppm and 10\ :sup:`6` at -300 ppm after a training. The jitter tolerance is the
+largest sinusoidal jitter at 20 MHz with no error or slip over 10\ :sup:`6` bits at each amplitude
+(stretch row, at least 0.3 UIpp). The characterisation CPU is ngspice's analysis time of the run
+folder, counted as in section Block characterisation.
+
+Every row of the specification that the model bench holds was met at each corner. On the benches
+of commit 773b120 (``signoff sim``, schematic, seed 1, one run a corner) the bench gave the same
+data codes, slowest locks of 2495, 2623, 2625 and 2241 UI and jitter tolerances of 0.63, 0.56,
+0.47 and 0.64 UIpp (tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_m40c). Between those
+benches and commit 31cc8a8 the characterisation's mux run came to read each code at the first
+pulse of its line after the other output of the mux has stepped. The sign-off run holds the model
+bench with single wires only, and the doubled wire loads (``make model-wire2x``) were not run on
+measured delays.
 
 Tracking gain on the link model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1279,7 +1141,8 @@ committed characterisation (tt_0p70v_25c, seed 1, single wires), and at ss_0p665
 characterisation of one ``model`` bench run with single wires. Every figure is an estimate from
 the model with 1 ps rms random jitter at each slicer from the fixed seed 1, PRBS-7 and no other
 noise. Each training writes LOOP before reset is released, so training to ready takes one bus
-transfer longer than in the ``model`` bench (854 ns at every setting at typical).
+transfer longer than a training without the write (854 ns at every setting at typical, on that
+characterisation).
 
 The offset tracked is the largest frequency offset of the far end, searched in steps of 100 ppm
 from 300 ppm at each sign, that ran 10\ :sup:`6` data bits without a slip or an error after a
