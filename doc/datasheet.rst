@@ -1203,7 +1203,8 @@ commit 31cc8a8, with the lane's last segment inside the compared window, the nar
 windows of the characterisation, the offset bench's stored operating point and the flow's stepped
 router schedule. CPU is ngspice's analysis time, the sum of the ``Total analysis time`` of every
 ngspice log in a run folder (characterisation, transients and residual checks together), and the
-flow's is its processor time (``flow_cpu_s``). The run kept about 8 to 12 processes going on 8
+flow's is its processor time (``flow_cpu_s``). A log in which ngspice printed its running total
+more than once, as the pulse run's does, counts once, with its last total. The run kept about 8 to 12 processes going on 8
 cores for most of its length, and ngspice's analysis time grows with the load of the machine, so
 every figure is an upper bound of what a quiet machine would take.
 
@@ -1217,13 +1218,13 @@ every figure is an upper bound of what a quiet machine would take.
      - Budget each run
    * - lane
      - 8 (4 corners, single and doubled wires)
-     - 439 to 969 s (characterisation 143 to 534 s, whole-lane transient 258 to 486 s)
-     - 5182 s
+     - 426 to 935 s (characterisation 143 to 534 s, whole-lane transient 258 to 486 s)
+     - 4969 s
      - 480 s (8 CPU minutes, doubled wires; characterisation 180 s of it)
    * - model
      - 4
-     - 179 to 373 s
-     - 967 s
+     - 161 to 355 s
+     - 883 s
      - 180 s
    * - phase_mux
      - 6
@@ -1252,20 +1253,21 @@ every figure is an upper bound of what a quiet machine would take.
      - 720 s
    * - faults
      - 4
-     - trim fault 421 s, phase-mux fault 168 s (model bench), flow fault 1123 s, logic fault under 1 s
-     - 1712 s
+     - trim fault 421 s, phase-mux fault 153 s (model bench), flow fault 1123 s, logic fault under 1 s
+     - 1697 s
      - 240 s
 
-The rows took 16215 s of ngspice analysis (270 CPU minutes) and 1082 s of flow, and the faults
-1712 s, about 317 CPU minutes in all against the 160 that the architecture gives the whole run
+The rows took 15918 s of ngspice analysis (265 CPU minutes) and 1082 s of flow, and the faults
+1697 s, about 312 CPU minutes in all against the 160 that the architecture gives the whole run
 before the multiphase loop (section Benches and rows). The whole ``.ci/run`` took 2835 s (47
 minutes) of wall time on 8 cores, of which the rows took 1803 s and the four faults 782 s, the
 rest being the build and the unit tests. A machine of 2 cores would need about 160 minutes for the
 same CPU, beyond CI's 120. Against the sign-off run at 44d656e (440 CPU minutes of ngspice in the
-rows, 2904 s of flow, 4400 s of faults, 80 minutes of wall time), the lane fell from 9402 to 5182 s,
+rows, 2904 s of flow, 4400 s of faults, 80 minutes of wall time, as that run's chapter gave
+them), the lane fell from 9402 to 4969 s,
 the slicer_offset bench from 10578 to 6808 s, the flow from 2904 to 1082 s and its fault from 3301
 to 1123 s; the machine's load was also a little lower. The lane meets its 480 s only at
-ss_0p665v_125c with doubled wires (439 s), the model bench only at ss_0p665v_m40c (179 s), and the
+ss_0p665v_125c with doubled wires (426 s), the model bench at both slow corners (178 and 161 s), and the
 characterisation only at ss_0p665v_125c with doubled wires (143 s). The slicer_offset bench is
 still the largest share, at three to four times its budget: 36 clock periods a seed of 324
 transistors at a 2 ps step limit, which its residuals need. The slicer_history bench, at eight to

@@ -354,10 +354,10 @@ and the last column says so.
      - A budget and a lever for each bench (edesel receiver architecture, section Benches and
        rows).
      - The CPU of each bench from the sign-off run, in the datasheet's CPU chapter. In the
-       sign-off run at 31cc8a8 the rows took 270 CPU minutes of ngspice analysis and the flow 18,
-       the whole run about 317 CPU minutes with its faults, in 47 minutes of wall time on 8 cores
+       sign-off run at 31cc8a8 the rows took 265 CPU minutes of ngspice analysis and the flow 18,
+       the whole run about 312 CPU minutes with its faults, in 47 minutes of wall time on 8 cores
        (561 CPU minutes and 80 minutes at 44d656e, about 940 before the budgets). The offset bench
-       took 721 to 1001 s a run, the lane 439 to 969 s with its last segment inside the compared
+       took 721 to 1001 s a run, the lane 426 to 935 s with its last segment inside the compared
        window, the flow 1082 s on a stepped router schedule. Every bench but return_loss misses
        its budget in most of its runs, and the whole run misses its 160 CPU minutes, so a machine of 2 cores could
        not finish it within 120 minutes. The misses stand on the pending list with their
