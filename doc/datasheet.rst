@@ -3026,14 +3026,13 @@ Doubled wire loads
 ------------------
 
 The wire loads of the schematic are estimates, so every margin is also taken with every wire load
-doubled (``wscale`` = 2). The table gives each margin at both wire loads at every corner, with its
-move (doubled less single) and the run that made it. The lane, return-loss and slicer-offset figures
-at both wire loads and the model's figures with single wires come from the sign-off run at commit
-3f5ac09, one run a bench, corner and wire load, and so does the phase step except where noted below.
-The sign-off run holds the model bench with single wires only, so the model's figures with doubled
-wires come from ``make model-wire2x`` into ``build/sim/model-wire2x-<corner>/``. There the model
-runs on a characterisation made at that corner with doubled wires and the lane's mismatch seed, with
-1 ps rms jitter at each slicer from the fixed jitter seed 1 and no other noise.
+doubled (``wscale`` = 2). The first table gives each margin of the present design at both wire
+loads at every corner, with its move (doubled less single) and the run that made it. The lane,
+return-loss, slicer-offset and phase-mux figures come from the sign-off run of ``.ci/run`` in a
+clean clone of commit 31cc8a8, one run a bench, corner and wire load on the schematic with
+mismatch seed 1 where the bench takes one. That run holds the phase mux with doubled wires at the
+slow corners only, and no run of it with doubled wires was made at tt_0p70v_25c or ff_0p735v_m40c
+on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -3047,270 +3046,324 @@ runs on a characterisation made at that corner with doubled wires and the lane's
      - Run
    * - CTLE eye height
      - tt_0p70v_25c
-     - 387.8 mV
-     - 377.9 mV
-     - -9.9 mV
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - 260.3 mV
+     - 256.2 mV
+     - -4.1 mV
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
    * - CTLE eye height
      - ss_0p665v_125c
-     - 300.9 mV
-     - 282.9 mV
-     - -18.0 mV
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - 197.4 mV
+     - 188.8 mV
+     - -8.6 mV
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
    * - CTLE eye height
      - ss_0p665v_m40c
-     - 411.6 mV
-     - 400.1 mV
-     - -11.5 mV
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - 275.2 mV
+     - 264.0 mV
+     - -11.2 mV
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
    * - CTLE eye height
      - ff_0p735v_m40c
-     - 359.1 mV
-     - 359.1 mV
-     - 0.0 mV
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - 244.5 mV
+     - 243.9 mV
+     - -0.6 mV
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
    * - CTLE eye width
      - tt_0p70v_25c
-     - 0.879 UI
-     - 0.881 UI
-     - +0.002 UI
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - 0.886 UI
+     - 0.877 UI
+     - -0.009 UI
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
    * - CTLE eye width
      - ss_0p665v_125c
      - 0.845 UI
-     - 0.842 UI
-     - -0.003 UI
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - 0.841 UI
+     - -0.004 UI
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
    * - CTLE eye width
      - ss_0p665v_m40c
-     - 0.807 UI
-     - 0.804 UI
-     - -0.003 UI
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - 0.813 UI
+     - 0.811 UI
+     - -0.002 UI
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
    * - CTLE eye width
      - ff_0p735v_m40c
-     - 0.867 UI
-     - 0.869 UI
+     - 0.868 UI
+     - 0.870 UI
      - +0.002 UI
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Sampling margin, transistors
+     - tt_0p70v_25c
+     - 25.1 ps
+     - 24.3 ps
+     - -0.8 ps
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Sampling margin, transistors
+     - ss_0p665v_125c
+     - 24.5 ps
+     - 23.6 ps
+     - -0.9 ps
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Sampling margin, transistors
+     - ss_0p665v_m40c
+     - 18.1 ps
+     - 17.5 ps
+     - -0.6 ps
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Sampling margin, transistors
+     - ff_0p735v_m40c
+     - 24.5 ps
+     - 26.6 ps
+     - +2.1 ps
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Sampling margin, model
+     - tt_0p70v_25c
+     - 25.0 ps
+     - 22.7 ps
+     - -2.3 ps
+     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Sampling margin, model
+     - ss_0p665v_125c
+     - 21.1 ps
+     - 20.2 ps
+     - -0.9 ps
+     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Sampling margin, model
+     - ss_0p665v_m40c
+     - 19.8 ps
+     - 18.7 ps
+     - -1.1 ps
+     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Sampling margin, model
+     - ff_0p735v_m40c
+     - 25.6 ps
+     - 25.3 ps
+     - -0.3 ps
+     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 31cc8a8
    * - Return loss to 8 GHz
      - tt_0p70v_25c
      - -13.94 dB
      - -13.64 dB
      - +0.30 dB
-     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 3f5ac09
+     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 31cc8a8
    * - Return loss to 8 GHz
      - ss_0p665v_125c
-     - -11.35 dB
+     - -11.34 dB
      - -11.08 dB
-     - +0.27 dB
-     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 3f5ac09
+     - +0.26 dB
+     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 31cc8a8
    * - Return loss to 8 GHz
      - ss_0p665v_m40c
-     - -11.32 dB
-     - -11.06 dB
+     - -11.31 dB
+     - -11.05 dB
      - +0.26 dB
-     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 3f5ac09
+     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 31cc8a8
    * - Return loss to 8 GHz
      - ff_0p735v_m40c
      - -14.77 dB
      - -14.58 dB
      - +0.19 dB
-     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 3f5ac09
+     - ``return_loss``, schematic, AC analysis, 159 points, sign-off run 31cc8a8
    * - Largest phase step
      - tt_0p70v_25c
-     - 7.82 ps
+     - 7.84 ps
+     - not run
+     - not taken
+     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, single wires in sign-off run 31cc8a8, doubled wires not run
+   * - Largest phase step
+     - ss_0p665v_125c
      - 7.85 ps
-     - +0.03 ps
-     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, single wires in sign-off run 3f5ac09 and doubled in a run of the bench alone
-   * - Largest phase step
-     - ss_0p665v_125c
-     - 7.87 ps
-     - 8.40 ps
-     - +0.53 ps
-     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, sign-off run 3f5ac09
+     - 9.37 ps
+     - +1.52 ps
+     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, sign-off run 31cc8a8
    * - Largest phase step
      - ss_0p665v_m40c
-     - 7.82 ps
-     - 8.01 ps
-     - +0.19 ps
-     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, sign-off run 3f5ac09
+     - 7.83 ps
+     - 9.19 ps
+     - +1.36 ps
+     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, sign-off run 31cc8a8
    * - Largest phase step
      - ff_0p735v_m40c
      - 7.82 ps
-     - 7.82 ps
-     - 0.00 ps
-     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, single wires in sign-off run 3f5ac09 and doubled in a run of the bench alone
+     - not run
+     - not taken
+     - ``phase_mux``, schematic, 3.906 ps grid, 32 steps, single wires in sign-off run 31cc8a8, doubled wires not run
    * - Slicer residual offset, worst of 20 seeds
      - tt_0p70v_25c
-     - 8.52 mV
-     - 7.21 mV
-     - -1.31 mV
-     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 3f5ac09
+     - 3.45 mV
+     - 3.32 mV
+     - -0.13 mV
+     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 31cc8a8
    * - Slicer residual offset, worst of 20 seeds
      - ss_0p665v_125c
-     - 6.72 mV
-     - 5.01 mV
-     - -1.71 mV
-     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 3f5ac09
+     - 4.98 mV
+     - 8.19 mV
+     - +3.21 mV
+     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 31cc8a8
    * - Slicer residual offset, worst of 20 seeds
      - ss_0p665v_m40c
-     - 10.54 mV
-     - 5.84 mV
-     - -4.70 mV
-     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 3f5ac09
+     - 4.36 mV
+     - 8.77 mV
+     - +4.41 mV
+     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 31cc8a8
    * - Slicer residual offset, worst of 20 seeds
      - ff_0p735v_m40c
-     - 9.05 mV
-     - 11.48 mV
-     - +2.43 mV
-     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 3f5ac09
-   * - Sampling margin, model
+     - 7.52 mV
+     - 3.26 mV
+     - -4.26 mV
+     - ``slicer_offset``, schematic, seeds 1 to 20, sign-off run 31cc8a8
+   * - Receiver energy
      - tt_0p70v_25c
-     - 24.5 ps
-     - 22.6 ps
-     - -1.9 ps
-     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 3f5ac09
-   * - Sampling margin, model
+     - 0.295 pJ/bit
+     - 0.327 pJ/bit
+     - +0.032 pJ/bit
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Receiver energy
      - ss_0p665v_125c
-     - 21.1 ps
-     - 22.6 ps
-     - +1.5 ps
-     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 3f5ac09
-   * - Sampling margin, model
+     - 0.237 pJ/bit
+     - 0.270 pJ/bit
+     - +0.033 pJ/bit
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Receiver energy
      - ss_0p665v_m40c
-     - 20.6 ps
-     - 18.8 ps
-     - -1.8 ps
-     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 3f5ac09
-   * - Sampling margin, model
+     - 0.221 pJ/bit
+     - 0.253 pJ/bit
+     - +0.032 pJ/bit
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+   * - Receiver energy
      - ff_0p735v_m40c
-     - 26.6 ps
-     - 23.1 ps
-     - -3.5 ps
-     - ``lane`` (``link agree``), model, seed 1, 128 bits, sign-off run 3f5ac09
+     - 0.389 pJ/bit
+     - 0.418 pJ/bit
+     - +0.029 pJ/bit
+     - ``lane``, schematic, seed 1, 128 bits, sign-off run 31cc8a8
+
+Doubled wires lower the CTLE eye by 0.6 to 11.2 mV, the most at ss_0p665v_m40c (275.2 to
+264.0 mV), and move its width by 0.009 UI at most, far from the specification's 60 mVppd and
+0.35 UI. The lowest eye is 188.8 mV at ss_0p665v_125c with doubled wires. The receiver energy
+rises by 0.029 to 0.033 pJ/bit, to 0.327 pJ/bit at typical against 0.8 pJ/bit. The sampling margin
+moves by -0.9 to +2.1 ps on transistors and by -2.3 to -0.3 ps on the model. Part of that move is
+the training, which settles on another data code with doubled wires at three corners (12 to 4 at
+typical, 3 to 2 at both slow corners) and on data code 13 at both wire loads at ff_0p735v_m40c.
+
+Doubled wires raise the return loss by 0.19 to 0.30 dB, and it stays within the specification's
+-10 dB with -11.05 dB at worst (ss_0p665v_m40c). The largest phase step grows by 1.52 ps at
+ss_0p665v_125c and by 1.36 ps at ss_0p665v_m40c, to 9.37 and 9.19 ps against 11 ps. Its smallest
+step falls to 6.25 and 6.43 ps there, against 7.61 and 7.70 ps with single wires. The phase mux
+before its rebuild (trees a third as wide and no cross-coupled pair) gave 7.85 ps at
+tt_0p70v_25c and 7.82 ps at ff_0p735v_m40c with doubled wires in runs of the bench alone, and
+8.40 and 8.01 ps at the slow corners in the sign-off run at commit 3f5ac09. Those runs do not hold
+the present mux.
+
+The slicer's worst residual moves by -4.26 to +4.41 mV with doubled wires, in both directions,
+because the worst slicer belongs to another seed in every one of the four pairs of runs (seeds 17
+and 4 at typical, 2 and 4 at ss_0p665v_125c, 6 and 2 at ss_0p665v_m40c, 17 and 2 at
+ff_0p735v_m40c). Each residual carries the disagreement between the search and the ramp described
+in the chapter Slicer. Every run meets the 10 mV, with 8.77 mV at worst (ss_0p665v_m40c, doubled
+wires).
+
+The sign-off run holds the model bench with single wires only. The model's figures with doubled
+wires come from ``make model-wire2x`` into ``build/sim/model-wire2x-<corner>/``, which was run on
+the older design of commit 3f5ac09 (the earlier slicer and its trim, the phase mux before its
+rebuild) and was not repeated on the present one. There the model ran on a characterisation made
+at that corner with doubled wires and the lane's mismatch seed, with 1 ps rms jitter at each slicer
+from the fixed jitter seed 1 and no other noise. The table below therefore compares both wire loads
+on that older design, with the single wires from the sign-off run at commit 3f5ac09.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 12 12 11 31
+
+   * - Margin
+     - Corner
+     - Single wires
+     - Doubled wires
+     - Move
+     - Run
    * - Jitter tolerance at 20 MHz
      - tt_0p70v_25c
      - 0.68 UIpp
      - 0.55 UIpp
      - -0.13 UIpp
-     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
    * - Jitter tolerance at 20 MHz
      - ss_0p665v_125c
      - 0.47 UIpp
      - 0.53 UIpp
      - +0.06 UIpp
-     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
    * - Jitter tolerance at 20 MHz
      - ss_0p665v_m40c
      - 0.45 UIpp
      - 0.47 UIpp
      - +0.02 UIpp
-     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
    * - Jitter tolerance at 20 MHz
      - ff_0p735v_m40c
      - 0.66 UIpp
      - 0.65 UIpp
      - -0.01 UIpp
-     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
+     - ``model``, model, seed 1, 10\ :sup:`6` bits a point, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
    * - Lock time, reset to ready
      - tt_0p70v_25c
      - 850 ns
      - 850 ns
      - 0 ns
-     - ``model``, model, seed 1, one training, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
+     - ``model``, model, seed 1, one training, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
    * - Lock time, reset to ready
      - ss_0p665v_125c
      - 850 ns
      - 850 ns
      - 0 ns
-     - ``model``, model, seed 1, one training, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
+     - ``model``, model, seed 1, one training, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
    * - Lock time, reset to ready
      - ss_0p665v_m40c
      - 850 ns
      - 850 ns
      - 0 ns
-     - ``model``, model, seed 1, one training, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
+     - ``model``, model, seed 1, one training, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
    * - Lock time, reset to ready
      - ff_0p735v_m40c
      - 870 ns
      - 850 ns
      - -20 ns
-     - ``model``, model, seed 1, one training, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
+     - ``model``, model, seed 1, one training, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
    * - Slowest lock from any phase
      - tt_0p70v_25c
      - 2591 UI
      - 3424 UI
      - +833 UI
-     - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
+     - ``model``, model, seed 1, 48 starts, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-tt_0p70v_25c``
    * - Slowest lock from any phase
      - ss_0p665v_125c
      - 3775 UI
      - 2848 UI
      - -927 UI
-     - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
+     - ``model``, model, seed 1, 48 starts, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_125c``
    * - Slowest lock from any phase
      - ss_0p665v_m40c
      - 3776 UI
      - 6975 UI
      - +3199 UI
-     - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
+     - ``model``, model, seed 1, 48 starts, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ss_0p665v_m40c``
    * - Slowest lock from any phase
      - ff_0p735v_m40c
      - 2560 UI
      - 2625 UI
      - +65 UI
-     - ``model``, model, seed 1, 48 starts, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
-   * - Receiver energy
-     - tt_0p70v_25c
-     - 0.206 pJ/bit
-     - 0.235 pJ/bit
-     - +0.029 pJ/bit
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
-   * - Receiver energy
-     - ss_0p665v_125c
-     - 0.169 pJ/bit
-     - 0.200 pJ/bit
-     - +0.031 pJ/bit
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
-   * - Receiver energy
-     - ss_0p665v_m40c
-     - 0.156 pJ/bit
-     - 0.187 pJ/bit
-     - +0.031 pJ/bit
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
-   * - Receiver energy
-     - ff_0p735v_m40c
-     - 0.263 pJ/bit
-     - 0.290 pJ/bit
-     - +0.027 pJ/bit
-     - ``lane``, schematic, seed 1, 128 bits, sign-off run 3f5ac09
+     - ``model``, model, seed 1, 48 starts, older design, single wires in sign-off run 3f5ac09 and doubled in ``model-wire2x-ff_0p735v_m40c``
 
-The phase step is taken on the 3.906 ps grid of the chapter Phase-select mux. The sign-off run
-holds it with doubled wires at the slow corners only, and the doubled rows at tt_0p70v_25c and
-ff_0p735v_m40c come from runs of the bench alone on the same deck. Doubled wires raise the return
-loss by 0.19 to 0.30 dB and the largest phase step by at most 0.53 ps (ss_0p665v_125c), and both
-stay within the specification's -10 dB and 11 ps.
+On the older design the model with doubled wires locked from all 48 starts at every corner,
+reached ready 850 ns after reset, tracked 10\ :sup:`6` bits at each of +300 and -300 ppm without a
+slip or an error, and tolerated 0.47 to 0.65 UIpp of jitter at 20 MHz against the stretch row's
+0.3 UIpp, -0.13 to +0.06 UIpp from single wires. Its slowest lock was 6975 UI at ss_0p665v_m40c,
+within the 10\ :sup:`4` UI a start is allowed and 3199 UI above the same corner with single wires.
+At the other corners the slowest lock moved by -927 to +833 UI. With single wires ff_0p735v_m40c
+reached ready at 870 ns, 20 ns later than with doubled wires.
 
-Doubled wires lower the CTLE eye by up to 18.0 mV (ss_0p665v_125c, 300.9 to 282.9 mV) and move its
-width by 0.003 UI at most, far from the specification's 60 mVppd and 0.35 UI. The receiver energy
-rises by 0.027 to 0.031 pJ/bit, to 0.235 pJ/bit at typical against 0.8 pJ/bit. The model's
-sampling margin moves by -3.5 to +1.5 ps. Part of that move is the training, which settles on
-another data code with doubled wires at every corner (3 to 1 at typical, 0 to 14 and 1 to 15 at
-the slow corners, 12 to 4 at ff_0p735v_m40c).
-
-The slicer's worst residual moves by -4.70 to +2.43 mV with doubled wires, in both directions,
-because the worst slicer is another seed or slicer in most runs and each residual carries the
-disagreement between the search and the ramp described in the chapter Slicer. It misses the 10 mV
-at ss_0p665v_m40c with single wires and at ff_0p735v_m40c with doubled wires.
-
-With doubled wires the model locked from all 48 starts at every corner, reached ready 850 ns after
-reset, tracked 10\ :sup:`6` bits at each of +300 and -300 ppm without a slip or an error, and
-tolerated 0.47 to 0.65 UIpp of jitter at 20 MHz against the stretch row's 0.3 UIpp, -0.13 to
-+0.06 UIpp from single wires. Its slowest lock was 6975 UI at ss_0p665v_m40c, within the
-10\ :sup:`4` UI a start is allowed and 3199 UI above the same corner with single wires. At the
-other corners the slowest lock moved by -927 to +833 UI. With single wires ff_0p735v_m40c reached
-ready at 870 ns, 20 ns later than with doubled wires.
+The present design's model with single wires, in the sign-off run at commit 31cc8a8, locked from
+all 48 starts at every corner with 2241 to 2687 UI for the slowest, reached ready 1106 to 1132 ns
+after reset, tracked both offsets without a slip, and tolerated 0.47 to 0.64 UIpp at 20 MHz
+(0.61 UIpp at typical). Its figures with doubled wires are not known.
 
 Rows not met
 ------------
