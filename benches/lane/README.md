@@ -312,16 +312,15 @@ and data code 0, PRBS-7, 10.05 ns of which 7.55 ns are folded. `make test` runs 
 a synthetic waveform under `tests/cases/plots` into `build/plots`, and leaves the committed plot as
 it is.
 
-On the present design (seven-bit slicer trim, common offset code) the bench has been run at
-tt_0p70v_25c with both wire loads, and every row it holds was met: 0 errors in 128 bits and 0 edge
-errors in 64 at single wires, 0 in 128 and 0 in 64 with doubled wires, eyes of 310.8 and 305.9 mV and
+Before the common offset trim and the phase mux were rebuilt, on the seven-bit slicer trim and
+the first common offset code, the bench was run at tt_0p70v_25c with both wire loads, and every
+row it holds was met: 0 errors in 128 bits and 0 edge errors in 64 at single wires, 0 in 128 and 0 in 64 with doubled wires, eyes of 310.8 and 305.9 mV and
 0.879 and 0.874 UI, model agreement of 0.57 and 1.94 % (eye height) and 1.07 and 6.91 %
 (sampling margin), residual offsets of at most 8.39 and 6.38 mV on levels 66 51 87 69 and
 66 50 88 69 with common code 61 in both, and 0.232 and 0.264 pJ/bit, single wires first.
 The runs took 565 and 607 s of ngspice time (248.5 and 247.3 s of characterisation, 295 and
 333 s of whole-lane transient in 11161 and 10555 iterations, 21.8 and 27.1 s of residual
-check), against the 8 CPU minutes that the architecture gives the run with doubled wires. The
-datasheet's lane chapter has every figure.
+check), against the 8 CPU minutes that the architecture gives the run with doubled wires.
 
 With the last segment inside the compared window the bench was run at every corner and wire load,
 one `signoff sim` run each on the benches of commit 773b120 (datasheet, sections Last segment of the
@@ -364,14 +363,20 @@ transient (failure note "Lane's last segment over the lane's CPU budget"). The w
 moved from the run above because the design and the training changed between the two (data code
 3 and 12), and no run of the earlier bench on the same design was completed.
 
-The lane's figures at every corner and wire load on the earlier slicer, on the codes the logic
+The lane's figures at every corner and wire load on the present design (seven-bit slicer trim,
+common offset code, rebuilt phase mux, last segment inside the window), on the codes the logic
 found on the model with the mismatch of seed 1, are in the datasheet's lane chapter, from the
-sign-off run at commit 3f5ac09. In that run the whole-lane transient took 427 to 882 s of ngspice time a run, the
-characterisation 337 to 530 s and the residual check 36 to 66 s, 13.6 to 24.1 CPU minutes a run
-in all (13.8 to 24.4 minutes of wall time), against the 10 of the plan. No whole-lane run was
-repeated (`spice_reruns` = 0 in all eight), and ff_0p735v_m40c went through at the 3 ps limit with
-both wire loads. The run kept about ten ngspice processes going on 8 cores, so these times are
-upper bounds. The attempts above on the whole-lane deck's cost were made before the lane ran on the
+sign-off run of `.ci/run` in a clean clone of commit 31cc8a8 (schematic). Every row the bench holds
+was met in all eight runs. In that run the whole-lane transient took 257.6 to 486.0 s of ngspice
+time a run, the characterisation 143.0 to 534.2 s and the residual check 10.8 to 25.4 s, 425.9 to
+934.7 s a run in all (433 to 943 s of wall time), against the 8 CPU minutes of the architecture,
+which only ss_0p665v_125c with doubled wires met. Each ngspice log of a run folder is counted once,
+at its last running total, because the pulse run's log prints its total twice. The most was at
+ff_0p735v_m40c, 934.7 s with single wires and 753.0 s with doubled wires, where the whole-lane run
+needs its 3 ps step limit. No whole-lane run was repeated (`spice_reruns` = 0 in all eight). Other
+benches' ngspice runs shared the 8 cores, so these times are upper bounds. On the earlier slicer
+the sign-off run at commit 3f5ac09 took 818 to 1447 s a lane run, with 427 to 882 s of whole-lane
+transient, 337 to 530 s of characterisation and 36 to 66 s of residual check. The attempts above on the whole-lane deck's cost were made before the lane ran on the
 logic's codes. In the first sign-off run, with the PWL far end, the whole-lane transient took 345
 to 659 s a run and a whole run of the bench 13 to 24 CPU minutes. At ff_0p735v_m40c its
 whole-lane deck stopped once with "timestep too small" and was repeated at a smaller step limit
