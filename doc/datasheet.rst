@@ -3243,7 +3243,7 @@ Doubled wires lower the CTLE eye by 0.6 to 11.2 mV, the most at ss_0p665v_m40c (
 rises by 0.029 to 0.033 pJ/bit, to 0.327 pJ/bit at typical against 0.8 pJ/bit. The sampling margin
 moves by -0.9 to +2.1 ps on transistors and by -2.3 to -0.3 ps on the model. Part of that move is
 the training, which settles on another data code with doubled wires at three corners (12 to 4 at
-typical, 3 to 2 at both slow corners) and on data code 13 at both wire loads at ff_0p735v_m40c.
+typical, 3 to 2 at both slow corners) and stays on data code 13 at ff_0p735v_m40c.
 
 Doubled wires raise the return loss by 0.19 to 0.30 dB, and it stays within the specification's
 -10 dB with -11.05 dB at worst (ss_0p665v_m40c). The largest phase step grows by 1.52 ps at
@@ -3362,8 +3362,8 @@ reached ready at 870 ns, 20 ns later than with doubled wires.
 
 The present design's model with single wires, in the sign-off run at commit 31cc8a8, locked from
 all 48 starts at every corner with 2241 to 2687 UI for the slowest, reached ready 1106 to 1132 ns
-after reset, tracked both offsets without a slip, and tolerated 0.47 to 0.64 UIpp at 20 MHz
-(0.61 UIpp at typical). Its figures with doubled wires are not known.
+after reset, tracked 10\ :sup:`6` bits at each of +300 and -300 ppm without a slip, and tolerated
+0.47 to 0.64 UIpp at 20 MHz (0.61 UIpp at typical). Its figures with doubled wires are not known.
 
 Rows not met
 ------------
