@@ -2663,6 +2663,17 @@ specification's 11 ps largest step (8.40 ps at worst, at ss_0p665v_125c with dou
 0.44 mA a mux with single wires and 0.53 to 0.58 mA with doubled wires, against 1.5 mA in the block
 budget.
 
+The table and the paragraphs after it up to the edge load come from the mux before its trees and
+output inverters were widened and the cross-coupled pair was added. The present cell, in the
+sign-off run of ``.ci/run`` at 31cc8a8 (schematic, one run a corner and wire load, six runs), gave
+no short or missing pulse and no step against the code, a largest step of 7.82 to 7.85 ps with
+single wires and 9.19 and 9.37 ps with doubled wires at ss_0p665v_m40c and ss_0p665v_125c (1.36 and
+1.52 ps more than single wires), a smallest step of 6.25 ps (ss_0p665v_125c, doubled wires), a worst
+duty cycle of 51.57 % (ss_0p665v_m40c, doubled wires), a shortest period of 116.61 ps
+(ss_0p665v_125c, doubled wires), a quarter error within 1.81 ps and a supply of 0.63 to 0.77 mA a
+mux with single wires and 0.79 to 0.86 mA with doubled wires. Doubled wires were not run at
+tt_0p70v_25c and ff_0p735v_m40c on the present cell.
+
 The shortest period is the one that holds a down step, because while two lines overlap the or of
 the two phases rises before the earlier phase alone (failure note "phase_mux: clock period during
 a step"). It is 108.34 ps at ss_0p665v_125c with doubled wires, 16.66 ps short of 125 ps. The
@@ -2688,7 +2699,9 @@ spacing error over the 16 codes and the seeds was 3.024 ps (seed 19) and the wor
 4.227 ps (seed 11), against the 3 ps of the lane's rows, and four seeds went beyond 3 ps in one
 figure (1, 11, 19 and 20). The lane meets both rows at the code it trains to with seed 1, and the
 miss over every code is on the pending list (failure note "phase_mux: mismatch run of the lane's
-cell beyond 3 ps"). The 20 seeds took 1625 s of analysis. The other corners were not run. The
+cell beyond 3 ps"). The 20 seeds took 1625 s of analysis. A repeat at commit 5671582, on the
+characterisation's own clock part, gave the same figures to within 0.001 ps in 1702 s. The other
+corners were not run. The
 phase mux bench README lists every seed.
 
 Clock buffer, retiming, divider and demux

@@ -119,7 +119,7 @@ lane's real data-clock load").
 
 Each seed has its own folder, in which `seeds.sh` runs the clock part of the characterisation (`benches/characterise/clock.sh`) with the seed's mismatch, so the deck, its step limits and its reading are the lane's own (characterisation README, section Mux output edges): the data mux steps up through every code, holding each for two periods and one phase step, and the edge mux runs two codes ahead and 15.625 ps later. The deck takes every line of `rx_lane` from `circuits/rx_lane.sp` except the front end, the demuxes and their wires, so both muxes carry the four slicers at trim level 64, both clock buffers, the retimers, the divider and every wire of the lane. The CTLE outputs are held at 0.75 vdd through the CTLE load, where the characterisation takes the common mode from its pulse run. `build/bin/mismatch` gives every device a threshold offset of 10 mV times a standard normal drawn from the seed and the device's path, so seed 1 is the lane's own. The deck runs at the characterisation's step limits and is repeated at the next if it stops with a time step too small, with the analysis time of every attempt kept. `char_clock` reads each seed's waveforms as the characterisation does, and the script prints one line a seed, and `seeds_summary.awk` then prints the worst spacing error and even/odd skew over the seeds with their seeds, the codes read from an edge that was not a new line alone (`odd_codes`), the codes read at their first pulse (`first_pulse_codes`), the seeds beyond 3 ps and the analysis time of all seeds (`ngspice_cpu_s`). A seed that fails, stops short or gives no figure stops the run. Two seeds run at a time, each ngspice on one thread.
 
-`make phase-mux-seeds CORNER=ss_0p665v_125c WSCALE=2.0` at commit b89352c (schematic, seeds 1 to 20) gave the figures below, each the worst over the 16 codes of the seed. Over the seeds the worst data-to-edge spacing error was 3.024 ps (seed 19) and the worst even/odd skew 4.227 ps (seed 11), against the lane's rows of 3 ps, and four seeds went beyond 3 ps in one figure: seed 1 (skew 3.404 ps), 11 (skew 4.227 ps), 19 (spacing 3.024 ps) and 20 (skew 3.068 ps). No code was read from an edge that was not a new line alone. The 20 seeds took 1625 s of analysis, every seed through at 5 ps at its first try. The summary was moved into `seeds_summary.awk` after this run and gives the same lines on its seeds. Seed 1 gives the odd skew of 3.40 ps over all codes that the lane's characterisation gave at that corner. The other corners were not run.
+`make phase-mux-seeds CORNER=ss_0p665v_125c WSCALE=2.0` at commit b89352c (schematic, seeds 1 to 20) gave the figures below, each the worst over the 16 codes of the seed. Over the seeds the worst data-to-edge spacing error was 3.024 ps (seed 19) and the worst even/odd skew 4.227 ps (seed 11), against the lane's rows of 3 ps, and four seeds went beyond 3 ps in one figure: seed 1 (skew 3.404 ps), 11 (skew 4.227 ps), 19 (spacing 3.024 ps) and 20 (skew 3.068 ps). No code was read from an edge that was not a new line alone. The 20 seeds took 1625 s of analysis, every seed through at 5 ps at its first try. The summary was moved into `seeds_summary.awk` after this run and gives the same lines on its seeds. Seed 1 gives the odd skew of 3.40 ps over all codes that the lane's characterisation gave at that corner. The other corners were not run. The run was repeated at commit 5671582, where `seeds.sh` came to run the characterisation's clock part itself in place of its own copy of the deck: every seed gave the same figures to within 0.001 ps (worst spacing error 3.024 ps, seed 19, worst skew 4.226 ps, seed 11, four seeds beyond 3 ps), in 1702 s of analysis.
 
 | Seed | Spacing error (ps) | Even/odd skew (ps) | CPU seconds |
 |---|---|---|---|
