@@ -22,10 +22,6 @@ window_cut "$scratch/record.txt" 2e-9 > "$scratch/on.txt" 2> /dev/null && pass |
 tail -n 1 "$scratch/on.txt" | grep -qx '2e-09 3 2' && pass || fail on_last
 [ "$(wc -l < "$scratch/on.txt")" -eq 4 ] && pass || fail on_rows
 
-# a record that ends on the stop: every row, nothing added
-window_cut "$scratch/record.txt" 3e-9 > "$scratch/end.txt" 2> /dev/null && pass || fail end_exit
-cmp -s "$scratch/record.txt" "$scratch/end.txt" && pass || fail end_rows
-
 # a record that ends before the stop fails
 window_cut "$scratch/record.txt" 4e-9 > /dev/null 2>&1 && fail short_passes || pass
 

@@ -1,12 +1,13 @@
 #!/bin/bash
 # the whole transistor lane on the codes in the environment: boost, data_code, edge_code, trims
 # (four levels, d0 d1 e0 e1), cos_code, pad_start, start_ic (a file of .ic lines), settle,
-# window_stop, segment_start, stop, logic_delay and pattern (the far end's, for the title); runs in the current folder and writes lane_din.txt,
-# lane_ctle.txt, lane_clocks.txt, lane_loop.txt and lane_supply.txt
+# window_stop (where the run ends), segment_start, logic_delay and pattern (the far end's, for the
+# title); runs in the current folder and writes lane_din.txt, lane_ctle.txt, lane_clocks.txt,
+# lane_loop.txt and lane_supply.txt
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 : "${root:?}" "${bin:?}" "${seed:?}" "${boost:?}" "${data_code:?}" "${edge_code:?}" "${trims:?}" "${cos_code:?}"
-: "${pad_start:?}" "${start_ic:?}" "${settle:?}" "${window_stop:?}" "${segment_start:?}" "${stop:?}" "${logic_delay:?}"
+: "${pad_start:?}" "${start_ic:?}" "${settle:?}" "${window_stop:?}" "${segment_start:?}" "${logic_delay:?}"
 source "$root/benches/lane/lib.sh"
 
 # Charge that the bench phase sources push into the lane's phase inputs. A smooth source behind a
@@ -88,7 +89,7 @@ smooth_far_end "$SIGNOFF_DIR/far_end.inc" > far_end_smooth.inc
     cat <<EOF
 .ic v(padp)=$pad_start v(padn)=$pad_start
 .include $start_ic
-.tran 5p $stop uic
+.tran 5p $window_stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -123,7 +124,7 @@ EOF
     || { echo "lane: mismatch could not read lane.sp" >&2; exit 1; }
 sed -i -e '/^\* alters$/r lane.alters' -e '/^\* alters$/d' lane.sp
 grep -q '^alter @n\.xlane\.' lane.sp || { echo "lane: no mismatch in lane.sp" >&2; exit 1; }
-run_spice lane.sp "$stop"
+run_spice lane.sp "$window_stop"
 
 # supply and phase-source figures over the compared window; the phase sources are outside the
 # receiver's energy and are shown apart

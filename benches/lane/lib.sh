@@ -110,12 +110,11 @@ high_sources() {
 
 
 # The rows of a wrdata table up to a time, ending with a row interpolated at that time, so the
-# measurements of the compared window see the record that a run stopped there would leave. A
-# record whose last row lies on that time, where the run itself stops, is passed whole.
+# measurements of the compared window see the record that a run stopped there would leave.
 window_cut() {
     awk -v stop="$2" '
         NR == 1 { print; next }
-        $1 + 0 <= stop + 0 { print; last = $0; final = $1 + 0; next }
+        $1 + 0 <= stop + 0 { print; last = $0; next }
         {
             if (last != "") {
                 split(last, before)
@@ -130,10 +129,5 @@ window_cut() {
             cut = 1
             exit
         }
-        END {
-            if (!cut && (final == "" || final < stop * (1 - 1e-9))) {
-                print "lane: " FILENAME " ends before " stop > "/dev/stderr"
-                exit 1
-            }
-        }' "$1"
+        END { if (!cut) { print "lane: " FILENAME " ends before " stop > "/dev/stderr"; exit 1 } }' "$1"
 }

@@ -102,7 +102,6 @@ esac
 echo "far_end_prbs_order = ${pattern#prbs}"
 settle=${LANE_SETTLE:-2e-9}
 window_stop=${LANE_STOP:-10.05e-9}
-stop=$window_stop
 segment_start=$(awk -v w="$window_stop" -v s="$settle" -v span="${LANE_SEGMENT:-5.5e-9}" \
     'BEGIN { t = w - span; if (t < s + 1e-9) exit 1; printf "%.4e", t }') \
     || { echo "$mode: the last segment leaves less than 1 ns of clock figures after the settling" >&2; exit 2; }
@@ -136,18 +135,15 @@ start_ic=$SIGNOFF_DIR/frontend_start.ic
         char/work/frontend_op.txt
 } > "$start_ic"
 grep -q 'xlane\.xfront\.' "$start_ic" || { echo "$mode: no front-end operating point in char/work/frontend_op.txt" >&2; exit 1; }
-export boost data_code edge_code trims cos_code pad_start start_ic settle window_stop segment_start stop logic_delay pattern
+export boost data_code edge_code trims cos_code pad_start start_ic settle window_stop segment_start logic_delay pattern
 bash "$root/benches/lane/deck.sh"
-for record in lane_din lane_ctle; do
-    window_cut $record.txt "$window_stop" > ${record}_window.txt || { echo "lane: $record.txt not cut" >&2; exit 1; }
-done
 window_cut lane_clocks.txt "$segment_start" > lane_clocks_window.txt || { echo "lane: lane_clocks.txt not cut" >&2; exit 1; }
 
 # too few bits (exit 1) still gives the other figures, and the error count is then left unprinted
 # so that a lane which recovered nothing cannot meet the error row; a bad file (exit 2) stops the
 # bench
 compare_status=0
-"$bin/lane_compare" lane_din_window.txt --vdd "$SIGNOFF_VDD" --start "$settle" --pattern "$pattern" > compare.txt || compare_status=$?
+"$bin/lane_compare" lane_din.txt --vdd "$SIGNOFF_VDD" --start "$settle" --pattern "$pattern" > compare.txt || compare_status=$?
 if [ "$compare_status" -gt 1 ]; then
     cat compare.txt >&2
     echo "lane: bit compare failed" >&2
@@ -175,7 +171,7 @@ edge_dp=$(figure clk_dp_edge_ps clocks.txt)
 edge_dn=$(figure clk_dn_edge_ps clocks.txt)
 samples=$(awk -v p="$edge_dp" -v n="$edge_dn" -v a="$aperture_d0" -v b="$aperture_d1" -v s="$start_ps" \
     'BEGIN { printf "%.3f,%.3f", p + a - s, n + b - s }')
-run_into lane_eye.txt "$bin/eye_scan" lane_ctle_window.txt --pos xlane.ctlep --neg xlane.ctlen --ui "$ui" --start "$settle" \
+run_into lane_eye.txt "$bin/eye_scan" lane_ctle.txt --pos xlane.ctlep --neg xlane.ctlen --ui "$ui" --start "$settle" \
     --sample "$samples"
 lane_height=$(figure eye_height_mv lane_eye.txt)
 lane_width=$(figure eye_width_ui lane_eye.txt)
