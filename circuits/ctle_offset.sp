@@ -24,7 +24,7 @@ Rdegenn source_n tail {60*rscale} $ matches Rdegenp
 * The p ladder takes the code from the pins and the n ladder its complement from the inverters,
 * so the pair's gates move apart about one common mode and code 64 sits half a step above zero.
 * Mismatch in the pair or the pushes only shifts the offset, because the steps are set by the
-* resistors.
+* resistors and the drivers of the code pins, whose output resistance adds to the p ladder's legs.
 Rtermp ladder_p0 vss {15k*rscale} $ 2R, like the legs
 Rlegp0 c0 ladder_p0 {15k*rscale} $ 2R, driven by the logic
 Rlegp1 c1 ladder_p1 {15k*rscale} $ 2R, driven by the logic

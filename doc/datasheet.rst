@@ -94,7 +94,9 @@ chapter Logic, section Ports.
      - in
      - cos[0] to cos[6]
      - Common offset code of the CTLE output, offset binary (64 near zero trim, a higher code
-       raises outp against outn). Static CMOS levels.
+       raises outp against outn). Static CMOS levels. Each pin drives a 15 kohm ladder leg
+       directly and, on the complementary ladder, one inverter, and the trim's steps are given
+       for a driver of 100 ohm (chapter Front end, section Common offset trim).
    * - td0_0 to td0_6, td1_0 to td1_6,
        te0_0 to te0_6, te1_0 to te1_6
      - in
@@ -128,6 +130,20 @@ chapter Logic, section Ports.
 
 Start-up sequence
 -----------------
+
+After power-up the board's coupling capacitors start empty and charge through the termination tap,
+so the pad common mode reaches the tap with the time constant of the tap's resistance and both
+capacitors: 6 kohm parallel to 14 kohm, plus 25 ohm of the termination's two halves and 25 ohm of
+a far end of 50 ohm a leg, times 200 nF. That is 0.85 ms at typical, 1.02 ms at both slow
+corners, where the IP's resistors are 20 % higher, and 0.68 ms at the fast corner. From a far end
+idling at 0 V the pad common mode comes within 1 mV of the tap after ln(tap voltage / 1 mV), about
+6.2 time constants: 5.3 ms at typical, 6.3 ms at both slow corners and 4.3 ms at the fast corner.
+rst_n must therefore be held (or, with CTRL.auto_train clear, CTRL.train delayed) until the pad
+common mode has settled to the tap, at least 6.5 ms after the supply has reached its level with
+the board's 100 nF capacitors, and longer in proportion to larger ones. A calibration before then
+trims the front end at another bias, and loss of lock and CTRL.retrain keep those trims; only
+CTRL.train, with the far end idle, or a reset calibrates again. These times are computed from the
+time constant; no transient of the start-up is among the project's benches.
 
 After reset the logic trains the link by itself. With CTRL.auto_train set, its reset value, the
 training starts on the first word after reset and passes the states below in order. STATUS[2:0]
@@ -1832,14 +1848,14 @@ gates hang on two complementary 7-bit R-2R ladders of 7.5 and 15 kohm. The p lad
 the code pins c6..c0 and the n ladder's on inverters of the same pins, and a 5.9 kohm lift to VDD
 on each ladder's top sets the gate swing to 0.44 of the ladder's range about 0.78 VDD. The code is
 offset binary: code 0 gives the most negative output, code 127 the most positive, and code 64 lies
-about half a step above zero. The resistors alone set the steps, so the mismatch of the pair, the
-tail and the pushes shifts the trim's offset and gain and never its monotonicity, and the pair's
-transfer compresses gently towards both ends. A 7.2 kohm resistor from VDD feeds a 4-fin NMOS
-diode, which biases the tail directly and the pushes through a replica leg and a 4-fin PMOS diode,
-so the trim gain follows the ratio of that resistor to the stage's load. Each bias line carries
-1 pF. The inverters are scaled with their bit's weight (2 to 64 fins), so their on-resistance errs
-a carry by a fraction of a step. The cell has 22 devices and adds no wire estimate, because it is
-placed at the stage's loads.
+about half a step above zero. The resistors and the drivers of the code pins set the steps, so the
+mismatch of the pair, the tail and the pushes shifts the trim's offset and gain and never its
+monotonicity, and the pair's transfer compresses gently towards both ends. A 7.2 kohm resistor from
+VDD feeds a 4-fin NMOS diode, which biases the tail directly and the pushes through a replica leg
+and a 4-fin PMOS diode, so the trim gain follows the ratio of that resistor to the stage's load.
+Each bias line carries 1 pF. The inverters are scaled with their bit's weight (2 to 64 fins), so
+their on-resistance errs a carry by a fraction of a step. The cell has 22 devices and adds no wire
+estimate, because it is placed at the stage's loads.
 
 A complementary pair, with a PMOS pair on its own tail in place of the pushes, would give the same
 swing for half the current. It was not built, because a full-scale code raises one output to
@@ -1977,10 +1993,16 @@ time of both decks of the run.
      - 66
 
 The least trim gain is at ss_0p665v_125c, where the range is ±167.1 mV, 4 % above the budget, and
-the most is at ff_0p735v_m40c, where the largest step is 4.85 mV. Every step is positive at every
-corner, so the code is monotonic, and the largest step lies at code 72 at every corner, near the
-middle of the range, where the pair's transfer is steepest. The smallest steps lie at the ends of
-the range, where the pair compresses, and are 1.34 mV or more. Doubled wires change none of the DC figures and only the settling, and
+the most is at ff_0p735v_m40c, where the largest step is 4.85 mV. With every code pin driven through
+100 ohm, as in the bench, every step is positive at every corner, so the code is monotonic. The p
+ladder's legs hang on the pins themselves, so a driver's output resistance adds to its leg, and from
+the logic's standard-cell outputs the step from code 63 to 64 is negative at every corner and the
+code is not monotonic. That was found with operating points of the front end at every code, each pin
+behind the output resistance of the kit's BUFx2_ASAP7_75t_L for its level, a run that no bench of
+this project makes; every bench of the project drives the pins through 100 ohm and none shows it.
+The largest step lies at code 72 at every corner, near the middle of the range, where the pair's
+transfer is steepest. The smallest steps lie at the ends of the range, where the pair compresses,
+and are 1.34 mV or more. Doubled wires change none of the DC figures and only the settling, and
 every run settles within the period, the slowest in 0.96 periods at ss_0p665v_125c with doubled
 wires. The common mode bends down towards both ends of the range, because the pair's common
 source follows the higher gate there and the tail's drain voltage grows. The span is largest at

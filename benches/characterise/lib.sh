@@ -49,7 +49,7 @@ require_lines() {
     [ "$found" -eq "$count" ] || fail "circuits/rx_lane.sp has $found lines matching '$pattern', expected $count"
 }
 
-# a static digital input behind 100 ohm, as the logic drives the code pins
+# a static digital input behind 100 ohm
 digital_source() {
     local net=$1 level=$2
     echo "V$net ${net}_drive 0 $([ "$level" -eq 1 ] && echo '{vdd}' || echo 0)"

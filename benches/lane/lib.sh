@@ -90,7 +90,7 @@ smooth_far_end() {
         }' "$1"
 }
 
-# a static code on nets prefix0, prefix1 and so on, each bit behind 100 ohm as the logic drives it
+# a static code on nets prefix0, prefix1 and so on, each bit behind 100 ohm
 code_sources() {
     local prefix=$1 value=$2 width=$3 i
     for ((i = 0; i < width; i++)); do

@@ -54,7 +54,7 @@ select_source() {
     }'
 }
 
-# trim level 64 on one slicer's pins, each behind 100 ohm as the logic drives it
+# trim level 64 on one slicer's pins, each behind 100 ohm
 trim_level_64() {
     local i
     for i in 0 1 2 3 4 5 6; do

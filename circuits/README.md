@@ -7,7 +7,7 @@ the library of the sign-off configuration.
 |---|---|---|
 | rx_term | padp padn vdd vss | 150 fF of pad and ESD a leg, 50 ohm a leg to a centre tap at 0.70 VDD from a 6 and 14 kohm divider, decoupled by 2 pF |
 | ctle_stage | inp inn outp outn b0 b1 b2 vdd vss | NMOS pair of 128 fins with resistive loads and split tails mirrored from a resistor-fed diode. A set boost bit opens its degeneration shunt and closes its 32, 64 or 128 fF branch. rload, rbias and rdegen are instance parameters |
-| ctle_offset | outp outn c0 c1 c2 c3 c4 c5 c6 vdd vss | common offset trim on the second CTLE stage's loads. An NMOS pair on a tail mirrored from a resistor-fed reference steers its current between the outputs, and two PMOS pushes from the same reference return about half of it to each, so the common mode stays near its place. The pair's gates hang on two complementary 7-bit R-2R ladders, the p ladder on the code pins c6..c0 (offset binary, 64 near zero) and the n ladder on inverters of them, so a higher code raises outp - outn and the resistors alone set the steps. 22 devices |
+| ctle_offset | outp outn c0 c1 c2 c3 c4 c5 c6 vdd vss | common offset trim on the second CTLE stage's loads. An NMOS pair on a tail mirrored from a resistor-fed reference steers its current between the outputs, and two PMOS pushes from the same reference return about half of it to each, so the common mode stays near its place. The pair's gates hang on two complementary 7-bit R-2R ladders, the p ladder on the code pins c6..c0 (offset binary, 64 near zero) and the n ladder on inverters of them, so a higher code raises outp - outn. The resistors and the drivers of the code pins set the steps, and the benches drive each pin through 100 ohm, less than the logic's standard-cell outputs (datasheet, section Common offset trim). 22 devices |
 | slicer | inp inn clk q qb t0 t1 t2 t3 t4 t5 t6 vdd vss | StrongARM latch whose q and qb are driven from the latch nodes and held through precharge by weak keepers. An 8-fin trim pair on the same tail takes its gates from two complementary 7-bit R-2R ladders, the p ladder on the code pins t6..t0 (the offset-binary level) and the n ladder on inverters of them. No capacitor holds the gates, and 0.25 fF from clk lifts each by the step the tail takes off it. 43 devices |
 | phase_mux16 | ph0 … ph15 s0 s1 s2 s3 clkp clkn vdd vss | Gray predecode to 16 one-hot lines, each synchronised by two dynamic flops on the complement of its phase and enabled by q1 or q2. Matched nand2 and nor2 trees with split stacks and a three-inverter buffer pass ph(k) to clkp and ph(k+8) to clkn, and a cross-coupled inverter pair on clkp and clkn shares the trees' mismatch between the rising and falling edges |
 | clock_buffer | clkp clkn outp outn vdd vss | two inverters a rail. On the data clocks it drives the retimers, the d1 latch and clkdiv4, and on the edge clocks an identical one drives nothing |

@@ -20,9 +20,8 @@ clock`). The pulse part always runs, because the others take the CTLE output com
 and such a run writes no `clock_edges.txt` and no `char_cpu_s`. `residual.sh [FOLDER]` is the
 transistor check of a set of trim levels and a common code (case S3). It is described at the end.
 
-Code pins are driven as the logic drives them, a static source of 0 or VDD behind 100 ohm on every
-bit. The slicers sit at trim level 64 and the front end at common code 64 wherever a deck does not
-set another.
+Code pins are driven by a static source of 0 or VDD behind 100 ohm on every bit. The slicers sit
+at trim level 64 and the front end at common code 64 wherever a deck does not set another.
 
 Every deck instantiates the lane's blocks under the lane's own instance names, with lines taken
 from `circuits/rx_lane.sp` itself by instance name, and carries the mismatch of the seed on every

@@ -175,9 +175,9 @@ time, or when a figure cannot be read.
 environment (`boost`, `data_code`, `edge_code`, `trims` as four levels d0 d1 e0 e1, `cos_code`,
 `pad_start`, `start_ic`, `settle`, `window_stop`, `stop`, `logic_delay`) and leaves these files
 for the scripts that follow it. `start_ic` is a file of `.ic` lines, which `run.sh` writes from the
-front end's nodes in the pulse run's `frontend_op.txt`. Every code pin is driven as the logic
-drives it, a static source of 0 or VDD behind 100 ohm a bit, and the edge code's pins carry the
-steps of the last segment behind their sources.
+front end's nodes in the pulse run's `frontend_op.txt`. Every code pin is driven by a static
+source of 0 or VDD behind 100 ohm a bit, and the edge code's pins carry the steps of the last
+segment behind their sources.
 
 | File | Contents |
 |---|---|

@@ -20,7 +20,7 @@ The inverters are sized by the weight of their bit (12, 6 and 3 fins for bits 6,
 
 ## Benches
 
-Every bench drives `clk` from a 12 ps pulse through 100 Ω and the line from ideal sources through 500 Ω with 8 fF of wire on each leg. The code pins are static sources of 0 or `vdd` behind 100 Ω, as the logic drives them. `q` drives the lane's next stage, a retime_ff clocked by the complement of the bench clock through 100 Ω (fed from its own supply, so that the supply bench measures the slicer alone), and 4 fF of wire. `qb` carries 4 fF of wire. Every wire load follows `wscale`.
+Every bench drives `clk` from a 12 ps pulse through 100 Ω and the line from ideal sources through 500 Ω with 8 fF of wire on each leg. The code pins are static sources of 0 or `vdd` behind 100 Ω. `q` drives the lane's next stage, a retime_ff clocked by the complement of the bench clock through 100 Ω (fed from its own supply, so that the supply bench measures the slicer alone), and 4 fF of wire. `qb` carries 4 fF of wire. Every wire load follows `wscale`.
 
 The line common mode is the CTLE output common mode at the corner. `run.sh` first finds the operating point of `rx_frontend` with the line idle, the common offset code at 64 and its outputs on their 8 fF wires (`common_mode.sh`), and sets the deck's `vcm` to the mean of the two outputs. Every node carries a 10 GΩ shunt, which the retime_ff on q needs for an operating point at the cold slow corner.
 

@@ -28,7 +28,7 @@ lane's: ph0, ph4, ph8 and ph12 of one set of bench phases (`benches/phases.sp`) 
 pin or no common code pins, or when one of these lines is missing.
 
 The code pins (`cos0` to `cos6`, `t<slicer>_0` to `t<slicer>_6`) are driven by static sources
-behind 100 ohm, as the logic drives them, and both codes start at 64.
+behind 100 ohm, less than the logic's standard-cell outputs, and both codes start at 64.
 
 Every seed starts from a stored operating point. Before the seeds run, the bench solves the same
 deck without mismatch once (`start/start.sp` of the run folder) and writes its node voltages as

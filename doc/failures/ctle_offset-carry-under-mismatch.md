@@ -31,10 +31,10 @@ into 96 +14.18 mV, against a mean step of 2.27 mV, and the steps into codes 16, 
 The trim is now an NMOS pair that steers one tail current between the outputs, with PMOS pushes
 that return half of it to each, and the pair's gates hang on complementary R-2R ladders driven by
 the code pins and by inverters of them (datasheet, section Common offset trim). The ladders'
-resistors alone set the steps, so the mismatch of the pair, the tail and the pushes shifts the
-trim's offset and its gain, and leaves every step positive. The inverters are scaled with their
-bit's weight, and their on-resistance, which mismatch moves by a few percent, errs a carry by a
-fraction of a step.
+resistors and the drivers of the code pins set the steps, so the mismatch of the pair, the tail and
+the pushes shifts the trim's offset and its gain, and leaves every step positive with the pins
+driven through 100 ohm, as in the bench. The inverters are scaled with their bit's weight, and
+their on-resistance, which mismatch moves by a few percent, errs a carry by a fraction of a step.
 
 Every row below is one `offset_trim` run (`make ctle-offset` with `CTLE_OFFSET_SEED`) at
 ss_0p665v_125c with single wires, with 10 mV of threshold mismatch on every device of the front
