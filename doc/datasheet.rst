@@ -141,9 +141,8 @@ idling at 0 V the pad common mode comes within 1 mV of the tap after ln(tap volt
 rst_n must therefore be held (or, with CTRL.auto_train clear, CTRL.train delayed) until the pad
 common mode has settled to the tap, at least 6.5 ms after the supply has reached its level with
 the board's 100 nF capacitors, and longer in proportion to larger ones. A calibration before then
-trims the front end at another bias, and loss of lock and CTRL.retrain keep those trims; only
-CTRL.train, with the far end idle, or a reset calibrates again. These times are computed from the
-time constant; no transient of the start-up is among the project's benches.
+trims the front end at another bias, and every restart below keeps those trims. These times are
+computed from the time constant; no transient of the start-up is among the project's benches.
 
 After reset the logic trains the link by itself. With CTRL.auto_train set, its reset value, the
 training starts on the first word after reset and passes the states below in order. STATUS[2:0]
@@ -2011,7 +2010,8 @@ is mirrored at 17 parts to the tail's 36, a little under half, which leaves the 
 push some headroom, so the common mode lies 15.4 to 36.4 mV below that of the front end without
 the trim.
 
-One block budget is missed. The trim adds 1.036 mA at both slow corners and 1.971 mA at
+Two block budgets are missed. The code is not monotonic from the logic's standard-cell outputs
+(above). The trim adds 1.036 mA at both slow corners and 1.971 mA at
 ff_0p735v_m40c to the front end's supply, against 0.3 mA, because one tail current sets the range
 on loads of 200 to 300 ohm and a bias that follows (VDD - Vgs) / R draws 1.9 times more at the
 fast corner (failure note "Common offset trim: supply current above 0.3 mA"). The pushes, which
